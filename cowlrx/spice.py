@@ -93,7 +93,7 @@ class Setup:
             return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
                        float(os.environ["SIGNOFF_TEMP"]))
-        folder = Path(folder)
+        folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         corner = corners()[corner_name]
         header = folder / "header.spice"
@@ -121,7 +121,7 @@ def check_log(text, log_path="log"):
 
 def run_ngspice(deck_text, folder, name="run", timeout_steps=None):
     """Run one deck in its own folder, one thread, and return its log."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
     deck = folder / f"{name}.sp"
@@ -180,7 +180,11 @@ def main(argv=None):
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
-    for name, values in figures(log).items():
+    found = figures(log)
+    if not found:
+        print(f"simulation failed: {folder} log holds no figure", file=sys.stderr)
+        return 1
+    for name, values in found.items():
         for value in values:
             print(f"{name} = {value:g}")
     return 0

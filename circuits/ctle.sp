@@ -1,0 +1,31 @@
+* ---------------------------------------------------------------------------
+* ctle.sp    source-degenerated CTLE with split tails
+* ---------------------------------------------------------------------------
+
+.subckt ctle inp inn outp outn ibias vdd vss
+
+* Input pair
+Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=240   $ VGS splits the headroom between pair and tails
+Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=240   $ matched to Nin_p
+
+* Loads
+Rl_p    vdd   outp   {150*rscale}                           $ 0.16 V drop at ss keeps the output common mode above 0.47 V
+Rl_n    vdd   outn   {150*rscale}
+
+* Degeneration
+Rs      src_p src_n  {295*rscale}                           $ sets the DC gain near -3 dB
+Cs      src_p src_n  {335f*cscale}                          $ zero near 1.6 GHz
+
+* Bias mirror and split tails
+Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the 100 uA reference
+Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side
+Ntail_n src_n ibias  vss    vss  nmos_slvt l=20n nfin=200   $ matched to Ntail_p
+
+* Wire loads
+Cw_op   outp  vss    {cwire}
+Cw_on   outn  vss    {cwire}
+Cw_sp   src_p vss    {cwire}
+Cw_sn   src_n vss    {cwire}
+Cw_b    ibias vss    {cwire}
+
+.ends ctle
