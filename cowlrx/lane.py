@@ -25,6 +25,9 @@ RESET_RELEASE = 0.6e-9
 BIAS_CURRENT = 100e-6
 CLOCK_RAMP = 10e-12 / 0.6
 BIT_RATE = 2 / UI
+# Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
+# the run time; 4 ps moved them by up to 2.6 mV.
+MAX_STEP = 2e-12
 NOMINAL_LSB = 3.5e-3
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 TOP_NETS = ["rx_slice"]
@@ -87,6 +90,7 @@ class Bench:
         self.vdd_far = vdd_far if vdd_far is not None else self.setup.vdd
         self.levels = prbs.pam4_levels(SYMBOLS, SEED)
         self.figures = {}
+        self.corner = self.setup.corner
 
     # deck around a body, with the cells of this bench
     def deck(self, body, title):
@@ -110,11 +114,10 @@ class Bench:
 
     def frontend(self):
         """Slicer-input waveform of the PRBS7 pattern, slicers idle as load."""
-        loads = []
-        for index in range(6):
-            loads.append(f"Xdac{index} {dac_ports(0, 0)} cm rp{index} rn{index} vdd 0 slicer_dac")
-            loads.append(f"Xsl{index} slice_p slice_n rp{index} rn{index} lo q{index} qb{index} "
-                         f"vdd 0 slicer")
+        # the slicers load the gain stage; their references sit at cm, as
+        # the DACs put them at code zero
+        loads = [f"Xsl{index} slice_p slice_n cm cm lo q{index} qb{index} vdd 0 slicer"
+                 for index in range(6)]
         stop = START + SYMBOLS * UI + 0.3e-9
         body = "\n".join([
             supplies(),
@@ -125,7 +128,7 @@ class Bench:
             "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
             "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
             *loads,
-            f".tran 1p {stop * 1e12:.0f}p 0 1p",
+            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
             ".control",
             "run",
             "linearize v(slice_p) v(slice_n) v(cm)",
@@ -183,7 +186,7 @@ class Bench:
             "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
             "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
             *loads,
-            f".tran 1p {stop * 1e12:.0f}p 0 1p",
+            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
             ".control",
             "run",
             "linearize v(clk0) v(clk0b) v(q0) v(clk180) v(clk180b)",
@@ -263,7 +266,7 @@ class Bench:
                 f"Xsl{index} in{index}p in{index}n rp{index} rn{index} clk0b q{index} qb{index} "
                 f"vdd 0 slicer",
             ]
-        lines += [f".tran 1p {stop * 1e12:.0f}p 0 1p", ".control", "run",
+        lines += [f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p", ".control", "run",
                   "linearize v(clk0b) v(q0) v(q1) v(q2)",
                   "wrdata map.txt v(clk0b) v(q0) v(q1) v(q2)", ".endc"]
         self.run(name, "\n".join(lines), "threshold map block run")
@@ -319,7 +322,7 @@ class Bench:
             *[f"Cload{bit} d{bit} 0 0.5f" for bit in range(24)],
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
-            f".tran 1p {stop * 1e12:.0f}p 0 1p",
+            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
             ".control",
             "run",
             "linearize " + " ".join(save),
