@@ -1,0 +1,218 @@
+slicer_dac transfer, common mode, settling and current at one corner
+
+* ---------------------------------------------------------------------------
+* slicer_dac.sp    threshold DAC transfer, settling and current
+* ---------------------------------------------------------------------------
+
+* Trapezoidal integration stalls on the full-scale code edge at ff_cold,
+* so the transient run uses gear.
+.options method=gear
+
+* ---------------------------------------------------------------------------
+* Stimulus
+* ---------------------------------------------------------------------------
+
+* Supply and common-mode sense
+Vsup       vdd      0       {vdd}
+Vcmsrc     cmsrc    0       0.35
+Rcmsrc     cmsrc    cm      5k
+
+* Codes
+* The sweeps set the dc values and solve one operating point a code, because
+* a .dc sweep falls back to gmin stepping at every inverter flip. The
+* transient run steps the threshold from -128 to +127 at 5 ns and back at
+* 45 ns.
+Vthr0      sthr0    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr1      sthr1    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr2      sthr2    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr3      sthr3    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr4      sthr4    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr5      sthr5    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr6      sthr6    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr7      sthr7    0       dc 0  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vtrim0     strim0   0       dc 0
+Vtrim1     strim1   0       dc 0
+Vtrim2     strim2   0       dc 0
+Vtrim3     strim3   0       dc 0
+Vtrim4     strim4   0       dc 0
+Vtrim5     strim5   0       dc 0
+
+* Logic output impedance
+Rthr0      sthr0    thr0    1k
+Rthr1      sthr1    thr1    1k
+Rthr2      sthr2    thr2    1k
+Rthr3      sthr3    thr3    1k
+Rthr4      sthr4    thr4    1k
+Rthr5      sthr5    thr5    1k
+Rthr6      sthr6    thr6    1k
+Rthr7      sthr7    thr7    1k
+Rtrim0     strim0   trim0   1k
+Rtrim1     strim1   trim1   1k
+Rtrim2     strim2   trim2   1k
+Rtrim3     strim3   trim3   1k
+Rtrim4     strim4   trim4   1k
+Rtrim5     strim5   trim5   1k
+
+* ---------------------------------------------------------------------------
+* Device under test and slicer gate load
+* ---------------------------------------------------------------------------
+
+X1 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 trim5 trim4 trim3 trim2 trim1 trim0 cm refp refn vdd 0 slicer_dac
+Cloadp     refp     0       2f
+Cloadn     refn     0       2f
+
+.control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
+
+* ---------------------------------------------------------------------------
+* Threshold sweep, trim 0
+* ---------------------------------------------------------------------------
+* Signed values are listed one volt up, because compose reads a minus sign
+* between list entries as a subtraction.
+
+set thr_list = ( )
+set cm_list = ( )
+set idd_list = ( )
+set icm_list = ( )
+let code = -128
+while code < 128
+  let unsigned = code + 256*(code lt 0)
+  let k = 0
+  while k < 8
+    let level = $supply*(floor(unsigned/2^k) - 2*floor(unsigned/2^(k+1)))
+    alter vthr$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let out = v(refp) - v(refn) + 1
+  let outcm = (v(refp) + v(refn))/2 - v(cm) + 1
+  let idd = -i(vsup)
+  let incm = abs(v(cmsrc) - v(cm))/5k
+  set thr_list = ( $thr_list $&out )
+  set cm_list = ( $cm_list $&outcm )
+  set idd_list = ( $idd_list $&idd )
+  set icm_list = ( $icm_list $&incm )
+  destroy all
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------------------
+* Trim sweep, threshold 0
+* ---------------------------------------------------------------------------
+
+let k = 0
+while k < 8
+  alter vthr$&k dc = 0
+  let k = k + 1
+end
+
+set trim_list = ( )
+let code = -32
+while code < 32
+  let unsigned = code + 64*(code lt 0)
+  let k = 0
+  while k < 6
+    let level = $supply*(floor(unsigned/2^k) - 2*floor(unsigned/2^(k+1)))
+    alter vtrim$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let out = v(refp) - v(refn) + 1
+  let outcm = (v(refp) + v(refn))/2 - v(cm) + 1
+  let idd = -i(vsup)
+  set trim_list = ( $trim_list $&out )
+  set cm_list = ( $cm_list $&outcm )
+  set idd_list = ( $idd_list $&idd )
+  destroy all
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------------------
+* Static figures
+* ---------------------------------------------------------------------------
+
+op
+compose thr_shifted values $thr_list
+compose trim_shifted values $trim_list
+compose cm_shifted values $cm_list
+let thr_curve  = thr_shifted - 1
+let trim_curve = trim_shifted - 1
+let cm_curve   = cm_shifted - 1
+compose idd_curve values $idd_list
+compose icm_curve values $icm_list
+
+let thr_max   = thr_curve[255]
+let thr_min   = thr_curve[0]
+let thr_lsb   = (thr_max - thr_min)/255
+let steps     = thr_curve[1,255] - thr_curve[0,254]
+let ideal     = thr_min + thr_lsb*vector(256)
+let dnl_max   = vecmax(abs(steps/thr_lsb - 1))
+let inl_max   = vecmax(abs(thr_curve - ideal))/thr_lsb
+let step_min  = vecmin(steps)/thr_lsb
+let trim_max  = trim_curve[63]
+let trim_min  = trim_curve[0]
+let trim_lsb  = (trim_max - trim_min)/63
+let tsteps    = trim_curve[1,63] - trim_curve[0,62]
+let trim_dnl  = vecmax(abs(tsteps/trim_lsb - 1))
+set half_lsb  = "$&thr_lsb"
+set thr_top   = "$&thr_max"
+
+let thr_max_mv      = thr_max*1e3
+let thr_min_mv      = thr_min*1e3
+let thr_lsb_mv      = thr_lsb*1e3
+let zero_code_mv    = thr_curve[128]*1e3
+let trim_max_mv     = trim_max*1e3
+let trim_min_mv     = trim_min*1e3
+let trim_lsb_mv     = trim_lsb*1e3
+let out_cm_error_mv = vecmax(abs(cm_curve))*1e3
+let current_ua      = vecmax(idd_curve)*1e6
+let cm_input_na     = vecmax(abs(icm_curve))*1e9
+echo "thr_max_mv = $&thr_max_mv"
+echo "thr_min_mv = $&thr_min_mv"
+echo "thr_lsb_mv = $&thr_lsb_mv"
+echo "zero_code_mv = $&zero_code_mv"
+echo "dnl_max_lsb = $&dnl_max"
+echo "inl_max_lsb = $&inl_max"
+echo "step_min_lsb = $&step_min"
+echo "trim_max_mv = $&trim_max_mv"
+echo "trim_min_mv = $&trim_min_mv"
+echo "trim_lsb_mv = $&trim_lsb_mv"
+echo "trim_dnl_max_lsb = $&trim_dnl"
+echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "current_ua = $&current_ua"
+echo "cm_input_na = $&cm_input_na"
+
+* ---------------------------------------------------------------------------
+* Full-scale steps, up at 5 ns and down at 45 ns
+* ---------------------------------------------------------------------------
+
+let k = 0
+while k < 6
+  alter vtrim$&k dc = 0
+  let k = k + 1
+end
+let k = 0
+while k < 7
+  alter vthr$&k dc = 0
+  let k = k + 1
+end
+alter vthr7 dc = $supply
+
+tran 1p 85n 0 10p
+let vstep     = v(refp) - v(refn)
+meas tran final_up   find vstep at=44.9n
+meas tran final_down find vstep at=84.9n
+let late_up   = (time gt 5n) and (time lt 45n) and (abs(vstep - final_up) gt $half_lsb/2)
+let late_down = (time gt 45n) and (abs(vstep - final_down) gt $half_lsb/2)
+let settle_up   = vecmax(time*late_up) - 5n
+let settle_down = vecmax(time*late_down) - 45n
+let settle_ns   = 1e9*(settle_up + settle_down + abs(settle_up - settle_down))/2
+let final_error_mv = 1e3*abs(final_up - $thr_top)
+echo "settle_ns = $&settle_ns"
+echo "settle_final_error_mv = $&final_error_mv"
+.endc
+
+.end

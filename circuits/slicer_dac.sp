@@ -1,0 +1,304 @@
+* ---------------------------------------------------------------------------
+* slicer_dac.sp    threshold and trim DAC for one slicer
+* ---------------------------------------------------------------------------
+
+.subckt slicer_dac thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++ trim5 trim4 trim3 trim2 trim1 trim0 cm refp refn vdd vss
+
+* ---------------------------------------------------------------------------
+* Code inverters
+* ---------------------------------------------------------------------------
+
+Nthrb0p    thrb0    thr0    vdd  vdd  pmos_slvt l=20n nfin=1    $ static, so minimum size
+Nthrb0n    thrb0    thr0    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb1p    thrb1    thr1    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb1n    thrb1    thr1    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb2p    thrb2    thr2    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb2n    thrb2    thr2    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb3p    thrb3    thr3    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb3n    thrb3    thr3    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb4p    thrb4    thr4    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb4n    thrb4    thr4    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb5p    thrb5    thr5    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb5n    thrb5    thr5    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb6p    thrb6    thr6    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb6n    thrb6    thr6    vss  vss  nmos_slvt l=20n nfin=1
+Nthrb7p    thrb7    thr7    vdd  vdd  pmos_slvt l=20n nfin=1
+Nthrb7n    thrb7    thr7    vss  vss  nmos_slvt l=20n nfin=1
+
+Ntrimb0p   trimb0   trim0   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb0n   trimb0   trim0   vss  vss  nmos_slvt l=20n nfin=1
+Ntrimb1p   trimb1   trim1   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb1n   trimb1   trim1   vss  vss  nmos_slvt l=20n nfin=1
+Ntrimb2p   trimb2   trim2   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb2n   trimb2   trim2   vss  vss  nmos_slvt l=20n nfin=1
+Ntrimb3p   trimb3   trim3   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb3n   trimb3   trim3   vss  vss  nmos_slvt l=20n nfin=1
+Ntrimb4p   trimb4   trim4   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb4n   trimb4   trim4   vss  vss  nmos_slvt l=20n nfin=1
+Ntrimb5p   trimb5   trim5   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntrimb5n   trimb5   trim5   vss  vss  nmos_slvt l=20n nfin=1
+
+* ---------------------------------------------------------------------------
+* Threshold ladders
+* ---------------------------------------------------------------------------
+* The refp ladder takes the code as offset binary and ends in 2R to vss. The
+* refn ladder takes its complement and ends in 2R to vdd, which cancels the
+* half-LSB offset of the complement, so code 0 gives exactly zero.
+
+* Leg drivers, refp side
+Nlegp0p    legp0    thrb0   vdd  vdd  pmos_slvt l=20n nfin=10   $ Ron matched to the NMOS
+Nlegp0n    legp0    thrb0   vss  vss  nmos_slvt l=20n nfin=8    $ Ron near 0.5% of the 2R leg
+Nlegp1p    legp1    thrb1   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp1n    legp1    thrb1   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp2p    legp2    thrb2   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp2n    legp2    thrb2   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp3p    legp3    thrb3   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp3n    legp3    thrb3   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp4p    legp4    thrb4   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp4n    legp4    thrb4   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp5p    legp5    thrb5   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp5n    legp5    thrb5   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp6p    legp6    thrb6   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegp6n    legp6    thrb6   vss  vss  nmos_slvt l=20n nfin=8
+Nlegp7p    legp7    thr7    vdd  vdd  pmos_slvt l=20n nfin=10    $ sign bit inverted for offset binary
+Nlegp7n    legp7    thr7    vss  vss  nmos_slvt l=20n nfin=8
+Ntermp     termp    vdd     vss  vss  nmos_slvt l=20n nfin=8    $ gives the end leg the same Ron
+
+* Leg drivers, refn side
+Nlegn0p    legn0    thr0    vdd  vdd  pmos_slvt l=20n nfin=10    $ matched to the refp side
+Nlegn0n    legn0    thr0    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn1p    legn1    thr1    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn1n    legn1    thr1    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn2p    legn2    thr2    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn2n    legn2    thr2    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn3p    legn3    thr3    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn3n    legn3    thr3    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn4p    legn4    thr4    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn4n    legn4    thr4    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn5p    legn5    thr5    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn5n    legn5    thr5    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn6p    legn6    thr6    vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn6n    legn6    thr6    vss  vss  nmos_slvt l=20n nfin=8
+Nlegn7p    legn7    thrb7   vdd  vdd  pmos_slvt l=20n nfin=10
+Nlegn7n    legn7    thrb7   vss  vss  nmos_slvt l=20n nfin=8
+Ntermn     termn    vss     vdd  vdd  pmos_slvt l=20n nfin=10   $ gives the end leg the same Ron
+
+* R-2R, refp side
+Rtermp     termp    tapp0   {119.35k*rscale}                 $ 2R less the driver's Ron
+Rlegp0     legp0    tapp0   {119.35k*rscale}
+Rlegp1     legp1    tapp1   {119.35k*rscale}
+Rlegp2     legp2    tapp2   {119.35k*rscale}
+Rlegp3     legp3    tapp3   {119.35k*rscale}
+Rlegp4     legp4    tapp4   {119.35k*rscale}
+Rlegp5     legp5    tapp5   {119.35k*rscale}
+Rlegp6     legp6    tapp6   {119.35k*rscale}
+Rlegp7     legp7    refp    {119.35k*rscale}
+Rrungp0    tapp0    tapp1   {60k*rscale}
+Rrungp1    tapp1    tapp2   {60k*rscale}
+Rrungp2    tapp2    tapp3   {60k*rscale}
+Rrungp3    tapp3    tapp4   {60k*rscale}
+Rrungp4    tapp4    tapp5   {60k*rscale}
+Rrungp5    tapp5    tapp6   {60k*rscale}
+Rrungp6    tapp6    refp    {60k*rscale}
+
+* R-2R, refn side
+Rtermn     termn    tapn0   {119.35k*rscale}
+Rlegn0     legn0    tapn0   {119.35k*rscale}
+Rlegn1     legn1    tapn1   {119.35k*rscale}
+Rlegn2     legn2    tapn2   {119.35k*rscale}
+Rlegn3     legn3    tapn3   {119.35k*rscale}
+Rlegn4     legn4    tapn4   {119.35k*rscale}
+Rlegn5     legn5    tapn5   {119.35k*rscale}
+Rlegn6     legn6    tapn6   {119.35k*rscale}
+Rlegn7     legn7    refn    {119.35k*rscale}
+Rrungn0    tapn0    tapn1   {60k*rscale}
+Rrungn1    tapn1    tapn2   {60k*rscale}
+Rrungn2    tapn2    tapn3   {60k*rscale}
+Rrungn3    tapn3    tapn4   {60k*rscale}
+Rrungn4    tapn4    tapn5   {60k*rscale}
+Rrungn5    tapn5    tapn6   {60k*rscale}
+Rrungn6    tapn6    refn    {60k*rscale}
+
+* ---------------------------------------------------------------------------
+* Trim ladders
+* ---------------------------------------------------------------------------
+* Same scheme as the threshold, with 4.7 times the impedance for a 3 mV LSB.
+
+* Leg drivers
+Ntlegp0p   tlegp0   trimb0  vdd  vdd  pmos_slvt l=20n nfin=1    $ Ron near 1% of the 2R leg
+Ntlegp0n   tlegp0   trimb0  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp1p   tlegp1   trimb1  vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp1n   tlegp1   trimb1  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp2p   tlegp2   trimb2  vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp2n   tlegp2   trimb2  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp3p   tlegp3   trimb3  vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp3n   tlegp3   trimb3  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp4p   tlegp4   trimb4  vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp4n   tlegp4   trimb4  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp5p   tlegp5   trim5   vdd  vdd  pmos_slvt l=20n nfin=1    $ sign bit inverted for offset binary
+Ntlegp5n   tlegp5   trim5   vss  vss  nmos_slvt l=20n nfin=1
+Nttermp    ttermp   vdd     vss  vss  nmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
+Ntlegn0p   tlegn0   trim0   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn0n   tlegn0   trim0   vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn1p   tlegn1   trim1   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn1n   tlegn1   trim1   vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn2p   tlegn2   trim2   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn2n   tlegn2   trim2   vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn3p   tlegn3   trim3   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn3n   tlegn3   trim3   vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn4p   tlegn4   trim4   vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn4n   tlegn4   trim4   vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn5p   tlegn5   trimb5  vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn5n   tlegn5   trimb5  vss  vss  nmos_slvt l=20n nfin=1
+Nttermn    ttermn   vss     vdd  vdd  pmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
+
+* R-2R, refp side
+Rttermp    ttermp   ttapp0  {558k*rscale}                    $ 2R less the driver's Ron
+Rtlegp0    tlegp0   ttapp0  {558k*rscale}
+Rtlegp1    tlegp1   ttapp1  {558k*rscale}
+Rtlegp2    tlegp2   ttapp2  {558k*rscale}
+Rtlegp3    tlegp3   ttapp3  {558k*rscale}
+Rtlegp4    tlegp4   ttapp4  {558k*rscale}
+Rtlegp5    tlegp5   refp    {558k*rscale}
+Rtrungp0   ttapp0   ttapp1  {282k*rscale}
+Rtrungp1   ttapp1   ttapp2  {282k*rscale}
+Rtrungp2   ttapp2   ttapp3  {282k*rscale}
+Rtrungp3   ttapp3   ttapp4  {282k*rscale}
+Rtrungp4   ttapp4   refp    {282k*rscale}
+
+* R-2R, refn side
+Rttermn    ttermn   ttapn0  {558k*rscale}
+Rtlegn0    tlegn0   ttapn0  {558k*rscale}
+Rtlegn1    tlegn1   ttapn1  {558k*rscale}
+Rtlegn2    tlegn2   ttapn2  {558k*rscale}
+Rtlegn3    tlegn3   ttapn3  {558k*rscale}
+Rtlegn4    tlegn4   ttapn4  {558k*rscale}
+Rtlegn5    tlegn5   refn    {558k*rscale}
+Rtrungn0   ttapn0   ttapn1  {282k*rscale}
+Rtrungn1   ttapn1   ttapn2  {282k*rscale}
+Rtrungn2   ttapn2   ttapn3  {282k*rscale}
+Rtrungn3   ttapn3   ttapn4  {282k*rscale}
+Rtrungn4   ttapn4   refn    {282k*rscale}
+
+* ---------------------------------------------------------------------------
+* Common-mode loop
+* ---------------------------------------------------------------------------
+* The ladder pairs sit at vdd/2 whatever the code, so the amplifier moves
+* drive until the midpoint of refp and refn equals cm. Only Rcmp and Rcmn
+* carry the correction, so drive moves about five times as far as cm is from
+* vdd/2. The loop holds within 2.5 mV while cm stays within 40 mV of vdd/2.
+
+Rsensep    refp     sense   {1meg*rscale}                    $ senses the output midpoint
+Rsensen    refn     sense   {1meg*rscale}
+Rcmp       refp     drive   {216k*rscale}
+Rcmn       refn     drive   {216k*rscale}
+
+* Bias
+Rbias      vdd      bias    {330k*rscale}                    $ about 1.3 uA
+Nbias      bias     bias    vss  vss  nmos_lvt  l=20n nfin=1
+
+* Input stage
+Ntail      tail     bias    vss  vss  nmos_lvt  l=20n nfin=1    $ mirrors the bias current
+Nsense     mirror   sense   tail vss  nmos_slvt l=20n nfin=2
+Nref       stage1   cm      tail vss  nmos_slvt l=20n nfin=2    $ matched to Nsense
+Nmirror    mirror   mirror  vdd  vdd  pmos_slvt l=20n nfin=1
+Nload      stage1   mirror  vdd  vdd  pmos_slvt l=20n nfin=1    $ matched to Nmirror
+
+* Output stage
+Ndrive     drive    stage1  vdd  vdd  pmos_slvt l=20n nfin=4    $ four times the load current
+Nsink      drive    bias    vss  vss  nmos_lvt  l=20n nfin=2    $ twice the bias current
+Ccomp      drive    stage1  {100f*cscale}                    $ Miller pole well below the refp pole
+
+* ---------------------------------------------------------------------------
+* Output decoupling
+* ---------------------------------------------------------------------------
+
+Cdecp      refp     vss     {65f*cscale}                     $ absorbs the slicer kickback
+Cdecn      refn     vss     {65f*cscale}
+Cdiff      refp     refn    {8f*cscale}                      $ sized with Cdecp for 30 ns settling
+
+* ---------------------------------------------------------------------------
+* Wire loads
+* ---------------------------------------------------------------------------
+
+Cw_thrb0   thrb0    vss     {cwire}
+Cw_thrb1   thrb1    vss     {cwire}
+Cw_thrb2   thrb2    vss     {cwire}
+Cw_thrb3   thrb3    vss     {cwire}
+Cw_thrb4   thrb4    vss     {cwire}
+Cw_thrb5   thrb5    vss     {cwire}
+Cw_thrb6   thrb6    vss     {cwire}
+Cw_thrb7   thrb7    vss     {cwire}
+Cw_trimb0  trimb0   vss     {cwire}
+Cw_trimb1  trimb1   vss     {cwire}
+Cw_trimb2  trimb2   vss     {cwire}
+Cw_trimb3  trimb3   vss     {cwire}
+Cw_trimb4  trimb4   vss     {cwire}
+Cw_trimb5  trimb5   vss     {cwire}
+Cw_legp0   legp0    vss     {cwire}
+Cw_legp1   legp1    vss     {cwire}
+Cw_legp2   legp2    vss     {cwire}
+Cw_legp3   legp3    vss     {cwire}
+Cw_legp4   legp4    vss     {cwire}
+Cw_legp5   legp5    vss     {cwire}
+Cw_legp6   legp6    vss     {cwire}
+Cw_legp7   legp7    vss     {cwire}
+Cw_legn0   legn0    vss     {cwire}
+Cw_legn1   legn1    vss     {cwire}
+Cw_legn2   legn2    vss     {cwire}
+Cw_legn3   legn3    vss     {cwire}
+Cw_legn4   legn4    vss     {cwire}
+Cw_legn5   legn5    vss     {cwire}
+Cw_legn6   legn6    vss     {cwire}
+Cw_legn7   legn7    vss     {cwire}
+Cw_termp   termp    vss     {cwire}
+Cw_termn   termn    vss     {cwire}
+Cw_ttermp  ttermp   vss     {cwire}
+Cw_ttermn  ttermn   vss     {cwire}
+Cw_tapp0   tapp0    vss     {cwire}
+Cw_tapp1   tapp1    vss     {cwire}
+Cw_tapp2   tapp2    vss     {cwire}
+Cw_tapp3   tapp3    vss     {cwire}
+Cw_tapp4   tapp4    vss     {cwire}
+Cw_tapp5   tapp5    vss     {cwire}
+Cw_tapp6   tapp6    vss     {cwire}
+Cw_tapn0   tapn0    vss     {cwire}
+Cw_tapn1   tapn1    vss     {cwire}
+Cw_tapn2   tapn2    vss     {cwire}
+Cw_tapn3   tapn3    vss     {cwire}
+Cw_tapn4   tapn4    vss     {cwire}
+Cw_tapn5   tapn5    vss     {cwire}
+Cw_tapn6   tapn6    vss     {cwire}
+Cw_tlegp0  tlegp0   vss     {cwire}
+Cw_tlegp1  tlegp1   vss     {cwire}
+Cw_tlegp2  tlegp2   vss     {cwire}
+Cw_tlegp3  tlegp3   vss     {cwire}
+Cw_tlegp4  tlegp4   vss     {cwire}
+Cw_tlegp5  tlegp5   vss     {cwire}
+Cw_tlegn0  tlegn0   vss     {cwire}
+Cw_tlegn1  tlegn1   vss     {cwire}
+Cw_tlegn2  tlegn2   vss     {cwire}
+Cw_tlegn3  tlegn3   vss     {cwire}
+Cw_tlegn4  tlegn4   vss     {cwire}
+Cw_tlegn5  tlegn5   vss     {cwire}
+Cw_ttapp0  ttapp0   vss     {cwire}
+Cw_ttapp1  ttapp1   vss     {cwire}
+Cw_ttapp2  ttapp2   vss     {cwire}
+Cw_ttapp3  ttapp3   vss     {cwire}
+Cw_ttapp4  ttapp4   vss     {cwire}
+Cw_ttapn0  ttapn0   vss     {cwire}
+Cw_ttapn1  ttapn1   vss     {cwire}
+Cw_ttapn2  ttapn2   vss     {cwire}
+Cw_ttapn3  ttapn3   vss     {cwire}
+Cw_ttapn4  ttapn4   vss     {cwire}
+Cw_sense   sense    vss     {cwire}
+Cw_drive   drive    vss     {cwire}
+Cw_bias    bias     vss     {cwire}
+Cw_tail    tail     vss     {cwire}
+Cw_mirror  mirror   vss     {cwire}
+Cw_stage1  stage1   vss     {cwire}
+Cw_refp    refp     vss     {cwire}
+Cw_refn    refn     vss     {cwire}
+
+.ends slicer_dac

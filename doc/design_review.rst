@@ -1,0 +1,125 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings of the receiver slice plan
+.. ---------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed by reading, before any circuit was drawn, and the
+findings below were fixed in the plan. Table 1 gives each finding with its
+failing case, its severity, the fix and the run that covers it. A run marked
+"not yet built" belongs to a later step and is listed in ``signoff/pending``.
+
+.. list-table:: Table 1. Findings of the first review
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On a run of +3 symbols one pad sits at VDD, and at ss_cold the CTLE
+       input pair keeps only about 35 mV of VDS, so the outer levels compress
+       where the model cannot see it.
+     - blocks eye height at ss
+     - CTLE budgeted at the settled outer levels (input VDS at least 60 mV,
+       tail at least 80 mV, output common mode at least 0.47 V at ss). The
+       model takes the transfer of CTLE and gain stage together.
+     - ``frontend`` deck: ``frontend_rlm`` and ``ctle_vds_in_min_mv`` at
+       every corner.
+   * - R2
+     - DC coupled, the gain stage's input sits at the CTLE's output common
+       mode, which starves its PMOS half and breaks the linear-region tails.
+     - blocks eye height
+     - Series coupling capacitors, inputs biased at the stage's own trip
+       point through large resistors, high-pass corner at most 1 MHz.
+     - ``frontend`` deck: ``gain_stage_bias_offset_mv``; the lane at every
+       corner.
+   * - R3
+     - One 4 GHz clock for both slicer phases leaves a 2 to 17 ps window at
+       ss, and the clk180 group's symbol order flips with the corner.
+     - blocks the PRBS rows
+     - ``clk4g180`` is ``clk4g0`` retimed on the buffered clk180. The order
+       is stated: the clk180 slicers' k-th symbol follows the clk0 slicers'
+       k-th.
+     - ``benches/demux_timing.sp`` (``make demux-bench``) at every corner;
+       the lane's bit comparison in that order.
+   * - R4
+     - The threshold per code follows the common modes of the slicer's two
+       pairs, and a 30 mV difference at ss_cold moves the upper threshold
+       from 150 to about 214 mV.
+     - blocks PRBS errors at ss_cold
+     - The DAC's output common mode follows the gain stage's (``cm`` port).
+       The code-to-threshold map is measured with the real DAC and slicer.
+     - The lane's threshold map runs (real DAC and slicer at the gain
+       stage's measured common mode). The map through the real gain stage's
+       output impedance and the model's use of it are not yet built.
+   * - R5
+     - With a reference pair the outer slicers decide with about 200 mV on
+       each pair, which is fully steered, so gain, resolution time and
+       offset collapse.
+     - risks PRBS errors at ss_cold
+     - The slicer is specified at thresholds 0, +-200 and +-300 mV,
+       resolving 2 mV within 50 ps at ss_cold.
+     - ``benches/slicer.sp`` (``make slicer-bench``) at every corner.
+   * - R6
+     - Offset calibration trims only the slicer, so the front end's offset
+       makes the middle slicers err and lock times out.
+     - risks training
+     - Coupling capacitors block the CTLE's offset. Each middle threshold is
+       centred on the ones count before lock, which accepts a bounded error
+       count.
+     - Logic bench case with a +-75 mV front-end offset: not yet built.
+   * - R7
+     - A 7-bit threshold code at 4 mV ends at 252 mV and clips the outer
+       eyes at ff_cold, and saturation passes silently.
+     - risks PRBS errors at ff_cold
+     - Threshold 8-bit signed covering at least +-320 mV at every corner. A
+       run that touches an end code is a failure.
+     - ``benches/slicer_dac.sp`` prints the range at every corner. The logic
+       bench case with a threshold beyond the range is not yet built.
+   * - R8
+     - A lock that times out prints a passing training time, so the 20 us row
+       passes on a failed training.
+     - lets a failure pass its row
+     - The time is printed only when the sequencer reports done, otherwise
+       the bench exits non-zero.
+     - Unit test with a forced lock failure: not yet built.
+   * - R9
+     - A main cursor of 0.8 gives eyes of 23 to 39 mV and a width of 0.06 to
+       0.19 UI at ss.
+     - blocks eye width and height at ss
+     - Equalised pulse with h0 at least 0.85 of its DC level, pad-to-slicer
+       DC gain at least 1.0.
+     - Model bench prints h0 and the other samples: not yet built. The lane
+       prints each eye's height at every corner.
+   * - R10
+     - A model whose levels are 8% high passes the 20% agreement row yet
+       trains the outer thresholds 12 mV outward.
+     - risks PRBS errors at ss
+     - Pulse response from a full-swing PAM4 run. The lane prints the
+       largest error of the model's level means, eye centres and timing
+       centre.
+     - Not yet built (needs the model). The lane prints the level means and
+       eye centres that the comparison will use.
+   * - R11
+     - ``.noise`` of a clocked StrongARM gives zero or nonsense, so slicer
+       noise is left out of the voltage budget.
+     - costs eye width margin
+     - A slicer noise bench that holds the integration-phase bias, printed
+       as an estimate.
+     - Not yet built.
+   * - R12
+     - The lane repeats the model's steps before its deck, and a planted
+       fault on a lane row reruns it at four corners, which reaches 105 to
+       110 minutes on 2 cores.
+     - risks the 120-minute limit
+     - ``signoff run -j $(nproc)``, circuit faults aimed at frontend and
+       model rows, 175 symbols a lane run.
+     - CI wall time recorded in the README.
