@@ -16,8 +16,9 @@ Ibias   vdd       ibias     100u
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
 * gives a positive pad level. The steps take 17 ps, which is 10 ps from 20 to
 * 80%.
-Rdrv_p  vdd       pad_p     50
-Rdrv_n  vdd       pad_n     50
+Vfar    vdd_far   0         {vdd}
+Rdrv_p  vdd_far   pad_p     50
+Rdrv_n  vdd_far   pad_n     50
 Icm_p   pad_p     0         6m
 Icm_n   pad_n     0         6m
 Idrv    pad_p     pad_n     dc 0 ac 1 pwl(
@@ -135,6 +136,19 @@ let frontend_rlm      = 3 * step_min / (out_top - out_bot)
 let frontend_dc_gain  = (out_top - out_bot) / (in_top - in_bot)
 echo "frontend_rlm = $&frontend_rlm"
 echo "frontend_dc_gain = $&frontend_dc_gain"
+
+* ---------------------------------------------------------------------------
+* Far end on a higher supply
+* ---------------------------------------------------------------------------
+* The far chiplet at the top of its own supply tolerance (0.735 V) lifts both
+* pads, and the CTLE's sources follow while its drains do not.
+alter vfar dc = 0.735
+dc Idrv -6m 6m 4m
+let vds_p  = v(ctle_n) - v(xctle.src_p)
+let vds_n  = v(ctle_p) - v(xctle.src_n)
+let vds_in = vds_p * (vds_p lt vds_n) + vds_n * (vds_p ge vds_n)
+let ctle_vds_in_far_high_mv = vecmin(vds_in) * 1e3
+echo "ctle_vds_in_far_high_mv = $&ctle_vds_in_far_high_mv"
 .endc
 
 .end

@@ -159,8 +159,10 @@ class Bench:
 
     def clocks(self):
         """Clock buffer insertion delay and slicer clock-to-aperture delay."""
-        cycles = 48
-        offsets = (np.arange(cycles) - 36) * 1e-12
+        # input steps from 24 ps before to 47 ps after each source edge,
+        # which holds the buffer's insertion and the aperture at every corner
+        cycles = 72
+        offsets = (np.arange(cycles) - 24) * 1e-12
         first = 0.5e-9
         amplitude = 0.05
         points = ["0 0"]
@@ -173,8 +175,7 @@ class Bench:
         for index in range(6):
             clock = "clk0b" if index < 3 else "clk180b"
             inputs = "inp inn" if index == 0 else "cmin cmin"
-            loads.append(f"Xdac{index} {dac_ports(0, 0)} cmin rp{index} rn{index} vdd 0 slicer_dac")
-            loads.append(f"Xsl{index} {inputs} rp{index} rn{index} {clock} q{index} qb{index} "
+            loads.append(f"Xsl{index} {inputs} cmin cmin {clock} q{index} qb{index} "
                          f"vdd 0 slicer")
         stop = first + (cycles + 4) * CLOCK_PERIOD
         body = "\n".join([
