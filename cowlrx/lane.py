@@ -232,11 +232,13 @@ class Bench:
     def threshold_map(self):
         """Input-referred thresholds of the trained codes, on DAC and slicer together."""
         targets = self.thresholds
-        codes = [int(round(value / NOMINAL_LSB)) for value in targets]
+        # the DAC's ladders run from vdd, so its step follows the supply
+        lsb = NOMINAL_LSB * self.setup.vdd / 0.7
+        codes = [int(round(value / lsb)) for value in targets]
         for attempt in range(2):
             measured = self._ramp_thresholds(codes, targets, f"map{attempt}")
             errors = targets - measured
-            steps = [int(round(error / NOMINAL_LSB)) for error in errors]
+            steps = [int(round(error / lsb)) for error in errors]
             if not any(steps):
                 break
             codes = [code + step for code, step in zip(codes, steps)]
@@ -249,8 +251,8 @@ class Bench:
             self.figures[f"code{eye}_threshold_mv"] = value * 1e3
 
     def _ramp_thresholds(self, codes, targets, name):
-        cycles = 160
-        span = 0.08
+        cycles = 96
+        span = 0.048
         first = 0.4e-9
         stop = first + cycles * CLOCK_PERIOD + 0.2e-9
         lines = [supplies(), clock_sources(first),

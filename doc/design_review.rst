@@ -123,3 +123,47 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - ``signoff run -j $(nproc)``, circuit faults aimed at frontend and
        model rows, 175 symbols a lane run.
      - CI wall time recorded in the README.
+
+2 Second review
+===============
+
+A second reading of the plan and the requirements raised three more cases.
+Each was checked by the shortest run that shows it. Table 2 gives them with
+their status.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Training must place an outer threshold at the largest pad-to-slicer
+       gain (1.6 x 200 mV), plus the front end's 75 mV offset, plus 25 mV
+       to see the eye's far edge: about 420 mV. A 3 mV step reaches only
+       381 mV, so a good lane would fail training on an end code.
+     - The threshold step was widened to 3.35 to 3.70 mV over corners, so
+       the 8-bit code covers at least +-425 mV at every corner. The trim
+       keeps its 3 mV step.
+     - ``benches/slicer_dac.sp`` at every corner, in sign-off as goals on
+       ``thr_max_mv`` and ``thr_min_mv``. The training cases with a
+       +-75 mV offset on each corner's model are not yet built.
+   * - S2
+     - The gain stage's coupling capacitors make a long run of one outer
+       level decay toward the middle threshold, so a sender that idles on
+       repeated words is misread. No data limit was stated.
+     - A running-disparity limit for the payload, derived from the
+       high-pass corner and the eye margin, stated in the datasheet, with a
+       model case at that limit.
+     - Not yet built (datasheet and model case).
+   * - S3
+     - The link is DC coupled and the far driver's resistors go to its own
+       supply. With the far end at 0.735 V and the receiver at 0.665 V both
+       pads rise, and the CTLE's input pair loses VDS on the outer levels.
+     - The bench driver has its own supply (``vdd_far``). The CTLE keeps
+       73 mV of input-pair VDS at ss_cold with the far end at 0.735 V.
+     - ``frontend`` deck: ``ctle_vds_in_far_high_mv``, held at 60 mV by a
+       goal. The slow-corner lane and model with unequal supplies are not
+       yet run.
