@@ -6,6 +6,7 @@ SHELL    := /bin/bash
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 CORNER   ?= tt
+VDD_FAR  ?=
 JOBS     ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
@@ -29,7 +30,7 @@ $(VENV)/.installed: requirements.txt
 # ---------------------------------------------------------------------------
 
 lane: venv
-	$(PYTHON) -m cowlrx.lane --corner $(CORNER)
+	$(PYTHON) -m cowlrx.lane --corner $(CORNER) $(if $(VDD_FAR),--vdd-far $(VDD_FAR))
 
 lane-behavioural: venv
 	$(PYTHON) -m cowlrx.lane --behavioural

@@ -114,3 +114,84 @@ beside the slicers. The DACs only hold the references at ``cm`` at code zero,
 so that run ties the references to ``cm`` directly (1.5 minutes). A maximum
 time step of 2 ps instead of 1 ps halves it again and moves the slicer-input
 samples by under 0.3 mV (4 ps moved them by up to 2.6 mV).
+
+2.5 Aperture sweep off the clock grid
+-------------------------------------
+
+The lane's aperture run first placed its input steps 300 ps after the first
+clock edge plus whole periods, which is not on the 125 ps grid, so every step
+fell mid-period and no decision flipped. The steps are now placed a whole
+number of periods after the first edge.
+
+2.6 Aperture sweep too narrow for the transistor clock buffer
+-------------------------------------------------------------
+
+With the transistor clock buffer the input steps, swept from 36 ps before to
+11 ps after each source clock edge, never crossed the aperture, which lies
+11 ps (buffer) plus 3.5 ps (slicer) after the source edge at tt. The sweep now
+runs from 24 ps before to 47 ps after.
+
+3 Slicer and DAC
+================
+
+3.1 Output latch held its state
+-------------------------------
+
+With the SR latch driven straight from the StrongARM's integrating nodes,
+every 2 mV decision went the same way, because the latch's gate load changed
+with the state it held. Inverters now sit between the two.
+
+3.2 Residual memory from the output pull-ups
+--------------------------------------------
+
+With the q and qb pull-ups still loading the StrongARM's outputs, about
+-1 mV of memory remained (-1.6 mV at ss_hot, enough to stop that corner's
+bench). The pull-ups are now driven through a second inverter. The memory
+fell to about 0.01 mV at a cost of about 2.5 ps of resolution time.
+
+3.3 Larger slicer input devices
+-------------------------------
+
+Input devices of 8 fins with a 12-fin tail resolved faster (24 ps at
+ss_cold) but nearly doubled the kickback and raised the threshold gain to
+1.036, and one decision at ss_cold, +200 mV and a 0.37 V input common mode
+took 149 ps. The slicer went back to 4-fin inputs and an 8-fin tail.
+
+3.4 DAC ladder broken by the drivers' on-resistance
+---------------------------------------------------
+
+The first DAC showed 0.87 LSB of DNL at the MSB step and -1.9 mV at code
+zero, because the drivers' on-resistance (about 1.3 kohm) sat in every 2R
+leg but not in the termination. The drivers were enlarged (Ron about
+0.65 kohm), each leg is 2R less Ron, and the terminations go through an
+always-on dummy driver (DNL 0.009 LSB at tt, 0.086 LSB at ss_hot).
+
+3.5 DAC code sweep too slow as a DC sweep
+-----------------------------------------
+
+A ``.dc`` sweep of the code fell back to gmin stepping at every point and
+took 5 to 9.5 minutes a corner, since ASAP7 inverters fail plain Newton after
+an input flip. The bench solves one operating point per code instead (1 to
+1.5 minutes a corner). At ff_cold the settling transient aborted under
+trapezoidal integration at the code edge, and runs with Gear.
+
+4 Clocking
+==========
+
+4.1 clk4g180 early against clk4g0
+---------------------------------
+
+The retimed clk4g180 ran 4.6 ps early against clk4g0 plus 62.5 ps at tt,
+because the toggle node carried extra load from the retiming flip-flop's
+master while it switched. The retiming input now comes from clk4g0 through
+a small inverter, with dummy gate loads on the matching nodes (offset
+62.58 to 62.60 ps over corners).
+
+4.2 Demultiplexer timing bench too slow
+---------------------------------------
+
+A bench that searched each margin in seven steps with three demultiplexers a
+group took 6.4 minutes for one 4 ns run at tt, about 45 minutes a corner. It
+now runs once a corner with one demultiplexer a group and clock-load
+stand-ins, places the data at the limits of the requirement and reads the
+margins from edge times (about 2 minutes a corner).

@@ -31,8 +31,8 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - CTLE budgeted at the settled outer levels (input VDS at least 60 mV,
        tail at least 80 mV, output common mode at least 0.47 V at ss). The
        model takes the transfer of CTLE and gain stage together.
-     - ``frontend`` deck: ``frontend_rlm`` and ``ctle_vds_in_min_mv`` at
-       every corner.
+     - ``frontend`` deck at every corner, in sign-off as the project's rows
+       ``frontend_rlm``, ``ctle_vds_in`` and ``ctle_vds_tail``.
    * - R2
      - DC coupled, the gain stage's input sits at the CTLE's output common
        mode, which starves its PMOS half and breaks the linear-region tails.
@@ -48,7 +48,8 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - ``clk4g180`` is ``clk4g0`` retimed on the buffered clk180. The order
        is stated: the clk180 slicers' k-th symbol follows the clk0 slicers'
        k-th.
-     - ``benches/demux_timing.sp`` (``make demux-bench``) at every corner;
+     - ``benches/demux_timing.sp`` at every corner, in sign-off as the
+       project's rows ``demux_order``, ``demux_setup`` and ``demux_hold``;
        the lane's bit comparison in that order.
    * - R4
      - The threshold per code follows the common modes of the slicer's two
@@ -67,7 +68,8 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - risks PRBS errors at ss_cold
      - The slicer is specified at thresholds 0, +-200 and +-300 mV,
        resolving 2 mV within 50 ps at ss_cold.
-     - ``benches/slicer.sp`` (``make slicer-bench``) at every corner.
+     - ``benches/slicer.sp`` at every corner, in sign-off as the project's
+       rows ``slicer_resolution_*``.
    * - R6
      - Offset calibration trims only the slicer, so the front end's offset
        makes the middle slicers err and lock times out.
@@ -82,8 +84,10 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - risks PRBS errors at ff_cold
      - Threshold 8-bit signed covering at least +-320 mV at every corner. A
        run that touches an end code is a failure.
-     - ``benches/slicer_dac.sp`` prints the range at every corner. The logic
-       bench case with a threshold beyond the range is not yet built.
+     - ``benches/slicer_dac.sp`` at every corner, in sign-off as the
+       project's rows ``threshold_range_top`` and ``threshold_range_bottom``.
+       The logic bench case with a threshold beyond the range is not yet
+       built.
    * - R8
      - A lock that times out prints a passing training time, so the 20 us row
        passes on a failed training.
@@ -147,8 +151,8 @@ their status.
      - The threshold step was widened to 3.35 to 3.70 mV over corners, so
        the 8-bit code covers at least +-425 mV at every corner. The trim
        keeps its 3 mV step.
-     - ``benches/slicer_dac.sp`` at every corner, in sign-off as goals on
-       ``thr_max_mv`` and ``thr_min_mv``. The training cases with a
+     - ``benches/slicer_dac.sp`` at every corner, in sign-off as the
+       project's rows ``threshold_range_top`` and ``threshold_range_bottom``. The training cases with a
        +-75 mV offset on each corner's model are not yet built.
    * - S2
      - The gain stage's coupling capacitors make a long run of one outer
@@ -164,6 +168,8 @@ their status.
        pads rise, and the CTLE's input pair loses VDS on the outer levels.
      - The bench driver has its own supply (``vdd_far``). The CTLE keeps
        73 mV of input-pair VDS at ss_cold with the far end at 0.735 V.
-     - ``frontend`` deck: ``ctle_vds_in_far_high_mv``, held at 60 mV by a
-       goal. The slow-corner lane and model with unequal supplies are not
-       yet run.
+     - ``frontend`` deck: ``ctle_vds_in_far_high_mv``, held at 60 mV by
+       the project's row ``ctle_vds_far_high``. The ss_cold lane with the
+       far end at 0.735 V (``make lane CORNER=ss_cold VDD_FAR=0.735``) gave
+       no error in 127 symbols and a 112.1 mV smallest eye. The ss_hot lane
+       and the model case with unequal supplies are not yet run.
