@@ -90,7 +90,6 @@ class Bench:
         self.vdd_far = vdd_far if vdd_far is not None else self.setup.vdd
         self.levels = prbs.pam4_levels(SYMBOLS, SEED)
         self.figures = {}
-        self.corner = self.setup.corner
 
     # deck around a body, with the cells of this bench
     def deck(self, body, title):
@@ -206,14 +205,13 @@ class Bench:
         insertion = _paired_delay(source[4:], buffered)
         insertion180 = _paired_delay(source180[4:], buffered180)
         # decision of each cycle, read just before the next edge
-        decisions = []
+        after = []
         for cycle, offset in enumerate(offsets):
             edge_time = first + (cycle + 3) * CLOCK_PERIOD
             pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
             value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
             sign = 1 if cycle % 2 == 0 else -1
-            decisions.append((value == (sign > 0), pin - edge_time))
-        after = [flag for flag, _ in decisions]
+            after.append(value == (sign > 0))
         if not after[0] or after[-1]:
             raise measure.MeasurementError("aperture lies outside the swept offsets")
         flip = after.index(False)
@@ -230,7 +228,7 @@ class Bench:
         })
 
     def threshold_map(self):
-        """Input-referred thresholds of the trained codes, on DAC and slicer together."""
+        """Codes at the measured eye centres, checked on the DAC and slicer together."""
         targets = self.thresholds
         # the DAC's ladders run from vdd, so its step follows the supply
         lsb = NOMINAL_LSB * self.setup.vdd / 0.7
@@ -245,7 +243,6 @@ class Bench:
         else:
             measured = self._ramp_thresholds(codes, targets, "map2")
         self.codes = codes
-        self.code_thresholds = measured
         for eye, (code, value) in enumerate(zip(codes, measured)):
             self.figures[f"code{eye}"] = code
             self.figures[f"code{eye}_threshold_mv"] = value * 1e3

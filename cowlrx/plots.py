@@ -62,7 +62,7 @@ def lane_eye(folder, path):
                      linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV, differential)")
-    axes.set_title(f"Slicer-input eye, lane run at {figures.get('corner', 'tt')}, "
+    axes.set_title(f"Slicer-input eye, lane run {folder.name}, "
                    f"{int(figures['symbols_checked'])} symbols")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")

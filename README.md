@@ -23,28 +23,51 @@ own bench models.
 
 ## Results
 
-The table gives each row of the specification with its figure. Lane and
-block figures are from the schematic (transistors, no layout), simulated by
-`python -m cowlrx.lane --corner CORNER` and the sign-off decks at the commit
-that added this table; the lane figures are of one run of 127 compared
-symbols (254 bits) a corner, which proves no error rate. Rows marked pending
-are listed in `signoff/pending` with their reasons.
+Table 1 gives each row of the specification at each corner. Every figure is
+from the schematic (transistors, no layout) and was made by the CI sign-off
+run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 39ba2f9 on 8 cores.
+The lane figures come from one PRBS7 run of 127 compared symbols (254 bits)
+a corner, which proves no error rate, and its codes come from the measured
+levels of the same corner's block runs with trims at zero, not from trained
+logic. Rows that are not yet measured are listed in `signoff/pending` with
+their reasons.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source | Status |
-|---|---|---|---|---|---|---|---|
-| PRBS7 symbol errors, 127 symbols | 0 | 0 | 0 | 0 | 0 | schematic, lane run | met, on codes from measured levels, not yet trained |
-| Smallest eye at the slicer inputs (mV) | >= 30 at ss | 121.8 | 112.7 | 123.6 | 138.9 | schematic, lane run | met |
-| Energy per bit (pJ/bit), stretch | <= 0.6 at tt | 0.209 | 0.183 | 0.174 | 0.243 | schematic, lane run | met |
-| CTLE boost at 8 GHz over DC (dB) | >= 6 at ss | 7.93 | 7.42 | 8.58 | 7.75 | schematic, `benches/frontend.sp` | met |
-| Input return loss to 8 GHz (dB) | >= 10 | 13.96 | 12.35 | 12.29 | 14.66 | schematic, `benches/frontend.sp` | met |
-| Slicer offset after trim (mV) | <= 8 | | | | | | pending, mismatch bench not built |
-| Training time (us) | <= 20 | | | | | | pending, model and logic not built |
-| Model eye width, 8 dB and 10 dB (UI) | >= 0.25 at ss | | | | | | pending, model not built |
-| Model against transistors (%) | <= 20 | | | | | | pending, model not built |
-| Logic bench, reset, slack, routing | | | | | | | pending, logic not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 symbol errors, 127 symbols (lane) | 0 | 0 | 0 | 0 | 0 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 121.8 | 112.7 | 123.6 | 138.9 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.209 | 0.183 | 0.174 | 0.243 | met |
+| CTLE boost at 8 GHz over DC, dB (frontend) | >= 6 at ss | 7.93 | 7.42 | 8.58 | 7.75 | met |
+| Input return loss to 8 GHz, pad included, dB (frontend) | >= 10 | 13.96 | 12.35 | 12.29 | 14.66 | met |
+| Slicer offset after trim, mV | <= 8 | | | | | not measured, mismatch bench not built |
+| Slicer offset before trim, mV, stretch | reported | | | | | not measured, mismatch bench not built |
+| Training time, us (model) | <= 20 | | | | | not measured, model and logic not built |
+| Eye width, UI (model), 8 dB and 10 dB channel | >= 0.25 at ss | | | | | not measured, model not built |
+| Model eye height against transistors, % | <= 20 | | | | | not measured, model not built |
+| Logic bench, reset unknowns, slack, routing | | | | | | not measured, logic not built |
 
-The lane also prints the figures that set it up, from block runs at the same
-corner. Table 2 gives them.
+The tt and ff_cold eye heights and the energy at the other corners are
+printed by the same lane runs, outside their rows' corners.
+
+Table 2 gives the project's own rows, which hold the fixes of the design
+review (`doc/design_review.rst`), from the same run.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| CTLE input-pair VDS on the outer levels, mV | >= 60 | 89.3 | 96.3 | 89.5 | 88.9 |
+| CTLE tail VDS on the outer levels, mV | >= 80 | 192.3 | 141.6 | 111.9 | 250.6 |
+| CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 80.9 | 81.9 | 73.2 | 88.9 |
+| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.932 | 0.908 | 0.944 | 0.954 |
+| Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 27.4 | 36.7 | 31.7 | 21.0 |
+| Threshold at codes +127 and -128, mV | beyond +-420 | 447.9, -451.4 | 425.3, -428.8 | 425.6, -428.9 | 470.4, -474.0 |
+| Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
+| DAC settling to half a step, ns | <= 30 | 20.1 | 25.3 | 25.3 | 15.4 |
+| Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
+| Demultiplexer setup margin, both groups, ps | >= 15 | 40.4 | 48.6 | 43.3 | 34.9 |
+| Demultiplexer hold margin, both groups, ps | >= 10 | 49.0 | 40.8 | 45.7 | 54.6 |
+
+The lane sets itself up from block runs at the same corner. Table 3 gives
+those figures, printed by the lane runs above.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -53,6 +76,10 @@ corner. Table 2 gives them.
 | Slicer clock-to-aperture delay (ps) | 3.45 | 4.56 | 4.63 | 2.92 |
 | Threshold codes lower, middle, upper | -67, -1, 67 | -74, -1, 74 | -95, -1, 95 | -54, 0, 56 |
 | Level means at the slicer inputs (mV) | -338, -131, 126, 342 | -346, -143, 136, 351 | -444, -179, 167, 452 | -298, -110, 107, 300 |
+
+With the far end at 0.735 V and the receiver at ss_cold, the lane
+(`make lane CORNER=ss_cold VDD_FAR=0.735`) gave no error in 127 symbols and a
+112.1 mV smallest eye.
 
 ## Commands
 
@@ -79,7 +106,8 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A CI run (`.ci/run`) took 0 minutes on 8 cores.
+A whole CI run (`.ci/run` on a fresh clone, commit 39ba2f9) took 19.4 minutes
+on this machine's 8 cores.
 
 ## Layout of the repository
 
