@@ -104,8 +104,18 @@ class Bench:
         return (f"{title}\n.include \"{self.setup.header}\"\n{cells}{text}\n"
                 f".param vdd_far={self.vdd_far}\n{body}\n.end\n")
 
-    def run(self, name, body, title):
-        return spice.run_ngspice(self.deck(body, title), self.folder / name, name)
+    def transient(self, name, lines, stop, probes, title):
+        """Run a transient in its own folder and return the probed waveforms.
+
+        probes maps each waveform's name to the ngspice vector that it reads.
+        """
+        vectors = " ".join(probes.values())
+        body = "\n".join([*lines,
+                          f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
+                          ".control", "run", f"linearize {vectors}",
+                          f"wrdata {name}.txt {vectors}", ".endc"])
+        spice.run_ngspice(self.deck(body, title), self.folder / name, name)
+        return measure.read_wrdata(self.folder / name / f"{name}.txt", list(probes))
 
     # -----------------------------------------------------------------------
     # Block runs
@@ -118,7 +128,7 @@ class Bench:
         loads = [f"Xsl{index} slice_p slice_n cm cm lo q{index} qb{index} vdd 0 slicer"
                  for index in range(6)]
         stop = START + SYMBOLS * UI + 0.3e-9
-        body = "\n".join([
+        lines = [
             supplies(),
             driver.netlist(self.levels, START),
             "Xdrv     dp dn vdd_far  far_end_driver",
@@ -127,16 +137,10 @@ class Bench:
             "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
             "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
             *loads,
-            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-            ".control",
-            "run",
-            "linearize v(slice_p) v(slice_n) v(cm)",
-            "wrdata frontend.txt v(slice_p) v(slice_n) v(cm)",
-            ".endc",
-        ])
-        self.run("frontend", body, "frontend block run")
-        waves = measure.read_wrdata(self.folder / "frontend" / "frontend.txt",
-                                    ["slice_p", "slice_n", "cm"])
+        ]
+        waves = self.transient("frontend", lines, stop,
+                               {name: f"v({name})" for name in ("slice_p", "slice_n", "cm")},
+                               "frontend block run")
         signal = waves["slice_p"] - waves["slice_n"]
         delay, best, _, _ = measure.eye_centre_delay(
             waves["time"], signal, self.levels, START, UI, FILL, CHECKED)
@@ -177,7 +181,7 @@ class Bench:
             loads.append(f"Xsl{index} {inputs} cmin cmin {clock} q{index} qb{index} "
                          f"vdd 0 slicer")
         stop = first + (cycles + 4) * CLOCK_PERIOD
-        body = "\n".join([
+        lines = [
             supplies(),
             clock_sources(first),
             f"Vcm      cmin  0  {self.input_cm:.4f}",
@@ -186,16 +190,11 @@ class Bench:
             "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
             "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
             *loads,
-            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-            ".control",
-            "run",
-            "linearize v(clk0) v(clk0b) v(q0) v(clk180) v(clk180b)",
-            "wrdata clocks.txt v(clk0) v(clk0b) v(q0) v(clk180) v(clk180b)",
-            ".endc",
-        ])
-        self.run("clocks", body, "clock buffer and aperture block run")
-        waves = measure.read_wrdata(self.folder / "clocks" / "clocks.txt",
-                                    ["clk0", "clk0b", "q0", "clk180", "clk180b"])
+        ]
+        waves = self.transient("clocks", lines, stop,
+                               {name: f"v({name})" for name in
+                                ("clk0", "clk0b", "q0", "clk180", "clk180b")},
+                               "clock buffer and aperture block run")
         time = waves["time"]
         half = self.setup.vdd / 2
         source = measure.crossings(time, waves["clk0"], half)
@@ -266,11 +265,9 @@ class Bench:
                 f"Xsl{index} in{index}p in{index}n rp{index} rn{index} clk0b q{index} qb{index} "
                 f"vdd 0 slicer",
             ]
-        lines += [f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p", ".control", "run",
-                  "linearize v(clk0b) v(q0) v(q1) v(q2)",
-                  "wrdata map.txt v(clk0b) v(q0) v(q1) v(q2)", ".endc"]
-        self.run(name, "\n".join(lines), "threshold map block run")
-        waves = measure.read_wrdata(self.folder / name / "map.txt", ["clk0b", "q0", "q1", "q2"])
+        waves = self.transient(name, lines, stop,
+                               {probe: f"v({probe})" for probe in ("clk0b", "q0", "q1", "q2")},
+                               "threshold map block run")
         time = waves["time"]
         half = self.setup.vdd / 2
         edges = measure.crossings(time, waves["clk0b"], half)
@@ -301,11 +298,14 @@ class Bench:
         data_ports = [f"d{bit}" for bit in range(23, -1, -1)]
         first_edge = START + self.eye_delay - self.aperture - self.insertion
         stop = START + SYMBOLS * UI + 1.0e-9
-        save = ["v(clk2g)", "v(xslice.slice_p)", "v(xslice.slice_n)", "v(xslice.clk0b)",
-                "v(xslice.clk180b)"] + [f"v(d{bit})" for bit in range(24)] + ["i(vdd)"]
+        probes = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
+                  "slice_n": "v(xslice.slice_n)", "clk0b": "v(xslice.clk0b)",
+                  "clk180b": "v(xslice.clk180b)"}
+        probes.update({f"d{bit}": f"v(d{bit})" for bit in range(24)})
+        probes["supply"] = "i(vdd)"
         # ngspice puts braces round a node named as a parameter on an
         # instance line of a hundred nodes or more, so the supply is renamed
-        body = "\n".join([
+        lines = [
             supplies("vdd_slice"),
             driver.netlist(self.levels, START),
             clock_sources(first_edge),
@@ -322,17 +322,8 @@ class Bench:
             *[f"Cload{bit} d{bit} 0 0.5f" for bit in range(24)],
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
-            f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-            ".control",
-            "run",
-            "linearize " + " ".join(save),
-            "wrdata lane.txt " + " ".join(save),
-            ".endc",
-        ])
-        self.run("lane", body, "whole lane PRBS7 run")
-        names = ["clk2g", "slice_p", "slice_n", "clk0b", "clk180b"] + \
-            [f"d{bit}" for bit in range(24)] + ["supply"]
-        waves = measure.read_wrdata(self.folder / "lane" / "lane.txt", names)
+        ]
+        waves = self.transient("lane", lines, stop, probes, "whole lane PRBS7 run")
         self.evaluate(waves)
 
     def evaluate(self, waves):

@@ -12,26 +12,50 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cowlrx import channel, lane, measure
+from cowlrx import channel, lane, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LANE_NAMES = ["clk2g", "slice_p", "slice_n", "clk0b", "clk180b"] + \
     [f"d{bit}" for bit in range(24)] + ["supply"]
 
 
-def channel_loss(path):
-    freq = np.linspace(10e6, 20e9, 400)
+def simulated_s21(name, folder):
+    """Differential S21 of a generated channel from an ngspice .ac run, 50 ohm a side."""
+    deck = f"""{name} loss
+.param cscale=1
+.include {ROOT / 'benches' / (name + '.sp')}
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp inp 50
+Rsn sn inn 50
+Xch inp inn outp outn {name}
+Rlp outp 0 50
+Rln outn 0 50
+.ac lin 400 10meg 20g
+.control
+run
+let s21 = 2 * (v(outp) - v(outn))
+wrdata s21.txt real(s21) imag(s21)
+.endc
+.end
+"""
+    spice.run_ngspice(deck, folder, "s21")
+    data = np.loadtxt(Path(folder) / "s21.txt", ndmin=2)
+    return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+def channel_loss(path, folder):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for name, loss in channel.VARIANTS.items():
+        freq, s21 = simulated_s21(name, Path(folder) / name)
+        axes.plot(freq / 1e9, 20 * np.log10(np.abs(s21)), label=f"{loss:g} dB trace with pads")
         ladder = channel.fitted(loss)
-        axes.plot(freq / 1e9, 20 * np.log10(np.abs(channel.s21(ladder, freq))),
-                  label=f"trace, {loss:g} dB")
-        axes.plot(freq / 1e9, 20 * np.log10(np.abs(channel.s21(ladder, freq, pads=True))),
-                  "--", label=f"with 150 fF pads, {loss:g} dB")
+        axes.plot(freq / 1e9, 20 * np.log10(np.abs(channel.s21(ladder, freq))), "--",
+                  label=f"{loss:g} dB trace alone, fitted two-port")
     axes.axvline(8, color="grey", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential S21 (dB)")
-    axes.set_title("Package trace models (cowlrx/channel.py)")
+    axes.set_title("Package trace models, ngspice .ac")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -78,7 +102,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    channel_loss(out / "channel_loss.png")
+    channel_loss(out / "channel_loss.png", ROOT / "build" / "plots")
     if (Path(args.lane) / "figures.json").exists():
         lane_eye(args.lane, out / "eye_tt.png")
     else:

@@ -161,6 +161,14 @@ def figures(log_text):
     return found
 
 
+def required_figures(log_text, source="log"):
+    """Figures of a log that must print at least one."""
+    found = figures(log_text)
+    if not found:
+        raise SimulationError(f"{source} holds no figure")
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run a plain deck at one corner")
     parser.add_argument("command", choices=["run"])
@@ -176,13 +184,9 @@ def main(argv=None):
                                    cells_used(deck.read_text()))
     text = assemble(setup, deck_body(deck), title=Path(deck).read_text().splitlines()[0])
     try:
-        log = run_ngspice(text, folder, deck.stem)
+        found = required_figures(run_ngspice(text, folder, deck.stem), folder / f"{deck.stem}.log")
     except SimulationError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
-        return 1
-    found = figures(log)
-    if not found:
-        print(f"simulation failed: {folder} log holds no figure", file=sys.stderr)
         return 1
     for name, values in found.items():
         for value in values:

@@ -195,3 +195,15 @@ group took 6.4 minutes for one 4 ns run at tt, about 45 minutes a corner. It
 now runs once a corner with one demultiplexer a group and clock-load
 stand-ins, places the data at the limits of the requirement and reads the
 margins from edge times (about 2 minutes a corner).
+
+5 Lane
+======
+
+5.1 Order of the swap
+---------------------
+
+The lane was first closed on the behavioural stand-ins. The eight transistor
+blocks were then designed against their own block benches and entered the
+lane together rather than one at a time. The first whole transistor lane at
+tt carried 127 symbols without error, so there is no record of a swap that
+broke it. A lane that mixes stand-ins and transistor blocks is not built.

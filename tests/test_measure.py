@@ -32,8 +32,9 @@ def test_figures_keep_every_value():
     assert found["ctle_boost_db"] == [7.25, 6.5]
 
 
-def test_empty_log_gives_no_figure():
-    assert spice.figures("") == {}
+def test_empty_log_fails():
+    with pytest.raises(spice.SimulationError, match="no figure"):
+        spice.required_figures((CASES / "empty.txt").read_text())
 
 
 @pytest.mark.parametrize("case", ["empty.txt", "truncated.txt", "garbled.txt", "missing.txt"])
