@@ -30,7 +30,13 @@ BIT_RATE = 2 / UI
 MAX_STEP = 2e-12
 NOMINAL_LSB = 3.5e-3
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-TOP_NETS = ["rx_slice"]
+
+# waveforms of the lane run, by name, and the vectors that they read
+LANE_PROBES = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
+               "slice_n": "v(xslice.slice_n)", "clk0b": "v(xslice.clk0b)",
+               "clk180b": "v(xslice.clk180b)",
+               **{f"d{bit}": f"v(d{bit})" for bit in range(24)},
+               "supply": "i(vdd)"}
 
 
 # ---------------------------------------------------------------------------
@@ -181,12 +187,13 @@ class Bench:
             loads.append(f"Xsl{index} {inputs} cmin cmin {clock} q{index} qb{index} "
                          f"vdd 0 slicer")
         stop = first + (cycles + 4) * CLOCK_PERIOD
+        step = ", ".join(point.replace(" ", ", ") for point in points)
         lines = [
             supplies(),
             clock_sources(first),
             f"Vcm      cmin  0  {self.input_cm:.4f}",
-            f"Bstep    inp   cmin  V = 0.5 * pwl(time, {', '.join(p.replace(' ', ', ') for p in points)})",
-            f"Bstepn   inn   cmin  V = -0.5 * pwl(time, {', '.join(p.replace(' ', ', ') for p in points)})",
+            f"Bstep    inp   cmin  V = 0.5 * pwl(time, {step})",
+            f"Bstepn   inn   cmin  V = -0.5 * pwl(time, {step})",
             "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
             "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
             *loads,
@@ -298,11 +305,6 @@ class Bench:
         data_ports = [f"d{bit}" for bit in range(23, -1, -1)]
         first_edge = START + self.eye_delay - self.aperture - self.insertion
         stop = START + SYMBOLS * UI + 1.0e-9
-        probes = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
-                  "slice_n": "v(xslice.slice_n)", "clk0b": "v(xslice.clk0b)",
-                  "clk180b": "v(xslice.clk180b)"}
-        probes.update({f"d{bit}": f"v(d{bit})" for bit in range(24)})
-        probes["supply"] = "i(vdd)"
         # ngspice puts braces round a node named as a parameter on an
         # instance line of a hundred nodes or more, so the supply is renamed
         lines = [
@@ -323,7 +325,7 @@ class Bench:
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
         ]
-        waves = self.transient("lane", lines, stop, probes, "whole lane PRBS7 run")
+        waves = self.transient("lane", lines, stop, LANE_PROBES, "whole lane PRBS7 run")
         self.evaluate(waves)
 
     def evaluate(self, waves):
@@ -331,8 +333,8 @@ class Bench:
         half = self.setup.vdd / 2
         captures = measure.crossings(time, waves["clk2g"], half)
         captures = captures[captures > RESET_RELEASE + 0.5e-9]
-        words = np.array([[measure.sample(time, waves[f"d{bit}"], [instant])[0] > half
-                           for bit in range(24)] for instant in captures], dtype=int)
+        words = np.column_stack([measure.sample(time, waves[f"d{bit}"], captures) > half
+                                 for bit in range(24)]).astype(int)
         received = measure.words_to_levels(words)
         errors, checked, lag = measure.compare(received, self.levels, FILL, CHECKED)
 
@@ -359,7 +361,7 @@ class Bench:
 
 
 def _paired_delay(sources, outputs):
-    """Mean delay from each source edge to the next output edge."""
+    """Median delay from each source edge to the next output edge."""
     delays = []
     for edge in sources:
         later = outputs[outputs > edge]

@@ -15,8 +15,6 @@ import numpy as np
 from cowlrx import channel, lane, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-LANE_NAMES = ["clk2g", "slice_p", "slice_n", "clk0b", "clk180b"] + \
-    [f"d{bit}" for bit in range(24)] + ["supply"]
 
 
 def simulated_s21(name, folder):
@@ -66,7 +64,7 @@ def channel_loss(path, folder):
 def lane_eye(folder, path):
     folder = Path(folder)
     figures = json.loads((folder / "figures.json").read_text())
-    waves = measure.read_wrdata(folder / "lane" / "lane.txt", LANE_NAMES)
+    waves = measure.read_wrdata(folder / "lane" / "lane.txt", list(lane.LANE_PROBES))
     time = waves["time"]
     signal = (waves["slice_p"] - waves["slice_n"]) * 1e3
     start = lane.START + lane.FILL * lane.UI
