@@ -6,6 +6,16 @@
 Design notes
 ============
 
+Every figure below is from the schematic (transistors, no layout), simulated
+with ``python -m cowlrx.spice run`` on the block bench of its section:
+``benches/ctle.sp``, ``benches/gain_stage.sp`` and ``benches/frontend.sp``
+for the front end, ``benches/slicer.sp`` and ``benches/slicer_dac.sp`` for
+the slicer and DAC, ``benches/clock_buffer.sp`` and
+``benches/demux_timing.sp`` for the clocking, and the lane bench
+(``python -m cowlrx.lane``) for the benches and lane sections. Figures of
+designs that were replaced come from the runs of those designs and were not
+rerun.
+
 1 Front end
 ===========
 

@@ -133,7 +133,8 @@ failing case, its severity, the fix and the run that covers it. A run marked
 
 A second reading of the plan and the requirements raised three more cases.
 Each was checked by the shortest run that shows it. Table 2 gives them with
-their status.
+their status. Its figures are from the schematic, from the CI sign-off run
+named in the README and from the lane run named in the table.
 
 .. list-table:: Table 2. Cases of the second review
    :header-rows: 1

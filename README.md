@@ -26,7 +26,7 @@ own bench models.
 Table 1 gives each row of the specification at each corner. Every figure is
 from the schematic (transistors, no layout) and was made by the CI sign-off
 run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 39ba2f9 on 8 cores,
-and the CI run of commit de5d908 gave the same figures.
+and the CI runs of commits de5d908 and 23e73d2 gave the same figures.
 The lane figures come from one PRBS7 run of 127 compared symbols (254 bits)
 a corner, which proves no error rate, and its codes come from the measured
 levels of the same corner's block runs with trims at zero, not from trained
@@ -107,8 +107,8 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit de5d908)
-took 21.9 minutes on this machine's 8 cores and ended SIGNOFF OPEN. Each of
+A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit 23e73d2)
+took 19.3 minutes on this machine's 8 cores and ended SIGNOFF OPEN. Each of
 the four lane runs takes about 20 minutes of one core. The run was not timed
 on 2 cores and is estimated at about an hour there.
 
