@@ -1,0 +1,263 @@
+# ---------------------------------------------------------------------------
+# logic_sim.py    Verilator build and scenario runs of the training logic
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+BENCH = ROOT / "tb"
+BUILD_DIR = ROOT / "build" / "logic"
+SOURCES = ["rx_deser.sv", "offset_cal.sv", "thr_adapt.sv", "prbs7_check.sv",
+           "train_seq.sv", "rx_regs.sv", "rx_logic.sv"]
+TOPS = ("rx_logic", "offset_cal")
+TEST_MODULE = "test_rx_logic"
+BUILD_JOBS = 2
+
+SLICERS = 6
+THRESHOLD_CODES = 256
+TRIM_CODES = 64
+SCENARIO_KEYS = ("name", "period", "levels", "symbols_mv", "thr_map_mv", "trim_map_mv",
+                 "slicer_offset_mv", "frontend_offset_mv", "noise_rms_mv", "settle_ns",
+                 "seed", "max_cycles", "check_cycles")
+
+
+class LogicSimError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Scenarios
+# ---------------------------------------------------------------------------
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LogicSimError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LogicSimError(f"{where}: {value!r} is not finite")
+    return float(value)
+
+
+def _table(value, rows, columns, where):
+    if not isinstance(value, list) or len(value) != rows:
+        raise LogicSimError(f"{where}: expected {rows} rows")
+    table = []
+    for row_index, row in enumerate(value):
+        if not isinstance(row, list) or len(row) != columns:
+            raise LogicSimError(f"{where}[{row_index}]: expected {columns} values")
+        table.append([_number(item, f"{where}[{row_index}]") for item in row])
+    return table
+
+
+def check_scenario(scenario):
+    """The scenario with every field checked; any fault raises."""
+    if not isinstance(scenario, dict):
+        raise LogicSimError("scenario is not an object")
+    missing = sorted(set(SCENARIO_KEYS) - set(scenario))
+    if missing:
+        raise LogicSimError(f"scenario lacks {', '.join(missing)}")
+    unknown = sorted(set(scenario) - set(SCENARIO_KEYS))
+    if unknown:
+        raise LogicSimError(f"scenario has unknown keys {', '.join(unknown)}")
+
+    checked = {"name": scenario["name"]}
+    if not isinstance(checked["name"], str) or not checked["name"]:
+        raise LogicSimError("name must be a non-empty string")
+
+    for key in ("period", "seed", "max_cycles", "check_cycles"):
+        value = scenario[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise LogicSimError(f"{key}: {value!r} is not a count")
+        checked[key] = value
+    if checked["period"] < 1 or checked["max_cycles"] < 1:
+        raise LogicSimError("period and max_cycles must be positive")
+
+    period = checked["period"]
+    levels = scenario["levels"]
+    if not isinstance(levels, list) or len(levels) != period:
+        raise LogicSimError(f"levels: expected {period} values")
+    if any(isinstance(level, bool) or level not in (0, 1, 2, 3) for level in levels):
+        raise LogicSimError("levels must be integers 0 to 3")
+    checked["levels"] = list(levels)
+
+    checked["symbols_mv"] = _table(scenario["symbols_mv"], 2, period, "symbols_mv")
+    checked["thr_map_mv"] = _table(scenario["thr_map_mv"], SLICERS, THRESHOLD_CODES,
+                                   "thr_map_mv")
+    checked["trim_map_mv"] = _table(scenario["trim_map_mv"], SLICERS, TRIM_CODES,
+                                    "trim_map_mv")
+    checked["slicer_offset_mv"] = _table([scenario["slicer_offset_mv"]], 1, SLICERS,
+                                         "slicer_offset_mv")[0]
+
+    for key in ("frontend_offset_mv", "noise_rms_mv", "settle_ns"):
+        checked[key] = _number(scenario[key], key)
+    if checked["noise_rms_mv"] < 0 or checked["settle_ns"] < 0:
+        raise LogicSimError("noise_rms_mv and settle_ns must not be negative")
+    return checked
+
+
+def load_scenario(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LogicSimError(f"cannot read scenario {path}: {error}") from error
+    try:
+        scenario = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise LogicSimError(f"scenario {path} is not JSON: {error}") from error
+    return check_scenario(scenario)
+
+
+# ---------------------------------------------------------------------------
+# Build and run
+# ---------------------------------------------------------------------------
+
+def _runner():
+    from cocotb_tools import runner
+
+    runner.MAX_PARALLEL_BUILD_JOBS = BUILD_JOBS
+    return runner.get_runner("verilator")
+
+
+def executable(build_dir, top):
+    return Path(build_dir) / top / top
+
+
+def build(build_dir=BUILD_DIR):
+    """Both simulators, each in its own folder; returns the seconds taken."""
+    build_dir = Path(build_dir).resolve()
+    started = time.monotonic()
+    for top in TOPS:
+        folder = build_dir / top
+        folder.mkdir(parents=True, exist_ok=True)
+        runner = _runner()
+        try:
+            runner.build(sources=[RTL / name for name in SOURCES], hdl_toplevel=top,
+                         build_dir=folder, always=True, timescale=("1ps", "1ps"),
+                         log_file=folder / "build.log")
+        except (RuntimeError, SystemExit) as error:
+            raise LogicSimError(f"Verilator build of {top} failed, see "
+                                f"{folder / 'build.log'}") from error
+        if not executable(build_dir, top).exists():
+            raise LogicSimError(f"Verilator build of {top} left no simulator")
+    return time.monotonic() - started
+
+
+def is_current(build_dir=BUILD_DIR):
+    """True when both simulators exist and are newer than every RTL source."""
+    newest = max((RTL / name).stat().st_mtime for name in SOURCES)
+    return all(executable(build_dir, top).exists()
+               and executable(build_dir, top).stat().st_mtime > newest for top in TOPS)
+
+
+def run(scenario_path, result_path, work_dir, top="rx_logic", build_dir=BUILD_DIR):
+    """One scenario on a built simulator; returns the result the bench wrote."""
+    if top not in TOPS:
+        raise LogicSimError(f"unknown top {top}")
+    if not executable(build_dir, top).exists():
+        raise LogicSimError(f"no {top} simulator in {build_dir}; run the build first")
+    load_scenario(scenario_path)
+
+    work_dir = Path(work_dir).resolve()
+    work_dir.mkdir(parents=True, exist_ok=True)
+    result_path = Path(result_path).resolve()
+    result_path.unlink(missing_ok=True)
+    results_xml = work_dir / "results.xml"
+
+    # The simulator takes its PYTHONPATH from this process's sys.path.
+    for folder in (str(ROOT), str(BENCH)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+
+    runner = _runner()
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=top, hdl_toplevel_lang="verilog",
+                    build_dir=Path(build_dir).resolve() / top, test_dir=work_dir,
+                    results_xml=str(results_xml), log_file=work_dir / "sim.log",
+                    plusargs=[f"+scenario={Path(scenario_path).resolve()}",
+                              f"+result={result_path}"])
+    except (RuntimeError, SystemExit) as error:
+        raise LogicSimError(f"simulation failed, see {work_dir / 'sim.log'}") from error
+
+    from cocotb_tools.runner import get_results
+    try:
+        tests, failures = get_results(results_xml)
+    except RuntimeError as error:
+        raise LogicSimError(f"no test results in {results_xml}") from error
+    if tests != 1 or failures:
+        raise LogicSimError(f"bench failed ({failures} of {tests}), see {work_dir / 'sim.log'}")
+    if not result_path.exists():
+        raise LogicSimError(f"bench wrote no result to {result_path}")
+    return json.loads(result_path.read_text())
+
+
+# ---------------------------------------------------------------------------
+# Lint
+# ---------------------------------------------------------------------------
+
+def lint():
+    """Verilator -Wall on both tops and a Yosys elaboration with no latch."""
+    sources = [str(RTL / name) for name in SOURCES]
+    for tool in ("verilator", "yosys"):
+        if shutil.which(tool) is None:
+            raise LogicSimError(f"{tool} is not on PATH")
+    for top in TOPS:
+        verilator = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top]
+                                   + sources, capture_output=True, text=True)
+        if verilator.returncode != 0 or "%Warning" in verilator.stderr:
+            raise LogicSimError(f"Verilator lint of {top}:\n{verilator.stderr}")
+
+    script = (f"read_slang --top rx_logic {' '.join(sources)}; proc; check -assert; "
+              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$sr")
+    yosys = subprocess.run(["yosys", "-q", "-p", script],
+                           capture_output=True, text=True)
+    if yosys.returncode != 0:
+        raise LogicSimError(f"Yosys check failed:\n{yosys.stdout}{yosys.stderr}")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m cowlrx.logic_sim")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_command = commands.add_parser("build")
+    build_command.add_argument("--build-dir", default=str(BUILD_DIR))
+    commands.add_parser("lint")
+    run_command = commands.add_parser("run")
+    run_command.add_argument("scenario")
+    run_command.add_argument("result")
+    run_command.add_argument("--work-dir", required=True)
+    run_command.add_argument("--top", default="rx_logic", choices=TOPS)
+    run_command.add_argument("--build-dir", default=str(BUILD_DIR))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "build":
+            seconds = build(args.build_dir)
+            print(f"build_seconds {seconds:.1f}")
+        elif args.command == "lint":
+            lint()
+            print("lint clean")
+        else:
+            started = time.monotonic()
+            result = run(args.scenario, args.result, args.work_dir, args.top, args.build_dir)
+            summary = {key: result[key] for key in ("done", "fail", "fail_step", "fail_code",
+                                                    "fail_slicer", "training_cycles")}
+            print(json.dumps(summary))
+            print(f"run_seconds {time.monotonic() - started:.1f}")
+    except LogicSimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

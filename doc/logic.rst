@@ -1,0 +1,503 @@
+.. ---------------------------------------------------------------------------
+.. logic.rst    training logic of the receiver slice
+.. ---------------------------------------------------------------------------
+
+==============
+Training logic
+==============
+
+1 Design
+========
+
+The training logic takes the 24 slicer decisions of the analog slice on
+clk2g, regroups them on clk1g and trains the six slicer DACs after reset. It
+first trims each slicer's offset with the input shorted, then centres the two
+middle slicers on the PAM4 eye without a reference, locks a PRBS7 checker on
+the middle decisions and finally scans every threshold across its eye against
+the checker's prediction. Once trained it delivers 16 Gray-coded symbols a
+clk1g cycle and counts errors per slicer.
+
+Table 1 lists the modules. Every module is synthesisable SystemVerilog with
+an asynchronous active-low reset on every flop. Only the capture flops of
+``rx_deser`` run on clk2g, and everything else runs on clk1g, whose rising
+edges coincide with every other clk2g rising edge.
+
+.. list-table:: Table 1. Modules
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - ``rx_logic``
+     - Top, wires the blocks below
+   * - ``rx_deser``
+     - Captures ``d`` on clk2g and pairs two captures on clk1g
+   * - ``offset_cal``
+     - Successive-approximation trim of all six slicers in parallel
+   * - ``thr_adapt``
+     - Centring of the middle slicers and eye scans of all six
+   * - ``prbs7_check``
+     - Lock, flywheel prediction and error counts per slicer
+   * - ``train_seq``
+     - Step order, time-outs, failure report and training time
+   * - ``rx_regs``
+     - Register port on clk1g
+
+1.1 Decision format
+-------------------
+
+Bit ``d[4s+k]`` is slicer s's k-th decision in one clk2g cycle. Slicers 0, 1
+and 2 are the lower, middle and upper slicers on the clk0 phase and slicers
+3, 4 and 5 the same on clk180. Symbol j of a clk2g cycle is 2k plus 0 for
+clk0 or 1 for clk180. ``rx_deser`` keeps the earlier clk2g capture in the
+first half of each clk1g word, so ``dec[8s+m]`` is slicer s's m-th decision
+of the 1 ns cycle and belongs to symbol 2m plus the slicer's phase.
+
+A symbol's thermometer triple decodes to Gray bits with the middle decision
+as MSB and lower XOR upper as LSB, so levels 0 to 3 read 00, 01, 11 and 10.
+``word[31:30]`` holds the first symbol in time, and ``word_valid`` rises once
+two clk2g captures have been paired after reset.
+
+1.2 Ports
+---------
+
+Table 2 gives the ports of ``rx_logic``. Codes are two's complement, and a
+higher code raises the slicer's threshold.
+
+.. list-table:: Table 2. Ports of rx_logic
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk2g``
+     - in
+     - 1
+     - 2 GHz decision clock
+   * - ``clk1g``
+     - in
+     - 1
+     - clk2g divided by two, rising edges aligned with clk2g
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, active low. Training starts on release.
+   * - ``d``
+     - in
+     - 24
+     - Slicer decisions, ``d[4s+k]``
+   * - ``reg_addr``
+     - in
+     - 5
+     - Register address
+   * - ``reg_write``
+     - in
+     - 1
+     - Write strobe, sampled on clk1g
+   * - ``reg_wdata``
+     - in
+     - 32
+     - Write data
+   * - ``reg_rdata``
+     - out
+     - 32
+     - Read data, one clk1g cycle after the address
+   * - ``cal``
+     - out
+     - 1
+     - Shorts the slicer inputs during offset calibration
+   * - ``trim``
+     - out
+     - 36
+     - Trim codes, ``trim[6s+5:6s]`` for slicer s, -32 to +31
+   * - ``thr``
+     - out
+     - 48
+     - Threshold codes, ``thr[8s+7:8s]`` for slicer s, -128 to +127
+   * - ``word``
+     - out
+     - 32
+     - 16 Gray-coded symbols, first in time in ``word[31:30]``
+   * - ``word_valid``
+     - out
+     - 1
+     - ``word`` holds decoded decisions
+   * - ``done``
+     - out
+     - 1
+     - Training finished with every step passed
+   * - ``fail``
+     - out
+     - 1
+     - Training stopped on a failure
+   * - ``fail_step``
+     - out
+     - 3
+     - Failing step, Table 6
+   * - ``fail_slicer``
+     - out
+     - 3
+     - Failing slicer, 7 when the failure names none
+
+``offset_cal`` is also built as a top of its own. Table 3 gives its ports.
+
+.. list-table:: Table 3. Ports of offset_cal
+   :header-rows: 1
+   :widths: 18 8 10 64
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk``, ``rst_n``
+     - in
+     - 1
+     - clk1g and the asynchronous reset
+   * - ``start``
+     - in
+     - 1
+     - Starts or restarts a calibration
+   * - ``dec``
+     - in
+     - 48
+     - Decisions, ``dec[8s+m]``
+   * - ``cal``, ``busy``
+     - out
+     - 1
+     - High while the calibration runs
+   * - ``trim``
+     - out
+     - 36
+     - Trim codes
+   * - ``done``, ``fail``
+     - out
+     - 1
+     - Result, held until the next start
+   * - ``fail_slicer``
+     - out
+     - 3
+     - Lowest saturated slicer, 7 on a time-out
+   * - ``fail_code``
+     - out
+     - 4
+     - Failure code, Table 7
+
+2 Training sequence
+===================
+
+``train_seq`` runs the four steps below in order after reset or after a
+restart through the CONTROL register. Each code change is followed by a
+settling count of 36 clk1g cycles before any decision is counted. It covers
+the DAC's 30 ns settling to half a step and the three clk1g cycles of capture
+and compare pipeline.
+
+2.1 Offset calibration
+----------------------
+
+With ``cal`` high and every threshold code at 0, each slicer sees only its
+own offset. The trim code is found by six-step successive approximation on
+all six slicers at once. Each step sets the trial bit, waits out the settling
+count and takes a majority vote over 16 cycles, 128 decisions a slicer. A
+majority of ones means the threshold is still below the shorted input, so the
+bit is kept. The result leaves each slicer's threshold up to one trim step
+below zero. A result at -32 or +31 is saturated and fails the step.
+
+2.2 Centring
+------------
+
+The middle slicers 1 and 4 are centred without a reference. Over exactly 127
+of its own consecutive decisions a middle slicer gives 64 ones whenever it
+decides every symbol right, because its decisions form the PRBS7 sequence
+again. The count falls as the code rises. Two binary searches of eight steps
+each find the lowest code with at most 64 ones and the highest with at least
+64, and the code midway between them is set. Each search step counts 16
+cycles and drops the last decision of the last cycle. A range narrower than
+four codes, or one that touches -128 or +127, fails the step.
+
+2.3 Lock
+--------
+
+``prbs7_check`` takes the middle slicers' merged MSB stream, 16 bits a clk1g
+cycle, which follows x^7 + x^6 + 1 itself. It first checks the stream against
+its own recurrence over a 16-cycle window and accepts the window with at most
+four errors. It then free-runs from the last received bits and must again see
+at most four errors in a second window, after which it is locked and never
+relocks until the next training. While locked it predicts every symbol. The
+LSB of symbol j equals the MSB of symbol j - 63, so a 64-symbol history of
+predicted MSBs gives the full level. Each slicer's decisions are compared
+with the thermometer code of the predicted level.
+
+2.4 Threshold scans
+-------------------
+
+All six slicers are scanned in parallel against the locked checker. A coarse
+pass sets every slicer to codes -128, -120 and so on up to +120 and marks a
+code clean when a slicer makes no error in 16 cycles. Each slicer keeps its
+widest run of clean coarse codes. A fine pass then walks one code at a time
+outward from both ends of that run, at most seven codes a side, and stops a
+slicer at its first error. The slicer is set to the centre of the run. A run
+that touches -128 or +127, or a slicer with no clean coarse code, fails the
+step.
+
+2.5 Time budget
+---------------
+
+Table 4 gives each step's length, its measured length in the nominal
+synthetic case and its time-out. The measured lengths include the cycle that
+hands over between steps. The time-outs are the step budgets, and together
+they stay below the 20 us limit.
+
+.. list-table:: Table 4. Training time in clk1g cycles (1 ns)
+   :header-rows: 1
+   :widths: 22 38 14 12 14
+
+   * - Step
+     - Length
+     - Nominal
+     - Budget
+     - Time-out
+   * - Offset
+     - 6 x (36 + 16 + 1) + 36
+     - 355
+     - 1000
+     - 1000
+   * - Centring
+     - 16 x (36 + 16 + 1) + 37
+     - 886
+     - 1000
+     - 1000
+   * - Lock
+     - 2 windows of 16, more on a failed window
+     - 33
+     - 1000
+     - 1000
+   * - Threshold scans
+     - (32 + up to 14) x (36 + 16 + 1) + 38
+     - 2477
+     - 6000
+     - 6000
+   * - Total
+     -
+     - 3752
+     - 9000
+     - 20000 limit
+
+3 Registers
+===========
+
+Table 5 gives the register map. Each address holds one 32-bit word, unused
+bits read 0 and unused addresses read 0. A write takes effect on the clk1g
+edge that samples ``reg_write``.
+
+.. list-table:: Table 5. Register map
+   :header-rows: 1
+   :widths: 14 18 10 58
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - CONTROL
+     - W
+     - Bit 0 restarts training, bit 1 clears the error counts. Both act once
+       and read 0.
+   * - 0x01
+     - STATUS
+     - R
+     - Table 6
+   * - 0x02
+     - TRAIN_CYCLES
+     - R
+     - clk1g cycles of the last training, counted until done or fail
+   * - 0x03 to 0x08
+     - ERRORS0 to ERRORS5
+     - R
+     - Bits 15:0, decisions of slicer s that disagreed with the prediction
+       since training finished or the last clear, saturating at 65535
+   * - 0x09 to 0x0E
+     - CODES0 to CODES5
+     - R
+     - Bits 7:0 threshold code and bits 13:8 trim code of slicer s
+
+Table 6 gives the fields of STATUS.
+
+.. list-table:: Table 6. STATUS fields
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 0
+     - busy
+     - Training in progress
+   * - 1
+     - done
+     - Every step passed
+   * - 2
+     - fail
+     - A step failed. Training stops until a restart and never reports done.
+   * - 3
+     - locked
+     - The checker is locked
+   * - 6:4
+     - step
+     - 1 offset, 2 centring, 3 lock, 4 threshold scans, 5 done. After a
+       failure it holds the failing step.
+   * - 10:8
+     - fail_step
+     - Failing step, 0 when none
+   * - 15:12
+     - fail_code
+     - Table 7
+   * - 18:16
+     - fail_slicer
+     - Failing slicer, 7 when the failure names none
+
+4 Failures
+==========
+
+Table 7 gives the failure codes by step. A failure names the lowest-numbered
+slicer that shows it, and a time-out names none, so the slicer reads 7.
+
+.. list-table:: Table 7. Failure codes
+   :header-rows: 1
+   :widths: 7 12 18 21 12 30
+
+   * - Code
+     - Name
+     - Offset
+     - Centring
+     - Lock
+     - Threshold scans
+   * - 1
+     - Low end
+     - Trim at -32
+     - Range touches -128
+     - Not used
+     - Widest clean run touches -128
+   * - 2
+     - High end
+     - Trim at +31
+     - Range touches +127
+     - Not used
+     - Widest clean run touches +127
+   * - 3
+     - No range
+     - Not used
+     - No code gives 64 ones, or fewer than four codes do
+     - Not used
+     - No clean coarse code
+   * - 4
+     - Time-out
+     - Over 1000 cycles
+     - Over 1000 cycles
+     - Over 1000 cycles
+     - Over 6000 cycles
+
+5 Parameters
+============
+
+Table 8 gives the parameters and their defaults. ``rx_logic`` uses the
+defaults.
+
+.. list-table:: Table 8. Parameters
+   :header-rows: 1
+   :widths: 16 26 10 48
+
+   * - Module
+     - Parameter
+     - Default
+     - Meaning
+   * - ``offset_cal``
+     - ``SETTLE_CYCLES``
+     - 36
+     - Wait after each trim change
+   * - ``offset_cal``
+     - ``VOTE_CYCLES``
+     - 16
+     - Cycles of each majority vote
+   * - ``offset_cal``
+     - ``TIMEOUT_CYCLES``
+     - 1000
+     - Time-out of the calibration
+   * - ``thr_adapt``
+     - ``SETTLE_CYCLES``
+     - 36
+     - Wait after each threshold change
+   * - ``thr_adapt``
+     - ``SCAN_CYCLES``
+     - 16
+     - Error-free cycles that make a scan code clean
+   * - ``thr_adapt``
+     - ``CENTRE_MIN_CODES``
+     - 4
+     - Narrowest accepted centring range
+   * - ``prbs7_check``
+     - ``LOCK_CYCLES``
+     - 16
+     - Length of each lock window
+   * - ``prbs7_check``
+     - ``LOCK_ERRORS``
+     - 4
+     - Errors accepted in a lock window
+   * - ``train_seq``
+     - ``CENTRE_TIMEOUT_CYCLES``
+     - 1000
+     - Time-out of centring
+   * - ``train_seq``
+     - ``LOCK_TIMEOUT_CYCLES``
+     - 1000
+     - Time-out of lock
+   * - ``train_seq``
+     - ``SCAN_TIMEOUT_CYCLES``
+     - 6000
+     - Time-out of the threshold scans
+
+6 Verification
+==============
+
+``python -m cowlrx.logic_sim build`` builds ``rx_logic`` and ``offset_cal``
+with Verilator through cocotb into ``build/logic``, and
+``python -m cowlrx.logic_sim lint`` runs Verilator's ``-Wall`` lint on both
+tops and a Yosys elaboration through ``read_slang`` that must infer no latch.
+The cocotb bench drives the logic from a scenario file. For every slicer and
+symbol it compares the pattern's voltage plus the front-end offset and
+Gaussian noise with the threshold given by the codes the logic set one
+settling time earlier, 30 ns in the synthetic cases. ``cal`` is delayed the
+same way and shorts the input to 0 mV. After done it checks ``word`` against
+the sent symbols at the best lag and reads the error counts. ``python -m cowlrx.logic_reset`` resets
+``rx_logic`` in Icarus with every data and register input undriven and counts
+the output bits left X or Z.
+
+Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
+-300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
+on the two phases, 3.5 mV a threshold code, 3.0 mV a trim code, slicer
+offsets from -20 to +25 mV and 2 mV rms of noise.
+
+.. list-table:: Table 9. Synthetic cases
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Result
+   * - Nominal
+     - Done in 3752 cycles, thresholds -56, 1, 58 and -58, 0, 58, no word or
+       checker error in 200 cycles
+   * - Front-end offset +75 mV
+     - Done in 3752 cycles, thresholds -35, 22, 79 and -36, 22, 79
+   * - Front-end offset -75 mV
+     - Done in 3593 cycles, thresholds -77, -21, 36 and -79, -22, 36
+   * - Slicer 4 offset 130 mV
+     - Fails at offset, code 1, slicer 4
+   * - Input stuck at 300 mV
+     - Fails at centring, code 3, slicer 1
+   * - Balanced x^7 + x^3 + 1 pattern
+     - Centres, then fails at lock, code 4
+   * - Upper maps at 1.5 mV a code
+     - Fails at the threshold scans, code 2, slicer 2
+   * - Reset with undriven inputs
+     - 0 unknown output bits

@@ -1,0 +1,267 @@
+# ---------------------------------------------------------------------------
+# test_logic.py    training logic on synthetic slicer scenarios
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cowlrx import logic_reset, logic_sim, prbs
+
+sys.path.insert(0, str(logic_sim.BENCH))
+from test_rx_logic import SlicerModel, split_codes, word_errors  # noqa: E402
+
+pytestmark = pytest.mark.logic
+CASES = Path(__file__).parent / "cases"
+
+LEVELS_MV = np.array([-300.0, -100.0, 100.0, 300.0])
+ISI_FRACTION = (0.04, 0.06)                     # previous symbol, per phase group
+THRESHOLD_STEP_MV = 3.5
+TRIM_STEP_MV = 3.0
+SLICER_OFFSET_MV = [12.0, -20.0, 7.0, -15.0, 25.0, -5.0]
+NOISE_RMS_MV = 2.0
+SETTLE_NS = 30.0
+MAX_CYCLES = 12000
+CHECK_CYCLES = 200
+
+STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN = 1, 2, 3, 4
+CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT = 1, 2, 3, 4
+
+
+# ---------------------------------------------------------------------------
+# Scenarios
+# ---------------------------------------------------------------------------
+
+def x7_x3_levels(count):
+    """PAM4 levels from the balanced x^7 + x^3 + 1 sequence, two bits a symbol."""
+    state = 0x7F
+    bits = []
+    for _ in range(2 * count):
+        new = ((state >> 6) ^ (state >> 2)) & 1
+        bits.append(new)
+        state = ((state << 1) | new) & 0x7F
+    return [prbs.GRAY_TO_LEVEL[(bits[2 * k], bits[2 * k + 1])] for k in range(count)]
+
+
+def synthetic_scenario(name, levels=None, frontend_offset_mv=0.0, slicer_offset_mv=None,
+                       upper_step_mv=THRESHOLD_STEP_MV, stuck_mv=None, max_cycles=MAX_CYCLES):
+    levels = list(prbs.pam4_levels(prbs.PERIOD)) if levels is None else levels
+    volts = LEVELS_MV[np.array(levels)]
+    if stuck_mv is None:
+        symbols = [volts + fraction * np.roll(volts, 1) for fraction in ISI_FRACTION]
+    else:
+        symbols = [np.full(len(levels), stuck_mv)] * 2
+    codes = np.arange(-128, 128)
+    thr_map = [THRESHOLD_STEP_MV * codes] * 6
+    for upper in (2, 5):
+        thr_map[upper] = upper_step_mv * codes
+    return {"name": name, "period": len(levels), "levels": [int(level) for level in levels],
+            "symbols_mv": [list(row) for row in symbols],
+            "thr_map_mv": [list(row) for row in thr_map],
+            "trim_map_mv": [list(TRIM_STEP_MV * np.arange(-32, 32))] * 6,
+            "slicer_offset_mv": SLICER_OFFSET_MV if slicer_offset_mv is None
+            else slicer_offset_mv,
+            "frontend_offset_mv": frontend_offset_mv, "noise_rms_mv": NOISE_RMS_MV,
+            "settle_ns": SETTLE_NS, "seed": 11, "max_cycles": max_cycles,
+            "check_cycles": CHECK_CYCLES}
+
+
+SCENARIOS = {
+    "nominal": synthetic_scenario("nominal"),
+    "offset_plus_75": synthetic_scenario("offset_plus_75", frontend_offset_mv=75.0),
+    "offset_minus_75": synthetic_scenario("offset_minus_75", frontend_offset_mv=-75.0),
+    "trim_range": synthetic_scenario(
+        "trim_range", slicer_offset_mv=[12.0, -20.0, 7.0, -15.0, 130.0, -5.0]),
+    "stuck": synthetic_scenario("stuck", stuck_mv=300.0),
+    "x7_x3": synthetic_scenario("x7_x3", levels=x7_x3_levels(prbs.PERIOD)),
+    "threshold_range": synthetic_scenario("threshold_range", upper_step_mv=1.5),
+}
+
+
+@pytest.fixture(scope="module")
+def built():
+    if not logic_sim.is_current():
+        logic_sim.build()
+    return logic_sim.BUILD_DIR
+
+
+def run_scenario(scenario, tmp_path, top="rx_logic"):
+    path = tmp_path / "scenario.json"
+    path.write_text(json.dumps(scenario))
+    return logic_sim.run(path, tmp_path / "result.json", tmp_path / "work", top=top)
+
+
+# ---------------------------------------------------------------------------
+# Training
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, frontend_offset_mv",
+                         [("nominal", 0.0), ("offset_plus_75", 75.0),
+                          ("offset_minus_75", -75.0)])
+def test_trains(built, tmp_path, name, frontend_offset_mv):
+    result = run_scenario(SCENARIOS[name], tmp_path)
+    assert result["done"] and not result["fail"]
+    assert result["training_ns"] < 20000
+    assert result["words_checked"] == CHECK_CYCLES
+    assert result["word_errors"] == 0
+    assert result["checker_errors"] == [0] * 6
+
+    # trims cancel the slicer offsets to a step
+    for s in range(6):
+        residual_mv = TRIM_STEP_MV * result["trim"][s] + SLICER_OFFSET_MV[s]
+        assert abs(residual_mv) <= TRIM_STEP_MV
+
+    # eye centres at -200, 0 and +200 mV plus the front-end offset
+    for s in range(6):
+        centre_mv = (s % 3 - 1) * 200.0 + frontend_offset_mv
+        assert abs(THRESHOLD_STEP_MV * result["thr"][s] - centre_mv) <= 3 * THRESHOLD_STEP_MV
+
+
+def test_trim_range_fails_at_offset(built, tmp_path):
+    result = run_scenario(SCENARIOS["trim_range"], tmp_path)
+    assert result["fail"] and not result["done"]
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (STEP_OFFSET, CODE_LOW_END, 4)
+
+
+def test_stuck_input_fails_at_centring(built, tmp_path):
+    result = run_scenario(SCENARIOS["stuck"], tmp_path)
+    assert result["fail"] and not result["done"]
+    assert result["fail_step"] == STEP_CENTRE
+    assert result["fail_slicer"] == 1
+
+
+def test_other_sequence_fails_at_lock(built, tmp_path):
+    result = run_scenario(SCENARIOS["x7_x3"], tmp_path)
+    assert result["fail"] and not result["done"]
+    assert (result["fail_step"], result["fail_code"]) == (STEP_LOCK, CODE_TIMEOUT)
+
+
+def test_threshold_range_fails_at_scan(built, tmp_path):
+    result = run_scenario(SCENARIOS["threshold_range"], tmp_path)
+    assert result["fail"] and not result["done"]
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (STEP_SCAN, CODE_HIGH_END, 2)
+
+
+def test_offset_cal_alone(built, tmp_path):
+    result = run_scenario(SCENARIOS["nominal"], tmp_path, top="offset_cal")
+    assert result["done"] and not result["fail"]
+    expected = [-round(offset / TRIM_STEP_MV) for offset in SLICER_OFFSET_MV]
+    assert all(abs(code - want) <= 1 for code, want in zip(result["trim"], expected))
+
+
+def test_reset_leaves_no_unknown(tmp_path):
+    assert logic_reset.unknown_bits(tmp_path) == 0
+
+
+def test_rtl_lint_clean():
+    logic_sim.lint()
+
+
+# ---------------------------------------------------------------------------
+# Scenario checks
+# ---------------------------------------------------------------------------
+
+def test_scenario_accepted():
+    checked = logic_sim.check_scenario(SCENARIOS["nominal"])
+    assert checked["period"] == 127
+    assert checked["thr_map_mv"][0][0] == pytest.approx(-448.0)
+
+
+@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "extra"])
+def test_bad_scenario_fails(fault):
+    scenario = dict(SCENARIOS["nominal"])
+    if fault == "missing":
+        del scenario["settle_ns"]
+    elif fault == "short":
+        scenario["trim_map_mv"] = scenario["trim_map_mv"][:5]
+    elif fault == "nan":
+        scenario["symbols_mv"] = [list(scenario["symbols_mv"][0]),
+                                  [math.nan] + list(scenario["symbols_mv"][1][1:])]
+    elif fault == "level":
+        scenario["levels"] = [4] + scenario["levels"][1:]
+    else:
+        scenario["gain"] = 1.0
+    with pytest.raises(logic_sim.LogicSimError):
+        logic_sim.check_scenario(scenario)
+
+
+def test_garbled_scenario_file_fails(tmp_path):
+    with pytest.raises(logic_sim.LogicSimError, match="not JSON"):
+        logic_sim.load_scenario(CASES / "scenario_cut.json")
+    with pytest.raises(logic_sim.LogicSimError, match="cannot read"):
+        logic_sim.load_scenario(tmp_path / "absent.json")
+
+
+def test_run_without_build_fails(tmp_path):
+    path = tmp_path / "scenario.json"
+    path.write_text(json.dumps(SCENARIOS["nominal"]))
+    with pytest.raises(logic_sim.LogicSimError, match="no rx_logic simulator"):
+        logic_sim.run(path, tmp_path / "result.json", tmp_path / "work",
+                      build_dir=tmp_path / "empty")
+
+
+# ---------------------------------------------------------------------------
+# Bench model
+# ---------------------------------------------------------------------------
+
+def flat_scenario(settle_ns=0.0):
+    scenario = synthetic_scenario("flat")
+    scenario["symbols_mv"] = [[-1.0] * 127, [-1.0] * 127]
+    scenario["thr_map_mv"] = [[float(code) for code in range(-128, 128)]] * 6
+    scenario["trim_map_mv"] = [[0.0] * 64] * 6
+    scenario["slicer_offset_mv"] = [0.0] * 6
+    scenario["noise_rms_mv"] = 0.0
+    scenario["settle_ns"] = settle_ns
+    return logic_sim.check_scenario(scenario)
+
+
+def test_model_bit_order():
+    scenario = flat_scenario()
+    scenario["symbols_mv"][0][2] = 1.0      # clk0 symbol k = 1
+    scenario["symbols_mv"][1][5] = 1.0      # clk180 symbol k = 2
+    model = SlicerModel(scenario, 0.5, 4)
+    idle = (0, (0,) * 6, (0,) * 6)
+    clk0 = sum(1 << (4 * s + 1) for s in range(3))
+    clk180 = sum(1 << (4 * s + 2) for s in range(3, 6))
+    assert model.decisions(0, idle) == clk0 | clk180
+    # the next step starts at symbol 8
+    assert model.decisions(1, idle) == 0
+
+
+def test_model_delays_codes_and_shorts_on_cal():
+    scenario = flat_scenario(settle_ns=1.0)
+    scenario["symbols_mv"] = [[5.0] * 127, [5.0] * 127]
+    model = SlicerModel(scenario, 0.5, 4)
+    low = (0, (0,) * 6, (0,) * 6)
+    high = (0, (0,) * 6, (10,) * 6)
+    seen = [model.decisions(step, low if step < 3 else high) for step in range(7)]
+    assert seen == [(1 << 24) - 1] * 5 + [0] * 2
+
+    # With cal the input is 0 mV, below +1 mV, although the pattern sits at +5 mV.
+    shorted = SlicerModel(scenario, 0.5, 4)
+    below = (1, (0,) * 6, (-1,) * 6)
+    above = (1, (0,) * 6, (1,) * 6)
+    seen = [shorted.decisions(step, below if step == 0 else above) for step in range(4)]
+    assert seen == [(1 << 24) - 1] * 3 + [0]
+
+
+def test_split_codes_sign():
+    bus = 0x3F | (31 << 30)
+    assert split_codes(bus, 6) == (-1, 0, 0, 0, 0, 31)
+    assert split_codes(0x80 << 40, 8) == (0, 0, 0, 0, 0, -128)
+
+
+def test_word_errors_find_lag():
+    levels = list(prbs.pam4_levels(prbs.PERIOD))
+    gray = [int("".join(map(str, prbs.LEVEL_TO_GRAY[level])), 2) for level in levels]
+    symbols = [gray[(n + 5) % 127] for n in range(64)]
+    words = [sum(symbols[16 * w + j] << (30 - 2 * j) for j in range(16)) for w in range(4)]
+    assert word_errors(words, levels) == (0, 5)
+    words[1] ^= 0b11 << 30
+    assert word_errors(words, levels) == (1, 5)
