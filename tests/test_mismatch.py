@@ -1,0 +1,245 @@
+# ---------------------------------------------------------------------------
+# test_mismatch.py    known-answer tests of the slicer mismatch bench
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cowlrx import logic_sim, measure, mismatch
+
+CASES = Path(__file__).parent / "cases"
+SEARCH = mismatch.UNTRIMMED_SEARCH
+
+
+def comparator_decisions(threshold_mv, start_mv, search):
+    """Decisions of an ideal slicer under the search, level by level."""
+    level = start_mv
+    decisions = []
+    for index in range(search.steps):
+        decision = level > threshold_mv
+        decisions.append(decision)
+        level -= search.step_mv(index) * (2 * decision - 1)
+    return decisions
+
+
+# ---------------------------------------------------------------------------
+# Threshold searches
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold_mv", [17.3, -41.9, 0.1, 120.0, -127.0])
+def test_search_finds_threshold(threshold_mv):
+    decisions = comparator_decisions(threshold_mv, 0.0, SEARCH)
+    levels = mismatch.search_levels(decisions, 0.0, SEARCH)
+    assert abs(levels[-1] - threshold_mv) <= SEARCH.step_mv(SEARCH.steps - 1)
+
+
+def test_search_from_its_start():
+    search = mismatch.TRIMMED_SEARCH
+    decisions = comparator_decisions(-52.6, -45.0, search)
+    assert mismatch.search_levels(decisions, -45.0, search)[-1] == pytest.approx(-52.6, abs=0.25)
+
+
+def test_search_beyond_reach_fails():
+    decisions = comparator_decisions(140.0, 0.0, SEARCH)
+    with pytest.raises(measure.MeasurementError, match="beyond"):
+        mismatch.search_levels(decisions, 0.0, SEARCH)
+
+
+def test_search_with_missing_decision_fails():
+    decisions = comparator_decisions(5.0, 0.0, SEARCH)[:-1]
+    with pytest.raises(measure.MeasurementError, match="decisions"):
+        mismatch.search_levels(decisions, 0.0, SEARCH)
+
+
+def test_offset_is_mean_of_both_histories():
+    assert mismatch.offset_and_hysteresis(10.0, 12.0) == (11.0, 1.0)
+    assert mismatch.offset_and_hysteresis(12.0, 10.0) == (11.0, -1.0)
+
+
+def test_tests_follow_disturbances_of_both_signs():
+    contents = mismatch.cycle_contents(SEARCH)
+    assert len(contents) == SEARCH.cycles
+    after = {contents[cycle - 1] for cycle, content in enumerate(contents) if content == "a"}
+    before = {contents[cycle - 1] for cycle, content in enumerate(contents) if content == "b"}
+    assert after == {"+"} and before == {"-"}
+    assert contents.count("a") == contents.count("b") == SEARCH.steps
+
+
+def slicer_output(threshold_mv, group, loop, vdd=0.7, unresolved=None):
+    """A slicer output that holds each decision from edge to edge."""
+    search = SEARCH
+    instants = mismatch.decision_instants(search, group, loop)
+    decisions = comparator_decisions(threshold_mv, 0.0, search)
+    time_s = np.arange(0.0, instants[-1] + 50e-12, 1e-12)
+    output = np.zeros_like(time_s)
+    for index, (instant, decision) in enumerate(zip(instants, decisions)):
+        window = (time_s > instant - 60e-12) & (time_s <= instant + 10e-12)
+        output[window] = vdd / 2 if index == unresolved else vdd * decision
+    final = mismatch.search_levels(decisions, 0.0, search)[-1]
+    return time_s, output, instants, final
+
+
+@pytest.mark.parametrize("group", [0, 1])
+def test_threshold_from_slicer_output(group):
+    time_s, output, instants, final = slicer_output(-23.4, group, "b")
+    found = mismatch.loop_threshold(time_s, output, instants, 0.7, 0.0, SEARCH, final)
+    assert found == pytest.approx(-23.4, abs=0.25)
+
+
+def test_unresolved_decision_fails():
+    time_s, output, instants, final = slicer_output(8.0, 0, "a", unresolved=4)
+    with pytest.raises(measure.MeasurementError, match="not resolved"):
+        mismatch.loop_threshold(time_s, output, instants, 0.7, 0.0, SEARCH, final)
+
+
+def test_level_that_disagrees_fails():
+    time_s, output, instants, final = slicer_output(8.0, 0, "a")
+    with pytest.raises(measure.MeasurementError, match="level ended"):
+        mismatch.loop_threshold(time_s, output, instants, 0.7, 0.0, SEARCH, final + 0.5)
+
+
+def test_clocks_start_high_and_rise_on_time():
+    lines = mismatch.clock_sources(100e-12).splitlines()
+    rises = {}
+    for line in lines:
+        if line.startswith("Vsrc"):
+            name = line.split()[0]
+            fields = line.split("pulse(")[1].rstrip(")").split()
+            assert fields[:2] == ["{vdd}", "0"]
+            delay, ramp, _, width = (float(field.rstrip("p")) for field in fields[2:6])
+            rises[name] = delay + ramp + width + ramp / 2
+    assert rises["Vsrc0"] == pytest.approx(100.0, abs=0.01)
+    assert rises["Vsrc180"] == pytest.approx(162.5, abs=0.01)
+
+
+def test_clock_too_early_fails():
+    with pytest.raises(mismatch.BenchError, match="too early"):
+        mismatch.clock_sources(50e-12)
+
+
+@pytest.mark.parametrize("case", ["empty.txt", "truncated.txt", "garbled.txt", "missing.txt"])
+def test_bad_waveform_fails(case):
+    with pytest.raises(measure.MeasurementError):
+        mismatch.read_waves(CASES / case, 1)
+
+
+# ---------------------------------------------------------------------------
+# Worst of the seeds
+# ---------------------------------------------------------------------------
+
+def test_worst_magnitude_in_both_orders():
+    assert mismatch.worst_magnitude([2.0, -6.5]) == 6.5
+    assert mismatch.worst_magnitude([-6.5, 2.0]) == 6.5
+    assert mismatch.worst_magnitude([6.5, -2.0]) == 6.5
+    assert mismatch.worst_magnitude([-2.0, 6.5]) == 6.5
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(measure.MeasurementError):
+        mismatch.worst_magnitude(values)
+
+
+# ---------------------------------------------------------------------------
+# Mismatch annotation
+# ---------------------------------------------------------------------------
+
+def test_every_device_of_the_two_cells_gets_a_value():
+    text = (CASES / "mismatch_cells.spice").read_text()
+    copies, count = mismatch.annotate(text, 3)
+    annotated = [line for line in copies.splitlines() if "delvtrand=" in line]
+    assert count == len(annotated) == 6
+    assert "+ pmos_slvt l=20n nfin=2 delvtrand=" in copies
+    values = [float(line.split("delvtrand=")[1]) for line in annotated]
+    assert values == pytest.approx(mismatch.draw_delvt(3, 6), abs=1e-6)
+    assert all("$" not in line for line in annotated)
+    assert "Np01" not in copies and "clock_buffer" not in copies
+    assert ".subckt slicer_s3 inp" in copies and ".ends slicer_dac_s3" in copies
+    assert "Cw_xp    xp      vss  {cwire}" in copies
+    assert "Rleg     thrb0   refp    {119.35k*rscale}" in copies
+
+
+def test_seeds_draw_apart():
+    text = (CASES / "mismatch_cells.spice").read_text()
+    assert mismatch.annotate(text, 0)[0] != mismatch.annotate(text, 1)[0]
+    assert mismatch.annotate(text, 1)[0] == mismatch.annotate(text, 1)[0]
+
+
+def test_draws_have_the_sigma():
+    assert np.std(mismatch.draw_delvt(5, 20000)) == pytest.approx(0.010, rel=0.03)
+
+
+def test_netlist_without_device_fails():
+    text = (".subckt slicer a b\nR1 a b 1k\n.ends slicer\n"
+            ".subckt slicer_dac a b\n.ends slicer_dac\n")
+    with pytest.raises(mismatch.BenchError, match="no transistor"):
+        mismatch.annotate(text, 0)
+
+
+def test_netlist_without_dac_fails():
+    text = (CASES / "mismatch_cells.spice").read_text().replace("slicer_dac", "other_dac")
+    with pytest.raises(mismatch.BenchError, match="slicer_dac"):
+        mismatch.annotate(text, 0)
+
+
+# ---------------------------------------------------------------------------
+# Trim map and calibration
+# ---------------------------------------------------------------------------
+
+BIT_OUTPUTS_MV = {0: 0.5, 1: 3.5, 2: 6.5, 4: 12.5, 8: 24.5, 16: 48.5, -32: -95.5}
+
+
+def test_trim_map_from_bits():
+    shifts = mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.1)
+    codes = list(mismatch.TRIM_CODES)
+    assert len(shifts) == 64
+    assert shifts[codes.index(0)] == 0
+    assert shifts[codes.index(5)] == pytest.approx(16.5)
+    assert shifts[codes.index(-1)] == pytest.approx(-3.3)
+    assert shifts[codes.index(-32)] == pytest.approx(-105.6)
+    assert shifts[codes.index(31)] == pytest.approx(102.3)
+
+
+def test_trim_map_without_a_bit_fails():
+    outputs = dict(BIT_OUTPUTS_MV)
+    del outputs[4]
+    with pytest.raises(measure.MeasurementError, match="codes"):
+        mismatch.trim_map_mv(outputs, 1.0)
+
+
+def test_bit_far_off_its_weight_fails():
+    mismatch.check_bit_weights(BIT_OUTPUTS_MV, 0)
+    outputs = {**BIT_OUTPUTS_MV, 4: -35.5}
+    with pytest.raises(measure.MeasurementError, match="code 4"):
+        mismatch.check_bit_weights(outputs, 0)
+
+
+def test_scenario_passes_the_logic_check():
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * 6
+    scenario = mismatch.scenario("seeds", [20.0, -20.0, 0.4, 55.0, -70.0, -1.6], maps, 2)
+    checked = logic_sim.check_scenario(scenario)
+    assert checked["slicer_offset_mv"][3] == 55.0
+    assert checked["trim_map_mv"][0][33] == pytest.approx(3.0)
+    assert checked["thr_map_mv"][0][129] == pytest.approx(3.5)
+
+
+def test_calibration_without_logic_build_fails(tmp_path):
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)]
+    with pytest.raises(logic_sim.LogicSimError, match="no offset_cal"):
+        mismatch.calibrate([4.0], maps, tmp_path / "run", tmp_path / "no_build")
+
+
+def test_runs_hold_every_seed_once_or_repeated():
+    assert mismatch.run_members(0, 16) == [0, 1, 2, 3, 4, 5]
+    assert mismatch.run_members(12, 16) == [12, 13, 14, 15, 12, 13]
+    assert mismatch.run_members(12, 13) == [12] * 6
+
+
+@pytest.mark.logic
+def test_logic_trims_each_seed_below_its_offset(tmp_path):
+    offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
+    codes = mismatch.calibrate(offsets, maps, tmp_path, logic_sim.BUILD_DIR)
+    assert codes == [-7, 6, -1, -19, 23, 0, -4, 10]
