@@ -11,8 +11,11 @@ JOBS     ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: venv lane lane-behavioural check channel plots frontend slicer-bench \
-        dac-bench demux-bench signoff clean
+.PHONY: venv logic logic-lint lane model logic-bench mismatch frontend slicer-bench dac-bench \
+        demux-bench crossed check channel plots signoff clean
+
+SIM      := signoff sim signoff/cowlrx.toml
+AT       := $(if $(VDD_FAR),--at vdd_far=$(VDD_FAR))
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -25,27 +28,47 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# Verilator models of the training logic, built before any bench uses them
+logic: build/logic/.built
+
+build/logic/.built: $(wildcard rtl/*.sv) $(VENV)/.installed
+	$(PYTHON) -m cowlrx.logic_sim build
+	touch $@
+
+logic-lint: venv
+	$(PYTHON) -m cowlrx.logic_sim lint
+
 # ---------------------------------------------------------------------------
-# Lane and block benches
+# Benches, each through signoff sim at one corner
 # ---------------------------------------------------------------------------
 
-lane: venv
-	$(PYTHON) -m cowlrx.lane --corner $(CORNER) $(if $(VDD_FAR),--vdd-far $(VDD_FAR))
+lane: logic
+	$(SIM) lane --corner $(CORNER) $(AT)
 
-lane-behavioural: venv
-	$(PYTHON) -m cowlrx.lane --behavioural
+model: logic
+	$(SIM) model --corner $(CORNER) $(AT)
+
+logic-bench: logic
+	$(SIM) logic
+
+mismatch: logic
+	$(SIM) slicer_mismatch --corner $(CORNER)
 
 frontend: venv
-	$(PYTHON) -m cowlrx.spice run benches/frontend.sp --corner $(CORNER)
+	$(SIM) frontend --corner $(CORNER)
 
 slicer-bench: venv
-	$(PYTHON) -m cowlrx.spice run benches/slicer.sp --corner $(CORNER)
+	$(SIM) slicer --corner $(CORNER)
 
 dac-bench: venv
-	$(PYTHON) -m cowlrx.spice run benches/slicer_dac.sp --corner $(CORNER)
+	$(SIM) slicer_dac --corner $(CORNER)
 
 demux-bench: venv
-	$(PYTHON) -m cowlrx.spice run benches/demux_timing.sp --corner $(CORNER)
+	$(SIM) demux_timing --corner $(CORNER)
+
+# crossed corners, outside CI
+crossed: venv
+	$(PYTHON) -m cowlrx.crossed
 
 # ---------------------------------------------------------------------------
 # Generated files and plots
@@ -61,10 +84,10 @@ plots: venv
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-check: venv
+check: logic
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: logic
 	signoff run -j $(JOBS) signoff/cowlrx.toml
 
 clean:

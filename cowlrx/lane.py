@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# lane.py    whole-lane bench: block runs, clock placement, PRBS7 run
+# lane.py    whole lane on the codes the logic trained
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -10,26 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlrx import driver, measure, prbs, spice
+from cowlrx import blocks, driver, measure, pda, spice, training
+from cowlrx.blocks import (CHECKED, CLOCK_PERIOD, FILL, START, SYMBOLS, UI, clock_sources,
+                           code_bits, supplies)
+from cowlrx.params import ModelError
 
 ROOT = spice.ROOT
-UI = driver.UI
-CLOCK_PERIOD = 2 * UI
-FILL = 32                        # symbols that fill the ISI
-CHECKED = prbs.PERIOD            # one full PRBS7 period
-FLUSH = 16                       # symbols that flush the demultiplexers
-SYMBOLS = FILL + CHECKED + FLUSH
-SEED = 0x7F
-START = 1.0e-9                   # first symbol edge at the driver
 RESET_RELEASE = 0.6e-9
-BIAS_CURRENT = 100e-6
-CLOCK_RAMP = 10e-12 / 0.6
 BIT_RATE = 2 / UI
-# Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
-# the run time; 4 ps moved them by up to 2.6 mV.
-MAX_STEP = 2e-12
-NOMINAL_LSB = 3.5e-3
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 # waveforms of the lane run, by name, and the vectors that they read
 LANE_PROBES = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
@@ -39,271 +27,47 @@ LANE_PROBES = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
                "supply": "i(vdd)"}
 
 
-# ---------------------------------------------------------------------------
-# Netlist pieces
-# ---------------------------------------------------------------------------
-
-def code_bits(code, width):
-    """Two's-complement bits, MSB first."""
-    if not -(1 << (width - 1)) <= code < (1 << (width - 1)):
-        raise ValueError(f"code {code} outside {width} bits")
-    value = code & ((1 << width) - 1)
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+def code_ports(codes, width):
+    """Port nodes of six slicers' codes, highest slicer and bit first."""
+    ports = []
+    for slicer in range(5, -1, -1):
+        ports += ["hi" if bit else "lo" for bit in code_bits(codes[slicer], width)]
+    return ports
 
 
-def dac_ports(threshold, trim):
-    bits = code_bits(threshold, 8) + code_bits(trim, 6)
-    return " ".join("hi" if bit else "lo" for bit in bits)
+class Lane(blocks.BlockRuns):
+    """Block runs, model, training and the whole transistor deck of one corner."""
 
-
-def clock_sources(first_edge, name0="clk0", name180="clk180"):
-    """8 GHz bench clocks through 50 ohm, clk0 crossing half supply at first_edge."""
-    delay = first_edge - CLOCK_RAMP / 2
-    while delay < 0:
-        delay += CLOCK_PERIOD
-    width = UI - CLOCK_RAMP
-    return "\n".join([
-        f"Vsrc0    src0    0  pulse(0 {{vdd}} {delay * 1e12:.3f}p {CLOCK_RAMP * 1e12:.3f}p "
-        f"{CLOCK_RAMP * 1e12:.3f}p {width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
-        f"Vsrc180  src180  0  pulse(0 {{vdd}} {(delay + UI) * 1e12:.3f}p {CLOCK_RAMP * 1e12:.3f}p "
-        f"{CLOCK_RAMP * 1e12:.3f}p {width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p)",
-        f"Rsrc0    src0    {name0}    50",
-        f"Rsrc180  src180  {name180}  50",
-    ])
-
-
-def supplies(node="vdd"):
-    return "\n".join([
-        f"Vdd      {node}  0  {{vdd}}",
-        "Vfar     vdd_far  0  {vdd_far}",
-        "Vhi      hi       0  {vdd}",
-        "Vlo      lo       0  0",
-        f"Iibias   {node}  ibias  {BIAS_CURRENT * 1e6:g}u",
-    ])
-
-
-class Bench:
-    """One corner's runs, in one folder."""
-
-    def __init__(self, folder, corner="tt", behavioural=False, channel="channel_8db",
-                 vdd_far=None):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        cells = None if not behavioural else []
-        self.setup = spice.Setup.from_environment(self.folder, corner, cells=cells)
-        self.behavioural = behavioural
-        self.channel = channel
-        self.vdd_far = vdd_far if vdd_far is not None else self.setup.vdd
-        self.levels = prbs.pam4_levels(SYMBOLS, SEED)
-        self.figures = {}
-
-    # deck around a body, with the cells of this bench
-    def deck(self, body, title):
-        includes = []
-        if self.behavioural:
-            includes += [BEHAVIOURAL / "models.sp"] + sorted(
-                path for path in BEHAVIOURAL.glob("*.sp") if path.name != "models.sp")
-        includes.append(ROOT / "circuits" / "rx_slice.sp")
-        includes.append(ROOT / "benches" / f"{self.channel}.sp")
-        text = "\n".join(f'.include "{path}"' for path in includes)
-        cells = "" if self.behavioural else f'.include "{self.setup.netlist}"\n'
-        return (f"{title}\n.include \"{self.setup.header}\"\n{cells}{text}\n"
-                f".param vdd_far={self.vdd_far}\n{body}\n.end\n")
-
-    def transient(self, name, lines, stop, probes, title):
-        """Run a transient in its own folder and return the probed waveforms.
-
-        probes maps each waveform's name to the ngspice vector that it reads.
-        """
-        vectors = " ".join(probes.values())
-        body = "\n".join([*lines,
-                          f".tran 1p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p",
-                          ".control", "run", f"linearize {vectors}",
-                          f"wrdata {name}.txt {vectors}", ".endc"])
-        spice.run_ngspice(self.deck(body, title), self.folder / name, name)
-        return measure.read_wrdata(self.folder / name / f"{name}.txt", list(probes))
-
-    # -----------------------------------------------------------------------
-    # Block runs
-    # -----------------------------------------------------------------------
-
-    def frontend(self):
-        """Slicer-input waveform of the PRBS7 pattern, slicers idle as load."""
-        # the slicers load the gain stage; their references sit at cm, as
-        # the DACs put them at code zero
-        loads = [f"Xsl{index} slice_p slice_n cm cm lo q{index} qb{index} vdd 0 slicer"
-                 for index in range(6)]
-        stop = START + SYMBOLS * UI + 0.3e-9
-        lines = [
-            supplies(),
-            driver.netlist(self.levels, START),
-            "Xdrv     dp dn vdd_far  far_end_driver",
-            f"Xch      dp dn pad_p pad_n  {self.channel}",
-            "Xterm    pad_p pad_n vdd  rx_term",
-            "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
-            "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
-            *loads,
-        ]
-        waves = self.transient("frontend", lines, stop,
-                               {name: f"v({name})" for name in ("slice_p", "slice_n", "cm")},
-                               "frontend block run")
-        signal = waves["slice_p"] - waves["slice_n"]
-        delay, best, _, _ = measure.eye_centre_delay(
-            waves["time"], signal, self.levels, START, UI, FILL, CHECKED)
-        index = np.arange(FILL, FILL + CHECKED)
-        values = measure.sample(waves["time"], signal, START + index * UI + delay)
-        self.eye_delay = delay
-        self.thresholds = measure.eye_centres(values, self.levels[index])
-        self.input_cm = float(np.mean((waves["slice_p"] + waves["slice_n"]) / 2))
-        self.figures.update({
-            "frontend_eye_min_mv": best * 1e3,
-            "eye_centre_delay_ps": delay * 1e12,
-            "frontend_input_cm_v": self.input_cm,
-        })
-        for eye, value in enumerate(self.thresholds):
-            self.figures[f"eye{eye}_centre_mv"] = value * 1e3
-        for level, value in enumerate(measure.level_means(values, self.levels[index])):
-            self.figures[f"level{level}_mean_mv"] = value * 1e3
-        return delay
-
-    def clocks(self):
-        """Clock buffer insertion delay and slicer clock-to-aperture delay."""
-        # input steps from 24 ps before to 47 ps after each source edge,
-        # which holds the buffer's insertion and the aperture at every corner
-        cycles = 72
-        offsets = (np.arange(cycles) - 24) * 1e-12
-        first = 0.5e-9
-        amplitude = 0.05
-        points = ["0 0"]
-        for cycle, offset in enumerate(offsets):
-            sign = 1 if cycle % 2 == 0 else -1
-            edge = first + (cycle + 3) * CLOCK_PERIOD + offset
-            points.append(f"{(edge - 1e-12) * 1e12:.3f}p {-sign * amplitude:g}")
-            points.append(f"{(edge + 1e-12) * 1e12:.3f}p {sign * amplitude:g}")
-        loads = []
-        for index in range(6):
-            clock = "clk0b" if index < 3 else "clk180b"
-            inputs = "inp inn" if index == 0 else "cmin cmin"
-            loads.append(f"Xsl{index} {inputs} cmin cmin {clock} q{index} qb{index} "
-                         f"vdd 0 slicer")
-        stop = first + (cycles + 4) * CLOCK_PERIOD
-        step = ", ".join(point.replace(" ", ", ") for point in points)
-        lines = [
-            supplies(),
-            clock_sources(first),
-            f"Vcm      cmin  0  {self.input_cm:.4f}",
-            f"Bstep    inp   cmin  V = 0.5 * pwl(time, {step})",
-            f"Bstepn   inn   cmin  V = -0.5 * pwl(time, {step})",
-            "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
-            "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
-            *loads,
-        ]
-        waves = self.transient("clocks", lines, stop,
-                               {name: f"v({name})" for name in
-                                ("clk0", "clk0b", "q0", "clk180", "clk180b")},
-                               "clock buffer and aperture block run")
-        time = waves["time"]
-        half = self.setup.vdd / 2
-        source = measure.crossings(time, waves["clk0"], half)
-        buffered = measure.crossings(time, waves["clk0b"], half)
-        source180 = measure.crossings(time, waves["clk180"], half)
-        buffered180 = measure.crossings(time, waves["clk180b"], half)
-        insertion = _paired_delay(source[4:], buffered)
-        insertion180 = _paired_delay(source180[4:], buffered180)
-        # decision of each cycle, read just before the next edge
-        after = []
-        for cycle, offset in enumerate(offsets):
-            edge_time = first + (cycle + 3) * CLOCK_PERIOD
-            pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
-            value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
-            sign = 1 if cycle % 2 == 0 else -1
-            after.append(value == (sign > 0))
-        if not after[0] or after[-1]:
-            raise measure.MeasurementError("aperture lies outside the swept offsets")
-        flip = after.index(False)
-        if any(after[flip:]):
-            raise measure.MeasurementError("aperture sweep is not monotonic")
-        # the input moved at edge + offset; the pin crossed at edge + insertion
-        crossing = (offsets[flip - 1] + offsets[flip]) / 2
-        self.aperture = crossing - insertion
-        self.insertion = insertion
-        self.figures.update({
-            "clock_insertion_ps": insertion * 1e12,
-            "clock_skew_ps": (insertion180 - insertion) * 1e12,
-            "slicer_aperture_ps": self.aperture * 1e12,
-        })
-
-    def threshold_map(self):
-        """Codes at the measured eye centres, checked on the DAC and slicer together."""
-        targets = self.thresholds
-        # the DAC's ladders run from vdd, so its step follows the supply
-        lsb = NOMINAL_LSB * self.setup.vdd / 0.7
-        codes = [int(round(value / lsb)) for value in targets]
-        for attempt in range(2):
-            measured = self._ramp_thresholds(codes, targets, f"map{attempt}")
-            errors = targets - measured
-            steps = [int(round(error / lsb)) for error in errors]
-            if not any(steps):
-                break
-            codes = [code + step for code, step in zip(codes, steps)]
-        else:
-            measured = self._ramp_thresholds(codes, targets, "map2")
-        self.codes = codes
-        for eye, (code, value) in enumerate(zip(codes, measured)):
-            self.figures[f"code{eye}"] = code
-            self.figures[f"code{eye}_threshold_mv"] = value * 1e3
-
-    def _ramp_thresholds(self, codes, targets, name):
-        cycles = 96
-        span = 0.048
-        first = 0.4e-9
-        stop = first + cycles * CLOCK_PERIOD + 0.2e-9
-        lines = [supplies(), clock_sources(first),
-                 f"Vcm      cmin  0  {self.input_cm:.4f}",
-                 "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer"]
-        for index, (code, target) in enumerate(zip(codes, targets)):
-            low = target - span / 2
-            lines += [
-                f"Bin{index}  in{index}p  cmin  V = 0.5 * ({low:.5f} + {span:.5f} * "
-                f"max(0, time - {first:g}) / {cycles * CLOCK_PERIOD:g})",
-                f"Bin{index}n in{index}n  cmin  V = -0.5 * ({low:.5f} + {span:.5f} * "
-                f"max(0, time - {first:g}) / {cycles * CLOCK_PERIOD:g})",
-                f"Xdac{index} {dac_ports(code, 0)} cmin rp{index} rn{index} vdd 0 slicer_dac",
-                f"Xsl{index} in{index}p in{index}n rp{index} rn{index} clk0b q{index} qb{index} "
-                f"vdd 0 slicer",
-            ]
-        waves = self.transient(name, lines, stop,
-                               {probe: f"v({probe})" for probe in ("clk0b", "q0", "q1", "q2")},
-                               "threshold map block run")
-        time = waves["time"]
-        half = self.setup.vdd / 2
-        edges = measure.crossings(time, waves["clk0b"], half)
-        edges = edges[(edges > first + 20e-12) & (edges < stop - CLOCK_PERIOD)]
-        measured = []
-        for index, target in enumerate(targets):
-            decisions = measure.sample(time, waves[f"q{index}"], edges + CLOCK_PERIOD - 5e-12) > half
-            if decisions[0] or not decisions[-1]:
-                raise measure.MeasurementError(
-                    f"threshold of code {codes[index]} lies outside its ramp")
-            flip = int(np.argmax(decisions))
-            instant = (edges[flip - 1] + edges[flip]) / 2 + self.aperture
-            ramp = target - span / 2 + span * max(0.0, instant - first) / (cycles * CLOCK_PERIOD)
-            measured.append(ramp)
-        return np.array(measured)
+    def train(self, params):
+        self.params = params
+        self.model = pda.build(params)
+        summary = pda.summary(params)
+        self.centre_ps = summary["eye_centre_ps"]
+        for name in ("eye_centre_ps", "h0_share", "isi_share", "eye_width_min_ui"):
+            self.figures[f"model_{name}"] = summary[name]
+        for eye in range(3):
+            self.figures[f"model_eye{eye}_budgeted_mv"] = summary[f"eye{eye}_budgeted_mv"]
+        self.figures["model_pda_eye_min_mv"] = min(summary[f"eye{eye}_budgeted_mv"]
+                                                   for eye in range(3))
+        case = training.scenario(self.model, params, "nominal", self.centre_ps)
+        result = training.run(case, self.folder / "training")
+        self.trim, self.thr = training.trained_codes(result)
+        self.figures["training_us"] = training.training_us(result)
+        for slicer in range(6):
+            self.figures[f"slicer{slicer}_trim_code"] = self.trim[slicer]
+            self.figures[f"slicer{slicer}_thr_code"] = self.thr[slicer]
+            self.figures[f"slicer{slicer}_threshold_mv"] = (
+                params.thr_map_mv[self.thr[slicer] + 128] + params.trim_map_mv[self.trim[slicer] + 32])
 
     # -----------------------------------------------------------------------
     # Whole lane
     # -----------------------------------------------------------------------
 
     def lane(self):
-        thresholds = self.codes
-        threshold_ports = []
-        for slicer in range(5, -1, -1):
-            bits = code_bits(thresholds[slicer % 3], 8)
-            threshold_ports += ["hi" if bit else "lo" for bit in bits]
-        trim_ports = ["lo"] * 36
+        threshold_ports = code_ports(self.thr, 8)
+        trim_ports = code_ports(self.trim, 6)
         data_ports = [f"d{bit}" for bit in range(23, -1, -1)]
-        first_edge = START + self.eye_delay - self.aperture - self.insertion
+        first_edge = START + self.centre_ps * 1e-12 - self.aperture - self.insertion
         stop = START + SYMBOLS * UI + 1.0e-9
         # ngspice puts braces round a node named as a parameter on an
         # instance line of a hundred nodes or more, so the supply is renamed
@@ -315,7 +79,7 @@ class Bench:
             f"{RESET_RELEASE * 1e12 + 20:.0f}p {{vdd}})",
             "Rrst     rst_src  rst_n  1k",
             "Xdrv     dp dn vdd_far  far_end_driver",
-            f"Xch      dp dn pad_p pad_n  {self.channel}",
+            "Xch      dp dn pad_p pad_n  channel_8db",
             "Xslice   pad_p pad_n clk0 clk180 ibias lo rst_n",
             "+ " + " ".join(trim_ports),
             "+ " + " ".join(threshold_ports),
@@ -343,65 +107,89 @@ class Bench:
         instants = np.sort(np.concatenate([
             measure.crossings(time, waves["clk0b"], half),
             measure.crossings(time, waves["clk180b"], half)])) + self.aperture
-        symbol_index = np.round((instants - START - self.eye_delay) / UI).astype(int)
+        symbol_index = np.round((instants - START - self.centre_ps * 1e-12) / UI).astype(int)
         keep = (symbol_index >= FILL) & (symbol_index < FILL + CHECKED)
-        values = measure.sample(time, signal, instants[keep])
-        heights = measure.eye_heights(values, self.levels[symbol_index[keep]])
+        index = symbol_index[keep]
+        values_mv = measure.sample(time, signal, instants[keep]) * 1e3
+        levels = self.levels[index]
+        heights = measure.eye_heights(values_mv, levels)
         energy = measure.energy_per_bit(time, -waves["supply"], self.setup.vdd,
                                         START + FILL * UI, START + (FILL + CHECKED) * UI, BIT_RATE)
         self.figures.update({
             "symbol_errors": errors,
             "symbols_checked": checked,
             "received_lag_symbols": lag,
-            "eye_height_min_mv": heights.min() * 1e3,
+            "eye_height_min_mv": heights.min(),
             "energy_pj_per_bit": energy * 1e12,
         })
         for eye, value in enumerate(heights):
-            self.figures[f"eye{eye}_height_mv"] = value * 1e3
+            self.figures[f"eye{eye}_height_mv"] = value
+
+        # the model on the very symbols compared, at the same instants
+        delays_ps = np.full(len(self.levels), self.centre_ps)
+        delays_ps[index] = (instants[keep] - START - index * UI) * 1e12
+        predicted = pda.predict(self.model, self.levels, delays_ps)[index]
+        agreement = compare_with_model(predicted, values_mv, levels)
+        timing, _, _, _ = measure.eye_centre_delay(time, signal, self.levels, START, UI,
+                                                   FILL, CHECKED)
+        predicted_timing = model_eye_centre_ps(self.model, self.levels, FILL, CHECKED)
+        agreement["timing_centre_error_ps"] = abs(timing * 1e12 - predicted_timing)
+        agreement["transistor_eye_centre_ps"] = timing * 1e12
+        agreement["model_data_eye_centre_ps"] = predicted_timing
+        self.figures.update(agreement)
 
 
-def _paired_delay(sources, outputs):
-    """Median delay from each source edge to the next output edge."""
-    delays = []
-    for edge in sources:
-        later = outputs[outputs > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-    if not delays:
-        raise measure.MeasurementError("no buffered clock edge follows the source")
-    return float(np.median(delays))
+def model_eye_centre_ps(model, levels, first, count, step_ps=1.0):
+    """Timing centre of the model's noise-free eye on the symbols compared, found as the lane's is."""
+    index = np.arange(first, first + count)
+    delays = np.arange(0.0, model.ui_ps * 8, step_ps)
+    worst = np.array([measure.eye_heights(pda.predict(model, levels, delay)[index],
+                                          levels[index]).min() for delay in delays])
+    return float(measure.plateau_centre(delays, worst, 1.0))
+
+
+def compare_with_model(predicted_mv, measured_mv, levels):
+    """Model against transistors on the same symbols: eyes, level means and eye centres.
+
+    A closed transistor eye gives no model_error_pct, so its row fails.
+    """
+    model_heights = measure.eye_heights(predicted_mv, levels)
+    heights = measure.eye_heights(measured_mv, levels)
+    figures = {f"model_eye{eye}_height_mv": value for eye, value in enumerate(model_heights)}
+    try:
+        figures["model_error_pct"] = pda.model_error_pct(model_heights, heights)
+    except ModelError as error:
+        print(f"no model agreement figure: {error}", file=sys.stderr)
+    figures["level_mean_error_mv"] = float(np.max(np.abs(
+        measure.level_means(predicted_mv, levels) - measure.level_means(measured_mv, levels))))
+    figures["eye_centre_error_mv"] = float(np.max(np.abs(
+        measure.eye_centres(predicted_mv, levels) - measure.eye_centres(measured_mv, levels))))
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run the whole lane at one corner")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--behavioural", action="store_true")
-    parser.add_argument("--channel", default="channel_8db")
     parser.add_argument("--vdd-far", type=float, default=None)
     parser.add_argument("--out", default=None)
-    parser.add_argument("--stop-after", choices=["frontend", "clocks", "map"], default=None)
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
-                  ROOT / "build" / "lane" / (args.corner + ("_bhv" if args.behavioural else "")))
-    bench = Bench(folder, args.corner, args.behavioural, args.channel, args.vdd_far)
+                  ROOT / "build" / "lane" / args.corner)
+    lane = Lane(folder, args.corner, vdd_far=args.vdd_far)
+    status = 0
     try:
-        bench.frontend()
-        if args.stop_after != "frontend":
-            bench.clocks()
-        if args.stop_after not in ("frontend", "clocks"):
-            bench.threshold_map()
-        if args.stop_after is None:
-            bench.lane()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        for name, value in bench.figures.items():
-            print(f"{name} = {value:g}")
+        params = lane.model_params()["channel_8db"]
+        lane.train(params)
+        lane.lane()
+    except (spice.SimulationError, measure.MeasurementError, ModelError,
+            training.TrainingError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
-        return 1
-    for name, value in bench.figures.items():
+        status = 1
+    for name, value in lane.figures.items():
         print(f"{name} = {value:g}")
-    (folder / "figures.json").write_text(json.dumps(bench.figures, indent=1))
-    return 0
+    (folder / "figures.json").write_text(json.dumps(lane.figures, indent=1, default=float))
+    return status
 
 
 if __name__ == "__main__":

@@ -142,16 +142,23 @@ def eye_centre_delay(time, signal, levels, start, ui, first, count, step=1e-12, 
     span = span if span is not None else time[-1] - start - (first + count) * ui
     delays = np.arange(0.0, span, step)
     worst = eye_scan(time, signal, levels, start, ui, first, count, delays)
+    return plateau_centre(delays, worst, 1e-3), worst.max(), delays, worst
+
+
+def plateau_centre(delays, worst, within):
+    """Middle of the run of delays, around the best, whose smallest eye is within of the best."""
+    worst = np.asarray(worst, dtype=float)
+    if len(worst) == 0 or len(worst) != len(delays):
+        raise MeasurementError("eye scan is empty")
     best = worst.max()
-    good = np.nonzero(worst >= best - 1e-3)[0]
-    # keep the run of good delays that holds the best one
+    good = set(np.nonzero(worst >= best - within)[0])
     peak = int(np.argmax(worst))
     low, high = peak, peak
     while low - 1 in good:
         low -= 1
     while high + 1 in good:
         high += 1
-    return delays[(low + high) // 2], best, delays, worst
+    return delays[(low + high) // 2]
 
 
 # ---------------------------------------------------------------------------

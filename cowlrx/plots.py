@@ -12,9 +12,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cowlrx import channel, lane, measure, spice
+from cowlrx import channel, lane, measure, pda, spice
+from cowlrx.params import ModelParams
 
 ROOT = Path(__file__).resolve().parent.parent
+# run folders of the sign-off run (make signoff)
+SIM_RUNS = ROOT / "build" / "signoff" / "cowlrx" / "spec"
 
 
 def simulated_s21(name, folder):
@@ -69,7 +72,7 @@ def lane_eye(folder, path):
     signal = (waves["slice_p"] - waves["slice_n"]) * 1e3
     start = lane.START + lane.FILL * lane.UI
     stop = lane.START + (lane.FILL + lane.CHECKED) * lane.UI
-    centre = lane.START + figures["eye_centre_delay_ps"] * 1e-12
+    centre = lane.START + figures["model_eye_centre_ps"] * 1e-12
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     inside = (time >= start) & (time <= stop)
     phase = ((time[inside] - centre) / lane.UI + 1.0) % 2.0 - 1.0
@@ -78,14 +81,14 @@ def lane_eye(folder, path):
     wrapped = np.concatenate([[False], np.diff(phase[order]) < 0])
     trace_phase = np.where(wrapped, np.nan, phase[order])
     axes.plot(trace_phase * lane.UI * 1e12, signal[inside][order], linewidth=0.4, color="C0")
-    axes.axvline(0, color="C3", linewidth=0.8, label="sampling instant")
-    for eye in range(3):
-        axes.axhline(figures[f"code{eye}_threshold_mv"], color="grey", linestyle=":",
+    axes.axvline(0, color="C3", linewidth=0.8, label="sampling instant (model's eye centre)")
+    for slicer in range(3):
+        axes.axhline(figures[f"slicer{slicer}_threshold_mv"], color="grey", linestyle=":",
                      linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input (mV, differential)")
-    axes.set_title(f"Slicer-input eye, lane run {folder.name}, "
-                   f"{int(figures['symbols_checked'])} symbols")
+    axes.set_title(f"Slicer-input eye on trained codes, {int(figures['symbols_checked'])} "
+                   f"symbols (schematic)", fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
@@ -93,19 +96,75 @@ def lane_eye(folder, path):
     plt.close(figure)
 
 
+def training_trace(cases_path, path, case="nominal"):
+    """Codes of every slicer against time in one training of the logic bench."""
+    result = json.loads(Path(cases_path).read_text())[case]
+    points = result["trace"]
+    if not points:
+        raise ValueError(f"{cases_path}: case {case} has no trace")
+    time_us = np.array([point["time_ns"] for point in points]) / 1e3
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=100, sharex=True)
+    names = ["lower", "middle", "upper"]
+    for slicer in range(6):
+        style = "-" if slicer < 3 else "--"
+        label = f"{names[slicer % 3]}, {'clk0' if slicer < 3 else 'clk180'}"
+        upper.step(time_us, [point["thr"][slicer] for point in points], style, where="post",
+                   linewidth=0.9, color=f"C{slicer % 3}", label=label)
+        lower.step(time_us, [point["trim"][slicer] for point in points], style, where="post",
+                   linewidth=0.9, color=f"C{slicer % 3}")
+    done_us = result["training_ns"] / 1e3
+    for axes in (upper, lower):
+        axes.axvline(done_us, color="grey", linewidth=0.8)
+        axes.grid(alpha=0.3)
+    upper.set_ylabel("threshold code")
+    lower.set_ylabel("trim code")
+    lower.set_xlabel("time after reset (us)")
+    upper.set_title(f"Training on the tt model, done at {done_us:.2f} us (logic bench)",
+                    fontsize=9)
+    upper.legend(fontsize=6, ncol=2, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def margin_scan(params_paths, path):
+    """Budgeted peak-distortion eye of each eye against the sampling delay, per corner."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for index, params_path in enumerate(params_paths):
+        params = ModelParams.from_json(params_path)
+        model = pda.build(params)
+        delays, heights = pda.scan(model)
+        budgeted = heights.min(axis=1) - model.budget.voltage_mv
+        axes.plot(delays - pda.summary(params)["eye_centre_ps"], budgeted, color=f"C{index}",
+                  label=f"{params.corner}, smallest of three eyes")
+    axes.axhline(0, color="grey", linewidth=0.8)
+    axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
+    axes.set_xlabel("sampling delay from the eye centre (ps)")
+    axes.set_ylabel("budgeted eye height (mV)")
+    axes.set_title("Margin scan, peak-distortion model, 8 dB channel", fontsize=9)
+    axes.set_ylim(bottom=-20)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw the datasheet plots")
-    parser.add_argument("--lane", default=str(ROOT / "build" / "lane" / "tt"))
+    parser.add_argument("--lane", default=str(SIM_RUNS / "lane" / "tt"))
+    parser.add_argument("--logic", default=str(SIM_RUNS / "logic" / "tt"))
+    parser.add_argument("--model", nargs="*", default=[
+        str(SIM_RUNS / "model" / corner / "params_channel_8db.json")
+        for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")])
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     channel_loss(out / "channel_loss.png", ROOT / "build" / "plots")
-    if (Path(args.lane) / "figures.json").exists():
-        lane_eye(args.lane, out / "eye_tt.png")
-    else:
-        print(f"no lane run in {args.lane}: eye plot not drawn", file=sys.stderr)
-        return 1
+    lane_eye(args.lane, out / "eye_tt.png")
+    training_trace(Path(args.logic) / "cases.json", out / "training_trace.png")
+    margin_scan(args.model, out / "margin_scan.png")
     return 0
 
 

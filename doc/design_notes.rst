@@ -217,3 +217,134 @@ blocks were then designed against their own block benches and entered the
 lane together rather than one at a time. The first whole transistor lane at
 tt carried 127 symbols without error, so there is no record of a swap that
 broke it. A lane that mixes stand-ins and transistor blocks is not built.
+
+6 Block runs of the model
+=========================
+
+The figures of this section come from ``python -m cowlrx.lane --corner C``
+runs, which make the block runs of ``cowlrx/blocks.py`` before the lane deck.
+
+6.1 DAC map sweep too slow with the front end in the deck
+---------------------------------------------------------
+
+The first map solved one operating point for each of the 320 threshold and
+trim codes with the CTLE and gain stage in the deck, so that the DAC's cm
+input was the gain stage's own node. It had done 142 codes after three
+minutes at tt, because every solve falls back to gmin stepping after an
+inverter flip. The DAC's cm input is a gate, so the map now runs on the DAC
+alone with a source at the gain stage's operating point, and solves code
+zero, each bit alone and eight check codes. The maps are built from the bit
+weights, and the check codes bound the superposition error (0.0005 mV at
+tt). The run takes 12 seconds.
+
+6.2 Thresholds pulled toward zero by kickback
+---------------------------------------------
+
+With each reference fed from its operating point through the DAC's DC output
+resistance alone (38.7 kohm a side at tt), every slicer at codes -112 to
++112 decided as if its threshold were near zero, since the slicer's kickback
+charge had nowhere to go but that resistor. An .ac run of the DAC showed a
+pole near 50 MHz, from about 81 fF on each output, and the same run with
+20 fF or with 100 ohm gave thresholds within 2 mV of each other. The map run
+now reads the DAC's impedance at DC and at 4 GHz, and places the capacitance
+that follows from them on each reference.
+
+6.3 Settling run stopped at the code edge
+-----------------------------------------
+
+The DAC settling run stopped with "Timestep too small" on the code
+inverters, first with ideal sources on the code inputs and again, at tt in
+the sign-off run, with 1 kohm sources and a 10 ps time step under Gear. The
+same deck ran with a 5 ps step, which the run now uses.
+
+6.4 Threshold-map run stalled at ff_cold
+----------------------------------------
+
+The map run's input ramps jumped between segments in 1 or 2 ps, at first on
+a clock edge. At ff_cold the run stopped at the first clock edge, and with
+the jumps moved a quarter period off the edges it stopped at the edge after
+the first jump. With both clocks high at the operating point, so that every
+decision follows a precharge of the run's own, and with 16 ps jumps, the
+run completes, as it also did with Gear or a 1 ps time step.
+
+6.5 Lane deck slower than planned
+---------------------------------
+
+The whole-lane deck took 12.6 minutes of one core at tt and the lane bench
+16.5 minutes in all, against the plan's 11 minutes for the bench. The block
+runs take 3.7 minutes of that at tt in the same run, which shared the
+machine with other simulations, so the deck itself is the longer part. The lane remains the longest sign-off job and is listed first in the
+configuration.
+
+7 Training logic
+================
+
+The figures of this section come from ``pytest -m logic tests/test_logic.py``
+and ``python -m cowlrx.logic_sim lint``.
+
+7.1 First cut did not elaborate in Icarus
+-----------------------------------------
+
+The first cut indexed packed two-dimensional arrays with two loop variables
+and assigned enumerated states through the conditional operator, which
+Icarus 13 does not elaborate. The trim search now updates a code with a
+trial-bit mask, the checker builds its expected code in one flat 48-bit
+vector, and state changes use if and else. Verilator's lint flagged the
+unrolled PRBS7 recurrence inside an always_comb, which moved into a function.
+
+7.2 Scenario paths lost by the cocotb runner
+--------------------------------------------
+
+cocotb 2.1's runner replaces PYTHONPATH with the calling process's sys.path
+and lets the environment override its extra_env, so the scenario and result
+paths reach the bench as plusargs. A runner that did not build must be given
+hdl_toplevel_lang.
+
+7.3 Trim search leaves a negative residue
+-----------------------------------------
+
+The successive approximation keeps the largest trim code whose threshold
+lies below zero, so each slicer's residual offset lies between about one
+trim step below zero and zero (-1.2 to -1.8 mV mean, 3.3 mV worst, in the
+mismatch bench's runs). A final rounding step would roughly halve the worst
+case. It is not built, because the trimmed offset meets its row.
+
+8 Slicer mismatch bench
+=======================
+
+The figures of this section come from ``python -m cowlrx.mismatch --corner C``
+at the four corners.
+
+8.1 False DAC operating point
+-----------------------------
+
+With the default sparse solver, seed 0's DAC gave -36 mV at trim code 4
+instead of +12 mV, with the trim bit 5 inverter at 50 mV and its input at 0.
+KLU with 100 gmin steps finds the true point, at 0.19 s a solve against
+0.45 s. The bench checks each bit's weight against the binary ratio.
+
+8.2 Run stalled at the first clock edge at ff_cold
+--------------------------------------------------
+
+With three slicers on a buffer phase the run stopped with "Timestep too
+small" just after each group's first edge. At the operating point the
+slicers were in precharge with their precharge devices at zero VDS. Gear,
+KLU, rshunt and separate 50 ohm sources did not cure it. Starting both
+clocks high does, so every evaluation follows a precharge of the run's own.
+The output latch sat midway at the operating point, so an .ic starts it at
+the first decision.
+
+8.3 DACs in the transient
+-------------------------
+
+Sixteen DACs took three quarters of the transient time (61 s a simulated
+nanosecond against 14 s). Each is replaced in the transient by its seed's
+own operating point behind its measured output network, which gave the same
+thresholds as the real DAC within 0.25 mV on four seeds at tt and ss_cold.
+
+8.4 Threshold gain spread
+-------------------------
+
+Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
+nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
+map uses each seed's gain, measured at trim code 16.

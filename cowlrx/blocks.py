@@ -1,0 +1,715 @@
+# ---------------------------------------------------------------------------
+# blocks.py    block runs that set the model's parameters
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from cowlrx import driver, measure, prbs, spice
+from cowlrx.params import ModelParams, PrbsRun, Transfer
+
+ROOT = spice.ROOT
+UI = driver.UI
+CLOCK_PERIOD = 2 * UI
+FILL = 32                        # symbols that fill the ISI
+CHECKED = prbs.PERIOD            # one full PRBS7 period
+FLUSH = 16                       # symbols that flush the demultiplexers
+SYMBOLS = FILL + CHECKED + FLUSH
+SEED = 0x7F
+START = 1.0e-9                   # first symbol edge at the driver
+BIAS_CURRENT = 100e-6
+CLOCK_RAMP = 10e-12 / 0.6
+# Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
+# the run time; 4 ps moved them by up to 2.6 mV.
+MAX_STEP = 2e-12
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+
+# threshold-map run: one code a slicer, each crossed by its own slow ramp
+MAP_CODES = (-112, -32, 64, -64, 32, 112)
+MAP_CYCLES = 24
+MAP_SPAN = 0.036
+# differential test current for the gain stage's output resistance
+PROBE_CURRENT = 10e-6
+# noise estimates until the noise runs exist
+FRONTEND_NOISE_MV_RMS = 1.0
+SLICER_NOISE_MV_RMS = 1.5
+NOISE_SOURCE = ("estimate, not simulated: the integration-phase slicer noise run and "
+                "the front end's .noise are not built yet")
+
+
+# ---------------------------------------------------------------------------
+# Netlist pieces
+# ---------------------------------------------------------------------------
+
+def code_bits(code, width):
+    """Two's-complement bits, MSB first."""
+    if not -(1 << (width - 1)) <= code < (1 << (width - 1)):
+        raise ValueError(f"code {code} outside {width} bits")
+    value = code & ((1 << width) - 1)
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def dac_ports(threshold, trim):
+    bits = code_bits(threshold, 8) + code_bits(trim, 6)
+    return " ".join("hi" if bit else "lo" for bit in bits)
+
+
+def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
+    """8 GHz bench clocks through 50 ohm, clk0 rising through half supply at first_edge.
+
+    With start_high both clocks are high at the operating point, so that the
+    slicers evaluate there and each decision follows a precharge of the run's
+    own. From the operating point in precharge, with the precharge devices at
+    zero VDS, the first edge stalled the time step at ff_cold.
+    """
+    delay = first_edge - CLOCK_RAMP / 2
+    while delay < 0:
+        delay += CLOCK_PERIOD
+    width = UI - CLOCK_RAMP
+    low, high = ("{vdd}", "0") if start_high else ("0", "{vdd}")
+    shift = UI if start_high else 0.0
+    timing = f"{CLOCK_RAMP * 1e12:.3f}p {CLOCK_RAMP * 1e12:.3f}p {width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.3f}p"
+    return "\n".join([
+        f"Vsrc0    src0    0  pulse({low} {high} {(delay + shift) * 1e12:.3f}p {timing})",
+        f"Vsrc180  src180  0  pulse({low} {high} {(delay + UI + shift) * 1e12:.3f}p {timing})",
+        f"Rsrc0    src0    {name0}    50",
+        f"Rsrc180  src180  {name180}  50",
+    ])
+
+
+def supplies(node="vdd"):
+    return "\n".join([
+        f"Vdd      {node}  0  {{vdd}}",
+        "Vfar     vdd_far  0  {vdd_far}",
+        "Vhi      hi       0  {vdd}",
+        "Vlo      lo       0  0",
+        f"Iibias   {node}  ibias  {BIAS_CURRENT * 1e6:g}u",
+    ])
+
+
+def pwl(times, values):
+    return "pwl(" + " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in zip(times, values)) + ")"
+
+
+def differential_source(name, positive, negative, centre, times, values, ohms, farads=0.0):
+    """Ideal differential source about centre, through a block's measured output impedance."""
+    plus = [centre + value / 2 for value in values]
+    minus = [centre - value / 2 for value in values]
+    lines = [
+        f"V{name}p  {name}sp  0  {pwl(times, plus)}",
+        f"V{name}n  {name}sn  0  {pwl(times, minus)}",
+        f"R{name}p  {name}sp  {positive}  {ohms:.1f}",
+        f"R{name}n  {name}sn  {negative}  {ohms:.1f}",
+    ]
+    if farads:
+        lines += [f"C{name}p  {positive}  0  {farads * 1e15:.3f}f",
+                  f"C{name}n  {negative}  0  {farads * 1e15:.3f}f"]
+    return "\n".join(lines)
+
+
+def front_end(channel, pads_from="dp dn"):
+    return "\n".join([
+        f"Xch      {pads_from} pad_p pad_n  {channel}",
+        "Xterm    pad_p pad_n vdd  rx_term",
+        "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
+        "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
+    ])
+
+
+def idle_slicers(reference="cm"):
+    # the references sit at cm, as the DACs put them at code zero
+    return [f"Xsl{index} slice_p slice_n {reference} {reference} lo q{index} qb{index} vdd 0 slicer"
+            for index in range(6)]
+
+
+# ---------------------------------------------------------------------------
+# Runs of one corner
+# ---------------------------------------------------------------------------
+
+class BlockRuns:
+    """The block runs of one corner, each in its own folder under one bench folder."""
+
+    def __init__(self, folder, corner="tt", behavioural=False, vdd_far=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        cells = None if not behavioural else []
+        self.setup = spice.Setup.from_environment(self.folder, corner, cells=cells)
+        self.behavioural = behavioural
+        self.figures = {}
+        if vdd_far is None:
+            vdd_far = float(os.environ.get("SIGNOFF_VDD_FAR", self.setup.vdd))
+        self.vdd_far = vdd_far
+        self.figures["vdd_far_v"] = vdd_far
+        self.levels = prbs.pam4_levels(SYMBOLS, SEED)
+
+    # deck around a body, with the cells of this bench
+    def deck(self, body, title, channels=("channel_8db",)):
+        includes = []
+        if self.behavioural:
+            includes += [BEHAVIOURAL / "models.sp"] + sorted(
+                path for path in BEHAVIOURAL.glob("*.sp") if path.name != "models.sp")
+        includes.append(ROOT / "circuits" / "rx_slice.sp")
+        includes += [ROOT / "benches" / f"{channel}.sp" for channel in channels]
+        text = "\n".join(f'.include "{path}"' for path in includes)
+        cells = "" if self.behavioural else f'.include "{self.setup.netlist}"\n'
+        return (f"{title}\n.include \"{self.setup.header}\"\n{cells}{text}\n"
+                f".param vdd_far={self.vdd_far}\n{body}\n.end\n")
+
+    def transient(self, name, lines, stop, probes, title, channels=("channel_8db",),
+                  max_step=MAX_STEP, options=""):
+        """Run a transient in its own folder and return the probed waveforms.
+
+        probes maps each waveform's name to the ngspice vector that it reads.
+        """
+        vectors = " ".join(probes.values())
+        body = "\n".join([*lines, options,
+                          f".tran 1p {stop * 1e12:.0f}p 0 {max_step * 1e12:g}p",
+                          ".control", "run", f"linearize {vectors}",
+                          f"wrdata {name}.txt {vectors}", ".endc"])
+        spice.run_ngspice(self.deck(body, title, channels), self.folder / name, name)
+        return measure.read_wrdata(self.folder / name / f"{name}.txt", list(probes))
+
+    # -----------------------------------------------------------------------
+    # Pulse response from a full-swing PRBS7 run
+    # -----------------------------------------------------------------------
+
+    def prbs(self, channel="channel_8db"):
+        """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
+        stop = START + SYMBOLS * UI + 0.3e-9
+        lines = [
+            supplies(),
+            driver.netlist(self.levels, START),
+            "Xdrv     dp dn vdd_far  far_end_driver",
+            front_end(channel),
+            *idle_slicers(),
+        ]
+        waves = self.transient(f"prbs_{channel}", lines, stop,
+                               {name: f"v({name})" for name in ("slice_p", "slice_n", "cm")},
+                               "PRBS7 pulse-response block run", channels=(channel,))
+        signal = waves["slice_p"] - waves["slice_n"]
+        cm = float(np.mean((waves["slice_p"] + waves["slice_n"]) / 2))
+        return {"time_ps": waves["time"] * 1e12, "slicer_mv": signal * 1e3,
+                "levels": self.levels.astype(int), "start_ps": START * 1e12,
+                "fill": FILL, "count": CHECKED}, cm
+
+    # -----------------------------------------------------------------------
+    # Large-signal transfer of CTLE and gain stage
+    # -----------------------------------------------------------------------
+
+    def transfer(self):
+        """Settled slicer-input level of each PAM4 level at the pads.
+
+        Each level is held for 1 or 2 ns in the order +a, -a, +a, -a, so that
+        the running mean is zero at each sample and the coupling capacitors
+        hold their operating-point charge there.
+        """
+        hold = int(round(1e-9 / UI))
+        pattern = [3, 0, 0, 3, 3, 0, 2, 1, 1, 2, 2, 1]
+        levels = np.repeat(pattern, hold)
+        # samples 1 ns into each 2 ns hold
+        samples = {3: 4, 0: 2, 2: 10, 1: 8}
+        stop = START + len(levels) * UI + 0.1e-9
+        lines = [
+            supplies(),
+            driver.netlist(levels, START),
+            "Xdrv     dp dn vdd_far  far_end_driver",
+            "Cpad_p   dp  0  {150f*cscale}",
+            "Cpad_n   dn  0  {150f*cscale}",
+            "Xterm    dp dn vdd  rx_term",
+            "Xctle    dp dn ctle_p ctle_n ibias vdd 0  ctle",
+            "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
+            *idle_slicers(),
+        ]
+        waves = self.transient("transfer", lines, stop,
+                               {name: f"v({name})" for name in ("dp", "dn", "slice_p", "slice_n")},
+                               "large-signal transfer block run", channels=())
+        pad, out = [], []
+        for level in range(4):
+            instant = START + samples[level] * 1e-9
+            pad.append(measure.sample(waves["time"], waves["dp"] - waves["dn"], [instant])[0])
+            out.append(measure.sample(waves["time"], waves["slice_p"] - waves["slice_n"],
+                                      [instant])[0])
+        self.figures["frontend_dc_gain"] = (out[3] - out[0]) / (pad[3] - pad[0])
+        return {"pad_mv": np.array(pad) * 1e3, "slicer_mv": np.array(out) * 1e3}
+
+    # -----------------------------------------------------------------------
+    # DAC maps from operating points, on the real gain stage's cm
+    # -----------------------------------------------------------------------
+
+    def operating_point(self):
+        """The gain stage's common mode and its differential output resistance at 4 GHz."""
+        body = "\n".join([
+            supplies(),
+            driver.netlist([], START),
+            "Xdrv     dp dn vdd_far  far_end_driver",
+            "Xterm    dp dn vdd  rx_term",
+            "Xctle    dp dn ctle_p ctle_n ibias vdd 0  ctle",
+            "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
+            *idle_slicers(),
+            "Ipads    dp dn  dc 0 ac 1m",
+            "Iprobe   slice_n slice_p  dc 0 ac 0",
+            ".control",
+            "op",
+            "let cmv = v(cm)",
+            'echo "cm $&cmv"',
+            "ac dec 20 10k 1g",
+            "let gain = mag((v(slice_p) - v(slice_n)) / (v(dp) - v(dn)))",
+            "meas ac mid find gain at=100meg",
+            "let edge = mid / sqrt(2)",
+            "meas ac corner when gain=edge cross=1",
+            'echo "highpass $&corner"',
+            "alter @ipads[acmag] = 0",
+            f"alter @iprobe[acmag] = {PROBE_CURRENT:g}",
+            "ac lin 1 4g 4g",
+            f"let rout = mag(v(slice_p) - v(slice_n)) / {PROBE_CURRENT:g}",
+            'echo "rout $&rout"',
+            ".endc",
+        ])
+        folder = self.folder / "operating_point"
+        log = spice.run_ngspice(self.deck(body, "front-end operating point", channels=()),
+                                folder, "operating_point")
+        table = _tagged_lines(log)
+        for key in ("cm", "rout", "highpass"):
+            if len(table.get(key, [])) != 1:
+                raise measure.MeasurementError(f"{folder}: {key} not printed")
+        self.cm = table["cm"][0][0]
+        self.rout = table["rout"][0][0]
+        self.highpass = table["highpass"][0][0]
+        if not 10 < self.rout < 1e5:
+            raise measure.MeasurementError(f"gain stage output resistance {self.rout:g} ohm")
+        if not 1e4 < self.highpass < 1e8:
+            raise measure.MeasurementError(f"high-pass corner {self.highpass:g} Hz")
+        self.figures.update({"gain_stage_cm_v": self.cm, "gain_stage_rout_ohm": self.rout,
+                             "highpass_corner_khz": self.highpass / 1e3})
+        return self.cm, self.rout
+
+    def dac_maps(self):
+        """Reference difference of every code, from the weight of each bit.
+
+        The DAC's cm input is a gate, so a source at the gain stage's own
+        operating point stands for that node at DC. One operating point is
+        solved for code zero, for each bit alone and for check codes, because
+        every solve falls back to gmin stepping after an inverter flip and a
+        full sweep takes minutes. The check codes bound the superposition
+        error.
+        """
+        codes = dac_probe_codes()
+        sources = [f"Vthr{bit}  thr{bit}  0  dc 0" for bit in range(8)]
+        sources += [f"Vtrim{bit}  trim{bit}  0  dc 0" for bit in range(6)]
+        thr_ports = " ".join(f"thr{bit}" for bit in range(7, -1, -1))
+        trim_ports = " ".join(f"trim{bit}" for bit in range(5, -1, -1))
+        # the ladder's capacitance takes the slicers' kickback, so the
+        # reference's impedance is read at 4 GHz as well as at DC
+        control = [".control", "op", "let rdiff0 = v(refp) - v(refn)", 'set rd0 = "$&rdiff0"',
+                   "alter irefprobe dc = 1e-7", "op",
+                   "let rdac = (v(refp) - v(refn) - $rd0) / 1e-7", 'echo "rdac $&rdac"',
+                   "alter irefprobe dc = 0", "ac lin 1 4g 4g",
+                   "let zdac = mag(v(refp) - v(refn)) / 1e-7", 'echo "zdac $&zdac"',
+                   "destroy all"]
+        for index, (threshold, trim) in enumerate(codes):
+            for bit, value in enumerate(reversed(code_bits(threshold, 8))):
+                control.append(f"alter vthr{bit} dc = {self.setup.vdd * value:g}")
+            for bit, value in enumerate(reversed(code_bits(trim, 6))):
+                control.append(f"alter vtrim{bit} dc = {self.setup.vdd * value:g}")
+            control += ["op", "let out = v(refp) - v(refn)", f'echo "code {index} $&out"',
+                        "destroy all"]
+        control.append(".endc")
+        body = "\n".join([
+            supplies(),
+            f"Vcm      cmx  0  {self.cm:.5f}",
+            *sources,
+            f"Xdac     {thr_ports} {trim_ports} cmx refp refn vdd 0  slicer_dac",
+            "Xslref   cmx cmx refp refn lo qr qbr vdd 0 slicer",
+            "Irefprobe refn refp  dc 0 ac 1e-7",
+            *control,
+        ])
+        folder = self.folder / "dac_maps"
+        log = spice.run_ngspice(self.deck(body, "DAC maps from operating points", channels=()),
+                                folder, "dac_maps")
+        table = _tagged_lines(log)
+        if len(table.get("rdac", [])) != 1:
+            raise measure.MeasurementError(f"{folder}: rdac not printed")
+        if len(table.get("zdac", [])) != 1:
+            raise measure.MeasurementError(f"{folder}: zdac not printed")
+        self.rdac = table["rdac"][0][0]
+        zdac = table["zdac"][0][0]
+        if not 100 < self.rdac < 1e7 or not 0 < zdac < self.rdac:
+            raise measure.MeasurementError(
+                f"DAC output impedance {self.rdac:g} ohm at DC, {zdac:g} ohm at 4 GHz")
+        # one pole: each side's capacitance from the differential magnitude at 4 GHz
+        self.cdac = 2 * np.sqrt(1 / zdac ** 2 - 1 / self.rdac ** 2) / (2 * np.pi * 4e9)
+        values = _indexed(table.get("code", []), len(codes), "DAC code")
+        thr, trim, error = maps_from_bit_weights(codes, values)
+        self.figures.update({"dac_rout_ohm": self.rdac, "dac_cout_ff": self.cdac * 1e15,
+                             "dac_superposition_error_mv": error * 1e3,
+                             "dac_thr_max_mv": thr[-1] * 1e3, "dac_thr_min_mv": thr[0] * 1e3})
+        self.dac_threshold = thr
+        self.dac_trim = trim
+        return thr, trim
+
+    # -----------------------------------------------------------------------
+    # Clock insertion and slicer aperture
+    # -----------------------------------------------------------------------
+
+    def clocks(self):
+        """Clock buffer insertion delay and slicer clock-to-aperture delay.
+
+        The input steps come from an ideal source through the gain stage's
+        measured output resistance, so the aperture is read against the
+        slicer pins' own zero crossing.
+        """
+        # input steps from 24 ps before to 47 ps after each source edge,
+        # which holds the buffer's insertion and the aperture at every corner
+        cycles = 72
+        offsets = (np.arange(cycles) - 24) * 1e-12
+        first = 0.5e-9
+        amplitude = 0.05
+        times, values = [0.0], [0.0]
+        for cycle, offset in enumerate(offsets):
+            sign = 1 if cycle % 2 == 0 else -1
+            edge = first + (cycle + 3) * CLOCK_PERIOD + offset
+            times += [edge - 1e-12, edge + 1e-12]
+            values += [-sign * amplitude, sign * amplitude]
+        loads = []
+        for index in range(6):
+            clock = "clk0b" if index < 3 else "clk180b"
+            inputs = "inp inn" if index == 0 else "cmin cmin"
+            references = "rp rn" if index == 0 else "cmin cmin"
+            loads.append(f"Xsl{index} {inputs} {references} {clock} q{index} qb{index} "
+                         f"vdd 0 slicer")
+        stop = first + (cycles + 4) * CLOCK_PERIOD
+        lines = [
+            supplies(),
+            clock_sources(first),
+            f"Vcm      cmin  0  {self.cm:.4f}",
+            differential_source("step", "inp", "inn", self.cm, times, values, self.rout / 2),
+            differential_source("ref", "rp", "rn", self.cm, [0.0], [self.dac_threshold[128]],
+                                self.rdac / 2, self.cdac),
+            "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
+            "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
+            *loads,
+        ]
+        waves = self.transient("clocks", lines, stop,
+                               {name: f"v({name})" for name in
+                                ("clk0", "clk0b", "q0", "clk180", "clk180b", "inp", "inn")},
+                               "clock buffer and aperture block run", channels=())
+        time = waves["time"]
+        half = self.setup.vdd / 2
+        source = measure.crossings(time, waves["clk0"], half)
+        buffered = measure.crossings(time, waves["clk0b"], half)
+        source180 = measure.crossings(time, waves["clk180"], half)
+        buffered180 = measure.crossings(time, waves["clk180b"], half)
+        insertion = paired_delay(source[4:], buffered)
+        insertion180 = paired_delay(source180[4:], buffered180)
+        signal = waves["inp"] - waves["inn"]
+        pins, inputs, after = [], [], []
+        for cycle in range(cycles):
+            edge_time = first + (cycle + 3) * CLOCK_PERIOD
+            pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
+            sign = 1 if cycle % 2 == 0 else -1
+            crossing = _crossing_near(time, signal, edge_time + offsets[cycle], sign > 0)
+            value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
+            pins.append(pin)
+            inputs.append(crossing)
+            after.append(value == (sign > 0))
+        self.aperture = aperture_from_sweep(np.array(inputs) - np.array(pins), after)
+        self.insertion = insertion
+        self.figures.update({
+            "clock_insertion_ps": insertion * 1e12,
+            "clock_skew_ps": (insertion180 - insertion) * 1e12,
+            "slicer_aperture_ps": self.aperture * 1e12,
+        })
+        return insertion, self.aperture
+
+    # -----------------------------------------------------------------------
+    # Threshold map through the slicers
+    # -----------------------------------------------------------------------
+
+    def threshold_map(self):
+        """Slicer thresholds at six codes, fitted onto the DAC maps.
+
+        Each slicer holds one code through the DAC's measured output
+        resistance, and the input ramps slowly across each expected threshold
+        in turn, from an ideal source through the gain stage's output
+        resistance. A fit of offset, gain and cubic term carries the six
+        thresholds onto every code.
+        """
+        references = self.dac_threshold[np.array(MAP_CODES) + 128]
+        first = 0.4e-9
+        segment = MAP_CYCLES * CLOCK_PERIOD
+        # The ramps jump between segments a quarter period away from any
+        # clock edge, and over 16 ps, because a 2 ps jump stalled the time
+        # step at the next clock edge at ff_cold.
+        jump = first + CLOCK_PERIOD / 4
+        times, values = [0.0], [references[0] - MAP_SPAN / 2]
+        for index, reference in enumerate(references):
+            begin = jump + index * segment
+            if index:
+                times.append(begin + 8e-12)
+                values.append(reference - MAP_SPAN / 2)
+            times.append(begin + segment - 8e-12)
+            values.append(reference + MAP_SPAN / 2)
+        stop = first + len(references) * segment + 0.3e-9
+        lines = [supplies(), clock_sources(first, start_high=True),
+                 differential_source("ramp", "inp", "inn", self.cm, times, values, self.rout / 2),
+                 "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer"]
+        for index, reference in enumerate(references):
+            clock = "clk0b" if index < 3 else "clk180b"
+            lines += [
+                differential_source(f"ref{index}", f"rp{index}", f"rn{index}", self.cm,
+                                    [0.0], [reference], self.rdac / 2, self.cdac),
+                f"Xsl{index} inp inn rp{index} rn{index} {clock} q{index} qb{index} vdd 0 slicer",
+            ]
+        probes = {name: f"v({name})" for name in
+                  ("clk0b", "clk180b", "inp", "inn", *(f"q{index}" for index in range(6)))}
+        waves = self.transient("threshold_map", lines, stop, probes, "threshold map block run",
+                               channels=())
+        time = waves["time"]
+        half = self.setup.vdd / 2
+        signal = waves["inp"] - waves["inn"]
+        measured = []
+        for index in range(6):
+            clock = "clk0b" if index < 3 else "clk180b"
+            edges = measure.crossings(time, waves[clock], half)
+            begin = jump + index * segment
+            edges = edges[(edges > begin + CLOCK_PERIOD / 2) & (edges < begin + segment - 10e-12)]
+            decisions = measure.sample(time, waves[f"q{index}"], edges + CLOCK_PERIOD - 5e-12) > half
+            inputs = measure.sample(time, signal, edges + self.aperture)
+            measured.append(threshold_from_ramp(inputs, decisions))
+        measured = np.array(measured)
+        coefficients = fit_threshold_map(references, measured)
+        self.figures["threshold_gain"] = coefficients[1]
+        self.figures["threshold_offset_mv"] = coefficients[0] * 1e3
+        residual = measured - threshold_curve(coefficients, references)
+        self.figures["threshold_fit_residual_mv"] = float(np.max(np.abs(residual))) * 1e3
+        thr_map = threshold_curve(coefficients, self.dac_threshold)
+        trim_map = threshold_curve(coefficients, self.dac_trim) - coefficients[0]
+        return thr_map * 1e3, trim_map * 1e3
+
+    # -----------------------------------------------------------------------
+    # DAC settling
+    # -----------------------------------------------------------------------
+
+    def settling(self):
+        """Time for a full-scale threshold step to settle within half a step."""
+        thr_ports = []
+        lines = [supplies(), f"Vcm      cmx  0  {self.cm:.4f}"]
+        for bit in range(7, -1, -1):
+            high, low = ("0", "{vdd}") if bit == 7 else ("{vdd}", "0")
+            lines.append(f"Vthr{bit}  sthr{bit}  0  pulse({low} {high} 1n 20p 20p 60n 120n)")
+            lines.append(f"Rthr{bit}  sthr{bit}  thr{bit}  1k")
+            thr_ports.append(f"thr{bit}")
+        lines += [
+            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo cmx refp refn vdd 0  slicer_dac",
+            "Xsl      cmx cmx refp refn lo q qb vdd 0 slicer",
+        ]
+        stop = 46e-9
+        # trapezoidal integration stalls on the full-scale code edge at
+        # ff_cold, so this run uses gear
+        waves = self.transient("settling", lines, stop,
+                               {"refp": "v(refp)", "refn": "v(refn)"},
+                               "DAC settling block run", channels=(), max_step=5e-12,
+                               options=".options method=gear")
+        step = abs(self.dac_threshold[-1] - self.dac_threshold[0]) / 255
+        settle = settling_time(waves["time"], waves["refp"] - waves["refn"], 1e-9, step / 2)
+        self.figures["dac_settle_ns"] = settle * 1e9
+        return settle
+
+
+    # -----------------------------------------------------------------------
+    # Model parameters
+    # -----------------------------------------------------------------------
+
+    def model_params(self, channels=("channel_8db",)):
+        """Every block run of the corner, in order, and the model's parameters of each channel."""
+        self.operating_point()
+        self.dac_maps()
+        self.clocks()
+        thr_map, trim_map = self.threshold_map()
+        transfer = self.transfer()
+        settle = self.settling()
+        results = {}
+        for channel in channels:
+            prbs_run, _ = self.prbs(channel)
+            results[channel] = ModelParams(
+                corner=self.setup.corner, vdd_v=self.setup.vdd, ui_ps=UI * 1e12,
+                prbs=PrbsRun(**prbs_run), transfer=Transfer(**transfer),
+                thr_map_mv=thr_map, trim_map_mv=trim_map,
+                insertion_ps=self.insertion * 1e12, aperture_ps=self.aperture * 1e12,
+                settle_ns=settle * 1e9,
+                frontend_noise_mv_rms=FRONTEND_NOISE_MV_RMS,
+                slicer_noise_mv_rms=SLICER_NOISE_MV_RMS,
+                sources={"frontend_noise_mv_rms": NOISE_SOURCE,
+                         "slicer_noise_mv_rms": NOISE_SOURCE,
+                         "prbs": f"PRBS7 block run through {channel}",
+                         "thr_map_mv": "DAC bit weights by operating point, slicer fit by ramps"})
+            results[channel].to_json(self.folder / f"params_{channel}.json")
+        return results
+
+
+# ---------------------------------------------------------------------------
+# Measurements on the block runs
+# ---------------------------------------------------------------------------
+
+def _tagged_lines(log):
+    """Lines 'tag number [number]' of a log, by tag."""
+    table = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if len(tokens) < 2 or tokens[0] not in ("cm", "rout", "highpass", "rdac", "zdac", "code"):
+            continue
+        try:
+            table.setdefault(tokens[0], []).append([float(token) for token in tokens[1:]])
+        except ValueError:
+            raise measure.MeasurementError(f"unparsed line: {line.strip()}") from None
+    return table
+
+
+def _indexed(rows, count, name):
+    """Values of rows (index, value), every index below count exactly once."""
+    values = {}
+    for row in rows:
+        if len(row) != 2:
+            raise measure.MeasurementError(f"{name} row has {len(row)} fields")
+        index = int(round(row[0]))
+        if index in values:
+            raise measure.MeasurementError(f"{name} {index} printed twice")
+        values[index] = row[1]
+    if sorted(values) != list(range(count)):
+        raise measure.MeasurementError(f"{name}: {len(values)} of {count} values printed")
+    return np.array([values[index] for index in range(count)])
+
+
+DAC_CHECK_CODES = [(-128, 0), (127, 0), (-1, 0), (85, 0), (-86, 0), (0, -32), (0, 31), (100, -20)]
+
+
+def dac_probe_codes():
+    """Code zero, each bit alone, then the check codes, as (threshold, trim) pairs."""
+    codes = [(0, 0)]
+    codes += [(code_value(bit, 8), 0) for bit in range(8)]
+    codes += [(0, code_value(bit, 6)) for bit in range(6)]
+    return codes + DAC_CHECK_CODES
+
+
+def code_value(bit, width):
+    """Signed code with one bit set."""
+    return -(1 << bit) if bit == width - 1 else 1 << bit
+
+
+def maps_from_bit_weights(codes, values):
+    """Threshold and trim maps from the weight of each bit, and the check codes' worst error."""
+    values = np.asarray(values, dtype=float)
+    if len(values) != len(codes) or len(codes) < 15:
+        raise measure.MeasurementError("DAC bit runs are incomplete")
+    zero = values[0]
+    thr_weights = values[1:9] - zero
+    trim_weights = values[9:15] - zero
+
+    def predict(threshold, trim):
+        bits_thr = list(reversed(code_bits(threshold, 8)))
+        bits_trim = list(reversed(code_bits(trim, 6)))
+        return zero + np.dot(bits_thr, thr_weights) + np.dot(bits_trim, trim_weights)
+
+    error = max((abs(predict(*code) - value) for code, value in zip(codes[15:], values[15:])),
+                default=0.0)
+    lsb = abs(predict(127, 0) - predict(-128, 0)) / 255
+    if error > lsb / 2:
+        raise measure.MeasurementError(
+            f"DAC superposition error {error * 1e3:.2f} mV exceeds half a step")
+    thr = np.array([predict(code, 0) for code in range(-128, 128)])
+    trim = np.array([predict(0, code) for code in range(-32, 32)]) - zero
+    return thr, trim, error
+
+
+def paired_delay(sources, outputs):
+    """Median delay from each source edge to the next output edge."""
+    delays = []
+    for edge in sources:
+        later = outputs[outputs > edge]
+        if len(later):
+            delays.append(later[0] - edge)
+    if not delays:
+        raise measure.MeasurementError("no buffered clock edge follows the source")
+    return float(np.median(delays))
+
+
+def _crossing_near(time, signal, instant, rising):
+    """Zero crossing of the input step nearest an instant."""
+    window = (time > instant - 20e-12) & (time < instant + 40e-12)
+    found = measure.crossings(time[window], signal[window], 0.0, rising=rising)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"input step near {instant * 1e12:.1f} ps not found")
+    return found[0]
+
+
+def aperture_from_sweep(input_lead, caught):
+    """Aperture from decisions against the input crossing's time after the clock pin.
+
+    input_lead[k] is the input's zero crossing less the clock pin's crossing
+    in cycle k, swept upward; caught[k] says whether the decision took the new
+    value. The aperture lies between the last caught and the first missed.
+    """
+    input_lead = np.asarray(input_lead, dtype=float)
+    caught = list(caught)
+    if len(caught) != len(input_lead) or len(caught) < 2:
+        raise measure.MeasurementError("aperture sweep is empty")
+    if not np.all(np.diff(input_lead) > 0):
+        raise measure.MeasurementError("aperture sweep is not in rising order")
+    if not caught[0] or caught[-1]:
+        raise measure.MeasurementError("aperture lies outside the swept offsets")
+    flip = caught.index(False)
+    if any(caught[flip:]):
+        raise measure.MeasurementError("aperture sweep is not monotonic")
+    return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def threshold_from_ramp(inputs, decisions):
+    """Input at which a rising ramp first turns the decisions to one, and stays."""
+    decisions = np.asarray(decisions, dtype=bool)
+    inputs = np.asarray(inputs, dtype=float)
+    if len(decisions) < 2 or len(inputs) != len(decisions):
+        raise measure.MeasurementError("threshold ramp holds too few decisions")
+    if not np.all(np.diff(inputs) > 0):
+        raise measure.MeasurementError("threshold ramp is not rising")
+    if decisions[0] or not decisions[-1]:
+        raise measure.MeasurementError("threshold lies outside its ramp")
+    flip = int(np.argmax(decisions))
+    if not decisions[flip:].all():
+        raise measure.MeasurementError("threshold ramp decisions are not monotonic")
+    return float((inputs[flip - 1] + inputs[flip]) / 2)
+
+
+def fit_threshold_map(references, thresholds):
+    """Offset, gain and cubic term of threshold against reference difference."""
+    references = np.asarray(references, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if len(references) < 4 or len(references) != len(thresholds):
+        raise measure.MeasurementError("threshold map needs four or more points")
+    basis = np.column_stack([np.ones_like(references), references, references ** 3])
+    coefficients, *_ = np.linalg.lstsq(basis, thresholds, rcond=None)
+    if coefficients[1] <= 0:
+        raise measure.MeasurementError("threshold falls as the code rises")
+    return coefficients
+
+
+def threshold_curve(coefficients, references):
+    references = np.asarray(references, dtype=float)
+    return coefficients[0] + coefficients[1] * references + coefficients[2] * references ** 3
+
+
+def settling_time(time, signal, step_time, tolerance):
+    """Last time after a step that the signal lies outside tolerance of its final value."""
+    after = time > step_time
+    if np.count_nonzero(after) < 2:
+        raise measure.MeasurementError("no samples after the step")
+    final = signal[-1]
+    outside = after & (np.abs(signal - final) > tolerance)
+    # the last tenth of the run must lie inside, or the final value is no final value
+    tail = time > time[-1] - (time[-1] - step_time) / 10
+    if np.any(outside & tail):
+        raise measure.MeasurementError("the step had not settled by the end of the run")
+    if not outside.any():
+        return 0.0
+    return float(time[outside][-1] - step_time)

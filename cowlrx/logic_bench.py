@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# logic_bench.py    self-checking training cases around the tt model
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cowlrx import blocks, logic_reset, logic_sim, measure, pda, spice, training
+from cowlrx.params import ModelError
+
+ROOT = spice.ROOT
+
+# failing steps as rx_regs reports them
+STEP_OFFSET = 1
+STEP_CENTRE = 2
+STEP_LOCK = 3
+STEP_SCAN = 4
+
+# a slicer offset this far past the trim's reach cannot be calibrated
+TRIM_OVERREACH_MV = 40.0
+# slicer-input gain that puts the outer levels past the threshold range
+BEYOND_RANGE_GAIN = 1.6
+
+
+@dataclass
+class Case:
+    name: str
+    expect_step: int = 0                 # 0: training must finish
+    expect_slicers: tuple = ()           # failing slicers allowed, when it must fail
+    options: dict = field(default_factory=dict)
+
+
+def cases(params):
+    """The bench's cases on one corner's parameters."""
+    trim_reach = max(abs(params.trim_map_mv[0]), abs(params.trim_map_mv[-1]))
+    beyond = [0.0] * 6
+    beyond[2] = trim_reach + TRIM_OVERREACH_MV
+    return [
+        Case("nominal"),
+        Case("offset_plus75", options={"frontend_offset_mv": 75.0}),
+        Case("offset_minus75", options={"frontend_offset_mv": -75.0}),
+        Case("trim_beyond_range", STEP_OFFSET, (2,), {"slicer_offset_mv": beyond}),
+        Case("stuck_input", STEP_CENTRE, (1, 4), {"pattern": "stuck"}),
+        Case("not_prbs7", STEP_LOCK, tuple(range(8)), {"pattern": "x7_x3"}),
+        Case("threshold_beyond_range", STEP_SCAN, (0, 2, 3, 5), {"gain": BEYOND_RANGE_GAIN}),
+    ]
+
+
+def judge(case, result):
+    """Faults of one case's result, as sentences; none means the case passed."""
+    faults = []
+    if case.expect_step == 0:
+        if not result["done"] or result["fail"]:
+            faults.append(f"did not train: step {result['fail_step']}, code "
+                          f"{result['fail_code']}, slicer {result['fail_slicer']}")
+        else:
+            if result["words_checked"] == 0 or result["word_errors"]:
+                faults.append(f"{result['word_errors']} word errors in "
+                              f"{result['words_checked']} words after training")
+            if any(result["checker_errors"]):
+                faults.append(f"checker errors after training {result['checker_errors']}")
+    else:
+        if result["done"]:
+            faults.append("reported done")
+        if not result["fail"]:
+            faults.append("reported no failure")
+        elif result["fail_step"] != case.expect_step:
+            faults.append(f"failed at step {result['fail_step']}, not {case.expect_step}")
+        elif result["fail_slicer"] not in case.expect_slicers:
+            faults.append(f"named slicer {result['fail_slicer']}")
+    return faults
+
+
+def run(runs, folder):
+    params = runs.model_params()["channel_8db"]
+    model = pda.build(params)
+    centre = pda.summary(params)["eye_centre_ps"]
+    figures = runs.figures
+    failures = 0
+    run_cases = 0
+    results = {}
+    for case in cases(params):
+        scenario = training.scenario(model, params, case.name, centre, **case.options)
+        result = training.run(scenario, Path(folder) / "cases")
+        results[case.name] = result
+        faults = judge(case, result)
+        run_cases += 1
+        failures += len(faults) > 0
+        for fault in faults:
+            print(f"case {case.name}: {fault}", file=sys.stderr)
+        if result["done"]:
+            figures[f"{case.name}_training_us"] = result["training_ns"] / 1e3
+        else:
+            figures[f"{case.name}_fail_step"] = result["fail_step"]
+            figures[f"{case.name}_fail_slicer"] = result["fail_slicer"]
+    (Path(folder) / "cases.json").write_text(json.dumps(results))
+    figures["failures"] = failures
+    figures["cases"] = run_cases
+    figures["reset_unknown_outputs"] = logic_reset.unknown_bits(Path(folder) / "reset")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench around the tt model")
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "logic_bench")
+    runs = blocks.BlockRuns(folder, "tt")
+    status = 0
+    try:
+        run(runs, folder)
+    except (spice.SimulationError, measure.MeasurementError, ModelError,
+            training.TrainingError, logic_sim.LogicSimError, logic_reset.ResetTestError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        status = 1
+    for name, value in runs.figures.items():
+        print(f"{name} = {value:g}")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

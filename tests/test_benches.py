@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# test_benches.py    model and logic benches on stand-in block runs
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from cowlrx import blocks, logic_bench, model_bench, training
+from test_model import synthetic_params
+
+
+def _finished(case):
+    return {"done": True, "fail": False, "fail_step": 0, "fail_code": 0, "fail_slicer": 7,
+            "training_ns": 3752.0, "trim": [0] * 6, "thr": [-60, 0, 60] * 2,
+            "words_checked": 100, "word_errors": 0, "checker_errors": [0] * 6}
+
+
+def _lock_failure(case):
+    return {"done": False, "fail": True, "fail_step": 3, "fail_code": 4, "fail_slicer": 7,
+            "training_ns": 2000.0, "trim": [0] * 6, "thr": [0] * 6,
+            "words_checked": 0, "word_errors": 0, "checker_errors": [0] * 6}
+
+
+@pytest.fixture
+def stand_in_runs(monkeypatch):
+    params = synthetic_params()
+    monkeypatch.setattr(blocks.BlockRuns, "highpass", 5e5, raising=False)
+    monkeypatch.setattr(blocks.BlockRuns, "model_params",
+                        lambda self, channels=("channel_8db",): {name: params for name in channels})
+
+
+def test_model_bench_prints_the_longest_training(stand_in_runs, monkeypatch, tmp_path, capsys):
+    times = iter([3.0, 5.0, 4.0])
+    monkeypatch.setattr(training, "run", lambda case, folder, top="rx_logic":
+                        dict(_finished(case), training_ns=next(times) * 1e3))
+    assert model_bench.main(["--out", str(tmp_path)]) == 0
+    assert "training_us = 5\n" in capsys.readouterr().out
+
+
+def test_forced_lock_failure_prints_no_time(stand_in_runs, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(training, "run", lambda case, folder, top="rx_logic":
+                        _lock_failure(case) if case["name"] == "offset_plus75" else _finished(case))
+    assert model_bench.main(["--out", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "\ntraining_us =" not in "\n" + out
+    assert "nominal_training_us = 3.752" in out
+
+
+@pytest.mark.parametrize("outcome, expected", [
+    (dict(done=False, fail=True, fail_step=1, fail_slicer=2), []),
+    (dict(done=False, fail=True, fail_step=1, fail_slicer=4), ["named slicer 4"]),
+    (dict(done=False, fail=True, fail_step=2, fail_slicer=2), ["failed at step 2, not 1"]),
+    (dict(done=True, fail=False, fail_step=0, fail_slicer=7), ["reported done",
+                                                               "reported no failure"]),
+])
+def test_expected_failure_judged(outcome, expected):
+    case = logic_bench.Case("trim_beyond_range", logic_bench.STEP_OFFSET, (2,))
+    assert logic_bench.judge(case, dict(_finished(case), fail_code=1, **outcome)) == expected
+
+
+def test_training_with_errors_after_done_fails():
+    case = logic_bench.Case("nominal")
+    result = dict(_finished(case), word_errors=3)
+    assert logic_bench.judge(case, result) == ["3 word errors in 100 words after training"]
+    result = dict(_finished(case), checker_errors=[0, 1, 0, 0, 0, 0])
+    assert len(logic_bench.judge(case, result)) == 1

@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# test_blocks.py    known-answer tests of the block-run measurements
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from cowlrx import blocks, lane, measure, training
+
+
+# ---------------------------------------------------------------------------
+# Aperture and threshold ramps
+# ---------------------------------------------------------------------------
+
+def test_aperture_between_last_caught_and_first_missed():
+    lead = np.arange(-10, 10) * 1e-12
+    caught = lead < 3.5e-12
+    assert blocks.aperture_from_sweep(lead, caught) == pytest.approx(3.5e-12)
+
+
+def test_aperture_outside_sweep_fails():
+    lead = np.arange(5) * 1e-12
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        blocks.aperture_from_sweep(lead, [True] * 5)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        blocks.aperture_from_sweep(lead, [False] * 5)
+
+
+def test_aperture_not_monotonic_fails():
+    lead = np.arange(5) * 1e-12
+    with pytest.raises(measure.MeasurementError, match="monotonic"):
+        blocks.aperture_from_sweep(lead, [True, False, True, False, False])
+
+
+def test_threshold_from_rising_ramp():
+    inputs = np.linspace(-0.02, 0.02, 41) + 0.1
+    decisions = inputs > 0.1035
+    assert blocks.threshold_from_ramp(inputs, decisions) == pytest.approx(0.1035, abs=0.6e-3)
+
+
+def test_threshold_ramp_errors():
+    inputs = np.linspace(0, 1, 5)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        blocks.threshold_from_ramp(inputs, [1, 1, 1, 1, 1])
+    with pytest.raises(measure.MeasurementError, match="monotonic"):
+        blocks.threshold_from_ramp(inputs, [0, 1, 0, 1, 1])
+    with pytest.raises(measure.MeasurementError, match="rising"):
+        blocks.threshold_from_ramp(inputs[::-1], [0, 0, 1, 1, 1])
+
+
+def test_threshold_fit_recovers_offset_gain_and_cubic():
+    references = np.array(blocks.MAP_CODES) * 3.5e-3
+    coefficients = (2e-3, 1.02, -0.1)
+    thresholds = blocks.threshold_curve(coefficients, references)
+    fitted = blocks.fit_threshold_map(references, thresholds)
+    assert fitted == pytest.approx(coefficients, rel=1e-9, abs=1e-12)
+
+
+def test_threshold_fit_refuses_falling_map():
+    references = np.linspace(-0.3, 0.3, 6)
+    with pytest.raises(measure.MeasurementError, match="falls"):
+        blocks.fit_threshold_map(references, -references)
+
+
+# ---------------------------------------------------------------------------
+# DAC maps from bit weights
+# ---------------------------------------------------------------------------
+
+def _ideal_dac(threshold, trim):
+    return 1e-4 + 3.5e-3 * threshold + 3.0e-3 * trim
+
+
+def test_maps_from_bit_weights():
+    codes = blocks.dac_probe_codes()
+    values = [_ideal_dac(*code) for code in codes]
+    thr, trim, error = blocks.maps_from_bit_weights(codes, values)
+    assert thr[0] == pytest.approx(_ideal_dac(-128, 0))
+    assert thr[255] == pytest.approx(_ideal_dac(127, 0))
+    assert thr[128] == pytest.approx(1e-4)
+    assert trim[0] == pytest.approx(-32 * 3.0e-3)
+    assert trim[63] == pytest.approx(31 * 3.0e-3)
+    assert error == pytest.approx(0, abs=1e-12)
+
+
+def test_bit_weights_with_bad_check_code_fail():
+    codes = blocks.dac_probe_codes()
+    values = [_ideal_dac(*code) for code in codes]
+    values[-1] += 2.0e-3
+    with pytest.raises(measure.MeasurementError, match="superposition"):
+        blocks.maps_from_bit_weights(codes, values)
+
+
+def test_probe_codes_set_one_bit_each():
+    codes = blocks.dac_probe_codes()
+    assert codes[0] == (0, 0)
+    assert [code[0] for code in codes[1:9]] == [1, 2, 4, 8, 16, 32, 64, -128]
+    assert [code[1] for code in codes[9:15]] == [1, 2, 4, 8, 16, -32]
+
+
+def test_tagged_and_indexed_lines():
+    log = "noise\ncm 0.35\ncode 1 0.2\ncode 0 0.1\nrdac 7e4\n"
+    table = blocks._tagged_lines(log)
+    assert table["cm"] == [[0.35]]
+    assert list(blocks._indexed(table["code"], 2, "code")) == [0.1, 0.2]
+    with pytest.raises(measure.MeasurementError, match="of 3"):
+        blocks._indexed(table["code"], 3, "code")
+    with pytest.raises(measure.MeasurementError, match="unparsed"):
+        blocks._tagged_lines("code one 0.1\n")
+    with pytest.raises(measure.MeasurementError, match="twice"):
+        blocks._indexed([[0, 1.0], [0, 2.0]], 1, "code")
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 50e-9, 5001)
+    tau = 4e-9
+    signal = np.where(time > 1e-9, 0.9 * (1 - np.exp(-(time - 1e-9) / tau)), 0.0)
+    settle = blocks.settling_time(time, signal, 1e-9, 1.75e-3)
+    # 0.9 exp(-t/tau) = 1.75 mV less the residue left at the end
+    assert settle == pytest.approx(tau * np.log(0.9 / 1.75e-3), rel=0.02)
+
+
+def test_unsettled_step_fails():
+    time = np.linspace(0, 10e-9, 101)
+    signal = np.sin(time * 1e9)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        blocks.settling_time(time, signal, 1e-9, 1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Lane against the model
+# ---------------------------------------------------------------------------
+
+def test_model_comparison_known_answer():
+    levels = np.array([0, 1, 2, 3] * 4)
+    measured = np.array([-300, -100, 100, 300] * 4, dtype=float)
+    predicted = measured * 1.1
+    figures = lane.compare_with_model(predicted, measured, levels)
+    assert figures["model_error_pct"] == pytest.approx(10.0)
+    assert figures["level_mean_error_mv"] == pytest.approx(30.0)
+    assert figures["eye_centre_error_mv"] == pytest.approx(20.0)
+
+
+def test_closed_transistor_eye_prints_no_agreement():
+    levels = np.array([0, 1, 2, 3] * 2)
+    measured = np.array([-300, -100, 100, 300, -300, 120, 100, 300], dtype=float)
+    figures = lane.compare_with_model(measured, measured, levels)
+    assert "model_error_pct" not in figures
+
+
+def test_code_ports_order():
+    ports = lane.code_ports([0, 0, 0, 0, 0, -1], 6)
+    assert ports[:6] == ["hi"] * 6
+    assert ports[6:] == ["lo"] * 30
+
+
+# ---------------------------------------------------------------------------
+# Training patterns
+# ---------------------------------------------------------------------------
+
+def test_x7_x3_pattern_is_balanced_and_not_prbs7():
+    prbs7 = training.pattern_levels("prbs7")
+    other = training.pattern_levels("x7_x3")
+    assert len(other) == 127
+    assert np.count_nonzero(other >= 2) == 64
+    assert not any(np.array_equal(np.roll(prbs7, shift), other) for shift in range(127))
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(training.TrainingError):
+        training.pattern_levels("prbs9")
