@@ -498,7 +498,7 @@ class BlockRuns:
         lines = [supplies(), f"Vcm      cmx  0  {self.cm:.4f}"]
         for bit in range(7, -1, -1):
             high, low = ("0", "{vdd}") if bit == 7 else ("{vdd}", "0")
-            lines.append(f"Vthr{bit}  sthr{bit}  0  pulse({low} {high} 1n 20p 20p 60n 120n)")
+            lines.append(f"Vthr{bit}  sthr{bit}  0  pulse({low} {high} 1n 100p 100p 60n 120n)")
             lines.append(f"Rthr{bit}  sthr{bit}  thr{bit}  1k")
             thr_ports.append(f"thr{bit}")
         lines += [
@@ -506,8 +506,9 @@ class BlockRuns:
             "Xsl      cmx cmx refp refn lo q qb vdd 0 slicer",
         ]
         stop = 46e-9
-        # trapezoidal integration stalls on the full-scale code edge at
-        # ff_cold, so this run uses gear
+        # Trapezoidal integration stalls on the full-scale code edge at
+        # ff_cold, so this run uses gear, and the codes change in 100 ps,
+        # since 20 ps edges stalled gear there too.
         waves = self.transient("settling", lines, stop,
                                {"refp": "v(refp)", "refn": "v(refn)"},
                                "DAC settling block run", channels=(), max_step=5e-12,

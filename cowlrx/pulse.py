@@ -9,12 +9,12 @@ import numpy as np
 from cowlrx.compression import fit as fit_compression
 from cowlrx.params import ModelError
 
-SPAN_UI = 30                     # cursors fitted after the driver edge, tail of 2 to 3 mV past 11 UI
-LATENCY_UI = 1                   # channel and front end delay exceed one UI
-PHASE_STEP_PS = 1.0
+SPAN_UI = 30                     # cursors after the driver edge, tail near 1 mV at 20 UI
+LATENCY_UI = 1                   # channel and front end take over one UI
 LATENCY_SHARE = 0.05             # largest response at the end of the latency, of the peak
+PHASE_STEP_PS = 1.0
 
-# third-order kernels on the main lobe and its undershoot, 125 to 375 ps
+# third-order kernels over the main lobe and its undershoot, 125 to 375 ps
 KERNEL_FIRST_UI = 2
 KERNEL_LAST_UI = 5
 

@@ -255,7 +255,10 @@ that follows from them on each reference.
 The DAC settling run stopped with "Timestep too small" on the code
 inverters, first with ideal sources on the code inputs and again, at tt in
 the sign-off run, with 1 kohm sources and a 10 ps time step under Gear. The
-same deck ran with a 5 ps step, which the run now uses.
+same deck ran with a 5 ps step. At ff_cold the run then stopped at the code
+edge itself, which took 20 ps, and ran with 100 ps edges. The run now uses
+Gear, a 5 ps step and 100 ps code edges, which add 0.1 ns to a settling time
+of 20 to 25 ns.
 
 6.4 Threshold-map run stalled at ff_cold
 ----------------------------------------

@@ -52,7 +52,7 @@ def known_pulse(delay_ps, start_ps=70.0):
 
 
 def window(delay_ps):
-    """Half-sine bumps over the kernels' reach, 125 to 375 ps."""
+    """Half-sine bump over the kernels' reach, 125 to 375 ps."""
     t = (np.asarray(delay_ps, dtype=float) - 125.0) / 250.0
     return np.where((t > 0) & (t < 1), np.sin(np.pi * t), 0.0)
 
