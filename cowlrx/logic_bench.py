@@ -22,8 +22,8 @@ STEP_SCAN = 4
 
 # a slicer offset this far past the trim's reach cannot be calibrated
 TRIM_OVERREACH_MV = 40.0
-# slicer-input gain that puts the outer levels past the threshold range
-BEYOND_RANGE_GAIN = 1.6
+# the lowest sample of the top level this far past the top threshold code
+BEYOND_RANGE_MARGIN = 1.15
 
 
 @dataclass
@@ -34,11 +34,21 @@ class Case:
     options: dict = field(default_factory=dict)
 
 
-def cases(params):
+def beyond_range_gain(model, params, centre_ps):
+    """Slicer-input gain that puts every sample of both outer levels past the end codes."""
+    levels = training.pattern_levels("prbs7")
+    values = pda.predict(model, levels, centre_ps, periodic=True)
+    top = min(values[levels == 3].min(), -values[levels == 0].max())
+    reach = max(params.thr_map_mv[-1], -params.thr_map_mv[0])
+    return BEYOND_RANGE_MARGIN * reach / top
+
+
+def cases(model, params, centre_ps):
     """The bench's cases on one corner's parameters."""
     trim_reach = max(abs(params.trim_map_mv[0]), abs(params.trim_map_mv[-1]))
     beyond = [0.0] * 6
     beyond[2] = trim_reach + TRIM_OVERREACH_MV
+    gain = beyond_range_gain(model, params, centre_ps)
     return [
         Case("nominal"),
         Case("offset_plus75", options={"frontend_offset_mv": 75.0}),
@@ -46,7 +56,7 @@ def cases(params):
         Case("trim_beyond_range", STEP_OFFSET, (2,), {"slicer_offset_mv": beyond}),
         Case("stuck_input", STEP_CENTRE, (1, 4), {"pattern": "stuck"}),
         Case("not_prbs7", STEP_LOCK, tuple(range(8)), {"pattern": "x7_x3"}),
-        Case("threshold_beyond_range", STEP_SCAN, (0, 2, 3, 5), {"gain": BEYOND_RANGE_GAIN}),
+        Case("threshold_beyond_range", STEP_SCAN, (0, 2, 3, 5), {"gain": gain}),
     ]
 
 
@@ -83,7 +93,9 @@ def run(runs, folder):
     failures = 0
     run_cases = 0
     results = {}
-    for case in cases(params):
+    case_list = cases(model, params, centre)
+    figures["beyond_range_gain"] = case_list[-1].options["gain"]
+    for case in case_list:
         scenario = training.scenario(model, params, case.name, centre, **case.options)
         result = training.run(scenario, Path(folder) / "cases")
         results[case.name] = result

@@ -4,7 +4,7 @@
 
 import pytest
 
-from cowlrx import blocks, logic_bench, model_bench, training
+from cowlrx import blocks, logic_bench, model_bench, pda, training
 from test_model import synthetic_params
 
 
@@ -63,3 +63,16 @@ def test_training_with_errors_after_done_fails():
     assert logic_bench.judge(case, result) == ["3 word errors in 100 words after training"]
     result = dict(_finished(case), checker_errors=[0, 1, 0, 0, 0, 0])
     assert len(logic_bench.judge(case, result)) == 1
+
+
+def test_beyond_range_gain_clears_the_end_codes():
+    params = synthetic_params()
+    model = pda.build(params)
+    centre = pda.summary(params)["eye_centre_ps"]
+    gain = logic_bench.beyond_range_gain(model, params, centre)
+    levels = training.pattern_levels("prbs7")
+    values = pda.predict(model, levels, centre, periodic=True) * gain
+    nearest = min(values[levels == 3].min(), -values[levels == 0].max())
+    assert nearest == pytest.approx(1.15 * 3.5 * 128, rel=1e-9)
+    assert values[levels == 3].min() > params.thr_map_mv[-1]
+    assert values[levels == 0].max() < params.thr_map_mv[0]
