@@ -68,7 +68,7 @@ demux-bench: venv
 
 # crossed corners, outside CI
 crossed: venv
-	$(PYTHON) -m cowlrx.crossed
+	$(PYTHON) -m cowlrx.crossed --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------
 # Generated files and plots

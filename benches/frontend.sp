@@ -8,19 +8,21 @@ frontend sign-off deck: termination, CTLE and gain stage
 * Supply, bias and driver
 * ---------------------------------------------------------------------------
 
-Vdd     vdd       0         {vdd}
+* The sources that the supply powers carry a flat pwl, which the start-up
+* run turns into a ramp.
+Vdd     vdd       0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcal    cal       0         0
-Ibias   vdd       ibias     100u
+Ibias   vdd       ibias     dc 100u pwl(0 100u 1 100u)
 
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
 * gives a positive pad level. The steps take 17 ps, which is 10 ps from 20 to
 * 80%.
-Vfar    vdd_far   0         {vdd}
+Vfar    vdd_far   0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 Rdrv_p  vdd_far   pad_p     50
 Rdrv_n  vdd_far   pad_n     50
-Icm_p   pad_p     0         6m
-Icm_n   pad_n     0         6m
+Icm_p   pad_p     0         dc 6m pwl(0 6m 1 6m)
+Icm_n   pad_n     0         dc 6m pwl(0 6m 1 6m)
 Idrv    pad_p     pad_n     dc 0 ac 1 pwl(
 +       0      0       1n     0       1.017n  6m      2n      6m
 +       2.017n -6m     4n     -6m     4.017n  6m      6n      6m
@@ -47,17 +49,60 @@ Cw_slice_p  slice_p  0  {cwire}
 Cw_slice_n  slice_n  0  {cwire}
 
 * Six slicers with their clocks held, the clk0 three in reset and the clk180
-* three evaluating, as they stand at any instant of the half-rate clock.
-* Their references follow cm through an ideal buffer, as the DACs' do.
+* three evaluating, as they stand at any instant of the half-rate clock. The
+* evaluating three get 100 mV of threshold so that each operating point is a
+* resolved decision, not the balance of the latch.
 Vclk0   clk0      0         0
-Vclk180 clk180    0         {vdd}
-Eref    ref       0         cm        0    1
-Xsl0    slice_p   slice_n   ref  ref  clk0    q0  qb0  vdd  0  slicer
-Xsl1    slice_p   slice_n   ref  ref  clk0    q1  qb1  vdd  0  slicer
-Xsl2    slice_p   slice_n   ref  ref  clk0    q2  qb2  vdd  0  slicer
-Xsl3    slice_p   slice_n   ref  ref  clk180  q3  qb3  vdd  0  slicer
-Xsl4    slice_p   slice_n   ref  ref  clk180  q4  qb4  vdd  0  slicer
-Xsl5    slice_p   slice_n   ref  ref  clk180  q5  qb5  vdd  0  slicer
+Vclk180 clk180    0         dc {vdd} pwl(0 {vdd} 1 {vdd})
+Xsl0    slice_p   slice_n   ref0_p  ref0_n  clk0    q0  qb0  vdd  0  slicer
+Xsl1    slice_p   slice_n   ref1_p  ref1_n  clk0    q1  qb1  vdd  0  slicer
+Xsl2    slice_p   slice_n   ref2_p  ref2_n  clk0    q2  qb2  vdd  0  slicer
+Xsl3    slice_p   slice_n   ref3_p  ref3_n  clk180  q3  qb3  vdd  0  slicer
+Xsl4    slice_p   slice_n   ref4_p  ref4_n  clk180  q4  qb4  vdd  0  slicer
+Xsl5    slice_p   slice_n   ref5_p  ref5_n  clk180  q5  qb5  vdd  0  slicer
+
+* DAC outputs
+* Each reference hangs from cm on the output impedance that the DAC shows at
+* code zero (36.3 kohm and 81 fF at tt, measured on slicer_dac). Six DACs
+* would make the deck several times slower, and an ideal buffer would hide
+* the references' own impedance.
+Vthrp   cmhi      cm        0.05
+Vthrn   cm        cmlo      0.05
+Rref0_p cm        ref0_p    {36.3k*rscale}
+Rref0_n cm        ref0_n    {36.3k*rscale}
+Rref1_p cm        ref1_p    {36.3k*rscale}
+Rref1_n cm        ref1_n    {36.3k*rscale}
+Rref2_p cm        ref2_p    {36.3k*rscale}
+Rref2_n cm        ref2_n    {36.3k*rscale}
+Rref3_p cmhi      ref3_p    {36.3k*rscale}
+Rref3_n cmlo      ref3_n    {36.3k*rscale}
+Rref4_p cmhi      ref4_p    {36.3k*rscale}
+Rref4_n cmlo      ref4_n    {36.3k*rscale}
+Rref5_p cmhi      ref5_p    {36.3k*rscale}
+Rref5_n cmlo      ref5_n    {36.3k*rscale}
+Cref0_p cm        ref0_p    {81f*cscale}
+Cref0_n cm        ref0_n    {81f*cscale}
+Cref1_p cm        ref1_p    {81f*cscale}
+Cref1_n cm        ref1_n    {81f*cscale}
+Cref2_p cm        ref2_p    {81f*cscale}
+Cref2_n cm        ref2_n    {81f*cscale}
+Cref3_p cmhi      ref3_p    {81f*cscale}
+Cref3_n cmlo      ref3_n    {81f*cscale}
+Cref4_p cmhi      ref4_p    {81f*cscale}
+Cref4_n cmlo      ref4_n    {81f*cscale}
+Cref5_p cmhi      ref5_p    {81f*cscale}
+Cref5_n cmlo      ref5_n    {81f*cscale}
+
+* Demultiplexer inputs
+* q drives a demultiplexer and qb only its wire, as in the slice. The
+* difference also tips each output latch off its balance as the supply
+* ramps, where an exact tie stops ngspice.
+Cdmx0   q0        0         0.8f
+Cdmx1   q1        0         0.8f
+Cdmx2   q2        0         0.8f
+Cdmx3   q3        0         0.8f
+Cdmx4   q4        0         0.8f
+Cdmx5   q5        0         0.8f
 
 * Six DAC sense gates on cm
 Cdac    cm        0         {6*(0.2f+cwire)}
@@ -75,6 +120,12 @@ set noaskquit
 op
 let gain_stage_bias_offset_mv = ((v(xgain.gatep) - v(slice_n)) + (v(xgain.gaten) - v(slice_p))) / 2 * 1e3
 echo "gain_stage_bias_offset_mv = $&gain_stage_bias_offset_mv"
+let supply = v(vdd)
+let op_cm = v(cm)
+let op_diff = v(slice_p) - v(slice_n)
+set supply = "$&supply"
+set op_cm = "$&op_cm"
+set op_diff = "$&op_diff"
 
 * ---------------------------------------------------------------------------
 * Boost and return loss
@@ -136,6 +187,38 @@ let frontend_rlm      = 3 * step_min / (out_top - out_bot)
 let frontend_dc_gain  = (out_top - out_bot) / (in_top - in_bot)
 echo "frontend_rlm = $&frontend_rlm"
 echo "frontend_dc_gain = $&frontend_dc_gain"
+
+* ---------------------------------------------------------------------------
+* Start-up from a supply ramp
+* ---------------------------------------------------------------------------
+* Supplies, bias and pad currents ramp from 0 V in 100 ns with the driver
+* idle, and the coupling capacitors then charge through the 20 Mohm bias
+* resistors. The error is the larger distance of the output common mode and
+* the differential output from the operating point's after 3 us.
+* All six slicers stay in reset for this run. An evaluating slicer that
+* decides during the run, on the ramp or at a clock edge, stops ngspice with
+* a time step too small unless the step is held near 10 ps, which would make
+* the run several times longer. The 1 ns step limit runs four to five times
+* faster than 200 ps and moves the error by under 0.01 mV.
+
+alter @vdd[pwl] = [ 0 0 100n $supply 1 $supply ]
+alter @vfar[pwl] = [ 0 0 100n $supply 1 $supply ]
+alter @vclk180[pwl] = [ 0 0 1 0 ]
+alter @ibias[pwl] = [ 0 0 100n 100u 1 100u ]
+alter @icm_p[pwl] = [ 0 0 100n 6m 1 6m ]
+alter @icm_n[pwl] = [ 0 0 100n 6m 1 6m ]
+alter @idrv[pwl] = [ 0 0 1 0 ]
+tran 10p 3u 0 1n
+let startup_cm   = v(cm)
+let startup_diff = v(slice_p) - v(slice_n)
+meas tran cm_end   find startup_cm   at=3u
+meas tran diff_end find startup_diff at=3u
+let startup_cm_error_mv   = abs(cm_end - $op_cm)*1e3
+let startup_diff_error_mv = abs(diff_end - $op_diff)*1e3
+let startup_error_mv = max(startup_cm_error_mv, startup_diff_error_mv)
+echo "startup_cm_error_mv = $&startup_cm_error_mv"
+echo "startup_diff_error_mv = $&startup_diff_error_mv"
+echo "startup_error_mv = $&startup_error_mv"
 
 * ---------------------------------------------------------------------------
 * Far end on a higher supply

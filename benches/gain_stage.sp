@@ -35,21 +35,53 @@ X1       inp inn cal outp outn cm vdd_stage 0   gain_stage
 * ---------------------------------------------------------------------------
 * Six slicers with their clocks held, the clk0 three in reset and the clk180
 * three evaluating, as they stand at any instant of the half-rate clock.
-* Their references follow cm through ideal buffers, as the DACs' do. The
+* Each reference hangs from cm on the output impedance that its DAC shows at
+* code zero (36.3 kohm and 81 fF at tt, measured on slicer_dac). The
 * evaluating three get 100 mV of threshold so that each operating point is
 * a resolved decision, not the metastable balance.
 
-Eref     ref      0        cm       0    1
-Vrefhi   refhi    ref      0.05
-Vreflo   ref      reflo    0.05
-Xsl0     outp outn ref ref 0      q0 qb0 vdd 0   slicer
-Xsl1     outp outn ref ref 0      q1 qb1 vdd 0   slicer
-Xsl2     outp outn ref ref 0      q2 qb2 vdd 0   slicer
-Xsl3     outp outn refhi reflo vdd    q3 qb3 vdd 0   slicer
-Xsl4     outp outn refhi reflo vdd    q4 qb4 vdd 0   slicer
-Xsl5     outp outn refhi reflo vdd    q5 qb5 vdd 0   slicer
+Vthrp    cmhi     cm       0.05
+Vthrn    cm       cmlo     0.05
+Xsl0     outp outn ref0p ref0n 0      q0 qb0 vdd 0   slicer
+Xsl1     outp outn ref1p ref1n 0      q1 qb1 vdd 0   slicer
+Xsl2     outp outn ref2p ref2n 0      q2 qb2 vdd 0   slicer
+Xsl3     outp outn ref3p ref3n vdd    q3 qb3 vdd 0   slicer
+Xsl4     outp outn ref4p ref4n vdd    q4 qb4 vdd 0   slicer
+Xsl5     outp outn ref5p ref5n vdd    q5 qb5 vdd 0   slicer
+Rref0p   cm       ref0p    {36.3k*rscale}
+Rref0n   cm       ref0n    {36.3k*rscale}
+Rref1p   cm       ref1p    {36.3k*rscale}
+Rref1n   cm       ref1n    {36.3k*rscale}
+Rref2p   cm       ref2p    {36.3k*rscale}
+Rref2n   cm       ref2n    {36.3k*rscale}
+Rref3p   cmhi     ref3p    {36.3k*rscale}
+Rref3n   cmlo     ref3n    {36.3k*rscale}
+Rref4p   cmhi     ref4p    {36.3k*rscale}
+Rref4n   cmlo     ref4n    {36.3k*rscale}
+Rref5p   cmhi     ref5p    {36.3k*rscale}
+Rref5n   cmlo     ref5n    {36.3k*rscale}
+Cref0p   cm       ref0p    {81f*cscale}
+Cref0n   cm       ref0n    {81f*cscale}
+Cref1p   cm       ref1p    {81f*cscale}
+Cref1n   cm       ref1n    {81f*cscale}
+Cref2p   cm       ref2p    {81f*cscale}
+Cref2n   cm       ref2n    {81f*cscale}
+Cref3p   cmhi     ref3p    {81f*cscale}
+Cref3n   cmlo     ref3n    {81f*cscale}
+Cref4p   cmhi     ref4p    {81f*cscale}
+Cref4n   cmlo     ref4n    {81f*cscale}
+Cref5p   cmhi     ref5p    {81f*cscale}
+Cref5n   cmlo     ref5n    {81f*cscale}
 Cw_outp  outp     0        {cwire}
 Cw_outn  outn     0        {cwire}
+
+* Demultiplexer inputs on q only, as in the slice
+Cdmx0    q0       0        0.8f
+Cdmx1    q1       0        0.8f
+Cdmx2    q2       0        0.8f
+Cdmx3    q3       0        0.8f
+Cdmx4    q4       0        0.8f
+Cdmx5    q5       0        0.8f
 
 * Six DAC sense gates on cm
 Cdac     cm       0        {6*(0.2f+cwire)}
@@ -160,14 +192,13 @@ echo "cal_residual_mv = $&cal_residual_mv"
 * ---------------------------------------------------------------------------
 * Supply and source common mode ramp up from 0 V in 100 ns. The coupling
 * capacitors then charge through the bias resistors, so the run is several
-* of their time constants long. With the slicers loaded, ngspice stops on
-* the ramp with a time step too small at node inp unless every node has a
-* 1 Tohm shunt, which is far above any resistance here.
+* of their time constants long. Ramps of 10 ns or less can abort where a
+* held slicer latch resolves during the ramp. Held to 10 ps steps the same
+* ramp runs through, so the abort is numerical, and the ramp stays at 100 ns.
 
 alter @vdd[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vcm[pwl] = [ 0 0 100n 0.5 1 0.5 ]
 alter @vcal[pwl] = [ 0 0 1 0 ]
-option rshunt=1e12
 tran 10p 3u 0 200p
 let startup_diff = v(outp)-v(outn)
 meas tran startup_cm find v(cm) at=3u

@@ -13,9 +13,11 @@ slicer_dac transfer, common mode, settling and current at one corner
 * ---------------------------------------------------------------------------
 
 * Supply and common-mode sense
+* Rcmsrc stands for the gain stage's two 20 kohm common-mode resistors in
+* parallel.
 Vsup       vdd      0       {vdd}
 Vcmsrc     cmsrc    0       0.35
-Rcmsrc     cmsrc    cm      5k
+Rcmsrc     cmsrc    cm      {10k*rscale}
 
 * Codes
 * The sweeps set the dc values and solve one operating point a code, because
@@ -90,7 +92,7 @@ while code < 128
   let out = v(refp) - v(refn) + 1
   let outcm = (v(refp) + v(refn))/2 - v(cm) + 1
   let idd = -i(vsup)
-  let incm = abs(v(cmsrc) - v(cm))/5k
+  let incm = abs(v(cmsrc) - v(cm))/@rcmsrc[resistance]
   set thr_list = ( $thr_list $&out )
   set cm_list = ( $cm_list $&outcm )
   set idd_list = ( $idd_list $&idd )

@@ -47,83 +47,83 @@ Ntrimb5n   trimb5   trim5   vss  vss  nmos_slvt l=20n nfin=1
 * half-LSB offset of the complement, so code 0 gives exactly zero.
 
 * Leg drivers, refp side
-Nlegp0p    legp0    thrb0   vdd  vdd  pmos_slvt l=20n nfin=10   $ Ron matched to the NMOS
-Nlegp0n    legp0    thrb0   vss  vss  nmos_slvt l=20n nfin=8    $ Ron near 0.5% of the 2R leg
-Nlegp1p    legp1    thrb1   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp1n    legp1    thrb1   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp2p    legp2    thrb2   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp2n    legp2    thrb2   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp3p    legp3    thrb3   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp3n    legp3    thrb3   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp4p    legp4    thrb4   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp4n    legp4    thrb4   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp5p    legp5    thrb5   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp5n    legp5    thrb5   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp6p    legp6    thrb6   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegp6n    legp6    thrb6   vss  vss  nmos_slvt l=20n nfin=8
-Nlegp7p    legp7    thr7    vdd  vdd  pmos_slvt l=20n nfin=10    $ sign bit inverted for offset binary
-Nlegp7n    legp7    thr7    vss  vss  nmos_slvt l=20n nfin=8
-Ntermp     termp    vdd     vss  vss  nmos_slvt l=20n nfin=8    $ gives the end leg the same Ron
+Nlegp0p    legp0    thrb0   vdd  vdd  pmos_slvt l=20n nfin=15   $ Ron matched to the NMOS
+Nlegp0n    legp0    thrb0   vss  vss  nmos_slvt l=20n nfin=12   $ Ron near 0.4% of the 2R leg
+Nlegp1p    legp1    thrb1   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp1n    legp1    thrb1   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp2p    legp2    thrb2   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp2n    legp2    thrb2   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp3p    legp3    thrb3   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp3n    legp3    thrb3   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp4p    legp4    thrb4   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp4n    legp4    thrb4   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp5p    legp5    thrb5   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp5n    legp5    thrb5   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp6p    legp6    thrb6   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp6n    legp6    thrb6   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp7p    legp7    thr7    vdd  vdd  pmos_slvt l=20n nfin=15    $ sign bit inverted for offset binary
+Nlegp7n    legp7    thr7    vss  vss  nmos_slvt l=20n nfin=12
+Ntermp     termp    vdd     vss  vss  nmos_slvt l=20n nfin=12   $ gives the end leg the same Ron
 
 * Leg drivers, refn side
-Nlegn0p    legn0    thr0    vdd  vdd  pmos_slvt l=20n nfin=10    $ matched to the refp side
-Nlegn0n    legn0    thr0    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn1p    legn1    thr1    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn1n    legn1    thr1    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn2p    legn2    thr2    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn2n    legn2    thr2    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn3p    legn3    thr3    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn3n    legn3    thr3    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn4p    legn4    thr4    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn4n    legn4    thr4    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn5p    legn5    thr5    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn5n    legn5    thr5    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn6p    legn6    thr6    vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn6n    legn6    thr6    vss  vss  nmos_slvt l=20n nfin=8
-Nlegn7p    legn7    thrb7   vdd  vdd  pmos_slvt l=20n nfin=10
-Nlegn7n    legn7    thrb7   vss  vss  nmos_slvt l=20n nfin=8
-Ntermn     termn    vss     vdd  vdd  pmos_slvt l=20n nfin=10   $ gives the end leg the same Ron
+Nlegn0p    legn0    thr0    vdd  vdd  pmos_slvt l=20n nfin=15    $ matched to the refp side
+Nlegn0n    legn0    thr0    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn1p    legn1    thr1    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn1n    legn1    thr1    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn2p    legn2    thr2    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn2n    legn2    thr2    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn3p    legn3    thr3    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn3n    legn3    thr3    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn4p    legn4    thr4    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn4n    legn4    thr4    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn5p    legn5    thr5    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn5n    legn5    thr5    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn6p    legn6    thr6    vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn6n    legn6    thr6    vss  vss  nmos_slvt l=20n nfin=12
+Nlegn7p    legn7    thrb7   vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn7n    legn7    thrb7   vss  vss  nmos_slvt l=20n nfin=12
+Ntermn     termn    vss     vdd  vdd  pmos_slvt l=20n nfin=15   $ gives the end leg the same Ron
 
 * R-2R, refp side
-Rtermp     termp    tapp0   {119.35k*rscale}                 $ 2R less the driver's Ron
-Rlegp0     legp0    tapp0   {119.35k*rscale}
-Rlegp1     legp1    tapp1   {119.35k*rscale}
-Rlegp2     legp2    tapp2   {119.35k*rscale}
-Rlegp3     legp3    tapp3   {119.35k*rscale}
-Rlegp4     legp4    tapp4   {119.35k*rscale}
-Rlegp5     legp5    tapp5   {119.35k*rscale}
-Rlegp6     legp6    tapp6   {119.35k*rscale}
-Rlegp7     legp7    refp    {119.35k*rscale}
-Rrungp0    tapp0    tapp1   {60k*rscale}
-Rrungp1    tapp1    tapp2   {60k*rscale}
-Rrungp2    tapp2    tapp3   {60k*rscale}
-Rrungp3    tapp3    tapp4   {60k*rscale}
-Rrungp4    tapp4    tapp5   {60k*rscale}
-Rrungp5    tapp5    tapp6   {60k*rscale}
-Rrungp6    tapp6    refp    {60k*rscale}
+Rtermp     termp    tapp0   {99.57k*rscale}                  $ 2R less the driver's Ron
+Rlegp0     legp0    tapp0   {99.57k*rscale}
+Rlegp1     legp1    tapp1   {99.57k*rscale}
+Rlegp2     legp2    tapp2   {99.57k*rscale}
+Rlegp3     legp3    tapp3   {99.57k*rscale}
+Rlegp4     legp4    tapp4   {99.57k*rscale}
+Rlegp5     legp5    tapp5   {99.57k*rscale}
+Rlegp6     legp6    tapp6   {99.57k*rscale}
+Rlegp7     legp7    refp    {99.57k*rscale}
+Rrungp0    tapp0    tapp1   {50k*rscale}
+Rrungp1    tapp1    tapp2   {50k*rscale}
+Rrungp2    tapp2    tapp3   {50k*rscale}
+Rrungp3    tapp3    tapp4   {50k*rscale}
+Rrungp4    tapp4    tapp5   {50k*rscale}
+Rrungp5    tapp5    tapp6   {50k*rscale}
+Rrungp6    tapp6    refp    {50k*rscale}
 
 * R-2R, refn side
-Rtermn     termn    tapn0   {119.35k*rscale}
-Rlegn0     legn0    tapn0   {119.35k*rscale}
-Rlegn1     legn1    tapn1   {119.35k*rscale}
-Rlegn2     legn2    tapn2   {119.35k*rscale}
-Rlegn3     legn3    tapn3   {119.35k*rscale}
-Rlegn4     legn4    tapn4   {119.35k*rscale}
-Rlegn5     legn5    tapn5   {119.35k*rscale}
-Rlegn6     legn6    tapn6   {119.35k*rscale}
-Rlegn7     legn7    refn    {119.35k*rscale}
-Rrungn0    tapn0    tapn1   {60k*rscale}
-Rrungn1    tapn1    tapn2   {60k*rscale}
-Rrungn2    tapn2    tapn3   {60k*rscale}
-Rrungn3    tapn3    tapn4   {60k*rscale}
-Rrungn4    tapn4    tapn5   {60k*rscale}
-Rrungn5    tapn5    tapn6   {60k*rscale}
-Rrungn6    tapn6    refn    {60k*rscale}
+Rtermn     termn    tapn0   {99.57k*rscale}
+Rlegn0     legn0    tapn0   {99.57k*rscale}
+Rlegn1     legn1    tapn1   {99.57k*rscale}
+Rlegn2     legn2    tapn2   {99.57k*rscale}
+Rlegn3     legn3    tapn3   {99.57k*rscale}
+Rlegn4     legn4    tapn4   {99.57k*rscale}
+Rlegn5     legn5    tapn5   {99.57k*rscale}
+Rlegn6     legn6    tapn6   {99.57k*rscale}
+Rlegn7     legn7    refn    {99.57k*rscale}
+Rrungn0    tapn0    tapn1   {50k*rscale}
+Rrungn1    tapn1    tapn2   {50k*rscale}
+Rrungn2    tapn2    tapn3   {50k*rscale}
+Rrungn3    tapn3    tapn4   {50k*rscale}
+Rrungn4    tapn4    tapn5   {50k*rscale}
+Rrungn5    tapn5    tapn6   {50k*rscale}
+Rrungn6    tapn6    refn    {50k*rscale}
 
 * ---------------------------------------------------------------------------
 * Trim ladders
 * ---------------------------------------------------------------------------
-* Same scheme as the threshold, with 4.7 times the impedance for a 3 mV LSB.
+* Same scheme as the threshold, with 5.3 times the impedance for a 3 mV LSB.
 
 * Leg drivers
 Ntlegp0p   tlegp0   trimb0  vdd  vdd  pmos_slvt l=20n nfin=1    $ Ron near 1% of the 2R leg
@@ -154,45 +154,47 @@ Ntlegn5n   tlegn5   trimb5  vss  vss  nmos_slvt l=20n nfin=1
 Nttermn    ttermn   vss     vdd  vdd  pmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
 
 * R-2R, refp side
-Rttermp    ttermp   ttapp0  {558k*rscale}                    $ 2R less the driver's Ron
-Rtlegp0    tlegp0   ttapp0  {558k*rscale}
-Rtlegp1    tlegp1   ttapp1  {558k*rscale}
-Rtlegp2    tlegp2   ttapp2  {558k*rscale}
-Rtlegp3    tlegp3   ttapp3  {558k*rscale}
-Rtlegp4    tlegp4   ttapp4  {558k*rscale}
-Rtlegp5    tlegp5   refp    {558k*rscale}
-Rtrungp0   ttapp0   ttapp1  {282k*rscale}
-Rtrungp1   ttapp1   ttapp2  {282k*rscale}
-Rtrungp2   ttapp2   ttapp3  {282k*rscale}
-Rtrungp3   ttapp3   ttapp4  {282k*rscale}
-Rtrungp4   ttapp4   refp    {282k*rscale}
+Rttermp    ttermp   ttapp0  {523.8k*rscale}                  $ 2R less the driver's Ron
+Rtlegp0    tlegp0   ttapp0  {523.8k*rscale}
+Rtlegp1    tlegp1   ttapp1  {523.8k*rscale}
+Rtlegp2    tlegp2   ttapp2  {523.8k*rscale}
+Rtlegp3    tlegp3   ttapp3  {523.8k*rscale}
+Rtlegp4    tlegp4   ttapp4  {523.8k*rscale}
+Rtlegp5    tlegp5   refp    {523.8k*rscale}
+Rtrungp0   ttapp0   ttapp1  {264.9k*rscale}
+Rtrungp1   ttapp1   ttapp2  {264.9k*rscale}
+Rtrungp2   ttapp2   ttapp3  {264.9k*rscale}
+Rtrungp3   ttapp3   ttapp4  {264.9k*rscale}
+Rtrungp4   ttapp4   refp    {264.9k*rscale}
 
 * R-2R, refn side
-Rttermn    ttermn   ttapn0  {558k*rscale}
-Rtlegn0    tlegn0   ttapn0  {558k*rscale}
-Rtlegn1    tlegn1   ttapn1  {558k*rscale}
-Rtlegn2    tlegn2   ttapn2  {558k*rscale}
-Rtlegn3    tlegn3   ttapn3  {558k*rscale}
-Rtlegn4    tlegn4   ttapn4  {558k*rscale}
-Rtlegn5    tlegn5   refn    {558k*rscale}
-Rtrungn0   ttapn0   ttapn1  {282k*rscale}
-Rtrungn1   ttapn1   ttapn2  {282k*rscale}
-Rtrungn2   ttapn2   ttapn3  {282k*rscale}
-Rtrungn3   ttapn3   ttapn4  {282k*rscale}
-Rtrungn4   ttapn4   refn    {282k*rscale}
+Rttermn    ttermn   ttapn0  {523.8k*rscale}
+Rtlegn0    tlegn0   ttapn0  {523.8k*rscale}
+Rtlegn1    tlegn1   ttapn1  {523.8k*rscale}
+Rtlegn2    tlegn2   ttapn2  {523.8k*rscale}
+Rtlegn3    tlegn3   ttapn3  {523.8k*rscale}
+Rtlegn4    tlegn4   ttapn4  {523.8k*rscale}
+Rtlegn5    tlegn5   refn    {523.8k*rscale}
+Rtrungn0   ttapn0   ttapn1  {264.9k*rscale}
+Rtrungn1   ttapn1   ttapn2  {264.9k*rscale}
+Rtrungn2   ttapn2   ttapn3  {264.9k*rscale}
+Rtrungn3   ttapn3   ttapn4  {264.9k*rscale}
+Rtrungn4   ttapn4   refn    {264.9k*rscale}
 
 * ---------------------------------------------------------------------------
 * Common-mode loop
 * ---------------------------------------------------------------------------
 * The ladder pairs sit at vdd/2 whatever the code, so the amplifier moves
 * drive until the midpoint of refp and refn equals cm. Only Rcmp and Rcmn
-* carry the correction, so drive moves about five times as far as cm is from
-* vdd/2. The loop holds within 2.5 mV while cm stays within 40 mV of vdd/2.
+* carry the correction, so drive moves about eight times as far as cm is from
+* vdd/2. The loop holds within 2.5 mV while cm stays within 20 mV of vdd/2.
+* The sense and correction resistors also load the ladders differentially,
+* so they are kept high enough for code +127 to reach 470 mV at ss.
 
-Rsensep    refp     sense   {1meg*rscale}                    $ senses the output midpoint
-Rsensen    refn     sense   {1meg*rscale}
-Rcmp       refp     drive   {216k*rscale}
-Rcmn       refn     drive   {216k*rscale}
+Rsensep    refp     sense   {2meg*rscale}                    $ senses the output midpoint
+Rsensen    refn     sense   {2meg*rscale}
+Rcmp       refp     drive   {309k*rscale}
+Rcmn       refn     drive   {309k*rscale}
 
 * Bias
 Rbias      vdd      bias    {330k*rscale}                    $ about 1.3 uA
