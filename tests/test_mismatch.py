@@ -222,7 +222,7 @@ def test_scenario_passes_the_logic_check():
     checked = logic_sim.check_scenario(scenario)
     assert checked["slicer_offset_mv"][3] == 55.0
     assert checked["trim_map_mv"][0][33] == pytest.approx(3.0)
-    assert checked["thr_map_mv"][0][129] == pytest.approx(3.5)
+    assert checked["thr_map_mv"][0][129] == pytest.approx(mismatch.NOMINAL_THRESHOLD_LSB_MV)
 
 
 def test_calibration_without_logic_build_fails(tmp_path):
