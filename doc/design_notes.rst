@@ -88,6 +88,42 @@ the input node at ss_hot and ss_cold once the six slicers were loaded, with
 cleanly. The start-up run uses a 100 ns ramp and ``rshunt=1e12``, for that
 run only. The cause was not found.
 
+1.9 Start-up abort traced to the held slicers
+---------------------------------------------
+
+The abort of 1.8 is numerical, and the gain stage has one operating point.
+The operating point puts every held slicer's latch on its balance, which
+the DC solver accepts although it is unstable: q and qb of a reset slicer
+both sit at 0.338 V at ss_hot. A supply ramp carries such a latch up
+balanced until it resolves, or an evaluating latch flips at a clock edge,
+and ngspice then fails the step. The node it names (``inp`` in the
+gain-stage deck, ``ibias`` in the front-end deck) is only the first free
+node of the deck. On the gain-stage deck a 10 ns ramp under trapezoidal
+integration stopped at 5.5 ns at ss_hot and a 1 ns ramp under Gear at
+0.2 ns, while 100 ns ramps ran through with the present cells and without
+``rshunt``. Holding all six slicers in evaluation removed the abort at
+ss_hot, holding all six in reset kept it, and 0.8 fF on q alone removed it
+at ss_hot for every ramp and method tried, though a 1 ns ramp still
+stopped at ss_cold. Gear, reltol of 1e-4, abstol of 1e-10 with chgtol of
+1e-16, gmin of 1e-10, itl4 of 50 and ``rshunt=1e12`` all left a 10 ns ramp
+of the front end aborting at ss_cold, and the same ramp ran through with
+the step held to 10 ps, as did a clock edge after the ramp.
+
+Nodesets that pulled the stage's gates and outputs apart in both
+directions, and both high and both low, all returned the same operating
+point at ss_hot and ss_cold. Of sixteen transients started from such
+``.ic`` values, eight ran through and ended 1.7 to 3.5 mV from the
+operating point after 3 us, still closing, and eight aborted as above.
+Every direction returned in at least one run.
+
+The front-end deck now ramps supplies, bias and pad currents over 100 ns
+with all six slicers held in reset and a 1 ns step limit, loads q of each
+slicer with a demultiplexer input as the slice does, and prints
+``startup_error_mv`` after 3 us: 0.13, 0.47, 0.37 and 0.016 mV at tt,
+ss_hot, ss_cold and ff_cold. The deck takes 61 to 79 s a corner against
+60 to 72 s before. The gain-stage deck drops its ``rshunt`` and starts at
+every corner.
+
 2 Benches and tools
 ===================
 
@@ -185,6 +221,24 @@ an input flip. The bench solves one operating point per code instead (1 to
 1.5 minutes a corner). At ff_cold the settling transient aborted under
 trapezoidal integration at the code edge, and runs with Gear.
 
+3.6 Threshold range short of the outer levels
+---------------------------------------------
+
+Code +127 gave 425.3 mV at ss_hot, while the first lane's outer levels at
+ss_cold plus the front end's 75 mV offset call for about 470 mV. The
+ladder's output is loaded by the trim ladder, the sense resistors and the
+common-mode resistors, which took about a third of its swing. The ladder
+went from 60 to 50 kohm, with leg drivers of 12 and 15 fins to keep their
+share of the leg, the trim ladder from 282 to 265 kohm to keep its 3 mV
+step, the sense resistors from 1 to 2 Mohm and the common-mode resistors
+from 216 to 309 kohm. Code +127 now gives 479.5 mV at ss_hot and 504.9 mV
+at tt (3.78 to 4.17 mV a step over corners), the full-scale step settles
+in 23.8 ns at ss_hot, and the DNL at ss_hot fell from 0.086 to 0.071 LSB.
+The common-mode loop now moves its drive about eight times as far as cm is
+from vdd/2, so it holds within 2.5 mV for cm within 20 mV of vdd/2, against
+40 mV before. The gain stage's cm sits 2 to 10 mV from vdd/2 at the four
+corners.
+
 4 Clocking
 ==========
 
@@ -278,6 +332,59 @@ The whole-lane deck took 12.6 minutes of one core at tt and the lane bench
 runs take 3.7 minutes of that at tt in the same run, which shared the
 machine with other simulations, so the deck itself is the longer part. The lane remains the longest sign-off job and is listed first in the
 configuration.
+
+6.6 Model short of the front end's memory
+-----------------------------------------
+
+The first model fitted a linear pulse over 14 UI behind the static cubic of
+the settled transfer. It left 5.6 mV rms of its own block run unexplained at
+tt and 8.7 mV at ss_cold, and its eyes on the lane's symbols were 14 to 26 %
+off the transistors'. The block run sampled at the lane's instants came
+within 3 mV of the lane, so the shortfall lay in the model. Its error
+followed the sampled symbol and the one before it, and was largest on an
+inner level reached from the adjacent level. A common cursor for offsets of
+12 to 29 UI, fitted as one unknown, came out at 0.7 to 1.1 mV at every
+corner, 3.6 to 7 times its standard error, so the 14 UI span had cut off a
+real tail.
+
+The pulse is now fitted over 30 UI with the first UI held at zero. Two
+third-order kernels cover 125 to 375 ps after each edge, one on the cube of
+the symbol and one on its square times the symbol before. Each phase has 38
+unknowns against 127 equations. The worst-case eye follows the pair term by
+dynamic programming along the symbols, so it stays exact for the model.
+Table 6 gives the figures of the lane runs of section 6.5, evaluated again
+with each model at the lane's own sampling instants.
+
+.. list-table:: Table 6. Model against the lane, first model and present one
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+   * - Model error (%)
+     - 14.2, 3.6
+     - 26.0, 10.2
+     - 15.4, 5.7
+   * - Eye-centre error (mV)
+     - 4.4, 2.7
+     - 7.6, 6.4
+     - 6.9, 5.0
+   * - Timing centre, model and transistors (ps)
+     - 163 and 166, 165 and 166
+     - 168 and 170, 169 and 170
+     - 173 and 177, 177 and 177
+   * - Peak-distortion eye width (UI)
+     - 0.36, 0.31
+     - 0.28, 0.21
+     - 0.24, 0.20
+
+The leave-one-out residual of the block run fell from 6.4 to 4.5 mV at tt
+and from 10.0 to 7.8 mV at ss_cold. The block run and the lane share one
+PRBS7 pattern, so no other pattern has checked the kernels. The tail closes
+the peak-distortion eye below the 0.25 UI row at both slow corners, and the
+settled transfer points lie 8 to 17 mV beyond the model's 30 UI sums, so the
+tail reaches further still.
 
 7 Training logic
 ================

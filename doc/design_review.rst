@@ -58,9 +58,11 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - blocks PRBS errors at ss_cold
      - The DAC's output common mode follows the gain stage's (``cm`` port).
        The code-to-threshold map is measured with the real DAC and slicer.
-     - The lane's threshold map runs (real DAC and slicer at the gain
-       stage's measured common mode). The map through the real gain stage's
-       output impedance and the model's use of it are not yet built.
+     - The block runs of the model, lane and logic benches at every corner:
+       the DAC's bit weights by operating point on the gain stage's own
+       common mode, and the slicer thresholds at six codes fed through the
+       gain stage's measured output impedance. The lane compares level means
+       and eye centres with the model (R10).
    * - R5
      - With a reference pair the outer slicers decide with about 200 mV on
        each pair, which is fully steered, so gain, resolution time and
@@ -77,7 +79,9 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - Coupling capacitors block the CTLE's offset. Each middle threshold is
        centred on the ones count before lock, which accepts a bounded error
        count.
-     - Logic bench case with a +-75 mV front-end offset: not yet built.
+     - Logic bench cases ``offset_plus75`` and ``offset_minus75`` at tt, and
+       the model bench's trainings with +-75 mV at every corner, whose
+       longest time is the ``training_time`` row.
    * - R7
      - A 7-bit threshold code at 4 mV ends at 252 mV and clips the outer
        eyes at ff_cold, and saturation passes silently.
@@ -86,23 +90,24 @@ failing case, its severity, the fix and the run that covers it. A run marked
        run that touches an end code is a failure.
      - ``benches/slicer_dac.sp`` at every corner, in sign-off as the
        project's rows ``threshold_range_top`` and ``threshold_range_bottom``.
-       The logic bench case with a threshold beyond the range is not yet
-       built.
+       Logic bench case ``threshold_beyond_range``, which must end in the
+       threshold step's failure.
    * - R8
      - A lock that times out prints a passing training time, so the 20 us row
        passes on a failed training.
      - lets a failure pass its row
      - The time is printed only when the sequencer reports done, otherwise
        the bench exits non-zero.
-     - Unit test with a forced lock failure: not yet built.
+     - Unit test ``test_forced_lock_failure_prints_no_time`` of the model
+       bench, and the logic bench case ``not_prbs7``.
    * - R9
      - A main cursor of 0.8 gives eyes of 23 to 39 mV and a width of 0.06 to
        0.19 UI at ss.
      - blocks eye width and height at ss
      - Equalised pulse with h0 at least 0.85 of its DC level, pad-to-slicer
        DC gain at least 1.0.
-     - Model bench prints h0 and the other samples: not yet built. The lane
-       prints each eye's height at every corner.
+     - The model bench prints ``h0_share``, ``isi_share`` and every cursor
+       at every corner. The lane prints each eye's height.
    * - R10
      - A model whose levels are 8% high passes the 20% agreement row yet
        trains the outer thresholds 12 mV outward.
@@ -110,8 +115,9 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - Pulse response from a full-swing PAM4 run. The lane prints the
        largest error of the model's level means, eye centres and timing
        centre.
-     - Not yet built (needs the model). The lane prints the level means and
-       eye centres that the comparison will use.
+     - The lane prints ``level_mean_error_mv``, ``eye_centre_error_mv`` and
+       ``timing_centre_error_ps`` at every corner, held as goals of 5 mV,
+       5 mV and 2 ps in the sign-off configuration.
    * - R11
      - ``.noise`` of a clocked StrongARM gives zero or nonsense, so slicer
        noise is left out of the voltage budget.
@@ -149,12 +155,13 @@ named in the README and from the lane run named in the table.
        gain (1.6 x 200 mV), plus the front end's 75 mV offset, plus 25 mV
        to see the eye's far edge: about 420 mV. A 3 mV step reaches only
        381 mV, so a good lane would fail training on an end code.
-     - The threshold step was widened to 3.35 to 3.70 mV over corners, so
-       the 8-bit code covers at least +-425 mV at every corner. The trim
+     - The threshold step was widened to 3.78 to 4.17 mV over corners, so
+       the 8-bit code covers at least +-479 mV at every corner. The trim
        keeps its 3 mV step.
      - ``benches/slicer_dac.sp`` at every corner, in sign-off as the
-       project's rows ``threshold_range_top`` and ``threshold_range_bottom``. The training cases with a
-       +-75 mV offset on each corner's model are not yet built.
+       project's rows ``threshold_range_top`` and ``threshold_range_bottom``
+       at 470 mV. The model bench trains with +-75 mV of front-end offset
+       on each corner's own parameters.
    * - S2
      - The gain stage's coupling capacitors make a long run of one outer
        level decay toward the middle threshold, so a sender that idles on
@@ -162,7 +169,11 @@ named in the README and from the lane run named in the table.
      - A running-disparity limit for the payload, derived from the
        high-pass corner and the eye margin, stated in the datasheet, with a
        model case at that limit.
-     - Not yet built (datasheet and model case).
+     - The model bench prints the high-pass corner's running-disparity
+       limit for 5 mV of wander (``rd_limit_symbols``), the wander of PRBS7
+       itself and the smallest budgeted eye at that limit
+       (``eye_budgeted_rd_limit_mv``) at every corner. The rule itself goes
+       into the datasheet, which is not yet written.
    * - S3
      - The link is DC coupled and the far driver's resistors go to its own
        supply. With the far end at 0.735 V and the receiver at 0.665 V both
