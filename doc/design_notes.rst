@@ -50,6 +50,8 @@ With RS at 310 ohm the pad-to-slicer gain at ss_hot was 1.02, at the 1.0
 floor of the level budget. RS of 295 ohm gives 1.04 (``benches/frontend.sp``
 at ss_hot). The margin is thin and is the first thing to revisit when the
 slow-corner lane is closed.
+The CTLE's low-frequency shelf (1.12) later raised it to 1.077, as the lift
+has not fully decayed 1 ns after each step. The 10 MHz gain is unchanged.
 
 1.5 Open-loop gain stage too variable and too compressive
 ---------------------------------------------------------
@@ -123,6 +125,46 @@ slicer with a demultiplexer input as the slice does, and prints
 ss_hot, ss_cold and ff_cold. The deck takes 61 to 79 s a corner against
 60 to 72 s before. The gain-stage deck drops its ``rshunt`` and starts at
 every corner.
+
+1.10 Eye width short at the slow corners
+---------------------------------------
+
+The peak-distortion model gave a worst-case eye width of 0.198 UI at ss_hot
+and 0.213 UI at ss_cold against the 0.25 UI row (0.307 UI at tt). At ss_hot
+the slicer pulse had a 425 mV main cursor, post-cursors of -11, -53 and
+-19 mV at 1 to 3 UI and a positive tail of 1 to 4 mV a UI that ran past
+25 UI, so the other samples added up to 0.32 of the DC level. Ideal filters
+applied to the recorded ss_hot slicer waveform, ahead of the model's fit,
+showed where the width was lost. A shelf 4 to 16% down below 60 to 500 MHz
+reached at most 0.244 UI, because it also deepens the undershoot at 2 to
+3 UI. A pole-zero pair that took about 2 dB off the peaking between 1.2 and
+2.5 GHz reached 0.26 to 0.28 UI alone and up to 0.33 UI with an 8% shelf,
+and it cut post2 to about -20 mV. Much of the undershoot at 2 UI therefore
+came from the CTLE's peaking rather than from the pads.
+
+1.11 Less peaking
+-----------------
+
+A 270 fF zero capacitor alone, which moves the zero from 1.6 to 2 GHz, gave
+0.268 UI at ss_hot and 0.297 UI at ss_cold. The width kept rising as the
+capacitor fell (0.372 UI at ss_hot with 240 fF and the shelf of 1.12,
+0.403 UI with 210 fF), and each 10 fF cost 0.06 to 0.09 dB of ss_hot boost.
+
+1.12 Shelf in the CTLE
+----------------------
+
+A series branch of 2.2 kohm and 400 fF across the degeneration resistor
+shunts it above about 150 MHz and lifts the CTLE's gain there by about 7%
+(at ss_hot with a 270 fF zero capacitor, 0.758 against 0.710 at 500 MHz and
+0.686 at 10 MHz either way). It leaves the DC operating point, the headroom
+rows and the 10 MHz gain alone. With the 335 fF zero capacitor it gave
+0.279 UI at ss_hot, as post2 only moved from -53 to -46 mV. With the 270 fF
+capacitor it gave 0.346 and 0.381 UI at ss_hot and ss_cold, with 7.00 and
+8.03 dB of boost. The CTLE uses 240 fF with the shelf, which keeps 0.74 dB
+above the 6 dB boost row at ss_hot and gives 0.372 UI at ss_hot and
+0.408 UI at ss_cold (``signoff sim`` of the model bench), with post2 at
+-24 mV at ss_hot instead of -53 mV. The 10 dB channel's eye at ss_hot went
+from 0.103 to 0.274 UI.
 
 2 Benches and tools
 ===================
