@@ -24,7 +24,6 @@ CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
 # the run time; 4 ps moved them by up to 2.6 mV.
 MAX_STEP = 2e-12
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 # threshold-map run: one code a slicer, each crossed by its own slow ramp
 MAP_CODES = (-112, -32, 64, -64, 32, 112)
@@ -131,12 +130,10 @@ def idle_slicers(reference="cm"):
 class BlockRuns:
     """The block runs of one corner, each in its own folder under one bench folder."""
 
-    def __init__(self, folder, corner="tt", behavioural=False, vdd_far=None):
+    def __init__(self, folder, corner="tt", vdd_far=None):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        cells = None if not behavioural else []
-        self.setup = spice.Setup.from_environment(self.folder, corner, cells=cells)
-        self.behavioural = behavioural
+        self.setup = spice.Setup.from_environment(self.folder, corner)
         self.figures = {}
         if vdd_far is None:
             vdd_far = float(os.environ.get("SIGNOFF_VDD_FAR", self.setup.vdd))
@@ -146,15 +143,11 @@ class BlockRuns:
 
     # deck around a body, with the cells of this bench
     def deck(self, body, title, channels=("channel_8db",)):
-        includes = []
-        if self.behavioural:
-            includes += [BEHAVIOURAL / "models.sp"] + sorted(
-                path for path in BEHAVIOURAL.glob("*.sp") if path.name != "models.sp")
-        includes.append(ROOT / "circuits" / "rx_slice.sp")
+        includes = [ROOT / "circuits" / "rx_slice.sp"]
         includes += [ROOT / "benches" / f"{channel}.sp" for channel in channels]
         text = "\n".join(f'.include "{path}"' for path in includes)
-        cells = "" if self.behavioural else f'.include "{self.setup.netlist}"\n'
-        return (f"{title}\n.include \"{self.setup.header}\"\n{cells}{text}\n"
+        return (f"{title}\n.include \"{self.setup.header}\"\n"
+                f".include \"{self.setup.netlist}\"\n{text}\n"
                 f".param vdd_far={self.vdd_far}\n{body}\n.end\n")
 
     def transient(self, name, lines, stop, probes, title, channels=("channel_8db",),
