@@ -87,6 +87,10 @@ class Setup:
         self.vdd = vdd
         self.temp = temp
 
+    # Every make target runs its bench through signoff sim, which supplies
+    # the header and netlist. A header is written here only for the block
+    # decks that the sign-off configuration does not list (benches/ctle.sp,
+    # gain_stage.sp and clock_buffer.sp) and for a bench's module run by hand.
     @classmethod
     def from_environment(cls, folder, corner_name="tt", wire_scale=1.0, cells=None):
         if "SIGNOFF_HEADER" in os.environ:
