@@ -142,6 +142,7 @@ def margin_scan(params_paths, path):
     axes.set_xlabel("sampling delay from the eye centre (ps)")
     axes.set_ylabel("budgeted eye height (mV)")
     axes.set_title("Margin scan, peak-distortion model, 8 dB channel", fontsize=9)
+    axes.set_xlim(-40, 40)
     axes.set_ylim(bottom=-20)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)

@@ -116,8 +116,9 @@ failing case, its severity, the fix and the run that covers it. A run marked
        largest error of the model's level means, eye centres and timing
        centre.
      - The lane prints ``level_mean_error_mv``, ``eye_centre_error_mv`` and
-       ``timing_centre_error_ps`` at every corner, held as goals of 5 mV,
-       5 mV and 2 ps in the sign-off configuration.
+       ``timing_centre_error_ps`` at every corner, held at 5 mV, 5 mV and
+       2 ps by the stretch rows ``model_level_means``,
+       ``model_eye_centres`` and ``model_timing_centre``.
    * - R11
      - ``.noise`` of a clocked StrongARM gives zero or nonsense, so slicer
        noise is left out of the voltage budget.
@@ -183,5 +184,73 @@ named in the README and from the lane run named in the table.
      - ``frontend`` deck: ``ctle_vds_in_far_high_mv``, held at 60 mV by
        the project's row ``ctle_vds_far_high``. The ss_cold lane with the
        far end at 0.735 V (``make lane CORNER=ss_cold VDD_FAR=0.735``) gave
-       no error in 127 symbols and a 112.1 mV smallest eye. The ss_hot lane
-       and the model case with unequal supplies are not yet run.
+       no error in 127 symbols and a 112.1 mV smallest eye with the first
+       lane's circuits. With the present circuits and trained codes, the
+       ss_hot lane with the far end at 0.735 V
+       (``make lane CORNER=ss_hot VDD_FAR=0.735``) gave no error in 127
+       symbols, a 133.7 mV smallest eye and a model error of 7.4 %, and the
+       model bench there (``make model CORNER=ss_hot VDD_FAR=0.735``) gave a
+       0.345 UI eye width and 3.75 us of training.
+
+3 Review of the training step
+=============================
+
+Before the logic, the model and the corners were built, one more reading of
+the plan and the first lane's figures raised five cases. Table 3 gives them
+with their fixes and the runs that cover them. Its figures are from the
+schematic and name their runs.
+
+.. list-table:: Table 3. Cases of the review of the training step
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The first lane's outer levels reach +-452 mV at ss_cold, and with a
+       +75 mV front-end offset the upper eye's far edge sits near 455 mV,
+       beyond code +127 at 425.6 mV, so a good lane fails training.
+     - The threshold step was widened to 3.78 to 4.17 mV over corners,
+       which covers at least +-479 mV at every corner (section 3.6 of the
+       design notes).
+     - ``benches/slicer_dac.sp`` at every corner, in sign-off as the
+       project's rows ``threshold_range_top`` and ``threshold_range_bottom``
+       at 470 mV. The model bench's trainings with +-75 mV at every corner,
+       whose longest time is the ``training_time`` row.
+   * - T2
+     - A stuck input never gives 64 ones, so it fails centring before lock,
+       and a PRBS9 makes centring erratic, so neither reaches the lock
+       time-out.
+     - The stuck input expects the centring failure, and the lock time-out
+       case sends PAM4 from x^7 + x^3 + 1, which is balanced and passes
+       centring but never matches the checker.
+     - Logic bench cases ``stuck_input`` and ``not_prbs7``.
+   * - T3
+     - A parameter file committed from one model run keeps a stale pulse and
+       stale maps after the circuits change.
+     - The logic bench lists every leaf block and makes its own block runs
+       at tt through the sign-off header and netlist. Hand-made inputs
+       serve unit tests only.
+     - The logic bench.
+   * - T4
+     - Compared with a noise-free transistor eye, a budgeted model eye
+       spends 15% of the ss_hot eye on the budget alone, and a closed
+       transistor eye makes the percentage meaningless.
+     - The figure compares the model's noise-free eye on the very symbols
+       compared, at the lane's own sampling instants. The budgeted eye is
+       printed apart, and a closed transistor eye prints no figure.
+     - The lane at every corner (``model_agreement``), and the unit tests
+       ``test_model_comparison_known_answer`` and
+       ``test_closed_transistor_eye_prints_no_agreement``.
+   * - T5
+     - The gain stage's start-up run aborted at ss with the slicers as load,
+       and every sign-off run starts from the operating point, so a stage
+       that did not start would pass every row.
+     - The abort is numerical, with held slicer latches balanced at the
+       operating point, and the stage has one operating point (section 1.9
+       of the design notes). The start-up run ramps the supplies over
+       100 ns with the slicers held in reset.
+     - The start-up run of ``benches/frontend.sp`` at every corner, in
+       sign-off as the project's row ``frontend_startup`` (at most 2 mV).

@@ -2,103 +2,138 @@
 
 cowlrx is a 16 GBd PAM4 receiver slice (32 Gb/s a lane) for compute chiplets
 joined over an organic package. It takes a DC-coupled differential signal at
-the pads and delivers a 24-bit word at 2 GHz from six half-rate slicers, which
-the logic will assemble into a 32-bit word at 1 GHz. It is designed at
+the pads and delivers a 32-bit word at 1 GHz. The analog slice is designed at
 transistor level on the ASAP7 predictive FinFET models at 0.7 V: a 50 ohm
-centre-tapped termination, one source-degenerated CTLE stage, a self-biased
-complementary gain stage behind coupling capacitors, six StrongARM slicers
-with threshold and trim DACs, a clock buffer, a divider and six 1:4
-demultiplexers. The far-end driver and the package trace are the project's
-own bench models.
+centre-tapped termination, one source-degenerated CTLE stage with a
+low-frequency shelf, a self-biased complementary gain stage behind coupling
+capacitors, six StrongARM slicers with threshold and trim DACs, a clock
+buffer, a divider and six 1:4 demultiplexers. The SystemVerilog logic
+assembles the word, checks PRBS7 and trains every trim and threshold code
+after reset. A peak-distortion model, built at each corner from block runs
+of the same corner, finds the eye centre, and the logic trains on it. The
+far-end driver and the package trace are the project's own bench models.
 
 ## Block diagram
 
 ```
-              channel            rx_slice (transistors, circuits/)
+             channel          rx_slice (transistors, circuits/)                               rtl/ (SystemVerilog)
  driver ==[RLGC trace + pads]==> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
- (bench)                          |          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz
-                                  vdd        ibias (bench)             ^ slicer_dac x6 (thr, trim, cm)
+ (bench)                          |          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
+                                  vdd        ibias (bench)             ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
               clk0, clk180 (bench) -> clock_buffer -> divider -> clk4g0, clk4g180, clk2g, clk1g
 ```
 
+## Training
+
+After reset the logic trims each slicer's offset with the slicer inputs
+shorted, centres the two middle slicers on the ones count of PRBS7, locks its
+checker on the middle decisions and scans every threshold across its eye
+against the checker. `doc/logic.rst` gives the ports, registers, failure codes
+and the time budget. Each sign-off bench that trains does so on its own
+corner's model: the lane bench makes the block runs, builds the model, runs
+the logic under Verilator around it, places the clocks at the model's eye
+centre and puts the codes that the logic trained into the transistor deck.
+
 ## Results
 
-Table 1 gives each row of the specification at each corner. Every figure is
-from the schematic (transistors, no layout) and was made by the CI sign-off
-run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 39ba2f9 on 8 cores,
-and the CI runs of commits de5d908 and 23e73d2 gave the same figures.
-The lane figures come from one PRBS7 run of 127 compared symbols (254 bits)
-a corner, which proves no error rate, and its codes come from the measured
-levels of the same corner's block runs with trims at zero, not from trained
-logic. Rows that are not yet measured are listed in `signoff/pending` with
-their reasons.
+Table 1 gives each row of the specification at each corner, from the CI
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit COMMIT on
+8 cores. Each row says whether its figure comes from the model, the schematic
+or the whole transistor lane. The lane figures come from one PRBS7 run of 127
+compared symbols (254 bits) a corner on the codes that the logic trained,
+which proves no error rate. Rows that are not yet met are listed in
+`signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| PRBS7 symbol errors, 127 symbols (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 121.8 | 112.7 | 123.6 | 138.9 | met |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.209 | 0.183 | 0.174 | 0.243 | met |
-| CTLE boost at 8 GHz over DC, dB (frontend) | >= 6 at ss | 7.93 | 7.42 | 8.58 | 7.75 | met |
-| Input return loss to 8 GHz, pad included, dB (frontend) | >= 10 | 13.96 | 12.35 | 12.29 | 14.66 | met |
-| Slicer offset after trim, mV | <= 8 | | | | | not measured, mismatch bench not built |
-| Slicer offset before trim, mV, stretch | reported | | | | | not measured, mismatch bench not built |
-| Training time, us (model) | <= 20 | | | | | not measured, model and logic not built |
-| Eye width, UI (model), 8 dB and 10 dB channel | >= 0.25 at ss | | | | | not measured, model not built |
-| Model eye height against transistors, % | <= 20 | | | | | not measured, model not built |
-| Logic bench, reset unknowns, slack, routing | | | | | | not measured, logic not built |
+| PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 168.3 | 149.7 | 194.1 | 169.8 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 1.36 | 3.08 | 0.52 | 1.52 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.184 | 0.175 | 0.244 | met |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.91 | 3.27 | 3.01 | 3.07 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.3 | 59.8 | 59.8 | 58.5 | 26.1 mV sigma at tt |
+| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 6.94 | 6.74 | 7.70 | 6.42 | met |
+| Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 14.02 | 12.37 | 12.32 | 14.73 | met |
+| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.75 | 3.75 | 3.75 | 3.75 | met |
+| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.487 | 0.372 | 0.408 | 0.551 | met |
+| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.392 | 0.274 | 0.321 | 0.352 | met |
+| Logic bench failures and cases (logic) | 0, >= 3 | 0, 7 | | | | met |
+| Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
+| Routed logic slack and routing violations (flow) | >= 0 ns, 0 | | | | | not measured, flow not built |
 
-The tt and ff_cold eye heights and the energy at the other corners are
-printed by the same lane runs, outside their rows' corners.
+The tt, ff_cold and ss_hot eye widths, the ff_cold eye height and the energy
+outside tt are printed by the same runs outside their rows' corners. The
+training time is the model bench's, whose three trainings each ended in 3.65
+to 3.75 us at every corner.
 
 Table 2 gives the project's own rows, which hold the fixes of the design
-review (`doc/design_review.rst`), from the same run.
+review (`doc/design_review.rst`) and the crossed corners, from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | CTLE input-pair VDS on the outer levels, mV | >= 60 | 89.3 | 96.3 | 89.5 | 88.9 |
 | CTLE tail VDS on the outer levels, mV | >= 80 | 192.3 | 141.6 | 111.9 | 250.6 |
 | CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 80.9 | 81.9 | 73.2 | 88.9 |
-| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.932 | 0.908 | 0.944 | 0.954 |
+| Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.13 | 0.47 | 0.37 | 0.02 |
+| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.927 | 0.898 | 0.934 | 0.951 |
+| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 5.06 | 5.73 | | 
+| CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 56.5 |
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 27.4 | 36.7 | 31.7 | 21.0 |
-| Threshold at codes +127 and -128, mV | beyond +-420 | 447.9, -451.4 | 425.3, -428.8 | 425.6, -428.9 | 470.4, -474.0 |
-| Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
-| DAC settling to half a step, ns | <= 30 | 20.1 | 25.3 | 25.3 | 15.4 |
+| Threshold at codes +127 and -128, mV | beyond +-470 | 504.9, -508.8 | 479.5, -483.3 | 479.7, -483.4 | 530.2, -534.2 |
+| Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.3 | 97.9, -100.8 |
+| DAC settling to half a step, ns | <= 30 | 18.9 | 23.8 | 23.8 | 14.5 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 40.4 | 48.6 | 43.3 | 34.9 |
 | Demultiplexer hold margin, both groups, ps | >= 10 | 49.0 | 40.8 | 45.7 | 54.6 |
+| Model level means against the lane, mV, stretch | <= 5 | 1.05 | 1.22 | 1.44 | 0.14 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.92 | 3.35 | 4.60 | 1.43 |
+| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 0 | 2 |
+
+The two crossed-corner rows are missed and listed in `signoff/pending`.
+`doc/crossed_corners.rst` gives every crossing that was run.
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
-those figures, printed by the lane runs above.
+those figures and the codes that the logic trained, printed by the lane runs
+above, and the model bench's own figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Eye centre, delay from the driver's symbol edge (ps) | 165 | 177 | 170 | 157 |
-| Clock buffer insertion delay (ps) | 11.05 | 12.94 | 11.87 | 9.58 |
-| Slicer clock-to-aperture delay (ps) | 3.45 | 4.56 | 4.63 | 2.92 |
-| Threshold codes lower, middle, upper | -67, -1, 67 | -74, -1, 74 | -95, -1, 95 | -54, 0, 56 |
-| Level means at the slicer inputs (mV) | -338, -131, 126, 342 | -346, -143, 136, 351 | -444, -179, 167, 452 | -298, -110, 107, 300 |
+| Model eye centre, delay from the driver's symbol edge, ps | 166.5 | 175.5 | 169.5 | 164.5 |
+| Transistor eye centre on the same symbols, ps | 168 | 178 | 170 | 165 |
+| Clock buffer insertion delay, ps | 11.05 | 12.94 | 11.87 | 9.58 |
+| Slicer clock-to-aperture delay, ps | 3.46 | 4.58 | 4.65 | 2.91 |
+| Trained threshold codes, clk0 lower, middle, upper | -56, -1, 55 | -61, -1, 60 | -76, -1, 77 | -47, 0, 46 |
+| Trained trim codes, six slicers | all 0 | 0, and -1 on slicer 5 | all 0 | all 0 |
+| Main cursor share h0 and other samples, of the DC level (model) | 0.98, 0.10 | 1.01, 0.16 | 1.04, 0.17 | 0.95, 0.07 |
+| Budgeted worst-case eye, mV (model) | 128.1 | 99.6 | 136.0 | 128.1 |
+| Running disparity for 5 mV of wander, symbols (model) | 66 | 81 | 61 | 57 |
 
-With the far end at 0.735 V and the receiver at ss_cold, the lane
-(`make lane CORNER=ss_cold VDD_FAR=0.735`) gave no error in 127 symbols and a
-112.1 mV smallest eye.
+With the far end at 0.735 V and the receiver at ss_hot, the lane
+(`make lane CORNER=ss_hot VDD_FAR=0.735`, commit COMMITFAR) gave no error in 127
+symbols, a 133.7 mV smallest eye and a model error of 7.4 %, and the model
+bench gave 0.345 UI of eye width and 3.75 us of training.
 
 ## Commands
 
-Both commands do all the set-up on a fresh machine (a Python virtual
-environment in `build/venv` with numpy, scipy, matplotlib and pytest, pinned
-in `requirements.txt`).
+Both commands do all the set-up on a fresh machine: a Python virtual
+environment in `build/venv` with the packages pinned in `requirements.txt`,
+and the Verilator models of the logic in `build/logic`.
 
 ```
-make lane     # the whole lane at tt: block runs, clock placement, PRBS7 run, figures
+make lane     # the whole lane at tt through signoff sim: block runs, model, training, PRBS7 run
 make check    # the unit tests
 ```
 
-`.ci/run` installs what it needs, runs `make check`, then `signoff run`
-whole on each configuration in `signoff/`, and prints `signoff/pending`.
-Other targets: `make lane-behavioural` (the lane on the stand-ins in
-`benches/behavioural/`), `make frontend`, `make slicer-bench`,
-`make dac-bench` and `make demux-bench` (with `CORNER=ss_cold` and so on),
-`make channel` (regenerates the channel ladders) and `make plots`.
+`.ci/run` installs what it needs (Verilator, Icarus and Yosys from Debian
+where the machine lacks them), builds and lints the logic, runs `make check`,
+then `signoff run` whole on each configuration in `signoff/`, and prints
+`signoff/pending`. Other targets run one sign-off bench at one corner through
+`signoff sim`: `make model`, `make logic-bench`, `make mismatch`,
+`make frontend`, `make slicer-bench`, `make dac-bench` and `make demux-bench`
+(with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the lane and model). `make
+crossed` repeats the crossed-corner runs of `doc/crossed_corners.rst`,
+`make channel` regenerates the channel ladders and `make plots` draws the
+plots from the last sign-off run.
 
 ## Sign-off
 
@@ -107,22 +142,23 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit 23e73d2)
-took 19.3 minutes on this machine's 8 cores and ended SIGNOFF OPEN. Each of
-the four lane runs takes about 20 minutes of one core. The run was not timed
-on 2 cores and is estimated at about an hour there.
+CITIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, and `rx_slice.sp`, which only wires them |
-| `benches/` | sign-off and block decks, the generated channel ladders, the behavioural stand-ins |
-| `cowlrx/` | channel synthesis, PRBS7 and PAM4 mapping, the lane bench and its measurements, plots |
+| `benches/` | sign-off and block decks, and the generated channel ladders |
+| `rtl/` | the training logic, one module a file |
+| `tb/` | the cocotb bench of the logic and its Icarus reset test |
+| `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests and their own inputs in `tests/cases/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, logic, crossed corners and plots |
 
-The plots `doc/channel_loss.png` (made by `make plots` from the channel
-ladders) and `doc/eye_tt.png` (made by `make plots` from the tt lane run of
-`make lane`) show the trace loss and the eye at the slicer inputs.
+Four plots in `doc/` are made by `make plots` from the last sign-off run.
+`channel_loss.png` shows the trace loss, `eye_tt.png` the slicer-input eye of
+the tt lane on its trained codes, `training_trace.png` the codes against time
+in the logic bench's nominal training, and `margin_scan.png` the model's
+budgeted eye against the sampling delay at each corner.
