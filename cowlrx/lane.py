@@ -2,20 +2,15 @@
 # lane.py    whole lane on the codes the logic trained
 # ---------------------------------------------------------------------------
 
-import argparse
-import json
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from cowlrx import blocks, driver, measure, pda, spice, training
+from cowlrx import bench, blocks, driver, measure, pda, training
 from cowlrx.blocks import (CHECKED, CLOCK_PERIOD, FILL, START, SYMBOLS, UI, clock_sources,
                            code_bits, supplies)
 from cowlrx.params import ModelError
 
-ROOT = spice.ROOT
 RESET_RELEASE = 0.6e-9
 BIT_RATE = 2 / UI
 
@@ -167,29 +162,14 @@ def compare_with_model(predicted_mv, measured_mv, levels):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="run the whole lane at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd-far", type=float, default=None)
-    parser.add_argument("--out", default=None)
-    args = parser.parse_args(argv)
+def run(lane):
+    params = lane.model_params()["channel_8db"]
+    lane.train(params)
+    lane.lane()
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
-                  ROOT / "build" / "lane" / args.corner)
-    lane = Lane(folder, args.corner, vdd_far=args.vdd_far)
-    status = 0
-    try:
-        params = lane.model_params()["channel_8db"]
-        lane.train(params)
-        lane.lane()
-    except (spice.SimulationError, measure.MeasurementError, ModelError,
-            training.TrainingError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
-        status = 1
-    for name, value in lane.figures.items():
-        print(f"{name} = {value:g}")
-    (folder / "figures.json").write_text(json.dumps(lane.figures, indent=1, default=float))
-    return status
+
+def main(argv=None):
+    return bench.main("lane", run, argv, runs_class=Lane)
 
 
 if __name__ == "__main__":

@@ -2,17 +2,12 @@
 # logic_bench.py    self-checking training cases around the tt model
 # ---------------------------------------------------------------------------
 
-import argparse
 import json
-import os
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowlrx import blocks, logic_reset, logic_sim, measure, pda, spice, training
-from cowlrx.params import ModelError
-
-ROOT = spice.ROOT
+from cowlrx import bench, logic_reset, pda, training
 
 # failing steps as rx_regs reports them
 STEP_OFFSET = 1
@@ -116,22 +111,7 @@ def run(runs, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="logic bench around the tt model")
-    parser.add_argument("--out", default=None)
-    args = parser.parse_args(argv)
-
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or ROOT / "build" / "logic_bench")
-    runs = blocks.BlockRuns(folder, "tt")
-    status = 0
-    try:
-        run(runs, folder)
-    except (spice.SimulationError, measure.MeasurementError, ModelError,
-            training.TrainingError, logic_sim.LogicSimError, logic_reset.ResetTestError) as error:
-        print(f"logic bench failed: {error}", file=sys.stderr)
-        status = 1
-    for name, value in runs.figures.items():
-        print(f"{name} = {value:g}")
-    return status
+    return bench.main("logic_bench", lambda runs: run(runs, runs.folder), argv, corner="tt")
 
 
 if __name__ == "__main__":

@@ -2,17 +2,13 @@
 # model_bench.py    peak-distortion model and training at one corner
 # ---------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from cowlrx import blocks, measure, pda, prbs, spice, training, wander
-from cowlrx.params import ModelError
+from cowlrx import bench, pda, prbs, training, wander
 
-ROOT = spice.ROOT
 FRONTEND_OFFSETS_MV = (0.0, 75.0, -75.0)
 CASE_NAMES = {0.0: "nominal", 75.0: "offset_plus75", -75.0: "offset_minus75"}
 
@@ -59,25 +55,7 @@ def run(runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model bench at one corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vdd-far", type=float, default=None)
-    parser.add_argument("--out", default=None)
-    args = parser.parse_args(argv)
-
-    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
-                  ROOT / "build" / "model" / args.corner)
-    runs = blocks.BlockRuns(folder, args.corner, vdd_far=args.vdd_far)
-    status = 0
-    try:
-        run(runs)
-    except (spice.SimulationError, measure.MeasurementError, ModelError,
-            training.TrainingError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        status = 1
-    for name, value in runs.figures.items():
-        print(f"{name} = {value:g}")
-    return status
+    return bench.main("model", run, argv)
 
 
 if __name__ == "__main__":

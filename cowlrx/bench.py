@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------
+# bench.py    command-line entry of the lane, model and logic benches
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from cowlrx import blocks, logic_reset, logic_sim, measure, spice, training
+from cowlrx.params import ModelError
+
+ERRORS = (spice.SimulationError, measure.MeasurementError, ModelError, training.TrainingError,
+          logic_sim.LogicSimError, logic_reset.ResetTestError)
+
+
+def main(name, work, argv=None, runs_class=blocks.BlockRuns, corner=None):
+    """Block runs at one corner, then work(runs); every figure is printed, failed or not.
+
+    A bench with a fixed corner takes no --corner or --vdd-far. Any failed
+    simulation, measurement or training makes the exit status non-zero.
+    """
+    parser = argparse.ArgumentParser(description=f"{name} bench at one corner")
+    if corner is None:
+        parser.add_argument("--corner", default="tt")
+        parser.add_argument("--vdd-far", type=float, default=None)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    corner = corner or args.corner
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.out or
+                  spice.ROOT / "build" / name / corner)
+    runs = runs_class(folder, corner, vdd_far=getattr(args, "vdd_far", None))
+    status = 0
+    try:
+        work(runs)
+    except ERRORS as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        status = 1
+    for key, value in runs.figures.items():
+        print(f"{key} = {value:g}")
+    (folder / "figures.json").write_text(json.dumps(runs.figures, indent=1, default=float))
+    return status

@@ -109,7 +109,7 @@ above, and the model bench's own figures.
 | Running disparity for 5 mV of wander, symbols (model) | 66 | 81 | 61 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
-(`make lane CORNER=ss_hot VDD_FAR=0.735`, commit COMMITFAR) gave no error in 127
+(`make lane CORNER=ss_hot VDD_FAR=0.735`, commit bf8f8aa) gave no error in 127
 symbols, a 133.7 mV smallest eye and a model error of 7.4 %, and the model
 bench gave 0.345 UI of eye width and 3.75 us of training.
 
