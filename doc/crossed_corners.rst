@@ -298,11 +298,13 @@ there but cost 0.55 dB of DC gain at ss_hot, where the pad-to-slicer gain
 is already close to its floor of 1.0, so the two rows pull RL in opposite
 directions.
 
-Both stay misses until the CTLE is revisited. Rows of the project's own
-that hold these cases would carry ``at = {rscale = 0.85, cscale = 0.90}``
-on ``frontend.ctle_boost_db`` at ss_hot and ss_cold, and
-``at = {rscale = 1.15, cscale = 1.10}`` on ``frontend.ctle_vds_in_min_mv``
-and ``frontend.ctle_vds_in_far_high_mv`` at ff_cold.
+Both stay misses until the CTLE is revisited. The project's rows
+``ctle_boost_fast_passives`` (``frontend.ctle_boost_db`` at ss_hot and
+ss_cold with ``at = {rscale = 0.85, cscale = 0.90}``) and
+``ctle_vds_in_slow_passives`` (``frontend.ctle_vds_in_min_mv`` at ff_cold
+with ``at = {rscale = 1.15, cscale = 1.10}``) hold the two cases in every
+sign-off run, and both stand in ``signoff/pending``. The far-high VDS at the
+same crossing, 56.5 mV, has no row of its own yet.
 
 6 Commands
 ==========
@@ -325,3 +327,6 @@ Each runs, for each crossing and bench, a command of the form
 with the corner and settings of Table 1, less those that the deck does not
 name. The list of the sixteen commands is written below the table in
 ``build/crossed/table.md``.
+
+A later whole run, ``make crossed`` with two jobs at commit bf8f8aa, gave
+the same figures for every row of Table 2.
