@@ -166,6 +166,22 @@ above the 6 dB boost row at ss_hot and gives 0.372 UI at ss_hot and
 -24 mV at ss_hot instead of -53 mV. The 10 dB channel's eye at ss_hot went
 from 0.103 to 0.274 UI.
 
+1.13 CTLE short of its rows at two crossed corners
+--------------------------------------------------
+
+With slow transistors and fast passives (rscale 0.85, cscale 0.90) the
+boost falls to 5.06 dB at ss_hot and 5.73 dB at ss_cold, because RS at 0.85
+of its value lowers the largest boost and the zero moves up by 30%. With
+fast transistors and slow passives at ff_cold the input pair keeps 56.5 mV
+of VDS, because RL at 1.15 times its value drops the output common mode.
+Two trials were run at the crossings (``doc/crossed_corners.rst``, section
+5). A zero capacitor of 300 and 360 fF gave 5.65 and 6.05 dB at the ss_hot
+crossing, but the smaller capacitor is what opened the eye width (1.11).
+Loads of 140 ohm gave 62.4 mV at the ff_cold crossing with the CTLE before
+its shelf, but cost 0.55 dB of DC gain at ss_hot, where the pad-to-slicer
+gain sits near its floor. No fix is built. Both cases are held by rows of
+the project's own and stand in the pending list.
+
 2 Benches and tools
 ===================
 
