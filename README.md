@@ -37,8 +37,9 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit COMMIT on
-8 cores. Each row says whether its figure comes from the model, the schematic
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 8746f23 on
+8 cores, and the sign-off run made in the working tree just before it gave
+the same figures. Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -61,8 +62,8 @@ which proves no error rate. Rows that are not yet met are listed in
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Routed logic slack and routing violations (flow) | >= 0 ns, 0 | | | | | not measured, flow not built |
 
-The tt, ff_cold and ss_hot eye widths, the ff_cold eye height and the energy
-outside tt are printed by the same runs outside their rows' corners. The
+The tt and ff_cold eye heights and eye widths, and the energy outside tt,
+are printed by the same runs outside their rows' corners. The
 training time is the model bench's, whose three trainings each ended in 3.65
 to 3.75 us at every corner.
 
@@ -142,7 +143,12 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-CITIME
+A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
+8746f23) took 19.7 minutes (1180 s) on this machine's 8 cores and ended
+SIGNOFF OPEN. The commits after it change only documents. The four lane runs
+are the longest jobs, at 17 to 24 minutes of one core each, and the sign-off
+run spends about 150 minutes of CPU in all. The run was not timed on 2 cores,
+where it is estimated at about 80 minutes.
 
 ## Layout of the repository
 
