@@ -34,7 +34,6 @@ class Lane(blocks.BlockRuns):
     """Block runs, model, training and the whole transistor deck of one corner."""
 
     def train(self, params):
-        self.params = params
         self.model = pda.build(params)
         summary = pda.summary(params)
         self.centre_ps = summary["eye_centre_ps"]
@@ -51,8 +50,8 @@ class Lane(blocks.BlockRuns):
         for slicer in range(6):
             self.figures[f"slicer{slicer}_trim_code"] = self.trim[slicer]
             self.figures[f"slicer{slicer}_thr_code"] = self.thr[slicer]
-            self.figures[f"slicer{slicer}_threshold_mv"] = (
-                params.thr_map_mv[self.thr[slicer] + 128] + params.trim_map_mv[self.trim[slicer] + 32])
+            self.figures[f"slicer{slicer}_threshold_mv"] = (params.thr_map_mv[self.thr[slicer] + 128]
+                                                           + params.trim_map_mv[self.trim[slicer] + 32])
 
     # -----------------------------------------------------------------------
     # Whole lane
