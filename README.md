@@ -145,7 +145,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
 8746f23) took 19.7 minutes (1180 s) on this machine's 8 cores and ended
-SIGNOFF OPEN. The commits after it change only documents. The four lane runs
+SIGNOFF OPEN. The commits after it change documents, and one removes an
+unused attribute of the lane bench. The four lane runs
 are the longest jobs, at 17 to 24 minutes of one core each, and the sign-off
 run spends about 150 minutes of CPU in all. The run was not timed on 2 cores,
 where it is estimated at about 80 minutes.
