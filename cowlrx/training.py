@@ -25,18 +25,6 @@ class TrainingError(RuntimeError):
 # Patterns
 # ---------------------------------------------------------------------------
 
-def lfsr7_bits(count, taps, seed=0x7F):
-    """Bits of a degree-7 Fibonacci LFSR whose feedback XORs the two tapped stages."""
-    state = seed & 0x7F
-    bits = np.empty(count, dtype=np.int8)
-    first, second = taps
-    for index in range(count):
-        new = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
-        bits[index] = new
-        state = ((state << 1) | new) & 0x7F
-    return bits
-
-
 def pattern_levels(name):
     """One period of the levels sent in a named case."""
     if name == "prbs7":
@@ -44,9 +32,7 @@ def pattern_levels(name):
     if name == "x7_x3":
         # x^7 + x^3 + 1 is primitive too, so it is balanced, but no PRBS7
         # checker ever matches it
-        bits = lfsr7_bits(2 * prbs.PERIOD, (7, 3))
-        return np.array([prbs.GRAY_TO_LEVEL[(int(bits[2 * k]), int(bits[2 * k + 1]))]
-                         for k in range(prbs.PERIOD)], dtype=np.int8)
+        return prbs.levels_from_bits(prbs.lfsr7_bits(2 * prbs.PERIOD, (7, 3)))
     if name == "stuck":
         return np.full(prbs.PERIOD, 3, dtype=np.int8)
     raise TrainingError(f"unknown pattern {name}")
