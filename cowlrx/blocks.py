@@ -50,11 +50,6 @@ def code_bits(code, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
-def dac_ports(threshold, trim):
-    bits = code_bits(threshold, 8) + code_bits(trim, 6)
-    return " ".join("hi" if bit else "lo" for bit in bits)
-
-
 def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
     """8 GHz bench clocks through 50 ohm, clk0 rising through half supply at first_edge.
 
@@ -108,9 +103,9 @@ def differential_source(name, positive, negative, centre, times, values, ohms, f
     return "\n".join(lines)
 
 
-def front_end(channel, pads_from="dp dn"):
+def front_end(channel):
     return "\n".join([
-        f"Xch      {pads_from} pad_p pad_n  {channel}",
+        f"Xch      dp dn pad_p pad_n  {channel}",
         "Xterm    pad_p pad_n vdd  rx_term",
         "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
         "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
