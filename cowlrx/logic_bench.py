@@ -80,13 +80,13 @@ def judge(case, result):
     return faults
 
 
-def run(runs, folder):
+def run(runs):
+    folder = runs.folder
     params = runs.model_params()["channel_8db"]
     model = pda.build(params)
     centre = pda.summary(params)["eye_centre_ps"]
     figures = runs.figures
     failures = 0
-    run_cases = 0
     results = {}
     case_list = cases(model, params, centre)
     figures["beyond_range_gain"] = case_list[-1].options["gain"]
@@ -95,7 +95,6 @@ def run(runs, folder):
         result = training.run(scenario, Path(folder) / "cases")
         results[case.name] = result
         faults = judge(case, result)
-        run_cases += 1
         failures += len(faults) > 0
         for fault in faults:
             print(f"case {case.name}: {fault}", file=sys.stderr)
@@ -106,12 +105,12 @@ def run(runs, folder):
             figures[f"{case.name}_fail_slicer"] = result["fail_slicer"]
     (Path(folder) / "cases.json").write_text(json.dumps(results))
     figures["failures"] = failures
-    figures["cases"] = run_cases
+    figures["cases"] = len(results)
     figures["reset_unknown_outputs"] = logic_reset.unknown_bits(Path(folder) / "reset")
 
 
 def main(argv=None):
-    return bench.main("logic_bench", lambda runs: run(runs, runs.folder), argv, corner="tt")
+    return bench.main("logic_bench", run, argv, corner="tt")
 
 
 if __name__ == "__main__":
