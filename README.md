@@ -37,9 +37,9 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 8746f23 on
-8 cores, and the sign-off run made in the working tree just before it gave
-the same figures. Each row says whether its figure comes from the model, the schematic
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 902e09e on
+8 cores. The CI run of commit 8746f23 and a sign-off run in the working tree
+before it gave the same figures. Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -144,11 +144,11 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-8746f23) took 19.7 minutes (1180 s) on this machine's 8 cores and ended
-SIGNOFF OPEN. The commits after it change documents, and one removes an
-unused attribute of the lane bench. The four lane runs
-are the longest jobs, at 17 to 24 minutes of one core each, and the sign-off
-run spends about 150 minutes of CPU in all. The run was not timed on 2 cores,
+902e09e) took 21.1 minutes (1267 s) on this machine's 8 cores and ended
+SIGNOFF OPEN, and the earlier one of commit 8746f23 took 19.7 minutes. The
+commits after 902e09e change only documents. The four lane runs are the
+longest jobs, at 17 to 24 minutes of one core each, and the sign-off run
+spends about 150 minutes of CPU in all. The run was not timed on 2 cores,
 where it is estimated at about 80 minutes.
 
 ## Layout of the repository
