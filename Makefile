@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
 .PHONY: venv logic logic-lint lane model logic-bench mismatch frontend slicer-bench dac-bench \
-        demux-bench crossed check channel plots signoff clean
+        demux-bench crossed check channel plots signoff wires2x wires clean
 
 SIM      := signoff sim signoff/cowlrx.toml
 AT       := $(if $(VDD_FAR),--at vdd_far=$(VDD_FAR))
@@ -89,6 +89,17 @@ check: logic
 
 signoff: logic
 	signoff run -j $(JOBS) signoff/cowlrx.toml
+
+# Every row again with cwire doubled, outside CI. Its table is kept beside
+# the 1x one, and a failing row is recorded, not stopped on.
+wires2x: logic
+	set -o pipefail; signoff run -j $(JOBS) signoff/cowlrx.toml -D wire_load=wire_load_2x \
+	    -D variant=-wires2x | tee build/wires2x.txt || true
+	$(PYTHON) -m cowlrx.margins
+
+# one wire capacitor on every net of the slice
+wires: venv
+	$(PYTHON) -m cowlrx.wires
 
 clean:
 	rm -rf build

@@ -33,8 +33,8 @@ Rclk180  src180  clk180  50
 Xbuf     clk0 clk180 clk0b clk180b vddb 0  clock_buffer
 Xdiv     clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vdd 0  divider
 
-Cslice0  clk0b    0  {3*(2f+cwire)}
-Cslice1  clk180b  0  {3*(2f+cwire)}
+Cslice0  clk0b    0  {3*2f}
+Cslice1  clk180b  0  {3*2f}
 Cload4a  clk4g0   0  {3*0.6f}
 Cload4b  clk4g180 0  {3*0.6f}
 Cload2   clk2g    0  {6*0.8f+2f}

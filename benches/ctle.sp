@@ -32,8 +32,8 @@ Xctle   die_p     die_n     outp      outn      ibias     vdd_ctle  0  ctle
 * Gain stage as load, six slicer inputs a side on its outputs
 Vcal    cal       0         0
 Xgain   outp      outn      cal       slice_p   slice_n   cm        vdd  0    gain_stage
-Cl_p    slice_p   0         {6*(1.5f+cwire)}
-Cl_n    slice_n   0         {6*(1.5f+cwire)}
+Cl_p    slice_p   0         {6*1.5f}
+Cl_n    slice_n   0         {6*1.5f}
 
 .control
 set noaskquit

@@ -38,8 +38,8 @@ Rclk180  src180  clk180  50
 Xbuf     clk0 clk180 clk0b clk180b vdd 0  clock_buffer
 Xdiv     clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vddc 0  divider
 
-Cslice0  clk0b    0  {3*(2f+cwire)}
-Cslice1  clk180b  0  {3*(2f+cwire)}
+Cslice0  clk0b    0  {3*2f}
+Cslice1  clk180b  0  {3*2f}
 Clogic2  clk2g    0  2f
 Clogic1  clk1g    0  2f
 

@@ -42,12 +42,6 @@ Xterm   pad_p     pad_n     vdd       rx_term
 Xctle   pad_p     pad_n     ctle_p    ctle_n    ibias     vdd       0    ctle
 Xgain   ctle_p    ctle_n    cal       slice_p   slice_n   cm        vdd  0    gain_stage
 
-* Wires between blocks
-Cw_ctle_p   ctle_p   0  {cwire}
-Cw_ctle_n   ctle_n   0  {cwire}
-Cw_slice_p  slice_p  0  {cwire}
-Cw_slice_n  slice_n  0  {cwire}
-
 * Six slicers with their clocks held, the clk0 three in reset and the clk180
 * three evaluating, as they stand at any instant of the half-rate clock. The
 * evaluating three get 100 mV of threshold so that each operating point is a
@@ -105,7 +99,7 @@ Cdmx4   q4        0         0.8f
 Cdmx5   q5        0         0.8f
 
 * Six DAC sense gates on cm
-Cdac    cm        0         {6*(0.2f+cwire)}
+Cdac    cm        0         {6*0.2f}
 
 .control
 set noaskquit

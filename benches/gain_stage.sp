@@ -72,8 +72,6 @@ Cref4p   cmhi     ref4p    {81f*cscale}
 Cref4n   cmlo     ref4n    {81f*cscale}
 Cref5p   cmhi     ref5p    {81f*cscale}
 Cref5n   cmlo     ref5n    {81f*cscale}
-Cw_outp  outp     0        {cwire}
-Cw_outn  outn     0        {cwire}
 
 * Demultiplexer inputs on q only, as in the slice
 Cdmx0    q0       0        0.8f
@@ -84,7 +82,7 @@ Cdmx4    q4       0        0.8f
 Cdmx5    q5       0        0.8f
 
 * Six DAC sense gates on cm
-Cdac     cm       0        {6*(0.2f+cwire)}
+Cdac     cm       0        {6*0.2f}
 
 .control
 set noaskquit

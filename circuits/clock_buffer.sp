@@ -26,6 +26,9 @@ Nn12    clk180b  c180n    vss   vss   nmos_slvt  l=20n  nfin=18    $ matched to 
 * Wire loads
 * ---------------------------------------------------------------------------
 
+* the bench or the clock tree drives clk0 and clk180, so their wires are here
+Cw_clk0     clk0     vss  {cwire}
+Cw_clk180   clk180   vss  {cwire}
 Cw_c0n      c0n      vss  {cwire}
 Cw_clk0b    clk0b    vss  {cwire}
 Cw_c180n    c180n    vss  {cwire}

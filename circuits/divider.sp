@@ -187,6 +187,7 @@ Nc_on    clk1g  c_sb   vss    vss  nmos_slvt  l=20n  nfin=4
 * Wire loads
 * ---------------------------------------------------------------------------
 
+Cw_rst_n    rst_n    vss  {cwire}
 Cw_a_cn     a_cn     vss  {cwire}
 Cw_a_cp     a_cp     vss  {cwire}
 Cw_a_d      a_d      vss  {cwire}

@@ -55,5 +55,6 @@ Cw_outp  outp    vss     {cwire}
 Cw_outn  outn    vss     {cwire}
 Cw_cm    cm      vss     {cwire}
 Cw_calb  calb    vss     {cwire}
+Cw_cal   cal     vss     {cwire}
 
 .ends gain_stage

@@ -67,42 +67,4 @@ Xdac5   thr47 thr46 thr45 thr44 thr43 thr42 thr41 thr40
 Xsl5    slice_p slice_n ref5_p ref5_n clk180b q5 qb5 vdd vss          slicer
 Xdmx5   q5 clk4g180 clk2g d23 d22 d21 d20 vdd vss                     demux
 
-* ---------------------------------------------------------------------------
-* Wire loads between blocks
-* ---------------------------------------------------------------------------
-
-Cw_ctle_p   ctle_p   vss  {cwire}
-Cw_ctle_n   ctle_n   vss  {cwire}
-Cw_slice_p  slice_p  vss  {cwire}
-Cw_slice_n  slice_n  vss  {cwire}
-Cw_cm       cm       vss  {cwire}
-Cw_clk0b    clk0b    vss  {cwire}
-Cw_clk180b  clk180b  vss  {cwire}
-Cw_clk4g0   clk4g0   vss  {cwire}
-Cw_clk4g180 clk4g180 vss  {cwire}
-Cw_ref0_p   ref0_p   vss  {cwire}
-Cw_ref0_n   ref0_n   vss  {cwire}
-Cw_ref1_p   ref1_p   vss  {cwire}
-Cw_ref1_n   ref1_n   vss  {cwire}
-Cw_ref2_p   ref2_p   vss  {cwire}
-Cw_ref2_n   ref2_n   vss  {cwire}
-Cw_ref3_p   ref3_p   vss  {cwire}
-Cw_ref3_n   ref3_n   vss  {cwire}
-Cw_ref4_p   ref4_p   vss  {cwire}
-Cw_ref4_n   ref4_n   vss  {cwire}
-Cw_ref5_p   ref5_p   vss  {cwire}
-Cw_ref5_n   ref5_n   vss  {cwire}
-Cw_q0       q0       vss  {cwire}
-Cw_q1       q1       vss  {cwire}
-Cw_q2       q2       vss  {cwire}
-Cw_q3       q3       vss  {cwire}
-Cw_q4       q4       vss  {cwire}
-Cw_q5       q5       vss  {cwire}
-Cw_qb0      qb0      vss  {cwire}
-Cw_qb1      qb1      vss  {cwire}
-Cw_qb2      qb2      vss  {cwire}
-Cw_qb3      qb3      vss  {cwire}
-Cw_qb4      qb4      vss  {cwire}
-Cw_qb5      qb5      vss  {cwire}
-
 .ends rx_slice

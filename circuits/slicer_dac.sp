@@ -224,6 +224,21 @@ Cdiff      refp     refn    {8f*cscale}                      $ sized with Cdecp 
 * Wire loads
 * ---------------------------------------------------------------------------
 
+* code inputs come from the logic, outside the slice
+Cw_thr0    thr0     vss     {cwire}
+Cw_thr1    thr1     vss     {cwire}
+Cw_thr2    thr2     vss     {cwire}
+Cw_thr3    thr3     vss     {cwire}
+Cw_thr4    thr4     vss     {cwire}
+Cw_thr5    thr5     vss     {cwire}
+Cw_thr6    thr6     vss     {cwire}
+Cw_thr7    thr7     vss     {cwire}
+Cw_trim0   trim0    vss     {cwire}
+Cw_trim1   trim1    vss     {cwire}
+Cw_trim2   trim2    vss     {cwire}
+Cw_trim3   trim3    vss     {cwire}
+Cw_trim4   trim4    vss     {cwire}
+Cw_trim5   trim5    vss     {cwire}
 Cw_thrb0   thrb0    vss     {cwire}
 Cw_thrb1   thrb1    vss     {cwire}
 Cw_thrb2   thrb2    vss     {cwire}
