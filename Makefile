@@ -87,14 +87,19 @@ plots: venv
 check: logic
 	$(PYTHON) -m pytest -q tests
 
+# Each run leaves the commit and verdict beside its table, for the margins
 signoff: logic
-	signoff run -j $(JOBS) signoff/cowlrx.toml
+	set -o pipefail; signoff run -j $(JOBS) signoff/cowlrx.toml | tee build/signoff.txt; \
+	status=$$?; echo "make signoff on commit $$(git describe --always --dirty), \
+	$$(tail -n 1 build/signoff.txt)" > build/signoff/cowlrx/commit.txt; exit $$status
 
 # Every row again with cwire doubled, outside CI. Its table is kept beside
 # the 1x one, and a failing row is recorded, not stopped on.
 wires2x: logic
 	set -o pipefail; signoff run -j $(JOBS) signoff/cowlrx.toml -D wire_load=wire_load_2x \
-	    -D variant=-wires2x | tee build/wires2x.txt || true
+	    -D variant=-wires2x | tee build/wires2x.txt; \
+	echo "make wires2x on commit $$(git describe --always --dirty), \
+	$$(tail -n 1 build/wires2x.txt)" > build/signoff/cowlrx-wires2x/commit.txt
 	$(PYTHON) -m cowlrx.margins
 
 # one wire capacitor on every net of the slice

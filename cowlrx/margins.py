@@ -1,0 +1,241 @@
+# ---------------------------------------------------------------------------
+# margins.py    every row's margin with wire loads at 1x and 2x
+# ---------------------------------------------------------------------------
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from cowlrx import pda
+from cowlrx.params import ModelParams
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "cowlrx.toml"
+RUNS = {"1x": ROOT / "build" / "signoff" / "cowlrx",
+        "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x"}
+SCAN_CORNERS = ("ss_hot", "ss_cold")
+
+
+class MarginError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Rows and run values
+# ---------------------------------------------------------------------------
+
+def rows(config=CONFIG):
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    found = []
+    if "include" in table:
+        found += rows(ROOT / table["include"])
+    return found + list(table.get("spec", []))
+
+
+def read_values(path):
+    """Values of each row by where it was run, from a run's values.csv."""
+    path = Path(path)
+    if not path.exists():
+        raise MarginError(f"{path} is missing: the run has not been made")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MarginError(f"{path} lacks the columns row, where and value")
+        for record in reader:
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise MarginError(f"{path}: unparsed value {record['value']!r} "
+                                  f"of {record['row']}") from None
+            values.setdefault(record["row"], {})[record["where"]] = value
+    return values
+
+
+def worst(row, by_place):
+    """Worst place and figure of a row against its limit; the largest where it has none."""
+    if not by_place:
+        return None, None
+    if "min" in row:
+        place = min(by_place, key=by_place.get)
+    else:
+        place = max(by_place, key=by_place.get)
+    return place, by_place[place]
+
+
+def margin(row, value):
+    """Distance from the limit, positive where met, in the row's unit."""
+    if value is None:
+        return None
+    if "min" in row and "max" in row:
+        return min(value - row["min"], row["max"] - value)
+    if "min" in row:
+        return value - row["min"]
+    if "max" in row:
+        return row["max"] - value
+    return None
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return ", ".join(parts) or "reported"
+
+
+def table(spec_rows, runs):
+    """One line a row: limit, then worst place, figure and margin of each run."""
+    lines = []
+    for row in spec_rows:
+        line = {"name": row["name"], "unit": row.get("unit", ""), "limit": limit_text(row),
+                "stretch": bool(row.get("stretch"))}
+        for label, values in runs.items():
+            place, value = worst(row, values.get(row["name"], {}))
+            line[label] = (place, value, margin(row, value))
+        lines.append(line)
+    return lines
+
+
+# ---------------------------------------------------------------------------
+# Document
+# ---------------------------------------------------------------------------
+
+def number(value):
+    return "no figure" if value is None else f"{value:.4g}"
+
+
+def rst_table(header, body):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    def format_line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, format_line(header), rule, *map(format_line, body), rule])
+
+
+def document(lines, stamps, labels=("1x", "2x")):
+    body = []
+    for line in lines:
+        cells = [line["name"] + (" (stretch)" if line["stretch"] else ""), line["unit"],
+                 line["limit"]]
+        for label in labels:
+            place, value, room = line[label]
+            cells += [place or "-", number(value), number(room)]
+        moved = [line[label][2] for label in labels]
+        cells.append(number(moved[1] - moved[0]) if None not in moved else "-")
+        body.append(cells)
+    header = ["Row", "Unit", "Limit"]
+    for label in labels:
+        header += [f"Worst at {label}", f"Figure {label}", f"Margin {label}"]
+    header.append("Moved")
+    missed = [line["name"] for line in lines for label in labels
+              if line[label][2] is not None and line[label][2] < 0 and not line["stretch"]]
+    text = [
+        ".. " + "-" * 75,
+        ".. margins.rst    row margins with wire loads at 1x and 2x",
+        ".. " + "-" * 75,
+        "",
+        ".. Generated by python -m cowlrx.margins (make wires2x) from the values.csv",
+        "   of the two sign-off runs named below. Edit the generator, not this file.",
+        "",
+        "=======",
+        "Margins",
+        "=======",
+        "",
+        "1 Wire loads at 1x and 2x",
+        "=========================",
+        "",
+        "Every net of the slice carries one wire capacitor, cwire, in the block that",
+        "drives it (``make wires`` counts them). The sign-off configuration was run",
+        "whole with cwire at 0.15 fF and again at 0.30 fF, and the logic retrained on",
+        "the model of each run's own block runs. The runs were:",
+        "",
+    ]
+    for label in labels:
+        text.append(f"* {label}: {stamps[label]}")
+    text += [
+        "",
+        "The table below gives each row's worst corner, figure and margin in both",
+        "runs. A margin is the distance from the limit in the row's unit, negative",
+        "where the row is missed, and Moved is the 2x margin less the 1x margin.",
+        "Figures are from the schematic, the model or the transistor lane, as each",
+        "row's description in the sign-off table says.",
+        "",
+        rst_table(header, body),
+        "",
+    ]
+    if missed:
+        text += ["Rows missed in a run: " + ", ".join(sorted(set(missed))) + ".", ""]
+    else:
+        text += ["No binding row is missed in either run.", ""]
+    return "\n".join(text)
+
+
+def scan_plot(runs, path):
+    """Budgeted eye against sampling delay at the slow corners, 1x solid and 2x dashed."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    for index, corner in enumerate(SCAN_CORNERS):
+        for label, style in (("1x", "-"), ("2x", "--")):
+            params_path = runs[label] / "spec" / "model" / corner / "params_channel_8db.json"
+            if not params_path.exists():
+                raise MarginError(f"{params_path} is missing")
+            params = ModelParams.from_json(params_path)
+            model = pda.build(params)
+            delays, heights = pda.scan(model)
+            budgeted = heights.min(axis=1) - model.budget.voltage_mv
+            axes.plot(delays - pda.summary(params)["eye_centre_ps"], budgeted, style,
+                      color=f"C{index}", label=f"{corner}, wires {label}")
+    axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
+    axes.axhline(0, color="grey", linewidth=0.8)
+    axes.set_xlabel("sampling delay from the eye centre (ps)")
+    axes.set_ylabel("budgeted eye height (mV)")
+    axes.set_title("Margin scan with wire loads at 1x and 2x (model)", fontsize=9)
+    axes.set_xlim(-40, 40)
+    axes.set_ylim(bottom=-20)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def stamp(folder):
+    path = Path(folder) / "commit.txt"
+    if not path.exists():
+        raise MarginError(f"{path} is missing: the run was not made by make")
+    return path.read_text().strip()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="margins of every row at 1x and 2x wires")
+    parser.add_argument("--out", default=str(ROOT / "doc" / "margins.rst"))
+    parser.add_argument("--plot", default=str(ROOT / "doc" / "margins_wires.png"))
+    args = parser.parse_args(argv)
+    try:
+        runs = {label: read_values(folder / "spec" / "values.csv")
+                for label, folder in RUNS.items()}
+        stamps = {label: stamp(folder) for label, folder in RUNS.items()}
+        lines = table(rows(), runs)
+        scan_plot(RUNS, args.plot)
+    except MarginError as error:
+        print(f"margins: {error}", file=sys.stderr)
+        return 1
+    Path(args.out).write_text(document(lines, stamps))
+    for line in lines:
+        print(f"{line['name']}: " + ", ".join(
+            f"{label} {number(line[label][1])} ({number(line[label][2])})"
+            for label in RUNS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# test_margins.py    row margins at 1x and 2x wire loads
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from cowlrx import margins
+
+MIN_ROW = {"name": "eye", "min": 30, "unit": "mV"}
+MAX_ROW = {"name": "offset", "max": 8, "unit": "mV"}
+
+
+def test_worst_of_a_min_row_in_both_orders():
+    assert margins.worst(MIN_ROW, {"tt": 150.0, "ss_hot": 120.0}) == ("ss_hot", 120.0)
+    assert margins.worst(MIN_ROW, {"ss_hot": 120.0, "tt": 150.0}) == ("ss_hot", 120.0)
+
+
+def test_worst_of_a_max_row_in_both_orders():
+    assert margins.worst(MAX_ROW, {"tt": 3.2, "ff_cold": 1.1}) == ("tt", 3.2)
+    assert margins.worst(MAX_ROW, {"ff_cold": 1.1, "tt": 3.2}) == ("tt", 3.2)
+
+
+def test_margin_sign_and_size():
+    assert margins.margin(MIN_ROW, 120.0) == pytest.approx(90.0)
+    assert margins.margin(MIN_ROW, 25.0) == pytest.approx(-5.0)
+    assert margins.margin(MAX_ROW, 3.0) == pytest.approx(5.0)
+    assert margins.margin(MAX_ROW, 16.0) == pytest.approx(-8.0)
+    assert margins.margin({"name": "reported"}, 3.0) is None
+    assert margins.margin(MIN_ROW, None) is None
+
+
+def test_table_and_document(tmp_path):
+    runs = {"1x": {"eye": {"tt": 150.0, "ss_hot": 120.0}, "offset": {"tt": 3.0}},
+            "2x": {"eye": {"tt": 140.0, "ss_hot": 100.0}}}
+    lines = margins.table([MIN_ROW, MAX_ROW], runs)
+    assert lines[0]["1x"] == ("ss_hot", 120.0, 90.0)
+    assert lines[0]["2x"] == ("ss_hot", 100.0, 70.0)
+    assert lines[1]["2x"] == (None, None, None)
+    text = margins.document(lines, {"1x": "run one", "2x": "run two"})
+    assert "-20" in text and "no figure" in text and "run two" in text
+
+
+def test_values_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\neye,tt,150.5,mV,schematic\n"
+                    "eye,ss_hot,120,mV,schematic\n")
+    assert margins.read_values(path) == {"eye": {"tt": 150.5, "ss_hot": 120.0}}
+
+
+@pytest.mark.parametrize("text", [
+    "row,where,value\neye,tt,abc\n",
+    "name,corner\neye,tt\n",
+    "",
+])
+def test_garbled_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(margins.MarginError):
+        margins.read_values(path)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(margins.MarginError):
+        margins.read_values(tmp_path / "values.csv")
+    with pytest.raises(margins.MarginError):
+        margins.stamp(tmp_path)
+
+
+def test_rows_of_the_configuration():
+    names = [row["name"] for row in margins.rows()]
+    assert "prbs_errors" in names and "ctle_vds_in" in names
+    assert len(names) == len(set(names))
