@@ -516,3 +516,21 @@ thresholds as the real DAC within 0.25 mV on four seeds at tt and ss_cold.
 Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
+
+9 Layout step
+=============
+
+9.1 Wire loads counted twice
+----------------------------
+
+``rx_slice.sp`` carried its own wire capacitor on every net between blocks
+(the CTLE and gain-stage outputs, ``cm``, the clocks, the references and the
+slicer outputs), which the driving block already loaded with its own, so
+those 33 nets carried two. The slice's input nets (``clk0``, ``clk180``,
+``cal``, ``rst_n`` and the 84 code bits) carried none. Each net now carries
+one, in the block that drives it, and a net driven from outside the slice
+carries it in the block that receives it. The block benches lost the extra
+wire they added per load for the same reason. ``make wires`` counts the
+capacitors on each of the slice's 1172 nets. The lane at ss_hot (``signoff
+sim`` lane bench, commit 9579f90) gave 0 errors in 127 symbols, a 149.7 mV
+smallest eye and a 3.4% model error, as before the change.
