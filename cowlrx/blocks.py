@@ -31,11 +31,6 @@ MAP_CYCLES = 24
 MAP_SPAN = 0.036
 # differential test current for the gain stage's output resistance
 PROBE_CURRENT = 10e-6
-# noise estimates until the noise runs exist
-FRONTEND_NOISE_MV_RMS = 1.0
-SLICER_NOISE_MV_RMS = 1.5
-NOISE_SOURCE = ("estimate, not simulated: the integration-phase slicer noise run and "
-                "the front end's .noise are not built yet")
 
 
 # ---------------------------------------------------------------------------
@@ -519,6 +514,9 @@ class BlockRuns:
         thr_map, trim_map = self.threshold_map()
         transfer = self.transfer()
         settle = self.settling()
+        # the noise module builds on this one's netlist pieces
+        from cowlrx import noise
+        estimates = noise.estimates(self)
         results = {}
         for channel in channels:
             prbs_run, _ = self.prbs(channel)
@@ -528,10 +526,9 @@ class BlockRuns:
                 thr_map_mv=thr_map, trim_map_mv=trim_map,
                 insertion_ps=self.insertion * 1e12, aperture_ps=self.aperture * 1e12,
                 settle_ns=settle * 1e9,
-                frontend_noise_mv_rms=FRONTEND_NOISE_MV_RMS,
-                slicer_noise_mv_rms=SLICER_NOISE_MV_RMS,
-                sources={"frontend_noise_mv_rms": NOISE_SOURCE,
-                         "slicer_noise_mv_rms": NOISE_SOURCE,
+                frontend_noise_mv_rms=estimates.frontend_mv_rms,
+                slicer_noise_mv_rms=estimates.slicer_mv_rms,
+                sources={**estimates.sources,
                          "prbs": f"PRBS7 block run through {channel}",
                          "thr_map_mv": "DAC bit weights by operating point, slicer fit by ramps"})
             results[channel].to_json(self.folder / f"params_{channel}.json")
