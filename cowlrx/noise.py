@@ -10,7 +10,7 @@ from cowlrx import blocks, driver, measure, spice
 
 # slicer transient
 FIRST_EDGE = 0.3e-9
-WINDOW_EDGE = 2                  # clk0b rising edge whose window is measured
+WINDOW_EDGE = 2                  # clk0b rising edge, the first after the run's own precharge
 LATCH_DROP = 0.25                # latch-node fall that closes the window, share of vdd
 OUTPUT_STEP = 0.1e-12
 MAX_STEP = 0.25e-12
@@ -20,7 +20,7 @@ LOW_HZ = 1e3
 HIGH_HZ = 300e9
 POINTS_PER_DECADE = 40
 # The hold resistors carry no noise of their own. Through 1 ohm the drains'
-# current reads as volts across them, and the drains move by under 0.2 mV.
+# current reads as volts across them, and the drains move by under 0.1 mV.
 HOLD_OHMS = 1.0
 CLOCK_HIGH = 0.95                # clk0b at the operating point, share of vdd
 HOLD_TOLERANCE = 1e-3
@@ -147,6 +147,8 @@ def _slicer_lines(runs, clocks):
              "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
              f"Vcm      cmx  0  {runs.cm:.5f}",
              "Vin      inx  cmx  dc 0 ac 1"]
+    # Vin drives inp alone. The slicer is symmetric, so the half of it that
+    # is common mode gives no difference of drain currents.
     # The impedances stand in for the gain stage, whose noise is counted in
     # the front end's run, so they carry none here.
     for name in ("inp", "inn", "refp", "refn"):

@@ -516,3 +516,35 @@ thresholds as the real DAC within 0.25 mV on four seeds at tt and ss_cold.
 Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
+
+9 Noise estimates
+=================
+
+The figures of this section come from the model bench (``signoff sim
+signoff/cowlrx.toml model --corner tt,ss_hot``, then ``ss_cold,ff_cold``) at
+commit e93cde7, on the schematic. The bench runs ``cowlrx/noise.py`` at its
+own corner.
+
+9.1 Slicer noise above the plan's voltage budget
+------------------------------------------------
+
+The plan's voltage budget of about 17 mV held seven times 1.8 mV rms, from
+stated estimates of 1.0 mV for the front end and 1.5 mV for the slicer. The
+integration-phase run gives 4.04 mV rms for the slicer at tt and 4.82 mV at
+ss_hot, input-referred, and the front end's run 1.62 and 1.73 mV, so the
+budget is 34.1 mV at tt and 39.3 mV at ss_hot.
+
+The slicer's drains carry about 0.4 fF at tt (their fall rate at mid-window
+against the held current), so the latch nodes fall a quarter of the supply
+within 6.2 ps of the clock edge (7.7 ps at ss_hot). A window that short passes noise up to 80 GHz (65 GHz). The four input and
+reference devices share one source node, and each adds the same current
+noise, so the density (14.3 nV/sqrt(Hz) at tt) is that of two pairs. The
+latch pair adds about 3% of the power. Closing the window at a tenth or at
+half of the supply instead of a quarter gives 4.21 and 3.68 mV at tt, so the
+figure does not rest on where the window is taken to close.
+
+The eye width row still holds at ss_hot (0.314 UI, from 0.372 UI), but the
+stretch row through 10 dB falls to 0.196 UI there (from 0.274 UI). No fix
+is made here. Capacitance on the drains, or wider input devices, would
+lengthen the window and lower the noise, at a cost in aperture, resolution
+time and kickback that the slicer rows must then show.

@@ -125,7 +125,8 @@ failing case, its severity, the fix and the run that covers it. A run marked
      - costs eye width margin
      - A slicer noise bench that holds the integration-phase bias, printed
        as an estimate.
-     - Not yet built.
+     - The model bench at every corner (``slicer_noise_mv_rms`` and
+       ``frontend_noise_mv_rms``), and the unit tests of ``tests/test_noise.py``.
    * - R12
      - The lane repeats the model's steps before its deck, and a planted
        fault on a lane row reruns it at four corners, which reaches 105 to
