@@ -532,19 +532,24 @@ The plan's voltage budget of about 17 mV held seven times 1.8 mV rms, from
 stated estimates of 1.0 mV for the front end and 1.5 mV for the slicer. The
 integration-phase run gives 4.04 mV rms for the slicer at tt and 4.82 mV at
 ss_hot, input-referred, and the front end's run 1.62 and 1.73 mV, so the
-budget is 34.1 mV at tt and 39.3 mV at ss_hot.
+budget is 34.1 mV at tt and 39.3 mV at ss_hot. The slicer gives 3.09 mV at
+ss_cold and 3.44 mV at ff_cold, the front end 1.45 and 1.50 mV.
 
 The slicer's drains carry about 0.4 fF at tt (their fall rate at mid-window
 against the held current), so the latch nodes fall a quarter of the supply
-within 6.2 ps of the clock edge (7.7 ps at ss_hot). A window that short passes noise up to 80 GHz (65 GHz). The four input and
-reference devices share one source node, and each adds the same current
-noise, so the density (14.3 nV/sqrt(Hz) at tt) is that of two pairs. The
-latch pair adds about 3% of the power. Closing the window at a tenth or at
-half of the supply instead of a quarter gives 4.21 and 3.68 mV at tt, so the
-figure does not rest on where the window is taken to close.
+within 6.2 ps of the clock edge (7.7 ps at ss_hot). A window that short
+passes noise up to 80 GHz (65 GHz). The four input and reference devices
+share one source node, and each adds the same current noise, so the density
+(14.3 nV/sqrt(Hz) at tt) is that of two pairs. In a per-device listing of
+a tt run with the window closed at a tenth of the supply, the four took
+equal shares and the latch pair about 3% of the power. The noise functions
+run alone at tt with the window closed at a tenth or at half of the supply,
+instead of a quarter, gave 4.21 and 3.68 mV, so the figure does not rest on
+where the window is taken to close.
 
-The eye width row still holds at ss_hot (0.314 UI, from 0.372 UI), but the
-stretch row through 10 dB falls to 0.196 UI there (from 0.274 UI). No fix
+The eye width row still holds at ss_hot (0.314 UI, from 0.372 UI) and at
+ss_cold (0.388 UI). The stretch row through 10 dB holds at ss_cold
+(0.299 UI) but falls to 0.196 UI at ss_hot (from 0.274 UI). No fix
 is made here. Capacitance on the drains, or wider input devices, would
 lengthen the window and lower the noise, at a cost in aperture, resolution
 time and kickback that the slicer rows must then show.
