@@ -11,7 +11,8 @@ JOBS     ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: venv logic logic-lint lane model logic-bench mismatch frontend slicer-bench dac-bench \
+.PHONY: venv logic logic-lint lane model logic-bench mismatch lane-mismatch \
+        lane-mismatch-untrimmed frontend slicer-bench dac-bench \
         demux-bench crossed check channel plots signoff wires2x wires clean
 
 SIM      := signoff sim signoff/cowlrx.toml
@@ -53,6 +54,14 @@ logic-bench: logic
 
 mismatch: logic
 	$(SIM) slicer_mismatch --corner $(CORNER)
+
+# one mismatch seed on every transistor of the lane, held at tt
+lane-mismatch: logic
+	$(SIM) lane_mismatch --corner tt
+
+lane-mismatch-untrimmed: logic
+	$(SIM) lane_mismatch --corner tt -D mismatch_trims=zero \
+	    --out build/signoff/cowlrx.sim.lane_mismatch_untrimmed
 
 frontend: venv
 	$(SIM) frontend --corner $(CORNER)

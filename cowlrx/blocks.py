@@ -103,19 +103,23 @@ def differential_source(name, positive, negative, centre, times, values, ohms, f
     return "\n".join(lines)
 
 
-def front_end(channel):
+def plain_cell(name, index=0):
+    return name
+
+
+def front_end(channel, cell=plain_cell):
     return "\n".join([
         f"Xch      dp dn pad_p pad_n  {channel}",
-        "Xterm    pad_p pad_n vdd  rx_term",
-        "Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  ctle",
-        "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
+        f"Xterm    pad_p pad_n vdd  {cell('rx_term')}",
+        f"Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  {cell('ctle')}",
+        f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {cell('gain_stage')}",
     ])
 
 
-def idle_slicers(reference="cm"):
+def idle_slicers(reference="cm", cell=plain_cell):
     # the references sit at cm, as the DACs put them at code zero
-    return [f"Xsl{index} slice_p slice_n {reference} {reference} lo q{index} qb{index} vdd 0 slicer"
-            for index in range(6)]
+    return [f"Xsl{index} slice_p slice_n {reference} {reference} lo q{index} qb{index} vdd 0 "
+            f"{cell('slicer', index)}" for index in range(6)]
 
 
 # ---------------------------------------------------------------------------
@@ -135,10 +139,15 @@ class BlockRuns:
         self.vdd_far = vdd_far
         self.figures["vdd_far_v"] = vdd_far
         self.levels = prbs.pam4_levels(SYMBOLS, SEED)
+        self.extra_includes = []
+
+    def cell(self, name, index=0):
+        """Subcircuit that stands for instance index of a cell in this bench's runs."""
+        return plain_cell(name, index)
 
     # deck around a body, with the cells of this bench
     def deck(self, body, title, channels=("channel_8db",)):
-        includes = [ROOT / "circuits" / "rx_slice.sp"]
+        includes = [ROOT / "circuits" / "rx_slice.sp", *self.extra_includes]
         includes += [ROOT / "benches" / f"{channel}.sp" for channel in channels]
         text = "\n".join(f'.include "{path}"' for path in includes)
         return (f"{title}\n.include \"{self.setup.header}\"\n"
@@ -170,8 +179,8 @@ class BlockRuns:
             supplies(),
             driver.netlist(self.levels, START),
             "Xdrv     dp dn vdd_far  far_end_driver",
-            front_end(channel),
-            *idle_slicers(),
+            front_end(channel, self.cell),
+            *idle_slicers(cell=self.cell),
         ]
         waves = self.transient(f"prbs_{channel}", lines, stop,
                                {name: f"v({name})" for name in ("slice_p", "slice_n", "cm")},
@@ -205,10 +214,10 @@ class BlockRuns:
             "Xdrv     dp dn vdd_far  far_end_driver",
             "Cpad_p   dp  0  {150f*cscale}",
             "Cpad_n   dn  0  {150f*cscale}",
-            "Xterm    dp dn vdd  rx_term",
-            "Xctle    dp dn ctle_p ctle_n ibias vdd 0  ctle",
-            "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
-            *idle_slicers(),
+            f"Xterm    dp dn vdd  {self.cell('rx_term')}",
+            f"Xctle    dp dn ctle_p ctle_n ibias vdd 0  {self.cell('ctle')}",
+            f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {self.cell('gain_stage')}",
+            *idle_slicers(cell=self.cell),
         ]
         waves = self.transient("transfer", lines, stop,
                                {name: f"v({name})" for name in ("dp", "dn", "slice_p", "slice_n")},
@@ -232,10 +241,10 @@ class BlockRuns:
             supplies(),
             driver.netlist([], START),
             "Xdrv     dp dn vdd_far  far_end_driver",
-            "Xterm    dp dn vdd  rx_term",
-            "Xctle    dp dn ctle_p ctle_n ibias vdd 0  ctle",
-            "Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  gain_stage",
-            *idle_slicers(),
+            f"Xterm    dp dn vdd  {self.cell('rx_term')}",
+            f"Xctle    dp dn ctle_p ctle_n ibias vdd 0  {self.cell('ctle')}",
+            f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {self.cell('gain_stage')}",
+            *idle_slicers(cell=self.cell),
             "Ipads    dp dn  dc 0 ac 1m",
             "Iprobe   slice_n slice_p  dc 0 ac 0",
             ".control",
@@ -308,8 +317,8 @@ class BlockRuns:
             supplies(),
             f"Vcm      cmx  0  {self.cm:.5f}",
             *sources,
-            f"Xdac     {thr_ports} {trim_ports} cmx refp refn vdd 0  slicer_dac",
-            "Xslref   cmx cmx refp refn lo qr qbr vdd 0 slicer",
+            f"Xdac     {thr_ports} {trim_ports} cmx refp refn vdd 0  {self.cell('slicer_dac')}",
+            f"Xslref   cmx cmx refp refn lo qr qbr vdd 0 {self.cell('slicer')}",
             "Irefprobe refn refp  dc 0 ac 1e-7",
             *control,
         ])
@@ -341,12 +350,12 @@ class BlockRuns:
     # Clock insertion and slicer aperture
     # -----------------------------------------------------------------------
 
-    def clocks(self):
+    def clocks(self, centre=0.0):
         """Clock buffer insertion delay and slicer clock-to-aperture delay.
 
         The input steps come from an ideal source through the gain stage's
         measured output resistance, so the aperture is read against the
-        slicer pins' own zero crossing.
+        slicer pins' own crossing of centre, which is slicer 0's threshold.
         """
         # input steps from 24 ps before to 47 ps after each source edge,
         # which holds the buffer's insertion and the aperture at every corner
@@ -354,19 +363,19 @@ class BlockRuns:
         offsets = (np.arange(cycles) - 24) * 1e-12
         first = 0.5e-9
         amplitude = 0.05
-        times, values = [0.0], [0.0]
+        times, values = [0.0], [centre]
         for cycle, offset in enumerate(offsets):
             sign = 1 if cycle % 2 == 0 else -1
             edge = first + (cycle + 3) * CLOCK_PERIOD + offset
             times += [edge - 1e-12, edge + 1e-12]
-            values += [-sign * amplitude, sign * amplitude]
+            values += [centre - sign * amplitude, centre + sign * amplitude]
         loads = []
         for index in range(6):
             clock = "clk0b" if index < 3 else "clk180b"
             inputs = "inp inn" if index == 0 else "cmin cmin"
             references = "rp rn" if index == 0 else "cmin cmin"
             loads.append(f"Xsl{index} {inputs} {references} {clock} q{index} qb{index} "
-                         f"vdd 0 slicer")
+                         f"vdd 0 {self.cell('slicer', index)}")
         stop = first + (cycles + 4) * CLOCK_PERIOD
         lines = [
             supplies(),
@@ -375,8 +384,8 @@ class BlockRuns:
             differential_source("step", "inp", "inn", self.cm, times, values, self.rout / 2),
             differential_source("ref", "rp", "rn", self.cm, [0.0], [self.dac_threshold[128]],
                                 self.rdac / 2, self.cdac),
-            "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer",
-            "Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  divider",
+            f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}",
+            f"Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  {self.cell('divider')}",
             *loads,
         ]
         waves = self.transient("clocks", lines, stop,
@@ -391,7 +400,7 @@ class BlockRuns:
         buffered180 = measure.crossings(time, waves["clk180b"], half)
         insertion = paired_delay(source[4:], buffered)
         insertion180 = paired_delay(source180[4:], buffered180)
-        signal = waves["inp"] - waves["inn"]
+        signal = waves["inp"] - waves["inn"] - centre
         pins, inputs, after = [], [], []
         for cycle in range(cycles):
             edge_time = first + (cycle + 3) * CLOCK_PERIOD
@@ -425,48 +434,9 @@ class BlockRuns:
         thresholds onto every code.
         """
         references = self.dac_threshold[np.array(MAP_CODES) + 128]
-        first = 0.4e-9
-        segment = MAP_CYCLES * CLOCK_PERIOD
-        # The ramps jump between segments a quarter period away from any
-        # clock edge, and over 16 ps, because a 2 ps jump stalled the time
-        # step at the next clock edge at ff_cold.
-        jump = first + CLOCK_PERIOD / 4
-        times, values = [0.0], [references[0] - MAP_SPAN / 2]
-        for index, reference in enumerate(references):
-            begin = jump + index * segment
-            if index:
-                times.append(begin + 8e-12)
-                values.append(reference - MAP_SPAN / 2)
-            times.append(begin + segment - 8e-12)
-            values.append(reference + MAP_SPAN / 2)
-        stop = first + len(references) * segment + 0.3e-9
-        lines = [supplies(), clock_sources(first, start_high=True),
-                 differential_source("ramp", "inp", "inn", self.cm, times, values, self.rout / 2),
-                 "Xclock   clk0 clk180 clk0b clk180b vdd 0  clock_buffer"]
-        for index, reference in enumerate(references):
-            clock = "clk0b" if index < 3 else "clk180b"
-            lines += [
-                differential_source(f"ref{index}", f"rp{index}", f"rn{index}", self.cm,
-                                    [0.0], [reference], self.rdac / 2, self.cdac),
-                f"Xsl{index} inp inn rp{index} rn{index} {clock} q{index} qb{index} vdd 0 slicer",
-            ]
-        probes = {name: f"v({name})" for name in
-                  ("clk0b", "clk180b", "inp", "inn", *(f"q{index}" for index in range(6)))}
-        waves = self.transient("threshold_map", lines, stop, probes, "threshold map block run",
-                               channels=())
-        time = waves["time"]
-        half = self.setup.vdd / 2
-        signal = waves["inp"] - waves["inn"]
-        measured = []
-        for index in range(6):
-            clock = "clk0b" if index < 3 else "clk180b"
-            edges = measure.crossings(time, waves[clock], half)
-            begin = jump + index * segment
-            edges = edges[(edges > begin + CLOCK_PERIOD / 2) & (edges < begin + segment - 10e-12)]
-            decisions = measure.sample(time, waves[f"q{index}"], edges + CLOCK_PERIOD - 5e-12) > half
-            inputs = measure.sample(time, signal, edges + self.aperture)
-            measured.append(threshold_from_ramp(inputs, decisions))
-        measured = np.array(measured)
+        segments = [(index, reference, reference, MAP_SPAN)
+                    for index, reference in enumerate(references)]
+        measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture)
         coefficients = fit_threshold_map(references, measured)
         self.figures["threshold_gain"] = coefficients[1]
         self.figures["threshold_offset_mv"] = coefficients[0] * 1e3
@@ -475,6 +445,74 @@ class BlockRuns:
         thr_map = threshold_curve(coefficients, self.dac_threshold)
         trim_map = threshold_curve(coefficients, self.dac_trim) - coefficients[0]
         return thr_map * 1e3, trim_map * 1e3
+
+    def threshold_ramps(self, name, segments, cycles, aperture):
+        """Threshold of each segment's slicer, from a rising ramp about the segment's centre.
+
+        segments holds (slicer, reference, centre, span) in time order. A
+        slicer's reference moves to its next value at the start of the
+        segment after its own.
+        """
+        first = 0.4e-9
+        segment = cycles * CLOCK_PERIOD
+        # The ramps jump between segments a quarter period away from any
+        # clock edge, and over 16 ps, because a 2 ps jump stalled the time
+        # step at the next clock edge at ff_cold.
+        jump = first + CLOCK_PERIOD / 4
+        times, values = [0.0], [segments[0][2] - segments[0][3] / 2]
+        for index, (_, _, centre, span) in enumerate(segments):
+            begin = jump + index * segment
+            if index:
+                times.append(begin + 8e-12)
+                values.append(centre - span / 2)
+            times.append(begin + segment - 8e-12)
+            values.append(centre + span / 2)
+        stop = first + len(segments) * segment + 0.3e-9
+
+        # each slicer's reference, held from the end of its segment to its next
+        held = {}
+        for index, (slicer, reference, _, _) in enumerate(segments):
+            if slicer not in held:
+                held[slicer] = ([0.0], [reference])
+            elif reference != held[slicer][1][-1]:
+                change = jump + index * segment
+                for previous in range(index - 1, -1, -1):
+                    if segments[previous][0] == slicer:
+                        change = jump + (previous + 1) * segment
+                        break
+                held[slicer][0].extend([change - 8e-12, change + 8e-12])
+                held[slicer][1].extend([held[slicer][1][-1], reference])
+        lines = [supplies(), clock_sources(first, start_high=True),
+                 differential_source("ramp", "inp", "inn", self.cm, times, values, self.rout / 2),
+                 f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}"]
+        for slicer in sorted(held):
+            clock = "clk0b" if slicer < 3 else "clk180b"
+            lines += [
+                differential_source(f"ref{slicer}", f"rp{slicer}", f"rn{slicer}", self.cm,
+                                    *held[slicer], self.rdac / 2, self.cdac),
+                f"Xsl{slicer} inp inn rp{slicer} rn{slicer} {clock} q{slicer} qb{slicer} vdd 0 "
+                f"{self.cell('slicer', slicer)}",
+            ]
+        probes = {node: f"v({node})" for node in
+                  ("clk0b", "clk180b", "inp", "inn", *(f"q{slicer}" for slicer in sorted(held)))}
+        waves = self.transient(name, lines, stop, probes, "threshold map block run", channels=())
+        time = waves["time"]
+        half = self.setup.vdd / 2
+        signal = waves["inp"] - waves["inn"]
+        measured = []
+        for index, (slicer, _, _, _) in enumerate(segments):
+            clock = "clk0b" if slicer < 3 else "clk180b"
+            edges = measure.crossings(time, waves[clock], half)
+            begin = jump + index * segment
+            edges = edges[(edges > begin + CLOCK_PERIOD / 2) & (edges < begin + segment - 10e-12)]
+            decisions = measure.sample(time, waves[f"q{slicer}"], edges + CLOCK_PERIOD - 5e-12) > half
+            inputs = measure.sample(time, signal, edges + aperture)
+            try:
+                measured.append(threshold_from_ramp(inputs, decisions))
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"{name} segment {index}, slicer {slicer}: "
+                                               f"{error}") from None
+        return np.array(measured)
 
     # -----------------------------------------------------------------------
     # DAC settling
@@ -490,8 +528,9 @@ class BlockRuns:
             lines.append(f"Rthr{bit}  sthr{bit}  thr{bit}  1k")
             thr_ports.append(f"thr{bit}")
         lines += [
-            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo cmx refp refn vdd 0  slicer_dac",
-            "Xsl      cmx cmx refp refn lo q qb vdd 0 slicer",
+            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo cmx refp refn vdd 0  "
+            f"{self.cell('slicer_dac')}",
+            f"Xsl      cmx cmx refp refn lo q qb vdd 0 {self.cell('slicer')}",
         ]
         stop = 46e-9
         # Trapezoidal integration stalls on the full-scale code edge at

@@ -43,15 +43,22 @@ class Lane(blocks.BlockRuns):
             self.figures[f"model_eye{eye}_budgeted_mv"] = summary[f"eye{eye}_budgeted_mv"]
         self.figures["model_pda_eye_min_mv"] = min(summary[f"eye{eye}_budgeted_mv"]
                                                    for eye in range(3))
-        case = training.scenario(self.model, params, "nominal", self.centre_ps)
+        case = self.scenario(params)
         result = training.run(case, self.folder / "training")
         self.trim, self.thr = training.trained_codes(result)
         self.figures["training_us"] = training.training_us(result)
         for slicer in range(6):
             self.figures[f"slicer{slicer}_trim_code"] = self.trim[slicer]
             self.figures[f"slicer{slicer}_thr_code"] = self.thr[slicer]
-            self.figures[f"slicer{slicer}_threshold_mv"] = (params.thr_map_mv[self.thr[slicer] + 128]
-                                                           + params.trim_map_mv[self.trim[slicer] + 32])
+            self.figures[f"slicer{slicer}_threshold_mv"] = self.threshold_mv(params, slicer)
+
+    def scenario(self, params):
+        return training.scenario(self.model, params, "nominal", self.centre_ps)
+
+    def threshold_mv(self, params, slicer):
+        """Slicer's threshold at its trained codes, by the model's maps."""
+        return (params.thr_map_mv[self.thr[slicer] + 128]
+                + params.trim_map_mv[self.trim[slicer] + 32])
 
     # -----------------------------------------------------------------------
     # Whole lane
@@ -78,7 +85,7 @@ class Lane(blocks.BlockRuns):
             "+ " + " ".join(trim_ports),
             "+ " + " ".join(threshold_ports),
             "+ " + " ".join(data_ports),
-            "+ clk2g clk1g vdd_slice 0  rx_slice",
+            f"+ clk2g clk1g vdd_slice 0  {self.cell('rx_slice')}",
             *[f"Cload{bit} d{bit} 0 0.5f" for bit in range(24)],
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
