@@ -451,7 +451,8 @@ class BlockRuns:
 
         segments holds (slicer, reference, centre, span) in time order. A
         slicer's reference moves to its next value at the start of the
-        segment after its own.
+        segment after its own. It settles through the DAC's output network
+        (about 3 ns at tt), so a slicer's segments must lie several apart.
         """
         first = 0.4e-9
         segment = cycles * CLOCK_PERIOD

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from cowlrx import bench, cell_copies, lane, measure, spice, training
-from cowlrx.blocks import CLOCK_PERIOD, MAP_CYCLES, MAP_SPAN, ROOT, supplies
+from cowlrx.blocks import CHECKED, FILL, MAP_CYCLES, MAP_SPAN, ROOT, START, UI, supplies
 
 SEED = 1
 DELVT_SIGMA_V = 0.010            # threshold-voltage spread of one device
@@ -67,6 +67,21 @@ def slicer_maps(gains, dac_threshold, dac_trim):
     thr = np.array([gain * steps for gain in gains])
     trim = np.array([gain * np.asarray(dac_trim, dtype=float) for gain in gains])
     return thr, trim
+
+
+def threshold_margin(values_mv, levels, threshold_mv, eye):
+    """Least distance of a slicer's samples from its threshold, negative for a wrong decision.
+
+    The slicer of an eye must decide 1 for every level above the eye and 0
+    for every level at or below it.
+    """
+    values_mv = np.asarray(values_mv, dtype=float)
+    levels = np.asarray(levels)
+    above = values_mv[levels > eye]
+    below = values_mv[levels <= eye]
+    if len(above) == 0 or len(below) == 0:
+        raise measure.MeasurementError(f"eye {eye} has no sample on one side")
+    return float(min(above.min() - threshold_mv, threshold_mv - below.max()))
 
 
 class MismatchLane(lane.Lane):
@@ -185,6 +200,33 @@ class MismatchLane(lane.Lane):
         for slicer in range(SLICERS):
             self.figures[f"slicer{slicer}_lane_threshold_mv"] = self.threshold_mv(None, slicer)
         super().lane()
+
+    def evaluate(self, waves):
+        """The lane's figures, and each slicer's margin on its own phase's samples.
+
+        The margin sets the slicer's threshold from the block runs (offset
+        and map at the codes in force) against the lane's slicer-input
+        samples, since a decision that is right by a few mV counts the same
+        as one right by a hundred in symbol_errors.
+        """
+        super().evaluate(waves)
+        time = waves["time"]
+        half = self.setup.vdd / 2
+        signal_mv = (waves["slice_p"] - waves["slice_n"]) * 1e3
+        margins = []
+        for group, clock in enumerate(("clk0b", "clk180b")):
+            instants = measure.crossings(time, waves[clock], half) + self.aperture
+            index = np.round((instants - START - self.centre_ps * 1e-12) / UI).astype(int)
+            keep = (index >= FILL) & (index < FILL + CHECKED)
+            values = measure.sample(time, signal_mv, instants[keep])
+            levels = self.levels[index[keep]]
+            for eye in range(3):
+                slicer = 3 * group + eye
+                margin = threshold_margin(values, levels,
+                                          self.figures[f"slicer{slicer}_lane_threshold_mv"], eye)
+                self.figures[f"slicer{slicer}_margin_mv"] = margin
+                margins.append(margin)
+        self.figures["slicer_margin_min_mv"] = min(margins)
 
 
 def run(runs):

@@ -199,3 +199,32 @@ def test_fine_ramps_centre_on_the_coarse_thresholds():
     # one coarse step either side of the found threshold, and the margin
     assert fine[8][3] == pytest.approx(2 * coarse[8][3] / 24 + lane_mismatch.FINE_MARGIN)
     assert fine[8][3] < coarse[8][3] / 4
+
+
+# ---------------------------------------------------------------------------
+# Margin of a slicer in the lane
+# ---------------------------------------------------------------------------
+
+SAMPLES_MV = np.array([-300.0, -95.0, 110.0, 290.0, -310.0, -105.0, 90.0, 305.0])
+SAMPLE_LEVELS = np.array([0, 1, 2, 3, 0, 1, 2, 3])
+
+
+def test_margin_of_each_eye():
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, -200.0, 0) == 95.0
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, 10.0, 1) == 80.0
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, 200.0, 2) == 90.0
+
+
+def test_margin_takes_the_nearer_side_in_both_orders():
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, 40.0, 1) == 50.0
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, -40.0, 1) == 55.0
+
+
+def test_wrong_decision_gives_negative_margin():
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, 120.0, 1) == -30.0
+    assert lane_mismatch.threshold_margin(SAMPLES_MV, SAMPLE_LEVELS, -120.0, 1) == -25.0
+
+
+def test_margin_without_one_side_fails():
+    with pytest.raises(measure.MeasurementError, match="no sample"):
+        lane_mismatch.threshold_margin(SAMPLES_MV[:2], SAMPLE_LEVELS[:2], 0.0, 1)
