@@ -24,6 +24,10 @@ DAC_ZERO_LIMIT = 0.02            # beyond it a DAC copy sits at a false operatin
 TRIM_MODES = ("trained", "zero")
 
 
+# ---------------------------------------------------------------------------
+# Threshold ramps and maps of the slicers
+# ---------------------------------------------------------------------------
+
 def coarse_segments(references, zeros):
     """Wide ramps about each slicer's offset and mapped code, gain and offset unknown."""
     segments = []
@@ -69,6 +73,10 @@ def slicer_maps(gains, dac_threshold, dac_trim):
     return thr, trim
 
 
+# ---------------------------------------------------------------------------
+# Margins in the lane
+# ---------------------------------------------------------------------------
+
 def threshold_margin(values_mv, levels, threshold_mv, eye):
     """Least distance of a slicer's samples from its threshold, negative for a wrong decision.
 
@@ -83,6 +91,10 @@ def threshold_margin(values_mv, levels, threshold_mv, eye):
         raise measure.MeasurementError(f"eye {eye} has no sample on one side")
     return float(min(above.min() - threshold_mv, threshold_mv - below.max()))
 
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
 
 class MismatchLane(lane.Lane):
     """The lane and every block run of it on one seed's mismatched transistors."""
