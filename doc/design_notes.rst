@@ -516,3 +516,46 @@ thresholds as the real DAC within 0.25 mV on four seeds at tt and ss_cold.
 Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
+
+9 Lane with mismatch
+====================
+
+The figures of this section are from the schematic, from ``make
+lane-mismatch`` and ``make lane-mismatch-untrimmed`` (bench
+``lane_mismatch`` at tt, commit 9c26b8d, folders
+``build/signoff/cowlrx.sim.lane_mismatch`` and
+``cowlrx.sim.lane_mismatch_untrimmed``). Every leaf instance of the
+slice gets a copy of its own with ``delvtrand`` on each transistor, drawn at
+10 mV sigma from seed 1 (1837 transistors, none in the termination), and
+every block run, the training and the lane deck use these copies.
+
+9.1 Aperture sweep not monotonic
+--------------------------------
+
+A first lane with every block run mismatched stopped in the aperture run
+with "aperture sweep is not monotonic". The run's input steps of +-50 mV
+were centred on zero, so a slicer whose offset comes near 50 mV is barely
+overdriven in one direction. The bench now finds every slicer's threshold
+with wide ramps before the aperture run and centres the steps on slicer 0's
+(9.7 mV for seed 1).
+
+9.2 Shared threshold map against per-slicer gains
+-------------------------------------------------
+
+A single map fitted through six mismatched slicers would carry their
+offsets and their spread of threshold gain (section 8.4) into every code.
+Each slicer's offset is therefore measured with its own DAC copy's
+code-zero output behind the DAC's output network, and its gain at one code
+near its working threshold, each ramp first coarse and then fine. The gains
+came out at 0.87 to 1.05 and the offsets at -41.0 to +43.5 mV. The logic
+gets each slicer's offset and its own maps. The gain mismatch of each
+slicer's own DAC and the curvature of each slicer's threshold are left out.
+
+9.3 Symbol errors do not show the trim
+--------------------------------------
+
+With trims as trained and with all trims at zero the lane made no error on
+127 symbols, because the eyes of 149 to 198 mV hold offsets of up to
+44 mV. The bench therefore also prints each slicer's margin, its threshold
+from the block runs against the lane's samples on its own clock phase. The
+least margin is 71.1 mV with the trims and 57.7 mV without them.
