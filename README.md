@@ -132,6 +132,9 @@ then `signoff run` whole on each configuration in `signoff/`, and prints
 `signoff sim`: `make model`, `make logic-bench`, `make mismatch`,
 `make frontend`, `make slicer-bench`, `make dac-bench` and `make demux-bench`
 (with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the lane and model). `make
+lane-mismatch` runs the lane at tt with one seed's mismatch on every
+transistor, and `make lane-mismatch-untrimmed` the same lane with every trim
+at zero (design notes, section 9). `make
 crossed` repeats the crossed-corner runs of `doc/crossed_corners.rst`,
 `make channel` regenerates the channel ladders and `make plots` draws the
 plots from the last sign-off run.
