@@ -61,7 +61,9 @@ lane-mismatch: logic
 
 lane-mismatch-untrimmed: logic
 	$(SIM) lane_mismatch --corner tt -D mismatch_trims=zero \
-	    --out build/signoff/cowlrx.sim.lane_mismatch_untrimmed
+	    --out build/signoff/cowlrx.sim.lane_mismatch_untrimmed; status=$$?; \
+	echo "make lane-mismatch-untrimmed on commit $$(git describe --always --dirty)" \
+	    > build/signoff/cowlrx.sim.lane_mismatch_untrimmed/commit.txt; exit $$status
 
 frontend: venv
 	$(SIM) frontend --corner $(CORNER)

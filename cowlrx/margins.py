@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,8 @@ CONFIG = ROOT / "signoff" / "cowlrx.toml"
 RUNS = {"1x": ROOT / "build" / "signoff" / "cowlrx",
         "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x"}
 SCAN_CORNERS = ("ss_hot", "ss_cold")
+UNTRIMMED = ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch_untrimmed"
+SLICERS = 6
 
 
 class MarginError(RuntimeError):
@@ -180,6 +183,61 @@ def document(lines, stamps, labels=("1x", "2x")):
     return "\n".join(text)
 
 
+def mismatch_figures(folder):
+    """Figures of the lane with mismatch in a run folder."""
+    path = Path(folder) / "spec" / "lane_mismatch" / "tt" / "figures.json"
+    if not path.exists():
+        raise MarginError(f"{path} is missing: the lane with mismatch has not run")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MarginError(f"{path}: {error}") from None
+
+
+def mismatch_section(cases, stamps):
+    """Per-slicer offsets, trims and margins of the lane with mismatch, one column a case."""
+    first = next(iter(cases.values()))
+    try:
+        header = ["Slicer", f"Offset, {next(iter(cases))}, mV"]
+        body = []
+        for slicer in range(SLICERS):
+            cells = [str(slicer), f"{first[f'slicer{slicer}_offset_mv']:.1f}"]
+            for figures in cases.values():
+                cells += [f"{figures[f'slicer{slicer}_trim_code']:d}",
+                          f"{figures[f'slicer{slicer}_margin_mv']:.1f}"]
+            body.append(cells)
+        totals = {label: (int(figures["symbol_errors"]), int(figures["symbols_checked"]),
+                          figures["eye_height_min_mv"], figures["slicer_margin_min_mv"])
+                  for label, figures in cases.items()}
+        seed, sigma = int(first["mismatch_seed"]), first["mismatch_sigma_mv"]
+    except KeyError as error:
+        raise MarginError(f"the lane with mismatch lacks the figure {error}") from None
+    for label in cases:
+        header += [f"Trim, {label}", f"Margin {label}, mV"]
+    text = [
+        "2 Lane with mismatch",
+        "====================",
+        "",
+        f"The lane ran at tt with mismatch seed {seed} on every transistor of the",
+        f"slice (delvtrand drawn with {sigma:g} mV sigma), trained by the logic on the",
+        "model of that seed's own block runs, which measure each slicer's offset",
+        "with its own DAC. It ran again with every trim at zero and the thresholds",
+        "as trained. The runs were:",
+        "",
+    ]
+    text += [f"* {label}: {stamps[label]}" for label in cases]
+    text += ["", "The totals of each run are given in the following table.", ""]
+    text.append(rst_table(
+        ["Run", "Symbol errors", "Symbols", "Smallest eye, mV", "Smallest margin, mV"],
+        [[label, str(errors), str(count), f"{eye:.1f}", f"{room:.1f}"]
+         for label, (errors, count, eye, room) in totals.items()]))
+    text += ["", "Each slicer's measured offset, trim code and margin are given below. A",
+             "margin is the distance from the slicer's threshold to the nearest of its",
+             "own phase's samples on the lane, taken from the block runs' thresholds.", ""]
+    text += [rst_table(header, body), ""]
+    return "\n".join(text)
+
+
 def scan_plot(runs, path):
     """Budgeted eye against sampling delay at the slow corners, 1x solid and 2x dashed."""
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
@@ -225,11 +283,18 @@ def main(argv=None):
                 for label, folder in RUNS.items()}
         stamps = {label: stamp(folder) for label, folder in RUNS.items()}
         lines = table(rows(), runs)
+        cases = {"trims trained, wires 1x": mismatch_figures(RUNS["1x"]),
+                 "trims trained, wires 2x": mismatch_figures(RUNS["2x"]),
+                 "trims at zero, wires 1x": mismatch_figures(UNTRIMMED)}
+        mismatch_stamps = {"trims trained, wires 1x": stamps["1x"],
+                           "trims trained, wires 2x": stamps["2x"],
+                           "trims at zero, wires 1x": stamp(UNTRIMMED)}
+        section = mismatch_section(cases, mismatch_stamps)
         scan_plot(RUNS, args.plot)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(document(lines, stamps))
+    Path(args.out).write_text(document(lines, stamps) + "\n" + section)
     for line in lines:
         print(f"{line['name']}: " + ", ".join(
             f"{label} {number(line[label][1])} ({number(line[label][2])})"

@@ -70,3 +70,40 @@ def test_rows_of_the_configuration():
     names = [row["name"] for row in margins.rows()]
     assert "prbs_errors" in names and "ctle_vds_in" in names
     assert len(names) == len(set(names))
+
+
+def lane_figures(errors, trims, margin_base):
+    figures = {"symbol_errors": errors, "symbols_checked": 127, "eye_height_min_mv": 149.2,
+               "slicer_margin_min_mv": margin_base, "mismatch_seed": 1,
+               "mismatch_sigma_mv": 10.0}
+    for slicer in range(6):
+        figures[f"slicer{slicer}_offset_mv"] = 10.0 * slicer - 20.0
+        figures[f"slicer{slicer}_trim_code"] = trims[slicer]
+        figures[f"slicer{slicer}_margin_mv"] = margin_base + slicer
+    return figures
+
+
+def test_mismatch_section():
+    cases = {"trained": lane_figures(0, [7, 3, 0, -3, -7, -10], 71.1),
+             "zero": lane_figures(2, [0] * 6, 57.7)}
+    text = margins.mismatch_section(cases, {"trained": "run a", "zero": "run b"})
+    assert "seed 1" in text and "10 mV sigma" in text
+    assert "-10" in text and "57.7" in text and "run b" in text
+    assert any(line.split()[:2] == ["zero", "2"] for line in text.splitlines())
+
+
+def test_mismatch_section_lacking_a_figure_fails():
+    figures = lane_figures(0, [0] * 6, 60.0)
+    del figures["slicer3_trim_code"]
+    with pytest.raises(margins.MarginError):
+        margins.mismatch_section({"trained": figures}, {"trained": "run"})
+
+
+def test_mismatch_figures_missing_or_garbled(tmp_path):
+    with pytest.raises(margins.MarginError):
+        margins.mismatch_figures(tmp_path)
+    folder = tmp_path / "spec" / "lane_mismatch" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "figures.json").write_text("{not json")
+    with pytest.raises(margins.MarginError):
+        margins.mismatch_figures(tmp_path)
