@@ -2,15 +2,74 @@
 # model_bench.py    peak-distortion model and training at one corner
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from cowlrx import bench, pda, prbs, training, wander
+from cowlrx.params import ModelError
 
 FRONTEND_OFFSETS_MV = (0.0, 75.0, -75.0)
 CASE_NAMES = {0.0: "nominal", 75.0: "offset_plus75", -75.0: "offset_minus75"}
+LOW_GAIN = 0.95                  # pad-to-slicer gain below the plan's 1.0 floor
+LOW_GAIN_PREFIX = "gain095_"
+
+
+# ---------------------------------------------------------------------------
+# Front-end gain
+# ---------------------------------------------------------------------------
+
+def frontend_gain(transfer):
+    """Pad-to-slicer gain across the outer settled levels, as the transfer run prints it."""
+    pad = np.asarray(transfer.pad_mv, dtype=float)
+    slicer = np.asarray(transfer.slicer_mv, dtype=float)
+    low, high = int(np.argmin(pad)), int(np.argmax(pad))
+    span = pad[high] - pad[low]
+    if not np.isfinite(span) or span <= 0:
+        raise ModelError("transfer: no pad span to take a gain over")
+    gain = (slicer[high] - slicer[low]) / span
+    if not np.isfinite(gain) or gain <= 0:
+        raise ModelError(f"transfer: pad-to-slicer gain of {gain:.3g}")
+    return float(gain)
+
+
+def at_frontend_gain(params, gain):
+    """Parameters with every slicer-side voltage of the front end scaled to the given gain.
+
+    The PRBS run and the transfer points scale together. The threshold and
+    trim maps, the noise estimates and the timing are left as they are,
+    because they belong to the slicers and the DAC.
+    """
+    if not np.isfinite(gain) or gain <= 0:
+        raise ModelError(f"target pad-to-slicer gain of {gain!r}")
+    factor = gain / frontend_gain(params.transfer)
+    prbs_run = dataclasses.replace(params.prbs, slicer_mv=params.prbs.slicer_mv * factor)
+    transfer = dataclasses.replace(params.transfer,
+                                   slicer_mv=params.transfer.slicer_mv * factor)
+    return dataclasses.replace(params, prbs=prbs_run, transfer=transfer), factor
+
+
+def low_gain_figures(params_8db, params_10db, gain=LOW_GAIN):
+    """Budgeted eyes and widths with the front end's gain set to gain."""
+    scaled, factor = at_frontend_gain(params_8db, gain)
+    summary = pda.summary(scaled)
+    figures = {"scale": factor, "frontend_dc_gain": frontend_gain(scaled.transfer)}
+    for eye in range(pda.EYES):
+        figures[f"eye{eye}_budgeted_mv"] = summary[f"eye{eye}_budgeted_mv"]
+        figures[f"eye{eye}_width_ui"] = summary[f"eye{eye}_width_ui"]
+    figures["eye_budgeted_min_mv"] = min(summary[f"eye{eye}_budgeted_mv"]
+                                         for eye in range(pda.EYES))
+    figures["eye_width_min_ui"] = summary["eye_width_min_ui"]
+    scaled_10db, _ = at_frontend_gain(params_10db, gain)
+    figures["eye_width_10db_min_ui"] = pda.summary(scaled_10db)["eye_width_min_ui"]
+    return {LOW_GAIN_PREFIX + name: value for name, value in figures.items()}
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
 
 
 def run(runs):
@@ -23,6 +82,7 @@ def run(runs):
     for name, value in summary.items():
         figures[name] = value
     figures["eye_width_10db_min_ui"] = pda.summary(params["channel_10db"])["eye_width_min_ui"]
+    figures.update(low_gain_figures(params["channel_8db"], params["channel_10db"]))
 
     # payload's running-disparity limit from the coupling's high-pass corner
     tau_ns = wander.time_constant_ns(runs.highpass)

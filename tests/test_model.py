@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from cowlrx import budget, pda, prbs
+from cowlrx import budget, model_bench, pda, prbs
 from cowlrx.compression import Compression, fit
 from cowlrx.params import ModelError, ModelParams, ParameterError, PrbsRun, Transfer
 from cowlrx.pulse import Pulse, dc_level, fit_pulse, h0_share, isi_share, kernel_tables
@@ -638,3 +638,61 @@ def test_model_command_prints_figures(tmp_path, capsys):
     assert "eye_width_min_ui = " in capsys.readouterr().out
     assert pda.main([str(tmp_path / "absent.json")]) == 1
 
+
+
+# ---------------------------------------------------------------------------
+# Front end at a lower gain
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_frontend_gain_by_hand(order):
+    pad = np.array([-300.0, -100.0, 100.0, 300.0])[order]
+    slicer = np.array([-560.0, -190.0, 190.0, 580.0])[order]
+    assert model_bench.frontend_gain(Transfer(pad_mv=pad, slicer_mv=slicer)) == pytest.approx(1.9)
+
+
+def test_scaling_halves_a_gain_of_1p9():
+    params = synthetic_params(gain=1.9)
+    slicer_before = params.prbs.slicer_mv.copy()
+    scaled, factor = model_bench.at_frontend_gain(params, 0.95)
+    assert factor == pytest.approx(0.5)
+    assert model_bench.frontend_gain(scaled.transfer) == pytest.approx(0.95)
+    assert np.allclose(scaled.prbs.slicer_mv, 0.5 * slicer_before)
+    assert np.array_equal(scaled.thr_map_mv, params.thr_map_mv)
+    assert np.array_equal(scaled.trim_map_mv, params.trim_map_mv)
+    assert np.array_equal(params.prbs.slicer_mv, slicer_before)
+
+
+def test_scaled_eyes_shrink_by_the_factor():
+    params = synthetic_params(gain=1.2)
+    before = pda.summary(params)
+    figures = model_bench.low_gain_figures(params, params)
+    factor = 0.95 / 1.2
+    assert figures["gain095_scale"] == pytest.approx(factor)
+    assert figures["gain095_frontend_dc_gain"] == pytest.approx(0.95)
+    budget_mv = before["voltage_budget_mv"]
+    for eye in range(3):
+        expected = factor * before[f"eye{eye}_height_mv"] - budget_mv
+        assert figures[f"gain095_eye{eye}_budgeted_mv"] == pytest.approx(expected, abs=0.5)
+    assert figures["gain095_eye_budgeted_min_mv"] == min(
+        figures[f"gain095_eye{eye}_budgeted_mv"] for eye in range(3))
+    assert 0.0 < figures["gain095_eye_width_min_ui"] < before["eye_width_min_ui"]
+
+
+@pytest.mark.parametrize("pad, slicer", [
+    ([100.0, 100.0, 100.0, 100.0], [-300.0, -100.0, 100.0, 300.0]),
+    ([-300.0, -100.0, 100.0, 300.0], [300.0, 100.0, -100.0, -300.0]),
+    ([-300.0, -100.0, 100.0, 300.0], [-300.0, -100.0, 100.0, np.nan]),
+])
+def test_unusable_gain_fails(pad, slicer):
+    transfer = Transfer(pad_mv=[0.0, 1.0, 2.0, 3.0], slicer_mv=[0.0, 1.0, 2.0, 3.0])
+    transfer.pad_mv = np.array(pad)
+    transfer.slicer_mv = np.array(slicer)
+    with pytest.raises(ModelError):
+        model_bench.frontend_gain(transfer)
+
+
+@pytest.mark.parametrize("gain", [0.0, -0.95, float("nan")])
+def test_unusable_target_gain_fails(gain):
+    with pytest.raises(ModelError):
+        model_bench.at_frontend_gain(synthetic_params(), gain)
