@@ -8,8 +8,8 @@
 * Phase 0
 * ---------------------------------------------------------------------------
 
-Np01    c0n      clk0     vdd   vdd   pmos_slvt  l=20n  nfin=6     $ under 1 fF on the 50 ohm source
-Nn01    c0n      clk0     vss   vss   nmos_slvt  l=20n  nfin=4
+Np01    c0n      clk0     vdd   vdd   pmos_slvt  l=20n  nfin=12    $ sharp c0n edge, for skew under mismatch
+Nn01    c0n      clk0     vss   vss   nmos_slvt  l=20n  nfin=8     $ still a light load on the 50 ohm source
 Np02    clk0b    c0n      vdd   vdd   pmos_slvt  l=20n  nfin=24    $ drives three slicers and the divider
 Nn02    clk0b    c0n      vss   vss   nmos_slvt  l=20n  nfin=18    $ 4:3 with P for equal edges
 
@@ -17,8 +17,8 @@ Nn02    clk0b    c0n      vss   vss   nmos_slvt  l=20n  nfin=18    $ 4:3 with P 
 * Phase 180
 * ---------------------------------------------------------------------------
 
-Np11    c180n    clk180   vdd   vdd   pmos_slvt  l=20n  nfin=6     $ matched to Np01
-Nn11    c180n    clk180   vss   vss   nmos_slvt  l=20n  nfin=4     $ matched to Nn01
+Np11    c180n    clk180   vdd   vdd   pmos_slvt  l=20n  nfin=12    $ matched to Np01
+Nn11    c180n    clk180   vss   vss   nmos_slvt  l=20n  nfin=8     $ matched to Nn01
 Np12    clk180b  c180n    vdd   vdd   pmos_slvt  l=20n  nfin=24    $ matched to Np02
 Nn12    clk180b  c180n    vss   vss   nmos_slvt  l=20n  nfin=18    $ matched to Nn02
 
