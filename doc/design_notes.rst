@@ -516,3 +516,118 @@ thresholds as the real DAC within 0.25 mV on four seeds at tt and ss_cold.
 Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
+
+9 Clock buffer skew under mismatch
+==================================
+
+The figures of this section come from the clock mismatch bench
+(``signoff sim signoff/cowlrx.toml clock_mismatch --corner C``, schematic).
+It holds sixteen seed copies of the buffer with a 10 mV sigma threshold draw
+on each of its eight transistors, and one nominal copy. Each copy drives the
+divider and three slicers a phase, as in the slice, from 50 ohm sources with
+the lane's 10 ps clock edges. The skew is the clk180b edge less the clk0b
+edge less one UI, taken on rising and on falling edges. The nominal copy
+gives under 0.001 ps at every corner.
+
+9.1 One-picosecond target met without margin
+--------------------------------------------
+
+With a first stage of 6 and 4 fins, the worst of the sixteen seeds was
+0.98 ps at ss_hot and 0.97 ps at ss_cold against the 1 ps phase skew of the
+clock buffer in the plan (commit 5d44bd0). A least-squares fit of each
+seed's skew to its eight draws leaves 0.01 ps of residue, so the skew is
+linear in the draws. At ss_cold the first stage's pull-down moved the
+rising-edge skew by 0.025 ps/mV and the second stage's pull-up by
+0.010 ps/mV. The first stage drove a fan-out of about four, and its slow
+c0n edge turned each threshold shift into delay.
+
+The first stage was doubled to 12 and 8 fins (commit 87e823f). Table 7
+gives both buffers. The first-stage sensitivity fell to 0.021 ps/mV at
+ss_cold. By estimate about half of it is the input switching point, which
+moves by some 5 mV for a 10 mV draw and so by 0.12 ps on the 40 mV/ps source
+edge, whatever the buffer's size. Larger devices do not narrow the
+threshold spread, because the specification gives 10 mV sigma per
+transistor at every size. The insertion delay and edges are from
+``benches/clock_buffer.sp`` (``python -m cowlrx.spice run``, capacitors as
+the slicer loads).
+
+.. list-table:: Table 7. Clock buffer over sixteen seeds, 6:4 and 12:8 first stage
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Worst skew (ps)
+     - 0.83, 0.70
+     - 0.98, 0.79
+     - 0.97, 0.83
+     - 0.75, 0.67
+   * - RMS skew, worse edge (ps)
+     - 0.35, 0.31
+     - 0.41, 0.34
+     - 0.41, 0.36
+     - 0.31, 0.28
+   * - Buffer power, mismatch bench (uW)
+     - 61.5, 61.7
+     - 52.0, 51.2
+     - 43.7, 44.6
+     - 78.2, 79.1
+   * - Insertion delay, rising (ps)
+     - 12.9, 9.7
+     - 15.8, 12.0
+     - 14.3, 10.8
+     - 10.8, 7.9
+
+9.2 Skew in the timing budget
+-----------------------------
+
+The model's timing budget takes 1 ps for clk0 against clk180 off every eye
+width, beside 2.8 ps of random jitter, 0.5 ps of placement step and 2 ps of
+aperture spread. The model bench (``make model``, commit c9e541d) gave
+0.372 UI of eye width at ss_hot and 0.408 UI at ss_cold. These lie 7.6 and
+9.8 ps above the 0.25 UI row, so through the 8 dB channel the lane could
+carry about 8.6 ps of skew at ss_hot and 10.8 ps at ss_cold. The 10 dB
+channel leaves 0.274 UI at ss_hot, only 1.5 ps above the same limit, and
+a skew beyond 2.5 ps would lose that stretch row first. The term therefore
+stays at 1 ps. The sized buffer's worst seed lies within it at every corner,
+and 1 ps is 2.8 sigma of the ss_cold spread.
+
+10 Front-end gain below its floor
+=================================
+
+The level budget of the plan holds the pad-to-slicer DC gain at 1.0 to 1.6,
+and ss_hot sits near the floor (1.077 in the model bench's transfer run). The
+model bench also prints the eyes with the front end's slicer-side voltages
+(the PRBS run and the transfer points) scaled so that this gain is 0.95. The
+threshold and trim maps, the noise estimates and the timing are kept, so
+the front end's own noise is not scaled down with its gain. Table 8 gives
+the figures (``make model``, commit c9e541d, model on schematic block runs).
+
+.. list-table:: Table 8. Model eyes at the measured gain and at 0.95
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - Pad-to-slicer DC gain, measured
+     - 1.077
+     - 1.361
+   * - Scale to a gain of 0.95
+     - 0.882
+     - 0.698
+   * - Budgeted eyes, lower, middle, upper (mV)
+     - 99.9, 135.3, 99.6 and 86.2, 117.4, 86.0
+     - 136.4, 168.8, 136.0 and 90.3, 112.9, 90.0
+   * - Eye width, smallest of three (UI)
+     - 0.372 and 0.367
+     - 0.408 and 0.396
+   * - Eye width through 10 dB, smallest of three (UI)
+     - 0.274 and 0.268
+     - 0.321 and 0.308
+
+At a gain of 0.95 the smallest budgeted eye is 86 mV and the eye width
+0.367 UI, both at ss_hot, so the eyes hold and the 1.0 floor is not where
+the lane fails. The front end is left as it is, because more gain at ss_hot
+would cost CTLE headroom or boost at the crossed corners.
