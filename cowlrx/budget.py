@@ -14,7 +14,7 @@ NOISE_CREST = 7.0                # Q(7) = 1.3e-12, one side of a Gaussian tail
 # Timing
 RANDOM_JITTER_PS_RMS = 0.2       # clock source and buffer, estimate
 JITTER_CREST = 14.0              # peak to peak of a Gaussian at 1e-12, both tails
-DUTY_CYCLE_ERROR_PS = 1.0        # clk0 against clk180, clock buffer allowance
+DUTY_CYCLE_ERROR_PS = 1.0        # clk0 against clk180, worst seed of the clock mismatch bench
 PLACEMENT_STEP_PS = 0.5          # half the lane's 1 ps clock placement grid
 APERTURE_SPREAD_PS = 2.0         # slicer aperture over input level and corner
 
