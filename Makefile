@@ -11,8 +11,8 @@ JOBS     ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: venv logic logic-lint lane model logic-bench mismatch frontend slicer-bench dac-bench \
-        demux-bench crossed check channel plots signoff wires2x wires clean
+.PHONY: venv logic logic-lint lane model logic-bench mismatch clock-mismatch frontend \
+        slicer-bench dac-bench demux-bench crossed check channel plots signoff wires2x wires clean
 
 SIM      := signoff sim signoff/cowlrx.toml
 AT       := $(if $(VDD_FAR),--at vdd_far=$(VDD_FAR))
@@ -53,6 +53,9 @@ logic-bench: logic
 
 mismatch: logic
 	$(SIM) slicer_mismatch --corner $(CORNER)
+
+clock-mismatch: venv
+	$(SIM) clock_mismatch --corner $(CORNER)
 
 frontend: venv
 	$(SIM) frontend --corner $(CORNER)
