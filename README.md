@@ -130,8 +130,9 @@ where the machine lacks them), builds and lints the logic, runs `make check`,
 then `signoff run` whole on each configuration in `signoff/`, and prints
 `signoff/pending`. Other targets run one sign-off bench at one corner through
 `signoff sim`: `make model`, `make logic-bench`, `make mismatch`,
-`make clock-mismatch`, `make frontend`, `make slicer-bench`, `make dac-bench` and `make demux-bench`
-(with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the lane and model). `make
+`make clock-mismatch`, `make frontend`, `make slicer-bench`, `make dac-bench`
+and `make demux-bench` (with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the
+lane and model). `make
 crossed` repeats the crossed-corner runs of `doc/crossed_corners.rst`,
 `make channel` regenerates the channel ladders and `make plots` draws the
 plots from the last sign-off run.
