@@ -580,7 +580,7 @@ the slicer loads).
      - 14.3, 10.8
      - 10.8, 7.9
 
-The shorter insertion delay moved the demultiplexer margins by under 0.4 ps
+The shorter insertion delay moved the demultiplexer margins by under 0.5 ps
 (``signoff sim signoff/cowlrx.toml demux_timing``, four corners, commit
 87e823f). Setup margins are 35.2 to 48.6 ps and hold margins 40.8 to 54.2 ps.
 
