@@ -583,6 +583,9 @@ the slicer loads).
 The shorter insertion delay moved the demultiplexer margins by under 0.5 ps
 (``signoff sim signoff/cowlrx.toml demux_timing``, four corners, commit
 87e823f). Setup margins are 35.2 to 48.6 ps and hold margins 40.8 to 54.2 ps.
+The lane bench at tt, ss_hot and ss_cold (same commit, schematic) gave no
+error in 127 symbols, smallest eyes of 168.8, 149.4 and 194.4 mV and
+0.210 pJ/bit at tt, within 0.5 mV and 0.001 pJ/bit of the last CI run.
 
 9.2 Skew in the timing budget
 -----------------------------
@@ -630,6 +633,9 @@ the figures (``make model``, commit c9e541d, model on schematic block runs).
    * - Eye width through 10 dB, smallest of three (UI)
      - 0.274 and 0.268
      - 0.321 and 0.308
+
+A rerun with the resized clock buffer (commit 87e823f) gave the same
+figures within 0.03 mV and 0.001 UI at both corners.
 
 At a gain of 0.95 the smallest budgeted eye is 86 mV and the eye width
 0.367 UI, both at ss_hot, so the eyes hold and the 1.0 floor is not where
