@@ -547,7 +547,7 @@ ss_cold. By estimate about half of it is the input switching point, which
 moves by some 5 mV for a 10 mV draw and so by 0.12 ps on the 40 mV/ps source
 edge, whatever the buffer's size. Larger devices do not narrow the
 threshold spread, because the specification gives 10 mV sigma per
-transistor at every size. The insertion delay and edges are from
+transistor at every size. The insertion delay is from
 ``benches/clock_buffer.sp`` (``python -m cowlrx.spice run``, capacitors as
 the slicer loads).
 
@@ -585,7 +585,7 @@ The shorter insertion delay moved the demultiplexer margins by under 0.5 ps
 87e823f). Setup margins are 35.2 to 48.6 ps and hold margins 40.8 to 54.2 ps.
 The lane bench at tt, ss_hot and ss_cold (same commit, schematic) gave no
 error in 127 symbols, smallest eyes of 168.8, 149.4 and 194.4 mV and
-0.210 pJ/bit at tt, within 0.5 mV and 0.001 pJ/bit of the last CI run.
+0.210 pJ/bit at tt, within 0.6 mV and 0.001 pJ/bit of the last CI run.
 
 9.2 Skew in the timing budget
 -----------------------------
