@@ -11,7 +11,7 @@ JOBS     ?= $(shell nproc)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
-.PHONY: venv logic logic-lint lane model logic-bench mismatch lane-mismatch \
+.PHONY: venv logic logic-lint lane model logic-bench mismatch clock-mismatch lane-mismatch \
         lane-mismatch-untrimmed frontend slicer-bench dac-bench \
         demux-bench crossed check channel plots signoff wires2x wires clean
 
@@ -54,6 +54,9 @@ logic-bench: logic
 
 mismatch: logic
 	$(SIM) slicer_mismatch --corner $(CORNER)
+
+clock-mismatch: venv
+	$(SIM) clock_mismatch --corner $(CORNER)
 
 # one mismatch seed on every transistor of the lane, held at tt
 lane-mismatch: logic
