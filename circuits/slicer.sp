@@ -11,11 +11,18 @@
 * A divider ahead of the gates would halve the signal and double the offset.
 * Note that an outer threshold moves by twice any common-mode difference
 * between refp/refn and inp/inn.
-Ninp     xp      inp     src     vss  nmos_slvt l=20n nfin=4   $ gm against input capacitance and kickback
-Nrefn    xp      refn    src     vss  nmos_slvt l=20n nfin=4   $ matched to Ninp for unity threshold gain
-Ninn     xn      inn     src     vss  nmos_slvt l=20n nfin=4   $ matched to Ninp
-Nrefp    xn      refp    src     vss  nmos_slvt l=20n nfin=4   $ matched to Nrefn
-Ntail    src     clk     vss     vss  nmos_slvt l=20n nfin=8   $ holds the source node near vss
+Ninp     xp      inp     src     vss  nmos_slvt l=20n nfin=8   $ gm for integration noise, against input capacitance
+Nrefn    xp      refn    src     vss  nmos_slvt l=20n nfin=8   $ matched to Ninp for unity threshold gain
+Ninn     xn      inn     src     vss  nmos_slvt l=20n nfin=8   $ matched to Ninp
+Nrefp    xn      refp    src     vss  nmos_slvt l=20n nfin=8   $ matched to Nrefn
+Ntail    src     clk     vss     vss  nmos_slvt l=20n nfin=16  $ holds the source node near vss
+
+* Drain capacitors
+* They lengthen the integration, which narrows its noise bandwidth. A gate
+* to vss holds its capacitance while the drains sit above its threshold and
+* loses most of it once they fall in regeneration.
+Ncxp     vss     xp      vss     vss  nmos_lvt  l=20n nfin=32  $ integration window near 15 ps at ss_hot
+Ncxn     vss     xn      vss     vss  nmos_lvt  l=20n nfin=32  $ matched to Ncxp
 
 * Regenerative latch
 Nlatp    setb    resetb  xp      vss  nmos_slvt l=20n nfin=4   $ regeneration gm
@@ -26,8 +33,8 @@ Nloadn   resetb  setb    vdd     vdd  pmos_slvt l=20n nfin=2   $ matched to Nloa
 * Precharge
 Npres    setb    clk     vdd     vdd  pmos_slvt l=20n nfin=2   $ full reset within the low phase
 Nprer    resetb  clk     vdd     vdd  pmos_slvt l=20n nfin=2   $ matched to Npres
-Nprexp   xp      clk     vdd     vdd  pmos_slvt l=20n nfin=1   $ clears the last decision from xp
-Nprexn   xn      clk     vdd     vdd  pmos_slvt l=20n nfin=1   $ matched to Nprexp
+Nprexp   xp      clk     vdd     vdd  pmos_slvt l=20n nfin=4   $ recharges xp and Ncxp within the low phase
+Nprexn   xn      clk     vdd     vdd  pmos_slvt l=20n nfin=4   $ matched to Nprexp
 
 * Output inverters
 * The SR latch sees setb and resetb only through inverters, because its gate
