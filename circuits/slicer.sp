@@ -11,18 +11,26 @@
 * A divider ahead of the gates would halve the signal and double the offset.
 * Note that an outer threshold moves by twice any common-mode difference
 * between refp/refn and inp/inn.
-Ninp     xp      inp     src     vss  nmos_slvt l=20n nfin=6   $ gm for integration noise, against kickback into the DAC
-Nrefn    xp      refn    src     vss  nmos_slvt l=20n nfin=6   $ matched to Ninp for unity threshold gain
-Ninn     xn      inn     src     vss  nmos_slvt l=20n nfin=6   $ matched to Ninp
-Nrefp    xn      refp    src     vss  nmos_slvt l=20n nfin=6   $ matched to Nrefn
-Ntail    src     clk     vss     vss  nmos_slvt l=20n nfin=12  $ holds the source node near vss
+Ninp     xp      inp     src     vss  nmos_slvt l=20n nfin=8   $ gm for integration noise, against input capacitance
+Nrefn    xp      refn    src     vss  nmos_slvt l=20n nfin=8   $ matched to Ninp for unity threshold gain
+Ninn     xn      inn     src     vss  nmos_slvt l=20n nfin=8   $ matched to Ninp
+Nrefp    xn      refp    src     vss  nmos_slvt l=20n nfin=8   $ matched to Nrefn
+Ntail    src     clk     vss     vss  nmos_slvt l=20n nfin=16  $ holds the source node near vss
 
 * Drain capacitors
 * They lengthen the integration, which narrows its noise bandwidth. A gate
 * to vss holds its capacitance while the drains sit above its threshold and
 * loses most of it once they fall in regeneration.
-Ncxp     vss     xp      vss     vss  nmos_lvt  l=20n nfin=36  $ integration window near 20 ps at ss_hot
-Ncxn     vss     xn      vss     vss  nmos_lvt  l=20n nfin=36  $ matched to Ncxp
+Ncxp     vss     xp      vss     vss  nmos_lvt  l=20n nfin=32  $ integration window near 15 ps at ss_hot
+Ncxn     vss     xn      vss     vss  nmos_lvt  l=20n nfin=32  $ matched to Ncxp
+
+* Reference neutralization
+* The references come from the DAC's high output impedance. Each gets a gate
+* on the opposite drain that matches the overlap capacitance of its own
+* device, so the drains' fall during the long integration no longer kicks
+* refp against refn and pulls the outer thresholds toward zero.
+Nntp     xp      refp    xp      vss  nmos_slvt l=20n nfin=4   $ two overlaps, as Nrefp's drain overlap
+Nntn     xn      refn    xn      vss  nmos_slvt l=20n nfin=4   $ matched to Nntp
 
 * Regenerative latch
 Nlatp    setb    resetb  xp      vss  nmos_slvt l=20n nfin=4   $ regeneration gm
