@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlrx import driver, logic_sim, measure, prbs, spice
+from cowlrx import driver, logic_sim, measure, noise, prbs, spice
 
 ROOT = spice.ROOT
 SEEDS = 16
@@ -51,8 +51,10 @@ SUPERPOSITION_CODES = (0, 1, 2, 4, 8, 16, -32)
 SUPERPOSITION_TOLERANCE_MV = 0.5
 NOMINAL_THRESHOLD_LSB_MV = 3.98   # threshold map handed to the logic, unused by offset_cal
 SETTLE_NS = 30                   # the specification's DAC settling
-CAL_NOISE_RMS_MV = 0.0           # noise-free votes, as no slicer noise bench exists
 CAL_MAX_CYCLES = 3000
+# A seed repeated in the last run votes on its own noise, so with noise its
+# copies may settle a code or two apart. The first copy's code is used.
+REPEAT_CODES = 2
 SLICERS = 6
 
 # delvtrand check
@@ -553,8 +555,39 @@ def pwl_source(name, node, points):
 # Calibration by the logic
 # ---------------------------------------------------------------------------
 
-def scenario(name, offsets_mv, maps_mv, seed):
+def calibration_noise(bench):
+    """The slicer's own integration-phase noise in mV rms, for the calibration votes.
+
+    The front end adds none, because cal shorts the gain stage's input. The
+    slicer sees the bench's own source stand-in rather than the gain stage.
+    """
+    runs = NoiseRuns(bench)
+    rms, window = noise.slicer_noise(runs)
+    bench.figures["cal_noise_mv_rms"] = rms * 1e3
+    bench.figures["cal_noise_window_ps"] = window * 1e12
+    return rms * 1e3
+
+
+class NoiseRuns:
+    """What noise.slicer_noise reads of a block run, on this bench's corner and cells."""
+
+    def __init__(self, bench):
+        self.folder = bench.folder / "noise"
+        self.setup = bench.setup
+        self.cm = bench.cm
+        self.rout = 2 * SOURCE_OHM
+        self.figures = {}
+
+    def deck(self, body, title, channels=()):
+        if channels:
+            raise BenchError(f"the mismatch bench holds no channel for {title}")
+        return spice.assemble(self.setup, body, title)
+
+
+def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv):
     """An offset_cal scenario for six slicers, whose input is 0 while cal is high."""
+    if not np.isfinite(noise_rms_mv) or noise_rms_mv < 0:
+        raise measure.MeasurementError(f"calibration noise of {noise_rms_mv} mV rms")
     levels = prbs.pam4_levels(prbs.PERIOD)
     symbols_mv = [float(value) for value in prbs.level_volts(levels, 0.6) * 1e3]
     thresholds = [NOMINAL_THRESHOLD_LSB_MV * code for code in range(-128, 128)]
@@ -564,7 +597,7 @@ def scenario(name, offsets_mv, maps_mv, seed):
         "thr_map_mv": [thresholds] * SLICERS,
         "trim_map_mv": [[float(value) for value in row] for row in maps_mv],
         "slicer_offset_mv": [float(value) for value in offsets_mv],
-        "frontend_offset_mv": 0.0, "noise_rms_mv": CAL_NOISE_RMS_MV,
+        "frontend_offset_mv": 0.0, "noise_rms_mv": float(noise_rms_mv),
         "settle_ns": float(SETTLE_NS), "seed": seed, "max_cycles": CAL_MAX_CYCLES,
         "check_cycles": 0,
     }
@@ -575,8 +608,8 @@ def run_members(first, count):
     return [first + slot % min(SLICERS, count - first) for slot in range(SLICERS)]
 
 
-def calibrate(offsets_mv, maps_mv, folder, build_dir):
-    """Trim code of each seed from the offset_cal logic, six seeds a run."""
+def calibrate(offsets_mv, maps_mv, noise_rms_mv, folder, build_dir):
+    """Trim code of each seed from the offset_cal logic, six seeds a run, noisy votes."""
     if not logic_sim.executable(build_dir, "offset_cal").exists():
         raise logic_sim.LogicSimError(f"no offset_cal simulator in {build_dir}")
     if not logic_sim.is_current(build_dir):
@@ -590,7 +623,7 @@ def calibrate(offsets_mv, maps_mv, folder, build_dir):
         path = folder / f"cal{first}.json"
         cases = scenario(f"offset_cal_seeds_{first}",
                          [offsets_mv[member] for member in members],
-                         [maps_mv[member] for member in members], first)
+                         [maps_mv[member] for member in members], first, noise_rms_mv)
         path.write_text(json.dumps(cases))
         result = logic_sim.run(path, folder / f"cal{first}_result.json", folder / f"cal{first}",
                                top="offset_cal", build_dir=build_dir)
@@ -600,7 +633,7 @@ def calibrate(offsets_mv, maps_mv, folder, build_dir):
         for slot, member in enumerate(members):
             if member == len(codes):
                 codes.append(int(trims[slot]))
-            elif trims[slot] != codes[member]:
+            elif abs(trims[slot] - codes[member]) > (REPEAT_CODES if noise_rms_mv else 0):
                 raise logic_sim.LogicSimError(f"seed {member} trimmed to {codes[member]} "
                                               f"and {trims[slot]} in one run")
     return codes
@@ -639,7 +672,8 @@ def run_corner(bench):
         gains.append(gain)
         maps.append(trim_map_mv(outputs_mv, gain))
 
-    codes = calibrate(offsets, maps, bench.folder / "logic", bench.logic_build)
+    codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
+                      bench.logic_build)
 
     # trimmed, each DAC at its own code
     copies = []

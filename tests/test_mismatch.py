@@ -218,8 +218,9 @@ def test_bit_far_off_its_weight_fails():
 
 def test_scenario_passes_the_logic_check():
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * 6
-    scenario = mismatch.scenario("seeds", [20.0, -20.0, 0.4, 55.0, -70.0, -1.6], maps, 2)
+    scenario = mismatch.scenario("seeds", [20.0, -20.0, 0.4, 55.0, -70.0, -1.6], maps, 2, 2.7)
     checked = logic_sim.check_scenario(scenario)
+    assert checked["noise_rms_mv"] == 2.7
     assert checked["slicer_offset_mv"][3] == 55.0
     assert checked["trim_map_mv"][0][33] == pytest.approx(3.0)
     assert checked["thr_map_mv"][0][129] == pytest.approx(mismatch.NOMINAL_THRESHOLD_LSB_MV)
@@ -228,7 +229,25 @@ def test_scenario_passes_the_logic_check():
 def test_calibration_without_logic_build_fails(tmp_path):
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)]
     with pytest.raises(logic_sim.LogicSimError, match="no offset_cal"):
-        mismatch.calibrate([4.0], maps, tmp_path / "run", tmp_path / "no_build")
+        mismatch.calibrate([4.0], maps, 0.0, tmp_path / "run", tmp_path / "no_build")
+
+
+@pytest.mark.parametrize("noise_mv", [float("nan"), -0.5, float("inf")])
+def test_undefined_or_negative_noise_fails(noise_mv):
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * 6
+    with pytest.raises(measure.MeasurementError, match="noise"):
+        mismatch.scenario("seeds", [0.0] * 6, maps, 0, noise_mv)
+
+
+def test_noise_run_takes_no_channel(tmp_path):
+    class Bench:
+        folder = tmp_path
+        setup = None
+        cm = 0.35
+    runs = mismatch.NoiseRuns(Bench)
+    assert runs.rout == 2 * mismatch.SOURCE_OHM
+    with pytest.raises(mismatch.BenchError, match="channel"):
+        runs.deck("", "slicer noise", channels=("channel_8db",))
 
 
 def test_runs_hold_every_seed_once_or_repeated():
@@ -241,5 +260,14 @@ def test_runs_hold_every_seed_once_or_repeated():
 def test_logic_trims_each_seed_below_its_offset(tmp_path):
     offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
-    codes = mismatch.calibrate(offsets, maps, tmp_path, logic_sim.BUILD_DIR)
+    codes = mismatch.calibrate(offsets, maps, 0.0, tmp_path, logic_sim.BUILD_DIR)
     assert codes == [-7, 6, -1, -19, 23, 0, -4, 10]
+
+
+@pytest.mark.logic
+def test_noisy_votes_trim_within_a_code(tmp_path):
+    offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
+    codes = mismatch.calibrate(offsets, maps, 2.5, tmp_path, logic_sim.BUILD_DIR)
+    quiet = [-7, 6, -1, -19, 23, 0, -4, 10]
+    assert max(abs(code - code_quiet) for code, code_quiet in zip(codes, quiet)) <= 1
