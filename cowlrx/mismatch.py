@@ -581,7 +581,8 @@ class NoiseRuns:
     def deck(self, body, title, channels=()):
         if channels:
             raise BenchError(f"the mismatch bench holds no channel for {title}")
-        return spice.assemble(self.setup, body, title)
+        # the block runs' supplies name the far end's, which drives nothing here
+        return spice.assemble(self.setup, f".param vdd_far={self.setup.vdd}\n{body}", title)
 
 
 def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv):
