@@ -568,7 +568,158 @@ where the window is taken to close.
 
 The eye width row still holds at ss_hot (0.314 UI, from 0.372 UI) and at
 ss_cold (0.388 UI). The stretch row through 10 dB holds at ss_cold
-(0.299 UI) but falls to 0.196 UI at ss_hot (from 0.274 UI). No fix
-is made here. Capacitance on the drains, or wider input devices, would
-lengthen the window and lower the noise, at a cost in aperture, resolution
-time and kickback that the slicer rows must then show.
+(0.299 UI) but falls to 0.196 UI at ss_hot (from 0.274 UI). Section 10.2
+gives the fix.
+
+10.2 Slicer noise against a longer window
+-----------------------------------------
+
+The input-referred noise power falls as the product of the input pairs' gm
+and the integration window rises, so both were raised. Three attempts were made. Each
+was checked with the model bench at ss_hot and ss_cold and the slicer bench
+at the four corners (``signoff sim``, folders ``build/runs/model_aN`` and
+``build/runs/slicer_aN`` of the commit named), on the schematic.
+
+1. Commit 575659a: input and reference devices of 8 fins, a 16-fin tail,
+   32-fin ``nmos_lvt`` gate capacitors on ``xp`` and ``xn`` and 4-fin drain
+   precharge. The slicer gave 2.26 mV rms at ss_hot (14.9 ps window) and
+   1.39 mV at ss_cold (18.0 ps), the 10 dB eye width 0.253 and 0.319 UI,
+   and a resolution of at most 39.0 ps. At ss_cold the training with the
+   front end's +75 mV offset failed in the threshold scans, because the top
+   slicer's clean run reached code +127. Kickback of the wider reference
+   devices into the DAC's 84 kohm output pulled code +127 from 493.5 to
+   468.5 mV in the threshold map, and the lower noise let the clean run reach
+   further. A trial with the former 1-fin drain precharge kept part of the
+   last decision on the larger drains (0.8 to 1.8 mV of hysteresis at
+   ss_hot).
+2. Commit 7d9801d: 6-fin devices, a 12-fin tail and 36-fin capacitors, for
+   less kickback with a 19.8 ps window and 2.28 mV rms at ss_hot (noise run
+   alone). The resolution rose to 45.4 ps at ss_hot. The model bench stopped
+   at both corners in the threshold-map run. Its ramp jumps to the next
+   slicer's range 23 ps after the last sampling edge of a segment, inside the
+   longer window, and that slicer's last decision flipped.
+3. Commit f8481e6, kept: attempt 1 with a neutralizing gate on each
+   reference (``refp`` on ``xp``, ``refn`` on ``xn``, 4 fins with source and
+   drain on the drain), which matches the drain overlap of the reference
+   device. The references' differential kickback at ss_hot fell from
+   0.45 mV in attempt 1 to 0.03 mV in the slicer bench, and code +127 reaches 476.0 mV at ss_cold
+   and 488.5 mV at ss_hot, where every training finished.
+
+Table 10 compares the kept slicer with the one before, from the runs above
+and ``build/runs/model_base`` and ``slicer_base`` at commit 98651aa.
+
+.. list-table:: Table 10. Slicer before and after, ss_hot and ss_cold
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot before
+     - ss_hot now
+     - ss_cold before
+     - ss_cold now
+   * - Slicer noise (mV rms)
+     - 4.82
+     - 2.22
+     - 3.09
+     - 1.37
+   * - Integration window (ps)
+     - 7.7
+     - 15.4
+     - 8.6
+     - 18.6
+   * - Front-end noise (mV rms)
+     - 1.73
+     - 1.55
+     - 1.45
+     - 1.27
+   * - Eye width, 8 dB channel (UI)
+     - 0.314
+     - 0.356
+     - 0.388
+     - 0.406
+   * - Eye width, 10 dB channel (UI)
+     - 0.196
+     - 0.253
+     - 0.299
+     - 0.319
+   * - Threshold at code +127 (mV)
+     - 492.3
+     - 488.5
+     - 493.5
+     - 476.0
+   * - Worst resolution time (ps)
+     - 36.7
+     - 39.7
+     - 31.7
+     - 37.5
+   * - Clock to output at 50 mV (ps)
+     - 27.3
+     - 33.2
+     - 24.9
+     - 31.9
+   * - Aperture, slicer bench (ps)
+     - 4.2
+     - 6.6
+     - 4.8
+     - 7.9
+   * - Input kickback, differential (mV)
+     - 0.49
+     - 0.80
+     - 0.64
+     - 0.97
+   * - Input capacitance (fF)
+     - 0.19
+     - 0.39
+     - 0.20
+     - 0.41
+   * - Supply current (uA)
+     - 23.0
+     - 40.5
+     - 20.7
+     - 37.9
+
+The slicer's clock pin now loads the buffer with 1.13 fF with the clock low
+and 1.36 fF with it high at tt (0.57 and 0.68 fF before, from an .ac run of
+the cell), inside the 2 fF that ``benches/demux_timing.sp`` places for each
+slicer. The slicer_dac and demux_timing benches hold stand-ins for the
+slicer, so the change does not reach them.
+
+The lane at ss_hot (``signoff sim`` lane bench, commit f8481e6) gave 0
+errors in 127 symbols, a 149.1 mV smallest eye and a 3.9% model error
+(149.7 mV and 3.4% in section 9.1). Its transistors' timing centre moved to
+178 ps against the model's 176 ps, which meets the 2 ps stretch row with no
+margin, because the longer window moves the effective sampling instant. The
+energy there was 0.186 pJ/bit. The mismatch bench at ss_hot gave 2.97 mV
+worst after trim (section 10.3). Its threshold-voltage spread is the same
+10 mV for every device, so the wider input devices do not lower the
+untrimmed offset there (60.3 mV worst at ss_hot).
+
+10.3 Calibration votes with the slicer's noise
+----------------------------------------------
+
+The mismatch bench's calibration now votes with the slicer's own noise at
+the bench's corner, from the integration-phase run of section 10.1 with the
+bench's 800 ohm source stand-in on each input. The front end adds none,
+since ``cal`` shorts the gain stage's input. The seeds repeated in the last
+logic run vote on noise of their own, so their copies may now settle up to
+two codes apart, and the first copy's code is used. Table 11 gives the
+mismatch bench (``signoff sim``, 16 seeds, commit f8481e6 for the
+noise-free votes and da4f257 for the noisy ones) at the two corners run.
+
+.. list-table:: Table 11. Offset after trim, noise-free and noisy votes
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Calibration noise (mV rms)
+     - 1.75
+     - 2.21
+   * - Worst offset after trim, noise-free votes (mV)
+     - 3.17
+     - 2.78
+   * - Worst offset after trim, noisy votes (mV)
+     - 3.17
+     - 2.97
+   * - Seeds whose trim code changed
+     - none
+     - 2, one code each
