@@ -683,6 +683,11 @@ the cell), inside the 2 fF that ``benches/demux_timing.sp`` places for each
 slicer. The slicer_dac and demux_timing benches hold stand-ins for the
 slicer, so the change does not reach them.
 
+The 8-fin trial of section 3.3 took 149 ps for one decision at ss_cold,
++200 mV and a 0.37 V input common mode. The slicer deck run by hand at
+ss_cold with ``vcm`` at 0.37 V gave the kept slicer a worst resolution time
+of 33.3 ps.
+
 The lane at ss_hot (``signoff sim`` lane bench, commit f8481e6) gave 0
 errors in 127 symbols, a 149.1 mV smallest eye and a 3.9% model error
 (149.7 mV and 3.4% in section 9.1). Its transistors' timing centre moved to
