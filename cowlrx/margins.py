@@ -13,8 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from cowlrx import pda
-from cowlrx.params import ModelParams
+from cowlrx import plots
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cowlrx.toml"
@@ -246,12 +245,9 @@ def scan_plot(runs, path):
             params_path = runs[label] / "spec" / "model" / corner / "params_channel_8db.json"
             if not params_path.exists():
                 raise MarginError(f"{params_path} is missing")
-            params = ModelParams.from_json(params_path)
-            model = pda.build(params)
-            delays, heights = pda.scan(model)
-            budgeted = heights.min(axis=1) - model.budget.voltage_mv
-            axes.plot(delays - pda.summary(params)["eye_centre_ps"], budgeted, style,
-                      color=f"C{index}", label=f"{corner}, wires {label}")
+            delays, budgeted, _ = plots.budgeted_scan(params_path)
+            axes.plot(delays, budgeted, style, color=f"C{index}",
+                      label=f"{corner}, wires {label}")
     axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
     axes.axhline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("sampling delay from the eye centre (ps)")

@@ -127,15 +127,21 @@ def training_trace(cases_path, path, case="nominal"):
     plt.close(figure)
 
 
+def budgeted_scan(params_path):
+    """Smallest budgeted eye against the sampling delay from the eye centre, and the params."""
+    params = ModelParams.from_json(params_path)
+    model = pda.build(params)
+    delays, heights = pda.scan(model)
+    budgeted = heights.min(axis=1) - model.budget.voltage_mv
+    return delays - pda.summary(params)["eye_centre_ps"], budgeted, params
+
+
 def margin_scan(params_paths, path):
     """Budgeted peak-distortion eye of each eye against the sampling delay, per corner."""
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for index, params_path in enumerate(params_paths):
-        params = ModelParams.from_json(params_path)
-        model = pda.build(params)
-        delays, heights = pda.scan(model)
-        budgeted = heights.min(axis=1) - model.budget.voltage_mv
-        axes.plot(delays - pda.summary(params)["eye_centre_ps"], budgeted, color=f"C{index}",
+        delays, budgeted, params = budgeted_scan(params_path)
+        axes.plot(delays, budgeted, color=f"C{index}",
                   label=f"{params.corner}, smallest of three eyes")
     axes.axhline(0, color="grey", linewidth=0.8)
     axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
