@@ -63,9 +63,10 @@ lane-mismatch: logic
 	$(SIM) lane_mismatch --corner tt
 
 lane-mismatch-untrimmed: logic
+	commit=$$(git describe --always --dirty); \
 	$(SIM) lane_mismatch --corner tt -D mismatch_trims=zero \
 	    --out build/signoff/cowlrx.sim.lane_mismatch_untrimmed; status=$$?; \
-	echo "make lane-mismatch-untrimmed on commit $$(git describe --always --dirty)" \
+	echo "make lane-mismatch-untrimmed on commit $$commit" \
 	    > build/signoff/cowlrx.sim.lane_mismatch_untrimmed/commit.txt; exit $$status
 
 frontend: venv
@@ -103,17 +104,19 @@ check: logic
 
 # Each run leaves the commit and verdict beside its table, for the margins
 signoff: logic
-	set -o pipefail; signoff run -j $(JOBS) signoff/cowlrx.toml | tee build/signoff.txt; \
-	status=$$?; echo "make signoff on commit $$(git describe --always --dirty), \
-	$$(tail -n 1 build/signoff.txt)" > build/signoff/cowlrx/commit.txt; exit $$status
+	set -o pipefail; commit=$$(git describe --always --dirty); \
+	signoff run -j $(JOBS) signoff/cowlrx.toml | tee build/signoff.txt; status=$$?; \
+	echo "make signoff on commit $$commit, $$(tail -n 1 build/signoff.txt)" \
+	    > build/signoff/cowlrx/commit.txt; exit $$status
 
 # Every row again with cwire doubled, outside CI. Its table is kept beside
 # the 1x one, and a failing row is recorded, not stopped on.
 wires2x: logic
-	set -o pipefail; signoff run -j $(JOBS) signoff/cowlrx.toml -D wire_load=wire_load_2x \
+	set -o pipefail; commit=$$(git describe --always --dirty); \
+	signoff run -j $(JOBS) signoff/cowlrx.toml -D wire_load=wire_load_2x \
 	    -D variant=-wires2x | tee build/wires2x.txt; \
-	echo "make wires2x on commit $$(git describe --always --dirty), \
-	$$(tail -n 1 build/wires2x.txt)" > build/signoff/cowlrx-wires2x/commit.txt
+	echo "make wires2x on commit $$commit, $$(tail -n 1 build/wires2x.txt)" \
+	    > build/signoff/cowlrx-wires2x/commit.txt
 	$(PYTHON) -m cowlrx.margins
 
 # one wire capacitor on every net of the slice
