@@ -116,12 +116,15 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   set coarsev = "$&coarse"
   set tfirstv = "$&tfirst"
 
-  * fine rising ramp, 0.2 mV a cycle
-  let start = $coarsev - 0.0025
+  * fine rising ramp, 0.2 mV a cycle. It starts two coarse steps below,
+  * because a decision of under 1 mV overdrive on the coarse ramp can flip
+  * q one cycle late, and a ramp that starts above the threshold never sees
+  * a rising edge.
+  let start = $coarsev - 0.0045
   alterparam center = $&start
   alterparam slope = 1.6e6
   reset
-  tran 0.5p 2.3n 0 0.5p
+  tran 0.5p 3.3n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
   if tflip < 0
@@ -133,11 +136,11 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   set risingv = "$&rising"
 
   * fine falling ramp
-  let start = $coarsev + 0.0015
+  let start = $coarsev + 0.0025
   alterparam center = $&start
   alterparam slope = -1.6e6
   reset
-  tran 0.5p 3n 0 0.5p
+  tran 0.5p 4.4n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv fall=1 from=200p > /dev/null
   if tflip < 0

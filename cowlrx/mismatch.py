@@ -31,7 +31,9 @@ EDGE = 10e-12
 INPUT_CHANGE = 80e-12            # after the source clock edge, as benches/slicer.sp
 DISTURB_MV = 300                 # outer level at the slicer inputs in the lane runs
 FIRST_EDGE = 0.1e-9
-MAX_STEP = 2e-12
+# With doubled wire loads a 2 ps step stalled the untrimmed search at a clock
+# edge at ff_cold; 1 ps ran through, as did gear.
+MAX_STEP = 1e-12
 SLICERS_PER_PHASE = 3            # as in the slice, one buffer phase a group
 
 # level integrators of the in-circuit search

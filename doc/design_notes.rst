@@ -895,3 +895,24 @@ At a gain of 0.95 the smallest budgeted eye is 86 mV and the eye width
 0.367 UI, both at ss_hot, so the eyes hold and the 1.0 floor is not where
 the lane fails. The front end is left as it is, because more gain at ss_hot
 would cost CTLE headroom or boost at the crossed corners.
+
+9.2 Slicer bench's fine ramp started above the threshold
+--------------------------------------------------------
+
+With wire loads doubled the slicer bench stopped at tt with "rising threshold
+of thr_p300 not found" (``make wires2x``, commit 3cdbda5). The coarse ramp's
+first high decision came with well under 1 mV of overdrive, and q crossed
+half the supply after the next clock edge, so the coarse threshold was placed
+one 2 mV step late. The fine rising ramp, which started 2.5 mV below it,
+began above the threshold and saw no rising edge. Both fine ramps now start
+two coarse steps away and run longer. At 1x the bench gives the same figures
+as before, and at 2x it finds every threshold at every corner.
+
+9.3 Mismatch search stalled at ff_cold with doubled wires
+---------------------------------------------------------
+
+The untrimmed search of the slicer mismatch bench stopped at ff_cold with
+"Timestep too small" at a clock edge 480 ps into the run (``make wires2x``,
+commit 3cdbda5). The same deck ran through with the maximum step at 1 ps
+instead of 2 ps, and with gear integration. The search now uses a 1 ps
+step.
