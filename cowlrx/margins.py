@@ -21,6 +21,10 @@ RUNS = {"1x": ROOT / "build" / "signoff" / "cowlrx",
         "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x"}
 SCAN_CORNERS = ("ss_hot", "ss_cold")
 UNTRIMMED = ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch_untrimmed"
+# Benches rerun after a fix (signoff sim ... --out build/signoff/rerun-1x, with
+# -D wire_load=wire_load_2x for rerun-2x) replace the whole run's rows.
+RERUNS = {"1x": ROOT / "build" / "signoff" / "rerun-1x",
+          "2x": ROOT / "build" / "signoff" / "rerun-2x"}
 SLICERS = 6
 
 
@@ -262,6 +266,17 @@ def scan_plot(runs, path):
     plt.close(figure)
 
 
+def merged_values(folder, rerun):
+    """A whole run's values with the rows of a rerun of some benches put in their place."""
+    values = read_values(Path(folder) / "spec" / "values.csv")
+    stamps = [stamp(folder)]
+    if Path(rerun).exists():
+        replaced = read_values(Path(rerun) / "spec" / "values.csv")
+        values.update(replaced)
+        stamps.append(stamp(rerun) + ", for the rows " + ", ".join(sorted(replaced)))
+    return values, "; and ".join(stamps)
+
+
 def stamp(folder):
     path = Path(folder) / "commit.txt"
     if not path.exists():
@@ -275,15 +290,15 @@ def main(argv=None):
     parser.add_argument("--plot", default=str(ROOT / "doc" / "margins_wires.png"))
     args = parser.parse_args(argv)
     try:
-        runs = {label: read_values(folder / "spec" / "values.csv")
-                for label, folder in RUNS.items()}
-        stamps = {label: stamp(folder) for label, folder in RUNS.items()}
+        runs, stamps = {}, {}
+        for label, folder in RUNS.items():
+            runs[label], stamps[label] = merged_values(folder, RERUNS[label])
         lines = table(rows(), runs)
         cases = {"trims trained, wires 1x": mismatch_figures(RUNS["1x"]),
                  "trims trained, wires 2x": mismatch_figures(RUNS["2x"]),
                  "trims at zero, wires 1x": mismatch_figures(UNTRIMMED)}
-        mismatch_stamps = {"trims trained, wires 1x": stamps["1x"],
-                           "trims trained, wires 2x": stamps["2x"],
+        mismatch_stamps = {"trims trained, wires 1x": stamp(RUNS["1x"]),
+                           "trims trained, wires 2x": stamp(RUNS["2x"]),
                            "trims at zero, wires 1x": stamp(UNTRIMMED)}
         section = mismatch_section(cases, mismatch_stamps)
         scan_plot(RUNS, args.plot)

@@ -107,3 +107,17 @@ def test_mismatch_figures_missing_or_garbled(tmp_path):
     (folder / "figures.json").write_text("{not json")
     with pytest.raises(margins.MarginError):
         margins.mismatch_figures(tmp_path)
+
+
+def test_rerun_rows_replace_the_whole_run(tmp_path):
+    whole, rerun = tmp_path / "whole", tmp_path / "rerun"
+    for folder, text, note in ((whole, "eye,tt,150\noffset,tt,3\n", "whole run"),
+                               (rerun, "offset,tt,2.5\noffset,ss_hot,2.9\n", "rerun")):
+        (folder / "spec").mkdir(parents=True)
+        (folder / "spec" / "values.csv").write_text("row,where,value\n" + text)
+        (folder / "commit.txt").write_text(note)
+    values, note = margins.merged_values(whole, rerun)
+    assert values == {"eye": {"tt": 150.0}, "offset": {"tt": 2.5, "ss_hot": 2.9}}
+    assert note == "whole run; and rerun, for the rows offset"
+    values, note = margins.merged_values(whole, tmp_path / "absent")
+    assert values["offset"] == {"tt": 3.0} and note == "whole run"
