@@ -896,6 +896,14 @@ At a gain of 0.95 the smallest budgeted eye is 86 mV and the eye width
 the lane fails. The front end is left as it is, because more gain at ss_hot
 would cost CTLE headroom or boost at the crossed corners.
 
+Table 8 predates the noise runs of section 10. With the noise estimates in
+the budget and the slicer of section 10.2, the sign-off run (``make
+signoff``, commit 3cdbda5) gives at a gain of 0.95 a smallest budgeted eye
+of 79.7 mV and an eye width of 0.349 UI at ss_hot, and 89.5 mV and 0.393 UI
+at ss_cold. The project's rows ``eye_height_gain_floor`` (at least 30 mV)
+and ``eye_width_gain_floor`` (at least 0.25 UI) hold these at the slow
+corners.
+
 9.2 Slicer bench's fine ramp started above the threshold
 --------------------------------------------------------
 

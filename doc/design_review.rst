@@ -255,3 +255,69 @@ schematic and name their runs.
        100 ns with the slicers held in reset.
      - The start-up run of ``benches/frontend.sp`` at every corner, in
        sign-off as the project's row ``frontend_startup`` (at most 2 mV).
+
+4 Review of the layout step
+===========================
+
+On ASAP7 no analog block is drawn, so the layout step counts each net's wire
+load once, doubles it, and proves the trim in a lane whose transistors carry
+mismatch. Reading the slice, its benches and the model's budgets for that
+step raised five cases. Table 4 gives them with their fixes and the runs
+that cover them. Its figures are from the schematic or the model, and
+``doc/margins.rst`` gives every row at 1x and 2x wire loads.
+
+.. list-table:: Table 4. Cases of the review of the layout step
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - ``rx_slice.sp`` put a second wire capacitor on the 33 nets between
+       blocks and none on the slice's 88 input nets, so doubling ``cwire``
+       would have quadrupled some loads and left others at zero.
+     - One owner a net: the driving block, and for a net driven from outside
+       the slice the block that receives it (section 9.1 of the design
+       notes).
+     - ``make wires`` and ``tests/test_wires.py``, which find exactly one
+       wire capacitor on each of the slice's 1172 nets.
+   * - L2
+     - With mismatch on every transistor, a slicer offset beyond the aperture
+       run's +-50 mV step stops the set-up runs, and one threshold map fitted
+       over six slicers would absorb their offsets, so the logic would trim
+       against the wrong figures.
+     - Each slicer's offset is measured with its own DAC copy and handed to
+       the logic with its own gain, and the aperture steps are centred on
+       slicer 0's threshold (section 11 of the design notes).
+     - The lane with mismatch at tt in sign-off (rows
+       ``lane_mismatch_errors`` and ``lane_mismatch_symbols``), and ``make
+       lane-mismatch-untrimmed`` for the trims at zero.
+   * - L3
+     - The voltage budget held 1.5 mV rms of slicer noise as a stated
+       estimate, but the integration-phase run gives 4.8 mV at ss_hot, from
+       a 7.7 ps window on 0.4 fF drains, which takes the 10 dB eye width to
+       0.196 UI.
+     - The noise runs feed the budget at every corner, and the slicer has a
+       longer window from drain capacitors and wider pairs, with the
+       reference pair neutralized against kickback (sections 10.1 and 10.2
+       of the design notes).
+     - The model bench at every corner (``slicer_noise_mv_rms``,
+       ``frontend_noise_mv_rms``), the rows ``eye_width`` and
+       ``eye_width_10db``, the slicer rows, and ``tests/test_noise.py``.
+   * - L4
+     - Under mismatch the clock buffer's phase skew reached 0.98 ps of 16
+       seeds at ss_hot, against the timing budget's 1 ps for clk0 against
+       clk180, with nothing left for doubled wires.
+     - The buffer's first stage was doubled, which gives 0.66 to 0.85 ps
+       over the corners (section 12 of the design notes).
+     - The clock mismatch bench at every corner, in sign-off as the
+       project's row ``clock_skew_mismatch`` (at most 1 ps).
+   * - L5
+     - The pad-to-slicer gain at ss_hot sits at 1.077, near the level
+       budget's 1.0 floor, so a gain a little lower might close the eyes.
+     - The model shows the eyes with the front end scaled to a gain of 0.95
+       (section 13 of the design notes).
+     - The model bench at the slow corners, in sign-off as the project's
+       rows ``eye_height_gain_floor`` and ``eye_width_gain_floor``.
