@@ -170,6 +170,10 @@ def document(lines, stamps, labels=("1x", "2x")):
         text.append(f"* {label}: {stamps[label]}")
     text += [
         "",
+        "A bench that stopped in a whole run and was rerun after its fix is named",
+        "with the rows it gave. Section 9 of the design notes gives each failure",
+        "met in these runs and its fix.",
+        "",
         "The table below gives each row's worst corner, figure and margin in both",
         "runs. A margin is the distance from the limit in the row's unit, negative",
         "where the row is missed, and Moved is the 2x margin less the 1x margin.",
