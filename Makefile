@@ -60,7 +60,10 @@ clock-mismatch: venv
 
 # one mismatch seed on every transistor of the lane, held at tt
 lane-mismatch: logic
-	$(SIM) lane_mismatch --corner tt
+	commit=$$(git describe --always --dirty); \
+	$(SIM) lane_mismatch --corner tt --out build/signoff/cowlrx.sim.lane_mismatch; \
+	status=$$?; echo "make lane-mismatch on commit $$commit" \
+	    > build/signoff/cowlrx.sim.lane_mismatch/commit.txt; exit $$status
 
 lane-mismatch-untrimmed: logic
 	commit=$$(git describe --always --dirty); \
@@ -117,6 +120,11 @@ wires2x: logic
 	    -D variant=-wires2x | tee build/wires2x.txt; \
 	echo "make wires2x on commit $$commit, $$(tail -n 1 build/wires2x.txt)" \
 	    > build/signoff/cowlrx-wires2x/commit.txt
+	commit=$$(git describe --always --dirty); \
+	$(SIM) lane_mismatch --corner tt -D wire_load=wire_load_2x -D variant=-wires2x \
+	    --out build/signoff/cowlrx-wires2x.sim.lane_mismatch; \
+	echo "make wires2x, lane with mismatch, on commit $$commit" \
+	    > build/signoff/cowlrx-wires2x.sim.lane_mismatch/commit.txt
 	$(PYTHON) -m cowlrx.margins
 
 # one wire capacitor on every net of the slice

@@ -17,9 +17,14 @@ from cowlrx import plots
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "cowlrx.toml"
+PENDING = ROOT / "signoff" / "pending"
 RUNS = {"1x": ROOT / "build" / "signoff" / "cowlrx",
         "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x"}
 SCAN_CORNERS = ("ss_hot", "ss_cold")
+# the lane with mismatch, run by make lane-mismatch, make wires2x and
+# make lane-mismatch-untrimmed; a whole run that held the bench serves as well
+MISMATCH_LANES = {"1x": ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch",
+                  "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x.sim.lane_mismatch"}
 UNTRIMMED = ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch_untrimmed"
 # Benches rerun after a fix (signoff sim ... --out build/signoff/rerun-1x, with
 # -D wire_load=wire_load_2x for rerun-2x) replace the whole run's rows.
@@ -116,6 +121,16 @@ def table(spec_rows, runs):
 # Document
 # ---------------------------------------------------------------------------
 
+def pending_rows(path=PENDING):
+    """Rows of the specification that the pending list holds."""
+    rows_held = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split("#")[0].split()
+        if key and key[0].count(":") == 2 and key[0].split(":")[1] == "spec":
+            rows_held.add(key[0].split(":")[2])
+    return rows_held
+
+
 def number(value):
     return "no figure" if value is None else f"{value:.4g}"
 
@@ -183,9 +198,16 @@ def document(lines, stamps, labels=("1x", "2x")):
         rst_table(header, body),
         "",
     ]
-    if missed:
-        text += ["Rows missed in a run: " + ", ".join(sorted(set(missed))) + ".", ""]
-    else:
+    held = pending_rows()
+    listed = sorted(name for name in set(missed) if name in held)
+    unlisted = sorted(name for name in set(missed) if name not in held)
+    if listed:
+        text += ["Rows missed in a run and held in ``signoff/pending`` with their reasons: "
+                 + ", ".join(listed) + ".", ""]
+    if unlisted:
+        text += ["Rows missed in a run and not on the pending list: "
+                 + ", ".join(unlisted) + ".", ""]
+    if not missed:
         text += ["No binding row is missed in either run.", ""]
     return "\n".join(text)
 
@@ -201,6 +223,15 @@ def mismatch_figures(folder):
         raise MarginError(f"{path}: {error}") from None
 
 
+def mismatch_run(label):
+    """Folder of the trained lane with mismatch at a wire load: its own run, else the whole one."""
+    for folder in (MISMATCH_LANES[label], RUNS[label]):
+        if (Path(folder) / "spec" / "lane_mismatch" / "tt" / "figures.json").exists():
+            return folder
+    raise MarginError(f"the lane with mismatch has not run at {label} wires "
+                      f"(make lane-mismatch, make wires2x)")
+
+
 def mismatch_section(cases, stamps):
     """Per-slicer offsets, trims and margins of the lane with mismatch, one column a case."""
     first = next(iter(cases.values()))
@@ -210,7 +241,8 @@ def mismatch_section(cases, stamps):
         for slicer in range(SLICERS):
             cells = [str(slicer), f"{first[f'slicer{slicer}_offset_mv']:.1f}"]
             for figures in cases.values():
-                cells += [f"{figures[f'slicer{slicer}_trim_code']:d}",
+                trim = 0 if figures.get("trims_zeroed") else figures[f"slicer{slicer}_trim_code"]
+                cells += [f"{trim:d}",
                           f"{figures[f'slicer{slicer}_margin_mv']:.1f}"]
             body.append(cells)
         totals = {label: (int(figures["symbol_errors"]), int(figures["symbols_checked"]),
@@ -298,12 +330,11 @@ def main(argv=None):
         for label, folder in RUNS.items():
             runs[label], stamps[label] = merged_values(folder, RERUNS[label])
         lines = table(rows(), runs)
-        cases = {"trims trained, wires 1x": mismatch_figures(RUNS["1x"]),
-                 "trims trained, wires 2x": mismatch_figures(RUNS["2x"]),
-                 "trims at zero, wires 1x": mismatch_figures(UNTRIMMED)}
-        mismatch_stamps = {"trims trained, wires 1x": stamp(RUNS["1x"]),
-                           "trims trained, wires 2x": stamp(RUNS["2x"]),
-                           "trims at zero, wires 1x": stamp(UNTRIMMED)}
+        lanes = {"trims trained, wires 1x": mismatch_run("1x"),
+                 "trims trained, wires 2x": mismatch_run("2x"),
+                 "trims at zero, wires 1x": UNTRIMMED}
+        cases = {label: mismatch_figures(folder) for label, folder in lanes.items()}
+        mismatch_stamps = {label: stamp(folder) for label, folder in lanes.items()}
         section = mismatch_section(cases, mismatch_stamps)
         scan_plot(RUNS, args.plot)
     except MarginError as error:

@@ -771,6 +771,19 @@ With trims as trained and with all trims at zero the lane made no error on
 from the block runs against the lane's samples on its own clock phase. The
 least margin is 71.1 mV with the trims and 57.7 mV without them.
 
+11.4 Lane with mismatch kept out of CI
+--------------------------------------
+
+The trained lane with mismatch was first held by rows of the project's own
+at tt. signoff starts the runs in the order of the rows, and the project's
+rows follow the locked ones, so the bench was the eighteenth run queued on
+eight workers. In the CI run of commit 5caa697 it started 35 minutes in, on
+a machine shared with other runs. Alone it would start after the first
+slicer mismatch, front-end and model runs, about 17 minutes in, and end near
+40 minutes, against the 30 minutes that CI aims at. The rows were removed,
+and the bench stays in the configuration for ``make lane-mismatch`` and
+``make wires2x``, which run it at 1x and 2x wire loads.
+
 12 Clock buffer skew under mismatch
 ===================================
 

@@ -291,9 +291,9 @@ that cover them. Its figures are from the schematic or the model, and
      - Each slicer's offset is measured with its own DAC copy and handed to
        the logic with its own gain, and the aperture steps are centred on
        slicer 0's threshold (section 11 of the design notes).
-     - The lane with mismatch at tt in sign-off (rows
-       ``lane_mismatch_errors`` and ``lane_mismatch_symbols``), and ``make
-       lane-mismatch-untrimmed`` for the trims at zero.
+     - ``make lane-mismatch`` and ``make wires2x`` for the trained lane at
+       1x and 2x wire loads, and ``make lane-mismatch-untrimmed`` for the
+       trims at zero, all at tt and outside CI (``doc/margins.rst``).
    * - L3
      - The voltage budget held 1.5 mV rms of slicer noise as a stated
        estimate, but the integration-phase run gives 4.8 mV at ss_hot, from

@@ -121,3 +121,33 @@ def test_rerun_rows_replace_the_whole_run(tmp_path):
     assert note == "whole run; and rerun, for the rows offset"
     values, note = margins.merged_values(whole, tmp_path / "absent")
     assert values["offset"] == {"tt": 3.0} and note == "whole run"
+
+
+def test_pending_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\ncowlrx:spec:eye   reason\ncowlrx:goals:x  other\n"
+                    "flow   not built\n")
+    assert margins.pending_rows(path) == {"eye"}
+
+
+def test_untrimmed_lane_shows_zero_trims():
+    figures = lane_figures(0, [5, -3, 0, 2, -11, 4], 60.0)
+    figures["trims_zeroed"] = 1
+    text = margins.mismatch_section({"zero": figures}, {"zero": "run"})
+    table = text.split("Margin zero, mV")[1]
+    rows = [line.split() for line in table.splitlines()
+            if len(line.split()) == 4 and not line.startswith("=")]
+    assert [row[2] for row in rows] == ["0"] * 6
+
+
+def test_mismatch_run_prefers_its_own_folder(tmp_path, monkeypatch):
+    own, whole = tmp_path / "own", tmp_path / "whole"
+    monkeypatch.setattr(margins, "MISMATCH_LANES", {"1x": own})
+    monkeypatch.setattr(margins, "RUNS", {"1x": whole})
+    with pytest.raises(margins.MarginError):
+        margins.mismatch_run("1x")
+    for folder in (whole, own):
+        path = folder / "spec" / "lane_mismatch" / "tt"
+        path.mkdir(parents=True)
+        (path / "figures.json").write_text("{}")
+        assert margins.mismatch_run("1x") == folder

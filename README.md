@@ -36,10 +36,10 @@ centre and puts the codes that the logic trained into the transistor deck.
 
 ## Results
 
-Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 902e09e on
-8 cores. The CI run of commit 8746f23 and a sign-off run in the working tree
-before it gave the same figures. Each row says whether its figure comes from the model, the schematic
+Table 1 gives each row of the specification at each corner, from the
+sign-off run `make signoff` of commit 3cdbda5 on 8 cores, with the slicer
+and slicer mismatch benches rerun at commit 5caa697 after the fixes of design
+notes 9.2 and 9.3 (`doc/margins.rst` names both runs). Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -48,16 +48,16 @@ which proves no error rate. Rows that are not yet met are listed in
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 168.3 | 149.7 | 194.1 | 169.8 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 1.36 | 3.08 | 0.52 | 1.52 | met |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.184 | 0.175 | 0.244 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.91 | 3.27 | 3.01 | 3.07 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.3 | 59.8 | 59.8 | 58.5 | 26.1 mV sigma at tt |
-| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 6.94 | 6.74 | 7.70 | 6.42 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 168.8 | 149.4 | 193.0 | 171.1 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 0.92 | 3.88 | 1.10 | 1.73 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.213 | 0.186 | 0.177 | 0.248 | met |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.17 | 3.07 | 4.12 | 3.42 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.8 | 60.3 | 60.3 | 59.8 | 22.8 mV sigma at tt |
+| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 6.93 | 6.74 | 7.70 | 6.42 | met |
 | Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 14.02 | 12.37 | 12.32 | 14.73 | met |
 | Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.75 | 3.75 | 3.75 | 3.75 | met |
-| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.487 | 0.372 | 0.408 | 0.551 | met |
-| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.392 | 0.274 | 0.321 | 0.352 | met |
+| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.481 | 0.356 | 0.405 | 0.550 | met |
+| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.384 | 0.253 | 0.319 | 0.350 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 7 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Routed logic slack and routing violations (flow) | >= 0 ns, 0 | | | | | not measured, flow not built |
@@ -65,10 +65,13 @@ which proves no error rate. Rows that are not yet met are listed in
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
 training time is the model bench's, whose three trainings each ended in 3.65
-to 3.75 us at every corner.
+to 3.75 us at every corner. The model's voltage budget takes the slicer's
+and the front end's noise from `.noise` runs at each corner, which are
+estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
-review (`doc/design_review.rst`) and the crossed corners, from the same run.
+review (`doc/design_review.rst`), the crossed corners and the layout step,
+from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -77,18 +80,21 @@ review (`doc/design_review.rst`) and the crossed corners, from the same run.
 | CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 80.9 | 81.9 | 73.2 | 88.9 |
 | Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.13 | 0.47 | 0.37 | 0.02 |
 | Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.927 | 0.898 | 0.934 | 0.951 |
-| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 5.06 | 5.73 | | 
+| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 5.06 | 5.73 | |
 | CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 56.5 |
-| Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 27.4 | 36.7 | 31.7 | 21.0 |
-| Threshold at codes +127 and -128, mV | beyond +-470 | 504.9, -508.8 | 479.5, -483.3 | 479.7, -483.4 | 530.2, -534.2 |
+| Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 31.1 | 39.7 | 37.5 | 25.1 |
+| Threshold at codes +127 and -128, mV | beyond +-470 | 504.9, -508.8 | 479.4, -483.3 | 479.7, -483.4 | 530.2, -534.2 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.3 | 97.9, -100.8 |
 | DAC settling to half a step, ns | <= 30 | 18.9 | 23.8 | 23.8 | 14.5 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
-| Demultiplexer setup margin, both groups, ps | >= 15 | 40.4 | 48.6 | 43.3 | 34.9 |
-| Demultiplexer hold margin, both groups, ps | >= 10 | 49.0 | 40.8 | 45.7 | 54.6 |
-| Model level means against the lane, mV, stretch | <= 5 | 1.05 | 1.22 | 1.44 | 0.14 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 2.92 | 3.35 | 4.60 | 1.43 |
-| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 0 | 2 |
+| Demultiplexer setup margin, both groups, ps | >= 15 | 40.7 | 48.6 | 43.6 | 35.2 |
+| Demultiplexer hold margin, both groups, ps | >= 10 | 48.8 | 40.8 | 45.4 | 54.2 |
+| Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
+| Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 79.7 | 89.5 | |
+| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.349 | 0.393 | |
+| Model level means against the lane, mV, stretch | <= 5 | 1.35 | 0.38 | 0.82 | 2.34 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.01 |
+| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 1 | 1 |
 
 The two crossed-corner rows are missed and listed in `signoff/pending`.
 `doc/crossed_corners.rst` gives every crossing that was run.
@@ -100,19 +106,65 @@ above, and the model bench's own figures.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Model eye centre, delay from the driver's symbol edge, ps | 166.5 | 175.5 | 169.5 | 164.5 |
-| Transistor eye centre on the same symbols, ps | 168 | 178 | 170 | 165 |
-| Clock buffer insertion delay, ps | 11.05 | 12.94 | 11.87 | 9.58 |
-| Slicer clock-to-aperture delay, ps | 3.46 | 4.58 | 4.65 | 2.91 |
-| Trained threshold codes, clk0 lower, middle, upper | -56, -1, 55 | -61, -1, 60 | -76, -1, 77 | -47, 0, 46 |
-| Trained trim codes, six slicers | all 0 | 0, and -1 on slicer 5 | all 0 | all 0 |
-| Main cursor share h0 and other samples, of the DC level (model) | 0.98, 0.10 | 1.01, 0.16 | 1.04, 0.17 | 0.95, 0.07 |
-| Budgeted worst-case eye, mV (model) | 128.1 | 99.6 | 136.0 | 128.1 |
+| Transistor eye centre on the same symbols, ps | 168 | 178 | 171 | 164 |
+| Clock buffer insertion delay, ps | 8.95 | 10.63 | 9.58 | 7.69 |
+| Slicer clock-to-aperture delay, ps | 5.55 | 6.89 | 7.94 | 4.77 |
+| Trained threshold codes, clk0 lower, middle, upper | -56, -1, 56 | -62, -1, 61 | -79, -1, 79 | -47, 0, 47 |
+| Trained trim codes, six slicers | all 0 | all 0 | all 0 | all 0 |
+| Main cursor share h0 and other samples, of the DC level (model) | 0.98, 0.10 | 1.01, 0.15 | 1.04, 0.17 | 0.95, 0.07 |
+| Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
+| Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.55 | 1.27 | 1.26 |
+| Budgeted worst-case eye, mV (model) | 124.7 | 93.4 | 135.4 | 127.7 |
 | Running disparity for 5 mV of wander, symbols (model) | 66 | 81 | 61 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
-(`make lane CORNER=ss_hot VDD_FAR=0.735`, commit bf8f8aa) gave no error in 127
-symbols, a 133.7 mV smallest eye and a model error of 7.4 %, and the model
-bench gave 0.345 UI of eye width and 3.75 us of training.
+(`make lane CORNER=ss_hot VDD_FAR=0.735`, commit bf8f8aa, before the slicer
+and clock buffer of the layout step) gave no error in 127 symbols, a
+133.7 mV smallest eye and a model error of 7.4 %, and the model bench gave
+0.345 UI of eye width and 3.75 us of training.
+
+### Margins with wire loads doubled
+
+Every net of the slice carries one estimated wire load, `cwire`, in the
+block that drives it. `make wires2x` runs the whole sign-off configuration
+again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
+that run's own block runs, and `doc/margins.rst` gives every row's worst
+corner, figure and margin at 1x and 2x with the runs that made them. Table 4
+gives the rows of the specification from it, and the two rows of the
+project's own that moved most. No binding row is missed at 2x that is met
+at 1x.
+
+| Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
+|---|---|---|---|---|---|---|
+| PRBS7 symbol errors (lane) | 0 | every corner | 0 | 0 | 0 | 0 |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 149.4 | 119.4 | 148.9 | 118.9 |
+| Model eye height against the lane, % | <= 20 | ss_hot | 3.88 | 16.1 | 3.66 | 16.3 |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.213 | 0.387 | 0.215 | 0.385 |
+| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 4.12 | 3.88 | 3.87 | 4.13 |
+| CTLE boost, dB (schematic) | >= 6 | ss_hot | 6.74 | 0.74 | 6.73 | 0.73 |
+| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.32 | 2.32 | 12.32 | 2.32 |
+| Training time, us (model) | <= 20 | every corner | 3.75 | 16.25 | 3.75 | 16.25 |
+| Eye width, UI (model) | >= 0.25 | ss_hot | 0.356 | 0.106 | 0.357 | 0.107 |
+| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.253 | 0.003 | 0.255 | 0.005 |
+| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.7 | 10.3 | 46.2 | 3.8 |
+| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 40.8 | 30.8 | 34.3 | 24.3 |
+
+The rows whose margin moved most are the slicer's resolution, which
+loses 6.5 ps at ss_hot, and the demultiplexer's hold margin, which also
+loses 6.5 ps. The model's eye widths move by under 0.002 UI.
+
+![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
+
+The lane with mismatch (seed 1, 10 mV sigma on each of 1837 transistors)
+carried PRBS7 with no error on the trained codes, at 1x and at 2x wire
+loads, with a smallest slicer margin of 75.8 mV at 1x. It runs outside CI
+(`make lane-mismatch`, and within `make wires2x`), because signoff runs a
+bench in the order of its rows, which follow the locked ones, so CI would
+start it about 17 minutes in and end near 40 minutes. With every trim at zero
+(`make lane-mismatch-untrimmed`) it also made no error, because the eyes of
+153 to 201 mV hold the seed's offsets of up to 30.4 mV, and its smallest
+slicer margin fell to 65.3 mV. `doc/margins.rst` gives each slicer's
+offset, trim and margin.
 
 ## Commands
 
@@ -134,10 +186,14 @@ then `signoff run` whole on each configuration in `signoff/`, and prints
 and `make demux-bench` (with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the
 lane and model). `make lane-mismatch` runs the lane at tt with one seed's
 mismatch on every transistor, and `make lane-mismatch-untrimmed` the same
-lane with every trim at zero (design notes, section 11). `make
-crossed` repeats the crossed-corner runs of `doc/crossed_corners.rst`,
-`make channel` regenerates the channel ladders and `make plots` draws the
-plots from the last sign-off run.
+lane with every trim at zero (design notes, section 11). `make signoff`
+runs the sign-off configuration whole, and `make wires2x` runs it again with
+the wire loads doubled and writes `doc/margins.rst` and its plot from the two
+runs (about 25 minutes each on 8 cores, outside CI). `make wires` counts the
+wire capacitors on every net of the slice. `make crossed` repeats the
+crossed-corner runs of `doc/crossed_corners.rst`, `make channel` regenerates
+the channel ladders and `make plots` draws the plots from the last sign-off
+run.
 
 ## Sign-off
 
@@ -165,9 +221,10 @@ where it is estimated at about 80 minutes.
 | `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests and their own inputs in `tests/cases/` |
-| `doc/` | design review, design notes, logic, crossed corners and plots |
+| `doc/` | design review, design notes, logic, crossed corners, margins and plots |
 
-Four plots in `doc/` are made by `make plots` from the last sign-off run.
+Four plots in `doc/` are made by `make plots` from the last sign-off run,
+here `make signoff` of commit 3cdbda5, and `margins_wires.png` by `make wires2x`.
 `channel_loss.png` shows the trace loss, `eye_tt.png` the slicer-input eye of
 the tt lane on its trained codes, `training_trace.png` the codes against time
 in the logic bench's nominal training, and `margin_scan.png` the model's
