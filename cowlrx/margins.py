@@ -288,18 +288,7 @@ def scan_plot(runs, path):
             delays, budgeted, _ = plots.budgeted_scan(params_path)
             axes.plot(delays, budgeted, style, color=f"C{index}",
                       label=f"{corner}, wires {label}")
-    axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
-    axes.axhline(0, color="grey", linewidth=0.8)
-    axes.set_xlabel("sampling delay from the eye centre (ps)")
-    axes.set_ylabel("budgeted eye height (mV)")
-    axes.set_title("Margin scan with wire loads at 1x and 2x (model)", fontsize=9)
-    axes.set_xlim(-40, 40)
-    axes.set_ylim(bottom=-20)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    plots.finish_scan(figure, axes, "Margin scan with wire loads at 1x and 2x (model)", path)
 
 
 def merged_values(folder, rerun):

@@ -143,11 +143,16 @@ def margin_scan(params_paths, path):
         delays, budgeted, params = budgeted_scan(params_path)
         axes.plot(delays, budgeted, color=f"C{index}",
                   label=f"{params.corner}, smallest of three eyes")
+    finish_scan(figure, axes, "Margin scan, peak-distortion model, 8 dB channel", path)
+
+
+def finish_scan(figure, axes, title, path):
+    """Axes, the 30 mV eye row and the file of a margin-scan plot."""
     axes.axhline(0, color="grey", linewidth=0.8)
     axes.axhline(30, color="C3", linewidth=0.8, linestyle=":", label="30 mV eye row")
     axes.set_xlabel("sampling delay from the eye centre (ps)")
     axes.set_ylabel("budgeted eye height (mV)")
-    axes.set_title("Margin scan, peak-distortion model, 8 dB channel", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.set_xlim(-40, 40)
     axes.set_ylim(bottom=-20)
     axes.grid(alpha=0.3)
