@@ -738,7 +738,9 @@ lane-mismatch`` and ``make lane-mismatch-untrimmed`` (bench
 ``cowlrx.sim.lane_mismatch_untrimmed``). Every leaf instance of the
 slice gets a copy of its own with ``delvtrand`` on each transistor, drawn at
 10 mV sigma from seed 1 (1837 transistors, none in the termination), and
-every block run, the training and the lane deck use these copies.
+every block run, the training and the lane deck use these copies. The
+figures below are of the slicer before section 10.2. ``doc/margins.rst``
+gives those of the present slicer, at 1x and 2x wire loads.
 
 11.1 Aperture sweep not monotonic
 ---------------------------------
