@@ -36,10 +36,12 @@ centre and puts the codes that the logic trained into the transistor deck.
 
 ## Results
 
-Table 1 gives each row of the specification at each corner, from the
-sign-off run `make signoff` of commit 3cdbda5 on 8 cores, with the slicer
+Table 1 gives each row of the specification at each corner, from the CI
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit ea4ad45 on
+8 cores. The sign-off run `make signoff` of commit 3cdbda5, with the slicer
 and slicer mismatch benches rerun at commit 5caa697 after the fixes of design
-notes 9.2 and 9.3 (`doc/margins.rst` names both runs). Each row says whether its figure comes from the model, the schematic
+notes 9.2 and 9.3, gave the same figures (`doc/margins.rst` names those
+runs). Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -203,12 +205,11 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-902e09e) took 21.1 minutes (1267 s) on this machine's 8 cores and ended
-SIGNOFF OPEN, and the earlier one of commit 8746f23 took 19.7 minutes. The
-commits after 902e09e change only documents. The four lane runs are the
-longest jobs, at 17 to 24 minutes of one core each, and the sign-off run
-spends about 150 minutes of CPU in all. The run was not timed on 2 cores,
-where it is estimated at about 80 minutes.
+ea4ad45) took 27.7 minutes (1661 s) on this machine's 8 cores and ended
+SIGNOFF OPEN. The commits after ea4ad45 change only documents. The four lane
+runs are the longest jobs, and signoff starts the runs in the order of the
+rows, so the lane with mismatch is left to `make lane-mismatch` and `make
+wires2x`. The run was not timed on 2 cores.
 
 ## Layout of the repository
 
