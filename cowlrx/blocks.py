@@ -465,19 +465,7 @@ class BlockRuns:
             values.append(centre + span / 2)
         stop = first + len(segments) * segment + 0.3e-9
 
-        # each slicer's reference, held from the end of its segment to its next
-        held = {}
-        for index, (slicer, reference, _, _) in enumerate(segments):
-            if slicer not in held:
-                held[slicer] = ([0.0], [reference])
-            elif reference != held[slicer][1][-1]:
-                change = jump + index * segment
-                for previous in range(index - 1, -1, -1):
-                    if segments[previous][0] == slicer:
-                        change = jump + (previous + 1) * segment
-                        break
-                held[slicer][0].extend([change - 8e-12, change + 8e-12])
-                held[slicer][1].extend([held[slicer][1][-1], reference])
+        held = reference_steps(segments, jump, segment)
         lines = [supplies(), clock_sources(first, start_high=True),
                  differential_source("ramp", "inp", "inn", self.cm, times, values, self.rout / 2),
                  f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}"]
@@ -689,6 +677,24 @@ def aperture_from_sweep(input_lead, caught):
     if any(caught[flip:]):
         raise measure.MeasurementError("aperture sweep is not monotonic")
     return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def reference_steps(segments, jump, segment):
+    """Each slicer's reference as pwl points, stepping at the end of its previous segment.
+
+    segments holds (slicer, reference, centre, span) in time order, and
+    segment k runs from jump + k * segment.
+    """
+    held, last = {}, {}
+    for index, (slicer, reference, _, _) in enumerate(segments):
+        if slicer not in held:
+            held[slicer] = ([0.0], [reference])
+        elif reference != held[slicer][1][-1]:
+            change = jump + (last[slicer] + 1) * segment
+            held[slicer][0].extend([change - 8e-12, change + 8e-12])
+            held[slicer][1].extend([held[slicer][1][-1], reference])
+        last[slicer] = index
+    return held
 
 
 def threshold_from_ramp(inputs, decisions):

@@ -172,3 +172,15 @@ def test_x7_x3_pattern_is_balanced_and_not_prbs7():
 def test_unknown_pattern_fails():
     with pytest.raises(training.TrainingError):
         training.pattern_levels("prbs9")
+
+
+def test_reference_steps_at_the_end_of_each_slicers_previous_segment():
+    segments = [(0, 0.01, 0.01, 0.2), (1, -0.02, -0.02, 0.2), (0, 0.01, 0.01, 0.03),
+                (0, 0.20, 0.20, 0.2), (1, 0.15, 0.15, 0.2)]
+    held = blocks.reference_steps(segments, 1e-9, 2e-9)
+    assert held[0][0] == pytest.approx([0.0, 7e-9 - 8e-12, 7e-9 + 8e-12], abs=1e-15)
+    assert held[0][1] == [0.01, 0.01, 0.20]
+    assert held[1][0] == pytest.approx([0.0, 5e-9 - 8e-12, 5e-9 + 8e-12], abs=1e-15)
+    assert held[1][1] == [-0.02, -0.02, 0.15]
+    unchanged = blocks.reference_steps([(2, 0.1, 0.1, 0.1), (2, 0.1, 0.1, 0.1)], 0.0, 1e-9)
+    assert unchanged == {2: ([0.0], [0.1])}
