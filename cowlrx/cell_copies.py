@@ -82,26 +82,32 @@ def is_transistor(line):
 # ---------------------------------------------------------------------------
 
 def mismatched_cell(lines, copy_name, rng, sigma_v):
-    """One cell renamed, delvtrand drawn for each transistor in order."""
-    out, values = [], []
-    for line in lines:
-        tokens = line.split()
-        keyword = tokens[0].lower() if tokens else ""
+    """One cell renamed, delvtrand drawn for each transistor in order.
+
+    A transistor written over several lines takes its value on the last.
+    """
+    out = list(lines)
+    values = []
+    for group in statements(lines):
+        tokens = lines[group[0]].split()
+        keyword = tokens[0].lower()
         if keyword == ".subckt":
-            out.append(re.sub(r"^(\s*\S+\s+)\S+", rf"\g<1>{copy_name}", line, count=1))
+            out[group[0]] = re.sub(r"^(\s*\S+\s+)\S+", rf"\g<1>{copy_name}", lines[group[0]],
+                                   count=1)
         elif keyword == ".ends":
-            out.append(f".ends {copy_name}")
-        elif is_transistor(line):
-            statement = re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
+            out[group[0]] = f".ends {copy_name}"
+        elif is_transistor(lines[group[0]]):
+            # the value must come before an inline comment
+            kept = [re.split(r"\s[$;]", lines[number], maxsplit=1)[0].rstrip()
+                    for number in group]
+            statement = " ".join(kept)
             if "delvtrand" in statement.lower():
                 raise CopyError(f"{copy_name}: {tokens[0]} already holds a delvtrand")
-            if len(statement.split()) < 6:
+            if len(statement.replace("+", " ").split()) < 6:
                 raise CopyError(f"{copy_name}: transistor line '{statement}' is incomplete")
             value = float(rng.normal(0.0, sigma_v))
             values.append(value)
-            out.append(f"{statement} delvtrand={value:.6f}")
-        else:
-            out.append(line)
+            out[group[-1]] = f"{kept[-1]} delvtrand={value:.6f}"
     return out, values
 
 

@@ -5,14 +5,13 @@
 import argparse
 import json
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from cowlrx import driver, logic_sim, measure, noise, prbs, spice
+from cowlrx import cell_copies, driver, logic_sim, measure, noise, prbs, spice
 
 ROOT = spice.ROOT
 SEEDS = 16
@@ -96,66 +95,32 @@ TRIMMED_SEARCH = Search(first_step_mv=16, steps=7)
 # Mismatch draws
 # ---------------------------------------------------------------------------
 
-def device_lines(netlist_text, cells=MISMATCH_CELLS):
-    """Index of the last line of each transistor inside the named subcircuits."""
-    found = []
-    inside = None
-    device = False
-    for index, line in enumerate(netlist_text.splitlines()):
-        tokens = line.split()
-        if not tokens or tokens[0].startswith("*"):
-            continue
-        keyword = tokens[0].lower()
-        if keyword.startswith("+"):
-            if device:
-                found[-1] = index
-            continue
-        device = False
-        if keyword == ".subckt":
-            inside = tokens[1] if len(tokens) > 1 and tokens[1] in cells else None
-        elif keyword == ".ends":
-            inside = None
-        elif inside and keyword[0] == "n":
-            found.append(index)
-            device = True
-    return found
-
-
 def draw_delvt(seed, count):
     return np.random.default_rng(seed).normal(0.0, DELVT_SIGMA_V, count)
 
 
 def annotate(netlist_text, seed, cells=MISMATCH_CELLS):
-    """Copies of the cells for one seed, named cell_sN, delvtrand on every device."""
-    lines = netlist_text.splitlines()
-    devices = device_lines(netlist_text, cells)
-    if not devices:
+    """Copies of the cells for one seed, named cell_sN, delvtrand on every device.
+
+    One generator of the seed draws the devices in the netlist's order.
+    """
+    try:
+        found = cell_copies.subcircuits(netlist_text)
+        missing = [cell for cell in cells if cell not in found]
+        if missing:
+            raise BenchError(f"netlist lacks the subcircuits {', '.join(missing)}")
+        rng = np.random.default_rng(seed)
+        parts, count = [], 0
+        for name in (cell for cell in found if cell in cells):
+            lines, values = cell_copies.mismatched_cell(found[name], f"{name}_s{seed}", rng,
+                                                        DELVT_SIGMA_V)
+            parts.append("\n".join(lines))
+            count += len(values)
+    except cell_copies.CopyError as error:
+        raise BenchError(str(error)) from None
+    if not count:
         raise BenchError(f"no transistor in the subcircuits {', '.join(cells)}")
-    values = dict(zip(devices, draw_delvt(seed, len(devices))))
-    out = []
-    inside = None
-    for index, line in enumerate(lines):
-        tokens = line.split()
-        keyword = tokens[0].lower() if tokens else ""
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1] in cells:
-            inside = tokens[1]
-            out.append(re.sub(rf"^(\s*\S+\s+){inside}\b", rf"\g<1>{inside}_s{seed}", line))
-            continue
-        if inside is None:
-            continue
-        if keyword == ".ends":
-            out.append(f".ends {inside}_s{seed}")
-            inside = None
-            continue
-        if index in values:
-            # the value must come before an inline comment
-            statement = re.split(r"\s[$;]", line, maxsplit=1)[0].rstrip()
-            line = f"{statement} delvtrand={values[index]:.6f}"
-        out.append(line)
-    missing = [cell for cell in cells if f".ends {cell}_s{seed}" not in out]
-    if missing:
-        raise BenchError(f"netlist lacks the subcircuits {', '.join(missing)}")
-    return "\n".join(out) + "\n", len(devices)
+    return "\n".join(parts) + "\n", count
 
 
 # ---------------------------------------------------------------------------
