@@ -206,7 +206,9 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
 ea4ad45) took 27.7 minutes (1661 s) on this machine's 8 cores and ended
-SIGNOFF OPEN. The commits after ea4ad45 change only documents. The four lane
+SIGNOFF OPEN. After ea4ad45, two commits replace code with equivalent code
+(one netlist copier, one reference-step helper). They were checked by the
+unit tests and the slicer and clock mismatch benches at tt, not by a CI run. The four lane
 runs are the longest jobs, and signoff starts the runs in the order of the
 rows, so the lane with mismatch is left to `make lane-mismatch` and `make
 wires2x`. The run was not timed on 2 cores.
