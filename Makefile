@@ -13,7 +13,7 @@ export TMPDIR       ?= /tmp
 
 .PHONY: venv logic logic-lint lane model logic-bench mismatch clock-mismatch lane-mismatch \
         lane-mismatch-untrimmed frontend slicer-bench dac-bench \
-        demux-bench crossed check channel plots signoff wires2x wires clean
+        demux-bench crossed check channel plots signoff release datasheet wires2x wires clean
 
 SIM      := signoff sim signoff/cowlrx.toml
 AT       := $(if $(VDD_FAR),--at vdd_far=$(VDD_FAR))
@@ -126,6 +126,17 @@ wires2x: logic
 	echo "make wires2x, lane with mismatch, on commit $$commit" \
 	    > build/signoff/cowlrx-wires2x.sim.lane_mismatch/commit.txt
 	$(PYTHON) -m cowlrx.margins
+
+# The release bars: the same run, with nothing allowed to stay open
+release: logic
+	set -o pipefail; commit=$$(git describe --always --dirty); \
+	signoff run --release -j $(JOBS) signoff/cowlrx.toml | tee build/release.txt; status=$$?; \
+	echo "make release on commit $$commit, $$(tail -n 1 build/release.txt)" \
+	    > build/signoff/cowlrx/commit.txt; exit $$status
+
+# figure tables of doc/datasheet.rst from the last whole run and the 2x run
+datasheet: venv
+	$(PYTHON) -m cowlrx.datasheet
 
 # one wire capacitor on every net of the slice
 wires: venv
