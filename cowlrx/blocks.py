@@ -68,13 +68,14 @@ def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
     ])
 
 
-def supplies(node="vdd"):
+def supplies(node="vdd", bias_node=None):
+    """Bench supplies; the CTLE's bias reference is drawn from bias_node, node if None."""
     return "\n".join([
         f"Vdd      {node}  0  {{vdd}}",
         "Vfar     vdd_far  0  {vdd_far}",
         "Vhi      hi       0  {vdd}",
         "Vlo      lo       0  0",
-        f"Iibias   {node}  ibias  {BIAS_CURRENT * 1e6:g}u",
+        f"Iibias   {bias_node or node}  ibias  {BIAS_CURRENT * 1e6:g}u",
     ])
 
 

@@ -10,16 +10,21 @@ from cowlrx import bench, blocks, driver, measure, pda, training
 from cowlrx.blocks import (CHECKED, CLOCK_PERIOD, FILL, START, SYMBOLS, UI, clock_sources,
                            code_bits, supplies)
 from cowlrx.params import ModelError
+from cowlrx.spice import SUPPLY_GROUPS
 
 RESET_RELEASE = 0.6e-9
 BIT_RATE = 2 / UI
+# The ammeters share one node with the supply, so their sum departs from
+# its current by the solver's tolerance only.
+SPLIT_TOLERANCE = 1e-3
 
 # waveforms of the lane run, by name, and the vectors that they read
 LANE_PROBES = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
                "slice_n": "v(xslice.slice_n)", "clk0b": "v(xslice.clk0b)",
                "clk180b": "v(xslice.clk180b)",
                **{f"d{bit}": f"v(d{bit})" for bit in range(24)},
-               "supply": "i(vdd)"}
+               "supply": "i(vdd)",
+               **{f"supply_{group}": f"i(vsup_{group})" for group in SUPPLY_GROUPS}}
 
 
 def code_ports(codes, width):
@@ -71,9 +76,11 @@ class Lane(blocks.BlockRuns):
         first_edge = START + self.centre_ps * 1e-12 - self.aperture - self.insertion
         stop = START + SYMBOLS * UI + 1.0e-9
         # ngspice puts braces round a node named as a parameter on an
-        # instance line of a hundred nodes or more, so the supply is renamed
+        # instance line of a hundred nodes or more, so the supply is renamed.
+        # The CTLE's bias reference is booked to the CTLE.
         lines = [
-            supplies("vdd_slice"),
+            supplies("vdd_slice", bias_node="vdd_ctle"),
+            *[f"Vsup_{group:<7} vdd_slice  vdd_{group}  0" for group in SUPPLY_GROUPS],
             driver.netlist(self.levels, START),
             clock_sources(first_edge),
             f"Vrst     rst_src  0  pwl(0 0 {RESET_RELEASE * 1e12:.0f}p 0 "
@@ -85,7 +92,9 @@ class Lane(blocks.BlockRuns):
             "+ " + " ".join(trim_ports),
             "+ " + " ".join(threshold_ports),
             "+ " + " ".join(data_ports),
-            f"+ clk2g clk1g vdd_slice 0  {self.cell('rx_slice')}",
+            "+ clk2g clk1g",
+            "+ " + " ".join(f"vdd_{group}" for group in SUPPLY_GROUPS)
+            + f" 0  {self.cell('rx_slice')}",
             *[f"Cload{bit} d{bit} 0 0.5f" for bit in range(24)],
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
@@ -114,8 +123,9 @@ class Lane(blocks.BlockRuns):
         values_mv = measure.sample(time, signal, instants[keep]) * 1e3
         levels = self.levels[index]
         heights = measure.eye_heights(values_mv, levels)
-        energy = measure.energy_per_bit(time, -waves["supply"], self.setup.vdd,
-                                        START + FILL * UI, START + (FILL + CHECKED) * UI, BIT_RATE)
+        window = (START + FILL * UI, START + (FILL + CHECKED) * UI)
+        energy = measure.energy_per_bit(time, -waves["supply"], self.setup.vdd, *window,
+                                        BIT_RATE)
         self.figures.update({
             "symbol_errors": errors,
             "symbols_checked": checked,
@@ -138,6 +148,19 @@ class Lane(blocks.BlockRuns):
         agreement["transistor_eye_centre_ps"] = timing * 1e12
         agreement["model_data_eye_centre_ps"] = predicted_timing
         self.figures.update(agreement)
+        self.energy_by_block(waves, window)
+
+    def energy_by_block(self, waves, window):
+        """Energy and power of each block group, from its own supply pin over the same window."""
+        parts = {group: waves[f"supply_{group}"] for group in SUPPLY_GROUPS}
+        total, split = measure.energy_split(waves["time"], -waves["supply"], parts,
+                                            SUPPLY_GROUPS, self.setup.vdd, *window, BIT_RATE,
+                                            SPLIT_TOLERANCE)
+        for group, energy in split.items():
+            self.figures[f"energy_{group}_pj_per_bit"] = energy * 1e12
+            self.figures[f"power_{group}_mw"] = energy * BIT_RATE * 1e3
+        self.figures["energy_no_term_pj_per_bit"] = (total - split["term"]) * 1e12
+        self.figures["energy_split_error_pct"] = (sum(split.values()) / total - 1) * 100
 
 
 def model_eye_centre_ps(model, levels, first, count, step_ps=1.0):

@@ -174,3 +174,39 @@ def energy_per_bit(time, supply_current, vdd, start, stop, bit_rate):
         raise MeasurementError("energy window holds no samples")
     current = np.trapezoid(supply_current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
     return vdd * current / bit_rate
+
+
+def energy_split(time, supply_current, parts, names, vdd, start, stop, bit_rate, tolerance):
+    """Total energy per bit of a supply and that of each part of it, in joules.
+
+    parts maps each name to the current that its part draws. Every name
+    must have a finite current of the supply's length and a positive mean,
+    and the parts must add up to the total within tolerance, a fraction of it.
+    """
+    missing = [name for name in names if name not in parts]
+    if missing:
+        raise MeasurementError(f"no current for {', '.join(missing)}")
+    unknown = sorted(set(parts) - set(names))
+    if unknown:
+        raise MeasurementError(f"current of no listed part: {', '.join(unknown)}")
+    time = np.asarray(time, dtype=float)
+    total = energy_per_bit(time, np.asarray(supply_current, dtype=float), vdd, start, stop,
+                           bit_rate)
+    if not np.isfinite(total) or total <= 0:
+        raise MeasurementError(f"supply energy of {total} J/bit")
+
+    split = {}
+    for name in names:
+        current = np.asarray(parts[name], dtype=float)
+        if current.shape != time.shape or not np.all(np.isfinite(current)):
+            raise MeasurementError(f"current of {name} is garbled")
+        split[name] = energy_per_bit(time, current, vdd, start, stop, bit_rate)
+        # a part on the wrong pin reads zero while the sum still holds
+        if split[name] <= 0:
+            raise MeasurementError(f"{name} draws no current")
+
+    added = sum(split.values())
+    if abs(added - total) > tolerance * total:
+        raise MeasurementError(f"parts add up to {added * 1e12:.4f} pJ/bit against "
+                               f"{total * 1e12:.4f} pJ/bit from the supply")
+    return total, split

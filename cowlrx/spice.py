@@ -19,6 +19,9 @@ MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 LEAF_CELLS = ["rx_term", "ctle", "gain_stage", "slicer", "slicer_dac",
               "clock_buffer", "divider", "demux"]
 
+# block groups of the slice, each on its own supply pin vdd_<group>
+SUPPLY_GROUPS = ("term", "ctle", "gain", "slicer", "dac", "clk", "div", "demux")
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue

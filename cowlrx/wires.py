@@ -8,8 +8,10 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from cowlrx.spice import SUPPLY_GROUPS
+
 ROOT = Path(__file__).resolve().parent.parent
-SUPPLIES = {"vdd", "vss", "0"}
+SUPPLIES = {"vdd", "vss", "0", *(f"vdd_{group}" for group in SUPPLY_GROUPS)}
 WIRE = re.compile(r"^cw", re.I)
 
 
