@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from cowlrx import blocks, lane, measure, training
+from cowlrx import blocks, lane, measure, spice, training
 
 
 # ---------------------------------------------------------------------------
@@ -155,6 +155,34 @@ def test_code_ports_order():
     ports = lane.code_ports([0, 0, 0, 0, 0, -1], 6)
     assert ports[:6] == ["hi"] * 6
     assert ports[6:] == ["lo"] * 30
+
+
+def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = lane.Lane(tmp_path, "tt")
+    runs.thr, runs.trim = [0] * 6, [0] * 6
+    runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines=lines, probes=probes)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.lane()
+    deck = "\n".join(captured["lines"]).splitlines()
+    meters = {line.split()[0].lower(): line.split()[1:] for line in deck
+              if line.lower().startswith("vsup_")}
+    assert meters == {f"vsup_{group}": ["vdd_slice", f"vdd_{group}", "0"]
+                      for group in spice.SUPPLY_GROUPS}
+    bias = next(line.split() for line in deck if line.startswith("Iibias"))
+    assert bias[1:3] == ["vdd_ctle", "ibias"]
+    instance = [line for line in deck if line.startswith("+")][-1].split()
+    assert instance[1:-2] == [f"vdd_{group}" for group in spice.SUPPLY_GROUPS]
+    assert instance[-2:] == ["0", "rx_slice"]
+    assert all(captured["probes"][f"supply_{group}"] == f"i(vsup_{group})"
+               for group in spice.SUPPLY_GROUPS)
 
 
 # ---------------------------------------------------------------------------

@@ -190,3 +190,86 @@ def test_energy_per_bit_known_answer():
     assert energy == pytest.approx(0.7 * 10e-3 / 32e9, rel=1e-9)
     with pytest.raises(measure.MeasurementError):
         measure.energy_per_bit(time, current, 0.7, 0.8e-9, 0.2e-9, 32e9)
+
+
+# ---------------------------------------------------------------------------
+# Energy by block
+# ---------------------------------------------------------------------------
+
+SPLIT_TIME = np.linspace(0, 1e-9, 2001)
+SPLIT_NAMES = ("term", "ctle", "clk")
+
+
+def split_parts():
+    """6 mA steady, 2 mA steady and a 4 mA pulse train of half duty: 10 mA in all."""
+    pulses = np.where((SPLIT_TIME * 1e11).astype(int) % 2 == 0, 4e-3, 0.0)
+    return {"term": np.full_like(SPLIT_TIME, 6e-3), "ctle": np.full_like(SPLIT_TIME, 2e-3),
+            "clk": pulses}
+
+
+def split(parts, total=None, names=SPLIT_NAMES, tolerance=1e-3):
+    if total is None:
+        total = sum(parts.values())
+    return measure.energy_split(SPLIT_TIME, total, parts, names, 0.7, 0.2e-9, 0.8e-9, 32e9,
+                                tolerance)
+
+
+def test_energy_split_known_answer():
+    total, parts = split(split_parts())
+    assert total == pytest.approx(0.7 * 10e-3 / 32e9, rel=1e-3)
+    assert parts["term"] == pytest.approx(0.7 * 6e-3 / 32e9, rel=1e-9)
+    assert parts["ctle"] == pytest.approx(0.7 * 2e-3 / 32e9, rel=1e-9)
+    assert parts["clk"] == pytest.approx(0.7 * 2e-3 / 32e9, rel=0.02)
+    assert list(parts) == list(SPLIT_NAMES)
+
+
+def test_energy_split_missing_current_fails():
+    parts = split_parts()
+    total = sum(parts.values())
+    del parts["ctle"]
+    with pytest.raises(measure.MeasurementError, match="no current for ctle"):
+        split(parts, total)
+
+
+def test_energy_split_unlisted_current_fails():
+    parts = split_parts()
+    with pytest.raises(measure.MeasurementError, match="no listed part: clk"):
+        split(parts, names=("term", "ctle"))
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_energy_split_sum_off_the_total_fails(share):
+    parts = split_parts()
+    with pytest.raises(measure.MeasurementError, match="add up to"):
+        split(parts, sum(parts.values()) * share)
+
+
+def test_energy_split_within_tolerance_holds():
+    parts = split_parts()
+    total, _ = split(parts, sum(parts.values()) * 1.0005)
+    assert total > 0
+
+
+def test_energy_split_supply_of_wrong_sign_fails():
+    parts = split_parts()
+    with pytest.raises(measure.MeasurementError, match="supply energy"):
+        split(parts, -sum(parts.values()))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda current: current[:-1],
+    lambda current: np.where(SPLIT_TIME > 0.5e-9, np.nan, current),
+])
+def test_energy_split_garbled_current_fails(garble):
+    parts = split_parts()
+    total = sum(parts.values())
+    parts["ctle"] = garble(parts["ctle"])
+    with pytest.raises(measure.MeasurementError, match="ctle is garbled"):
+        split(parts, total)
+
+
+def test_energy_split_part_drawing_nothing_fails():
+    parts = split_parts()
+    parts["ctle"] = np.zeros_like(SPLIT_TIME)
+    with pytest.raises(measure.MeasurementError, match="ctle draws no current"):
+        split(parts)

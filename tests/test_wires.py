@@ -63,3 +63,27 @@ def test_inner_nets_are_kept_apart():
 def test_garbled_netlists_fail(text, top):
     with pytest.raises(wires.WireError):
         wires.count(wires.subcircuits(text), top)
+
+
+# each cell of the slice on its own group's supply pin
+GROUPS = {"rx_term": "term", "ctle": "ctle", "gain_stage": "gain", "slicer": "slicer",
+          "slicer_dac": "dac", "clock_buffer": "clk", "divider": "div", "demux": "demux"}
+
+
+def test_slice_supply_pins_carry_no_wire():
+    cells = slice_cells()
+    counts = wires.count(cells)
+    assert not [net for net in counts if net.startswith("vdd")]
+    assert cells["rx_slice"]["ports"][-9:] == [*(f"vdd_{group}" for group in
+                                                 wires.SUPPLY_GROUPS), "vss"]
+
+
+def test_every_block_sits_on_its_own_supply_pin():
+    cells = slice_cells()
+    seen = set()
+    for tokens in cells["rx_slice"]["devices"]:
+        child = tokens[-1]
+        ports = dict(zip(cells[child]["ports"], tokens[1:-1]))
+        assert ports["vdd"] == f"vdd_{GROUPS[child]}", tokens[0]
+        seen.add(GROUPS[child])
+    assert seen == set(wires.SUPPLY_GROUPS)
