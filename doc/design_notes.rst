@@ -939,3 +939,82 @@ The untrimmed search of the slicer mismatch bench stopped at ff_cold with
 commit 3cdbda5). The same deck ran through with the maximum step at 1 ps
 instead of 2 ps, and with gear integration. The search now uses a 1 ps
 step.
+
+15 Energy by block
+==================
+
+The slice brings out one supply pin for each block group (``vdd_term``,
+``vdd_ctle``, ``vdd_gain``, ``vdd_slicer``, ``vdd_dac``, ``vdd_clk``,
+``vdd_div`` and ``vdd_demux``). The lane bench ties each pin to the one
+supply through a zero-volt ammeter of its own and prints each group's power
+and energy per bit (``power_<group>_mw``, ``energy_<group>_pj_per_bit``)
+over the window of the total, and the total without the termination
+(``energy_no_term_pj_per_bit``). The CTLE's 100 uA bias reference is drawn
+from the CTLE's pin. The groups must add up to the total within 0.1%, and
+the bench fails if they do not, or if a group's current is missing, garbled
+or zero.
+
+The termination is centre-tapped to the slice's VDD, so the far-end driver
+sinks part of its 12 mA through it. That part is 5.80 mA rather than half,
+because the trace's 3.5 ohm of DC resistance a side sits in series with the
+termination and not with the driver's own 50 ohm.
+
+Table 12 compares the groups with the energy budget of the plan. The figures
+come from one lane run at tt (``signoff sim signoff/cowlrx.toml lane
+--corner tt``, commit 843a0d8, schematic), which carried 127 symbols without
+error at 0.2126 pJ/bit, the same total as the last sign-off run. The groups
+add up to the total within 1e-13 of it (``energy_split_error_pct``).
+
+.. list-table:: Table 12. Power and energy per bit by block group at tt
+   :header-rows: 1
+
+   * - Block group
+     - Budget (mW)
+     - Power (mW)
+     - Energy (pJ/bit)
+   * - Termination
+     - 4.2
+     - 4.060
+     - 0.1269
+   * - CTLE, bias reference included
+     - 1.4
+     - 1.479
+     - 0.0462
+   * - Gain stage
+     - 1.4
+     - 0.758
+     - 0.0237
+   * - Slicers, six
+     - 0.6
+     - 0.173
+     - 0.0054
+   * - DACs, six
+     - 0.4
+     - 0.100
+     - 0.0031
+   * - Clock buffer
+     - 3
+     - 0.082
+     - 0.0026
+   * - Divider
+     - 2, with the demultiplexers
+     - 0.048
+     - 0.0015
+   * - Demultiplexers, six
+     -
+     - 0.105
+     - 0.0033
+   * - Total
+     - 13
+     - 6.803
+     - 0.2126
+   * - Total without the termination
+     - 8.8
+     - 2.744
+     - 0.0857
+
+Only the CTLE lies above its line, by 0.08 mW, of which the bias reference
+is 0.07 mW. The termination, CTLE and gain stage draw 93% of the total. The
+clock buffer is the largest gap to the budget. It is an inverter chain into
+three slicers and the divider a phase, and the bench's 50 ohm sources, not
+VDD, charge its input gates.
