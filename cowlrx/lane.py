@@ -152,7 +152,8 @@ class Lane(blocks.BlockRuns):
 
     def energy_by_block(self, waves, window):
         """Energy and power of each block group, from its own supply pin over the same window."""
-        parts = {group: waves[f"supply_{group}"] for group in SUPPLY_GROUPS}
+        parts = {group: waves[f"supply_{group}"] for group in SUPPLY_GROUPS
+                 if f"supply_{group}" in waves}
         total, split = measure.energy_split(waves["time"], -waves["supply"], parts,
                                             SUPPLY_GROUPS, self.setup.vdd, *window, BIT_RATE,
                                             SPLIT_TOLERANCE)

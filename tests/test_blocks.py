@@ -185,6 +185,46 @@ def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
                for group in spice.SUPPLY_GROUPS)
 
 
+def lane_supply_waves():
+    """1 mA to 8 mA on the eight pins in order, 36 mA from the supply, as ngspice signs it."""
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time, "supply": np.full_like(time, -36e-3)}
+    for number, group in enumerate(spice.SUPPLY_GROUPS, start=1):
+        waves[f"supply_{group}"] = np.full_like(time, number * 1e-3)
+    return waves
+
+
+def energy_runs(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    return lane.Lane(tmp_path, "tt")
+
+
+def test_lane_energy_by_block_known_answer(tmp_path, monkeypatch):
+    runs = energy_runs(tmp_path, monkeypatch)
+    runs.energy_by_block(lane_supply_waves(), (2e-9, 8e-9))
+    vdd = runs.setup.vdd
+    assert runs.figures["power_term_mw"] == pytest.approx(vdd * 1.0, rel=1e-9)
+    assert runs.figures["power_demux_mw"] == pytest.approx(vdd * 8.0, rel=1e-9)
+    assert runs.figures["energy_ctle_pj_per_bit"] == pytest.approx(vdd * 2e-3 / 32e9 * 1e12,
+                                                                   rel=1e-9)
+    assert runs.figures["energy_no_term_pj_per_bit"] == pytest.approx(
+        vdd * 35e-3 / 32e9 * 1e12, rel=1e-9)
+    assert abs(runs.figures["energy_split_error_pct"]) < 1e-9
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda waves: waves.pop("supply_dac"), "no current for dac"),
+    (lambda waves: waves.update(supply=waves["supply"] * 1.01), "add up to"),
+    (lambda waves: waves.update(supply=-waves["supply"]), "supply energy"),
+])
+def test_lane_energy_by_block_fails(tmp_path, monkeypatch, change, message):
+    runs = energy_runs(tmp_path, monkeypatch)
+    waves = lane_supply_waves()
+    change(waves)
+    with pytest.raises(measure.MeasurementError, match=message):
+        runs.energy_by_block(waves, (2e-9, 8e-9))
+
+
 # ---------------------------------------------------------------------------
 # Training patterns
 # ---------------------------------------------------------------------------
