@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from cowlrx import blocks, lane, measure, training
+from cowlrx import blocks, lane, measure, spice, training
 
 
 # ---------------------------------------------------------------------------
@@ -155,6 +155,74 @@ def test_code_ports_order():
     ports = lane.code_ports([0, 0, 0, 0, 0, -1], 6)
     assert ports[:6] == ["hi"] * 6
     assert ports[6:] == ["lo"] * 30
+
+
+def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = lane.Lane(tmp_path, "tt")
+    runs.thr, runs.trim = [0] * 6, [0] * 6
+    runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines=lines, probes=probes)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.lane()
+    deck = "\n".join(captured["lines"]).splitlines()
+    meters = {line.split()[0].lower(): line.split()[1:] for line in deck
+              if line.lower().startswith("vsup_")}
+    assert meters == {f"vsup_{group}": ["vdd_slice", f"vdd_{group}", "0"]
+                      for group in spice.SUPPLY_GROUPS}
+    bias = next(line.split() for line in deck if line.startswith("Iibias"))
+    assert bias[1:3] == ["vdd_ctle", "ibias"]
+    instance = [line for line in deck if line.startswith("+")][-1].split()
+    assert instance[1:-2] == [f"vdd_{group}" for group in spice.SUPPLY_GROUPS]
+    assert instance[-2:] == ["0", "rx_slice"]
+    assert all(captured["probes"][f"supply_{group}"] == f"i(vsup_{group})"
+               for group in spice.SUPPLY_GROUPS)
+
+
+def lane_supply_waves():
+    """1 mA to 8 mA on the eight pins in order, 36 mA from the supply, as ngspice signs it."""
+    time = np.linspace(0, 10e-9, 1001)
+    waves = {"time": time, "supply": np.full_like(time, -36e-3)}
+    for number, group in enumerate(spice.SUPPLY_GROUPS, start=1):
+        waves[f"supply_{group}"] = np.full_like(time, number * 1e-3)
+    return waves
+
+
+def energy_runs(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    return lane.Lane(tmp_path, "tt")
+
+
+def test_lane_energy_by_block_known_answer(tmp_path, monkeypatch):
+    runs = energy_runs(tmp_path, monkeypatch)
+    runs.energy_by_block(lane_supply_waves(), (2e-9, 8e-9))
+    vdd = runs.setup.vdd
+    assert runs.figures["power_term_mw"] == pytest.approx(vdd * 1.0, rel=1e-9)
+    assert runs.figures["power_demux_mw"] == pytest.approx(vdd * 8.0, rel=1e-9)
+    assert runs.figures["energy_ctle_pj_per_bit"] == pytest.approx(vdd * 2e-3 / 32e9 * 1e12,
+                                                                   rel=1e-9)
+    assert runs.figures["energy_no_term_pj_per_bit"] == pytest.approx(
+        vdd * 35e-3 / 32e9 * 1e12, rel=1e-9)
+    assert abs(runs.figures["energy_split_error_pct"]) < 1e-9
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda waves: waves.pop("supply_dac"), "no current for dac"),
+    (lambda waves: waves.update(supply=waves["supply"] * 1.01), "add up to"),
+    (lambda waves: waves.update(supply=-waves["supply"]), "supply energy"),
+])
+def test_lane_energy_by_block_fails(tmp_path, monkeypatch, change, message):
+    runs = energy_runs(tmp_path, monkeypatch)
+    waves = lane_supply_waves()
+    change(waves)
+    with pytest.raises(measure.MeasurementError, match=message):
+        runs.energy_by_block(waves, (2e-9, 8e-9))
 
 
 # ---------------------------------------------------------------------------
