@@ -33,8 +33,8 @@ BLOCKS = (("term",    "Termination, far-end driver's current"),
           ("gain",    "Gain stage"),
           ("slicer",  "Slicers"),
           ("dac",     "Threshold and trim DACs"),
-          ("clock",   "Clock buffer"),
-          ("divider", "Divider"),
+          ("clk",     "Clock buffer"),
+          ("div",     "Divider"),
           ("demux",   "Demultiplexers"))
 SUM_TOLERANCE = 0.01
 
@@ -84,26 +84,29 @@ def corner_lines(spec_rows, single, double):
 # ---------------------------------------------------------------------------
 
 def energy_lines(figures):
-    """Energy per bit of each block, its share, and the totals with and without termination."""
+    """Power and energy per bit of each block, its share, and the totals with and without termination."""
     try:
         total = figures["energy_pj_per_bit"]
         without = figures["energy_no_term_pj_per_bit"]
-        parts = [(label, figures[f"energy_{key}_pj_per_bit"]) for key, label in BLOCKS]
+        parts = [(label, figures[f"power_{key}_mw"], figures[f"energy_{key}_pj_per_bit"])
+                 for key, label in BLOCKS]
     except KeyError as missing:
         raise MarginError(f"the lane run printed no {missing.args[0]}") from None
     if total <= 0:
         raise MarginError(f"energy per bit {total} is not positive")
-    summed = sum(value for _, value in parts)
+    summed = sum(energy for _, _, energy in parts)
     if abs(summed - total) > SUM_TOLERANCE * total:
         raise MarginError(f"blocks sum to {summed:.4g} pJ/bit, not the total {total:.4g}")
-    if abs(total - parts[0][1] - without) > SUM_TOLERANCE * total:
+    term_power, term_energy = parts[0][1], parts[0][2]
+    if abs(total - term_energy - without) > SUM_TOLERANCE * total:
         raise MarginError(f"energy without termination {without:.4g} is not the total "
-                          f"less the termination's {parts[0][1]:.4g}")
-    lines = [[label, f"{value * 1e3:.1f}", f"{value / total * 100:.1f}"]
-             for label, value in parts]
-    lines.append(["Total", f"{total * 1e3:.1f}", "100.0"])
-    lines.append(["Total without the termination", f"{without * 1e3:.1f}",
-                  f"{without / total * 100:.1f}"])
+                          f"less the termination's {term_energy:.4g}")
+    power = sum(watts for _, watts, _ in parts)
+    lines = [[label, f"{watts:.3f}", f"{energy * 1e3:.1f}", f"{energy / total * 100:.1f}"]
+             for label, watts, energy in parts]
+    lines.append(["Total", f"{power:.3f}", f"{total * 1e3:.1f}", "100.0"])
+    lines.append(["Total without the termination", f"{power - term_power:.3f}",
+                  f"{without * 1e3:.1f}", f"{without / total * 100:.1f}"])
     return lines
 
 
@@ -180,7 +183,7 @@ def documents(lines, energy, payload, estimates, stamps):
         "payload.rst": table_file("Table 7. Payload limit by corner (model)",
                                   ["Figure", *CORNERS], payload),
         "energy.rst": table_file("Table 8. Energy by block at tt (lane)",
-                                 ["Block", "fJ/bit", "Share, %"], energy),
+                                 ["Block", "Power, mW", "fJ/bit", "Share, %"], energy),
         "estimates.rst": table_file("Table 10. Noise, jitter and error-rate estimates "
                                     "(model)", ["Figure", *CORNERS], estimates),
     }

@@ -14,8 +14,9 @@ SLACK = {"name": "slack", "figure": "flow.slack_ns", "min": 0, "unit": "ns"}
 
 def energy_figures(**changes):
     parts = {"term": 0.080, "ctle": 0.030, "gain": 0.030, "slicer": 0.010,
-             "dac": 0.010, "clock": 0.030, "divider": 0.010, "demux": 0.010}
+             "dac": 0.010, "clk": 0.030, "div": 0.010, "demux": 0.010}
     figures = {f"energy_{key}_pj_per_bit": value for key, value in parts.items()}
+    figures.update({f"power_{key}_mw": value * 32 for key, value in parts.items()})
     figures["energy_pj_per_bit"] = 0.210
     figures["energy_no_term_pj_per_bit"] = 0.130
     figures.update(changes)
@@ -61,9 +62,9 @@ def test_unknown_bench_fails():
 
 def test_energy_lines_give_each_block_and_both_totals():
     lines = datasheet.energy_lines(energy_figures())
-    assert lines[0] == ["Termination, far-end driver's current", "80.0", "38.1"]
-    assert lines[-2] == ["Total", "210.0", "100.0"]
-    assert lines[-1] == ["Total without the termination", "130.0", "61.9"]
+    assert lines[0] == ["Termination, far-end driver's current", "2.560", "80.0", "38.1"]
+    assert lines[-2] == ["Total", "6.720", "210.0", "100.0"]
+    assert lines[-1] == ["Total without the termination", "4.160", "130.0", "61.9"]
 
 
 def test_energy_parts_that_do_not_add_up_fail():
@@ -77,6 +78,10 @@ def test_a_missing_energy_figure_fails():
     figures = energy_figures()
     del figures["energy_dac_pj_per_bit"]
     with pytest.raises(MarginError, match="energy_dac_pj_per_bit"):
+        datasheet.energy_lines(figures)
+    figures = energy_figures()
+    del figures["power_clk_mw"]
+    with pytest.raises(MarginError, match="power_clk_mw"):
         datasheet.energy_lines(figures)
 
 
