@@ -2,12 +2,13 @@
 # blocks.py    block runs that set the model's parameters
 # ---------------------------------------------------------------------------
 
+import functools
 import os
 from pathlib import Path
 
 import numpy as np
 
-from cowlrx import driver, measure, prbs, spice
+from cowlrx import driver, jobs, measure, prbs, spice
 from cowlrx.params import ModelParams, PrbsRun, Transfer
 
 ROOT = spice.ROOT
@@ -535,25 +536,43 @@ class BlockRuns:
     # -----------------------------------------------------------------------
 
     def model_params(self, channels=("channel_8db",)):
-        """Every block run of the corner, in order, and the model's parameters of each channel."""
-        self.operating_point()
-        self.dac_maps()
-        self.clocks()
-        thr_map, trim_map = self.threshold_map()
-        transfer = self.transfer()
-        settle = self.settling()
+        """Every block run of the corner, and the model's parameters of each channel.
+
+        Each run starts once the runs whose results it reads have returned.
+        The chain up to the threshold map is the longest, so it is listed
+        first and each of its runs takes the worker that its input has just
+        freed.
+        """
         # the noise module builds on this one's netlist pieces
         from cowlrx import noise
-        estimates = noise.estimates(self)
+
+        noise_estimates = functools.partial(noise.estimates, self)
+        prbs_runs = [(f"prbs_{channel}", functools.partial(self.prbs, channel), ())
+                     for channel in channels]
+        runs = [
+            # name             call                  inputs
+            ("operating_point", self.operating_point, ()),
+            ("dac_maps",        self.dac_maps,        ("operating_point",)),
+            ("clocks",          self.clocks,          ("operating_point", "dac_maps")),
+            ("threshold_map",   self.threshold_map,   ("operating_point", "dac_maps", "clocks")),
+            *prbs_runs,
+            ("transfer",        self.transfer,        ()),
+            ("settling",        self.settling,        ("operating_point", "dac_maps")),
+            ("noise",           noise_estimates,      ("operating_point",)),
+        ]
+        done = jobs.run(runs)
+
+        thr_map, trim_map = done["threshold_map"]
+        estimates = done["noise"]
         results = {}
         for channel in channels:
-            prbs_run, _ = self.prbs(channel)
+            prbs_run, _ = done[f"prbs_{channel}"]
             results[channel] = ModelParams(
                 corner=self.setup.corner, vdd_v=self.setup.vdd, ui_ps=UI * 1e12,
-                prbs=PrbsRun(**prbs_run), transfer=Transfer(**transfer),
+                prbs=PrbsRun(**prbs_run), transfer=Transfer(**done["transfer"]),
                 thr_map_mv=thr_map, trim_map_mv=trim_map,
                 insertion_ps=self.insertion * 1e12, aperture_ps=self.aperture * 1e12,
-                settle_ns=settle * 1e9,
+                settle_ns=done["settling"] * 1e9,
                 frontend_noise_mv_rms=estimates.frontend_mv_rms,
                 slicer_noise_mv_rms=estimates.slicer_mv_rms,
                 sources={**estimates.sources,
