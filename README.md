@@ -197,6 +197,14 @@ crossed-corner runs of `doc/crossed_corners.rst`, `make channel` regenerates
 the channel ladders and `make plots` draws the plots from the last sign-off
 run.
 
+The lane, model and logic benches begin with the corner's block runs. Each
+run starts as soon as the runs whose results it reads have returned, on
+three workers of one ngspice process each (`COWLRX_WORKERS` sets another
+count, and 1 runs them one after another). The model bench at tt
+(`make model`, schematic) took 176 s this way at commit c6ed261, against
+359 s at commit 160ca0d with the runs one after another, and printed the
+same 102 figures.
+
 ## Sign-off
 
 The project needs the `signoff` tool on the machine. It runs every bench of
