@@ -1018,3 +1018,22 @@ is 0.07 mW. The termination, CTLE and gain stage draw 93% of the total. The
 clock buffer is the largest gap to the budget. It is an inverter chain into
 three slicers and the divider a phase, and the bench's 50 ohm sources, not
 VDD, charge its input gates.
+
+17 Planted faults
+=================
+
+17.1 Faults that stopped their bench
+------------------------------------
+
+A planted fault must turn a passing row into a failing one, and a bench that
+stops is no catch. The first two CTLE slips tried for the model row stopped
+the model bench at ss_hot (``signoff sim`` on a patched copy of commit
+160ca0d). A 24 fF degeneration capacitor, a dropped digit, closed every eye
+(0 UI), and the three trainings then failed at centring, which fails the
+bench's run by design. A 240 pF capacitor, a unit slip, left the CTLE's
+full gain at every frequency above a few megahertz, and the transfer fit of
+the compressed front end was no longer monotonic, which also fails the run.
+The half-circuit slip was kept. With 480 fF the zero falls to about 1.1 GHz,
+training still ends in 3.75 us, and the eye width at ss_hot is 0.142 UI
+against 0.25. With 120 fF, the opposite slip, it was 0.237 UI, too close to
+the limit to rely on.
