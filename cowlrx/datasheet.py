@@ -197,12 +197,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figure tables of the datasheet")
     parser.add_argument("--run", default=str(RUN))
     parser.add_argument("--out", default=str(ROOT / "doc" / "tables"))
+    parser.add_argument("--stamp", help="names the run where it has no commit.txt of make's")
     args = parser.parse_args(argv)
     try:
         single = margins.read_values(Path(args.run) / "spec" / "values.csv")
         double, double_stamp = margins.merged_values(margins.RUNS["2x"],
                                                      margins.RERUNS["2x"])
-        stamps = {"1x": margins.stamp(args.run), "2x": double_stamp}
+        stamps = {"1x": args.stamp or margins.stamp(args.run), "2x": double_stamp}
         lines = corner_lines(margins.rows(), single, double)
         energy = energy_lines(lane_figures(args.run))
         model = model_figures(args.run)
