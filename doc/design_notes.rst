@@ -180,7 +180,8 @@ crossing, but the smaller capacitor is what opened the eye width (1.11).
 Loads of 140 ohm gave 62.4 mV at the ff_cold crossing with the CTLE before
 its shelf, but cost 0.55 dB of DC gain at ss_hot, where the pad-to-slicer
 gain sits near its floor. No fix is built. Both cases are held by rows of
-the project's own and stand in the pending list.
+the project's own and stand in the pending list. Section 16 records the
+later attempts.
 
 2 Benches and tools
 ===================
@@ -1018,6 +1019,226 @@ is 0.07 mW. The termination, CTLE and gain stage draw 93% of the total. The
 clock buffer is the largest gap to the budget. It is an inverter chain into
 three slicers and the divider a phase, and the bench's 50 ohm sources, not
 VDD, charge its input gates.
+
+16 CTLE bias against the passives' spread
+=========================================
+
+The CTLE of 1.13 missed its two crossed-corner rows, the boost with slow
+transistors and fast passives (5.06 dB at ss_hot, 5.73 dB at ss_cold) and
+the input-pair VDS with fast transistors and slow passives (56.5 mV at
+ff_cold). After the two trials of 1.13, a bias sweep and two designs were
+run through the front-end, model and lane benches. Neither design is in
+``circuits/ctle.sp``, for the reasons of 16.4, and both rows stay in the
+pending list. Unless a figure names another source, it comes from
+``signoff sim signoff/cowlrx.toml BENCH --corner C`` (schematic) on a working
+tree at commit 9a6e3b6 with the CTLE of each section, and the front-end runs
+at a corner include both crossings. The netlists are on the branch of the
+attempts (commit 1e21e58 for 16.3), not in the product.
+
+16.1 Bias current does not hold the boost
+-----------------------------------------
+
+The front-end deck's operating point, AC and DC runs were copied outside
+signoff and rerun with the external reference swept from 70 to 170 uA. At
+the ss_hot crossing the boost stayed between 4.73 and 5.09 dB and was
+highest near 115 uA. More tail current lowers the tails' VDS and output
+resistance, which shunts RS at DC, so the DC gain rises as fast as the gain
+at 8 GHz. With ideal tail sources in the same copy the DC gain at ss_hot fell
+by 0.5 dB and the boost at the crossing rose by 0.35 dB. A beta multiplier that set the whole tail current (8 and 32 fins,
+2 kohm) gave 1.67 mA a side and 4.55 dB at that crossing. A bias that
+follows 1/R therefore does not reach 6 dB, and the zero has to move less
+instead. Every time constant of kit resistors and capacitors scales with
+rscale times cscale, which is 0.77 at the crossing against 1.27 at ss. The
+input pair's VDS at the ff_cold crossing needed a tail current about 15%
+lower (60 mV at 85 uA of reference), and at ss_hot the same cut costs
+0.25 dB of DC gain, where the pad-to-slicer gain is near its 1.0 floor.
+
+16.2 First design: inverted-device zero capacitors
+--------------------------------------------------
+
+The 240 fF kit capacitor was replaced by one nmos_slvt of 13000 fins on each
+source, gate at vdd, whose capacitance follows the transistors and not
+cscale. Its gate capacitance is about 0.026 fF a fin at ss and 0.038 fF at
+ff. The tails took 100 fins a side from a beta multiplier and 80 fins from
+the external reference. Table 13 gives the figures.
+
+.. list-table:: Table 13. First design against the CTLE of 1.13
+   :header-rows: 1
+
+   * - Figure
+     - CTLE of 1.13
+     - First design
+   * - Boost, ss_hot crossing and ss_cold crossing (dB)
+     - 5.06, 5.73
+     - 6.14, 7.10
+   * - Boost, ss_hot and ss_cold (dB)
+     - 6.74, 7.70
+     - 7.20, 8.18
+   * - Input-pair VDS, ff_cold crossing (mV)
+     - 56.5
+     - 62.2
+   * - Eye width, ss_hot and ss_cold (UI, model)
+     - 0.356, 0.405
+     - 0.298, 0.310
+   * - Eye width through 10 dB, ss_hot and ss_cold (UI, model)
+     - 0.253, 0.319
+     - 0.210, 0.236
+   * - Lane at ss_hot: symbol errors in 127, model agreement
+     - 0, 3.88%
+     - 0, 6.26%
+
+The figures of the CTLE of 1.13 are those of the sign-off run of ea4ad45,
+with the ss_hot crossing rerun here. Every row of the front end, model and
+lane benches held, but the eye width fell by 0.06 UI at ss_hot and 0.1 UI at
+ss_cold, and the stretch row of the 10 dB channel failed at both. The
+capacitor was sized for 6 dB at the crossing alone, which put 0.74 dB more
+peaking at 2 GHz into the ss_hot response, and the eye width fell as it did
+with the larger kit capacitors of 1.11. The design was not kept.
+
+16.3 Second design: larger pair and stronger tracking
+-----------------------------------------------------
+
+The peaking at 2 GHz is set by the zero, and the gain at 8 GHz with fast
+passives by how far the pole sits above it. The second design sizes the
+capacitors (11000 fins a side) for a zero close to that of the 240 fF
+capacitor at ss, 0.3 dB more gain at 2 GHz at ss_hot, and raises the pole
+with a 300-fin pair. The pair's smaller VGS costs VDS, so the loads drop to
+140 ohm, and the beta multiplier sets 90% of the tails (153 fins a side,
+20 fins from the external reference). The tails then carry 1.01 mA a side
+at ss_hot, 0.64 mA at ss_cold, 0.74 mA at the ff_cold crossing and 1.43 mA
+at the ss_hot crossing (operating point of the copied deck). The reference
+settles within 200 ns of the start-up run's supply ramp at the four corners
+and both crossings, and its start-up device carries at most 3.7 nA once it
+is up. Table 14 gives the front end. The startup_error_mv figure at ff_cold
+(0.018 mV) is reported by signoff as "not measured", because it is far
+below its 2 mV limit. The CTLE of 1.13 gave 0.016 mV there.
+
+.. list-table:: Table 14. Front end with the second design (frontend bench)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Boost (dB)
+     - 8.27
+     - 7.41
+     - 8.09
+     - 8.98
+   * - Boost, rscale 0.85 and cscale 0.90 (dB)
+     - 7.68
+     - 6.21
+     - 7.11
+     - 8.98
+   * - Input-pair VDS (mV)
+     - 82.9
+     - 85.3
+     - 106.8
+     - 85.0
+   * - Input-pair VDS, rscale 1.15 and cscale 1.10 (mV)
+     - 73.3
+     - 85.3
+     - 106.8
+     - 63.7
+   * - Tail VDS (mV)
+     - 207.2
+     - 151.8
+     - 168.2
+     - 262.0
+   * - Input-pair VDS, far end at 0.735 V (mV)
+     - 74.1
+     - 71.2
+     - 78.8
+     - 85.0
+   * - Return loss (dB)
+     - 13.83
+     - 12.24
+     - 12.23
+     - 14.48
+   * - Ratio level mismatch
+     - 0.932
+     - 0.898
+     - 0.907
+     - 0.955
+   * - Start-up error (mV)
+     - 0.14
+     - 0.49
+     - 0.58
+     - 0.018
+   * - Pad-to-slicer DC gain
+     - 1.121
+     - 1.058
+     - 1.168
+     - 1.143
+
+With the far end at 0.735 V the input pair keeps 63.7 mV at the ff_cold
+crossing. At 105 C with fast transistors, fast passives and 0.665 V the
+copied deck gives 74.9 mV of VDS, 64.6 mV with the far end high, and
+7.88 dB of boost. The MOS capacitors are 1.4 to 1.5 times larger at ff than
+at ss, so the boost at ff_cold rises from 6.42 to 8.98 dB, where no row holds
+it. Table 15 gives the model and lane benches.
+
+.. list-table:: Table 15. Model and lane with the second design
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+   * - Eye width (UI, model)
+     - 0.354
+     - 0.336
+   * - Eye width through 10 dB (UI, model)
+     - 0.267
+     - 0.258
+   * - Eye width at a gain of 0.95 (UI, model)
+     - 0.347
+     - 0.329
+   * - Budgeted eye at a gain of 0.95 (mV, model)
+     - 70.9
+     - 75.0
+   * - Training time (us)
+     - 3.75
+     - 3.75
+   * - Lane symbol errors in 127, model agreement
+     - 0, 5.48%
+     - 0, 3.40%
+   * - Lane smallest eye (mV)
+     - 139.2
+     - 163.4
+   * - Lane, model eye centres against the transistors (mV)
+     - 2.49
+     - 6.78
+
+The eye width at ss_hot is within 0.003 UI of the CTLE of 1.13, and
+ss_cold, now the narrower, lost 0.07 UI. The budgeted eye at a gain of 0.95
+fell from 79.7 to 70.9 mV at ss_hot, because the lower loads take 0.19 dB
+off the DC gain there. The lane's smallest eye went from 149.4 to 139.2 mV
+at ss_hot and from 193.0 to 163.4 mV at ss_cold. At ss_cold the model's eye
+centres now miss the transistors' by 6.78 mV, against 4.42 mV before and the
+5 mV of their stretch row. The model bench at ff_cold gave an eye width of
+0.434 UI (0.550 before). The lane was not run at tt or ff_cold, nor the
+model bench at tt.
+
+16.4 Why neither design was kept
+--------------------------------
+
+The second design meets both rows, but it was not taken into the product.
+Its beta multiplier sets 90% of the tail current, and the specification has
+the bench supply the CTLE's bias current, so the slice would no longer take
+its bias from ``ibias``. A bias that starts from the bench's current and
+follows 1/R does not reach 6 dB (16.1). Its zero capacitors are two
+transistors of 11000 fins. Its margins fall at the corners that the
+specification names. The eye width at ss_cold falls by 0.07 UI, the lane's
+smallest eye falls by 10 to 30 mV, and the budgeted eye at the gain floor
+falls by 9 to 15 mV. The stretch row of the model's eye centres is missed
+at ss_cold, and the boost at ff_cold rises to 8.98 dB. The lane at tt and
+ff_cold, the lane with mismatch and the doubled wire loads were not run on
+it. Both crossed rows therefore stay unmet, with the best figures of the
+product's CTLE (5.06 dB and 56.5 mV). The four recorded attempts on the
+boost row (300 and 360 fF in 1.13, and the designs of 16.2 and 16.3) and
+the three on the VDS row (140 ohm loads in 1.13, and 16.2 and 16.3) met
+them only at these costs.
 
 17 Planted faults
 =================
