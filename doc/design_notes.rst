@@ -1032,8 +1032,8 @@ run through the front-end, model and lane benches. Neither design is in
 pending list. Unless a figure names another source, it comes from
 ``signoff sim signoff/cowlrx.toml BENCH --corner C`` (schematic) on a working
 tree at commit 9a6e3b6 with the CTLE of each section, and the front-end runs
-at a corner include both crossings. The netlists are on the branch of the
-attempts (commit 1e21e58 for 16.3), not in the product.
+at a corner include both crossings. Each section gives its design's
+devices, and neither netlist is in the product.
 
 16.1 Bias current does not hold the boost
 -----------------------------------------
