@@ -321,3 +321,42 @@ that cover them. Its figures are from the schematic or the model, and
        (section 13 of the design notes).
      - The model bench at the slow corners, in sign-off as the project's
        rows ``eye_height_gain_floor`` and ``eye_width_gain_floor``.
+
+5 Review of the logic flow, faults and energy step
+==================================================
+
+The fourth step adds the logic's OpenROAD flow, four planted faults and the
+energy split by block. Reading that step against the sign-off tool's rules
+and CI's time raised the cases of Table 5.
+
+.. list-table:: Table 5. Cases of the review of the fourth step
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A circuit slip that closes the eye makes the training fail, which
+       fails the model bench's run by design, and a bench that stops is no
+       catch for a planted fault.
+     - The model-row fault is a slip that leaves the training working and
+       moves the eye width (section 17.1 of the design notes).
+     - The fault ``ctle_cs_half_circuit`` on the row ``eye_width``.
+   * - P2
+     - Planted faults rerun their rows after the whole sign-off, so the
+       model bench's six minutes a corner and the logic bench's five sit on
+       CI's critical path after the lanes.
+     - The block runs of each corner start as soon as the runs that they
+       read have returned, on three workers.
+     - ``tests/test_jobs.py``, and the model and logic benches' equal
+       figures serial and concurrent. CI's wall time is in the README.
+   * - P3
+     - With one supply pin the termination's current, which the field books
+       to the transmitter, can't be told from the slice's own, and a block
+       wired to the wrong pin would still balance the sum.
+     - One supply pin a block group, each metered in the lane, and a zero
+       or missing current fails the bench.
+     - The lane's ``energy_*`` figures at every corner, and the unit tests
+       of the split in ``tests/test_measure.py`` and ``tests/test_blocks.py``.
