@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tb"
 BUILD_DIR = ROOT / "build" / "logic"
-SOURCES = ["rx_deser.sv", "offset_cal.sv", "thr_adapt.sv", "prbs7_check.sv",
+SOURCES = ["reset_sync.sv", "rx_deser.sv", "offset_cal.sv", "thr_adapt.sv", "prbs7_check.sv",
            "train_seq.sv", "rx_regs.sv", "rx_logic.sv"]
 TOPS = ("rx_logic", "offset_cal")
 TEST_MODULE = "test_rx_logic"

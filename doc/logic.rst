@@ -22,6 +22,12 @@ an asynchronous active-low reset on every flop. Only the capture flops of
 ``rx_deser`` run on clk2g, and everything else runs on clk1g, whose rising
 edges coincide with every other clk2g rising edge.
 
+``rst_n`` asserts the reset of every flop at once, but its release reaches
+the registers through ``reset_sync``, two flops on clk1g. The same pin
+releases the divider, whose first clock edge can follow within about 40 ps,
+and a reset tree over some 900 registers takes several times that. Training
+therefore starts two clk1g cycles after release.
+
 .. list-table:: Table 1. Modules
    :header-rows: 1
    :widths: 20 80
@@ -30,6 +36,8 @@ edges coincide with every other clk2g rising edge.
      - Function
    * - ``rx_logic``
      - Top, wires the blocks below
+   * - ``reset_sync``
+     - Release of the reset retimed onto clk1g
    * - ``rx_deser``
      - Captures ``d`` on clk2g and pairs two captures on clk1g
    * - ``offset_cal``

@@ -22,6 +22,7 @@ module rx_logic (
     output logic [2:0]  fail_slicer
 );
 
+    logic        logic_rst_n;
     logic [47:0] dec;
     logic        restart;
     logic        clear;
@@ -50,14 +51,21 @@ module rx_logic (
     logic [3:0]  fail_code;
     logic [31:0] train_cycles;
 
+    reset_sync reset (
+        .clk        (clk1g),
+        .rst_n,
+        .sync_rst_n (logic_rst_n)
+    );
+
     rx_deser deser (
-        .clk2g, .clk1g, .rst_n, .d,
+        .clk2g, .clk1g, .d,
+        .rst_n (logic_rst_n),
         .dec, .word, .word_valid
     );
 
     offset_cal offset (
         .clk         (clk1g),
-        .rst_n,
+        .rst_n       (logic_rst_n),
         .start       (offset_start),
         .dec,
         .cal,
@@ -71,7 +79,7 @@ module rx_logic (
 
     thr_adapt adapt (
         .clk          (clk1g),
-        .rst_n,
+        .rst_n        (logic_rst_n),
         .clear,
         .start_centre (centre_start),
         .start_scan   (scan_start),
@@ -86,7 +94,7 @@ module rx_logic (
 
     prbs7_check check (
         .clk          (clk1g),
-        .rst_n,
+        .rst_n        (logic_rst_n),
         .clear,
         .acquire,
         .count_enable (done),
@@ -99,7 +107,7 @@ module rx_logic (
 
     train_seq sequencer (
         .clk          (clk1g),
-        .rst_n,
+        .rst_n        (logic_rst_n),
         .restart,
         .clear,
         .offset_start,
@@ -127,7 +135,7 @@ module rx_logic (
 
     rx_regs regs (
         .clk          (clk1g),
-        .rst_n,
+        .rst_n        (logic_rst_n),
         .reg_addr,
         .reg_write,
         .reg_wdata,
