@@ -13,7 +13,8 @@ export TMPDIR       ?= /tmp
 
 .PHONY: venv logic logic-lint lane model logic-bench mismatch clock-mismatch lane-mismatch \
         lane-mismatch-untrimmed frontend slicer-bench dac-bench \
-        demux-bench crossed check channel plots signoff wires2x wires clean
+        demux-bench crossed check channel plots signoff wires2x wires clean \
+        flow flow-bench logic-layout
 
 SIM      := signoff sim signoff/cowlrx.toml
 AT       := $(if $(VDD_FAR),--at vdd_far=$(VDD_FAR))
@@ -87,6 +88,27 @@ demux-bench: venv
 # crossed corners, outside CI
 crossed: venv
 	$(PYTHON) -m cowlrx.crossed --jobs $(JOBS)
+
+# ---------------------------------------------------------------------------
+# Logic flow
+# ---------------------------------------------------------------------------
+
+FLOW_CORES ?= 2
+FLOW_GDS   := build/flow/results/asap7/rx_logic/base/6_final.gds
+
+# stock ORFS run, kept under build/flow between runs
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
+
+# the bench starts from a clean build/flow
+flow-bench: venv
+	$(SIM) flow
+
+logic-layout: $(FLOW_GDS)
+	$$PYTHON_EXE flow/layout_png.py $(FLOW_GDS) doc/logic_layout.png
+
+$(FLOW_GDS):
+	NUM_CORES=$(FLOW_CORES) flow/run.sh
 
 # ---------------------------------------------------------------------------
 # Generated files and plots

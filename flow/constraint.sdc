@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# constraint.sdc    timing of rx_logic, in ps and fF
+# ---------------------------------------------------------------------------
+
+current_design rx_logic
+
+# ---------------------------------------------------------------------------
+# Clocks
+# ---------------------------------------------------------------------------
+# Both clocks come from the transistor divider, clk1g toggling on the rising
+# edge of clk2g. Its rise trails clk2g's by the divider's own delay, 20.0 ps
+# at ff_cold to 33.3 ps at ss_hot (demux_timing bench, clk1g_delay_ps, four
+# corners), held here as a source latency range.
+
+create_clock -name clk2g -period 500  [get_ports clk2g]
+create_clock -name clk1g -period 1000 [get_ports clk1g]
+set_clock_latency -source -early 20 [get_clocks clk1g]
+set_clock_latency -source -late  34 [get_clocks clk1g]
+
+# divider output stage into the logic's route
+set_input_transition 15 [get_ports {clk2g clk1g}]
+
+# ---------------------------------------------------------------------------
+# Derates
+# ---------------------------------------------------------------------------
+
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late  1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late  1.05 -net_delay
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+# The demuxes launch d on the falling edge of clk2g at the divider's output,
+# the same point as this port's clock edge. Their clock-to-q is 17.9 ps at
+# ff_cold to 31.1 ps at ss_hot (demux_timing bench, q_launch_max_ps and
+# q_hold_min_ps), widened to 15 and 35 ps.
+
+set_input_delay -clock clk2g -clock_fall -max 35 [get_ports {d[*]}]
+set_input_delay -clock clk2g -clock_fall -min 15 [get_ports {d[*]}]
+set_input_transition 15 [get_ports {d[*]}]
+
+# register port, from a host register on clk1g with 30% of the cycle for its route
+set_input_delay -clock clk1g -max 300 [get_ports {reg_addr[*] reg_write reg_wdata[*]}]
+set_input_delay -clock clk1g -min 20  [get_ports {reg_addr[*] reg_write reg_wdata[*]}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y \
+    [get_ports {reg_addr[*] reg_write reg_wdata[*] rst_n}]
+
+# Reset release
+# rst_n reaches only the two flops of reset_sync, whose first stage may
+# resolve late without harm, so its release is not timed. The retimed reset
+# to every other register is timed on clk1g as usual.
+set_false_path -from [get_ports rst_n]
+
+# ---------------------------------------------------------------------------
+# Outputs
+# ---------------------------------------------------------------------------
+
+# DAC codes settle for 36 cycles before a decision counts, so 200 ps covers the route into the slice
+set_output_delay -clock clk1g -max 200 [get_ports {cal trim[*] thr[*]}]
+set_output_delay -clock clk1g -min 0   [get_ports {cal trim[*] thr[*]}]
+
+# word, status and read data go to clk1g registers, with 30% of the cycle for their route and setup
+set_output_delay -clock clk1g -max 300 \
+    [get_ports {word[*] word_valid done fail fail_step[*] fail_slicer[*] reg_rdata[*]}]
+set_output_delay -clock clk1g -min 0 \
+    [get_ports {word[*] word_valid done fail fail_step[*] fail_slicer[*] reg_rdata[*]}]
+
+# DAC switch gates or a register input, with their route
+set_load 2 [all_outputs]
