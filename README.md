@@ -197,6 +197,13 @@ crossed-corner runs of `doc/crossed_corners.rst`, `make channel` regenerates
 the channel ladders and `make plots` draws the plots from the last sign-off
 run.
 
+`make flow` takes the training logic through the stock OpenROAD flow of
+`$FLOW_HOME` (ASAP7) by `flow/run.sh`, with every result under `build/flow`,
+and `make flow-bench` runs the same flow from a clean folder as the sign-off
+bench `flow`, which prints the slack at the slow and fast corners and the
+routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
+routed GDS with KLayout's Python module (`$PYTHON_EXE`).
+
 ## Sign-off
 
 The project needs the `signoff` tool on the machine. It runs every bench of
@@ -220,6 +227,7 @@ wires2x`. The run was not timed on 2 cores.
 | `circuits/` | one subcircuit a block, and `rx_slice.sp`, which only wires them |
 | `benches/` | sign-off and block decks, and the generated channel ladders |
 | `rtl/` | the training logic, one module a file |
+| `flow/` | the logic's ORFS configuration, constraints, run script and layout picture generator |
 | `tb/` | the cocotb bench of the logic and its Icarus reset test |
 | `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
