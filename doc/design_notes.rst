@@ -939,3 +939,72 @@ The untrimmed search of the slicer mismatch bench stopped at ff_cold with
 commit 3cdbda5). The same deck ran through with the maximum step at 1 ps
 instead of 2 ps, and with gear integration. The search now uses a 1 ps
 step.
+
+14 Logic flow
+=============
+
+``rx_logic`` goes through the stock ORFS flow for ASAP7 by ``flow/run.sh``
+with ``flow/config.mk`` and ``flow/constraint.sdc``. Synthesis maps at the
+slow corner, and every repair sees the slow (SS, 0.63 V, 100 C) and fast
+(FF, 0.77 V, 25 C) Liberty corners. The SDC is in ps and fF and carries a 5%
+derate, early and late, on cells and nets.
+
+The clock phase and the input delays come from the schematic run of the
+demux_timing bench (``signoff sim signoff/cowlrx.toml demux_timing`` at the
+four corners, commit 160ca0d). clk1g rises 20.0 ps (ff_cold) to 33.3 ps
+(ss_hot) after clk2g, so the SDC gives clk1g a source latency of 20 ps early
+and 34 ps late. The demuxes launch ``d`` 17.9 to 31.1 ps after the falling
+edge of clk2g, held as 15 and 35 ps.
+
+14.1 Ripple carry missed 1 GHz at the slow corner
+-------------------------------------------------
+
+The first run of ``flow/run.sh`` (before commit 9888662, with the
+platform's adder mapping, regular-VT cells only, 45% utilization and
+``rst_n`` on every register) mapped adders onto the platform's full and
+half adders. After clock tree
+synthesis the worst setup slack at the slow corner was -619 ps, on the
+16-bit saturating error counters of ``prbs7_check``. Their path ran through
+the PRBS prediction, a population count and a ripple carry of 12 half
+adders, 1.6 ns in all. The adders now go to ABC as plain logic
+(``ADDER_MAP_FILE`` empty), which brought the same path to -164 ps in an
+STA of the synthesised netlist without wires. Low-VT cells beside the
+regular ones (``ASAP7_USE_VT = RVT LVT``) let synthesis and the repairs use
+faster cells on that path, and the worst setup slack after clock tree
+synthesis became +10.6 ps.
+
+14.2 Reset release raced the divider's first clock edge
+-------------------------------------------------------
+
+``rst_n`` also releases the divider, whose first clk2g rising edge can follow
+a clk0b falling edge by 39.6 ps at ff_cold (demux_timing bench,
+``clk4g_delay_ps`` plus ``clk2g_delay_ps``). With ``rst_n`` on every register
+and a 39 ps release budget, the recovery slack after clock tree synthesis
+was -61 ps at the slow corner, because the reset buffer tree over about 900
+registers took 180 ps. The release now goes through ``reset_sync``, two
+flops on clk1g, and the retimed reset is timed as an ordinary clk1g path.
+Training starts two cycles later. The unit tests, the lint and the Icarus
+reset test pass with the change.
+
+14.3 Hold buffers between the two clock trees
+---------------------------------------------
+
+The flow builds one tree for clk2g and one for clk1g, and the clk1g tree,
+over about 850 registers, is some 60 ps slower than the clk2g tree over 50.
+The registers of ``rx_deser`` that pass clk2g captures to clk1g therefore
+need 539 hold buffers at the fast corner (``HOLD_SLACK_MARGIN`` of 10 ps).
+These figures are from the bench run of commit 9888662 (``signoff sim
+signoff/cowlrx.toml flow``, folder ``build/flow``).
+
+14.4 Detailed routing outlasts the CI budget
+--------------------------------------------
+
+With two cores on a machine shared with other runs, the bench of commit
+9888662 reached detailed routing after 13 minutes. Its first two passes took
+about 8 and 10 minutes and left 1629 and then 141 violations, and after the
+fourth pass 4 remained on M2 (three end-of-line keep-outs and one
+end-of-line spacing). The bench was stopped at its 40-minute limit during
+the first stubborn-tile pass. A run at 45% utilization and 0.60 placement
+density had left 1780 violations after the first pass, so the lower density
+did not shorten routing much. The flow therefore does not yet fit beside
+the lanes within the 30 minutes that CI aims at.
