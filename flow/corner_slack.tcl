@@ -9,7 +9,6 @@ set report_file $::env(REPORTS_DIR)/6_corner_slack.rpt
 set channel [open $report_file w]
 
 foreach corner_name $::env(CORNERS) {
-  set corner [sta::find_corner $corner_name]
   foreach {check path_type} {setup max hold min} {
     set paths [find_timing_paths -corner $corner_name -path_delay $path_type \
                    -group_path_count 1 -sort_by_slack]

@@ -38,11 +38,11 @@ def render(gds):
     for layer in view.each_layer():
         words = layer.name.split()
         layer.visible = len(words) == 5 and words[3] in SHOWN_LAYERS and words[4] == "drawing"
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    pixels = view.get_pixels_with_options(WIDTH, HEIGHT, 0, 0, 0, None)
+    pixels = view.get_pixels_with_options(WIDTH, HEIGHT)
     return pixels.to_png_data()
 
 
