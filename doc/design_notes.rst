@@ -949,6 +949,36 @@ slow corner, and every repair sees the slow (SS, 0.63 V, 100 C) and fast
 (FF, 0.77 V, 25 C) Liberty corners. The SDC is in ps and fF and carries a 5%
 derate, early and late, on cells and nets.
 
+Table 12 gives the routed figures. The layout is that of commit 9888662:
+the bench run of that commit was stopped at its 40-minute limit in detailed
+routing (section 14.4), ``flow/run.sh`` then resumed the same folder from
+global routing, and the final report ran again with the corner step of
+commit 4194180. Slack is from the flow's own timing after OpenRCX
+extraction, at each Liberty corner with the 5% derate.
+
+.. list-table:: Table 12. Routed logic, layout of commit 9888662
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ps)
+     - 40.9
+     - 221.7
+   * - Worst hold slack (ps)
+     - 42.7
+     - 17.5
+   * - Routing violations
+     - 0
+     -
+   * - Cells, without fill
+     - 8980
+     -
+   * - Cell area (um2)
+     - 1055
+     -
+
 The clock phase and the input delays come from the schematic run of the
 demux_timing bench (``signoff sim signoff/cowlrx.toml demux_timing`` at the
 four corners, commit 160ca0d). clk1g rises 20.0 ps (ff_cold) to 33.3 ps
@@ -993,18 +1023,23 @@ The flow builds one tree for clk2g and one for clk1g, and the clk1g tree,
 over about 850 registers, is some 60 ps slower than the clk2g tree over 50.
 The registers of ``rx_deser`` that pass clk2g captures to clk1g therefore
 need 539 hold buffers at the fast corner (``HOLD_SLACK_MARGIN`` of 10 ps).
-These figures are from the bench run of commit 9888662 (``signoff sim
-signoff/cowlrx.toml flow``, folder ``build/flow``).
+The hold buffer count here and the +10.6 ps of section 14.1 are from the
+bench run of commit 9888662 (``signoff sim signoff/cowlrx.toml flow``,
+folder ``build/flow``). The -619 ps of section 14.1 and the -61 ps of
+section 14.2 are from the first run.
 
 14.4 Detailed routing outlasts the CI budget
 --------------------------------------------
 
 With two cores on a machine shared with other runs, the bench of commit
-9888662 reached detailed routing after 13 minutes. Its first two passes took
-about 8 and 10 minutes and left 1629 and then 141 violations, and after the
-fourth pass 4 remained on M2 (three end-of-line keep-outs and one
-end-of-line spacing). The bench was stopped at its 40-minute limit during
-the first stubborn-tile pass. A run at 45% utilization and 0.60 placement
-density had left 1780 violations after the first pass, so the lower density
-did not shorten routing much. The flow therefore does not yet fit beside
-the lanes within the 30 minutes that CI aims at.
+9888662 reached detailed routing after 13 minutes and was stopped at its
+40-minute limit during the sixth routing pass, with 4 violations left on M2
+(three end-of-line keep-outs and one end-of-line spacing). The resumed run
+repeated the same passes: 1629 violations after the first, 141 after the
+second, 71 after the third, 4 after the fourth and fifth and none after the
+sixth. Detailed routing took 1418 s of the 2224 s that the stages add up to,
+about 37 minutes in all. A run at 45% utilization and 0.60 placement density
+had left 1780 violations after the first pass, so the lower density did not
+shorten routing much. The flow therefore does not yet fit beside the lanes
+within the 30 minutes that CI aims at, and its wall time with one core was
+not measured.
