@@ -202,7 +202,8 @@ run.
 and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
-routed GDS with KLayout's Python module (`$PYTHON_EXE`).
+routed GDS with KLayout's Python module (`$PYTHON_EXE`). The flow, its
+figures and its run time are in the design notes, section 14.
 
 ## Sign-off
 
