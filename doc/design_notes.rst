@@ -941,6 +941,110 @@ commit 3cdbda5). The same deck ran through with the maximum step at 1 ps
 instead of 2 ps, and with gear integration. The search now uses a 1 ps
 step.
 
+14 Logic flow
+=============
+
+``rx_logic`` goes through the stock ORFS flow for ASAP7 by ``flow/run.sh``
+with ``flow/config.mk`` and ``flow/constraint.sdc``. Synthesis maps at the
+slow corner, and every repair sees the slow (SS, 0.63 V, 100 C) and fast
+(FF, 0.77 V, 25 C) Liberty corners. The SDC is in ps and fF and carries a 5%
+derate, early and late, on cells and nets.
+
+Table 12 gives the routed figures. The layout is that of commit 9888662:
+the bench run of that commit was stopped at its 40-minute limit in detailed
+routing (section 14.4), ``flow/run.sh`` then resumed the same folder from
+global routing, and the final report ran again with the corner step of
+commit 4194180. Slack is from the flow's own timing after OpenRCX
+extraction, at each Liberty corner with the 5% derate.
+
+.. list-table:: Table 12. Routed logic, layout of commit 9888662
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack (ps)
+     - 40.9
+     - 221.7
+   * - Worst hold slack (ps)
+     - 42.7
+     - 17.5
+   * - Routing violations
+     - 0
+     -
+   * - Cells, without fill
+     - 8980
+     -
+   * - Cell area (um2)
+     - 1055
+     -
+
+The clock phase and the input delays come from the schematic run of the
+demux_timing bench (``signoff sim signoff/cowlrx.toml demux_timing`` at the
+four corners, commit 160ca0d). clk1g rises 20.0 ps (ff_cold) to 33.3 ps
+(ss_hot) after clk2g, so the SDC gives clk1g a source latency of 20 ps early
+and 34 ps late. The demuxes launch ``d`` 17.9 to 31.1 ps after the falling
+edge of clk2g, held as 15 and 35 ps.
+
+14.1 Ripple carry missed 1 GHz at the slow corner
+-------------------------------------------------
+
+The first run of ``flow/run.sh`` (before commit 9888662, with the
+platform's adder mapping, regular-VT cells only, 45% utilization and
+``rst_n`` on every register) mapped adders onto the platform's full and
+half adders. After clock tree
+synthesis the worst setup slack at the slow corner was -619 ps, on the
+16-bit saturating error counters of ``prbs7_check``. Their path ran through
+the PRBS prediction, a population count and a ripple carry of 12 half
+adders, 1.6 ns in all. The adders now go to ABC as plain logic
+(``ADDER_MAP_FILE`` empty), which brought the same path to -164 ps in an
+STA of the synthesised netlist without wires. Low-VT cells beside the
+regular ones (``ASAP7_USE_VT = RVT LVT``) let synthesis and the repairs use
+faster cells on that path, and the worst setup slack after clock tree
+synthesis became +10.6 ps.
+
+14.2 Reset release raced the divider's first clock edge
+-------------------------------------------------------
+
+``rst_n`` also releases the divider, whose first clk2g rising edge can follow
+a clk0b falling edge by 39.6 ps at ff_cold (demux_timing bench,
+``clk4g_delay_ps`` plus ``clk2g_delay_ps``). With ``rst_n`` on every register
+and a 39 ps release budget, the recovery slack after clock tree synthesis
+was -61 ps at the slow corner, because the reset buffer tree over about 900
+registers took 180 ps. The release now goes through ``reset_sync``, two
+flops on clk1g, and the retimed reset is timed as an ordinary clk1g path.
+Training starts two cycles later. The unit tests, the lint and the Icarus
+reset test pass with the change.
+
+14.3 Hold buffers between the two clock trees
+---------------------------------------------
+
+The flow builds one tree for clk2g and one for clk1g, and the clk1g tree,
+over about 850 registers, is some 60 ps slower than the clk2g tree over 50.
+The registers of ``rx_deser`` that pass clk2g captures to clk1g therefore
+need 539 hold buffers at the fast corner (``HOLD_SLACK_MARGIN`` of 10 ps).
+The hold buffer count here and the +10.6 ps of section 14.1 are from the
+bench run of commit 9888662 (``signoff sim signoff/cowlrx.toml flow``,
+folder ``build/flow``). The -619 ps of section 14.1 and the -61 ps of
+section 14.2 are from the first run.
+
+14.4 Detailed routing outlasts the CI budget
+--------------------------------------------
+
+With two cores on a machine shared with other runs, the bench of commit
+9888662 reached detailed routing after 13 minutes and was stopped at its
+40-minute limit during the sixth routing pass, with 4 violations left on M2
+(three end-of-line keep-outs and one end-of-line spacing). The resumed run
+repeated the same passes: 1629 violations after the first, 141 after the
+second, 71 after the third, 4 after the fourth and fifth and none after the
+sixth. Detailed routing took 1418 s of the 2224 s that the stages add up to,
+about 37 minutes in all. A run at 45% utilization and 0.60 placement density
+had left 1780 violations after the first pass, so the lower density did not
+shorten routing much. The flow therefore does not yet fit beside the lanes
+within the 30 minutes that CI aims at, and its wall time with one core was
+not measured.
+
 15 Energy by block
 ==================
 
@@ -960,13 +1064,13 @@ sinks part of its 12 mA through it. That part is 5.80 mA rather than half,
 because the trace's 3.5 ohm of DC resistance a side sits in series with the
 termination and not with the driver's own 50 ohm.
 
-Table 12 compares the groups with the energy budget of the plan. The figures
+Table 13 compares the groups with the energy budget of the plan. The figures
 come from one lane run at tt (``signoff sim signoff/cowlrx.toml lane
 --corner tt``, commit 843a0d8, schematic), which carried 127 symbols without
 error at 0.2126 pJ/bit, the same total as the last sign-off run. The groups
 add up to the total within 1e-13 of it (``energy_split_error_pct``).
 
-.. list-table:: Table 12. Power and energy per bit by block group at tt
+.. list-table:: Table 13. Power and energy per bit by block group at tt
    :header-rows: 1
 
    * - Block group
@@ -1060,9 +1164,9 @@ The 240 fF kit capacitor was replaced by one nmos_slvt of 13000 fins on each
 source, gate at vdd, whose capacitance follows the transistors and not
 cscale. Its gate capacitance is about 0.026 fF a fin at ss and 0.038 fF at
 ff. The tails took 100 fins a side from a beta multiplier and 80 fins from
-the external reference. Table 13 gives the figures.
+the external reference. Table 14 gives the figures.
 
-.. list-table:: Table 13. First design against the CTLE of 1.13
+.. list-table:: Table 14. First design against the CTLE of 1.13
    :header-rows: 1
 
    * - Figure
@@ -1109,11 +1213,11 @@ at ss_hot, 0.64 mA at ss_cold, 0.74 mA at the ff_cold crossing and 1.43 mA
 at the ss_hot crossing (operating point of the copied deck). The reference
 settles within 200 ns of the start-up run's supply ramp at the four corners
 and both crossings, and its start-up device carries at most 3.7 nA once it
-is up. Table 14 gives the front end. The startup_error_mv figure at ff_cold
+is up. Table 15 gives the front end. The startup_error_mv figure at ff_cold
 (0.018 mV) is reported by signoff as "not measured", because it is far
 below its 2 mV limit. The CTLE of 1.13 gave 0.016 mV there.
 
-.. list-table:: Table 14. Front end with the second design (frontend bench)
+.. list-table:: Table 15. Front end with the second design (frontend bench)
    :header-rows: 1
 
    * - Figure
@@ -1177,9 +1281,9 @@ crossing. At 105 C with fast transistors, fast passives and 0.665 V the
 copied deck gives 74.9 mV of VDS, 64.6 mV with the far end high, and
 7.88 dB of boost. The MOS capacitors are 1.4 to 1.5 times larger at ff than
 at ss, so the boost at ff_cold rises from 6.42 to 8.98 dB, where no row holds
-it. Table 15 gives the model and lane benches.
+it. Table 16 gives the model and lane benches.
 
-.. list-table:: Table 15. Model and lane with the second design
+.. list-table:: Table 16. Model and lane with the second design
    :header-rows: 1
 
    * - Figure

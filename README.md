@@ -205,6 +205,14 @@ count, and 1 runs them one after another). The model bench at tt
 359 s at commit 160ca0d with the runs one after another, and printed the
 same 102 figures.
 
+`make flow` takes the training logic through the stock OpenROAD flow of
+`$FLOW_HOME` (ASAP7) by `flow/run.sh`, with every result under `build/flow`,
+and `make flow-bench` runs the same flow from a clean folder as the sign-off
+bench `flow`, which prints the slack at the slow and fast corners and the
+routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
+routed GDS with KLayout's Python module (`$PYTHON_EXE`). The flow, its
+figures and its run time are in the design notes, section 14.
+
 ## Sign-off
 
 The project needs the `signoff` tool on the machine. It runs every bench of
@@ -228,6 +236,7 @@ wires2x`. The run was not timed on 2 cores.
 | `circuits/` | one subcircuit a block, and `rx_slice.sp`, which only wires them |
 | `benches/` | sign-off and block decks, and the generated channel ladders |
 | `rtl/` | the training logic, one module a file |
+| `flow/` | the logic's ORFS configuration, constraints, run script and layout picture generator |
 | `tb/` | the cocotb bench of the logic and its Icarus reset test |
 | `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
