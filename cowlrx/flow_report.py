@@ -125,7 +125,8 @@ def run_flow(root, cores):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic flow and its slack and routing figures")
-    parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--cores", type=int, default=os.cpu_count() or 1,
+                        help="OpenROAD threads, every core of the machine by default")
     parser.add_argument("--reuse", action="store_true",
                         help="read the last run under build/flow without running the flow")
     args = parser.parse_args(argv)
