@@ -19,9 +19,15 @@ far-end driver and the package trace are the project's own bench models.
              channel          rx_slice (transistors, circuits/)                               rtl/ (SystemVerilog)
  driver ==[RLGC trace + pads]==> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
  (bench)                          |          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
-                                  vdd        ibias (bench)             ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
+                                  vdd_term   ibias (bench)             ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
               clk0, clk180 (bench) -> clock_buffer -> divider -> clk4g0, clk4g180, clk2g, clk1g
 ```
+
+Each block group has its own supply pin on the slice (`vdd_term`, `vdd_ctle`,
+`vdd_gain`, `vdd_slicer`, `vdd_dac`, `vdd_clk`, `vdd_div`, `vdd_demux`),
+which the lane bench meters one by one. `doc/datasheet.rst` gives the pins,
+registers, operating conditions, every figure at every corner and the energy
+by block.
 
 ## Training
 
@@ -191,7 +197,10 @@ mismatch on every transistor, and `make lane-mismatch-untrimmed` the same
 lane with every trim at zero (design notes, section 11). `make signoff`
 runs the sign-off configuration whole, and `make wires2x` runs it again with
 the wire loads doubled and writes `doc/margins.rst` and its plot from the two
-runs (about 25 minutes each on 8 cores, outside CI). `make wires` counts the
+runs (about 25 minutes each on 8 cores, outside CI). `make release` runs it
+with the release bars, where nothing may stay open, and `make datasheet`
+writes the figure tables of `doc/datasheet.rst` from the last whole run and
+the doubled-wire run. `make wires` counts the
 wire capacitors on every net of the slice. `make crossed` repeats the
 crossed-corner runs of `doc/crossed_corners.rst`, `make channel` regenerates
 the channel ladders and `make plots` draws the plots from the last sign-off
@@ -236,12 +245,13 @@ wires2x`. The run was not timed on 2 cores.
 | `circuits/` | one subcircuit a block, and `rx_slice.sp`, which only wires them |
 | `benches/` | sign-off and block decks, and the generated channel ladders |
 | `rtl/` | the training logic, one module a file |
+| `flow/` | the logic's OpenROAD flow script, configuration and constraints |
 | `flow/` | the logic's ORFS configuration, constraints, run script and layout picture generator |
 | `tb/` | the cocotb bench of the logic and its Icarus reset test |
 | `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests and their own inputs in `tests/cases/` |
-| `doc/` | design review, design notes, logic, crossed corners, margins and plots |
+| `tests/` | unit tests, their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet and its generated tables, design review, design notes, logic, crossed corners, margins and plots |
 
 Four plots in `doc/` are made by `make plots` from the last sign-off run,
 here `make signoff` of commit 3cdbda5, and `margins_wires.png` by `make wires2x`.
