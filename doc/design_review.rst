@@ -360,3 +360,19 @@ and CI's time raised the cases of Table 5.
        or missing current fails the bench.
      - The lane's ``energy_*`` figures at every corner, and the unit tests
        of the split in ``tests/test_measure.py`` and ``tests/test_blocks.py``.
+   * - P4
+     - ``rst_n`` also releases the divider, whose first clk2g edge can come
+       39.6 ps after the release at ff_cold, while the reset tree over about
+       900 registers takes 180 ps, so the recovery check missed by 61 ps.
+     - The logic releases its reset through two flops on clk1g, and the
+       retimed reset is timed as an ordinary clk1g path (section 14.2 of the
+       design notes).
+     - The flow rows ``setup_slack_slow`` and ``setup_slack_fast``, which
+       include the recovery checks, and the Icarus reset test.
+   * - P5
+     - The logic's flow takes about 37 minutes on two cores, 24 of them in
+       detailed routing, and its planted fault reruns it after the whole
+       sign-off, so CI can't end within its 30-minute aim.
+     - The flow threads over every core. No fix brings it within the aim
+       (section 14.4 of the design notes).
+     - CI's wall time, recorded in the README and in the pending list.
