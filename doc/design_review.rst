@@ -373,6 +373,7 @@ and CI's time raised the cases of Table 5.
      - The logic's flow takes about 37 minutes on two cores, 24 of them in
        detailed routing, and its planted fault reruns it after the whole
        sign-off, so CI can't end within its 30-minute aim.
-     - The flow threads over every core. No fix brings it within the aim
+     - The flow threads over every core, and its planted fault runs with
+       ``signoff run --release`` only. Neither brings CI within the aim
        (section 14.4 of the design notes).
      - CI's wall time, recorded in the README and in the pending list.
