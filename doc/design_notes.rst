@@ -1358,7 +1358,15 @@ the model bench at ss_hot (``signoff sim`` on a patched copy of commit
 bench's run by design. A 240 pF capacitor, a unit slip, left the CTLE's
 full gain at every frequency above a few megahertz, and the transfer fit of
 the compressed front end was no longer monotonic, which also fails the run.
-The half-circuit slip was kept. With 480 fF the zero falls to about 1.1 GHz,
-training still ends in 3.75 us, and the eye width at ss_hot is 0.142 UI
-against 0.25. With 120 fF, the opposite slip, it was 0.237 UI, too close to
-the limit to rely on.
+The half-circuit slip came next. With 480 fF the zero falls to about
+1.1 GHz, and at ss_hot training still ends and the eye width is 0.142 UI
+against 0.25. The release run of commit 68e5ffe (``make release``) also ran
+it at ss_cold, where the eye width was 0.177 UI but the trainings with
++-75 mV of front-end offset failed at the threshold scans, so the bench
+stopped and the fault was not caught. The slip kept computes the zero with
+the whole degeneration resistor in the half circuit, which halves the
+capacitor to 120 fF and moves the zero to about 4.5 GHz. Its eye width is
+0.237 UI at ss_hot, where the row fails, and 0.348 UI at ss_cold, and every
+training ends at both corners (``signoff sim`` of the model bench on
+patched copies of commits 160ca0d and b511a2e). The miss at ss_hot is
+small, but the run is deterministic.
