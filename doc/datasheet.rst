@@ -1,0 +1,444 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    cowlrx receiver slice datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================
+cowlrx 32 Gb/s PAM4 receiver slice
+=====================================
+
+1 Description
+=============
+
+cowlrx is a 16 GBd PAM4 receiver slice for die-to-die links between chiplets
+on an organic package. It takes a DC-coupled differential signal at its pads
+and delivers a 32-bit word at 1 GHz, 32 Gb/s a lane. The analog slice is
+designed at transistor level on the ASAP7 predictive FinFET models at
+0.7 V, and the training logic is synthesisable SystemVerilog that trains
+every slicer's offset trim and threshold after reset, without a reference
+pattern from the host beyond PRBS7.
+
+The signal passes a 50 ohm centre-tapped termination, one source-degenerated
+CTLE stage with a low-frequency shelf, and a self-biased complementary gain
+stage behind coupling capacitors, which sets the slicers' common mode near
+mid-rail. Six StrongARM slicers sample at half rate, three on each phase of
+the 8 GHz clock, against the lower, middle and upper PAM4 thresholds. Each
+slicer has an 8-bit threshold DAC and a 6-bit offset trim. A 1:4
+demultiplexer per slicer brings the decisions to 2 GHz, and the logic
+regroups them on the 1 GHz clock, decodes each thermometer triple to a
+Gray-coded symbol and checks PRBS7.
+
+1.1 Block diagram
+-----------------
+
+::
+
+   pads                rx_slice (transistors)                                        rx_logic (SystemVerilog)
+   pad_p/n -> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
+                          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
+                          ibias                     ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- offset_cal, thr_adapt, prbs7_check, train_seq, rx_regs
+   clk0, clk180 -> clock_buffer -> divider -> clk4g0, clk4g180, clk2g, clk1g
+
+1.2 Operation
+-------------
+
+After ``rst_n`` is released the divider starts in a known phase and the
+logic trains. It trims each slicer's offset with the slicer inputs shorted
+(``cal`` asserted), centres the two middle slicers on the ones count of
+PRBS7, locks its checker on the middle decisions and scans every threshold
+across its eye against the checker. It then asserts ``done`` and delivers
+16 symbols a clk1g cycle on ``word`` while it counts errors per slicer. A
+step that fails stops training with ``fail`` asserted, the failing step, a
+failure code and the slicer, and training restarts from the CONTROL
+register. The training logic description (``doc/logic.rst``) gives the
+sequence, the failure codes and the parameters in full.
+
+2 Pins
+======
+
+Table 1 gives the pins of the analog slice, ``rx_slice``.
+
+.. list-table:: Table 1. Pins of rx_slice
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Pin
+     - Dir
+     - Function
+   * - ``pad_p``, ``pad_n``
+     - in
+     - Differential input, DC coupled, 50 ohm a side to the supply
+   * - ``clk0``, ``clk180``
+     - in
+     - 8 GHz clock phases, rail to rail, 10 ps edges from 20 to 80 %
+   * - ``ibias``
+     - in
+     - 100 uA bias current into the CTLE's reference diode
+   * - ``cal``
+     - in
+     - Shorts the slicer inputs for offset calibration
+   * - ``rst_n``
+     - in
+     - Divider reset, active low
+   * - ``trim[35:0]``
+     - in
+     - Trim codes, ``trim[6s+5:6s]`` for slicer s, two's complement
+   * - ``thr[47:0]``
+     - in
+     - Threshold codes, ``thr[8s+7:8s]`` for slicer s, two's complement
+   * - ``d[23:0]``
+     - out
+     - Decisions at 2 GHz, ``d[4s+k]`` slicer s's k-th decision of a cycle,
+       launched on the falling edge of ``clk2g``
+   * - ``clk2g``, ``clk1g``
+     - out
+     - Logic clocks from the divider
+   * - ``vdd_term``
+     - supply
+     - Termination centre tap. It carries the far-end driver's current.
+   * - ``vdd_ctle``, ``vdd_gain``
+     - supply
+     - CTLE with its bias reference, and gain stage
+   * - ``vdd_slicer``, ``vdd_dac``
+     - supply
+     - Slicers, and threshold and trim DACs
+   * - ``vdd_clk``, ``vdd_div``, ``vdd_demux``
+     - supply
+     - Clock buffer, divider, and demultiplexers
+   * - ``vss``
+     - supply
+     - Ground
+
+Table 2 gives the ports of the training logic, ``rx_logic``.
+
+.. list-table:: Table 2. Ports of rx_logic
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk2g``, ``clk1g``
+     - in
+     - 1
+     - Clocks from the divider, rising edges of clk1g on rising edges of clk2g
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, active low. Training starts on release.
+   * - ``d``
+     - in
+     - 24
+     - Slicer decisions
+   * - ``reg_addr``, ``reg_write``, ``reg_wdata``
+     - in
+     - 5, 1, 32
+     - Register write port, sampled on clk1g
+   * - ``reg_rdata``
+     - out
+     - 32
+     - Read data, one clk1g cycle after the address
+   * - ``cal``, ``trim``, ``thr``
+     - out
+     - 1, 36, 48
+     - Codes to the slice
+   * - ``word``, ``word_valid``
+     - out
+     - 32, 1
+     - 16 Gray-coded symbols, first in time in ``word[31:30]``
+   * - ``done``, ``fail``
+     - out
+     - 1, 1
+     - Training finished, or stopped on a failure
+   * - ``fail_step``, ``fail_slicer``
+     - out
+     - 3, 3
+     - Failing step and slicer, section 3
+
+3 Registers
+===========
+
+Table 3 gives the register map. Each address holds one 32-bit word, and
+unused bits and addresses read 0.
+
+.. list-table:: Table 3. Register map
+   :header-rows: 1
+   :widths: 14 18 10 58
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - CONTROL
+     - W
+     - Bit 0 restarts training, bit 1 clears the error counts
+   * - 0x01
+     - STATUS
+     - R
+     - busy (0), done (1), fail (2), locked (3), step (6:4), fail_step
+       (10:8), fail_code (15:12), fail_slicer (18:16)
+   * - 0x02
+     - TRAIN_CYCLES
+     - R
+     - clk1g cycles of the last training
+   * - 0x03 to 0x08
+     - ERRORS0 to ERRORS5
+     - R
+     - Decision errors of slicer s since training or the last clear,
+       saturating at 65535
+   * - 0x09 to 0x0E
+     - CODES0 to CODES5
+     - R
+     - Threshold code (7:0) and trim code (13:8) of slicer s
+
+4 Operating conditions
+======================
+
+Table 4 gives the conditions under which the figures of section 5 hold. The
+far-end driver and the channel are the project's own bench models and not
+part of the slice.
+
+.. list-table:: Table 4. Operating conditions
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 0.665 to 0.735 V, 0.70 V typical
+   * - Temperature
+     - -40 to 105 C
+   * - Transistors
+     - ASAP7 typical, slow and fast models
+   * - Resistors and capacitors
+     - +-15 % and +-10 %, slow with slow transistors and fast with fast
+   * - Corners judged
+     - tt (0.70 V, 25 C), ss_hot (0.665 V, 105 C), ss_cold (0.665 V,
+       -40 C), ff_cold (0.735 V, -40 C)
+   * - Far-end driver
+     - Current-mode PAM4, 600 mVppd, 10 ps edges from 20 to 80 %, 50 ohm a
+       side to its own supply of 0.665 to 0.735 V
+   * - Channel
+     - Coupled differential RLGC trace of 8 dB at 8 GHz, 150 fF of pad and
+       ESD capacitance a side at each end
+   * - Clocks
+     - clk0 and clk180, 8 GHz, through 50 ohm, placed by the bench at the
+       model's eye centre in 1 ps steps
+   * - Wire loads
+     - 0.15 fF on every net of the slice, and 0.30 fF in the doubled run
+
+5 Characteristics
+=================
+
+Every row of the specification and of the project's own is held at each
+corner that the row names by ``signoff run signoff/cowlrx.toml``. The lane
+rows come from one PRBS7 run of the whole transistor slice a corner, 127
+compared symbols (254 bits) on the codes that the logic trained on that
+corner's model. The model rows come from the peak-distortion model built
+from block runs of the same corner. The figures at 2x come from the whole
+configuration run with every wire load doubled.
+
+.. include:: tables/runs.rst
+
+.. include:: tables/rows.rst
+
+Stretch rows are printed and gate nothing. Two rows of the project's own
+are missed at crossed corners of transistors and passives, and stand in the
+pending list with their best figures. The CTLE's boost falls to 5.06 dB at
+ss_hot with fast passives against 6 dB, and its input pair keeps 56.5 mV of
+VDS at ff_cold with slow passives against 60 mV. The crossed-corner report
+(``doc/crossed_corners.rst``) gives every crossing that was run.
+
+6 Training
+==========
+
+Training starts when ``rst_n`` is released, or on a write of 1 to bit 0 of
+CONTROL, and takes the steps of Table 6 in order. A step that overruns its
+time-out fails with code 4. The lengths are the logic bench's nominal case
+in clk1g cycles of 1 ns. On each corner's own model the model bench's three
+trainings (nominal and a front-end offset of +-75 mV) end in 3.65 to 3.75 us,
+against the 20 us limit, and the training_time row of Table 5 holds the
+longest.
+
+.. list-table:: Table 6. Training steps
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Step
+     - Action
+     - Nominal, cycles
+     - Time-out, cycles
+   * - Offset
+     - ``cal`` asserted, thresholds at 0, each trim found by successive
+       approximation with a majority vote a step
+     - 355
+     - 1000
+   * - Centring
+     - Middle slicers set midway in the range of codes that gives 64 ones in
+       127 symbols
+     - 886
+     - 1000
+   * - Lock
+     - PRBS7 checker seeded from the middle decisions and confirmed on two
+       windows of 16 cycles
+     - 33
+     - 1000
+   * - Threshold scans
+     - Every threshold set at the centre of its widest error-free run of
+       codes, coarse then fine
+     - 2477
+     - 6000
+   * - Total
+     -
+     - 3752
+     - 9000
+
+7 Payload
+=========
+
+The gain stage is AC coupled behind the CTLE, so a long run of one sign
+moves its baseline. The payload must be scrambled, and its running
+disparity must stay within 57 symbols. The running disparity is the range,
+largest less smallest, of the running sum of the symbol amplitudes over any
+stretch of the payload, with the outer levels counted as +-1 and the inner
+levels as +-1/3. Within that limit the baseline moves by at most 5 mV, which
+the eye of section 5 holds with margin. The limit is the smallest over the
+corners of Table 7, which gives, for each corner, the model bench's limit,
+the wander of PRBS7 itself, the high-pass corner and the budgeted eye with
+a fixed threshold at the limit, from the run named in section 5.
+
+.. include:: tables/payload.rst
+
+A scrambled payload of random symbols is not held to the limit at every
+instant. Its baseline wanders by about 2.4 mV rms at ss_hot and 2.8 mV rms
+at ff_cold, a first-order estimate from each corner's high-pass corner and
+outer level (the symbols' mean square amplitude of 5/9, times half the
+ratio of the symbol time to the coupling's time constant). The wander
+therefore passes 5 mV now and then. Even at seven times its rms, about
+20 mV, a fixed threshold keeps more than 50 mV of the budgeted eye at
+ss_hot, but a link that must hold the 5 mV allowance at every instant
+needs a DC-balanced line code.
+
+8 Energy
+========
+
+Every supply pin of the slice is metered in the lane run, over the PRBS7
+symbols that it compares, and its energy is divided by the bits carried.
+Table 8 gives each block's share at tt, from the run named in section 5.
+The termination's share is the far-end driver's current, drawn from
+``vdd_term`` through the 50 ohm resistors, which the field often books to
+the transmitter, so the total is given with and without it. The CTLE's
+share includes its 100 uA bias reference. The energy row of Table 5 holds
+the total, clock buffer included, against 0.6 pJ/bit.
+
+.. include:: tables/energy.rst
+
+The termination takes 5.8 mA of the driver's 12 mA, not half, because the
+channel's DC resistance of about 3.5 ohm a side sits in series with the
+termination and not with the driver's own 50 ohm. The clock buffer's share
+is small because its first stage is charged by the clock sources and the
+slicers' clock gates are a few femtofarads each.
+
+9 Logic implementation
+======================
+
+The training logic is placed and routed by the stock OpenROAD flow of the
+ASAP7 platform (``flow/run.sh``). Synthesis maps at the slow corner, and the
+repairs see the slow and fast Liberty corners. The constraints are in ps and
+fF with a derate of 5 %, early and late, on cells and nets. clk2g and clk1g
+arrive from the transistor divider with clk1g 20 to 34 ps behind clk2g, and
+``d`` is launched 15 to 35 ps after the falling edge of clk2g. The reset is
+released through two flops on clk1g. Table 9 gives the routed logic from the
+flow's own timing after extraction, from ``signoff sim signoff/cowlrx.toml flow`` at commit b511a2e on eight threads.
+
+.. list-table:: Table 9. Routed logic
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Worst setup slack, ps
+     - 40.9
+     - 221.7
+   * - Worst hold slack, ps
+     - 42.7
+     - 17.5
+   * - Routing violations
+     - 0
+     -
+   * - Cells without fill, registers
+     - 8980, 873
+     -
+   * - Cell area, um2
+     - 1055
+     -
+
+.. image:: logic_layout.png
+   :width: 60 %
+
+The bench took 23 minutes on eight threads of this machine, and the stages
+of an earlier run added up to 37 minutes on two, most of it in detailed
+routing. This is why CI's wall time exceeds its 30-minute aim, and why the
+flow's planted fault, which reruns the whole flow, is left to the release
+bars (section 10).
+
+10 Verification and limits of the claims
+========================================
+
+CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
+the sign-off configuration. Each planted fault of Table 11 is a patch
+applied to a copy of the project, and its row must fail in that copy while
+it passes in the project. CI runs the first three, and the flow's fault
+runs with ``signoff run --release`` only. The figures in Table 11 are from
+``signoff sim`` of each row's bench on a patched copy, at the corner given,
+except where the table says otherwise.
+
+.. list-table:: Table 11. Planted faults
+   :header-rows: 1
+   :widths: 22 42 18 18
+
+   * - Fault
+     - Slip
+     - Row
+     - Figure with the fault
+   * - ctle_cs_whole_resistor
+     - CTLE zero computed with the whole degeneration resistor in the half
+       circuit, 120 fF in place of 240 fF
+     - eye_width
+     - 0.237 UI at ss_hot (model)
+   * - term_per_side_100
+     - Termination of 100 ohm a side, the differential value
+     - return_loss
+     - 6.35 dB at ss_hot (schematic)
+   * - gray_msb_swapped
+     - Gray MSB taken from the lower slicer of each triple, LSB from the
+       middle and upper
+     - logic_failures
+     - 3 failed cases at tt (logic)
+   * - flow_input_delay_extra_zero
+     - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
+     - setup_slack_slow
+     - -96.9 ps at slow from a timing check of the routed layout, not from a bench run (release bars only)
+
+The following is not claimed.
+
+* No compliance with any interface standard. The channel and the far-end
+  driver are the project's own models.
+* No error rate. Each corner's lane run compares 127 PAM4 symbols (254
+  bits), and ngspice's devices are silent in a transient run, so the run
+  shows that the trained lane carries data and gives its eye, not a rate.
+* The error rates of Table 10 are estimates of the model, from the
+  peak-distortion eye less a voltage budget of the residual offset, half a
+  threshold step and seven times the noise, and a timing budget of the
+  jitter given there. The noise figures are `.noise` estimates: the slicer's
+  is taken in its integration phase and leaves out the reference DAC's
+  noise.
+* No layout of the analog slice. The layout step on this kit is the wire
+  load on every net, run at 1x and 2x. The logic is placed and routed
+  (section 9), and its figures are the flow's own.
+* One mismatch seed of the whole lane, outside CI (``make lane-mismatch``).
+  The slicer offset and clock skew rows use 16 seeds a corner.
+
+.. include:: tables/estimates.rst
