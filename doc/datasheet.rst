@@ -350,7 +350,9 @@ fF with a derate of 5 %, early and late, on cells and nets. clk2g and clk1g
 arrive from the transistor divider with clk1g 20 to 34 ps behind clk2g, and
 ``d`` is launched 15 to 35 ps after the falling edge of clk2g. The reset is
 released through two flops on clk1g. Table 9 gives the routed logic from the
-flow's own timing after extraction, from ``signoff sim signoff/cowlrx.toml flow`` at commit b511a2e on eight threads.
+flow's own timing after extraction, from the run named in section 5. The
+same figures came from ``signoff sim signoff/cowlrx.toml flow`` at commit
+b511a2e.
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -390,10 +392,11 @@ bars (section 10).
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. CI runs the first three, and the flow's fault
-runs with ``signoff run --release`` only. The figures in Table 11 are from
-``signoff sim`` of each row's bench on a patched copy, at the corner given,
-except where the table says otherwise.
+it passes in the project. CI runs the first three, and the CI run of commit
+d4e260a caught all three with the worst figures that Table 11 gives. The
+flow's fault runs with ``signoff run --release`` only, and its figure comes
+from a timing check instead. That CI run took 2430 s on 8 cores, against an
+aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -407,16 +410,16 @@ except where the table says otherwise.
      - CTLE zero computed with the whole degeneration resistor in the half
        circuit, 120 fF in place of 240 fF
      - eye_width
-     - 0.237 UI at ss_hot (model)
+     - 0.237 UI at ss_hot, 0.348 UI at ss_cold (model)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
-     - 6.35 dB at ss_hot (schematic)
+     - 6.31 to 9.26 dB over the four corners (schematic)
    * - gray_msb_swapped
      - Gray MSB taken from the lower slicer of each triple, LSB from the
        middle and upper
      - logic_failures
-     - 3 failed cases at tt (logic)
+     - 3 failed cases (logic)
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow

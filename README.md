@@ -43,11 +43,9 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit ea4ad45 on
-8 cores. The sign-off run `make signoff` of commit 3cdbda5, with the slicer
-and slicer mismatch benches rerun at commit 5caa697 after the fixes of design
-notes 9.2 and 9.3, gave the same figures (`doc/margins.rst` names those
-runs). Each row says whether its figure comes from the model, the schematic
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit d4e260a on
+8 cores. `doc/datasheet.rst` gives every row at every corner with its
+margin, at 1x and 2x wire loads. Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -57,7 +55,7 @@ which proves no error rate. Rows that are not yet met are listed in
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
 | Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 168.8 | 149.4 | 193.0 | 171.1 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 0.92 | 3.88 | 1.10 | 1.73 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 0.91 | 3.88 | 1.10 | 1.74 | met |
 | Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.213 | 0.186 | 0.177 | 0.248 | met |
 | Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.17 | 3.07 | 4.12 | 3.42 | met |
 | Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.8 | 60.3 | 60.3 | 59.8 | 22.8 mV sigma at tt |
@@ -68,7 +66,7 @@ which proves no error rate. Rows that are not yet met are listed in
 | Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.384 | 0.253 | 0.319 | 0.350 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 7 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic slack and routing violations (flow) | >= 0 ns, 0 | | | | | not measured, flow not built |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 40.9 and 221.7, hold 42.7 and 17.5, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
@@ -100,8 +98,8 @@ from the same run.
 | Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
 | Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 79.7 | 89.5 | |
 | Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.349 | 0.393 | |
-| Model level means against the lane, mV, stretch | <= 5 | 1.35 | 0.38 | 0.82 | 2.34 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.01 |
+| Model level means against the lane, mV, stretch | <= 5 | 1.35 | 0.38 | 0.82 | 2.53 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.21 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 1 | 1 |
 
 The two crossed-corner rows are missed and listed in `signoff/pending`.
@@ -230,13 +228,32 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-ea4ad45) took 27.7 minutes (1661 s) on this machine's 8 cores and ended
-SIGNOFF OPEN. After ea4ad45, two commits replace code with equivalent code
-(one netlist copier, one reference-step helper). They were checked by the
-unit tests and the slicer and clock mismatch benches at tt, not by a CI run. The four lane
-runs are the longest jobs, and signoff starts the runs in the order of the
-rows, so the lane with mismatch is left to `make lane-mismatch` and `make
-wires2x`. The run was not timed on 2 cores.
+d4e260a) took 40.5 minutes (2430 s) on this machine's 8 cores and ended
+SIGNOFF OPEN, so CI misses its 30-minute aim. The logic's flow is the cause.
+It took 23 minutes on eight threads alone (`signoff sim` of the flow bench,
+commit b511a2e), most of it in detailed routing, and signoff starts it about
+14 minutes in, behind the runs of the rows ahead of it. Its own planted fault
+would rerun the whole flow after the sign-off, so it runs with
+`signoff run --release` only, and `signoff/pending` says so (`fault-layout`,
+`ci-time`). The other three planted faults (`tests/faults/`) ran in that CI
+run and were caught: the CTLE's zero computed with the whole degeneration
+resistor (eye width 0.237 UI at ss_hot), the termination at 100 ohm a side
+(return loss 6.31 dB at ss_cold) and the Gray MSB taken from the lower
+slicer (3 failed logic cases). The lane with mismatch is left to
+`make lane-mismatch` and `make wires2x`. The run was not timed on 2 cores.
+
+`make release` (`signoff run --release`) was run once, on commit 68e5ffe
+before the flow was merged, and ended SIGNOFF FAIL. At the release bars a
+pending row counts as a failure, and no row has `out_of_reach`. It failed on
+the five flow rows, whose bench did not exist yet, on the two crossed-corner
+CTLE rows, and on an earlier CTLE fault that stopped the model bench at
+ss_cold instead of failing its row (design notes, section 17.1). That fault
+was replaced before the CI run above.
+
+The energy per bit at tt is 0.213 pJ/bit, of which 0.127 pJ/bit is the
+far-end driver's current through the termination, which the field often
+books to the transmitter, so the slice's own share is 0.086 pJ/bit. The
+datasheet's Table 8 gives every block (CI run of d4e260a, lane at tt).
 
 ## Layout of the repository
 
@@ -254,7 +271,8 @@ wires2x`. The run was not timed on 2 cores.
 | `doc/` | datasheet and its generated tables, design review, design notes, logic, crossed corners, margins and plots |
 
 Four plots in `doc/` are made by `make plots` from the last sign-off run,
-here `make signoff` of commit 3cdbda5, and `margins_wires.png` by `make wires2x`.
+here `make signoff` of commit 3cdbda5, `margins_wires.png` by `make wires2x`, and
+`logic_layout.png`, the routed logic, by `make logic-layout` from the flow's GDS.
 `channel_loss.png` shows the trace loss, `eye_tt.png` the slicer-input eye of
 the tt lane on its trained codes, `training_trace.png` the codes against time
 in the logic bench's nominal training, and `margin_scan.png` the model's
