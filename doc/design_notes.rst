@@ -1370,3 +1370,18 @@ capacitor to 120 fF and moves the zero to about 4.5 GHz. Its eye width is
 training ends at both corners (``signoff sim`` of the model bench on
 patched copies of commits 160ca0d and b511a2e). The miss at ss_hot is
 small, but the run is deterministic.
+
+18 Slicer offset before trim
+============================
+
+The stretch row ``offset_untrimmed`` reports the worst offset of 16 seeds
+before trim, 59.8 to 60.3 mV over the corners, with a sigma of 22.7 to
+23.1 mV against the slicer's target of 20 mV (make signoff of commit
+3cdbda5). Mismatch is drawn as 10 mV of threshold sigma on every
+transistor, whatever its size, so a wider pair buys nothing. The slicer
+subtracts the threshold ahead of the latch with a reference pair matched to
+the input pair, and each of the four devices refers its own threshold error
+to the input with unit weight. They alone give 2 x 10 = 20 mV of sigma, and
+the latch and precharge devices add the rest. No sizing reaches the target
+with a reference pair, and the trim covers the spread (``offset_trimmed``,
+at most 4.12 mV after trim). No attempt at another topology was made.
