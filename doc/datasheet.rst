@@ -384,10 +384,37 @@ The bench took 23 minutes on eight threads of this machine, and the stages
 of an earlier run added up to 37 minutes on two, most of it in detailed
 routing. This is why CI's wall time exceeds its 30-minute aim, and why the
 flow's planted fault, which reruns the whole flow, is left to the release
-bars (section 10).
+bars (section 11).
 
-10 Verification and limits of the claims
-========================================
+10 Limits of the claims
+=======================
+
+The slice is offered with the following limits.
+
+* No compliance with any interface standard. The channel and the far-end
+  driver are the project's own models.
+* No error rate. Each corner's lane run compares 127 PAM4 symbols (254
+  bits), and ngspice's devices are silent in a transient run, so the run
+  shows that the trained lane carries data and gives its eye, not a rate.
+* The error rates of Table 10 are estimates of the model, from the
+  peak-distortion eye less a voltage budget of the residual offset, half a
+  threshold step and seven times the noise, and a timing budget of the
+  jitter given there. The noise figures are ``.noise`` estimates: the slicer's
+  is taken in its integration phase and leaves out the reference DAC's
+  noise.
+* No layout of the analog slice. The layout step on this kit is the wire
+  load on every net, run at 1x and 2x. The logic is placed and routed
+  (section 9), and its figures are the flow's own.
+* One mismatch seed of the whole lane, outside CI (``make lane-mismatch``).
+  The slicer offset and clock skew rows use 16 seeds a corner.
+
+Table 10 gives the model's noise and jitter estimates and the error-rate
+estimate of the worst eye at each corner, from the run named in section 5.
+
+.. include:: tables/estimates.rst
+
+11 Verification
+===============
 
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
@@ -424,24 +451,3 @@ aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
      - -96.9 ps at slow from a timing check of the routed layout, not from a bench run (release bars only)
-
-The following is not claimed.
-
-* No compliance with any interface standard. The channel and the far-end
-  driver are the project's own models.
-* No error rate. Each corner's lane run compares 127 PAM4 symbols (254
-  bits), and ngspice's devices are silent in a transient run, so the run
-  shows that the trained lane carries data and gives its eye, not a rate.
-* The error rates of Table 10 are estimates of the model, from the
-  peak-distortion eye less a voltage budget of the residual offset, half a
-  threshold step and seven times the noise, and a timing budget of the
-  jitter given there. The noise figures are `.noise` estimates: the slicer's
-  is taken in its integration phase and leaves out the reference DAC's
-  noise.
-* No layout of the analog slice. The layout step on this kit is the wire
-  load on every net, run at 1x and 2x. The logic is placed and routed
-  (section 9), and its figures are the flow's own.
-* One mismatch seed of the whole lane, outside CI (``make lane-mismatch``).
-  The slicer offset and clock skew rows use 16 seeds a corner.
-
-.. include:: tables/estimates.rst
