@@ -422,7 +422,7 @@ applied to a copy of the project, and its row must fail in that copy while
 it passes in the project. CI runs the first three, and the CI run of commit
 d4e260a caught all three with the worst figures that Table 11 gives. The
 flow's fault runs with ``signoff run --release`` only, and its figure comes
-from a timing check instead. That CI run took 2430 s on 8 cores, against an
+from ``signoff sim`` of the flow bench on a patched copy of commit 8670b9c. That CI run took 2430 s on 8 cores, against an
 aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
 
 .. list-table:: Table 11. Planted faults
@@ -450,4 +450,4 @@ aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -96.9 ps at slow from a timing check of the routed layout, not from a bench run (release bars only)
+     - -85.6 ps at slow, -88.7 ps at fast (flow bench on a patched copy, release bars only)

@@ -235,7 +235,8 @@ commit b511a2e), most of it in detailed routing, and signoff starts it about
 14 minutes in, behind the runs of the rows ahead of it. Its own planted fault
 would rerun the whole flow after the sign-off, so it runs with
 `signoff run --release` only, and `signoff/pending` says so (`fault-layout`,
-`ci-time`). The other three planted faults (`tests/faults/`) ran in that CI
+`ci-time`). The flow bench on a patched copy (`signoff sim`, commit 8670b9c)
+gave -85.6 ps of setup slack at the slow corner, so its row fails there. The other three planted faults (`tests/faults/`) ran in that CI
 run and were caught: the CTLE's zero computed with the whole degeneration
 resistor (eye width 0.237 UI at ss_hot), the termination at 100 ohm a side
 (return loss 6.31 dB at ss_cold) and the Gray MSB taken from the lower
