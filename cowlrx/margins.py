@@ -212,15 +212,20 @@ def document(lines, stamps, labels=("1x", "2x")):
     return "\n".join(text)
 
 
-def mismatch_figures(folder):
-    """Figures of the lane with mismatch in a run folder."""
-    path = Path(folder) / "spec" / "lane_mismatch" / "tt" / "figures.json"
+def bench_figures(folder, bench, corner="tt"):
+    """Figures of one bench at one corner in a run folder."""
+    path = Path(folder) / "spec" / bench / corner / "figures.json"
     if not path.exists():
-        raise MarginError(f"{path} is missing: the lane with mismatch has not run")
+        raise MarginError(f"{path} is missing: the run has no {bench} bench at {corner}")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise MarginError(f"{path}: {error}") from None
+
+
+def mismatch_figures(folder):
+    """Figures of the lane with mismatch in a run folder."""
+    return bench_figures(folder, "lane_mismatch")
 
 
 def mismatch_run(label):

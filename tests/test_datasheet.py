@@ -111,3 +111,13 @@ def test_corner_table_gives_each_corner_and_fails_on_a_missing_figure():
 def test_a_missing_model_run_fails(tmp_path):
     with pytest.raises(MarginError):
         datasheet.model_figures(tmp_path)
+
+
+def test_a_garbled_model_run_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "figures.json").write_text('{"rd_limit_symbols": 66.3}')
+    (tmp_path / "spec" / "model" / "ss_cold" / "figures.json").write_text("{not json")
+    with pytest.raises(MarginError, match="ss_cold"):
+        datasheet.model_figures(tmp_path)
