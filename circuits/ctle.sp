@@ -9,7 +9,7 @@ Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=240   $ VGS splits the hea
 Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=240   $ matched to Nin_p
 
 * Loads
-Rl_p    vdd   outp   {150*rscale}                           $ 0.16 V drop at ss keeps the output common mode above 0.47 V
+Rl_p    vdd   outp   {150*rscale}                           $ 0.97 mA drops 0.17 V at ss_hot, output common mode 0.50 V
 Rl_n    vdd   outn   {150*rscale}
 
 * Degeneration
