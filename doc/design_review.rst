@@ -377,3 +377,109 @@ and CI's time raised the cases of Table 5.
        ``signoff run --release`` only. Neither brings CI within the aim
        (section 14.4 of the design notes).
      - CI's wall time, recorded in the README and in the pending list.
+
+6 Review of the built slice
+===========================
+
+With every row of the specification met at every corner, the whole build
+was read again (circuits, benches, model, logic, flow, configuration,
+pending list and documents) against the CI run of commit 33e3e15, and some
+cases were run. Table 6 gives the twelve cases with their fixes and the
+runs that cover them. D1 to D4 and D12 are open and are taken by the later
+steps of the release, and the table says so.
+
+.. list-table:: Table 6. Cases of the review of the built slice
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - One PRBS7 pattern feeds both the pulse fit and the lane's comparison
+       on the same symbols, and the compression inverted in the fit is
+       reapplied in the prediction, so ``model_agreement`` shows the fit's
+       residual rather than the model's power to predict.
+     - Open. The pulse is to be fitted on a block run of another pattern
+       (PRBS9 or longer), and each eye's worst-case sequence run through
+       the front end on transistors.
+     - Open until then. ``model_agreement`` on the held-out pattern and a
+       row of the project's own on the worst-case sequences will cover it.
+   * - D2
+     - The bench gives ``ibias`` a fixed 100 uA, so the CTLE's load drop,
+       gm and zero follow ``rscale`` and ``cscale``, and the two crossed
+       rows miss (5.06 dB of boost with fast passives at ss_hot, 56.5 mV
+       of input-pair VDS with slow passives at ff_cold).
+     - Open. A bias generator of kit devices outside the slice with a
+       stated corner law, and a zero that tracks it.
+     - Open until then. The rows ``ctle_boost_fast_passives``,
+       ``ctle_vds_in_slow_passives`` and ``ctle_vds_far_high_slow_passives``
+       run in CI and stay on the pending list.
+   * - D3
+     - ``threshold_range_*`` and ``trim_range_*`` hold the DAC output, but
+       the slicer's threshold gain spreads from 0.72 to 1.36 over 16 seeds
+       at ss_cold, and the lane with mismatch at ss_cold failed training
+       at the threshold scans (code 2 on slicer 2).
+     - Open. Ranges referred to the slicer input over the mismatch seeds,
+       and ladders or reference pair resized to meet 470 mV and 50 mV
+       there.
+     - Open until then.
+   * - D4
+     - The voltage budget leaves out baseline wander and supply ripple, and
+       the timing budget's 0.2 ps rms of jitter comes from no stated
+       requirement, so the printed error-rate estimates mean little.
+     - Open. Clock-pin jitter and duty-cycle error as interface
+       requirements, wander and ripple in the voltage budget, every term
+       named and a bathtub plot.
+     - Open until then.
+   * - D5
+     - CI took 187 CPU minutes, about 95 to 110 minutes on two cores
+       against the hard limit of 120, and the logic's flow alone took 42.
+     - FIX_D5
+     - COVER_D5
+   * - D6
+     - ``rx_deser`` handed its clk2g captures to the clk1g registers on the
+       edge that launches the next ones, held only by 539 hold buffers and
+       a schematic skew figure.
+     - FIX_D6
+     - COVER_D6
+   * - D7
+     - ``tb/reset_tb.sv`` read the outputs 200 ps after release, while
+       ``reset_sync`` still held every register.
+     - FIX_D7
+     - COVER_D7
+   * - D8
+     - Offset, centring and scans have fixed lengths well inside their
+       time-outs, so only the lock time-out could fire, and the bench never
+       checked the failure code.
+     - FIX_D8
+     - COVER_D8
+   * - D9
+     - ``ctle_vds_far_high`` is 56.5 mV against 60 mV at the crossing of
+       fast transistors with slow passives, and no row held it.
+     - A row of the project's own at that crossing,
+       ``ctle_vds_far_high_slow_passives``, on the pending list until the
+       CTLE is mended (D2).
+     - That row in CI.
+   * - D10
+     - ``cowlrx/crossed.py`` parsed the configuration and judged each
+       crossed figure against its row, which is the sign-off tool's work.
+     - The crossings run through ``signoff sim --at``, and ``make crossed``
+       prints the tool's own verdicts. The judge, its parser and their
+       tests are gone.
+     - ``make crossed`` and the rows with ``at``.
+   * - D11
+     - Where Verilator, Yosys or Icarus was missing, ``.ci/run`` installed
+       Debian's Verilator 5.032 and a Yosys without ``read_slang``, which
+       cannot run this logic, so CI failed later with an unclear message.
+     - ``.ci/run`` checks for Verilator 5.036 or newer (cocotb's own
+       minimum), Icarus 12 or newer and a Yosys with ``read_slang``, and
+       stops with a message that names the tool and the version.
+     - ``.ci/run``.
+   * - D12
+     - The slicer and mismatch benches drive the slicer through 800 ohm
+       and its references through 2 kohm, where the blocks measure 130 to
+       283 ohm and 31 to 42 kohm.
+     - Open. The corner's measured impedances, or the blocks themselves.
+     - Open until then.
