@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# logic_reset.py    Icarus reset test of rx_logic with undriven inputs
+# logic_reset.py    Icarus reset test of rx_logic after release
 # ---------------------------------------------------------------------------
 
 import argparse
@@ -20,15 +20,15 @@ class ResetTestError(RuntimeError):
     pass
 
 
-def unknown_bits(work_dir=WORK_DIR):
-    """Output bits of rx_logic left X or Z after reset."""
+def unknown_bits(work_dir=WORK_DIR, rtl_dir=logic_sim.RTL):
+    """Output bits of rx_logic found X or Z at the clk1g edges after release."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ResetTestError(f"{tool} is not on PATH")
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     image = work_dir / "reset_tb.vvp"
-    sources = [str(BENCH)] + [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
+    sources = [str(BENCH)] + [str(Path(rtl_dir) / name) for name in logic_sim.SOURCES]
 
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image)]
                                  + sources, capture_output=True, text=True)

@@ -4,6 +4,8 @@
 
 import json
 import math
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -157,6 +159,13 @@ def test_offset_cal_alone(built, tmp_path):
 
 def test_reset_leaves_no_unknown(tmp_path):
     assert logic_reset.unknown_bits(tmp_path) == 0
+
+
+def test_reset_counts_unknown_after_release(tmp_path):
+    shutil.copytree(logic_sim.RTL, tmp_path / "rtl")
+    subprocess.run(["git", "apply", str(CASES / "train_cycles_no_reset.patch")],
+                   cwd=tmp_path, check=True)
+    assert logic_reset.unknown_bits(tmp_path / "work", tmp_path / "rtl") > 0
 
 
 def test_rtl_lint_clean():
