@@ -26,7 +26,7 @@ THRESHOLD_CODES = 256
 TRIM_CODES = 64
 SCENARIO_KEYS = ("name", "period", "levels", "symbols_mv", "thr_map_mv", "trim_map_mv",
                  "slicer_offset_mv", "frontend_offset_mv", "noise_rms_mv", "settle_ns",
-                 "seed", "max_cycles", "check_cycles")
+                 "cal_short", "silent_from_ns", "seed", "max_cycles", "check_cycles")
 
 
 class LogicSimError(RuntimeError):
@@ -99,6 +99,16 @@ def check_scenario(scenario):
         checked[key] = _number(scenario[key], key)
     if checked["noise_rms_mv"] < 0 or checked["settle_ns"] < 0:
         raise LogicSimError("noise_rms_mv and settle_ns must not be negative")
+
+    if not isinstance(scenario["cal_short"], bool):
+        raise LogicSimError("cal_short must be true or false")
+    checked["cal_short"] = scenario["cal_short"]
+    silent = scenario["silent_from_ns"]
+    if silent is not None:
+        silent = _number(silent, "silent_from_ns")
+        if silent < 0:
+            raise LogicSimError("silent_from_ns must not be negative")
+    checked["silent_from_ns"] = silent
     return checked
 
 

@@ -43,12 +43,14 @@ def pattern_levels(name):
 # ---------------------------------------------------------------------------
 
 def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=0.0,
-             slicer_offset_mv=None, gain=1.0):
+             slicer_offset_mv=None, gain=1.0, cal_short=True, silent_from_ns=None):
     """A scenario of the logic bench from the model of one corner.
 
     Both phase groups sample at delay_ps after their symbols' driver edges,
     as the lane places them. gain scales the slicer-input voltages, for the
-    case of a threshold beyond the DAC's range.
+    case of a threshold beyond the DAC's range. cal_short false leaves the
+    data on the slicers during offset calibration, and silent_from_ns is the
+    time from the start of the run at which the input signal stops.
     """
     levels = pattern_levels(pattern)
     values = pda.predict(model, levels, delay_ps, periodic=True) * gain
@@ -65,6 +67,8 @@ def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=
         "frontend_offset_mv": float(frontend_offset_mv),
         "noise_rms_mv": noise,
         "settle_ns": float(params.settle_ns),
+        "cal_short": bool(cal_short),
+        "silent_from_ns": None if silent_from_ns is None else float(silent_from_ns),
         "seed": SEED,
         "max_cycles": MAX_CYCLES,
         "check_cycles": CHECK_CYCLES,

@@ -2,15 +2,18 @@
 // offset_cal.sv    successive-approximation trim of six slicer offsets
 // ---------------------------------------------------------------------------
 
+// The default time-out serves the block built alone. rx_logic sets the
+// same one from its own step lengths.
 module offset_cal #(
     parameter int SETTLE_CYCLES  = 36,
     parameter int VOTE_CYCLES    = 16,
-    parameter int TIMEOUT_CYCLES = 1000
+    parameter int TIMEOUT_CYCLES = 8 * (SETTLE_CYCLES + VOTE_CYCLES + 1) + SETTLE_CYCLES + 1
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic [47:0] dec,
+    input  logic        prbs_match,
     output logic        cal,
     output logic [35:0] trim,
     output logic        busy,
@@ -33,6 +36,7 @@ module offset_cal #(
     localparam logic [3:0] CODE_HIGH_END = 4'd2;
     localparam logic [3:0] CODE_TIMEOUT  = 4'd4;
     localparam logic [2:0] NO_SLICER     = 3'd7;
+    localparam logic [2:0] FIRST_BIT     = 3'd5;
 
     typedef enum logic [2:0] {IDLE, SETTLE, VOTE, DECIDE, FINISH} state_t;
 
@@ -100,11 +104,16 @@ module offset_cal #(
                 fail_slicer <= NO_SLICER;
             end else begin
                 case (state)
+                    // The first vote waits while the middle slicers still
+                    // follow the training pattern, as the input short has not
+                    // taken effect. A short that never does ends in the time-out.
                     SETTLE:
                         if (phase == SETTLE_LAST) begin
-                            state <= VOTE;
                             phase <= '0;
-                            votes <= '0;
+                            if (bit_index != FIRST_BIT || !prbs_match) begin
+                                state <= VOTE;
+                                votes <= '0;
+                            end
                         end
                     VOTE: begin
                         for (int s = 0; s < 6; s++)

@@ -13,6 +13,7 @@ module prbs7_check #(
     input  logic        count_enable,
     input  logic        clear_counts,
     input  logic [47:0] dec,
+    output logic        prbs_match,
     output logic        locked,
     output logic [5:0]  error,
     output logic [95:0] error_count
@@ -77,6 +78,9 @@ module prbs7_check #(
             expected_lsb[j] = sequence_bits[j + 1];
 
         msb_errors = TALLY_BITS'(count_ones16(received ^ predicted));
+
+        // An all-zero stream also satisfies the recurrence.
+        prbs_match = msb_errors == '0 && received != '0;
     end
 
     // expected thermometer code

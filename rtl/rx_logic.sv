@@ -2,7 +2,12 @@
 // rx_logic.sv    receiver training logic top
 // ---------------------------------------------------------------------------
 
-module rx_logic (
+module rx_logic #(
+    parameter int SETTLE_CYCLES = 36,
+    parameter int VOTE_CYCLES   = 16,
+    parameter int SCAN_CYCLES   = 16,
+    parameter int LOCK_CYCLES   = 16
+) (
     input  logic        clk2g,
     input  logic        clk1g,
     input  logic        rst_n,
@@ -21,6 +26,54 @@ module rx_logic (
     output logic [2:0]  fail_step,
     output logic [2:0]  fail_slicer
 );
+
+    // Step lengths in clk1g cycles, each with the cycle that hands over
+    // to the next step. The counts of trials, halvings and scan codes are
+    // fixed by offset_cal and thr_adapt.
+    localparam int TRIM_BITS       = 6;
+    localparam int CENTRE_WINDOW   = 16;
+    localparam int CENTRE_SEARCHES = 16;
+    localparam int COARSE_CODES    = 32;
+    localparam int FINE_CODES      = 14;
+
+    localparam int OFFSET_SLOT = SETTLE_CYCLES + VOTE_CYCLES + 1;
+    localparam int CENTRE_SLOT = SETTLE_CYCLES + CENTRE_WINDOW + 1;
+    localparam int SCAN_SLOT   = SETTLE_CYCLES + SCAN_CYCLES + 1;
+
+    localparam int OFFSET_LENGTH = TRIM_BITS * OFFSET_SLOT + SETTLE_CYCLES + 1;
+    localparam int CENTRE_LENGTH = CENTRE_SEARCHES * CENTRE_SLOT + SETTLE_CYCLES + 2;
+    localparam int LOCK_LENGTH   = 2 * LOCK_CYCLES + 1;
+    localparam int SCAN_LENGTH   = (COARSE_CODES + FINE_CODES) * SCAN_SLOT + SETTLE_CYCLES + 3;
+
+    // Time-outs leave two measurement slots beyond the longest length,
+    // room for a settling wait repeated while a step waits for its input.
+    // Lock has no fixed length, as a failed window starts it again, so its
+    // time-out allows sixteen attempts.
+    localparam int LOCK_ATTEMPTS = 16;
+
+    localparam int OFFSET_TIMEOUT_CYCLES = OFFSET_LENGTH + 2 * OFFSET_SLOT;
+    localparam int CENTRE_TIMEOUT_CYCLES = CENTRE_LENGTH + 2 * CENTRE_SLOT;
+    localparam int LOCK_TIMEOUT_CYCLES   = LOCK_ATTEMPTS * LOCK_LENGTH;
+    localparam int SCAN_TIMEOUT_CYCLES   = SCAN_LENGTH + 2 * SCAN_SLOT;
+
+    // training budget, 9 us against the 20 us limit
+    localparam int OFFSET_BUDGET_CYCLES = 1000;
+    localparam int CENTRE_BUDGET_CYCLES = 1000;
+    localparam int LOCK_BUDGET_CYCLES   = 1000;
+    localparam int SCAN_BUDGET_CYCLES   = 6000;
+
+    if (OFFSET_TIMEOUT_CYCLES > OFFSET_BUDGET_CYCLES) begin : offset_budget_check
+        $error("rx_logic: the offset time-out exceeds the offset budget");
+    end
+    if (CENTRE_TIMEOUT_CYCLES > CENTRE_BUDGET_CYCLES) begin : centre_budget_check
+        $error("rx_logic: the centring time-out exceeds the centring budget");
+    end
+    if (LOCK_TIMEOUT_CYCLES > LOCK_BUDGET_CYCLES) begin : lock_budget_check
+        $error("rx_logic: the lock time-out exceeds the lock budget");
+    end
+    if (SCAN_TIMEOUT_CYCLES > SCAN_BUDGET_CYCLES) begin : scan_budget_check
+        $error("rx_logic: the scan time-out exceeds the scan budget");
+    end
 
     logic        logic_rst_n;
     logic [47:0] dec;
@@ -43,6 +96,7 @@ module rx_logic (
     logic [2:0]  adapt_fail_slicer;
     logic [3:0]  adapt_fail_code;
     logic        acquire;
+    logic        prbs_match;
     logic        locked;
     logic [5:0]  error;
     logic [95:0] error_count;
@@ -63,11 +117,16 @@ module rx_logic (
         .dec, .word, .word_valid
     );
 
-    offset_cal offset (
+    offset_cal #(
+        .SETTLE_CYCLES  (SETTLE_CYCLES),
+        .VOTE_CYCLES    (VOTE_CYCLES),
+        .TIMEOUT_CYCLES (OFFSET_TIMEOUT_CYCLES)
+    ) offset (
         .clk         (clk1g),
         .rst_n       (logic_rst_n),
         .start       (offset_start),
         .dec,
+        .prbs_match,
         .cal,
         .trim,
         .busy        (offset_busy),
@@ -77,7 +136,10 @@ module rx_logic (
         .fail_code   (offset_fail_code)
     );
 
-    thr_adapt adapt (
+    thr_adapt #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .SCAN_CYCLES   (SCAN_CYCLES)
+    ) adapt (
         .clk          (clk1g),
         .rst_n        (logic_rst_n),
         .clear,
@@ -92,7 +154,9 @@ module rx_logic (
         .fail_code    (adapt_fail_code)
     );
 
-    prbs7_check check (
+    prbs7_check #(
+        .LOCK_CYCLES (LOCK_CYCLES)
+    ) check (
         .clk          (clk1g),
         .rst_n        (logic_rst_n),
         .clear,
@@ -100,12 +164,17 @@ module rx_logic (
         .count_enable (done),
         .clear_counts,
         .dec,
+        .prbs_match,
         .locked,
         .error,
         .error_count
     );
 
-    train_seq sequencer (
+    train_seq #(
+        .CENTRE_TIMEOUT_CYCLES (CENTRE_TIMEOUT_CYCLES),
+        .LOCK_TIMEOUT_CYCLES   (LOCK_TIMEOUT_CYCLES),
+        .SCAN_TIMEOUT_CYCLES   (SCAN_TIMEOUT_CYCLES)
+    ) sequencer (
         .clk          (clk1g),
         .rst_n        (logic_rst_n),
         .restart,

@@ -5,7 +5,8 @@
 module thr_adapt #(
     parameter int SETTLE_CYCLES    = 36,
     parameter int SCAN_CYCLES      = 16,
-    parameter int CENTRE_MIN_CODES = 4
+    parameter int CENTRE_MIN_CODES = 4,
+    parameter int SIGNAL_CODES     = 32
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -30,6 +31,12 @@ module thr_adapt #(
     localparam logic [PHASE_BITS-1:0] SCAN_LAST   = PHASE_BITS'(SCAN_CYCLES - 1);
     localparam logic [PHASE_BITS-1:0] CENTRE_LAST = PHASE_BITS'(CENTRE_CYCLES - 1);
     localparam logic [8:0]            MIN_WIDTH   = 9'(CENTRE_MIN_CODES);
+
+    // Signal checks. Outer slicers wait at codes this far from 0 during
+    // centring, and the coarse scan waits at the first code at or above it.
+    localparam logic [7:0] SIGNAL_HIGH = 8'(128 + SIGNAL_CODES);
+    localparam logic [7:0] SIGNAL_LOW  = 8'(128 - SIGNAL_CODES);
+    localparam logic [4:0] SIGNAL_STEP = 5'(16 + (SIGNAL_CODES + 7) / 8);
 
     localparam logic [7:0] HALF_PERIOD  = 8'd64;
     localparam logic [7:0] CODE_ZERO    = 8'h80;
@@ -69,6 +76,8 @@ module thr_adapt #(
     logic [2:0]             first_fault;
     logic [7:0]             window_mask;
     logic                   fine_continues;
+    logic                   signal_wait;
+    logic                   signal;
 
     function automatic logic [7:0] count_ones(input logic [7:0] bits);
         count_ones = '0;
@@ -121,6 +130,18 @@ module thr_adapt #(
         fine_continues = step != LAST_FINE && (active & clean) != '0;
     end
 
+    // A one above SIGNAL_HIGH or a zero below SIGNAL_LOW shows a signal.
+    always_comb begin
+        signal = 1'b0;
+        for (int s = 0; s < 6; s++)
+            if ((code[s] >= SIGNAL_HIGH && dec[8*s +: 8] != '0)
+                    || (code[s] <= SIGNAL_LOW && dec[8*s +: 8] != '1))
+                signal = 1'b1;
+
+        signal_wait = (mode == CENTRE_LOW && step == '0)
+                   || (mode == COARSE && step == SIGNAL_STEP);
+    end
+
     // search and scan
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -163,7 +184,9 @@ module thr_adapt #(
             for (int i = 0; i < 2; i++) begin
                 bound_low[i]    <= 8'd0;
                 bound_high[i]   <= 8'd255;
+                code[3*i]       <= SIGNAL_LOW;
                 code[3*i + 1]   <= midpoint_down(8'd0, 8'd255);
+                code[3*i + 2]   <= SIGNAL_HIGH;
             end
         end else if (start_scan) begin
             state       <= SETTLE;
@@ -181,13 +204,18 @@ module thr_adapt #(
             fail_code   <= '0;
         end else begin
             case (state)
+                // Centring and the coarse scan each wait once for a signal,
+                // and a signal that never comes ends in the time-out. Scan
+                // errors without a signal would read as a closed eye.
                 SETTLE: begin
                     phase <= phase + 1'b1;
                     if (phase == SETTLE_LAST) begin
-                        state <= MEASURE;
                         phase <= '0;
-                        ones  <= '0;
-                        clean <= '1;
+                        if (!signal_wait || signal) begin
+                            state <= MEASURE;
+                            ones  <= '0;
+                            clean <= '1;
+                        end
                     end
                 end
 

@@ -2,10 +2,11 @@
 // train_seq.sv    training steps, time-outs and failure report
 // ---------------------------------------------------------------------------
 
+// rx_logic derives the time-outs from the step lengths.
 module train_seq #(
-    parameter int CENTRE_TIMEOUT_CYCLES = 1000,
-    parameter int LOCK_TIMEOUT_CYCLES   = 1000,
-    parameter int SCAN_TIMEOUT_CYCLES   = 6000
+    parameter int CENTRE_TIMEOUT_CYCLES,
+    parameter int LOCK_TIMEOUT_CYCLES,
+    parameter int SCAN_TIMEOUT_CYCLES
 ) (
     input  logic        clk,
     input  logic        rst_n,

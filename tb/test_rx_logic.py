@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 import os
 from collections import deque
 from pathlib import Path
@@ -65,7 +66,8 @@ class SlicerModel:
     """Decisions of the six slicers, one logic clock step at a time.
 
     Each step carries `per_step` decisions of every slicer. The DAC codes in
-    force are those the logic gave `settle_ns` earlier.
+    force are those the logic gave `settle_ns` earlier. From `silent_from_ns`
+    on the input carries no signal, only the front-end offset.
     """
 
     def __init__(self, scenario, step_ns, per_step):
@@ -76,6 +78,9 @@ class SlicerModel:
         self.slicer_offset_mv = np.array(scenario["slicer_offset_mv"])
         self.frontend_offset_mv = scenario["frontend_offset_mv"]
         self.noise_rms_mv = scenario["noise_rms_mv"]
+        self.cal_short = scenario["cal_short"]
+        silent_ns = scenario["silent_from_ns"]
+        self.silent_step = math.inf if silent_ns is None else silent_ns / step_ns
         self.rng = np.random.default_rng(scenario["seed"])
         self.history = deque(maxlen=int(round(scenario["settle_ns"] / step_ns)) + 1)
         self.threshold_cache = {}
@@ -112,8 +117,10 @@ class SlicerModel:
         self.history.append(codes)
         cal, trim, thr = self.history[0]
         noise = self.next_noise()
-        if cal:
+        if cal and self.cal_short:
             signal = noise
+        elif step >= self.silent_step:
+            signal = self.frontend_offset_mv + noise
         else:
             signal = (self.input_mv[(2 * self.per_step * step) % self.period]
                       + self.frontend_offset_mv + noise)
@@ -253,6 +260,7 @@ async def train_offset(dut, scenario):
     dut.rst_n.value = 0
     dut.start.value = 0
     dut.dec.value = 0
+    dut.prbs_match.value = 0
     cocotb.start_soon(drive_offset(dut, model, trace))
 
     for _ in range(RESET_CYCLES):

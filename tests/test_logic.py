@@ -29,9 +29,12 @@ NOISE_RMS_MV = 2.0
 SETTLE_NS = 30.0
 MAX_CYCLES = 12000
 CHECK_CYCLES = 200
+# 16 reset cycles, then 355, 886 and 33 cycles of offset, centring and lock
+SCANS_START_NS = 1290.0
 
 STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN = 1, 2, 3, 4
 CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT = 1, 2, 3, 4
+NO_SLICER = 7
 
 
 # ---------------------------------------------------------------------------
@@ -50,7 +53,8 @@ def x7_x3_levels(count):
 
 
 def synthetic_scenario(name, levels=None, frontend_offset_mv=0.0, slicer_offset_mv=None,
-                       upper_step_mv=THRESHOLD_STEP_MV, stuck_mv=None, max_cycles=MAX_CYCLES):
+                       upper_step_mv=THRESHOLD_STEP_MV, stuck_mv=None, cal_short=True,
+                       silent_from_ns=None, max_cycles=MAX_CYCLES):
     levels = list(prbs.pam4_levels(prbs.PERIOD)) if levels is None else levels
     volts = LEVELS_MV[np.array(levels)]
     if stuck_mv is None:
@@ -68,7 +72,8 @@ def synthetic_scenario(name, levels=None, frontend_offset_mv=0.0, slicer_offset_
             "slicer_offset_mv": SLICER_OFFSET_MV if slicer_offset_mv is None
             else slicer_offset_mv,
             "frontend_offset_mv": frontend_offset_mv, "noise_rms_mv": NOISE_RMS_MV,
-            "settle_ns": SETTLE_NS, "seed": 11, "max_cycles": max_cycles,
+            "settle_ns": SETTLE_NS, "cal_short": cal_short, "silent_from_ns": silent_from_ns,
+            "seed": 11, "max_cycles": max_cycles,
             "check_cycles": CHECK_CYCLES}
 
 
@@ -81,6 +86,9 @@ SCENARIOS = {
     "stuck": synthetic_scenario("stuck", stuck_mv=300.0),
     "x7_x3": synthetic_scenario("x7_x3", levels=x7_x3_levels(prbs.PERIOD)),
     "threshold_range": synthetic_scenario("threshold_range", upper_step_mv=1.5),
+    "short_open": synthetic_scenario("short_open", cal_short=False),
+    "no_signal": synthetic_scenario("no_signal", silent_from_ns=0.0),
+    "signal_lost": synthetic_scenario("signal_lost", silent_from_ns=SCANS_START_NS + 300.0),
 }
 
 
@@ -133,14 +141,15 @@ def test_trim_range_fails_at_offset(built, tmp_path):
 def test_stuck_input_fails_at_centring(built, tmp_path):
     result = run_scenario(SCENARIOS["stuck"], tmp_path)
     assert result["fail"] and not result["done"]
-    assert result["fail_step"] == STEP_CENTRE
-    assert result["fail_slicer"] == 1
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (STEP_CENTRE, CODE_NO_RANGE, 1)
 
 
 def test_other_sequence_fails_at_lock(built, tmp_path):
     result = run_scenario(SCENARIOS["x7_x3"], tmp_path)
     assert result["fail"] and not result["done"]
-    assert (result["fail_step"], result["fail_code"]) == (STEP_LOCK, CODE_TIMEOUT)
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (STEP_LOCK, CODE_TIMEOUT, NO_SLICER)
 
 
 def test_threshold_range_fails_at_scan(built, tmp_path):
@@ -148,6 +157,23 @@ def test_threshold_range_fails_at_scan(built, tmp_path):
     assert result["fail"] and not result["done"]
     assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
         == (STEP_SCAN, CODE_HIGH_END, 2)
+
+
+# Each stalled step ends in its own time-out, two measurement slots past its
+# longest length: 461 cycles for offset, 992 for centring and 2583 for the
+# scans, counted from the step's start.
+@pytest.mark.parametrize("name, step, timeout_cycles", [
+    ("short_open", STEP_OFFSET, 461),
+    ("no_signal", STEP_CENTRE, 992),
+    ("signal_lost", STEP_SCAN, 2583),
+])
+def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
+    result = run_scenario(SCENARIOS[name], tmp_path)
+    assert result["fail"] and not result["done"]
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (step, CODE_TIMEOUT, NO_SLICER)
+    started = next(cycles for cycles, seen in result["steps"] if seen == step)
+    assert abs(result["training_cycles"] - started - timeout_cycles) <= 4
 
 
 def test_offset_cal_alone(built, tmp_path):
@@ -170,6 +196,24 @@ def test_reset_counts_unknown_after_release(tmp_path):
 
 def test_rtl_lint_clean():
     logic_sim.lint()
+
+
+# A settling count of 43 puts the centring time-out past its 1 us budget.
+def test_budget_checked_at_elaboration(tmp_path):
+    sources = [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
+    message = "centring time-out exceeds the centring budget"
+    runs = {
+        "verilator": ["verilator", "--lint-only", "--top-module", "rx_logic",
+                      "-GSETTLE_CYCLES=43"] + sources,
+        "iverilog": ["iverilog", "-g2012", "-s", "rx_logic", "-Prx_logic.SETTLE_CYCLES=43",
+                     "-o", str(tmp_path / "rx_logic.vvp")] + sources,
+        "yosys": ["yosys", "-p",
+                  f"read_slang --top rx_logic -G SETTLE_CYCLES=43 {' '.join(sources)}"],
+    }
+    for tool, command in runs.items():
+        run = subprocess.run(command, capture_output=True, text=True)
+        assert run.returncode != 0, tool
+        assert message in run.stdout + run.stderr, tool
 
 
 # ---------------------------------------------------------------------------
