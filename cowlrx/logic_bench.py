@@ -9,24 +9,34 @@ from pathlib import Path
 
 from cowlrx import bench, logic_reset, pda, training
 
-# failing steps as rx_regs reports them
+# failing steps, codes and slicers as rx_regs reports them
 STEP_OFFSET = 1
 STEP_CENTRE = 2
 STEP_LOCK = 3
 STEP_SCAN = 4
+CODE_LOW_END = 1
+CODE_NO_RANGE = 3
+CODE_TIMEOUT = 4
+NO_SLICER = 7
+CLK1G_NS = 1.0
 
 # a slicer offset this far past the trim's reach cannot be calibrated
 TRIM_OVERREACH_MV = 40.0
 # the lowest sample of the top level this far past the top threshold code
 BEYOND_RANGE_MARGIN = 1.15
+# The signal stops this long after the nominal training's scans start,
+# before the coarse scan reaches its signal check.
+SILENCE_INTO_SCANS_NS = 300.0
 
 
 @dataclass
 class Case:
     name: str
     expect_step: int = 0                 # 0: training must finish
-    expect_slicers: tuple = ()           # failing slicers allowed, when it must fail
+    expect_code: int = 0
+    expect_slicer: int = NO_SLICER
     options: dict = field(default_factory=dict)
+    silence_into_scans: bool = False
 
 
 def beyond_range_gain(model, params, centre_ps):
@@ -48,11 +58,25 @@ def cases(model, params, centre_ps):
         Case("nominal"),
         Case("offset_plus75", options={"frontend_offset_mv": 75.0}),
         Case("offset_minus75", options={"frontend_offset_mv": -75.0}),
-        Case("trim_beyond_range", STEP_OFFSET, (2,), {"slicer_offset_mv": beyond}),
-        Case("stuck_input", STEP_CENTRE, (1, 4), {"pattern": "stuck"}),
-        Case("not_prbs7", STEP_LOCK, tuple(range(8)), {"pattern": "x7_x3"}),
-        Case("threshold_beyond_range", STEP_SCAN, (0, 2, 3, 5), {"gain": gain}),
+        Case("trim_beyond_range", STEP_OFFSET, CODE_LOW_END, 2, {"slicer_offset_mv": beyond}),
+        Case("stuck_input", STEP_CENTRE, CODE_NO_RANGE, 1, {"pattern": "stuck"}),
+        Case("not_prbs7", STEP_LOCK, CODE_TIMEOUT, NO_SLICER, {"pattern": "x7_x3"}),
+        Case("threshold_beyond_range", STEP_SCAN, CODE_LOW_END, 0, {"gain": gain}),
+
+        # stalled steps
+        Case("short_open", STEP_OFFSET, CODE_TIMEOUT, NO_SLICER, {"cal_short": False}),
+        Case("no_signal", STEP_CENTRE, CODE_TIMEOUT, NO_SLICER, {"silent_from_ns": 0.0}),
+        Case("signal_lost_in_scans", STEP_SCAN, CODE_TIMEOUT, NO_SLICER,
+             silence_into_scans=True),
     ]
+
+
+def scan_start_ns(result):
+    """Time at which a training's threshold scans started."""
+    for cycles, step in result.get("steps", []):
+        if step == STEP_SCAN:
+            return float(cycles) * CLK1G_NS
+    raise training.TrainingError("the training never reached the threshold scans")
 
 
 def judge(case, result):
@@ -73,10 +97,12 @@ def judge(case, result):
             faults.append("reported done")
         if not result["fail"]:
             faults.append("reported no failure")
-        elif result["fail_step"] != case.expect_step:
-            faults.append(f"failed at step {result['fail_step']}, not {case.expect_step}")
-        elif result["fail_slicer"] not in case.expect_slicers:
-            faults.append(f"named slicer {result['fail_slicer']}")
+        else:
+            found = (result["fail_step"], result["fail_code"], result["fail_slicer"])
+            expected = (case.expect_step, case.expect_code, case.expect_slicer)
+            if found != expected:
+                faults.append("failed at step {}, code {}, slicer {}, not step {}, code {}, "
+                              "slicer {}".format(*found, *expected))
     return faults
 
 
@@ -89,9 +115,13 @@ def run(runs):
     failures = 0
     results = {}
     case_list = cases(model, params, centre)
-    figures["beyond_range_gain"] = case_list[-1].options["gain"]
+    figures["beyond_range_gain"] = next(case.options["gain"] for case in case_list
+                                        if case.name == "threshold_beyond_range")
     for case in case_list:
-        scenario = training.scenario(model, params, case.name, centre, **case.options)
+        options = dict(case.options)
+        if case.silence_into_scans:
+            options["silent_from_ns"] = scan_start_ns(results["nominal"]) + SILENCE_INTO_SCANS_NS
+        scenario = training.scenario(model, params, case.name, centre, **options)
         result = training.run(scenario, Path(folder) / "cases")
         results[case.name] = result
         faults = judge(case, result)
@@ -102,6 +132,7 @@ def run(runs):
             figures[f"{case.name}_training_us"] = result["training_ns"] / 1e3
         else:
             figures[f"{case.name}_fail_step"] = result["fail_step"]
+            figures[f"{case.name}_fail_code"] = result["fail_code"]
             figures[f"{case.name}_fail_slicer"] = result["fail_slicer"]
     (Path(folder) / "cases.json").write_text(json.dumps(results))
     figures["failures"] = failures

@@ -46,15 +46,41 @@ def test_forced_lock_failure_prints_no_time(stand_in_runs, monkeypatch, tmp_path
 
 
 @pytest.mark.parametrize("outcome, expected", [
-    (dict(done=False, fail=True, fail_step=1, fail_slicer=2), []),
-    (dict(done=False, fail=True, fail_step=1, fail_slicer=4), ["named slicer 4"]),
-    (dict(done=False, fail=True, fail_step=2, fail_slicer=2), ["failed at step 2, not 1"]),
-    (dict(done=True, fail=False, fail_step=0, fail_slicer=7), ["reported done",
-                                                               "reported no failure"]),
+    (dict(fail_step=1, fail_code=1, fail_slicer=2), []),
+    (dict(fail_step=1, fail_code=1, fail_slicer=4),
+     ["failed at step 1, code 1, slicer 4, not step 1, code 1, slicer 2"]),
+    (dict(fail_step=1, fail_code=4, fail_slicer=7),
+     ["failed at step 1, code 4, slicer 7, not step 1, code 1, slicer 2"]),
+    (dict(fail_step=2, fail_code=1, fail_slicer=2),
+     ["failed at step 2, code 1, slicer 2, not step 1, code 1, slicer 2"]),
 ])
 def test_expected_failure_judged(outcome, expected):
-    case = logic_bench.Case("trim_beyond_range", logic_bench.STEP_OFFSET, (2,))
-    assert logic_bench.judge(case, dict(_finished(case), fail_code=1, **outcome)) == expected
+    case = logic_bench.Case("trim_beyond_range", logic_bench.STEP_OFFSET,
+                            logic_bench.CODE_LOW_END, 2)
+    result = dict(_finished(case), done=False, fail=True, **outcome)
+    assert logic_bench.judge(case, result) == expected
+
+
+def test_expected_failure_that_trains_judged():
+    case = logic_bench.Case("no_signal", logic_bench.STEP_CENTRE, logic_bench.CODE_TIMEOUT)
+    assert logic_bench.judge(case, _finished(case)) == ["reported done", "reported no failure"]
+
+
+def test_every_failing_case_names_its_code():
+    params = synthetic_params()
+    model = pda.build(params)
+    centre = pda.summary(params)["eye_centre_ps"]
+    failing = [case for case in logic_bench.cases(model, params, centre) if case.expect_step]
+    assert {case.expect_step for case in failing
+            if case.expect_code == logic_bench.CODE_TIMEOUT} == {1, 2, 3, 4}
+    assert all(case.expect_code for case in failing)
+
+
+def test_scan_start_from_the_steps():
+    result = {"steps": [[1, 0], [4, 1], [359, 2], [1245, 3], [1278, 4]]}
+    assert logic_bench.scan_start_ns(result) == 1278.0
+    with pytest.raises(training.TrainingError):
+        logic_bench.scan_start_ns({"steps": [[1, 0], [4, 1]]})
 
 
 def test_training_with_errors_after_done_fails():
