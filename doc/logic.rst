@@ -171,6 +171,10 @@ higher code raises the slicer's threshold.
      - in
      - 48
      - Decisions, ``dec[8s+m]``
+   * - ``prbs_match``
+     - in
+     - 1
+     - The middle slicers follow PRBS7 this cycle, from ``prbs7_check``
    * - ``cal``, ``busy``
      - out
      - 1
@@ -201,6 +205,11 @@ settling count of 36 clk1g cycles before any decision is counted. It covers
 the DAC's 30 ns settling to half a step and the three clk1g cycles of capture
 and compare pipeline.
 
+Offset, centring and the threshold scans each also wait once for their
+input, and lock waits for the PRBS7. A wait ends at once on a sound input and
+adds no cycle to a training. An input that never comes stalls the step until
+its time-out, which names the step and no slicer.
+
 2.1 Offset calibration
 ----------------------
 
@@ -211,6 +220,11 @@ count and takes a majority vote over 16 cycles, 128 decisions a slicer. A
 majority of ones means the threshold is still below the shorted input, so the
 bit is kept. The result leaves each slicer's threshold up to one trim step
 below zero. A result at -32 or +31 is saturated and fails the step.
+
+The first vote waits for the input short. While the middle slicers' merged
+stream still follows x^7 + x^6 + 1 at the end of the settling count, the
+count starts again, because the slicers still see the training pattern and a
+vote would trim them on data.
 
 2.2 Centring
 ------------
@@ -223,6 +237,12 @@ each find the lowest code with at most 64 ones and the highest with at least
 64, and the code midway between them is set. Each search step counts 16
 cycles and drops the last decision of the last cycle. A range narrower than
 four codes, or one that touches -128 or +127, fails the step.
+
+Centring first waits for a signal. The lower and upper slicers, idle during
+centring, are set to -32 and +32 codes. A one from an upper slicer or a zero
+from a lower slicer shows a signal, and until one is seen at the end of the
+first settling count, the count starts again. An input stuck at either level
+passes this check and fails the step by its range.
 
 2.3 Lock
 --------
@@ -249,13 +269,26 @@ slicer at its first error. The slicer is set to the centre of the run. A run
 that touches -128 or +127, or a slicer with no clean coarse code, fails the
 step.
 
+The coarse pass waits for a signal at code +32, the first of its codes at
++32 or above, in the same way as centring. A signal lost after lock would
+otherwise leave no clean code and read as a closed eye.
+
 2.5 Time budget
 ---------------
 
 Table 4 gives each step's length, its measured length in the nominal
-synthetic case and its time-out. The measured lengths include the cycle that
-hands over between steps. The time-outs are the step budgets, and together
-they stay below the 20 us limit.
+synthetic case, its budget and its time-out. The measured lengths include
+the cycle that hands over between steps.
+
+``rx_logic`` derives every time-out from the settling count and window
+lengths that set its step's length. A time-out is the step's longest length
+plus two measurement slots of 36 + 16 + 1 cycles, which leaves room for a
+settling count repeated while the step waits for its input. Lock has no
+fixed length, because a failed window starts it again, so its time-out
+allows 16 attempts of 33 cycles. An elaboration check in ``rx_logic`` stops
+the build when a time-out exceeds its step's budget. A settling count of 43,
+for example, puts the centring time-out at 1125 cycles and fails the build.
+The budgets add up to 9 us against the 20 us limit.
 
 .. list-table:: Table 4. Training time in clk1g cycles (1 ns)
    :header-rows: 1
@@ -270,27 +303,27 @@ they stay below the 20 us limit.
      - 6 x (36 + 16 + 1) + 36
      - 355
      - 1000
-     - 1000
+     - 461
    * - Centring
      - 16 x (36 + 16 + 1) + 37
      - 886
      - 1000
-     - 1000
+     - 992
    * - Lock
      - 2 windows of 16, more on a failed window
      - 33
      - 1000
-     - 1000
+     - 528
    * - Threshold scans
      - (32 + up to 14) x (36 + 16 + 1) + 38
      - 2477
      - 6000
-     - 6000
+     - 2583
    * - Total
      -
      - 3752
      - 9000
-     - 20000 limit
+     - 4564
 
 3 Registers
 ===========
@@ -369,7 +402,9 @@ Table 6 gives the fields of STATUS.
 ==========
 
 Table 7 gives the failure codes by step. A failure names the lowest-numbered
-slicer that shows it, and a time-out names none, so the slicer reads 7.
+slicer that shows it, and a time-out names none, so the slicer reads 7. Code
+4 reports a step that ran past its time-out in Table 4, and its row names
+the input whose stall causes it.
 
 .. list-table:: Table 7. Failure codes
    :header-rows: 1
@@ -401,16 +436,17 @@ slicer that shows it, and a time-out names none, so the slicer reads 7.
      - No clean coarse code
    * - 4
      - Time-out
-     - Over 1000 cycles
-     - Over 1000 cycles
-     - Over 1000 cycles
-     - Over 6000 cycles
+     - The input short never takes effect
+     - No signal
+     - No PRBS7 on the middle slicers
+     - Signal lost before the coarse pass reaches +32
 
 5 Parameters
 ============
 
-Table 8 gives the parameters and their defaults. ``rx_logic`` uses the
-defaults.
+Table 8 gives the parameters and their defaults. ``rx_logic`` passes its
+own four parameters and the time-outs derived from them to the blocks, and
+the blocks keep the defaults of the others.
 
 .. list-table:: Table 8. Parameters
    :header-rows: 1
@@ -420,50 +456,44 @@ defaults.
      - Parameter
      - Default
      - Meaning
-   * - ``offset_cal``
+   * - ``rx_logic``
      - ``SETTLE_CYCLES``
      - 36
-     - Wait after each trim change
-   * - ``offset_cal``
+     - Wait after each trim or threshold change
+   * - ``rx_logic``
      - ``VOTE_CYCLES``
      - 16
      - Cycles of each majority vote
-   * - ``offset_cal``
-     - ``TIMEOUT_CYCLES``
-     - 1000
-     - Time-out of the calibration
-   * - ``thr_adapt``
-     - ``SETTLE_CYCLES``
-     - 36
-     - Wait after each threshold change
-   * - ``thr_adapt``
+   * - ``rx_logic``
      - ``SCAN_CYCLES``
      - 16
      - Error-free cycles that make a scan code clean
+   * - ``rx_logic``
+     - ``LOCK_CYCLES``
+     - 16
+     - Length of each lock window
+   * - ``offset_cal``
+     - ``TIMEOUT_CYCLES``
+     - 461
+     - Time-out of the calibration, derived as in Table 4
    * - ``thr_adapt``
      - ``CENTRE_MIN_CODES``
      - 4
      - Narrowest accepted centring range
-   * - ``prbs7_check``
-     - ``LOCK_CYCLES``
-     - 16
-     - Length of each lock window
+   * - ``thr_adapt``
+     - ``SIGNAL_CODES``
+     - 32
+     - Codes from 0 at which a signal is checked
    * - ``prbs7_check``
      - ``LOCK_ERRORS``
      - 4
      - Errors accepted in a lock window
    * - ``train_seq``
-     - ``CENTRE_TIMEOUT_CYCLES``
-     - 1000
-     - Time-out of centring
-   * - ``train_seq``
-     - ``LOCK_TIMEOUT_CYCLES``
-     - 1000
-     - Time-out of lock
-   * - ``train_seq``
-     - ``SCAN_TIMEOUT_CYCLES``
-     - 6000
-     - Time-out of the threshold scans
+     - ``CENTRE_TIMEOUT_CYCLES``,
+       ``LOCK_TIMEOUT_CYCLES``,
+       ``SCAN_TIMEOUT_CYCLES``
+     - none
+     - Time-outs, set by ``rx_logic``
 
 6 Verification
 ==============
@@ -476,10 +506,18 @@ The cocotb bench drives the logic from a scenario file. For every slicer and
 symbol it compares the pattern's voltage plus the front-end offset and
 Gaussian noise with the threshold given by the codes the logic set one
 settling time earlier, 30 ns in the synthetic cases. ``cal`` is delayed the
-same way and shorts the input to 0 mV. After done it checks ``word`` against
-the sent symbols at the best lag and reads the error counts. ``python -m cowlrx.logic_reset`` resets
-``rx_logic`` in Icarus with every data and register input undriven and counts
-the output bits left X or Z.
+same way and shorts the input to 0 mV, unless the scenario leaves the short
+open. From the scenario's silence time on, the input carries only the
+front-end offset and noise. After done it checks ``word`` against the sent
+symbols at the best lag and reads the error counts.
+
+``python -m cowlrx.logic_reset`` runs the reset test in Icarus. It drives
+``d`` from a 24-bit LFSR on the falling edges of clk2g, holds ``reg_write``
+low and steps ``reg_addr`` through every address, one a clk1g cycle. After 20
+cycles of reset it releases ``rst_n`` and, at every clk1g edge for the next
+40 ns, counts the output bits that are X or Z. ``reset_sync`` holds the
+registers for the first two cycles, so the count covers an unknown value
+that appears only once they run.
 
 Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
 -300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
@@ -498,14 +536,25 @@ offsets from -20 to +25 mV and 2 mV rms of noise.
    * - Front-end offset +75 mV
      - Done in 3752 cycles, thresholds -35, 22, 79 and -36, 22, 79
    * - Front-end offset -75 mV
-     - Done in 3593 cycles, thresholds -77, -21, 36 and -79, -22, 36
+     - Done in 3593 cycles, thresholds -77, -21, 36 and -79, -21, 36
    * - Slicer 4 offset 130 mV
      - Fails at offset, code 1, slicer 4
    * - Input stuck at 300 mV
      - Fails at centring, code 3, slicer 1
    * - Balanced x^7 + x^3 + 1 pattern
-     - Centres, then fails at lock, code 4
+     - Centres, then fails at lock, code 4, slicer 7, at its time-out
    * - Upper maps at 1.5 mV a code
      - Fails at the threshold scans, code 2, slicer 2
-   * - Reset with undriven inputs
+   * - Input short left open
+     - Fails at offset, code 4, slicer 7, at its time-out
+   * - No input signal
+     - Fails at centring, code 4, slicer 7, at its time-out
+   * - Signal lost 300 ns into the scans
+     - Fails at the threshold scans, code 4, slicer 7, at its time-out
+   * - Settling count of 43
+     - Verilator, Icarus and Yosys stop at elaboration on the centring budget
+   * - Reset test
      - 0 unknown output bits
+   * - Reset test, ``train_cycles`` without reset
+     - Unknown bits counted after release. The deliberate test bug is
+       ``tests/cases/train_cycles_no_reset.patch``, applied to a copy.
