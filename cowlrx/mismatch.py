@@ -566,8 +566,8 @@ def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv):
         "trim_map_mv": [[float(value) for value in row] for row in maps_mv],
         "slicer_offset_mv": [float(value) for value in offsets_mv],
         "frontend_offset_mv": 0.0, "noise_rms_mv": float(noise_rms_mv),
-        "settle_ns": float(SETTLE_NS), "seed": seed, "max_cycles": CAL_MAX_CYCLES,
-        "check_cycles": 0,
+        "settle_ns": float(SETTLE_NS), "cal_short": True, "silent_from_ns": None,
+        "seed": seed, "max_cycles": CAL_MAX_CYCLES, "check_cycles": 0,
     }
 
 

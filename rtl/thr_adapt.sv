@@ -32,17 +32,16 @@ module thr_adapt #(
     localparam logic [PHASE_BITS-1:0] CENTRE_LAST = PHASE_BITS'(CENTRE_CYCLES - 1);
     localparam logic [8:0]            MIN_WIDTH   = 9'(CENTRE_MIN_CODES);
 
-    // Signal checks. Outer slicers wait at codes this far from 0 during
-    // centring, and the coarse scan waits at the first code at or above it.
-    localparam logic [7:0] SIGNAL_HIGH = 8'(128 + SIGNAL_CODES);
-    localparam logic [7:0] SIGNAL_LOW  = 8'(128 - SIGNAL_CODES);
-    localparam logic [4:0] SIGNAL_STEP = 5'(16 + (SIGNAL_CODES + 7) / 8);
-
     localparam logic [7:0] HALF_PERIOD  = 8'd64;
     localparam logic [7:0] CODE_ZERO    = 8'h80;
     localparam logic [4:0] LAST_HALVING = 5'd7;
     localparam logic [4:0] LAST_COARSE  = 5'd31;
     localparam logic [4:0] LAST_FINE    = 5'd7;
+
+    // signal check codes, SIGNAL_CODES either side of 0
+    localparam logic [7:0] SIGNAL_HIGH = CODE_ZERO + 8'(SIGNAL_CODES);
+    localparam logic [7:0] SIGNAL_LOW  = CODE_ZERO - 8'(SIGNAL_CODES);
+    localparam logic [4:0] SIGNAL_STEP = 5'((128 + SIGNAL_CODES + 7) / 8);
 
     localparam logic [3:0] CODE_LOW_END  = 4'd1;
     localparam logic [3:0] CODE_HIGH_END = 4'd2;
@@ -130,7 +129,8 @@ module thr_adapt #(
         fine_continues = step != LAST_FINE && (active & clean) != '0;
     end
 
-    // A one above SIGNAL_HIGH or a zero below SIGNAL_LOW shows a signal.
+    // A one at or above SIGNAL_HIGH or a zero at or below SIGNAL_LOW shows
+    // a signal.
     always_comb begin
         signal = 1'b0;
         for (int s = 0; s < 6; s++)
