@@ -522,7 +522,8 @@ that appears only once they run.
 Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
 -300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
 on the two phases, 3.5 mV a threshold code, 3.0 mV a trim code, slicer
-offsets from -20 to +25 mV and 2 mV rms of noise.
+offsets from -20 to +25 mV and 2 mV rms of noise. The results are those of
+``python -m cowlrx.logic_sim run`` on each scenario at commit f4ba8b0.
 
 .. list-table:: Table 9. Synthetic cases
    :header-rows: 1
