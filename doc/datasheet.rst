@@ -256,7 +256,9 @@ VDS at ff_cold with slow passives against 60 mV. The crossed-corner report
 Training starts when ``rst_n`` is released, or on a write of 1 to bit 0 of
 CONTROL, and takes the steps of Table 6 in order. A step that overruns its
 time-out fails with code 4. The lengths are the logic bench's nominal case
-in clk1g cycles of 1 ns. On each corner's own model the model bench's three
+in clk1g cycles of 1 ns. Each time-out is derived in ``rx_logic`` from the
+step's longest length and two measurement slots of margin (the lock, from
+16 attempts), and the build stops where one exceeds its step's budget. On each corner's own model the model bench's three
 trainings (nominal and a front-end offset of +-75 mV) end in 3.65 to 3.75 us,
 against the 20 us limit, and the training_time row of Table 5 holds the
 longest.
@@ -273,26 +275,26 @@ longest.
      - ``cal`` asserted, thresholds at 0, each trim found by successive
        approximation with a majority vote a step
      - 355
-     - 1000
+     - 461
    * - Centring
      - Middle slicers set midway in the range of codes that gives 64 ones in
        127 symbols
      - 886
-     - 1000
+     - 992
    * - Lock
      - PRBS7 checker seeded from the middle decisions and confirmed on two
        windows of 16 cycles
      - 33
-     - 1000
+     - 528
    * - Threshold scans
      - Every threshold set at the centre of its widest error-free run of
        codes, coarse then fine
      - 2477
-     - 6000
+     - 2583
    * - Total
      -
      - 3752
-     - 9000
+     - 4564
 
 7 Payload
 =========
