@@ -3,236 +3,190 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import csv
-import re
+import math
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "cowlrx.toml"
+from cowlrx import margins
+
+ROOT = margins.ROOT
+CONFIG = "signoff/cowlrx.toml"
 OUT = Path("build") / "crossed"
 BENCHES = ("frontend", "slicer", "slicer_dac", "demux_timing")
-ALWAYS = ("vdd", "temp")
+COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
 @dataclass(frozen=True)
 class Crossing:
     name: str
     corner: str
-    settings: tuple
     about: str
-
-
-# The specification's ranges allow these, and no corner of the table holds them.
-CROSSINGS = (
-    Crossing("ss_cold_fast_rc", "ss_cold", (("rscale", 0.85), ("cscale", 0.90)),
-             "slow transistors, -40 C, 0.665 V, fast passives"),
-    Crossing("ss_hot_fast_rc", "ss_hot", (("rscale", 0.85), ("cscale", 0.90)),
-             "slow transistors, 105 C, 0.665 V, fast passives"),
-    Crossing("ff_hot_low_vdd", "ff_cold", (("temp", 105), ("vdd", 0.665)),
-             "fast transistors, 105 C, 0.665 V, fast passives"),
-    Crossing("ff_cold_slow_rc", "ff_cold", (("rscale", 1.15), ("cscale", 1.10)),
-             "fast transistors, -40 C, 0.735 V, slow passives"),
-)
+    settings: dict
 
 
 @dataclass(frozen=True)
-class Row:
-    name: str
-    figure: str
-    low: float | None
-    high: float | None
-    unit: str
-    corners: tuple = ()
-
-
-@dataclass(frozen=True)
-class Result:
-    crossing: str
+class Verdict:
     row: str
-    value: float | None
-    verdict: str
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    status: str
+
+    @property
+    def met(self):
+        return self.status.startswith("met")
 
 
 class CrossedError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------------------
-# Configuration
-# ---------------------------------------------------------------------------
-
-def load_table(config=CONFIG):
-    """A configuration with the rows of its includes added."""
-    config = Path(config)
-    with open(config, "rb") as handle:
-        table = tomllib.load(handle)
-    includes = table.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        with open(ROOT / include, "rb") as handle:
-            table.setdefault("spec", []).extend(tomllib.load(handle).get("spec", []))
-    return table
+# signoff sim refuses a parameter that the deck itself does not name, even
+# where a cell uses it. The slicer and demux decks name neither rscale nor
+# cscale and the DAC deck names rscale alone, so those runs keep the rest at
+# their corner's values.
+def passives(rscale, cscale):
+    both = (f"rscale={rscale}", f"cscale={cscale}")
+    return {"frontend": both, "slicer": (), "slicer_dac": both[:1], "demux_timing": ()}
 
 
-def load_rows(config=CONFIG, benches=BENCHES):
-    """Rows whose figures the given benches print, stretch rows left out."""
-    rows = []
-    for entry in load_table(config).get("spec", []):
-        if entry["figure"].split(".")[0] in benches and not entry.get("stretch", False):
-            rows.append(Row(entry["name"], entry["figure"], entry.get("min"),
-                            entry.get("max"), entry.get("unit", ""),
-                            tuple(entry.get("corners", ()))))
-    if not rows:
-        raise CrossedError(f"{config} holds no row for {', '.join(benches)}")
-    return rows
+def supply_and_temp(temp, vdd):
+    return {bench: (f"temp={temp}", f"vdd={vdd}") for bench in BENCHES}
 
 
-def deck_text(bench, config=CONFIG):
-    """The circuit part of a bench's deck, without its control block."""
-    decks = {entry["name"]: entry.get("deck") for entry in load_table(config).get("bench", [])}
-    if not decks.get(bench):
-        raise CrossedError(f"{config} has no deck for bench {bench}")
-    text = (ROOT / decks[bench]).read_text()
-    return re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
-
-
-def settings_for(text, settings):
-    """The settings that a deck names, supply and temperature always.
-
-    signoff sim refuses a parameter that the deck itself does not name, even
-    where a cell uses it, so a bench whose cells alone use rscale or cscale
-    runs at its corner's value of that parameter."""
-    return tuple((name, value) for name, value in settings
-                 if name in ALWAYS or re.search(rf"\b{name}\b", text))
+# The specification's ranges allow these, and no corner of the table holds them.
+CROSSINGS = (
+    Crossing("ss_cold_fast_rc", "ss_cold", "slow transistors, -40 C, 0.665 V, fast passives",
+             passives("0.85", "0.90")),
+    Crossing("ss_hot_fast_rc", "ss_hot", "slow transistors, 105 C, 0.665 V, fast passives",
+             passives("0.85", "0.90")),
+    Crossing("ff_hot_low_vdd", "ff_cold", "fast transistors, 105 C, 0.665 V, fast passives",
+             supply_and_temp("105", "0.665")),
+    Crossing("ff_cold_slow_rc", "ff_cold", "fast transistors, -40 C, 0.735 V, slow passives",
+             passives("1.15", "1.10")),
+)
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 
-def command(corner, settings, bench, out):
-    line = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), bench,
-            "--corner", corner, "-j", "1", "--out", str(out)]
-    for name, value in settings:
-        line += ["--at", f"{name}={value:g}"]
-    return line
+def command(crossing, bench, out=OUT):
+    line = ["signoff", "sim", CONFIG, bench, "--corner", crossing.corner, "-j", "1"]
+    for setting in crossing.settings[bench]:
+        line += ["--at", setting]
+    return line + ["--out", str(Path(out) / crossing.name / bench)]
 
 
-def read_values(path):
-    """Every row's values from a values.csv that signoff sim wrote."""
+def run(crossing, bench, out):
+    """One bench at one crossing, its output kept beside the run folder."""
+    (out / crossing.name).mkdir(parents=True, exist_ok=True)
+    with open(out / crossing.name / f"{bench}.log", "w") as log:
+        done = subprocess.run(command(crossing, bench, out), cwd=ROOT,
+                              stdout=log, stderr=subprocess.STDOUT)
+    return done.returncode
+
+
+# ---------------------------------------------------------------------------
+# The tool's verdicts
+# ---------------------------------------------------------------------------
+
+def table_lines(path):
+    """The row lines of a table.md that signoff sim wrote, by column."""
     path = Path(path)
     if not path.is_file():
         raise CrossedError(f"{path} is missing")
-    values = {}
-    with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
-            try:
-                values.setdefault(record["row"], []).append(float(record["value"]))
-            except (KeyError, TypeError, ValueError) as error:
-                raise CrossedError(f"{path}: unreadable line {record}") from error
-    return values
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    header = "| " + " | ".join(COLUMNS) + " |"
+    if len(lines) < 3 or lines[0] != header or lines[1] != "|" + "---|" * len(COLUMNS):
+        raise CrossedError(f"{path} does not start with the table's header")
+    found = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if not (line.startswith("|") and line.endswith("|")) or len(cells) != len(COLUMNS):
+            raise CrossedError(f"{path}: unparsed line {line!r}")
+        found.append(dict(zip(COLUMNS, cells)))
+    return found
 
 
-def judge(row, values, corner=None):
-    """The worst value of a row over its runs, and whether it meets the row.
+def verdicts(folder):
+    """Each row's worst value and status as signoff sim left them in a run folder.
 
-    A row that names its corners holds a crossing only if it starts from one
-    of them; elsewhere its value is shown but not held."""
-    if not values:
-        return None, "missing"
-    if row.low is not None and row.high is None:
-        worst = min(values)
-    elif row.high is not None and row.low is None:
-        worst = max(values)
-    else:
-        worst = max(values, key=lambda value: abs(value - (row.low + row.high) / 2))
-    if row.corners and corner not in row.corners:
-        return worst, "not held"
-    meets = ((row.low is None or worst >= row.low) and
-             (row.high is None or worst <= row.high))
-    return worst, "meets" if meets else "misses"
-
-
-def run_bench(crossing, bench, out):
-    """One bench at one crossing; its values, or none if the run failed."""
-    folder = out / crossing.name / bench
-    settings = settings_for(deck_text(bench), crossing.settings)
-    line = command(crossing.corner, settings, bench, folder)
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    with open(out / crossing.name / f"{bench}.log", "w") as log:
-        subprocess.run(line, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    table.md names a row by its description and values.csv by its name, both
+    in the configuration's order, so the two are paired in order and each
+    pair must agree on the worst value and where it was found."""
+    spec = Path(folder) / "spec"
     try:
-        return read_values(folder / "spec" / "values.csv")
-    except CrossedError:
-        return {}
+        values = margins.read_values(spec / "values.csv")
+    except margins.MarginError as error:
+        raise CrossedError(str(error)) from None
+    lines = table_lines(spec / "table.md")
+    if not values or len(values) != len(lines):
+        raise CrossedError(f"{spec}: {len(lines)} rows in table.md, {len(values)} in values.csv")
+
+    found = []
+    for (row, by_place), line in zip(values.items(), lines):
+        try:
+            worst = float(line["Worst"])
+        except ValueError:
+            raise CrossedError(f"{spec}: unparsed worst value {line['Worst']!r} of {row}") from None
+        value = by_place.get(line["Where"])
+        if value is None or not math.isclose(value, worst, rel_tol=1e-4, abs_tol=1e-12):
+            raise CrossedError(f"{spec}: {row} in values.csv does not match "
+                               f"{line['Worst']} at {line['Where']} in table.md")
+        found.append(Verdict(row, line["Limit"], line["Worst"], line["Unit"],
+                             line["Where"], line["Status"]))
+    return found
 
 
-def run_all(crossings, rows, jobs, out, benches=BENCHES):
-    tasks = [(crossing, bench) for crossing in crossings for bench in benches]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(lambda task: run_bench(*task, out), tasks))
-    results = []
+# ---------------------------------------------------------------------------
+# Summary
+# ---------------------------------------------------------------------------
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                          capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def summary(crossings, benches, found, codes, out=OUT):
+    """Every row at every crossing as the tool judged it, and the runs."""
+    names = [crossing.name for crossing in crossings]
+    cells, limits = {}, {}
     for crossing in crossings:
-        values = {}
-        for (owner, bench), bench_values in zip(tasks, found):
-            if owner is crossing:
-                values.update(bench_values)
-        results += [Result(crossing.name, row.name, *judge(row, values.get(row.name, []),
-                                                           crossing.corner))
-                    for row in rows]
-    return results
+        for bench in benches:
+            for verdict in found.get((crossing.name, bench), []):
+                text = f"{verdict.worst} {verdict.unit}".strip()
+                if not verdict.met:
+                    text += f" ({verdict.status})"
+                cells[verdict.row, crossing.name] = text
+                limits[verdict.row] = f"{verdict.limit} {verdict.unit}".strip()
 
-
-# ---------------------------------------------------------------------------
-# Table
-# ---------------------------------------------------------------------------
-
-def limit_text(row):
-    if row.low is not None and row.high is not None:
-        return f"{row.low:g} to {row.high:g}"
-    return f"at least {row.low:g}" if row.low is not None else f"at most {row.high:g}"
-
-
-def table_text(rows, results, crossings=CROSSINGS, benches=BENCHES):
-    found = {(result.crossing, result.row): result for result in results}
-    header = ["Row", "Limit"] + [crossing.name for crossing in crossings]
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for row in rows:
-        cells = [row.name, f"{limit_text(row)} {row.unit}".strip()]
-        for crossing in crossings:
-            result = found.get((crossing.name, row.name))
-            if result is None or result.value is None:
-                cells.append("missing")
-            elif result.verdict in ("misses", "not held"):
-                cells.append(f"{result.value:.4g} ({result.verdict})")
-            else:
-                cells.append(f"{result.value:.4g}")
-        lines.append("| " + " | ".join(cells) + " |")
+    lines = [f"Crossed corners on commit {commit()}", "",
+             "| Row | Limit | " + " | ".join(names) + " |",
+             "|" + "---|" * (len(names) + 2)]
+    for row, limit in limits.items():
+        lines.append(f"| {row} | {limit} | "
+                     + " | ".join(cells.get((row, name), "no run") for name in names) + " |")
 
     lines.append("")
     for crossing in crossings:
         lines.append(f"{crossing.name}: {crossing.about}")
         for bench in benches:
-            settings = settings_for(deck_text(bench), crossing.settings)
-            folder = OUT / crossing.name / bench
-            lines.append("    " + " ".join(command(crossing.corner, settings, bench, folder)))
-            left = [name for name, value in crossing.settings if (name, value) not in settings]
-            if left:
-                lines.append(f"    ({bench} names no {' or '.join(left)}: "
-                             f"{crossing.corner}'s value holds)")
+            status = codes[crossing.name, bench]
+            lines.append(f"    {' '.join(command(crossing, bench, out))}    (exit {status})")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block benches at the crossed corners")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=1, help="signoff sim runs at a time")
     parser.add_argument("--only", nargs="*", default=None, help="crossings by name")
     parser.add_argument("--benches", nargs="*", default=list(BENCHES), choices=BENCHES)
-    parser.add_argument("--out", type=Path, default=ROOT / OUT)
     args = parser.parse_args(argv)
 
     chosen = [crossing for crossing in CROSSINGS
@@ -240,18 +194,32 @@ def main(argv=None):
     if not chosen:
         print(f"no crossing named {' '.join(args.only)}", file=sys.stderr)
         return 2
-    rows = load_rows(benches=tuple(args.benches))
-    out = args.out.resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    results = run_all(chosen, rows, max(1, args.jobs), out, args.benches)
+    out = ROOT / OUT
+    tasks = [(crossing, bench) for crossing in chosen for bench in args.benches]
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        returned = list(pool.map(lambda task: run(*task, out), tasks))
 
-    text = table_text(rows, results, chosen, args.benches)
-    (out / "table.md").write_text(text)
+    codes, found, failed = {}, {}, []
+    for (crossing, bench), status in zip(tasks, returned):
+        codes[crossing.name, bench] = status
+        try:
+            found[crossing.name, bench] = verdicts(out / crossing.name / bench)
+        except CrossedError as error:
+            failed.append(f"{crossing.name} {bench}: {error}")
+            continue
+        met = all(verdict.met for verdict in found[crossing.name, bench])
+        # A run that failed with every row met has failed on something else.
+        if status > 1 or (status == 1 and met):
+            failed.append(f"{crossing.name} {bench}: signoff sim exited with {status}, "
+                          f"see {OUT / crossing.name / bench}.log")
+
+    text = summary(chosen, args.benches, found, codes)
+    (out / "summary.md").write_text(text)
     print(text, end="")
-    verdicts = {result.verdict for result in results}
-    if "missing" in verdicts:
+    if failed:
+        print("\n".join(["", "Runs that could not be read:"] + failed), file=sys.stderr)
         return 2
-    return 1 if "misses" in verdicts else 0
+    return 0 if all(verdict.met for rows in found.values() for verdict in rows) else 1
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-# test_crossed.py    known-answer tests of the crossed-corner table
+# test_crossed.py    reading signoff sim's verdicts at the crossed corners
 # ---------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import pytest
@@ -9,93 +10,66 @@ import pytest
 from cowlrx import crossed
 
 CASES = Path(__file__).parent / "cases"
-FLOOR = crossed.Row("range_top", "slicer_dac.thr_max_mv", 470.0, None, "mV")
-CEILING = crossed.Row("settle", "slicer_dac.settle_ns", None, 30.0, "ns")
+# The front end at ff_cold with slow passives, as signoff sim wrote it:
+# signoff sim signoff/cowlrx.toml frontend --corner ff_cold -j 1
+#     --at rscale=1.15 --at cscale=1.10, commit 85f9d6c
+RUN = CASES / "crossed_frontend"
 
 
-# ---------------------------------------------------------------------------
-# Values and verdicts
-# ---------------------------------------------------------------------------
-
-def test_values_read_by_row():
-    values = crossed.read_values(CASES / "crossed_values.csv")
-    assert values["threshold_range_top"] == [pytest.approx(481.2)]
-    assert values["demux_setup"] == [pytest.approx(34.9), pytest.approx(29.1)]
+@pytest.fixture
+def copy(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    return tmp_path / "run" / "spec"
 
 
-@pytest.mark.parametrize("case", ["crossed_garbled.csv", "missing.csv"])
-def test_unreadable_values_fail(case):
+def test_rows_and_verdicts_of_a_real_run():
+    found = crossed.verdicts(RUN)
+    assert [verdict.row for verdict in found][:3] == ["ctle_boost", "return_loss", "ctle_vds_in"]
+    assert len(found) == 10
+    missed = [verdict for verdict in found if not verdict.met]
+    assert [verdict.row for verdict in missed] == [
+        "ctle_vds_in", "ctle_vds_far_high", "ctle_vds_in_slow_passives",
+        "ctle_vds_far_high_slow_passives"]
+    assert missed[0].worst == "56.503"
+    assert missed[0].where == "ff_cold cscale=1.1 rscale=1.15"
+    assert missed[0].status == "missed on the schematic"
+
+
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_file_fails(copy, name):
+    (copy / name).unlink()
     with pytest.raises(crossed.CrossedError):
-        crossed.read_values(CASES / case)
+        crossed.verdicts(copy.parent)
 
 
-@pytest.mark.parametrize("values", [[481.0, 465.0], [465.0, 481.0]])
-def test_floor_takes_the_least(values):
-    assert crossed.judge(FLOOR, values) == (465.0, "misses")
-
-
-@pytest.mark.parametrize("values", [[12.0, 24.0], [24.0, 12.0]])
-def test_ceiling_takes_the_greatest(values):
-    assert crossed.judge(CEILING, values) == (24.0, "meets")
-
-
-def test_ceiling_missed():
-    assert crossed.judge(CEILING, [31.0]) == (31.0, "misses")
-
-
-def test_row_of_other_corners_not_held():
-    slow_only = crossed.Row("boost", "frontend.ctle_boost_db", 6.0, None, "dB", ("ss_hot",))
-    assert crossed.judge(slow_only, [5.5], "ff_cold") == (5.5, "not held")
-    assert crossed.judge(slow_only, [5.5], "ss_hot") == (5.5, "misses")
-
-
-def test_missing_value_is_not_a_pass():
-    assert crossed.judge(FLOOR, []) == (None, "missing")
-
-
-# ---------------------------------------------------------------------------
-# Rows, commands and table
-# ---------------------------------------------------------------------------
-
-def test_rows_follow_includes_and_skip_stretch_and_other_benches():
-    rows = crossed.load_rows(CASES / "crossed.toml", ("slicer_dac", "frontend"))
-    assert [(row.name, row.low, row.high) for row in rows] == [
-        ("range_top", 470, None), ("settle", None, 30)]
-
-
-def test_rows_missing_for_bench_fail():
+@pytest.mark.parametrize("case", ["garbled.txt", "empty.txt", "truncated.txt"])
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_garbled_file_fails(copy, name, case):
+    shutil.copy(CASES / case, copy / name)
     with pytest.raises(crossed.CrossedError):
-        crossed.load_rows(CASES / "crossed.toml", ("demux_timing",))
+        crossed.verdicts(copy.parent)
 
 
-def test_command_sets_corner_and_each_setting():
-    line = crossed.command("ss_cold", (("rscale", 0.85), ("cscale", 0.90)), "slicer",
-                           Path("build/crossed/cold/slicer"))
-    assert line[:4] == ["signoff", "sim", "signoff/cowlrx.toml", "slicer"]
-    assert line[line.index("--corner") + 1] == "ss_cold"
-    settings = [line[index + 1] for index, word in enumerate(line) if word == "--at"]
-    assert settings == ["rscale=0.85", "cscale=0.9"]
-
-
-def test_settings_kept_only_where_the_deck_names_them():
-    settings = (("rscale", 0.85), ("cscale", 0.90), ("temp", 105))
-    text = "Rl out 0 {150*rscale}\nCl out 0 {1f*cscalex}\n"
-    assert crossed.settings_for(text, settings) == (("rscale", 0.85), ("temp", 105))
-
-
-def test_control_block_names_no_setting():
-    text = crossed.deck_text("dac", CASES / "crossed.toml")
-    assert crossed.settings_for(text, (("rscale", 1.15), ("cscale", 1.10))) == (("rscale", 1.15),)
-
-
-def test_bench_without_deck_fails():
+def test_table_cut_short_fails(copy):
+    lines = (copy / "table.md").read_text().splitlines()
+    (copy / "table.md").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(crossed.CrossedError):
-        crossed.deck_text("lane", CASES / "crossed.toml")
+        crossed.verdicts(copy.parent)
 
 
-def test_table_marks_misses_and_missing():
-    crossing = crossed.Crossing("cold", "ss_cold", (), "slow")
-    results = [crossed.Result("cold", "range_top", 465.0, "misses")]
-    text = crossed.table_text([FLOOR, CEILING], results, [crossing])
-    assert "| range_top | at least 470 mV | 465 (misses) |" in text
-    assert "| settle | at most 30 ns | missing |" in text
+def test_files_that_disagree_fail(copy):
+    text = (copy / "values.csv").read_text()
+    (copy / "values.csv").write_text(text.replace("8.75371", "9.75371"))
+    with pytest.raises(crossed.CrossedError):
+        crossed.verdicts(copy.parent)
+
+
+def test_settings_of_each_bench():
+    slow_rc = crossed.CROSSINGS[-1]
+    settings = {bench: [word for word in crossed.command(slow_rc, bench)
+                        if "=" in word] for bench in crossed.BENCHES}
+    assert settings == {"frontend": ["rscale=1.15", "cscale=1.10"], "slicer": [],
+                        "slicer_dac": ["rscale=1.15"], "demux_timing": []}
+    line = crossed.command(slow_rc, "frontend")
+    assert line[line.index("--corner") + 1] == "ff_cold"
+    assert line[-1] == "build/crossed/ff_cold_slow_rc/frontend"
