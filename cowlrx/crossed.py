@@ -30,6 +30,7 @@ class Crossing:
 @dataclass(frozen=True)
 class Verdict:
     row: str
+    about: str
     limit: str
     worst: str
     unit: str
@@ -117,19 +118,29 @@ def verdicts(folder):
     """Each row's worst value and status as signoff sim left them in a run folder.
 
     table.md names a row by its description and values.csv by its name, both
-    in the configuration's order, so the two are paired in order and each
-    pair must agree on the worst value and where it was found."""
+    in the configuration's order, and a row that was not measured stands in
+    table.md alone. The measured rows are paired in order, and each pair must
+    agree on the worst value and where it was found."""
     spec = Path(folder) / "spec"
     try:
         values = margins.read_values(spec / "values.csv")
     except margins.MarginError as error:
         raise CrossedError(str(error)) from None
     lines = table_lines(spec / "table.md")
-    if not values or len(values) != len(lines):
-        raise CrossedError(f"{spec}: {len(lines)} rows in table.md, {len(values)} in values.csv")
+    measured = [line for line in lines if line["Worst"]]
+    if not lines or len(values) != len(measured):
+        raise CrossedError(f"{spec}: {len(measured)} measured rows in table.md, "
+                           f"{len(values)} in values.csv")
 
-    found = []
-    for (row, by_place), line in zip(values.items(), lines):
+    found, pairs = [], iter(values.items())
+    for line in lines:
+        if not line["Worst"]:
+            if line["Status"].startswith("met"):
+                raise CrossedError(f"{spec}: {line['Row']!r} is met without a value")
+            found.append(Verdict("", line["Row"], line["Limit"], "", line["Unit"], "",
+                                 line["Status"]))
+            continue
+        row, by_place = next(pairs)
         try:
             worst = float(line["Worst"])
         except ValueError:
@@ -138,7 +149,7 @@ def verdicts(folder):
         if value is None or not math.isclose(value, worst, rel_tol=1e-4, abs_tol=1e-12):
             raise CrossedError(f"{spec}: {row} in values.csv does not match "
                                f"{line['Worst']} at {line['Where']} in table.md")
-        found.append(Verdict(row, line["Limit"], line["Worst"], line["Unit"],
+        found.append(Verdict(row, line["Row"], line["Limit"], line["Worst"], line["Unit"],
                              line["Where"], line["Status"]))
     return found
 
@@ -154,17 +165,23 @@ def commit():
 
 
 def summary(crossings, benches, found, codes, out=OUT):
-    """Every row at every crossing as the tool judged it, and the runs."""
+    """Every row at every crossing as the tool judged it, each row it did not
+    pass, and the runs."""
     names = [crossing.name for crossing in crossings]
-    cells, limits = {}, {}
-    for crossing in crossings:
-        for bench in benches:
-            for verdict in found.get((crossing.name, bench), []):
-                text = f"{verdict.worst} {verdict.unit}".strip()
-                if not verdict.met:
-                    text += f" ({verdict.status})"
-                cells[verdict.row, crossing.name] = text
-                limits[verdict.row] = f"{verdict.limit} {verdict.unit}".strip()
+    runs = [(crossing, bench, verdict) for bench in benches for crossing in crossings
+            for verdict in found.get((crossing.name, bench), [])]
+    # A row that was not measured is named by its description alone.
+    known = {verdict.about: verdict.row for _, _, verdict in runs if verdict.row}
+    cells, limits, missed = {}, {}, []
+    for crossing, bench, verdict in runs:
+        row = verdict.row or known.get(verdict.about, verdict.about)
+        text = f"{verdict.worst} {verdict.unit}".strip() if verdict.worst else "-"
+        limits[row] = f"{verdict.limit} {verdict.unit}".strip()
+        if not verdict.met:
+            text += f" ({verdict.status})"
+            missed.append(f"| {crossing.name} | {bench} | {row} | {limits[row]} | "
+                          f"{text} | {verdict.where or '-'} |")
+        cells[row, crossing.name] = text
 
     lines = [f"Crossed corners on commit {commit()}", "",
              "| Row | Limit | " + " | ".join(names) + " |",
@@ -172,6 +189,10 @@ def summary(crossings, benches, found, codes, out=OUT):
     for row, limit in limits.items():
         lines.append(f"| {row} | {limit} | "
                      + " | ".join(cells.get((row, name), "no run") for name in names) + " |")
+
+    lines += ["", "Rows not passed", "",
+              "| Crossing | Bench | Row | Limit | Worst | Where |", "|" + "---|" * 6]
+    lines += missed
 
     lines.append("")
     for crossing in crossings:

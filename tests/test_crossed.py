@@ -10,20 +10,25 @@ import pytest
 from cowlrx import crossed
 
 CASES = Path(__file__).parent / "cases"
-# The front end at ff_cold with slow passives, as signoff sim wrote it:
-# signoff sim signoff/cowlrx.toml frontend --corner ff_cold -j 1
-#     --at rscale=1.15 --at cscale=1.10, commit 85f9d6c
-RUN = CASES / "crossed_frontend"
+# The front end at two crossings as signoff sim wrote it (make crossed, commit
+# 2a229b9). At ss_cold with fast passives one row was not measured.
+SLOW_RC = CASES / "crossed_slow_rc"
+FAST_RC = CASES / "crossed_fast_rc"
+STARTUP = "gain stage back at its operating point 3 us after a 100 ns supply ramp (schematic)"
 
 
 @pytest.fixture
 def copy(tmp_path):
-    shutil.copytree(RUN, tmp_path / "run")
+    shutil.copytree(SLOW_RC, tmp_path / "run")
     return tmp_path / "run" / "spec"
 
 
+# ---------------------------------------------------------------------------
+# Real runs
+# ---------------------------------------------------------------------------
+
 def test_rows_and_verdicts_of_a_real_run():
-    found = crossed.verdicts(RUN)
+    found = crossed.verdicts(SLOW_RC)
     assert [verdict.row for verdict in found][:3] == ["ctle_boost", "return_loss", "ctle_vds_in"]
     assert len(found) == 10
     missed = [verdict for verdict in found if not verdict.met]
@@ -34,6 +39,29 @@ def test_rows_and_verdicts_of_a_real_run():
     assert missed[0].where == "ff_cold cscale=1.1 rscale=1.15"
     assert missed[0].status == "missed on the schematic"
 
+
+def test_row_not_measured_is_not_passed():
+    found = crossed.verdicts(FAST_RC)
+    assert len(found) == 10
+    startup = [verdict for verdict in found if verdict.about == STARTUP]
+    assert [(verdict.row, verdict.worst, verdict.met) for verdict in startup] == [("", "", False)]
+    assert found[6].row == "frontend_rlm"
+
+
+def test_summary_names_a_row_not_measured_where_another_run_measured_it():
+    slow_rc, fast_rc = crossed.CROSSINGS[-1], crossed.CROSSINGS[0]
+    found = {(slow_rc.name, "frontend"): crossed.verdicts(SLOW_RC),
+             (fast_rc.name, "frontend"): crossed.verdicts(FAST_RC)}
+    codes = {(crossing.name, "frontend"): 1 for crossing in (slow_rc, fast_rc)}
+    text = crossed.summary([fast_rc, slow_rc], ["frontend"], found, codes)
+    assert "| frontend_startup | at most 2 mV | - (not measured) | 0.5933 mV |" in text
+    assert ("| ss_cold_fast_rc | frontend | ctle_boost | at least 6 dB | "
+            "5.7253 dB (missed on the schematic) | ss_cold cscale=0.9 rscale=0.85 |") in text
+
+
+# ---------------------------------------------------------------------------
+# Files that fail
+# ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["table.md", "values.csv"])
 def test_missing_file_fails(copy, name):
@@ -63,6 +91,23 @@ def test_files_that_disagree_fail(copy):
     with pytest.raises(crossed.CrossedError):
         crossed.verdicts(copy.parent)
 
+
+def test_row_met_without_a_value_fails(copy):
+    text = (copy / "table.md").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| ratio level"))
+    cells = line.split("|")
+    cells[3] = cells[5] = cells[6] = cells[7] = " "
+    (copy / "table.md").write_text(text.replace(line, "|".join(cells)))
+    values = (copy / "values.csv").read_text().splitlines(keepends=True)
+    (copy / "values.csv").write_text("".join(line for line in values
+                                             if not line.startswith("frontend_rlm,")))
+    with pytest.raises(crossed.CrossedError, match="met without a value"):
+        crossed.verdicts(copy.parent)
+
+
+# ---------------------------------------------------------------------------
+# Commands
+# ---------------------------------------------------------------------------
 
 def test_settings_of_each_bench():
     slow_rc = crossed.CROSSINGS[-1]
