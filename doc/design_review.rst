@@ -460,8 +460,12 @@ steps of the release, and the table says so.
        fast transistors with slow passives, and no row held it.
      - A row of the project's own at that crossing,
        ``ctle_vds_far_high_slow_passives``, on the pending list until the
-       CTLE is mended (D2).
-     - That row in CI.
+       CTLE is mended (D2). The crossings run through the sign-off tool
+       found the same input pair at 54.5 mV with fast transistors at 105 C,
+       0.665 V and slow passives, now held by
+       ``ctle_vds_far_high_hot_slow_passives`` and pending for the same
+       reason.
+     - Both rows in CI.
    * - D10
      - ``cowlrx/crossed.py`` parsed the configuration and judged each
        crossed figure against its row, which is the sign-off tool's work.
