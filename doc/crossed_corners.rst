@@ -335,11 +335,13 @@ The tool did not measure ``frontend_startup`` at three crossings, because
 the start-up error there, 0.008, 0.016 and 0.0227 mV at ss_cold_fast_rc,
 ss_hot_fast_rc and ff_hot_low_vdd, is so far below its 2 mV limit that the
 tool takes it for a figure printed without its unit's prefix. At
-ff_cold_slow_rc it measured 0.5933 mV.
+ff_cold_slow_rc it measured 0.5933 mV. The frontend bench has since
+declared the figure as printed (``as_printed``), so later runs judge it at
+every crossing.
 
-The front end and the DAC give the figures of the previous issue of this
+The front end and the DAC give the figures of the previous edition of this
 report to the digits it printed, except the CTLE's boost, which is up to
-0.004 dB lower. The slice has changed since that issue. The slicer has
+0.004 dB lower. The slice has changed since that edition. The slicer has
 8-fin input pairs and 32-fin drain capacitors for a longer integration
 window, the clock buffer's first stage was doubled, and each net's wire
 load now sits once, in the block that drives it. The slicer's resolution
