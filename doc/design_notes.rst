@@ -1385,3 +1385,48 @@ to the input with unit weight. They alone give 2 x 10 = 20 mV of sigma, and
 the latch and precharge devices add the rest. No sizing reaches the target
 with a reference pair, and the trim covers the spread (``offset_trimmed``,
 at most 4.12 mV after trim). No attempt at another topology was made.
+
+19 Training time-outs and the reset test
+========================================
+
+19.1 Time-outs that could not fire
+----------------------------------
+
+Offset calibration, centring and the threshold scans ran for a fixed
+number of cycles whatever their decisions were (355, 886 and at most 2477
+cycles), against time-outs set by hand at 1000, 1000 and 6000 cycles. Only
+the lock time-out could fire, and a settling count of 43 in place of 36
+would have failed every training at centring without a clear cause. The
+logic bench also checked the failing step and slicer but never the code.
+
+``rx_logic`` now derives each time-out from the parameters that set its
+step's length: the step's longest length plus two measurement slots of 53
+cycles (461, 992 and 2583 cycles), and for the lock 16 attempts of 33
+cycles (528). A generate-block ``$error`` stops the build where a time-out
+exceeds its step's budget, which Verilator, Icarus and Yosys all honour
+(``tests/test_logic.py``). Each step also waits for its input, so that a
+stalled input reaches the time-out. Offset calibration restarts its first
+settling count while the middle slicers still follow the PRBS, which shows
+that the input short has not taken effect. Centring and the coarse scan wait
+at code +-32 until an outer slicer shows a signal. No wait adds a cycle on
+a sound input, and the nominal training still takes 3752 cycles to the same
+codes (logic bench, commit f4ba8b0).
+
+Three stall cases of the logic bench end in the time-outs, with code 4 and
+slicer 7: the short left open during calibration (offset), no signal from
+the start (centring), and the signal lost 300 ns into the scans. Every
+failing case now checks step, code and slicer. The bench gave 0 failures in
+10 cases (``signoff sim signoff/cowlrx.toml logic``, commit f4ba8b0, 259 s
+on one core).
+
+19.2 Reset test read while the logic was still in reset
+-------------------------------------------------------
+
+``tb/reset_tb.sv`` read the outputs 200 ps after ``rst_n`` rose, while
+``reset_sync`` still held every register, with the inputs undriven, so an
+unknown value after release could not be seen. The test now drives ``d``
+from an LFSR on the falling edge of clk2g, holds ``reg_write`` low, steps
+``reg_addr`` through every address and counts unknown output bits at every
+clk1g edge for 40 ns after release. A copy of the RTL with ``train_cycles``
+left out of reset (``tests/cases/train_cycles_no_reset.patch``, a deliberate
+test bug) gives 64 unknown bits, so the count is shown to bite.
