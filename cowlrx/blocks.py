@@ -16,7 +16,10 @@ UI = driver.UI
 CLOCK_PERIOD = 2 * UI
 FILL = 32                        # symbols that fill the ISI
 CHECKED = prbs.PERIOD            # one full PRBS7 period
-FLUSH = 16                       # symbols that flush the demultiplexers
+# The last checked symbol is sampled about 170 ps after its driver edge, so
+# the next two reach its sample and one is its precursor in the model. Four
+# keep every run identical up to that sample with room for the slow corners.
+FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver

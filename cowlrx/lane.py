@@ -7,12 +7,15 @@ import sys
 import numpy as np
 
 from cowlrx import bench, blocks, driver, measure, pda, training
-from cowlrx.blocks import (CHECKED, CLOCK_PERIOD, FILL, START, SYMBOLS, UI, clock_sources,
-                           code_bits, supplies)
+from cowlrx.blocks import (CHECKED, CLOCK_PERIOD, FILL, START, UI, clock_sources, code_bits,
+                           supplies)
 from cowlrx.params import ModelError
 from cowlrx.spice import SUPPLY_GROUPS
 
 RESET_RELEASE = 0.6e-9
+# The clk2g capture that reads the last checked symbol comes 0.71 ns after
+# the checked symbols' end at tt, so the run stops 0.14 ns after it.
+CAPTURE_WAIT = 0.85e-9
 BIT_RATE = 2 / UI
 # The ammeters share one node with the supply, so their sum departs from
 # its current by the solver's tolerance only.
@@ -74,7 +77,7 @@ class Lane(blocks.BlockRuns):
         trim_ports = code_ports(self.trim, 6)
         data_ports = [f"d{bit}" for bit in range(23, -1, -1)]
         first_edge = START + self.centre_ps * 1e-12 - self.aperture - self.insertion
-        stop = START + SYMBOLS * UI + 1.0e-9
+        stop = START + (FILL + CHECKED) * UI + CAPTURE_WAIT
         # ngspice puts braces round a node named as a parameter on an
         # instance line of a hundred nodes or more, so the supply is renamed.
         # The CTLE's bias reference is booked to the CTLE.
