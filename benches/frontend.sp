@@ -27,8 +27,7 @@ Idrv    pad_p     pad_n     dc 0 ac 1 pwl(
 +       0      0       1n     0       1.017n  6m      2n      6m
 +       2.017n -6m     4n     -6m     4.017n  6m      6n      6m
 +       6.017n -6m     7n     -6m     7.017n  2m      8n      2m
-+       8.017n -2m     10n    -2m     10.017n 2m      12n     2m
-+       12.017n -2m    13n    -2m     13.017n 0)
++       8.017n -2m     10n    -2m     10.017n 2m)
 
 * Pads
 Cpad_p  pad_p     0         {150f*cscale}
@@ -161,7 +160,7 @@ echo "ctle_vds_tail_min_mv = $&ctle_vds_tail_min_mv"
 * is sampled 1 ns after its step, where the driver's integral since the start
 * is zero and the capacitors hold their operating-point charge.
 
-tran 1p 13.5n 0 1p
+tran 1p 11.1n 0 1p
 let vin  = v(pad_p) - v(pad_n)
 let vout = v(slice_p) - v(slice_n)
 meas tran in_top   find vin  at=3n

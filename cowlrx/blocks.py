@@ -207,7 +207,7 @@ class BlockRuns:
         levels = np.repeat(pattern, hold)
         # samples 1 ns into each 2 ns hold
         samples = {3: 4, 0: 2, 2: 10, 1: 8}
-        stop = START + len(levels) * UI + 0.1e-9
+        stop = START + (max(samples.values()) + 0.1) * 1e-9
         lines = [
             supplies(),
             driver.netlist(levels, START),
