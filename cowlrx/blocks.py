@@ -16,9 +16,9 @@ UI = driver.UI
 CLOCK_PERIOD = 2 * UI
 FILL = 32                        # symbols that fill the ISI
 CHECKED = prbs.PERIOD            # one full PRBS7 period
-# The last checked symbol is sampled about 170 ps after its driver edge, so
-# the next two reach its sample and one is its precursor in the model. Four
-# keep every run identical up to that sample with room for the slow corners.
+# The last checked symbol is sampled 165 to 176 ps after its driver edge,
+# which the next two symbols reach, and the model gives it one precursor.
+# Four leave a margin beyond the slowest corner.
 FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F

@@ -13,8 +13,9 @@ from cowlrx.params import ModelError
 from cowlrx.spice import SUPPLY_GROUPS
 
 RESET_RELEASE = 0.6e-9
-# The clk2g capture that reads the last checked symbol comes 0.71 ns after
-# the checked symbols' end at tt, so the run stops 0.14 ns after it.
+# The clk2g capture that reads the last checked symbol comes 0.70 to 0.73 ns
+# after the checked symbols' end at the four corners, so the run stops at
+# least 0.12 ns after it.
 CAPTURE_WAIT = 0.85e-9
 BIT_RATE = 2 / UI
 # The ammeters share one node with the supply, so their sum departs from
