@@ -174,7 +174,8 @@ class BlockRuns:
 
     def prbs(self, channel="channel_8db"):
         """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
-        stop = START + SYMBOLS * UI + 0.3e-9
+        # the pulse fit reads no sample past the checked symbols
+        stop = START + (FILL + CHECKED) * UI + 50e-12
         lines = [
             supplies(),
             driver.netlist(self.levels, START),

@@ -163,7 +163,8 @@ def _slicer_lines(runs, clocks):
 
 def slicer_window(runs):
     """Integration window and mid-window node voltages from a transient of the slicer."""
-    stop = FIRST_EDGE + (WINDOW_EDGE + 0.5) * blocks.CLOCK_PERIOD
+    # half a period past the window's clock edge, where the window has closed
+    stop = FIRST_EDGE + (WINDOW_EDGE - 0.5) * blocks.CLOCK_PERIOD
     names = ("clk", "xp", "xn", "setb", "resetb")
     vectors = "v(clk0b) v(xsl0.xp) v(xsl0.xn) v(xsl0.setb) v(xsl0.resetb)"
     lines = _slicer_lines(runs, blocks.clock_sources(FIRST_EDGE, start_high=True))
