@@ -16,7 +16,10 @@ UI = driver.UI
 CLOCK_PERIOD = 2 * UI
 FILL = 32                        # symbols that fill the ISI
 CHECKED = prbs.PERIOD            # one full PRBS7 period
-FLUSH = 16                       # symbols that flush the demultiplexers
+# The last checked symbol is sampled 165 to 176 ps after its driver edge,
+# which the next two symbols reach, and the model gives it one precursor.
+# Four leave a margin beyond the slowest corner.
+FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver
@@ -171,7 +174,8 @@ class BlockRuns:
 
     def prbs(self, channel="channel_8db"):
         """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
-        stop = START + SYMBOLS * UI + 0.3e-9
+        # the pulse fit reads no sample past the checked symbols
+        stop = START + (FILL + CHECKED) * UI + 50e-12
         lines = [
             supplies(),
             driver.netlist(self.levels, START),
@@ -204,7 +208,7 @@ class BlockRuns:
         levels = np.repeat(pattern, hold)
         # samples 1 ns into each 2 ns hold
         samples = {3: 4, 0: 2, 2: 10, 1: 8}
-        stop = START + len(levels) * UI + 0.1e-9
+        stop = START + (max(samples.values()) + 0.1) * 1e-9
         lines = [
             supplies(),
             driver.netlist(levels, START),
