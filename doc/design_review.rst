@@ -133,7 +133,7 @@ failing case, its severity, the fix and the run that covers it. A run marked
        110 minutes on 2 cores.
      - risks the 120-minute limit
      - ``signoff run -j $(nproc)``, circuit faults aimed at frontend and
-       model rows, 175 symbols a lane run.
+       model rows, 163 symbols a lane run (175 before the lane lost 12 flush symbols).
      - CI wall time recorded in the README.
 
 2 Second review
