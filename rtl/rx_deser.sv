@@ -12,32 +12,39 @@ module rx_deser (
     output logic        word_valid
 );
 
-    logic [23:0] capture_early;
-    logic [23:0] capture_late;
+    logic [23:0] capture;
+    logic [23:0] held_early;
+    logic [23:0] held_late;
     logic [1:0]  filled;
     logic [47:0] dec_next;
     logic [31:0] word_next;
 
     // clk2g capture
-    always_ff @(posedge clk2g or negedge rst_n) begin
-        if (!rst_n) begin
-            capture_early <= '0;
-            capture_late  <= '0;
-            filled        <= '0;
-        end else begin
-            capture_early <= capture_late;
-            capture_late  <= d;
-            if (filled != 2'd2)
-                filled <= filled + 2'd1;
-        end
+    always_ff @(posedge clk2g)
+        capture <= d;
+
+    always_ff @(posedge clk2g) begin
+        if (!rst_n)
+            filled <= '0;
+        else if (filled != 2'd2)
+            filled <= filled + 2'd1;
+    end
+
+    // Captures are held from the falling edge of clk2g, so the clk1g
+    // registers see data that changes a quarter clk1g period from their edge.
+    // Taken straight from the rising-edge captures, they would hold against
+    // the clk2g edge that coincides with their own.
+    always_ff @(negedge clk2g) begin
+        held_early <= held_late;
+        held_late  <= capture;
     end
 
     // pairing and Gray decode
     always_comb begin
         for (int s = 0; s < 6; s++) begin
             for (int k = 0; k < 4; k++) begin
-                dec_next[8*s + k]     = capture_early[4*s + k];
-                dec_next[8*s + k + 4] = capture_late[4*s + k];
+                dec_next[8*s + k]     = held_early[4*s + k];
+                dec_next[8*s + k + 4] = held_late[4*s + k];
             end
         end
 
@@ -49,13 +56,14 @@ module rx_deser (
     end
 
     // clk1g output
-    always_ff @(posedge clk1g or negedge rst_n) begin
+    always_ff @(posedge clk1g)
+        dec <= dec_next;
+
+    always_ff @(posedge clk1g) begin
         if (!rst_n) begin
-            dec        <= '0;
             word       <= '0;
             word_valid <= 1'b0;
         end else begin
-            dec        <= dec_next;
             word       <= word_next;
             word_valid <= filled == 2'd2;
         end
