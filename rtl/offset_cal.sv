@@ -67,7 +67,7 @@ module offset_cal #(
     end
 
     // search
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state       <= IDLE;
             phase       <= '0;

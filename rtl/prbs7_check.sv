@@ -91,41 +91,40 @@ module prbs7_check #(
         mismatch = dec ^ expected;
     end
 
-    // lock
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state   <= IDLE;
-            window  <= '0;
-            tally   <= '0;
-            history <= '0;
-        end else begin
-            history <= sequence_bits[79:16];
+    // symbol history
+    always_ff @(posedge clk)
+        history <= sequence_bits[79:16];
 
-            if (clear) begin
-                state <= IDLE;
-            end else if (acquire) begin
-                state  <= ACQUIRE;
+    // lock
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            state  <= IDLE;
+            window <= '0;
+            tally  <= '0;
+        end else if (clear) begin
+            state <= IDLE;
+        end else if (acquire) begin
+            state  <= ACQUIRE;
+            window <= '0;
+            tally  <= '0;
+        end else if (state == ACQUIRE || state == VERIFY) begin
+            window <= window + 1'b1;
+            tally  <= tally + msb_errors;
+            if (window == WINDOW_LAST) begin
                 window <= '0;
                 tally  <= '0;
-            end else if (state == ACQUIRE || state == VERIFY) begin
-                window <= window + 1'b1;
-                tally  <= tally + msb_errors;
-                if (window == WINDOW_LAST) begin
-                    window <= '0;
-                    tally  <= '0;
-                    if (tally + msb_errors > TALLY_LIMIT)
-                        state <= ACQUIRE;
-                    else if (state == ACQUIRE)
-                        state <= VERIFY;
-                    else
-                        state <= LOCKED;
-                end
+                if (tally + msb_errors > TALLY_LIMIT)
+                    state <= ACQUIRE;
+                else if (state == ACQUIRE)
+                    state <= VERIFY;
+                else
+                    state <= LOCKED;
             end
         end
     end
 
     // errors per slicer
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             error       <= '0;
             error_count <= '0;

@@ -55,7 +55,7 @@ module rx_regs (
     end
 
     // port
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             reg_rdata    <= '0;
             restart      <= 1'b0;

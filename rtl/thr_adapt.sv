@@ -122,7 +122,7 @@ module thr_adapt #(
     end
 
     // search and scan
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state       <= IDLE;
             mode        <= CENTRE_LOW;

@@ -86,7 +86,7 @@ module train_seq #(
     assign fail         = state == FAIL;
 
     // sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk) begin
         if (!rst_n) begin
             state        <= START;
             timer        <= '0;
