@@ -123,10 +123,15 @@ def run_flow(root, cores):
         raise FlowReportError(f"the flow stopped with status {status}, see {work / 'run.log'}")
 
 
+def usable_cores():
+    """Cores this process may run on, which under taskset are fewer than the machine's."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic flow and its slack and routing figures")
-    parser.add_argument("--cores", type=int, default=os.cpu_count() or 1,
-                        help="OpenROAD threads, every core of the machine by default")
+    parser.add_argument("--cores", type=int, default=usable_cores(),
+                        help="OpenROAD threads, every core this process may run on by default")
     parser.add_argument("--reuse", action="store_true",
                         help="read the last run under build/flow without running the flow")
     args = parser.parse_args(argv)

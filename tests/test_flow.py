@@ -115,3 +115,8 @@ def test_main_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(flow_report, "ROOT", tmp_path)
     assert flow_report.main(["--reuse"]) != 0
     assert "slack" not in capsys.readouterr().out
+
+
+def test_threads_follow_the_cores_the_run_may_use(monkeypatch):
+    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert flow_report.usable_cores() == 3
