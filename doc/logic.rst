@@ -17,16 +17,24 @@ the middle decisions and finally scans every threshold across its eye against
 the checker's prediction. Once trained it delivers 16 Gray-coded symbols a
 clk1g cycle and counts errors per slicer.
 
-Table 1 lists the modules. Every module is synthesisable SystemVerilog with
-an asynchronous active-low reset on every flop. Only the capture flops of
-``rx_deser`` run on clk2g, and everything else runs on clk1g, whose rising
-edges coincide with every other clk2g rising edge.
+Table 1 lists the modules, each synthesisable SystemVerilog. Only the
+capture flops of ``rx_deser`` run on clk2g, and everything else runs on
+clk1g, whose rising edges coincide with every other clk2g rising edge.
+``rx_deser`` captures ``d`` on the rising edge of clk2g and holds each
+capture from the next falling edge. The clk1g registers therefore take data
+that last changed 250 ps before their edge, a quarter of their period, and
+not at the clk2g edge that coincides with it.
 
-``rst_n`` asserts the reset of every flop at once, but its release reaches
-the registers through ``reset_sync``, two flops on clk1g. The same pin
+``rst_n`` clears the two flops of ``reset_sync`` at once, and their output
+releases the logic two clk1g cycles after ``rst_n`` rises. The same pin
 releases the divider, whose first clock edge can follow within about 40 ps,
-and a reset tree over some 900 registers takes several times that. Training
-therefore starts two clk1g cycles after release.
+and a reset tree over some 900 registers takes several times that. Every
+other register with a reset takes it synchronously from ``reset_sync`` on
+clk1g. While the divider holds the clocks the outputs keep their values, and
+they take their reset values on the first clk1g edge after release. The
+capture flops and ``dec`` register of ``rx_deser`` and the PRBS history
+carry no reset, because decisions overwrite them every cycle. Training
+starts two clk1g cycles after release.
 
 .. list-table:: Table 1. Modules
    :header-rows: 1
@@ -39,7 +47,8 @@ therefore starts two clk1g cycles after release.
    * - ``reset_sync``
      - Release of the reset retimed onto clk1g
    * - ``rx_deser``
-     - Captures ``d`` on clk2g and pairs two captures on clk1g
+     - Captures ``d`` on clk2g, holds it from the falling edge and pairs
+       two captures on clk1g
    * - ``offset_cal``
      - Successive-approximation trim of all six slicers in parallel
    * - ``thr_adapt``
@@ -91,7 +100,7 @@ higher code raises the slicer's threshold.
    * - ``rst_n``
      - in
      - 1
-     - Asynchronous reset, active low. Training starts on release.
+     - Reset, active low, retimed onto clk1g. Training starts on release.
    * - ``d``
      - in
      - 24
@@ -162,7 +171,7 @@ higher code raises the slicer's threshold.
    * - ``clk``, ``rst_n``
      - in
      - 1
-     - clk1g and the asynchronous reset
+     - clk1g and its synchronous reset
    * - ``start``
      - in
      - 1
