@@ -93,7 +93,7 @@ crossed: venv
 # Logic flow
 # ---------------------------------------------------------------------------
 
-FLOW_CORES ?= 2
+FLOW_CORES ?= $(JOBS)
 FLOW_GDS   := build/flow/results/asap7/rx_logic/base/6_final.gds
 
 # stock ORFS run, kept under build/flow between runs
