@@ -17,6 +17,13 @@ create_clock -name clk1g -period 1000 [get_ports clk1g]
 set_clock_latency -source -early 20 [get_clocks clk1g]
 set_clock_latency -source -late  34 [get_clocks clk1g]
 
+# Uncertainty holds the in-die spread that the latency range leaves out. The
+# clock buffer's worst skew over 16 mismatch seeds is 0.85 ps at ss_cold
+# (clock_mismatch bench, clock_skew_worst_ps), and clk1g passes through that
+# buffer and three divider stages, each taken with the same worst skew.
+set_clock_uncertainty -setup 4 [all_clocks]
+set_clock_uncertainty -hold  4 [all_clocks]
+
 # divider output stage into the logic's route
 set_input_transition 15 [get_ports {clk2g clk1g}]
 
