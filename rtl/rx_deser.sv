@@ -16,6 +16,7 @@ module rx_deser (
     logic [23:0] held_early;
     logic [23:0] held_late;
     logic [1:0]  filled;
+    logic [1:0]  held_filled;
     logic [47:0] dec_next;
     logic [31:0] word_next;
 
@@ -30,13 +31,14 @@ module rx_deser (
             filled <= filled + 2'd1;
     end
 
-    // Captures are held from the falling edge of clk2g, so the clk1g
-    // registers see data that changes a quarter clk1g period from their edge.
-    // Taken straight from the rising-edge captures, they would hold against
-    // the clk2g edge that coincides with their own.
+    // Captures and the fill count are held from the falling edge of clk2g,
+    // so the clk1g registers see data that changes a quarter clk1g period
+    // from their edge. Taken straight from the rising-edge flops, they would
+    // hold against the clk2g edge that coincides with their own.
     always_ff @(negedge clk2g) begin
-        held_early <= held_late;
-        held_late  <= capture;
+        held_early  <= held_late;
+        held_late   <= capture;
+        held_filled <= filled;
     end
 
     // pairing and Gray decode
@@ -65,7 +67,7 @@ module rx_deser (
             word_valid <= 1'b0;
         end else begin
             word       <= word_next;
-            word_valid <= filled == 2'd2;
+            word_valid <= held_filled == 2'd2;
         end
     end
 
