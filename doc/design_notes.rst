@@ -946,46 +946,67 @@ step.
 
 ``rx_logic`` goes through the stock ORFS flow for ASAP7 by ``flow/run.sh``
 with ``flow/config.mk`` and ``flow/constraint.sdc``. Synthesis maps at the
-slow corner, and every repair sees the slow (SS, 0.63 V, 100 C) and fast
-(FF, 0.77 V, 25 C) Liberty corners. The SDC is in ps and fF and carries a 5%
-derate, early and late, on cells and nets.
+slow corner, and every repair sees the slow and fast corners. These are the
+kit's SS (0.63 V, 100 C) and FF (0.77 V, 25 C) Liberty views, and the kit has
+no view at -40 C or 105 C, so the 5% derate, early and late on cells and
+nets, is what covers the specification's temperature ends. The SDC is in ps
+and fF.
 
-Table 12 gives the routed figures. The layout is that of commit 9888662:
-the bench run of that commit was stopped at its 40-minute limit in detailed
-routing (section 14.4), ``flow/run.sh`` then resumed the same folder from
-global routing, and the final report ran again with the corner step of
-commit 4194180. Slack is from the flow's own timing after OpenRCX
-extraction, at each Liberty corner with the 5% derate.
+Table 12 gives the routed figures and the run time before and after the
+changes of sections 14.3 to 14.6. The run of commit 6d21275 is
+``/usr/bin/time -v taskset -c 0-2 flow/run.sh`` with ``NUM_CORES=3``, and
+its cells and slack are those recorded for commit 9888662. The run of
+commit ecaf1c3 is the flow bench,
+``/usr/bin/time -v taskset -c 0-2 signoff sim signoff/cowlrx.toml flow``,
+which gives OpenROAD the three cores it may use. Slack is from the flow's own
+timing after OpenRCX extraction, at each Liberty corner with the 5% derate.
+The CPU time is user plus system time of the whole flow.
 
-.. list-table:: Table 12. Routed logic, layout of commit 9888662
+.. list-table:: Table 12. Routed logic, commits 6d21275 and ecaf1c3
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 46 27 27
 
    * - Figure
-     - Slow
-     - Fast
-   * - Worst setup slack (ps)
-     - 40.9
-     - 221.7
-   * - Worst hold slack (ps)
-     - 42.7
+     - 6d21275
+     - ecaf1c3
+   * - Worst setup slack, slow and fast (ps)
+     - 40.9, 221.7
+     - 35.6, 186.3
+   * - Worst hold slack, slow and fast (ps)
+     - 42.7, 17.5
+     - 50.6, 22.4
+   * - Worst hold slack from clk2g into clk1g, fast (ps)
      - 17.5
-   * - Routing violations
-     - 0
-     -
+     - 196.7
+   * - Routing violations after each pass
+     - 1629, 141, 71, 4, 4, 0
+     - 1229, 61, 44, 2, 2, 0
    * - Cells, without fill
      - 8980
-     -
+     - 7504
+   * - Hold buffers, tie cells and tap cells
+     - 539, 874, 620
+     - 56, 3, 371
    * - Cell area (um2)
      - 1055
-     -
+     - 988
+   * - Detailed routing, CPU time (s)
+     - 1741
+     - 1151
+   * - Whole flow, CPU time (s)
+     - 2392
+     - 1632
+   * - Whole flow, wall time on three cores (s)
+     - 1179
+     - 737
 
 The clock phase and the input delays come from the schematic run of the
 demux_timing bench (``signoff sim signoff/cowlrx.toml demux_timing`` at the
-four corners, commit 160ca0d). clk1g rises 20.0 ps (ff_cold) to 33.3 ps
+four corners, commit 6d21275). clk1g rises 20.0 ps (ff_cold) to 33.3 ps
 (ss_hot) after clk2g, so the SDC gives clk1g a source latency of 20 ps early
-and 34 ps late. The demuxes launch ``d`` 17.9 to 31.1 ps after the falling
-edge of clk2g, held as 15 and 35 ps.
+and 34 ps late, and its period is 1000.0 ps at every corner. The demuxes
+launch ``d`` 17.9 to 31.1 ps after the falling edge of clk2g, held as 15 and
+35 ps.
 
 14.1 Ripple carry missed 1 GHz at the slow corner
 -------------------------------------------------
@@ -1014,36 +1035,99 @@ and a 39 ps release budget, the recovery slack after clock tree synthesis
 was -61 ps at the slow corner, because the reset buffer tree over about 900
 registers took 180 ps. The release now goes through ``reset_sync``, two
 flops on clk1g, and the retimed reset is timed as an ordinary clk1g path.
-Training starts two cycles later. The unit tests, the lint and the Icarus
-reset test pass with the change.
+Training starts two cycles later. Section 14.5 makes that reset synchronous
+in every other register.
 
-14.3 Hold buffers between the two clock trees
----------------------------------------------
+14.3 Zero-cycle handover from clk2g to clk1g
+--------------------------------------------
 
-The flow builds one tree for clk2g and one for clk1g, and the clk1g tree,
-over about 850 registers, is some 60 ps slower than the clk2g tree over 50.
-The registers of ``rx_deser`` that pass clk2g captures to clk1g therefore
-need 539 hold buffers at the fast corner (``HOLD_SLACK_MARGIN`` of 10 ps).
-The hold buffer count here and the +10.6 ps of section 14.1 are from the
-bench run of commit 9888662 (``signoff sim signoff/cowlrx.toml flow``,
-folder ``build/flow``). The -619 ps of section 14.1 and the -61 ps of
-section 14.2 are from the first run.
+The captures of ``rx_deser`` changed on every clk2g rising edge, and every
+clk1g rising edge is one of them, so the clk1g registers held against the
+edge that launched the next capture and only the clock skew kept the two
+apart. The flow builds one tree for clk2g and one for clk1g, and the clk1g
+tree, over about 850 registers, was some 60 ps slower than the clk2g tree
+over 50. The crossing therefore needed 539 hold buffers at the fast corner
+(``HOLD_SLACK_MARGIN`` of 10 ps) and kept 17.5 ps of hold slack. The count
+of 539 and the +10.6 ps of section 14.1 are from the bench run of commit
+9888662 (``signoff sim signoff/cowlrx.toml flow``, folder ``build/flow``).
+The -619 ps of section 14.1 and the -61 ps of section 14.2 are from the
+first run.
+
+Since commits 8ff3679 and ecaf1c3 the captures and the fill count of
+``rx_deser`` pass through registers on the falling edge of clk2g, and the
+clk1g registers take data that last changed 250 ps before their edge. Words,
+decisions, ``word_valid`` and their latency are unchanged. The seven
+synthetic cases of ``tests/test_logic.py`` give the same codes, training
+times, word lag and code trace before and after. The crossing keeps 196.7 ps
+of hold slack at the fast corner and 110.8 ps of setup slack at the slow
+corner. The 56 hold buffers left sit on paths from the register port's
+inputs, and the worst hold slack, 22.4 ps at the fast corner, is on the PRBS
+history within clk1g.
 
 14.4 Detailed routing outlasts the CI budget
 --------------------------------------------
 
-With two cores on a machine shared with other runs, the bench of commit
-9888662 reached detailed routing after 13 minutes and was stopped at its
-40-minute limit during the sixth routing pass, with 4 violations left on M2
-(three end-of-line keep-outs and one end-of-line spacing). The resumed run
-repeated the same passes: 1629 violations after the first, 141 after the
-second, 71 after the third, 4 after the fourth and fifth and none after the
-sixth. Detailed routing took 1418 s of the 2224 s that the stages add up to,
-about 37 minutes in all. A run at 45% utilization and 0.60 placement density
-had left 1780 violations after the first pass, so the lower density did not
-shorten routing much. The flow therefore does not yet fit beside the lanes
-within the 30 minutes that CI aims at, and its wall time with one core was
-not measured.
+The bench of commit 9888662 was stopped at its 40-minute limit in the sixth
+routing pass, and in the resumed run detailed routing took 1418 s of the
+2224 s that the stages add up to. The router reroutes every region in each
+of its first passes, each about as long as the first, and stops early only
+once a pass leaves no violation, so the first pass's violations set how
+long it takes.
+
+A trial run of ``flow/run.sh`` on commit 4697a29, with ABC at 1000 ps and a
+55% core, left 1664 violations after the first pass, about as many as at
+30%. Nine in ten were on M2, 687 of them end-of-line keep-outs. The first
+pass repeated with a DRC report (``detailed_route -output_drc``) showed that
+of 439 distinct M2 conflicts between two nets, 268 joined two pins of the
+same cell. The 150 AO221x1 cells, 2% of all cells, held 125 of these, the
+AO32x1 cells 49 and the OA211x2 cells 44. Global routing had put 37% of M2 in
+use against 5% of M4, but a trial that kept signals almost off M2 (layer
+adjustment 0.9) still left 1443 violations. The cause is the pin access of
+a few cells whose M1 pins lie too close for two landings on M2, and neither
+congestion nor the placement density.
+
+The configuration now keeps those cells and their relatives out
+(``DONT_USE_CELLS`` in ``flow/config.mk``), and synthesis maps their
+functions onto other cells. With the core at 60% and a placement density of
+0.70 the first pass leaves 1229 violations, a quarter fewer than at 30%, and
+the second 61 (Table 12). Detailed routing also takes the pin access that global
+routing has already stored (``-no_pin_access``). On the trial's layout that
+gave the same 1664 first-pass violations and saved about four CPU minutes.
+
+The whole flow still takes 1632 CPU seconds, 27.2 minutes, against the 10
+minutes that the CI budget needs. The first two routing passes, 5.3 and 8.5
+CPU minutes, make up most of detailed routing's 1151 s, and global routing
+with its pin access and repair takes another 206 s. A first pass on one thread took
+6.7 CPU minutes against 7.6 on two threads for the same layout, so threads
+add CPU time as well. What is left is set by the size of the logic, some
+7,500 cells, on this router, and the flow does not reach 10 CPU minutes
+without less logic.
+
+14.5 Tie cells beside every flop
+--------------------------------
+
+Every register had an asynchronous reset, which the flow mapped onto
+DFFASRHQNx1, a flop with set and reset pins. The unused set pin of each took
+a tie cell of its own, 874 in all. Since commit 4697a29 only ``reset_sync``
+keeps an asynchronous reset, because its output must fall while the divider
+holds the clocks. Every other register takes the retimed reset synchronously
+on clk1g, and the captures and ``dec`` register of ``rx_deser`` and the PRBS
+history have none, since decisions overwrite them every cycle. All flops
+but the two of ``reset_sync`` now map onto DFFHQx4 and DFFLQx4, and three
+tie cells are left. The reset test (``python -m cowlrx.logic_reset``, commit
+ecaf1c3) finds no unknown output bit.
+
+14.6 Clock uncertainty
+----------------------
+
+Until commit f63d20b the SDC held the divider's spread over the corners as
+the latency range of clk1g and carried no uncertainty. It now gives 4 ps of
+clock uncertainty for setup and hold, for the spread within one die. The
+clock mismatch bench (``signoff sim signoff/cowlrx.toml clock_mismatch
+--corner ss_cold``, commit 6d21275) gives 0.85 ps as the clock buffer's
+worst skew over 16 seeds. clk1g passes through that buffer and three divider
+stages, and each is taken at that worst skew. The route from the divider to
+the logic is in neither bench.
 
 15 Energy by block
 ==================
