@@ -21,9 +21,10 @@ Table 1 lists the modules, each synthesisable SystemVerilog. Only the
 capture flops of ``rx_deser`` run on clk2g, and everything else runs on
 clk1g, whose rising edges coincide with every other clk2g rising edge.
 ``rx_deser`` captures ``d`` on the rising edge of clk2g and holds each
-capture from the next falling edge. The clk1g registers therefore take data
-that last changed 250 ps before their edge, a quarter of their period, and
-not at the clk2g edge that coincides with it.
+capture, and its count of captures since reset, from the next falling edge.
+The clk1g registers therefore take data that last changed 250 ps before
+their edge, a quarter of their period, and not at the clk2g edge that
+coincides with it.
 
 ``rst_n`` clears the two flops of ``reset_sync`` at once, and their output
 releases the logic two clk1g cycles after ``rst_n`` rises. The same pin
@@ -32,8 +33,8 @@ and a reset tree over some 900 registers takes several times that. Every
 other register with a reset takes it synchronously from ``reset_sync`` on
 clk1g. While the divider holds the clocks the outputs keep their values, and
 they take their reset values on the first clk1g edge after release. The
-capture flops and ``dec`` register of ``rx_deser`` and the PRBS history
-carry no reset, because decisions overwrite them every cycle. Training
+capture and hold flops and the ``dec`` register of ``rx_deser`` and the PRBS
+history carry no reset, because each is overwritten every cycle. Training
 starts two clk1g cycles after release.
 
 .. list-table:: Table 1. Modules
