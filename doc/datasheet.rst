@@ -346,15 +346,19 @@ slicers' clock gates are a few femtofarads each.
 ======================
 
 The training logic is placed and routed by the stock OpenROAD flow of the
-ASAP7 platform (``flow/run.sh``). Synthesis maps at the slow corner, and the
-repairs see the slow and fast Liberty corners. The constraints are in ps and
-fF with a derate of 5 %, early and late, on cells and nets. clk2g and clk1g
-arrive from the transistor divider with clk1g 20 to 34 ps behind clk2g, and
-``d`` is launched 15 to 35 ps after the falling edge of clk2g. The reset is
-released through two flops on clk1g. Table 9 gives the routed logic from the
-flow's own timing after extraction, from the run named in section 5. The
-same figures came from ``signoff sim signoff/cowlrx.toml flow`` at commit
-b511a2e.
+ASAP7 platform (``flow/run.sh``). Synthesis maps at the slow corner for the
+1 ns clk1g period, and the repairs see the slow and fast Liberty corners.
+These are the kit's SS (100 C) and FF (25 C) views, and the derate of 5 %,
+early and late, on cells and nets covers the specification's -40 C and
+105 C ends. The constraints are in ps and fF. clk2g and clk1g arrive from
+the transistor divider with clk1g 20 to 34 ps behind clk2g and 4 ps of
+clock uncertainty, and ``d`` is launched 15 to 35 ps after the falling edge
+of clk2g. The clk2g captures are held from the falling edge of clk2g, so the
+clk1g registers take data that changed 250 ps before their edge. Only the
+two flops of the reset synchronizer have an asynchronous reset, and every
+other register takes the retimed reset on clk1g. Table 9 gives the routed
+logic from the flow's own timing after extraction, from the flow bench run
+of commit ecaf1c3 (``signoff sim signoff/cowlrx.toml flow``).
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -364,29 +368,26 @@ b511a2e.
      - Slow
      - Fast
    * - Worst setup slack, ps
-     - 40.9
-     - 221.7
+     - 35.6
+     - 186.3
    * - Worst hold slack, ps
-     - 42.7
-     - 17.5
+     - 50.6
+     - 22.4
    * - Routing violations
      - 0
      -
-   * - Cells without fill, registers
-     - 8980, 873
+   * - Cells without fill
+     - 7504
      -
    * - Cell area, um2
-     - 1055
+     - 988
      -
 
 .. image:: logic_layout.png
    :width: 60 %
 
-The bench took 23 minutes on eight threads of this machine, and the stages
-of an earlier run added up to 37 minutes on two, most of it in detailed
-routing. This is why CI's wall time exceeds its 30-minute aim, and why the
-flow's planted fault, which reruns the whole flow, is left to the release
-bars (section 11).
+The flow took 1632 CPU seconds, 12.3 minutes on three cores, most of it in
+detailed routing (design notes, section 14).
 
 10 Limits of the claims
 =======================

@@ -1514,3 +1514,115 @@ from an LFSR on the falling edge of clk2g, holds ``reg_write`` low, steps
 clk1g edge for 40 ns after release. A copy of the RTL with ``train_cycles``
 left out of reset (``tests/cases/train_cycles_no_reset.patch``, a deliberate
 test bug) gives 64 unknown bits, so the count is shown to bite.
+
+20 CI time
+==========
+
+CI must fit 140 CPU minutes, with at most 30 minutes of wall time on 8
+cores and 100 minutes on 2. The CI run of commit 33e3e15 took 187 CPU
+minutes and 1765 s on 8 cores, of which the logic's flow took 42.
+
+20.1 Where the time goes
+------------------------
+
+Table 20 gives each bench's CPU time a run, from ``/usr/bin/time -v`` of
+``signoff sim`` at one corner on three cores of this machine (commit
+6d21275), and its share of a whole ``signoff run`` from the corners of its
+rows and the planted faults that rerun it. CPU times on this machine move by
+10 to 20% with the load of other runs.
+
+.. list-table:: Table 20. CPU time by bench, commit 6d21275
+   :header-rows: 1
+   :widths: 22 22 28 28
+
+   * - Bench
+     - Runs in CI
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 709 (tt) to 826 (ss_cold)
+     - 51.4
+   * - model
+     - 4, and 2 for a fault
+     - 244 to 257 (ss_cold)
+     - 25.0
+   * - slicer_mismatch
+     - 4
+     - 284 to 311 (ss_cold)
+     - 19.4
+   * - frontend
+     - 7, and 4 for a fault
+     - 51 to 70
+     - 10.6
+   * - logic
+     - 1, and 1 for a fault
+     - 221 (tt), with about 60 s of rebuild for the fault
+     - 8.4
+   * - slicer
+     - 4
+     - 107 to 135
+     - 7.8
+   * - clock_mismatch
+     - 4
+     - 90 (ss_cold)
+     - 6.0
+   * - slicer_dac
+     - 4
+     - 68 to 86
+     - 5.0
+   * - demux_timing
+     - 4
+     - 59 to 91
+     - 4.7
+   * - flow
+     - 1, and 1 for a fault
+     - 2392 (three threads)
+     - 42 in the CI run
+   * - build, lint and unit tests
+     - 1
+     - 120
+     - 2.0
+
+20.2 Shorter runs with the same figures
+---------------------------------------
+
+The lane sent 16 symbols after the 127 compared ones and ran 1 ns past
+them. The last compared symbol is sampled 165 to 176 ps after its driver
+edge, and the clk2g capture that reads it comes 0.70 to 0.73 ns after the
+compared symbols end at the four corners. The lane now sends 4 symbols
+after them and stops 0.85 ns after their end, 125 to 154 ps past that
+capture (commit 3201b1f). One capture fewer breaks the comparison. With the
+maximum step given, ngspice's steps do not depend on the stop time, and
+the waveforms at tt and ss_cold agreed to ten digits up to the first symbol
+no longer sent. Every one of the lane's 87 figures was unchanged at all
+four corners, and its transient at tt took 505 CPU seconds against 564.
+
+The front end's level transfer, the transfer and PRBS block runs and the
+slicer-window run also stop once their last sample is taken (commits
+652abed and dd09091). The model bench at ss_cold, the lane at ff_cold, the
+slicer mismatch bench at ss_cold, the logic bench and the frontend bench at
+ss_hot gave every figure unchanged. These trims save about 7.6 CPU minutes
+of a whole run.
+
+Three further trims were tried and set aside. KLU on the mismatch searches
+ran 15% faster but moved seed 11's trimmed offset at ff_cold by one search
+step (3.424 to 3.177 mV). A 2 ps step limit on the front end's level
+transfer moved ``frontend_rlm`` in its sixth digit, and a 2 ns limit on the
+start-up run moved its error from 0.1292 to 0.1275 mV. Starting the lane
+0.5 ns earlier and a narrower aperture sweep would save about 4 CPU
+minutes, but both move figures at the solver's noise or narrow a search
+margin, and neither was made.
+
+20.3 The logic's flow
+---------------------
+
+Section 14 brings the flow from 2392 to 1632 CPU seconds on three threads,
+with 1476 fewer cells. Its planted fault reruns it whole, so the flow and
+its fault take about 55 CPU minutes of a CI run, and the 10 CPU minutes
+that the budget needed for the flow was not reached (section 14.4).
+
+20.4 Measured CI time
+---------------------
+
+CI_MEASURED

@@ -376,7 +376,9 @@ and CI's time raised the cases of Table 5.
      - The flow threads over every core, and its planted fault runs with
        ``signoff run --release`` only. Neither brings CI within the aim
        (section 14.4 of the design notes).
-     - CI's wall time, recorded in the README and in the pending list.
+     - CI's wall time, recorded in the README and in the pending list. D5
+       in section 6 supersedes this case, and the flow's fault now runs in
+       ordinary CI.
 
 6 Review of the built slice
 ===========================
@@ -436,25 +438,46 @@ steps of the release, and the table says so.
    * - D5
      - CI took 187 CPU minutes, about 95 to 110 minutes on two cores
        against the hard limit of 120, and the logic's flow alone took 42.
-     - FIX_D5
-     - COVER_D5
+     - The flow lost its zero-cycle crossing, its asynchronous resets and the
+       cells that the router reaches only with violations, and maps for
+       clk1g's period (section 14 of the design notes), which takes it from
+       2392 to 1632 CPU seconds. The lane and five block runs stop once
+       their last sample is taken, with every figure unchanged (section 20).
+       The flow's fault now runs in ordinary CI, so the flow runs twice.
+     - The CI times recorded in the README. The 140 CPU minutes are not
+       met, and ``ci-time`` on the pending list gives the measured figures.
    * - D6
      - ``rx_deser`` handed its clk2g captures to the clk1g registers on the
        edge that launches the next ones, held only by 539 hold buffers and
        a schematic skew figure.
-     - FIX_D6
-     - COVER_D6
+     - The captures and the fill count pass through registers on the falling
+       edge of clk2g, so the clk1g registers take data that changed 250 ps
+       before their edge, and the SDC carries 4 ps of clock uncertainty from
+       the clock mismatch bench (sections 14.3 and 14.6 of the design
+       notes).
+     - The flow rows (196.7 ps of hold slack on the crossing at the fast
+       corner, 56 hold buffers left in all), and the logic bench and unit
+       tests with the same words and latency.
    * - D7
      - ``tb/reset_tb.sv`` read the outputs 200 ps after release, while
        ``reset_sync`` still held every register.
-     - FIX_D7
-     - COVER_D7
+     - Known decisions and register reads, and unknown output bits counted at
+       every clk1g edge for 40 ns after release (section 19.2 of the design
+       notes). A planted register without reset, applied to a copy, gives 64
+       unknown bits.
+     - ``reset_unknowns``, and the unit test of the planted register.
    * - D8
      - Offset, centring and scans have fixed lengths well inside their
        time-outs, so only the lock time-out could fire, and the bench never
        checked the failure code.
-     - FIX_D8
-     - COVER_D8
+     - Each time-out is derived in ``rx_logic`` from its step's length and
+       checked at elaboration, and each step waits for its input, so a
+       stalled input reaches its time-out (section 19.1 of the design
+       notes).
+     - The logic bench's ten cases, three of them stalls that end in the
+       offset, centring and scan time-outs, each checked for step, code and
+       slicer, and the unit test of a settling count that exceeds its
+       budget.
    * - D9
      - ``ctle_vds_far_high`` is 56.5 mV against 60 mV at the crossing of
        fast transistors with slow passives, and no row held it.

@@ -102,8 +102,13 @@ from the same run.
 | Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.21 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 1 | 1 |
 
-The two crossed-corner rows are missed and listed in `signoff/pending`.
-`doc/crossed_corners.rst` gives every crossing that was run.
+Four crossed-corner rows of the CTLE are missed and listed in
+`signoff/pending`: the boost with fast passives at the slow corners, and the
+input pair's VDS with slow passives at ff_cold, with the far end high, and
+with the far end high at 105 C and 0.665 V (54.5 mV, the worst). The CI run
+above gives the rows that it holds, and `doc/crossed_corners.rst` gives
+every crossing run through `signoff sim --at` (`make crossed`, commit
+79422e6).
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane runs
@@ -199,8 +204,9 @@ runs (about 25 minutes each on 8 cores, outside CI). `make release` runs it
 with the release bars, where nothing may stay open, and `make datasheet`
 writes the figure tables of `doc/datasheet.rst` from the last whole run and
 the doubled-wire run. `make wires` counts the
-wire capacitors on every net of the slice. `make crossed` repeats the
-crossed-corner runs of `doc/crossed_corners.rst`, `make channel` regenerates
+wire capacitors on every net of the slice. `make crossed` runs the four
+crossings of `doc/crossed_corners.rst` through `signoff sim --at` and prints
+the tool's own verdicts, `make channel` regenerates
 the channel ladders and `make plots` draws the plots from the last sign-off
 run.
 
@@ -217,8 +223,15 @@ same 102 figures.
 and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
-routed GDS with KLayout's Python module (`$PYTHON_EXE`). The flow, its
-figures and its run time are in the design notes, section 14.
+routed GDS with KLayout's Python module (`$PYTHON_EXE`). Both thread over
+the cores that `nproc` gives. The flow bench of commit ecaf1c3 on three
+cores routed 7504 cells in 988 um2 with no violation, with setup slack of
+35.6 ps at the slow corner and 186.3 ps at the fast, and hold slack of
+50.6 ps and 22.4 ps. It took 1632 CPU seconds (12.3 minutes), 1151 of them
+in detailed routing. The clk2g captures reach the clk1g registers through
+registers on the falling edge of clk2g, so that handover has 196.7 ps of
+hold slack, and only the reset synchronizer keeps an asynchronous reset.
+The flow, its figures and its run time are in the design notes, section 14.
 
 ## Sign-off
 
