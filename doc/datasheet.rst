@@ -422,11 +422,11 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. CI runs the first three, and the CI run of commit
-d4e260a caught all three with the worst figures that Table 11 gives. The
-flow's fault runs with ``signoff run --release`` only, and its figure comes
-from ``signoff sim`` of the flow bench on a patched copy of commit 8670b9c. That CI run took 2430 s on 8 cores, against an
-aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
+it passes in the project. The CI run of commit 2d3cd9c ran all four and
+caught each, with the worst figures that Table 11 gives. That run took
+1862 s on 8 cores and 194 CPU minutes, against an aim of 30 minutes and 140
+CPU minutes, because the logic's flow and its fault's rerun take about 56
+CPU minutes between them.
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -453,4 +453,4 @@ aim of 30 minutes, because the logic's flow alone takes about 23 minutes.
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -85.6 ps at slow, -88.7 ps at fast (flow bench on a patched copy, release bars only)
+     - -62.7 ps at slow (flow)

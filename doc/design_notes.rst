@@ -1625,4 +1625,33 @@ that the budget needed for the flow was not reached (section 14.4).
 20.4 Measured CI time
 ---------------------
 
-CI_MEASURED
+Table 21 gives the CI runs of this step. Each is ``.ci/run`` on a fresh
+clone with an empty HOME and no standard input, under ``/usr/bin/time -v``.
+The two-core run was pinned with ``taskset -c 0,1``, so ``nproc`` gave 2,
+while the other six cores were nearly idle.
+
+.. list-table:: Table 21. CI time
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Wall time
+     - CPU time (min)
+     - Verdict
+   * - 8 cores, commit 2d3cd9c
+     - 1862 s (31.0 min)
+     - 194.1
+     - SIGNOFF OPEN
+   * - 2 cores, commit 3305d41
+     - TWO_WALL
+     - TWO_CPU
+     - TWO_VERDICT
+
+In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
+planted faults 591 s. The flow took 1689 CPU seconds on eight threads
+(1632 on three), and the four lanes about 47 CPU minutes. CI therefore
+misses 140 CPU minutes by about 54, and the flow with its fault's rerun is
+56 of them. What is left of the flow is set by the router's first passes
+over about 7,600 cells (section 14.4), and what is left of the benches by
+device evaluation in the lanes and block runs, which no figure-neutral trim
+has reached.

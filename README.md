@@ -43,9 +43,10 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit d4e260a on
-8 cores. `doc/datasheet.rst` gives every row at every corner with its
-margin, at 1x and 2x wire loads. Each row says whether its figure comes from the model, the schematic
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 2d3cd9c on
+8 cores. Every analog figure is the same as in the CI run of d4e260a, from
+which `doc/datasheet.rst` gives every row at every corner with its margin,
+at 1x and 2x wire loads. Each row says whether its figure comes from the model, the schematic
 or the whole transistor lane. The lane figures come from one PRBS7 run of 127
 compared symbols (254 bits) a corner on the codes that the logic trained,
 which proves no error rate. Rows that are not yet met are listed in
@@ -64,9 +65,9 @@ which proves no error rate. Rows that are not yet met are listed in
 | Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.75 | 3.75 | 3.75 | 3.75 | met |
 | Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.481 | 0.356 | 0.405 | 0.550 | met |
 | Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.384 | 0.253 | 0.319 | 0.350 | met |
-| Logic bench failures and cases (logic) | 0, >= 3 | 0, 7 | | | | met |
+| Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 40.9 and 221.7, hold 42.7 and 17.5, 0 violations |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 38.8 and 186.0, hold 40.5 and 19.4, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
@@ -241,20 +242,23 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-d4e260a) took 40.5 minutes (2430 s) on this machine's 8 cores and ended
-SIGNOFF OPEN, so CI misses its 30-minute aim. The logic's flow is the cause.
-It took 23 minutes on eight threads alone (`signoff sim` of the flow bench,
-commit b511a2e), most of it in detailed routing, and signoff starts it about
-14 minutes in, behind the runs of the rows ahead of it. Its own planted fault
-would rerun the whole flow after the sign-off, so it runs with
-`signoff run --release` only, and `signoff/pending` says so (`fault-layout`,
-`ci-time`). The flow bench on a patched copy (`signoff sim`, commit 8670b9c)
-gave -85.6 ps of setup slack at the slow corner, so its row fails there. The other three planted faults (`tests/faults/`) ran in that CI
-run and were caught: the CTLE's zero computed with the whole degeneration
-resistor (eye width 0.237 UI at ss_hot), the termination at 100 ohm a side
-(return loss 6.31 dB at ss_cold) and the Gray MSB taken from the lower
-slicer (3 failed logic cases). The lane with mismatch is left to
-`make lane-mismatch` and `make wires2x`. The run was not timed on 2 cores.
+2d3cd9c, `/usr/bin/time -v`) took 1862 s (31.0 minutes) of wall time on this
+machine's 8 cores and 194 CPU minutes (11444 s user, 204 s system), and
+ended SIGNOFF OPEN. CI aims at 140 CPU minutes, 30 minutes on 8 cores and
+100 minutes on 2, so it misses the first two. The unit tests took 50 s, the
+sign-off's rows 1161 s and its four planted faults 591 s. The logic's flow
+took 1689 CPU seconds within it (7654 cells, 1010 um2, routed on eight
+threads), and its planted fault reruns it whole. CI_TWO_CORES
+`signoff/pending` keeps `ci-time` with these figures, and design notes,
+section 20, give the CPU time of each bench and what was tried.
+
+All four planted faults (`tests/faults/`) ran in that CI run and were
+caught: the CTLE's zero computed with the whole degeneration resistor (eye
+width 0.237 UI at ss_hot), the termination at 100 ohm a side (return loss
+6.31 dB at ss_cold), the Gray MSB taken from the lower slicer (3 failed
+logic cases) and the demultiplexer's clock-to-q typed as 350 ps in the
+flow's constraints (setup slack -62.7 ps at the slow corner). The lane with
+mismatch is left to `make lane-mismatch` and `make wires2x`.
 
 `make release` (`signoff run --release`) was run once, on commit 68e5ffe
 before the flow was merged, and ended SIGNOFF FAIL. At the release bars a
@@ -267,7 +271,8 @@ was replaced before the CI run above.
 The energy per bit at tt is 0.213 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
 books to the transmitter, so the slice's own share is 0.086 pJ/bit. The
-datasheet's Table 8 gives every block (CI run of d4e260a, lane at tt).
+datasheet's Table 8 gives every block (CI run of d4e260a, lane at tt; the
+CI run of 2d3cd9c gave the same 0.213 pJ/bit).
 
 ## Layout of the repository
 
