@@ -281,7 +281,6 @@ CI run of 2d3cd9c gave the same 0.213 pJ/bit).
 | `circuits/` | one subcircuit a block, and `rx_slice.sp`, which only wires them |
 | `benches/` | sign-off and block decks, and the generated channel ladders |
 | `rtl/` | the training logic, one module a file |
-| `flow/` | the logic's OpenROAD flow script, configuration and constraints |
 | `flow/` | the logic's ORFS configuration, constraints, run script and layout picture generator |
 | `tb/` | the cocotb bench of the logic and its Icarus reset test |
 | `cowlrx/` | channel synthesis, block runs, the peak-distortion model, the lane, model, logic and mismatch benches, plots |
