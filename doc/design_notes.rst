@@ -1628,7 +1628,7 @@ that the budget needed for the flow was not reached (section 14.4).
 Table 21 gives the CI runs of this step. Each is ``.ci/run`` on a fresh
 clone with an empty HOME and no standard input, under ``/usr/bin/time -v``.
 The two-core run was pinned with ``taskset -c 0,1``, so ``nproc`` gave 2,
-while the other six cores were nearly idle.
+while trial runs of the logic's flow used three of the other cores.
 
 .. list-table:: Table 21. CI time
    :header-rows: 1
