@@ -1103,6 +1103,24 @@ add CPU time as well. What is left is set by the size of the logic, some
 7,500 cells, on this router, and the flow does not reach 10 CPU minutes
 without less logic.
 
+Four more runs of ``flow/run.sh`` on three threads (commit a7ed3a1, each
+from a clean folder) tried single settings against a control run of the
+unchanged configuration, which took 1612 CPU s with 7654 cells and the
+CI run's slack. Global placement without routability or timing drive
+(``GPL_ROUTABILITY_DRIVEN`` and ``GPL_TIMING_DRIVEN`` at 0) took 1917 s,
+because placement then keeps the synthesis buffers (8100 cells, 17% more
+wire). One free site on each side of every cell in detailed placement
+(``CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1``) took 1250 s. Pin access then
+searched single cells in place of clusters of touching cells (27 CPU s
+against 160), and the first routing passes each cost about 30% less for
+about as many first-pass violations (1192). Its worst setup slack was
+34.3 ps at the slow corner and its worst hold slack 17.1 ps at the fast
+corner, with routing done after four passes. Two free sites took 2183 s,
+with 36% more wire and six passes. Every trial met the five flow rows. The
+one-site padding is not yet in the configuration, because no CI run has
+been made with it, so it would save about 12 of CI's CPU minutes and is
+the first change to make.
+
 14.5 Tie cells beside every flop
 --------------------------------
 
