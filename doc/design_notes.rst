@@ -1118,8 +1118,8 @@ about as many first-pass violations (1192). Its worst setup slack was
 corner, with routing done after four passes. Two free sites took 2183 s,
 with 36% more wire and six passes. Every trial met the five flow rows. The
 one-site padding is not yet in the configuration, because no CI run has
-been made with it, so it would save about 12 of CI's CPU minutes and is
-the first change to make.
+been made with it. It would save about 12 of CI's CPU minutes and is the
+first change to make.
 
 14.5 Tie cells beside every flop
 --------------------------------
