@@ -1661,9 +1661,9 @@ while trial runs of the logic's flow used three of the other cores.
      - 194.1
      - SIGNOFF OPEN
    * - 2 cores, commit 3305d41
-     - not recorded; rows 4000 s
-     - not recorded
-     - rows OPEN, faults still running
+     - 5478 s (91.3 min)
+     - 176.7
+     - SIGNOFF OPEN
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads

@@ -248,10 +248,11 @@ ended SIGNOFF OPEN. CI aims at 140 CPU minutes, 30 minutes on 8 cores and
 100 minutes on 2, so it misses the first two. The unit tests took 50 s, the
 sign-off's rows 1161 s and its four planted faults 591 s. The logic's flow
 took 1689 CPU seconds within it (7654 cells, 1010 um2, routed on eight
-threads), and its planted fault reruns it whole. The same CI on two cores (`taskset -c 0,1`, so `nproc` gave 2, commit
-3305d41, which differs only in documents) ran the unit tests and the rows
-in 4000 s of sign-off (66.7 minutes) and was still running its planted
-faults when this was written, so its total was not recorded.
+threads), and its planted fault reruns it whole. The same CI on two cores
+(`taskset -c 0,1`, so `nproc` gave 2, commit 3305d41, which differs only in
+documents) took 5478 s (91.3 minutes) of wall time and 176.7 CPU minutes,
+within the 100-minute aim on 2 cores, and ended SIGNOFF OPEN with all four
+faults caught.
 `signoff/pending` keeps `ci-time` with these figures, and design notes,
 section 20, give the CPU time of each bench and what was tried.
 
