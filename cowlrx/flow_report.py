@@ -105,22 +105,55 @@ def figures(work):
     return values
 
 
+def global_route_slack(work):
+    """Worst setup and hold slack in ps over both corners after global routing's repair."""
+    path = work / "logs" / DESIGN / "5_1_grt.json"
+    text = read_text(path)
+    return {check: metric(text, f"globalroute__timing__{check}__ws", path) for check in CHECKS}
+
+
+def timing_met_before_routing(slack_ps):
+    """Raise where global routing leaves a negative worst slack.
+
+    The logic must meet timing on global routing's estimate as well as
+    routed. That estimate has run below the routed slack (design notes
+    14.7), so this is the stricter of the two, and a design that misses it
+    does not spend the detailed routing's CPU time.
+    """
+    missed = [f"{check} {value:.1f} ps" for check, value in slack_ps.items() if value < 0]
+    if missed:
+        raise FlowReportError("global routing leaves a negative worst slack ("
+                              + ", ".join(missed) + "), so detailed routing was not run")
+
+
 # ---------------------------------------------------------------------------
 # Flow run
 # ---------------------------------------------------------------------------
 
+def run_stage(root, work, cores, target):
+    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
+    with open(work / "run.log", "a") as log:
+        status = subprocess.run([str(root / "flow" / "run.sh"), target], cwd=root,
+                                env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowReportError(f"the flow stopped with status {status} in make {target}, "
+                              f"see {work / 'run.log'}")
+
+
 def run_flow(root, cores):
-    """Stock flow from synthesis to the final report, on a clean run folder."""
+    """Stock flow from synthesis to the final report, on a clean run folder.
+
+    The flow halts after global routing, whose worst slacks must be met
+    before the detailed routing that takes most of its time.
+    """
     work = root / WORK
     for folder in STAGE_FOLDERS:
         shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
-    with open(work / "run.log", "w") as log:
-        status = subprocess.run([str(root / "flow" / "run.sh")], cwd=root, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FlowReportError(f"the flow stopped with status {status}, see {work / 'run.log'}")
+    (work / "run.log").write_text("")
+    run_stage(root, work, cores, "grt")
+    timing_met_before_routing(global_route_slack(work))
+    run_stage(root, work, cores, "finish")
 
 
 def usable_cores():

@@ -120,3 +120,50 @@ def test_main_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, capsys):
 def test_threads_follow_the_cores_the_run_may_use(monkeypatch):
     monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0, 1, 2})
     assert flow_report.usable_cores() == 3
+
+
+def grt_run(tmp_path, setup_ps, hold_ps):
+    logs = tmp_path / flow_report.WORK / "logs" / flow_report.DESIGN
+    logs.mkdir(parents=True, exist_ok=True)
+    (logs / "5_1_grt.json").write_text(json.dumps({
+        "globalroute__timing__setup__ws": setup_ps, "globalroute__timing__hold__ws": hold_ps}))
+    return tmp_path / flow_report.WORK
+
+
+def test_global_route_slack_is_read_per_check(tmp_path):
+    slack = flow_report.global_route_slack(grt_run(tmp_path, 8.5, 18.4))
+    assert slack == {"setup": pytest.approx(8.5), "hold": pytest.approx(18.4)}
+
+
+def test_global_route_slack_missing_fails(tmp_path):
+    with pytest.raises(FlowReportError):
+        flow_report.global_route_slack(tmp_path / flow_report.WORK)
+
+
+@pytest.mark.parametrize("setup_ps, hold_ps", [(-75.2, 21.9), (8.5, -0.1)])
+def test_negative_slack_after_global_routing_stops_the_flow(setup_ps, hold_ps):
+    with pytest.raises(FlowReportError, match="detailed routing was not run"):
+        flow_report.timing_met_before_routing({"setup": setup_ps, "hold": hold_ps})
+
+
+def test_met_slack_after_global_routing_goes_on():
+    flow_report.timing_met_before_routing({"setup": 0.0, "hold": 18.4})
+
+
+@pytest.mark.parametrize("setup_ps, targets", [(8.5, ["grt", "finish"]), (-75.2, ["grt"])])
+def test_flow_routes_only_after_met_global_route_timing(tmp_path, monkeypatch, setup_ps,
+                                                        targets):
+    called = []
+
+    def stage(root, work, cores, target):
+        called.append(target)
+        if target == "grt":
+            grt_run(root, setup_ps, 18.4)
+
+    monkeypatch.setattr(flow_report, "run_stage", stage)
+    if setup_ps < 0:
+        with pytest.raises(FlowReportError):
+            flow_report.run_flow(tmp_path, 2)
+    else:
+        flow_report.run_flow(tmp_path, 2)
+    assert called == targets
