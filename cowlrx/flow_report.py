@@ -156,24 +156,42 @@ def run_flow(root, cores):
     run_stage(root, work, cores, "finish")
 
 
+THREADS_VARIABLE = "COWLRX_FLOW_THREADS"
+
+
 def usable_cores():
     """Cores this process may run on, which under taskset are fewer than the machine's."""
     return len(os.sched_getaffinity(0)) or 1
 
 
+def flow_threads():
+    """Threads from the environment, or every usable core where it names none."""
+    text = os.environ.get(THREADS_VARIABLE)
+    if text is None:
+        return usable_cores()
+    try:
+        count = int(text)
+    except ValueError:
+        raise ValueError(f"{THREADS_VARIABLE}={text!r} is no whole number") from None
+    if count < 1:
+        raise ValueError(f"{THREADS_VARIABLE}={count}: at least one thread")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic flow and its slack and routing figures")
-    parser.add_argument("--cores", type=int, default=usable_cores(),
-                        help="OpenROAD threads, every core this process may run on by default")
+    parser.add_argument("--cores", type=int, default=None,
+                        help=f"OpenROAD threads; by default {THREADS_VARIABLE}, or else every "
+                             "core this process may run on")
     parser.add_argument("--reuse", action="store_true",
                         help="read the last run under build/flow without running the flow")
     args = parser.parse_args(argv)
 
     try:
         if not args.reuse:
-            run_flow(ROOT, args.cores)
+            run_flow(ROOT, args.cores or flow_threads())
         values = figures(ROOT / WORK)
-    except FlowReportError as error:
+    except (FlowReportError, ValueError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
     for key, value in values.items():

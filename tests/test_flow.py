@@ -167,3 +167,18 @@ def test_flow_routes_only_after_met_global_route_timing(tmp_path, monkeypatch, s
     else:
         flow_report.run_flow(tmp_path, 2)
     assert called == targets
+
+
+def test_threads_from_the_environment(monkeypatch):
+    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    monkeypatch.setenv("COWLRX_FLOW_THREADS", "1")
+    assert flow_report.flow_threads() == 1
+    monkeypatch.delenv("COWLRX_FLOW_THREADS")
+    assert flow_report.flow_threads() == 3
+
+
+@pytest.mark.parametrize("text", ["0", "two", ""])
+def test_threads_from_the_environment_must_be_a_count(monkeypatch, text):
+    monkeypatch.setenv("COWLRX_FLOW_THREADS", text)
+    with pytest.raises(ValueError):
+        flow_report.flow_threads()
