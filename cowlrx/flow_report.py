@@ -105,58 +105,22 @@ def figures(work):
     return values
 
 
-def global_route_slack(work):
-    """Worst setup and hold slack in ps over both corners after global routing's repair."""
-    path = work / "logs" / DESIGN / "5_1_grt.json"
-    text = read_text(path)
-    return {check: metric(text, f"globalroute__timing__{check}__ws", path) for check in CHECKS}
-
-
-def timing_met_before_routing(slack_ps):
-    """Raise where global routing leaves a negative worst slack.
-
-    The logic must meet timing on global routing's estimate as well as
-    routed. That estimate has run below the routed slack (design notes
-    14.7), so this is the stricter of the two, and a design that misses it
-    does not spend the detailed routing's CPU time.
-    """
-    missed = [f"{check} {value:.1f} ps" for check, value in slack_ps.items() if value < 0]
-    if missed:
-        raise FlowReportError("global routing leaves a negative worst slack ("
-                              + ", ".join(missed) + "), so detailed routing was not run")
-
-
 # ---------------------------------------------------------------------------
 # Flow run
 # ---------------------------------------------------------------------------
 
-def run_stage(root, work, cores, target):
-    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
-    with open(work / "run.log", "a") as log:
-        status = subprocess.run([str(root / "flow" / "run.sh"), target], cwd=root,
-                                env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FlowReportError(f"the flow stopped with status {status} in make {target}, "
-                              f"see {work / 'run.log'}")
-
-
 def run_flow(root, cores):
-    """Stock flow from synthesis to the final report, on a clean run folder.
-
-    The flow halts after global routing, whose worst slacks must be met
-    before the detailed routing that takes most of its time.
-    """
+    """Stock flow from synthesis to the final report, on a clean run folder."""
     work = root / WORK
     for folder in STAGE_FOLDERS:
         shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.log").write_text("")
-    run_stage(root, work, cores, "grt")
-    timing_met_before_routing(global_route_slack(work))
-    run_stage(root, work, cores, "finish")
-
-
-THREADS_VARIABLE = "COWLRX_FLOW_THREADS"
+    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
+    with open(work / "run.log", "w") as log:
+        status = subprocess.run([str(root / "flow" / "run.sh")], cwd=root, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowReportError(f"the flow stopped with status {status}, see {work / 'run.log'}")
 
 
 def usable_cores():
@@ -164,34 +128,19 @@ def usable_cores():
     return len(os.sched_getaffinity(0)) or 1
 
 
-def flow_threads():
-    """Threads from the environment, or every usable core where it names none."""
-    text = os.environ.get(THREADS_VARIABLE)
-    if text is None:
-        return usable_cores()
-    try:
-        count = int(text)
-    except ValueError:
-        raise ValueError(f"{THREADS_VARIABLE}={text!r} is no whole number") from None
-    if count < 1:
-        raise ValueError(f"{THREADS_VARIABLE}={count}: at least one thread")
-    return count
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic flow and its slack and routing figures")
-    parser.add_argument("--cores", type=int, default=None,
-                        help=f"OpenROAD threads; by default {THREADS_VARIABLE}, or else every "
-                             "core this process may run on")
+    parser.add_argument("--cores", type=int, default=usable_cores(),
+                        help="OpenROAD threads, every core this process may run on by default")
     parser.add_argument("--reuse", action="store_true",
                         help="read the last run under build/flow without running the flow")
     args = parser.parse_args(argv)
 
     try:
         if not args.reuse:
-            run_flow(ROOT, args.cores or flow_threads())
+            run_flow(ROOT, args.cores)
         values = figures(ROOT / WORK)
-    except (FlowReportError, ValueError) as error:
+    except FlowReportError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
     for key, value in values.items():

@@ -1147,6 +1147,42 @@ worst skew over 16 seeds. clk1g passes through that buffer and three divider
 stages, and each is taken at that worst skew. The route from the divider to
 the logic is in neither bench.
 
+14.7 Cell padding, and a gate before detailed routing that was withdrawn
+------------------------------------------------------------------------
+
+The configuration now pads every cell with one free site on each side in
+detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``), the trial of
+section 14.4. The flow bench with it (the flow files of commit 86a757c, on
+two threads while model benches ran on four other cores) routed 7647 cells
+in 1008.1 um2 with no violation, with setup slack of 34.3 ps at the slow
+corner and 186.8 ps at the fast, and hold slack of 38.4 ps and 17.1 ps. Its
+first routing pass left 1192 violations, and the flow took 1605 CPU seconds,
+1180 of them in detailed routing. In the CI run of commit 31fbc08 it ran on
+one thread and took 1443 CPU seconds, 1100 in detailed routing, against
+1689 s on eight threads without the padding in the CI run of commit
+2d3cd9c. The trial's 1250 s on three threads of a quiet machine was not
+seen again, so the padding saves about 10 to 15% of the flow. The routing
+passes differ with the thread count: on one thread the third pass left 41
+violations against 17 on two, and the first two passes took as long.
+
+A trial with ABC mapping for area (``ABC_AREA``) gave 6906 cells after
+synthesis against 7364, but the repair then added 584 buffers against 351
+and 791 inverters against 383, and the routed logic had 7628 cells against
+7654, so it took as long. It is not in the configuration.
+
+Commit 86a757c also made the flow bench stop after global routing where
+global routing's own worst setup or hold slack was negative, so that the
+planted SDC fault (-75.2 ps of setup slack there) would not spend the
+fifteen to twenty CPU minutes of detailed routing. Global routing's
+estimate had run below the routed slack in every run (10.3 against 34.3 ps,
+8.5 against 37.1 ps and 11.7 against 38.8 ps). The CI run of commit 31fbc08
+showed that this cannot serve: the sign-off counts a planted fault as
+caught only where a row that passed goes to fail on a figure, and a bench
+that stops gives the row no figure, so ``flow_input_delay_extra_zero`` was
+reported as not caught. Printing global routing's estimate under the row
+would misstate it, since the row holds the routed logic's slack. The gate
+was taken out again, and the fault reruns the whole flow.
+
 15 Energy by block
 ==================
 
@@ -1625,12 +1661,35 @@ of a whole run.
 
 Three further trims were tried and set aside. KLU on the mismatch searches
 ran 15% faster but moved seed 11's trimmed offset at ff_cold by one search
-step (3.424 to 3.177 mV). A 2 ps step limit on the front end's level
-transfer moved ``frontend_rlm`` in its sixth digit, and a 2 ns limit on the
-start-up run moved its error from 0.1292 to 0.1275 mV. Starting the lane
-0.5 ns earlier and a narrower aperture sweep would save about 4 CPU
-minutes, but both move figures at the solver's noise or narrow a search
-margin, and neither was made.
+step (3.424 to 3.177 mV). A 2 ns limit on the start-up run moved its error
+from 0.1292 to 0.1275 mV. Starting the lane 0.5 ns earlier and a narrower
+aperture sweep would save about 4 CPU minutes, but both move figures at the
+solver's noise or narrow a search margin, and neither was made.
+
+A 2 ps step limit on the front end's level transfer, set aside at first, is
+now made (commit 86a757c): it moves no figure by more than a few parts in a
+million, far inside the solver's own tolerance. The deck of the CI run of
+commit 2d3cd9c at ss_hot, run by hand both ways, gave ``frontend_rlm``
+0.897719 against 0.897716 and ``out_top`` 345.2015 against 345.2000 mV, and
+the transient took 16.3 s against 30.7 s, about 14 s of each of the
+thirteen frontend runs in a CI run.
+
+Four more trims were tried in this step and set aside, each because it
+moved figures by more than the solver's noise:
+
+- A 4 ps step limit in place of 2 ps on the block runs and the lane. The
+  model bench at ss_cold took 152 CPU s and the lane at tt 459 s against
+  647 s, but the threshold map's gain moved by 1.9 to 2.8%, its fit
+  residual at tt from 1.65 to 3.09 mV, the eye widths by up to 1%, three
+  trained threshold codes by one or two, and ``model_error_pct`` at tt from
+  0.91 to 1.77%.
+- KLU on the lane's transient, whose device evaluation is 83% of its time
+  (393 of 475 s at tt) and its factoring only 9%: the run had passed 600 s
+  when it was stopped, so it was slower.
+- A 1 ps step in place of 0.5 ps on the slicer bench's threshold ramps:
+  the thresholds at 200 mV moved by 0.1 mV and their resolution times by
+  0.4 to 0.6%.
+- ABC mapping for area in the flow (section 14.7).
 
 20.3 The logic's flow
 ---------------------
