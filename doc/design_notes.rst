@@ -1732,3 +1732,96 @@ misses 140 CPU minutes by about 54, and the flow with its fault's rerun is
 over about 7,600 cells (section 14.4), and what is left of the benches by
 device evaluation in the lanes and block runs, which no figure-neutral trim
 has reached.
+
+20.5 The third attempt, and what stands between CI and 140 CPU minutes
+----------------------------------------------------------------------
+
+This step made three changes and tried several more (sections 14.7 and
+20.2):
+
+- The logic's flow pads every cell with a free site each side (section
+  14.7), about 10 to 15% of the flow's CPU time.
+- The front end's level transfer takes a 2 ps step (section 20.2), about
+  14 s of each frontend run.
+- CI runs each bench with one worker (``COWLRX_WORKERS=1`` in
+  ``.ci/run``). ``signoff run -j`` already keeps a bench run on every core,
+  and the model bench at tt on one core of this machine took 205.7 CPU s
+  with three workers against 181.6 s with one (commit 86a757c), 13% more
+  for the same figures.
+
+The flow on one thread in CI (commit 31fbc08) took as much CPU time and
+started 9.8 minutes into the rows, so its 18 minutes of routing made the
+run 2485 s long; it keeps a thread a core.
+
+With one process a bench, each run's wall time in that CI run is its CPU
+time, so Table 22 gives the CPU time by bench as CI spends it.
+
+.. list-table:: Table 22. CPU time by bench in the CI run of commit 31fbc08
+   :header-rows: 1
+   :widths: 28 20 26 26
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 703 (ss_hot) to 785 (ff_cold)
+     - 49.1
+   * - flow
+     - 1, and 1 for a fault
+     - 1443 (one thread)
+     - 24.1, and as much for the fault
+   * - slicer_mismatch
+     - 4
+     - 334 to 388
+     - 24.5
+   * - model
+     - 4, and 2 for a fault
+     - 215 to 232
+     - 14.9, and 7.5 for the fault
+   * - slicer
+     - 4
+     - 121 to 133
+     - 8.5
+   * - clock_mismatch
+     - 4
+     - 101 to 109
+     - 7.0
+   * - slicer_dac
+     - 4
+     - 69 to 101
+     - 5.6
+   * - demux_timing
+     - 4
+     - 63 to 73
+     - 4.5
+   * - frontend
+     - 8, and 4 for a fault
+     - 24 to 32
+     - 3.7, and 1.8 for the fault
+   * - logic
+     - 1, and 1 for a fault
+     - 189, and 36 to rebuild for the fault
+     - 3.2, and 3.7 for the fault
+
+The rows other than the flow's take about 121 CPU minutes, and the faults
+other than the flow's about 13, so CI without the logic's flow would take
+about 137 CPU minutes on 8 cores. The flow's two runs take about 48 more.
+140 CPU minutes are therefore out of reach without weakening something the
+specification or the review asks for, and ``ci-time`` stays on the pending
+list with the figures of Table 21. What would reach it is design work, not
+trims:
+
+- The lane's transient is 83% device evaluation (section 20.2), and the six
+  demultiplexers hold 948 of its 1861 transistors, 15 static latches of ten
+  transistors each with their clock inverters. A demultiplexer of fewer
+  devices would shorten the four lanes, the demux bench and every clock
+  block run.
+- The logic's flow scales with its cells, and ``thr_adapt`` is more than
+  half of the logic (3418 of the 6163 cells of a plain Yosys synthesis),
+  most of it six copies of the same search and scan datapath. A datapath
+  shared over the slicers would lengthen training, which has room against
+  its 20 us limit (3.75 us), and shorten both flow runs.
+- The mismatch bench's two searches run 48 slicer copies at a 1 ps step,
+  which the doubled-wire case needs at ff_cold (section 9.3).
