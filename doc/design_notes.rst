@@ -1702,10 +1702,10 @@ that the budget needed for the flow was not reached (section 14.4).
 20.4 Measured CI time
 ---------------------
 
-Table 21 gives the CI runs of this step. Each is ``.ci/run`` on a fresh
-clone with an empty HOME and no standard input, under ``/usr/bin/time -v``.
-The two-core run was pinned with ``taskset -c 0,1``, so ``nproc`` gave 2,
-while trial runs of the logic's flow used three of the other cores.
+Table 21 gives the CI runs of this section and of section 20.5. Each is
+``.ci/run`` on a fresh clone with an empty HOME and no standard input, under
+``/usr/bin/time -v``. The two-core runs were pinned with ``taskset -c
+0,1``, so ``nproc`` gave 2, while other work used the other cores.
 
 .. list-table:: Table 21. CI time
    :header-rows: 1
@@ -1722,6 +1722,14 @@ while trial runs of the logic's flow used three of the other cores.
    * - 2 cores, commit 3305d41
      - 5478 s (91.3 min)
      - 176.7
+     - SIGNOFF OPEN
+   * - 8 cores, commit 31fbc08, flow on one thread
+     - 2485 s (41.4 min)
+     - 166.3
+     - SIGNOFF FAIL (section 14.7)
+   * - 8 cores, commit c8153d6
+     - 2063 s (34.4 min)
+     - 209.6
      - SIGNOFF OPEN
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
@@ -1749,9 +1757,16 @@ This step made three changes and tried several more (sections 14.7 and
   with three workers against 181.6 s with one (commit 86a757c), 13% more
   for the same figures.
 
-The flow on one thread in CI (commit 31fbc08) took as much CPU time and
-started 9.8 minutes into the rows, so its 18 minutes of routing made the
-run 2485 s long; it keeps a thread a core.
+The flow on one thread in CI (commit 31fbc08) took 1443 CPU seconds but
+started 9.8 minutes into the rows, late in the run's queue, so its 18
+minutes of routing made the run 2485 s long. It therefore keeps a thread a
+core. On eight threads in the CI run of commit c8153d6 the same flow, with
+the same routed figures to the last digit, took 1982 CPU seconds, 37% more,
+and its planted fault as much again. With one worker a bench the flow
+started 9.3 minutes into the rows there, and that run took 2063 s and 209.6
+CPU minutes on 8 cores (Table 21), more than either earlier 8-core run. On
+8 cores the threads of the flow cost more CPU time than the workers save,
+and the workers' shorter runs are what let the flow start sooner.
 
 With one process a bench, each run's wall time in that CI run is its CPU
 time, so Table 22 gives the CPU time by bench as CI spends it.
