@@ -43,11 +43,6 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = 1
 export PLACE_DENSITY       = 0.70
 
-# One free site each side of every cell in detailed placement. Pin access
-# then works on single cells instead of clusters of touching ones, and each
-# early routing pass costs about 30% less for as many violations.
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-
 # Repair margins in ps
 export HOLD_SLACK_MARGIN   = 10
 export SETUP_SLACK_MARGIN  = 10
