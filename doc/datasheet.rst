@@ -422,12 +422,12 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit c8153d6 ran all four and
+it passes in the project. The CI run of commit 0fea527 ran all four and
 caught each, with the worst figures that Table 11 gives. That run took
-2063 s on 8 cores and 209.6 CPU minutes, against an aim of 30 minutes and
-140 CPU minutes. The transistor-level benches take about 137 CPU minutes of
-a run and the logic's flow with its fault's rerun about 48 to 66, so the
-aim is not met (design notes, section 20.5).
+1830 s on 8 cores and 190.7 CPU minutes, against an aim of 30 minutes
+and 140 CPU minutes. The transistor-level benches take about 137 CPU
+minutes of a run and the logic's flow with its fault's rerun about 56, so
+the aim is not met (design notes, section 20.5).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1

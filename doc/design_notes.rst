@@ -1147,23 +1147,21 @@ worst skew over 16 seeds. clk1g passes through that buffer and three divider
 stages, and each is taken at that worst skew. The route from the divider to
 the logic is in neither bench.
 
-14.7 Cell padding, and a gate before detailed routing that was withdrawn
-------------------------------------------------------------------------
+14.7 Cell padding and a gate before detailed routing, both withdrawn
+--------------------------------------------------------------------
 
-The configuration now pads every cell with one free site on each side in
+Commit 86a757c padded every cell with one free site on each side in
 detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``), the trial of
-section 14.4. The flow bench with it (the flow files of commit 86a757c, on
-two threads while model benches ran on four other cores) routed 7647 cells
-in 1008.1 um2 with no violation, with setup slack of 34.3 ps at the slow
-corner and 186.8 ps at the fast, and hold slack of 38.4 ps and 17.1 ps. Its
-first routing pass left 1192 violations, and the flow took 1605 CPU seconds,
-1180 of them in detailed routing. In the CI run of commit 31fbc08 it ran on
-one thread and took 1443 CPU seconds, 1100 in detailed routing, against
-1689 s on eight threads without the padding in the CI run of commit
-2d3cd9c. The trial's 1250 s on three threads of a quiet machine was not
-seen again, so the padding saves about 10 to 15% of the flow. The routing
-passes differ with the thread count: on one thread the third pass left 41
-violations against 17 on two, and the first two passes took as long.
+section 14.4. The routed figures were 7647 cells in 1008.1 um2 with no
+violation, setup slack of 34.3 ps at the slow corner and 186.8 ps at the
+fast, and hold slack of 38.4 ps and 17.1 ps, the same on one, two and eight
+threads. The flow took 1605 CPU seconds on two threads while model benches
+ran on other cores, 1443 on one thread in the CI run of commit 31fbc08 and
+1982 on eight threads in the CI run of commit c8153d6, against 1689 on
+eight threads without the padding in the CI run of commit 2d3cd9c. The
+trial's 1250 s on three threads of a quiet machine was not seen again, and
+on eight threads the padded flow took more, so commit 0fea527 took the
+padding out.
 
 A trial with ABC mapping for area (``ABC_AREA``) gave 6906 cells after
 synthesis against 7364, but the repair then added 584 buffers against 351
@@ -1731,6 +1729,14 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - 2063 s (34.4 min)
      - 209.6
      - SIGNOFF OPEN
+   * - 2 cores, commit 99fe4bd
+     - 5561 s (92.7 min)
+     - 181.5
+     - SIGNOFF OPEN
+   * - 8 cores, commit 0fea527
+     - 1830 s (30.5 min)
+     - 190.7
+     - SIGNOFF OPEN
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -1744,29 +1750,31 @@ has reached.
 20.5 The third attempt, and what stands between CI and 140 CPU minutes
 ----------------------------------------------------------------------
 
-This step made three changes and tried several more (sections 14.7 and
-20.2):
+This step kept one change, the 2 ps step of the front end's level transfer
+(section 20.2), about 14 s of each frontend run. It tried three more in CI
+and took each out again:
 
-- The logic's flow pads every cell with a free site each side (section
-  14.7), about 10 to 15% of the flow's CPU time.
-- The front end's level transfer takes a 2 ps step (section 20.2), about
-  14 s of each frontend run.
-- CI runs each bench with one worker (``COWLRX_WORKERS=1`` in
-  ``.ci/run``). ``signoff run -j`` already keeps a bench run on every core,
-  and the model bench at tt on one core of this machine took 205.7 CPU s
-  with three workers against 181.6 s with one (commit 86a757c), 13% more
-  for the same figures.
+- Cell padding in the logic's flow (section 14.7), which took more CPU time
+  on eight threads.
+- A stop of the flow bench after global routing (section 14.7), which left
+  the flow's planted fault uncaught.
+- One worker a bench in CI (``COWLRX_WORKERS=1`` in ``.ci/run``). The model
+  bench at tt on one core of this machine took 205.7 CPU s with three
+  workers against 181.6 s with one (commit 86a757c), 13% more for the same
+  figures, since ``signoff run -j`` already keeps a bench run on every
+  core. In CI it did not pay: with one worker the benches ahead of the
+  flow in the run's queue took longer, the flow started 9.3 minutes into
+  the rows, and the 8-core run of commit c8153d6 took 2063 s and 209.6 CPU
+  minutes, and the 2-core run of commit 99fe4bd 5561 s and 181.5 CPU
+  minutes (Table 21), more than the runs of commits 2d3cd9c and 3305d41.
+  The 2-core run shared the machine with two helpers' runs on the other six
+  cores.
 
 The flow on one thread in CI (commit 31fbc08) took 1443 CPU seconds but
-started 9.8 minutes into the rows, late in the run's queue, so its 18
-minutes of routing made the run 2485 s long. It therefore keeps a thread a
-core. On eight threads in the CI run of commit c8153d6 the same flow, with
-the same routed figures to the last digit, took 1982 CPU seconds, 37% more,
-and its planted fault as much again. With one worker a bench the flow
-started 9.3 minutes into the rows there, and that run took 2063 s and 209.6
-CPU minutes on 8 cores (Table 21), more than either earlier 8-core run. On
-8 cores the threads of the flow cost more CPU time than the workers save,
-and the workers' shorter runs are what let the flow start sooner.
+started late in the run's queue, so its 18 minutes of routing made the run
+2485 s long. On eight threads in the CI run of commit c8153d6 the same
+flow, with the same routed figures to the last digit, took 1982 CPU
+seconds, and its planted fault as much again.
 
 With one process a bench, each run's wall time in that CI run is its CPU
 time, so Table 22 gives the CPU time by bench as CI spends it.
@@ -1822,7 +1830,9 @@ time, so Table 22 gives the CPU time by bench as CI spends it.
 
 The rows other than the flow's take about 121 CPU minutes, and the faults
 other than the flow's about 13, so CI without the logic's flow would take
-about 137 CPU minutes on 8 cores. The flow's two runs take about 48 more.
+about 137 CPU minutes on 8 cores. The flow's two runs take 48 to 66 more,
+on one thread and on eight with the padding, and about 56 on eight threads
+without it.
 140 CPU minutes are therefore out of reach without weakening something the
 specification or the review asks for, and ``ci-time`` stays on the pending
 list with the figures of Table 21. What would reach it is design work, not

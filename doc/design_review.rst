@@ -444,10 +444,11 @@ steps of the release, and the table says so.
        2392 to 1632 CPU seconds. The lane and five block runs stop once
        their last sample is taken, with every figure unchanged (section 20).
        The flow's fault now runs in ordinary CI, so the flow runs twice. A
-       third attempt padded the flow's cells, gave the front end's level
-       transfer a 2 ps step and runs one worker a bench in CI (sections
-       14.7, 20.2 and 20.5). The benches other than the flow take about 137
-       CPU minutes of a CI run and the flow's two runs about 48, so the 140
+       third attempt gave the front end's level transfer a 2 ps step, and
+       tried cell padding in the flow, a stop before detailed routing and
+       one worker a bench in CI, which were taken out again (sections 14.7,
+       20.2 and 20.5). The benches other than the flow take about 137
+       CPU minutes of a CI run and the flow's two runs about 56, so the 140
        CPU minutes need design work: a demultiplexer of fewer devices and a
        training datapath shared over the slicers (section 20.5).
      - The CI times recorded in the README. The 140 CPU minutes are not

@@ -242,19 +242,22 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-2d3cd9c, `/usr/bin/time -v`) took 1862 s (31.0 minutes) of wall time on this
-machine's 8 cores and 194 CPU minutes (11444 s user, 204 s system), and
-ended SIGNOFF OPEN. CI aims at 140 CPU minutes, 30 minutes on 8 cores and
-100 minutes on 2, so it misses the first two. The unit tests took 50 s, the
-sign-off's rows 1161 s and its four planted faults 591 s. The logic's flow
-took 1689 CPU seconds within it (7654 cells, 1010 um2, routed on eight
-threads), and its planted fault reruns it whole. The same CI on two cores
-(`taskset -c 0,1`, so `nproc` gave 2, commit 3305d41, which differs only in
-documents) took 5478 s (91.3 minutes) of wall time and 176.7 CPU minutes,
-within the 100-minute aim on 2 cores, and ended SIGNOFF OPEN with all four
-faults caught.
-`signoff/pending` keeps `ci-time` with these figures, and design notes,
-section 20, give the CPU time of each bench and what was tried.
+0fea527, `/usr/bin/time -v`) took 1830 s (30.5 minutes) of wall time on
+this machine's 8 cores and 190.7 CPU minutes, and ended SIGNOFF OPEN. The
+same CI on two cores (`taskset -c 0,1`, so `nproc` gave 2) took 5478 s (91.3 minutes)
+and 176.7 CPU minutes at commit 3305d41, and 5561 s (92.7 minutes) and
+181.5 CPU minutes at commit 99fe4bd, which also ran one worker a bench and
+padded the flow's cells; both ended SIGNOFF OPEN with all four faults
+caught. Commit 0fea527 differs from 3305d41 in the front end's 2 ps step
+and in documents, and was not run on two cores. CI aims at 140 CPU
+minutes, 30 minutes on 8 cores and 100 minutes on 2, so it misses the
+first two, the second by half a minute. The benches other than the flow
+take about 137 CPU minutes of a run and the logic's flow about 28 on eight
+threads, run twice for its planted fault, so the 140 minutes need design
+work in the demultiplexers and the training datapath (design notes,
+section 20.5). `signoff/pending` keeps `ci-time` with these figures, and
+design notes, section 20, give the CPU time of each bench and the three
+attempts.
 
 All four planted faults (`tests/faults/`) ran in that CI run and were
 caught: the CTLE's zero computed with the whole degeneration resistor (eye
