@@ -1670,7 +1670,7 @@ million, far inside the solver's own tolerance. The deck of the CI run of
 commit 2d3cd9c at ss_hot, run by hand both ways, gave ``frontend_rlm``
 0.897719 against 0.897716 and ``out_top`` 345.2015 against 345.2000 mV, and
 the transient took 16.3 s against 30.7 s, about 14 s of each of the
-thirteen frontend runs in a CI run.
+twelve frontend runs in a CI run.
 
 Four more trims were tried in this step and set aside, each because it
 moved figures by more than the solver's noise:
@@ -1794,7 +1794,7 @@ time, so Table 22 gives the CPU time by bench as CI spends it.
    * - flow
      - 1, and 1 for a fault
      - 1443 (one thread)
-     - 24.1, and as much for the fault
+     - 24.1; the fault's rerun stopped after global routing in that run
    * - slicer_mismatch
      - 4
      - 334 to 388
@@ -1830,9 +1830,9 @@ time, so Table 22 gives the CPU time by bench as CI spends it.
 
 The rows other than the flow's take about 121 CPU minutes, and the faults
 other than the flow's about 13, so CI without the logic's flow would take
-about 137 CPU minutes on 8 cores. The flow's two runs take 48 to 66 more,
-on one thread and on eight with the padding, and about 56 on eight threads
-without it.
+about 137 CPU minutes on 8 cores. The flow's two runs would take about 48
+more on one thread and took 66 on eight with the padding (commit c8153d6)
+and about 56 on eight without it (commit 2d3cd9c).
 140 CPU minutes are therefore out of reach without weakening something the
 specification or the review asks for, and ``ci-time`` stays on the pending
 list with the figures of Table 21. What would reach it is design work, not
@@ -1841,8 +1841,7 @@ trims:
 - The lane's transient is 83% device evaluation (section 20.2), and the six
   demultiplexers hold 948 of its 1861 transistors, 15 static latches of ten
   transistors each with their clock inverters. A demultiplexer of fewer
-  devices would shorten the four lanes, the demux bench and every clock
-  block run.
+  devices would shorten the four lanes and the demux bench.
 - The logic's flow scales with its cells, and ``thr_adapt`` is more than
   half of the logic (3418 of the 6163 cells of a plain Yosys synthesis),
   most of it six copies of the same search and scan datapath. A datapath
