@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export TMPDIR       ?= /tmp
 
 .PHONY: venv logic logic-lint lane model logic-bench mismatch clock-mismatch lane-mismatch \
-        lane-mismatch-untrimmed frontend slicer-bench dac-bench \
+        lane-mismatch-ss-cold lane-mismatch-untrimmed frontend slicer-bench dac-bench \
         demux-bench crossed check channel plots signoff release datasheet wires2x wires clean \
         flow flow-bench logic-layout
 
@@ -59,12 +59,18 @@ mismatch: logic
 clock-mismatch: venv
 	$(SIM) clock_mismatch --corner $(CORNER)
 
-# one mismatch seed on every transistor of the lane, held at tt
+# one mismatch seed on every transistor of the lane, at tt or ss_cold
 lane-mismatch: logic
 	commit=$$(git describe --always --dirty); \
 	$(SIM) lane_mismatch --corner tt --out build/signoff/cowlrx.sim.lane_mismatch; \
 	status=$$?; echo "make lane-mismatch on commit $$commit" \
 	    > build/signoff/cowlrx.sim.lane_mismatch/commit.txt; exit $$status
+
+lane-mismatch-ss-cold: logic
+	commit=$$(git describe --always --dirty); \
+	$(SIM) lane_mismatch --corner ss_cold --out build/signoff/cowlrx.sim.lane_mismatch_ss_cold; \
+	status=$$?; echo "make lane-mismatch-ss-cold on commit $$commit" \
+	    > build/signoff/cowlrx.sim.lane_mismatch_ss_cold/commit.txt; exit $$status
 
 lane-mismatch-untrimmed: logic
 	commit=$$(git describe --always --dirty); \

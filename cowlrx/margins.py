@@ -26,6 +26,7 @@ SCAN_CORNERS = ("ss_hot", "ss_cold")
 MISMATCH_LANES = {"1x": ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch",
                   "2x": ROOT / "build" / "signoff" / "cowlrx-wires2x.sim.lane_mismatch"}
 UNTRIMMED = ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch_untrimmed"
+SS_COLD = ROOT / "build" / "signoff" / "cowlrx.sim.lane_mismatch_ss_cold"
 # Benches rerun after a fix (signoff sim ... --out build/signoff/rerun-1x, with
 # -D wire_load=wire_load_2x for rerun-2x) replace the whole run's rows.
 RERUNS = {"1x": ROOT / "build" / "signoff" / "rerun-1x",
@@ -223,9 +224,9 @@ def bench_figures(folder, bench, corner="tt"):
         raise MarginError(f"{path}: {error}") from None
 
 
-def mismatch_figures(folder):
-    """Figures of the lane with mismatch in a run folder."""
-    return bench_figures(folder, "lane_mismatch")
+def mismatch_figures(folder, corner="tt"):
+    """Figures of the lane with mismatch at one corner in a run folder."""
+    return bench_figures(folder, "lane_mismatch", corner)
 
 
 def mismatch_run(label):
@@ -238,18 +239,16 @@ def mismatch_run(label):
 
 
 def mismatch_section(cases, stamps):
-    """Per-slicer offsets, trims and margins of the lane with mismatch, one column a case."""
+    """Per-slicer offsets, trims and margins of the lane with mismatch, three columns a case."""
     first = next(iter(cases.values()))
+    header = ["Slicer"]
+    body = [[str(slicer)] for slicer in range(SLICERS)]
     try:
-        header = ["Slicer", f"Offset, {next(iter(cases))}, mV"]
-        body = []
-        for slicer in range(SLICERS):
-            cells = [str(slicer), f"{first[f'slicer{slicer}_offset_mv']:.1f}"]
-            for figures in cases.values():
+        for figures in cases.values():
+            for slicer in range(SLICERS):
                 trim = 0 if figures.get("trims_zeroed") else figures[f"slicer{slicer}_trim_code"]
-                cells += [f"{trim:d}",
-                          f"{figures[f'slicer{slicer}_margin_mv']:.1f}"]
-            body.append(cells)
+                body[slicer] += [f"{figures[f'slicer{slicer}_offset_mv']:.1f}", f"{trim:d}",
+                                 f"{figures[f'slicer{slicer}_margin_mv']:.1f}"]
         totals = {label: (int(figures["symbol_errors"]), int(figures["symbols_checked"]),
                           figures["eye_height_min_mv"], figures["slicer_margin_min_mv"])
                   for label, figures in cases.items()}
@@ -257,16 +256,16 @@ def mismatch_section(cases, stamps):
     except KeyError as error:
         raise MarginError(f"the lane with mismatch lacks the figure {error}") from None
     for label in cases:
-        header += [f"Trim, {label}", f"Margin {label}, mV"]
+        header += [f"Offset {label}, mV", f"Trim, {label}", f"Margin {label}, mV"]
     text = [
         "2 Lane with mismatch",
         "====================",
         "",
-        f"The lane ran at tt with mismatch seed {seed} on every transistor of the",
-        f"slice (delvtrand drawn with {sigma:g} mV sigma), trained by the logic on the",
-        "model of that seed's own block runs, which measure each slicer's offset",
-        "with its own DAC. It ran again with every trim at zero and the thresholds",
-        "as trained. The runs were:",
+        f"The lane ran with mismatch seed {seed} on every transistor of the slice",
+        f"(delvtrand drawn with {sigma:g} mV sigma), at the corner that each run names,",
+        "trained by the logic on the model of that seed's own block runs, which",
+        "measure each slicer's offset with its own DAC. At tt it ran again with",
+        "every trim at zero and the thresholds as trained. The runs were:",
         "",
     ]
     text += [f"* {label}: {stamps[label]}" for label in cases]
@@ -324,11 +323,13 @@ def main(argv=None):
         for label, folder in RUNS.items():
             runs[label], stamps[label] = merged_values(folder, RERUNS[label])
         lines = table(rows(), runs)
-        lanes = {"trims trained, wires 1x": mismatch_run("1x"),
-                 "trims trained, wires 2x": mismatch_run("2x"),
-                 "trims at zero, wires 1x": UNTRIMMED}
-        cases = {label: mismatch_figures(folder) for label, folder in lanes.items()}
-        mismatch_stamps = {label: stamp(folder) for label, folder in lanes.items()}
+        lanes = {"tt, trims trained, wires 1x": (mismatch_run("1x"), "tt"),
+                 "tt, trims trained, wires 2x": (mismatch_run("2x"), "tt"),
+                 "tt, trims at zero, wires 1x": (UNTRIMMED, "tt"),
+                 "ss_cold, trims trained, wires 1x": (SS_COLD, "ss_cold")}
+        cases = {label: mismatch_figures(folder, corner)
+                 for label, (folder, corner) in lanes.items()}
+        mismatch_stamps = {label: stamp(folder) for label, (folder, _) in lanes.items()}
         section = mismatch_section(cases, mismatch_stamps)
         scan_plot(RUNS, args.plot)
     except MarginError as error:

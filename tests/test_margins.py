@@ -151,3 +151,21 @@ def test_mismatch_run_prefers_its_own_folder(tmp_path, monkeypatch):
         path.mkdir(parents=True)
         (path / "figures.json").write_text("{}")
         assert margins.mismatch_run("1x") == folder
+
+
+def test_mismatch_figures_at_another_corner(tmp_path):
+    folder = tmp_path / "spec" / "lane_mismatch" / "ss_cold"
+    folder.mkdir(parents=True)
+    (folder / "figures.json").write_text('{"symbol_errors": 0}')
+    assert margins.mismatch_figures(tmp_path, "ss_cold") == {"symbol_errors": 0}
+    with pytest.raises(margins.MarginError):
+        margins.mismatch_figures(tmp_path)
+
+
+def test_mismatch_section_gives_each_case_its_own_offsets():
+    cold = lane_figures(0, [1] * 6, 61.0)
+    cold["slicer4_offset_mv"] = -33.3
+    text = margins.mismatch_section({"tt": lane_figures(0, [0] * 6, 70.0), "ss_cold": cold},
+                                    {"tt": "run a", "ss_cold": "run b"})
+    row = next(line.split() for line in text.splitlines() if line.startswith("4 "))
+    assert row == ["4", "20.0", "0", "74.0", "-33.3", "1", "65.0"]
