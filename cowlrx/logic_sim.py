@@ -20,6 +20,7 @@ SOURCES = ["reset_sync.sv", "rx_deser.sv", "offset_cal.sv", "thr_adapt.sv", "prb
 TOPS = ("rx_logic", "offset_cal")
 TEST_MODULE = "test_rx_logic"
 BUILD_JOBS = 2
+COCOTB_SEED = 1                  # the bench draws from its own seeded generators
 
 SLICERS = 6
 THRESHOLD_CODES = 256
@@ -190,6 +191,7 @@ def run(scenario_path, result_path, work_dir, top="rx_logic", build_dir=BUILD_DI
         runner.test(test_module=TEST_MODULE, hdl_toplevel=top, hdl_toplevel_lang="verilog",
                     build_dir=Path(build_dir).resolve() / top, test_dir=work_dir,
                     results_xml=str(results_xml), log_file=work_dir / "sim.log",
+                    seed=COCOTB_SEED,
                     plusargs=[f"+scenario={Path(scenario_path).resolve()}",
                               f"+result={result_path}"])
     except (RuntimeError, SystemExit) as error:
