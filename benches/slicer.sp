@@ -11,6 +11,8 @@ slicer resolution, threshold map, aperture and supply current
 .param amp    = 0
 .param tx     = 1n
 .param cklo   = 0
+.param rsource = 1k
+.param csource = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -28,31 +30,54 @@ Nck2n   clk    ck1    0      0      nmos_slvt l=20n nfin=6
 Cwck    clk    0      1f
 
 * ---------------------------------------------------------------------------
-* Data from a gain-stage stand-in
+* Gain stage at its operating point
+* ---------------------------------------------------------------------------
+* Its output network is measured at 4 GHz at the start of the control
+* section and set into the data source below. It has its own supply so that
+* i(vdd) stays the slicer's.
+
+Vddgs   vddgs  0      {vdd}
+Vgsin   gsin   0      {vdd/2}
+Xgs     gsin   gsin   0      gsp    gsn    gscm   vddgs  0  gain_stage
+Igs     gsn    gsp    dc 0 ac 1
+
+* ---------------------------------------------------------------------------
+* Data through the gain stage's output network
 * ---------------------------------------------------------------------------
 * The input is center + od*sq + slope*time + amp*stepwave (differential).
 * The square wave flips the sign of od 80 ps after every rising clock edge,
-* so each decision has the previous one against it. 800 ohm and 8 fF stand
-* for the gain stage's output and the other five slicers on it.
+* so each decision has the previous one against it. Each side sees the gain
+* stage's measured resistance and capacitance, and 8 fF stands for the other
+* five slicers on it.
 
 Vsq     sq       0    pulse(-1 1 130p 5p 5p 120p 250p)
 Vstep   stepwave 0    pulse(-1 1 {tx-5p} 10p 10p 2n 4n)
 Bip     ips    0      V = {vcm} + 0.5*({center} + {od}*v(sq) + {slope}*time + {amp}*v(stepwave))
 Bin     ins    0      V = {vcm} - 0.5*({center} + {od}*v(sq) + {slope}*time + {amp}*v(stepwave))
-Rip     ips    inpb   800
-Rin     ins    innb   800
-Cip     inpb   0      8f
-Cin     innb   0      8f
+Rip     ips    inpb   {rsource}
+Rin     ins    innb   {rsource}
+Cip     inpb   0      {8f + csource}
+Cin     innb   0      {8f + csource}
 Vprobe  inpb   inp    dc 0 ac 1
 Vprobn  innb   inn    dc 0
 
-* Threshold DAC stand-in, 2 kohm with 20 fF of decoupling
+* ---------------------------------------------------------------------------
+* Threshold DAC output network
+* ---------------------------------------------------------------------------
+* The DAC's output network is its resistor ladder and wiring, so it follows
+* rscale and cscale alone (36.35 kohm, 65.28 fF to ground and 7.98 fF across
+* at tt, from the mismatch bench's DAC network run of commit c8153d6, within
+* 0.1% of the lane's figures at every corner). It is written out rather than
+* instantiated, because the DAC's 96 static transistors would triple the
+* run time.
+
 Vrp     rps    0      {vcm + vt/2}
 Vrn     rns    0      {vcm - vt/2}
-Rrp     rps    refp   2k
-Rrn     rns    refn   2k
-Crp     refp   0      20f
-Crn     refn   0      20f
+Rrp     rps    refp   {36.35k*rscale}
+Rrn     rns    refn   {36.35k*rscale}
+Crp     refp   0      {65.28f*cscale}
+Crn     refn   0      {65.28f*cscale}
+Crx     refp   refn   {7.98f*cscale}
 
 * ---------------------------------------------------------------------------
 * Slicer and demultiplexer load
@@ -64,6 +89,28 @@ Cqb     qb     0      0.8f
 
 .control
 set period = 125e-12
+
+* ---------------------------------------------------------------------------
+* Gain stage output network
+* ---------------------------------------------------------------------------
+* Each side as a resistance and a capacitance to ground, the parallel
+* equivalent of half the differential impedance at 4 GHz.
+
+op
+ac lin 1 4g 4g
+let yside = 2/(v(gsp) - v(gsn))
+let gs_ohm = 1/real(yside)
+let gs_farad = imag(yside)/(2*pi*4e9)
+if gs_ohm < 10 | gs_ohm > 1e5 | gs_farad < 0
+  echo "error: gain stage output network not measured"
+  quit 1
+end
+let gs_ff = gs_farad*1e15
+echo "source_ohm = $&gs_ohm"
+echo "source_ff = $&gs_ff"
+alterparam rsource = $&gs_ohm
+alterparam csource = $&gs_farad
+destroy all
 
 * ---------------------------------------------------------------------------
 * Threshold and resolution at each working point
