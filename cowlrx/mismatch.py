@@ -23,8 +23,8 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_RAMP = 10e-12 / 0.6        # 10 ps from 20 to 80 percent, as the lane's clocks
 
 # stimulus
-SOURCE_OHM = 800                 # gain stage's output, as benches/slicer.sp
 SOURCE_FF = 8                    # the other five slicers on the same nets
+NETWORK_HZ = 4e9                 # the gain stage's output network, as the lane's
 OUTPUT_FF = 0.8                  # demultiplexer input, as benches/slicer.sp
 EDGE = 10e-12
 INPUT_CHANGE = 80e-12            # after the source clock edge, as benches/slicer.sp
@@ -46,6 +46,7 @@ LEVEL_TOLERANCE_MV = 0.02
 
 # trim
 TRIM_CODES = range(-32, 32)
+THRESHOLD_ENDS = (-128, 127)
 GAIN_CODE = 16                   # second trim code of the untrimmed run, for the gain
 GAIN_RANGE = (0.2, 5.0)          # beyond it the two searches went wrong
 SUPERPOSITION_CODES = (0, 1, 2, 4, 8, 16, -32)
@@ -177,6 +178,28 @@ def trim_map_mv(bit_outputs_mv, gain):
     return np.array(shifts)
 
 
+def trim_ends_mv(bit_outputs_mv):
+    """DAC outputs at the lowest and highest trim codes, from the single-bit codes."""
+    zero = bit_outputs_mv[0]
+    top = zero + sum(bit_outputs_mv[1 << bit] - zero for bit in range(5))
+    return bit_outputs_mv[TRIM_CODES[0]], top
+
+
+def input_range_mv(offset_mv, gain, zero_mv, ends_mv):
+    """Ends of a DAC range referred to the slicer input.
+
+    The slicer flips where its input equals its offset plus its threshold
+    gain times the DAC output's change from code 0.
+    """
+    return tuple(offset_mv + gain * (end - zero_mv) for end in ends_mv)
+
+
+def range_reach_mv(ends_mv):
+    """How far a range reaches on both sides of zero, the nearer of its two ends."""
+    bottom, top = ends_mv
+    return min(top, -bottom)
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -252,15 +275,36 @@ class Bench:
                 f"{shifts[0]:.3f} and {shifts[1]:.3f} mV")
 
     def common_mode(self):
-        """The gain stage's output common mode at its operating point."""
+        """The gain stage's output common mode and output network at its operating point.
+
+        Each side of the output is a resistance and a capacitance to ground,
+        the parallel equivalent of half the differential impedance.
+        """
         lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vin in 0 {vdd/2}",
                  "Xgain in in lo outp outn cm vdd 0 gain_stage",
-                 ".control", "op", 'echo "cm = $&v(cm)"', ".endc"]
+                 "Iprobe outn outp dc 0 ac 1",
+                 ".control", "op", 'echo "cm = $&v(cm)"',
+                 f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}",
+                 "let yside = 2/(v(outp) - v(outn))",
+                 "let gs = real(yside)", 'echo "gs = $&gs"',
+                 "let bs = imag(yside)", 'echo "bs = $&bs"',
+                 ".endc"]
         found = spice.required_figures(self.run("cm", "\n".join(lines), "gain stage common mode"))
-        self.cm = found["cm"][0]
+        try:
+            self.cm = found["cm"][0]
+            conductance, susceptance = found["gs"][0], found["bs"][0]
+        except KeyError as error:
+            raise measure.MeasurementError(f"gain stage run lacks {error}") from None
         if not 0.2 * self.vdd < self.cm < 0.8 * self.vdd:
             raise measure.MeasurementError(f"gain stage common mode of {self.cm:.3f} V")
+        if not 1e-5 < conductance < 0.1 or susceptance < 0:
+            raise measure.MeasurementError("gain stage output network is not a resistor "
+                                           "and a capacitor")
+        self.source_ohm = 1 / conductance
+        self.source_f = susceptance / (2 * np.pi * NETWORK_HZ)
         self.figures["input_cm_mv"] = self.cm * 1e3
+        self.figures["source_ohm"] = self.source_ohm
+        self.figures["source_ff"] = self.source_f * 1e15
 
     # -----------------------------------------------------------------------
     # DAC operating points
@@ -268,15 +312,22 @@ class Bench:
 
     def dac_outputs(self, seed, codes, name):
         """refp and refn of one seed's DAC at each trim code, threshold 0."""
-        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}", "Vlo lo 0 0"]
+        settings = self.dac_settings(seed, [(0, code) for code in codes], name)
+        return {trim: pair for (_, trim), pair in settings.items()}
+
+    def dac_settings(self, seed, settings, name):
+        """refp and refn of one seed's DAC at each pair of threshold and trim codes."""
+        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}"]
+        lines += [f"Vthr{bit} h{bit} 0 0" for bit in range(8)]
         lines += [f"Vtrim{bit} t{bit} 0 0" for bit in range(6)]
-        lines.append(f"Xdac lo lo lo lo lo lo lo lo t5 t4 t3 t2 t1 t0 cm refp refn vdd 0 "
+        lines.append(f"Xdac h7 h6 h5 h4 h3 h2 h1 h0 t5 t4 t3 t2 t1 t0 cm refp refn vdd 0 "
                      f"slicer_dac_s{seed}")
         lines.append(".control")
-        for index, code in enumerate(codes):
-            bits = code & 0x3F
-            for bit in range(6):
-                lines.append(f"alter vtrim{bit} dc = {self.vdd if bits >> bit & 1 else 0}")
+        for index, (threshold, trim) in enumerate(settings):
+            for label, bits, width in (("thr", threshold & 0xFF, 8), ("trim", trim & 0x3F, 6)):
+                for bit in range(width):
+                    lines.append(f"alter v{label}{bit} dc = "
+                                 f"{self.vdd if bits >> bit & 1 else 0}")
             lines += ["op", f'echo "refp{index} = $&v(refp)"', f'echo "refn{index} = $&v(refn)"',
                       "destroy all"]
         lines.append(".endc")
@@ -287,21 +338,27 @@ class Bench:
         found = spice.required_figures(self.run(name, options + "\n".join(lines),
                                                 f"DAC operating points of seed {seed}", [seed]))
         outputs = {}
-        for index, code in enumerate(codes):
+        for index, setting in enumerate(settings):
             try:
-                outputs[code] = (found[f"refp{index}"][0], found[f"refn{index}"][0])
+                outputs[setting] = (found[f"refp{index}"][0], found[f"refn{index}"][0])
             except KeyError:
                 raise measure.MeasurementError(
-                    f"seed {seed}: no DAC output at code {code}") from None
+                    f"seed {seed}: no DAC output at threshold and trim codes {setting}") from None
         return outputs
 
     def dac_maps(self):
+        """Each seed's DAC at the trim codes of the superposition and the threshold ends."""
         self.dac = []
+        self.dac_ends = []
         for seed in range(SEEDS):
-            outputs = self.dac_outputs(seed, SUPERPOSITION_CODES, f"dac{seed}")
+            settings = [(0, code) for code in SUPERPOSITION_CODES]
+            settings += [(code, 0) for code in THRESHOLD_ENDS]
+            found = self.dac_settings(seed, settings, f"dac{seed}")
+            outputs = {trim: found[(0, trim)] for trim in SUPERPOSITION_CODES}
             check_bit_weights({code: differential_mv(pair) for code, pair in outputs.items()},
                               seed)
             self.dac.append(outputs)
+            self.dac_ends.append([differential_mv(found[(code, 0)]) for code in THRESHOLD_ENDS])
 
     def dac_network(self):
         """Output resistance and capacitances of the nominal DAC at code 0."""
@@ -372,10 +429,10 @@ class Bench:
             lines += [
                 f"Bip{index} sp{index} 0 V = {self.cm:.6f} + 0.5*({signal})",
                 f"Bin{index} sn{index} 0 V = {self.cm:.6f} - 0.5*({signal})",
-                f"Rip{index} sp{index} inp{index} {SOURCE_OHM}",
-                f"Rin{index} sn{index} inn{index} {SOURCE_OHM}",
-                f"Cip{index} inp{index} 0 {SOURCE_FF}f",
-                f"Cin{index} inn{index} 0 {SOURCE_FF}f",
+                f"Rip{index} sp{index} inp{index} {self.source_ohm:.1f}",
+                f"Rin{index} sn{index} inn{index} {self.source_ohm:.1f}",
+                f"Cip{index} inp{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
+                f"Cin{index} inn{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
                 f"Vrp{index} rsp{index} 0 {copy['refp']:.6f}",
                 f"Vrn{index} rsn{index} 0 {copy['refn']:.6f}",
                 f"Rrp{index} rsp{index} refp{index} {self.ref_ohm:.1f}",
@@ -526,7 +583,7 @@ def calibration_noise(bench):
     """The slicer's own integration-phase noise in mV rms, for the calibration votes.
 
     The front end adds none, because cal shorts the gain stage's input. The
-    slicer sees the bench's own source stand-in rather than the gain stage.
+    slicer sees the gain stage's measured output resistance.
     """
     runs = NoiseRuns(bench)
     rms, window = noise.slicer_noise(runs)
@@ -542,7 +599,7 @@ class NoiseRuns:
         self.folder = bench.folder / "noise"
         self.setup = bench.setup
         self.cm = bench.cm
-        self.rout = 2 * SOURCE_OHM
+        self.rout = 2 * bench.source_ohm
         self.figures = {}
 
     def deck(self, body, title, channels=()):
@@ -628,6 +685,7 @@ def run_corner(bench):
             copies.append({"seed": seed, "refp": refp, "refn": refn, "start_mv": start})
     found = bench.search("untrimmed", copies, UNTRIMMED_SEARCH)
     offsets, hysteresis, gains, maps = [], [], [], []
+    threshold_ranges, trim_ranges = [], []
     for seed in range(SEEDS):
         offset, spread = offset_and_hysteresis(*found[2 * seed])
         stepped, _ = offset_and_hysteresis(*found[2 * seed + 1])
@@ -639,6 +697,8 @@ def run_corner(bench):
         hysteresis.append(spread)
         gains.append(gain)
         maps.append(trim_map_mv(outputs_mv, gain))
+        threshold_ranges.append(input_range_mv(offset, gain, outputs_mv[0], bench.dac_ends[seed]))
+        trim_ranges.append(input_range_mv(offset, gain, outputs_mv[0], trim_ends_mv(outputs_mv)))
 
     codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
                       bench.logic_build)
@@ -667,6 +727,14 @@ def run_corner(bench):
     figures["hysteresis_max_mv"] = worst_magnitude(hysteresis)
     figures["threshold_gain_min"] = min(gains)
     figures["threshold_gain_max"] = max(gains)
+
+    # ranges referred to the slicer input
+    figures["threshold_range_input_min_mv"] = min(map(range_reach_mv, threshold_ranges))
+    figures["threshold_input_top_min_mv"] = min(top for _, top in threshold_ranges)
+    figures["threshold_input_bottom_max_mv"] = max(bottom for bottom, _ in threshold_ranges)
+    figures["trim_range_input_min_mv"] = min(map(range_reach_mv, trim_ranges))
+    figures["trim_input_top_min_mv"] = min(top for _, top in trim_ranges)
+    figures["trim_input_bottom_max_mv"] = max(bottom for bottom, _ in trim_ranges)
     figures["trim_superposition_error_max_mv"] = worst_magnitude(sum_errors)
     figures["trim_saturated_seeds"] = sum(code in (TRIM_CODES[0], TRIM_CODES[-1])
                                           for code in codes)
@@ -674,6 +742,11 @@ def run_corner(bench):
         figures[f"seed{seed}_offset_mv"] = offsets[seed]
         figures[f"seed{seed}_trim_code"] = codes[seed]
         figures[f"seed{seed}_trimmed_mv"] = trimmed[seed]
+        figures[f"seed{seed}_threshold_gain"] = gains[seed]
+        figures[f"seed{seed}_threshold_input_bottom_mv"] = threshold_ranges[seed][0]
+        figures[f"seed{seed}_threshold_input_top_mv"] = threshold_ranges[seed][1]
+        figures[f"seed{seed}_trim_input_bottom_mv"] = trim_ranges[seed][0]
+        figures[f"seed{seed}_trim_input_top_mv"] = trim_ranges[seed][1]
     figures["devices_per_seed"] = bench.devices
     return figures
 

@@ -202,6 +202,30 @@ def test_trim_map_from_bits():
     assert shifts[codes.index(31)] == pytest.approx(102.3)
 
 
+def test_trim_ends_from_bits():
+    assert mismatch.trim_ends_mv(BIT_OUTPUTS_MV) == pytest.approx((-95.5, 93.5))
+
+
+# ---------------------------------------------------------------------------
+# Ranges at the slicer input
+# ---------------------------------------------------------------------------
+
+def test_trim_range_at_input():
+    ends = mismatch.input_range_mv(-10.0, 0.8, 0.5, mismatch.trim_ends_mv(BIT_OUTPUTS_MV))
+    assert ends == pytest.approx((-86.8, 64.4))
+    assert mismatch.range_reach_mv(ends) == pytest.approx(64.4)
+
+
+def test_threshold_range_at_input():
+    ends = mismatch.input_range_mv(12.0, 0.72, 2.0, (-520.0, 516.0))
+    assert ends == pytest.approx((-363.84, 382.08))
+    assert mismatch.range_reach_mv(ends) == pytest.approx(363.84)
+
+
+def test_range_on_one_side_of_zero_reaches_below_zero():
+    assert mismatch.range_reach_mv((5.0, 40.0)) == pytest.approx(-5.0)
+
+
 def test_trim_map_without_a_bit_fails():
     outputs = dict(BIT_OUTPUTS_MV)
     del outputs[4]
@@ -244,8 +268,9 @@ def test_noise_run_takes_no_channel(tmp_path):
         folder = tmp_path
         setup = None
         cm = 0.35
+        source_ohm = 190.0
     runs = mismatch.NoiseRuns(Bench)
-    assert runs.rout == 2 * mismatch.SOURCE_OHM
+    assert runs.rout == 2 * Bench.source_ohm
     with pytest.raises(mismatch.BenchError, match="channel"):
         runs.deck("", "slicer noise", channels=("channel_8db",))
 
