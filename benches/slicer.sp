@@ -166,12 +166,14 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   * fine rising ramp, 0.2 mV a cycle. It starts two coarse steps below,
   * because a decision of under 1 mV overdrive on the coarse ramp can flip
   * q one cycle late, and a ramp that starts above the threshold never sees
-  * a rising edge.
+  * a rising edge. It runs as long as the falling ramp, because the
+  * references' slow recovery from kickback put the rising threshold at
+  * +200 mV 0.9 mV above the coarse one at ff_cold.
   let start = $coarsev - 0.0045
   alterparam center = $&start
   alterparam slope = 1.6e6
   reset
-  tran 0.5p 3.3n 0 0.5p
+  tran 0.5p 4.4n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
   if tflip < 0
@@ -204,7 +206,10 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   echo "thr_in_mv_$label = $&threshold_mv"
   echo "hyst_mv_$label = $&hysteresis_mv"
 
-  * 2 mV past the threshold that applies after the opposite decision
+  * 2 mV past the threshold that applies after the opposite decision. The
+  * decisions are read from the 37th edge on, because the kickback's average
+  * moves the references by about 3 mV at -300 mV at ff_cold, and their
+  * network of about 2.5 ns takes that long to settle.
   let swing = 2e-3 + hysteresis
   if swing < 0.5e-3
     echo "error: hysteresis of $label too large for a 2 mV test"
@@ -214,9 +219,9 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   alterparam slope = 0
   alterparam od = $&swing
   reset
-  tran 0.25p 1070p 0 0.25p
+  tran 0.25p 5070p 0 0.25p
   let worst = 0
-  foreach k 5 6 7 8
+  foreach k 37 38 39 40
     let tclock = -1
     let tq = -1
     let tqb = -1
