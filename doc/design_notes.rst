@@ -518,6 +518,52 @@ Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
 
+8.5 Benches at the slice's impedances, work in progress
+-------------------------------------------------------
+
+On this branch the slicer and mismatch benches drive the slicer inputs
+through the gain stage's output network measured at 4 GHz (130 to 289 ohm
+and 9.3 to 10.5 fF a side over the corners) in place of 800 ohm, and the
+slicer bench drives its references through the DAC's ladder network
+(36.35 kohm times ``rscale``, 65.28 fF to ground and 7.98 fF across, times
+``cscale``) in place of 2 kohm. Every slicer and ``offset_trimmed`` row
+stays met at every corner (``signoff sim`` of both benches at the four
+corners, commits 0821090 and 48a2d52). Input kickback fell to about a
+third, the resolution times at 200 and 300 mV rose by up to 1.2 ps (39.2 ps
+at ss_hot against the 50 ps row), and the 300 mV thresholds moved 3 to 6 mV
+towards zero.
+
+Behind the DAC's network the kickback's average moves the references by
+about 3 mV at -300 mV at ff_cold, and the network takes about 2.5 ns to
+settle. That drift stopped the first version at ff_cold, where the fine
+rising ramp of 3.3 ns ended before the threshold. The rising ramp now runs
+4.4 ns, and resolution is read at edges 37 to 40 of a 5.07 ns run. The same
+drift exists in the slice.
+
+8.6 Why the threshold gain spreads, work in progress
+----------------------------------------------------
+
+The mismatch bench of this branch prints each seed's threshold and trim
+ranges referred to the slicer input, as its offset plus its threshold gain
+times the DAC output's change from code 0. At ss_cold the worst seed gives
+310.5 mV and 35.0 mV (commit 48a2d52). Over the 16 seeds at ss_cold,
+ln(gain) follows 8.6/V times the reference pair's overdrive less the input
+pair's, with a correlation of 0.995. The DAC's output common mode sits -21
+to +28 mV from the gain stage's 328 mV under its own mismatch, and the two
+pairs' threshold voltages differ with 13 mV sigma, and both weigh the same.
+At code 0 all four devices on the shared source run in weak to moderate
+inversion (gm/Id of 14 to 32 /V), so the gain, a ratio of transconductances,
+follows the overdrive difference exponentially. At the end codes only one
+device of each pair conducts, at 100 to 180 mV of overdrive, and the ratio
+is 0.95 to 1.10, so the small-signal gain does not hold there. Thresholds
+searched directly at the end codes for the seeds of lowest and highest gain
+(0.704 and 1.340) were -420.3 and +402.9 mV, and -580.9 and +535.1 mV,
+against -367.7 and +310.5 mV, and -655.4 and +634.7 mV extrapolated. The
+range rows must therefore come from threshold searches at the end codes,
+and even so the worst seed misses 470 mV at ss_cold. Holding the DAC's
+output common mode to the gain stage's and running the pairs at more
+overdrive are the first levers.
+
 9 Layout step
 =============
 
