@@ -47,6 +47,10 @@ LEVEL_TOLERANCE_MV = 0.02
 # trim
 TRIM_CODES = range(-32, 32)
 THRESHOLD_ENDS = (-128, 127)
+TRIM_ENDS = (TRIM_CODES[0], TRIM_CODES[-1])
+# threshold ends at the calibrated trim, trim ends at threshold 0
+END_KINDS = [("threshold", code) for code in THRESHOLD_ENDS] + \
+            [("trim", code) for code in TRIM_ENDS]
 GAIN_CODE = 16                   # second trim code of the untrimmed run, for the gain
 GAIN_RANGE = (0.2, 5.0)          # beyond it the two searches went wrong
 SUPERPOSITION_CODES = (0, 1, 2, 4, 8, 16, -32)
@@ -71,9 +75,10 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Search:
-    """Successive approximation of one threshold, tests after a disturbance."""
+    """Successive approximation of one threshold, each test after a disturbance or not."""
     first_step_mv: float
     steps: int
+    disturbed: bool = True
 
     def step_mv(self, index):
         return self.first_step_mv / 2 ** index
@@ -84,12 +89,15 @@ class Search:
 
     @property
     def cycles(self):
-        # one lead-in, then +D, test a, -D, test b for each step
-        return 1 + 4 * self.steps
+        return len(cycle_contents(self))
 
 
 UNTRIMMED_SEARCH = Search(first_step_mv=64, steps=9)
 TRIMMED_SEARCH = Search(first_step_mv=16, steps=7)
+# The range ends start from estimates within a few tens of mV and need no
+# history of either sign, so their tests a and b alternate without
+# disturbances, at less than half the cycles.
+END_SEARCH = Search(first_step_mv=64, steps=7, disturbed=False)
 
 
 # ---------------------------------------------------------------------------
@@ -178,26 +186,49 @@ def trim_map_mv(bit_outputs_mv, gain):
     return np.array(shifts)
 
 
-def trim_ends_mv(bit_outputs_mv):
-    """DAC outputs at the lowest and highest trim codes, from the single-bit codes."""
-    zero = bit_outputs_mv[0]
-    top = zero + sum(bit_outputs_mv[1 << bit] - zero for bit in range(5))
-    return bit_outputs_mv[TRIM_CODES[0]], top
+def trim_start_mv(offset_mv, gain, zero_mv, end_mv):
+    """Where a trim end's search starts, by the threshold gain at code 0."""
+    return offset_mv + gain * (end_mv - zero_mv)
 
 
-def input_range_mv(offset_mv, gain, zero_mv, ends_mv):
-    """Ends of a DAC range referred to the slicer input.
+def threshold_start_mv(trimmed_mv, zero_pair, end_pair, cm):
+    """Where a threshold end's search starts.
 
-    The slicer flips where its input equals its offset plus its threshold
-    gain times the DAC output's change from code 0.
+    At an end code only one device of each pair conducts, so the threshold
+    moves by the DAC output's change, widened on both sides by twice the
+    amount that the references' common mode lies above the inputs'.
     """
-    return tuple(offset_mv + gain * (end - zero_mv) for end in ends_mv)
+    change = differential_mv(end_pair) - differential_mv(zero_pair)
+    widening = 2 * ((end_pair[0] + end_pair[1]) / 2 - cm) * 1e3
+    return trimmed_mv + change + np.sign(change) * widening
 
 
-def range_reach_mv(ends_mv):
-    """How far a range reaches on both sides of zero, the nearer of its two ends."""
-    bottom, top = ends_mv
-    return min(top, -bottom)
+def range_ends(found, offsets_mv):
+    """Each seed's thresholds at the threshold ends and its trim's reach, in mV.
+
+    found holds the end searches' pairs of thresholds, four a seed in the
+    order of end_settings. A trim's reach is measured from the seed's
+    untrimmed threshold.
+    """
+    seeds = len(offsets_mv)
+    try:
+        values = np.array([list(pair) for pair in found], dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError("an end search gave no pair of thresholds") from None
+    if values.shape != (len(END_KINDS) * seeds, 2) or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(
+            f"end searches gave {len(found)} pairs for {seeds} seeds, or a value not finite")
+    means = values.mean(axis=1).reshape(seeds, len(END_KINDS))
+    ends = {}
+    for column, (kind, code) in enumerate(END_KINDS):
+        reference = np.zeros(seeds) if kind == "threshold" else np.asarray(offsets_mv, float)
+        ends[kind, code] = means[:, column] - reference
+    return ends
+
+
+def end_settings(trim_code):
+    """Threshold and trim codes of one seed's end searches, in END_KINDS order."""
+    return [(code, trim_code) if kind == "threshold" else (0, code) for kind, code in END_KINDS]
 
 
 # ---------------------------------------------------------------------------
@@ -347,18 +378,13 @@ class Bench:
         return outputs
 
     def dac_maps(self):
-        """Each seed's DAC at the trim codes of the superposition and the threshold ends."""
+        """Each seed's DAC at the trim codes of the superposition."""
         self.dac = []
-        self.dac_ends = []
         for seed in range(SEEDS):
-            settings = [(0, code) for code in SUPERPOSITION_CODES]
-            settings += [(code, 0) for code in THRESHOLD_ENDS]
-            found = self.dac_settings(seed, settings, f"dac{seed}")
-            outputs = {trim: found[(0, trim)] for trim in SUPERPOSITION_CODES}
+            outputs = self.dac_outputs(seed, SUPERPOSITION_CODES, f"dac{seed}")
             check_bit_weights({code: differential_mv(pair) for code, pair in outputs.items()},
                               seed)
             self.dac.append(outputs)
-            self.dac_ends.append([differential_mv(found[(code, 0)]) for code in THRESHOLD_ENDS])
 
     def dac_network(self):
         """Output resistance and capacitances of the nominal DAC at code 0."""
@@ -518,7 +544,8 @@ def clock_sources(first_edge):
 
 def cycle_contents(search):
     """Each cycle's input, a disturbance of either sign or a test."""
-    return ["-"] + ["+", "a", "-", "b"] * search.steps
+    tests = ["+", "a", "-", "b"] if search.disturbed else ["a", "b"]
+    return ["-"] + tests * search.steps
 
 
 def source_edges(search, group):
@@ -685,7 +712,6 @@ def run_corner(bench):
             copies.append({"seed": seed, "refp": refp, "refn": refn, "start_mv": start})
     found = bench.search("untrimmed", copies, UNTRIMMED_SEARCH)
     offsets, hysteresis, gains, maps = [], [], [], []
-    threshold_ranges, trim_ranges = [], []
     for seed in range(SEEDS):
         offset, spread = offset_and_hysteresis(*found[2 * seed])
         stepped, _ = offset_and_hysteresis(*found[2 * seed + 1])
@@ -697,27 +723,36 @@ def run_corner(bench):
         hysteresis.append(spread)
         gains.append(gain)
         maps.append(trim_map_mv(outputs_mv, gain))
-        threshold_ranges.append(input_range_mv(offset, gain, outputs_mv[0], bench.dac_ends[seed]))
-        trim_ranges.append(input_range_mv(offset, gain, outputs_mv[0], trim_ends_mv(outputs_mv)))
 
     codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
                       bench.logic_build)
 
-    # trimmed, each DAC at its own code
-    copies = []
+    # trimmed, each DAC at its own code, and the DAC at each end of both ranges
+    copies, end_copies = [], []
     sum_errors = []
     for seed, code in enumerate(codes):
-        refp, refn = bench.dac_outputs(seed, [code], f"dac{seed}_trim")[code]
+        settings = [(0, code)] + end_settings(code)
+        outputs = bench.dac_settings(seed, settings, f"dac{seed}_trim")
+        refp, refn = outputs[0, code]
         shift_mv = maps[seed][code - TRIM_CODES[0]]
         sum_errors.append(differential_mv((refp, refn)) - differential_mv(bench.dac[seed][0])
                           - shift_mv / gains[seed])
         copies.append({"seed": seed, "refp": refp, "refn": refn,
                        "start_mv": offsets[seed] + shift_mv})
+        zero_mv = differential_mv(bench.dac[seed][0])
+        for (kind, _), setting in zip(END_KINDS, settings[1:]):
+            pair = outputs[setting]
+            if kind == "threshold":
+                start = threshold_start_mv(offsets[seed] + shift_mv, (refp, refn), pair, bench.cm)
+            else:
+                start = trim_start_mv(offsets[seed], gains[seed], zero_mv, differential_mv(pair))
+            end_copies.append({"seed": seed, "refp": pair[0], "refn": pair[1], "start_mv": start})
     if worst_magnitude(sum_errors) > SUPERPOSITION_TOLERANCE_MV:
         raise measure.MeasurementError(
             f"a trimmed DAC output lies {worst_magnitude(sum_errors):.3f} mV from its bits' sum")
     found = bench.search("trimmed", copies, TRIMMED_SEARCH)
     trimmed = [offset_and_hysteresis(*pair)[0] for pair in found]
+    ends = range_ends(bench.search("ends", end_copies, END_SEARCH), offsets)
 
     figures["offset_untrimmed_max_mv"] = worst_magnitude(offsets)
     figures["offset_untrimmed_sigma_mv"] = float(np.std(offsets, ddof=1))
@@ -727,26 +762,25 @@ def run_corner(bench):
     figures["hysteresis_max_mv"] = worst_magnitude(hysteresis)
     figures["threshold_gain_min"] = min(gains)
     figures["threshold_gain_max"] = max(gains)
-
-    # ranges referred to the slicer input
-    figures["threshold_range_input_min_mv"] = min(map(range_reach_mv, threshold_ranges))
-    figures["threshold_input_top_min_mv"] = min(top for _, top in threshold_ranges)
-    figures["threshold_input_bottom_max_mv"] = max(bottom for bottom, _ in threshold_ranges)
-    figures["trim_range_input_min_mv"] = min(map(range_reach_mv, trim_ranges))
-    figures["trim_input_top_min_mv"] = min(top for _, top in trim_ranges)
-    figures["trim_input_bottom_max_mv"] = max(bottom for bottom, _ in trim_ranges)
     figures["trim_superposition_error_max_mv"] = worst_magnitude(sum_errors)
-    figures["trim_saturated_seeds"] = sum(code in (TRIM_CODES[0], TRIM_CODES[-1])
-                                          for code in codes)
+    figures["trim_saturated_seeds"] = sum(code in TRIM_ENDS for code in codes)
+
+    # ranges at the slicer input, by direct search at the end codes
+    bottom, top = THRESHOLD_ENDS
+    figures["threshold_range_input_top_min_mv"] = float(np.min(ends["threshold", top]))
+    figures["threshold_range_input_bottom_max_mv"] = float(np.max(ends["threshold", bottom]))
+    bottom, top = TRIM_ENDS
+    figures["trim_range_input_top_min_mv"] = float(np.min(ends["trim", top]))
+    figures["trim_range_input_bottom_max_mv"] = float(np.max(ends["trim", bottom]))
+    figures["range_search_steps"] = END_SEARCH.steps
     for seed in range(SEEDS):
         figures[f"seed{seed}_offset_mv"] = offsets[seed]
         figures[f"seed{seed}_trim_code"] = codes[seed]
         figures[f"seed{seed}_trimmed_mv"] = trimmed[seed]
         figures[f"seed{seed}_threshold_gain"] = gains[seed]
-        figures[f"seed{seed}_threshold_input_bottom_mv"] = threshold_ranges[seed][0]
-        figures[f"seed{seed}_threshold_input_top_mv"] = threshold_ranges[seed][1]
-        figures[f"seed{seed}_trim_input_bottom_mv"] = trim_ranges[seed][0]
-        figures[f"seed{seed}_trim_input_top_mv"] = trim_ranges[seed][1]
+        for kind, code in END_KINDS:
+            side = "top" if code > 0 else "bottom"
+            figures[f"seed{seed}_{kind}_range_input_{side}_mv"] = float(ends[kind, code][seed])
     figures["devices_per_seed"] = bench.devices
     return figures
 

@@ -67,17 +67,17 @@ def test_tests_follow_disturbances_of_both_signs():
     assert contents.count("a") == contents.count("b") == SEARCH.steps
 
 
-def slicer_output(threshold_mv, group, loop, vdd=0.7, unresolved=None):
+def slicer_output(threshold_mv, group, loop, vdd=0.7, unresolved=None, start_mv=0.0,
+                  search=SEARCH):
     """A slicer output that holds each decision from edge to edge."""
-    search = SEARCH
     instants = mismatch.decision_instants(search, group, loop)
-    decisions = comparator_decisions(threshold_mv, 0.0, search)
+    decisions = comparator_decisions(threshold_mv, start_mv, search)
     time_s = np.arange(0.0, instants[-1] + 50e-12, 1e-12)
     output = np.zeros_like(time_s)
     for index, (instant, decision) in enumerate(zip(instants, decisions)):
         window = (time_s > instant - 60e-12) & (time_s <= instant + 10e-12)
         output[window] = vdd / 2 if index == unresolved else vdd * decision
-    final = mismatch.search_levels(decisions, 0.0, search)[-1]
+    final = mismatch.search_levels(decisions, start_mv, search)[-1]
     return time_s, output, instants, final
 
 
@@ -202,30 +202,6 @@ def test_trim_map_from_bits():
     assert shifts[codes.index(31)] == pytest.approx(102.3)
 
 
-def test_trim_ends_from_bits():
-    assert mismatch.trim_ends_mv(BIT_OUTPUTS_MV) == pytest.approx((-95.5, 93.5))
-
-
-# ---------------------------------------------------------------------------
-# Ranges at the slicer input
-# ---------------------------------------------------------------------------
-
-def test_trim_range_at_input():
-    ends = mismatch.input_range_mv(-10.0, 0.8, 0.5, mismatch.trim_ends_mv(BIT_OUTPUTS_MV))
-    assert ends == pytest.approx((-86.8, 64.4))
-    assert mismatch.range_reach_mv(ends) == pytest.approx(64.4)
-
-
-def test_threshold_range_at_input():
-    ends = mismatch.input_range_mv(12.0, 0.72, 2.0, (-520.0, 516.0))
-    assert ends == pytest.approx((-363.84, 382.08))
-    assert mismatch.range_reach_mv(ends) == pytest.approx(363.84)
-
-
-def test_range_on_one_side_of_zero_reaches_below_zero():
-    assert mismatch.range_reach_mv((5.0, 40.0)) == pytest.approx(-5.0)
-
-
 def test_trim_map_without_a_bit_fails():
     outputs = dict(BIT_OUTPUTS_MV)
     del outputs[4]
@@ -296,3 +272,90 @@ def test_noisy_votes_trim_within_a_code(tmp_path):
     codes = mismatch.calibrate(offsets, maps, 2.5, tmp_path, logic_sim.BUILD_DIR)
     quiet = [-7, 6, -1, -19, 23, 0, -4, 10]
     assert max(abs(code - code_quiet) for code, code_quiet in zip(codes, quiet)) <= 1
+
+
+# ---------------------------------------------------------------------------
+# Ranges at the slicer input
+# ---------------------------------------------------------------------------
+
+def test_trim_start_by_the_gain():
+    assert mismatch.trim_start_mv(-10.0, 0.8, 0.5, 93.5) == pytest.approx(64.4)
+    assert mismatch.trim_start_mv(-10.0, 0.8, 0.5, -95.5) == pytest.approx(-86.8)
+
+
+def test_threshold_start_widens_with_the_common_mode():
+    cm = 0.328
+    zero = (cm + 0.001, cm - 0.001)
+    top = (cm + 0.010 + 0.240, cm + 0.010 - 0.240)
+    bottom = (cm - 0.240, cm + 0.240)
+    assert mismatch.threshold_start_mv(1.5, zero, top, cm) == pytest.approx(1.5 + 478 + 20)
+    assert mismatch.threshold_start_mv(1.5, zero, bottom, cm) == pytest.approx(1.5 - 482)
+
+
+def test_end_settings_in_kind_order():
+    assert mismatch.end_settings(-5) == [(-128, -5), (127, -5), (0, -32), (0, 31)]
+    assert [kind for kind, _ in mismatch.END_KINDS] == ["threshold"] * 2 + ["trim"] * 2
+
+
+def test_range_ends_per_seed():
+    offsets = [10.0, -20.0]
+    found = [(-480.0, -482.0), (475.0, 477.0), (-60.0, -60.0), (70.0, 72.0),
+             (-471.0, -471.0), (490.0, 490.0), (-90.0, -88.0), (40.0, 40.0)]
+    ends = mismatch.range_ends(found, offsets)
+    assert ends["threshold", -128] == pytest.approx([-481.0, -471.0])
+    assert ends["threshold", 127] == pytest.approx([476.0, 490.0])
+    assert ends["trim", -32] == pytest.approx([-70.0, -69.0])
+    assert ends["trim", 31] == pytest.approx([61.0, 60.0])
+
+
+@pytest.mark.parametrize("found", [
+    [(-480.0, -482.0), (475.0, 477.0), (-60.0, -60.0)],
+    [(-480.0, -482.0), (475.0, 477.0), (-60.0, float("nan")), (70.0, 72.0)],
+    [(-480.0, -482.0), (475.0,), (-60.0, -60.0), (70.0, 72.0)],
+    [(-480.0, -482.0), None, (-60.0, -60.0), (70.0, 72.0)],
+])
+def test_missing_or_garbled_end_search_fails(found):
+    with pytest.raises(measure.MeasurementError, match="end search"):
+        mismatch.range_ends(found, [0.0])
+
+
+def test_end_search_alternates_its_tests_without_disturbance():
+    search = mismatch.END_SEARCH
+    contents = mismatch.cycle_contents(search)
+    assert len(contents) == search.cycles == 1 + 2 * search.steps
+    assert contents[0] == "-" and set(contents[1:]) == {"a", "b"}
+    assert all(first != second for first, second in zip(contents[1:], contents[2:]))
+    assert search.reach_mv > 120
+
+
+@pytest.mark.parametrize("threshold_mv", [431.7, -512.2])
+def test_end_search_from_its_start(threshold_mv):
+    search = mismatch.END_SEARCH
+    start = threshold_mv + 57.0
+    decisions = comparator_decisions(threshold_mv, start, search)
+    levels = mismatch.search_levels(decisions, start, search)
+    assert levels[-1] == pytest.approx(threshold_mv, abs=search.step_mv(search.steps - 1))
+
+
+def test_end_search_beyond_its_reach_fails():
+    search = mismatch.END_SEARCH
+    decisions = comparator_decisions(470.0, 300.0, search)
+    with pytest.raises(measure.MeasurementError, match="beyond"):
+        mismatch.search_levels(decisions, 300.0, search)
+
+
+@pytest.mark.parametrize("group", [0, 1])
+def test_end_threshold_from_slicer_output(group):
+    search = mismatch.END_SEARCH
+    time_s, output, instants, final = slicer_output(452.3, group, "a", start_mv=440.0,
+                                                    search=search)
+    found = mismatch.loop_threshold(time_s, output, instants, 0.7, 440.0, search, final)
+    assert found == pytest.approx(452.3, abs=1.0)
+
+
+def test_end_search_with_a_lost_decision_fails():
+    search = mismatch.END_SEARCH
+    time_s, output, instants, final = slicer_output(452.3, 0, "b", start_mv=440.0,
+                                                    search=search)
+    with pytest.raises(measure.MeasurementError, match="decisions"):
+        mismatch.loop_threshold(time_s, output, instants[:-1], 0.7, 440.0, search, final)
