@@ -27,7 +27,6 @@ PERIODS = 4
 # Skews moved by under 0.015 ps from a run at 0.5 ps, at half the run time.
 MAX_STEP = 1e-12
 SLICERS_PER_PHASE = 3
-SOURCE_OHM = 800                 # gain stage's output, as the slicer mismatch bench
 INPUT_MV = 50                    # held at every slicer, so each one decides alike
 DEMUX_FF = 0.6
 FLIP_FLOP_FF = 0.8
@@ -115,10 +114,16 @@ def clock_sources():
             f"Vsrc180  src180  0  pulse({{vdd}} 0 {(delay + 2 * UI) * 1e12:.3f}p {timing})"]
 
 
-def copy_lines(index, name):
-    """One buffer with the divider, six slicers and the divider's loads."""
+def copy_lines(index, name, source_ohm, source_f):
+    """One buffer with the divider, six slicers and the divider's loads.
+
+    The six slicers share one pair of inputs behind the gain stage's
+    measured output network, as in the slice.
+    """
     tag = f"_{index}"
-    lines = [f"Rs0{tag}  src0  clk0{tag}  50", f"Rs180{tag}  src180  clk180{tag}  50",
+    lines = [f"Rip{tag}  sp  inp{tag}  {source_ohm:.1f}", f"Rin{tag}  sn  inn{tag}  {source_ohm:.1f}",
+             f"Cip{tag}  inp{tag}  0  {source_f:.4e}", f"Cin{tag}  inn{tag}  0  {source_f:.4e}",
+             f"Rs0{tag}  src0  clk0{tag}  50", f"Rs180{tag}  src180  clk180{tag}  50",
              f"Xbuf{tag}  clk0{tag} clk180{tag} clk0b{tag} clk180b{tag} vddb 0  {cell_name(name)}",
              f"Xdiv{tag}  clk0b{tag} clk180b{tag} rst_n c4a{tag} c4b{tag} c2{tag} c1{tag} "
              f"vdd 0  divider",
@@ -129,9 +134,7 @@ def copy_lines(index, name):
     for slicer in range(2 * SLICERS_PER_PHASE):
         clock = f"clk0b{tag}" if slicer < SLICERS_PER_PHASE else f"clk180b{tag}"
         node = f"{tag}_{slicer}"
-        lines += [f"Rip{node}  sp  inp{node}  {SOURCE_OHM}",
-                  f"Rin{node}  sn  inn{node}  {SOURCE_OHM}",
-                  f"Xsl{node}  inp{node} inn{node} cm cm {clock} q{node} qb{node} vdd 0  slicer",
+        lines += [f"Xsl{node}  inp{tag} inn{tag} cm cm {clock} q{node} qb{node} vdd 0  slicer",
                   f"Cq{node}   q{node}   0  {mismatch.OUTPUT_FF}f",
                   f"Cqb{node}  qb{node}  0  {mismatch.OUTPUT_FF}f"]
     return lines
@@ -165,7 +168,7 @@ class Bench(mismatch.Bench):
                  f"Vrst  rst_n 0  pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 "
                  f"{RESET_RELEASE * 1e12 + 10:g}p {{vdd}})", *clock_sources()]
         for index, name in enumerate(names):
-            lines += copy_lines(index, name)
+            lines += copy_lines(index, name, self.source_ohm, self.source_f)
         stop = FIRST_EDGE + PERIODS * CLOCK_PERIOD
         vectors = " ".join(f"v({probe})" for probe in probe_names(len(names)))
         # KLU took a fifth off the run time of seventeen copies

@@ -143,8 +143,20 @@ def test_every_buffer_device_gets_a_value_and_the_loads_none():
 
 
 def test_copies_use_their_own_seed():
-    lines = clock_mismatch.copy_lines(4, "4") + clock_mismatch.copy_lines(16, "nominal")
+    lines = (clock_mismatch.copy_lines(4, "4", 190.0, 10e-15)
+             + clock_mismatch.copy_lines(16, "nominal", 190.0, 10e-15))
     buffers = [line.split()[-1] for line in lines if line.startswith("Xbuf")]
     assert buffers == ["clock_buffer_s4", "clock_buffer"]
     slicers = [line for line in lines if line.startswith("Xsl_4_")]
     assert [line.split()[5] for line in slicers] == ["clk0b_4"] * 3 + ["clk180b_4"] * 3
+
+
+def test_six_slicers_share_the_gain_stage_network():
+    lines = clock_mismatch.copy_lines(2, "2", 187.25, 9.8e-15)
+    sources = {line.split()[0]: line.split()[1:] for line in lines if line[:2] in ("Ri", "Ci")}
+    assert sources["Rip_2"] == ["sp", "inp_2", "187.2"]
+    assert sources["Rin_2"] == ["sn", "inn_2", "187.2"]
+    assert float(sources["Cip_2"][2]) == pytest.approx(9.8e-15)
+    slicers = [line.split() for line in lines if line.startswith("Xsl_2_")]
+    assert len(slicers) == 6
+    assert all(fields[1:3] == ["inp_2", "inn_2"] for fields in slicers)
