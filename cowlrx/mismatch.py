@@ -94,10 +94,11 @@ class Search:
 
 UNTRIMMED_SEARCH = Search(first_step_mv=64, steps=9)
 TRIMMED_SEARCH = Search(first_step_mv=16, steps=7)
-# The range ends start from estimates within a few tens of mV and need no
-# history of either sign, so their tests a and b alternate without
-# disturbances, at less than half the cycles.
-END_SEARCH = Search(first_step_mv=64, steps=7, disturbed=False)
+# The range ends need no history of either sign, so their tests a and b
+# alternate without disturbances, at less than half the cycles. A threshold
+# end's start can miss it by 65 mV, a trim end's by 7 mV.
+THRESHOLD_END_SEARCH = Search(first_step_mv=64, steps=6, disturbed=False)
+TRIM_END_SEARCH = Search(first_step_mv=16, steps=4, disturbed=False)
 
 
 # ---------------------------------------------------------------------------
@@ -728,7 +729,8 @@ def run_corner(bench):
                       bench.logic_build)
 
     # trimmed, each DAC at its own code, and the DAC at each end of both ranges
-    copies, end_copies = [], []
+    copies = []
+    end_copies = {"threshold": [], "trim": []}
     sum_errors = []
     for seed, code in enumerate(codes):
         settings = [(0, code)] + end_settings(code)
@@ -746,13 +748,19 @@ def run_corner(bench):
                 start = threshold_start_mv(offsets[seed] + shift_mv, (refp, refn), pair, bench.cm)
             else:
                 start = trim_start_mv(offsets[seed], gains[seed], zero_mv, differential_mv(pair))
-            end_copies.append({"seed": seed, "refp": pair[0], "refn": pair[1], "start_mv": start})
+            end_copies[kind].append({"seed": seed, "refp": pair[0], "refn": pair[1],
+                                     "start_mv": start})
     if worst_magnitude(sum_errors) > SUPERPOSITION_TOLERANCE_MV:
         raise measure.MeasurementError(
             f"a trimmed DAC output lies {worst_magnitude(sum_errors):.3f} mV from its bits' sum")
     found = bench.search("trimmed", copies, TRIMMED_SEARCH)
     trimmed = [offset_and_hysteresis(*pair)[0] for pair in found]
-    ends = range_ends(bench.search("ends", end_copies, END_SEARCH), offsets)
+    threshold_ends = bench.search("threshold_ends", end_copies["threshold"],
+                                  THRESHOLD_END_SEARCH)
+    trim_ends = bench.search("trim_ends", end_copies["trim"], TRIM_END_SEARCH)
+    ends = range_ends([pair for seed in range(SEEDS)
+                       for pair in threshold_ends[2 * seed:2 * seed + 2]
+                       + trim_ends[2 * seed:2 * seed + 2]], offsets)
 
     figures["offset_untrimmed_max_mv"] = worst_magnitude(offsets)
     figures["offset_untrimmed_sigma_mv"] = float(np.std(offsets, ddof=1))
@@ -772,7 +780,8 @@ def run_corner(bench):
     bottom, top = TRIM_ENDS
     figures["trim_range_input_top_min_mv"] = float(np.min(ends["trim", top]))
     figures["trim_range_input_bottom_max_mv"] = float(np.max(ends["trim", bottom]))
-    figures["range_search_steps"] = END_SEARCH.steps
+    figures["threshold_end_search_steps"] = THRESHOLD_END_SEARCH.steps
+    figures["trim_end_search_steps"] = TRIM_END_SEARCH.steps
     for seed in range(SEEDS):
         figures[f"seed{seed}_offset_mv"] = offsets[seed]
         figures[f"seed{seed}_trim_code"] = codes[seed]

@@ -319,18 +319,19 @@ def test_missing_or_garbled_end_search_fails(found):
         mismatch.range_ends(found, [0.0])
 
 
-def test_end_search_alternates_its_tests_without_disturbance():
-    search = mismatch.END_SEARCH
+@pytest.mark.parametrize("search, reach_mv", [(mismatch.THRESHOLD_END_SEARCH, 65),
+                                              (mismatch.TRIM_END_SEARCH, 7)])
+def test_end_search_alternates_its_tests_without_disturbance(search, reach_mv):
     contents = mismatch.cycle_contents(search)
     assert len(contents) == search.cycles == 1 + 2 * search.steps
     assert contents[0] == "-" and set(contents[1:]) == {"a", "b"}
     assert all(first != second for first, second in zip(contents[1:], contents[2:]))
-    assert search.reach_mv > 120
+    assert search.reach_mv > reach_mv
 
 
 @pytest.mark.parametrize("threshold_mv", [431.7, -512.2])
 def test_end_search_from_its_start(threshold_mv):
-    search = mismatch.END_SEARCH
+    search = mismatch.THRESHOLD_END_SEARCH
     start = threshold_mv + 57.0
     decisions = comparator_decisions(threshold_mv, start, search)
     levels = mismatch.search_levels(decisions, start, search)
@@ -338,7 +339,7 @@ def test_end_search_from_its_start(threshold_mv):
 
 
 def test_end_search_beyond_its_reach_fails():
-    search = mismatch.END_SEARCH
+    search = mismatch.THRESHOLD_END_SEARCH
     decisions = comparator_decisions(470.0, 300.0, search)
     with pytest.raises(measure.MeasurementError, match="beyond"):
         mismatch.search_levels(decisions, 300.0, search)
@@ -346,16 +347,16 @@ def test_end_search_beyond_its_reach_fails():
 
 @pytest.mark.parametrize("group", [0, 1])
 def test_end_threshold_from_slicer_output(group):
-    search = mismatch.END_SEARCH
+    search = mismatch.THRESHOLD_END_SEARCH
     time_s, output, instants, final = slicer_output(452.3, group, "a", start_mv=440.0,
                                                     search=search)
     found = mismatch.loop_threshold(time_s, output, instants, 0.7, 440.0, search, final)
-    assert found == pytest.approx(452.3, abs=1.0)
+    assert found == pytest.approx(452.3, abs=search.step_mv(search.steps - 1))
 
 
 def test_end_search_with_a_lost_decision_fails():
-    search = mismatch.END_SEARCH
-    time_s, output, instants, final = slicer_output(452.3, 0, "b", start_mv=440.0,
+    search = mismatch.TRIM_END_SEARCH
+    time_s, output, instants, final = slicer_output(-63.8, 0, "b", start_mv=-60.0,
                                                     search=search)
     with pytest.raises(measure.MeasurementError, match="decisions"):
-        mismatch.loop_threshold(time_s, output, instants[:-1], 0.7, 440.0, search, final)
+        mismatch.loop_threshold(time_s, output, instants[:-1], 0.7, -60.0, search, final)
