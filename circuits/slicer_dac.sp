@@ -123,7 +123,7 @@ Rrungn6    tapn6    refn    {50k*rscale}
 * ---------------------------------------------------------------------------
 * Trim ladders
 * ---------------------------------------------------------------------------
-* Same scheme as the threshold, with 5.3 times the impedance for a 3 mV LSB.
+* Same scheme as the threshold, with 6.3 times the impedance for a 3 mV LSB.
 
 * Leg drivers
 Ntlegp0p   tlegp0   trimb0  vdd  vdd  pmos_slvt l=20n nfin=1    $ Ron near 1% of the 2R leg
@@ -154,63 +154,41 @@ Ntlegn5n   tlegn5   trimb5  vss  vss  nmos_slvt l=20n nfin=1
 Nttermn    ttermn   vss     vdd  vdd  pmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
 
 * R-2R, refp side
-Rttermp    ttermp   ttapp0  {523.8k*rscale}                  $ 2R less the driver's Ron
-Rtlegp0    tlegp0   ttapp0  {523.8k*rscale}
-Rtlegp1    tlegp1   ttapp1  {523.8k*rscale}
-Rtlegp2    tlegp2   ttapp2  {523.8k*rscale}
-Rtlegp3    tlegp3   ttapp3  {523.8k*rscale}
-Rtlegp4    tlegp4   ttapp4  {523.8k*rscale}
-Rtlegp5    tlegp5   refp    {523.8k*rscale}
-Rtrungp0   ttapp0   ttapp1  {264.9k*rscale}
-Rtrungp1   ttapp1   ttapp2  {264.9k*rscale}
-Rtrungp2   ttapp2   ttapp3  {264.9k*rscale}
-Rtrungp3   ttapp3   ttapp4  {264.9k*rscale}
-Rtrungp4   ttapp4   refp    {264.9k*rscale}
+Rttermp    ttermp   ttapp0  {622.8k*rscale}                  $ 2R less the driver's Ron
+Rtlegp0    tlegp0   ttapp0  {622.8k*rscale}
+Rtlegp1    tlegp1   ttapp1  {622.8k*rscale}
+Rtlegp2    tlegp2   ttapp2  {622.8k*rscale}
+Rtlegp3    tlegp3   ttapp3  {622.8k*rscale}
+Rtlegp4    tlegp4   ttapp4  {622.8k*rscale}
+Rtlegp5    tlegp5   refp    {622.8k*rscale}
+Rtrungp0   ttapp0   ttapp1  {314.4k*rscale}
+Rtrungp1   ttapp1   ttapp2  {314.4k*rscale}
+Rtrungp2   ttapp2   ttapp3  {314.4k*rscale}
+Rtrungp3   ttapp3   ttapp4  {314.4k*rscale}
+Rtrungp4   ttapp4   refp    {314.4k*rscale}
 
 * R-2R, refn side
-Rttermn    ttermn   ttapn0  {523.8k*rscale}
-Rtlegn0    tlegn0   ttapn0  {523.8k*rscale}
-Rtlegn1    tlegn1   ttapn1  {523.8k*rscale}
-Rtlegn2    tlegn2   ttapn2  {523.8k*rscale}
-Rtlegn3    tlegn3   ttapn3  {523.8k*rscale}
-Rtlegn4    tlegn4   ttapn4  {523.8k*rscale}
-Rtlegn5    tlegn5   refn    {523.8k*rscale}
-Rtrungn0   ttapn0   ttapn1  {264.9k*rscale}
-Rtrungn1   ttapn1   ttapn2  {264.9k*rscale}
-Rtrungn2   ttapn2   ttapn3  {264.9k*rscale}
-Rtrungn3   ttapn3   ttapn4  {264.9k*rscale}
-Rtrungn4   ttapn4   refn    {264.9k*rscale}
+Rttermn    ttermn   ttapn0  {622.8k*rscale}
+Rtlegn0    tlegn0   ttapn0  {622.8k*rscale}
+Rtlegn1    tlegn1   ttapn1  {622.8k*rscale}
+Rtlegn2    tlegn2   ttapn2  {622.8k*rscale}
+Rtlegn3    tlegn3   ttapn3  {622.8k*rscale}
+Rtlegn4    tlegn4   ttapn4  {622.8k*rscale}
+Rtlegn5    tlegn5   refn    {622.8k*rscale}
+Rtrungn0   ttapn0   ttapn1  {314.4k*rscale}
+Rtrungn1   ttapn1   ttapn2  {314.4k*rscale}
+Rtrungn2   ttapn2   ttapn3  {314.4k*rscale}
+Rtrungn3   ttapn3   ttapn4  {314.4k*rscale}
+Rtrungn4   ttapn4   refn    {314.4k*rscale}
 
 * ---------------------------------------------------------------------------
-* Common-mode loop
+* Common mode
 * ---------------------------------------------------------------------------
-* The ladder pairs sit at vdd/2 whatever the code, so the amplifier moves
-* drive until the midpoint of refp and refn equals cm. Only Rcmp and Rcmn
-* carry the correction, so drive moves about eight times as far as cm is from
-* vdd/2. The loop holds within 2.5 mV while cm stays within 20 mV of vdd/2.
-* The sense and correction resistors also load the ladders differentially,
-* so they are kept high enough for code +127 to reach 470 mV at ss.
-
-Rsensep    refp     sense   {2meg*rscale}                    $ senses the output midpoint
-Rsensen    refn     sense   {2meg*rscale}
-Rcmp       refp     drive   {309k*rscale}
-Rcmn       refn     drive   {309k*rscale}
-
-* Bias
-Rbias      vdd      bias    {330k*rscale}                    $ about 1.3 uA
-Nbias      bias     bias    vss  vss  nmos_lvt  l=20n nfin=1
-
-* Input stage
-Ntail      tail     bias    vss  vss  nmos_lvt  l=20n nfin=1    $ mirrors the bias current
-Nsense     mirror   sense   tail vss  nmos_slvt l=20n nfin=2
-Nref       stage1   cm      tail vss  nmos_slvt l=20n nfin=2    $ matched to Nsense
-Nmirror    mirror   mirror  vdd  vdd  pmos_slvt l=20n nfin=1
-Nload      stage1   mirror  vdd  vdd  pmos_slvt l=20n nfin=1    $ matched to Nmirror
-
-* Output stage
-Ndrive     drive    stage1  vdd  vdd  pmos_slvt l=20n nfin=4    $ four times the load current
-Nsink      drive    bias    vss  vss  nmos_lvt  l=20n nfin=2    $ twice the bias current
-Ccomp      drive    stage1  {100f*cscale}                    $ Miller pole well below the refp pole
+* The ladder pairs hold the output common mode at vdd/2 whatever the code,
+* within 10 mV of the gain stage's cm at every corner, so cm is left
+* unconnected. A loop that forced the common mode onto cm added its own
+* input pair's offset, up to 28 mV, which an end code doubles at the slicer
+* input, and its resistors took 14% of the threshold range.
 
 * ---------------------------------------------------------------------------
 * Output decoupling
@@ -309,12 +287,6 @@ Cw_ttapn1  ttapn1   vss     {cwire}
 Cw_ttapn2  ttapn2   vss     {cwire}
 Cw_ttapn3  ttapn3   vss     {cwire}
 Cw_ttapn4  ttapn4   vss     {cwire}
-Cw_sense   sense    vss     {cwire}
-Cw_drive   drive    vss     {cwire}
-Cw_bias    bias     vss     {cwire}
-Cw_tail    tail     vss     {cwire}
-Cw_mirror  mirror   vss     {cwire}
-Cw_stage1  stage1   vss     {cwire}
 Cw_refp    refp     vss     {cwire}
 Cw_refn    refn     vss     {cwire}
 
