@@ -64,20 +64,20 @@ Vprobn  innb   inn    dc 0
 * ---------------------------------------------------------------------------
 * Threshold DAC output network
 * ---------------------------------------------------------------------------
-* The DAC's output network is its resistor ladder and wiring, so it follows
-* rscale and cscale alone (36.35 kohm, 65.28 fF to ground and 7.98 fF across
-* at tt, from the mismatch bench's DAC network run of commit c8153d6, within
-* 0.1% of the lane's figures at every corner). It is written out rather than
-* instantiated, because the DAC's 96 static transistors would triple the
-* run time.
+* The DAC's output network is its resistor ladders and wiring, so it follows
+* rscale and cscale alone (43.14 kohm, 65.24 fF to ground and 8.00 fF across
+* at tt, from the mismatch bench's DAC network run on the DAC of commit
+* 77327e0, within 0.1% of rscale and cscale at ss_hot and ff_cold). It is
+* written out rather than instantiated, because the DAC's static transistors
+* would triple the run time.
 
 Vrp     rps    0      {vcm + vt/2}
 Vrn     rns    0      {vcm - vt/2}
-Rrp     rps    refp   {36.35k*rscale}
-Rrn     rns    refn   {36.35k*rscale}
-Crp     refp   0      {65.28f*cscale}
-Crn     refn   0      {65.28f*cscale}
-Crx     refp   refn   {7.98f*cscale}
+Rrp     rps    refp   {43.14k*rscale}
+Rrn     rns    refn   {43.14k*rscale}
+Crp     refp   0      {65.24f*cscale}
+Crn     refn   0      {65.24f*cscale}
+Crx     refp   refn   {8.00f*cscale}
 
 * ---------------------------------------------------------------------------
 * Slicer and demultiplexer load
