@@ -96,7 +96,7 @@ UNTRIMMED_SEARCH = Search(first_step_mv=64, steps=9)
 TRIMMED_SEARCH = Search(first_step_mv=16, steps=7)
 # The range ends need no history of either sign, so their tests a and b
 # alternate without disturbances, at less than half the cycles. A threshold
-# end's start can miss it by 65 mV, a trim end's by 7 mV.
+# end's start missed it by up to 78 mV over the corners, a trim end's by 6 mV.
 THRESHOLD_END_SEARCH = Search(first_step_mv=64, steps=6, disturbed=False)
 TRIM_END_SEARCH = Search(first_step_mv=16, steps=4, disturbed=False)
 
