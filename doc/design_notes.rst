@@ -481,8 +481,9 @@ case. It is not built, because the trimmed offset meets its row.
 8 Slicer mismatch bench
 =======================
 
-The figures of this section come from ``python -m cowlrx.mismatch --corner C``
-at the four corners.
+The figures of sections 8.1 to 8.4 come from ``python -m cowlrx.mismatch
+--corner C`` at the four corners, and those of the later sections from the
+runs they name.
 
 8.1 False DAC operating point
 -----------------------------
@@ -518,20 +519,25 @@ Mismatch spreads the per-seed threshold gain from 0.59 to 1.36, against 1.02
 nominal, so a trim map from the DAC alone would be up to 40% wrong. The trim
 map uses each seed's gain, measured at trim code 16.
 
-8.5 Benches at the slice's impedances, work in progress
--------------------------------------------------------
+8.5 Benches at the slice's impedances
+-------------------------------------
 
-On this branch the slicer and mismatch benches drive the slicer inputs
-through the gain stage's output network measured at 4 GHz (130 to 289 ohm
-and 9.3 to 10.5 fF a side over the corners) in place of 800 ohm, and the
-slicer bench drives its references through the DAC's ladder network
-(36.35 kohm times ``rscale``, 65.28 fF to ground and 7.98 fF across, times
-``cscale``) in place of 2 kohm. Every slicer and ``offset_trimmed`` row
-stays met at every corner (``signoff sim`` of both benches at the four
-corners, commits 0821090 and 48a2d52). Input kickback fell to about a
-third, the resolution times at 200 and 300 mV rose by up to 1.2 ps (39.2 ps
-at ss_hot against the 50 ps row), and the 300 mV thresholds moved 3 to 6 mV
-towards zero.
+The slicer and mismatch benches drove the slicer inputs through 800 ohm and
+the slicer bench drove its references through 2 kohm, where the block runs
+give 130 to 289 ohm and 9.3 to 10.5 fF a side for the gain stage at 4 GHz
+and 31 to 42 kohm for the DAC. Both benches now measure the gain stage's
+output network at their own corner, each side as a resistance and a
+capacitance to ground, and drive the slicer inputs through it. The slicer
+bench drives its references through the DAC's ladder network, written out
+with rscale and cscale (43.14 kohm, 65.24 fF to ground and 8.00 fF across at
+tt for the DAC of section 8.8). The clock mismatch bench gives each copy's
+six slicers one pair of inputs behind the same network, as in the slice.
+
+With the former DAC every slicer and ``offset_trimmed`` row stayed met at
+every corner (``signoff sim`` of both benches at the four corners, commits
+2947aa7 and 5e281cf). Input kickback fell to about a third, the resolution
+times at 200 and 300 mV rose by up to 1.2 ps (39.2 ps at ss_hot against the
+50 ps row), and the 300 mV thresholds moved 3 to 6 mV towards zero.
 
 Behind the DAC's network the kickback's average moves the references by
 about 3 mV at -300 mV at ff_cold, and the network takes about 2.5 ns to
@@ -540,29 +546,316 @@ rising ramp of 3.3 ns ended before the threshold. The rising ramp now runs
 4.4 ns, and resolution is read at edges 37 to 40 of a 5.07 ns run. The same
 drift exists in the slice.
 
-8.6 Why the threshold gain spreads, work in progress
-----------------------------------------------------
+The clock mismatch bench kept 800 ohm on each slicer input until commit
+3c2d6b2. Its worst skew over the 16 seeds moves by under 0.002 ps with the
+gain stage's network (0.728, 0.805, 0.846 and 0.657 ps at tt, ss_hot,
+ss_cold and ff_cold, against 0.728, 0.805, 0.847 and 0.658 ps in the CI run
+of commit 0fea527), because the slicers' clock load hardly depends on their
+inputs. The bench took 57 to 61 s of CPU a corner (commit 4f7ed4e).
 
-The mismatch bench of this branch prints each seed's threshold and trim
-ranges referred to the slicer input, as its offset plus its threshold gain
-times the DAC output's change from code 0. At ss_cold the worst seed gives
-310.5 mV and 35.0 mV (commit 48a2d52). Over the 16 seeds at ss_cold,
-ln(gain) follows 8.6/V times the reference pair's overdrive less the input
-pair's, with a correlation of 0.995. The DAC's output common mode sits -21
-to +28 mV from the gain stage's 328 mV under its own mismatch, and the two
-pairs' threshold voltages differ with 13 mV sigma, and both weigh the same.
-At code 0 all four devices on the shared source run in weak to moderate
-inversion (gm/Id of 14 to 32 /V), so the gain, a ratio of transconductances,
-follows the overdrive difference exponentially. At the end codes only one
-device of each pair conducts, at 100 to 180 mV of overdrive, and the ratio
-is 0.95 to 1.10, so the small-signal gain does not hold there. Thresholds
-searched directly at the end codes for the seeds of lowest and highest gain
-(0.704 and 1.340) were -420.3 and +402.9 mV, and -580.9 and +535.1 mV,
-against -367.7 and +310.5 mV, and -655.4 and +634.7 mV extrapolated. The
-range rows must therefore come from threshold searches at the end codes,
-and even so the worst seed misses 470 mV at ss_cold. Holding the DAC's
-output common mode to the gain stage's and running the pairs at more
-overdrive are the first levers.
+8.6 Why the threshold gain spreads
+----------------------------------
+
+Mismatch spread the threshold gain at code 0 from 0.70 to 1.34 at ss_cold
+(mismatch bench, commit 5e281cf). Over the 16 seeds, ln(gain) followed
+8.6/V times the reference pair's overdrive less the input pair's, with a
+correlation of 0.995. At code 0 all four devices on the shared source run
+in weak to moderate inversion (gm/Id of 14 to 32 /V), so the gain, a ratio
+of transconductances, follows the overdrive difference exponentially. Two
+terms set that difference with equal weight. The DAC's common-mode loop put
+its output -21 to +28 mV from the gain stage's 328 mV under its own
+mismatch, and the two pairs' threshold voltages differ with 13 mV sigma.
+
+At the end codes only one device of each pair conducts, at 100 to 180 mV of
+overdrive, and the ratio is 0.95 to 1.10, so the gain at code 0 does not
+carry to the ends. For the seeds of lowest and highest gain at ss_cold, the
+thresholds searched at the end codes were -420.3 and +402.9 mV, and -580.9
+and +535.1 mV, against -367.7 and +310.5 mV, and -655.4 and +634.7 mV
+extrapolated, so the ranges are now searched at the end codes (section
+8.7).
+
+The DAC's loop is taken out in section 8.8, and its output common mode no
+longer differs from seed to seed. The gain at code 0 then spreads from 0.81
+to 1.20 over the four corners, widest at ss_cold, against 0.70 to 1.34
+before (mismatch bench, commit 4f7ed4e).
+
+8.7 Ranges at the slicer input by direct search
+-----------------------------------------------
+
+After the trimmed search, the mismatch bench searches each seed's threshold
+at the slicer input at threshold codes +127 and -128 with the trim at the
+seed's calibrated code, and at trim codes +31 and -32 with the threshold at
+code 0. The threshold ends are taken with the calibrated trim, because the
+logic scans the thresholds after offset calibration. The trim figures are
+the threshold's move from the seed's untrimmed threshold, since the trim has
+to cancel the offset that the untrimmed search finds. The rows take the
+worst seed of each figure.
+
+Each end is one slicer copy whose references are the DAC's operating point
+at those codes, behind the DAC's measured output network. A range end needs
+no history of either sign, so its two searches alternate without the
+disturbances of the offset searches, at 2n + 1 cycles for n steps instead
+of 4n + 1. Table 23 gives the searches.
+
+.. list-table:: Table 23. Searches at the range ends
+   :header-rows: 1
+
+   * - Ends
+     - Start
+     - Steps
+     - Reach (mV)
+     - Start's miss over the corners (mV)
+   * - Threshold codes +127 and -128
+     - trimmed threshold plus the DAC's change, widened by twice the
+       references' common mode over the inputs'
+     - 6, from 64 mV to 2 mV
+     - 126
+     - -78 to +64
+   * - Trim codes +31 and -32
+     - offset plus the gain at code 0 times the DAC's change
+     - 4, from 16 mV to 2 mV
+     - 30
+     - -6 to +6
+
+A search whose decisions all fall one way, a decision that is missing or not
+resolved, or a level that disagrees with the decisions fails the run. One
+run of all 64 copies took 190 to 310 s (commits 314e028 and 3c2d6b2), so
+the threshold and trim ends run as two runs of 32 copies. Table 24 gives the
+bench's CPU time a corner before and after, from ``/usr/bin/time`` of
+``signoff sim`` on one core (commits 9ec4f3f and 4f7ed4e), and the end
+searches' own time from their logs.
+
+.. list-table:: Table 24. Mismatch bench CPU time a corner
+   :header-rows: 1
+
+   * - Corner
+     - Before (s)
+     - After (s)
+     - End searches in the after run (s)
+   * - tt, side by side
+     - 331
+     - 440
+     - 105
+   * - ss_hot
+     - 260
+     - 445
+     - 130
+   * - ss_cold
+     - 261
+     - 432
+     - 110
+   * - ff_cold
+     - 163
+     - 552
+     - 196
+
+The two tt runs ran at the same time on two cores, and there the bench
+took 109 s more, 105 s of it in the end searches. The other pairs ran at
+different times, and the same decks of the untrimmed search took from 130
+to 257 s with the machine's load, so their totals differ by more than the
+end searches. The end searches take 105 to 196 s a corner, about a quarter
+to a third of the bench, or about 9 CPU minutes over CI's four corners.
+
+8.8 Threshold range at the slicer input
+---------------------------------------
+
+With the trim calibrated, each threshold end lies at about the DAC's change
+plus twice the amount by which the references' common mode exceeds the
+inputs', plus the four devices' threshold-voltage sum (20 mV sigma), plus a
+centre shift of up to about 40 mV from the trim's coupling to the end codes.
+The DAC's loop added its own offset to the first term, which an end code
+doubles, and its sense and correction resistors took 14% of the DAC's range.
+As built, the worst seed reached 421.6 mV at ss_hot and -391.2 mV at ss_cold
+against 470 mV. The ladder pairs already sit at vdd/2 whatever the code, and
+the gain stage's cm lies within 10 mV of vdd/2 at every corner (-4.2 mV at
+tt and ss_cold, +2.4 mV at ss_hot, -9.5 mV at ff_cold), so the loop's offset
+was larger than the error it corrected. Table 25 gives the attempts, each
+from ``signoff sim`` of the mismatch bench.
+
+.. list-table:: Table 25. Attempts at the input-referred ranges, worst seed (mV)
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Threshold top
+     - Threshold bottom
+     - Trim top
+     - Trim bottom
+   * - 0. As built, loop onto cm (DAC of commit 9ec4f3f)
+     - ss_hot
+     - 421.6
+     - -397.4
+     - 72.9
+     - -71.1
+   * -
+     - ss_cold
+     - 425.2
+     - -391.2
+     - 63.3
+     - -61.3
+   * -
+     - ff_cold
+     - 477.1
+     - -447.8
+     - 78.4
+     - -75.0
+   * -
+     - tt
+     - 453.3
+     - -419.3
+     - 75.7
+     - -74.1
+   * - 1. Loop replaced by 1 Mohm from each output to cm, trim ladders at
+       300 kohm
+     - ss_hot
+     - 467.8
+     - -489.9
+     - 72.7
+     - -77.0
+   * - 2. No connection to cm, trim ladders at 314.4 kohm, kept
+       (commit 4f7ed4e)
+     - tt
+     - 535.7
+     - -559.4
+     - 78.9
+     - -85.1
+   * -
+     - ss_hot
+     - 493.6
+     - -515.8
+     - 71.3
+     - -77.6
+   * -
+     - ss_cold
+     - 511.4
+     - -529.0
+     - 69.9
+     - -76.3
+   * -
+     - ff_cold
+     - 583.4
+     - -607.2
+     - 86.0
+     - -92.0
+
+Attempt 0 missed 470 mV at both slow corners and at ff_cold. Its seed of
+lowest gain, seed 14, had its DAC's output common mode 18.7 mV below the
+gain stage's at ss_hot. Attempt 1 took the loop's offset out, and every
+seed's common mode then lay 2.4 mV below the inputs' at ss_hot, but the ties
+still took 4% of the range, and one seed reached 467.8 mV. Its
+threshold-voltage sum was -55.8 mV and its centre shift -30 mV. Attempt 2
+removes the ties, and the DAC's change at code +127 grows from 542 to
+569 mV at ss_hot. The worst seed keeps 23.6 mV over 470 mV at ss_hot, and
+the trim keeps 19.9 mV over 50 mV at ss_cold.
+
+The kept DAC has no loop, and ``cm`` is not connected inside it. That
+departs from the plan's row for the DAC, whose output common mode was to be
+taken from the gain stage. Its threshold LSB grows from 3.98 to 4.72 mV at
+tt, its current falls from 35.2 to 29.6 uA, and its settling rises from 23.8
+to 28.0 ns at ss_hot (slicer_dac bench, CI run of commit 0fea527 and commit
+4f7ed4e). The slicer is unchanged, so its energy is too (32.09 uW at tt),
+and the six DACs draw up to 33.7 uA (23.6 uW) less at tt. The untrimmed
+offset, a stretch row, is 58.75 to 59.25 mV over the corners against 59.75
+to 60.25 mV before, and the trimmed offset is at most 3.31 mV.
+
+8.9 Runs of commit 4f7ed4e
+--------------------------
+
+Table 26 gives every row of the slicer, DAC and mismatch benches at commit
+4f7ed4e against the CI run of commit 0fea527. Each run is ``signoff sim
+signoff/cowlrx.toml BENCH --corner C`` on one core, three at a time, and
+the lane ran alone with three workers. A corner took 181 to 285 s of CPU in
+the slicer bench, 31 to 68 s in the DAC bench, 431 to 552 s in the mismatch
+bench and 57 to 61 s in the clock mismatch bench, and the lane at tt took
+411 s (384 s of wall time).
+
+.. list-table:: Table 26. Rows at commit 4f7ed4e against the CI run of commit 0fea527, worst corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Commit 0fea527
+     - Commit 4f7ed4e
+   * - slicer_resolution_thr0 (ps)
+     - at most 50
+     - 39.66 (ss_hot)
+     - 39.52 (ss_hot)
+   * - slicer_resolution_p200 (ps)
+     - at most 50
+     - 38.63 (ss_hot)
+     - 39.28 (ss_hot)
+   * - slicer_resolution_m200 (ps)
+     - at most 50
+     - 38.44 (ss_hot)
+     - 39.31 (ss_hot)
+   * - slicer_resolution_p300 (ps)
+     - at most 50
+     - 37.50 (ss_hot)
+     - 38.76 (ss_hot)
+   * - slicer_resolution_m300 (ps)
+     - at most 50
+     - 37.55 (ss_hot)
+     - 38.78 (ss_hot)
+   * - threshold_range_top (mV)
+     - at least 470
+     - 479.4 (ss_hot)
+     - 569.0 (ss_hot)
+   * - threshold_range_bottom (mV)
+     - at most -470
+     - -483.3 (ss_hot)
+     - -573.6 (ss_hot)
+   * - trim_range_top (mV)
+     - at least 50
+     - 88.17 (ss_hot)
+     - 88.15 (ss_hot)
+   * - trim_range_bottom (mV)
+     - at most -50
+     - -91.25 (ss_cold)
+     - -91.23 (ss_cold)
+   * - dac_settling (ns)
+     - at most 30
+     - 23.80 (ss_hot)
+     - 27.98 (ss_hot)
+   * - offset_trimmed (mV)
+     - at most 8
+     - 4.12 (ss_cold)
+     - 3.31 (ff_cold)
+   * - offset_untrimmed (mV), stretch
+     - none
+     - 60.25 (ss_hot)
+     - 59.25 (tt)
+   * - threshold_range_input_top (mV)
+     - at least 470
+     - not held
+     - 493.6 (ss_hot)
+   * - threshold_range_input_bottom (mV)
+     - at most -470
+     - not held
+     - -515.8 (ss_hot)
+   * - trim_range_input_top (mV)
+     - at least 50
+     - not held
+     - 69.93 (ss_cold)
+   * - trim_range_input_bottom (mV)
+     - at most -50
+     - not held
+     - -76.29 (ss_cold)
+   * - clock_skew_mismatch (ps)
+     - at most 1
+     - 0.847 (ss_cold)
+     - 0.846 (ss_cold)
+
+Over the corners the slicer bench gives 0.33 to 0.48 mV of differential and
+3.0 to 4.0 mV of common-mode input kickback and 0.007 to 0.027 mV of
+reference kickback, against 0.80 to 1.35 mV, 7.5 to 14.2 mV and 0.030 to
+0.099 mV in the CI run, through the networks of section 8.5. Its input
+capacitance (0.39 to 0.59 fF) and power (25.2 to 40.1 uW) are unchanged.
+
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``, commit
+4f7ed4e) trained in 3.70 us with threshold codes of -48, -1 and +47 on the
+first phase, and gave 0 errors in 127 symbols, a 168.8 mV smallest eye, a
+0.94% model error and 0.2123 pJ/bit, against 3.75 us, codes of -56, -1 and
++56, 0 errors, 168.8 mV, 0.91% and 0.2128 pJ/bit in the CI run.
 
 9 Layout step
 =============
