@@ -857,6 +857,14 @@ first phase, and gave 0 errors in 127 symbols, a 168.8 mV smallest eye, a
 0.94% model error and 0.2123 pJ/bit, against 3.75 us, codes of -56, -1 and
 +56, 0 errors, 168.8 mV, 0.91% and 0.2128 pJ/bit in the CI run.
 
+Two checks beyond those rows ran at commit f55fb40, whose circuits are those
+of 4f7ed4e. The model bench at ss_hot and ss_cold finished the nominal and
+both 75 mV offset trainings within 3.75 us, and the 10 dB eye width, a
+stretch row, fell from 0.253 to 0.252 UI at ss_hot with the larger threshold
+LSB in the budget. The lane at ss_cold gave 0 errors in 127 symbols, a
+193.0 mV smallest eye, a 1.09% model error and a 4.41 mV eye centre error,
+against 193.0 mV, 1.10% and 4.42 mV in the CI run.
+
 9 Layout step
 =============
 
