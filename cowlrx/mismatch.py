@@ -23,8 +23,8 @@ CLOCK_PERIOD = 2 * UI
 CLOCK_RAMP = 10e-12 / 0.6        # 10 ps from 20 to 80 percent, as the lane's clocks
 
 # stimulus
-SOURCE_OHM = 800                 # gain stage's output, as benches/slicer.sp
 SOURCE_FF = 8                    # the other five slicers on the same nets
+NETWORK_HZ = 4e9                 # the gain stage's output network, as the lane's
 OUTPUT_FF = 0.8                  # demultiplexer input, as benches/slicer.sp
 EDGE = 10e-12
 INPUT_CHANGE = 80e-12            # after the source clock edge, as benches/slicer.sp
@@ -46,6 +46,11 @@ LEVEL_TOLERANCE_MV = 0.02
 
 # trim
 TRIM_CODES = range(-32, 32)
+THRESHOLD_ENDS = (-128, 127)
+TRIM_ENDS = (TRIM_CODES[0], TRIM_CODES[-1])
+# threshold ends at the calibrated trim, trim ends at threshold 0
+END_KINDS = [("threshold", code) for code in THRESHOLD_ENDS] + \
+            [("trim", code) for code in TRIM_ENDS]
 GAIN_CODE = 16                   # second trim code of the untrimmed run, for the gain
 GAIN_RANGE = (0.2, 5.0)          # beyond it the two searches went wrong
 SUPERPOSITION_CODES = (0, 1, 2, 4, 8, 16, -32)
@@ -70,9 +75,10 @@ class BenchError(RuntimeError):
 
 @dataclass(frozen=True)
 class Search:
-    """Successive approximation of one threshold, tests after a disturbance."""
+    """Successive approximation of one threshold, each test after a disturbance or not."""
     first_step_mv: float
     steps: int
+    disturbed: bool = True
 
     def step_mv(self, index):
         return self.first_step_mv / 2 ** index
@@ -83,12 +89,16 @@ class Search:
 
     @property
     def cycles(self):
-        # one lead-in, then +D, test a, -D, test b for each step
-        return 1 + 4 * self.steps
+        return len(cycle_contents(self))
 
 
 UNTRIMMED_SEARCH = Search(first_step_mv=64, steps=9)
 TRIMMED_SEARCH = Search(first_step_mv=16, steps=7)
+# The range ends need no history of either sign, so their tests a and b
+# alternate without disturbances, at less than half the cycles. A threshold
+# end's start missed it by up to 78 mV over the corners, a trim end's by 6 mV.
+THRESHOLD_END_SEARCH = Search(first_step_mv=64, steps=6, disturbed=False)
+TRIM_END_SEARCH = Search(first_step_mv=16, steps=4, disturbed=False)
 
 
 # ---------------------------------------------------------------------------
@@ -177,6 +187,51 @@ def trim_map_mv(bit_outputs_mv, gain):
     return np.array(shifts)
 
 
+def trim_start_mv(offset_mv, gain, zero_mv, end_mv):
+    """Where a trim end's search starts, by the threshold gain at code 0."""
+    return offset_mv + gain * (end_mv - zero_mv)
+
+
+def threshold_start_mv(trimmed_mv, zero_pair, end_pair, cm):
+    """Where a threshold end's search starts.
+
+    At an end code only one device of each pair conducts, so the threshold
+    moves by the DAC output's change, widened on both sides by twice the
+    amount that the references' common mode lies above the inputs'.
+    """
+    change = differential_mv(end_pair) - differential_mv(zero_pair)
+    widening = 2 * ((end_pair[0] + end_pair[1]) / 2 - cm) * 1e3
+    return trimmed_mv + change + np.sign(change) * widening
+
+
+def range_ends(found, offsets_mv):
+    """Each seed's thresholds at the threshold ends and its trim's reach, in mV.
+
+    found holds the end searches' pairs of thresholds, four a seed in the
+    order of end_settings. A trim's reach is measured from the seed's
+    untrimmed threshold.
+    """
+    seeds = len(offsets_mv)
+    try:
+        values = np.array([list(pair) for pair in found], dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError("an end search gave no pair of thresholds") from None
+    if values.shape != (len(END_KINDS) * seeds, 2) or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(
+            f"end searches gave {len(found)} pairs for {seeds} seeds, or a value not finite")
+    means = values.mean(axis=1).reshape(seeds, len(END_KINDS))
+    ends = {}
+    for column, (kind, code) in enumerate(END_KINDS):
+        reference = np.zeros(seeds) if kind == "threshold" else np.asarray(offsets_mv, float)
+        ends[kind, code] = means[:, column] - reference
+    return ends
+
+
+def end_settings(trim_code):
+    """Threshold and trim codes of one seed's end searches, in END_KINDS order."""
+    return [(code, trim_code) if kind == "threshold" else (0, code) for kind, code in END_KINDS]
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -252,15 +307,36 @@ class Bench:
                 f"{shifts[0]:.3f} and {shifts[1]:.3f} mV")
 
     def common_mode(self):
-        """The gain stage's output common mode at its operating point."""
+        """The gain stage's output common mode and output network at its operating point.
+
+        Each side of the output is a resistance and a capacitance to ground,
+        the parallel equivalent of half the differential impedance.
+        """
         lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vin in 0 {vdd/2}",
                  "Xgain in in lo outp outn cm vdd 0 gain_stage",
-                 ".control", "op", 'echo "cm = $&v(cm)"', ".endc"]
+                 "Iprobe outn outp dc 0 ac 1",
+                 ".control", "op", 'echo "cm = $&v(cm)"',
+                 f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}",
+                 "let yside = 2/(v(outp) - v(outn))",
+                 "let gs = real(yside)", 'echo "gs = $&gs"',
+                 "let bs = imag(yside)", 'echo "bs = $&bs"',
+                 ".endc"]
         found = spice.required_figures(self.run("cm", "\n".join(lines), "gain stage common mode"))
-        self.cm = found["cm"][0]
+        try:
+            self.cm = found["cm"][0]
+            conductance, susceptance = found["gs"][0], found["bs"][0]
+        except KeyError as error:
+            raise measure.MeasurementError(f"gain stage run lacks {error}") from None
         if not 0.2 * self.vdd < self.cm < 0.8 * self.vdd:
             raise measure.MeasurementError(f"gain stage common mode of {self.cm:.3f} V")
+        if not 1e-5 < conductance < 0.1 or susceptance < 0:
+            raise measure.MeasurementError("gain stage output network is not a resistor "
+                                           "and a capacitor")
+        self.source_ohm = 1 / conductance
+        self.source_f = susceptance / (2 * np.pi * NETWORK_HZ)
         self.figures["input_cm_mv"] = self.cm * 1e3
+        self.figures["source_ohm"] = self.source_ohm
+        self.figures["source_ff"] = self.source_f * 1e15
 
     # -----------------------------------------------------------------------
     # DAC operating points
@@ -268,15 +344,22 @@ class Bench:
 
     def dac_outputs(self, seed, codes, name):
         """refp and refn of one seed's DAC at each trim code, threshold 0."""
-        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}", "Vlo lo 0 0"]
+        settings = self.dac_settings(seed, [(0, code) for code in codes], name)
+        return {trim: pair for (_, trim), pair in settings.items()}
+
+    def dac_settings(self, seed, settings, name):
+        """refp and refn of one seed's DAC at each pair of threshold and trim codes."""
+        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}"]
+        lines += [f"Vthr{bit} h{bit} 0 0" for bit in range(8)]
         lines += [f"Vtrim{bit} t{bit} 0 0" for bit in range(6)]
-        lines.append(f"Xdac lo lo lo lo lo lo lo lo t5 t4 t3 t2 t1 t0 cm refp refn vdd 0 "
+        lines.append(f"Xdac h7 h6 h5 h4 h3 h2 h1 h0 t5 t4 t3 t2 t1 t0 cm refp refn vdd 0 "
                      f"slicer_dac_s{seed}")
         lines.append(".control")
-        for index, code in enumerate(codes):
-            bits = code & 0x3F
-            for bit in range(6):
-                lines.append(f"alter vtrim{bit} dc = {self.vdd if bits >> bit & 1 else 0}")
+        for index, (threshold, trim) in enumerate(settings):
+            for label, bits, width in (("thr", threshold & 0xFF, 8), ("trim", trim & 0x3F, 6)):
+                for bit in range(width):
+                    lines.append(f"alter v{label}{bit} dc = "
+                                 f"{self.vdd if bits >> bit & 1 else 0}")
             lines += ["op", f'echo "refp{index} = $&v(refp)"', f'echo "refn{index} = $&v(refn)"',
                       "destroy all"]
         lines.append(".endc")
@@ -287,15 +370,16 @@ class Bench:
         found = spice.required_figures(self.run(name, options + "\n".join(lines),
                                                 f"DAC operating points of seed {seed}", [seed]))
         outputs = {}
-        for index, code in enumerate(codes):
+        for index, setting in enumerate(settings):
             try:
-                outputs[code] = (found[f"refp{index}"][0], found[f"refn{index}"][0])
+                outputs[setting] = (found[f"refp{index}"][0], found[f"refn{index}"][0])
             except KeyError:
                 raise measure.MeasurementError(
-                    f"seed {seed}: no DAC output at code {code}") from None
+                    f"seed {seed}: no DAC output at threshold and trim codes {setting}") from None
         return outputs
 
     def dac_maps(self):
+        """Each seed's DAC at the trim codes of the superposition."""
         self.dac = []
         for seed in range(SEEDS):
             outputs = self.dac_outputs(seed, SUPERPOSITION_CODES, f"dac{seed}")
@@ -372,10 +456,10 @@ class Bench:
             lines += [
                 f"Bip{index} sp{index} 0 V = {self.cm:.6f} + 0.5*({signal})",
                 f"Bin{index} sn{index} 0 V = {self.cm:.6f} - 0.5*({signal})",
-                f"Rip{index} sp{index} inp{index} {SOURCE_OHM}",
-                f"Rin{index} sn{index} inn{index} {SOURCE_OHM}",
-                f"Cip{index} inp{index} 0 {SOURCE_FF}f",
-                f"Cin{index} inn{index} 0 {SOURCE_FF}f",
+                f"Rip{index} sp{index} inp{index} {self.source_ohm:.1f}",
+                f"Rin{index} sn{index} inn{index} {self.source_ohm:.1f}",
+                f"Cip{index} inp{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
+                f"Cin{index} inn{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
                 f"Vrp{index} rsp{index} 0 {copy['refp']:.6f}",
                 f"Vrn{index} rsn{index} 0 {copy['refn']:.6f}",
                 f"Rrp{index} rsp{index} refp{index} {self.ref_ohm:.1f}",
@@ -461,7 +545,8 @@ def clock_sources(first_edge):
 
 def cycle_contents(search):
     """Each cycle's input, a disturbance of either sign or a test."""
-    return ["-"] + ["+", "a", "-", "b"] * search.steps
+    tests = ["+", "a", "-", "b"] if search.disturbed else ["a", "b"]
+    return ["-"] + tests * search.steps
 
 
 def source_edges(search, group):
@@ -526,7 +611,7 @@ def calibration_noise(bench):
     """The slicer's own integration-phase noise in mV rms, for the calibration votes.
 
     The front end adds none, because cal shorts the gain stage's input. The
-    slicer sees the bench's own source stand-in rather than the gain stage.
+    slicer sees the gain stage's measured output resistance.
     """
     runs = NoiseRuns(bench)
     rms, window = noise.slicer_noise(runs)
@@ -542,7 +627,7 @@ class NoiseRuns:
         self.folder = bench.folder / "noise"
         self.setup = bench.setup
         self.cm = bench.cm
-        self.rout = 2 * SOURCE_OHM
+        self.rout = 2 * bench.source_ohm
         self.figures = {}
 
     def deck(self, body, title, channels=()):
@@ -643,21 +728,39 @@ def run_corner(bench):
     codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
                       bench.logic_build)
 
-    # trimmed, each DAC at its own code
+    # trimmed, each DAC at its own code, and the DAC at each end of both ranges
     copies = []
+    end_copies = {"threshold": [], "trim": []}
     sum_errors = []
     for seed, code in enumerate(codes):
-        refp, refn = bench.dac_outputs(seed, [code], f"dac{seed}_trim")[code]
+        settings = [(0, code)] + end_settings(code)
+        outputs = bench.dac_settings(seed, settings, f"dac{seed}_trim")
+        refp, refn = outputs[0, code]
         shift_mv = maps[seed][code - TRIM_CODES[0]]
         sum_errors.append(differential_mv((refp, refn)) - differential_mv(bench.dac[seed][0])
                           - shift_mv / gains[seed])
         copies.append({"seed": seed, "refp": refp, "refn": refn,
                        "start_mv": offsets[seed] + shift_mv})
+        zero_mv = differential_mv(bench.dac[seed][0])
+        for (kind, _), setting in zip(END_KINDS, settings[1:]):
+            pair = outputs[setting]
+            if kind == "threshold":
+                start = threshold_start_mv(offsets[seed] + shift_mv, (refp, refn), pair, bench.cm)
+            else:
+                start = trim_start_mv(offsets[seed], gains[seed], zero_mv, differential_mv(pair))
+            end_copies[kind].append({"seed": seed, "refp": pair[0], "refn": pair[1],
+                                     "start_mv": start})
     if worst_magnitude(sum_errors) > SUPERPOSITION_TOLERANCE_MV:
         raise measure.MeasurementError(
             f"a trimmed DAC output lies {worst_magnitude(sum_errors):.3f} mV from its bits' sum")
     found = bench.search("trimmed", copies, TRIMMED_SEARCH)
     trimmed = [offset_and_hysteresis(*pair)[0] for pair in found]
+    threshold_ends = bench.search("threshold_ends", end_copies["threshold"],
+                                  THRESHOLD_END_SEARCH)
+    trim_ends = bench.search("trim_ends", end_copies["trim"], TRIM_END_SEARCH)
+    ends = range_ends([pair for seed in range(SEEDS)
+                       for pair in threshold_ends[2 * seed:2 * seed + 2]
+                       + trim_ends[2 * seed:2 * seed + 2]], offsets)
 
     figures["offset_untrimmed_max_mv"] = worst_magnitude(offsets)
     figures["offset_untrimmed_sigma_mv"] = float(np.std(offsets, ddof=1))
@@ -668,12 +771,25 @@ def run_corner(bench):
     figures["threshold_gain_min"] = min(gains)
     figures["threshold_gain_max"] = max(gains)
     figures["trim_superposition_error_max_mv"] = worst_magnitude(sum_errors)
-    figures["trim_saturated_seeds"] = sum(code in (TRIM_CODES[0], TRIM_CODES[-1])
-                                          for code in codes)
+    figures["trim_saturated_seeds"] = sum(code in TRIM_ENDS for code in codes)
+
+    # ranges at the slicer input, by direct search at the end codes
+    bottom, top = THRESHOLD_ENDS
+    figures["threshold_range_input_top_min_mv"] = float(np.min(ends["threshold", top]))
+    figures["threshold_range_input_bottom_max_mv"] = float(np.max(ends["threshold", bottom]))
+    bottom, top = TRIM_ENDS
+    figures["trim_range_input_top_min_mv"] = float(np.min(ends["trim", top]))
+    figures["trim_range_input_bottom_max_mv"] = float(np.max(ends["trim", bottom]))
+    figures["threshold_end_search_steps"] = THRESHOLD_END_SEARCH.steps
+    figures["trim_end_search_steps"] = TRIM_END_SEARCH.steps
     for seed in range(SEEDS):
         figures[f"seed{seed}_offset_mv"] = offsets[seed]
         figures[f"seed{seed}_trim_code"] = codes[seed]
         figures[f"seed{seed}_trimmed_mv"] = trimmed[seed]
+        figures[f"seed{seed}_threshold_gain"] = gains[seed]
+        for kind, code in END_KINDS:
+            side = "top" if code > 0 else "bottom"
+            figures[f"seed{seed}_{kind}_range_input_{side}_mv"] = float(ends[kind, code][seed])
     figures["devices_per_seed"] = bench.devices
     return figures
 
