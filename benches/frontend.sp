@@ -55,36 +55,45 @@ Xsl4    slice_p   slice_n   ref4_p  ref4_n  clk180  q4  qb4  vdd  0  slicer
 Xsl5    slice_p   slice_n   ref5_p  ref5_n  clk180  q5  qb5  vdd  0  slicer
 
 * DAC outputs
-* Each reference hangs from cm on the output impedance that the DAC shows at
-* code zero (36.3 kohm and 81 fF at tt, measured on slicer_dac). Six DACs
-* would make the deck several times slower, and an ideal buffer would hide
-* the references' own impedance.
-Vthrp   cmhi      cm        0.05
-Vthrn   cm        cmlo      0.05
-Rref0_p cm        ref0_p    {36.3k*rscale}
-Rref0_n cm        ref0_n    {36.3k*rscale}
-Rref1_p cm        ref1_p    {36.3k*rscale}
-Rref1_n cm        ref1_n    {36.3k*rscale}
-Rref2_p cm        ref2_p    {36.3k*rscale}
-Rref2_n cm        ref2_n    {36.3k*rscale}
-Rref3_p cmhi      ref3_p    {36.3k*rscale}
-Rref3_n cmlo      ref3_n    {36.3k*rscale}
-Rref4_p cmhi      ref4_p    {36.3k*rscale}
-Rref4_n cmlo      ref4_n    {36.3k*rscale}
-Rref5_p cmhi      ref5_p    {36.3k*rscale}
-Rref5_n cmlo      ref5_n    {36.3k*rscale}
-Cref0_p cm        ref0_p    {81f*cscale}
-Cref0_n cm        ref0_n    {81f*cscale}
-Cref1_p cm        ref1_p    {81f*cscale}
-Cref1_n cm        ref1_n    {81f*cscale}
-Cref2_p cm        ref2_p    {81f*cscale}
-Cref2_n cm        ref2_n    {81f*cscale}
-Cref3_p cmhi      ref3_p    {81f*cscale}
-Cref3_n cmlo      ref3_n    {81f*cscale}
-Cref4_p cmhi      ref4_p    {81f*cscale}
-Cref4_n cmlo      ref4_n    {81f*cscale}
-Cref5_p cmhi      ref5_p    {81f*cscale}
-Cref5_n cmlo      ref5_n    {81f*cscale}
+* Each reference hangs from vdd/2, where the DAC's ladders hold it, on the
+* output network that the DAC shows at code zero (43.1 kohm, 65 fF to
+* ground and 8 fF across at tt, measured on slicer_dac). Six DACs would
+* make the deck several times slower, and an ideal buffer would hide the
+* references' own impedance.
+Rhalf_p vdd       half      {10k*rscale}
+Rhalf_n half      0         {10k*rscale}
+Vthrp   cmhi      half      0.05
+Vthrn   half      cmlo      0.05
+Rref0_p half      ref0_p    {43.1k*rscale}
+Rref0_n half      ref0_n    {43.1k*rscale}
+Rref1_p half      ref1_p    {43.1k*rscale}
+Rref1_n half      ref1_n    {43.1k*rscale}
+Rref2_p half      ref2_p    {43.1k*rscale}
+Rref2_n half      ref2_n    {43.1k*rscale}
+Rref3_p cmhi      ref3_p    {43.1k*rscale}
+Rref3_n cmlo      ref3_n    {43.1k*rscale}
+Rref4_p cmhi      ref4_p    {43.1k*rscale}
+Rref4_n cmlo      ref4_n    {43.1k*rscale}
+Rref5_p cmhi      ref5_p    {43.1k*rscale}
+Rref5_n cmlo      ref5_n    {43.1k*rscale}
+Cref0_p ref0_p    0         {65f*cscale}
+Cref0_n ref0_n    0         {65f*cscale}
+Cref1_p ref1_p    0         {65f*cscale}
+Cref1_n ref1_n    0         {65f*cscale}
+Cref2_p ref2_p    0         {65f*cscale}
+Cref2_n ref2_n    0         {65f*cscale}
+Cref3_p ref3_p    0         {65f*cscale}
+Cref3_n ref3_n    0         {65f*cscale}
+Cref4_p ref4_p    0         {65f*cscale}
+Cref4_n ref4_n    0         {65f*cscale}
+Cref5_p ref5_p    0         {65f*cscale}
+Cref5_n ref5_n    0         {65f*cscale}
+Cdif0   ref0_p    ref0_n    {8f*cscale}
+Cdif1   ref1_p    ref1_n    {8f*cscale}
+Cdif2   ref2_p    ref2_n    {8f*cscale}
+Cdif3   ref3_p    ref3_n    {8f*cscale}
+Cdif4   ref4_p    ref4_n    {8f*cscale}
+Cdif5   ref5_p    ref5_n    {8f*cscale}
 
 * Demultiplexer inputs
 * q drives a demultiplexer and qb only its wire, as in the slice. The
@@ -96,9 +105,6 @@ Cdmx2   q2        0         0.8f
 Cdmx3   q3        0         0.8f
 Cdmx4   q4        0         0.8f
 Cdmx5   q5        0         0.8f
-
-* Six DAC sense gates on cm
-Cdac    cm        0         {6*0.2f}
 
 .control
 set noaskquit

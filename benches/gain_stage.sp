@@ -35,43 +35,52 @@ X1       inp inn cal outp outn cm vdd_stage 0   gain_stage
 * ---------------------------------------------------------------------------
 * Six slicers with their clocks held, the clk0 three in reset and the clk180
 * three evaluating, as they stand at any instant of the half-rate clock.
-* Each reference hangs from cm on the output impedance that its DAC shows at
-* code zero (36.3 kohm and 81 fF at tt, measured on slicer_dac). The
-* evaluating three get 100 mV of threshold so that each operating point is
-* a resolved decision, not the metastable balance.
+* Each reference hangs from vdd/2, where the DAC's ladders hold it, on the
+* output network that its DAC shows at code zero (43.1 kohm, 65 fF to ground
+* and 8 fF across at tt, measured on slicer_dac). The evaluating three get
+* 100 mV of threshold so that each operating point is a resolved decision,
+* not the metastable balance.
 
-Vthrp    cmhi     cm       0.05
-Vthrn    cm       cmlo     0.05
+Rhalfp   vdd      half     {10k*rscale}
+Rhalfn   half     0        {10k*rscale}
+Vthrp    cmhi     half     0.05
+Vthrn    half     cmlo     0.05
 Xsl0     outp outn ref0p ref0n 0      q0 qb0 vdd 0   slicer
 Xsl1     outp outn ref1p ref1n 0      q1 qb1 vdd 0   slicer
 Xsl2     outp outn ref2p ref2n 0      q2 qb2 vdd 0   slicer
 Xsl3     outp outn ref3p ref3n vdd    q3 qb3 vdd 0   slicer
 Xsl4     outp outn ref4p ref4n vdd    q4 qb4 vdd 0   slicer
 Xsl5     outp outn ref5p ref5n vdd    q5 qb5 vdd 0   slicer
-Rref0p   cm       ref0p    {36.3k*rscale}
-Rref0n   cm       ref0n    {36.3k*rscale}
-Rref1p   cm       ref1p    {36.3k*rscale}
-Rref1n   cm       ref1n    {36.3k*rscale}
-Rref2p   cm       ref2p    {36.3k*rscale}
-Rref2n   cm       ref2n    {36.3k*rscale}
-Rref3p   cmhi     ref3p    {36.3k*rscale}
-Rref3n   cmlo     ref3n    {36.3k*rscale}
-Rref4p   cmhi     ref4p    {36.3k*rscale}
-Rref4n   cmlo     ref4n    {36.3k*rscale}
-Rref5p   cmhi     ref5p    {36.3k*rscale}
-Rref5n   cmlo     ref5n    {36.3k*rscale}
-Cref0p   cm       ref0p    {81f*cscale}
-Cref0n   cm       ref0n    {81f*cscale}
-Cref1p   cm       ref1p    {81f*cscale}
-Cref1n   cm       ref1n    {81f*cscale}
-Cref2p   cm       ref2p    {81f*cscale}
-Cref2n   cm       ref2n    {81f*cscale}
-Cref3p   cmhi     ref3p    {81f*cscale}
-Cref3n   cmlo     ref3n    {81f*cscale}
-Cref4p   cmhi     ref4p    {81f*cscale}
-Cref4n   cmlo     ref4n    {81f*cscale}
-Cref5p   cmhi     ref5p    {81f*cscale}
-Cref5n   cmlo     ref5n    {81f*cscale}
+Rref0p   half     ref0p    {43.1k*rscale}
+Rref0n   half     ref0n    {43.1k*rscale}
+Rref1p   half     ref1p    {43.1k*rscale}
+Rref1n   half     ref1n    {43.1k*rscale}
+Rref2p   half     ref2p    {43.1k*rscale}
+Rref2n   half     ref2n    {43.1k*rscale}
+Rref3p   cmhi     ref3p    {43.1k*rscale}
+Rref3n   cmlo     ref3n    {43.1k*rscale}
+Rref4p   cmhi     ref4p    {43.1k*rscale}
+Rref4n   cmlo     ref4n    {43.1k*rscale}
+Rref5p   cmhi     ref5p    {43.1k*rscale}
+Rref5n   cmlo     ref5n    {43.1k*rscale}
+Cref0p   ref0p    0        {65f*cscale}
+Cref0n   ref0n    0        {65f*cscale}
+Cref1p   ref1p    0        {65f*cscale}
+Cref1n   ref1n    0        {65f*cscale}
+Cref2p   ref2p    0        {65f*cscale}
+Cref2n   ref2n    0        {65f*cscale}
+Cref3p   ref3p    0        {65f*cscale}
+Cref3n   ref3n    0        {65f*cscale}
+Cref4p   ref4p    0        {65f*cscale}
+Cref4n   ref4n    0        {65f*cscale}
+Cref5p   ref5p    0        {65f*cscale}
+Cref5n   ref5n    0        {65f*cscale}
+Cdif0    ref0p    ref0n    {8f*cscale}
+Cdif1    ref1p    ref1n    {8f*cscale}
+Cdif2    ref2p    ref2n    {8f*cscale}
+Cdif3    ref3p    ref3n    {8f*cscale}
+Cdif4    ref4p    ref4n    {8f*cscale}
+Cdif5    ref5p    ref5n    {8f*cscale}
 
 * Demultiplexer inputs on q only, as in the slice
 Cdmx0    q0       0        0.8f
@@ -80,9 +89,6 @@ Cdmx2    q2       0        0.8f
 Cdmx3    q3       0        0.8f
 Cdmx4    q4       0        0.8f
 Cdmx5    q5       0        0.8f
-
-* Six DAC sense gates on cm
-Cdac     cm       0        {6*0.2f}
 
 .control
 set noaskquit

@@ -12,12 +12,8 @@ slicer_dac transfer, common mode, settling and current at one corner
 * Stimulus
 * ---------------------------------------------------------------------------
 
-* Supply and common-mode sense
-* Rcmsrc stands for the gain stage's two 20 kohm common-mode resistors in
-* parallel.
+* Supply
 Vsup       vdd      0       {vdd}
-Vcmsrc     cmsrc    0       0.35
-Rcmsrc     cmsrc    cm      {10k*rscale}
 
 * Codes
 * The sweeps set the dc values and solve one operating point a code, because
@@ -59,7 +55,7 @@ Rtrim5     strim5   trim5   1k
 * Device under test and slicer gate load
 * ---------------------------------------------------------------------------
 
-X1 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 trim5 trim4 trim3 trim2 trim1 trim0 cm refp refn vdd 0 slicer_dac
+X1 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 trim5 trim4 trim3 trim2 trim1 trim0 refp refn vdd 0 slicer_dac
 Cloadp     refp     0       2f
 Cloadn     refn     0       2f
 
@@ -78,7 +74,6 @@ destroy all
 set thr_list = ( )
 set cm_list = ( )
 set idd_list = ( )
-set icm_list = ( )
 let code = -128
 while code < 128
   let unsigned = code + 256*(code lt 0)
@@ -90,13 +85,11 @@ while code < 128
   end
   op
   let out = v(refp) - v(refn) + 1
-  let outcm = (v(refp) + v(refn))/2 - v(cm) + 1
+  let outcm = (v(refp) + v(refn) - v(vdd))/2 + 1
   let idd = -i(vsup)
-  let incm = abs(v(cmsrc) - v(cm))/@rcmsrc[resistance]
   set thr_list = ( $thr_list $&out )
   set cm_list = ( $cm_list $&outcm )
   set idd_list = ( $idd_list $&idd )
-  set icm_list = ( $icm_list $&incm )
   destroy all
   let code = code + 1
 end
@@ -123,7 +116,7 @@ while code < 32
   end
   op
   let out = v(refp) - v(refn) + 1
-  let outcm = (v(refp) + v(refn))/2 - v(cm) + 1
+  let outcm = (v(refp) + v(refn) - v(vdd))/2 + 1
   let idd = -i(vsup)
   set trim_list = ( $trim_list $&out )
   set cm_list = ( $cm_list $&outcm )
@@ -144,7 +137,6 @@ let thr_curve  = thr_shifted - 1
 let trim_curve = trim_shifted - 1
 let cm_curve   = cm_shifted - 1
 compose idd_curve values $idd_list
-compose icm_curve values $icm_list
 
 let thr_max   = thr_curve[255]
 let thr_min   = thr_curve[0]
@@ -169,9 +161,8 @@ let zero_code_mv    = thr_curve[128]*1e3
 let trim_max_mv     = trim_max*1e3
 let trim_min_mv     = trim_min*1e3
 let trim_lsb_mv     = trim_lsb*1e3
-let out_cm_error_mv = vecmax(abs(cm_curve))*1e3
+let out_cm_mv     = vecmax(abs(cm_curve))*1e3
 let current_ua      = vecmax(idd_curve)*1e6
-let cm_input_na     = vecmax(abs(icm_curve))*1e9
 echo "thr_max_mv = $&thr_max_mv"
 echo "thr_min_mv = $&thr_min_mv"
 echo "thr_lsb_mv = $&thr_lsb_mv"
@@ -183,9 +174,8 @@ echo "trim_max_mv = $&trim_max_mv"
 echo "trim_min_mv = $&trim_min_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "trim_dnl_max_lsb = $&trim_dnl"
-echo "out_cm_error_mv = $&out_cm_error_mv"
+echo "out_cm_mv = $&out_cm_mv"
 echo "current_ua = $&current_ua"
-echo "cm_input_na = $&cm_input_na"
 
 * ---------------------------------------------------------------------------
 * Full-scale steps, up at 5 ns and down at 45 ns

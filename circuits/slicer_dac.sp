@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt slicer_dac thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
-+ trim5 trim4 trim3 trim2 trim1 trim0 cm refp refn vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 refp refn vdd vss
 
 * ---------------------------------------------------------------------------
 * Code inverters
@@ -185,10 +185,10 @@ Rtrungn4   ttapn4   refn    {314.4k*rscale}
 * Common mode
 * ---------------------------------------------------------------------------
 * The ladder pairs hold the output common mode at vdd/2 whatever the code,
-* within 10 mV of the gain stage's cm at every corner, so cm is left
-* unconnected. A loop that forced the common mode onto cm added its own
-* input pair's offset, up to 28 mV, which an end code doubles at the slicer
-* input, and its resistors took 14% of the threshold range.
+* within 10 mV of the gain stage's cm at every corner, so the DAC takes no
+* cm input. A loop that forced the common mode onto cm added its own input
+* pair's offset, up to 28 mV, which an end code doubles at the slicer input,
+* and its resistors took 14% of the threshold range.
 
 * ---------------------------------------------------------------------------
 * Output decoupling

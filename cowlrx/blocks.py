@@ -286,8 +286,8 @@ class BlockRuns:
     def dac_maps(self):
         """Reference difference of every code, from the weight of each bit.
 
-        The DAC's cm input is a gate, so a source at the gain stage's own
-        operating point stands for that node at DC. One operating point is
+        The reference slicer's inputs sit at the gain stage's operating point,
+        from a source that stands for that node at DC. One operating point is
         solved for code zero, for each bit alone and for check codes, because
         every solve falls back to gmin stepping after an inverter flip and a
         full sweep takes minutes. The check codes bound the superposition
@@ -301,6 +301,7 @@ class BlockRuns:
         # the ladder's capacitance takes the slicers' kickback, so the
         # reference's impedance is read at 4 GHz as well as at DC
         control = [".control", "op", "let rdiff0 = v(refp) - v(refn)", 'set rd0 = "$&rdiff0"',
+                   "let dacm = (v(refp) + v(refn)) / 2", 'echo "dacm $&dacm"',
                    "alter irefprobe dc = 1e-7", "op",
                    "let rdac = (v(refp) - v(refn) - $rd0) / 1e-7", 'echo "rdac $&rdac"',
                    "alter irefprobe dc = 0", "ac lin 1 4g 4g",
@@ -318,7 +319,7 @@ class BlockRuns:
             supplies(),
             f"Vcm      cmx  0  {self.cm:.5f}",
             *sources,
-            f"Xdac     {thr_ports} {trim_ports} cmx refp refn vdd 0  {self.cell('slicer_dac')}",
+            f"Xdac     {thr_ports} {trim_ports} refp refn vdd 0  {self.cell('slicer_dac')}",
             f"Xslref   cmx cmx refp refn lo qr qbr vdd 0 {self.cell('slicer')}",
             "Irefprobe refn refp  dc 0 ac 1e-7",
             *control,
@@ -331,6 +332,11 @@ class BlockRuns:
             raise measure.MeasurementError(f"{folder}: rdac not printed")
         if len(table.get("zdac", [])) != 1:
             raise measure.MeasurementError(f"{folder}: zdac not printed")
+        if len(table.get("dacm", [])) != 1:
+            raise measure.MeasurementError(f"{folder}: dacm not printed")
+        self.dac_cm = table["dacm"][0][0]
+        if not 0.2 * self.setup.vdd < self.dac_cm < 0.8 * self.setup.vdd:
+            raise measure.MeasurementError(f"DAC output common mode of {self.dac_cm:.3f} V")
         self.rdac = table["rdac"][0][0]
         zdac = table["zdac"][0][0]
         if not 100 < self.rdac < 1e7 or not 0 < zdac < self.rdac:
@@ -341,6 +347,7 @@ class BlockRuns:
         values = _indexed(table.get("code", []), len(codes), "DAC code")
         thr, trim, error = maps_from_bit_weights(codes, values)
         self.figures.update({"dac_rout_ohm": self.rdac, "dac_cout_ff": self.cdac * 1e15,
+                             "dac_cm_v": self.dac_cm,
                              "dac_superposition_error_mv": error * 1e3,
                              "dac_thr_max_mv": thr[-1] * 1e3, "dac_thr_min_mv": thr[0] * 1e3})
         self.dac_threshold = thr
@@ -383,7 +390,7 @@ class BlockRuns:
             clock_sources(first),
             f"Vcm      cmin  0  {self.cm:.4f}",
             differential_source("step", "inp", "inn", self.cm, times, values, self.rout / 2),
-            differential_source("ref", "rp", "rn", self.cm, [0.0], [self.dac_threshold[128]],
+            differential_source("ref", "rp", "rn", self.dac_cm, [0.0], [self.dac_threshold[128]],
                                 self.rdac / 2, self.cdac),
             f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}",
             f"Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  {self.cell('divider')}",
@@ -478,7 +485,7 @@ class BlockRuns:
         for slicer in sorted(held):
             clock = "clk0b" if slicer < 3 else "clk180b"
             lines += [
-                differential_source(f"ref{slicer}", f"rp{slicer}", f"rn{slicer}", self.cm,
+                differential_source(f"ref{slicer}", f"rp{slicer}", f"rn{slicer}", self.dac_cm,
                                     *held[slicer], self.rdac / 2, self.cdac),
                 f"Xsl{slicer} inp inn rp{slicer} rn{slicer} {clock} q{slicer} qb{slicer} vdd 0 "
                 f"{self.cell('slicer', slicer)}",
@@ -518,7 +525,7 @@ class BlockRuns:
             lines.append(f"Rthr{bit}  sthr{bit}  thr{bit}  1k")
             thr_ports.append(f"thr{bit}")
         lines += [
-            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo cmx refp refn vdd 0  "
+            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo refp refn vdd 0  "
             f"{self.cell('slicer_dac')}",
             f"Xsl      cmx cmx refp refn lo q qb vdd 0 {self.cell('slicer')}",
         ]
@@ -596,7 +603,7 @@ def _tagged_lines(log):
     table = {}
     for line in log.splitlines():
         tokens = line.split()
-        if len(tokens) < 2 or tokens[0] not in ("cm", "rout", "highpass", "rdac", "zdac", "code"):
+        if len(tokens) < 2 or tokens[0] not in ("cm", "rout", "highpass", "rdac", "zdac", "dacm", "code"):
             continue
         try:
             table.setdefault(tokens[0], []).append([float(token) for token in tokens[1:]])

@@ -134,7 +134,7 @@ class MismatchLane(lane.Lane):
         """Output of each slicer's DAC copy at code zero, its slicer as load."""
         lines = [supplies(), f"Vcm      cmx  0  {self.cm:.5f}"]
         for slicer in range(SLICERS):
-            lines += [f"Xdac{slicer}  {' '.join(['lo'] * 14)} cmx rp{slicer} rn{slicer} vdd 0  "
+            lines += [f"Xdac{slicer}  {' '.join(['lo'] * 14)} rp{slicer} rn{slicer} vdd 0  "
                       f"{self.cell('slicer_dac', slicer)}",
                       f"Xsl{slicer}   cmx cmx rp{slicer} rn{slicer} lo q{slicer} qb{slicer} vdd 0 "
                       f"{self.cell('slicer', slicer)}"]

@@ -349,10 +349,10 @@ class Bench:
 
     def dac_settings(self, seed, settings, name):
         """refp and refn of one seed's DAC at each pair of threshold and trim codes."""
-        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}"]
+        lines = ["Vdd vdd 0 {vdd}"]
         lines += [f"Vthr{bit} h{bit} 0 0" for bit in range(8)]
         lines += [f"Vtrim{bit} t{bit} 0 0" for bit in range(6)]
-        lines.append(f"Xdac h7 h6 h5 h4 h3 h2 h1 h0 t5 t4 t3 t2 t1 t0 cm refp refn vdd 0 "
+        lines.append(f"Xdac h7 h6 h5 h4 h3 h2 h1 h0 t5 t4 t3 t2 t1 t0 refp refn vdd 0 "
                      f"slicer_dac_s{seed}")
         lines.append(".control")
         for index, (threshold, trim) in enumerate(settings):
@@ -389,8 +389,8 @@ class Bench:
 
     def dac_network(self):
         """Output resistance and capacitances of the nominal DAC at code 0."""
-        lines = ["Vdd vdd 0 {vdd}", f"Vcm cm 0 {self.cm:.6f}", "Vlo lo 0 0",
-                 "Xdac lo lo lo lo lo lo lo lo lo lo lo lo lo lo cm refp refn vdd 0 slicer_dac",
+        lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0",
+                 "Xdac lo lo lo lo lo lo lo lo lo lo lo lo lo lo refp refn vdd 0 slicer_dac",
                  "Ip 0 refp dc 0 ac 1", "In 0 refn dc 0 ac -1",
                  ".control", "op",
                  "ac lin 1 1k 1k", "let rd = real(v(refp) - v(refn))",
