@@ -8,11 +8,13 @@ frontend sign-off deck: termination, CTLE and gain stage
 * Supply, bias and driver
 * ---------------------------------------------------------------------------
 
+.include ctle_bias.sp
+
 * The sources that the supply powers carry a flat pwl, which the start-up
 * run turns into a ramp.
 Vdd     vdd       0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcal    cal       0         0
-Ibias   vdd       ibias     dc 100u pwl(0 100u 1 100u)
+Xbias   ibias     vdd       0         ctle_bias
 
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
@@ -198,7 +200,6 @@ echo "frontend_dc_gain = $&frontend_dc_gain"
 alter @vdd[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vfar[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vclk180[pwl] = [ 0 0 1 0 ]
-alter @ibias[pwl] = [ 0 0 100n 100u 1 100u ]
 alter @icm_p[pwl] = [ 0 0 100n 6m 1 6m ]
 alter @icm_n[pwl] = [ 0 0 100n 6m 1 6m ]
 alter @idrv[pwl] = [ 0 0 1 0 ]

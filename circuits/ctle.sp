@@ -5,16 +5,21 @@
 .subckt ctle inp inn outp outn ibias vdd vss
 
 * Input pair
-Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=240   $ VGS splits the headroom between pair and tails
-Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=240   $ matched to Nin_p
+Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=300   $ VGS splits the headroom between pair and tails
+Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=300   $ matched to Nin_p
 
 * Loads
-Rl_p    vdd   outp   {150*rscale}                           $ 0.97 mA drops 0.17 V at ss_hot, output common mode 0.50 V
-Rl_n    vdd   outn   {150*rscale}
+Rl_p    vdd   outp   {140*rscale}
+Rl_n    vdd   outn   {140*rscale}
 
 * Degeneration
 Rs      src_p src_n  {295*rscale}                           $ sets the DC gain near -3 dB
-Cs      src_p src_n  {240f*cscale}                          $ zero near 2.2 GHz, keeps the undershoot 2 to 3 UI out small
+
+* Zero capacitors
+* Inverted transistors, gate at vdd, hold the zero to the transistors'
+* corner and not to cscale, so that it moves with the bias current's gm.
+Ncs_p   src_p vdd    src_p  vss  nmos_slvt l=20n nfin=11000
+Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000 $ matched to Ncs_p
 
 * Low-frequency shelf
 * Above about 150 MHz this branch shunts Rs and lifts the gain by about 7%.
