@@ -5,8 +5,8 @@
 .subckt ctle inp inn outp outn ibias vdd vss
 
 * Input pair
-Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=300   $ VGS splits the headroom between pair and tails
-Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=300   $ matched to Nin_p
+Nin_p   outn  inp    src_p  vss  nmos_lvt  l=20n nfin=300   $ VGS splits the headroom between pair and tails
+Nin_n   outp  inn    src_n  vss  nmos_lvt  l=20n nfin=300   $ matched to Nin_p
 
 * Loads
 Rl_p    vdd   outp   {140*rscale}
