@@ -13,7 +13,7 @@ Rl_p    vdd   outp   {140*rscale}
 Rl_n    vdd   outn   {140*rscale}
 
 * Degeneration
-Rs      src_p src_n  {295*rscale}                           $ sets the DC gain near -3 dB
+Rs      src_p src_n  {320*rscale}                           $ sets the DC gain near -3 dB
 
 * Zero capacitors
 * Inverted transistors, gate at vdd, hold the zero to the transistors'
@@ -25,7 +25,7 @@ Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000 $ matched to Ncs_p
 * Above about 150 MHz this branch shunts Rs and lifts the gain by about 7%.
 * This trims the slow tail that the channel's skin loss leaves below the
 * zero's reach, and the undershoot 2 UI out.
-Rsh_p   src_p shelf_p {1.1k*rscale}                         $ with Rsh_n 7.5 Rs, a 7% lift
+Rsh_p   src_p shelf_p {1.1k*rscale}                         $ with Rsh_n 6.9 Rs
 Rsh_n   shelf_n src_n {1.1k*rscale}                         $ matched to Rsh_p
 Csh     shelf_p shelf_n {400f*cscale}                       $ 1 ns with the shelf resistors, corner near 150 MHz
 
