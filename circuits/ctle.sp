@@ -19,7 +19,7 @@ Rs      src_p src_n  {320*rscale}                           $ sets the DC gain n
 * Inverted transistors, gate at vdd, hold the zero to the transistors'
 * corner and not to cscale, so that it moves with the bias current's gm.
 Ncs_p   src_p vdd    src_p  vss  nmos_slvt l=20n nfin=11000
-Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000 $ matched to Ncs_p
+Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000  $ matched to Ncs_p
 
 * Low-frequency shelf
 * Above about 150 MHz this branch shunts Rs and lifts the gain by about 7%.
@@ -30,8 +30,8 @@ Rsh_n   shelf_n src_n {1.1k*rscale}                         $ matched to Rsh_p
 Csh     shelf_p shelf_n {400f*cscale}                       $ 1 ns with the shelf resistors, corner near 150 MHz
 
 * Bias mirror and split tails
-Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the 100 uA reference
-Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side
+Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the bench's reference
+Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side at ss_hot
 Ntail_n src_n ibias  vss    vss  nmos_slvt l=20n nfin=200   $ matched to Ntail_p
 
 * Wire loads
