@@ -1480,6 +1480,47 @@ boost row (300 and 360 fF in 1.13, and the designs of 16.2 and 16.3) and
 the three on the VDS row (140 ohm loads in 1.13, and 16.2 and 16.3) met
 them only at these costs.
 
+16.5 Bias generator outside the slice, work in progress
+-------------------------------------------------------
+
+The frontend bench of this branch biases the CTLE from a constant-gm beta
+multiplier of kit devices outside the slice (``ctle_bias`` in
+``benches/ctle_bias.sp``), with Rdeg of 2 kohm times ``rscale``, so gm times
+RS holds over the resistors' spread and the load drop falls as they grow.
+Its reference current (standalone operating points into a 20-fin diode) is
+93.6 uA at tt, 99.0 uA at ss_hot, 60.3 uA at ss_cold and 93.5 uA at
+ff_cold, and 60.3 to 141.4 uA with the crossings. The CTLE's zero is a pair
+of inverted ``nmos_slvt`` of 11000 fins with their gates at vdd, which
+follows the transistors and not ``cscale``.
+
+Three attempts were run with ``signoff sim signoff/cowlrx.toml frontend``:
+
+- Commit 5eb2cc6, the CTLE of 16.3 without its beta multiplier (300-fin
+  ``slvt`` pair, 140 ohm loads, RS 295 ohm): 6.29 dB at the ss_hot
+  crossing and 68.5 mV at the ff_cold crossing, but 47.7 mV with the far
+  end high at the hot crossing, since the generator's current rises with
+  temperature.
+- Commit 2db9d2d, the pair on ``nmos_lvt``: 120.7 and 66.3 mV of headroom,
+  but 5.97 dB of boost at the ss_hot crossing.
+- Commit caaae2c, RS at 320 ohm: 6.37 dB at the ss_hot crossing, 7.48 dB at
+  the ss_cold crossing, 122.8 mV at the ff_cold crossing and 67.0 mV with
+  the far end high at the hot crossing, with every other frontend row met
+  at every corner. The CTLE's DC gain is -4.02 dB at the ss_cold crossing,
+  just outside the plan's -3 +/-1 dB, and the boost at ff_cold with slow
+  passives is 10.3 dB. The start-up error at the ff_cold crossing rose to
+  0.89 mV, within its 2 mV, because the gain stage's common mode recovers
+  through its 20 Mohm bias resistors from the CTLE's new operating point.
+
+Before this goes into the product, the lane, model, logic and mismatch
+benches must take the generator in place of the fixed 100 uA (``supplies``
+in ``cowlrx/blocks.py``, ``lane_mismatch.py`` and ``noise.py``), and the
+lane, the doubled wire loads and ``make crossed`` must be rerun. The planted
+fault ``ctle_cs_whole_resistor`` no longer applies to this CTLE, and the
+same half-size slip on the transistor zero (5500 fins) left ``eye_width``
+met at ss_hot (0.366 UI) while ``eye_width_10db`` fell to 0 UI and
+``eye_height_gain_floor`` to 58.6 mV (model bench at ss_hot, commit
+bced879, with the fixed bias), so the fault needs a new slip or row.
+
 17 Planted faults
 =================
 
