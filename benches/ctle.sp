@@ -5,9 +5,12 @@ ctle block bench with termination, pads and a current-mode driver
 * ---------------------------------------------------------------------------
 
 * Supply and bias
+.include ctle_bias.sp
+
 Vdd     vdd       0         {vdd}
 Vsup    vdd       vdd_ctle  0
-Ibias   vdd       ibias     100u
+Xbias   bias      vdd       0         ctle_bias
+Vbias   bias      ibias     0
 
 * Far-end driver
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
@@ -41,7 +44,7 @@ set noaskquit
 * Operating point
 op
 let ctle_out_cm_v   = (v(outp) + v(outn)) / 2
-let ctle_current_ma = (i(Vsup) + 100u) * 1e3
+let ctle_current_ma = (i(Vsup) + i(Vbias)) * 1e3
 let ctle_src_cm_v   = (v(xctle.src_p) + v(xctle.src_n)) / 2
 let pad_cm_v        = (v(pad_p) + v(pad_n)) / 2
 echo "ctle_out_cm_v = $&ctle_out_cm_v"

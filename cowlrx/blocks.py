@@ -23,7 +23,7 @@ FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver
-BIAS_CURRENT = 100e-6
+BIAS_GENERATOR = ROOT / "benches" / "ctle_bias.sp"
 CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
 # the run time; 4 ps moved them by up to 2.6 mV.
@@ -73,13 +73,14 @@ def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
 
 
 def supplies(node="vdd", bias_node=None):
-    """Bench supplies; the CTLE's bias reference is drawn from bias_node, node if None."""
+    """Bench supplies; the CTLE's bias generator is powered from bias_node, node if None."""
     return "\n".join([
         f"Vdd      {node}  0  {{vdd}}",
         "Vfar     vdd_far  0  {vdd_far}",
         "Vhi      hi       0  {vdd}",
         "Vlo      lo       0  0",
-        f"Iibias   {bias_node or node}  ibias  {BIAS_CURRENT * 1e6:g}u",
+        f'.include "{BIAS_GENERATOR}"',
+        f"Xbias    ibias  {bias_node or node}  0  ctle_bias",
     ])
 
 

@@ -81,8 +81,8 @@ class Lane(blocks.BlockRuns):
         stop = START + (FILL + CHECKED) * UI + CAPTURE_WAIT
         # ngspice puts braces round a node named as a parameter on an
         # instance line of a hundred nodes or more, so the supply is renamed.
-        # The CTLE's bias reference is booked to the CTLE.
         lines = [
+            # bias generator on the CTLE's meter
             supplies("vdd_slice", bias_node="vdd_ctle"),
             *[f"Vsup_{group:<7} vdd_slice  vdd_{group}  0" for group in SUPPLY_GROUPS],
             driver.netlist(self.levels, START),

@@ -149,9 +149,17 @@ def assemble(setup, body, title="cowlrx run"):
 
 
 def deck_body(path):
-    """A plain deck without its title line and .end."""
-    lines = Path(path).read_text().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    """A plain deck without its title line and .end, its own includes made absolute."""
+    path = Path(path).resolve()
+    body = []
+    for line in path.read_text().splitlines()[1:]:
+        tokens = line.split()
+        if line.strip().lower() == ".end":
+            continue
+        if len(tokens) == 2 and tokens[0].lower() == ".include":
+            included = path.parent / tokens[1].strip('"')
+            line = f'.include "{included}"'
+        body.append(line)
     return "\n".join(body)
 
 

@@ -157,6 +157,14 @@ def test_code_ports_order():
     assert ports[6:] == ["lo"] * 30
 
 
+def test_supplies_bias_the_ctle_from_the_generator():
+    lines = blocks.supplies().splitlines()
+    assert f'.include "{blocks.BIAS_GENERATOR}"' in lines
+    assert blocks.BIAS_GENERATOR.exists()
+    assert "Xbias    ibias  vdd  0  ctle_bias" in lines
+    assert not any(line.split()[0].lower().startswith("i") for line in lines)
+
+
 def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     runs = lane.Lane(tmp_path, "tt")
@@ -176,8 +184,8 @@ def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
               if line.lower().startswith("vsup_")}
     assert meters == {f"vsup_{group}": ["vdd_slice", f"vdd_{group}", "0"]
                       for group in spice.SUPPLY_GROUPS}
-    bias = next(line.split() for line in deck if line.startswith("Iibias"))
-    assert bias[1:3] == ["vdd_ctle", "ibias"]
+    bias = next(line.split() for line in deck if line.startswith("Xbias"))
+    assert bias[1:] == ["ibias", "vdd_ctle", "0", "ctle_bias"]
     instance = [line for line in deck if line.startswith("+")][-1].split()
     assert instance[1:-2] == [f"vdd_{group}" for group in spice.SUPPLY_GROUPS]
     assert instance[-2:] == ["0", "rx_slice"]
