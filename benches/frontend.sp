@@ -14,7 +14,8 @@ frontend sign-off deck: termination, CTLE and gain stage
 * run turns into a ramp.
 Vdd     vdd       0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcal    cal       0         0
-Xbias   ibias     vdd       0         ctle_bias
+Xbias   bias      vdd       0         ctle_bias
+Vbias   bias      ibias     0
 
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
@@ -114,7 +115,9 @@ set noaskquit
 
 op
 let gain_stage_bias_offset_mv = ((v(xgain.gatep) - v(slice_n)) + (v(xgain.gaten) - v(slice_p))) / 2 * 1e3
+let ctle_bias_ua = i(Vbias) * 1e6
 echo "gain_stage_bias_offset_mv = $&gain_stage_bias_offset_mv"
+echo "ctle_bias_ua = $&ctle_bias_ua"
 let supply = v(vdd)
 let op_cm = v(cm)
 let op_diff = v(slice_p) - v(slice_n)
