@@ -72,7 +72,16 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
      - 8 GHz clock phases, rail to rail, 10 ps edges from 20 to 80 %
    * - ``ibias``
      - in
-     - 100 uA bias current into the CTLE's reference diode
+     - Bias current into the CTLE's 20-fin reference diode, from a
+       constant-gm generator of kit devices outside the slice
+       (``ctle_bias``). Its beta multiplier of 8 and 32 fins holds the gm
+       of its 8-fin ``nmos_slvt`` near 1/Rdeg, where Rdeg is a kit resistor
+       of 2 kohm times ``rscale``. The current follows 1/(mu Cox Rdeg^2) of
+       the kit's transistors in the square law and about Rdeg^-1.3 in
+       these short devices, so it rises with temperature and with fast
+       resistors. It is 93.6 uA at tt and 60.3 uA (ss_cold) to 141.4 uA
+       (ss_hot with fast passives) over the corners and crossings, -36 to
+       +51 % of tt.
    * - ``cal``
      - in
      - Shorts the slicer inputs for offset calibration
@@ -331,7 +340,8 @@ Table 8 gives each block's share at tt, from the run named in section 5.
 The termination's share is the far-end driver's current, drawn from
 ``vdd_term`` through the 50 ohm resistors, which the field often books to
 the transmitter, so the total is given with and without it. The CTLE's
-share includes its 100 uA bias reference. The energy row of Table 5 holds
+share includes the current into ``ibias``, whose generator the lane bench
+powers from ``vdd_ctle``. The energy row of Table 5 holds
 the total, clock buffer included, against 0.6 pJ/bit.
 
 .. include:: tables/energy.rst
