@@ -72,16 +72,18 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
      - 8 GHz clock phases, rail to rail, 10 ps edges from 20 to 80 %
    * - ``ibias``
      - in
-     - Bias current into the CTLE's 20-fin reference diode, from a
-       constant-gm generator of kit devices outside the slice
-       (``ctle_bias``). Its beta multiplier of 8 and 32 fins holds the gm
-       of its 8-fin ``nmos_slvt`` near 1/Rdeg, where Rdeg is a kit resistor
-       of 2 kohm times ``rscale``. The current follows 1/(mu Cox Rdeg^2) of
-       the kit's transistors in the square law and about Rdeg^-1.3 in
-       these short devices, so it rises with temperature and with fast
-       resistors. It is 93.6 uA at tt and 60.3 uA (ss_cold) to 141.4 uA
-       (ss_hot with fast passives) over the corners and crossings, -36 to
-       +51 % of tt.
+     - Bias current into the CTLE's 20-fin reference diode, from a beta
+       multiplier of kit devices outside the slice (``ctle_bias``). Its
+       Rdeg, a kit resistor of 4 kohm times ``rscale``, carries the
+       difference of the gate voltages of an 8-fin ``nmos_lvt`` reference
+       and a 32-fin ``nmos_slvt``. The current is that difference over
+       Rdeg, the flavours' threshold difference plus the constant-gm term
+       of their overdrives, times the output mirror's 22 to 8. It follows
+       about 1/Rdeg, and it rises with temperature by less than a
+       constant-gm current alone. It is 98.2 uA at tt and 73.1 uA
+       (ss_cold) to 130.9 uA (ff_cold at 105 C and 0.665 V) over the
+       corners and crossings, -26 to +33 % of tt (``ctle_bias_ua`` of the
+       frontend bench and ``make crossed``, commit 26ee47d).
    * - ``cal``
      - in
      - Shorts the slicer inputs for offset calibration
@@ -252,12 +254,15 @@ configuration run with every wire load doubled.
 
 .. include:: tables/rows.rst
 
-Stretch rows are printed and gate nothing. Two rows of the project's own
-are missed at crossed corners of transistors and passives, and stand in the
-pending list with their best figures. The CTLE's boost falls to 5.06 dB at
-ss_hot with fast passives against 6 dB, and its input pair keeps 56.5 mV of
-VDS at ff_cold with slow passives against 60 mV. The crossed-corner report
-(``doc/crossed_corners.rst``) gives every crossing that was run.
+Stretch rows are printed and gate nothing. The CTLE's rows at crossed
+corners of transistors and passives are met since its bias comes from the
+generator of Table 1. The boost is 6.45 dB at ss_hot with fast passives
+against 6 dB, and the input pair keeps 65.1 mV of VDS at ff_cold with slow
+passives, 105 C, 0.665 V and the far end high, against 60 mV
+(``signoff sim signoff/cowlrx.toml frontend`` at the four corners, commit
+26ee47d). Table 5 was made before this CTLE and gives the figures of the
+runs named above. The crossed-corner report gives every crossing that was
+run.
 
 6 Training
 ==========
@@ -432,12 +437,15 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 0fea527 ran all four and
-caught each, with the worst figures that Table 11 gives. That run took
-1830 s on 8 cores and 190.7 CPU minutes, against an aim of 30 minutes
-and 140 CPU minutes. The transistor-level benches take about 137 CPU
-minutes of a run and the logic's flow with its fault's rerun about 56, so
-the aim is not met (design notes, section 20.5).
+it passes in the project. The CI run of commit 0fea527 ran the four faults
+of that build and caught each, with the worst figures that Table 11 gives.
+That run took 1830 s on 8 cores and 190.7 CPU minutes, against an aim of
+30 minutes and 140 CPU minutes. The transistor-level benches take about
+137 CPU minutes of a run and the logic's flow with its fault's rerun about
+56, so the aim is not met (design notes, section 20.5). The CTLE's fault
+has since replaced one on the capacitor that its zero no longer has, and
+its figures come from ``signoff sim`` of the model bench on a patched copy
+of commit 26ee47d.
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -447,11 +455,11 @@ the aim is not met (design notes, section 20.5).
      - Slip
      - Row
      - Figure with the fault
-   * - ctle_cs_whole_resistor
-     - CTLE zero computed with the whole degeneration resistor in the half
-       circuit, 120 fF in place of 240 fF
+   * - ctle_zero_both_sides
+     - Each of the CTLE's zero transistors sized for both sides, 22000 fins
+       in place of 11000
      - eye_width
-     - 0.237 UI at ss_hot, 0.348 UI at ss_cold (model)
+     - 0.121 UI at ss_hot, 0.051 UI at ss_cold (model)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
