@@ -1268,8 +1268,9 @@ transistors and fast passives (5.06 dB at ss_hot, 5.73 dB at ss_cold) and
 the input-pair VDS with fast transistors and slow passives (56.5 mV at
 ff_cold). After the two trials of 1.13, a bias sweep and two designs were
 run through the front-end, model and lane benches. Neither design is in
-``circuits/ctle.sp``, for the reasons of 16.4, and both rows stay in the
-pending list. Unless a figure names another source, it comes from
+``circuits/ctle.sp``, for the reasons of 16.4. Section 16.5 gives the CTLE
+and bias generator that met both rows and were taken into the product.
+Unless a figure of 16.1 to 16.4 names another source, it comes from
 ``signoff sim signoff/cowlrx.toml BENCH --corner C`` (schematic) on a working
 tree at commit 9a6e3b6 with the CTLE of each section, and the front-end runs
 at a corner include both crossings. Each section gives its design's
@@ -1480,46 +1481,237 @@ boost row (300 and 360 fF in 1.13, and the designs of 16.2 and 16.3) and
 the three on the VDS row (140 ohm loads in 1.13, and 16.2 and 16.3) met
 them only at these costs.
 
-16.5 Bias generator outside the slice, work in progress
--------------------------------------------------------
+16.5 Bias generator outside the slice
+-------------------------------------
 
-The frontend bench of this branch biases the CTLE from a constant-gm beta
-multiplier of kit devices outside the slice (``ctle_bias`` in
-``benches/ctle_bias.sp``), with Rdeg of 2 kohm times ``rscale``, so gm times
-RS holds over the resistors' spread and the load drop falls as they grow.
-Its reference current (standalone operating points into a 20-fin diode) is
-93.6 uA at tt, 99.0 uA at ss_hot, 60.3 uA at ss_cold and 93.5 uA at
-ff_cold, and 60.3 to 141.4 uA with the crossings. The CTLE's zero is a pair
-of inverted ``nmos_slvt`` of 11000 fins with their gates at vdd, which
-follows the transistors and not ``cscale``.
+The CTLE of 1.13 took a fixed 100 uA at ``ibias`` in every bench, so its
+load drop followed rscale while gm times RS did not follow RS. Its boost
+fell with fast passives and its input pair's headroom with slow ones, and
+the designs of 16.2 and 16.3 met both rows only with a beta multiplier
+inside the slice. Every bench now biases the CTLE from a generator of kit
+devices outside the slice, ``ctle_bias`` in ``benches/ctle_bias.sp``. The
+frontend and CTLE decks include it, and ``supplies`` in
+``cowlrx/blocks.py`` puts it into every block run of the model, lane,
+logic, lane-with-mismatch and noise benches. It is powered from the node
+that fed the fixed source, which in the lane is ``vdd_ctle``, so the lane's
+energy per bit still counts the bias. The datasheet's pin table states its
+law and spread.
 
-Three attempts were run with ``signoff sim signoff/cowlrx.toml frontend``:
+The CTLE has a 300-fin ``nmos_lvt`` pair, loads of 143 ohm, RS of 320 ohm
+and a zero of two inverted ``nmos_slvt`` of 11000 fins with their gates at
+vdd, which follows the transistors and not cscale. The generator is a beta
+multiplier whose Rdeg of 4 kohm times rscale carries the difference of the
+gate voltages of an 8-fin ``nmos_lvt`` reference and a 32-fin
+``nmos_slvt``, with a 22-fin output device and a start-up inverter.
 
-- Commit 5eb2cc6, the CTLE of 16.3 without its beta multiplier (300-fin
-  ``slvt`` pair, 140 ohm loads, RS 295 ohm): 6.29 dB at the ss_hot
-  crossing and 68.5 mV at the ff_cold crossing, but 47.7 mV with the far
-  end high at the hot crossing, since the generator's current rises with
-  temperature.
-- Commit 2db9d2d, the pair on ``nmos_lvt``: 120.7 and 66.3 mV of headroom,
-  but 5.97 dB of boost at the ss_hot crossing.
-- Commit caaae2c, RS at 320 ohm: 6.37 dB at the ss_hot crossing, 7.48 dB at
-  the ss_cold crossing, 122.8 mV at the ff_cold crossing and 67.0 mV with
-  the far end high at the hot crossing, with every other frontend row met
-  at every corner. The CTLE's DC gain is -4.02 dB at the ss_cold crossing,
-  just outside the plan's -3 +/-1 dB, and the boost at ff_cold with slow
-  passives is 10.3 dB. The start-up error at the ff_cold crossing rose to
-  0.89 mV, within its 2 mV, because the gain stage's common mode recovers
-  through its 20 Mohm bias resistors from the CTLE's new operating point.
+Five attempts led there, each run with ``signoff sim
+signoff/cowlrx.toml frontend`` at the four corners, whose runs include the
+crossings of the rows. The first three were run before the branch was
+rebased onto main, on commits 5eb2cc6, 2db9d2d and caaae2c (now 5187cbb,
+86ad11d and d7673fb), with a constant-gm generator of ``nmos_slvt`` alone,
+Rdeg of 2 kohm times rscale and an 18-fin output.
 
-Before this goes into the product, the lane, model, logic and mismatch
-benches must take the generator in place of the fixed 100 uA (``supplies``
-in ``cowlrx/blocks.py``, ``lane_mismatch.py`` and ``noise.py``), and the
-lane, the doubled wire loads and ``make crossed`` must be rerun. The planted
-fault ``ctle_cs_whole_resistor`` no longer applies to this CTLE, and the
-same half-size slip on the transistor zero (5500 fins) left ``eye_width``
-met at ss_hot (0.366 UI) while ``eye_width_10db`` fell to 0 UI and
-``eye_height_gain_floor`` to 58.6 mV (model bench at ss_hot, commit
-bced879, with the fixed bias), so the fault needs a new slip or row.
+- The CTLE of 16.3 without its beta multiplier (300-fin ``slvt`` pair,
+  140 ohm loads, RS 295 ohm) gave 6.29 dB at the ss_hot crossing and
+  68.5 mV at the ff_cold crossing, but 47.7 mV with the far end high at the
+  hot crossing, since the generator's current rises with temperature.
+- The pair on ``nmos_lvt`` gave 120.7 and 66.3 mV of headroom, but 5.97 dB
+  of boost at the ss_hot crossing.
+- RS of 320 ohm gave 6.37 dB at the ss_hot crossing and 67.0 mV with the
+  far end high at the hot crossing, with every other frontend row met. The
+  CTLE's DC gain was -4.02 dB at the ss_cold crossing, outside the plan's
+  -3 +/-1 dB, which no row holds. Copies of the frontend decks of commit
+  e816386, cut to their operating point, AC and DC runs, gave -3.77 dB
+  with RS of 305 ohm, but
+  6.13 dB of boost at the ss_hot crossing, and -3.84 dB with loads of
+  143 ohm, at 1.9 mV of far-end headroom and 0.02 dB of boost.
+- Loads of 143 ohm (commit 2ef8d7a) met every frontend row at every corner
+  and crossing, and ``make crossed`` met every row. The model bench gave
+  0.359 UI of eye width at ss_hot but 0.242 UI at ss_cold, against 0.25.
+  The generator gave 60.3 uA there, so each tail carried 0.60 mA. The ISI
+  share of the fit rose to 0.32 against 0.17 at ss_hot, and the fit's tail
+  grew uneven, as the degenerated pair compressed the boosted edges. A
+  working copy of that commit with a 22-fin output device (73.3 uA at
+  ss_cold) gave 0.340 UI there. That output raises the current at ff_cold with slow
+  passives, 105 C and 0.665 V from 96.5 to 117.0 uA, and a copy of that
+  frontend deck left the input pair 61.1 mV with the far end high, 1.1 mV
+  above its row.
+- An ``nmos_lvt`` reference against the ``nmos_slvt`` degenerated device
+  (commit 26ee47d) adds the flavours' threshold difference, which hardly
+  moves with temperature, to what Rdeg carries. With Rdeg at 4 kohm and a
+  22-fin output the current at ss_cold rose to 73.1 uA, while the hot
+  crossing with slow passives stayed at 96.2 uA and kept 65.1 mV. The
+  ratio of the current at ss_hot to that at ss_cold fell from 1.64 to
+  1.29, and the current follows about 1/Rdeg in place of 1/Rdeg^1.3.
+
+Table 17 gives the frontend figures of the last design against the CI run
+of commit 0fea527, each row at its worst corner or crossing.
+
+.. list-table:: Table 17. Front end of 16.5 against the CI run of commit 0fea527
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure, worst corner or crossing
+     - CI, commit 0fea527
+     - Commit 26ee47d
+   * - Bias current at ``ibias`` (uA)
+     - 100
+     - 73.1 (ss_cold) to 130.9 (ff_cold, 105 C, 0.665 V)
+   * - CTLE DC gain (dB)
+     - -4.33 (ss_hot crossing) to -1.99 (ff_cold crossing)
+     - -3.94 (ss_hot crossing) to -2.88 (ff_cold crossing)
+   * - ``ctle_boost`` (dB)
+     - 6.74 (ss_hot)
+     - 7.57 (ss_hot)
+   * - ``ctle_boost_fast_passives`` (dB)
+     - 5.06 (ss_hot)
+     - 6.45 (ss_hot)
+   * - ``return_loss`` (dB)
+     - 12.32 (ss_cold)
+     - 12.21 (ss_cold)
+   * - ``ctle_vds_in`` (mV)
+     - 88.9 (ff_cold)
+     - 124.8 (tt)
+   * - ``ctle_vds_in_slow_passives`` (mV)
+     - 56.5
+     - 99.7
+   * - ``ctle_vds_tail`` (mV)
+     - 111.9 (ss_cold)
+     - 97.7 (ss_cold)
+   * - ``ctle_vds_far_high`` (mV)
+     - 73.2 (ss_cold)
+     - 100.4 (ss_hot)
+   * - ``ctle_vds_far_high_slow_passives`` (mV)
+     - 56.5
+     - 99.7
+   * - ``ctle_vds_far_high_hot_slow_passives`` (mV)
+     - 54.5
+     - 65.1
+   * - ``frontend_startup`` (mV)
+     - 0.47 (ss_hot)
+     - 0.54 (ss_hot)
+   * - ``frontend_rlm``
+     - 0.898 (ss_hot)
+     - 0.925 (ss_hot)
+   * - Pad-to-slicer DC gain at the four corners
+     - 1.077 (ss_hot)
+     - 1.106 (ss_hot)
+
+Table 18 gives the other benches run on commit 26ee47d, against the same
+CI run.
+
+.. list-table:: Table 18. Model, lane and logic of 16.5 against the CI run of commit 0fea527
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Row, corner
+     - CI, commit 0fea527
+     - Commit 26ee47d
+   * - ``eye_width``, ss_hot and ss_cold (UI)
+     - 0.356, 0.405
+     - 0.353, 0.339
+   * - ``eye_width_10db``, ss_hot and ss_cold (UI)
+     - 0.253, 0.319
+     - 0.264, 0.274
+   * - ``eye_width_gain_floor``, ss_hot and ss_cold (UI)
+     - 0.349, 0.393
+     - 0.344, 0.329
+   * - ``eye_height_gain_floor``, ss_hot and ss_cold (mV)
+     - 79.7, 89.5
+     - 77.1, 71.5
+   * - ``training_time``, ss_hot and ss_cold (us)
+     - 3.752, 3.752
+     - 3.752, 3.752
+   * - ``prbs_tt_errors`` and ``prbs_tt_symbols``, tt
+     - 0 in 127
+     - 0 in 127
+   * - Smallest eye in the lane, tt (mV)
+     - 168.8
+     - 138.8
+   * - ``model_agreement``, tt (%)
+     - 0.91
+     - 5.14
+   * - ``energy``, tt (pJ/bit)
+     - 0.2128
+     - 0.2126
+   * - ``model_level_means``, tt (mV)
+     - 1.35
+     - 0.90
+   * - ``model_eye_centres``, tt (mV)
+     - 0.91
+     - 2.38
+   * - ``model_timing_centre``, tt (ps)
+     - 0
+     - 0
+   * - ``logic_failures``, ``logic_cases`` and ``reset_unknowns``, tt
+     - 0, 10, 0
+     - 0, 10, 0
+
+The lane at tt carried its 127 symbols without error at 0.2126 pJ/bit,
+against 0.2128 pJ/bit in the CI run. The CTLE's supply group, which now
+includes the generator, drew 1.474 mW against 1.479 mW, with the 98.2 uA
+of the generator at tt in place of the fixed 100 uA.
+
+The planted fault ``ctle_cs_whole_resistor`` no longer applies, since the
+CTLE has no ``Cs``. The same half-size slip on the transistor zero (5500
+fins) left ``eye_width`` met at ss_hot (0.366 UI) in a model run at commit
+bced879, before the rebase and with the fixed bias. Gates tied to vss in
+place of vdd, which leave the zero transistors off with their overlap
+capacitance alone, gave 0.207 UI at ss_hot but 0.292 UI at ss_cold
+(patched copy of commit eb2986a), so the row would have caught it at one
+of its corners only. The fault kept, ``ctle_zero_both_sides``, sizes each
+zero transistor for both sides, 22000 fins. On a patched copy of commit
+26ee47d the model bench gives 0.121 UI at ss_hot and 0.051 UI at ss_cold,
+and every training ends at both corners.
+
+Table 19 gives each run's CPU time, user and system, from
+``/usr/bin/time`` on three cores of this machine.
+
+.. list-table:: Table 19. Runs of commit 26ee47d
+   :header-rows: 1
+   :widths: 58 21 21
+
+   * - Command
+     - CPU (s)
+     - Wall (s)
+   * - ``signoff sim signoff/cowlrx.toml frontend --corner tt -j 3``
+     - 90
+     - 42
+   * - The same at ss_hot
+     - 77
+     - 39
+   * - The same at ss_cold
+     - 131
+     - 67
+   * - The same at ff_cold
+     - 141
+     - 69
+   * - ``make crossed JOBS=3``
+     - 1395
+     - 475
+   * - ``signoff sim signoff/cowlrx.toml model --corner ss_hot``
+     - 154
+     - 81
+   * - The same at ss_cold
+     - 135
+     - 72
+   * - ``signoff sim signoff/cowlrx.toml lane --corner tt``
+     - 373
+     - 328
+   * - ``signoff sim signoff/cowlrx.toml logic``
+     - 116
+     - 73
+   * - Model bench at ss_hot, fault patched in
+     - 127
+     - 68
+   * - The same at ss_cold
+     - 129
+     - 70
+
+The lane at ss_hot, ss_cold and ff_cold, the model bench at tt and
+ff_cold, the lane with mismatch, the doubled wire loads and the slicer
+mismatch bench, whose noise run now carries the generator without a load,
+were not run on this design.
 
 17 Planted faults
 =================
