@@ -1708,20 +1708,20 @@ Table 19 gives each run's CPU time, user and system, from
      - 129
      - 70
 
-The lane at ss_hot and ss_cold and the model bench at tt and ff_cold were
-then run on commit 8484a95, whose circuits and benches are those of
-26ee47d, with the same commands. Every row that gates held. The lane
-carried its 127 symbols without error at both corners, with smallest eyes
-of 152.1 mV at ss_hot and 155.8 mV at ss_cold (149.4 and 193.0 mV in the
-CI run) and model agreement of 1.85 and 6.11% (3.88 and 1.10%). The
-stretch row of the model's eye centres was missed at ss_cold, 5.60 mV
-against 5 mV (4.42 mV in the CI run), as with the design of 16.3. The
-model bench gave eye widths of 0.391 UI at tt and 0.382 UI at ff_cold
-(0.481 and 0.550 UI). These runs took 588 and 530 CPU seconds for the
-lane at ss_cold and ss_hot, and 146 and 199 for the model bench at tt and
-ff_cold. The lane at ff_cold, the lane with mismatch, the doubled wire
-loads and the slicer mismatch bench, whose noise run now carries the
-generator without a load, were not run on this design.
+The lane at ss_hot, ss_cold and ff_cold and the model bench at tt and
+ff_cold were then run on commit 8484a95, whose circuits and benches are
+those of 26ee47d, with the same commands. Every row that gates held. The
+lane carried its 127 symbols without error at each corner, with smallest
+eyes of 152.1 mV at ss_hot, 155.8 mV at ss_cold and 114.7 mV at ff_cold
+(149.4, 193.0 and 171.1 mV in the CI run) and model agreement of 1.85, 6.11
+and 3.53% (3.88, 1.10 and 1.74%). The stretch row of the model's eye
+centres was missed at ss_cold, 5.60 mV against 5 mV (4.42 mV in the CI
+run), as with the design of 16.3. The model bench gave eye widths of 0.391
+UI at tt and 0.382 UI at ff_cold (0.481 and 0.550 UI). These runs took 588,
+530 and 1088 CPU seconds for the lane at ss_cold, ss_hot and ff_cold, and
+146 and 199 for the model bench at tt and ff_cold. The lane with mismatch,
+the doubled wire loads and the slicer mismatch bench, whose noise run now
+carries the generator without a load, were not run on this design.
 
 17 Planted faults
 =================
