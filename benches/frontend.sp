@@ -8,11 +8,14 @@ frontend sign-off deck: termination, CTLE and gain stage
 * Supply, bias and driver
 * ---------------------------------------------------------------------------
 
+.include ctle_bias.sp
+
 * The sources that the supply powers carry a flat pwl, which the start-up
 * run turns into a ramp.
 Vdd     vdd       0         dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vcal    cal       0         0
-Ibias   vdd       ibias     dc 100u pwl(0 100u 1 100u)
+Xbias   bias      vdd       0         ctle_bias
+Vbias   bias      ibias     0
 
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
@@ -118,7 +121,9 @@ set noaskquit
 
 op
 let gain_stage_bias_offset_mv = ((v(xgain.gatep) - v(slice_n)) + (v(xgain.gaten) - v(slice_p))) / 2 * 1e3
+let ctle_bias_ua = i(Vbias) * 1e6
 echo "gain_stage_bias_offset_mv = $&gain_stage_bias_offset_mv"
+echo "ctle_bias_ua = $&ctle_bias_ua"
 let supply = v(vdd)
 let op_cm = v(cm)
 let op_diff = v(slice_p) - v(slice_n)
@@ -204,7 +209,6 @@ echo "frontend_dc_gain = $&frontend_dc_gain"
 alter @vdd[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vfar[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vclk180[pwl] = [ 0 0 1 0 ]
-alter @ibias[pwl] = [ 0 0 100n 100u 1 100u ]
 alter @icm_p[pwl] = [ 0 0 100n 6m 1 6m ]
 alter @icm_n[pwl] = [ 0 0 100n 6m 1 6m ]
 alter @idrv[pwl] = [ 0 0 1 0 ]

@@ -5,28 +5,33 @@
 .subckt ctle inp inn outp outn ibias vdd vss
 
 * Input pair
-Nin_p   outn  inp    src_p  vss  nmos_slvt l=20n nfin=240   $ VGS splits the headroom between pair and tails
-Nin_n   outp  inn    src_n  vss  nmos_slvt l=20n nfin=240   $ matched to Nin_p
+Nin_p   outn  inp    src_p  vss  nmos_lvt  l=20n nfin=300   $ VGS splits the headroom between pair and tails
+Nin_n   outp  inn    src_n  vss  nmos_lvt  l=20n nfin=300   $ matched to Nin_p
 
 * Loads
-Rl_p    vdd   outp   {150*rscale}                           $ 0.97 mA drops 0.17 V at ss_hot, output common mode 0.50 V
-Rl_n    vdd   outn   {150*rscale}
+Rl_p    vdd   outp   {143*rscale}
+Rl_n    vdd   outn   {143*rscale}
 
 * Degeneration
-Rs      src_p src_n  {295*rscale}                           $ sets the DC gain near -3 dB
-Cs      src_p src_n  {240f*cscale}                          $ zero near 2.2 GHz, keeps the undershoot 2 to 3 UI out small
+Rs      src_p src_n  {320*rscale}                           $ sets the DC gain near -3 dB
+
+* Zero capacitors
+* Inverted transistors, gate at vdd, hold the zero to the transistors'
+* corner and not to cscale, so that it moves with the bias current's gm.
+Ncs_p   src_p vdd    src_p  vss  nmos_slvt l=20n nfin=11000
+Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000  $ matched to Ncs_p
 
 * Low-frequency shelf
 * Above about 150 MHz this branch shunts Rs and lifts the gain by about 7%.
 * This trims the slow tail that the channel's skin loss leaves below the
 * zero's reach, and the undershoot 2 UI out.
-Rsh_p   src_p shelf_p {1.1k*rscale}                         $ with Rsh_n 7.5 Rs, a 7% lift
+Rsh_p   src_p shelf_p {1.1k*rscale}                         $ with Rsh_n 6.9 Rs
 Rsh_n   shelf_n src_n {1.1k*rscale}                         $ matched to Rsh_p
 Csh     shelf_p shelf_n {400f*cscale}                       $ 1 ns with the shelf resistors, corner near 150 MHz
 
 * Bias mirror and split tails
-Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the 100 uA reference
-Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side
+Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the bench's reference
+Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side at ss_hot
 Ntail_n src_n ibias  vss    vss  nmos_slvt l=20n nfin=200   $ matched to Ntail_p
 
 * Wire loads
