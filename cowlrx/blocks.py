@@ -443,7 +443,10 @@ class BlockRuns:
         thresholds onto every code.
         """
         references = self.dac_threshold[np.array(MAP_CODES) + 128]
-        segments = [(index, reference, reference, MAP_SPAN)
+        # An outer threshold moves out by twice the references' common mode
+        # over the inputs', so each ramp is centred there.
+        widening = 2 * (self.dac_cm - self.cm)
+        segments = [(index, reference, reference + np.sign(reference) * widening, MAP_SPAN)
                     for index, reference in enumerate(references)]
         measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture)
         coefficients = fit_threshold_map(references, measured)

@@ -179,9 +179,9 @@ Two trials were run at the crossings (``doc/crossed_corners.rst``, section
 crossing, but the smaller capacitor is what opened the eye width (1.11).
 Loads of 140 ohm gave 62.4 mV at the ff_cold crossing with the CTLE before
 its shelf, but cost 0.55 dB of DC gain at ss_hot, where the pad-to-slicer
-gain sits near its floor. No fix is built. Both cases are held by rows of
-the project's own and stand in the pending list. Section 16 records the
-later attempts.
+gain sits near its floor. Neither trial was kept. Both cases are held by
+rows of the project's own. Section 16 records the later attempts, and
+section 16.5 the bias generator and transistor zero that meet both rows.
 
 2 Benches and tools
 ===================
@@ -2096,6 +2096,10 @@ capacitor to 120 fF and moves the zero to about 4.5 GHz. Its eye width is
 training ends at both corners (``signoff sim`` of the model bench on
 patched copies of commits 160ca0d and b511a2e). The miss at ss_hot is
 small, but the run is deterministic.
+
+That slip no longer applies to the CTLE of section 16.5, whose zero is a
+pair of inverted transistors. Its fault ``ctle_zero_both_sides`` sizes
+each transistor for both sides, and section 16.5 gives its figures.
 
 18 Slicer offset before trim
 ============================

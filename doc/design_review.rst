@@ -343,7 +343,9 @@ and CI's time raised the cases of Table 5.
        catch for a planted fault.
      - The model-row fault is a slip that leaves the training working and
        moves the eye width (section 17.1 of the design notes).
-     - The fault ``ctle_cs_whole_resistor`` on the row ``eye_width``.
+     - The fault ``ctle_zero_both_sides`` on the row ``eye_width``, which
+       replaced ``ctle_cs_whole_resistor`` when the CTLE's zero became a
+       pair of inverted transistors (section 16.5 of the design notes).
    * - P2
      - Planted faults rerun their rows after the whole sign-off, so the
        model bench's six minutes a corner and the logic bench's five sit on
