@@ -22,10 +22,13 @@ CTLE stage with a low-frequency shelf, and a self-biased complementary gain
 stage behind coupling capacitors, which sets the slicers' common mode near
 mid-rail. Six StrongARM slicers sample at half rate, three on each phase of
 the 8 GHz clock, against the lower, middle and upper PAM4 thresholds. Each
-slicer has an 8-bit threshold DAC and a 6-bit offset trim. A 1:4
-demultiplexer per slicer brings the decisions to 2 GHz, and the logic
-regroups them on the 1 GHz clock, decodes each thermometer triple to a
-Gray-coded symbol and checks PRBS7.
+slicer has an 8-bit threshold DAC and a 6-bit offset trim, whose R-2R
+ladders hold their outputs' common mode at half the supply. Over 16 mismatch
+seeds at every corner they reach at least +-470 mV of threshold and +-50 mV
+of trim at the slicer input, where the slicer's own threshold gain acts
+(section 5). A 1:4 demultiplexer per slicer brings the decisions to 2 GHz,
+and the logic regroups them on the 1 GHz clock, decodes each thermometer
+triple to a Gray-coded symbol and checks PRBS7.
 
 1.1 Block diagram
 -----------------

@@ -865,6 +865,30 @@ LSB in the budget. The lane at ss_cold gave 0 errors in 127 symbols, a
 193.0 mV smallest eye, a 1.09% model error and a 4.41 mV eye centre error,
 against 193.0 mV, 1.10% and 4.42 mV in the CI run.
 
+8.10 The DAC's common mode in the slice and the block runs
+---------------------------------------------------------
+
+With the loop of section 8.8 gone, the DAC's ``cm`` pin drove nothing, so
+the pin was taken off ``slicer_dac`` and its six instances in
+``rx_slice.sp`` (commit f451d8b). The block runs of the lane, model and
+logic benches had driven each slicer's references from an ideal source at
+the gain stage's common mode behind the DAC's network, and the front-end and
+gain-stage decks hung the references from ``cm``. The block runs now read
+the DAC's own output common mode at code zero in their DAC-map run
+(``dac_cm_v``, 332.4 mV at ss_cold against the gain stage's 328.3 mV), and
+the two decks hang the references from a divider at vdd/2 on the new DAC's
+network (43.1 kohm, 65 fF to ground and 8 fF across).
+
+The first model bench at ss_cold with the new common mode stopped with
+"threshold lies outside its ramp" on the map's code -112 (``signoff sim``
+of the model bench, commit 8ef6801). At that code only one device of each
+slicer pair conducts, and the threshold moves out by twice the 4.1 mV by
+which the references' common mode exceeds the inputs', on top of the
+large-signal gain's own departure from the DAC value. The map's ramps of
+36 mV are now centred on the DAC value moved out by that amount (commit
+98ff580), and the model bench at ss_cold trained within 3.70 us with an
+eye width of 0.338 UI and a map fit residual of 2.84 mV.
+
 9 Layout step
 =============
 

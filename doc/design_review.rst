@@ -389,8 +389,9 @@ With every row of the specification met at every corner, the whole build
 was read again (circuits, benches, model, logic, flow, configuration,
 pending list and documents) against the CI run of commit 33e3e15, and some
 cases were run. Table 6 gives the twelve cases with their fixes and the
-runs that cover them. D1 to D4 and D12 are open and are taken by the later
-steps of the release, and the table says so.
+runs that cover them. D1 and D4 are open and are taken by the later steps
+of the release, and the table says so. D5 stays short of its aim (the CI
+time on the pending list).
 
 .. list-table:: Table 6. Cases of the review of the built slice
    :header-rows: 1
@@ -415,20 +416,33 @@ steps of the release, and the table says so.
        gm and zero follow ``rscale`` and ``cscale``, and the two crossed
        rows miss (5.06 dB of boost with fast passives at ss_hot, 56.5 mV
        of input-pair VDS with slow passives at ff_cold).
-     - Open. A bias generator of kit devices outside the slice with a
-       stated corner law, and a zero that tracks it.
-     - Open until then. The rows ``ctle_boost_fast_passives``,
-       ``ctle_vds_in_slow_passives`` and ``ctle_vds_far_high_slow_passives``
-       run in CI and stay on the pending list.
+     - Every bench biases the CTLE from ``ctle_bias``, a beta multiplier
+       of kit devices outside the slice whose current follows about
+       1/Rdeg, with Rdeg a kit resistor (the datasheet's pin table gives
+       the law and its spread). The CTLE's zero is a pair of inverted
+       transistors, which follows the transistors and not ``cscale``, and
+       its pair is ``nmos_lvt`` with 143 ohm loads and RS of 320 ohm
+       (section 16.5 of the design notes).
+     - The rows ``ctle_boost_fast_passives``,
+       ``ctle_vds_in_slow_passives``, ``ctle_vds_far_high_slow_passives``
+       and ``ctle_vds_far_high_hot_slow_passives`` in CI, met and off the
+       pending list, and ``make crossed``.
    * - D3
      - ``threshold_range_*`` and ``trim_range_*`` hold the DAC output, but
        the slicer's threshold gain spreads from 0.72 to 1.36 over 16 seeds
        at ss_cold, and the lane with mismatch at ss_cold failed training
        at the threshold scans (code 2 on slicer 2).
-     - Open. Ranges referred to the slicer input over the mismatch seeds,
-       and ladders or reference pair resized to meet 470 mV and 50 mV
-       there.
-     - Open until then.
+     - The mismatch bench searches each seed's threshold at the slicer
+       input at the end codes of both DACs. The DAC's common-mode loop,
+       whose own offset an end code doubled at the slicer input and whose
+       resistors took 14% of the range, is gone, and the ladders hold the
+       outputs at vdd/2. The threshold gain now spreads 0.81 to 1.20
+       (sections 8.6 to 8.8 and 8.10 of the design notes).
+     - The rows ``threshold_range_input_top``, ``_bottom``,
+       ``trim_range_input_top`` and ``_bottom`` at every corner in CI, and
+       the lane with mismatch at tt and ss_cold, trained
+       (``make lane-mismatch``, ``make lane-mismatch-ss-cold``,
+       ``doc/margins.rst``).
    * - D4
      - The voltage budget leaves out baseline wander and supply ripple, and
        the timing budget's 0.2 ps rms of jitter comes from no stated
@@ -518,5 +532,8 @@ steps of the release, and the table says so.
      - The slicer and mismatch benches drive the slicer through 800 ohm
        and its references through 2 kohm, where the blocks measure 130 to
        283 ohm and 31 to 42 kohm.
-     - Open. The corner's measured impedances, or the blocks themselves.
-     - Open until then.
+     - The slicer, mismatch and clock mismatch benches measure the gain
+       stage's output network at their own corner and drive the slicer
+       inputs through it, and the slicer bench drives its references
+       through the DAC's network (section 8.5 of the design notes).
+     - The slicer rows, ``offset_trimmed`` and ``clock_skew_mismatch``.

@@ -89,9 +89,13 @@ from the same run.
 | Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.927 | 0.898 | 0.934 | 0.951 |
 | CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 5.06 | 5.73 | |
 | CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 56.5 |
+| CTLE input-pair VDS, far end at 0.735 V, fast transistors with slow passives, mV | >= 60 | | | | |
+| CTLE input-pair VDS, far end at 0.735 V, fast transistors at 105 C and 0.665 V with slow passives, mV | >= 60 | | | | |
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 31.1 | 39.7 | 37.5 | 25.1 |
 | Threshold at codes +127 and -128, mV | beyond +-470 | 504.9, -508.8 | 479.4, -483.3 | 479.7, -483.4 | 530.2, -534.2 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.3 | 97.9, -100.8 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | | | | |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | | | | |
 | DAC settling to half a step, ns | <= 30 | 18.9 | 23.8 | 23.8 | 14.5 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 40.7 | 48.6 | 43.6 | 35.2 |
