@@ -47,12 +47,11 @@ class CrossedError(RuntimeError):
 
 
 # signoff sim refuses a parameter that the deck itself does not name, even
-# where a cell uses it. The slicer and demux decks name neither rscale nor
-# cscale and the DAC deck names rscale alone, so those runs keep the rest at
-# their corner's values.
+# where a cell uses it. The DAC and demux decks name neither rscale nor
+# cscale, so those runs keep their corner's values.
 def passives(rscale, cscale):
     both = (f"rscale={rscale}", f"cscale={cscale}")
-    return {"frontend": both, "slicer": (), "slicer_dac": both[:1], "demux_timing": ()}
+    return {"frontend": both, "slicer": both, "slicer_dac": (), "demux_timing": ()}
 
 
 def supply_and_temp(temp, vdd):

@@ -1158,6 +1158,24 @@ slicer mismatch, front-end and model runs, about 17 minutes in, and end near
 and the bench stays in the configuration for ``make lane-mismatch`` and
 ``make wires2x``, which run it at 1x and 2x wire loads.
 
+11.5 Lane with mismatch at ss_cold
+----------------------------------
+
+The same seed at ss_cold (``make lane-mismatch-ss-cold`` on commit 75eca1f,
+before the DAC of section 8.8 and the CTLE of section 16.5) failed its
+training at the threshold scans with step 4, code 2 on slicer 2, whose
+threshold gain came out at 0.83. Its code +127 reached about 400 mV, short
+of the outer eye's far edge, so the widest clean run of codes touched the
+end code. The block runs took 311 CPU seconds before the training stopped.
+
+With the DAC that holds its outputs at vdd/2 and the ranges held at the
+slicer input (sections 8.7 and 8.8), the same target on commit 98ff580 (1815
+mismatched transistors) trained in 3.70 us with threshold codes of -60, 0
+and +72 on the first phase and trims of -8 to +10, and carried its 127
+symbols without error, with a 149.2 mV smallest eye and a 63.4 mV smallest
+slicer margin. It took 1284 CPU seconds and 19.3 minutes on two cores.
+``doc/margins.rst`` gives each slicer's offset, trim and margin.
+
 12 Clock buffer skew under mismatch
 ===================================
 

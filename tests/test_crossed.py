@@ -113,8 +113,9 @@ def test_settings_of_each_bench():
     slow_rc = crossed.CROSSINGS[-1]
     settings = {bench: [word for word in crossed.command(slow_rc, bench)
                         if "=" in word] for bench in crossed.BENCHES}
-    assert settings == {"frontend": ["rscale=1.15", "cscale=1.10"], "slicer": [],
-                        "slicer_dac": ["rscale=1.15"], "demux_timing": []}
+    assert settings == {"frontend": ["rscale=1.15", "cscale=1.10"],
+                        "slicer": ["rscale=1.15", "cscale=1.10"],
+                        "slicer_dac": [], "demux_timing": []}
     line = crossed.command(slow_rc, "frontend")
     assert line[line.index("--corner") + 1] == "ff_cold"
     assert line[-1] == "build/crossed/ff_cold_slow_rc/frontend"

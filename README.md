@@ -201,8 +201,9 @@ then `signoff run` whole on each configuration in `signoff/`, and prints
 `make clock-mismatch`, `make frontend`, `make slicer-bench`, `make dac-bench`
 and `make demux-bench` (with `CORNER=ss_cold`, and `VDD_FAR=0.735` for the
 lane and model). `make lane-mismatch` runs the lane at tt with one seed's
-mismatch on every transistor, and `make lane-mismatch-untrimmed` the same
-lane with every trim at zero (design notes, section 11). `make signoff`
+mismatch on every transistor, `make lane-mismatch-ss-cold` the same at
+ss_cold, and `make lane-mismatch-untrimmed` the lane at tt with every trim
+at zero (design notes, section 11). `make signoff`
 runs the sign-off configuration whole, and `make wires2x` runs it again with
 the wire loads doubled and writes `doc/margins.rst` and its plot from the two
 runs (about 25 minutes each on 8 cores, outside CI). `make release` runs it
