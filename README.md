@@ -107,13 +107,12 @@ from the same run.
 | Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.21 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 1 | 1 |
 
-Four crossed-corner rows of the CTLE are missed and listed in
-`signoff/pending`: the boost with fast passives at the slow corners, and the
-input pair's VDS with slow passives at ff_cold, with the far end high, and
-with the far end high at 105 C and 0.665 V (54.5 mV, the worst). The CI run
-above gives the rows that it holds, and `doc/crossed_corners.rst` gives
-every crossing run through `signoff sim --at` (`make crossed`, commit
-79422e6).
+The CTLE's rows at the crossed corners of transistors and passives are met
+since every bench biases it from a generator of kit devices outside the
+slice, whose current follows the kit's resistors, and its zero is a pair of
+inverted transistors (design notes, section 16.5). The CI run above gives
+the rows that it holds, and `doc/crossed_corners.rst` gives every crossing
+run through `signoff sim --at` (`make crossed`, commit fe01cf4).
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane runs
@@ -171,16 +170,18 @@ loses 6.5 ps. The model's eye widths move by under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
-The lane with mismatch (seed 1, 10 mV sigma on each of 1837 transistors)
-carried PRBS7 with no error on the trained codes, at 1x and at 2x wire
-loads, with a smallest slicer margin of 75.8 mV at 1x. It runs outside CI
-(`make lane-mismatch`, and within `make wires2x`), because signoff runs a
-bench in the order of its rows, which follow the locked ones, so CI would
-start it about 17 minutes in and end near 40 minutes. With every trim at zero
-(`make lane-mismatch-untrimmed`) it also made no error, because the eyes of
-153 to 201 mV hold the seed's offsets of up to 30.4 mV, and its smallest
-slicer margin fell to 65.3 mV. `doc/margins.rst` gives each slicer's
-offset, trim and margin.
+The lane with mismatch (seed 1, 10 mV sigma on each of 1815 transistors)
+trained itself and carried PRBS7 with no error at tt and at ss_cold, with
+smallest eyes of 140.8 and 149.2 mV and smallest slicer margins of 70.3 and
+63.4 mV (`make lane-mismatch` and `make lane-mismatch-ss-cold`, commit
+98ff580). It runs outside CI, because signoff runs a bench in the order of
+its rows, which follow the locked ones, so CI would start it about 17
+minutes in and end near 40 minutes. With every trim at zero
+(`make lane-mismatch-untrimmed`, commit fe01cf4, the same circuits) it also
+made no error at tt, since the eyes hold the seed's offsets of up to
+31.4 mV, but its smallest slicer margin fell to 41.7 mV. `doc/margins.rst`
+gives each slicer's offset, trim and margin in every run, and the wires2x
+run the lane with mismatch at 2x wire loads.
 
 ## Commands
 
