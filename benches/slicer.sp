@@ -166,15 +166,14 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   * fine rising ramp, 0.2 mV a cycle. It starts two coarse steps below,
   * because a decision of under 1 mV overdrive on the coarse ramp can flip
   * q one cycle late, and a ramp that starts above the threshold never sees
-  * a rising edge. Both fine ramps span 4.5 mV either side of the coarse
-  * threshold, because the references' slow recovery from kickback put the
-  * rising threshold at +200 mV 0.9 mV above the coarse one at ff_cold, and
-  * the falling one at -300 mV beyond a 2.5 mV start with doubled wires.
+  * a rising edge. It runs as long as the falling ramp, because the
+  * references' slow recovery from kickback put the rising threshold at
+  * +200 mV 0.9 mV above the coarse one at ff_cold.
   let start = $coarsev - 0.0045
   alterparam center = $&start
   alterparam slope = 1.6e6
   reset
-  tran 0.5p 5.6n 0 0.5p
+  tran 0.5p 4.4n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
   if tflip < 0
@@ -186,11 +185,11 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   set risingv = "$&rising"
 
   * fine falling ramp
-  let start = $coarsev + 0.0045
+  let start = $coarsev + 0.0025
   alterparam center = $&start
   alterparam slope = -1.6e6
   reset
-  tran 0.5p 5.6n 0 0.5p
+  tran 0.5p 4.4n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv fall=1 from=200p > /dev/null
   if tflip < 0

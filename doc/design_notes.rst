@@ -889,6 +889,23 @@ large-signal gain's own departure from the DAC value. The map's ramps of
 98ff580), and the model bench at ss_cold trained within 3.70 us with an
 eye width of 0.338 UI and a map fit residual of 2.84 mV.
 
+8.11 Slicer at -300 mV with doubled wire loads at ff_cold
+---------------------------------------------------------
+
+In ``make wires2x`` on commit 98ff580 the slicer bench at ff_cold stopped
+with "falling threshold of thr_m300 not found", so its five resolution rows
+gave no figure at 2x there. The coarse threshold was -301.1 mV and the fine
+rising one -303.5 mV. On the fine falling ramp q stayed high from -296.5 to
+-304.7 mV of input while the references moved by 0.8 mV, so the slicer held
+its last decision to more than 3 mV past its own rising threshold. Fine
+ramps of 4.5 mV either side of the coarse threshold and 5.6 ns long
+(commit 294e0de) still found no falling edge with doubled wires, and were
+taken out again, since at 1x the bench found every threshold with the
+shorter ramps. The cause, a memory of the last decision in the slicer at an
+outer threshold with doubled wire loads, was not found in this step. The
+rows at 1x are met at every corner, and the miss is held on the pending list
+as ``wires2x-slicer-m300``.
+
 9 Layout step
 =============
 
