@@ -83,104 +83,18 @@ passives are therefore run at ff_hot_low_vdd with their own rscale and
 cscale, at 105 C and 0.665 V.
 
 ``signoff sim`` refuses an ``--at`` parameter that the deck itself does not
-name. The ``slicer`` and ``demux_timing`` decks and their cells hold no
-resistor or capacitor that rscale or cscale scales, so their runs at the
-passive crossings are the runs of the corner they start from. The
-``slicer_dac`` deck names ``rscale`` (its common-mode source) but not
-``cscale``, which only its cell uses, so its runs keep the cscale of their
-corner.
+name. The ``slicer`` deck names ``rscale`` and ``cscale`` in the DAC's
+output network that drives its references, so its runs take both. The
+``slicer_dac`` and ``demux_timing`` decks name neither, though the DAC's
+ladders and capacitors scale with both, so their runs at the passive
+crossings are the runs of the corner they start from.
 
 3 Results
 =========
 
-Table 2 gives every row that the tool did not pass, with the point at which
-it found the worst value. Each value in it was missed, and "not measured"
-marks a figure that the tool would not judge.
-
-.. list-table:: Table 2. Rows not passed at the crossings
-   :header-rows: 1
-   :widths: 18 30 14 14 24
-
-   * - Crossing
-     - Row
-     - Limit
-     - Worst
-     - Where
-   * - ss_cold_fast_rc
-     - ctle_boost
-     - at least 6 dB
-     - 5.7253 dB
-     - ss_cold, rscale 0.85, cscale 0.9
-   * - ss_cold_fast_rc
-     - ctle_boost_fast_passives
-     - at least 6 dB
-     - 5.7253 dB
-     - ss_cold, rscale 0.85, cscale 0.9
-   * - ss_cold_fast_rc
-     - frontend_startup
-     - at most 2 mV
-     - not measured
-     -
-   * - ss_hot_fast_rc
-     - ctle_boost
-     - at least 6 dB
-     - 5.0606 dB
-     - ss_hot, rscale 0.85, cscale 0.9
-   * - ss_hot_fast_rc
-     - ctle_boost_fast_passives
-     - at least 6 dB
-     - 5.0606 dB
-     - ss_hot, rscale 0.85, cscale 0.9
-   * - ss_hot_fast_rc
-     - frontend_startup
-     - at most 2 mV
-     - not measured
-     -
-   * - ff_hot_low_vdd
-     - ctle_boost
-     - at least 6 dB
-     - 5.6501 dB
-     - ff_cold, 105 C, 0.665 V
-   * - ff_hot_low_vdd
-     - ctle_boost_fast_passives
-     - at least 6 dB
-     - 5.6501 dB
-     - ff_cold, 105 C, 0.665 V, rscale 0.85, cscale 0.9
-   * - ff_hot_low_vdd
-     - ctle_vds_far_high_slow_passives
-     - at least 60 mV
-     - 54.529 mV
-     - ff_cold, 105 C, 0.665 V, rscale 1.15, cscale 1.1
-   * - ff_hot_low_vdd
-     - frontend_startup
-     - at most 2 mV
-     - not measured
-     -
-   * - ff_cold_slow_rc
-     - ctle_vds_in
-     - at least 60 mV
-     - 56.503 mV
-     - ff_cold, rscale 1.15, cscale 1.1
-   * - ff_cold_slow_rc
-     - ctle_vds_in_slow_passives
-     - at least 60 mV
-     - 56.503 mV
-     - ff_cold, rscale 1.15, cscale 1.1
-   * - ff_cold_slow_rc
-     - ctle_vds_far_high
-     - at least 60 mV
-     - 56.503 mV
-     - ff_cold, rscale 1.15, cscale 1.1
-   * - ff_cold_slow_rc
-     - ctle_vds_far_high_slow_passives
-     - at least 60 mV
-     - 56.503 mV
-     - ff_cold, rscale 1.15, cscale 1.1
-
-Every row in Table 2 is the front end's. The slicer, its DAC and the
-demultiplexers pass every row at every crossing. Table 3 gives each row of
-the four benches at each crossing, in the unit of its limit, with the
-tool's verdict beside each value that it did not pass.
+Every row of the four benches passed at every crossing, and each of the
+sixteen runs exited with 0. Table 3 gives each row at each crossing, in the
+unit of its limit.
 
 .. list-table:: Table 3. Rows of the block benches at the crossings
    :header-rows: 1
@@ -194,124 +108,130 @@ tool's verdict beside each value that it did not pass.
      - ff_cold_slow_rc
    * - ctle_boost
      - at least 6 dB
-     - 5.7253 (missed)
-     - 5.0606 (missed)
-     - 5.6501 (missed)
-     - 8.7537
+     - 7.5217
+     - 6.4492
+     - 8.3559
+     - 10.758
    * - return_loss
      - at least 10 dB
-     - 14.792
-     - 14.798
-     - 14.736
-     - 12.194
+     - 14.64
+     - 14.655
+     - 14.494
+     - 11.994
    * - ctle_vds_in
      - at least 60 mV
-     - 135.03
-     - 133.98
-     - 90.254
-     - 56.503 (missed)
+     - 181.43
+     - 158.89
+     - 107.67
+     - 99.731
    * - ctle_vds_tail
      - at least 80 mV
-     - 157.87
-     - 187.6
-     - 218.63
-     - 198.91
+     - 109.41
+     - 125.04
+     - 150.99
+     - 172.3
    * - ctle_vds_far_high
      - at least 60 mV
-     - 110.81
-     - 113.83
-     - 75.983
-     - 56.503 (missed)
+     - 150.75
+     - 134.13
+     - 89.1
+     - 99.731
    * - frontend_startup
      - at most 2 mV
-     - not measured
-     - not measured
-     - not measured
-     - 0.5933
+     - 0.0075
+     - 0.0142
+     - 0.0192
+     - 0.7771
    * - frontend_rlm
      - at least 0.85
-     - 0.96548
-     - 0.94468
-     - 0.92039
-     - 0.89519
+     - 0.9733
+     - 0.95918
+     - 0.94643
+     - 0.94868
    * - ctle_boost_fast_passives
      - at least 6 dB
-     - 5.7253 (missed)
-     - 5.0606 (missed)
-     - 5.6501 (missed)
-     - 8.7537
+     - 7.5217
+     - 6.4492
+     - 8.3559
+     - 10.758
    * - ctle_vds_in_slow_passives
      - at least 60 mV
-     - 135.03
-     - 133.98
-     - 63.664
-     - 56.503 (missed)
+     - 181.43
+     - 158.89
+     - 81.878
+     - 99.731
    * - ctle_vds_far_high_slow_passives
      - at least 60 mV
-     - 110.81
-     - 113.83
-     - 54.529 (missed)
-     - 56.503 (missed)
+     - 150.75
+     - 134.13
+     - 65.116
+     - 99.731
+   * - ctle_vds_far_high_hot_slow_passives
+     - at least 60 mV
+     - 134.13
+     - 134.13
+     - 65.116
+     - 65.116
    * - slicer_resolution_thr0
      - at most 50 ps
-     - 37.524
-     - 39.663
-     - 29.868
-     - 25.073
+     - 37.311
+     - 39.516
+     - 29.71
+     - 24.898
    * - slicer_resolution_p200
      - at most 50 ps
-     - 34.428
-     - 38.632
-     - 29.04
-     - 23.985
+     - 34.795
+     - 39.119
+     - 29.327
+     - 24.66
    * - slicer_resolution_m200
      - at most 50 ps
-     - 34.437
-     - 38.442
-     - 29.184
-     - 24.057
+     - 35.029
+     - 39.154
+     - 29.484
+     - 24.758
    * - slicer_resolution_p300
      - at most 50 ps
-     - 32.553
-     - 37.504
-     - 28.412
-     - 23.032
+     - 33.368
+     - 38.24
+     - 28.676
+     - 24.39
    * - slicer_resolution_m300
      - at most 50 ps
-     - 32.542
-     - 37.549
-     - 28.374
-     - 23.024
+     - 33.654
+     - 38.264
+     - 28.832
+     - 23.194
    * - threshold_range_top
      - at least 470 mV
-     - 479.59
-     - 479.34
-     - 479.41
-     - 530.25
+     - 569.27
+     - 569.05
+     - 568.99
+     - 629.2
    * - threshold_range_bottom
      - at most -470 mV
-     - -483.54
-     - -483.54
-     - -483.24
-     - -534.12
+     - -573.7
+     - -573.65
+     - -573.52
+     - -634.04
    * - trim_range_top
      - at least 50 mV
-     - 88.11
-     - 87.69
-     - 88.27
-     - 98.17
+     - 88.47
+     - 88.15
+     - 88.25
+     - 97.89
    * - trim_range_bottom
      - at most -50 mV
-     - -91.357
-     - -91.432
-     - -91.264
-     - -100.75
+     - -91.23
+     - -91.344
+     - -91.281
+     - -100.78
    * - dac_settling
      - at most 30 ns
-     - 17.655
-     - 17.675
-     - 14.525
-     - 19.595
+     - 27.955
+     - 27.975
+     - 17.225
+     - 17.215
    * - demux_order
      - at most 0
      - 0
@@ -331,105 +251,83 @@ tool's verdict beside each value that it did not pass.
      - 49.252
      - 54.248
 
-The tool did not measure ``frontend_startup`` at three crossings, because
-the start-up error there, 0.008, 0.016 and 0.0227 mV at ss_cold_fast_rc,
-ss_hot_fast_rc and ff_hot_low_vdd, is so far below its 2 mV limit that the
-tool takes it for a figure printed without its unit's prefix. At
-ff_cold_slow_rc it measured 0.5933 mV. The frontend bench has since
-declared the figure as printed (``as_printed``), so later runs judge it at
-every crossing.
 
-The front end and the DAC give the figures of the previous edition of this
-report to the digits it printed, except the CTLE's boost, which is up to
-0.004 dB lower. The slice has changed since that edition. The slicer has
-8-fin input pairs and 32-fin drain capacitors for a longer integration
-window, the clock buffer's first stage was doubled, and each net's wire
-load now sits once, in the block that drives it. The slicer's resolution
-times rose by 0.8 to 5.8 ps, to at most 39.7 ps at ss_hot_fast_rc against
-50 ps, and the demultiplexers' setup and hold margins moved by at most
-0.35 ps.
+The CTLE's boost is lowest at ss_hot_fast_rc, 6.45 dB against 6 dB, and the
+input pair's VDS with the far end high is lowest at ff_hot_low_vdd with the
+slow passives of its row, 65.1 mV against 60 mV. The DAC's settling, 28.0 ns
+against 30 ns at the slow crossings, is the slimmest margin of the blocks
+after the front end.
 
 4 Passive settings that the decks do not name
 =============================================
 
-Because the ``slicer_dac`` deck does not name ``cscale``, no run of the
-tool gives the DAC with both passive parameters of a crossing. Its runs at
-ss_cold_fast_rc and ss_hot_fast_rc keep cscale at 1.10 and its run at
-ff_cold_slow_rc keeps 0.90, the corner's values. The settling time is the
-DAC figure that the capacitors set, and at ff_cold_slow_rc it stands at
-19.595 ns against 30 ns with the corner's fast capacitors.
+Because the ``slicer_dac`` deck names neither ``rscale`` nor ``cscale``, no
+run of the tool gives the DAC with the passives of a crossing. Its runs at
+ss_cold_fast_rc and ss_hot_fast_rc keep the slow corners' rscale of 1.15
+and cscale of 1.10, and its run at ff_cold_slow_rc keeps ff_cold's 0.85 and
+0.90. Settling follows the ladder's resistance and capacitance, so the runs
+at the fast-passive crossings give the DAC's longest settling, 28.0 ns, and
+the run at ff_cold_slow_rc a shorter one than those passives would.
 
-5 Misses
-========
+5 Earlier misses
+================
 
-All the misses are the CTLE's, and the CTLE is not changed here. The
-figures on its sizing below come from a copy of the front-end deck's
-operating point, AC and DC runs with the CTLE's RS, CS and RL made
-parameters, run through ``signoff sim`` at the crossing.
+The previous edition of this report (``make crossed`` on commit 79422e6)
+found the CTLE short at three crossings: 5.06 dB of boost at
+ss_hot_fast_rc, 56.5 mV of input-pair VDS at ff_cold_slow_rc, and 54.5 mV
+with the far end high at ff_hot_low_vdd with slow passives. Its bias then
+came from a fixed 100 uA, so its load drop followed rscale while gm times
+RS did not follow RS, and its zero capacitor followed cscale. Every bench
+now biases it from a generator of kit devices outside the slice whose
+current follows about 1/Rdeg, and its zero is a pair of inverted
+transistors (design notes, section 16.5). The four rows of the project's
+own that hold the crossings in every sign-off run are met, and Table 4
+lists them with their figures from Table 3.
 
-The boost falls to 5.06 dB at ss_hot and 5.73 dB at ss_cold with fast
-passives, and the fast transistors at 105 C give 5.65 dB. RS at 0.85 of
-its value lowers the largest boost, 1 + gm RS / 2, and the zero of RS and
-CS moves up by 30%, so less of that boost is reached by 8 GHz. At the
-ss_hot crossing a larger CS restores it without touching the DC gain,
-5.65 dB at 300 fF and 6.05 dB at 360 fF, but CS was lowered to 240 fF to
-keep the undershoot 2 to 3 UI out small, so the two needs meet in the
-CTLE's sizing. In sign-off the boost is held at the slow corners, so the
-5.65 dB of the fast transistors at 105 C is a miss of ``signoff sim`` at
-the crossing, not of a sign-off row.
-
-The input pair's VDS falls to 56.5 mV at ff_cold with slow passives, in
-both the matched and the far-high cases, because RL at 1.15 times its value
-drops the output common mode while the fast cold pair's small VGS keeps its
-sources high. With the CTLE before its shelf, RL of 140 ohm gave 62.4 mV
-there but cost 0.55 dB of DC gain at ss_hot, where the pad-to-slicer gain
-is already close to its floor of 1.0, so the two rows pull RL in opposite
-directions. With the far end high, fast transistors and slow passives at
-105 C and 0.665 V leave less still, 54.5 mV, where the matched case keeps
-63.7 mV.
-
-The misses stay until the CTLE is revisited. Three rows of the project's
-own hold those at the crossings of Table 1 in every sign-off run, and each
-stands in the pending list. Table 4 lists them.
-
-.. list-table:: Table 4. Rows that hold the crossed-corner misses
+.. list-table:: Table 4. Rows that hold the crossings in sign-off
    :header-rows: 1
-   :widths: 32 30 18 20
+   :widths: 32 22 16 18 12
 
    * - Row
      - Figure
      - Corners
      - at
+     - Worst
    * - ctle_boost_fast_passives
      - frontend.ctle_boost_db
      - ss_hot, ss_cold
      - rscale 0.85, cscale 0.90
+     - 6.4492 dB
    * - ctle_vds_in_slow_passives
      - frontend.ctle_vds_in_min_mv
      - ff_cold
      - rscale 1.15, cscale 1.10
+     - 99.731 mV
    * - ctle_vds_far_high_slow_passives
      - frontend.ctle_vds_in_far_high_mv
      - ff_cold
      - rscale 1.15, cscale 1.10
-
-No row holds the far-high VDS at 105 C and 0.665 V with slow passives,
-which only the combined settings of ``make crossed`` reached.
+     - 99.731 mV
+   * - ctle_vds_far_high_hot_slow_passives
+     - frontend.ctle_vds_in_far_high_mv
+     - ff_cold
+     - 105 C, 0.665 V, rscale 1.15, cscale 1.10
+     - 65.116 mV
 
 6 Commands
 ==========
 
-Every figure of sections 3 and 4, and those of section 5 at the crossings,
-came from one whole run of ``make crossed`` at commit 79422e6, pinned to
-one core:
+Every figure of sections 3 and 5 came from one whole run of ``make
+crossed`` at commit fe01cf4, pinned to two cores of a machine shared with
+other runs:
 
 .. code-block:: sh
 
-   taskset -c 6 make crossed JOBS=1
+   taskset -c 2,3 make crossed JOBS=2
 
-It took 23.0 minutes of wall time and 22.9 minutes of CPU time. The script
-exited with 1, as rows were missed. For each crossing and bench it runs a
-command of the form
+It took 21.4 minutes of wall time and 35.0 minutes of CPU time, and the
+script exited with 0. For each crossing and bench it runs a command of the
+form
 
 .. code-block:: sh
 
