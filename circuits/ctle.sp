@@ -9,8 +9,8 @@ Nin_p   outn  inp    src_p  vss  nmos_lvt  l=20n nfin=300   $ VGS splits the hea
 Nin_n   outp  inn    src_n  vss  nmos_lvt  l=20n nfin=300   $ matched to Nin_p
 
 * Loads
-Rl_p    vdd   outp   {143*rscale}
-Rl_n    vdd   outn   {143*rscale}
+Rl_p    vdd   outp   {143*rscale}                           $ DC gain within -3 +-1 dB at the crossings
+Rl_n    vdd   outn   {143*rscale}                           $ matched to Rl_p
 
 * Degeneration
 Rs      src_p src_n  {320*rscale}                           $ sets the DC gain near -3 dB
