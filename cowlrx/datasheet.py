@@ -24,7 +24,8 @@ SOURCES = {"lane":            "lane",
            "demux_timing":    "schematic",
            "slicer_mismatch": "schematic",
            "clock_mismatch":  "schematic",
-           "lane_mismatch":   "lane"}
+           "lane_mismatch":   "lane",
+           "lane_xtalk":      "lane"}
 
 # energy split of the lane, in the order of the signal path
 BLOCKS = (("term",    "Termination, far-end driver's current"),
