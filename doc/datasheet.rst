@@ -259,13 +259,12 @@ configuration run with every wire load doubled.
 
 Stretch rows are printed and gate nothing. The CTLE's rows at crossed
 corners of transistors and passives are met since its bias comes from the
-generator of Table 1. The boost is 6.45 dB at ss_hot with fast passives
-against 6 dB, and the input pair keeps 65.1 mV of VDS at ff_cold with slow
-passives, 105 C, 0.665 V and the far end high, against 60 mV
-(``signoff sim signoff/cowlrx.toml frontend`` at the four corners, commit
-26ee47d). Table 5 was made before this CTLE and gives the figures of the
-runs named above. The crossed-corner report gives every crossing that was
-run.
+generator of Table 1, and the crossed-corner report gives every crossing
+that was run. The ranges of the threshold and trim DACs are held at the
+slicer input as the worst of 16 mismatch seeds at every corner, and the
+slicer bench at ff_cold with doubled wire loads found no falling threshold
+at -300 mV, so its resolution rows have no 2x figure there (design notes,
+section 8.11).
 
 6 Training
 ==========
@@ -440,15 +439,12 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 0fea527 ran the four faults
-of that build and caught each, with the worst figures that Table 11 gives.
-That run took 1830 s on 8 cores and 190.7 CPU minutes, against an aim of
-30 minutes and 140 CPU minutes. The transistor-level benches take about
-137 CPU minutes of a run and the logic's flow with its fault's rerun about
-56, so the aim is not met (design notes, section 20.5). The CTLE's fault
-has since replaced one on the capacitor that its zero no longer has, and
-its figures come from ``signoff sim`` of the model bench on a patched copy
-of commit 26ee47d.
+it passes in the project. The CI run of commit 98ff580 on two cores ran the
+four faults and were caught, with the worst figures that Table 11 gives.
+That run took 8257 s (137.6 minutes) on two cores and 269.1 CPU minutes, against an aim of
+100 minutes on two cores and 140 CPU minutes. The transistor-level benches
+take about 137 CPU minutes of a run and the logic's flow with its fault's
+rerun about 56, so the aim is not met (design notes, section 20.5).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -462,11 +458,11 @@ of commit 26ee47d.
      - Each of the CTLE's zero transistors sized for both sides, 22000 fins
        in place of 11000
      - eye_width
-     - 0.121 UI at ss_hot, 0.051 UI at ss_cold (model)
+     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
-     - 6.31 to 9.26 dB over the four corners (schematic)
+     - 6.27 to 9.07 dB over the four corners (schematic)
    * - gray_msb_swapped
      - Gray MSB taken from the lower slicer of each triple, LSB from the
        middle and upper

@@ -2390,6 +2390,10 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - 1830 s (30.5 min)
      - 190.7
      - SIGNOFF OPEN
+   * - 2 cores, commit 98ff580 (section 20.6)
+     - 8257 s (137.6 min)
+     - 269.1
+     - SIGNOFF OPEN
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -2502,3 +2506,24 @@ trims:
   its 20 us limit (3.75 us), and shorten both flow runs.
 - The mismatch bench's two searches run 48 slicer copies at a 1 ps step,
   which the doubled-wire case needs at ff_cold (section 9.3).
+
+20.6 CI with the step's circuits
+--------------------------------
+
+The CI run of commit 98ff580 pinned to two cores (Table 21) holds the CTLE's
+bias generator and transistor zero, the DAC without its loop and the
+mismatch bench's searches at the DAC's end codes. Against the CI run of
+commit 99fe4bd on two cores, the end searches add 105 to 196 CPU seconds a
+corner to the mismatch bench (section 8.7), and the lane at ff_cold took
+1088 CPU seconds against about 785 in a run of its own (section 16.5), since
+the new CTLE's larger transistor zero and lvt pair add device evaluations.
+The run shared the machine with ``make wires2x`` on four other cores and the
+lanes with mismatch and ``make crossed`` on two more. It took 8257 s (137.6
+min) of wall time and 269.1 CPU minutes, and ended SIGNOFF OPEN: the rows
+took 6415 s with 48 of 53 items passed, and the faults 1679 s with 4 of 4
+items passed. Against 99fe4bd's 5561 s and 181.5 CPU minutes, it misses the
+100 minutes on two cores as well as the 140 CPU minutes. During this run the
+machine ran eight or more simulations and the flow's threads at once on its
+eight cores, so the CPU time is inflated by the sharing and cannot be set
+against the earlier runs of Table 21 figure for figure. A run on an
+otherwise idle machine was not made in this step.

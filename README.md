@@ -43,28 +43,27 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 2d3cd9c on
-8 cores. Every analog figure is the same as in the CI run of d4e260a, from
-which `doc/datasheet.rst` gives every row at every corner with its margin,
-at 1x and 2x wire loads. Each row says whether its figure comes from the model, the schematic
-or the whole transistor lane. The lane figures come from one PRBS7 run of 127
-compared symbols (254 bits) a corner on the codes that the logic trained,
-which proves no error rate. Rows that are not yet met are listed in
-`signoff/pending` with their reasons.
+sign-off run (`signoff run -j 2 signoff/cowlrx.toml`) of commit 98ff580 on
+two cores, from which `doc/datasheet.rst` gives every row at every corner
+with its margin, at 1x and 2x wire loads. Each row says whether its figure
+comes from the model, the schematic or the whole transistor lane. The lane
+figures come from one PRBS7 run of 127 compared symbols (254 bits) a corner
+on the codes that the logic trained, which proves no error rate. Rows that
+are not yet met are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 168.8 | 149.4 | 193.0 | 171.1 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 0.91 | 3.88 | 1.10 | 1.74 | met |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.213 | 0.186 | 0.177 | 0.248 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.17 | 3.07 | 4.12 | 3.42 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.8 | 60.3 | 60.3 | 59.8 | 22.8 mV sigma at tt |
-| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 6.93 | 6.74 | 7.70 | 6.42 | met |
-| Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 14.02 | 12.37 | 12.32 | 14.73 | met |
-| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.75 | 3.75 | 3.75 | 3.75 | met |
-| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.481 | 0.356 | 0.405 | 0.550 | met |
-| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.384 | 0.253 | 0.319 | 0.350 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.1 | 155.8 | 114.7 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 5.06 | 1.84 | 6.08 | 3.49 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.212 | 0.184 | 0.166 | 0.253 | met |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.20 | 2.14 | 3.10 | 3.31 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.2 | 58.8 | 59.2 | 59.2 | 22.6 mV sigma at tt |
+| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 8.77 | 7.57 | 8.60 | 9.73 | met |
+| Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.82 | 12.25 | 12.21 | 14.45 | met |
+| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.70 | 3.75 | 3.70 | 3.75 | met |
+| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.390 | 0.352 | 0.338 | 0.380 | met |
+| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.324 | 0.263 | 0.273 | 0.339 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 38.8 and 186.0, hold 40.5 and 19.4, 0 violations |
@@ -82,30 +81,30 @@ from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| CTLE input-pair VDS on the outer levels, mV | >= 60 | 89.3 | 96.3 | 89.5 | 88.9 |
-| CTLE tail VDS on the outer levels, mV | >= 80 | 192.3 | 141.6 | 111.9 | 250.6 |
-| CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 80.9 | 81.9 | 73.2 | 88.9 |
-| Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.13 | 0.47 | 0.37 | 0.02 |
-| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.927 | 0.898 | 0.934 | 0.951 |
-| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 5.06 | 5.73 | |
-| CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 56.5 |
-| CTLE input-pair VDS, far end at 0.735 V, fast transistors with slow passives, mV | >= 60 | | | | |
-| CTLE input-pair VDS, far end at 0.735 V, fast transistors at 105 C and 0.665 V with slow passives, mV | >= 60 | | | | |
-| Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 31.1 | 39.7 | 37.5 | 25.1 |
-| Threshold at codes +127 and -128, mV | beyond +-470 | 504.9, -508.8 | 479.4, -483.3 | 479.7, -483.4 | 530.2, -534.2 |
-| Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.3 | 97.9, -100.8 |
-| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | | | | |
-| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | | | | |
-| DAC settling to half a step, ns | <= 30 | 18.9 | 23.8 | 23.8 | 14.5 |
+| CTLE input-pair VDS on the outer levels, mV | >= 60 | 124.8 | 125.2 | 154.1 | 127.0 |
+| CTLE tail VDS on the outer levels, mV | >= 80 | 148.7 | 110.9 | 97.7 | 193.8 |
+| CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 110.8 | 100.4 | 118.6 | 127.0 |
+| Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.14 | 0.54 | 0.54 | 0.02 |
+| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.957 | 0.925 | 0.934 | 0.975 |
+| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 6.45 | 7.52 | |
+| CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
+| CTLE input-pair VDS, far end at 0.735 V, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
+| CTLE input-pair VDS, far end at 0.735 V, fast transistors at 105 C and 0.665 V with slow passives, mV | >= 60 | | | | 65.1 |
+| Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 30.9 | 39.5 | 37.3 | 24.9 |
+| Threshold at codes +127 and -128, mV | beyond +-470 | 599.2, -603.9 | 569.0, -573.6 | 569.3, -573.7 | 629.2, -634.0 |
+| Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | 535.7, -559.4 | 493.6, -515.8 | 511.4, -529.0 | 583.4, -607.2 |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | 78.9, -85.1 | 71.3, -77.6 | 69.9, -76.3 | 86.0, -92.0 |
+| DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 28.0 | 17.2 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 40.7 | 48.6 | 43.6 | 35.2 |
 | Demultiplexer hold margin, both groups, ps | >= 10 | 48.8 | 40.8 | 45.4 | 54.2 |
-| Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
-| Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 79.7 | 89.5 | |
-| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.349 | 0.393 | |
-| Model level means against the lane, mV, stretch | <= 5 | 1.35 | 0.38 | 0.82 | 2.53 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 0.91 | 1.70 | 4.42 | 3.21 |
-| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 2 | 1 | 1 |
+| Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.80 | 0.85 | 0.66 |
+| Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 76.6 | 71.0 | |
+| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.327 | |
+| Model level means against the lane, mV, stretch | <= 5 | 0.90 | 0.32 | 1.46 | 2.08 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.38 | 1.65 | 5.60 | 2.74 |
+| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 0 | 1 | 1 |
 
 The CTLE's rows at the crossed corners of transistors and passives are met
 since every bench biases it from a generator of kit devices outside the
@@ -120,17 +119,17 @@ above, and the model bench's own figures.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Model eye centre, delay from the driver's symbol edge, ps | 166.5 | 175.5 | 169.5 | 164.5 |
-| Transistor eye centre on the same symbols, ps | 168 | 178 | 171 | 164 |
+| Model eye centre, delay from the driver's symbol edge, ps | 162.5 | 172.0 | 169.5 | 156.0 |
+| Transistor eye centre on the same symbols, ps | 163 | 173 | 171 | 157 |
 | Clock buffer insertion delay, ps | 8.95 | 10.63 | 9.58 | 7.69 |
 | Slicer clock-to-aperture delay, ps | 5.55 | 6.89 | 7.94 | 4.77 |
-| Trained threshold codes, clk0 lower, middle, upper | -56, -1, 56 | -62, -1, 61 | -79, -1, 79 | -47, 0, 47 |
+| Trained threshold codes, clk0 lower, middle, upper | -51, -1, 51 | -55, -2, 54 | -64, -2, 63 | -45, -1, 45 |
 | Trained trim codes, six slicers | all 0 | all 0 | all 0 | all 0 |
-| Main cursor share h0 and other samples, of the DC level (model) | 0.98, 0.10 | 1.01, 0.15 | 1.04, 0.17 | 0.95, 0.07 |
+| Main cursor share h0 and other samples, of the DC level (model) | 1.12, 0.20 | 1.05, 0.17 | 1.10, 0.24 | 1.19, 0.25 |
 | Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
-| Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.55 | 1.27 | 1.26 |
-| Budgeted worst-case eye, mV (model) | 124.7 | 93.4 | 135.4 | 127.7 |
-| Running disparity for 5 mV of wander, symbols (model) | 66 | 81 | 61 | 57 |
+| Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.54 | 1.22 | 1.29 |
+| Budgeted worst-case eye, mV (model) | 91.3 | 92.9 | 97.3 | 72.1 |
+| Running disparity for 5 mV of wander, symbols (model) | 65 | 78 | 66 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
 (`make lane CORNER=ss_hot VDD_FAR=0.735`, commit bf8f8aa, before the slicer
@@ -145,28 +144,29 @@ block that drives it. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
 corner, figure and margin at 1x and 2x with the runs that made them. Table 4
-gives the rows of the specification from it, and the two rows of the
-project's own that moved most. No binding row is missed at 2x that is met
-at 1x.
+gives the rows of the specification from it, and two rows of the
+project's own. No binding row is missed at 2x that is met at 1x, but the
+slicer bench at ff_cold with doubled wires found no falling threshold at
+-300 mV, so the five resolution rows have no 2x figure (design notes,
+section 8.11, and `wires2x-slicer-m300` in `signoff/pending`).
 
 | Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors (lane) | 0 | every corner | 0 | 0 | 0 | 0 |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 149.4 | 119.4 | 148.9 | 118.9 |
-| Model eye height against the lane, % | <= 20 | ss_hot | 3.88 | 16.1 | 3.66 | 16.3 |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.213 | 0.387 | 0.215 | 0.385 |
-| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 4.12 | 3.88 | 3.87 | 4.13 |
-| CTLE boost, dB (schematic) | >= 6 | ss_hot | 6.74 | 0.74 | 6.73 | 0.73 |
-| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.32 | 2.32 | 12.32 | 2.32 |
-| Training time, us (model) | <= 20 | every corner | 3.75 | 16.25 | 3.75 | 16.25 |
-| Eye width, UI (model) | >= 0.25 | ss_hot | 0.356 | 0.106 | 0.357 | 0.107 |
-| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.253 | 0.003 | 0.255 | 0.005 |
-| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.7 | 10.3 | 46.2 | 3.8 |
-| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 40.8 | 30.8 | 34.3 | 24.3 |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.1 | 122.1 | 151.6 | 121.6 |
+| Model eye height against the lane, % | <= 20 | ss_cold | 6.085 | 13.92 | 6.425 | 13.58 |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2125 | 0.3875 | 0.2145 | 0.3855 |
+| Slicer offset after trim, mV (schematic) | <= 8 | ff_cold | 3.313 | 4.687 | 3.58 | 4.42 |
+| CTLE boost, dB (schematic) | >= 6 | ss_hot | 7.566 | 1.566 | 7.563 | 1.563 |
+| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.2 | 2.204 |
+| Training time, us (model) | <= 20 | every corner | 3.752 | 16.25 | 3.752 | 16.25 |
+| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3381 | 0.08811 | 0.3382 | 0.08817 |
+| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2631 | 0.01314 | 0.2649 | 0.01488 |
+| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.52 | 10.48 | no figure, the ff_cold run stopped | - |
+| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 40.79 | 30.79 | 34.26 | 24.26 |
 
-The rows whose margin moved most are the slicer's resolution, which
-loses 6.5 ps at ss_hot, and the demultiplexer's hold margin, which also
-loses 6.5 ps. The model's eye widths move by under 0.002 UI.
+The demultiplexer's hold margin loses 6.5 ps at ss_hot with doubled wires,
+and the model's eye widths move by under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
@@ -248,30 +248,31 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-0fea527, `/usr/bin/time -v`) took 1830 s (30.5 minutes) of wall time on
-this machine's 8 cores and 190.7 CPU minutes, and ended SIGNOFF OPEN. The
-same CI on two cores (`taskset -c 0,1`, so `nproc` gave 2) took 5478 s (91.3 minutes)
-and 176.7 CPU minutes at commit 3305d41, and 5561 s (92.7 minutes) and
-181.5 CPU minutes at commit 99fe4bd, which also ran one worker a bench and
-padded the flow's cells; both ended SIGNOFF OPEN with all four faults
-caught. Commit 0fea527 differs from 3305d41 in the front end's 2 ps step
-and in documents, and was not run on two cores. CI aims at 140 CPU
-minutes, 30 minutes on 8 cores and 100 minutes on 2, so it misses the
-first two, the second by half a minute. The benches other than the flow
-take about 137 CPU minutes of a run and the logic's flow about 28 on eight
-threads, run twice for its planted fault, so the 140 minutes need design
-work in the demultiplexers and the training datapath (design notes,
+98ff580, `/usr/bin/time -v`) pinned to two cores (`taskset -c 0,1`, so
+`nproc` gave 2, while other runs used the other six) took 8257 s (137.6 minutes) of wall
+time and 269.1 CPU minutes, and ended SIGNOFF OPEN. The machine ran eight
+or more simulations at once on its eight cores during that run, so its CPU
+time is inflated by the sharing. That commit
+holds this step's circuits: the CTLE's bias generator and transistor zero,
+the DAC without its common-mode loop, and the mismatch bench's searches at
+the DAC's end codes. Commits after it change the crossings script, the
+datasheet generator, comments and documents only, and were not run in CI. The last 8-core run, of commit
+0fea527 before those circuits, took 1830 s (30.5 minutes) and 190.7 CPU
+minutes, and was not repeated. CI aims at 140 CPU minutes, 30 minutes on 8
+cores and 100 minutes on 2, and that run misses both. The benches other than
+the flow take about 137 CPU minutes of a run and the logic's flow about 28
+on eight threads, run twice for its planted fault, so the 140 minutes need
+design work in the demultiplexers and the training datapath (design notes,
 section 20.5). `signoff/pending` keeps `ci-time` with these figures, and
-design notes, section 20, give the CPU time of each bench and the three
-attempts.
+design notes, section 20, give the CPU time of each bench and the attempts.
 
-All four planted faults (`tests/faults/`) ran in that CI run and were
-caught: the CTLE's zero computed with the whole degeneration resistor (eye
-width 0.237 UI at ss_hot), the termination at 100 ohm a side (return loss
-6.31 dB at ss_cold), the Gray MSB taken from the lower slicer (3 failed
-logic cases) and the demultiplexer's clock-to-q typed as 350 ps in the
-flow's constraints (setup slack -62.7 ps at the slow corner). The lane with
-mismatch is left to `make lane-mismatch` and `make wires2x`.
+All four planted faults (`tests/faults/`) ran in that CI run and were caught:
+each of the CTLE's zero transistors sized for both sides (eye width
+0.120 UI at ss_hot and 0.049 UI at ss_cold), the termination at 100 ohm a side (return loss 6.27 dB at ss_cold),
+the Gray MSB taken from the lower slicer (3 failed logic cases) and the
+demultiplexer's clock-to-q typed as 350 ps in the flow's constraints
+(setup slack -62.7 ps at the slow corner). The lane with mismatch is left to `make lane-mismatch`,
+`make lane-mismatch-ss-cold` and `make wires2x`.
 
 `make release` (`signoff run --release`) was run once, on commit 68e5ffe
 before the flow was merged, and ended SIGNOFF FAIL. At the release bars a
@@ -279,13 +280,13 @@ pending row counts as a failure, and no row has `out_of_reach`. It failed on
 the five flow rows, whose bench did not exist yet, on the two crossed-corner
 CTLE rows, and on an earlier CTLE fault that stopped the model bench at
 ss_cold instead of failing its row (design notes, section 17.1). That fault
-was replaced before the CI run above.
+was replaced, and its successor was replaced again when the CTLE's zero
+became a pair of transistors (section 16.5).
 
 The energy per bit at tt is 0.213 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
 books to the transmitter, so the slice's own share is 0.086 pJ/bit. The
-datasheet's Table 8 gives every block (CI run of d4e260a, lane at tt; the
-CI run of 2d3cd9c gave the same 0.213 pJ/bit).
+datasheet's Table 8 gives every block (CI run of 98ff580, lane at tt).
 
 ## Layout of the repository
 
