@@ -602,12 +602,15 @@ class BlockRuns:
 # Measurements on the block runs
 # ---------------------------------------------------------------------------
 
+LOG_TAGS = ("cm", "rout", "highpass", "rdac", "zdac", "dacm", "code")
+
+
 def _tagged_lines(log):
     """Lines 'tag number [number]' of a log, by tag."""
     table = {}
     for line in log.splitlines():
         tokens = line.split()
-        if len(tokens) < 2 or tokens[0] not in ("cm", "rout", "highpass", "rdac", "zdac", "dacm", "code"):
+        if len(tokens) < 2 or tokens[0] not in LOG_TAGS:
             continue
         try:
             table.setdefault(tokens[0], []).append([float(token) for token in tokens[1:]])

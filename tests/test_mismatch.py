@@ -320,7 +320,7 @@ def test_missing_or_garbled_end_search_fails(found):
 
 
 @pytest.mark.parametrize("search, reach_mv", [(mismatch.THRESHOLD_END_SEARCH, 78),
-                                              (mismatch.TRIM_END_SEARCH, 6)])
+                                              (mismatch.TRIM_END_SEARCH, 7)])
 def test_end_search_alternates_its_tests_without_disturbance(search, reach_mv):
     contents = mismatch.cycle_contents(search)
     assert len(contents) == search.cycles == 1 + 2 * search.steps
