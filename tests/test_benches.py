@@ -2,9 +2,12 @@
 # test_benches.py    model and logic benches on stand-in block runs
 # ---------------------------------------------------------------------------
 
+import subprocess
+import sys
+
 import pytest
 
-from cowlrx import blocks, logic_bench, model_bench, pda, training
+from cowlrx import bench, blocks, logic_bench, model_bench, pda, training
 from test_model import synthetic_params
 
 
@@ -102,3 +105,22 @@ def test_beyond_range_gain_clears_the_end_codes():
     assert nearest == pytest.approx(1.15 * 3.5 * 128, rel=1e-9)
     assert values[levels == 3].min() > params.thr_map_mv[-1]
     assert values[levels == 0].max() < params.thr_map_mv[0]
+
+
+def test_cpu_seconds_counts_a_finished_child():
+    burn = ("import resource\nx = 0\nfor k in range(3_000_000): x += k\n"
+            "u = resource.getrusage(resource.RUSAGE_SELF)\nprint(u.ru_utime + u.ru_stime)")
+    before = bench.cpu_seconds()
+    child = float(subprocess.run([sys.executable, "-c", burn], capture_output=True,
+                                 text=True, check=True).stdout)
+    spent = bench.cpu_seconds() - before
+    assert child > 0.05
+    assert child <= spent < child + 1.0
+
+
+def test_bench_prints_its_cpu_time(stand_in_runs, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(training, "run", lambda case, folder, top="rx_logic": _finished(case))
+    assert model_bench.main(["--out", str(tmp_path)]) == 0
+    printed = [line for line in capsys.readouterr().out.splitlines()
+               if line.startswith("cpu_seconds = ")]
+    assert len(printed) == 1 and float(printed[0].split("=")[1]) > 0
