@@ -2527,3 +2527,54 @@ machine ran eight or more simulations and the flow's threads at once on its
 eight cores, so the CPU time is inflated by the sharing and cannot be set
 against the earlier runs of Table 21 figure for figure. A run on an
 otherwise idle machine was not made in this step.
+
+20.7 Fill symbols against the pulse's length
+--------------------------------------------
+
+The lane sends 32 symbols before the 127 compared ones, and the pulse is
+fitted over 30 UI. In the lane at tt of commit 31dd115 the fitted cursors
+fall to 0.3 mV at 19 UI and stay within 0.25 mV of zero from 20 to 29 UI,
+about the fit's own uncertainty. The block runs and the lane were run with
+24 fill symbols against 32 (``make lane``, one worker, tt and ss_cold, the
+circuits of commit 31dd115), and Table 23 gives the figures that moved most.
+
+.. list-table:: Table 23. Lane figures with 32 and 24 fill symbols, commit 31dd115
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt, 32 and 24
+     - ss_cold, 32 and 24
+     - Row
+   * - Smallest eye at the slicer inputs (mV)
+     - 138.90, 138.90
+     - 155.82, 155.82
+     - eye_height
+   * - Model error (%)
+     - 5.061, 5.074
+     - 6.085, 6.081
+     - model_agreement
+   * - Model eye centres against the lane (mV)
+     - 2.38, 2.40
+     - 5.60, 5.43
+     - model_eye_centres
+   * - Model timing centre (ps)
+     - 163, 163
+     - 170, 169
+     - (lane set-up)
+   * - Model timing centre against the lane (ps)
+     - 0, 0
+     - 1, 2
+     - model_timing_centre
+   * - Smallest budgeted model eye (mV)
+     - 91.34, 91.46
+     - 97.34, 97.88
+     - (model)
+
+At tt every one of the 88 figures stayed within 0.13%, but at ss_cold the
+model's timing centre moved by one 1 ps step and the timing-centre error
+reached its 2 ps goal, because the symbols before the first fill symbol
+then fall inside the 30 UI span and the fit's equations change. The fill
+symbols were therefore left at 32, at least the fitted span. Fewer would
+save about 5% of the lane's transient (the four runs took 928 to 989 CPU
+seconds against 944 to 981 on a loaded machine, which hides that gain).
