@@ -7,7 +7,9 @@
 module offset_cal #(
     parameter int SETTLE_CYCLES  = 36,
     parameter int VOTE_CYCLES    = 16,
-    parameter int TIMEOUT_CYCLES = 8 * (SETTLE_CYCLES + VOTE_CYCLES + 1) + SETTLE_CYCLES + 1
+    parameter int TRIM_BITS      = 6,
+    parameter int TIMEOUT_CYCLES = (TRIM_BITS + 2) * (SETTLE_CYCLES + VOTE_CYCLES + 1)
+                                 + SETTLE_CYCLES + 1
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,6 +25,10 @@ module offset_cal #(
     output logic [3:0]  fail_code
 );
 
+    if (TRIM_BITS != 6) begin : trim_check
+        $error("offset_cal: the trim search does not fit the 6-bit trim code");
+    end
+
     localparam int PHASE_BITS = $clog2(SETTLE_CYCLES + VOTE_CYCLES + 1);
     localparam int VOTE_BITS  = $clog2(8 * VOTE_CYCLES + 1);
     localparam int TIME_BITS  = $clog2(TIMEOUT_CYCLES + 1);
@@ -36,7 +42,7 @@ module offset_cal #(
     localparam logic [3:0] CODE_HIGH_END = 4'd2;
     localparam logic [3:0] CODE_TIMEOUT  = 4'd4;
     localparam logic [2:0] NO_SLICER     = 3'd7;
-    localparam logic [2:0] FIRST_BIT     = 3'd5;
+    localparam logic [2:0] FIRST_BIT     = 3'(TRIM_BITS - 1);
 
     typedef enum logic [2:0] {IDLE, SETTLE, VOTE, DECIDE, FINISH} state_t;
 
@@ -87,7 +93,7 @@ module offset_cal #(
             state       <= SETTLE;
             phase       <= '0;
             elapsed     <= '0;
-            bit_index   <= 3'd5;
+            bit_index   <= FIRST_BIT;
             code        <= {6{6'b100000}};
             done        <= 1'b0;
             fail        <= 1'b0;

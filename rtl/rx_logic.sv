@@ -18,7 +18,9 @@ module rx_logic #(
     output logic [31:0] reg_rdata,
     output logic        cal,
     output logic [35:0] trim,
+    output logic [35:0] trim_b,
     output logic [47:0] thr,
+    output logic [47:0] thr_b,
     output logic [31:0] word,
     output logic        word_valid,
     output logic        done,
@@ -27,23 +29,28 @@ module rx_logic #(
     output logic [2:0]  fail_slicer
 );
 
-    // Step lengths in clk1g cycles, each with the cycle that hands over
-    // to the next step. The counts of trials, halvings and scan codes are
-    // fixed by offset_cal and thr_adapt.
+    // Counts of the searches, passed to the blocks that run them. Each is
+    // set once here, and every step length below follows from them.
     localparam int TRIM_BITS       = 6;
     localparam int CENTRE_WINDOW   = 16;
-    localparam int CENTRE_SEARCHES = 16;
+    localparam int HALVINGS        = 8;
     localparam int COARSE_CODES    = 32;
-    localparam int FINE_CODES      = 14;
+    localparam int FINE_CODES      = 7;
+    localparam int EVALUATE_CYCLES = 6;
 
+    // Step lengths in clk1g cycles. A threshold slot ends in an evaluate
+    // pass, and a search ends in a check pass and an apply pass, each of
+    // EVALUATE_CYCLES, then a settling count and the cycle that hands over.
     localparam int OFFSET_SLOT = SETTLE_CYCLES + VOTE_CYCLES + 1;
-    localparam int CENTRE_SLOT = SETTLE_CYCLES + CENTRE_WINDOW + 1;
-    localparam int SCAN_SLOT   = SETTLE_CYCLES + SCAN_CYCLES + 1;
+    localparam int CENTRE_SLOT = SETTLE_CYCLES + CENTRE_WINDOW + EVALUATE_CYCLES;
+    localparam int SCAN_SLOT   = SETTLE_CYCLES + SCAN_CYCLES + EVALUATE_CYCLES;
+    localparam int RESULT_PASS = 2 * EVALUATE_CYCLES;
 
     localparam int OFFSET_LENGTH = TRIM_BITS * OFFSET_SLOT + SETTLE_CYCLES + 1;
-    localparam int CENTRE_LENGTH = CENTRE_SEARCHES * CENTRE_SLOT + SETTLE_CYCLES + 2;
+    localparam int CENTRE_LENGTH = 2 * HALVINGS * CENTRE_SLOT + RESULT_PASS + SETTLE_CYCLES + 1;
     localparam int LOCK_LENGTH   = 2 * LOCK_CYCLES + 1;
-    localparam int SCAN_LENGTH   = (COARSE_CODES + FINE_CODES) * SCAN_SLOT + SETTLE_CYCLES + 3;
+    localparam int SCAN_LENGTH   = (COARSE_CODES + 2 * FINE_CODES) * SCAN_SLOT
+                                 + 2 * RESULT_PASS + SETTLE_CYCLES + 1;
 
     // Time-outs leave two measurement slots beyond the longest length,
     // room for a settling wait repeated while a step waits for its input.
@@ -56,11 +63,11 @@ module rx_logic #(
     localparam int LOCK_TIMEOUT_CYCLES   = LOCK_ATTEMPTS * LOCK_LENGTH;
     localparam int SCAN_TIMEOUT_CYCLES   = SCAN_LENGTH + 2 * SCAN_SLOT;
 
-    // training budget, 9 us against the 20 us limit
+    // training budget, 9.7 us against the 20 us limit
     localparam int OFFSET_BUDGET_CYCLES = 1000;
-    localparam int CENTRE_BUDGET_CYCLES = 1000;
+    localparam int CENTRE_BUDGET_CYCLES = 1200;
     localparam int LOCK_BUDGET_CYCLES   = 1000;
-    localparam int SCAN_BUDGET_CYCLES   = 6000;
+    localparam int SCAN_BUDGET_CYCLES   = 6500;
 
     if (OFFSET_TIMEOUT_CYCLES > OFFSET_BUDGET_CYCLES) begin : offset_budget_check
         $error("rx_logic: the offset time-out exceeds the offset budget");
@@ -120,6 +127,7 @@ module rx_logic #(
     offset_cal #(
         .SETTLE_CYCLES  (SETTLE_CYCLES),
         .VOTE_CYCLES    (VOTE_CYCLES),
+        .TRIM_BITS      (TRIM_BITS),
         .TIMEOUT_CYCLES (OFFSET_TIMEOUT_CYCLES)
     ) offset (
         .clk         (clk1g),
@@ -137,8 +145,13 @@ module rx_logic #(
     );
 
     thr_adapt #(
-        .SETTLE_CYCLES (SETTLE_CYCLES),
-        .SCAN_CYCLES   (SCAN_CYCLES)
+        .SETTLE_CYCLES   (SETTLE_CYCLES),
+        .SCAN_CYCLES     (SCAN_CYCLES),
+        .CENTRE_CYCLES   (CENTRE_WINDOW),
+        .HALVINGS        (HALVINGS),
+        .COARSE_CODES    (COARSE_CODES),
+        .FINE_CODES      (FINE_CODES),
+        .EVALUATE_CYCLES (EVALUATE_CYCLES)
     ) adapt (
         .clk          (clk1g),
         .rst_n        (logic_rst_n),
@@ -224,5 +237,10 @@ module rx_logic #(
         .trim,
         .thr
     );
+
+    // Every DAC code bit is driven in both polarities, so the DAC legs
+    // need no code inverters of their own.
+    assign trim_b = ~trim;
+    assign thr_b  = ~thr;
 
 endmodule

@@ -20,7 +20,9 @@ module reset_tb;
     logic [31:0] reg_rdata;
     logic        cal;
     logic [35:0] trim;
+    logic [35:0] trim_b;
     logic [47:0] thr;
+    logic [47:0] thr_b;
     logic [31:0] word;
     logic        word_valid;
     logic        done;
@@ -54,7 +56,8 @@ module reset_tb;
 
     function automatic int unknown_outputs();
         return unknown(reg_rdata, 32) + unknown(cal, 1) + unknown(trim, 36)
-             + unknown(thr, 48) + unknown(word, 32) + unknown(word_valid, 1)
+             + unknown(trim_b, 36) + unknown(thr, 48) + unknown(thr_b, 48)
+             + unknown(word, 32) + unknown(word_valid, 1)
              + unknown(done, 1) + unknown(fail, 1) + unknown(fail_step, 3)
              + unknown(fail_slicer, 3);
     endfunction

@@ -164,12 +164,16 @@ def word_errors(words, levels):
 # Benches
 # ---------------------------------------------------------------------------
 
-async def drive_lane(dut, model, trace):
+async def drive_lane(dut, model, trace, complements):
     step = 0
     while True:
         await FallingEdge(dut.clk2g)
-        codes = (read_bit(dut.cal), split_codes(read_int(dut.trim), 6),
-                 split_codes(read_int(dut.thr), 8))
+        trim = read_int(dut.trim)
+        thr = read_int(dut.thr)
+        complements["checked"] += 1
+        complements["mismatches"] += (read_int(dut.trim_b) != trim ^ ((1 << 36) - 1)
+                                      or read_int(dut.thr_b) != thr ^ ((1 << 48) - 1))
+        codes = (read_bit(dut.cal), split_codes(trim, 6), split_codes(thr, 8))
         trace.note(codes)
         dut.d.value = model.decisions(step, codes)
         step += 1
@@ -196,7 +200,9 @@ async def train_lane(dut, scenario):
     dut.reg_addr.value = 0
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
-    cocotb.start_soon(drive_lane(dut, model, trace))
+    # DAC codes and their complements, read at every clk2g step
+    complements = {"checked": 0, "mismatches": 0}
+    cocotb.start_soon(drive_lane(dut, model, trace, complements))
 
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.clk1g)
@@ -241,6 +247,9 @@ async def train_lane(dut, scenario):
             raise AssertionError(f"code register of slicer {s} disagrees with the ports")
     if ((status >> 1) & 1, (status >> 2) & 1) != (done, fail):
         raise AssertionError("status register disagrees with the ports")
+    if complements["checked"] == 0 or complements["mismatches"]:
+        raise AssertionError(f"thr_b or trim_b is not the complement of its code in "
+                             f"{complements['mismatches']} of {complements['checked']} steps")
 
     errors, lag = word_errors(words, scenario["levels"]) if words else (0, 0)
     return {"done": bool(done), "fail": bool(fail),
@@ -249,7 +258,8 @@ async def train_lane(dut, scenario):
             "training_cycles": training_cycles, "training_ns": training_cycles * CLK1G_PS / 1000,
             "cycles_run": cycles, "steps": steps, "trim": list(trim), "thr": list(thr),
             "words_checked": len(words), "word_errors": errors, "word_lag": lag,
-            "checker_errors": checker_errors, "trace": trace.points,
+            "checker_errors": checker_errors, "complement_checks": complements["checked"],
+            "complement_mismatches": complements["mismatches"], "trace": trace.points,
             "trace_truncated": trace.truncated}
 
 
@@ -284,7 +294,8 @@ async def train_offset(dut, scenario):
             "training_cycles": cycles, "training_ns": cycles * CLK1G_PS / 1000,
             "cycles_run": cycles, "steps": [], "trim": list(split_codes(read_int(dut.trim), 6)),
             "thr": [0] * SLICERS, "words_checked": 0, "word_errors": 0, "word_lag": 0,
-            "checker_errors": [0] * SLICERS, "trace": trace.points,
+            "checker_errors": [0] * SLICERS, "complement_checks": 0,
+            "complement_mismatches": 0, "trace": trace.points,
             "trace_truncated": trace.truncated}
 
 
