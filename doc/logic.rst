@@ -53,7 +53,8 @@ starts two clk1g cycles after release.
    * - ``offset_cal``
      - Successive-approximation trim of all six slicers in parallel
    * - ``thr_adapt``
-     - Centring of the middle slicers and eye scans of all six
+     - Centring of the middle slicers and eye scans of all six, through
+       one datapath that serves the slicers in turn
    * - ``prbs7_check``
      - Lock, flywheel prediction and error counts per slicer
    * - ``train_seq``
@@ -80,7 +81,9 @@ two clk2g captures have been paired after reset.
 ---------
 
 Table 2 gives the ports of ``rx_logic``. Codes are two's complement, and a
-higher code raises the slicer's threshold.
+higher code raises the slicer's threshold. Each DAC code bit is driven in
+both polarities (``trim_b`` and ``thr_b``), so the DAC legs need no code
+inverters.
 
 .. list-table:: Table 2. Ports of rx_logic
    :header-rows: 1
@@ -130,10 +133,18 @@ higher code raises the slicer's threshold.
      - out
      - 36
      - Trim codes, ``trim[6s+5:6s]`` for slicer s, -32 to +31
+   * - ``trim_b``
+     - out
+     - 36
+     - Complement of ``trim``, bit for bit
    * - ``thr``
      - out
      - 48
      - Threshold codes, ``thr[8s+7:8s]`` for slicer s, -128 to +127
+   * - ``thr_b``
+     - out
+     - 48
+     - Complement of ``thr``, bit for bit
    * - ``word``
      - out
      - 32
@@ -283,26 +294,53 @@ The coarse pass waits for a signal at code +32, the first of its codes at
 +32 or above, in the same way as centring. A signal lost after lock would
 otherwise leave no clean code and read as a closed eye.
 
-2.5 Time budget
+2.5 Shared evaluate datapath
+----------------------------
+
+Each slicer keeps its own code, run edges, run counts and active flag, and
+the measurement runs on all six in parallel (the error-free flags of the
+scans and the ones counts of centring). The arithmetic that follows a
+measurement is built once. After every measurement window an evaluate pass
+of ``EVALUATE_CYCLES`` (6) clk1g cycles serves slicer 0 to 5 in turn, one
+a cycle, and sets that slicer's next code, its run edges and its widest
+error-free run. At the end of each search a check pass of the same length
+tests every slicer's result against the end codes, and only if none fails
+does an apply pass set the fine-pass start codes or the centres. A failure
+therefore leaves every code as the search left it and names the lowest
+failing slicer, as before.
+
+The codes stay in place, each on its own slicer's DAC, and the datapath
+reads the served slicer's code through a multiplexer. The rest of each
+slicer's search state turns through position 0 of its register, one place
+each served cycle, and one pass returns it to the slicer's own position.
+A slicer's new code takes effect in its own evaluate cycle, so the earlier
+slicers settle for up to five cycles longer than the last one. The search
+registers take no reset, since each is set by the start of its step before
+it is read.
+
+2.6 Time budget
 ---------------
 
 Table 4 gives each step's length, its measured length in the nominal
 synthetic case, its budget and its time-out. The measured lengths include
 the cycle that hands over between steps.
 
-``rx_logic`` derives every time-out from the settling count and window
-lengths that set its step's length. A time-out is the step's longest length
-plus two measurement slots of 36 + 16 + 1 cycles, which leaves room for a
-settling count repeated while the step waits for its input. Lock has no
-fixed length, because a failed window starts it again, so its time-out
-allows 16 attempts of 33 cycles. An elaboration check in ``rx_logic`` stops
-the build when a time-out exceeds its step's budget. A settling count of 43,
-for example, puts the centring time-out at 1125 cycles and fails the build.
-The budgets add up to 9 us against the 20 us limit.
+``rx_logic`` derives every time-out from the settling count, window
+lengths and search counts that set its step's length, and passes those
+counts to ``offset_cal`` and ``thr_adapt`` as parameters, so a change in
+either block moves the time-outs with it. A time-out is the step's longest
+length plus two measurement slots, 36 + 16 + 1 cycles for offset and
+36 + 16 + 6 for centring and the scans, which leaves room for a settling
+count repeated while the step waits for its input. Lock has no fixed
+length, because a failed window starts it again, so its time-out allows 16
+attempts of 33 cycles. An elaboration check in ``rx_logic`` stops the build
+when a time-out exceeds its step's budget. A settling count of 43, for
+example, puts the centring time-out at 1226 cycles and fails the build.
+The budgets add up to 9.7 us against the 20 us limit.
 
 .. list-table:: Table 4. Training time in clk1g cycles (1 ns)
    :header-rows: 1
-   :widths: 22 38 14 12 14
+   :widths: 26 34 14 12 14
 
    * - Step
      - Length
@@ -310,30 +348,30 @@ The budgets add up to 9 us against the 20 us limit.
      - Budget
      - Time-out
    * - Offset
-     - 6 x (36 + 16 + 1) + 36
+     - 6 x (36 + 16 + 1) + 36 + 1
      - 355
      - 1000
      - 461
    * - Centring
-     - 16 x (36 + 16 + 1) + 37
-     - 886
-     - 1000
-     - 992
+     - 16 x (36 + 16 + 6) + 2 x 6 + 36 + 1
+     - 977
+     - 1200
+     - 1093
    * - Lock
      - 2 windows of 16, more on a failed window
      - 33
      - 1000
      - 528
    * - Threshold scans
-     - (32 + up to 14) x (36 + 16 + 1) + 38
-     - 2477
-     - 6000
-     - 2583
+     - (32 + up to 14) x (36 + 16 + 6) + 4 x 6 + 36 + 1
+     - 2729
+     - 6500
+     - 2845
    * - Total
      -
-     - 3752
-     - 9000
-     - 4564
+     - 4095
+     - 9700
+     - 4927
 
 3 Registers
 ===========
@@ -455,8 +493,11 @@ the input whose stall causes it.
 ============
 
 Table 8 gives the parameters and their defaults. ``rx_logic`` passes its
-own four parameters and the time-outs derived from them to the blocks, and
-the blocks keep the defaults of the others.
+own four parameters, the search counts and the time-outs derived from them
+to the blocks, and the blocks keep the defaults of the others. The search
+counts are fixed by the 6-bit trim and 8-bit threshold codes, and an
+elaboration check in each block stops the build on a count its code cannot
+take.
 
 .. list-table:: Table 8. Parameters
    :header-rows: 1
@@ -483,9 +524,34 @@ the blocks keep the defaults of the others.
      - 16
      - Length of each lock window
    * - ``offset_cal``
+     - ``TRIM_BITS``
+     - 6
+     - Trial bits of the trim search, set by ``rx_logic``
+   * - ``offset_cal``
      - ``TIMEOUT_CYCLES``
      - 461
      - Time-out of the calibration, derived as in Table 4
+   * - ``thr_adapt``
+     - ``CENTRE_CYCLES``
+     - 16
+     - Centring window, one PRBS7 period, set by ``rx_logic``
+   * - ``thr_adapt``
+     - ``HALVINGS``
+     - 8
+     - Steps of each centring search, set by ``rx_logic``
+   * - ``thr_adapt``
+     - ``COARSE_CODES``
+     - 32
+     - Codes of the coarse pass, set by ``rx_logic``
+   * - ``thr_adapt``
+     - ``FINE_CODES``
+     - 7
+     - Most fine codes a side, set by ``rx_logic``
+   * - ``thr_adapt``
+     - ``EVALUATE_CYCLES``
+     - 6
+     - Length of each evaluate, check and apply pass, at least one cycle
+       a slicer, set by ``rx_logic``
    * - ``thr_adapt``
      - ``CENTRE_MIN_CODES``
      - 4
@@ -518,8 +584,10 @@ Gaussian noise with the threshold given by the codes the logic set one
 settling time earlier, 30 ns in the synthetic cases. ``cal`` is delayed the
 same way and shorts the input to 0 mV, unless the scenario leaves the short
 open. From the scenario's silence time on, the input carries only the
-front-end offset and noise. After done it checks ``word`` against the sent
-symbols at the best lag and reads the error counts.
+front-end offset and noise. At every clk2g step it also checks that
+``trim_b`` and ``thr_b`` are the complements of ``trim`` and ``thr``, and a
+single mismatch fails the run. After done it checks ``word`` against the
+sent symbols at the best lag and reads the error counts.
 
 ``python -m cowlrx.logic_reset`` runs the reset test in Icarus. It drives
 ``d`` from a 24-bit LFSR on the falling edges of clk2g, holds ``reg_write``
@@ -533,7 +601,13 @@ Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
 -300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
 on the two phases, 3.5 mV a threshold code, 3.0 mV a trim code, slicer
 offsets from -20 to +25 mV and 2 mV rms of noise. The results are those of
-``python -m cowlrx.logic_sim run`` on each scenario at commit f4ba8b0.
+``python -m cowlrx.logic_sim run`` on each scenario at commit COMMIT_HERE.
+Against commit f4ba8b0, before the shared datapath, the failing cases fail
+at the same step with the same code and slicer. A training whose fine pass
+walks as far as before takes 343 cycles more, 91 in centring and 252 in the
+scans. A few thresholds differ by one code, and the -75 mV case's fine pass
+walks two codes further, because the longer steps draw other noise samples.
+Without noise every case ends at the same codes as before.
 
 .. list-table:: Table 9. Synthetic cases
    :header-rows: 1
@@ -542,12 +616,12 @@ offsets from -20 to +25 mV and 2 mV rms of noise. The results are those of
    * - Case
      - Result
    * - Nominal
-     - Done in 3752 cycles, thresholds -56, 1, 58 and -58, 0, 58, no word or
+     - Done in 4095 cycles, thresholds -57, 1, 57 and -57, 0, 57, no word or
        checker error in 200 cycles
    * - Front-end offset +75 mV
-     - Done in 3752 cycles, thresholds -35, 22, 79 and -36, 22, 79
+     - Done in 4095 cycles, thresholds -35, 22, 79 and -36, 22, 79
    * - Front-end offset -75 mV
-     - Done in 3593 cycles, thresholds -77, -21, 36 and -79, -21, 36
+     - Done in 4037 cycles, thresholds -78, -21, 36 and -79, -21, 36
    * - Slicer 4 offset 130 mV
      - Fails at offset, code 1, slicer 4
    * - Input stuck at 300 mV
@@ -564,6 +638,9 @@ offsets from -20 to +25 mV and 2 mV rms of noise. The results are those of
      - Fails at the threshold scans, code 4, slicer 7, at its time-out
    * - Settling count of 43
      - Verilator, Icarus and Yosys stop at elaboration on the centring budget
+   * - ``thr_adapt`` with an evaluate pass of 5 cycles, 7 halvings or 8
+       fine codes
+     - Verilator stops at elaboration on the search counts
    * - Reset test
      - 0 unknown output bits
    * - Reset test, ``train_cycles`` without reset

@@ -85,10 +85,8 @@ module thr_adapt #(
     logic [1:0][7:0]        ones;
     logic [5:0]             clean;
     logic [5:0]             active;
+    logic [5:0]             in_run;
     logic [5:0][4:0]        run_start;
-    logic [5:0][5:0]        run_length;
-    logic [5:0][4:0]        best_start;
-    logic [5:0][5:0]        best_length;
 
     logic [7:0]             window_mask;
     logic                   runs_open;
@@ -104,10 +102,8 @@ module thr_adapt #(
     logic [7:0]             served_high;
     logic                   served_active;
     logic                   served_clean;
+    logic                   served_in_run;
     logic [4:0]             served_run_start;
-    logic [5:0]             served_run_length;
-    logic [4:0]             served_best_start;
-    logic [5:0]             served_best_length;
     logic                   group;
     logic                   middle;
     logic [7:0]             next_code;
@@ -116,10 +112,8 @@ module thr_adapt #(
     logic [7:0]             next_bound_low;
     logic [7:0]             next_bound_high;
     logic                   next_active;
+    logic                   next_in_run;
     logic [4:0]             next_run_start;
-    logic [5:0]             next_run_length;
-    logic [4:0]             next_best_start;
-    logic [5:0]             next_best_length;
     logic [3:0]             fault;
 
     logic [7:0]             nudge_base;
@@ -129,8 +123,8 @@ module thr_adapt #(
     logic [7:0]             sum_b;
     logic                   round_up;
     logic [7:0]             midpoint;
-    logic [5:0]             run_next;
-    logic [4:0]             run_last;
+    logic [4:0]             run_first;
+    logic                   run_wider;
 
     function automatic logic [7:0] count_ones(input logic [7:0] bits);
         count_ones = '0;
@@ -169,10 +163,14 @@ module thr_adapt #(
     assign served_high        = edge_high[0];
     assign served_active      = active[0];
     assign served_clean       = clean[0];
+    assign served_in_run      = in_run[0];
     assign served_run_start   = run_start[0];
-    assign served_run_length  = run_length[0];
-    assign served_best_start  = best_start[0];
-    assign served_best_length = best_length[0];
+
+    // The widest run so far is held as its first and last coarse code in
+    // the run edges, and a new run must be strictly wider.
+    assign run_first = served_in_run ? served_run_start : step;
+    assign run_wider = !served_active
+                    || step - run_first > served_high[7:3] - served_low[7:3];
 
     // Evaluate, check and apply each serve one slicer a cycle, the one
     // numbered by the phase, through a single datapath.
@@ -183,10 +181,8 @@ module thr_adapt #(
         next_bound_low   = bound_low[group];
         next_bound_high  = bound_high[group];
         next_active      = served_active;
+        next_in_run      = served_in_run;
         next_run_start   = served_run_start;
-        next_run_length  = served_run_length;
-        next_best_start  = served_best_start;
-        next_best_length = served_best_length;
         fault            = '0;
 
         // shared arithmetic
@@ -197,7 +193,7 @@ module thr_adapt #(
                 nudge_down = 1'b1;
             COARSE:
                 if (state != EVALUATE) begin
-                    nudge_base = {served_best_start, 3'b000};
+                    nudge_base = served_low;
                     nudge_down = 1'b1;
                 end
             FINE_LOW:
@@ -232,8 +228,6 @@ module thr_adapt #(
         end
         midpoint = 8'(({1'b0, sum_a} + {1'b0, sum_b} + {8'b0, round_up}) >> 1);
 
-        run_next = served_run_length + 6'd1;
-        run_last = served_best_start + 5'(served_best_length) - 5'd1;
 
         case (state)
             EVALUATE:
@@ -269,19 +263,14 @@ module thr_adapt #(
                             next_code = midpoint;
                         end
 
-                    // widest clean coarse run
+                    // widest clean coarse run, active once one is found
                     COARSE: begin
-                        if (served_clean) begin
-                            if (served_run_length == '0)
-                                next_run_start = step;
-                            next_run_length = run_next;
-                            if (run_next > served_best_length) begin
-                                next_best_length = run_next;
-                                next_best_start  = (served_run_length == '0) ? step
-                                                                              : served_run_start;
-                            end
-                        end else begin
-                            next_run_length = '0;
+                        next_in_run    = served_clean;
+                        next_run_start = run_first;
+                        if (served_clean && run_wider) begin
+                            next_low    = {run_first, 3'b000};
+                            next_high   = {step, 3'b000};
+                            next_active = 1'b1;
                         end
                         next_code = {step + 5'd1, 3'b000};
                     end
@@ -329,9 +318,9 @@ module thr_adapt #(
                                 fault = CODE_HIGH_END;
                         end
                     COARSE:
-                        if (served_best_length == '0)
+                        if (!served_active)
                             fault = CODE_NO_RANGE;
-                        else if (served_best_start == '0)
+                        else if (served_low == 8'd0)
                             fault = CODE_LOW_END;
                     FINE_HIGH:
                         if (served_high == 8'd255)
@@ -342,8 +331,6 @@ module thr_adapt #(
             // fine pass start or centre
             APPLY:
                 if (mode == COARSE) begin
-                    next_low    = {served_best_start, 3'b000};
-                    next_high   = {run_last, 3'b000};
                     next_code   = nudged;
                     next_active = 1'b1;
                 end else if (mode == FINE_HIGH || middle) begin
@@ -395,10 +382,8 @@ module thr_adapt #(
             phase       <= '0;
             step        <= '0;
             code        <= '0;
-            run_start   <= '0;
-            run_length  <= '0;
-            best_start  <= '0;
-            best_length <= '0;
+            active      <= '0;
+            in_run      <= '0;
             done        <= 1'b0;
             fail        <= 1'b0;
             fail_slicer <= NO_SLICER;
@@ -528,10 +513,8 @@ module thr_adapt #(
                 edge_high   <= {next_high, edge_high[5:1]};
                 active      <= {next_active, active[5:1]};
                 clean       <= {clean[0], clean[5:1]};
+                in_run      <= {next_in_run, in_run[5:1]};
                 run_start   <= {next_run_start, run_start[5:1]};
-                run_length  <= {next_run_length, run_length[5:1]};
-                best_start  <= {next_best_start, best_start[5:1]};
-                best_length <= {next_best_length, best_length[5:1]};
             end
         end
     end

@@ -29,8 +29,11 @@ NOISE_RMS_MV = 2.0
 SETTLE_NS = 30.0
 MAX_CYCLES = 12000
 CHECK_CYCLES = 200
-# 16 reset cycles, then 355, 886 and 33 cycles of offset, centring and lock
-SCANS_START_NS = 1290.0
+# 16 reset cycles, then 355, 977 and 33 cycles of offset, centring and lock
+SCANS_START_NS = 1381.0
+OFFSET_CYCLES = 355
+CENTRE_CYCLES = 977
+SCAN_LONGEST_CYCLES = 2729
 
 STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN = 1, 2, 3, 4
 CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT = 1, 2, 3, 4
@@ -119,6 +122,14 @@ def test_trains(built, tmp_path, name, frontend_offset_mv):
     assert result["words_checked"] == CHECK_CYCLES
     assert result["word_errors"] == 0
     assert result["checker_errors"] == [0] * 6
+    assert result["complement_checks"] > 0 and result["complement_mismatches"] == 0
+
+    # Offset and centring run for a fixed count, the scans for at most
+    # their longest length.
+    started = dict((step, cycles) for cycles, step in result["steps"])
+    assert started[STEP_CENTRE] - started[STEP_OFFSET] == OFFSET_CYCLES
+    assert started[STEP_LOCK] - started[STEP_CENTRE] == CENTRE_CYCLES
+    assert result["training_cycles"] - started[STEP_SCAN] <= SCAN_LONGEST_CYCLES
 
     # trims cancel the slicer offsets to a step
     for s in range(6):
@@ -160,12 +171,12 @@ def test_threshold_range_fails_at_scan(built, tmp_path):
 
 
 # Each stalled step ends in its own time-out, two measurement slots past its
-# longest length: 461 cycles for offset, 992 for centring and 2583 for the
+# longest length: 461 cycles for offset, 1093 for centring and 2845 for the
 # scans, counted from the step's start.
 @pytest.mark.parametrize("name, step, timeout_cycles", [
     ("short_open", STEP_OFFSET, 461),
-    ("no_signal", STEP_CENTRE, 992),
-    ("signal_lost", STEP_SCAN, 2583),
+    ("no_signal", STEP_CENTRE, 1093),
+    ("signal_lost", STEP_SCAN, 2845),
 ])
 def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
     result = run_scenario(SCENARIOS[name], tmp_path)
@@ -198,7 +209,8 @@ def test_rtl_lint_clean():
     logic_sim.lint()
 
 
-# A settling count of 43 puts the centring time-out past its 1 us budget.
+# A settling count of 43 puts the centring time-out at 1226 cycles, past its
+# 1.2 us budget.
 def test_budget_checked_at_elaboration(tmp_path):
     sources = [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
     message = "centring time-out exceeds the centring budget"
@@ -214,6 +226,21 @@ def test_budget_checked_at_elaboration(tmp_path):
         run = subprocess.run(command, capture_output=True, text=True)
         assert run.returncode != 0, tool
         assert message in run.stdout + run.stderr, tool
+
+
+# thr_adapt refuses an evaluate pass too short to serve every slicer and
+# search counts that do not fit its 8-bit code.
+@pytest.mark.parametrize("setting, message", [
+    ("-GEVALUATE_CYCLES=5", "evaluate pass is shorter than the slicers"),
+    ("-GHALVINGS=7", "search counts do not fit the 8-bit code"),
+    ("-GFINE_CODES=8", "search counts do not fit the 8-bit code"),
+])
+def test_search_counts_checked_at_elaboration(setting, message):
+    sources = [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
+    run = subprocess.run(["verilator", "--lint-only", "--top-module", "thr_adapt", setting]
+                         + sources, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert message in run.stdout + run.stderr
 
 
 # ---------------------------------------------------------------------------
