@@ -478,6 +478,147 @@ trim step below zero and zero (-1.2 to -1.8 mV mean, 3.3 mV worst, in the
 mismatch bench's runs). A final rounding step would roughly halve the worst
 case. It is not built, because the trimmed offset meets its row.
 
+7.4 One evaluate datapath for the six slicers
+---------------------------------------------
+
+``thr_adapt`` held six copies of the arithmetic that follows a measurement
+(next code, widest error-free run, centre and end-code checks), and was
+more than half the logic. Each slicer now keeps its code, run edges, run
+start and flags, and the measurement still runs on all six at once. One
+datapath serves the slicers in turn, one a clk1g cycle, in an evaluate pass
+after each measurement window and in a check pass and an apply pass at the
+end of each search. The codes stay in place on their DACs, and the rest of
+the search state turns through position 0, one place a served cycle. The
+search registers take no reset, because each is set at the start of its
+step before it is read, and the widest coarse run is held as its first and
+last code in the run edges, which the fine pass needs anyway.
+
+Table 7.4 gives the cells of each cut. The Yosys columns are
+``yosys -p "read_slang --top TOP <rtl>; synth -top TOP; stat"`` with
+``TMPDIR=/tmp``, in generic gates and flops. The mapped column is the same
+synthesis flattened and mapped by ``dfflibmap`` and ``abc -D 1000`` onto the
+flow's RVT and LVT slow-corner libraries with its ``DONT_USE_CELLS``. The
+flow column is ``NUM_CORES=1 flow/run.sh synth`` on a copy of the tree
+(``synth_stat.txt``), which includes the 84 bits of ``thr_b`` and
+``trim_b``.
+
+.. list-table:: Table 7.4. Cells of the training logic
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Commit
+     - thr_adapt, Yosys
+     - rx_logic, Yosys
+     - thr_adapt, mapped
+     - rx_logic, flow
+   * - 31dd115, six datapaths
+     - 3418
+     - 6155
+     - 3175
+     - 7364
+   * - 828f7db, shared datapath
+     - 2360
+     - 5155
+     - 2363
+     - 6060
+   * - f484d60, search registers without reset
+     - 2155
+     - 4989
+     - 2162
+     - 5810
+   * - 23d4fbc, widest run held as edges
+     - 2067
+     - 4861
+     - 2000
+     - 5435
+
+The flow's cell area went from 987.7 to 759.3 um2. ``thr_adapt`` keeps 272
+flops against 365, and the rest of the saving is combinational. The plan
+expected about 2,300 fewer cells. The flow sees 1929 fewer, because the
+enables and synchronous resets of the flops that stay, about two gates a
+flop once mapped, were part of the 590 cells a slicer and are not shared.
+
+The evaluate pass adds five cycles to every measurement slot and the check
+and apply passes twelve cycles to each search. Table 7.5 gives each step of
+the nominal synthetic case, ``pytest -m logic tests/test_logic.py`` at
+commit 23d4fbc. The time-outs are derived in ``rx_logic`` (section 19.3).
+
+.. list-table:: Table 7.5. Training steps in clk1g cycles
+   :header-rows: 1
+   :widths: 22 18 18 14 14 14
+
+   * - Step
+     - Length, before
+     - Length, now
+     - Time-out
+     - Budget
+     - Time-out, before
+   * - Offset
+     - 355
+     - 355
+     - 461
+     - 1000
+     - 461
+   * - Centring
+     - 886
+     - 977
+     - 1093
+     - 1200
+     - 992
+   * - Lock
+     - 33
+     - 33
+     - 528
+     - 1000
+     - 528
+   * - Threshold scans, longest
+     - 2477
+     - 2729
+     - 2845
+     - 6500
+     - 2583
+   * - Total
+     - 3752
+     - 4095
+     - 4927
+     - 9700
+     - 4564
+
+7.5 Indexed serving saved a sixth of thr_adapt
+----------------------------------------------
+
+A first cut, not committed, read the served slicer's state through a
+multiplexer indexed by the pass counter and wrote it back through a write
+enable a slicer. It gave 2902 Yosys cells against 3418. The six-way
+multiplexers and write enables over some 40 state bits a slicer cost
+almost as much as the adders and comparators they replaced. The state other
+than the codes now turns through position 0, so the datapath reads a fixed
+place and every register bit only chooses between holding and shifting,
+which gave 2360 cells (commit 828f7db).
+
+7.6 Icarus warned on constant selects in the datapath
+-----------------------------------------------------
+
+Icarus 13 prints a "sorry: constant selects in always_* processes" note for
+each fixed element or part select of a packed array read inside an
+``always_comb``, such as the served state at position 0 and its coarse
+bits. The selects are continuous assignments now, and Icarus elaborates
+``rx_logic`` without a message.
+
+7.7 Thresholds one code apart from before under noise
+-----------------------------------------------------
+
+With the shared datapath three thresholds of the nominal case moved by one
+code (-56, 58, -58 to -57, 57, -57) and the -75 mV case's fine pass walked
+two codes further, while every failing case failed at the same step, code
+and slicer. The longer steps put other noise samples into the measurement
+windows, since the bench draws noise at every clk2g step. With the noise
+set to 0 mV the nominal, both offset, stuck, x^7 + x^3 + 1 and upper-map
+cases end at the same codes as before the change, with 1 mV they differ
+by a code at most, and the last two commits give the same code trace in all
+ten synthetic cases (``tests/test_logic.py`` scenarios run by
+``python -m cowlrx.logic_sim run``).
+
 8 Slicer mismatch bench
 =======================
 
@@ -2219,6 +2360,34 @@ from an LFSR on the falling edge of clk2g, holds ``reg_write`` low, steps
 clk1g edge for 40 ns after release. A copy of the RTL with ``train_cycles``
 left out of reset (``tests/cases/train_cycles_no_reset.patch``, a deliberate
 test bug) gives 64 unknown bits, so the count is shown to bite.
+
+19.3 Time-outs from the counts that thr_adapt runs
+--------------------------------------------------
+
+``rx_logic`` typed its own copies of the counts that set the centring and
+scan lengths (the 16-cycle centring window, 16 halvings, 32 coarse and 14
+fine codes). With the shared datapath each slot grows by five evaluate
+cycles, which the copies would not have seen. The centring time-out would
+have stayed at 992 cycles against a 977-cycle step, so every training would
+have failed at centring, and the scan time-out at 2583 against a longest
+scan of 2729.
+
+``rx_logic`` now sets every count once and passes it down to
+``offset_cal`` (``TRIM_BITS``) and ``thr_adapt`` (``CENTRE_CYCLES``,
+``HALVINGS``, ``COARSE_CODES``, ``FINE_CODES``, ``EVALUATE_CYCLES``), which
+run their searches from those parameters. Each block stops elaboration on a
+count its code width cannot take, and ``thr_adapt`` on an evaluate pass
+shorter than its six slicers. The lengths and time-outs follow from the
+same values, and the centring and scan budgets are 1200 and 6500 cycles.
+A settling count of 42 is now the shortest that breaks the centring budget
+(time-out 1207 cycles), and 43 gives 1226, which Verilator, Icarus and
+Yosys all refuse (``tests/test_logic.py``).
+
+The stall cases still end in their own time-outs with code 4 and slicer 7.
+Counted from the start of the step as the bench polls it, the short left
+open fails after 459 cycles (time-out 461), no signal after 1090 (1093) and
+the signal lost in the scans after 2842 (2845), the difference being the
+cycles between the step's start and the first status read.
 
 20 CI time
 ==========
