@@ -493,7 +493,7 @@ search registers take no reset, because each is set at the start of its
 step before it is read, and the widest coarse run is held as its first and
 last code in the run edges, which the fine pass needs anyway.
 
-Table 7.4 gives the cells of each cut. The Yosys columns are
+Table 27 gives the cells of each cut. The Yosys columns are
 ``yosys -p "read_slang --top TOP <rtl>; synth -top TOP; stat"`` with
 ``TMPDIR=/tmp``, in generic gates and flops. The mapped column is the same
 synthesis flattened and mapped by ``dfflibmap`` and ``abc -D 1000`` onto the
@@ -502,7 +502,7 @@ flow column is ``NUM_CORES=1 flow/run.sh synth`` on a copy of the tree
 (``synth_stat.txt``), which includes the 84 bits of ``thr_b`` and
 ``trim_b``.
 
-.. list-table:: Table 7.4. Cells of the training logic
+.. list-table:: Table 27. Cells of the training logic
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -538,12 +538,12 @@ expected about 2,300 fewer cells. The flow sees 1929 fewer, because the
 enables and synchronous resets of the flops that stay, about two gates a
 flop once mapped, were part of the 590 cells a slicer and are not shared.
 
-The evaluate pass adds five cycles to every measurement slot and the check
-and apply passes twelve cycles to each search. Table 7.5 gives each step of
-the nominal synthetic case, ``pytest -m logic tests/test_logic.py`` at
+The evaluate pass adds five cycles to every measurement slot, and the check
+and apply passes, twelve cycles in place of one check cycle, add eleven to
+each search. Table 28 gives each step of the nominal synthetic case, ``pytest -m logic tests/test_logic.py`` at
 commit 23d4fbc. The time-outs are derived in ``rx_logic`` (section 19.3).
 
-.. list-table:: Table 7.5. Training steps in clk1g cycles
+.. list-table:: Table 28. Training steps in clk1g cycles
    :header-rows: 1
    :widths: 22 18 18 14 14 14
 

@@ -601,8 +601,8 @@ Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
 -300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
 on the two phases, 3.5 mV a threshold code, 3.0 mV a trim code, slicer
 offsets from -20 to +25 mV and 2 mV rms of noise. The results are those of
-``python -m cowlrx.logic_sim run`` on each scenario at commit COMMIT_HERE.
-Against commit f4ba8b0, before the shared datapath, the failing cases fail
+``python -m cowlrx.logic_sim run`` on each scenario at commit 23d4fbc.
+Against commit 31dd115, before the shared datapath, the failing cases fail
 at the same step with the same code and slicer. A training whose fine pass
 walks as far as before takes 343 cycles more, 91 in centring and 252 in the
 scans. A few thresholds differ by one code, and the -75 mV case's fine pass
