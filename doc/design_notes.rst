@@ -584,6 +584,42 @@ commit 23d4fbc. The time-outs are derived in ``rx_logic`` (section 19.3).
      - 9700
      - 4564
 
+The logic bench (``COWLRX_WORKERS=1 taskset -c 7 make logic-bench``, model
+of the tt block runs, commit f8c9ff8) gave 0 failures in 10 cases and no
+unknown output bit after reset. It took 336.6 s of user and 2.8 s of system
+time, and 10.5 minutes on a core shared with other work. Table 29 gives its
+trainings against the same bench on commit 31dd115, run the same way in a
+copy of that commit. Each training is 333 to 434 ns longer. The fixed part
+is 91 cycles of centring and 22 of the scans' check and apply passes, and
+the rest is five cycles for each coarse and fine code (9, 13 and 12 fine
+codes before, 11, 14 and 12 now, as the noise samples moved). Every failing
+case failed at the same step, code and slicer as before, the stall cases
+at 459, 1090 and 2842 cycles into their steps. The run of commit f484d60
+gave the same code traces in all ten cases. With the planted fault
+``tests/faults/gray_msb_swapped.patch`` applied (unchanged, it still
+applies) the bench reported 3 failures and missed ``logic_failures``.
+
+.. list-table:: Table 29. Logic bench trainings (us)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - 31dd115
+     - f8c9ff8
+     - Limit
+   * - Nominal
+     - 3.487
+     - 3.921
+     - 20
+   * - Front-end offset +75 mV
+     - 3.699
+     - 4.095
+     - 20
+   * - Front-end offset -75 mV
+     - 3.646
+     - 3.979
+     - 20
+
 7.5 Indexed serving saved a sixth of thr_adapt
 ----------------------------------------------
 
