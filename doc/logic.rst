@@ -297,7 +297,7 @@ otherwise leave no clean code and read as a closed eye.
 2.5 Shared evaluate datapath
 ----------------------------
 
-Each slicer keeps its own code, run edges, run counts and active flag, and
+Each slicer keeps its own code, run edges, run start and flags, and
 the measurement runs on all six in parallel (the error-free flags of the
 scans and the ones counts of centring). The arithmetic that follows a
 measurement is built once. After every measurement window an evaluate pass
