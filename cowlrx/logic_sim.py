@@ -28,6 +28,7 @@ TRIM_CODES = 64
 SCENARIO_KEYS = ("name", "period", "levels", "symbols_mv", "thr_map_mv", "trim_map_mv",
                  "slicer_offset_mv", "frontend_offset_mv", "noise_rms_mv", "settle_ns",
                  "cal_short", "silent_from_ns", "seed", "max_cycles", "check_cycles")
+OPTIONAL_KEYS = ("restart_at_ns",)
 
 
 class LogicSimError(RuntimeError):
@@ -64,7 +65,7 @@ def check_scenario(scenario):
     missing = sorted(set(SCENARIO_KEYS) - set(scenario))
     if missing:
         raise LogicSimError(f"scenario lacks {', '.join(missing)}")
-    unknown = sorted(set(scenario) - set(SCENARIO_KEYS))
+    unknown = sorted(set(scenario) - set(SCENARIO_KEYS) - set(OPTIONAL_KEYS))
     if unknown:
         raise LogicSimError(f"scenario has unknown keys {', '.join(unknown)}")
 
@@ -110,6 +111,14 @@ def check_scenario(scenario):
         if silent < 0:
             raise LogicSimError("silent_from_ns must not be negative")
     checked["silent_from_ns"] = silent
+
+    # A restart through CONTROL this long after reset, if given
+    restart = scenario.get("restart_at_ns")
+    if restart is not None:
+        restart = _number(restart, "restart_at_ns")
+        if restart < 0:
+            raise LogicSimError("restart_at_ns must not be negative")
+    checked["restart_at_ns"] = restart
     return checked
 
 

@@ -655,6 +655,20 @@ by a code at most, and the last two commits give the same code trace in all
 ten synthetic cases (``tests/test_logic.py`` scenarios run by
 ``python -m cowlrx.logic_sim run``).
 
+7.8 Restart in the middle of a pass
+-----------------------------------
+
+A restart through CONTROL can clear ``thr_adapt`` in the middle of a pass
+and leave the search states turned part way. A turn counter that finished
+the turn in IDLE was tried and withdrawn: each pass writes a slicer's new
+state as it is served, and six turns put it in the slicer's own position,
+so the first pass of the next training realigns every state, and no state
+is read before its step has written it. The logic bench's cocotb module
+now takes an optional restart time, and ``tests/test_logic.py`` restarts
+the noise-free nominal case one, three and five turns into the first scan
+pass. Each retraining ends at the codes and cycle count of the
+uninterrupted one, with commit 23d4fbc's RTL and with the counter.
+
 8 Slicer mismatch bench
 =======================
 

@@ -316,7 +316,9 @@ each served cycle, and one pass returns it to the slicer's own position.
 A slicer's new code takes effect in its own evaluate cycle, so the earlier
 slicers settle for up to five cycles longer than the last one. The search
 registers take no reset, since each is set by the start of its step before
-it is read.
+it is read. A restart that cuts a pass short leaves the states turned part
+way, and the first pass of the next training puts each slicer's new state
+back in its own position, before any of it is read.
 
 2.6 Time budget
 ---------------
@@ -636,6 +638,10 @@ Without noise every case ends at the same codes as before.
      - Fails at centring, code 4, slicer 7, at its time-out
    * - Signal lost 300 ns into the scans
      - Fails at the threshold scans, code 4, slicer 7, at its time-out
+   * - Restart through CONTROL at 1419, 1421 or 1423 ns, which cuts the
+       first scan slot's evaluate pass short, without noise
+     - Done at the same codes and in the same number of cycles as without
+       the restart
    * - Settling count of 43
      - Verilator, Icarus and Yosys stop at elaboration on the centring budget
    * - ``thr_adapt`` with an evaluate pass of 5 cycles, 7 halvings or 8

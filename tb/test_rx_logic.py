@@ -24,6 +24,7 @@ TRACE_LIMIT = 2000
 SLICERS = 6
 GRAY_CODE = np.array([0b00, 0b01, 0b11, 0b10])
 
+ADDR_CONTROL = 0x00
 ADDR_STATUS = 0x01
 ADDR_CYCLES = 0x02
 ADDR_ERRORS = 0x03
@@ -56,6 +57,15 @@ async def read_register(dut, address):
     dut.reg_addr.value = address
     await FallingEdge(dut.clk1g)
     return read_int(dut.reg_rdata)
+
+
+async def write_register(dut, address, value):
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.clk1g)
+    dut.reg_write.value = 0
+    dut.reg_wdata.value = 0
 
 
 # ---------------------------------------------------------------------------
@@ -210,9 +220,15 @@ async def train_lane(dut, scenario):
     dut.reg_addr.value = ADDR_STATUS
 
     # STATUS is polled every cycle to time the steps.
+    restart = scenario["restart_at_ns"]
+    restart_cycle = None if restart is None else int(round(restart * 1000 / CLK1G_PS))
     cycles = 0
     steps = []
     while cycles < scenario["max_cycles"]:
+        if cycles == restart_cycle:
+            await write_register(dut, ADDR_CONTROL, 1)
+            dut.reg_addr.value = ADDR_STATUS
+            cycles += 1
         await FallingEdge(dut.clk1g)
         cycles += 1
         step = (read_int(dut.reg_rdata) >> 4) & 0b111

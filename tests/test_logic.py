@@ -187,6 +187,24 @@ def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
     assert abs(result["training_cycles"] - started - timeout_cycles) <= 4
 
 
+# A restart through CONTROL cuts the first scan slot's evaluate pass short
+# after one, three or five of its six turns (clear reaches thr_adapt three
+# cycles after the write). The retraining must end at the same codes as an
+# uninterrupted one, noise-free so that the two compare exactly.
+@pytest.mark.parametrize("restart_at_ns", [1419.0, 1421.0, 1423.0])
+def test_restart_in_a_pass_retrains(built, tmp_path, restart_at_ns):
+    quiet = dict(SCENARIOS["nominal"], noise_rms_mv=0.0)
+    for folder in ("plain", "restarted"):
+        (tmp_path / folder).mkdir()
+    plain = run_scenario(quiet, tmp_path / "plain")
+    restarted = run_scenario(dict(quiet, restart_at_ns=restart_at_ns), tmp_path / "restarted")
+    assert plain["done"] and restarted["done"]
+    assert STEP_OFFSET in [step for cycles, step in restarted["steps"]
+                           if cycles > restart_at_ns]
+    assert (restarted["thr"], restarted["trim"]) == (plain["thr"], plain["trim"])
+    assert restarted["training_cycles"] == plain["training_cycles"]
+
+
 def test_offset_cal_alone(built, tmp_path):
     result = run_scenario(SCENARIOS["nominal"], tmp_path, top="offset_cal")
     assert result["done"] and not result["fail"]
@@ -253,7 +271,7 @@ def test_scenario_accepted():
     assert checked["thr_map_mv"][0][0] == pytest.approx(-448.0)
 
 
-@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "extra"])
+@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "restart", "extra"])
 def test_bad_scenario_fails(fault):
     scenario = dict(SCENARIOS["nominal"])
     if fault == "missing":
@@ -265,6 +283,8 @@ def test_bad_scenario_fails(fault):
                                   [math.nan] + list(scenario["symbols_mv"][1][1:])]
     elif fault == "level":
         scenario["levels"] = [4] + scenario["levels"][1:]
+    elif fault == "restart":
+        scenario["restart_at_ns"] = -1.0
     else:
         scenario["gain"] = 1.0
     with pytest.raises(logic_sim.LogicSimError):
