@@ -666,8 +666,9 @@ so the first pass of the next training realigns every state, and no state
 is read before its step has written it. The logic bench's cocotb module
 now takes an optional restart time, and ``tests/test_logic.py`` restarts
 the noise-free nominal case one, three and five turns into the first scan
-pass. Each retraining ends at the codes and cycle count of the
-uninterrupted one, with commit 23d4fbc's RTL and with the counter.
+pass. With commit 23d4fbc's RTL each retraining ends at the codes and cycle
+count of the uninterrupted one, as did every restart from 1408 to 1432 ns
+tried on that RTL and four tried with the counter.
 
 8 Slicer mismatch bench
 =======================
