@@ -595,7 +595,10 @@ the rest is five cycles for each coarse and fine code (9, 13 and 12 fine
 codes before, 11, 14 and 12 now, as the noise samples moved). Every failing
 case failed at the same step, code and slicer as before, the stall cases
 at 459, 1090 and 2842 cycles into their steps. The run of commit f484d60
-gave the same code traces in all ten cases. With the planted fault
+gave the same code traces in all ten cases, and a rerun at commit 11d80d5,
+after the bench module took its restart option, gave the same figures in
+251.1 s of user and 2.0 s of system time, 4.2 minutes on a quiet core.
+With the planted fault
 ``tests/faults/gray_msb_swapped.patch`` applied (unchanged, it still
 applies) the bench reported 3 failures and missed ``logic_failures``.
 
