@@ -29,8 +29,11 @@ NOISE_RMS_MV = 2.0
 SETTLE_NS = 30.0
 MAX_CYCLES = 12000
 CHECK_CYCLES = 200
-# 16 reset cycles, then 355, 886 and 33 cycles of offset, centring and lock
-SCANS_START_NS = 1290.0
+# 16 reset cycles, then 355, 977 and 33 cycles of offset, centring and lock
+SCANS_START_NS = 1381.0
+OFFSET_CYCLES = 355
+CENTRE_CYCLES = 977
+SCAN_LONGEST_CYCLES = 2729
 
 STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN = 1, 2, 3, 4
 CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT = 1, 2, 3, 4
@@ -119,6 +122,14 @@ def test_trains(built, tmp_path, name, frontend_offset_mv):
     assert result["words_checked"] == CHECK_CYCLES
     assert result["word_errors"] == 0
     assert result["checker_errors"] == [0] * 6
+    assert result["complement_checks"] > 0 and result["complement_mismatches"] == 0
+
+    # Offset and centring run for a fixed count, the scans for at most
+    # their longest length.
+    started = dict((step, cycles) for cycles, step in result["steps"])
+    assert started[STEP_CENTRE] - started[STEP_OFFSET] == OFFSET_CYCLES
+    assert started[STEP_LOCK] - started[STEP_CENTRE] == CENTRE_CYCLES
+    assert result["training_cycles"] - started[STEP_SCAN] <= SCAN_LONGEST_CYCLES
 
     # trims cancel the slicer offsets to a step
     for s in range(6):
@@ -160,12 +171,12 @@ def test_threshold_range_fails_at_scan(built, tmp_path):
 
 
 # Each stalled step ends in its own time-out, two measurement slots past its
-# longest length: 461 cycles for offset, 992 for centring and 2583 for the
+# longest length: 461 cycles for offset, 1093 for centring and 2845 for the
 # scans, counted from the step's start.
 @pytest.mark.parametrize("name, step, timeout_cycles", [
     ("short_open", STEP_OFFSET, 461),
-    ("no_signal", STEP_CENTRE, 992),
-    ("signal_lost", STEP_SCAN, 2583),
+    ("no_signal", STEP_CENTRE, 1093),
+    ("signal_lost", STEP_SCAN, 2845),
 ])
 def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
     result = run_scenario(SCENARIOS[name], tmp_path)
@@ -174,6 +185,24 @@ def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
         == (step, CODE_TIMEOUT, NO_SLICER)
     started = next(cycles for cycles, seen in result["steps"] if seen == step)
     assert abs(result["training_cycles"] - started - timeout_cycles) <= 4
+
+
+# A restart through CONTROL cuts the first scan slot's evaluate pass short
+# after one, three or five of its six turns (clear reaches thr_adapt three
+# cycles after the write). The retraining must end at the same codes as an
+# uninterrupted one, noise-free so that the two compare exactly.
+@pytest.mark.parametrize("restart_at_ns", [1419.0, 1421.0, 1423.0])
+def test_restart_in_a_pass_retrains(built, tmp_path, restart_at_ns):
+    quiet = dict(SCENARIOS["nominal"], noise_rms_mv=0.0)
+    for folder in ("plain", "restarted"):
+        (tmp_path / folder).mkdir()
+    plain = run_scenario(quiet, tmp_path / "plain")
+    restarted = run_scenario(dict(quiet, restart_at_ns=restart_at_ns), tmp_path / "restarted")
+    assert plain["done"] and restarted["done"]
+    assert STEP_OFFSET in [step for cycles, step in restarted["steps"]
+                           if cycles > restart_at_ns]
+    assert (restarted["thr"], restarted["trim"]) == (plain["thr"], plain["trim"])
+    assert restarted["training_cycles"] == plain["training_cycles"]
 
 
 def test_offset_cal_alone(built, tmp_path):
@@ -198,7 +227,8 @@ def test_rtl_lint_clean():
     logic_sim.lint()
 
 
-# A settling count of 43 puts the centring time-out past its 1 us budget.
+# A settling count of 43 puts the centring time-out at 1226 cycles, past its
+# 1.2 us budget.
 def test_budget_checked_at_elaboration(tmp_path):
     sources = [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
     message = "centring time-out exceeds the centring budget"
@@ -216,6 +246,21 @@ def test_budget_checked_at_elaboration(tmp_path):
         assert message in run.stdout + run.stderr, tool
 
 
+# thr_adapt refuses an evaluate pass too short to serve every slicer and
+# search counts that do not fit its 8-bit code.
+@pytest.mark.parametrize("setting, message", [
+    ("-GEVALUATE_CYCLES=5", "evaluate pass is shorter than the slicers"),
+    ("-GHALVINGS=7", "search counts do not fit the 8-bit code"),
+    ("-GFINE_CODES=8", "search counts do not fit the 8-bit code"),
+])
+def test_search_counts_checked_at_elaboration(setting, message):
+    sources = [str(logic_sim.RTL / name) for name in logic_sim.SOURCES]
+    run = subprocess.run(["verilator", "--lint-only", "--top-module", "thr_adapt", setting]
+                         + sources, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert message in run.stdout + run.stderr
+
+
 # ---------------------------------------------------------------------------
 # Scenario checks
 # ---------------------------------------------------------------------------
@@ -226,7 +271,7 @@ def test_scenario_accepted():
     assert checked["thr_map_mv"][0][0] == pytest.approx(-448.0)
 
 
-@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "extra"])
+@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "restart", "extra"])
 def test_bad_scenario_fails(fault):
     scenario = dict(SCENARIOS["nominal"])
     if fault == "missing":
@@ -238,6 +283,8 @@ def test_bad_scenario_fails(fault):
                                   [math.nan] + list(scenario["symbols_mv"][1][1:])]
     elif fault == "level":
         scenario["levels"] = [4] + scenario["levels"][1:]
+    elif fault == "restart":
+        scenario["restart_at_ns"] = -1.0
     else:
         scenario["gain"] = 1.0
     with pytest.raises(logic_sim.LogicSimError):
