@@ -20,6 +20,11 @@ CHECKS = ("setup", "hold")
 CORNERS = ("slow", "fast")
 FINAL_FILES = ("6_final.odb", "6_final.gds")
 
+# corner reports of the two stages that are timed
+GLOBAL_ROUTE = "5_1_grt"
+ROUTED = "6"
+STAGE_NAMES = {GLOBAL_ROUTE: "global routing", ROUTED: "the routed layout"}
+
 
 class FlowReportError(Exception):
     pass
@@ -59,6 +64,37 @@ def corner_slack(text):
     return slack
 
 
+def figure_name(check, corner, prefix=""):
+    return f"{prefix}{check}_slack_{corner}_ns"
+
+
+def negative_slack(slack):
+    """Checks and corners whose slack is below zero, the worst first."""
+    missed = [(value, check, corner) for (check, corner), value in slack.items() if value < 0]
+    return [(check, corner, value) for value, check, corner in sorted(missed)]
+
+
+def stopped_figures(slack):
+    """Figures of a run stopped after global routing, and its note.
+
+    Each negative slack goes out under its own row's name, so the row fails
+    on a figure. The rows that global routing cannot judge get no figure at
+    all and fail as missing, since a routed figure was never measured.
+    """
+    missed = negative_slack(slack)
+    if not missed:
+        raise FlowReportError("no negative slack after global routing to stop on")
+    values = {figure_name(check, corner, "global_route_"): value
+              for (check, corner), value in slack.items()}
+    for check, corner, value in missed:
+        values[figure_name(check, corner)] = value
+    check, corner, value = missed[0]
+    note = (f"note: flow stopped after global routing with {check} slack of "
+            f"{value * 1e3:.1f} ps at the {corner} corner, so detailed routing did "
+            f"not run and the routed figures were not measured")
+    return values, note
+
+
 def metric(text, key, source):
     """One number from a metrics file of the flow."""
     try:
@@ -80,19 +116,28 @@ def read_text(path):
         raise FlowReportError(f"{path} is missing") from None
 
 
+def stage_slack(work, stage):
+    """Corner slack in ns that the flow wrote at the end of one stage."""
+    report = work / "reports" / DESIGN / f"{stage}_corner_slack.rpt"
+    try:
+        return corner_slack(read_text(report))
+    except FlowReportError as error:
+        raise FlowReportError(f"{STAGE_NAMES[stage]}: {error}") from None
+
+
 def figures(work):
-    """Every figure of a finished flow run under work."""
+    """Every figure of a flow run under work that went on to the routed layout."""
     results = work / "results" / DESIGN
-    reports = work / "reports" / DESIGN
     logs = work / "logs" / DESIGN
     for name in FINAL_FILES:
         if not (results / name).is_file():
             raise FlowReportError(f"the flow left no {results / name}")
 
     values = {}
-    slack = corner_slack(read_text(reports / "6_corner_slack.rpt"))
-    for (check, corner), value in slack.items():
-        values[f"{check}_slack_{corner}_ns"] = value
+    for (check, corner), value in stage_slack(work, GLOBAL_ROUTE).items():
+        values[figure_name(check, corner, "global_route_")] = value
+    for (check, corner), value in stage_slack(work, ROUTED).items():
+        values[figure_name(check, corner)] = value
 
     route = logs / "5_2_route.json"
     violations = metric(read_text(route), "detailedroute__route__drc_errors", route)
@@ -109,18 +154,45 @@ def figures(work):
 # Flow run
 # ---------------------------------------------------------------------------
 
+def run_stage(root, cores, target):
+    """One ORFS target, its output added to the run's log."""
+    work = root / WORK
+    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
+    with open(work / "run.log", "a") as log:
+        status = subprocess.run([str(root / "flow" / "run.sh"), target], cwd=root,
+                                env=environment, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise FlowReportError(f"the flow stopped in {target} with status {status}, "
+                              f"see {work / 'run.log'}")
+
+
 def run_flow(root, cores):
-    """Stock flow from synthesis to the final report, on a clean run folder."""
+    """Stock flow on a clean run folder, to the routed layout if timing allows.
+
+    The run stops after global routing where a slack there, after the flow's
+    own repairs, is already negative, and gives that stage's figures and a
+    note. Otherwise it goes on to the final report. Returns the figures and
+    the note, which is empty for a routed run.
+    """
     work = root / WORK
     for folder in STAGE_FOLDERS:
         shutil.rmtree(work / folder / DESIGN, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, NUM_CORES=str(cores), TMPDIR="/tmp")
-    with open(work / "run.log", "w") as log:
-        status = subprocess.run([str(root / "flow" / "run.sh")], cwd=root, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise FlowReportError(f"the flow stopped with status {status}, see {work / 'run.log'}")
+    (work / "run.log").write_text("")
+
+    run_stage(root, cores, "grt")
+    if negative_slack(stage_slack(work, GLOBAL_ROUTE)):
+        return stopped_figures(stage_slack(work, GLOBAL_ROUTE))
+    run_stage(root, cores, "finish")
+    return figures(work), ""
+
+
+def reused_figures(work):
+    """Figures of the last run under work, routed or stopped."""
+    if all((work / "results" / DESIGN / name).is_file() for name in FINAL_FILES):
+        return figures(work), ""
+    return stopped_figures(stage_slack(work, GLOBAL_ROUTE))
 
 
 def usable_cores():
@@ -137,12 +209,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        if not args.reuse:
-            run_flow(ROOT, args.cores)
-        values = figures(ROOT / WORK)
+        if args.reuse:
+            values, note = reused_figures(ROOT / WORK)
+        else:
+            values, note = run_flow(ROOT, args.cores)
     except FlowReportError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
+    if note:
+        print(note)
     for key, value in values.items():
         print(f"{key} = {value:g}")
     return 0

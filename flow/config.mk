@@ -18,8 +18,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 1000
 # make a ripple carry that misses 1 GHz at the slow corner.
 export ADDER_MAP_FILE      =
 
-# Low-VT cells beside the regular ones, for the repair's VT swaps
-export ASAP7_USE_VT        = RVT LVT
+# Low-VT cells alone. Every stage then reads 10 Liberty files in place of 20,
+# and regular-VT cells alone leave the PRBS counters short at the slow corner.
+export ASAP7_USE_VT        = LVT
 
 # The platform's list, and the cells whose closely spaced pins drew most of
 # detailed routing's first-pass end-of-line violations on M2. The platform
@@ -47,8 +48,9 @@ export PLACE_DENSITY       = 0.70
 export HOLD_SLACK_MARGIN   = 10
 export SETUP_SLACK_MARGIN  = 10
 
-# Per-corner worst slack, written after the final extraction
-export POST_FINAL_REPORT_TCL = flow/corner_slack.tcl
+# Per-corner worst slack after global routing and after the final extraction
+export POST_GLOBAL_ROUTE_TCL = flow/global_route_slack.tcl
+export POST_FINAL_REPORT_TCL = flow/final_slack.tcl
 
 # Detailed routing takes the pin access that global routing left in the
 # database instead of working it out again, which saves about four CPU

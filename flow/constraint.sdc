@@ -51,7 +51,7 @@ set_input_transition 15 [get_ports {d[*]}]
 # register port, from a host register on clk1g with 30% of the cycle for its route
 set_input_delay -clock clk1g -max 300 [get_ports {reg_addr[*] reg_write reg_wdata[*]}]
 set_input_delay -clock clk1g -min 20  [get_ports {reg_addr[*] reg_write reg_wdata[*]}]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y \
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y \
     [get_ports {reg_addr[*] reg_write reg_wdata[*] rst_n}]
 
 # Reset release
