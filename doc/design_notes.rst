@@ -1587,6 +1587,138 @@ reported as not caught. Printing global routing's estimate under the row
 would misstate it, since the row holds the routed logic's slack. The gate
 was taken out again, and the fault reruns the whole flow.
 
+14.8 Low-VT cells alone
+-----------------------
+
+Since commit 875cc3e the flow maps to low-VT cells alone
+(``ASAP7_USE_VT = LVT``). The platform then takes its LEF, GDS, tap, tie,
+fill and hold-buffer cells from the low-VT library, and every stage reads
+five Liberty files at each corner, ten in all, where regular-VT cells beside
+the low-VT ones made it read twenty. The SDC's driving cell on the register
+port follows as ``BUFx2_ASAP7_75t_L``, since the regular-VT buffer is no
+longer read. Regular-VT cells alone are no choice, as they left -164 ps on
+the PRBS counters (section 14.1).
+
+Timing closes at both corners with the 5% derate and a wide setup margin.
+After clock tree synthesis the worst setup slack is 101.4 ps against
+23.1 ps with both flavours, and the routed logic keeps 98.0 ps at the slow
+corner. Table 27 gives the routed figures of the flow bench on commit
+875cc3e (``/usr/bin/time -v taskset -c 4,5,6 signoff sim
+signoff/cowlrx.toml flow``, three threads), beside the run of commit ecaf1c3
+from Table 12. The CPU time is user plus system time of the whole bench.
+
+.. list-table:: Table 27. Routed logic with low-VT cells alone, commit 875cc3e
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - ecaf1c3, both flavours
+     - 875cc3e, low-VT
+   * - Worst setup slack, slow and fast (ps)
+     - 35.6, 186.3
+     - 98.0, 195.0
+   * - Worst hold slack, slow and fast (ps)
+     - 50.6, 22.4
+     - 35.9, 18.5
+   * - Setup and hold slack after global routing, slow (ps)
+     - not recorded
+     - 65.4, 35.0
+   * - Setup and hold slack after global routing, fast (ps)
+     - not recorded
+     - 195.0, 14.4
+   * - Routing violations after each pass
+     - 1229, 61, 44, 2, 2, 0
+     - 1152, 70, 20, 2, 2, 0
+   * - Cells, without fill
+     - 7504
+     - 7585
+   * - Cell area (um2)
+     - 988
+     - 1000.1
+   * - Global routing with its pin access, CPU time (s)
+     - 206
+     - 437 (356 of pin access)
+   * - Detailed routing, CPU time (s)
+     - 1151
+     - 2091
+   * - Whole flow, CPU time (s)
+     - 1632
+     - 3019
+   * - Whole flow, wall time on three cores (s)
+     - 737
+     - 1354
+
+The CPU time of that run is nearly twice that of commit ecaf1c3, and the
+cause is the machine, not the cells. Other work kept the load average at 7
+to 11 on its eight cores through the run. A control run of the previous
+configuration with both flavours (commit 31dd115, ``/usr/bin/time -v
+taskset -c 4,5,6 flow/run.sh finish`` with ``NUM_CORES=3`` in a copy of the
+project), made straight after it under the same load, took 2914 CPU s, 1917
+of them in detailed routing over four passes (1295, 74, 55 and 0
+violations), with 7654 cells in 1010.0 um2 and setup slack of 38.8 ps at
+the slow corner. The same synthesis took 37 to 45 CPU s in the runs of that
+hour, so the 3.6% between the two whole runs is within the machine's
+spread.
+
+The Liberty files cost less than was thought. OpenROAD reads the ten low-VT
+files with both corners defined in 7.2 CPU s on one core, against 12.9 s for
+the twenty of both flavours (mean of three reads each), and 16 steps of the
+flow read them. One flavour therefore saves about 90 CPU s a run, about 3%
+of the bench run above and 6% of the 1632 s of commit ecaf1c3, not 12%.
+
+14.9 Stop after global routing
+------------------------------
+
+The flow bench (``cowlrx/flow_report.py``) runs the flow in two parts. The
+first ends with global routing, after that step's own repair of the design
+and of setup and hold on global routing's parasitics. The step then writes
+the worst setup and hold slack at the slow and fast corners
+(``flow/global_route_slack.tcl``). Where any of the four is negative, the
+bench stops there and prints each negative slack under its row's own name,
+so the row fails on a figure, together with every slack of that stage under
+names that begin ``global_route_`` and a line that names the stage:
+
+.. code-block:: text
+
+   note: flow stopped after global routing with setup slack of -79.5 ps at
+   the fast corner, so detailed routing did not run and the routed figures
+   were not measured
+
+A design whose four slacks are zero or more after global routing always
+runs on to the routed layout, whose slack, violations, cells and area are
+printed as before, with global routing's slack beside them. Timing is thus
+held closed after global routing as well as after extraction of the routed
+layout, which is stricter than the routed rows alone. A run that stops
+prints no figure for what it did not reach: the rows whose slack is not
+negative after global routing and ``routing_violations`` fail as not
+measured. A corner report that is missing or unparsed fails the bench at
+either stage.
+
+This differs from the gate of section 14.7, which stopped without any
+figure, so the sign-off saw no row go from passing to failing and counted
+the planted fault as not caught. Each row now holds global routing's
+estimate where that is already negative, and the routed slack otherwise.
+Global routing's estimate has run below the routed slack at the slow corner
+in every run recorded (65.4 against 98.0 ps at commit 875cc3e, and the three
+runs of section 14.7).
+
+The planted fault ``flow_input_delay_extra_zero`` was run from a copy of
+commit 875cc3e with its patch applied (``patch -p1``), by the same command
+on the same cores. The run stopped after global routing with -67.7 ps of
+setup slack at the slow corner and -79.5 ps at the fast, and 34.8 ps and
+14.6 ps of hold slack. ``setup_slack_slow`` and ``setup_slack_fast`` failed
+on those figures, and the two hold rows and ``routing_violations`` failed as
+not measured. The run took 910 CPU seconds (15.2 minutes) and 505 s of wall
+time, of which global routing took 568 CPU s and its pin access 470 s.
+
+On this machine the flow's two runs in CI therefore take about 3929 CPU s
+(65.5 minutes), where a fault that reran the whole flow would take about as
+much as the routed run again, some 97 minutes for the pair with the control run. Pin access is
+now half of the stopped run. The stock global routing step runs it
+unconditionally, and detailed routing reuses its result
+(``-no_pin_access``, section 14.4), so moving it out of the stopped part
+would need the stock script changed, and it is not done.
+
 15 Energy by block
 ==================
 
