@@ -1714,10 +1714,10 @@ time, of which global routing took 568 CPU s and its pin access 470 s.
 On this machine the flow's two runs in CI therefore take about 3929 CPU s
 (65.5 minutes), where a fault that reran the whole flow would take about as
 much as the routed run again, some 97 minutes for the pair at the control
-run's time. Pin access is now half of the stopped run. The stock global routing step runs it
-unconditionally, and detailed routing reuses its result
+run's time. Pin access is now half of the stopped run. The stock global
+routing step runs it unconditionally, and detailed routing reuses its result
 (``-no_pin_access``, section 14.4), so moving it out of the stopped part
-would need the stock script changed, and it is not done.
+would mean overriding a command of the stock script, and it is not done.
 
 15 Energy by block
 ==================
