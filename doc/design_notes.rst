@@ -1596,7 +1596,11 @@ fill and hold-buffer cells from the low-VT library, and every stage reads
 five Liberty files at each corner, ten in all, where regular-VT cells beside
 the low-VT ones made it read twenty. The SDC's driving cell on the register
 port follows as ``BUFx2_ASAP7_75t_L``, since the regular-VT buffer is no
-longer read. Regular-VT cells alone are no choice, as they left -164 ps on
+longer read. On the routed layout of the bench run below, with its SPEF,
+the register port's worst setup slack at the slow corner is 319.7 ps with
+that driver and 318.0 ps with the regular-VT one, and its worst hold slack
+at the fast corner 25.0 ps and 25.2 ps, so the port keeps its margin with
+either. Regular-VT cells alone are no choice, as they left -164 ps on
 the PRBS counters (section 14.1).
 
 Timing closes at both corners with the 5% derate and a wide setup margin.
