@@ -182,8 +182,9 @@ def run_flow(root, cores):
     (work / "run.log").write_text("")
 
     run_stage(root, cores, "grt")
-    if negative_slack(stage_slack(work, GLOBAL_ROUTE)):
-        return stopped_figures(stage_slack(work, GLOBAL_ROUTE))
+    early = stage_slack(work, GLOBAL_ROUTE)
+    if negative_slack(early):
+        return stopped_figures(early)
     run_stage(root, cores, "finish")
     return figures(work), ""
 
