@@ -65,8 +65,8 @@ set_false_path -from [get_ports rst_n]
 # ---------------------------------------------------------------------------
 
 # DAC codes settle for 36 cycles before a decision counts, so 200 ps covers the route into the slice
-set_output_delay -clock clk1g -max 200 [get_ports {cal trim[*] thr[*]}]
-set_output_delay -clock clk1g -min 0   [get_ports {cal trim[*] thr[*]}]
+set_output_delay -clock clk1g -max 200 [get_ports {cal trim[*] trim_b[*] thr[*] thr_b[*]}]
+set_output_delay -clock clk1g -min 0   [get_ports {cal trim[*] trim_b[*] thr[*] thr_b[*]}]
 
 # word, status and read data go to clk1g registers, with 30% of the cycle for their route and setup
 set_output_delay -clock clk1g -max 300 \
