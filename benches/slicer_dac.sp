@@ -16,46 +16,78 @@ slicer_dac transfer, common mode, settling and current at one corner
 Vsup       vdd      0       {vdd}
 
 * Codes
+* Each bit and its complement come from their own source, as from the logic.
 * The sweeps set the dc values and solve one operating point a code, because
-* a .dc sweep falls back to gmin stepping at every inverter flip. The
+* a .dc sweep falls back to gmin stepping at every leg driver's flip. The
 * transient run steps the threshold from -128 to +127 at 5 ns and back at
 * 45 ns.
-Vthr0      sthr0    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr1      sthr1    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr2      sthr2    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr3      sthr3    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr4      sthr4    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr5      sthr5    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr6      sthr6    0       dc 0  pulse(0 {vdd} 5n 20p 20p 40n 200n)
-Vthr7      sthr7    0       dc 0  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr0      sthr0    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b0    sthr_b0  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr1      sthr1    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b1    sthr_b1  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr2      sthr2    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b2    sthr_b2  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr3      sthr3    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b3    sthr_b3  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr4      sthr4    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b4    sthr_b4  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr5      sthr5    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b5    sthr_b5  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr6      sthr6    0       dc 0      pulse(0 {vdd} 5n 20p 20p 40n 200n)
+Vthr_b6    sthr_b6  0       dc {vdd}  pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr7      sthr7    0       dc 0      pulse({vdd} 0 5n 20p 20p 40n 200n)
+Vthr_b7    sthr_b7  0       dc {vdd}  pulse(0 {vdd} 5n 20p 20p 40n 200n)
 Vtrim0     strim0   0       dc 0
+Vtrim_b0   strim_b0 0       dc {vdd}
 Vtrim1     strim1   0       dc 0
+Vtrim_b1   strim_b1 0       dc {vdd}
 Vtrim2     strim2   0       dc 0
+Vtrim_b2   strim_b2 0       dc {vdd}
 Vtrim3     strim3   0       dc 0
+Vtrim_b3   strim_b3 0       dc {vdd}
 Vtrim4     strim4   0       dc 0
+Vtrim_b4   strim_b4 0       dc {vdd}
 Vtrim5     strim5   0       dc 0
+Vtrim_b5   strim_b5 0       dc {vdd}
 
 * Logic output impedance
 Rthr0      sthr0    thr0    1k
+Rthr_b0    sthr_b0  thr_b0  1k
 Rthr1      sthr1    thr1    1k
+Rthr_b1    sthr_b1  thr_b1  1k
 Rthr2      sthr2    thr2    1k
+Rthr_b2    sthr_b2  thr_b2  1k
 Rthr3      sthr3    thr3    1k
+Rthr_b3    sthr_b3  thr_b3  1k
 Rthr4      sthr4    thr4    1k
+Rthr_b4    sthr_b4  thr_b4  1k
 Rthr5      sthr5    thr5    1k
+Rthr_b5    sthr_b5  thr_b5  1k
 Rthr6      sthr6    thr6    1k
+Rthr_b6    sthr_b6  thr_b6  1k
 Rthr7      sthr7    thr7    1k
+Rthr_b7    sthr_b7  thr_b7  1k
 Rtrim0     strim0   trim0   1k
+Rtrim_b0   strim_b0 trim_b0 1k
 Rtrim1     strim1   trim1   1k
+Rtrim_b1   strim_b1 trim_b1 1k
 Rtrim2     strim2   trim2   1k
+Rtrim_b2   strim_b2 trim_b2 1k
 Rtrim3     strim3   trim3   1k
+Rtrim_b3   strim_b3 trim_b3 1k
 Rtrim4     strim4   trim4   1k
+Rtrim_b4   strim_b4 trim_b4 1k
 Rtrim5     strim5   trim5   1k
+Rtrim_b5   strim_b5 trim_b5 1k
 
 * ---------------------------------------------------------------------------
 * Device under test and slicer gate load
 * ---------------------------------------------------------------------------
 
-X1 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 trim5 trim4 trim3 trim2 trim1 trim0 refp refn vdd 0 slicer_dac
+X1 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
++  thr_b7 thr_b6 thr_b5 thr_b4 thr_b3 thr_b2 thr_b1 thr_b0
++  trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
++  refp refn vdd 0 slicer_dac
 Cloadp     refp     0       2f
 Cloadn     refn     0       2f
 
@@ -80,7 +112,9 @@ while code < 128
   let k = 0
   while k < 8
     let level = $supply*(floor(unsigned/2^k) - 2*floor(unsigned/2^(k+1)))
+    let complement = $supply - level
     alter vthr$&k dc = $&level
+    alter vthr_b$&k dc = $&complement
     let k = k + 1
   end
   op
@@ -101,6 +135,7 @@ end
 let k = 0
 while k < 8
   alter vthr$&k dc = 0
+  alter vthr_b$&k dc = $supply
   let k = k + 1
 end
 
@@ -111,7 +146,9 @@ while code < 32
   let k = 0
   while k < 6
     let level = $supply*(floor(unsigned/2^k) - 2*floor(unsigned/2^(k+1)))
+    let complement = $supply - level
     alter vtrim$&k dc = $&level
+    alter vtrim_b$&k dc = $&complement
     let k = k + 1
   end
   op
@@ -184,14 +221,17 @@ echo "current_ua = $&current_ua"
 let k = 0
 while k < 6
   alter vtrim$&k dc = 0
+  alter vtrim_b$&k dc = $supply
   let k = k + 1
 end
 let k = 0
 while k < 7
   alter vthr$&k dc = 0
+  alter vthr_b$&k dc = $supply
   let k = k + 1
 end
 alter vthr7 dc = $supply
+alter vthr_b7 dc = 0
 
 tran 1p 85n 0 10p
 let vstep     = v(refp) - v(refn)

@@ -3,41 +3,9 @@
 * ---------------------------------------------------------------------------
 
 .subckt slicer_dac thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
-+ trim5 trim4 trim3 trim2 trim1 trim0 refp refn vdd vss
-
-* ---------------------------------------------------------------------------
-* Code inverters
-* ---------------------------------------------------------------------------
-
-Nthrb0p    thrb0    thr0    vdd  vdd  pmos_slvt l=20n nfin=1    $ static, so minimum size
-Nthrb0n    thrb0    thr0    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb1p    thrb1    thr1    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb1n    thrb1    thr1    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb2p    thrb2    thr2    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb2n    thrb2    thr2    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb3p    thrb3    thr3    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb3n    thrb3    thr3    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb4p    thrb4    thr4    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb4n    thrb4    thr4    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb5p    thrb5    thr5    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb5n    thrb5    thr5    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb6p    thrb6    thr6    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb6n    thrb6    thr6    vss  vss  nmos_slvt l=20n nfin=1
-Nthrb7p    thrb7    thr7    vdd  vdd  pmos_slvt l=20n nfin=1
-Nthrb7n    thrb7    thr7    vss  vss  nmos_slvt l=20n nfin=1
-
-Ntrimb0p   trimb0   trim0   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb0n   trimb0   trim0   vss  vss  nmos_slvt l=20n nfin=1
-Ntrimb1p   trimb1   trim1   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb1n   trimb1   trim1   vss  vss  nmos_slvt l=20n nfin=1
-Ntrimb2p   trimb2   trim2   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb2n   trimb2   trim2   vss  vss  nmos_slvt l=20n nfin=1
-Ntrimb3p   trimb3   trim3   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb3n   trimb3   trim3   vss  vss  nmos_slvt l=20n nfin=1
-Ntrimb4p   trimb4   trim4   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb4n   trimb4   trim4   vss  vss  nmos_slvt l=20n nfin=1
-Ntrimb5p   trimb5   trim5   vdd  vdd  pmos_slvt l=20n nfin=1
-Ntrimb5n   trimb5   trim5   vss  vss  nmos_slvt l=20n nfin=1
++ thr_b7 thr_b6 thr_b5 thr_b4 thr_b3 thr_b2 thr_b1 thr_b0
++ trim5 trim4 trim3 trim2 trim1 trim0 trim_b5 trim_b4 trim_b3 trim_b2 trim_b1 trim_b0
++ refp refn vdd vss
 
 * ---------------------------------------------------------------------------
 * Threshold ladders
@@ -47,20 +15,20 @@ Ntrimb5n   trimb5   trim5   vss  vss  nmos_slvt l=20n nfin=1
 * half-LSB offset of the complement, so code 0 gives exactly zero.
 
 * Leg drivers, refp side
-Nlegp0p    legp0    thrb0   vdd  vdd  pmos_slvt l=20n nfin=15   $ Ron matched to the NMOS
-Nlegp0n    legp0    thrb0   vss  vss  nmos_slvt l=20n nfin=12   $ Ron near 0.4% of the 2R leg
-Nlegp1p    legp1    thrb1   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp1n    legp1    thrb1   vss  vss  nmos_slvt l=20n nfin=12
-Nlegp2p    legp2    thrb2   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp2n    legp2    thrb2   vss  vss  nmos_slvt l=20n nfin=12
-Nlegp3p    legp3    thrb3   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp3n    legp3    thrb3   vss  vss  nmos_slvt l=20n nfin=12
-Nlegp4p    legp4    thrb4   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp4n    legp4    thrb4   vss  vss  nmos_slvt l=20n nfin=12
-Nlegp5p    legp5    thrb5   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp5n    legp5    thrb5   vss  vss  nmos_slvt l=20n nfin=12
-Nlegp6p    legp6    thrb6   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegp6n    legp6    thrb6   vss  vss  nmos_slvt l=20n nfin=12
+Nlegp0p    legp0    thr_b0  vdd  vdd  pmos_slvt l=20n nfin=15   $ Ron matched to the NMOS
+Nlegp0n    legp0    thr_b0  vss  vss  nmos_slvt l=20n nfin=12   $ Ron near 0.4% of the 2R leg
+Nlegp1p    legp1    thr_b1  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp1n    legp1    thr_b1  vss  vss  nmos_slvt l=20n nfin=12
+Nlegp2p    legp2    thr_b2  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp2n    legp2    thr_b2  vss  vss  nmos_slvt l=20n nfin=12
+Nlegp3p    legp3    thr_b3  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp3n    legp3    thr_b3  vss  vss  nmos_slvt l=20n nfin=12
+Nlegp4p    legp4    thr_b4  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp4n    legp4    thr_b4  vss  vss  nmos_slvt l=20n nfin=12
+Nlegp5p    legp5    thr_b5  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp5n    legp5    thr_b5  vss  vss  nmos_slvt l=20n nfin=12
+Nlegp6p    legp6    thr_b6  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegp6n    legp6    thr_b6  vss  vss  nmos_slvt l=20n nfin=12
 Nlegp7p    legp7    thr7    vdd  vdd  pmos_slvt l=20n nfin=15    $ sign bit inverted for offset binary
 Nlegp7n    legp7    thr7    vss  vss  nmos_slvt l=20n nfin=12
 Ntermp     termp    vdd     vss  vss  nmos_slvt l=20n nfin=12   $ gives the end leg the same Ron
@@ -80,8 +48,8 @@ Nlegn5p    legn5    thr5    vdd  vdd  pmos_slvt l=20n nfin=15
 Nlegn5n    legn5    thr5    vss  vss  nmos_slvt l=20n nfin=12
 Nlegn6p    legn6    thr6    vdd  vdd  pmos_slvt l=20n nfin=15
 Nlegn6n    legn6    thr6    vss  vss  nmos_slvt l=20n nfin=12
-Nlegn7p    legn7    thrb7   vdd  vdd  pmos_slvt l=20n nfin=15
-Nlegn7n    legn7    thrb7   vss  vss  nmos_slvt l=20n nfin=12
+Nlegn7p    legn7    thr_b7  vdd  vdd  pmos_slvt l=20n nfin=15
+Nlegn7n    legn7    thr_b7  vss  vss  nmos_slvt l=20n nfin=12
 Ntermn     termn    vss     vdd  vdd  pmos_slvt l=20n nfin=15   $ gives the end leg the same Ron
 
 * R-2R, refp side
@@ -126,16 +94,16 @@ Rrungn6    tapn6    refn    {50k*rscale}
 * Same scheme as the threshold, with 6.3 times the impedance for a 3 mV LSB.
 
 * Leg drivers
-Ntlegp0p   tlegp0   trimb0  vdd  vdd  pmos_slvt l=20n nfin=1    $ Ron near 1% of the 2R leg
-Ntlegp0n   tlegp0   trimb0  vss  vss  nmos_slvt l=20n nfin=1
-Ntlegp1p   tlegp1   trimb1  vdd  vdd  pmos_slvt l=20n nfin=1
-Ntlegp1n   tlegp1   trimb1  vss  vss  nmos_slvt l=20n nfin=1
-Ntlegp2p   tlegp2   trimb2  vdd  vdd  pmos_slvt l=20n nfin=1
-Ntlegp2n   tlegp2   trimb2  vss  vss  nmos_slvt l=20n nfin=1
-Ntlegp3p   tlegp3   trimb3  vdd  vdd  pmos_slvt l=20n nfin=1
-Ntlegp3n   tlegp3   trimb3  vss  vss  nmos_slvt l=20n nfin=1
-Ntlegp4p   tlegp4   trimb4  vdd  vdd  pmos_slvt l=20n nfin=1
-Ntlegp4n   tlegp4   trimb4  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp0p   tlegp0   trim_b0 vdd  vdd  pmos_slvt l=20n nfin=1    $ Ron near 1% of the 2R leg
+Ntlegp0n   tlegp0   trim_b0 vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp1p   tlegp1   trim_b1 vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp1n   tlegp1   trim_b1 vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp2p   tlegp2   trim_b2 vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp2n   tlegp2   trim_b2 vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp3p   tlegp3   trim_b3 vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp3n   tlegp3   trim_b3 vss  vss  nmos_slvt l=20n nfin=1
+Ntlegp4p   tlegp4   trim_b4 vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegp4n   tlegp4   trim_b4 vss  vss  nmos_slvt l=20n nfin=1
 Ntlegp5p   tlegp5   trim5   vdd  vdd  pmos_slvt l=20n nfin=1    $ sign bit inverted for offset binary
 Ntlegp5n   tlegp5   trim5   vss  vss  nmos_slvt l=20n nfin=1
 Nttermp    ttermp   vdd     vss  vss  nmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
@@ -149,8 +117,8 @@ Ntlegn3p   tlegn3   trim3   vdd  vdd  pmos_slvt l=20n nfin=1
 Ntlegn3n   tlegn3   trim3   vss  vss  nmos_slvt l=20n nfin=1
 Ntlegn4p   tlegn4   trim4   vdd  vdd  pmos_slvt l=20n nfin=1
 Ntlegn4n   tlegn4   trim4   vss  vss  nmos_slvt l=20n nfin=1
-Ntlegn5p   tlegn5   trimb5  vdd  vdd  pmos_slvt l=20n nfin=1
-Ntlegn5n   tlegn5   trimb5  vss  vss  nmos_slvt l=20n nfin=1
+Ntlegn5p   tlegn5   trim_b5 vdd  vdd  pmos_slvt l=20n nfin=1
+Ntlegn5n   tlegn5   trim_b5 vss  vss  nmos_slvt l=20n nfin=1
 Nttermn    ttermn   vss     vdd  vdd  pmos_slvt l=20n nfin=1    $ gives the end leg the same Ron
 
 * R-2R, refp side
@@ -202,7 +170,7 @@ Cdiff      refp     refn    {8f*cscale}                      $ sized with Cdecp 
 * Wire loads
 * ---------------------------------------------------------------------------
 
-* code inputs come from the logic, outside the slice
+* code inputs in both polarities come from the logic, outside the slice
 Cw_thr0    thr0     vss     {cwire}
 Cw_thr1    thr1     vss     {cwire}
 Cw_thr2    thr2     vss     {cwire}
@@ -217,20 +185,20 @@ Cw_trim2   trim2    vss     {cwire}
 Cw_trim3   trim3    vss     {cwire}
 Cw_trim4   trim4    vss     {cwire}
 Cw_trim5   trim5    vss     {cwire}
-Cw_thrb0   thrb0    vss     {cwire}
-Cw_thrb1   thrb1    vss     {cwire}
-Cw_thrb2   thrb2    vss     {cwire}
-Cw_thrb3   thrb3    vss     {cwire}
-Cw_thrb4   thrb4    vss     {cwire}
-Cw_thrb5   thrb5    vss     {cwire}
-Cw_thrb6   thrb6    vss     {cwire}
-Cw_thrb7   thrb7    vss     {cwire}
-Cw_trimb0  trimb0   vss     {cwire}
-Cw_trimb1  trimb1   vss     {cwire}
-Cw_trimb2  trimb2   vss     {cwire}
-Cw_trimb3  trimb3   vss     {cwire}
-Cw_trimb4  trimb4   vss     {cwire}
-Cw_trimb5  trimb5   vss     {cwire}
+Cw_thr_b0  thr_b0   vss     {cwire}
+Cw_thr_b1  thr_b1   vss     {cwire}
+Cw_thr_b2  thr_b2   vss     {cwire}
+Cw_thr_b3  thr_b3   vss     {cwire}
+Cw_thr_b4  thr_b4   vss     {cwire}
+Cw_thr_b5  thr_b5   vss     {cwire}
+Cw_thr_b6  thr_b6   vss     {cwire}
+Cw_thr_b7  thr_b7   vss     {cwire}
+Cw_trim_b0 trim_b0  vss     {cwire}
+Cw_trim_b1 trim_b1  vss     {cwire}
+Cw_trim_b2 trim_b2  vss     {cwire}
+Cw_trim_b3 trim_b3  vss     {cwire}
+Cw_trim_b4 trim_b4  vss     {cwire}
+Cw_trim_b5 trim_b5  vss     {cwire}
 Cw_legp0   legp0    vss     {cwire}
 Cw_legp1   legp1    vss     {cwire}
 Cw_legp2   legp2    vss     {cwire}

@@ -49,6 +49,16 @@ def code_bits(code, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
+def dac_code_nodes(threshold, trim):
+    """The DAC's code pins on the hi and lo nodes, each bit and its complement, in port order."""
+    nodes = []
+    for code, width in ((threshold, 8), (trim, 6)):
+        bits = code_bits(code, width)
+        nodes += ["hi" if bit else "lo" for bit in bits]
+        nodes += ["lo" if bit else "hi" for bit in bits]
+    return nodes
+
+
 def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
     """8 GHz bench clocks through 50 ohm, clk0 rising through half supply at first_edge.
 
@@ -295,10 +305,14 @@ class BlockRuns:
         error.
         """
         codes = dac_probe_codes()
-        sources = [f"Vthr{bit}  thr{bit}  0  dc 0" for bit in range(8)]
-        sources += [f"Vtrim{bit}  trim{bit}  0  dc 0" for bit in range(6)]
+        sources = []
+        for label, width in (("thr", 8), ("trim", 6)):
+            sources += [f"V{label}{bit}  {label}{bit}  0  dc 0" for bit in range(width)]
+            sources += [f"V{label}_b{bit}  {label}_b{bit}  0  dc {{vdd}}" for bit in range(width)]
         thr_ports = " ".join(f"thr{bit}" for bit in range(7, -1, -1))
+        thr_ports += " " + " ".join(f"thr_b{bit}" for bit in range(7, -1, -1))
         trim_ports = " ".join(f"trim{bit}" for bit in range(5, -1, -1))
+        trim_ports += " " + " ".join(f"trim_b{bit}" for bit in range(5, -1, -1))
         # the ladder's capacitance takes the slicers' kickback, so the
         # reference's impedance is read at 4 GHz as well as at DC
         control = [".control", "op", "let rdiff0 = v(refp) - v(refn)", 'set rd0 = "$&rdiff0"',
@@ -309,10 +323,10 @@ class BlockRuns:
                    "let zdac = mag(v(refp) - v(refn)) / 1e-7", 'echo "zdac $&zdac"',
                    "destroy all"]
         for index, (threshold, trim) in enumerate(codes):
-            for bit, value in enumerate(reversed(code_bits(threshold, 8))):
-                control.append(f"alter vthr{bit} dc = {self.setup.vdd * value:g}")
-            for bit, value in enumerate(reversed(code_bits(trim, 6))):
-                control.append(f"alter vtrim{bit} dc = {self.setup.vdd * value:g}")
+            for label, code, width in (("thr", threshold, 8), ("trim", trim, 6)):
+                for bit, value in enumerate(reversed(code_bits(code, width))):
+                    control += [f"alter v{label}{bit} dc = {self.setup.vdd * value:g}",
+                                f"alter v{label}_b{bit} dc = {self.setup.vdd * (1 - value):g}"]
             control += ["op", "let out = v(refp) - v(refn)", f'echo "code {index} $&out"',
                         "destroy all"]
         control.append(".endc")
@@ -521,16 +535,19 @@ class BlockRuns:
 
     def settling(self):
         """Time for a full-scale threshold step to settle within half a step."""
-        thr_ports = []
+        thr_ports, complement_ports = [], []
         lines = [supplies(), f"Vcm      cmx  0  {self.cm:.4f}"]
         for bit in range(7, -1, -1):
             high, low = ("0", "{vdd}") if bit == 7 else ("{vdd}", "0")
-            lines.append(f"Vthr{bit}  sthr{bit}  0  pulse({low} {high} 1n 100p 100p 60n 120n)")
-            lines.append(f"Rthr{bit}  sthr{bit}  thr{bit}  1k")
+            lines += [f"Vthr{bit}  sthr{bit}  0  pulse({low} {high} 1n 100p 100p 60n 120n)",
+                      f"Rthr{bit}  sthr{bit}  thr{bit}  1k",
+                      f"Vthr_b{bit}  sthr_b{bit}  0  pulse({high} {low} 1n 100p 100p 60n 120n)",
+                      f"Rthr_b{bit}  sthr_b{bit}  thr_b{bit}  1k"]
             thr_ports.append(f"thr{bit}")
+            complement_ports.append(f"thr_b{bit}")
         lines += [
-            f"Xdac     {' '.join(thr_ports)} lo lo lo lo lo lo refp refn vdd 0  "
-            f"{self.cell('slicer_dac')}",
+            f"Xdac     {' '.join(thr_ports)} {' '.join(complement_ports)} "
+            f"{' '.join(dac_code_nodes(0, 0)[16:])} refp refn vdd 0  {self.cell('slicer_dac')}",
             f"Xsl      cmx cmx refp refn lo q qb vdd 0 {self.cell('slicer')}",
         ]
         stop = 46e-9

@@ -31,11 +31,12 @@ LANE_PROBES = {"clk2g": "v(clk2g)", "slice_p": "v(xslice.slice_p)",
                **{f"supply_{group}": f"i(vsup_{group})" for group in SUPPLY_GROUPS}}
 
 
-def code_ports(codes, width):
-    """Port nodes of six slicers' codes, highest slicer and bit first."""
+def code_ports(codes, width, complement=False):
+    """Port nodes of six slicers' codes, highest slicer and bit first, or their complements."""
+    high, low = ("lo", "hi") if complement else ("hi", "lo")
     ports = []
     for slicer in range(5, -1, -1):
-        ports += ["hi" if bit else "lo" for bit in code_bits(codes[slicer], width)]
+        ports += [high if bit else low for bit in code_bits(codes[slicer], width)]
     return ports
 
 
@@ -74,8 +75,8 @@ class Lane(blocks.BlockRuns):
     # -----------------------------------------------------------------------
 
     def lane(self):
-        threshold_ports = code_ports(self.thr, 8)
-        trim_ports = code_ports(self.trim, 6)
+        code_lines = [code_ports(self.trim, 6), code_ports(self.trim, 6, complement=True),
+                      code_ports(self.thr, 8), code_ports(self.thr, 8, complement=True)]
         data_ports = [f"d{bit}" for bit in range(23, -1, -1)]
         first_edge = START + self.centre_ps * 1e-12 - self.aperture - self.insertion
         stop = START + (FILL + CHECKED) * UI + CAPTURE_WAIT
@@ -93,8 +94,7 @@ class Lane(blocks.BlockRuns):
             "Xdrv     dp dn vdd_far  far_end_driver",
             "Xch      dp dn pad_p pad_n  channel_8db",
             "Xslice   pad_p pad_n clk0 clk180 ibias lo rst_n",
-            "+ " + " ".join(trim_ports),
-            "+ " + " ".join(threshold_ports),
+            *["+ " + " ".join(ports) for ports in code_lines],
             "+ " + " ".join(data_ports),
             "+ clk2g clk1g",
             "+ " + " ".join(f"vdd_{group}" for group in SUPPLY_GROUPS)

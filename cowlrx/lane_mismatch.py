@@ -7,7 +7,8 @@ import sys
 import numpy as np
 
 from cowlrx import bench, cell_copies, lane, measure, spice, training
-from cowlrx.blocks import CHECKED, FILL, MAP_CYCLES, MAP_SPAN, ROOT, START, UI, supplies
+from cowlrx.blocks import (CHECKED, FILL, MAP_CYCLES, MAP_SPAN, ROOT, START, UI,
+                           dac_code_nodes, supplies)
 
 SEED = 1
 DELVT_SIGMA_V = 0.010            # threshold-voltage spread of one device
@@ -133,8 +134,9 @@ class MismatchLane(lane.Lane):
     def dac_zeros(self):
         """Output of each slicer's DAC copy at code zero, its slicer as load."""
         lines = [supplies(), f"Vcm      cmx  0  {self.cm:.5f}"]
+        code_zero = " ".join(dac_code_nodes(0, 0))
         for slicer in range(SLICERS):
-            lines += [f"Xdac{slicer}  {' '.join(['lo'] * 14)} rp{slicer} rn{slicer} vdd 0  "
+            lines += [f"Xdac{slicer}  {code_zero} rp{slicer} rn{slicer} vdd 0  "
                       f"{self.cell('slicer_dac', slicer)}",
                       f"Xsl{slicer}   cmx cmx rp{slicer} rn{slicer} lo q{slicer} qb{slicer} vdd 0 "
                       f"{self.cell('slicer', slicer)}"]

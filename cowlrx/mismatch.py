@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from cowlrx import cell_copies, driver, logic_sim, measure, noise, prbs, spice
+from cowlrx.blocks import dac_code_nodes
 
 ROOT = spice.ROOT
 SEEDS = 16
@@ -351,15 +352,19 @@ class Bench:
         """refp and refn of one seed's DAC at each pair of threshold and trim codes."""
         lines = ["Vdd vdd 0 {vdd}"]
         lines += [f"Vthr{bit} h{bit} 0 0" for bit in range(8)]
+        lines += [f"Vthr_b{bit} hb{bit} 0 {{vdd}}" for bit in range(8)]
         lines += [f"Vtrim{bit} t{bit} 0 0" for bit in range(6)]
-        lines.append(f"Xdac h7 h6 h5 h4 h3 h2 h1 h0 t5 t4 t3 t2 t1 t0 refp refn vdd 0 "
+        lines += [f"Vtrim_b{bit} tb{bit} 0 {{vdd}}" for bit in range(6)]
+        lines.append("Xdac h7 h6 h5 h4 h3 h2 h1 h0 hb7 hb6 hb5 hb4 hb3 hb2 hb1 hb0 "
+                     "t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 refp refn vdd 0 "
                      f"slicer_dac_s{seed}")
         lines.append(".control")
         for index, (threshold, trim) in enumerate(settings):
             for label, bits, width in (("thr", threshold & 0xFF, 8), ("trim", trim & 0x3F, 6)):
                 for bit in range(width):
-                    lines.append(f"alter v{label}{bit} dc = "
-                                 f"{self.vdd if bits >> bit & 1 else 0}")
+                    high = bits >> bit & 1
+                    lines += [f"alter v{label}{bit} dc = {self.vdd if high else 0}",
+                              f"alter v{label}_b{bit} dc = {0 if high else self.vdd}"]
             lines += ["op", f'echo "refp{index} = $&v(refp)"', f'echo "refn{index} = $&v(refn)"',
                       "destroy all"]
         lines.append(".endc")
@@ -389,8 +394,8 @@ class Bench:
 
     def dac_network(self):
         """Output resistance and capacitances of the nominal DAC at code 0."""
-        lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0",
-                 "Xdac lo lo lo lo lo lo lo lo lo lo lo lo lo lo refp refn vdd 0 slicer_dac",
+        lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vhi hi 0 {vdd}",
+                 f"Xdac {' '.join(dac_code_nodes(0, 0))} refp refn vdd 0 slicer_dac",
                  "Ip 0 refp dc 0 ac 1", "In 0 refn dc 0 ac -1",
                  ".control", "op",
                  "ac lin 1 1k 1k", "let rd = real(v(refp) - v(refn))",

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from cowlrx import blocks, lane, measure, spice, training
+from cowlrx import blocks, lane, measure, spice, training, wires
 
 
 # ---------------------------------------------------------------------------
@@ -155,6 +155,72 @@ def test_code_ports_order():
     ports = lane.code_ports([0, 0, 0, 0, 0, -1], 6)
     assert ports[:6] == ["hi"] * 6
     assert ports[6:] == ["lo"] * 30
+
+
+def test_complement_ports_mirror_the_code():
+    codes = [1, -2, 3, -4, 5, -32]
+    true = lane.code_ports(codes, 6)
+    complement = lane.code_ports(codes, 6, complement=True)
+    assert complement[:6] == ["lo"] + ["hi"] * 5
+    assert complement[-6:] == ["hi"] * 5 + ["lo"]
+    assert all({a, b} == {"hi", "lo"} for a, b in zip(true, complement))
+
+
+@pytest.mark.parametrize("threshold, trim, expected", [
+    (1, -32, ["lo"] * 7 + ["hi"] + ["hi"] * 7 + ["lo"]
+     + ["hi"] + ["lo"] * 5 + ["lo"] + ["hi"] * 5),
+    (-128, 31, ["hi"] + ["lo"] * 7 + ["lo"] + ["hi"] * 7
+     + ["lo"] + ["hi"] * 5 + ["hi"] + ["lo"] * 5),
+])
+def test_dac_code_nodes_in_port_order(threshold, trim, expected):
+    assert blocks.dac_code_nodes(threshold, trim) == expected
+
+
+@pytest.mark.parametrize("threshold, trim", [(128, 0), (0, -33)])
+def test_dac_code_nodes_outside_the_codes_fail(threshold, trim):
+    with pytest.raises(ValueError):
+        blocks.dac_code_nodes(threshold, trim)
+
+
+def slice_instance(deck_lines):
+    """Nodes of the lane's Xslice statement, continuation lines joined."""
+    nodes, inside = [], False
+    for line in "\n".join(deck_lines).splitlines():
+        if line.startswith("Xslice"):
+            nodes, inside = line.split()[1:], True
+        elif inside and line.startswith("+"):
+            nodes += line[1:].split()
+        elif inside:
+            break
+    return nodes
+
+
+def test_lane_drives_each_code_bit_and_its_complement(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = lane.Lane(tmp_path, "tt")
+    runs.thr, runs.trim = [-51, -1, 51, -45, 0, 127], [1, -2, 3, -4, 31, -32]
+    runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines=lines)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.lane()
+    text = (spice.ROOT / "circuits" / "rx_slice.sp").read_text()
+    ports = wires.subcircuits(text)["rx_slice"]["ports"]
+    nodes = slice_instance(captured["lines"])
+    assert nodes[-1] == "rx_slice" and len(nodes) - 1 == len(ports)
+    pins = dict(zip(ports, nodes))
+    for slicer in range(6):
+        for label, codes, width in (("thr", runs.thr, 8), ("trim", runs.trim, 6)):
+            bits = [pins[f"{label}{width * slicer + bit}"] for bit in range(width - 1, -1, -1)]
+            complements = [pins[f"{label}_b{width * slicer + bit}"]
+                           for bit in range(width - 1, -1, -1)]
+            assert bits == ["hi" if bit else "lo" for bit in blocks.code_bits(codes[slicer], width)]
+            assert all({a, b} == {"hi", "lo"} for a, b in zip(bits, complements))
 
 
 def test_supplies_bias_the_ctle_from_the_generator():

@@ -87,3 +87,89 @@ def test_every_block_sits_on_its_own_supply_pin():
         assert ports["vdd"] == f"vdd_{GROUPS[child]}", tokens[0]
         seen.add(GROUPS[child])
     assert seen == set(wires.SUPPLY_GROUPS)
+
+
+# ---------------------------------------------------------------------------
+# DAC code pins
+# ---------------------------------------------------------------------------
+
+CODE_WIDTHS = {"thr": 8, "trim": 6}
+
+
+def test_each_dac_takes_its_own_code_in_both_polarities():
+    cells = slice_cells()
+    dacs = [tokens for tokens in cells["rx_slice"]["devices"] if tokens[-1] == "slicer_dac"]
+    assert [tokens[0] for tokens in dacs] == [f"Xdac{slicer}" for slicer in range(6)]
+    for slicer, tokens in enumerate(dacs):
+        pins = dict(zip(cells["slicer_dac"]["ports"], tokens[1:-1]))
+        for label, width in CODE_WIDTHS.items():
+            for bit in range(width):
+                assert pins[f"{label}{bit}"] == f"{label}{width * slicer + bit}"
+                assert pins[f"{label}_b{bit}"] == f"{label}_b{width * slicer + bit}"
+
+
+def test_dac_code_pins_reach_gates_only():
+    cell = slice_cells()["slicer_dac"]
+    code_pins = {f"{label}{polarity}{bit}" for label, width in CODE_WIDTHS.items()
+                 for polarity in ("", "_b") for bit in range(width)}
+    assert code_pins <= set(cell["ports"])
+    transistors = [tokens for tokens in cell["devices"] if tokens[0][0] in "Nn"]
+    assert len(transistors) == 60
+    gates = {tokens[2] for tokens in transistors}
+    other = {net for tokens in transistors for net in (tokens[1], tokens[3], tokens[4])}
+    assert code_pins <= gates
+    assert not code_pins & other
+    assert gates <= set(cell["ports"])
+
+
+def dac_bench_sources(text):
+    """Each code source of the DAC bench as its levels and its series resistor."""
+    levels, resistors = {}, {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if not tokens:
+            continue
+        name = tokens[0].lower()
+        if name.startswith(("vthr", "vtrim")):
+            rest = " ".join(tokens[3:]).replace("{vdd}", "1")
+            dc = float(rest.split()[1])
+            pulse = rest.split("pulse(")[1].split()[:2] if "pulse(" in rest else []
+            levels[name[1:]] = (dc, [float(value) for value in pulse])
+        elif name.startswith(("rthr", "rtrim")):
+            resistors[name[1:]] = tokens[3]
+    return levels, resistors
+
+
+def complement_faults(text):
+    """Code bits of the DAC bench whose complement is missing, not opposite or not 1k."""
+    levels, resistors = dac_bench_sources(text)
+    faults = []
+    for label, width in CODE_WIDTHS.items():
+        for bit in range(width):
+            true, complement = f"{label}{bit}", f"{label}_b{bit}"
+            if complement not in levels or complement not in resistors:
+                faults.append(complement)
+                continue
+            (dc, pulse), (dc_b, pulse_b) = levels[true], levels[complement]
+            if dc + dc_b != 1 or pulse_b != pulse[::-1] or not (
+                    resistors[complement] == resistors[true] == "1k"):
+                faults.append(complement)
+    return faults
+
+
+def test_dac_bench_drives_each_complement_like_its_bit():
+    text = (ROOT / "benches" / "slicer_dac.sp").read_text()
+    assert complement_faults(text) == []
+    levels, _ = dac_bench_sources(text)
+    assert levels["thr7"][1] == [1, 0] and levels["thr_b7"][1] == [0, 1]
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("Vtrim_b3", "* Vtrim_b3", "trim_b3"),
+    ("Rthr_b5    sthr_b5  thr_b5  1k", "Rthr_b5    sthr_b5  thr_b5  2k", "thr_b5"),
+    ("Vthr_b0    sthr_b0  0       dc {vdd}", "Vthr_b0    sthr_b0  0       dc 0", "thr_b0"),
+])
+def test_dac_bench_complement_faults_are_found(old, new, fault):
+    text = (ROOT / "benches" / "slicer_dac.sp").read_text()
+    assert old in text
+    assert complement_faults(text.replace(old, new)) == [fault]
