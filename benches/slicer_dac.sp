@@ -5,8 +5,11 @@ slicer_dac transfer, common mode, settling and current at one corner
 * ---------------------------------------------------------------------------
 
 * Trapezoidal integration stalls on the full-scale code edge at ff_cold,
-* so the transient run uses gear.
-.options method=gear
+* so the transient run uses gear. The sparse solver put refn at -28 V at
+* threshold code 35 at ff_cold, a false operating point that KLU does not
+* reach, so every point is also checked against the rails and the supply
+* current below.
+.options method=gear klu
 
 * ---------------------------------------------------------------------------
 * Stimulus
@@ -191,6 +194,12 @@ let trim_dnl  = vecmax(abs(tsteps/trim_lsb - 1))
 set half_lsb  = "$&thr_lsb"
 set thr_top   = "$&thr_max"
 
+* false operating points
+let outside_thr  = vecmax(abs(cm_curve[0,255]) + abs(thr_curve)/2) gt $supply/2
+let outside_trim = vecmax(abs(cm_curve[256,319]) + abs(trim_curve)/2) gt $supply/2
+let wild_supply  = (vecmin(idd_curve) le 0) + (vecmax(idd_curve) gt 1e-3)
+let false_points = outside_thr + outside_trim + wild_supply
+
 let thr_max_mv      = thr_max*1e3
 let thr_min_mv      = thr_min*1e3
 let thr_lsb_mv      = thr_lsb*1e3
@@ -200,19 +209,24 @@ let trim_min_mv     = trim_min*1e3
 let trim_lsb_mv     = trim_lsb*1e3
 let out_cm_mv     = vecmax(abs(cm_curve))*1e3
 let current_ua      = vecmax(idd_curve)*1e6
-echo "thr_max_mv = $&thr_max_mv"
-echo "thr_min_mv = $&thr_min_mv"
-echo "thr_lsb_mv = $&thr_lsb_mv"
-echo "zero_code_mv = $&zero_code_mv"
-echo "dnl_max_lsb = $&dnl_max"
-echo "inl_max_lsb = $&inl_max"
-echo "step_min_lsb = $&step_min"
-echo "trim_max_mv = $&trim_max_mv"
-echo "trim_min_mv = $&trim_min_mv"
-echo "trim_lsb_mv = $&trim_lsb_mv"
-echo "trim_dnl_max_lsb = $&trim_dnl"
-echo "out_cm_mv = $&out_cm_mv"
-echo "current_ua = $&current_ua"
+* A false point leaves the static figures out, so that their rows fail.
+if false_points > 0
+  echo "false operating point: a reference beyond the rails or the supply current beyond 0 to 1 mA"
+else
+  echo "thr_max_mv = $&thr_max_mv"
+  echo "thr_min_mv = $&thr_min_mv"
+  echo "thr_lsb_mv = $&thr_lsb_mv"
+  echo "zero_code_mv = $&zero_code_mv"
+  echo "dnl_max_lsb = $&dnl_max"
+  echo "inl_max_lsb = $&inl_max"
+  echo "step_min_lsb = $&step_min"
+  echo "trim_max_mv = $&trim_max_mv"
+  echo "trim_min_mv = $&trim_min_mv"
+  echo "trim_lsb_mv = $&trim_lsb_mv"
+  echo "trim_dnl_max_lsb = $&trim_dnl"
+  echo "out_cm_mv = $&out_cm_mv"
+  echo "current_ua = $&current_ua"
+end
 
 * ---------------------------------------------------------------------------
 * Full-scale steps, up at 5 ns and down at 45 ns
