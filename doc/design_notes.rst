@@ -298,6 +298,236 @@ from vdd/2, so it holds within 2.5 mV for cm within 20 mV of vdd/2, against
 40 mV before. The gain stage's cm sits 2 to 10 mV from vdd/2 at the four
 corners.
 
+3.7 Code bits in both polarities
+--------------------------------
+
+The logic drives every threshold and trim bit in both polarities, and each
+R-2R leg driver takes its gate straight from the pin of the polarity that
+its leg needs. The refp ladder's drivers take ``thr_b`` and ``trim_b``, and
+``thr7`` and ``trim5`` for the sign bits, and the refn ladder's take ``thr``
+and ``trim``, and ``thr_b7`` and ``trim_b5``. The 14 code inverters, 28
+transistors, are gone, so a DAC holds 60 transistors instead of 88 and the
+slice's six DACs hold 360 instead of 528. The slice holds 1647 transistors
+instead of 1815, of which the DACs are 22% instead of 29%, and the lane
+1693 instead of 1861. Each complement pin carries the wire load that the
+inverter's output carried. Table 27 gives the DAC's code pins in port
+order, ahead of ``refp refn vdd vss``.
+
+.. list-table:: Table 27. Code pins of slicer_dac
+   :header-rows: 1
+
+   * - Pins
+     - Function
+   * - ``thr7`` to ``thr0``
+     - Threshold code, two's complement
+   * - ``thr_b7`` to ``thr_b0``
+     - Complement of each threshold bit
+   * - ``trim5`` to ``trim0``
+     - Trim code, two's complement
+   * - ``trim_b5`` to ``trim_b0``
+     - Complement of each trim bit
+
+The slice carries ``trim_b35`` to ``trim_b0`` after ``trim35`` to
+``trim0``, and ``thr_b47`` to ``thr_b0`` after ``thr47`` to ``thr0``, with
+``trim_b[6s+5:6s]`` and ``thr_b[8s+7:8s]`` for slicer s, as for the true
+bits. Its instance line grows by 84 nodes, all named after pins, so no node
+is named like a parameter (section 2.3).
+
+The leg drivers stay. Without them each 2R leg would hold a logic cell's
+output resistance on the logic's supply in place of a kit driver matched to
+the leg on ``vdd_dac``, and section 3.4 shows that an unmatched resistance
+in the legs costs up to 0.87 LSB of DNL. They also keep the logic's supply
+noise off the references.
+
+The DAC bench drives each complement from a source of its own through the
+same 1 kohm as its bit, at the opposite level and with the opposite edge.
+The block runs' settling run does the same, the DAC map run and the
+mismatch benches drive each complement from an ideal source at the opposite
+level, as they do the bits, and the lane ties each bit and its complement
+to the bench's ``hi`` and ``lo`` nodes from the trained codes.
+
+3.8 False DAC operating point at ff_cold
+----------------------------------------
+
+The first DAC bench at ff_cold without the code inverters met its five rows,
+but printed a DNL of 5735 LSB, an output common mode of 13.2 V and a supply
+current of 685 A (``signoff sim`` of the DAC bench, commit 9b112af). One
+operating point of the 320, at threshold code 35, had refn at -28 V. The
+sparse solver accepted that point after dynamic gmin stepping, and the same
+deck solved alone gave it again, so it does not depend on the code before.
+KLU finds the true point (refn at 281 mV) and solved the bench's points in
+31 s against 55 s with a hundred gmin steps as well, so the bench now runs
+under KLU. The bench also checks every point, a reference beyond the rails
+or a supply current outside 0 to 1 mA leaving all its static figures out so
+that their rows fail, and the same deck under the sparse solver printed no
+static figure (commit 547fb6a). The mismatch benches already solve the
+DAC's points under KLU (section 8.1). The block runs' DAC map keeps the
+sparse solver, since a false point there breaks the check codes'
+superposition and stops the run, and the map run alone gave the DAC
+bench's end codes within 0.01 mV and a superposition error of at most
+0.0015 mV at the four corners.
+
+3.9 Runs without the code inverters
+-----------------------------------
+
+Table 28 gives the DAC bench's rows and its supply current at every corner
+(``signoff sim signoff/cowlrx.toml slicer_dac --corner C``, commit 547fb6a,
+schematic), with the same bench at commit 31dd115 in parentheses where a
+figure moved. The runs at 31dd115 give every row of the CI run of commit
+98ff580 to the digits of the README. Both ladders, the leg drivers and the
+decoupling are unchanged, so every static figure is the same to 0.01 mV,
+and the settling is 10 ps shorter at every corner. The current falls by the
+code inverters' leakage, 0.18 uA at ss_hot and at most 0.02 uA elsewhere.
+
+.. list-table:: Table 28. DAC bench rows at commit 547fb6a, commit 31dd115 in parentheses
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Threshold at codes +127 and -128 (mV)
+     - beyond +-470
+     - 599.21, -603.90
+     - 569.05, -573.65
+     - 569.27, -573.70
+     - 629.20, -634.04
+   * - Trim at codes +31 and -32 (mV)
+     - beyond +-50
+     - 93.08, -96.05
+     - 88.15, -91.34
+     - 88.47, -91.23
+     - 97.89, -100.78
+   * - Settling to half a step (ns)
+     - at most 30
+     - 22.40 (22.41)
+     - 27.97 (27.98)
+     - 27.95 (27.96)
+     - 17.21 (17.22)
+   * - Threshold DNL (LSB)
+     - none
+     - 0.0063
+     - 0.073
+     - 0.020
+     - 0.049
+   * - Supply current, largest over the codes (uA)
+     - none
+     - 29.60 (29.62)
+     - 27.53 (27.71)
+     - 24.15 (24.15)
+     - 36.13 (36.14)
+
+The mismatch bench at ss_hot (``signoff sim signoff/cowlrx.toml
+slicer_mismatch --corner ss_hot``, commit 547fb6a, schematic) gives the
+rows of Table 29 against the CI run of commit 98ff580. Each seed's slicer
+draws the same threshold-voltage shifts as before. Its DAC continues the
+same sequence over 60 devices instead of 88, so every leg driver now takes
+a draw 28 places earlier than before. The ranges move by at most 0.13 mV and
+the offsets not at all, since a leg driver's on-resistance is under 1% of its
+leg.
+
+.. list-table:: Table 29. Mismatch bench at ss_hot, worst of 16 seeds
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Commit 98ff580 (CI)
+     - Commit 547fb6a
+   * - Threshold at the slicer input at codes +127 and -128 (mV)
+     - beyond +-470
+     - 493.6, -515.8
+     - 493.73, -515.81
+   * - Trim at the slicer input at codes +31 and -32 (mV)
+     - beyond +-50
+     - 71.3, -77.6
+     - 71.35, -77.63
+   * - Offset after trim (mV)
+     - at most 8
+     - 2.14
+     - 2.14
+   * - Offset before trim (mV), stretch
+     - none
+     - 58.8
+     - 58.75
+
+The model bench at ss_hot (``signoff sim signoff/cowlrx.toml model
+--corner ss_hot``, commit 547fb6a, model) trained within 3.752 us, with an
+eye width of 0.352 UI, 0.263 UI through 10 dB and 0.343 UI and 76.6 mV with
+the front end at a gain of 0.95, each the CI run's figure. Its DAC map gave
+569.05 and -573.65 mV at the end codes with a superposition error of
+0.0015 mV, and the threshold map a gain of 0.9718, an offset of -0.37 mV
+and a fit residual of 2.46 mV. The bench exited non-zero only for the
+crosstalk eye width, which it does not print yet (``xtalk_eye_width`` on the
+pending list). The slicer bench at tt (commit 547fb6a) drives its references
+through the DAC's network as written out in section 8.5, not through
+``slicer_dac``, and its resolution rows are those of the CI run (30.92 ps at
+threshold 0).
+
+Table 30 gives the CPU time of each run, user plus system from
+``/usr/bin/time -v`` of ``signoff sim`` pinned to one core, against the CI
+run of Table 22. The runs shared their cores with another session's lane
+runs, which took about half of each core, and that inflates a run's CPU
+time. The slicer bench, whose circuits did not change, took 343.7 s against
+121 to 133 s in CI. Only the DAC bench was run before and after the change
+under that load, and there it fell from 69.6 to 137.0 s a corner to 32.1 to
+46.0 s. The first runs without the inverters took 22.1 to 44.2 s a corner
+under the sparse solver (commit 9b112af), so KLU costs little or nothing.
+
+.. list-table:: Table 30. CPU time a run on shared cores (s)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CI, Table 22
+     - Commit 31dd115
+     - Commit 547fb6a
+   * - slicer_dac
+     - tt
+     - 69 to 101 a corner
+     - 137.0
+     - 35.8
+   * - slicer_dac
+     - ss_hot
+     -
+     - 116.1
+     - 32.1
+   * - slicer_dac
+     - ss_cold
+     -
+     - 69.6
+     - 37.0
+   * - slicer_dac
+     - ff_cold
+     -
+     - 82.7
+     - 46.0
+   * - slicer_mismatch
+     - ss_hot
+     - 334 to 388 a corner
+     - not run
+     - 714.6
+   * - model
+     - ss_hot
+     - 215 to 232 a corner
+     - not run
+     - 342.7
+   * - slicer
+     - tt
+     - 121 to 133 a corner
+     - not run
+     - 343.7
+   * - frontend
+     - tt, with its three crossings
+     - 24 to 32 a run
+     - not run
+     - 178.7
+
+The mismatch bench at tt stopped at its 20-minute limit of wall time after
+661.6 s of CPU, on a core shared with the lane runs and with ``make check``,
+and was not run again, nor were the mismatch bench at ss_cold and ff_cold.
+
 4 Clocking
 ==========
 
