@@ -368,9 +368,10 @@ class Bench:
             lines += ["op", f'echo "refp{index} = $&v(refp)"', f'echo "refn{index} = $&v(refn)"',
                       "destroy all"]
         lines.append(".endc")
-        # SPARSE left an inverter of one seed's DAC at a false operating point,
-        # input 0 and output 50 mV. KLU with a hundred gmin steps finds the
-        # true one, and sooner.
+        # SPARSE left one seed's DAC at a false operating point, a former
+        # code inverter's output at 50 mV with its input at 0, and the
+        # nominal DAC at another, refn at -28 V. KLU with a hundred gmin
+        # steps finds the true one, and sooner.
         options = ".options klu gminsteps=100\n"
         found = spice.required_figures(self.run(name, options + "\n".join(lines),
                                                 f"DAC operating points of seed {seed}", [seed]))

@@ -355,12 +355,12 @@ current of 685 A (``signoff sim`` of the DAC bench, commit 9b112af). One
 operating point of the 320, at threshold code 35, had refn at -28 V. The
 sparse solver accepted that point after dynamic gmin stepping, and the same
 deck solved alone gave it again, so it does not depend on the code before.
-KLU finds the true point (refn at 281 mV) and solved the bench's points in
-31 s against 55 s with a hundred gmin steps as well, so the bench now runs
-under KLU. The bench also checks every point, a reference beyond the rails
-or a supply current outside 0 to 1 mA leaving all its static figures out so
-that their rows fail, and the same deck under the sparse solver printed no
-static figure (commit 547fb6a). The mismatch benches already solve the
+KLU finds the true point (refn at 281 mV). The whole deck at ff_cold took
+31 s of CPU under KLU and 55 s under KLU with a hundred gmin steps, so the
+bench runs under KLU alone. The bench also checks every point. A reference
+beyond the rails or a supply current outside 0 to 1 mA leaves all its
+static figures out, so that their rows fail, and the same deck under the
+sparse solver printed none of them (commit 547fb6a). The mismatch benches already solve the
 DAC's points under KLU (section 8.1). The block runs' DAC map keeps the
 sparse solver, since a false point there breaks the check codes'
 superposition and stops the run, and the map run alone gave the DAC
