@@ -463,7 +463,18 @@ crosstalk eye width, which it does not print yet (``xtalk_eye_width`` on the
 pending list). The slicer bench at tt (commit 547fb6a) drives its references
 through the DAC's network as written out in section 8.5, not through
 ``slicer_dac``, and its resolution rows are those of the CI run (30.92 ps at
-threshold 0).
+threshold 0). The front-end bench at tt hangs the references from its own
+divider on that network, and its rows are those of the CI run too (8.77 dB
+of boost, 13.82 dB of return loss).
+
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``,
+commit 547fb6a, lane) took the slice's instance line of 84 more nodes
+without a renamed node. The logic trained the codes -51, -1 and +51 on each
+phase with every trim at 0, as in the CI run, and the lane gave no error in
+127 symbols, a smallest eye of 138.9 mV, a model error of 5.06% and
+0.2125 pJ/bit, each the CI run's figure. The DACs drew 103.4 uW (3.23
+fJ/bit) against the datasheet's 104 uW (3.2 fJ/bit) from the CI run, a fall
+of under 1 uW that the datasheet's digits do not show.
 
 Table 30 gives the CPU time of each run, user plus system from
 ``/usr/bin/time -v`` of ``signoff sim`` pinned to one core, against the CI
@@ -523,6 +534,11 @@ under the sparse solver (commit 9b112af), so KLU costs little or nothing.
      - 24 to 32 a run
      - not run
      - 178.7
+   * - lane
+     - tt
+     - 703 to 785 a corner
+     - not run
+     - 874.3
 
 The mismatch bench at tt stopped at its 20-minute limit of wall time after
 661.6 s of CPU, on a core shared with the lane runs and with ``make check``,
