@@ -473,8 +473,9 @@ without a renamed node. The logic trained the codes -51, -1 and +51 on each
 phase with every trim at 0, as in the CI run, and the lane gave no error in
 127 symbols, a smallest eye of 138.9 mV, a model error of 5.06% and
 0.2125 pJ/bit, each the CI run's figure. The DACs drew 103.4 uW (3.23
-fJ/bit) against the datasheet's 104 uW (3.2 fJ/bit) from the CI run, a fall
-of under 1 uW that the datasheet's digits do not show.
+fJ/bit) against the datasheet's 104 uW (3.2 fJ/bit) from the CI run. The
+DAC bench puts the fall at about 0.1 uW at tt (0.02 uA a DAC), which the
+datasheet's digits do not resolve.
 
 Table 30 gives the CPU time of each run, user plus system from
 ``/usr/bin/time -v`` of ``signoff sim`` pinned to one core, against the CI
