@@ -182,6 +182,32 @@ def test_dac_code_nodes_outside_the_codes_fail(threshold, trim):
         blocks.dac_code_nodes(threshold, trim)
 
 
+def test_settling_run_steps_each_bit_and_its_complement(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    runs.cm = 0.33
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines="\n".join(lines).splitlines())
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.settling()
+    statements = {line.split()[0]: line.split() for line in captured["lines"] if line.strip()}
+    ports = wires.subcircuits((spice.ROOT / "circuits" / "slicer_dac.sp").read_text())
+    pins = dict(zip(ports["slicer_dac"]["ports"], statements["Xdac"][1:-1]))
+    assert len(statements["Xdac"]) - 2 == len(pins) == 32
+    for bit in range(8):
+        true, complement = statements[f"Vthr{bit}"], statements[f"Vthr_b{bit}"]
+        assert true[3].startswith("pulse(") and complement[3].startswith("pulse(")
+        assert [true[3][6:], true[4]] == [complement[4], complement[3][6:]]
+        assert statements[f"Rthr_b{bit}"][1:] == [f"sthr_b{bit}", pins[f"thr_b{bit}"], "1k"]
+    assert [pins[f"trim{bit}"] for bit in range(6)] == ["lo"] * 6
+    assert [pins[f"trim_b{bit}"] for bit in range(6)] == ["hi"] * 6
+
+
 def slice_instance(deck_lines):
     """Nodes of the lane's Xslice statement, continuation lines joined."""
     nodes, inside = [], False
