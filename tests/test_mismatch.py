@@ -360,3 +360,34 @@ def test_end_search_with_a_lost_decision_fails():
                                                     search=search)
     with pytest.raises(measure.MeasurementError, match="decisions"):
         mismatch.loop_threshold(time_s, output, instants[:-1], 0.7, -60.0, search, final)
+
+
+# ---------------------------------------------------------------------------
+# DAC codes in both polarities
+# ---------------------------------------------------------------------------
+
+def test_dac_settings_drive_each_bit_and_its_complement(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    bench = mismatch.Bench(tmp_path, "tt")
+    captured = {}
+
+    def run(name, body, title, seeds=()):
+        captured["body"] = body
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(bench, "run", run)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        bench.dac_settings(0, [(5, -3)], "dac0")
+    levels = {}
+    for line in captured["body"].splitlines():
+        if line.startswith("alter "):
+            levels[line.split()[1]] = float(line.split("=")[1])
+    for label, code, width in (("thr", 5, 8), ("trim", -3, 6)):
+        for bit in range(width):
+            high = (code & ((1 << width) - 1)) >> bit & 1
+            assert levels[f"v{label}{bit}"] == pytest.approx(bench.vdd * high)
+            assert levels[f"v{label}_b{bit}"] == pytest.approx(bench.vdd * (1 - high))
+    dac = next(line.split() for line in captured["body"].splitlines() if line.startswith("Xdac"))
+    assert dac[1:9] == [f"h{bit}" for bit in range(7, -1, -1)]
+    assert dac[9:17] == [f"hb{bit}" for bit in range(7, -1, -1)]
+    assert dac[23:29] == [f"tb{bit}" for bit in range(5, -1, -1)]
