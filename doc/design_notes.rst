@@ -479,13 +479,14 @@ datasheet's digits do not resolve.
 
 Table 30 gives the CPU time of each run, user plus system from
 ``/usr/bin/time -v`` of ``signoff sim`` pinned to one core, against the CI
-run of Table 22. The runs shared their cores with another session's lane
-runs, which took about half of each core, and that inflates a run's CPU
-time. The slicer bench, whose circuits did not change, took 343.7 s against
+run of Table 22. The runs shared their cores with other simulations on
+the machine, which took about half of each core, and that inflates a run's
+CPU time. The slicer bench, whose circuits did not change, took 343.7 s against
 121 to 133 s in CI. Only the DAC bench was run before and after the change
 under that load, and there it fell from 69.6 to 137.0 s a corner to 32.1 to
 46.0 s. The first runs without the inverters took 22.1 to 44.2 s a corner
-under the sparse solver (commit 9b112af), so KLU costs little or nothing.
+under the sparse solver (commit 9b112af), so KLU's cost lies within the
+spread that the load gives.
 
 .. list-table:: Table 30. CPU time a run on shared cores (s)
    :header-rows: 1
