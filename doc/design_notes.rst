@@ -419,38 +419,45 @@ code inverters' leakage, 0.18 uA at ss_hot and at most 0.02 uA elsewhere.
      - 24.15 (24.15)
      - 36.13 (36.14)
 
-The mismatch bench at ss_hot (``signoff sim signoff/cowlrx.toml
-slicer_mismatch --corner ss_hot``, commit 547fb6a, schematic) gives the
-rows of Table 29 against the CI run of commit 98ff580. Each seed's slicer
-draws the same threshold-voltage shifts as before. Its DAC continues the
-same sequence over 60 devices instead of 88, so every leg driver now takes
-a draw 28 places earlier than before. The ranges move by at most 0.13 mV and
-the offsets not at all, since a leg driver's on-resistance is under 1% of its
-leg.
+Table 29 gives the mismatch bench's rows at ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/cowlrx.toml slicer_mismatch --corner C``, commit
+547fb6a, schematic) against the CI run of commit 98ff580. Each seed's
+slicer draws the same threshold-voltage shifts as before. Its DAC continues
+the same sequence over 60 devices instead of 88, so every leg driver now
+takes a draw 28 places earlier than before. The offsets are unchanged, and
+the ranges move by about 0.1 mV or less at the slow corners. At ff_cold both
+threshold ends lie 4.0 mV nearer zero, on the seeds of lowest gain (seed 3
+at +127 and seed 14 at -128), and keep 109 and 133 mV over the row. The same
+bench at commit 31dd115 at ff_cold gave 583.36 and -607.24 mV, the CI run's
+figures. Between the two runs the references of the end searches differ by
+at most about 10 uV, yet 12 of the 64 end figures moved, each by 2, 4 or
+6 mV, an even multiple of the search's last 2 mV step, and every one toward
+zero. The cause was not found in this step. Section 8.11 found a memory of
+the last decision at an outer threshold at ff_cold, which would make the end
+search's last decisions depend on more than the level under test.
 
-.. list-table:: Table 29. Mismatch bench at ss_hot, worst of 16 seeds
+.. list-table:: Table 29. Mismatch bench, worst of 16 seeds, CI run of commit 98ff580 and commit 547fb6a
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Commit 98ff580 (CI)
-     - Commit 547fb6a
-   * - Threshold at the slicer input at codes +127 and -128 (mV)
-     - beyond +-470
-     - 493.6, -515.8
-     - 493.73, -515.81
-   * - Trim at the slicer input at codes +31 and -32 (mV)
-     - beyond +-50
-     - 71.3, -77.6
-     - 71.35, -77.63
-   * - Offset after trim (mV)
-     - at most 8
-     - 2.14
-     - 2.14
-   * - Offset before trim (mV), stretch
-     - none
-     - 58.8
-     - 58.75
+   * - Corner
+     - Threshold at the slicer input at +127 and -128 (mV)
+     - Trim at the slicer input at +31 and -32 (mV)
+     - Offset after trim (mV)
+   * - ss_hot
+     - 493.6, -515.8 and 493.73, -515.81
+     - 71.3, -77.6 and 71.35, -77.63
+     - 2.14 and 2.14
+   * - ss_cold
+     - 511.4, -529.0 and 511.39, -529.03
+     - 69.9, -76.3 and 69.94, -76.30
+     - 3.10 and 3.09
+   * - ff_cold
+     - 583.4, -607.2 and 579.36, -603.25
+     - 86.0, -92.0 and 86.03, -91.96
+     - 3.31 and 3.31
+
+The offset before trim, a stretch row, is 58.75 mV at ss_hot and 59.25 mV
+at ss_cold and ff_cold, as in the CI run.
 
 The model bench at ss_hot (``signoff sim signoff/cowlrx.toml model
 --corner ss_hot``, commit 547fb6a, model) trained within 3.752 us, with an
@@ -521,6 +528,16 @@ spread that the load gives.
      - 334 to 388 a corner
      - not run
      - 714.6
+   * - slicer_mismatch
+     - ss_cold
+     -
+     - not run
+     - 763.0
+   * - slicer_mismatch
+     - ff_cold
+     -
+     - 718.5
+     - 643.7
    * - model
      - ss_hot
      - 215 to 232 a corner
@@ -543,8 +560,8 @@ spread that the load gives.
      - 874.3
 
 The mismatch bench at tt stopped at its 20-minute limit of wall time after
-661.6 s of CPU, on a core shared with the lane runs and with ``make check``,
-and was not run again, nor were the mismatch bench at ss_cold and ff_cold.
+661.6 s of CPU, on a core shared with other simulations and with ``make
+check``, and was not run again.
 
 4 Clocking
 ==========
