@@ -433,8 +433,9 @@ figures. Between the two runs the references of the end searches differ by
 at most about 10 uV, yet 12 of the 64 end figures moved, each by 2, 4 or
 6 mV, an even multiple of the search's last 2 mV step, and every one toward
 zero. The cause was not found in this step. Section 8.11 found a memory of
-the last decision at an outer threshold at ff_cold, which would make the end
-search's last decisions depend on more than the level under test.
+the last decision at an outer threshold at ff_cold with doubled wire loads,
+and a smaller memory of that kind at 1x would make the end search's last
+decisions depend on more than the level under test.
 
 .. list-table:: Table 29. Mismatch bench, worst of 16 seeds, CI run of commit 98ff580 and commit 547fb6a
    :header-rows: 1
