@@ -298,6 +298,272 @@ from vdd/2, so it holds within 2.5 mV for cm within 20 mV of vdd/2, against
 40 mV before. The gain stage's cm sits 2 to 10 mV from vdd/2 at the four
 corners.
 
+3.7 Code bits in both polarities
+--------------------------------
+
+The logic drives every threshold and trim bit in both polarities, and each
+R-2R leg driver takes its gate straight from the pin of the polarity that
+its leg needs. The refp ladder's drivers take ``thr_b`` and ``trim_b``, and
+``thr7`` and ``trim5`` for the sign bits, and the refn ladder's take ``thr``
+and ``trim``, and ``thr_b7`` and ``trim_b5``. The 14 code inverters, 28
+transistors, are gone, so a DAC holds 60 transistors instead of 88 and the
+slice's six DACs hold 360 instead of 528. The slice holds 1647 transistors
+instead of 1815, of which the DACs are 22% instead of 29%, and the lane
+1693 instead of 1861. Each complement pin carries the wire load that the
+inverter's output carried. Table 27 gives the DAC's code pins in port
+order, ahead of ``refp refn vdd vss``.
+
+.. list-table:: Table 27. Code pins of slicer_dac
+   :header-rows: 1
+
+   * - Pins
+     - Function
+   * - ``thr7`` to ``thr0``
+     - Threshold code, two's complement
+   * - ``thr_b7`` to ``thr_b0``
+     - Complement of each threshold bit
+   * - ``trim5`` to ``trim0``
+     - Trim code, two's complement
+   * - ``trim_b5`` to ``trim_b0``
+     - Complement of each trim bit
+
+The slice carries ``trim_b35`` to ``trim_b0`` after ``trim35`` to
+``trim0``, and ``thr_b47`` to ``thr_b0`` after ``thr47`` to ``thr0``, with
+``trim_b[6s+5:6s]`` and ``thr_b[8s+7:8s]`` for slicer s, as for the true
+bits. Its instance line grows by 84 nodes, all named after pins, so no node
+is named like a parameter (section 2.3).
+
+The leg drivers stay. Without them each 2R leg would hold a logic cell's
+output resistance on the logic's supply in place of a kit driver matched to
+the leg on ``vdd_dac``, and section 3.4 shows that an unmatched resistance
+in the legs costs up to 0.87 LSB of DNL. They also keep the logic's supply
+noise off the references.
+
+The DAC bench drives each complement from a source of its own through the
+same 1 kohm as its bit, at the opposite level and with the opposite edge.
+The block runs' settling run does the same, the DAC map run and the
+mismatch benches drive each complement from an ideal source at the opposite
+level, as they do the bits, and the lane ties each bit and its complement
+to the bench's ``hi`` and ``lo`` nodes from the trained codes.
+
+3.8 False DAC operating point at ff_cold
+----------------------------------------
+
+The first DAC bench at ff_cold without the code inverters met its five rows,
+but printed a DNL of 5735 LSB, an output common mode of 13.2 V and a supply
+current of 685 A (``signoff sim`` of the DAC bench, commit 9b112af). One
+operating point of the 320, at threshold code 35, had refn at -28 V. The
+sparse solver accepted that point after dynamic gmin stepping, and the same
+deck solved alone gave it again, so it does not depend on the code before.
+KLU finds the true point (refn at 281 mV). The whole deck at ff_cold took
+31 s of CPU under KLU and 55 s under KLU with a hundred gmin steps, so the
+bench runs under KLU alone. The bench also checks every point. A reference
+beyond the rails or a supply current outside 0 to 1 mA leaves all its
+static figures out, so that their rows fail, and the same deck under the
+sparse solver printed none of them (commit 547fb6a). The mismatch benches already solve the
+DAC's points under KLU (section 8.1). The block runs' DAC map keeps the
+sparse solver, since a false point there breaks the check codes'
+superposition and stops the run, and the map run alone gave the DAC
+bench's end codes within 0.01 mV and a superposition error of at most
+0.0015 mV at the four corners.
+
+3.9 Runs without the code inverters
+-----------------------------------
+
+Table 28 gives the DAC bench's rows and its supply current at every corner
+(``signoff sim signoff/cowlrx.toml slicer_dac --corner C``, commit 547fb6a,
+schematic), with the same bench at commit 31dd115 in parentheses where a
+figure moved. The runs at 31dd115 give every row of the CI run of commit
+98ff580 to the digits of the README. Both ladders, the leg drivers and the
+decoupling are unchanged, so every static figure is the same to 0.01 mV,
+and the settling is 10 ps shorter at every corner. The current falls by the
+code inverters' leakage, 0.18 uA at ss_hot and at most 0.02 uA elsewhere.
+
+.. list-table:: Table 28. DAC bench rows at commit 547fb6a, commit 31dd115 in parentheses
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Threshold at codes +127 and -128 (mV)
+     - beyond +-470
+     - 599.21, -603.90
+     - 569.05, -573.65
+     - 569.27, -573.70
+     - 629.20, -634.04
+   * - Trim at codes +31 and -32 (mV)
+     - beyond +-50
+     - 93.08, -96.05
+     - 88.15, -91.34
+     - 88.47, -91.23
+     - 97.89, -100.78
+   * - Settling to half a step (ns)
+     - at most 30
+     - 22.40 (22.41)
+     - 27.97 (27.98)
+     - 27.95 (27.96)
+     - 17.21 (17.22)
+   * - Threshold DNL (LSB)
+     - none
+     - 0.0063
+     - 0.073
+     - 0.020
+     - 0.049
+   * - Supply current, largest over the codes (uA)
+     - none
+     - 29.60 (29.62)
+     - 27.53 (27.71)
+     - 24.15 (24.15)
+     - 36.13 (36.14)
+
+Table 29 gives the mismatch bench's rows at ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/cowlrx.toml slicer_mismatch --corner C``, commit
+547fb6a, schematic) against the CI run of commit 98ff580. Each seed's
+slicer draws the same threshold-voltage shifts as before. Its DAC continues
+the same sequence over 60 devices instead of 88, so every leg driver now
+takes a draw 28 places earlier than before. The offsets are unchanged, and
+the ranges move by about 0.1 mV or less at the slow corners. At ff_cold both
+threshold ends lie 4.0 mV nearer zero, on the seeds of lowest gain (seed 3
+at +127 and seed 14 at -128), and keep 109 and 133 mV over the row. The same
+bench at commit 31dd115 at ff_cold gave 583.36 and -607.24 mV, the CI run's
+figures. Between the two runs the references of the end searches differ by
+at most about 10 uV, yet 12 of the 64 end figures moved, each by 2, 4 or
+6 mV, an even multiple of the search's last 2 mV step, and every one toward
+zero. The cause was not found in this step. Section 8.11 found a memory of
+the last decision at an outer threshold at ff_cold with doubled wire loads,
+and a smaller memory of that kind at 1x would make the end search's last
+decisions depend on more than the level under test.
+
+.. list-table:: Table 29. Mismatch bench, worst of 16 seeds, CI run of commit 98ff580 and commit 547fb6a
+   :header-rows: 1
+
+   * - Corner
+     - Threshold at the slicer input at +127 and -128 (mV)
+     - Trim at the slicer input at +31 and -32 (mV)
+     - Offset after trim (mV)
+   * - ss_hot
+     - 493.6, -515.8 and 493.73, -515.81
+     - 71.3, -77.6 and 71.35, -77.63
+     - 2.14 and 2.14
+   * - ss_cold
+     - 511.4, -529.0 and 511.39, -529.03
+     - 69.9, -76.3 and 69.94, -76.30
+     - 3.10 and 3.09
+   * - ff_cold
+     - 583.4, -607.2 and 579.36, -603.25
+     - 86.0, -92.0 and 86.03, -91.96
+     - 3.31 and 3.31
+
+The offset before trim, a stretch row, is 58.75 mV at ss_hot and 59.25 mV
+at ss_cold and ff_cold, as in the CI run.
+
+The model bench at ss_hot (``signoff sim signoff/cowlrx.toml model
+--corner ss_hot``, commit 547fb6a, model) trained within 3.752 us, with an
+eye width of 0.352 UI, 0.263 UI through 10 dB and 0.343 UI and 76.6 mV with
+the front end at a gain of 0.95, each the CI run's figure. Its DAC map gave
+569.05 and -573.65 mV at the end codes with a superposition error of
+0.0015 mV, and the threshold map a gain of 0.9718, an offset of -0.37 mV
+and a fit residual of 2.46 mV. The bench exited non-zero only for the
+crosstalk eye width, which it does not print yet (``xtalk_eye_width`` on the
+pending list). The slicer bench at tt (commit 547fb6a) drives its references
+through the DAC's network as written out in section 8.5, not through
+``slicer_dac``, and its resolution rows are those of the CI run (30.92 ps at
+threshold 0). The front-end bench at tt hangs the references from its own
+divider on that network, and its rows are those of the CI run too (8.77 dB
+of boost, 13.82 dB of return loss).
+
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``,
+commit 547fb6a, lane) took the slice's instance line of 84 more nodes
+without a renamed node. The logic trained the codes -51, -1 and +51 on each
+phase with every trim at 0, as in the CI run, and the lane gave no error in
+127 symbols, a smallest eye of 138.9 mV, a model error of 5.06% and
+0.2125 pJ/bit, each the CI run's figure. The DACs drew 103.4 uW (3.23
+fJ/bit) against the datasheet's 104 uW (3.2 fJ/bit) from the CI run. The
+DAC bench puts the fall at about 0.1 uW at tt (0.02 uA a DAC), which the
+datasheet's digits do not resolve.
+
+Table 30 gives the CPU time of each run, user plus system from
+``/usr/bin/time -v`` of ``signoff sim`` pinned to one core, against the CI
+run of Table 22. The runs shared their cores with other simulations on
+the machine, which took about half of each core, and that inflates a run's
+CPU time. The slicer bench, whose circuits did not change, took 343.7 s against
+121 to 133 s in CI. Only the DAC bench was run before and after the change
+under that load, and there it fell from 69.6 to 137.0 s a corner to 32.1 to
+46.0 s. The first runs without the inverters took 22.1 to 44.2 s a corner
+under the sparse solver (commit 9b112af), so KLU's cost lies within the
+spread that the load gives.
+
+.. list-table:: Table 30. CPU time a run on shared cores (s)
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CI, Table 22
+     - Commit 31dd115
+     - Commit 547fb6a
+   * - slicer_dac
+     - tt
+     - 69 to 101 a corner
+     - 137.0
+     - 35.8
+   * - slicer_dac
+     - ss_hot
+     -
+     - 116.1
+     - 32.1
+   * - slicer_dac
+     - ss_cold
+     -
+     - 69.6
+     - 37.0
+   * - slicer_dac
+     - ff_cold
+     -
+     - 82.7
+     - 46.0
+   * - slicer_mismatch
+     - ss_hot
+     - 334 to 388 a corner
+     - not run
+     - 714.6
+   * - slicer_mismatch
+     - ss_cold
+     -
+     - not run
+     - 763.0
+   * - slicer_mismatch
+     - ff_cold
+     -
+     - 718.5
+     - 643.7
+   * - model
+     - ss_hot
+     - 215 to 232 a corner
+     - not run
+     - 342.7
+   * - slicer
+     - tt
+     - 121 to 133 a corner
+     - not run
+     - 343.7
+   * - frontend
+     - tt, with its three crossings
+     - 24 to 32 a run
+     - not run
+     - 178.7
+   * - lane
+     - tt
+     - 703 to 785 a corner
+     - not run
+     - 874.3
+
+The mismatch bench at tt stopped at its 20-minute limit of wall time after
+661.6 s of CPU, on a core shared with other simulations and with ``make
+check``, and was not run again.
+
 4 Clocking
 ==========
 
