@@ -28,16 +28,25 @@ Rclk180  src180  clk180  50
 * ---------------------------------------------------------------------------
 * Three slicer clock inputs per phase stand in as 2 fF each until the slicer
 * cell exists. The real divider takes both buffered phases, and capacitors
-* stand in for the demuxes and the logic on its outputs.
+* stand in for the demuxes and the logic on its outputs: 0.06 fF for each
+* clocked gate fin, four fins a demux on every phase, and eight more in each
+* of the six demuxes on clk2g0 and clk2g180.
 
 Xbuf     clk0 clk180 clk0b clk180b vddb 0  clock_buffer
-Xdiv     clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vdd 0  divider
+Xdiv     clk0b clk180b rst_n clk2g0 clk2g90 clk2g180 clk2g270
++        clk2g45 clk2g135 clk2g225 clk2g315 clk2g clk1g vdd 0  divider
 
 Cslice0  clk0b    0  {3*2f}
 Cslice1  clk180b  0  {3*2f}
-Cload4a  clk4g0   0  {3*0.6f}
-Cload4b  clk4g180 0  {3*0.6f}
-Cload2   clk2g    0  {6*0.8f+2f}
+Cload0   clk2g0   0  {(3*4+6*8)*0.06f}
+Cload90  clk2g90  0  {3*4*0.06f}
+Cload180 clk2g180 0  {(3*4+6*8)*0.06f}
+Cload270 clk2g270 0  {3*4*0.06f}
+Cload45  clk2g45  0  {3*4*0.06f}
+Cload135 clk2g135 0  {3*4*0.06f}
+Cload225 clk2g225 0  {3*4*0.06f}
+Cload315 clk2g315 0  {3*4*0.06f}
+Cload2   clk2g    0  2f
 Cload1   clk1g    0  2f
 
 .tran 0.5p 1500p 0 0.5p

@@ -36,7 +36,8 @@ Rclk180  src180  clk180  50
 * cell exists, and the logic's clock inputs as 2 fF each.
 
 Xbuf     clk0 clk180 clk0b clk180b vdd 0  clock_buffer
-Xdiv     clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vddc 0  divider
+Xdiv     clk0b clk180b rst_n clk2g0 clk2g90 clk2g180 clk2g270
++        clk2g45 clk2g135 clk2g225 clk2g315 clk2g clk1g vddc 0  divider
 
 Cslice0  clk0b    0  {3*2f}
 Cslice1  clk180b  0  {3*2f}
@@ -78,14 +79,17 @@ Vd1    p1  0  pwl(
 Rd1    p1  d1  500
 
 * ---------------------------------------------------------------------------
-* Demuxes and their loads
+* Demuxes
 * ---------------------------------------------------------------------------
-* One demux per group is simulated. Each of the other two in its group is
-* replaced by the first inverters of its local clocks, loaded as in the cell,
-* since that is all that the divider sees of it.
+* All six demuxes are simulated, so that every phase carries its own load.
+* The first of each group is checked, and the other two take the same data.
 
-Xdm0     d0 clk4g0   clk2g q3_0 q2_0 q1_0 q0_0 vddm 0  demux
-Xdm1     d1 clk4g180 clk2g q3_1 q2_1 q1_1 q0_1 vddm 0  demux
+Xdm0     d0 clk2g0  clk2g90  clk2g180 clk2g270 clk2g0 clk2g180  q3_0 q2_0 q1_0 q0_0 vddm 0  demux
+Xdm0b    d0 clk2g0  clk2g90  clk2g180 clk2g270 clk2g0 clk2g180  q3_2 q2_2 q1_2 q0_2 vddm 0  demux
+Xdm0c    d0 clk2g0  clk2g90  clk2g180 clk2g270 clk2g0 clk2g180  q3_3 q2_3 q1_3 q0_3 vddm 0  demux
+Xdm1     d1 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180  q3_1 q2_1 q1_1 q0_1 vddm 0  demux
+Xdm1b    d1 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180  q3_4 q2_4 q1_4 q0_4 vddm 0  demux
+Xdm1c    d1 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180  q3_5 q2_5 q1_5 q0_5 vddm 0  demux
 
 Cq0_0   q0_0  0  0.5f
 Cq1_0   q1_0  0  0.5f
@@ -95,32 +99,22 @@ Cq0_1   q0_1  0  0.5f
 Cq1_1   q1_1  0  0.5f
 Cq2_1   q2_1  0  0.5f
 Cq3_1   q3_1  0  0.5f
-
-* Stand-ins for the other four demuxes
-Nla4p   la4  clk4g0   vdd  vdd  pmos_slvt  l=20n  nfin=3
-Nla4n   la4  clk4g0   0    0    nmos_slvt  l=20n  nfin=2
-Cla4    la4  0  1.5f
-Nlb4p   lb4  clk4g0   vdd  vdd  pmos_slvt  l=20n  nfin=3
-Nlb4n   lb4  clk4g0   0    0    nmos_slvt  l=20n  nfin=2
-Clb4    lb4  0  1.5f
-Nlc4p   lc4  clk4g180 vdd  vdd  pmos_slvt  l=20n  nfin=3
-Nlc4n   lc4  clk4g180 0    0    nmos_slvt  l=20n  nfin=2
-Clc4    lc4  0  1.5f
-Nld4p   ld4  clk4g180 vdd  vdd  pmos_slvt  l=20n  nfin=3
-Nld4n   ld4  clk4g180 0    0    nmos_slvt  l=20n  nfin=2
-Cld4    ld4  0  1.5f
-Nla2p   la2  clk2g    vdd  vdd  pmos_slvt  l=20n  nfin=4
-Nla2n   la2  clk2g    0    0    nmos_slvt  l=20n  nfin=3
-Cla2    la2  0  3f
-Nlb2p   lb2  clk2g    vdd  vdd  pmos_slvt  l=20n  nfin=4
-Nlb2n   lb2  clk2g    0    0    nmos_slvt  l=20n  nfin=3
-Clb2    lb2  0  3f
-Nlc2p   lc2  clk2g    vdd  vdd  pmos_slvt  l=20n  nfin=4
-Nlc2n   lc2  clk2g    0    0    nmos_slvt  l=20n  nfin=3
-Clc2    lc2  0  3f
-Nld2p   ld2  clk2g    vdd  vdd  pmos_slvt  l=20n  nfin=4
-Nld2n   ld2  clk2g    0    0    nmos_slvt  l=20n  nfin=3
-Cld2    ld2  0  3f
+Cq0_2   q0_2  0  0.5f
+Cq1_2   q1_2  0  0.5f
+Cq2_2   q2_2  0  0.5f
+Cq3_2   q3_2  0  0.5f
+Cq0_3   q0_3  0  0.5f
+Cq1_3   q1_3  0  0.5f
+Cq2_3   q2_3  0  0.5f
+Cq3_3   q3_3  0  0.5f
+Cq0_4   q0_4  0  0.5f
+Cq1_4   q1_4  0  0.5f
+Cq2_4   q2_4  0  0.5f
+Cq3_4   q3_4  0  0.5f
+Cq0_5   q0_5  0  0.5f
+Cq1_5   q1_5  0  0.5f
+Cq2_5   q2_5  0  0.5f
+Cq3_5   q3_5  0  0.5f
 
 .control
 let half = vsupply/2
@@ -186,51 +180,41 @@ while word le 5
 end
 
 * ---------------------------------------------------------------------------
-* Stage 1 sampling instants
+* Sampling instants
 * ---------------------------------------------------------------------------
-* An input gate closes midway between the crossings of its two clock phases.
-* Each instant is taken against the slicer clock edge before it, and the raw
+* A capture's master closes midway between its clock's rise and its
+* partner's fall through half the supply. Each
+* instant is taken against the slicer clock edge before it, and the raw
 * setup margin counts from the latest settling (50 ps after that edge), the
 * raw hold margin to the earliest change (15 ps after the next edge).
 
-meas tran gate_n00 when v(xdm0.c4n)=$&half fall=5
-meas tran gate_p00 when v(xdm0.c4p)=$&half rise=5
-let instant = (gate_n00 + gate_p00)/2 - $first0 - 40e-12
-let sample_00 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n01 when v(xdm0.c4n)=$&half rise=5
-meas tran gate_p01 when v(xdm0.c4p)=$&half fall=5
-let instant = (gate_n01 + gate_p01)/2 - $first0 - 40e-12
-let sample_01 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n02 when v(xdm0.c4n)=$&half fall=6
-meas tran gate_p02 when v(xdm0.c4p)=$&half rise=6
-let instant = (gate_n02 + gate_p02)/2 - $first0 - 40e-12
-let sample_02 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n03 when v(xdm0.c4n)=$&half rise=6
-meas tran gate_p03 when v(xdm0.c4p)=$&half fall=6
-let instant = (gate_n03 + gate_p03)/2 - $first0 - 40e-12
-let sample_03 = instant - period_s*floor(instant/period_s) + 40e-12
-let earliest_0 = min(sample_00, min(sample_01, min(sample_02, sample_03)))
-let latest_0 = max(sample_00, max(sample_01, max(sample_02, sample_03)))
-
-meas tran gate_n10 when v(xdm1.c4n)=$&half fall=5
-meas tran gate_p10 when v(xdm1.c4p)=$&half rise=5
-let instant = (gate_n10 + gate_p10)/2 - $first1 - 40e-12
-let sample_10 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n11 when v(xdm1.c4n)=$&half rise=5
-meas tran gate_p11 when v(xdm1.c4p)=$&half fall=5
-let instant = (gate_n11 + gate_p11)/2 - $first1 - 40e-12
-let sample_11 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n12 when v(xdm1.c4n)=$&half fall=6
-meas tran gate_p12 when v(xdm1.c4p)=$&half rise=6
-let instant = (gate_n12 + gate_p12)/2 - $first1 - 40e-12
-let sample_12 = instant - period_s*floor(instant/period_s) + 40e-12
-meas tran gate_n13 when v(xdm1.c4n)=$&half rise=6
-meas tran gate_p13 when v(xdm1.c4p)=$&half fall=6
-let instant = (gate_n13 + gate_p13)/2 - $first1 - 40e-12
-let sample_13 = instant - period_s*floor(instant/period_s) + 40e-12
-let earliest_1 = min(sample_10, min(sample_11, min(sample_12, sample_13)))
-let latest_1 = max(sample_10, max(sample_11, max(sample_12, sample_13)))
-
+set phases = ( clk2g0 clk2g90 clk2g180 clk2g270 clk2g45 clk2g135 clk2g225 clk2g315 )
+set partners = ( clk2g180 clk2g270 clk2g0 clk2g90 clk2g225 clk2g315 clk2g45 clk2g135 )
+let missing = 0
+let earliest_0 = 1
+let earliest_1 = 1
+let latest_0 = 0
+let latest_1 = 0
+let slot = 1
+while slot le 8
+  set phase = $phases[$&slot]
+  set partner = $partners[$&slot]
+  let group = (slot gt 4)
+  let edge_rise = 0
+  meas tran edge_rise when v($phase)=$&half rise=2 td=1000p
+  let partner_window = edge_rise - 30e-12
+  let edge_fall = 0
+  meas tran edge_fall when v($partner)=$&half fall=1 td=$&partner_window
+  let missing = missing + (edge_rise eq 0) + (edge_fall eq 0)
+  let first = $first0*(group eq 0) + $first1*(group eq 1)
+  let instant = (edge_rise + edge_fall)/2 - first - 40e-12
+  let sample = instant - period_s*floor(instant/period_s) + 40e-12
+  let earliest_0 = min(earliest_0, sample + group)
+  let latest_0 = max(latest_0, sample - group)
+  let earliest_1 = min(earliest_1, sample + 1 - group)
+  let latest_1 = max(latest_1, sample - 1 + group)
+  let slot = slot + 1
+end
 let setup_margin_clk0_ps = 1e12*(earliest_0 - 50e-12)
 let setup_margin_clk180_ps = 1e12*(earliest_1 - 50e-12)
 let hold_margin_clk0_ps = 1e12*(period_s + 15e-12 - latest_0)
@@ -241,14 +225,14 @@ let hold_margin_min_ps = min(hold_margin_clk0_ps, hold_margin_clk180_ps)
 * ---------------------------------------------------------------------------
 * Launch of q against the logic's capture edges
 * ---------------------------------------------------------------------------
-* Word 4 is the complement of word 3, so every q moves after the fourth
-* falling edge of clk2g. A wrong bit can hold a q still, so this is measured
+* Word 4 is the complement of word 3, so every q moves after the falling
+* edge of clk2g between their captures. A wrong bit can hold a q still, so this is measured
 * only when every bit is right.
 
 if errors eq 0
-  meas tran launch_edge when v(clk2g)=$&half fall=4
   meas tran capture_before when v(clk2g)=$&half rise=4
   meas tran capture_after when v(clk2g)=$&half rise=5
+  meas tran launch_edge when v(clk2g)=$&half fall=1 td=$&capture_before
   meas tran launch_00 when v(q0_0)=$&half cross=1 td=$&launch_edge
   meas tran launch_01 when v(q1_0)=$&half cross=1 td=$&launch_edge
   meas tran launch_02 when v(q2_0)=$&half cross=1 td=$&launch_edge
@@ -268,35 +252,102 @@ if errors eq 0
 end
 
 * ---------------------------------------------------------------------------
+* Retiming inside the demuxes
+* ---------------------------------------------------------------------------
+* Symbol 0 of the clk0 group is captured on the edge that retimes it, so the
+* delay from that edge to the retiming stage's input is its hold margin.
+* Symbol 3 of the clk180 group is captured last, 62.5 ps before that edge.
+
+meas tran retime_change when v(xdm0.a0d)=$&half cross=1 td=1000p
+let retime_window = retime_change - 60e-12
+meas tran retime_edge when v(clk2g0)=$&half rise=1 td=$&retime_window
+meas tran retime_last when v(xdm1.a3)=$&half cross=1 td=1000p
+meas tran retime_next when v(clk2g0)=$&half rise=1 td=$&retime_last
+let retime_hold_ps = 1e12*(retime_change - retime_edge)
+let retime_setup_ps = 1e12*(retime_next - retime_last)
+
+* ---------------------------------------------------------------------------
+* Dynamic nodes
+* ---------------------------------------------------------------------------
+* The storage node behind the input gate of every stage floats while its
+* clock is high, and the one behind the output gate while it is low. Each is read 2 ps before its clock or the clock's partner
+* ends the float, whichever is first, in three cycles, and the figure is the
+* worst distance from the nearer rail.
+
+set masters = ( xdm0.c0m xdm0.c1m xdm0.c2m xdm0.c3m xdm0.r0m xdm0.r1m xdm0.r2m xdm0.r3m
++               xdm1.c0m xdm1.c1m xdm1.c2m xdm1.c3m xdm1.r0m xdm1.r1m xdm1.r2m xdm1.r3m )
+set slaves  = ( xdm0.c0s xdm0.c1s xdm0.c2s xdm0.c3s xdm0.r0s xdm0.r1s xdm0.r2s xdm0.r3s
++               xdm1.c0s xdm1.c1s xdm1.c2s xdm1.c3s xdm1.r0s xdm1.r1s xdm1.r2s xdm1.r3s )
+set clocks  = ( clk2g0 clk2g90 clk2g180 clk2g270 clk2g0 clk2g0 clk2g0 clk2g0
++               clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g0 clk2g0 clk2g0 )
+set partners = ( clk2g180 clk2g270 clk2g0 clk2g90 clk2g180 clk2g180 clk2g180 clk2g180
++                clk2g225 clk2g315 clk2g45 clk2g135 clk2g180 clk2g180 clk2g180 clk2g180 )
+let dynamic_loss = 0
+let dynamic_reads = 0
+let slot = 1
+while slot le 16
+  set master = $masters[$&slot]
+  set slave = $slaves[$&slot]
+  set clock = $clocks[$&slot]
+  set partner = $partners[$&slot]
+  let cycle = 1
+  while cycle le 3
+    let float_end = 0
+    meas tran float_end when v($clock)=$&half fall=$&cycle td=1000p
+    let partner_window = float_end - 30e-12
+    let partner_end = 0
+    meas tran partner_end when v($partner)=$&half rise=1 td=$&partner_window
+    let read_at = min(float_end, partner_end) - 2e-12
+    let level = -1
+    meas tran level find v($master) at=$&read_at
+    let dynamic_loss = max(dynamic_loss, min(level, vsupply - level))
+    let dynamic_reads = dynamic_reads + (float_end gt 0)*(partner_end gt 0)*(level gt -0.5)
+    let float_end = 0
+    meas tran float_end when v($clock)=$&half rise=$&cycle td=1000p
+    let partner_window = float_end - 30e-12
+    let partner_end = 0
+    meas tran partner_end when v($partner)=$&half fall=1 td=$&partner_window
+    let read_at = min(float_end, partner_end) - 2e-12
+    let level = -1
+    meas tran level find v($slave) at=$&read_at
+    let dynamic_loss = max(dynamic_loss, min(level, vsupply - level))
+    let dynamic_reads = dynamic_reads + (float_end gt 0)*(partner_end gt 0)*(level gt -0.5)
+    let cycle = cycle + 1
+  end
+  let slot = slot + 1
+end
+let dynamic_loss_max_mv = 1e3*dynamic_loss
+
+* ---------------------------------------------------------------------------
 * Divider edges
 * ---------------------------------------------------------------------------
-* Each delay runs from the driving clock's edge to the output's next edge.
+* Each delay runs from the driving clock's edge to the output's edge.
 
-meas tran divider_in when v(clk0b)=$&half fall=8
-meas tran divider_4g when v(clk4g0)=$&half cross=1 td=$&divider_in
-meas tran divider_4g180 when v(clk4g180)=$&half cross=1 td=$&divider_4g
-meas tran divider_2g_in when v(clk4g0)=$&half rise=4
-meas tran divider_2g when v(clk2g)=$&half cross=1 td=$&divider_2g_in
-meas tran divider_1g_in when v(clk2g)=$&half rise=2
+meas tran phase0 when v(clk2g0)=$&half rise=2 td=1000p
+let phase_window = phase0 - 100e-12
+meas tran divider_in when v(clk0b)=$&half fall=1 td=$&phase_window
+meas tran phase45 when v(clk2g45)=$&half rise=1 td=$&phase0
+meas tran logic_fall when v(clk2g)=$&half fall=1 td=$&phase_window
+meas tran divider_1g_in when v(clk2g)=$&half rise=2 td=1000p
 meas tran divider_1g when v(clk1g)=$&half cross=1 td=$&divider_1g_in
 meas tran clk1g_first when v(clk1g)=$&half rise=2
 meas tran clk1g_second when v(clk1g)=$&half rise=3
-let clk4g_delay_ps = 1e12*(divider_4g - divider_in)
-let clk4g180_offset_ps = 1e12*(divider_4g180 - divider_4g)
-let clk2g_delay_ps = 1e12*(divider_2g - divider_2g_in)
+let clk2g0_delay_ps = 1e12*(phase0 - divider_in)
+let clk2g45_offset_ps = 1e12*(phase45 - phase0)
+let clk2g_skew_ps = 1e12*(logic_fall - phase0)
 let clk1g_delay_ps = 1e12*(divider_1g - divider_1g_in)
 let clk1g_period_ps = 1e12*(clk1g_second - clk1g_first)
 
 * ---------------------------------------------------------------------------
-* Retiming of clk4g180
+* Retiming of the clk180 group's phases
 * ---------------------------------------------------------------------------
-* Setup of the flip-flop on clk180b, from the inverted clk4g0 at its input to
-* the closing of its master.
+* Setup of the flip-flops on clk180b, from the inverted clk2g180 at the
+* first one's input to the closing of its master.
 
-meas tran retime_data when v(xdiv.r_d)=$&half cross=10
-meas tran retime_cn when v(xdiv.r_cn)=$&half rise=1 td=$&retime_data
-meas tran retime_cp when v(xdiv.r_cp)=$&half fall=1 td=$&retime_data
-let retime_setup_ps = 1e12*((retime_cn + retime_cp)/2 - retime_data)
+meas tran phase_data when v(xdiv.r_d)=$&half cross=1 td=1000p
+meas tran phase_cn when v(xdiv.r_cn)=$&half rise=1 td=$&phase_data
+meas tran phase_cp when v(xdiv.r_cp)=$&half fall=1 td=$&phase_data
+let phase_setup_ps = 1e12*((phase_cn + phase_cp)/2 - phase_data)
 
 * ---------------------------------------------------------------------------
 * Power and figures
@@ -305,23 +356,30 @@ let retime_setup_ps = 1e12*((retime_cn + retime_cp)/2 - retime_data)
 meas tran divider_current avg i(Vddc) from=1000p to=2950p
 meas tran demux_current avg i(Vddm) from=1000p to=2950p
 let divider_power_mw = -1e3*divider_current*vsupply
-let demux_power_mw = -0.5e3*demux_current*vsupply
+let demux_power_mw = -1e3*demux_current*vsupply/6
 let divider_six_demux_power_mw = divider_power_mw + 6*demux_power_mw
 
 echo "order_errors = $&errors"
 echo "bits_checked = $&bits"
-echo "setup_margin_clk0_ps = $&setup_margin_clk0_ps"
-echo "setup_margin_clk180_ps = $&setup_margin_clk180_ps"
-echo "hold_margin_clk0_ps = $&hold_margin_clk0_ps"
-echo "hold_margin_clk180_ps = $&hold_margin_clk180_ps"
-echo "setup_margin_min_ps = $&setup_margin_min_ps"
-echo "hold_margin_min_ps = $&hold_margin_min_ps"
-echo "clk4g_delay_ps = $&clk4g_delay_ps"
-echo "clk4g180_offset_ps = $&clk4g180_offset_ps"
-echo "clk2g_delay_ps = $&clk2g_delay_ps"
+if missing eq 0
+  echo "setup_margin_clk0_ps = $&setup_margin_clk0_ps"
+  echo "setup_margin_clk180_ps = $&setup_margin_clk180_ps"
+  echo "hold_margin_clk0_ps = $&hold_margin_clk0_ps"
+  echo "hold_margin_clk180_ps = $&hold_margin_clk180_ps"
+  echo "setup_margin_min_ps = $&setup_margin_min_ps"
+  echo "hold_margin_min_ps = $&hold_margin_min_ps"
+end
+echo "retime_hold_ps = $&retime_hold_ps"
+echo "retime_setup_ps = $&retime_setup_ps"
+if dynamic_reads eq 96
+  echo "dynamic_loss_max_mv = $&dynamic_loss_max_mv"
+end
+echo "clk2g0_delay_ps = $&clk2g0_delay_ps"
+echo "clk2g45_offset_ps = $&clk2g45_offset_ps"
+echo "clk2g_skew_ps = $&clk2g_skew_ps"
 echo "clk1g_delay_ps = $&clk1g_delay_ps"
 echo "clk1g_period_ps = $&clk1g_period_ps"
-echo "retime_setup_ps = $&retime_setup_ps"
+echo "phase_setup_ps = $&phase_setup_ps"
 echo "divider_power_mw = $&divider_power_mw"
 echo "demux_power_mw = $&demux_power_mw"
 echo "divider_six_demux_power_mw = $&divider_six_demux_power_mw"

@@ -31,7 +31,8 @@ Xgain   ctle_p ctle_n cal slice_p slice_n cm vdd_gain vss    gain_stage
 * ---------------------------------------------------------------------------
 
 Xclock  clk0 clk180 clk0b clk180b vdd_clk vss          clock_buffer
-Xdiv    clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vdd_div vss  divider
+Xdiv    clk0b clk180b rst_n clk2g0 clk2g90 clk2g180 clk2g270
++       clk2g45 clk2g135 clk2g225 clk2g315 clk2g clk1g vdd_div vss  divider
 
 * ---------------------------------------------------------------------------
 * Slicers on clk0: lower, middle, upper
@@ -40,17 +41,17 @@ Xdiv    clk0b clk180b rst_n clk4g0 clk4g180 clk2g clk1g vdd_div vss  divider
 Xdac0   thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0
 +       trim5 trim4 trim3 trim2 trim1 trim0 ref0_p ref0_n vdd_dac vss  slicer_dac
 Xsl0    slice_p slice_n ref0_p ref0_n clk0b q0 qb0 vdd_slicer vss     slicer
-Xdmx0   q0 clk4g0 clk2g d3 d2 d1 d0 vdd_demux vss                     demux
+Xdmx0   q0 clk2g0 clk2g90 clk2g180 clk2g270 clk2g0 clk2g180 d3 d2 d1 d0 vdd_demux vss  demux
 
 Xdac1   thr15 thr14 thr13 thr12 thr11 thr10 thr9 thr8
 +       trim11 trim10 trim9 trim8 trim7 trim6 ref1_p ref1_n vdd_dac vss  slicer_dac
 Xsl1    slice_p slice_n ref1_p ref1_n clk0b q1 qb1 vdd_slicer vss     slicer
-Xdmx1   q1 clk4g0 clk2g d7 d6 d5 d4 vdd_demux vss                     demux
+Xdmx1   q1 clk2g0 clk2g90 clk2g180 clk2g270 clk2g0 clk2g180 d7 d6 d5 d4 vdd_demux vss  demux
 
 Xdac2   thr23 thr22 thr21 thr20 thr19 thr18 thr17 thr16
 +       trim17 trim16 trim15 trim14 trim13 trim12 ref2_p ref2_n vdd_dac vss  slicer_dac
 Xsl2    slice_p slice_n ref2_p ref2_n clk0b q2 qb2 vdd_slicer vss     slicer
-Xdmx2   q2 clk4g0 clk2g d11 d10 d9 d8 vdd_demux vss                   demux
+Xdmx2   q2 clk2g0 clk2g90 clk2g180 clk2g270 clk2g0 clk2g180 d11 d10 d9 d8 vdd_demux vss  demux
 
 * ---------------------------------------------------------------------------
 * Slicers on clk180: lower, middle, upper
@@ -59,16 +60,16 @@ Xdmx2   q2 clk4g0 clk2g d11 d10 d9 d8 vdd_demux vss                   demux
 Xdac3   thr31 thr30 thr29 thr28 thr27 thr26 thr25 thr24
 +       trim23 trim22 trim21 trim20 trim19 trim18 ref3_p ref3_n vdd_dac vss  slicer_dac
 Xsl3    slice_p slice_n ref3_p ref3_n clk180b q3 qb3 vdd_slicer vss   slicer
-Xdmx3   q3 clk4g180 clk2g d15 d14 d13 d12 vdd_demux vss               demux
+Xdmx3   q3 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180 d15 d14 d13 d12 vdd_demux vss  demux
 
 Xdac4   thr39 thr38 thr37 thr36 thr35 thr34 thr33 thr32
 +       trim29 trim28 trim27 trim26 trim25 trim24 ref4_p ref4_n vdd_dac vss  slicer_dac
 Xsl4    slice_p slice_n ref4_p ref4_n clk180b q4 qb4 vdd_slicer vss   slicer
-Xdmx4   q4 clk4g180 clk2g d19 d18 d17 d16 vdd_demux vss               demux
+Xdmx4   q4 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180 d19 d18 d17 d16 vdd_demux vss  demux
 
 Xdac5   thr47 thr46 thr45 thr44 thr43 thr42 thr41 thr40
 +       trim35 trim34 trim33 trim32 trim31 trim30 ref5_p ref5_n vdd_dac vss  slicer_dac
 Xsl5    slice_p slice_n ref5_p ref5_n clk180b q5 qb5 vdd_slicer vss   slicer
-Xdmx5   q5 clk4g180 clk2g d23 d22 d21 d20 vdd_demux vss               demux
+Xdmx5   q5 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180 d23 d22 d21 d20 vdd_demux vss  demux
 
 .ends rx_slice

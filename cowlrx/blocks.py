@@ -394,7 +394,8 @@ class BlockRuns:
             differential_source("ref", "rp", "rn", self.dac_cm, [0.0], [self.dac_threshold[128]],
                                 self.rdac / 2, self.cdac),
             f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}",
-            f"Xdiv     clk0b clk180b lo c4a c4b c2 c1 vdd 0  {self.cell('divider')}",
+            f"Xdiv     clk0b clk180b lo p0 p90 p180 p270 p45 p135 p225 p315 c2 c1 vdd 0  "
+            f"{self.cell('divider')}",
             *loads,
         ]
         waves = self.transient("clocks", lines, stop,

@@ -28,8 +28,11 @@ PERIODS = 4
 MAX_STEP = 1e-12
 SLICERS_PER_PHASE = 3
 INPUT_MV = 50                    # held at every slicer, so each one decides alike
-DEMUX_FF = 0.6
-FLIP_FLOP_FF = 0.8
+# clocked gate fins on each 2 GHz phase, at 0.058 fF a fin from an .ac run at tt
+FIN_FF = 0.06
+CAPTURE_FINS = 4                 # a phase is the clock of one capture, the partner of another
+RETIME_FINS = 8                  # four retiming stages on clk2g0 and clk2g180
+LOGIC_FF = 2
 
 
 # ---------------------------------------------------------------------------
@@ -114,6 +117,17 @@ def clock_sources():
             f"Vsrc180  src180  0  pulse({{vdd}} 0 {(delay + 2 * UI) * 1e12:.3f}p {timing})"]
 
 
+PHASES = ("p0", "p90", "p180", "p270", "p45", "p135", "p225", "p315")
+
+
+def phase_load_ff(phase):
+    """Demux clock load on one 2 GHz phase of the divider, fF."""
+    fins = SLICERS_PER_PHASE * CAPTURE_FINS
+    if phase in ("p0", "p180"):
+        fins += 2 * SLICERS_PER_PHASE * RETIME_FINS
+    return fins * FIN_FF
+
+
 def copy_lines(index, name, source_ohm, source_f):
     """One buffer with the divider, six slicers and the divider's loads.
 
@@ -125,12 +139,11 @@ def copy_lines(index, name, source_ohm, source_f):
              f"Cip{tag}  inp{tag}  0  {source_f:.4e}", f"Cin{tag}  inn{tag}  0  {source_f:.4e}",
              f"Rs0{tag}  src0  clk0{tag}  50", f"Rs180{tag}  src180  clk180{tag}  50",
              f"Xbuf{tag}  clk0{tag} clk180{tag} clk0b{tag} clk180b{tag} vddb 0  {cell_name(name)}",
-             f"Xdiv{tag}  clk0b{tag} clk180b{tag} rst_n c4a{tag} c4b{tag} c2{tag} c1{tag} "
-             f"vdd 0  divider",
-             f"Cl4a{tag}  c4a{tag}  0  {SLICERS_PER_PHASE * DEMUX_FF:g}f",
-             f"Cl4b{tag}  c4b{tag}  0  {SLICERS_PER_PHASE * DEMUX_FF:g}f",
-             f"Cl2{tag}   c2{tag}   0  {2 * SLICERS_PER_PHASE * FLIP_FLOP_FF + 2:g}f",
-             f"Cl1{tag}   c1{tag}   0  2f"]
+             f"Xdiv{tag}  clk0b{tag} clk180b{tag} rst_n {' '.join(p + tag for p in PHASES)} "
+             f"c2{tag} c1{tag} vdd 0  divider",
+             *[f"Cl{phase}{tag}  {phase}{tag}  0  {phase_load_ff(phase):g}f" for phase in PHASES],
+             f"Cl2{tag}   c2{tag}   0  {LOGIC_FF:g}f",
+             f"Cl1{tag}   c1{tag}   0  {LOGIC_FF:g}f"]
     for slicer in range(2 * SLICERS_PER_PHASE):
         clock = f"clk0b{tag}" if slicer < SLICERS_PER_PHASE else f"clk180b{tag}"
         node = f"{tag}_{slicer}"
