@@ -145,4 +145,14 @@ Cw_r3mb   r3mb  vss  {cwire}
 Cw_r3s    r3s   vss  {cwire}
 Cw_q3     q3    vss  {cwire}
 
+* ---------------------------------------------------------------------------
+* Power-up state
+* ---------------------------------------------------------------------------
+* The storage node behind every closed gate has no DC path, so the lane and
+* the cold corners find no operating point. These nodes start at ground and
+* take their states from the clock cycles in reset.
+
+.ic v(c0m)=0 v(c0s)=0 v(c1m)=0 v(c1s)=0 v(c2m)=0 v(c2s)=0 v(c3m)=0 v(c3s)=0
++  v(r0m)=0 v(r0s)=0 v(r1m)=0 v(r1s)=0 v(r2m)=0 v(r2s)=0 v(r3m)=0 v(r3s)=0
+
 .ends demux
