@@ -122,6 +122,8 @@ PHASES = ("p0", "p90", "p180", "p270", "p45", "p135", "p225", "p315")
 
 def phase_load_ff(phase):
     """Demux clock load on one 2 GHz phase of the divider, fF."""
+    if phase not in PHASES:
+        raise ValueError(f"no 2 GHz phase named {phase!r}")
     fins = SLICERS_PER_PHASE * CAPTURE_FINS
     if phase in ("p0", "p180"):
         fins += 2 * SLICERS_PER_PHASE * RETIME_FINS

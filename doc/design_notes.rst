@@ -319,6 +319,167 @@ now runs once a corner with one demultiplexer a group and clock-load
 stand-ins, places the data at the limits of the requirement and reads the
 margins from edge times (about 2 minutes a corner).
 
+4.3 Demultiplexer on 2 GHz phases
+---------------------------------
+
+Each demultiplexer takes its slicer's output on four 2 GHz phases, 125 ps
+apart, in four dynamic flip-flops, and four more flip-flops retime the four
+symbols onto the rising edge of clk2g0, at which clk2g falls. Every
+flip-flop is a transmission gate, an inverter, a second transmission gate
+and a second inverter, clocked by one phase and its opposite as the
+complement. The cell has 68 transistors and no local clock inverters. The
+divider has 174 (114 before) and the slice 1335 (1815 before), or 1167 once
+the DACs lose their code inverters.
+
+The divider divides the buffered clk0 by four in a Johnson counter of two
+flip-flops, a and b, on the falling edge of clk0b. Each of the four phases
+of the clk0 group is two inverters from a slave's storage node. A clocked
+inverter from each master gives the slave's node of the other polarity at
+the same instant as the slave's own, so that a phase and its opposite take
+matched paths. Two flip-flops on the falling edge of clk180b, r and s, take
+a and b through small inverters and give the clk180 group's phases half a
+clk0b period later. clk2g is two inverters from a's slave, in the polarity
+of clk2g180, and clk1g toggles on its rising edge as before. Reset holds
+a_sb, b_sb, r_sb and s_sb high, so clk2g0, clk2g90, clk2g45 and clk2g135
+sit high, the other phases, clk2g and clk1g low, and the first edges after
+release come in a fixed order. Table 27 gives the phases of each group.
+
+.. list-table:: Table 27. Demultiplexer clocks
+   :header-rows: 1
+
+   * - Demux port
+     - clk0 group (Xdmx0 to Xdmx2)
+     - clk180 group (Xdmx3 to Xdmx5)
+     - Symbol
+   * - c0, c1, c2, c3
+     - clk2g0, clk2g90, clk2g180, clk2g270
+     - clk2g45, clk2g135, clk2g225, clk2g315
+     - k = 0, 1, 2, 3
+   * - cr, crb
+     - clk2g0, clk2g180
+     - clk2g0, clk2g180
+     - retiming
+
+A capture's input gate closes midway between its phase's rise and its
+opposite's fall. Symbol k of the clk180 group is taken 62.5 ps after symbol
+k of the clk0 group, and all eight are launched together on q[3:0] at the
+next rising edge of clk2g0, so bit ``d[4s+k]`` keeps its meaning. The last
+capture, symbol 3 of the clk180 group, comes 62.5 ps before that edge.
+Symbol 0 of the clk0 group is captured on that very edge, so two minimum
+inverters lengthen its path into its retiming stage. clk2g0 and clk2g180
+carry the retiming stages of all six demuxes (60 clocked gate fins against
+12 on every other phase), and their drivers are sized to match.
+
+4.4 Demultiplexer figures
+-------------------------
+
+Table 28 gives the demux bench at every corner (``signoff sim
+signoff/cowlrx.toml demux_timing --corner C``, schematic), from commit
+5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 3d3f296 at ss_hot
+and ff_cold, which differs only in the storage nodes' start in reset.
+The bench simulates all six demuxes on the divider and checks the first of
+each group. Its setup and hold margins are the locked rows, the retiming
+figures run from the clk2g0 edge to the retiming stage's input, and the
+dynamic-node figure is the worst distance from the nearer rail of every
+storage node at the end of its float, read 2 ps before the gate that ends
+the float opens.
+
+.. list-table:: Table 28. Demux bench at every corner, order errors 0 at each
+   :header-rows: 1
+
+   * - Corner
+     - Setup (ps)
+     - Hold (ps)
+     - Retiming hold (ps)
+     - Retiming setup (ps)
+     - Dynamic nodes (mV)
+     - q launch (ps)
+     - clk2g45 after clk2g0 (ps)
+   * - tt
+     - 32.8
+     - 52.5
+     - 13.5
+     - 59.1
+     - 9.8
+     - 7.1
+     - 57.7
+   * - ss_hot
+     - 39.0
+     - 45.4
+     - 17.2
+     - 58.1
+     - 28.6
+     - 9.3
+     - 56.6
+   * - ss_cold
+     - 35.7
+     - 49.7
+     - 15.8
+     - 57.8
+     - 3.1
+     - 7.9
+     - 57.8
+   * - ff_cold
+     - 28.5
+     - 57.4
+     - 10.9
+     - 60.1
+     - 10.5
+     - 5.5
+     - 58.4
+   * - ff, 105 C
+     - 30.4
+     - 54.6
+     - 11.6
+     - 60.7
+     - 42.7
+     - 6.2
+     - 57.4
+
+The leakage case, ff with 105 C (``--corner ff_cold --at temp=105``),
+leaves the worst storage node 42.7 mV from its rail. The slicer's data sit
+at the requirement's limits in that run, so the figure holds both the
+leakage and the settling of a node that was still moving when its gate
+closed. At tt the six demuxes draw 0.021 mW in the bench and the divider
+0.059 mW. The bench took 128 to 245 CPU seconds a corner (tt and ss_hot).
+
+4.5 First cuts of the 2 GHz demultiplexer
+-----------------------------------------
+
+The first cut used true-single-phase-clock flip-flops on the same phases.
+At tt the captures' outputs fell from 0.70 to 0.48 V on every falling edge
+of clk2g0, whose edge took about 30 ps under the retiming stages' load: the
+output stage still conducted while its precharged node rose. The retiming
+stages' precharged nodes fell to 0.56 V. Stages clocked by a phase and its
+opposite have no such window, so the cell moved to them.
+
+The second cut used clocked-inverter flip-flops. At ff_cold no operating
+point was found, since the output of every closed stage and the nodes
+inside its stacks have no DC path and the leakage at -40 C is too small.
+With every node started at ground the run converged, but the bench took
+over 10 minutes at ff_cold against 2.5 at tt. At ff with 105 C a master
+node was caught at 0.285 V when the slicer's data settled at the
+requirement's limit (dynamic-node figure 188 mV, 280 mV with low-VT
+devices, which do not help), and the path from the
+symbol-0 capture into its retiming stage kept 2.9 to 7.8 ps. Transmission
+gates in front of inverters leave two floating nodes a flip-flop instead of
+six, the stage outputs are driven, and ff_cold converges unaided in 168 s.
+The two inverters on the symbol-0 path date from this cut.
+
+The transmission-gate cell found its operating point in the demux bench at
+tt, ss_hot and ff_cold, but not at ss_cold, and the lane at tt stopped at
+its operating point after gmin and source stepping failed (commit 3d3f296),
+since the storage node behind every closed gate still has no DC path. Those
+sixteen nodes a demux now start at ground by an ``.ic`` in the cell, which
+the operating point holds and the transient releases, and the clock cycles
+in reset set them before release. The bench then ran at ss_cold in 158 s.
+
+Phases on clk2g0 and clk2g180 come 4 to 6 ps late against the other six
+(clk2g45 follows clk2g0 by 56.6 to 58.4 ps rather than 62.5), because of
+their five-fold load. The spread is inside the margins of Table 28 and
+was left.
+
+
 5 Lane
 ======
 

@@ -142,6 +142,25 @@ def test_every_buffer_device_gets_a_value_and_the_loads_none():
     assert "divider" not in text and "slicer" not in text
 
 
+def test_phase_loads():
+    assert clock_mismatch.phase_load_ff("p0") == pytest.approx(3.6)
+    assert clock_mismatch.phase_load_ff("p180") == pytest.approx(3.6)
+    assert clock_mismatch.phase_load_ff("p90") == pytest.approx(0.72)
+    assert clock_mismatch.phase_load_ff("p315") == pytest.approx(0.72)
+    with pytest.raises(ValueError):
+        clock_mismatch.phase_load_ff("p1")
+
+
+def test_divider_copy_has_every_phase():
+    lines = clock_mismatch.copy_lines(2, "2", 190.0, 10e-15)
+    divider = [line.split() for line in lines if line.startswith("Xdiv")][0]
+    assert divider[1:4] == ["clk0b_2", "clk180b_2", "rst_n"]
+    assert divider[4:12] == [f"{phase}_2" for phase in clock_mismatch.PHASES]
+    assert divider[-1] == "divider"
+    loads = [line for line in lines if line.startswith("Clp")]
+    assert len(loads) == 8
+
+
 def test_copies_use_their_own_seed():
     lines = (clock_mismatch.copy_lines(4, "4", 190.0, 10e-15)
              + clock_mismatch.copy_lines(16, "nominal", 190.0, 10e-15))

@@ -32,7 +32,7 @@ def slice_cells():
 
 def test_every_net_of_the_slice_carries_one_wire():
     counts = wires.count(slice_cells())
-    assert len(counts) > 1000
+    assert len(counts) > 600
     assert {net: value for net, value in counts.items() if value != 1} == {}
 
 
