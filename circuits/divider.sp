@@ -68,10 +68,6 @@ Nb_ksp2  b_s    a_cn   b_ksp  vdd  pmos_slvt  l=20n  nfin=1
 Nb_ksn2  b_s    a_cp   b_ksn  vss  nmos_slvt  l=20n  nfin=1
 Nb_ksn1  b_ksn  b_sb   vss    vss  nmos_slvt  l=20n  nfin=1
 
-* Dummy load
-Nb_xp    vdd    a_sb   vdd    vdd  pmos_slvt  l=20n  nfin=1    $ matched to Na_dp1 on b_sb
-Nb_xn    vss    a_sb   vss    vss  nmos_slvt  l=20n  nfin=2    $ matched to Na_dn1 on b_sb
-
 * Complementary slave nodes
 * A clocked inverter from each master gives the slave's node of the other
 * polarity at the same instant as a_s and b_s, so that every phase is two
@@ -179,12 +175,10 @@ Ns_2p2   s_s2   r_cp   s_2x   vdd  pmos_slvt  l=20n  nfin=2
 Ns_2n2   s_s2   r_cn   s_2y   vss  nmos_slvt  l=20n  nfin=2
 Ns_2n1   s_2y   s_mb   vss    vss  nmos_slvt  l=20n  nfin=2
 
-* Dummy loads
-* r_sb and s_sb carry the gates that b_sb and a_sb drive.
-Nr_xp    vdd    r_sb   vdd    vdd  pmos_slvt  l=20n  nfin=1    $ matched to Na_dp1
-Nr_xn    vss    r_sb   vss    vss  nmos_slvt  l=20n  nfin=2    $ matched to Na_dn1
-Ns_xp    vdd    s_sb   vdd    vdd  pmos_slvt  l=20n  nfin=1    $ matched to Nb_xp
-Ns_xn    vss    s_sb   vss    vss  nmos_slvt  l=20n  nfin=2    $ matched to Nb_xn
+* Dummy load
+* s_sb carries the gates that b_sb drives into a's input.
+Ns_xp    vdd    s_sb   vdd    vdd  pmos_slvt  l=20n  nfin=1    $ matched to Na_dp1
+Ns_xn    vss    s_sb   vss    vss  nmos_slvt  l=20n  nfin=2    $ matched to Na_dn1
 
 * Phases
 Nr_1ap   r_1    r_s2   vdd    vdd  pmos_slvt  l=20n  nfin=1    $ matched to Nb_1ap
