@@ -5,11 +5,10 @@
 import argparse
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
-from cowlrx import blocks, cell_copies, logic_reset, logic_sim, measure, spice, training
+from cowlrx import blocks, cell_copies, jobs, logic_reset, logic_sim, measure, spice, training
 from cowlrx.params import ModelError
 
 ERRORS = (spice.SimulationError, measure.MeasurementError, ModelError, training.TrainingError,
@@ -45,15 +44,9 @@ def main(name, work, argv=None, runs_class=blocks.BlockRuns, corner=None, option
     except ERRORS as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         status = 1
-    runs.figures["cpu_seconds"] = cpu_seconds()
+    runs.figures["cpu_seconds"] = jobs.cpu_seconds()
     for key, value in runs.figures.items():
         print(f"{key} = {value:g}")
     (folder / "figures.json").write_text(json.dumps(runs.figures, indent=1, default=float))
     return status
 
-
-def cpu_seconds():
-    """User and system time of this process and every simulation that it waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

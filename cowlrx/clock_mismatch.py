@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlrx import measure, mismatch, spice
+from cowlrx import jobs, measure, mismatch, spice
 from cowlrx.blocks import CLOCK_PERIOD, CLOCK_RAMP, UI
 
 ROOT = spice.ROOT
@@ -234,6 +234,7 @@ def main(argv=None):
     except (mismatch.BenchError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"clock mismatch failed: {error}", file=sys.stderr)
         return 1
+    figures["cpu_seconds"] = jobs.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     (Path(folder) / "figures.json").write_text(json.dumps(figures, indent=1))

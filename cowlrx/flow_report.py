@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cowlrx import jobs
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build") / "flow"
 DESIGN = Path("asap7") / "rx_logic" / "base"
@@ -219,6 +221,7 @@ def main(argv=None):
         return 1
     if note:
         print(note)
+    values["cpu_seconds"] = jobs.cpu_seconds()
     for key, value in values.items():
         print(f"{key} = {value:g}")
     return 0

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import resource
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 # Each worker holds one ngspice process of one thread.
@@ -67,3 +68,10 @@ def run(jobs, workers=None):
         raise ValueError("jobs wait on each other: "
                          + ", ".join(name for name, _, _ in waiting))
     return results
+
+
+def cpu_seconds():
+    """User and system time of this process and every simulation that it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowlrx import cell_copies, driver, logic_sim, measure, noise, prbs, spice
+from cowlrx import cell_copies, driver, jobs, logic_sim, measure, noise, prbs, spice
 from cowlrx.blocks import dac_code_nodes
 
 ROOT = spice.ROOT
@@ -816,6 +816,7 @@ def main(argv=None):
             logic_sim.LogicSimError) as error:
         print(f"slicer mismatch failed: {error}", file=sys.stderr)
         return 1
+    figures["cpu_seconds"] = jobs.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:g}")
     (Path(folder) / "figures.json").write_text(json.dumps(figures, indent=1))

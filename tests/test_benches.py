@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from cowlrx import bench, blocks, logic_bench, model_bench, pda, training
+from cowlrx import blocks, jobs, logic_bench, model_bench, pda, training
 from test_model import synthetic_params
 
 
@@ -110,10 +110,10 @@ def test_beyond_range_gain_clears_the_end_codes():
 def test_cpu_seconds_counts_a_finished_child():
     burn = ("import resource\nx = 0\nfor k in range(3_000_000): x += k\n"
             "u = resource.getrusage(resource.RUSAGE_SELF)\nprint(u.ru_utime + u.ru_stime)")
-    before = bench.cpu_seconds()
+    before = jobs.cpu_seconds()
     child = float(subprocess.run([sys.executable, "-c", burn], capture_output=True,
                                  text=True, check=True).stdout)
-    spent = bench.cpu_seconds() - before
+    spent = jobs.cpu_seconds() - before
     assert child > 0.05
     assert child <= spent < child + 1.0
 
