@@ -343,4 +343,13 @@ Cw_c_ksp    c_ksp    vss  {cwire}
 Cw_c_ksn    c_ksn    vss  {cwire}
 Cw_clk1g    clk1g    vss  {cwire}
 
+* ---------------------------------------------------------------------------
+* Power-up state
+* ---------------------------------------------------------------------------
+* The clocked inverters' outputs float while their slaves are closed, which
+* leaves seventeen dividers without an operating point at ss_cold. They start
+* at ground and take their states from the first clock cycle.
+
+.ic v(a_s2)=0 v(b_s2)=0 v(r_s2)=0 v(s_s2)=0
+
 .ends divider

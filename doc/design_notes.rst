@@ -479,6 +479,45 @@ Phases on clk2g0 and clk2g180 come 4 to 6 ps late against the other six
 their five-fold load. The spread is inside the margins of Table 28 and
 was left.
 
+4.6 Lane with the 2 GHz demultiplexer
+-------------------------------------
+
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``,
+commit 5f1cd2f, schematic) carried 127 symbols without error, with a
+smallest eye of 138.9 mV, model agreement of 5.05% and the received stream
+8 symbols behind the sent one. Table 29 compares its energy with the
+former demultiplexer's run of section 15.
+
+.. list-table:: Table 29. Divider and demultiplexer energy in the lane at tt
+   :header-rows: 1
+
+   * - Block group
+     - Before (mW)
+     - Before (fJ/bit)
+     - Now (mW)
+     - Now (fJ/bit)
+   * - Divider
+     - 0.048
+     - 1.5
+     - 0.057
+     - 1.78
+   * - Demultiplexers, six
+     - 0.105
+     - 3.3
+     - 0.0155
+     - 0.48
+   * - Total
+     - 6.803
+     - 212.6
+     - 6.714
+     - 209.8
+
+The lane's transient took 579 s on one core and the whole bench 813 CPU
+seconds, on a machine shared with other runs, against 505 to 560 s and
+about 700 s recorded for the former demultiplexer. The smaller slice did
+not shorten this run, and no run of the former design was made beside it
+on the same machine.
+
 
 5 Lane
 ======
