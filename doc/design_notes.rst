@@ -375,8 +375,9 @@ carry the retiming stages of all six demuxes (60 clocked gate fins against
 
 Table 28 gives the demux bench at every corner (``signoff sim
 signoff/cowlrx.toml demux_timing --corner C``, schematic), from commit
-5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 3d3f296 at ss_hot
-and ff_cold, which differs only in the storage nodes' start in reset.
+5f1cd2f at tt, ss_cold and ff with 105 C, 8369f02 at ss_hot and 3d3f296 at
+ff_cold. The three differ only in how nodes start in reset and in two
+dummy loads of the divider.
 The bench simulates all six demuxes on the divider and checks the first of
 each group. Its setup and hold margins are the locked rows, the retiming
 figures run from the clk2g0 edge to the retiming stage's input, and the
@@ -405,11 +406,11 @@ the float opens.
      - 57.7
    * - ss_hot
      - 39.0
-     - 45.4
+     - 45.3
      - 17.2
      - 58.1
-     - 28.6
-     - 9.3
+     - 28.2
+     - 9.2
      - 56.6
    * - ss_cold
      - 35.7
@@ -441,7 +442,7 @@ leaves the worst storage node 42.7 mV from its rail. The slicer's data sit
 at the requirement's limits in that run, so the figure holds both the
 leakage and the settling of a node that was still moving when its gate
 closed. At tt the six demuxes draw 0.021 mW in the bench and the divider
-0.059 mW. The bench took 128 to 245 CPU seconds a corner (tt and ss_hot).
+0.059 mW. The bench took 128 to 168 CPU seconds a corner (tt and ff_cold).
 
 4.5 First cuts of the 2 GHz demultiplexer
 -----------------------------------------
@@ -473,6 +474,13 @@ since the storage node behind every closed gate still has no DC path. Those
 sixteen nodes a demux now start at ground by an ``.ic`` in the cell, which
 the operating point holds and the transient releases, and the clock cycles
 in reset set them before release. The bench then ran at ss_cold in 158 s.
+
+The clock mismatch bench, seventeen dividers beside their buffers, found no
+operating point at ss_cold either (commit 3427c38), with singular nodes in
+the divider's dummy load devices and masters. Two of its three dummy pairs
+were dropped, which did not cure it, and the outputs of the four clocked
+inverters now start at ground as well. The bench then gave a worst skew of
+0.848 ps over its 16 seeds at ss_cold (commit 8369f02, 169 CPU seconds).
 
 Phases on clk2g0 and clk2g180 come 4 to 6 ps late against the other six
 (clk2g45 follows clk2g0 by 56.6 to 58.4 ps rather than 62.5), because of
