@@ -328,7 +328,7 @@ symbols onto the rising edge of clk2g0, at which clk2g falls. Every
 flip-flop is a transmission gate, an inverter, a second transmission gate
 and a second inverter, clocked by one phase and its opposite as the
 complement. The cell has 68 transistors and no local clock inverters. The
-divider has 174 (114 before) and the slice 1335 (1815 before), or 1167 once
+divider has 170 (114 before) and the slice 1331 (1815 before), or 1163 once
 the DACs lose their code inverters.
 
 The divider divides the buffered clk0 by four in a Johnson counter of two
@@ -336,10 +336,11 @@ flip-flops, a and b, on the falling edge of clk0b. Each of the four phases
 of the clk0 group is two inverters from a slave's storage node. A clocked
 inverter from each master gives the slave's node of the other polarity at
 the same instant as the slave's own, so that a phase and its opposite take
-matched paths. Two flip-flops on the falling edge of clk180b, r and s, take
-a and b through small inverters and give the clk180 group's phases half a
-clk0b period later. clk2g is two inverters from a's slave, in the polarity
-of clk2g180, and clk1g toggles on its rising edge as before. Reset holds
+matched paths. Two flip-flops on the falling edge of clk180b, r and s,
+take clk2g180 and clk2g270 through small inverters and give the clk180
+group's phases half a clk0b period later. clk2g is two inverters from a's
+slave, in the polarity of clk2g180, and clk1g toggles on its rising edge
+as before. Reset holds
 a_sb, b_sb, r_sb and s_sb high, so clk2g0, clk2g90, clk2g45 and clk2g135
 sit high, the other phases, clk2g and clk1g low, and the first edges after
 release come in a fixed order. Table 27 gives the phases of each group.
