@@ -376,9 +376,9 @@ carry the retiming stages of all six demuxes (60 clocked gate fins against
 
 Table 28 gives the demux bench at every corner (``signoff sim
 signoff/cowlrx.toml demux_timing --corner C``, schematic), from commit
-5f1cd2f at tt, ss_cold and ff with 105 C, 8369f02 at ss_hot and 3d3f296 at
-ff_cold. The three differ only in how nodes start in reset and in two
-dummy loads of the divider.
+5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 8369f02 at
+ss_hot and ff_cold. The two differ only in how the divider's nodes start in
+reset and in two of its dummy loads.
 The bench simulates all six demuxes on the divider and checks the first of
 each group. Its setup and hold margins are the locked rows, the retiming
 figures run from the clk2g0 edge to the retiming stage's input, and the
@@ -423,10 +423,10 @@ the float opens.
      - 57.8
    * - ff_cold
      - 28.5
-     - 57.4
-     - 10.9
+     - 57.3
+     - 11.0
      - 60.1
-     - 10.5
+     - 10.4
      - 5.5
      - 58.4
    * - ff, 105 C
@@ -443,7 +443,7 @@ leaves the worst storage node 42.7 mV from its rail. The slicer's data sit
 at the requirement's limits in that run, so the figure holds both the
 leakage and the settling of a node that was still moving when its gate
 closed. At tt the six demuxes draw 0.021 mW in the bench and the divider
-0.059 mW. The bench took 128 to 168 CPU seconds a corner (tt and ff_cold).
+0.059 mW. The bench took 128 to 187 CPU seconds a corner (tt and ff_cold).
 
 4.5 First cuts of the 2 GHz demultiplexer
 -----------------------------------------
