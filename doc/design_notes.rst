@@ -594,7 +594,7 @@ symbols onto the rising edge of clk2g0, at which clk2g falls. Every
 flip-flop is a transmission gate, an inverter, a second transmission gate
 and a second inverter, clocked by one phase and its opposite as the
 complement. The cell has 68 transistors and no local clock inverters. The
-divider has 174 (114 before) and the slice 1335 (1815 before), or 1167 once
+divider has 170 (114 before) and the slice 1331 (1815 before), or 1163 once
 the DACs lose their code inverters.
 
 The divider divides the buffered clk0 by four in a Johnson counter of two
@@ -602,10 +602,11 @@ flip-flops, a and b, on the falling edge of clk0b. Each of the four phases
 of the clk0 group is two inverters from a slave's storage node. A clocked
 inverter from each master gives the slave's node of the other polarity at
 the same instant as the slave's own, so that a phase and its opposite take
-matched paths. Two flip-flops on the falling edge of clk180b, r and s, take
-a and b through small inverters and give the clk180 group's phases half a
-clk0b period later. clk2g is two inverters from a's slave, in the polarity
-of clk2g180, and clk1g toggles on its rising edge as before. Reset holds
+matched paths. Two flip-flops on the falling edge of clk180b, r and s,
+take clk2g180 and clk2g270 through small inverters and give the clk180
+group's phases half a clk0b period later. clk2g is two inverters from a's
+slave, in the polarity of clk2g180, and clk1g toggles on its rising edge
+as before. Reset holds
 a_sb, b_sb, r_sb and s_sb high, so clk2g0, clk2g90, clk2g45 and clk2g135
 sit high, the other phases, clk2g and clk1g low, and the first edges after
 release come in a fixed order. Table 27 gives the phases of each group.
@@ -641,8 +642,9 @@ carry the retiming stages of all six demuxes (60 clocked gate fins against
 
 Table 28 gives the demux bench at every corner (``signoff sim
 signoff/cowlrx.toml demux_timing --corner C``, schematic), from commit
-5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 3d3f296 at ss_hot
-and ff_cold, which differs only in the storage nodes' start in reset.
+5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 8369f02 at
+ss_hot and ff_cold. The two differ only in how the divider's nodes start in
+reset and in two of its dummy loads.
 The bench simulates all six demuxes on the divider and checks the first of
 each group. Its setup and hold margins are the locked rows, the retiming
 figures run from the clk2g0 edge to the retiming stage's input, and the
@@ -671,11 +673,11 @@ the float opens.
      - 57.7
    * - ss_hot
      - 39.0
-     - 45.4
+     - 45.3
      - 17.2
      - 58.1
-     - 28.6
-     - 9.3
+     - 28.2
+     - 9.2
      - 56.6
    * - ss_cold
      - 35.7
@@ -687,10 +689,10 @@ the float opens.
      - 57.8
    * - ff_cold
      - 28.5
-     - 57.4
-     - 10.9
+     - 57.3
+     - 11.0
      - 60.1
-     - 10.5
+     - 10.4
      - 5.5
      - 58.4
    * - ff, 105 C
@@ -707,7 +709,7 @@ leaves the worst storage node 42.7 mV from its rail. The slicer's data sit
 at the requirement's limits in that run, so the figure holds both the
 leakage and the settling of a node that was still moving when its gate
 closed. At tt the six demuxes draw 0.021 mW in the bench and the divider
-0.059 mW. The bench took 128 to 245 CPU seconds a corner (tt and ss_hot).
+0.059 mW. The bench took 128 to 187 CPU seconds a corner (tt and ff_cold).
 
 4.5 First cuts of the 2 GHz demultiplexer
 -----------------------------------------
@@ -740,10 +742,56 @@ sixteen nodes a demux now start at ground by an ``.ic`` in the cell, which
 the operating point holds and the transient releases, and the clock cycles
 in reset set them before release. The bench then ran at ss_cold in 158 s.
 
+The clock mismatch bench, seventeen dividers beside their buffers, found no
+operating point at ss_cold either (commit 3427c38), with singular nodes in
+the divider's dummy load devices and masters. Two of its three dummy pairs
+were dropped, which did not cure it, and the outputs of the four clocked
+inverters now start at ground as well. The bench then gave a worst skew of
+0.848 ps over its 16 seeds at ss_cold (commit 8369f02, 169 CPU seconds).
+
 Phases on clk2g0 and clk2g180 come 4 to 6 ps late against the other six
 (clk2g45 follows clk2g0 by 56.6 to 58.4 ps rather than 62.5), because of
 their five-fold load. The spread is inside the margins of Table 28 and
 was left.
+
+4.6 Lane with the 2 GHz demultiplexer
+-------------------------------------
+
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``,
+commit 5f1cd2f, schematic) carried 127 symbols without error, with a
+smallest eye of 138.9 mV, model agreement of 5.05% and the received stream
+8 symbols behind the sent one. Table 29 compares its energy with the
+former demultiplexer's run of section 15.
+
+.. list-table:: Table 29. Divider and demultiplexer energy in the lane at tt
+   :header-rows: 1
+
+   * - Block group
+     - Before (mW)
+     - Before (fJ/bit)
+     - Now (mW)
+     - Now (fJ/bit)
+   * - Divider
+     - 0.048
+     - 1.5
+     - 0.057
+     - 1.78
+   * - Demultiplexers, six
+     - 0.105
+     - 3.3
+     - 0.0155
+     - 0.48
+   * - Total
+     - 6.803
+     - 212.6
+     - 6.714
+     - 209.8
+
+The lane's transient took 579 s on one core and the whole bench 813 CPU
+seconds, on a machine shared with other runs, against 505 to 560 s and
+about 700 s recorded for the former demultiplexer. The smaller slice did
+not shorten this run, and no run of the former design was made beside it
+on the same machine.
 
 
 5 Lane
