@@ -419,13 +419,15 @@ code inverters' leakage, 0.18 uA at ss_hot and at most 0.02 uA elsewhere.
      - 24.15 (24.15)
      - 36.13 (36.14)
 
-Table 29 gives the mismatch bench's rows at ss_hot, ss_cold and ff_cold
-(``signoff sim signoff/cowlrx.toml slicer_mismatch --corner C``, commit
+Table 29 gives the mismatch bench's rows at every corner (``signoff sim
+signoff/cowlrx.toml slicer_mismatch --corner C``, commit
 547fb6a, schematic) against the CI run of commit 98ff580. Each seed's
 slicer draws the same threshold-voltage shifts as before. Its DAC continues
 the same sequence over 60 devices instead of 88, so every leg driver now
 takes a draw 28 places earlier than before. The offsets are unchanged, and
-the ranges move by about 0.1 mV or less at the slow corners. At ff_cold both
+the ranges move by about 0.1 mV or less at the slow corners. At tt the trim
+top fell by 0.4 mV to 78.46 mV and the other ranges moved by under 0.1 mV.
+At ff_cold both
 threshold ends lie 4.0 mV nearer zero, on the seeds of lowest gain (seed 3
 at +127 and seed 14 at -128), and keep 109 and 133 mV over the row. The same
 bench at commit 31dd115 at ff_cold gave 583.36 and -607.24 mV, the CI run's
@@ -444,6 +446,10 @@ decisions depend on more than the level under test.
      - Threshold at the slicer input at +127 and -128 (mV)
      - Trim at the slicer input at +31 and -32 (mV)
      - Offset after trim (mV)
+   * - tt
+     - 535.7, -559.4 and 535.62, -559.41
+     - 78.9, -85.1 and 78.46, -85.08
+     - 3.20 and 3.19
    * - ss_hot
      - 493.6, -515.8 and 493.73, -515.81
      - 71.3, -77.6 and 71.35, -77.63
@@ -458,7 +464,7 @@ decisions depend on more than the level under test.
      - 3.31 and 3.31
 
 The offset before trim, a stretch row, is 58.75 mV at ss_hot and 59.25 mV
-at ss_cold and ff_cold, as in the CI run.
+at the other corners, as in the CI run.
 
 The model bench at ss_hot (``signoff sim signoff/cowlrx.toml model
 --corner ss_hot``, commit 547fb6a, model) trained within 3.752 us, with an
@@ -530,6 +536,11 @@ spread that the load gives.
      - not run
      - 714.6
    * - slicer_mismatch
+     - tt
+     -
+     - not run
+     - 789.5
+   * - slicer_mismatch
      - ss_cold
      -
      - not run
@@ -560,9 +571,9 @@ spread that the load gives.
      - not run
      - 874.3
 
-The mismatch bench at tt stopped at its 20-minute limit of wall time after
-661.6 s of CPU, on a core shared with other simulations and with ``make
-check``, and was not run again.
+The first mismatch run at tt stopped at its 20-minute limit of wall time
+after 661.6 s of CPU, on a core shared with other simulations and with
+``make check``. The second took 13.5 minutes and gives the figures above.
 
 4 Clocking
 ==========
