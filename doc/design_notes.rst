@@ -527,6 +527,11 @@ about 700 s recorded for the former demultiplexer. The smaller slice did
 not shorten this run, and no run of the former design was made beside it
 on the same machine.
 
+The lane at ss_hot (commit 4941610) also carried 127 symbols without error,
+with a smallest eye of 152.1 mV, model agreement of 1.83%, 0.1816 pJ/bit in
+all and 0.46 fJ/bit in the demultiplexers. Its transient took 526 s and the
+whole bench 833 CPU seconds.
+
 
 5 Lane
 ======
