@@ -620,9 +620,9 @@ slave, in the polarity of clk2g180, and clk1g toggles on its rising edge
 as before. Reset holds
 a_sb, b_sb, r_sb and s_sb high, so clk2g0, clk2g90, clk2g45 and clk2g135
 sit high, the other phases, clk2g and clk1g low, and the first edges after
-release come in a fixed order. Table 27 gives the phases of each group.
+release come in a fixed order. Table 31 gives the phases of each group.
 
-.. list-table:: Table 27. Demultiplexer clocks
+.. list-table:: Table 31. Demultiplexer clocks
    :header-rows: 1
 
    * - Demux port
@@ -651,7 +651,7 @@ carry the retiming stages of all six demuxes (60 clocked gate fins against
 4.4 Demultiplexer figures
 -------------------------
 
-Table 28 gives the demux bench at every corner (``signoff sim
+Table 32 gives the demux bench at every corner (``signoff sim
 signoff/cowlrx.toml demux_timing --corner C``, schematic), from commit
 5f1cd2f at tt, ss_cold and ff with 105 C, and from commit 8369f02 at
 ss_hot and ff_cold. The two differ only in how the divider's nodes start in
@@ -663,7 +663,7 @@ dynamic-node figure is the worst distance from the nearer rail of every
 storage node at the end of its float, read 2 ps before the gate that ends
 the float opens.
 
-.. list-table:: Table 28. Demux bench at every corner, order errors 0 at each
+.. list-table:: Table 32. Demux bench at every corner, order errors 0 at each
    :header-rows: 1
 
    * - Corner
@@ -762,7 +762,7 @@ inverters now start at ground as well. The bench then gave a worst skew of
 
 Phases on clk2g0 and clk2g180 come 4 to 6 ps late against the other six
 (clk2g45 follows clk2g0 by 56.6 to 58.4 ps rather than 62.5), because of
-their five-fold load. The spread is inside the margins of Table 28 and
+their five-fold load. The spread is inside the margins of Table 32 and
 was left.
 
 4.6 Lane with the 2 GHz demultiplexer
@@ -771,10 +771,10 @@ was left.
 The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``,
 commit 5f1cd2f, schematic) carried 127 symbols without error, with a
 smallest eye of 138.9 mV, model agreement of 5.05% and the received stream
-8 symbols behind the sent one. Table 29 compares its energy with the
+8 symbols behind the sent one. Table 33 compares its energy with the
 former demultiplexer's run of section 15.
 
-.. list-table:: Table 29. Divider and demultiplexer energy in the lane at tt
+.. list-table:: Table 33. Divider and demultiplexer energy in the lane at tt
    :header-rows: 1
 
    * - Block group
@@ -984,7 +984,7 @@ search registers take no reset, because each is set at the start of its
 step before it is read, and the widest coarse run is held as its first and
 last code in the run edges, which the fine pass needs anyway.
 
-Table 27 gives the cells of each cut. The Yosys columns are
+Table 34 gives the cells of each cut. The Yosys columns are
 ``yosys -p "read_slang --top TOP <rtl>; synth -top TOP; stat"`` with
 ``TMPDIR=/tmp``, in generic gates and flops. The mapped column is the same
 synthesis flattened and mapped by ``dfflibmap`` and ``abc -D 1000`` onto the
@@ -993,7 +993,7 @@ flow column is ``NUM_CORES=1 flow/run.sh synth`` on a copy of the tree
 (``synth_stat.txt``), which includes the 84 bits of ``thr_b`` and
 ``trim_b``.
 
-.. list-table:: Table 27. Cells of the training logic
+.. list-table:: Table 34. Cells of the training logic
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -1031,10 +1031,10 @@ flop once mapped, were part of the 590 cells a slicer and are not shared.
 
 The evaluate pass adds five cycles to every measurement slot, and the check
 and apply passes, twelve cycles in place of one check cycle, add eleven to
-each search. Table 28 gives each step of the nominal synthetic case, ``pytest -m logic tests/test_logic.py`` at
+each search. Table 35 gives each step of the nominal synthetic case, ``pytest -m logic tests/test_logic.py`` at
 commit 23d4fbc. The time-outs are derived in ``rx_logic`` (section 19.3).
 
-.. list-table:: Table 28. Training steps in clk1g cycles
+.. list-table:: Table 35. Training steps in clk1g cycles
    :header-rows: 1
    :widths: 22 18 18 14 14 14
 
@@ -1078,7 +1078,7 @@ commit 23d4fbc. The time-outs are derived in ``rx_logic`` (section 19.3).
 The logic bench (``COWLRX_WORKERS=1 taskset -c 7 make logic-bench``, model
 of the tt block runs, commit f8c9ff8) gave 0 failures in 10 cases and no
 unknown output bit after reset. It took 336.6 s of user and 2.8 s of system
-time, and 10.5 minutes on a core shared with other work. Table 29 gives its
+time, and 10.5 minutes on a core shared with other work. Table 36 gives its
 trainings against the same bench on commit 31dd115, run the same way in a
 copy of that commit. Each training is 333 to 434 ns longer. The fixed part
 is 91 cycles of centring and 22 of the scans' check and apply passes, and
@@ -1093,7 +1093,7 @@ With the planted fault
 ``tests/faults/gray_msb_swapped.patch`` applied (unchanged, it still
 applies) the bench reported 3 failures and missed ``logic_failures``.
 
-.. list-table:: Table 29. Logic bench trainings (us)
+.. list-table:: Table 36. Logic bench trainings (us)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -2292,12 +2292,12 @@ the PRBS counters (section 14.1).
 Timing closes at both corners with the 5% derate and a wide setup margin.
 After clock tree synthesis the worst setup slack is 101.4 ps against
 23.1 ps with both flavours, and the routed logic keeps 98.0 ps at the slow
-corner. Table 27 gives the routed figures of the flow bench on commit
+corner. Table 37 gives the routed figures of the flow bench on commit
 875cc3e (``/usr/bin/time -v taskset -c 4,5,6 signoff sim
 signoff/cowlrx.toml flow``, three threads), beside the run of commit ecaf1c3
 from Table 12. The CPU time is user plus system time of the whole bench.
 
-.. list-table:: Table 27. Routed logic with low-VT cells alone, commit 875cc3e
+.. list-table:: Table 37. Routed logic with low-VT cells alone, commit 875cc3e
    :header-rows: 1
    :widths: 46 27 27
 
@@ -3386,9 +3386,9 @@ fitted over 30 UI. In the lane at tt of commit 31dd115 the fitted cursors
 fall to 0.3 mV at 19 UI and stay within 0.25 mV of zero from 20 to 29 UI,
 about the fit's own uncertainty. The block runs and the lane were run with
 24 fill symbols against 32 (``make lane``, one worker, tt and ss_cold, the
-circuits of commit 31dd115), and Table 23 gives the figures that moved most.
+circuits of commit 31dd115), and Table 38 gives the figures that moved most.
 
-.. list-table:: Table 23. Lane figures with 32 and 24 fill symbols, commit 31dd115
+.. list-table:: Table 38. Lane figures with 32 and 24 fill symbols, commit 31dd115
    :header-rows: 1
    :widths: 34 22 22 22
 
