@@ -38,8 +38,8 @@ triple to a Gray-coded symbol and checks PRBS7.
    pads                rx_slice (transistors)                                        rx_logic (SystemVerilog)
    pad_p/n -> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
                           |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
-                          ibias                     ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- offset_cal, thr_adapt, prbs7_check, train_seq, rx_regs
-   clk0, clk180 -> clock_buffer -> divider -> clk4g0, clk4g180, clk2g, clk1g
+                          ibias                     ^ slicer_dac x6 <- trim, trim_b, thr, thr_b, cal <- offset_cal, thr_adapt, prbs7_check, train_seq, rx_regs
+   clk0, clk180 -> clock_buffer -> divider -> eight 2 GHz phases (clk2g0 to clk2g315), clk2g, clk1g
 
 1.2 Operation
 -------------
@@ -96,9 +96,17 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
    * - ``trim[35:0]``
      - in
      - Trim codes, ``trim[6s+5:6s]`` for slicer s, two's complement
+   * - ``trim_b[35:0]``
+     - in
+     - Complement of each trim bit, ``trim_b[6s+5:6s]`` for slicer s
    * - ``thr[47:0]``
      - in
      - Threshold codes, ``thr[8s+7:8s]`` for slicer s, two's complement
+   * - ``thr_b[47:0]``
+     - in
+     - Complement of each threshold bit, ``thr_b[8s+7:8s]`` for slicer s.
+       The code pins are rail-to-rail levels from ``rx_logic``, each on the
+       gates of one DAC leg driver, so the DACs hold no code inverters.
    * - ``d[23:0]``
      - out
      - Decisions at 2 GHz, ``d[4s+k]`` slicer s's k-th decision of a cycle,
@@ -156,6 +164,10 @@ Table 2 gives the ports of the training logic, ``rx_logic``.
      - out
      - 1, 36, 48
      - Codes to the slice
+   * - ``trim_b``, ``thr_b``
+     - out
+     - 36, 48
+     - Complements of ``trim`` and ``thr``, to the DAC legs of the slice
    * - ``word``, ``word_valid``
      - out
      - 32, 1
@@ -274,7 +286,10 @@ CONTROL, and takes the steps of Table 6 in order. A step that overruns its
 time-out fails with code 4. The lengths are the logic bench's nominal case
 in clk1g cycles of 1 ns. Each time-out is derived in ``rx_logic`` from the
 step's longest length and two measurement slots of margin (the lock, from
-16 attempts), and the build stops where one exceeds its step's budget. On each corner's own model the model bench's three
+16 attempts), and the build stops where one exceeds its step's budget
+(offset 1 us, centring 1.2 us, lock 1 us and the scans 6.5 us, 9.7 us in
+all). One evaluate-and-check datapath serves the six slicers in turn, which
+adds six cycles a pass to centring and the scans. On each corner's own model the model bench's three
 trainings (nominal and a front-end offset of +-75 mV) end in 3.65 to 3.75 us,
 against the 20 us limit, and the training_time row of Table 5 holds the
 longest.
@@ -295,8 +310,8 @@ longest.
    * - Centring
      - Middle slicers set midway in the range of codes that gives 64 ones in
        127 symbols
-     - 886
-     - 992
+     - 977
+     - 1093
    * - Lock
      - PRBS7 checker seeded from the middle decisions and confirmed on two
        windows of 16 cycles
@@ -305,12 +320,12 @@ longest.
    * - Threshold scans
      - Every threshold set at the centre of its widest error-free run of
        codes, coarse then fine
-     - 2477
-     - 2583
+     - 2555
+     - 2845
    * - Total
      -
-     - 3752
-     - 4564
+     - 3921
+     - 4927
 
 7 Payload
 =========
@@ -369,7 +384,7 @@ These are the kit's SS (100 C) and FF (25 C) views, and the derate of 5 %,
 early and late, on cells and nets covers the specification's -40 C and
 105 C ends. The constraints are in ps and fF. clk2g and clk1g arrive from
 the transistor divider with clk1g 20 to 34 ps behind clk2g and 4 ps of
-clock uncertainty, and ``d`` is launched 15 to 35 ps after the falling edge
+clock uncertainty, and ``d`` is taken as launched 0 to 35 ps after the falling edge
 of clk2g. The clk2g captures are held from the falling edge of clk2g, so the
 clk1g registers take data that changed 250 ps before their edge. Only the
 two flops of the reset synchronizer have an asynchronous reset, and every

@@ -537,3 +537,49 @@ time on the pending list).
        inputs through it, and the slicer bench drives its references
        through the DAC's network (section 8.5 of the design notes).
      - The slicer rows, ``offset_trimmed`` and ``clock_skew_mismatch``.
+
+7 Review of the release work
+============================
+
+After the CTLE's bias generator and transistor zero, the DAC ranges at the
+slicer input and the logic's handover and time-outs, the changes were read
+again and lanes with mismatch were run on further seeds (commit 31dd115),
+and the plan's changes that followed were read against the specification.
+Table 7 gives the cases that the step on CI's budget by design takes, with
+the runs that cover them. E1 to E6 and E8, F2 and F3 are taken by the
+later steps (the slicer bench's settling with the ranges and the reset
+test, the CTLE's boost setting, and every die trains) and stay open here.
+
+.. list-table:: Table 7. Cases of the review of the release work taken by this step
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - E7
+     - The six demultiplexers held 948 of the lane's 1861 transistors and
+       the six DACs 528, and ``thr_adapt`` was 57% of the logic's cells, so
+       CI took 181.5 to 194.1 CPU minutes on its last quiet runs.
+     - A demultiplexer of 68 transistors on 2 GHz phases from the divider,
+       DAC legs driven from complementary code bits (60 transistors a DAC),
+       a slice of 1163 transistors, one evaluate-and-check datapath shared
+       over the six slicers, and low-Vt cells alone in the flow.
+     - The CI times in the README and design notes, section 20.
+   * - F1
+     - The design cuts alone leave CI over its budget, and the planted
+       constraint slip pays for detailed routing.
+     - The flow bench stops after global routing where a slack there is
+       already negative, and prints it under its row with the stage named.
+       Each bench prints its own CPU time where it is a command bench.
+     - The flow's planted fault in CI, and Table 39 of the design notes.
+   * - F4
+     - The shared datapath adds an evaluate pass, which broke the centring
+       budget at elaboration while ``rx_logic`` re-typed ``thr_adapt``'s
+       constants.
+     - Centring budget 1.2 us and scans 6.5 us, and ``rx_logic`` passes the
+       search counts and the evaluate length to ``thr_adapt`` as
+       parameters, so every derived time-out follows them.
+     - The elaboration checks in Verilator, Icarus and Yosys, and the logic
+       bench's nominal and stall cases.

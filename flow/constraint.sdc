@@ -39,13 +39,14 @@ set_timing_derate -late  1.05 -net_delay
 # ---------------------------------------------------------------------------
 # Inputs
 # ---------------------------------------------------------------------------
-# The demuxes launch d on the falling edge of clk2g at the divider's output,
-# the same point as this port's clock edge. Their clock-to-q is 17.9 ps at
-# ff_cold to 31.1 ps at ss_hot (demux_timing bench, q_launch_max_ps and
-# q_hold_min_ps), widened to 15 and 35 ps.
+# The demuxes launch d from their retiming stages on the rising edge of
+# clk2g0, where clk2g falls at the divider's output, the same point as this
+# port's clock edge. The launch is 5.1 ps at ff_cold to 9.2 ps at ss_hot
+# after that edge (demux_timing bench, launch_00 to launch_13 and
+# q_launch_max_ps), widened to 0 and 35 ps.
 
 set_input_delay -clock clk2g -clock_fall -max 35 [get_ports {d[*]}]
-set_input_delay -clock clk2g -clock_fall -min 15 [get_ports {d[*]}]
+set_input_delay -clock clk2g -clock_fall -min 0 [get_ports {d[*]}]
 set_input_transition 15 [get_ports {d[*]}]
 
 # register port, from a host register on clk1g with 30% of the cycle for its route

@@ -19,8 +19,8 @@ far-end driver and the package trace are the project's own bench models.
              channel          rx_slice (transistors, circuits/)                               rtl/ (SystemVerilog)
  driver ==[RLGC trace + pads]==> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
  (bench)                          |          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
-                                  vdd_term   ibias (bench)             ^ slicer_dac x6 <- trim[35:0], thr[47:0], cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
-              clk0, clk180 (bench) -> clock_buffer -> divider -> clk4g0, clk4g180, clk2g, clk1g
+                                  vdd_term   ibias (bench)             ^ slicer_dac x6 <- trim, trim_b, thr, thr_b, cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
+              clk0, clk180 (bench) -> clock_buffer -> divider -> clk2g0 to clk2g315 (eight 2 GHz phases), clk2g, clk1g
 ```
 
 Each block group has its own supply pin on the slice (`vdd_term`, `vdd_ctle`,
