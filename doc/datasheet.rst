@@ -388,9 +388,11 @@ clock uncertainty, and ``d`` is taken as launched 0 to 35 ps after the falling e
 of clk2g. The clk2g captures are held from the falling edge of clk2g, so the
 clk1g registers take data that changed 250 ps before their edge. Only the
 two flops of the reset synchronizer have an asynchronous reset, and every
-other register takes the retimed reset on clk1g. Table 9 gives the routed
-logic from the flow's own timing after extraction, from the flow bench run
-of commit ecaf1c3 (``signoff sim signoff/cowlrx.toml flow``).
+other register takes the retimed reset on clk1g. The flow maps to low-Vt
+cells alone, and one evaluate-and-check datapath serves the six slicers'
+threshold searches. Table 9 gives the routed logic from the flow's own
+timing after extraction, from the flow bench of the CI run of commit
+56fe30c.
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -400,26 +402,27 @@ of commit ecaf1c3 (``signoff sim signoff/cowlrx.toml flow``).
      - Slow
      - Fast
    * - Worst setup slack, ps
-     - 35.6
-     - 186.3
+     - 79.5
+     - 196.1
    * - Worst hold slack, ps
-     - 50.6
-     - 22.4
+     - 35.6
+     - 15.5
    * - Routing violations
      - 0
      -
    * - Cells without fill
-     - 7504
+     - 6029
      -
    * - Cell area, um2
-     - 988
+     - 804.7
      -
 
 .. image:: logic_layout.png
    :width: 60 %
 
-The flow took 1632 CPU seconds, 12.3 minutes on three cores, most of it in
-detailed routing (design notes, section 14).
+The flow took 3135 CPU seconds on eight threads in that run, most of it in
+detailed routing (design notes, sections 14 and 20.8). The layout picture
+is of commit ecaf1c3, before the shared datapath, and was not drawn again.
 
 10 Limits of the claims
 =======================
@@ -454,12 +457,12 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 98ff580 on two cores ran the
-four faults and were caught, with the worst figures that Table 11 gives.
-That run took 8257 s (137.6 minutes) on two cores and 269.1 CPU minutes, against an aim of
-100 minutes on two cores and 140 CPU minutes. The transistor-level benches
-take about 137 CPU minutes of a run and the logic's flow with its fault's
-rerun about 56, so the aim is not met (design notes, section 20.5).
+it passes in the project. The CI run of commit 56fe30c on eight cores ran
+the four faults and caught each, with the worst figures that Table 11
+gives. That run took
+2912 s and 294.0 CPU minutes, against an aim of 30 minutes on eight cores,
+100 minutes on two and 140 CPU minutes, so the aim is not met (design
+notes, section 20.8).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -486,4 +489,4 @@ rerun about 56, so the aim is not met (design notes, section 20.5).
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -62.7 ps at slow (flow)
+     - -70.8 ps at slow after global routing, where the flow stops (flow, CI run of commit 56fe30c)

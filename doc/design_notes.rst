@@ -2409,6 +2409,29 @@ routing step runs it unconditionally, and detailed routing reuses its result
 (``-no_pin_access``, section 14.4), so moving it out of the stopped part
 would mean overriding a command of the stock script, and it is not done.
 
+14.10 The shared datapath through the flow
+------------------------------------------
+
+With the shared threshold datapath (section 7.4) and the SDC of commit
+56fe30c, the flow bench in the CI run of that commit on eight threads
+routed 6029 cells in 804.7 um2 with no violation, against 7585 cells and
+1000.1 um2 at commit 875cc3e. Setup slack was 79.5 ps at the slow corner
+and 196.1 ps at the fast, and hold slack 35.6 ps and 15.5 ps. After global
+routing the slacks were 43.7 and 195.4 ps for setup and 33.2 and 13.4 ps
+for hold. The bench took 3135 CPU seconds on eight threads, and the same
+flow on three threads of a loaded machine took 2613 CPU seconds, 1794 of
+them in detailed routing, with the same figures to the last digit
+(``signoff sim signoff/cowlrx.toml flow``, commit 26f02df with the same
+logic and constraints). FLOW1_SENTENCE The planted fault stopped
+after global routing in the CI run with -70.8 ps of setup slack at the
+slow corner and -81.5 ps at the fast, in 911 CPU seconds.
+
+The SDC of commit 97eb965 takes the input delay of ``d`` from the 2 GHz
+demultiplexer, whose retiming stages launch 5.1 to 9.2 ps after clk2g falls
+(section 4.4), widened to 0 and 35 ps in place of 15 and 35. The capture of
+``d`` is half a clk2g period after its launch, so its hold check keeps about
+250 ps either way.
+
 15 Energy by block
 ==================
 
@@ -3244,6 +3267,14 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - 8257 s (137.6 min)
      - 269.1
      - SIGNOFF OPEN
+   * - 8 cores, commit 56fe30c, six in its last 19 minutes (section 20.8)
+     - 2912 s (48.5 min)
+     - 294.0
+     - SIGNOFF OPEN
+   * - 2 cores, commit 97eb965 (section 20.8)
+     - CI2_WALL
+     - CI2_CPU
+     - CI2_VERDICT
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -3428,3 +3459,99 @@ then fall inside the 30 UI span and the fit's equations change. The fill
 symbols were therefore left at 32, at least the fitted span. Fewer would
 save about 5% of the lane's transient (the four runs took 928 to 989 CPU
 seconds against 944 to 981 on a loaded machine, which hides that gain).
+
+20.8 CI with the design cuts
+----------------------------
+
+This step cut the devices and cells that set CI's cost. The demultiplexer
+holds 68 transistors instead of 158 (section 4.3), the DAC 60 instead of
+88 (section 3.7), and the slice 1163 instead of 1815. One evaluate-and-check
+datapath serves the six slicers (section 7.4), so the flow's synthesis maps
+5435 cells instead of 7364 and the routed logic holds 6029 instead of 7654.
+The flow reads low-Vt cells alone, and its bench stops after global routing
+where a slack there is already negative, so the planted constraint slip
+costs 911 CPU seconds instead of a whole flow (section 14.8). The lane,
+model, logic, mismatch, clock-mismatch and flow benches now print their own
+CPU time, that of the process and of every simulation that it waited for
+(``cpu_seconds``), so a CI run gives each bench's cost.
+
+Table 39 gives the CPU time of each bench in the CI run of commit 56fe30c on
+8 cores. The deck benches print no CPU time. Their share is the run's total
+less the command benches, and one run of each at ss_cold took 48 s
+(frontend), 97 s (slicer), 36 s (DAC) and 183 s (demux bench) on a core of
+its own (``signoff sim ... --corner ss_cold``, the frontend and slicer benches
+with their crossings, 190 and 388 s in all).
+
+.. list-table:: Table 39. CPU time by bench in the CI run of commit 56fe30c on 8 cores
+   :header-rows: 1
+   :widths: 28 16 30 26
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 774 (ss_hot) to 904 (ss_cold)
+     - 55.1
+   * - flow
+     - 1, and 1 for a fault
+     - 3135 (eight threads), 911 for the fault
+     - 52.3, and 15.2 for the fault
+   * - slicer_mismatch
+     - 4
+     - 642 (ff_cold) to 872 (tt)
+     - 51.1
+   * - model
+     - 4, and 2 for a fault
+     - 372 to 391, 409 and 428 for the fault
+     - 25.5, and 14.0 for the fault
+   * - clock_mismatch
+     - 4
+     - 180 to 195
+     - 12.5
+   * - logic
+     - 1, and 1 for a fault
+     - 330, 368 for the fault
+     - 5.5, and 6.1 for the fault
+   * - deck benches, build, lint and unit tests
+     - 
+     - 
+     - 56.9, the rest of the run's 294.0
+
+The run took 2912 s and 294.0 CPU minutes, and ended SIGNOFF OPEN with the
+five crosstalk rows open, every other row met and all four planted faults
+caught (return loss 6.27 dB, eye width 0.049 UI, three logic failures, and
+setup slack -70.8 ps after global routing). The rows took 2159 s and the
+faults 548 s. Twenty-nine minutes into it, a two-core run of the next
+commit was started on cores 0 and 1, and the 8-core run's processes were
+moved to the other six cores for its last 19 minutes, the flow's detailed
+routing and the faults. CI therefore misses both its CPU budget and its
+8-core wall time, by more than before, although the slice lost a third of
+its transistors and the logic a fifth of its cells.
+
+What stands in the way:
+
+- The benches' CPU time grows when eight run at once. Each command bench
+  runs its block runs on three workers, so up to 24 simulations share 8
+  cores, and the run had about two million involuntary context switches.
+  The lane at tt on one worker and a core of its own took 634 CPU seconds
+  (``signoff sim ... lane --corner tt`` with ``COWLRX_WORKERS=1``, commit
+  97eb965), against 782 s in this run. The earlier CI runs of Table 22 gave
+  215 to 232 s for the model bench and 703 to 785 s for the lane, so this
+  run's CPU time cannot be set against theirs figure for figure.
+- The flow on eight threads took 3135 CPU seconds for 6029 cells, against
+  FLOW1_CPU on one thread (FLOW1_NOTE). Detailed routing alone took 1794
+  CPU seconds on three threads (section 14.8).
+- The lane is still the largest bench. On one worker and a core each, run
+  side by side, the lane at tt took 634 CPU seconds on commit 97eb965
+  against 861 s on commit 31dd115, 26% less for a third fewer transistors,
+  with the same PRBS7 result and a smallest eye of 138.86 against
+  138.90 mV. The block runs and the model's training are the rest of it.
+- The mismatch bench's 48 slicer copies at a 1 ps step and its end-code
+  searches take 642 to 872 s a corner (section 8.7).
+- The flow's rows follow the others in the locked limits, so signoff starts
+  the flow about 15 minutes into the rows, and its 20 minutes on eight
+  threads set the 8-core wall time.
+
+``ci-time`` stays on the pending list with these figures.

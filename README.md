@@ -43,9 +43,11 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 2 signoff/cowlrx.toml`) of commit 98ff580 on
-two cores, from which `doc/datasheet.rst` gives every row at every corner
-with its margin, at 1x and 2x wire loads. Each row says whether its figure
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 56fe30c on
+eight cores, which holds this step's circuits and logic. `doc/datasheet.rst`
+gives every row at every corner with its margin at 1x and 2x wire loads
+from the runs of commit 98ff580, before the demultiplexer, DAC and logic of
+this step, and was not generated again. Each row says whether its figure
 comes from the model, the schematic or the whole transistor lane. The lane
 figures come from one PRBS7 run of 127 compared symbols (254 bits) a corner
 on the codes that the logic trained, which proves no error rate. Rows that
@@ -54,30 +56,31 @@ are not yet met are listed in `signoff/pending` with their reasons.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.1 | 155.8 | 114.7 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 5.06 | 1.84 | 6.08 | 3.49 | met |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.212 | 0.184 | 0.166 | 0.253 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.20 | 2.14 | 3.10 | 3.31 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.2 | 58.8 | 59.2 | 59.2 | 22.6 mV sigma at tt |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.0 | 155.9 | 114.7 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 5.04 | 1.82 | 6.03 | 3.48 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.164 | 0.250 | met |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.19 | 2.14 | 3.09 | 3.31 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.3 | 58.8 | 59.3 | 59.3 | 22.6 mV sigma at tt (commit 98ff580) |
 | CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 8.77 | 7.57 | 8.60 | 9.73 | met |
 | Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.82 | 12.25 | 12.21 | 14.45 | met |
-| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 3.70 | 3.75 | 3.70 | 3.75 | met |
+| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.10 | 4.10 | 4.04 | 4.10 | met |
 | Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.390 | 0.352 | 0.338 | 0.380 | met |
 | Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.324 | 0.263 | 0.273 | 0.339 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 38.8 and 186.0, hold 40.5 and 19.4, 0 violations |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 79.5 and 196.1, hold 35.6 and 15.5, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
-training time is the model bench's, whose three trainings each ended in 3.65
-to 3.75 us at every corner. The model's voltage budget takes the slicer's
+training time is the model bench's, whose three trainings each ended in 3.92
+to 4.10 us at every corner, 0.35 us more than before because one
+evaluate-and-check datapath now serves the six slicers in turn. The model's voltage budget takes the slicer's
 and the front end's noise from `.noise` runs at each corner, which are
 estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
 review (`doc/design_review.rst`), the crossed corners and the layout step,
-from the same run.
+from the same run of commit 56fe30c.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -93,17 +96,17 @@ from the same run.
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 30.9 | 39.5 | 37.3 | 24.9 |
 | Threshold at codes +127 and -128, mV | beyond +-470 | 599.2, -603.9 | 569.0, -573.6 | 569.3, -573.7 | 629.2, -634.0 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
-| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | 535.7, -559.4 | 493.6, -515.8 | 511.4, -529.0 | 583.4, -607.2 |
-| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | 78.9, -85.1 | 71.3, -77.6 | 69.9, -76.3 | 86.0, -92.0 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | 535.6, -559.4 | 493.7, -515.8 | 511.4, -529.0 | 579.4, -603.2 |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | 78.5, -85.1 | 71.3, -77.6 | 69.9, -76.3 | 86.0, -92.0 |
 | DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 28.0 | 17.2 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
-| Demultiplexer setup margin, both groups, ps | >= 15 | 40.7 | 48.6 | 43.6 | 35.2 |
-| Demultiplexer hold margin, both groups, ps | >= 10 | 48.8 | 40.8 | 45.4 | 54.2 |
-| Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.80 | 0.85 | 0.66 |
+| Demultiplexer setup margin, both groups, ps | >= 15 | 32.8 | 39.0 | 35.7 | 28.5 |
+| Demultiplexer hold margin, both groups, ps | >= 10 | 52.5 | 45.3 | 49.6 | 57.3 |
+| Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
 | Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 76.6 | 71.0 | |
 | Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.327 | |
-| Model level means against the lane, mV, stretch | <= 5 | 0.90 | 0.32 | 1.46 | 2.08 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 2.38 | 1.65 | 5.60 | 2.74 |
+| Model level means against the lane, mV, stretch | <= 5 | 0.92 | 0.36 | 1.39 | 2.14 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.41 | 1.64 | 5.55 | 2.79 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 0 | 1 | 1 |
 
 The CTLE's rows at the crossed corners of transistors and passives are met
@@ -114,16 +117,16 @@ the rows that it holds, and `doc/crossed_corners.rst` gives every crossing
 run through `signoff sim --at` (`make crossed`, commit fe01cf4).
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
-those figures and the codes that the logic trained, printed by the lane runs
-above, and the model bench's own figures.
+those figures and the codes that the logic trained, printed by the lane and
+model runs of the same CI run of commit 56fe30c.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Model eye centre, delay from the driver's symbol edge, ps | 162.5 | 172.0 | 169.5 | 156.0 |
 | Transistor eye centre on the same symbols, ps | 163 | 173 | 171 | 157 |
-| Clock buffer insertion delay, ps | 8.95 | 10.63 | 9.58 | 7.69 |
-| Slicer clock-to-aperture delay, ps | 5.55 | 6.89 | 7.94 | 4.77 |
-| Trained threshold codes, clk0 lower, middle, upper | -51, -1, 51 | -55, -2, 54 | -64, -2, 63 | -45, -1, 45 |
+| Clock buffer insertion delay, ps | 8.99 | 10.68 | 9.62 | 7.73 |
+| Slicer clock-to-aperture delay, ps | 5.50 | 6.84 | 7.90 | 4.73 |
+| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 50 | -55, -1, 55 | -63, -2, 63 | -45, -2, 45 |
 | Trained trim codes, six slicers | all 0 | all 0 | all 0 | all 0 |
 | Main cursor share h0 and other samples, of the DC level (model) | 1.12, 0.20 | 1.05, 0.17 | 1.10, 0.24 | 1.19, 0.25 |
 | Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
@@ -140,7 +143,9 @@ and clock buffer of the layout step) gave no error in 127 symbols, a
 ### Margins with wire loads doubled
 
 Every net of the slice carries one estimated wire load, `cwire`, in the
-block that drives it. `make wires2x` runs the whole sign-off configuration
+block that drives it. The margins of this section are from commit 98ff580,
+with the demultiplexer, DAC and logic before this step, and `make wires2x`
+was not run again on this step's circuits. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
 corner, figure and margin at 1x and 2x with the runs that made them. Table 4
@@ -170,8 +175,8 @@ and the model's eye widths move by under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
-The lane with mismatch (seed 1, 10 mV sigma on each of 1815 transistors)
-trained itself and carried PRBS7 with no error at tt and at ss_cold, with
+The lane with mismatch (seed 1, 10 mV sigma on each of 1815 transistors of
+the slice of commit 98ff580, now 1163) trained itself and carried PRBS7 with no error at tt and at ss_cold, with
 smallest eyes of 140.8 and 149.2 mV and smallest slicer margins of 70.3 and
 63.4 mV (`make lane-mismatch` and `make lane-mismatch-ss-cold`, commit
 98ff580). It runs outside CI, because signoff runs a bench in the order of
@@ -181,7 +186,8 @@ minutes in and end near 40 minutes. With every trim at zero
 made no error at tt, since the eyes hold the seed's offsets of up to
 31.4 mV, but its smallest slicer margin fell to 41.7 mV. `doc/margins.rst`
 gives each slicer's offset, trim and margin in every run, and the wires2x
-run the lane with mismatch at 2x wire loads.
+run the lane with mismatch at 2x wire loads. The lane with mismatch was not
+run on this step's slice.
 
 ## Commands
 
@@ -231,13 +237,18 @@ and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
 routed GDS with KLayout's Python module (`$PYTHON_EXE`). Both thread over
-the cores that `nproc` gives. The flow bench of commit ecaf1c3 on three
-cores routed 7504 cells in 988 um2 with no violation, with setup slack of
-35.6 ps at the slow corner and 186.3 ps at the fast, and hold slack of
-50.6 ps and 22.4 ps. It took 1632 CPU seconds (12.3 minutes), 1151 of them
-in detailed routing. The clk2g captures reach the clk1g registers through
-registers on the falling edge of clk2g, so that handover has 196.7 ps of
-hold slack, and only the reset synchronizer keeps an asynchronous reset.
+the cores that `nproc` gives. The flow maps to low-Vt cells alone. Its
+bench runs the flow to global routing first, and where a setup or hold
+slack there is already negative it stops, prints that slack under its row
+with the stage named, and prints no routed figure, so those rows fail. A
+design whose timing is closed after global routing always runs on to the
+routed layout. In the CI run of commit 56fe30c on eight threads the flow
+routed 6029 cells in 804.7 um2 with no violation, with setup slack of
+79.5 ps at the slow corner and 196.1 ps at the fast, and hold slack of
+35.6 ps and 15.5 ps, and took 3135 CPU seconds. Its planted fault stopped
+after global routing in 911 CPU seconds. The clk2g captures reach the clk1g
+registers through registers on the falling edge of clk2g, and only the
+reset synchronizer keeps an asynchronous reset.
 The flow, its figures and its run time are in the design notes, section 14.
 
 ## Sign-off
@@ -247,31 +258,31 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole CI run (`.ci/run` on a fresh clone with an empty HOME, commit
-98ff580, `/usr/bin/time -v`) pinned to two cores (`taskset -c 0,1`, so
-`nproc` gave 2, while other runs used the other six) took 8257 s (137.6 minutes) of wall
-time and 269.1 CPU minutes, and ended SIGNOFF OPEN. The machine ran eight
-or more simulations at once on its eight cores during that run, so its CPU
-time is inflated by the sharing. That commit
-holds this step's circuits: the CTLE's bias generator and transistor zero,
-the DAC without its common-mode loop, and the mismatch bench's searches at
-the DAC's end codes. Commits after it change the crossings script, the
-datasheet generator, comments and documents only, and were not run in CI. The last 8-core run, of commit
-0fea527 before those circuits, took 1830 s (30.5 minutes) and 190.7 CPU
-minutes, and was not repeated. CI aims at 140 CPU minutes, 30 minutes on 8
-cores and 100 minutes on 2, and that run misses both. The benches other than
-the flow take about 137 CPU minutes of a run and the logic's flow about 28
-on eight threads, run twice for its planted fault, so the 140 minutes need
-design work in the demultiplexers and the training datapath (design notes,
-section 20.5). `signoff/pending` keeps `ci-time` with these figures, and
-design notes, section 20, give the CPU time of each bench and the attempts.
+This step cut the devices and cells that set CI's cost: a demultiplexer of
+68 transistors instead of 158, DAC legs driven from complementary code bits
+(60 transistors a DAC instead of 88), a slice of 1163 transistors instead of
+1815, one evaluate-and-check datapath shared over the six slicers (5435
+cells after synthesis instead of 7364), and the flow's early stop. A whole
+CI run (`.ci/run` on a fresh clone with an empty HOME, `/usr/bin/time -v`)
+of commit 56fe30c on eight cores took 2912 s (48.5 minutes) of wall time and
+294.0 CPU minutes, and ended SIGNOFF OPEN with only the five crosstalk rows
+open. Its processes were moved to six cores for its last 19 minutes, when a
+two-core run of the next commit started beside it. CI2_README The aim of
+140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is therefore
+not met, and `signoff/pending` keeps `ci-time`. The lane at tt took 26%
+less CPU on this step's slice than on the one before (634 against 861 CPU
+seconds, one worker on a core of its own), but eight benches with three
+workers each share eight cores in CI and take more CPU there, and the flow
+on eight threads took 3135 CPU seconds. Design notes, section 20.8, give
+the CPU time of each bench in CI and what stands in the way.
 
-All four planted faults (`tests/faults/`) ran in that CI run and were caught:
-each of the CTLE's zero transistors sized for both sides (eye width
-0.120 UI at ss_hot and 0.049 UI at ss_cold), the termination at 100 ohm a side (return loss 6.27 dB at ss_cold),
-the Gray MSB taken from the lower slicer (3 failed logic cases) and the
-demultiplexer's clock-to-q typed as 350 ps in the flow's constraints
-(setup slack -62.7 ps at the slow corner). The lane with mismatch is left to `make lane-mismatch`,
+All four planted faults (`tests/faults/`) ran in the 8-core run and were
+caught: each of the CTLE's zero transistors sized for both sides (eye width
+0.120 UI at ss_hot and 0.049 UI at ss_cold), the termination at 100 ohm a
+side (return loss 6.27 dB at ss_cold), the Gray MSB taken from the lower
+slicer (3 failed logic cases) and the demultiplexer's clock-to-q typed as
+350 ps in the flow's constraints (setup slack -70.8 ps at the slow corner
+after global routing, where the flow stopped). The lane with mismatch is left to `make lane-mismatch`,
 `make lane-mismatch-ss-cold` and `make wires2x`.
 
 `make release` (`signoff run --release`) was run once, on commit 68e5ffe
@@ -283,10 +294,12 @@ ss_cold instead of failing its row (design notes, section 17.1). That fault
 was replaced, and its successor was replaced again when the CTLE's zero
 became a pair of transistors (section 16.5).
 
-The energy per bit at tt is 0.213 pJ/bit, of which 0.127 pJ/bit is the
+The energy per bit at tt is 0.210 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
-books to the transmitter, so the slice's own share is 0.086 pJ/bit. The
-datasheet's Table 8 gives every block (CI run of 98ff580, lane at tt).
+books to the transmitter, so the slice's own share is 0.083 pJ/bit (CI run
+of commit 56fe30c, lane at tt). The six demultiplexers take 0.48 fJ/bit
+against 3.3 fJ/bit before, and the divider 1.77 fJ/bit against 1.5. The
+datasheet's Table 8 gives every block from the CI run of 98ff580.
 
 ## Layout of the repository
 
