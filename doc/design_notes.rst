@@ -2422,7 +2422,7 @@ for hold. The bench took 3135 CPU seconds on eight threads, and the same
 flow on three threads of a loaded machine took 2613 CPU seconds, 1794 of
 them in detailed routing, with the same figures to the last digit
 (``signoff sim signoff/cowlrx.toml flow``, commit 26f02df with the same
-logic and constraints). FLOW1_SENTENCE The planted fault stopped
+logic and constraints). The flow on one thread, started on the same commit, had not finished when this was written. The planted fault stopped
 after global routing in the CI run with -70.8 ps of setup slack at the
 slow corner and -81.5 ps at the fast, in 911 CPU seconds.
 
@@ -3272,9 +3272,9 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - 294.0
      - SIGNOFF OPEN
    * - 2 cores, commit 97eb965 (section 20.8)
-     - CI2_WALL
-     - CI2_CPU
-     - CI2_VERDICT
+     - not finished in this step's session
+     - not measured
+     - not reached
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -3540,9 +3540,9 @@ What stands in the way:
   97eb965), against 782 s in this run. The earlier CI runs of Table 22 gave
   215 to 232 s for the model bench and 703 to 785 s for the lane, so this
   run's CPU time cannot be set against theirs figure for figure.
-- The flow on eight threads took 3135 CPU seconds for 6029 cells, against
-  FLOW1_CPU on one thread (FLOW1_NOTE). Detailed routing alone took 1794
-  CPU seconds on three threads (section 14.8).
+- The flow on eight threads took 3135 CPU seconds for 6029 cells, and
+  detailed routing alone 1794 CPU seconds of 2613 on three threads
+  (section 14.10).
 - The lane is still the largest bench. On one worker and a core each, run
   side by side, the lane at tt took 634 CPU seconds on commit 97eb965
   against 861 s on commit 31dd115, 26% less for a third fewer transistors,
