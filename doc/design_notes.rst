@@ -2422,7 +2422,7 @@ for hold. The bench took 3135 CPU seconds on eight threads, and the same
 flow on three threads of a loaded machine took 2613 CPU seconds, 1794 of
 them in detailed routing, with the same figures to the last digit
 (``signoff sim signoff/cowlrx.toml flow``, commit 26f02df with the same
-logic and constraints). The flow on one thread, started on the same commit, had not finished when this was written. The planted fault stopped
+logic and constraints). The same flow on one thread took 2607 CPU seconds and 44.0 minutes (commit 97eb965, ``signoff sim`` on a core of its own), only 17% less than on eight, so the flow's CPU time is set by its work, not its threads. On five threads of a machine shared with the two-core CI run, commit 97eb965 with the SDC of section 14.10's second paragraph gave the same figures to the last digit in 2881 CPU seconds. The planted fault stopped
 after global routing in the CI run with -70.8 ps of setup slack at the
 slow corner and -81.5 ps at the fast, in 911 CPU seconds.
 
@@ -3540,9 +3540,12 @@ What stands in the way:
   97eb965), against 782 s in this run. The earlier CI runs of Table 22 gave
   215 to 232 s for the model bench and 703 to 785 s for the lane, so this
   run's CPU time cannot be set against theirs figure for figure.
-- The flow on eight threads took 3135 CPU seconds for 6029 cells, and
-  detailed routing alone 1794 CPU seconds of 2613 on three threads
-  (section 14.10).
+- The flow on eight threads took 3135 CPU seconds for 6029 cells, and on
+  one thread 2607 (section 14.10), against 1443 on one thread for 7654
+  cells at commit 31fbc08 (section 20.5). Detailed routing alone took 1794
+  CPU seconds of 2613 on three threads. The same flow and lane cost more
+  CPU seconds on this session's machine than the runs of Table 22 on
+  earlier ones, so the tables of different sessions are not comparable.
 - The lane is still the largest bench. On one worker and a core each, run
   side by side, the lane at tt took 634 CPU seconds on commit 97eb965
   against 861 s on commit 31dd115, 26% less for a third fewer transistors,
