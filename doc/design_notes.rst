@@ -3272,7 +3272,7 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - 294.0
      - SIGNOFF OPEN
    * - 2 cores, commit 97eb965 (section 20.8)
-     - not finished in this step's session
+     - more than 81 min, not finished in this step's session
      - not measured
      - not reached
 
@@ -3556,5 +3556,15 @@ What stands in the way:
 - The flow's rows follow the others in the locked limits, so signoff starts
   the flow about 15 minutes into the rows, and its 20 minutes on eight
   threads set the 8-core wall time.
+
+The run of commit 97eb965 pinned to two cores (``taskset -c 0,1``, fresh
+clone, empty HOME, other work on the other six cores) had run 81 minutes
+when this was written, 77 of them in the rows. The lanes, model, mismatch,
+logic and frontend benches were done, the flow had run 11 minutes on two
+threads, and the clock-mismatch bench at three corners, the slicer, DAC
+and demux benches and the four faults had not started. It therefore takes
+more than 100 minutes on two cores, and may exceed CI's 120-minute limit
+on a two-core machine. It was still running when the session that made
+this step ended, so Table 21 gives no wall or CPU time for it.
 
 ``ci-time`` stays on the pending list with these figures.

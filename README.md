@@ -267,7 +267,7 @@ CI run (`.ci/run` on a fresh clone with an empty HOME, `/usr/bin/time -v`)
 of commit 56fe30c on eight cores took 2912 s (48.5 minutes) of wall time and
 294.0 CPU minutes, and ended SIGNOFF OPEN with only the five crosstalk rows
 open. Its processes were moved to six cores for its last 19 minutes, when a
-two-core run of the next commit started beside it. A run of commit 97eb965 pinned to two cores (`taskset -c 0,1`) was started on a fresh clone but had not finished when this was written. The aim of
+two-core run of the next commit started beside it. A run of commit 97eb965 pinned to two cores (`taskset -c 0,1`, a fresh clone with an empty HOME, other work on the other six cores) had run 81 minutes when this was written, 77 of them in the rows: the lanes, model benches, mismatch benches, logic bench and frontend benches were done, the flow had run 11 minutes on two threads, and the clock-mismatch bench at three corners, the slicer, DAC and demux benches and all four faults had not started. It therefore takes more than the 100 minutes of the aim on two cores, and it was still running when the session that made this step ended, so its wall time and CPU time are not recorded and it may exceed CI's 120-minute limit on a two-core machine. The aim of
 140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is therefore
 not met, and `signoff/pending` keeps `ci-time`. The lane at tt took 26%
 less CPU on this step's slice than on the one before (634 against 861 CPU
