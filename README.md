@@ -229,7 +229,9 @@ three workers of one ngspice process each (`COWLRX_WORKERS` sets another
 count, and 1 runs them one after another). The model bench at tt
 (`make model`, schematic) took 176 s this way at commit c6ed261, against
 359 s at commit 160ca0d with the runs one after another, and printed the
-same 102 figures.
+same 102 figures. Every command bench prints `cpu_seconds`, its own CPU time and that of
+every simulation that it waited for, so a sign-off run gives each bench's
+cost.
 
 `make flow` takes the training logic through the stock OpenROAD flow of
 `$FLOW_HOME` (ASAP7) by `flow/run.sh`, with every result under `build/flow`,
