@@ -2422,7 +2422,7 @@ for hold. The bench took 3135 CPU seconds on eight threads, and the same
 flow on three threads of a loaded machine took 2613 CPU seconds, 1794 of
 them in detailed routing, with the same figures to the last digit
 (``signoff sim signoff/cowlrx.toml flow``, commit 26f02df with the same
-logic and constraints). The same flow on one thread took 2607 CPU seconds and 44.0 minutes (commit 97eb965, ``signoff sim`` on a core of its own), only 17% less than on eight, so the flow's CPU time is set by its work, not its threads. On five threads of a machine shared with the two-core CI run, commit 97eb965 with the SDC of section 14.10's second paragraph gave the same figures to the last digit in 2881 CPU seconds. The planted fault stopped
+logic and constraints). The same flow on one thread took 2607 CPU seconds and 44.0 minutes (commit 97eb965, ``signoff sim`` on a core of its own), only 17% less than on eight, so the flow's CPU time is set by its work, not its threads. On five threads of a machine shared with the two-core CI run, commit 97eb965, with the input delay on ``d`` of the next paragraph, gave the same figures to the last digit in 2881 CPU seconds. The planted fault stopped
 after global routing in the CI run with -70.8 ps of setup slack at the
 slow corner and -81.5 ps at the fast, in 911 CPU seconds.
 
