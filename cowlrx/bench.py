@@ -49,4 +49,3 @@ def main(name, work, argv=None, runs_class=blocks.BlockRuns, corner=None, option
         print(f"{key} = {value:g}")
     (folder / "figures.json").write_text(json.dumps(runs.figures, indent=1, default=float))
     return status
-
