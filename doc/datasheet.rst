@@ -163,7 +163,7 @@ Table 2 gives the ports of the training logic, ``rx_logic``.
    * - ``cal``, ``trim``, ``thr``
      - out
      - 1, 36, 48
-     - Codes to the slice
+     - Codes to the slice. ``cal`` is low while ``rst_n`` is low.
    * - ``trim_b``, ``thr_b``
      - out
      - 36, 48
@@ -171,11 +171,13 @@ Table 2 gives the ports of the training logic, ``rx_logic``.
    * - ``word``, ``word_valid``
      - out
      - 32, 1
-     - 16 Gray-coded symbols, first in time in ``word[31:30]``
+     - 16 Gray-coded symbols, first in time in ``word[31:30]``.
+       ``word_valid`` is low while ``rst_n`` is low.
    * - ``done``, ``fail``
      - out
      - 1, 1
-     - Training finished, or stopped on a failure
+     - Training finished, or stopped on a failure. Both are low while
+       ``rst_n`` is low.
    * - ``fail_step``, ``fail_slicer``
      - out
      - 3, 3
@@ -388,7 +390,12 @@ clock uncertainty, and ``d`` is taken as launched 0 to 35 ps after the falling e
 of clk2g. The clk2g captures are held from the falling edge of clk2g, so the
 clk1g registers take data that changed 250 ps before their edge. Only the
 two flops of the reset synchronizer have an asynchronous reset, and every
-other register takes the retimed reset on clk1g. The flow maps to low-Vt
+other register takes the retimed reset on clk1g. The divider holds clk2g and
+clk1g low while ``rst_n`` is low, so those registers take their reset on the
+first clk1g edge after release. The outputs other than ``cal``,
+``word_valid``, ``done`` and ``fail`` are undefined from the fall of
+``rst_n`` until that edge. Those four are held low by the retimed reset,
+which falls at once with ``rst_n``. The flow maps to low-Vt
 cells alone, and one evaluate-and-check datapath serves the six slicers'
 threshold searches. Table 9 gives the routed logic from the flow's own
 timing after extraction, from the flow bench of the CI run of commit

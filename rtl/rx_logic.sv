@@ -88,12 +88,13 @@ module rx_logic #(
     logic        clear;
     logic        clear_counts;
     logic        offset_start;
-    // The calibration busy flag is the cal output itself.
+    // The calibration busy flag is calibrating, which drives cal.
     /* verilator lint_off UNUSEDSIGNAL */
     logic        offset_busy;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        offset_done;
     logic        offset_fail;
+    logic        calibrating;
     logic [2:0]  offset_fail_slicer;
     logic [3:0]  offset_fail_code;
     logic        centre_start;
@@ -108,6 +109,9 @@ module rx_logic #(
     logic [5:0]  error;
     logic [95:0] error_count;
     logic        busy;
+    logic        word_ready;
+    logic        trained;
+    logic        failed;
     logic [2:0]  step;
     logic [3:0]  fail_code;
     logic [31:0] train_cycles;
@@ -121,7 +125,8 @@ module rx_logic #(
     rx_deser deser (
         .clk2g, .clk1g, .d,
         .rst_n (logic_rst_n),
-        .dec, .word, .word_valid
+        .dec, .word,
+        .word_valid (word_ready)
     );
 
     offset_cal #(
@@ -135,7 +140,7 @@ module rx_logic #(
         .start       (offset_start),
         .dec,
         .prbs_match,
-        .cal,
+        .cal         (calibrating),
         .trim,
         .busy        (offset_busy),
         .done        (offset_done),
@@ -174,7 +179,7 @@ module rx_logic #(
         .rst_n        (logic_rst_n),
         .clear,
         .acquire,
-        .count_enable (done),
+        .count_enable (trained),
         .clear_counts,
         .dec,
         .prbs_match,
@@ -206,8 +211,8 @@ module rx_logic #(
         .acquire,
         .locked,
         .busy,
-        .done,
-        .fail,
+        .done         (trained),
+        .fail         (failed),
         .step,
         .fail_step,
         .fail_code,
@@ -225,8 +230,8 @@ module rx_logic #(
         .restart,
         .clear_counts,
         .busy,
-        .done,
-        .fail,
+        .done         (trained),
+        .fail         (failed),
         .locked,
         .step,
         .fail_step,
@@ -237,6 +242,16 @@ module rx_logic #(
         .trim,
         .thr
     );
+
+    // Status outputs
+    // The divider holds the clocks while rst_n is low, so the registers
+    // behind these outputs take their reset only on the first clk1g edge
+    // after release. The retimed reset falls at once with rst_n and holds
+    // the outputs low until then.
+    assign cal        = calibrating && logic_rst_n;
+    assign word_valid = word_ready && logic_rst_n;
+    assign done       = trained && logic_rst_n;
+    assign fail       = failed && logic_rst_n;
 
     // Every DAC code bit is driven in both polarities, so the DAC legs
     // need no code inverters of their own.

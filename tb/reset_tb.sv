@@ -1,17 +1,30 @@
 // ---------------------------------------------------------------------------
-// reset_tb.sv    unknown output bits of rx_logic after reset
+// reset_tb.sv    unknown output bits of rx_logic through reset
 // ---------------------------------------------------------------------------
 
-`timescale 1ps / 1ps
+`timescale 1ps / 100fs
 
 module reset_tb;
 
-    localparam int RESET_CYCLES   = 20;
-    localparam int OBSERVE_CYCLES = 40;
+    localparam int  RUN_CYCLES     = 3;
+    localparam int  RESET_CYCLES   = 20;
+    localparam int  OBSERVE_CYCLES = 40;
+    localparam real CLK0B_HALF     = 62.5;
+    localparam real CLK1G_DELAY    = 25.0;
+    localparam real SAMPLE_DELAY   = 10.0;
 
-    logic        clk2g     = 1'b0;
-    logic        clk1g     = 1'b0;
-    logic        rst_n     = 1'b0;
+    localparam int RUNNING  = 0;
+    localparam int HELD     = 1;
+    localparam int RELEASED = 2;
+    localparam int CLOCKED  = 3;
+
+    logic        clk0b     = 1'b1;
+    logic        rst_n     = 1'b1;
+    logic        count_a   = 1'b0;
+    logic        count_b   = 1'b0;
+    logic        toggle    = 1'b0;
+    logic        clk2g;
+    logic        clk1g;
     logic [23:0] d         = 24'h000001;
     logic [4:0]  reg_addr  = '0;
     logic        reg_write = 1'b0;
@@ -32,12 +45,35 @@ module reset_tb;
 
     rx_logic dut (.*);
 
-    // clk1g toggles on each rising edge of clk2g, as the divider gives it
-    initial forever begin
-        #250 clk2g = 1'b1;
-        clk1g = ~clk1g;
-        #250 clk2g = 1'b0;
+    // clk0b, 8 GHz
+    always #(CLK0B_HALF) clk0b = ~clk0b;
+
+    // Divider
+    // The counter steps on the falling edge of clk0b. Reset clears it while
+    // clk0b is high, so clk2g stops low within a clk0b cycle of rst_n
+    // falling and rises on the first falling edge of clk0b after release.
+    always @(negedge clk0b) begin
+        count_a <= rst_n && !count_b;
+        count_b <= rst_n && count_a;
     end
+
+    always @(posedge clk0b or negedge rst_n)
+        if (!rst_n && clk0b) begin
+            count_a <= 1'b0;
+            count_b <= 1'b0;
+        end
+
+    assign clk2g = count_a;
+
+    // clk1g toggles on the rising edge of clk2g and falls with rst_n at once
+    always @(posedge clk2g)
+        toggle <= #(CLK1G_DELAY) !toggle;
+
+    always @(negedge clk2g or negedge rst_n)
+        if (!rst_n && !clk2g)
+            toggle <= 1'b0;
+
+    assign clk1g = toggle && rst_n;
 
     // decisions from x^24 + x^23 + x^22 + x^17 + 1, launched on the falling edge
     always @(negedge clk2g)
@@ -47,35 +83,106 @@ module reset_tb;
     always @(negedge clk1g)
         reg_addr <= reg_addr + 5'd1;
 
-    function automatic int unknown(input logic [255:0] bits, input int width);
-        unknown = 0;
-        for (int i = 0; i < width; i++)
-            if ($isunknown(bits[i]))
-                unknown++;
+    function automatic int unknown_status();
+        return $countbits({cal, word_valid, done, fail}, 1'bx, 1'bz);
     endfunction
 
     function automatic int unknown_outputs();
-        return unknown(reg_rdata, 32) + unknown(cal, 1) + unknown(trim, 36)
-             + unknown(trim_b, 36) + unknown(thr, 48) + unknown(thr_b, 48)
-             + unknown(word, 32) + unknown(word_valid, 1)
-             + unknown(done, 1) + unknown(fail, 1) + unknown(fail_step, 3)
-             + unknown(fail_slicer, 3);
+        return $countbits({reg_rdata, cal, trim, trim_b, thr, thr_b, word, word_valid,
+                           done, fail, fail_step, fail_slicer}, 1'bx, 1'bz);
     endfunction
 
-    // Outputs are read at every clk1g edge for 40 ns after release, well
-    // past the two cycles that reset_sync holds the registers.
+    // Windows
+    // The status outputs count from the fall of rst_n, and every output
+    // from the first clk1g edge after release.
+    int window = RUNNING;
+    int resets = 0;
+    int count  = 0;
+    int high   = 0;
+    int instants   [3][4];
+    int counted    [3][4];
+    int status_sum [3][4];
+    int others_min [3][4];
+    int others_max [3][4];
+
+    always @(negedge rst_n) begin
+        resets++;
+        window = HELD;
+    end
+
+    always @(posedge rst_n)
+        window = RELEASED;
+
+    always @(posedge clk1g)
+        if (window == RELEASED)
+            window = CLOCKED;
+
+    task automatic sample();
+        int status;
+        int all;
+        int promised;
+
+        status   = unknown_status();
+        all      = unknown_outputs();
+        promised = window == CLOCKED ? all : window == RUNNING ? 0 : status;
+        if (window == HELD || window == RELEASED)
+            if (|{cal, word_valid, done, fail} === 1'b1) begin
+                $display("status high in reset at %0t", $realtime);
+                high++;
+            end
+
+        if (promised != 0)
+            $display("unknown %0d at %0t", promised, $realtime);
+        count += promised;
+
+        if (instants[resets][window] == 0 || all - status < others_min[resets][window])
+            others_min[resets][window] = all - status;
+        if (instants[resets][window] == 0 || all - status > others_max[resets][window])
+            others_max[resets][window] = all - status;
+        instants[resets][window]++;
+        counted[resets][window]    += promised;
+        status_sum[resets][window] += status;
+    endtask
+
+    // Outputs are sampled after every edge of clk0b, clear of the clk1g
+    // edges 25 ps after its falling edges, and just after each edge of rst_n.
+    always @(clk0b) begin
+        #(SAMPLE_DELAY);
+        sample();
+    end
+
+    always @(rst_n) begin
+        #1;
+        sample();
+    end
+
+    // The first reset falls from a running start with every register
+    // unknown, while clk2g and clk1g are high, and releases 112.5 ps ahead of
+    // the first clk2g edge. The second falls during offset calibration with
+    // both clocks low and releases 20 ps ahead of the first clk2g edge.
     initial begin
-        int count;
-        int found;
-        count = 0;
-        #(RESET_CYCLES * 1000 + 400) rst_n = 1'b1;
-        repeat (2 * OBSERVE_CYCLES) begin
-            @(clk1g);
-            found = unknown_outputs();
-            if (found != 0)
-                $display("unknown %0d at %0t ps", found, $time);
-            count += found;
-        end
+        string names [4];
+        names = '{"running", "held", "released", "clocked"};
+        $timeformat(-12, 1, " ps", 0);
+
+        repeat (RUN_CYCLES) @(posedge clk1g);
+        #112.5 rst_n = 1'b0;
+        #(RESET_CYCLES * 1000) rst_n = 1'b1;
+        repeat (OBSERVE_CYCLES) @(posedge clk1g);
+
+        @(negedge clk1g);
+        #300 rst_n = 1'b0;
+        #(RESET_CYCLES * 1000 + 30) rst_n = 1'b1;
+        repeat (OBSERVE_CYCLES) @(posedge clk1g);
+        #(SAMPLE_DELAY + 1);
+
+        for (int r = 1; r <= 2; r++)
+            for (int w = HELD; w <= CLOCKED; w++)
+                $display("reset %0d %-8s %4d instants  status %4d  others %3d to %3d  counted %0d",
+                         r, names[w], instants[r][w], status_sum[r][w],
+                         others_min[r][w], others_max[r][w], counted[r][w]);
+        if (high != 0)
+            $fatal(1, "status outputs high in reset at %0d instants", high);
         $display("unknown_bits %0d", count);
         $finish;
     end

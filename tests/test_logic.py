@@ -216,11 +216,38 @@ def test_reset_leaves_no_unknown(tmp_path):
     assert logic_reset.unknown_bits(tmp_path) == 0
 
 
+# CYCLES is read once in the 40 cycles after each release, and its 32 bits
+# are unknown at the 16 instants of that read.
 def test_reset_counts_unknown_after_release(tmp_path):
     shutil.copytree(logic_sim.RTL, tmp_path / "rtl")
     subprocess.run(["git", "apply", str(CASES / "train_cycles_no_reset.patch")],
                    cwd=tmp_path, check=True)
-    assert logic_reset.unknown_bits(tmp_path / "work", tmp_path / "rtl") > 0
+    assert logic_reset.unknown_bits(tmp_path / "work", tmp_path / "rtl") == 2 * 16 * 32
+
+
+def ungated_copy(tmp_path, source):
+    shutil.copytree(logic_sim.RTL, tmp_path / "rtl")
+    top = tmp_path / "rtl" / "rx_logic.sv"
+    gated = f"{source} && logic_rst_n;"
+    text = top.read_text()
+    assert text.count(gated) == 1
+    top.write_text(text.replace(gated, f"{source};"))
+    return tmp_path / "rtl"
+
+
+# Ungated, done is unknown through the first reset, at 321 instants held and
+# 3 before the first clk1g edge, and low through the second.
+def test_reset_counts_ungated_status(tmp_path):
+    rtl = ungated_copy(tmp_path, "trained")
+    assert logic_reset.unknown_bits(tmp_path / "work", rtl) == 321 + 3
+
+
+# Ungated, cal stays high through the second reset, which falls during
+# offset calibration.
+def test_reset_refuses_status_high(tmp_path):
+    rtl = ungated_copy(tmp_path, "calibrating")
+    with pytest.raises(logic_reset.ResetTestError, match="status outputs high in reset"):
+        logic_reset.unknown_bits(tmp_path / "work", rtl)
 
 
 def test_rtl_lint_clean():
