@@ -3093,6 +3093,107 @@ open fails after 459 cycles (time-out 461), no signal after 1090 (1093) and
 the signal lost in the scans after 2842 (2845), the difference being the
 cycles between the step's start and the first status read.
 
+19.4 Reset test with the clocks running through reset
+------------------------------------------------------
+
+The divider holds clk2g and clk1g low while ``rst_n`` is low, since NAND
+gates on ``rst_n`` clear its counter and the flip-flop that gives clk1g.
+``tb/reset_tb.sv`` toggled both clocks through its 20 cycles of reset, so
+every synchronous reset acted before release, which never happens in the
+slice. With the clocks held, only the two flops of ``reset_sync`` take
+their reset before the first clk1g edge after release, and ``cal``,
+``word_valid``, ``done`` and ``fail`` keep whatever their registers hold.
+That is unknown after power-up, and ``cal`` and ``word_valid`` stay high
+through a reset that falls during offset calibration. The test also read
+the outputs at each clk1g edge before the registers had taken it, so at the
+first edge after release it saw the values from before reset.
+
+``rx_logic`` now gates the four status outputs with the retimed reset,
+which ``reset_sync`` clears at once with ``rst_n``. The sequencer, the PRBS
+checker and the register block still read the flags ahead of the gates.
+The other outputs are undefined from the fall of ``rst_n`` until the first
+clk1g edge after release, as the datasheet now states. Holding the DAC codes
+as well would take 84 more gates, and no decision is used before
+calibration has set them. The generic Yosys count (``yosys -p "read_slang
+rtl/*.sv --top rx_logic; synth -top rx_logic; stat"``) goes from 4861 cells
+at commit 0509839 to 4885 at commit c428075. Four of these are the gates,
+and the rest is abc's mapping moving with the new signal names, since a
+copy with the names changed and no gates gives 4889.
+
+The test now holds the clocks as the divider does. An 8 GHz clk0b steps a
+counter on its falling edge, reset clears the counter while clk0b is high,
+and clk1g toggles 25 ps after each rising edge of clk2g and falls with
+``rst_n`` at once. clk2g therefore stops low within a clk0b cycle of the
+fall of ``rst_n`` and rises on the first falling edge of clk0b after
+release. ``rst_n`` falls twice, 2.2 ns after a running start with every
+register of the logic unknown and both clocks high, and again during offset
+calibration with both clocks low. The releases come 112.5 and 20 ps ahead of
+the first clk2g edge. The outputs are sampled 10 ps after every clk0b edge,
+clear of the clk1g edges, and 1 ps after each edge of ``rst_n``. The four
+status bits are counted from the fall of ``rst_n``, and all 242 output bits
+from the first clk1g edge after release for 40 cycles. A status bit high
+during reset stops the test with an error, which fails the row.
+
+Table 46 gives the unknown bits in each window of the test, with the status
+outputs ungated (the RTL of commit 0509839) and gated (commit c428075), from
+``python -m cowlrx.logic_reset`` in Icarus.
+
+.. list-table:: Table 46. Unknown output bits through reset
+   :header-rows: 1
+   :widths: 8 34 12 12 20 14
+
+   * - Reset
+     - Window
+     - Instants
+     - Bits counted
+     - Ungated
+     - Gated
+   * - 1
+     - ``rst_n`` low
+     - 321
+     - 4
+     - 1284
+     - 0
+   * - 1
+     - Release to the first clk1g edge
+     - 3
+     - 4
+     - 12
+     - 0
+   * - 1
+     - 40 cycles from that edge
+     - 637
+     - 242
+     - 0
+     - 0
+   * - 2
+     - ``rst_n`` low
+     - 321
+     - 4
+     - 0, ``cal`` and ``word_valid`` high
+     - 0
+   * - 2
+     - Release to the first clk1g edge
+     - 2
+     - 4
+     - 0, ``cal`` and ``word_valid`` high
+     - 0
+   * - 2
+     - 40 cycles from that edge
+     - 624
+     - 242
+     - 0
+     - 0
+
+Of the other 238 output bits, 206 are unknown through the first reset, all
+but ``word``, which the logic filled from ``d`` in the three cycles before
+the fall. None is unknown through the second, which keeps the values from
+before it. Every output is known at the first sample after the first clk1g
+edge. A copy with ``train_cycles`` left out of reset gives 1024 unknown
+bits, its 32 bits at the 16 instants of the one read of CYCLES after each
+release. A copy with ``done`` ungated gives 324, and with ``cal`` ungated
+the test stops on ``cal`` high (``tests/test_logic.py``).
+
 20 CI time
 ==========
 
