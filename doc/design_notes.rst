@@ -3194,6 +3194,14 @@ bits, its 32 bits at the 16 instants of the one read of CYCLES after each
 release. A copy with ``done`` ungated gives 324, and with ``cal`` ungated
 the test stops on ``cal`` high (``tests/test_logic.py``).
 
+The logic bench gave 0 failures in 10 cases and ``reset_unknowns`` 0, with
+every training time and failure code as before (``signoff sim
+signoff/cowlrx.toml logic`` at tt, commit c428075). It took 312.1 CPU
+seconds on one core, against 311.2 with the Verilator models of commit
+0509839, and the reset test's Icarus run takes 0.17 s against 0.14. The
+planted fault ``gray_msb_swapped``, applied to a copy of commit c428075,
+still fails ``logic_failures`` with 3 failures.
+
 20 CI time
 ==========
 
