@@ -21,7 +21,7 @@ class ResetTestError(RuntimeError):
 
 
 def unknown_bits(work_dir=WORK_DIR, rtl_dir=logic_sim.RTL):
-    """Output bits of rx_logic found X or Z at the clk1g edges after release."""
+    """Output bits of rx_logic found unknown in reset, or after release at the clk1g edges."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ResetTestError(f"{tool} is not on PATH")

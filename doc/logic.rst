@@ -31,8 +31,10 @@ releases the logic two clk1g cycles after ``rst_n`` rises. The same pin
 releases the divider, whose first clock edge can follow within about 40 ps,
 and a reset tree over some 900 registers takes several times that. Every
 other register with a reset takes it synchronously from ``reset_sync`` on
-clk1g. While the divider holds the clocks the outputs keep their values, and
-they take their reset values on the first clk1g edge after release. The
+clk1g. While the divider holds the clocks, ``cal``, ``word_valid``, ``done``
+and ``fail`` are held low by the retimed reset, which falls with ``rst_n``.
+Every other output is undefined from the fall of ``rst_n`` until the first
+clk1g edge after release, when it takes its reset value. The
 capture and hold flops and the ``dec`` register of ``rx_deser`` and the PRBS
 history carry no reset, because each is overwritten every cycle. Training
 starts two clk1g cycles after release.
@@ -591,13 +593,18 @@ front-end offset and noise. At every clk2g step it also checks that
 single mismatch fails the run. After done it checks ``word`` against the
 sent symbols at the best lag and reads the error counts.
 
-``python -m cowlrx.logic_reset`` runs the reset test in Icarus. It drives
-``d`` from a 24-bit LFSR on the falling edges of clk2g, holds ``reg_write``
-low and steps ``reg_addr`` through every address, one a clk1g cycle. After 20
-cycles of reset it releases ``rst_n`` and, at every clk1g edge for the next
-40 ns, counts the output bits that are X or Z. ``reset_sync`` holds the
-registers for the first two cycles, so the count covers an unknown value
-that appears only once they run.
+``python -m cowlrx.logic_reset`` runs the reset test in Icarus, with every
+register unknown at time zero. It drives ``d`` from a 24-bit LFSR on the
+falling edges of clk2g, holds ``reg_write`` low and steps ``reg_addr``
+through every address, one a clk1g cycle. Its clocks behave as the
+divider's: clk2g stops low within one clk0b cycle of the fall of ``rst_n``
+and starts on the first falling clk0b edge after release, and clk1g falls
+with ``rst_n``. ``rst_n`` falls twice for 20 ns, once 2.2 ns after a running
+start and once during the offset step. While ``rst_n`` is low the test
+counts the four status outputs that are X, Z or high, and from the first
+clk1g edge after release, for 40 cycles, every output bit that is X or Z.
+``reset_sync`` holds the registers for the first two cycles, so the count
+covers an unknown value that appears only once they run.
 
 Table 9 gives the synthetic cases of ``tests/test_logic.py``. Levels sit at
 -300, -100, +100 and +300 mV with 4 % and 6 % of the previous symbol as ISI
