@@ -16,9 +16,11 @@ Rl_n    vdd   outn   {143*rscale}                           $ matched to Rl_p
 Rs      src_p src_n  {320*rscale}                           $ sets the DC gain near -3 dB
 
 * Zero capacitors
-* Inverted transistors, gate at vdd, hold the zero to the transistors'
-* corner and not to cscale, so that it moves with the bias current's gm.
-Ncs_p   src_p vdd    src_p  vss  nmos_slvt l=20n nfin=11000
+* Inverted transistors with the gate at vdd, about 580 fF a side at ss_hot and
+* 860 fF at ff_cold, so the zero follows the transistor corner and not cscale.
+* Each thousand fins adds about 0.3 dB of peaking near 2 GHz at ss_hot, which
+* narrows the eye, and 9000 fins miss 6 dB of boost with fast passives.
+Ncs_p   src_p vdd    src_p  vss  nmos_slvt l=20n nfin=11000  $ 6.45 dB boost at the ss_hot crossing
 Ncs_n   src_n vdd    src_n  vss  nmos_slvt l=20n nfin=11000  $ matched to Ncs_p
 
 * Low-frequency shelf
@@ -31,7 +33,7 @@ Csh     shelf_p shelf_n {400f*cscale}                       $ 1 ns with the shel
 
 * Bias mirror and split tails
 Nbias   ibias ibias  vss    vss  nmos_slvt l=20n nfin=20    $ diode for the bench's reference
-Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 1 mA a side at ss_hot
+Ntail_p src_p ibias  vss    vss  nmos_slvt l=20n nfin=200   $ 10:1 mirror, 0.89 mA a side at ss_hot
 Ntail_n src_n ibias  vss    vss  nmos_slvt l=20n nfin=200   $ matched to Ntail_p
 
 * Wire loads
