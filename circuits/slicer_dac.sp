@@ -153,10 +153,12 @@ Rtrungn4   ttapn4   refn    {314.4k*rscale}
 * Common mode
 * ---------------------------------------------------------------------------
 * The ladder pairs hold the output common mode at vdd/2 whatever the code,
-* within 10 mV of the gain stage's cm at every corner, so the DAC takes no
-* cm input. A loop that forced the common mode onto cm added its own input
-* pair's offset, up to 28 mV, which an end code doubles at the slicer input,
-* and its resistors took 14% of the threshold range.
+* so the DAC takes no cm input. Without mismatch the gain stage's cm lies
+* within 10 mV of vdd/2 at every corner (-9.5 mV at ff_cold). Over mismatch
+* seeds it spreads with about 4 mV sigma (-8.6 to +15.2 mV at ss_hot over 200
+* seeds), and an end code doubles the difference at the slicer input. A loop
+* that forced the common mode onto cm added its own input pair's offset, up
+* to 28 mV, and its resistors took 14% of the threshold range.
 
 * ---------------------------------------------------------------------------
 * Output decoupling
