@@ -121,9 +121,7 @@ set noaskquit
 
 op
 let gain_stage_bias_offset_mv = ((v(xgain.gatep) - v(slice_n)) + (v(xgain.gaten) - v(slice_p))) / 2 * 1e3
-let ctle_bias_ua = i(Vbias) * 1e6
 echo "gain_stage_bias_offset_mv = $&gain_stage_bias_offset_mv"
-echo "ctle_bias_ua = $&ctle_bias_ua"
 let supply = v(vdd)
 let op_cm = v(cm)
 let op_diff = v(slice_p) - v(slice_n)
@@ -205,6 +203,9 @@ echo "frontend_dc_gain = $&frontend_dc_gain"
 * a time step too small unless the step is held near 10 ps, which would make
 * the run several times longer. The 1 ns step limit runs four to five times
 * faster than 200 ps and moves the error by under 0.01 mV.
+* The gain stage settles the same whether the CTLE is biased or not, so the
+* CTLE's bias current at 3 us is printed as well, to show that its generator
+* has started.
 
 alter @vdd[pwl] = [ 0 0 100n $supply 1 $supply ]
 alter @vfar[pwl] = [ 0 0 100n $supply 1 $supply ]
@@ -215,14 +216,18 @@ alter @idrv[pwl] = [ 0 0 1 0 ]
 tran 10p 3u 0 1n
 let startup_cm   = v(cm)
 let startup_diff = v(slice_p) - v(slice_n)
+let startup_bias = i(Vbias)
 meas tran cm_end   find startup_cm   at=3u
 meas tran diff_end find startup_diff at=3u
+meas tran bias_end find startup_bias at=3u
 let startup_cm_error_mv   = abs(cm_end - $op_cm)*1e3
 let startup_diff_error_mv = abs(diff_end - $op_diff)*1e3
 let startup_error_mv = max(startup_cm_error_mv, startup_diff_error_mv)
 echo "startup_cm_error_mv = $&startup_cm_error_mv"
 echo "startup_diff_error_mv = $&startup_diff_error_mv"
 echo "startup_error_mv = $&startup_error_mv"
+let ctle_bias_ua = bias_end * 1e6
+echo "ctle_bias_ua = $&ctle_bias_ua"
 
 * ---------------------------------------------------------------------------
 * Far end on a higher supply
