@@ -2974,6 +2974,130 @@ UI at tt and 0.382 UI at ff_cold (0.481 and 0.550 UI). These runs took 588,
 the doubled wire loads and the slicer mismatch bench, whose noise run now
 carries the generator without a load, were not run on this design.
 
+16.6 Bias current at start-up
+-----------------------------
+
+The start-up row ``frontend_startup`` judges the gain stage alone, which is
+AC coupled to the CTLE and settles the same whether the CTLE is biased or
+not. The start-up run of ``benches/frontend.sp`` now also prints the current
+into ``ibias`` 3 us after its 100 ns supply ramp (``ctle_bias_ua``), and the
+row ``ctle_bias_startup`` holds it between 70 and 145 uA at the four corners.
+The operating point no longer prints it.
+
+The limits are the generator's spread, rounded outward to 5 uA, so that a
+generator that has not started fails the lower one and a generator far off
+its law fails either. Copies of the frontend deck's operating point as
+``signoff sim`` wrote it at ss_hot (commit 0509839) were rerun with the tt,
+ss and ff models at 0.665, 0.70 and 0.735 V, at -40, 25 and 105 C and at
+rscale and cscale of 0.85 and 0.90, 1 and 1, and 1.15 and 1.10, 81 points in
+all. The current lay between 72.9 uA (tt, -40 C, 0.665 V, slow passives)
+and 140.2 uA (ff, 105 C, 0.735 V, fast passives). The corner nearest a limit
+is ss_cold, 3.1 uA above 70 uA. Table 47 gives the current over the supply
+at the corners and at the crossings of the frontend rows, with the start-up
+run's figure at the corner's own supply from ``signoff sim
+signoff/cowlrx.toml frontend --corner C`` on commit fd655d2.
+
+.. list-table:: Table 47. Current into ibias (uA, schematic)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Corner or crossing
+     - 0.665 V
+     - 0.70 V
+     - 0.735 V
+     - Start-up run
+   * - tt
+     - 94.96
+     - 98.20
+     - 101.4
+     - 98.20
+   * - ss_hot
+     - 94.08
+     - 97.35
+     - 100.5
+     - 94.08
+   * - ss_cold
+     - 73.13
+     - 75.48
+     - 77.78
+     - 73.13
+   * - ff_cold
+     - 100.6
+     - 104.5
+     - 108.3
+     - 108.34
+   * - ss_hot, rscale 0.85 and cscale 0.90
+     - 128.3
+     - 133.9
+     - 139.2
+     - 128.28
+   * - ss_cold, rscale 0.85 and cscale 0.90
+     - 102.5
+     - 106.1
+     - 109.6
+     - 102.45
+   * - ff_cold, rscale 1.15 and cscale 1.10
+     - 73.62
+     - 76.48
+     - 79.36
+     - 79.36
+   * - ff_cold at 105 C, rscale 1.15 and cscale 1.10
+     - 96.23
+     - 99.45
+     - 102.6
+     - 96.23
+   * - ff at 105 C, rscale 0.85 and cscale 0.90
+     - 130.9
+     - 135.6
+     - 140.2
+     - not run
+
+The start-up runs at tt with ``--at vdd=0.665,0.70,0.735`` on the same
+commit gave 94.96, 98.20 and 101.38 uA, as the copies did. The current rises
+with the supply by 0.88 to 1.16 times its value at 0.70 V per volt (0.94 at
+tt), about 3.3% for each 35 mV. At tt about half of it is the core's, whose
+current rose from 32.4 to 33.5 uA over the supply, and the rest the output
+mirror's, whose ratio to the core rose from 2.93 to 3.03 against the 2.75 of
+its fins, as its drain voltage follows the supply and the diode's does not.
+
+A generator held off was tried on copies of the project, never committed,
+each changed in ``benches/ctle_bias.sp`` alone. The generator starts without
+its start-up device. Copies of commit 0509839 with the start-up figure added
+to the deck, which then also printed the operating point's current, had the
+gate of Nkick tied to vss or its drain moved to ngate. Their start-up runs
+still gave 94.08 uA at ss_hot, and the first gave 128.28 uA at ss_hot with
+fast passives and 73.13 uA at ss_cold, each equal to the operating point's.
+Every device of the generator conducts in weak inversion while the supply
+ramps, and the loop takes over from there. A deck of the generator alone
+into a 20-fin diode, with Nkick's gate at vss, carried 11 nA at 20 ns of the
+ramp, 26.5 uA at 50 ns and 63.2 uA at 80 ns at ss_cold, and started at the
+four corners with either change. The row therefore does not show that the
+start-up device works, which would take a slower ramp. A copy of commit
+fd655d2 with pgate held at vdd by a 0 V source gave ``ctle_bias_ua`` of
+0.0405 uA at tt and with either passives, and 0.576 uA at 105 C and 0.665 V
+with slow passives (``signoff sim signoff/cowlrx.toml frontend --corner tt``
+in the copy). ``ctle_bias_startup`` was missed, while ``frontend_startup``
+was met with 0.28 mV (0.03 to 1.33 mV at the crossings). ``frontend_rlm``
+was missed as well, 0.0499, since the hold also stops the operating point.
+
+Two figures in the comments of ``circuits/ctle.sp`` come from the same
+copied operating points. At ss_hot each tail carries 0.894 mA, 9.5 times the
+generator's 94.08 uA, and each zero transistor shows 577 fF of gate
+capacitance (687 fF at tt and 858 fF at ff_cold). AC runs of the copied
+deck with the zero transistors at 9000 to 13000 fins gave 5.85, 6.18, 6.45,
+6.68 and 6.87 dB of boost at the ss_hot crossing with fast passives, and
+the gain at 2 GHz over DC at ss_hot rose by 0.30 to 0.32 dB for each
+thousand fins.
+
+The start-up figure adds one measurement to a transient that was already
+run, and every other figure of the bench was unchanged. ``taskset -c 7
+/usr/bin/time -v signoff sim signoff/cowlrx.toml frontend --corner ss_hot``
+took 152.2 to 203.2 CPU seconds (user and system, mean 171.8) in six runs
+of commit 0509839, and 146.2 to 187.6 s (mean 174.1) in six runs of commit
+fd655d2, the two taken in turn, in either order, beside the machine's other
+load. Over the six pairs the later commit took 2.3 s more on average, with
+differences from -32.1 to +25.6 s.
+
 17 Planted faults
 =================
 
