@@ -81,12 +81,19 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
        difference of the gate voltages of an 8-fin ``nmos_lvt`` reference
        and a 32-fin ``nmos_slvt``. The current is that difference over
        Rdeg, the flavours' threshold difference plus the constant-gm term
-       of their overdrives, times the output mirror's 22 to 8. It follows
-       about 1/Rdeg, and it rises with temperature by less than a
-       constant-gm current alone. It is 98.2 uA at tt and 73.1 uA
-       (ss_cold) to 130.9 uA (ff_cold at 105 C and 0.665 V) over the
-       corners and crossings, -26 to +33 % of tt (``ctle_bias_ua`` of the
-       frontend bench and ``make crossed``, commit 26ee47d).
+       of their overdrives, times the output mirror's 22 to 8, times
+       1 + k (vdd - 0.70 V). The supply term k is 0.88 to 1.16 /V over the
+       corners and crossings (0.94 /V at tt), because the drain voltages of
+       the core's and the output's mirror devices follow the supply. The
+       current follows about 1/Rdeg, and it rises with temperature by less
+       than a constant-gm current alone. At tt it is 95.0, 98.2 and
+       101.4 uA at 0.665, 0.70 and 0.735 V. Over process, supply,
+       temperature and passives it runs from 72.9 uA (tt, -40 C, 0.665 V,
+       slow passives) to 140.2 uA (ff, 105 C, 0.735 V, fast passives),
+       -26 to +43 % of tt (``ctle_bias_ua`` of the frontend bench's
+       start-up run and copies of its operating point, commit fd655d2,
+       design notes section 16.6). The row ``ctle_bias_startup`` holds it
+       between 70 and 145 uA 3 us after a 100 ns supply ramp.
    * - ``cal``
      - in
      - Shorts the slicer inputs for offset calibration
