@@ -73,11 +73,11 @@ def read_values(path):
 
 
 def worst(row, by_place):
-    """Worst place and figure of a row against its limit; the largest where it has none."""
+    """Worst place and figure of a row against its limits; the largest where it has none."""
     if not by_place:
         return None, None
-    if "min" in row:
-        place = min(by_place, key=by_place.get)
+    if "min" in row or "max" in row:
+        place = min(by_place, key=lambda key: margin(row, by_place[key]))
     else:
         place = max(by_place, key=by_place.get)
     return place, by_place[place]

@@ -20,6 +20,13 @@ def test_worst_of_a_max_row_in_both_orders():
     assert margins.worst(MAX_ROW, {"ff_cold": 1.1, "tt": 3.2}) == ("tt", 3.2)
 
 
+def test_worst_of_a_row_with_both_limits_in_both_orders():
+    row = {"name": "bias", "min": 70, "max": 145}
+    assert margins.worst(row, {"tt": 98.0, "ss_cold": 73.0, "ff": 140.0}) == ("ss_cold", 73.0)
+    assert margins.worst(row, {"ff": 144.0, "tt": 98.0, "ss_cold": 73.0}) == ("ff", 144.0)
+    assert margins.worst(row, {"ss_cold": 73.0, "ff": 144.0}) == ("ff", 144.0)
+
+
 def test_margin_sign_and_size():
     assert margins.margin(MIN_ROW, 120.0) == pytest.approx(90.0)
     assert margins.margin(MIN_ROW, 25.0) == pytest.approx(-5.0)
