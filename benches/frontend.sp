@@ -17,6 +17,12 @@ Vcal    cal       0         0
 Xbias   bias      vdd       0         ctle_bias
 Vbias   bias      ibias     0
 
+* Boost code, 3 unless a run sets boost_code
+.param boost_code = 3
+Vboost2 boost2    0         {vdd*floor(boost_code/4)}
+Vboost1 boost1    0         {vdd*(floor(boost_code/2)-2*floor(boost_code/4))}
+Vboost0 boost0    0         {vdd*(boost_code-2*floor(boost_code/2))}
+
 * Each side pulls 6 mA, and Idrv steers up to 6 mA more between them. Its
 * values of -6, -2, 2 and 6 mA give the four PAM4 levels, and a negative value
 * gives a positive pad level. The steps take 17 ps, which is 10 ps from 20 to
@@ -41,7 +47,7 @@ Cpad_n  pad_n     0         {150f*cscale}
 * ---------------------------------------------------------------------------
 
 Xterm   pad_p     pad_n     vdd       rx_term
-Xctle   pad_p     pad_n     ctle_p    ctle_n    ibias     vdd       0    ctle
+Xctle   pad_p     pad_n     ctle_p    ctle_n    ibias     boost2    boost1    boost0    vdd    0    ctle
 Xgain   ctle_p    ctle_n    cal       slice_p   slice_n   cm        vdd  0    gain_stage
 
 * Six slicers with their clocks held, the clk0 three in reset and the clk180
@@ -120,6 +126,9 @@ set noaskquit
 * difference.
 
 op
+let boost_pins = v(boost2) * 4 + v(boost1) * 2 + v(boost0)
+let boost_code_set = boost_pins / v(vdd)
+echo "boost_code_set = $&boost_code_set"
 let gain_stage_bias_offset_mv = ((v(xgain.gatep) - v(slice_n)) + (v(xgain.gaten) - v(slice_p))) / 2 * 1e3
 echo "gain_stage_bias_offset_mv = $&gain_stage_bias_offset_mv"
 let supply = v(vdd)

@@ -31,7 +31,8 @@
 * ---------------------------------------------------------------------------
 
 Xterm   pad_p pad_n vdd_term                                 rx_term
-Xctle   pad_p pad_n ctle_p ctle_n ibias vdd_ctle vss         ctle
+* The boost code sits at 3 (011) on fixed nets until the logic drives it.
+Xctle   pad_p pad_n ctle_p ctle_n ibias vss vdd_ctle vdd_ctle vdd_ctle vss  ctle
 Xgain   ctle_p ctle_n cal slice_p slice_n cm vdd_gain vss    gain_stage
 
 * ---------------------------------------------------------------------------
