@@ -183,6 +183,316 @@ gain sits near its floor. Neither trial was kept. Both cases are held by
 rows of the project's own. Section 16 records the later attempts, and
 section 16.5 the bias generator and transistor zero that meet both rows.
 
+1.14 Zero bank with a boost code
+--------------------------------
+
+The zero of 16.5, two inverted ``nmos_slvt`` devices of 11000 fins, grows
+from 577 fF a side at ss_hot to 857 fF at ff_cold, so it follows the
+transistors and not the passives. With slow passives at ff_cold (rscale
+1.15, cscale 1.10) the zero falls to 1.0 GHz and the model bench's eye width
+is 0.085 UI (commit 31dd115). A fixed capacitor cannot hold both crossings,
+because RS times CS moves by 1.65 times between ss with fast passives and
+ff_cold with slow passives. The zero is now a bank of ideal capacitors with
+cscale, set by a 3-bit boost code that the RC calibration of 1.15 chooses,
+so that RS times CS a side stays near 170 ps on every die.
+
+Each side of the bank is a fixed 355 fF and three sections of 55, 110 and
+220 fF (times cscale) from the source node to vss. Each section returns to
+vss through an ``nmos_slvt`` switch whose gate is its code bit. The switch's
+drain and source sit at 0 V, so the code's full swing is its VGS and no DC
+crosses an open switch. Table 50 gives the switch figures, from operating
+point and AC runs of single devices with the kit's SS and FF models at
+105 C and -40 C.
+
+.. list-table:: Table 50. Bank switch, nmos_slvt
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - On-resistance, VGS at vdd, a fin (kohm)
+     - 6.63
+     - 3.94
+   * - Open drain capacitance, gate at vss, a fin (fF)
+     - 0.0106
+     - 0.0120
+   * - Gate capacitance of ``boost2`` (1440 fins), on and off (fF)
+     - 80.5, 30.6
+     - 122.7, 34.6
+
+The fins follow each section (180, 360 and 720 a side), so every closed
+section has a Ron times C of 2.2 ps at ss_hot, a corner near 70 GHz, and
+its Ron (37 ohm for the smallest) stays well under the 136 to 184 ohm of
+RS/2. An open switch leaves its drain capacitance in series with its
+section, 13 to 15 fF a side with all three open, which is the one part of
+the bank that still follows the transistors. Leakage does not matter, as an
+open switch holds no voltage. The code pins load the logic with at most
+123 fF (``boost2``), held static.
+
+The bank was sized on copies of the frontend deck, cut to its operating
+point and AC run, with the CTLE of this section and the code tied by hand
+(schematic, working tree of commit 1d24fb9). Table 51 gives the boost at
+8 GHz and the gain at 2 GHz over DC for every code at each corner and
+crossing. The code that the calibration chooses at each point (1.15) is in
+bold. The 2 GHz lift is the peaking that narrowed the eye in 1.10 and 1.11.
+With the transistor zero it ran from 2.21 dB (ss_hot, fast passives) to
+5.70 dB (ff_cold, slow passives). At the chosen codes it runs from 2.40 to
+3.06 dB.
+
+.. list-table:: Table 51. Boost at 8 GHz and gain at 2 GHz over DC (dB) by code
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Corner, rscale and cscale
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt, 1.00 and 1.00
+     - 6.64, 1.95
+     - 7.17, 2.25
+     - 7.60, 2.55
+     - **7.95, 2.86**
+     - 8.24, 3.17
+     - 8.48, 3.48
+     - 8.68, 3.78
+     - 8.86, 4.07
+   * - tt, 0.85 and 0.90
+     - 5.49, 1.50
+     - 6.04, 1.70
+     - 6.51, 1.91
+     - 6.91, 2.13
+     - 7.25, 2.36
+     - 7.54, 2.59
+     - **7.79, 2.82**
+     - 8.00, 3.05
+   * - tt, 1.15 and 1.10
+     - 7.57, 2.50
+     - **8.04, 2.90**
+     - 8.41, 3.30
+     - 8.70, 3.69
+     - 8.94, 4.07
+     - 9.14, 4.43
+     - 9.30, 4.78
+     - 9.44, 5.11
+   * - ss_hot, 1.15 and 1.10
+     - 6.55, 2.26
+     - **6.95, 2.60**
+     - 7.25, 2.94
+     - 7.49, 3.28
+     - 7.69, 3.61
+     - 7.85, 3.93
+     - 7.98, 4.24
+     - 8.09, 4.53
+   * - ss_hot, 0.85 and 0.90
+     - 4.63, 1.33
+     - 5.10, 1.49
+     - 5.50, 1.66
+     - 5.83, 1.83
+     - 6.11, 2.02
+     - 6.35, 2.21
+     - **6.55, 2.40**
+     - 6.73, 2.60
+   * - ss_cold, 1.15 and 1.10
+     - 7.32, 2.43
+     - **7.77, 2.83**
+     - 8.12, 3.22
+     - 8.40, 3.61
+     - 8.63, 3.98
+     - 8.82, 4.34
+     - 8.97, 4.68
+     - 9.10, 5.00
+   * - ss_cold, 0.85 and 0.90
+     - 5.28, 1.44
+     - 5.83, 1.63
+     - 6.28, 1.84
+     - 6.66, 2.06
+     - 6.99, 2.28
+     - 7.27, 2.51
+     - **7.51, 2.74**
+     - 7.71, 2.96
+   * - ff_cold, 0.85 and 0.90
+     - 5.98, 1.60
+     - 6.60, 1.81
+     - 7.14, 2.04
+     - 7.60, 2.28
+     - 8.00, 2.52
+     - 8.34, 2.77
+     - **8.63, 3.01**
+     - 8.89, 3.26
+   * - ff_cold, 1.15 and 1.10
+     - 8.28, 2.64
+     - **8.84, 3.06**
+     - 9.28, 3.48
+     - 9.64, 3.90
+     - 9.93, 4.30
+     - 10.18, 4.69
+     - 10.38, 5.06
+     - 10.55, 5.42
+
+The first bank tried had 395 fF fixed and steps of 48 fF (codes 0 to 7
+giving 395 to 731 fF times cscale). Its boost with fast passives at ss_hot
+was 6.56 dB at code 6 and its lift with slow passives at ff_cold 2.94 dB at
+code 0, but the tt count of 1.15 fell 0.8 counts from the boundary between
+codes 2 and 3, and the fast and slow counts also sat within 1 to 2 counts of
+a boundary. The fixed part and the step were then chosen so that the three
+passive points (rscale times cscale of 0.765, 1 and 1.265) fall in the
+middle of codes 6, 3 and 1, which leaves codes 7 and 0 free for a
+channel-loss offset.
+
+1.15 RC calibration cell
+------------------------
+
+``rc_cal`` charges a replica of RS's kind, 80 kohm times rscale, into an
+ideal 1.8 pF times cscale from vdd. A comparator flips ``flip`` high when the
+replica passes half of vdd, taken from two equal resistors, so the flip comes
+ln 2 times R C after ``rst`` falls, 99.8 ns at tt, whatever the supply. A
+resistor pair is used because its ratio holds at every corner, where a
+transistor reference would move with the corner. An ``nmos_rvt`` reset switch
+of 40 fins holds the replica within 0.85 to 2.0 mV of vss and leaks about
+5 nA at ss_hot against 3.6 uA of charging current at the flip. ``rvt`` was
+chosen because it leaks 14.7 nA per 100 fins at ss_hot and 0.45 V, against
+730 nA for ``slvt``, with 25% more on-resistance.
+
+The comparator has a PMOS-input first stage, since both inputs sit near
+mid-rail, with an NMOS mirror load. The second stage's NMOS is sized as the
+mirror diode and its PMOS carries one share of the tail, so the second stage
+balances where the first does and adds no offset. A 4-fin ``pmos_lvt``
+diode into 100 kohm times rscale biases both (3.7 uA at ss_hot, 5.1 uA at
+ff_cold). Once released, the cell draws 9.9 uA at ss_hot and 14.7 uA at
+ff_cold, since it has no enable.
+
+The time constant was chosen for the count's resolution. Over the 1.65
+times spread the flip moves from 76 to 127 ns, so a clk1g counter gives 76
+to 126 counts, and one code step (8 to 13% of CS where it is used) is 6 to
+16 counts wide. A count's quantization of one clk1g period is at most 1.3%
+of the flip time. A shorter constant would bring adjacent codes within 3
+counts of each other at fast passives, and a longer one would take more of
+the 1 us that the calibration has.
+
+Table 52 gives the bench at every corner and at the crossings (``signoff sim
+signoff/cowlrx.toml rc_cal --corner C [--at rscale=.. --at cscale=..]``,
+schematic, commit ceceddc). The flip comes 0.45 to 0.63% after ln 2 R C at
+every point, 0.80 ns at most, so the comparator's delay and offset move it
+by 0.19% across the corners, a quarter of one count at slow passives. The
+bench took 4.3 s of CPU at ss_hot (user and system, ``/usr/bin/time -v`` on
+one core).
+
+.. list-table:: Table 52. RC calibration bench
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Corner, rscale and cscale
+     - Flip (ns)
+     - Count at 1 GHz
+     - ln 2 R C (ns)
+     - Error (%)
+     - Replica at release (mV)
+   * - tt, 1.00 and 1.00
+     - 100.30
+     - 100
+     - 99.81
+     - 0.49
+     - 1.27
+   * - tt, 0.85 and 0.90
+     - 76.77
+     - 76
+     - 76.36
+     - 0.54
+     - 1.49
+   * - tt, 1.15 and 1.10
+     - 126.84
+     - 126
+     - 126.26
+     - 0.45
+     - 1.10
+   * - ss_hot, 1.15 and 1.10
+     - 126.83
+     - 126
+     - 126.26
+     - 0.45
+     - 1.49
+   * - ss_hot, 0.85 and 0.90
+     - 76.74
+     - 76
+     - 76.36
+     - 0.50
+     - 2.01
+   * - ss_cold, 1.15 and 1.10
+     - 126.89
+     - 126
+     - 126.26
+     - 0.50
+     - 1.19
+   * - ss_cold, 0.85 and 0.90
+     - 76.82
+     - 76
+     - 76.36
+     - 0.60
+     - 1.61
+   * - ff_cold, 0.85 and 0.90
+     - 76.81
+     - 76
+     - 76.36
+     - 0.59
+     - 1.15
+   * - ff_cold, 1.15 and 1.10
+     - 126.90
+     - 126
+     - 126.26
+     - 0.51
+     - 0.85
+   * - ff_cold at 105 C and 0.665 V, 1.15 and 1.10
+     - 127.06
+     - 127
+     - 126.26
+     - 0.63
+     - 1.01
+
+
+Table 53 gives the count-to-code table. It holds RS times CS a side at
+170 ps, taking each code's capacitance as 366 + 55 k fF times cscale (the
+fixed part with an allowance of 11 fF for the open switches), so that the boundary
+between codes k and k + 1 lies at the count 53100 / (366 + 55 (k + 0.5)).
+The three passive points fall at least 2 counts inside their codes.
+
+.. list-table:: Table 53. Count to boost code
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Count at 1 GHz
+     - Code
+     - Where it falls
+   * - 135 and above
+     - 0
+     - beyond the passives' spread
+   * - 119 to 134
+     - 1
+     - slow passives (126)
+   * - 106 to 118
+     - 2
+     -
+   * - 96 to 105
+     - 3
+     - typical passives (100)
+   * - 87 to 95
+     - 4
+     -
+   * - 80 to 86
+     - 5
+     -
+   * - 74 to 79
+     - 6
+     - fast passives (76)
+   * - 73 and below
+     - 7
+     - beyond the passives' spread
+
 2 Benches and tools
 ===================
 
