@@ -21,7 +21,7 @@ Rs      src_p src_n  {320*rscale}                           $ sets the DC gain n
 * 740 fF times cscale a side. Each switch returns its section to vss, where
 * its drain and source sit at 0 V, so the code's full swing is its VGS and no
 * DC crosses it when open.
-Cz_p    src_p vss    {355f*cscale}                          $ code 1 at slow passives, 6.95 dB at ss_hot
+Cz_p    src_p vss    {355f*cscale}                          $ with code 1, RS CS of 170 ps at slow passives
 Cz_n    src_n vss    {355f*cscale}                          $ matched to Cz_p
 Cb0_p   src_p sw0_p  {55f*cscale}                           $ one code step, 8 to 13% of CS where used
 Cb0_n   src_n sw0_n  {55f*cscale}                           $ matched to Cb0_p

@@ -493,6 +493,165 @@ The three passive points fall at least 2 counts inside their codes.
      - 7
      - beyond the passives' spread
 
+1.16 Front end at the calibrated code
+-------------------------------------
+
+The frontend deck drives the code pins from ``boost_code``, 3 unless a run
+sets it, and prints the code it drove (``boost_code_set``). Each corner and
+crossing was run with the code of Table 53 for the count of Table 52,
+set by hand (``signoff sim signoff/cowlrx.toml frontend --corner C --at
+rscale=.. --at cscale=.. --at boost_code=K``, schematic, commit ceceddc). The
+``at`` of each run replaces the rows' own, so every row of the deck was
+judged at that point. Table 54 gives the figures. Every frontend row held at
+every point.
+
+.. list-table:: Table 54. Frontend rows at the calibrated code
+   :header-rows: 1
+   :widths: 24 6 8 8 8 8 8 8 7 7 8
+
+   * - Corner, rscale and cscale
+     - Code
+     - Boost (dB)
+     - DC gain (dB)
+     - Return loss (dB)
+     - Pair VDS (mV)
+     - Tail VDS (mV)
+     - Pair VDS, far end high (mV)
+     - Level ratio
+     - Start-up error (mV)
+     - Bias (uA)
+   * - tt, 1.00 and 1.00
+     - 3
+     - 7.95
+     - -3.46
+     - 13.88
+     - 124.8
+     - 148.7
+     - 110.8
+     - 0.957
+     - 0.141
+     - 98.2
+   * - tt, 0.85 and 0.90
+     - 6
+     - 7.79
+     - -3.66
+     - 14.59
+     - 140.7
+     - 157.9
+     - 127.3
+     - 0.970
+     - 0.0159
+     - 117.1
+   * - tt, 1.15 and 1.10
+     - 1
+     - 8.04
+     - -3.30
+     - 12.20
+     - 111.8
+     - 140.8
+     - 97.6
+     - 0.941
+     - 0.658
+     - 84.6
+   * - ss_hot, 1.15 and 1.10
+     - 1
+     - 6.95
+     - -3.54
+     - 12.28
+     - 125.2
+     - 110.9
+     - 100.4
+     - 0.921
+     - 0.544
+     - 94.1
+   * - ss_hot, 0.85 and 0.90
+     - 6
+     - 6.55
+     - -3.94
+     - 14.64
+     - 158.9
+     - 125.0
+     - 134.1
+     - 0.959
+     - 0.0142
+     - 128.3
+   * - ss_cold, 1.15 and 1.10
+     - 1
+     - 7.77
+     - -3.32
+     - 12.25
+     - 154.1
+     - 97.7
+     - 118.6
+     - 0.934
+     - 0.542
+     - 73.1
+   * - ss_cold, 0.85 and 0.90
+     - 6
+     - 7.51
+     - -3.66
+     - 14.64
+     - 181.4
+     - 109.4
+     - 150.8
+     - 0.973
+     - 0.0075
+     - 102.5
+   * - ff_cold, 0.85 and 0.90
+     - 6
+     - 8.63
+     - -3.21
+     - 14.54
+     - 127.0
+     - 193.8
+     - 127.0
+     - 0.974
+     - 0.0171
+     - 108.3
+   * - ff_cold, 1.15 and 1.10
+     - 1
+     - 8.84
+     - -2.88
+     - 12.11
+     - 99.7
+     - 172.3
+     - 99.7
+     - 0.948
+     - 0.778
+     - 79.4
+   * - ff_cold at 105 C and 0.665 V, 1.15 and 1.10
+     - 1
+     - 7.87
+     - -3.25
+     - 12.16
+     - 81.9
+     - 132.3
+     - 65.1
+     - 0.900
+     - 0.618
+     - 96.2
+
+
+The boost with fast passives is 6.55 dB at ss_hot and 7.51 dB at ss_cold,
+against 6.45 and 7.52 dB with the transistor zero (16.5), and the boost at
+ff_cold with slow passives falls from 10.76 to 8.84 dB. The bank leaves
+the operating point alone. At ss_hot with fast passives the pair VDS
+(158.89 mV), the tail VDS (125.04 mV) and the bias current (128.28 uA) are
+those of the transistor zero to the digits printed, and the DC gain moved by
+0.0002 dB (frontend bench at ss_hot on commit 1d24fb9). The level ratio at
+ss_hot is 0.921, against 0.925. The runs took 101 to
+117 s of CPU each, two analyses at a point.
+
+Returning the bank to vss also takes the supply out of the source nodes.
+With 1 V of AC on the deck's vdd at 3.16 GHz and the driver quiet, the
+CTLE's output common mode moves by 1.40 V/V with the transistor zero and
+by 0.53 V/V at code 1 and 0.39 V/V at code 6 (ss_hot, copies of the frontend
+deck cut to their operating point and AC run).
+
+With the frontend deck's default code of 3 a run without ``boost_code``
+would leave the fast-passive crossing at ss_hot at 5.83 dB, under the 6 dB
+row (Table 51), until the logic's calibration sets the code.
+
 2 Benches and tools
 ===================
 
