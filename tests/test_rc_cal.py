@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import tomllib
 import re
 import subprocess
 from pathlib import Path
@@ -12,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RC_DECK = ROOT / "benches" / "rc_cal.sp"
 FRONTEND_DECK = ROOT / "benches" / "frontend.sp"
+CONFIG = ROOT / "signoff" / "cowlrx.toml"
 
 # Ideal stand-in of the cell, so the flip comes at ln 2 times R C
 STAND_IN = """
@@ -20,7 +22,7 @@ Rrep    vdd   rep    {80k*rscale}
 Crep    rep   vss    {1.8p*cscale}
 Srst    rep   vss    rst   vss  reset_switch
 .model reset_switch sw vt=0.35 vh=0.01 ron=1 roff=1e15
-Bcmp    flip  vss    v = v(vdd) * u(POLARITY * (v(rep) - v(vdd) / 2))
+Bcmp    flip  vss    v = v(vdd) * u(POLARITY * (v(rep) - FRACTION * v(vdd)))
 .ends rc_cal
 """
 
@@ -30,14 +32,14 @@ def figures(text):
             re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
 
 
-def run_deck(tmp_path, deck, rscale=1.0, cscale=1.0, polarity=1):
+def run_deck(tmp_path, deck, rscale=1.0, cscale=1.0, polarity=1, fraction=0.5):
     header = "\n".join([
         "rc_cal deck with an ideal stand-in",
         ".param vdd=0.7",
         f".param rscale={rscale}",
         f".param cscale={cscale}",
         ".param cwire=0.15f",
-        STAND_IN.replace("POLARITY", str(polarity)),
+        STAND_IN.replace("POLARITY", str(polarity)).replace("FRACTION", str(fraction)),
     ])
     body = deck.split("\n", 1)[1]
     (tmp_path / "run.sp").write_text(header + "\n" + body)
@@ -81,6 +83,23 @@ def test_reset_never_released_prints_no_flip(tmp_path):
     assert deck != RC_DECK.read_text()
     found = run_deck(tmp_path, deck)
     assert "rc_cal_flip_ns" not in found
+
+
+@pytest.mark.parametrize("fraction, error", [(0.51, 2.91), (0.49, -2.86)])
+def test_comparator_off_half_shows_as_error(tmp_path, fraction, error):
+    found = run_deck(tmp_path, RC_DECK.read_text(), fraction=fraction)
+    expected = (math.log(1 / (1 - fraction)) / math.log(2) - 1) * 100
+    assert expected == pytest.approx(error, abs=0.01)
+    assert found["rc_cal_error_pct"] == pytest.approx(expected, abs=0.1)
+
+
+def test_one_row_holds_the_flip_within_one_percent():
+    with open(CONFIG, "rb") as handle:
+        rows = [row for row in tomllib.load(handle)["spec"]
+                if row["figure"] == "rc_cal.rc_cal_error_pct"]
+    assert len(rows) == 1
+    assert (rows[0]["min"], rows[0]["max"]) == (-1, 1)
+    assert not {"corners", "at"} & set(rows[0])
 
 
 # ---------------------------------------------------------------------------
