@@ -652,6 +652,143 @@ With the frontend deck's default code of 3 a run without ``boost_code``
 would leave the fast-passive crossing at ss_hot at 5.83 dB, under the 6 dB
 row (Table 51), until the logic's calibration sets the code.
 
+1.17 Eye width at the calibrated code
+-------------------------------------
+
+The model bench was run in copies of commit ceceddc whose block decks
+(``cowlrx/blocks.py``) tie the CTLE's code pins to the code of Table 53 for
+the point, set by hand for each run, since the product's block decks do not
+drive them yet (``signoff sim signoff/cowlrx.toml model --corner C --at
+rscale=.. --at cscale=..``, schematic). Table 55 gives its figures, with the
+eye width of the transistor zero from the model bench: ss_hot and ss_cold
+from Table 18 (commit 26ee47d), tt and ff_cold from 16.5 (commit 8484a95)
+and ff_cold with slow passives from commit 31dd115. The eye width holds
+0.25 UI at every point with at least 0.15 UI to spare, 0.451 UI at ff_cold
+with slow passives and 0.465 UI at ss_hot with fast passives. The main
+cursor at ff_cold with slow passives is 1.04 of the DC level, against 1.30
+with the transistor zero.
+
+.. list-table:: Table 55. Model bench at the calibrated code
+   :header-rows: 1
+   :widths: 22 6 9 9 9 9 9 9 9 9
+
+   * - Corner, rscale and cscale
+     - Code
+     - Eye width (UI)
+     - Through 10 dB (UI)
+     - At a gain of 0.95 (UI)
+     - Budgeted eye at 0.95 (mV)
+     - Smallest eye (mV)
+     - Main cursor share
+     - ISI share
+     - Eye width, transistor zero (UI)
+   * - tt, 1.00 and 1.00
+     - 3
+     - 0.468
+     - 0.386
+     - 0.459
+     - 93.9
+     - 139.5
+     - 1.033
+     - 0.134
+     - 0.391
+   * - ss_hot, 1.15 and 1.10
+     - 1
+     - 0.407
+     - 0.303
+     - 0.399
+     - 94.5
+     - 137.0
+     - 0.980
+     - 0.118
+     - 0.353
+   * - ss_hot, 0.85 and 0.90
+     - 6
+     - 0.465
+     - 0.367
+     - 0.459
+     - 94.0
+     - 127.8
+     - 1.001
+     - 0.090
+     - not run
+   * - ss_cold, 1.15 and 1.10
+     - 1
+     - 0.411
+     - 0.325
+     - 0.402
+     - 95.5
+     - 145.9
+     - 1.009
+     - 0.166
+     - 0.339
+   * - ss_cold, 0.85 and 0.90
+     - 6
+     - 0.487
+     - 0.414
+     - 0.479
+     - 96.3
+     - 139.9
+     - 1.035
+     - 0.115
+     - not run
+   * - ff_cold, 0.85 and 0.90
+     - 6
+     - 0.517
+     - 0.455
+     - 0.509
+     - 89.8
+     - 133.2
+     - 1.067
+     - 0.136
+     - 0.382
+   * - ff_cold, 1.15 and 1.10
+     - 1
+     - 0.451
+     - 0.377
+     - 0.442
+     - 89.6
+     - 143.7
+     - 1.041
+     - 0.179
+     - 0.085
+
+
+Every training finished, in 4.095 us, and every model row held. Each run
+took 346 to 446 s of CPU. Signoff returned 1 from each, because the row
+``xtalk_eye_width`` reads a figure that the model bench does not print yet
+(the crosstalk lane's), and the bench is unchanged here.
+
+1.18 Work left on the boost setting
+-----------------------------------
+
+The bank, the calibration cell and their benches are in place, but nothing
+sets the code yet. The slice ties it to 3 on fixed nets, the frontend deck
+takes it from ``boost_code``, and the block decks of the Python benches
+(``cowlrx/blocks.py``) and the CTLE block deck (``benches/ctle.sp``) still
+instantiate the CTLE with seven pins, so the model, lane, logic and noise
+benches stop at ngspice's pin count until they drive the code. The runs of
+1.17 patched the block decks in copies.
+
+The logic's calibration step (step 0 of training) holds ``rst`` high for at
+least 20 ns (the replica discharges through 208 ohm at ss_hot with a time
+constant of 0.4 ns), releases it on a clk1g edge, counts clk1g edges until
+it samples ``flip`` high through a synchronizer, and maps the count through
+Table 53 less the synchronizer's fixed latency. A count below 70 or above
+140, which no passive corner gives, and a ``flip`` already high at the
+release are failures. The step's time-out follows from the slow end, 127
+counts and the latency, with a margin (for example 160 counts), and a flip
+that never comes must end in it. The logic bench then needs cases for the
+nominal, fast and slow counts, a stuck-low and a stuck-high ``flip`` and a
+count outside the table, and the lane and model benches the calibrated code
+in place of the fixed one. The eye-width rows at ff_cold with slow passives
+and at ss with fast passives are still to be written, and the planted zero
+fault (now the fixed part at twice its value) has not been run on the new
+bank. The row ``rc_cal_flip`` holds the cell's flip within 1% of ln 2 R C at
+the four corners (0.45 to 0.59%), since the table puts each passive corner
+at least 2 counts inside its code and a count's quantization takes up to
+1.3% of the shortest flip.
+
 2 Benches and tools
 ===================
 
