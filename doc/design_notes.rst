@@ -339,8 +339,8 @@ The first bank tried had 395 fF fixed and steps of 48 fF (codes 0 to 7
 giving 395 to 731 fF times cscale). Its boost with fast passives at ss_hot
 was 6.56 dB at code 6 and its lift with slow passives at ff_cold 2.94 dB at
 code 0, but the tt count of 1.15 fell 0.8 counts from the boundary between
-codes 2 and 3, and the fast and slow counts also sat within 1 to 2 counts of
-a boundary. The fixed part and the step were then chosen so that the three
+codes 2 and 3, and the fast and slow counts sat 2 to 3 counts from a
+boundary. The fixed part and the step were then chosen so that the three
 passive points (rscale times cscale of 0.765, 1 and 1.265) fall in the
 middle of codes 6, 3 and 1, which leaves codes 7 and 0 free for a
 channel-loss offset.
@@ -457,8 +457,9 @@ one core).
 
 Table 53 gives the count-to-code table. It holds RS times CS a side at
 170 ps, taking each code's capacitance as 366 + 55 k fF times cscale (the
-fixed part with an allowance of 11 fF for the open switches), so that the boundary
-between codes k and k + 1 lies at the count 53100 / (366 + 55 (k + 0.5)).
+fixed part with an allowance of 11 fF for the open switches), so that the
+boundary between codes k and k + 1 lies at the count
+53100 / (366 + 55 (k + 0.5)).
 The three passive points fall at least 2 counts inside their codes.
 
 .. list-table:: Table 53. Count to boost code
@@ -640,13 +641,22 @@ the operating point alone. At ss_hot with fast passives the pair VDS
 those of the transistor zero to the digits printed, and the DC gain moved by
 0.0002 dB (frontend bench at ss_hot on commit 1d24fb9). The level ratio at
 ss_hot is 0.921, against 0.925. The runs took 101 to
-117 s of CPU each, two analyses at a point.
+117 s of CPU each, as each also ran the point of the row held at 105 C and
+0.665 V.
 
 Returning the bank to vss also takes the supply out of the source nodes.
 With 1 V of AC on the deck's vdd at 3.16 GHz and the driver quiet, the
 CTLE's output common mode moves by 1.40 V/V with the transistor zero and
 by 0.53 V/V at code 1 and 0.39 V/V at code 6 (ss_hot, copies of the frontend
 deck cut to their operating point and AC run).
+
+The frontend bench at ss_hot, with its four points on one core, took 164.6,
+196.6 and 170.4 s of CPU (user and system, ``/usr/bin/time -v``) on commit
+1d24fb9 and 192.8, 192.4 and 168.9 s on commit 1aefbaa, so the change lies
+within the machine's spread from run to run. In ngspice's own count the bank
+adds 3% to the iterations of the level run and none to the start-up run, at
+the same time points. The RC calibration bench adds 4.3 s a corner, 17 s
+for the four corners of its row.
 
 With the frontend deck's default code of 3 a run without ``boost_code``
 would leave the fast-passive crossing at ss_hot at 5.83 dB, under the 6 dB
