@@ -654,7 +654,7 @@ The frontend bench at ss_hot, with its four points on one core, took 164.6,
 196.6 and 170.4 s of CPU (user and system, ``/usr/bin/time -v``) on commit
 1d24fb9 and 192.8, 192.4 and 168.9 s on commit 1aefbaa, so the change lies
 within the machine's spread from run to run. In ngspice's own count the bank
-adds 3% to the iterations of the level run and none to the start-up run, at
+adds 3% to the iterations of the level run and 0.1% to the start-up run, at
 the same time points. The RC calibration bench adds 4.3 s a corner, 17 s
 for the four corners of its row.
 
