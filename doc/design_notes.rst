@@ -792,9 +792,12 @@ that never comes must end in it. The logic bench then needs cases for the
 nominal, fast and slow counts, a stuck-low and a stuck-high ``flip`` and a
 count outside the table, and the lane and model benches the calibrated code
 in place of the fixed one. The eye-width rows at ff_cold with slow passives
-and at ss with fast passives are still to be written, and the planted zero
-fault (now the fixed part at twice its value) has not been run on the new
-bank. The row ``rc_cal_flip`` holds the cell's flip within 1% of ln 2 R C at
+and at ss with fast passives are still to be written. The planted zero
+fault ``ctle_zero_both_sides`` now doubles the bank's fixed part (710 fF a
+side). In copies with the code at 1 and the block decks patched as in 1.17
+it takes the model bench's eye width to 0.230 UI at ss_hot and 0.189 UI at
+ss_cold, so ``eye_width`` fails at both of its corners, at ss_hot by
+0.020 UI only. The row ``rc_cal_flip`` holds the cell's flip within 1% of ln 2 R C at
 the four corners (0.45 to 0.59%), since the table puts each passive corner
 at least 2 counts inside its code and a count's quantization takes up to
 1.3% of the shortest flip.
