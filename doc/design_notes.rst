@@ -379,7 +379,9 @@ Table 52 gives the bench at every corner and at the crossings (``signoff sim
 signoff/cowlrx.toml rc_cal --corner C [--at rscale=.. --at cscale=..]``,
 schematic, commit ceceddc). The flip comes 0.45 to 0.63% after ln 2 R C at
 every point, 0.80 ns at most, so the comparator's delay and offset move it
-by 0.19% across the corners, a quarter of one count at slow passives. The
+by 0.19% across the corners, a quarter of one count at slow passives. At
+tt the flip came at 100.33 ns with 0.665 V and 100.28 ns with 0.735 V
+(``--at vdd=0.665,0.735``), against 100.30 ns at 0.70 V. The
 bench took 4.3 s of CPU at ss_hot (user and system, ``/usr/bin/time -v`` on
 one core).
 
