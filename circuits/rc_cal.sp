@@ -2,7 +2,7 @@
 * rc_cal.sp    replica RC and comparator for the boost calibration
 * ---------------------------------------------------------------------------
 
-.subckt rc_cal rst flip vdd vss
+.subckt rc_cal rst swap flip vdd vss
 
 * Replica RC
 * The replica charges from vdd and the comparator flips at half of vdd, so
@@ -16,14 +16,31 @@ Nrst    rep   rst    vss    vss  nmos_rvt  l=20n nfin=40    $ Ron 0.3% of Rrep, 
 Rref_t  vdd   ref    {200k*rscale}
 Rref_b  ref   vss    {200k*rscale}                          $ equal to Rref_t, so the ratio holds at every corner
 
+* Input swap
+* Ten millivolts on one device of the first stage moves the flip by about 4%,
+* half a code step, so the logic runs the calibration twice with the inputs
+* swapped and adds the two counts. The offset then cancels, and with swap
+* high flip falls at the crossing. Every gate sees full swing, so rvt keeps
+* the leakage between replica and reference low.
+Nswn    swap_b swap  vss    vss  nmos_lvt  l=20n nfin=2
+Nswp    swap_b swap  vdd    vdd  pmos_lvt  l=20n nfin=2
+Nta_n   rep   swap_b ina    vss  nmos_rvt  l=20n nfin=2     $ rep to the first input unless swapped
+Nta_p   rep   swap   ina    vdd  pmos_rvt  l=20n nfin=2     $ its PMOS half for a replica near vdd
+Ntb_n   ref   swap_b inb    vss  nmos_rvt  l=20n nfin=2
+Ntb_p   ref   swap   inb    vdd  pmos_rvt  l=20n nfin=2
+Nxa_n   ref   swap   ina    vss  nmos_rvt  l=20n nfin=2     $ crossed pair, on when swapped
+Nxa_p   ref   swap_b ina    vdd  pmos_rvt  l=20n nfin=2
+Nxb_n   rep   swap   inb    vss  nmos_rvt  l=20n nfin=2
+Nxb_p   rep   swap_b inb    vdd  pmos_rvt  l=20n nfin=2
+
 * Comparator bias
 Npb     pb    pb     vdd    vdd  pmos_lvt  l=20n nfin=4     $ 3.7 uA through Rb at ss_hot, 5.1 uA at ff_cold
 Rb      pb    vss    {100k*rscale}
 
 * First stage
 Npt     tail  pb     vdd    vdd  pmos_lvt  l=20n nfin=8     $ twice the bias, one share a side
-Nprep   mir   rep    tail   vdd  pmos_lvt  l=20n nfin=8     $ PMOS pair, since both inputs sit near mid-rail
-Npref   one   ref    tail   vdd  pmos_lvt  l=20n nfin=8     $ matched to Nprep
+Nprep   mir   ina    tail   vdd  pmos_lvt  l=20n nfin=8     $ PMOS pair, since both inputs sit near mid-rail
+Npref   one   inb    tail   vdd  pmos_lvt  l=20n nfin=8     $ matched to Nprep
 Nmd     mir   mir    vss    vss  nmos_lvt  l=20n nfin=4
 Nmo     one   mir    vss    vss  nmos_lvt  l=20n nfin=4     $ matched to Nmd
 
@@ -44,5 +61,8 @@ Cw_mir  mir   vss    {cwire}
 Cw_one  one   vss    {cwire}
 Cw_two  two   vss    {cwire}
 Cw_flip flip  vss    {cwire}
+Cw_swb  swap_b vss   {cwire}
+Cw_ina  ina   vss    {cwire}
+Cw_inb  inb   vss    {cwire}
 
 .ends rc_cal

@@ -17,12 +17,12 @@ CONFIG = ROOT / "signoff" / "cowlrx.toml"
 
 # Ideal stand-in of the cell, so the flip comes at ln 2 times R C
 STAND_IN = """
-.subckt rc_cal rst flip vdd vss
+.subckt rc_cal rst swap flip vdd vss
 Rrep    vdd   rep    {80k*rscale}
 Crep    rep   vss    {1.8p*cscale}
 Srst    rep   vss    rst   vss  reset_switch
 .model reset_switch sw vt=0.35 vh=0.01 ron=1 roff=1e15
-Bcmp    flip  vss    v = v(vdd) * u(POLARITY * (v(rep) - FRACTION * v(vdd)))
+Bcmp    flip  vss    v = v(vdd) * u(POLARITY * (1 - 2 * v(swap) / v(vdd)) * (v(rep) - FRACTION * v(vdd)) - OFFSET)
 .ends rc_cal
 """
 
@@ -32,14 +32,15 @@ def figures(text):
             re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
 
 
-def run_deck(tmp_path, deck, rscale=1.0, cscale=1.0, polarity=1, fraction=0.5):
+def run_deck(tmp_path, deck, rscale=1.0, cscale=1.0, polarity=1, fraction=0.5, offset=0.0):
     header = "\n".join([
         "rc_cal deck with an ideal stand-in",
         ".param vdd=0.7",
         f".param rscale={rscale}",
         f".param cscale={cscale}",
         ".param cwire=0.15f",
-        STAND_IN.replace("POLARITY", str(polarity)).replace("FRACTION", str(fraction)),
+        STAND_IN.replace("POLARITY", str(polarity)).replace("FRACTION", str(fraction))
+        .replace("OFFSET", str(offset)),
     ])
     body = deck.split("\n", 1)[1]
     (tmp_path / "run.sp").write_text(header + "\n" + body)
@@ -53,9 +54,23 @@ def test_flip_at_ln2_rc_and_count_below_it(tmp_path):
     ideal = 80e3 * 1.8e-12 * math.log(2) * 1e9
     assert found["rc_cal_ideal_ns"] == pytest.approx(ideal, rel=1e-6)
     assert found["rc_cal_flip_ns"] == pytest.approx(ideal, abs=0.1)
-    assert found["rc_cal_count"] == 99
+    assert found["rc_cal_flip_swapped_ns"] == pytest.approx(ideal, abs=0.1)
+    assert found["rc_cal_count"] == 198
     assert abs(found["rc_cal_error_pct"]) < 0.1
     assert found["rc_cal_early_v"] < 0.01
+    assert found["rc_cal_early_swapped_v"] < 0.01
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.02])
+def test_offset_moves_each_run_and_cancels_in_the_mean(tmp_path, offset):
+    found = run_deck(tmp_path, RC_DECK.read_text(), offset=offset)
+    ideal = 80e3 * 1.8e-12 * 1e9
+    straight = -ideal * math.log(1 - 0.5 - offset / 0.7)
+    swapped = -ideal * math.log(1 - 0.5 + offset / 0.7)
+    assert found["rc_cal_flip_ns"] == pytest.approx(straight, abs=0.1)
+    assert found["rc_cal_flip_swapped_ns"] == pytest.approx(swapped, abs=0.1)
+    assert abs(found["rc_cal_flip_ns"] - found["rc_cal_flip_swapped_ns"]) > 5
+    assert abs(found["rc_cal_error_pct"]) < 0.5
 
 
 @pytest.mark.parametrize("first, second", [((0.85, 1.10), (1.15, 0.90)),
@@ -75,6 +90,7 @@ def test_count_follows_the_product_of_both_scales(tmp_path, first, second):
 def test_comparator_of_the_wrong_sense_prints_no_flip(tmp_path):
     found = run_deck(tmp_path, RC_DECK.read_text(), polarity=-1)
     assert "rc_cal_flip_ns" not in found
+    assert "rc_cal_flip_swapped_ns" not in found
     assert "rc_cal_count" not in found
 
 
@@ -83,6 +99,7 @@ def test_reset_never_released_prints_no_flip(tmp_path):
     assert deck != RC_DECK.read_text()
     found = run_deck(tmp_path, deck)
     assert "rc_cal_flip_ns" not in found
+    assert "rc_cal_count" not in found
 
 
 @pytest.mark.parametrize("fraction, error", [(0.51, 2.91), (0.49, -2.86)])
