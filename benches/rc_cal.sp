@@ -23,7 +23,7 @@ Videal  ideal     0         {80k*rscale*1.8p*cscale*0.6931472*1e9}
 set noaskquit
 
 * Inputs straight
-tran 20p 240n 0 20p
+tran 50p 240n 0 50p
 let vhalf = v(vdd)[0] / 2
 meas tran release when v(rst)=vhalf fall=1
 meas tran flipped when v(flip)=vhalf rise=1 from=20n
@@ -41,7 +41,7 @@ set supply = "$&supply"
 
 * Inputs swapped
 alter vswap dc = $supply
-tran 20p 240n 0 20p
+tran 50p 240n 0 50p
 let vhalf = v(vdd)[0] / 2
 meas tran release when v(rst)=vhalf fall=1
 meas tran flipped when v(flip)=vhalf fall=1 from=20n
