@@ -353,7 +353,9 @@ ideal 1.8 pF times cscale from vdd. A comparator flips ``flip`` high when the
 replica passes half of vdd, taken from two equal resistors, so the flip comes
 ln 2 times R C after ``rst`` falls, 99.8 ns at tt, whatever the supply. A
 resistor pair is used because its ratio holds at every corner, where a
-transistor reference would move with the corner. An ``nmos_rvt`` reset switch
+transistor reference would move with the corner. A ``swap`` pin exchanges
+the replica and the reference at the comparator's inputs, and ``flip`` then
+falls at the crossing. An ``nmos_rvt`` reset switch
 of 40 fins holds the replica within 0.85 to 2.0 mV of vss and leaks about
 5 nA at ss_hot against 3.6 uA of charging current at the flip. ``rvt`` was
 chosen because it leaks 14.7 nA per 100 fins at ss_hot and 0.45 V, against
@@ -367,132 +369,156 @@ diode into 100 kohm times rscale biases both (3.7 uA at ss_hot, 5.1 uA at
 ff_cold). Once released, the cell draws 9.9 uA at ss_hot and 14.7 uA at
 ff_cold, since it has no enable.
 
+The first cell compared the replica with the reference once. At tt, 10 mV
+of ``delvtrand`` on one device of its first stage moved the flip by +4.7%
+and -3.6% (``Nprep``) and by -3.5% and +4.6% (the mirror diode ``Nmd``),
+about half a code step, and the project's mismatch draws 10 mV sigma on
+every device. The logic therefore runs the calibration twice, with ``swap``
+low and high, and adds the two counts, so the comparator's offset cancels.
+Through rvt transmission gates on the comparator's inputs, the same 10 mV
+on ``Nprep`` or ``Nmd`` moves each run by about 4% and the mean of the two
+by at most 0.07%, and on the second stage's NMOS the mean by 0.002%
+(copies of the bench's tt run, schematic).
+
 The time constant was chosen for the count's resolution. Over the 1.65
-times spread the flip moves from 76 to 127 ns, so a clk1g counter gives 76
-to 126 counts, and one code step (8 to 13% of CS where it is used) is 6 to
-16 counts wide. A count's quantization of one clk1g period is at most 1.3%
-of the flip time. A shorter constant would bring adjacent codes within 3
-counts of each other at fast passives, and a longer one would take more of
-the 1 us that the calibration has.
+times spread each flip moves from 76 to 127 ns, so the two runs' clk1g
+counts add to 152 to 253, and one code step (8 to 13% of CS where it is
+used) is 12 to 33 counts of the sum wide. The sum's quantization of up to
+two clk1g periods is at most 1.3% of the shortest. Half the constant would
+leave 6 counts between adjacent codes at fast passives, and a longer one
+would take more of the 1 us that the calibration has, which now holds two
+runs of up to 127 ns with their resets.
 
 Table 52 gives the bench at every corner and at the crossings (``signoff sim
 signoff/cowlrx.toml rc_cal --corner C [--at rscale=.. --at cscale=..]``,
-schematic, commit ceceddc). The flip comes 0.45 to 0.63% after ln 2 R C at
-every point, 0.80 ns at most, so the comparator's delay and offset move it
-by 0.19% across the corners, a quarter of one count at slow passives. At
-tt the flip came at 100.33 ns with 0.665 V and 100.28 ns with 0.735 V
-(``--at vdd=0.665,0.735``), against 100.30 ns at 0.70 V. The
-bench took 4.3 s of CPU at ss_hot (user and system, ``/usr/bin/time -v`` on
-one core).
+schematic, commit 73419e4). The mean of the two flips comes 0.29 to 0.49%
+after ln 2 R C at every point, 0.62 ns at most, and moves by 0.20% across
+the points, well under one count. At tt the mean came at 100.14 ns with
+0.665 V and 100.12 ns with 0.735 V (``--at vdd=0.665,0.735``), against
+100.13 ns at 0.70 V. The single-run cell of commit ceceddc gave 0.45 to
+0.63% at the same points. The bench takes 5.1 s of CPU a corner (user and
+system, ``/usr/bin/time -v`` on one core, ss_hot and ff_cold together), as
+its transients step at 50 ps, which moves each flip by at most 0.01 ns
+against 20 ps steps.
 
 .. list-table:: Table 52. RC calibration bench
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 28 12 12 12 12 12 12
 
    * - Corner, rscale and cscale
      - Flip (ns)
-     - Count at 1 GHz
+     - Flip swapped (ns)
+     - Summed count at 1 GHz
      - ln 2 R C (ns)
-     - Error (%)
+     - Error of the mean (%)
      - Replica at release (mV)
    * - tt, 1.00 and 1.00
-     - 100.30
-     - 100
+     - 100.34
+     - 99.92
+     - 199
      - 99.81
-     - 0.49
+     - 0.32
      - 1.27
    * - tt, 0.85 and 0.90
-     - 76.77
-     - 76
+     - 76.80
+     - 76.44
+     - 152
      - 76.36
-     - 0.54
+     - 0.34
      - 1.49
    * - tt, 1.15 and 1.10
-     - 126.84
-     - 126
+     - 126.88
+     - 126.39
+     - 252
      - 126.26
-     - 0.45
+     - 0.29
      - 1.10
    * - ss_hot, 1.15 and 1.10
-     - 126.83
-     - 126
+     - 126.87
+     - 126.38
+     - 252
      - 126.26
-     - 0.45
+     - 0.29
      - 1.49
    * - ss_hot, 0.85 and 0.90
-     - 76.74
-     - 76
+     - 76.78
+     - 76.38
+     - 152
      - 76.36
-     - 0.50
+     - 0.29
      - 2.01
    * - ss_cold, 1.15 and 1.10
-     - 126.89
-     - 126
+     - 126.97
+     - 126.38
+     - 252
      - 126.26
-     - 0.50
+     - 0.33
      - 1.19
    * - ss_cold, 0.85 and 0.90
-     - 76.82
-     - 76
+     - 76.88
+     - 76.44
+     - 152
      - 76.36
-     - 0.60
+     - 0.40
      - 1.61
    * - ff_cold, 0.85 and 0.90
-     - 76.81
-     - 76
+     - 76.84
+     - 76.48
+     - 152
      - 76.36
-     - 0.59
+     - 0.39
      - 1.15
    * - ff_cold, 1.15 and 1.10
-     - 126.90
-     - 126
+     - 126.94
+     - 126.42
+     - 252
      - 126.26
-     - 0.51
+     - 0.33
      - 0.85
    * - ff_cold at 105 C and 0.665 V, 1.15 and 1.10
-     - 127.06
-     - 127
+     - 127.10
+     - 126.66
+     - 253
      - 126.26
-     - 0.63
+     - 0.49
      - 1.01
-
 
 Table 53 gives the count-to-code table. It holds RS times CS a side at
 170 ps, taking each code's capacitance as 366 + 55 k fF times cscale (the
 fixed part with an allowance of 11 fF for the open switches), so that the
-boundary between codes k and k + 1 lies at the count
-53100 / (366 + 55 (k + 0.5)).
-The three passive points fall at least 2 counts inside their codes.
+boundary between codes k and k + 1 lies at the summed count
+106200 / (366 + 55 (k + 0.5)). The three passive points fall at least
+5 counts inside their codes.
 
-.. list-table:: Table 53. Count to boost code
+.. list-table:: Table 53. Summed count to boost code
    :header-rows: 1
    :widths: 30 20 50
 
-   * - Count at 1 GHz
+   * - Summed count at 1 GHz
      - Code
      - Where it falls
-   * - 135 and above
+   * - 270 and above
      - 0
      - beyond the passives' spread
-   * - 119 to 134
+   * - 237 to 269
      - 1
-     - slow passives (126)
-   * - 106 to 118
+     - slow passives (252, 253 hot)
+   * - 211 to 236
      - 2
      -
-   * - 96 to 105
+   * - 191 to 210
      - 3
-     - typical passives (100)
-   * - 87 to 95
+     - typical passives (199)
+   * - 174 to 190
      - 4
      -
-   * - 80 to 86
+   * - 159 to 173
      - 5
      -
-   * - 74 to 79
+   * - 147 to 158
      - 6
-     - fast passives (76)
-   * - 73 and below
+     - fast passives (152)
+   * - 146 and below
      - 7
      - beyond the passives' spread
 
@@ -501,8 +527,8 @@ The three passive points fall at least 2 counts inside their codes.
 
 The frontend deck drives the code pins from ``boost_code``, 3 unless a run
 sets it, and prints the code it drove (``boost_code_set``). Each corner and
-crossing was run with the code of Table 53 for the count of Table 52,
-set by hand (``signoff sim signoff/cowlrx.toml frontend --corner C --at
+crossing was run with the code of Table 53 for the summed count of
+Table 52, set by hand (``signoff sim signoff/cowlrx.toml frontend --corner C --at
 rscale=.. --at cscale=.. --at boost_code=K``, schematic, commit ceceddc). The
 ``at`` of each run replaces the rows' own, so every row of the deck was
 judged at that point. Table 54 gives the figures. Every frontend row held at
@@ -657,7 +683,7 @@ The frontend bench at ss_hot, with its four points on one core, took 164.6,
 1d24fb9 and 192.8, 192.4 and 168.9 s on commit 1aefbaa, so the change lies
 within the machine's spread from run to run. In ngspice's own count the bank
 adds 3% to the iterations of the level run and 0.1% to the start-up run, at
-the same time points. The RC calibration bench adds 4.3 s a corner, 17 s
+the same time points. The RC calibration bench adds 5.1 s a corner, 20 s
 for the four corners of its row.
 
 With the frontend deck's default code of 3 a run without ``boost_code``
@@ -782,27 +808,29 @@ instantiate the CTLE with seven pins, so the model, lane, logic and noise
 benches stop at ngspice's pin count until they drive the code. The runs of
 1.17 patched the block decks in copies.
 
-The logic's calibration step (step 0 of training) holds ``rst`` high for at
-least 20 ns (the replica discharges through 208 ohm at ss_hot with a time
-constant of 0.4 ns), releases it on a clk1g edge, counts clk1g edges until
-it samples ``flip`` high through a synchronizer, and maps the count through
-Table 53 less the synchronizer's fixed latency. A count below 70 or above
-140, which no passive corner gives, and a ``flip`` already high at the
-release are failures. The step's time-out follows from the slow end, 127
-counts and the latency, with a margin (for example 160 counts), and a flip
-that never comes must end in it. The logic bench then needs cases for the
-nominal, fast and slow counts, a stuck-low and a stuck-high ``flip`` and a
-count outside the table, and the lane and model benches the calibrated code
+The logic's calibration step (step 0 of training) runs twice, with
+``swap`` low and then high. Each run holds ``rst`` high for at least 20 ns
+(the replica discharges through 208 ohm at ss_hot with a time constant of
+0.4 ns), releases it on a clk1g edge and counts clk1g edges until it
+samples ``flip`` changed through a synchronizer (high with ``swap`` low,
+low with it high). The two counts are added and the sum mapped through
+Table 53, less twice the synchronizer's fixed latency. A sum below 140 or
+above 280, which no passive corner gives, and a ``flip`` already changed at
+the release are failures. Each run's time-out follows from the slow end,
+127 counts and the latency, with a margin (for example 160 counts), and a
+flip that never comes must end in it. The logic bench then needs cases for
+the nominal, fast and slow sums, a stuck-low and a stuck-high ``flip``, a
+comparator offset that splits the two counts, and a sum outside the table, and the lane and model benches the calibrated code
 in place of the fixed one. The eye-width rows at ff_cold with slow passives
 and at ss with fast passives are still to be written. The planted zero
 fault ``ctle_zero_both_sides`` now doubles the bank's fixed part (710 fF a
 side). In copies with the code at 1 and the block decks patched as in 1.17
 it takes the model bench's eye width to 0.230 UI at ss_hot and 0.189 UI at
 ss_cold, so ``eye_width`` fails at both of its corners, at ss_hot by
-0.020 UI only. The row ``rc_cal_flip`` holds the cell's flip within 1% of ln 2 R C at
-the four corners (0.45 to 0.59%), since the table puts each passive corner
-at least 2 counts inside its code and a count's quantization takes up to
-1.3% of the shortest flip.
+0.020 UI only. The row ``rc_cal_flip`` holds the mean of the two flips within 1% of
+ln 2 R C at the four corners (0.29 to 0.39%), since the table puts each
+passive corner at least 5 counts of the sum inside its code and the sum's
+quantization takes up to 1.3% of the shortest.
 
 2 Benches and tools
 ===================
