@@ -17,7 +17,8 @@ from cowlrx.blocks import dac_code_nodes
 ROOT = spice.ROOT
 SEEDS = 16
 DELVT_SIGMA_V = 0.010            # threshold-voltage spread of one device
-MISMATCH_CELLS = ("slicer", "slicer_dac")
+# The gain stage comes last, so each seed's slicer and DAC keep their draws.
+MISMATCH_CELLS = ("slicer", "slicer_dac", "gain_stage")
 BENCH_CELLS = ["gain_stage", "slicer", "slicer_dac", "clock_buffer"]
 UI = driver.UI
 CLOCK_PERIOD = 2 * UI
@@ -113,7 +114,8 @@ def draw_delvt(seed, count):
 def annotate(netlist_text, seed, cells=MISMATCH_CELLS):
     """Copies of the cells for one seed, named cell_sN, delvtrand on every device.
 
-    One generator of the seed draws the devices in the netlist's order.
+    One generator of the seed draws the devices, cell by cell in the order of
+    cells, then in the netlist's order.
     """
     try:
         found = cell_copies.subcircuits(netlist_text)
@@ -122,7 +124,7 @@ def annotate(netlist_text, seed, cells=MISMATCH_CELLS):
             raise BenchError(f"netlist lacks the subcircuits {', '.join(missing)}")
         rng = np.random.default_rng(seed)
         parts, count = [], 0
-        for name in (cell for cell in found if cell in cells):
+        for name in cells:
             lines, values = cell_copies.mismatched_cell(found[name], f"{name}_s{seed}", rng,
                                                         DELVT_SIGMA_V)
             parts.append("\n".join(lines))
@@ -132,6 +134,50 @@ def annotate(netlist_text, seed, cells=MISMATCH_CELLS):
     if not count:
         raise BenchError(f"no transistor in the subcircuits {', '.join(cells)}")
     return "\n".join(parts) + "\n", count
+
+
+# ---------------------------------------------------------------------------
+# Gain stage at its operating point
+# ---------------------------------------------------------------------------
+
+def gain_stage_deck(suffixes):
+    """Common mode and output network of one gain stage a suffix, each on its own nodes.
+
+    The stages share only ideal supplies, so one ac run probes them all.
+    """
+    lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vin in 0 {vdd/2}"]
+    control = [".control", "op"]
+    for suffix in suffixes:
+        lines += [f"Xgain{suffix} in in lo outp{suffix} outn{suffix} cm{suffix} vdd 0 "
+                  f"gain_stage{suffix}",
+                  f"Iprobe{suffix} outn{suffix} outp{suffix} dc 0 ac 1"]
+        control.append(f'echo "cm{suffix} = $&v(cm{suffix})"')
+    control.append(f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}")
+    for suffix in suffixes:
+        control += [f"let yside{suffix} = 2/(v(outp{suffix}) - v(outn{suffix}))",
+                    f"let gs{suffix} = real(yside{suffix})", f'echo "gs{suffix} = $&gs{suffix}"',
+                    f"let bs{suffix} = imag(yside{suffix})", f'echo "bs{suffix} = $&bs{suffix}"']
+    return "\n".join(lines + control + [".endc"])
+
+
+def output_network(found, suffix, vdd):
+    """Common mode (V), and each side's resistance (ohm) and capacitance to ground (F).
+
+    Each side of the output is the parallel equivalent of half the
+    differential admittance.
+    """
+    try:
+        cm, conductance, susceptance = (found[f"{name}{suffix}"][0] for name in ("cm", "gs", "bs"))
+    except (KeyError, IndexError, TypeError) as error:
+        raise measure.MeasurementError(f"gain stage run lacks {error}") from None
+    if not np.all(np.isfinite([cm, conductance, susceptance])):
+        raise measure.MeasurementError(f"gain stage{suffix} gave a value not finite")
+    if not 0.2 * vdd < cm < 0.8 * vdd:
+        raise measure.MeasurementError(f"gain stage{suffix} common mode of {cm:.3f} V")
+    if not 1e-5 < conductance < 0.1 or susceptance < 0:
+        raise measure.MeasurementError(f"gain stage{suffix} output network is not a resistor "
+                                       "and a capacitor")
+    return cm, 1 / conductance, susceptance / (2 * np.pi * NETWORK_HZ)
 
 
 # ---------------------------------------------------------------------------
@@ -308,36 +354,27 @@ class Bench:
                 f"{shifts[0]:.3f} and {shifts[1]:.3f} mV")
 
     def common_mode(self):
-        """The gain stage's output common mode and output network at its operating point.
-
-        Each side of the output is a resistance and a capacitance to ground,
-        the parallel equivalent of half the differential impedance.
-        """
-        lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vin in 0 {vdd/2}",
-                 "Xgain in in lo outp outn cm vdd 0 gain_stage",
-                 "Iprobe outn outp dc 0 ac 1",
-                 ".control", "op", 'echo "cm = $&v(cm)"',
-                 f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}",
-                 "let yside = 2/(v(outp) - v(outn))",
-                 "let gs = real(yside)", 'echo "gs = $&gs"',
-                 "let bs = imag(yside)", 'echo "bs = $&bs"',
-                 ".endc"]
-        found = spice.required_figures(self.run("cm", "\n".join(lines), "gain stage common mode"))
-        try:
-            self.cm = found["cm"][0]
-            conductance, susceptance = found["gs"][0], found["bs"][0]
-        except KeyError as error:
-            raise measure.MeasurementError(f"gain stage run lacks {error}") from None
-        if not 0.2 * self.vdd < self.cm < 0.8 * self.vdd:
-            raise measure.MeasurementError(f"gain stage common mode of {self.cm:.3f} V")
-        if not 1e-5 < conductance < 0.1 or susceptance < 0:
-            raise measure.MeasurementError("gain stage output network is not a resistor "
-                                           "and a capacitor")
-        self.source_ohm = 1 / conductance
-        self.source_f = susceptance / (2 * np.pi * NETWORK_HZ)
+        """The nominal gain stage's output common mode and output network."""
+        found = spice.required_figures(self.run("cm", gain_stage_deck([""]),
+                                                "gain stage common mode"))
+        self.cm, self.source_ohm, self.source_f = output_network(found, "", self.vdd)
         self.figures["input_cm_mv"] = self.cm * 1e3
         self.figures["source_ohm"] = self.source_ohm
         self.figures["source_ff"] = self.source_f * 1e15
+
+    def seed_inputs(self):
+        """Each seed's own gain stage, its output common mode and network."""
+        suffixes = [f"_s{seed}" for seed in range(SEEDS)]
+        found = spice.required_figures(self.run("cm_seeds", gain_stage_deck(suffixes),
+                                                "gain stage common mode of each seed",
+                                                range(SEEDS)))
+        self.inputs = [output_network(found, suffix, self.vdd) for suffix in suffixes]
+        offsets = [(cm - self.cm) * 1e3 for cm, _, _ in self.inputs]
+        self.figures["input_cm_seed_min_mv"] = min(offsets)
+        self.figures["input_cm_seed_max_mv"] = max(offsets)
+        self.figures["input_cm_seed_sigma_mv"] = float(np.std(offsets, ddof=1))
+        for seed, offset in enumerate(offsets):
+            self.figures[f"seed{seed}_input_cm_mv"] = offset
 
     # -----------------------------------------------------------------------
     # DAC operating points
@@ -450,6 +487,7 @@ class Bench:
             group = index % (2 * SLICERS_PER_PHASE) // SLICERS_PER_PHASE
             clock = f"ck{180 * group}_{index // (2 * SLICERS_PER_PHASE)}"
             start = copy["start_mv"] * 1e-3
+            cm, source_ohm, source_f = self.inputs[copy["seed"]]
             signal = (f"v(sa{group})*v(la{index}) + v(sb{group})*v(lb{index}) "
                       f"+ {DISTURB_MV * 1e-3}*v(dis{group})")
             for loop in "ab":
@@ -460,12 +498,12 @@ class Bench:
                           f"B{node} 0 {node} I = -v(w{loop}{group})"
                           f"*tanh(40*(v(q{index}) - 0.5*v(vdd)))"]
             lines += [
-                f"Bip{index} sp{index} 0 V = {self.cm:.6f} + 0.5*({signal})",
-                f"Bin{index} sn{index} 0 V = {self.cm:.6f} - 0.5*({signal})",
-                f"Rip{index} sp{index} inp{index} {self.source_ohm:.1f}",
-                f"Rin{index} sn{index} inn{index} {self.source_ohm:.1f}",
-                f"Cip{index} inp{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
-                f"Cin{index} inn{index} 0 {SOURCE_FF * 1e-15 + self.source_f:.4e}",
+                f"Bip{index} sp{index} 0 V = {cm:.6f} + 0.5*({signal})",
+                f"Bin{index} sn{index} 0 V = {cm:.6f} - 0.5*({signal})",
+                f"Rip{index} sp{index} inp{index} {source_ohm:.1f}",
+                f"Rin{index} sn{index} inn{index} {source_ohm:.1f}",
+                f"Cip{index} inp{index} 0 {SOURCE_FF * 1e-15 + source_f:.4e}",
+                f"Cin{index} inn{index} 0 {SOURCE_FF * 1e-15 + source_f:.4e}",
                 f"Vrp{index} rsp{index} 0 {copy['refp']:.6f}",
                 f"Vrn{index} rsn{index} 0 {copy['refn']:.6f}",
                 f"Rrp{index} rsp{index} refp{index} {self.ref_ohm:.1f}",
@@ -705,6 +743,7 @@ def calibrate(offsets_mv, maps_mv, noise_rms_mv, folder, build_dir):
 def run_corner(bench):
     bench.check_delvtrand()
     bench.common_mode()
+    bench.seed_inputs()
     bench.dac_network()
     bench.dac_maps()
     figures = bench.figures
@@ -751,7 +790,8 @@ def run_corner(bench):
         for (kind, _), setting in zip(END_KINDS, settings[1:]):
             pair = outputs[setting]
             if kind == "threshold":
-                start = threshold_start_mv(offsets[seed] + shift_mv, (refp, refn), pair, bench.cm)
+                start = threshold_start_mv(offsets[seed] + shift_mv, (refp, refn), pair,
+                                           bench.inputs[seed][0])
             else:
                 start = trim_start_mv(offsets[seed], gains[seed], zero_mv, differential_mv(pair))
             end_copies[kind].append({"seed": seed, "refp": pair[0], "refn": pair[1],

@@ -146,9 +146,18 @@ def test_worst_of_nothing_fails(values):
 # Mismatch annotation
 # ---------------------------------------------------------------------------
 
+SLICER_CELLS = ("slicer", "slicer_dac")
+GAIN_STAGE = """.subckt gain_stage inp inn cal outp outn cm vdd vss
+Nnp      outn    inp     tailn   vss   nmos_lvt   l=20n nfin=144   $ pair
+Nnn      outp    inn     tailn   vss   nmos_lvt   l=20n nfin=144
+Rcmp     outp    cm      {20k*rscale}
+.ends gain_stage
+"""
+
+
 def test_every_device_of_the_two_cells_gets_a_value():
     text = (CASES / "mismatch_cells.spice").read_text()
-    copies, count = mismatch.annotate(text, 3)
+    copies, count = mismatch.annotate(text, 3, SLICER_CELLS)
     annotated = [line for line in copies.splitlines() if "delvtrand=" in line]
     assert count == len(annotated) == 6
     assert "+ pmos_slvt l=20n nfin=2 delvtrand=" in copies
@@ -163,8 +172,29 @@ def test_every_device_of_the_two_cells_gets_a_value():
 
 def test_seeds_draw_apart():
     text = (CASES / "mismatch_cells.spice").read_text()
-    assert mismatch.annotate(text, 0)[0] != mismatch.annotate(text, 1)[0]
-    assert mismatch.annotate(text, 1)[0] == mismatch.annotate(text, 1)[0]
+    assert mismatch.annotate(text, 0, SLICER_CELLS)[0] != mismatch.annotate(text, 1,
+                                                                           SLICER_CELLS)[0]
+    assert mismatch.annotate(text, 1, SLICER_CELLS)[0] == mismatch.annotate(text, 1,
+                                                                           SLICER_CELLS)[0]
+
+
+def test_gain_stage_drawn_after_the_slicer_and_dac():
+    text = GAIN_STAGE + (CASES / "mismatch_cells.spice").read_text()
+    copies, count = mismatch.annotate(text, 3)
+    alone, _ = mismatch.annotate(text, 3, SLICER_CELLS)
+    assert count == 8
+    assert copies.startswith(alone)
+    stage = copies[copies.index(".subckt gain_stage_s3 "):]
+    values = [float(line.split("delvtrand=")[1]) for line in stage.splitlines()
+              if "delvtrand=" in line]
+    assert values == pytest.approx(mismatch.draw_delvt(3, 8)[6:], abs=1e-6)
+    assert stage.rstrip().endswith(".ends gain_stage_s3")
+
+
+def test_netlist_without_gain_stage_fails():
+    text = (CASES / "mismatch_cells.spice").read_text()
+    with pytest.raises(mismatch.BenchError, match="gain_stage"):
+        mismatch.annotate(text, 0)
 
 
 def test_draws_have_the_sigma():
@@ -175,13 +205,52 @@ def test_netlist_without_device_fails():
     text = (".subckt slicer a b\nR1 a b 1k\n.ends slicer\n"
             ".subckt slicer_dac a b\n.ends slicer_dac\n")
     with pytest.raises(mismatch.BenchError, match="no transistor"):
-        mismatch.annotate(text, 0)
+        mismatch.annotate(text, 0, SLICER_CELLS)
 
 
 def test_netlist_without_dac_fails():
-    text = (CASES / "mismatch_cells.spice").read_text().replace("slicer_dac", "other_dac")
+    text = GAIN_STAGE + (CASES / "mismatch_cells.spice").read_text().replace("slicer_dac",
+                                                                              "other_dac")
     with pytest.raises(mismatch.BenchError, match="slicer_dac"):
         mismatch.annotate(text, 0)
+
+
+# ---------------------------------------------------------------------------
+# Each seed's gain stage
+# ---------------------------------------------------------------------------
+
+def stage_figures(suffix, cm=0.3312, ohm=200.0, farad=10e-15):
+    return {f"cm{suffix}": [cm], f"gs{suffix}": [1 / ohm],
+            f"bs{suffix}": [2 * np.pi * mismatch.NETWORK_HZ * farad]}
+
+
+def test_output_network_of_each_seed():
+    found = {**stage_figures("_s0", 0.3312, 200.0, 10e-15),
+             **stage_figures("_s1", 0.3229, 150.0, 12e-15)}
+    assert mismatch.output_network(found, "_s0", 0.7) == pytest.approx((0.3312, 200.0, 10e-15))
+    assert mismatch.output_network(found, "_s1", 0.7) == pytest.approx((0.3229, 150.0, 12e-15))
+
+
+def test_deck_probes_every_gain_stage_on_its_own_nodes():
+    deck = mismatch.gain_stage_deck(["_s0", "_s7"])
+    assert "Xgain_s7 in in lo outp_s7 outn_s7 cm_s7 vdd 0 gain_stage_s7" in deck
+    assert "Iprobe_s0 outn_s0 outp_s0 dc 0 ac 1" in deck
+    assert 'echo "cm_s7 = $&v(cm_s7)"' in deck and 'echo "bs_s0 = $&bs_s0"' in deck
+    nominal = mismatch.gain_stage_deck([""])
+    assert "Xgain in in lo outp outn cm vdd 0 gain_stage" in nominal
+    assert 'echo "gs = $&gs"' in nominal
+
+
+@pytest.mark.parametrize("found, message", [
+    ({"cm_s2": [0.33], "gs_s2": [0.005]}, "lacks"),
+    ({**stage_figures("_s1")}, "lacks"),
+    ({**stage_figures("_s2"), "gs_s2": [float("nan")]}, "finite"),
+    ({**stage_figures("_s2", cm=0.69)}, "common mode"),
+    ({**stage_figures("_s2"), "bs_s2": [-1e-4]}, "network"),
+])
+def test_missing_or_garbled_gain_stage_run_fails(found, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        mismatch.output_network(found, "_s2", 0.7)
 
 
 # ---------------------------------------------------------------------------
