@@ -94,12 +94,11 @@ class Search:
         return len(cycle_contents(self))
 
 
-# The gain's search starts from the seed's offset, and the trimmed search from
-# the offset and the trim map, which missed it by at most 0.75 mV. Each ends
-# on the untrimmed search's last step, with its levels on that search's grid,
-# so it finds the threshold that a search of full reach finds.
 UNTRIMMED_SEARCH = Search(first_step_mv=64, steps=9)
-GAIN_SEARCH = Search(first_step_mv=16, steps=7)
+# The trimmed search starts from the offset moved by the trim map, which
+# missed it by at most 0.75 mV over the corners. It ends on the same last step
+# and tests the same last levels as a search of wider reach, so it finds the
+# same threshold.
 TRIMMED_SEARCH = Search(first_step_mv=2, steps=4)
 # The range ends need no history of either sign, so their tests a and b
 # alternate without disturbances, at less than half the cycles. A threshold
@@ -237,19 +236,6 @@ def trim_map_mv(bit_outputs_mv, gain):
         bits = code & 0x3F
         shifts.append(gain * sum(weights[bit] for bit in range(6) if bits >> bit & 1))
     return np.array(shifts)
-
-
-def gain_start_mv(span_mv, offset_mv):
-    """Where the gain's search starts, the offset moved by the DAC's change at gain 1.
-
-    The offset is rounded to twice the last step, so the search's levels lie
-    on the grid of a search from the DAC's change alone, and it ends in the
-    same cell of that grid.
-    """
-    if not np.isfinite([span_mv, offset_mv]).all():
-        raise measure.MeasurementError(f"no gain search from {span_mv} and {offset_mv} mV")
-    grid = 2 * GAIN_SEARCH.step_mv(GAIN_SEARCH.steps - 1)
-    return span_mv + grid * round(offset_mv / grid)
 
 
 def trim_start_mv(offset_mv, gain, zero_mv, end_mv):
@@ -766,32 +752,27 @@ def run_corner(bench):
     bench.dac_maps()
     figures = bench.figures
 
-    # untrimmed
+    # untrimmed, and a second trim code for the threshold gain
+    step_codes = (0, GAIN_CODE)
     copies = []
     for seed in range(SEEDS):
-        refp, refn = bench.dac[seed][0]
-        copies.append({"seed": seed, "refp": refp, "refn": refn, "start_mv": 0.0})
+        span_mv = differential_mv(bench.dac[seed][GAIN_CODE]) - differential_mv(bench.dac[seed][0])
+        for code, start in zip(step_codes, (0.0, span_mv)):
+            refp, refn = bench.dac[seed][code]
+            copies.append({"seed": seed, "refp": refp, "refn": refn, "start_mv": start})
     found = bench.search("untrimmed", copies, UNTRIMMED_SEARCH)
-    offsets, hysteresis = (list(values) for values in
-                           zip(*(offset_and_hysteresis(*pair) for pair in found)))
-
-    # a second trim code for the threshold gain, searched from the offset
-    copies, spans, outputs = [], [], []
+    offsets, hysteresis, gains, maps = [], [], [], []
     for seed in range(SEEDS):
-        outputs.append({code: differential_mv(pair) for code, pair in bench.dac[seed].items()})
-        spans.append(outputs[seed][GAIN_CODE] - outputs[seed][0])
-        refp, refn = bench.dac[seed][GAIN_CODE]
-        copies.append({"seed": seed, "refp": refp, "refn": refn,
-                       "start_mv": gain_start_mv(spans[seed], offsets[seed])})
-    found = bench.search("gain", copies, GAIN_SEARCH)
-    gains, maps = [], []
-    for seed in range(SEEDS):
-        stepped, _ = offset_and_hysteresis(*found[seed])
-        gain = (stepped - offsets[seed]) / spans[seed]
+        offset, spread = offset_and_hysteresis(*found[2 * seed])
+        stepped, _ = offset_and_hysteresis(*found[2 * seed + 1])
+        outputs_mv = {code: differential_mv(pair) for code, pair in bench.dac[seed].items()}
+        gain = (stepped - offset) / (outputs_mv[GAIN_CODE] - outputs_mv[0])
         if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
             raise measure.MeasurementError(f"seed {seed}: threshold gain of {gain:.3f}")
+        offsets.append(offset)
+        hysteresis.append(spread)
         gains.append(gain)
-        maps.append(trim_map_mv(outputs[seed], gain))
+        maps.append(trim_map_mv(outputs_mv, gain))
 
     codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
                       bench.logic_build)

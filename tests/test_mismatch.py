@@ -463,34 +463,8 @@ def test_dac_settings_drive_each_bit_and_its_complement(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
-# Threshold gain
+# Searches of less reach
 # ---------------------------------------------------------------------------
-
-def test_gain_start_on_the_grid_of_the_offset_search():
-    assert mismatch.gain_start_mv(47.3, 23.1) == pytest.approx(70.3)
-    assert mismatch.gain_start_mv(47.3, -23.4) == pytest.approx(23.8)
-
-
-@pytest.mark.parametrize("offset_mv", [-58.75, -13.0, 0.25, 31.5, 59.25])
-@pytest.mark.parametrize("gain", [0.75, 1.0, 1.3])
-def test_gain_search_ends_where_a_search_from_the_span_ends(offset_mv, gain):
-    span_mv = 47.3
-    threshold_mv = offset_mv + gain * span_mv + 0.113
-    full = mismatch.search_levels(comparator_decisions(threshold_mv, span_mv, SEARCH),
-                                  span_mv, SEARCH)[-1]
-    search = mismatch.GAIN_SEARCH
-    start = mismatch.gain_start_mv(span_mv, offset_mv)
-    short = mismatch.search_levels(comparator_decisions(threshold_mv, start, search),
-                                   start, search)[-1]
-    assert short == pytest.approx(full, abs=1e-9)
-    assert search.cycles < SEARCH.cycles
-
-
-@pytest.mark.parametrize("span_mv, offset_mv", [(float("nan"), 3.0), (47.3, float("inf"))])
-def test_gain_start_without_a_number_fails(span_mv, offset_mv):
-    with pytest.raises(measure.MeasurementError, match="gain search"):
-        mismatch.gain_start_mv(span_mv, offset_mv)
-
 
 @pytest.mark.parametrize("search, wider", [
     (mismatch.TRIMMED_SEARCH, mismatch.Search(first_step_mv=16, steps=7)),
@@ -504,3 +478,10 @@ def test_shorter_search_finds_what_the_wider_one_finds(search, wider, share):
                                     each)[-1] for each in (search, wider)]
     assert found[0] == pytest.approx(found[1], abs=1e-9)
     assert search.cycles < wider.cycles
+
+
+def test_trimmed_start_missed_by_more_than_its_reach_fails():
+    search = mismatch.TRIMMED_SEARCH
+    decisions = comparator_decisions(-41.0, -45.0, search)
+    with pytest.raises(measure.MeasurementError, match="beyond 3.75 mV"):
+        mismatch.search_levels(decisions, -45.0, search)
