@@ -477,7 +477,8 @@ class Bench:
         Each copy is a dict of seed, refp and refn (the DAC's operating point,
         V) and start_mv. The DACs stand in as their own operating points
         behind their measured output network, because their static devices
-        took three quarters of the run time.
+        took three quarters of the run time. Each seed's gain stage stands in
+        the same way, as its common mode behind its output network.
         """
         cycles = search.cycles
         lines = ["Vdd vdd 0 {vdd}", clock_sources(FIRST_EDGE)]
