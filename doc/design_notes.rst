@@ -1592,6 +1592,171 @@ outer threshold with doubled wire loads, was not found in this step. The
 rows at 1x are met at every corner, and the miss is held on the pending list
 as ``wires2x-slicer-m300``.
 
+8.12 The gain stage's common mode in the range searches
+--------------------------------------------------------
+
+With the DAC's loop taken out (section 8.8), the references sit at vdd/2 and
+the slicer inputs at the gain stage's common mode. That common mode spreads
+over mismatch seeds, and an end code feels it twice, but the range searches
+drove every seed's slicer inputs from the nominal gain stage. The mismatch
+bench now mismatches each seed's gain stage with the same 10 mV sigma on
+every transistor, drawn from the seed's generator after its slicer and DAC,
+so these keep their draws. One run of the 16 gain stages at their operating
+point gives each seed's output common mode and its output network at 4 GHz,
+and every search of that seed drives its slicer inputs from that common mode
+behind that network, as the DACs stand in for themselves (section 8.3). The
+offset searches and the calibration take it too, because one die trims and
+scans with one gain stage. Over the 16 seeds the common mode lies 8.6 to
+8.9 mV below and 5.2 to 5.8 mV above the nominal gain stage's, with a sigma
+of 4.2 to 4.3 mV, at every corner.
+
+Table 44 gives the rows before and after, each at its worst seed, from
+``signoff sim signoff/cowlrx.toml slicer_mismatch --corner C`` on the
+schematic, commit 0509839 before and commit e364c3b after. The threshold top
+is set by seed 3 at every corner and the bottom by seed 14, whose common
+modes lie 2.0 to 2.3 mV below and 0.6 to 0.8 mV above the nominal, so the
+top moves out by 2.6 to 9.2 mV and the bottom in by at most 1.8 mV. Seed 9,
+whose common mode lies lowest, gains 14 to 24 mV at each end. No row is
+missed, so the DAC is unchanged, and the tightest range keeps 28.2 mV over
+470 mV at ss_hot. Seed 3's top less its own common-mode term is about
+494 mV there, which a common mode 12 mV above the nominal (2.8 sigma) would
+bring to the row. The bench's 16 fixed seeds hold no such die.
+
+.. list-table:: Table 44. Mismatch bench rows before and after, worst seed in parentheses
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - offset_trimmed (mV)
+     - at most 8
+     - 3.19 (15), 2.75 (15)
+     - 2.14 (6), 3.29 (9)
+     - 3.09 (13), 3.75 (9)
+     - 3.31 (6), 3.35 (11)
+   * - offset_untrimmed (mV), stretch
+     - none
+     - 59.25 (6), 60.00 (6)
+     - 58.75 (6), 59.75 (6)
+     - 59.25 (6), 60.75 (6)
+     - 59.25 (6), 60.25 (6)
+   * - threshold_range_input_top (mV)
+     - at least 470
+     - 535.6 (3), 540.1 (3)
+     - 493.7 (3), 498.2 (3)
+     - 511.4 (3), 514.0 (3)
+     - 579.4 (3), 588.6 (3)
+   * - threshold_range_input_bottom (mV)
+     - at most -470
+     - -559.4 (14), -558.0 (14)
+     - -515.8 (14), -514.0 (14)
+     - -529.0 (14), -527.4 (14)
+     - -603.2 (14), -604.2 (14)
+   * - trim_range_input_top (mV)
+     - at least 50
+     - 78.46 (3), 79.91 (3)
+     - 71.35 (3), 71.83 (3)
+     - 69.94 (13), 69.94 (13)
+     - 86.03 (3), 87.00 (3)
+   * - trim_range_input_bottom (mV)
+     - at most -50
+     - -85.08 (3), -85.08 (13)
+     - -77.63 (3), -78.13 (3)
+     - -76.30 (13), -76.30 (13)
+     - -91.96 (13), -91.96 (13)
+   * - Common mode, lowest and highest seed against nominal (mV), after
+     - none
+     - -8.8 (9), +5.4 (5)
+     - -8.9 (9), +5.6 (5)
+     - -8.6 (9), +5.8 (5)
+     - -8.6 (9), +5.2 (5)
+
+The threshold gain at code 0 spreads further, since the input pair's
+overdrive now moves with each seed's common mode (section 8.6). Its largest
+value rises from 1.156 to 1.229 at tt, 1.110 to 1.175 at ss_hot, 1.208 to
+1.318 at ss_cold and 1.198 to 1.277 at ff_cold, all on seed 9, and its
+smallest moves by at most 0.005. Each seed's trim map takes its own gain, so
+the calibration holds, and up to four seeds a corner settle one trim code
+apart from before.
+
+The gain stages' run takes 3 s. The trimmed search started within 0.75 mV
+of the threshold that it found at every corner in the runs before, and a
+trim end within 6 mV, so the trimmed search now takes 4 steps from 2 mV
+(17 cycles instead of 29) and the trim ends 3 steps from 8 mV (7 cycles
+instead of 9). Each ends on the same last step as before, and its last
+levels are those of the wider search, so it finds the same threshold
+wherever its start lies within 3.5 mV (trimmed) or 12 mV (trim end) of it. A
+start that misses by more fails the run. Against the same bench without
+these cuts (commit 294e017) at ss_cold and ff_cold every row was unchanged.
+Of the seeds' figures only two moved, each by one last step: seed 15's
+trimmed offset at ss_cold (-3.10 to -3.35 mV) and seed 9's trim top at
+ff_cold (128.8 to 130.8 mV). In each, one decision at a level that both
+searches tested came out the other way, since the level lay within the
+small drift that the different earlier tests leave on the references
+(section 8.5). A rerun of the same commit gives every figure to the last
+digit.
+
+The threshold gain was also searched in a run of its own, from each seed's
+offset with 7 steps (commit d4dd1a5), which saves 8 of the 37 cycles of its
+16 copies. Each copy then shared its clock buffer with different copies,
+and at ss_cold four seeds' thresholds moved by a step, one trim code
+with them, and the trim-range rows by 1.0 mV, so that change was taken out.
+
+Table 45 gives the bench's CPU time a corner, user and system from
+``/usr/bin/time -v`` of ``signoff sim`` with ``COWLRX_WORKERS=2``, two runs
+at a time on two cores of this session's machine beside other work, and the
+time of each search from its deck's and log's times.
+
+.. list-table:: Table 45. Mismatch bench CPU time a corner, before and after (s)
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Untrimmed
+     - Trimmed
+     - Threshold ends
+     - Trim ends
+   * - tt
+     - 761, 778
+     - 331, 405
+     - 99, 63
+     - 95, 134
+     - 191, 60
+   * - ss_hot
+     - 718, 684
+     - 310, 343
+     - 113, 64
+     - 146, 156
+     - 108, 65
+   * - ss_cold
+     - 709, 662
+     - 332, 319
+     - 112, 69
+     - 118, 109
+     - 104, 120
+   * - ff_cold
+     - 595, 608
+     - 255, 299
+     - 105, 72
+     - 117, 116
+     - 83, 84
+
+The trimmed run falls by 33 to 49 s at every corner. The other runs move
+both ways with the machine's load. The same untrimmed deck at ff_cold took
+262 s in the run of commit 294e017 and 299 s in that of commit e364c3b, and
+the untrimmed decks of tt, run alone one after the other on one core, took
+350.8 s before and 360.2 s after (the second shared its core with another
+run for its last 1.5 minutes), against 331 and 405 s inside the benches. The
+trim ends took 83 to 191 s a corner before the cut and 60 to 120 s after, a
+spread that hides their saving. Run side by side on a core each at ss_cold,
+the bench took 699.0 s before and 592.2 s after (the second shared its core
+with the tt deck above for its first 1.5 minutes), with every figure as in
+its run of Table 44. The cuts take 256 of the 2352 slicer-copy cycles of a
+corner, 11%.
+
 9 Layout step
 =============
 
