@@ -1263,7 +1263,8 @@ extrapolated, so the ranges are now searched at the end codes (section
 The DAC's loop is taken out in section 8.8, and its output common mode no
 longer differs from seed to seed. The gain at code 0 then spreads from 0.81
 to 1.20 over the four corners, widest at ss_cold, against 0.70 to 1.34
-before (mismatch bench, commit 4f7ed4e).
+before (mismatch bench, commit 4f7ed4e). With each seed's own gain stage
+it spreads from 0.81 to 1.32 (section 8.12).
 
 8.7 Ranges at the slicer input by direct search
 -----------------------------------------------
@@ -1552,7 +1553,7 @@ LSB in the budget. The lane at ss_cold gave 0 errors in 127 symbols, a
 against 193.0 mV, 1.10% and 4.42 mV in the CI run.
 
 8.10 The DAC's common mode in the slice and the block runs
----------------------------------------------------------
+----------------------------------------------------------
 
 With the loop of section 8.8 gone, the DAC's ``cm`` pin drove nothing, so
 the pin was taken off ``slicer_dac`` and its six instances in
