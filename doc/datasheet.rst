@@ -24,9 +24,10 @@ mid-rail. Six StrongARM slicers sample at half rate, three on each phase of
 the 8 GHz clock, against the lower, middle and upper PAM4 thresholds. Each
 slicer has an 8-bit threshold DAC and a 6-bit offset trim, whose R-2R
 ladders hold their outputs' common mode at half the supply. Over 16 mismatch
-seeds at every corner they reach at least +-470 mV of threshold and +-50 mV
-of trim at the slicer input, where the slicer's own threshold gain acts
-(section 5). A 1:4 demultiplexer per slicer brings the decisions to 2 GHz,
+seeds at every corner, each with its own slicer, DAC and gain stage and the
+inputs at that gain stage's common mode, they reach at least +-470 mV of
+threshold and +-50 mV of trim at the slicer input, where the slicer's own
+threshold gain acts (section 5). A 1:4 demultiplexer per slicer brings the decisions to 2 GHz,
 and the logic regroups them on the 1 GHz clock, decodes each thermometer
 triple to a Gray-coded symbol and checks PRBS7.
 
@@ -282,7 +283,8 @@ Stretch rows are printed and gate nothing. The CTLE's rows at crossed
 corners of transistors and passives are met since its bias comes from the
 generator of Table 1, and the crossed-corner report gives every crossing
 that was run. The ranges of the threshold and trim DACs are held at the
-slicer input as the worst of 16 mismatch seeds at every corner, and the
+slicer input as the worst of 16 mismatch seeds at every corner, each seed
+with its own mismatched slicer, DAC and gain stage, and the
 slicer bench at ff_cold with doubled wire loads found no falling threshold
 at -300 mV, so its resolution rows have no 2x figure there (design notes,
 section 8.11).
