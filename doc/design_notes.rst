@@ -2432,6 +2432,213 @@ demultiplexer, whose retiming stages launch 5.1 to 9.2 ps after clk2g falls
 ``d`` is half a clk2g period after its launch, so its hold check keeps about
 250 ps either way.
 
+14.11 CPU time of the flow
+--------------------------
+
+The one-thread run of commit 97eb965 (section 14.10) spent 2566 CPU seconds
+in the flow's stages, 1970 of them in detailed routing and 293 in global
+routing, of which pin access took 253. The trials below ran on commit
+0509839 with the changes of Table 40, each by ``/usr/bin/time -v taskset
+-c N flow/run.sh finish`` with ``NUM_CORES=1`` from a clean build folder,
+on a core of its own. Other work kept the machine's load average at 8 to 11 on
+its eight cores, and the same unchanged stage took up to 20% more or less
+from one run to the next, so smaller differences are not read as effects.
+Table 40 gives each trial. CPU times are user plus system time, added over
+the stage logs.
+
+.. list-table:: Table 40. Flow trials on one thread, commit 0509839
+   :header-rows: 1
+   :widths: 8 26 10 22 18 8 8
+
+   * - Trial
+     - Change
+     - Pin access (s)
+     - Routing passes (CPU s)
+     - Violations after each pass
+     - Routing (s)
+     - Flow (s)
+   * - 97eb965
+     - none, the run of section 14.10
+     - 253
+     - 697, 836, 347, 42
+     - 1126, 98, 42, 0
+     - 1970
+     - 2566
+   * - A
+     - one free site each side of every cell in detailed placement
+     - 35
+     - 711, 728, 359, 62, 5
+     - 1268, 91, 36, 4, 0
+     - 1908
+     - 2250
+   * - B
+     - A, and the same padding in global placement
+     - 34
+     - 697, 759, stopped in the third
+     - 1114, 77
+     -
+     -
+   * - C
+     - A, routing up to M5, final report trimmed
+     - 43
+     - 689, 786, 318, 32, 0, 129
+     - 1171, 87, 14, 1, 1, 0
+     - 2002
+     - 2377
+   * - D
+     - A, routing up to M6, final report trimmed
+     - 27
+     - stopped before routing
+     -
+     -
+     -
+   * - E
+     - C, one M1 to M2 rail cut in ten sites
+     - 19
+     - 704, stopped in the second
+     - 1171
+     -
+     -
+
+Pin access chooses an access point on every pin for each group of cells
+that touch in a row, so that the vias of neighbouring cells keep their
+spacing. Without padding the 6029 cells formed 3528 such groups, and
+searching their combinations took the 253 s. One free site each side of
+every cell in detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``)
+leaves about one cell a group (5694 groups in trial A), and pin access then
+takes 19 to 43 s. The unique instances, 176 to 178 in every trial, were
+not the cause. This is the padding that section 14.7 withdrew, kept now
+for its pin access rather than for detailed routing, whose cost it leaves
+where it was. Trial A routed 6025 cells in 803.7 um2 without violation,
+with setup slack of 68.6 ps at the slow corner and 194.8 ps at the fast,
+and hold slack of 35.5 ps and 16.1 ps.
+
+Detailed routing did not move. The router's first three passes rip up and
+reroute every region that holds a violation, and the first pass leaves
+1100 to 1300 violations spread over the whole core, so the second pass
+reroutes nearly every region again. The first two passes took 690 to
+840 CPU s each in every trial, and these two alone exceed 1200 s. A profile
+of 12 s of trial C's first pass (``perf record``) put 54% of the samples in
+setting up each region, its fixed shapes and its design-rule engine, and
+46% in the maze search. Routing only up to M5, where M6 and M7 had carried
+under 0.5% of the wire, left the first pass at 689 s and took six passes.
+The platform's power grid joins each M1 rail to the M2 rail above it with a
+cut every 36 nm, 132,000 cuts in all, and a grid with one cut in ten sites
+(``add_pdn_connect -cut_pitch 0.54``) cut the router's V1 shapes from
+139,703 to 16,412 and its memory from 1.63 to 1.28 GB, but the first pass
+still took 704 s with the same 1171 violations. Padding in global placement
+as well left the first two passes at 697 and 759 s. None of the three is
+in the configuration. The flow cannot reach 1200 CPU s on this router
+unless the first pass leaves most regions clean, so that the second skips
+them.
+
+The final report step also runs an IR drop analysis of VDD and VSS and
+saves fifteen pictures of the layout. No row, neither ``flow_report.py``
+nor ``make logic-layout``, which draws its picture from the GDS, reads
+either. On the routed layout of commit 97eb965 the step took 42.5 CPU s
+with both, 33.8 s without the pictures and 26.6 s without either. The
+configuration now leaves the supply lists empty, and ``flow/final_slack.tcl``
+answers the report's check for a built-in GUI no, so the step took 34.7 s in
+trial C against 45.8 s in trial A. The final ``.odb``, SPEF and GDS are made
+as before. Metal fill is off (``USE_FILL`` is 0), so its step only loads
+and copies the database in 6 to 8 s. The fill cells take 10 s and the
+repairs in global routing 5 s each, and these stay.
+
+The planted fault ``flow_input_delay_extra_zero`` was run by
+``/usr/bin/time -v taskset -c 0 signoff sim signoff/cowlrx.toml flow`` in a
+copy of the final configuration with its patch applied. It stopped after
+global routing with -71.6 ps of setup slack at the slow corner and -81.8 ps
+at the fast, so ``setup_slack_slow`` and ``setup_slack_fast`` failed on
+those figures, and took 331 CPU seconds (``cpu_seconds``), against 911 in
+the CI run of section 14.10 on eight threads. Pin access took 34 s of it. A
+stop after clock tree synthesis would save the global routing step, about
+90 s, but the estimate there is the more hopeful one, 69.7 ps of setup
+slack after clock tree synthesis against 37.2 ps after global routing in
+trial A, so the fault would then fail on a figure 30 ps nearer zero. The
+run stays as it is.
+
+The flow bench of commit 43dc7cb on two threads
+(``/usr/bin/time -v taskset -c 0,1 signoff sim signoff/cowlrx.toml flow``)
+met every flow row. It routed 6025 cells in 803.7 um2 with no violation,
+with setup slack of 68.6 ps at the slow corner and 194.8 ps at the fast,
+hold slack of 35.5 ps and 16.1 ps, and after global routing 37.2 and
+194.7 ps of setup slack and 35.6 and 16.1 ps of hold slack, all equal to
+trial A's to the last digit. It took 2181 CPU seconds (``cpu_seconds``)
+and 21.8 minutes. Its detailed routing took 1730 s against 1908 s in trial
+A for the same five passes and violations, while the load average fell
+from about 10 to 7, so two threads cost no more than one here. Table 41
+gives the CPU time of each stage before and after. The one-thread column
+is trial A with the final report step of trial C, the only two differences
+from the configuration. The old configuration was not run on two threads.
+
+.. list-table:: Table 41. CPU time by stage before and after (s)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - 97eb965, one thread
+     - 43dc7cb, one thread
+     - 43dc7cb, two threads
+   * - Synthesis
+     - 39.5
+     - 36.1
+     - 42.0
+   * - Floorplan
+     - 41.4
+     - 33.6
+     - 42.0
+   * - Placement
+     - 104.2
+     - 83.2
+     - 113.1
+   * - Clock tree synthesis
+     - 46.5
+     - 32.9
+     - 57.7
+   * - Global routing, with its pin access
+     - 292.5 (253)
+     - 88.3 (35)
+     - 94.7 (16)
+   * - Detailed routing
+     - 1969.9
+     - 1907.6
+     - 1730.3
+   * - Fill cells
+     - 9.7
+     - 9.9
+     - 10.5
+   * - Metal fill step and GDS
+     - 14.3
+     - 12.4
+     - 13.1
+   * - Final report
+     - 48.5
+     - 34.7
+     - 41.1
+   * - All stages
+     - 2566.3
+     - 2238.9
+     - 2144.4
+   * - Flow bench, ``cpu_seconds``
+     - 2607
+     - not run
+     - 2181.4
+   * - Stages up to global routing, the planted fault's run
+     - 524.1
+     - 310.2
+     - 349.5
+   * - Planted fault's bench, ``cpu_seconds``
+     - 911, eight threads in CI
+     - 331.2
+     - not run
+
+The one-thread fault column is the fault's own run. The other two give the
+same stages of the good design's run, which the fault's run repeats with
+only its input delay changed. The flow therefore takes about 2150 to 2250
+CPU s on one or two threads, 330 to 420 s less than before, and its fault
+about 330 s, 190 s less than the same stages before and under the 400 s
+aimed at. The flow's aim of 1200 s is not met, for the reason given above.
+
 15 Energy by block
 ==================
 
