@@ -2499,6 +2499,20 @@ the stage logs.
      - 1171
      -
      -
+   * - F
+     - A, core at 45% and placement density 0.55
+     - 29
+     - 683, stopped in the second
+     - 978
+     -
+     -
+   * - G
+     - A, core at 35% and placement density 0.45
+     - 34
+     - 738, stopped in the second
+     - 955
+     -
+     -
 
 Pin access chooses an access point on every pin for each group of cells
 that touch in a row, so that the vias of neighbouring cells keep their
@@ -2516,8 +2530,9 @@ and hold slack of 35.5 ps and 16.1 ps.
 Detailed routing did not move. The router's first three passes rip up and
 reroute every region that holds a violation, and the first pass leaves
 1100 to 1300 violations spread over the whole core, so the second pass
-reroutes nearly every region again. The first two passes took 690 to
-840 CPU s each in every trial, and these two alone exceed 1200 s. A profile
+reroutes nearly every region again. The first pass took 683 to 738 CPU s
+in every trial and the second 728 to 836 s where it ran, and these two
+alone exceed 1200 s. A profile
 of 12 s of trial C's first pass (``perf record``) put 54% of the samples in
 setting up each region, its fixed shapes and its design-rule engine, and
 46% in the maze search. Routing only up to M5, where M6 and M7 had carried
@@ -2527,8 +2542,13 @@ cut every 36 nm, 132,000 cuts in all, and a grid with one cut in ten sites
 (``add_pdn_connect -cut_pitch 0.54``) cut the router's V1 shapes from
 139,703 to 16,412 and its memory from 1.63 to 1.28 GB, but the first pass
 still took 704 s with the same 1171 violations. Padding in global placement
-as well left the first two passes at 697 and 759 s. None of the three is
-in the configuration. The flow cannot reach 1200 CPU s on this router
+as well left the first two passes at 697 and 759 s. A core filled to 45%
+or 35% in place of 60% (trials F and G) left 978 and 955 violations after
+first passes of 683 and 738 s, with 5% and 15% more wire, still spread over
+the whole core. Every trial had 320 to 370 end-of-line keep-out
+violations on M2 after its first pass, whatever the density, so these come
+from the cells' pins and not from congestion. None of these five is in the
+configuration. The flow cannot reach 1200 CPU s on this router
 unless the first pass leaves most regions clean, so that the second skips
 them.
 
