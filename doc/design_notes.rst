@@ -2527,30 +2527,30 @@ where it was. Trial A routed 6025 cells in 803.7 um2 without violation,
 with setup slack of 68.6 ps at the slow corner and 194.8 ps at the fast,
 and hold slack of 35.5 ps and 16.1 ps.
 
-The cost of detailed routing did not move. The router's first three passes rip up and
-reroute every region that holds a violation, and the first pass leaves 950
-to 1300 violations spread over the whole core, so the second pass reroutes
-nearly every region again. The first pass took 683 to 738 CPU s in every
-trial and the second 728 to 836 s where it ran, and these two alone exceed
-1200 s. A profile of 12 s of trial C's first pass (``perf record``) put 54%
-of the samples in setting up each region, its fixed shapes and its
-design-rule engine, and 46% in the maze search. Routing only up to M5,
-where M6 and M7 had carried under 0.5% of the wire, left the first pass at
-689 s and took six passes, and trial D, up to M6, was stopped before
-routing to free its core for trial E. The platform's power grid joins each
-M1 rail to the M2 rail above it with a cut every 36 nm, 132,000 cuts in
-all, and a grid with one cut in ten sites (``add_pdn_connect -cut_pitch
-0.54``) cut the router's V1 shapes from 139,703 to 16,412 and its memory
-from 1.63 to 1.28 GB, but the first pass still took 704 s with the same
-1171 violations. Padding in global placement as well left the first two
-passes at 697 and 759 s. A core filled to 45% or 35% in place of 60%
-(trials F and G) left 978 and 955 violations after first passes of 683 and
-738 s, with 5% and 15% more wire, still spread over the whole core. Every
-trial had 320 to 370 end-of-line keep-out violations on M2 after its first
-pass, whatever the density, so these come from the cells' pins and not from
-congestion. None of these is in the configuration. The flow cannot reach
-1200 CPU s on this router unless the first pass leaves most regions clean,
-so that the second skips them.
+The cost of detailed routing did not move. The router's first three passes
+rip up and reroute every region that holds a violation, and the first pass
+leaves 950 to 1300 violations spread over the whole core, so the second
+pass reroutes nearly every region again. The first pass took 683 to 738 CPU
+s in every trial and the second 728 to 836 s where it ran, and these two
+alone exceed 1200 s. A profile of 12 s of trial C's first pass (``perf
+record``) put 54% of the samples in setting up each region, its fixed
+shapes and its design-rule engine, and 46% in the maze search. Routing only
+up to M5, where M6 and M7 had carried under 0.5% of the wire, left the
+first pass at 689 s and took six passes, and trial D, up to M6, was stopped
+before routing to free its core for trial E. The platform's power grid
+joins each M1 rail to the M2 rail above it with a cut every 36 nm, 132,000
+cuts in all, and a grid with one cut in ten sites (``add_pdn_connect
+-cut_pitch 0.54``) cut the router's V1 shapes from 139,703 to 16,412 and
+its memory from 1.63 to 1.28 GB, but the first pass still took 704 s with
+the same 1171 violations. Padding in global placement as well left the
+first two passes at 697 and 759 s. A core filled to 45% or 35% in place of
+60% (trials F and G) left 978 and 955 violations after first passes of 683
+and 738 s, with 5% and 15% more wire, still spread over the whole core.
+Every trial had 320 to 370 end-of-line keep-out violations on M2 after its
+first pass, whatever the density, so these come from the cells' pins and
+not from congestion. None of these is in the configuration. The flow cannot
+reach 1200 CPU s on this router unless the first pass leaves most regions
+clean, so that the second skips them.
 
 The final report step also runs an IR drop analysis of VDD and VSS and
 saves fifteen pictures of the layout. No row, neither ``flow_report.py``
