@@ -2377,7 +2377,9 @@ corner, with routing done after four passes. Two free sites took 2183 s,
 with 36% more wire and six passes. Every trial met the five flow rows. The
 one-site padding is not yet in the configuration, because no CI run has
 been made with it. It would save about 12 of CI's CPU minutes and is the
-first change to make.
+first change to make. Section 14.11 makes it, and on the logic of that
+section the routing passes cost the same with and without it, so its
+saving is in pin access alone.
 
 14.5 Tie cells beside every flop
 --------------------------------
@@ -2574,6 +2576,8 @@ run's time. Pin access is now half of the stopped run. The stock global
 routing step runs it unconditionally, and detailed routing reuses its result
 (``-no_pin_access``, section 14.4), so moving it out of the stopped part
 would mean overriding a command of the stock script, and it is not done.
+Section 14.11 takes pin access from 470 to 16 to 43 CPU s by padding the
+cells in detailed placement instead.
 
 14.10 The shared datapath through the flow
 ------------------------------------------
