@@ -36,6 +36,13 @@ MAP_SPAN = 0.036
 # differential test current for the gain stage's output resistance
 PROBE_CURRENT = 10e-6
 
+# aperture sweeps: input steps from 24 ps before to 47 ps after each source
+# edge hold the buffer's insertion and the aperture at every corner
+SWEEP_FIRST_PS = -24
+SWEEP_LAST_PS = 47
+COARSE_STEP_PS = 7
+SWEEP_GUARD_PS = 1
+
 
 # ---------------------------------------------------------------------------
 # Netlist pieces
@@ -379,18 +386,40 @@ class BlockRuns:
         The input steps come from an ideal source through the gain stage's
         measured output resistance, so the aperture is read against the
         slicer pins' own crossing of centre, which is slicer 0's threshold.
+        A coarse sweep over the whole window finds the flip, and a sweep in
+        1 ps steps across it gives the aperture.
         """
-        # input steps from 24 ps before to 47 ps after each source edge,
-        # which holds the buffer's insertion and the aperture at every corner
-        cycles = 72
-        offsets = (np.arange(cycles) - 24) * 1e-12
-        first = 0.5e-9
+        coarse = self.aperture_sweep("clocks_coarse", coarse_offsets(), centre)
+        aperture_from_sweep(coarse["lead"], coarse["caught"])
+        fine = self.aperture_sweep("clocks", fine_offsets(coarse["offsets"], coarse["caught"]),
+                                   centre)
+        self.aperture = aperture_from_sweep(fine["lead"], fine["caught"])
+        insertion = float(np.median(coarse["delay0"] + fine["delay0"]))
+        insertion180 = float(np.median(coarse["delay180"] + fine["delay180"]))
+        self.insertion = insertion
+        self.figures.update({
+            "clock_insertion_ps": insertion * 1e12,
+            "clock_skew_ps": (insertion180 - insertion) * 1e12,
+            "slicer_aperture_ps": self.aperture * 1e12,
+        })
+        return insertion, self.aperture
+
+    def aperture_sweep(self, name, offsets, centre):
+        """One run of slicer 0's decisions on input steps offsets[k] ps after cycle k's source edge.
+
+        The step rises at even offsets and falls at odd ones, as in one sweep
+        of 1 ps steps, so consecutive offsets must differ by an odd number.
+        """
+        if len(offsets) < 2 or any((later - earlier) % 2 == 0 or later < earlier
+                                   for earlier, later in zip(offsets, offsets[1:])):
+            raise ValueError(f"offsets {offsets} do not rise by odd steps")
+        first = 0.1e-9
         amplitude = 0.05
         times, values = [0.0], [centre]
-        for cycle, offset in enumerate(offsets):
-            sign = 1 if cycle % 2 == 0 else -1
-            edge = first + (cycle + 3) * CLOCK_PERIOD + offset
-            times += [edge - 1e-12, edge + 1e-12]
+        edges = [first + (cycle + 3) * CLOCK_PERIOD for cycle in range(len(offsets))]
+        signs = [1 if offset % 2 == 0 else -1 for offset in offsets]
+        for edge, offset, sign in zip(edges, offsets, signs):
+            times += [edge + offset * 1e-12 - 1e-12, edge + offset * 1e-12 + 1e-12]
             values += [centre - sign * amplitude, centre + sign * amplitude]
         loads = []
         for index in range(6):
@@ -399,7 +428,8 @@ class BlockRuns:
             references = "rp rn" if index == 0 else "cmin cmin"
             loads.append(f"Xsl{index} {inputs} {references} {clock} q{index} qb{index} "
                          f"vdd 0 {self.cell('slicer', index)}")
-        stop = first + (cycles + 4) * CLOCK_PERIOD
+        # the last decision is read a period after its clock pin
+        stop = edges[-1] + CLOCK_PERIOD + 50e-12
         lines = [
             supplies(),
             clock_sources(first),
@@ -412,7 +442,7 @@ class BlockRuns:
             f"{self.cell('divider')}",
             *loads,
         ]
-        waves = self.transient("clocks", lines, stop,
+        waves = self.transient(name, lines, stop,
                                {name: f"v({name})" for name in
                                 ("clk0", "clk0b", "q0", "clk180", "clk180b", "inp", "inn")},
                                "clock buffer and aperture block run", channels=())
@@ -422,27 +452,19 @@ class BlockRuns:
         buffered = measure.crossings(time, waves["clk0b"], half)
         source180 = measure.crossings(time, waves["clk180"], half)
         buffered180 = measure.crossings(time, waves["clk180b"], half)
-        insertion = paired_delay(source[4:], buffered)
-        insertion180 = paired_delay(source180[4:], buffered180)
+        delay0 = edge_delays(source[4:], buffered)
+        delay180 = edge_delays(source180[4:], buffered180)
+        insertion = float(np.median(delay0))
         signal = waves["inp"] - waves["inn"] - centre
-        pins, inputs, after = [], [], []
-        for cycle in range(cycles):
-            edge_time = first + (cycle + 3) * CLOCK_PERIOD
-            pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
-            sign = 1 if cycle % 2 == 0 else -1
-            crossing = _crossing_near(time, signal, edge_time + offsets[cycle], sign > 0)
+        lead, caught = [], []
+        for edge, offset, sign in zip(edges, offsets, signs):
+            pin = buffered[np.argmin(np.abs(buffered - (edge + insertion)))]
+            crossing = _crossing_near(time, signal, edge + offset * 1e-12, sign > 0)
             value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
-            pins.append(pin)
-            inputs.append(crossing)
-            after.append(value == (sign > 0))
-        self.aperture = aperture_from_sweep(np.array(inputs) - np.array(pins), after)
-        self.insertion = insertion
-        self.figures.update({
-            "clock_insertion_ps": insertion * 1e12,
-            "clock_skew_ps": (insertion180 - insertion) * 1e12,
-            "slicer_aperture_ps": self.aperture * 1e12,
-        })
-        return insertion, self.aperture
+            lead.append(crossing - pin)
+            caught.append(value == (sign > 0))
+        return {"offsets": list(offsets), "lead": lead, "caught": caught,
+                "delay0": delay0, "delay180": delay180}
 
     # -----------------------------------------------------------------------
     # Threshold map through the slicers
@@ -693,16 +715,16 @@ def maps_from_bit_weights(codes, values):
     return thr, trim, error
 
 
-def paired_delay(sources, outputs):
-    """Median delay from each source edge to the next output edge."""
+def edge_delays(sources, outputs):
+    """Delay from each source edge to the next output edge."""
     delays = []
     for edge in sources:
         later = outputs[outputs > edge]
         if len(later):
-            delays.append(later[0] - edge)
+            delays.append(float(later[0] - edge))
     if not delays:
         raise measure.MeasurementError("no buffered clock edge follows the source")
-    return float(np.median(delays))
+    return delays
 
 
 def _crossing_near(time, signal, instant, rising):
@@ -733,6 +755,26 @@ def aperture_from_sweep(input_lead, caught):
     if any(caught[flip:]):
         raise measure.MeasurementError("aperture sweep is not monotonic")
     return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def coarse_offsets(first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS, step=COARSE_STEP_PS):
+    """Offsets of the coarse aperture sweep in ps, both ends of the window included."""
+    if step % 2 == 0:
+        raise ValueError("the coarse step must be odd")
+    offsets = list(range(first, last, step))
+    if (last - offsets[-1]) % 2 == 0:
+        offsets.append(last - 1)
+    return offsets + [last]
+
+
+def fine_offsets(offsets, caught, guard=SWEEP_GUARD_PS, first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS):
+    """1 ps offsets from the coarse sweep's last caught to its first missed, widened by guard."""
+    caught = list(caught)
+    if len(caught) != len(offsets) or not caught or not caught[0] or caught[-1]:
+        raise measure.MeasurementError("aperture lies outside the coarse sweep")
+    flip = caught.index(False)
+    return list(range(max(offsets[flip - 1] - guard, first),
+                      min(offsets[flip] + guard, last) + 1))
 
 
 def reference_steps(segments, jump, segment):

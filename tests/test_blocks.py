@@ -32,6 +32,99 @@ def test_aperture_not_monotonic_fails():
         blocks.aperture_from_sweep(lead, [True, False, True, False, False])
 
 
+def test_coarse_sweep_holds_both_ends_in_odd_steps():
+    offsets = blocks.coarse_offsets()
+    assert offsets == [-24, -17, -10, -3, 4, 11, 18, 25, 32, 39, 46, 47]
+    assert blocks.coarse_offsets(-24, 47, 9)[-3:] == [39, 46, 47]
+    with pytest.raises(ValueError):
+        blocks.coarse_offsets(-24, 47, 8)
+
+
+def test_fine_sweep_spans_the_coarse_flip_with_guard():
+    offsets = blocks.coarse_offsets()
+    caught = [offset < 15 for offset in offsets]
+    assert blocks.fine_offsets(offsets, caught) == list(range(10, 20))
+    caught = [offset < 47 for offset in offsets]
+    assert blocks.fine_offsets(offsets, caught) == [45, 46, 47]
+    caught = [offset < -20 for offset in offsets]
+    assert blocks.fine_offsets(offsets, caught) == list(range(-24, -15))
+
+
+@pytest.mark.parametrize("caught", [[True] * 12, [False] * 12, [True] * 11])
+def test_fine_sweep_without_a_coarse_flip_fails(caught):
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        blocks.fine_offsets(blocks.coarse_offsets(), caught)
+
+
+def sweep_result(offsets, flip_ps, delay_ps=9.0, skew_ps=0.5):
+    """Sweep of a slicer that takes steps up to flip_ps after the source edge."""
+    return {"offsets": list(offsets), "lead": [(offset - delay_ps) * 1e-12 for offset in offsets],
+            "caught": [offset < flip_ps for offset in offsets],
+            "delay0": [delay_ps * 1e-12] * 3, "delay180": [(delay_ps + skew_ps) * 1e-12] * 3}
+
+
+def clock_runs(tmp_path, monkeypatch, coarse_flip_ps, fine_flip_ps):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    sweeps = []
+
+    def aperture_sweep(name, offsets, centre):
+        flip = coarse_flip_ps if name == "clocks_coarse" else fine_flip_ps
+        sweeps.append(list(offsets))
+        return sweep_result(offsets, flip)
+
+    monkeypatch.setattr(runs, "aperture_sweep", aperture_sweep)
+    return runs, sweeps
+
+
+def test_clocks_read_the_aperture_from_the_fine_sweep(tmp_path, monkeypatch):
+    runs, sweeps = clock_runs(tmp_path, monkeypatch, 14.6, 14.6)
+    insertion, aperture = runs.clocks()
+    assert sweeps == [blocks.coarse_offsets(), list(range(10, 20))]
+    assert aperture == pytest.approx(5.5e-12)
+    assert insertion == pytest.approx(9e-12)
+    assert runs.figures["clock_skew_ps"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("fine_flip_ps", [9.5, 20.5])
+def test_clocks_fail_when_the_aperture_leaves_the_fine_sweep(tmp_path, monkeypatch, fine_flip_ps):
+    runs, _ = clock_runs(tmp_path, monkeypatch, 14.6, fine_flip_ps)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        runs.clocks()
+
+
+def test_aperture_sweep_needs_odd_steps(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    for offsets in ([0, 2, 3], [3, 2], [0]):
+        with pytest.raises(ValueError):
+            runs.aperture_sweep("clocks", offsets, 0.0)
+
+
+def test_aperture_sweep_steps_at_each_offset_rising_at_even_ones(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    runs.cm, runs.rout, runs.dac_cm, runs.rdac, runs.cdac = 0.35, 400.0, 0.35, 8e4, 80e-15
+    runs.dac_threshold = np.zeros(256)
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines="\n".join(lines).splitlines(), stop=stop)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.aperture_sweep("clocks", [-3, 4, 11], 0.0)
+    source = next(line for line in captured["lines"] if line.startswith("Vstepp"))
+    points = source[source.index("pwl(") + 4:-1].replace("p", "").split()
+    times = np.array(points[0::2], dtype=float)
+    values = np.array(points[1::2], dtype=float) - 0.35
+    edges = 100 + (np.arange(3) + 3) * 125 + np.array([-3, 4, 11])
+    assert times[1:] == pytest.approx(np.ravel(np.column_stack([edges - 1, edges + 1])))
+    assert np.sign(values[2::2]) == pytest.approx([-1, 1, -1])
+    assert captured["stop"] == pytest.approx((100 + 5 * 125 + 125 + 50) * 1e-12)
+
+
 def test_threshold_from_rising_ramp():
     inputs = np.linspace(-0.02, 0.02, 41) + 0.1
     decisions = inputs > 0.1035
