@@ -23,6 +23,9 @@ FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver
+# Nothing moves before the first symbol in the PRBS and transfer runs, which
+# start at the operating point, so their first symbol comes sooner.
+BLOCK_START = 0.2e-9
 BIAS_GENERATOR = ROOT / "benches" / "ctle_bias.sp"
 CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
@@ -193,10 +196,10 @@ class BlockRuns:
     def prbs(self, channel="channel_8db"):
         """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
         # the pulse fit reads no sample past the checked symbols
-        stop = START + (FILL + CHECKED) * UI + 50e-12
+        stop = BLOCK_START + (FILL + CHECKED) * UI + 50e-12
         lines = [
             supplies(),
-            driver.netlist(self.levels, START),
+            driver.netlist(self.levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             front_end(channel, self.cell),
             *idle_slicers(cell=self.cell),
@@ -207,7 +210,7 @@ class BlockRuns:
         signal = waves["slice_p"] - waves["slice_n"]
         cm = float(np.mean((waves["slice_p"] + waves["slice_n"]) / 2))
         return {"time_ps": waves["time"] * 1e12, "slicer_mv": signal * 1e3,
-                "levels": self.levels.astype(int), "start_ps": START * 1e12,
+                "levels": self.levels.astype(int), "start_ps": BLOCK_START * 1e12,
                 "fill": FILL, "count": CHECKED}, cm
 
     # -----------------------------------------------------------------------
@@ -226,10 +229,10 @@ class BlockRuns:
         levels = np.repeat(pattern, hold)
         # samples 1 ns into each 2 ns hold
         samples = {3: 4, 0: 2, 2: 10, 1: 8}
-        stop = START + (max(samples.values()) + 0.1) * 1e-9
+        stop = BLOCK_START + (max(samples.values()) + 0.1) * 1e-9
         lines = [
             supplies(),
-            driver.netlist(levels, START),
+            driver.netlist(levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             "Cpad_p   dp  0  {150f*cscale}",
             "Cpad_n   dn  0  {150f*cscale}",
@@ -243,7 +246,7 @@ class BlockRuns:
                                "large-signal transfer block run", channels=())
         pad, out = [], []
         for level in range(4):
-            instant = START + samples[level] * 1e-9
+            instant = BLOCK_START + samples[level] * 1e-9
             pad.append(measure.sample(waves["time"], waves["dp"] - waves["dn"], [instant])[0])
             out.append(measure.sample(waves["time"], waves["slice_p"] - waves["slice_n"],
                                       [instant])[0])
