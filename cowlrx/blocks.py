@@ -393,6 +393,7 @@ class BlockRuns:
         1 ps steps across it gives the aperture.
         """
         coarse = self.aperture_sweep("clocks_coarse", coarse_offsets(), centre)
+        # both ends of the window and monotonic decisions
         aperture_from_sweep(coarse["lead"], coarse["caught"])
         fine = self.aperture_sweep("clocks", fine_offsets(coarse["offsets"], coarse["caught"]),
                                    centre)
@@ -416,6 +417,7 @@ class BlockRuns:
         if len(offsets) < 2 or any((later - earlier) % 2 == 0 or later < earlier
                                    for earlier, later in zip(offsets, offsets[1:])):
             raise ValueError(f"offsets {offsets} do not rise by odd steps")
+        # nothing moves before the first clock edge
         first = 0.1e-9
         amplitude = 0.05
         times, values = [0.0], [centre]
@@ -446,7 +448,7 @@ class BlockRuns:
             *loads,
         ]
         waves = self.transient(name, lines, stop,
-                               {name: f"v({name})" for name in
+                               {node: f"v({node})" for node in
                                 ("clk0", "clk0b", "q0", "clk180", "clk180b", "inp", "inn")},
                                "clock buffer and aperture block run", channels=())
         time = waves["time"]

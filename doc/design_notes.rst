@@ -3677,3 +3677,123 @@ on a two-core machine. It was still running when the session that made
 this step ended, so Table 21 gives no wall or CPU time for it.
 
 ``ci-time`` stays on the pending list with these figures.
+
+20.9 Block runs shortened by design
+-----------------------------------
+
+Every lane, model and logic bench makes its corner's block runs, about a
+dozen times in a CI run. The clock run swept slicer 0's input step through
+72 cycles, from 24 ps before to 47 ps after each source edge in 1 ps steps,
+although the decision flips 12 to 18 ps after the edge at the four corners
+(insertion delay plus aperture). The run now sweeps the same window twice
+(commit b834534):
+
+- A coarse sweep of 12 cycles, at -24 ps and every 7 ps up to 46 ps, then
+  47 ps, finds the last offset caught and the first missed. Both ends of
+  the window stay in it, so an aperture outside the window fails as before.
+- A fine sweep in 1 ps steps, from 1 ps before the last caught offset to
+  1 ps past the first missed one, gives the aperture from 10 cycles.
+
+Consecutive steps alternate in direction, and the coarse step is odd, so
+each offset keeps the direction that it had in the single sweep (rising at
+even offsets). A fine cycle therefore follows the same step 125 ps earlier
+as in the single sweep, and its input crossing against the clock pin agreed
+with the single sweep's to 0.0001 ps at tt. Where the coarse sweep's longer
+history moved a decision by more than the 1 ps guard, the flip would fall
+outside the fine sweep, and the run fails with "aperture lies outside the
+swept offsets" (unit tests at both ends). Monotonic decisions are checked
+at the 22 offsets of the two sweeps instead of all 72. The insertion delay
+and skew are medians over the clock edges of both sweeps. Each sweep's
+first clock edge comes 0.1 ns after the operating point in place of 0.5 ns,
+since nothing moves before it, and with either start every printed digit
+of the three figures was the same at tt.
+
+The PRBS and transfer runs send their first symbol 0.2 ns after the
+operating point in place of 1 ns (commit 70a3054). The pulse fit reads no
+sample before the 32 fill symbols, and the PRBS run's slicer-input samples
+at tt moved by at most 0.00006 mV. The lane keeps its own start of 1 ns,
+since an earlier start moved its figures at the solver's noise (section
+20.2), and its capture wait already ends 0.12 ns after the last capture.
+The settling run was left as it is. Its idle start is 1 ns of its 46 ns,
+and a shorter run would move the final value that its settling time is
+read against.
+
+Table 48 gives the CPU time and figures of each run before (commit
+9d3c84f) and after (commits b834534 and 70a3054), on the schematic. CPU
+time is user and system time from ``/usr/bin/time -v`` or the run's own
+resource count, on core 6 with ``COWLRX_WORKERS=1``. A run alone is the
+operating point, DAC maps and that run from ``BlockRuns`` at one corner,
+and its CPU time is that run's own. The model bench is ``signoff sim
+signoff/cowlrx.toml model --corner C``, whose clock runs' time is the span
+of their run folders. The clock runs alone at ss_hot, ss_cold and ff_cold
+shared core 6 with two or three other runs, which adds to their CPU time.
+The other seven cores ran other work throughout, and the same run moved by
+10 to 20% between repeats, so only the clock run's cut is larger than that
+spread.
+
+.. list-table:: Table 48. Block runs and the model bench, before and after
+   :header-rows: 1
+   :widths: 24 10 22 44
+
+   * - Run
+     - Corner
+     - CPU before, after (s)
+     - Figures before, after
+   * - Clock run alone
+     - tt
+     - 98.5, 39.0
+     - insertion 8.98912, 8.98912 ps; skew 0.014775, 0.0147667 ps;
+       aperture 5.50168, 5.5017 ps
+   * - Clock run alone
+     - ss_hot
+     - 100.0, 52.4 (shared core)
+     - insertion 10.6791, 10.6791 ps; skew 0.00764935, 0.00765095 ps;
+       aperture 6.8377, 6.83771 ps
+   * - Clock run alone
+     - ss_cold
+     - 87.6, 43.7 (shared core)
+     - insertion 9.6179, 9.6179 ps; skew -0.00991959, -0.0099248 ps;
+       aperture 7.90295, 7.90296 ps
+   * - Clock run alone
+     - ff_cold
+     - 108.6, 32.7 (shared core)
+     - insertion 7.72935, 7.72935 ps; skew 0.00615313, 0.00614406 ps;
+       aperture 4.7318, 4.73183 ps
+   * - Clock runs in the model bench
+     - tt
+     - 73.5, 31.6 (18.9 coarse, 12.7 fine)
+     - as the run alone
+   * - PRBS run alone, 8 dB
+     - tt
+     - 47.8, 40.0
+     - samples within 0.00006 mV
+   * - Transfer run alone
+     - tt
+     - 31.4, 29.3
+     - gain 1.16374654, 1.16374654
+   * - Model bench
+     - tt
+     - 324.2, 295.9; on a repeat 289.8, 269.3
+     - 83 of 104 unchanged, the rest as below
+   * - Model bench
+     - ss_cold
+     - 323.4, 293.4
+     - 92 of 104 unchanged, the rest as below
+
+At the README's 0.01 ps every clock figure is the same at all four
+corners, the insertion delay is the same to every printed digit, and the
+aperture moved by at most 0.00003 ps.
+
+The clock run made 2408 time points in place of 6373, the PRBS run 6035 in
+place of 6435 and the transfer run 6090 in place of 6490. The model
+bench's clock runs took 42 s less at tt, and a lane or logic bench, which
+makes the same clock run, saves about as much. Against the runs before,
+the model bench at tt moved no figure other than the skew by more than
+0.004% (``dc_mv`` -0.721299 against -0.72132 mV), and of its rows only
+``eye_width_10db`` moved, 0.323575 against 0.323573 UI. At ss_cold none
+moved by more than 0.002% (``threshold_fit_residual_mv`` 2.73858 against
+2.73862 mV), and no row's value moved. The skew, a difference of two
+medians near zero, moved by 0.000008 ps at tt and 0.000005 ps at ss_cold.
+The lane was not rerun. Its deck places the clocks by the aperture and
+insertion to 0.001 ps, and its trained codes follow the model's figures
+above.
