@@ -3696,9 +3696,9 @@ although the decision flips 12 to 18 ps after the edge at the four corners
 
 Consecutive steps alternate in direction, and the coarse step is odd, so
 each offset keeps the direction that it had in the single sweep (rising at
-even offsets). A fine cycle therefore follows the same step 125 ps earlier
-as in the single sweep, and its input crossing against the clock pin agreed
-with the single sweep's to 0.0001 ps at tt. Where the coarse sweep's longer
+even offsets). Every fine cycle but the first therefore follows the same
+step 125 ps earlier as in the single sweep, and the input crossings against
+the clock pin agreed with the single sweep's to 0.00011 ps at tt. Where the coarse sweep's longer
 history moved a decision by more than the 1 ps guard, the flip would fall
 outside the fine sweep, and the run fails with "aperture lies outside the
 swept offsets" (unit tests at both ends). Monotonic decisions are checked
