@@ -3779,6 +3779,10 @@ spread.
      - ss_cold
      - 323.4, 293.4
      - 92 of 104 unchanged, the rest as below
+   * - Lane bench (clock runs 106.4, 43.3)
+     - tt
+     - 837.1, 717.6
+     - 82 of 89 unchanged, the rest as below
 
 At the README's 0.01 ps every clock figure is the same at all four
 corners, the insertion delay is the same to every printed digit, and the
@@ -3794,6 +3798,9 @@ the model bench at tt moved no figure other than the skew by more than
 moved by more than 0.002% (``threshold_fit_residual_mv`` 2.73858 against
 2.73862 mV), and no row's value moved. The skew, a difference of two
 medians near zero, moved by 0.000008 ps at tt and 0.000005 ps at ss_cold.
-The lane was not rerun. Its deck places the clocks by the aperture and
-insertion to 0.001 ps, and its trained codes follow the model's figures
-above.
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``) wrote
+the same deck before and after, so its trained codes, eyes and errors did
+not move. Of its 89 figures 82 were unchanged, and the model's agreement
+figures moved with the model (``model_agreement`` 5.03886 against 5.03879%,
+``model_level_means`` 0.920643 against 0.920614 mV, ``model_eye_centres``
+2.41292 against 2.41288 mV).
