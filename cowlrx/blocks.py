@@ -23,6 +23,9 @@ FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver
+# Nothing moves before the first symbol in the PRBS and transfer runs, which
+# start at the operating point, so their first symbol comes sooner.
+BLOCK_START = 0.2e-9
 BIAS_GENERATOR = ROOT / "benches" / "ctle_bias.sp"
 CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
@@ -35,6 +38,13 @@ MAP_CYCLES = 24
 MAP_SPAN = 0.036
 # differential test current for the gain stage's output resistance
 PROBE_CURRENT = 10e-6
+
+# aperture sweeps: input steps from 24 ps before to 47 ps after each source
+# edge hold the buffer's insertion and the aperture at every corner
+SWEEP_FIRST_PS = -24
+SWEEP_LAST_PS = 47
+COARSE_STEP_PS = 7
+SWEEP_GUARD_PS = 1
 
 
 # ---------------------------------------------------------------------------
@@ -186,10 +196,10 @@ class BlockRuns:
     def prbs(self, channel="channel_8db"):
         """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
         # the pulse fit reads no sample past the checked symbols
-        stop = START + (FILL + CHECKED) * UI + 50e-12
+        stop = BLOCK_START + (FILL + CHECKED) * UI + 50e-12
         lines = [
             supplies(),
-            driver.netlist(self.levels, START),
+            driver.netlist(self.levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             front_end(channel, self.cell),
             *idle_slicers(cell=self.cell),
@@ -200,7 +210,7 @@ class BlockRuns:
         signal = waves["slice_p"] - waves["slice_n"]
         cm = float(np.mean((waves["slice_p"] + waves["slice_n"]) / 2))
         return {"time_ps": waves["time"] * 1e12, "slicer_mv": signal * 1e3,
-                "levels": self.levels.astype(int), "start_ps": START * 1e12,
+                "levels": self.levels.astype(int), "start_ps": BLOCK_START * 1e12,
                 "fill": FILL, "count": CHECKED}, cm
 
     # -----------------------------------------------------------------------
@@ -219,10 +229,10 @@ class BlockRuns:
         levels = np.repeat(pattern, hold)
         # samples 1 ns into each 2 ns hold
         samples = {3: 4, 0: 2, 2: 10, 1: 8}
-        stop = START + (max(samples.values()) + 0.1) * 1e-9
+        stop = BLOCK_START + (max(samples.values()) + 0.1) * 1e-9
         lines = [
             supplies(),
-            driver.netlist(levels, START),
+            driver.netlist(levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             "Cpad_p   dp  0  {150f*cscale}",
             "Cpad_n   dn  0  {150f*cscale}",
@@ -236,7 +246,7 @@ class BlockRuns:
                                "large-signal transfer block run", channels=())
         pad, out = [], []
         for level in range(4):
-            instant = START + samples[level] * 1e-9
+            instant = BLOCK_START + samples[level] * 1e-9
             pad.append(measure.sample(waves["time"], waves["dp"] - waves["dn"], [instant])[0])
             out.append(measure.sample(waves["time"], waves["slice_p"] - waves["slice_n"],
                                       [instant])[0])
@@ -379,18 +389,42 @@ class BlockRuns:
         The input steps come from an ideal source through the gain stage's
         measured output resistance, so the aperture is read against the
         slicer pins' own crossing of centre, which is slicer 0's threshold.
+        A coarse sweep over the whole window finds the flip, and a sweep in
+        1 ps steps across it gives the aperture.
         """
-        # input steps from 24 ps before to 47 ps after each source edge,
-        # which holds the buffer's insertion and the aperture at every corner
-        cycles = 72
-        offsets = (np.arange(cycles) - 24) * 1e-12
-        first = 0.5e-9
+        coarse = self.aperture_sweep("clocks_coarse", coarse_offsets(), centre)
+        # both ends of the window and monotonic decisions
+        aperture_from_sweep(coarse["lead"], coarse["caught"])
+        fine = self.aperture_sweep("clocks", fine_offsets(coarse["offsets"], coarse["caught"]),
+                                   centre)
+        self.aperture = aperture_from_sweep(fine["lead"], fine["caught"])
+        insertion = float(np.median(coarse["delay0"] + fine["delay0"]))
+        insertion180 = float(np.median(coarse["delay180"] + fine["delay180"]))
+        self.insertion = insertion
+        self.figures.update({
+            "clock_insertion_ps": insertion * 1e12,
+            "clock_skew_ps": (insertion180 - insertion) * 1e12,
+            "slicer_aperture_ps": self.aperture * 1e12,
+        })
+        return insertion, self.aperture
+
+    def aperture_sweep(self, name, offsets, centre):
+        """One run of slicer 0's decisions on input steps offsets[k] ps after cycle k's source edge.
+
+        The step rises at even offsets and falls at odd ones, as in one sweep
+        of 1 ps steps, so consecutive offsets must differ by an odd number.
+        """
+        if len(offsets) < 2 or any((later - earlier) % 2 == 0 or later < earlier
+                                   for earlier, later in zip(offsets, offsets[1:])):
+            raise ValueError(f"offsets {offsets} do not rise by odd steps")
+        # nothing moves before the first clock edge
+        first = 0.1e-9
         amplitude = 0.05
         times, values = [0.0], [centre]
-        for cycle, offset in enumerate(offsets):
-            sign = 1 if cycle % 2 == 0 else -1
-            edge = first + (cycle + 3) * CLOCK_PERIOD + offset
-            times += [edge - 1e-12, edge + 1e-12]
+        edges = [first + (cycle + 3) * CLOCK_PERIOD for cycle in range(len(offsets))]
+        signs = [1 if offset % 2 == 0 else -1 for offset in offsets]
+        for edge, offset, sign in zip(edges, offsets, signs):
+            times += [edge + offset * 1e-12 - 1e-12, edge + offset * 1e-12 + 1e-12]
             values += [centre - sign * amplitude, centre + sign * amplitude]
         loads = []
         for index in range(6):
@@ -399,7 +433,8 @@ class BlockRuns:
             references = "rp rn" if index == 0 else "cmin cmin"
             loads.append(f"Xsl{index} {inputs} {references} {clock} q{index} qb{index} "
                          f"vdd 0 {self.cell('slicer', index)}")
-        stop = first + (cycles + 4) * CLOCK_PERIOD
+        # the last decision is read a period after its clock pin
+        stop = edges[-1] + CLOCK_PERIOD + 50e-12
         lines = [
             supplies(),
             clock_sources(first),
@@ -412,8 +447,8 @@ class BlockRuns:
             f"{self.cell('divider')}",
             *loads,
         ]
-        waves = self.transient("clocks", lines, stop,
-                               {name: f"v({name})" for name in
+        waves = self.transient(name, lines, stop,
+                               {node: f"v({node})" for node in
                                 ("clk0", "clk0b", "q0", "clk180", "clk180b", "inp", "inn")},
                                "clock buffer and aperture block run", channels=())
         time = waves["time"]
@@ -422,27 +457,19 @@ class BlockRuns:
         buffered = measure.crossings(time, waves["clk0b"], half)
         source180 = measure.crossings(time, waves["clk180"], half)
         buffered180 = measure.crossings(time, waves["clk180b"], half)
-        insertion = paired_delay(source[4:], buffered)
-        insertion180 = paired_delay(source180[4:], buffered180)
+        delay0 = edge_delays(source[4:], buffered)
+        delay180 = edge_delays(source180[4:], buffered180)
+        insertion = float(np.median(delay0))
         signal = waves["inp"] - waves["inn"] - centre
-        pins, inputs, after = [], [], []
-        for cycle in range(cycles):
-            edge_time = first + (cycle + 3) * CLOCK_PERIOD
-            pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
-            sign = 1 if cycle % 2 == 0 else -1
-            crossing = _crossing_near(time, signal, edge_time + offsets[cycle], sign > 0)
+        lead, caught = [], []
+        for edge, offset, sign in zip(edges, offsets, signs):
+            pin = buffered[np.argmin(np.abs(buffered - (edge + insertion)))]
+            crossing = _crossing_near(time, signal, edge + offset * 1e-12, sign > 0)
             value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
-            pins.append(pin)
-            inputs.append(crossing)
-            after.append(value == (sign > 0))
-        self.aperture = aperture_from_sweep(np.array(inputs) - np.array(pins), after)
-        self.insertion = insertion
-        self.figures.update({
-            "clock_insertion_ps": insertion * 1e12,
-            "clock_skew_ps": (insertion180 - insertion) * 1e12,
-            "slicer_aperture_ps": self.aperture * 1e12,
-        })
-        return insertion, self.aperture
+            lead.append(crossing - pin)
+            caught.append(value == (sign > 0))
+        return {"offsets": list(offsets), "lead": lead, "caught": caught,
+                "delay0": delay0, "delay180": delay180}
 
     # -----------------------------------------------------------------------
     # Threshold map through the slicers
@@ -693,16 +720,16 @@ def maps_from_bit_weights(codes, values):
     return thr, trim, error
 
 
-def paired_delay(sources, outputs):
-    """Median delay from each source edge to the next output edge."""
+def edge_delays(sources, outputs):
+    """Delay from each source edge to the next output edge."""
     delays = []
     for edge in sources:
         later = outputs[outputs > edge]
         if len(later):
-            delays.append(later[0] - edge)
+            delays.append(float(later[0] - edge))
     if not delays:
         raise measure.MeasurementError("no buffered clock edge follows the source")
-    return float(np.median(delays))
+    return delays
 
 
 def _crossing_near(time, signal, instant, rising):
@@ -733,6 +760,26 @@ def aperture_from_sweep(input_lead, caught):
     if any(caught[flip:]):
         raise measure.MeasurementError("aperture sweep is not monotonic")
     return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def coarse_offsets(first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS, step=COARSE_STEP_PS):
+    """Offsets of the coarse aperture sweep in ps, both ends of the window included."""
+    if step % 2 == 0:
+        raise ValueError("the coarse step must be odd")
+    offsets = list(range(first, last, step))
+    if (last - offsets[-1]) % 2 == 0:
+        offsets.append(last - 1)
+    return offsets + [last]
+
+
+def fine_offsets(offsets, caught, guard=SWEEP_GUARD_PS, first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS):
+    """1 ps offsets from the coarse sweep's last caught to its first missed, widened by guard."""
+    caught = list(caught)
+    if len(caught) != len(offsets) or not caught or not caught[0] or caught[-1]:
+        raise measure.MeasurementError("aperture lies outside the coarse sweep")
+    flip = caught.index(False)
+    return list(range(max(offsets[flip - 1] - guard, first),
+                      min(offsets[flip] + guard, last) + 1))
 
 
 def reference_steps(segments, jump, segment):
