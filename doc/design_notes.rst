@@ -3818,7 +3818,9 @@ ran 15% faster but moved seed 11's trimmed offset at ff_cold by one search
 step (3.424 to 3.177 mV). A 2 ns limit on the start-up run moved its error
 from 0.1292 to 0.1275 mV. Starting the lane 0.5 ns earlier and a narrower
 aperture sweep would save about 4 CPU minutes, but both move figures at the
-solver's noise or narrow a search margin, and neither was made.
+solver's noise or narrow a search margin, and neither was made. Section
+20.9 later replaced the single aperture sweep by a coarse and a fine one
+over the same window.
 
 A 2 ps step limit on the front end's level transfer, set aside at first, is
 now made (commit 86a757c): it moves no figure by more than a few parts in a
