@@ -13,6 +13,8 @@ slicer resolution, threshold map, aperture and supply current
 .param cklo   = 0
 .param rsource = 1k
 .param csource = 0
+.param rdiff  = 0
+.param rcm    = 0
 
 * ---------------------------------------------------------------------------
 * Supplies and clock
@@ -70,9 +72,14 @@ Vprobn  innb   inn    dc 0
 * 77327e0, within 0.1% of rscale and cscale at ss_hot and ff_cold). It is
 * written out rather than instantiated, because the DAC's static transistors
 * would triple the run time.
+*
+* Under the slicer's kickback the network settles with a time constant of
+* 2.4 to 3.8 ns. Each run's operating point therefore puts the references
+* rdiff and rcm away from vt and vcm, where a settled run has found them,
+* and the sources step back 10 ps later, ahead of the first clock edge.
 
-Vrp     rps    0      {vcm + vt/2}
-Vrn     rns    0      {vcm - vt/2}
+Vrp     rps    0      pwl(0 {vcm + vt/2 + rcm + rdiff/2} 10p {vcm + vt/2})
+Vrn     rns    0      pwl(0 {vcm - vt/2 + rcm - rdiff/2} 10p {vcm - vt/2})
 Rrp     rps    refp   {43.14k*rscale}
 Rrn     rns    refn   {43.14k*rscale}
 Crp     refp   0      {65.24f*cscale}
@@ -139,41 +146,84 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   alterparam vt = $vtv
   alterparam od = 0
   alterparam amp = 0
+  alterparam rdiff = 0
+  alterparam rcm = 0
 
-  * coarse rising ramp, 2 mV a cycle from 20 mV below
+  * settling run, 20 ns 20 mV below the threshold
+  * Twenty nanoseconds are five time constants of the reference network at
+  * ss_hot. No decision is read here, so the run takes a 2 ps step limit
+  * (5 ps stopped at ff_cold with doubled wires). The first clock cycle
+  * moves the references by up to 0.15 mV from the operating point, so the
+  * later runs start them at the settled value less this run's distance
+  * from it after one cycle, carried back through the network's time
+  * constant.
   let start = $vtv - 0.020
   alterparam center = $&start
-  alterparam slope = 1.6e7
+  alterparam slope = 0
   reset
-  tran 0.5p 2.8n 0 0.5p
+  tran 0.5p 20n 0 2p
   let vhalf = v(vdd)[0]/2
   set vhalfv = "$&vhalf"
   let vsup = v(vdd)[0]
   set vsupv = "$&vsup"
   let tfirst = -1
-  let tflip = -1
   meas tran tfirst when v(clk)=$vhalfv rise=1 > /dev/null
+  if tfirst < 0
+    echo "error: no clock edge in the settling run of $label"
+    quit 1
+  end
+  set tfirstv = "$&tfirst"
+  let tone = tfirst - 10e-12 + $period
+  let tsettled = tfirst - 10e-12 + floor((20e-9 - tfirst)/$period)*$period
+  let refdiff = v(refp) - v(refn)
+  let refcm = (v(refp) + v(refn))/2
+  let diff_one = -1
+  let cm_one = -1
+  let diff_settled = -1
+  let cm_settled = -1
+  meas tran diff_one find refdiff at=$&tone > /dev/null
+  meas tran cm_one find refcm at=$&tone > /dev/null
+  meas tran diff_settled find refdiff at=$&tsettled > /dev/null
+  meas tran cm_settled find refcm at=$&tsettled > /dev/null
+  if cm_one < 0 | cm_settled < 0
+    echo "error: settled references of $label not read"
+    quit 1
+  end
+  let rnet = @rrp[resistance]
+  let tau_cm = rnet*@crp[capacitance]
+  let tau_diff = rnet*(@crp[capacitance] + 2*@crx[capacitance])
+  let preset_diff = (diff_settled - diff_one)*exp(tone/tau_diff)
+  let preset_cm = (cm_settled - cm_one)*exp(tone/tau_cm)
+  let settle_diff_mv = (diff_settled - $vtv)*1e3
+  let settle_cm_mv = (cm_settled - $vhalfv)*1e3
+  echo "ref_settle_diff_mv_$label = $&settle_diff_mv"
+  echo "ref_settle_cm_mv_$label = $&settle_cm_mv"
+  alterparam rdiff = $&preset_diff
+  alterparam rcm = $&preset_cm
+
+  * coarse rising ramp, 2 mV a cycle from 20 mV below
+  alterparam slope = 1.6e7
+  reset
+  tran 0.5p 2.8n 0 0.5p
+  let tflip = -1
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
-  if tfirst < 0 | tflip < 0
+  if tflip < 0
     echo "error: coarse threshold of $label not found"
     quit 1
   end
-  let edge = tfirst + floor((tflip - tfirst)/$period)*$period
+  let edge = $tfirstv + floor((tflip - $tfirstv)/$period)*$period
   let coarse = start + 1.6e7*edge
   set coarsev = "$&coarse"
-  set tfirstv = "$&tfirst"
 
   * fine rising ramp, 0.2 mV a cycle. It starts two coarse steps below,
   * because a decision of under 1 mV overdrive on the coarse ramp can flip
   * q one cycle late, and a ramp that starts above the threshold never sees
-  * a rising edge. It runs as long as the falling ramp, because the
-  * references' slow recovery from kickback put the rising threshold at
-  * +200 mV 0.9 mV above the coarse one at ff_cold.
+  * a rising edge.
   let start = $coarsev - 0.0045
   alterparam center = $&start
   alterparam slope = 1.6e6
   reset
-  tran 0.5p 4.4n 0 0.5p
+  tran 0.5p 3.6n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
   if tflip < 0
@@ -184,12 +234,13 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   let rising = start + 1.6e6*edge - 0.1e-3
   set risingv = "$&rising"
 
-  * fine falling ramp
-  let start = $coarsev + 0.0025
+  * fine falling ramp, from 1.1 mV above the coarse threshold, which lies at
+  * or above the threshold
+  let start = $coarsev + 0.0011
   alterparam center = $&start
   alterparam slope = -1.6e6
   reset
-  tran 0.5p 4.4n 0 0.5p
+  tran 0.5p 3.6n 0 0.5p
   let tflip = -1
   meas tran tflip when v(q)=$vhalfv fall=1 from=200p > /dev/null
   if tflip < 0
@@ -203,13 +254,15 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   set threshold_$label = "$&threshold"
   let threshold_mv = threshold*1e3
   let hysteresis_mv = hysteresis*1e3
+  let rising_mv = $risingv*1e3
+  let falling_mv = falling*1e3
   echo "thr_in_mv_$label = $&threshold_mv"
   echo "hyst_mv_$label = $&hysteresis_mv"
+  echo "thr_rise_mv_$label = $&rising_mv"
+  echo "thr_fall_mv_$label = $&falling_mv"
 
-  * 2 mV past the threshold that applies after the opposite decision. The
-  * decisions are read from the 37th edge on, because the kickback's average
-  * moves the references by about 3 mV at -300 mV at ff_cold, and their
-  * network of about 2.5 ns takes that long to settle.
+  * 2 mV past the threshold that applies after the opposite decision, from
+  * the settled references, so that the decisions are read from the 5th edge
   let swing = 2e-3 + hysteresis
   if swing < 0.5e-3
     echo "error: hysteresis of $label too large for a 2 mV test"
@@ -219,9 +272,9 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   alterparam slope = 0
   alterparam od = $&swing
   reset
-  tran 0.25p 5070p 0 0.25p
+  tran 0.25p 1070p 0 0.25p
   let worst = 0
-  foreach k 37 38 39 40
+  foreach k 5 6 7 8
     let tclock = -1
     let tq = -1
     let tqb = -1
@@ -253,6 +306,8 @@ echo "thr_gain_300 = $&gain300"
 * ---------------------------------------------------------------------------
 
 alterparam vt = 0
+alterparam rdiff = 0
+alterparam rcm = 0
 alterparam center = $threshold_thr0
 alterparam slope = 0
 alterparam od = 50m
