@@ -74,7 +74,7 @@ Vprobn  innb   inn    dc 0
 * would triple the run time.
 *
 * Under the slicer's kickback the network settles with a time constant of
-* 2.4 to 3.8 ns. Each run's operating point therefore puts the references
+* 2.2 to 4.4 ns. Each run's operating point therefore puts the references
 * rdiff and rcm away from vt and vcm, where a settled run has found them,
 * and the sources step back 10 ps later, ahead of the first clock edge.
 
@@ -149,19 +149,19 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   alterparam rdiff = 0
   alterparam rcm = 0
 
-  * settling run, 20 ns 20 mV below the threshold
-  * Twenty nanoseconds are five time constants of the reference network at
-  * ss_hot. No decision is read here, so the run takes a 2 ps step limit
-  * (5 ps stopped at ff_cold with doubled wires). The first clock cycle
-  * moves the references by up to 0.15 mV from the operating point, so the
-  * later runs start them at the settled value less this run's distance
-  * from it after one cycle, carried back through the network's time
-  * constant.
+  * settling run, 12 ns 20 mV below the threshold
+  * No decision is read here, so the run takes a 2 ps step limit (5 ps
+  * stopped at ff_cold with doubled wires). The settled references are
+  * those at 12 ns carried on to the end of their exponential, from their
+  * move over the last 4 ns and the network's time constant. The first
+  * clock cycle moves them by up to 0.15 mV from the operating point, so
+  * the later runs start them at the settled value less this run's
+  * distance from it after one cycle, carried back to time zero.
   let start = $vtv - 0.020
   alterparam center = $&start
   alterparam slope = 0
   reset
-  tran 0.5p 20n 0 2p
+  tran 0.5p 12n 0 2p
   let vhalf = v(vdd)[0]/2
   set vhalfv = "$&vhalf"
   let vsup = v(vdd)[0]
@@ -174,24 +174,31 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   end
   set tfirstv = "$&tfirst"
   let tone = tfirst - 10e-12 + $period
-  let tsettled = tfirst - 10e-12 + floor((20e-9 - tfirst)/$period)*$period
+  let tlast = tfirst - 10e-12 + floor((12e-9 - tfirst)/$period)*$period
+  let tbefore = tlast - 4e-9
   let refdiff = v(refp) - v(refn)
   let refcm = (v(refp) + v(refn))/2
   let diff_one = -1
   let cm_one = -1
-  let diff_settled = -1
-  let cm_settled = -1
+  let diff_before = -1
+  let cm_before = -1
+  let diff_last = -1
+  let cm_last = -1
   meas tran diff_one find refdiff at=$&tone > /dev/null
   meas tran cm_one find refcm at=$&tone > /dev/null
-  meas tran diff_settled find refdiff at=$&tsettled > /dev/null
-  meas tran cm_settled find refcm at=$&tsettled > /dev/null
-  if cm_one < 0 | cm_settled < 0
-    echo "error: settled references of $label not read"
+  meas tran diff_before find refdiff at=$&tbefore > /dev/null
+  meas tran cm_before find refcm at=$&tbefore > /dev/null
+  meas tran diff_last find refdiff at=$&tlast > /dev/null
+  meas tran cm_last find refcm at=$&tlast > /dev/null
+  if cm_one < 0 | cm_before < 0 | cm_last < 0
+    echo "error: settling references of $label not read"
     quit 1
   end
   let rnet = @rrp[resistance]
   let tau_cm = rnet*@crp[capacitance]
   let tau_diff = rnet*(@crp[capacitance] + 2*@crx[capacitance])
+  let diff_settled = diff_last + (diff_last - diff_before)/(exp(4e-9/tau_diff) - 1)
+  let cm_settled = cm_last + (cm_last - cm_before)/(exp(4e-9/tau_cm) - 1)
   let preset_diff = (diff_settled - diff_one)*exp(tone/tau_diff)
   let preset_cm = (cm_settled - cm_one)*exp(tone/tau_cm)
   let settle_diff_mv = (diff_settled - $vtv)*1e3
