@@ -33,6 +33,11 @@ MAX_STEP = 2e-12
 MAP_CODES = (-112, -32, 64, -64, 32, 112)
 MAP_CYCLES = 24
 MAP_SPAN = 0.036
+# Segments in time order by slicer, the outermost codes last. The input
+# holds the first segment's start for MAP_SETTLE while the references
+# settle under the slicers' kickback (time constant up to 3.8 ns).
+MAP_ORDER = (4, 1, 2, 3, 5, 0)
+MAP_SETTLE = 5e-9
 # differential test current for the gain stage's output resistance
 PROBE_CURRENT = 10e-6
 
@@ -457,13 +462,14 @@ class BlockRuns:
         resistance. A fit of offset, gain and cubic term carries the six
         thresholds onto every code.
         """
-        references = self.dac_threshold[np.array(MAP_CODES) + 128]
+        references = self.dac_threshold[np.array(MAP_CODES) + 128][list(MAP_ORDER)]
         # An outer threshold moves out by twice the references' common mode
         # over the inputs', so each ramp is centred there.
         widening = 2 * (self.dac_cm - self.cm)
-        segments = [(index, reference, reference + np.sign(reference) * widening, MAP_SPAN)
-                    for index, reference in enumerate(references)]
-        measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture)
+        segments = [(slicer, reference, reference + np.sign(reference) * widening, MAP_SPAN)
+                    for slicer, reference in zip(MAP_ORDER, references)]
+        measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture,
+                                        settle=MAP_SETTLE)
         coefficients = fit_threshold_map(references, measured)
         self.figures["threshold_gain"] = coefficients[1]
         self.figures["threshold_offset_mv"] = coefficients[0] * 1e3
@@ -473,29 +479,24 @@ class BlockRuns:
         trim_map = threshold_curve(coefficients, self.dac_trim) - coefficients[0]
         return thr_map * 1e3, trim_map * 1e3
 
-    def threshold_ramps(self, name, segments, cycles, aperture):
+    def threshold_ramps(self, name, segments, cycles, aperture, settle=0.0):
         """Threshold of each segment's slicer, from a rising ramp about the segment's centre.
 
         segments holds (slicer, reference, centre, span) in time order. A
         slicer's reference moves to its next value at the start of the
         segment after its own. It settles through the DAC's output network
         (about 3 ns at tt), so a slicer's segments must lie several apart.
+        The first segment starts settle after the clocks, a whole number of
+        clock periods.
         """
         first = 0.4e-9
         segment = cycles * CLOCK_PERIOD
         # The ramps jump between segments a quarter period away from any
         # clock edge, and over 16 ps, because a 2 ps jump stalled the time
         # step at the next clock edge at ff_cold.
-        jump = first + CLOCK_PERIOD / 4
-        times, values = [0.0], [segments[0][2] - segments[0][3] / 2]
-        for index, (_, _, centre, span) in enumerate(segments):
-            begin = jump + index * segment
-            if index:
-                times.append(begin + 8e-12)
-                values.append(centre - span / 2)
-            times.append(begin + segment - 8e-12)
-            values.append(centre + span / 2)
-        stop = first + len(segments) * segment + 0.3e-9
+        jump = first + settle + CLOCK_PERIOD / 4
+        times, values = ramp_points(segments, jump, segment, settle > 0)
+        stop = first + settle + len(segments) * segment + 0.3e-9
 
         held = reference_steps(segments, jump, segment)
         lines = [supplies(), clock_sources(first, start_high=True),
@@ -733,6 +734,26 @@ def aperture_from_sweep(input_lead, caught):
     if any(caught[flip:]):
         raise measure.MeasurementError("aperture sweep is not monotonic")
     return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def ramp_points(segments, jump, segment, held=False):
+    """Differential input as pwl points, rising across each segment's span in turn.
+
+    segments holds (slicer, reference, centre, span) in time order, and
+    segment k runs from jump + k * segment. With held, the input stays at
+    the first segment's start until that segment begins.
+    """
+    if not segments:
+        raise measure.MeasurementError("threshold ramps hold no segment")
+    times, values = [0.0], [segments[0][2] - segments[0][3] / 2]
+    for index, (_, _, centre, span) in enumerate(segments):
+        begin = jump + index * segment
+        if index or held:
+            times.append(begin + 8e-12)
+            values.append(centre - span / 2)
+        times.append(begin + segment - 8e-12)
+        values.append(centre + span / 2)
+    return times, values
 
 
 def reference_steps(segments, jump, segment):

@@ -342,6 +342,26 @@ def test_unknown_pattern_fails():
         training.pattern_levels("prbs9")
 
 
+def test_ramp_points_hold_the_first_start_while_the_references_settle():
+    segments = [(4, 0.10, 0.11, 0.036), (1, -0.10, -0.12, 0.036)]
+    times, values = blocks.ramp_points(segments, 6e-9, 2e-9, held=True)
+    assert times == pytest.approx([0.0, 6.008e-9, 7.992e-9, 8.008e-9, 9.992e-9], abs=1e-15)
+    assert values == pytest.approx([0.092, 0.092, 0.128, -0.138, -0.102])
+    times, values = blocks.ramp_points(segments, 6e-9, 2e-9)
+    assert times == pytest.approx([0.0, 7.992e-9, 8.008e-9, 9.992e-9], abs=1e-15)
+    assert values == pytest.approx([0.092, 0.128, -0.138, -0.102])
+    with pytest.raises(measure.MeasurementError, match="no segment"):
+        blocks.ramp_points([], 6e-9, 2e-9)
+
+
+def test_map_order_takes_each_slicer_once_and_the_outermost_codes_last():
+    assert sorted(blocks.MAP_ORDER) == list(range(len(blocks.MAP_CODES)))
+    codes = [abs(blocks.MAP_CODES[slicer]) for slicer in blocks.MAP_ORDER]
+    assert codes == sorted(codes)
+    assert codes[-2:] == [112, 112]
+    assert blocks.MAP_SETTLE / blocks.CLOCK_PERIOD == pytest.approx(round(blocks.MAP_SETTLE / blocks.CLOCK_PERIOD))
+
+
 def test_reference_steps_at_the_end_of_each_slicers_previous_segment():
     segments = [(0, 0.01, 0.01, 0.2), (1, -0.02, -0.02, 0.2), (0, 0.01, 0.01, 0.03),
                 (0, 0.20, 0.20, 0.2), (1, 0.15, 0.15, 0.2)]
