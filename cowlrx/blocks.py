@@ -35,7 +35,7 @@ MAP_CYCLES = 24
 MAP_SPAN = 0.036
 # Segments in time order by slicer, the outermost codes last. The input
 # holds the first segment's start for MAP_SETTLE while the references
-# settle under the slicers' kickback (time constant up to 3.8 ns).
+# settle under the slicers' kickback (time constant up to 4.5 ns).
 MAP_ORDER = (4, 1, 2, 3, 5, 0)
 MAP_SETTLE = 5e-9
 # differential test current for the gain stage's output resistance
