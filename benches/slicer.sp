@@ -172,7 +172,6 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
     echo "error: no clock edge in the settling run of $label"
     quit 1
   end
-  set tfirstv = "$&tfirst"
   let tone = tfirst - 10e-12 + $period
   let tlast = tfirst - 10e-12 + floor((12e-9 - tfirst)/$period)*$period
   let tbefore = tlast - 4e-9
@@ -212,13 +211,16 @@ foreach vtv 0 0.2 -0.2 0.3 -0.3
   alterparam slope = 1.6e7
   reset
   tran 0.5p 2.8n 0 0.5p
+  let tfirst = -1
   let tflip = -1
+  meas tran tfirst when v(clk)=$vhalfv rise=1 > /dev/null
   meas tran tflip when v(q)=$vhalfv rise=1 from=200p > /dev/null
-  if tflip < 0
+  if tfirst < 0 | tflip < 0
     echo "error: coarse threshold of $label not found"
     quit 1
   end
-  let edge = $tfirstv + floor((tflip - $tfirstv)/$period)*$period
+  set tfirstv = "$&tfirst"
+  let edge = tfirst + floor((tflip - tfirst)/$period)*$period
   let coarse = start + 1.6e7*edge
   set coarsev = "$&coarse"
 
