@@ -575,6 +575,303 @@ The first mismatch run at tt stopped at its 20-minute limit of wall time
 after 661.6 s of CPU, on a core shared with other simulations and with
 ``make check``. The second took 13.5 minutes and gives the figures above.
 
+3.10 Thresholds from settled references
+---------------------------------------
+
+The slicer bench drives the references through the DAC's output network of
+section 8.5, whose resistors and capacitors give a time constant of 2.2 ns
+(common mode at ff_cold) to 4.4 ns (difference at ss_hot). Every run of the
+bench started the references at their operating point, but once the slicer
+clocks, its kickback holds them elsewhere. Over the corners they settle
+1.0 to 2.2 mV higher in common mode, and at +-300 mV 0.45 to 1.0 mV further
+out in difference, the most at ff_cold. An outer threshold moves by the
+difference plus twice the common mode, so the +-300 mV thresholds drifted
+out by a few millivolts during their own ramps, and the resolution runs
+read their decisions before that drift had ended.
+The thresholds were placed toward zero, and the 2 mV test saw less than
+2 mV on one side of each pair of decisions. Section 8.11 gives the failure
+that this drift caused with doubled wires.
+
+Each working point now starts with a settling run, in which the input holds
+20 mV below the threshold for 12 ns at a 2 ps step limit. The references at
+12 ns are carried on to the end of their exponential from their move over
+the last 4 ns and the network's time constant, which the deck reads from
+its own resistor and capacitors. Every later run of the working point
+starts the references there, since the sources sit at the settled values
+at the operating point and step back 10 ps later. A start at the settled
+values themselves left the common mode 0.15 mV low after the first clock
+cycle at ss_cold and +300 mV, because the operating point's precharge holds
+a different charge on the reference gates than the clocked slicer does. The
+start is therefore the settled value less the settling run's own distance
+from it after one cycle, carried back to time zero.
+
+A 5 ps step limit stopped the settling run with "Timestep too small" at
+node ck1 at ff_cold with doubled wires. The 2 ps limit gave the settled
+references of a 25 ns hold at 0.5 ps within 0.004 mV at ss_cold and
+-300 mV, for 25.3 s of CPU against 65.7 s. The 12 ns run, carried on to
+its end, gave the settled references of a 20 ns run within 0.005 mV at
+ss_cold and 0.0004 mV at ff_cold with doubled wires, and the 20 ns run
+itself falls about that much short of its end (commits 90f65f4 and
+5bf4ab5).
+
+With the references settled from the start, the resolution run reads edges
+5 to 8 of a 1.07 ns run in place of edges 37 to 40 of 5.07 ns. At ss_cold
+the two readings agree within 0.01 ps at every working point, in one run
+of the deck of commit 90f65f4 that read both. The fine ramps run 3.6 ns in place of 4.4 ns, the
+falling one from 1.1 mV above the coarse threshold, on the same 0.2 mV grid
+as before, so that the thresholds keep the ramps' 0.1 mV resolution.
+
+Table 42 gives the bench's thresholds (``signoff sim signoff/cowlrx.toml
+slicer --corner C``, commit d0b3a12, schematic) against the same ramps
+after a 25 ns hold of their start at the 0.5 ps step, with the references
+starting at their operating point (ngspice on the bench's deck with that
+hold in place of the settled start).
+
+.. list-table:: Table 42. Thresholds from settled references against a 25 ns hold (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Working point
+     - Bench, rising and falling
+     - After the hold, rising and falling
+     - Threshold, bench and after the hold
+   * - tt
+     - 0
+     - -0.029, -0.006
+     - -0.029, -0.005
+     - -0.018, -0.017
+   * -
+     - +200
+     - 203.970, 203.994
+     - 203.971, 203.995
+     - 203.982, 203.983
+   * -
+     - -200
+     - -204.030, -204.006
+     - -204.029, -204.005
+     - -204.018, -204.017
+   * -
+     - +300
+     - 306.370, 306.394
+     - 306.371, 306.395
+     - 306.382, 306.383
+   * -
+     - -300
+     - -306.430, -306.406
+     - -306.429, -306.405
+     - -306.418, -306.417
+   * - ss_hot
+     - 0
+     - 0.012, 0.028
+     - 0.012, 0.028
+     - 0.020, 0.020
+   * -
+     - +200
+     - 203.612, 203.628
+     - 203.613, 203.629
+     - 203.620, 203.621
+   * -
+     - -200
+     - -203.588, -203.572
+     - -203.587, -203.571
+     - -203.580, -203.579
+   * -
+     - +300
+     - 306.012, 306.028
+     - 306.013, 306.029
+     - 306.020, 306.021
+   * -
+     - -300
+     - -305.988, -305.972
+     - -305.987, -305.971
+     - -305.980, -305.979
+   * - ss_cold
+     - 0
+     - -0.016, 0.005
+     - -0.013, 0.007
+     - -0.005, -0.003
+   * -
+     - +200
+     - 203.784, 203.806
+     - 203.787, 203.807
+     - 203.795, 203.797
+   * -
+     - -200
+     - -203.815, -203.795
+     - -203.813, -203.793
+     - -203.805, -203.803
+   * -
+     - +300
+     - 305.785, 305.605
+     - 305.787, 305.607
+     - 305.695, 305.697
+   * -
+     - -300
+     - -305.615, -305.795
+     - -305.613, -305.593
+     - -305.705, -305.603
+   * - ff_cold
+     - 0
+     - -0.058, -0.029
+     - -0.057, -0.028
+     - -0.044, -0.043
+   * -
+     - +200
+     - 204.542, 204.570
+     - 204.543, 204.571
+     - 204.556, 204.557
+   * -
+     - -200
+     - -204.458, -204.430
+     - -204.457, -204.429
+     - -204.444, -204.443
+   * -
+     - +300
+     - 306.942, 306.970
+     - 306.943, 306.971
+     - 306.956, 306.957
+   * -
+     - -300
+     - -307.058, -307.030
+     - -307.057, -307.029
+     - -307.044, -307.043
+   * - ff_cold, doubled wires
+     - 0
+     - -0.058, -0.030
+     - -0.057, -0.029
+     - -0.044, -0.043
+   * -
+     - +200
+     - 204.342, 204.370
+     - 204.343, 204.371
+     - 204.356, 204.357
+   * -
+     - -200
+     - -204.258, -204.230
+     - -204.257, -204.229
+     - -204.244, -204.243
+   * -
+     - +300
+     - 306.742, 306.770
+     - 306.743, 306.771
+     - 306.756, 306.757
+   * -
+     - -300
+     - -306.858, -306.830
+     - -306.857, -306.829
+     - -306.844, -306.843
+
+The two agree at every working point to within the ramps' 0.2 mV step,
+and the threshold, their mean, within 0.1 mV but at -300 mV at ss_cold.
+There the falling ramp from the settled start flips one step further out
+than after the hold, and the thresholds lie 0.10 mV apart.
+
+Table 43 gives the slicer rows before and after, each cell in that order,
+with the thresholds at +-300 mV and the map's figures of the block runs
+below. Every resolution figure at +-200 and +-300 mV falls, by 0.65 to
+1.80 ps, because the 2 mV test now sees 2 mV on both sides, and that is the
+truer measurement. At 0 mV the figures move by 0.02 ps or less. With
+doubled wires at ff_cold the five rows now have figures (commit d0b3a12,
+``-D wire_load=wire_load_2x -D variant=-wires2x``), where the old deck
+found no falling threshold at -300 mV (section 8.11). The clock-to-q delay,
+aperture, supply current, kickback and input capacitance at 0 mV are those
+of the old deck to every printed digit, and the threshold gain between
++-300 mV rises from 1.012 to 1.017 over the corners to 1.019 to 1.023.
+
+.. list-table:: Table 43. Slicer rows and threshold-map figures, commit 0509839 and after
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_cold, doubled wires
+   * - slicer_resolution_thr0 (ps)
+     - 30.91, 30.90
+     - 39.52, 39.51
+     - 37.32, 37.30
+     - 24.89, 24.88
+     - no figure, 28.13
+   * - slicer_resolution_p200 (ps)
+     - 30.53, 29.88
+     - 39.28, 38.45
+     - 35.11, 34.28
+     - 24.41, 23.95
+     - no figure, 27.20
+   * - slicer_resolution_m200 (ps)
+     - 30.72, 29.88
+     - 39.31, 38.52
+     - 35.06, 34.28
+     - 24.50, 23.94
+     - no figure, 27.21
+   * - slicer_resolution_p300 (ps)
+     - 29.80, 28.86
+     - 38.76, 37.53
+     - 33.82, 32.37
+     - 23.57, 22.95
+     - no figure, 26.12
+   * - slicer_resolution_m300 (ps)
+     - 30.01, 28.85
+     - 38.78, 37.45
+     - 34.17, 32.37
+     - 23.65, 22.92
+     - no figure, 26.17
+   * - Threshold at +300 and -300 mV (mV)
+     - 304.48, -304.42; 306.38, -306.42
+     - 304.12, -304.18; 306.02, -305.98
+     - 303.80, -303.70; 305.69, -305.70
+     - 304.96, -304.94; 306.96, -307.04
+     - no figure; 306.76, -306.84
+   * - threshold_gain (model block run)
+     - 1.0240, 1.0252
+     -
+     - 0.9914, 0.9910
+     -
+     -
+   * - threshold_offset_mv (model block run)
+     - -0.47, 0.16
+     -
+     - -0.79, 0.16
+     -
+     -
+   * - threshold_fit_residual_mv (model block run)
+     - 1.52, 0.83
+     -
+     - 2.74, 1.37
+     -
+     -
+
+The bench's CPU time, user plus system from ``/usr/bin/time -v`` of
+``signoff sim`` on a core of its own, was 314.1 s at ss_cold before and
+295.7 s after (commits 0509839 and d0b3a12). The old deck run by ngspice
+alone on a core of its own took 300.2, 355.1 and 365.3 s at tt, ss_hot and
+ff_cold, against 272.1, 312.2 and 310.9 s for the new one, and 266.0 s at
+ff_cold with doubled wires, so the four corners fell from 1335 to 1191 s.
+The machine's load moved the figures by up to 14% between runs of the same
+deck (259.3 s at ss_cold for commit 1ec9f3c). The five settling runs add
+about 60 s a corner, and the shorter resolution runs and fine ramps take
+out about 100 s.
+
+The threshold map of the block runs read its first segment, code -112 on
+slicer 0, 1.0 ns after the start, and at tt it gave -550.00 mV where the
+same run with the input held 25 ns before the first segment gave
+-546.21 mV. The other segments agreed within 0.002 mV but for code +64,
+which lay one ramp step (1.52 mV) apart with its reference 0.08 mV apart at
+its decision. The segments now run from codes +32 and -32 out to +112 and
+-112, and the input holds the first segment's start for 5 ns while every
+reference settles. Each segment then gives the 25 ns hold's threshold
+within 0.06 mV at tt and ss_cold, or one step apart where the references
+differ by 0.08 mV at the decision: code +64 at tt, as before, and code -112
+at ss_cold, whose reference has seen decisions of 1 for 20 ns before its
+ramp where the hold gave decisions of 0. A hold of 3 ns left code +32 one
+step off at ss_cold. Table 43 gives the map's figures from runs of
+``cowlrx.blocks`` on the operating point, DAC maps and aperture of each
+corner (commits 0509839 and 1ec9f3c, schematic). The 5 ns add 27% to the
+map run's 18.7 ns, and the run took 80.4 s of CPU at tt against 67.8 s just
+before it on the same core (67.8 to 72.0 s in four runs before the change,
+80.4 and 101.3 s in two after, as the machine's load moved).
+
 4 Clocking
 ==========
 
@@ -1582,15 +1879,22 @@ In ``make wires2x`` on commit 98ff580 the slicer bench at ff_cold stopped
 with "falling threshold of thr_m300 not found", so its five resolution rows
 gave no figure at 2x there. The coarse threshold was -301.1 mV and the fine
 rising one -303.5 mV. On the fine falling ramp q stayed high from -296.5 to
--304.7 mV of input while the references moved by 0.8 mV, so the slicer held
-its last decision to more than 3 mV past its own rising threshold. Fine
-ramps of 4.5 mV either side of the coarse threshold and 5.6 ns long
-(commit 294e0de) still found no falling edge with doubled wires, and were
-taken out again, since at 1x the bench found every threshold with the
-shorter ramps. The cause, a memory of the last decision in the slicer at an
-outer threshold with doubled wire loads, was not found in this step. The
-rows at 1x are met at every corner, and the miss is held on the pending list
-as ``wires2x-slicer-m300``.
+-304.7 mV of input while the references moved by 0.8 mV. Fine ramps of
+4.5 mV either side of the coarse threshold and 5.6 ns long (commit 294e0de)
+still found no falling edge with doubled wires, and were taken out again.
+
+The slicer held no memory of its last decision. Every ramp started the
+references at their operating point, and under the slicer's kickback they
+settle with a time constant of 2.2 to 2.7 ns at ff_cold, 2.2 mV higher in
+common mode and 1.0 mV further out in difference at -300 mV with doubled
+wires, which moves the threshold out by about 5 mV. The threshold moved
+down during each ramp, the same way as the falling ramp's input, which
+therefore met it later than the rising ramp did, and with doubled wires not
+within its span. From settled references (section 3.10) the
+threshold at -300 mV is -306.84 mV at ff_cold with doubled wires, with the
+rising and falling thresholds 0.03 mV apart, and the five resolution
+rows have figures there (Table 43), so ``wires2x-slicer-m300`` can leave the
+pending list.
 
 9 Layout step
 =============
