@@ -773,7 +773,7 @@ below. Every resolution figure at +-200 and +-300 mV falls, by 0.65 to
 truer measurement. At 0 mV the figures move by 0.02 ps or less. With
 doubled wires at ff_cold the five rows now have figures (commit d0b3a12,
 ``-D wire_load=wire_load_2x -D variant=-wires2x``), where the old deck
-found no falling threshold at -300 mV (section 8.11). The clock-to-q delay,
+found no falling threshold at -300 mV on commit 98ff580 (section 8.11). The clock-to-q delay,
 aperture, supply current, kickback and input capacitance at 0 mV are those
 of the old deck to every printed digit, and the threshold gain between
 +-300 mV rises from 1.012 to 1.017 over the corners to 1.019 to 1.023.
