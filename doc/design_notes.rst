@@ -868,9 +868,11 @@ ramp where the hold gave decisions of 0. A hold of 3 ns left code +32 one
 step off at ss_cold. Table 43 gives the map's figures from runs of
 ``cowlrx.blocks`` on the operating point, DAC maps and aperture of each
 corner (commits 0509839 and 1ec9f3c, schematic). The 5 ns add 27% to the
-map run's 18.7 ns, and the run took 80.4 s of CPU at tt against 67.8 s just
-before it on the same core (67.8 to 72.0 s in four runs before the change,
-80.4 and 101.3 s in two after, as the machine's load moved).
+map run's 18.7 ns. The run took 80.4 s of CPU at tt against 67.8 s for the
+old one just after it on the same core, and 110.5 s against 87.1 s at
+ss_cold (67.8 to 72.0 s at tt in four runs of the old map, 80.4 and
+101.3 s in two of the new, as the machine's load moved). The map therefore
+costs about a fifth to a quarter more than before.
 
 4 Clocking
 ==========
