@@ -284,10 +284,12 @@ corners of transistors and passives are met since its bias comes from the
 generator of Table 1, and the crossed-corner report gives every crossing
 that was run. The ranges of the threshold and trim DACs are held at the
 slicer input as the worst of 16 mismatch seeds at every corner, each seed
-with its own mismatched slicer, DAC and gain stage, and the
-slicer bench at ff_cold with doubled wire loads found no falling threshold
-at -300 mV, so its resolution rows have no 2x figure there (design notes,
-section 8.11).
+with its own mismatched slicer, DAC and gain stage. The slicer bench
+starts every ramp from references settled under the slicer's kickback, and
+at ff_cold with doubled wire loads its resolution rows give 26.12 to
+28.13 ps (commit d0b3a12, design notes, section 3.10), where the
+whole doubled-wire run of the rows above, which predates it, found no
+falling threshold at -300 mV.
 
 6 Training
 ==========

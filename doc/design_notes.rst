@@ -434,10 +434,12 @@ bench at commit 31dd115 at ff_cold gave 583.36 and -607.24 mV, the CI run's
 figures. Between the two runs the references of the end searches differ by
 at most about 10 uV, yet 12 of the 64 end figures moved, each by 2, 4 or
 6 mV, an even multiple of the search's last 2 mV step, and every one toward
-zero. The cause was not found in this step. Section 8.11 found a memory of
-the last decision at an outer threshold at ff_cold with doubled wire loads,
-and a smaller memory of that kind at 1x would make the end search's last
-decisions depend on more than the level under test.
+zero. The cause was not found in this step. Section 8.11 took a drift at
+an outer threshold at ff_cold with doubled wire loads for a memory of the
+last decision. Section 3.10 found it to be the references settling under
+the slicer's kickback, and the mismatch bench drives its end searches
+through the same kind of network, so the same drift may be behind these
+moves. That was not run.
 
 .. list-table:: Table 29. Mismatch bench, worst of 16 seeds, CI run of commit 98ff580 and commit 547fb6a
    :header-rows: 1
@@ -1527,9 +1529,10 @@ times at 200 and 300 mV rose by up to 1.2 ps (39.2 ps at ss_hot against the
 Behind the DAC's network the kickback's average moves the references by
 about 3 mV at -300 mV at ff_cold, and the network takes about 2.5 ns to
 settle. That drift stopped the first version at ff_cold, where the fine
-rising ramp of 3.3 ns ended before the threshold. The rising ramp now runs
-4.4 ns, and resolution is read at edges 37 to 40 of a 5.07 ns run. The same
-drift exists in the slice.
+rising ramp of 3.3 ns ended before the threshold. The rising ramp then ran
+4.4 ns, and resolution was read at edges 37 to 40 of a 5.07 ns run. The same
+drift exists in the slice. Section 3.10 starts every ramp from settled
+references instead, with 3.6 ns ramps and resolution read at edges 5 to 8.
 
 The clock mismatch bench kept 800 ohm on each slicer input until commit
 3c2d6b2. Its worst skew over the 16 seeds moves by under 0.002 ps with the

@@ -545,12 +545,11 @@ After the CTLE's bias generator and transistor zero, the DAC ranges at the
 slicer input and the logic's handover and time-outs, the changes were read
 again and lanes with mismatch were run on further seeds (commit 31dd115),
 and the plan's changes that followed were read against the specification.
-Table 7 gives the cases that the step on CI's budget by design takes, with
-the runs that cover them. E1 to E6 and E8, F2 and F3 are taken by the
-later steps (the slicer bench's settling with the ranges and the reset
-test, the CTLE's boost setting, and every die trains) and stay open here.
+Table 7 gives the cases taken so far, with the runs that cover them. E1 and
+F2 (the CTLE's boost setting) and E4, E5 and F3 (training on every die and
+longer channels) stay open for the later steps, and the table says so.
 
-.. list-table:: Table 7. Cases of the review of the release work taken by this step
+.. list-table:: Table 7. Cases of the review of the release work
    :header-rows: 1
    :widths: 5 35 30 30
 
@@ -558,6 +557,62 @@ test, the CTLE's boost setting, and every die trains) and stay open here.
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - The inverted transistors of the CTLE's zero follow the transistor
+       corner, not the passives, so with slow passives at ff_cold the eye
+       width is 0.085 UI, and no row checks an eye at a crossing.
+     - Open. A switched capacitor bank that follows the passives, set by an
+       RC calibration as the first step of training.
+     - Open until then, with eye-width rows at both passive crossings.
+   * - E2
+     - The slicer bench's ramps and the threshold map's first segment
+       started from references that had not settled under the slicer's
+       kickback, so an outer threshold drifted about 6 mV during its own
+       ramp, and the doubled-wire run at ff_cold found no falling threshold
+       at -300 mV.
+     - Each working point of the slicer bench starts with a 12 ns run at a
+       2 ps step, whose references are carried on to the end of their
+       exponential by the network's own R and C, and every later run starts
+       the references there. The threshold map runs its segments with the
+       outermost codes last, after 5 ns of settling. Both agree with a
+       25 ns hold within 0.1 mV (design notes, section 3.10), and section
+       8.11 now gives the true cause.
+     - The five slicer resolution rows at every corner in CI, with figures
+       at ff_cold with doubled wires (26.12 to 28.13 ps), and the threshold
+       map's fit residual (0.83 mV at tt against 1.53).
+   * - E3
+     - The range searches mismatched only the slicer and its DAC, while the
+       gain stage's common mode spreads with about 4 mV sigma over seeds.
+     - Each seed of the mismatch bench has its own mismatched gain stage,
+       whose common mode and output network drive the slicer inputs in
+       every search (design notes, section 8.12). Every range row holds
+       without a change to the DAC, with 28.1 mV of margin at ss_hot.
+     - The four ``threshold_range_input`` and ``trim_range_input`` rows
+       at every corner in CI.
+   * - E4
+     - Lanes with mismatch on further seeds failed three times in ten at
+       ss_cold and ff_cold.
+     - Open. A sweep of dies, a level transfer that follows the measured
+       one, a model that refuses a closed eye and, if the offsets need it,
+       a front-end offset step.
+     - Open until then.
+   * - E5
+     - The lane bench stops on a channel with 2.23 ns of flight time.
+     - Open. The pulse window and the run's length follow the channel's
+       delay.
+     - Open until then.
+   * - E6
+     - The reset test ran the clocks through reset, so every synchronous
+       reset acted before release, and the status outputs were undefined
+       while ``rst_n`` was low.
+     - The reset test holds clk2g and clk1g as the divider does and starts
+       from unknown registers, with two real falls of ``rst_n``.
+       ``cal``, ``word_valid``, ``done`` and ``fail`` are gated by the
+       retimed reset, so they are low while ``rst_n`` is low, and the
+       datasheet states that every other output is undefined until the
+       first clk1g edge after release (design notes, section 19.4).
+     - ``reset_unknowns``, and the unit tests of an ungated ``done`` and
+       an ungated ``cal``.
    * - E7
      - The six demultiplexers held 948 of the lane's 1861 transistors and
        the six DACs 528, and ``thr_adapt`` was 57% of the logic's cells, so
@@ -567,6 +622,19 @@ test, the CTLE's boost setting, and every die trains) and stay open here.
        a slice of 1163 transistors, one evaluate-and-check datapath shared
        over the six slicers, and low-Vt cells alone in the flow.
      - The CI times in the README and design notes, section 20.
+   * - E8
+     - Comments of the CTLE and the DAC, the ``ibias`` law and the start-up
+       row said what was not true or could not see the bias generator.
+     - True comments in ``ctle.sp`` (what the zero follows and why 11000
+       fins, 0.89 mA a side at ss_hot) and ``slicer_dac.sp`` (common mode
+       within 10 mV of vdd/2 without mismatch only). The datasheet's law
+       carries its supply term, and the start-up run prints the CTLE's
+       bias current (design notes, section 16.6). The constants of
+       ``thr_adapt`` pass down as parameters (F4).
+     - ``ctle_bias_startup`` (70 to 145 uA at every corner), which a
+       generator held off fails at 0.04 uA. A broken start-up device alone
+       is not caught, because the generator starts by itself during the
+       100 ns supply ramp.
    * - F1
      - The design cuts alone leave CI over its budget, and the planted
        constraint slip pays for detailed routing.
@@ -574,6 +642,17 @@ test, the CTLE's boost setting, and every die trains) and stay open here.
        already negative, and prints it under its row with the stage named.
        Each bench prints its own CPU time where it is a command bench.
      - The flow's planted fault in CI, and Table 39 of the design notes.
+   * - F2
+     - No fixed zero holds both passive crossings, and a boost setting
+       needs something in the logic to set it.
+     - Open, with E1.
+     - Open until then.
+   * - F3
+     - A trimmed current at the gain stage's 20 Mohm input node cannot
+       correct its offset.
+     - Open, with E4. The correction is to be a voltage at the bias
+       resistors' low-impedance end.
+     - Open until then.
    * - F4
      - The shared datapath adds an evaluate pass, which broke the centring
        budget at elaboration while ``rx_logic`` re-typed ``thr_adapt``'s

@@ -150,10 +150,15 @@ again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
 corner, figure and margin at 1x and 2x with the runs that made them. Table 4
 gives the rows of the specification from it, and two rows of the
-project's own. No binding row is missed at 2x that is met at 1x, but the
+project's own. No binding row is missed at 2x that is met at 1x. That run's
 slicer bench at ff_cold with doubled wires found no falling threshold at
--300 mV, so the five resolution rows have no 2x figure (design notes,
-section 8.11, and `wires2x-slicer-m300` in `signoff/pending`).
+-300 mV, because its ramps started before the references had settled under
+the slicer's kickback. The bench now starts every ramp from settled
+references, and at ff_cold with doubled wires it gives 28.13, 27.20, 27.21,
+26.12 and 26.17 ps for the resolution rows at 0, +200, -200, +300 and
+-300 mV (`signoff sim signoff/cowlrx.toml slicer --corner ff_cold -D
+wire_load=wire_load_2x -D variant=-wires2x`, commit d0b3a12; design notes,
+sections 3.10 and 8.11). The tables below were not generated again.
 
 | Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
 |---|---|---|---|---|---|---|
