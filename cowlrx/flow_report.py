@@ -198,15 +198,20 @@ def reused_figures(work):
     return stopped_figures(stage_slack(work, GLOBAL_ROUTE))
 
 
+# Detailed routing on eight threads took 3135 CPU s in a CI run, where the
+# other benches keep every core busy, against 2144 to 2239 s on one or two.
+MAX_THREADS = 2
+
+
 def usable_cores():
-    """Cores this process may run on, which under taskset are fewer than the machine's."""
-    return len(os.sched_getaffinity(0)) or 1
+    """Threads for OpenROAD: the cores this process may run on, at most MAX_THREADS."""
+    return min(len(os.sched_getaffinity(0)) or 1, MAX_THREADS)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="logic flow and its slack and routing figures")
     parser.add_argument("--cores", type=int, default=usable_cores(),
-                        help="OpenROAD threads, every core this process may run on by default")
+                        help="OpenROAD threads, by default the cores this process may use, at most two")
     parser.add_argument("--reuse", action="store_true",
                         help="read the last run under build/flow without running the flow")
     args = parser.parse_args(argv)

@@ -241,9 +241,13 @@ def test_main_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, capsys):
     assert "slack" not in capsys.readouterr().out
 
 
-def test_threads_follow_the_cores_the_run_may_use(monkeypatch):
-    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0, 1, 2})
-    assert flow_report.usable_cores() == 3
+def test_threads_follow_the_cores_the_run_may_use_up_to_two(monkeypatch):
+    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0})
+    assert flow_report.usable_cores() == 1
+    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert flow_report.usable_cores() == 2
+    monkeypatch.setattr(flow_report.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert flow_report.usable_cores() == 2
 
 
 def test_stage_that_fails_stops_the_run(tmp_path):
