@@ -180,19 +180,21 @@ and the model's eye widths move by under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
-The lane with mismatch (seed 1, 10 mV sigma on each of 1815 transistors of
-the slice of commit 98ff580, now 1163) trained itself and carried PRBS7 with no error at tt and at ss_cold, with
-smallest eyes of 140.8 and 149.2 mV and smallest slicer margins of 70.3 and
-63.4 mV (`make lane-mismatch` and `make lane-mismatch-ss-cold`, commit
-98ff580). It runs outside CI, because signoff runs a bench in the order of
-its rows, which follow the locked ones, so CI would start it about 17
-minutes in and end near 40 minutes. With every trim at zero
-(`make lane-mismatch-untrimmed`, commit fe01cf4, the same circuits) it also
-made no error at tt, since the eyes hold the seed's offsets of up to
-31.4 mV, but its smallest slicer margin fell to 41.7 mV. `doc/margins.rst`
-gives each slicer's offset, trim and margin in every run, and the wires2x
-run the lane with mismatch at 2x wire loads. The lane with mismatch was not
-run on this step's slice.
+The lane with mismatch (seed 1, 10 mV sigma on each of the 1163 transistors
+of the slice) trained itself and carried PRBS7 with no error at tt and at
+ss_cold, with smallest eyes of 141.2 and 149.2 mV, smallest slicer margins
+of 68.3 and 66.7 mV, model errors of 2.97 and 5.98 % and slicer offsets of
+up to 47.4 and 48.9 mV before trim (`make lane-mismatch` and
+`make lane-mismatch-ss-cold`, commit 2422ee2, 1036 and 870 CPU seconds on
+two workers). On the slice of commit 98ff580 the same runs gave 140.8 and
+149.2 mV and margins of 70.3 and 63.4 mV. They run outside CI, because
+signoff runs a bench in the order of its rows, which follow the locked
+ones, so CI would start them late and end later. With every trim at zero
+(`make lane-mismatch-untrimmed`, commit fe01cf4, the slice before this
+step's demultiplexer and DAC) the lane also made no error at tt, since the
+eyes hold the seed's offsets of up to 31.4 mV, but its smallest slicer
+margin fell to 41.7 mV. `doc/margins.rst` gives each slicer's offset, trim
+and margin in the runs of its tables.
 
 ## Commands
 
