@@ -876,6 +876,12 @@ ss_cold (67.8 to 72.0 s at tt in four runs of the old map, 80.4 and
 101.3 s in two of the new, as the machine's load moved). The map therefore
 costs about a fifth to a quarter more than before.
 
+The lane with mismatch (section 11) finds each slicer's offset and gain by
+its own coarse and fine ramps through ``threshold_ramps``, and those still
+start without the settling hold, so their first segments may read a few mV
+toward zero as the map's did. It runs outside CI, and the runs of commit
+2422ee2 at tt and ss_cold were made that way.
+
 4 Clocking
 ==========
 
