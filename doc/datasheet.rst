@@ -409,8 +409,8 @@ first clk1g edge after release. The outputs other than ``cal``,
 which falls at once with ``rst_n``. The flow maps to low-Vt
 cells alone, and one evaluate-and-check datapath serves the six slicers'
 threshold searches. Table 9 gives the routed logic from the flow's own
-timing after extraction, from the flow bench of the CI run of commit
-56fe30c.
+timing after extraction, from the flow bench of the two-core CI run of
+commit 2422ee2.
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -420,27 +420,29 @@ timing after extraction, from the flow bench of the CI run of commit
      - Slow
      - Fast
    * - Worst setup slack, ps
-     - 79.5
-     - 196.1
+     - 74.1
+     - 196.0
    * - Worst hold slack, ps
-     - 35.6
-     - 15.5
+     - 30.3
+     - 15.1
    * - Routing violations
      - 0
      -
    * - Cells without fill
-     - 6029
+     - 6138
      -
    * - Cell area, um2
-     - 804.7
+     - 817.7
      -
 
 .. image:: logic_layout.png
    :width: 60 %
 
-The flow took 3135 CPU seconds on eight threads in that run, most of it in
-detailed routing (design notes, sections 14 and 20.8). The layout picture
-is of commit ecaf1c3, before the shared datapath, and was not drawn again.
+The flow took 2590 CPU seconds on two threads in the two-core CI run of
+commit 2422ee2, most of it in detailed routing (design notes, sections 14
+and 20.10). Every cell is padded by one site in detailed placement, which
+takes pin access from 253 to under 45 CPU seconds (design notes, section
+14.11). The layout picture is of the same run.
 
 10 Limits of the claims
 =======================

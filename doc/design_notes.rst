@@ -3841,6 +3841,18 @@ That slip no longer applies to the CTLE of section 16.5, whose zero is a
 pair of inverted transistors. Its fault ``ctle_zero_both_sides`` sizes
 each transistor for both sides, and section 16.5 gives its figures.
 
+
+17.2 A fault patch that no longer applied
+-----------------------------------------
+
+The true comments of section 16.6 changed the lines round the CTLE's zero
+transistors, and the planted fault ``ctle_zero_both_sides`` still carried
+the old lines as its context. Its patch then failed to apply, and
+``make wires2x`` on commit 2422ee2 ended SIGNOFF FAIL with "1 out of 1 hunk
+FAILED" for that fault, as the CI run of the same commit did. The patch
+was made again from the new file (commit a881f39), with the same two
+changed lines and its first lines unchanged.
+
 18 Slicer offset before trim
 ============================
 

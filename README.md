@@ -43,11 +43,10 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 56fe30c on
-eight cores, which holds this step's circuits and logic. `doc/datasheet.rst`
-gives every row at every corner with its margin at 1x and 2x wire loads
-from the runs of commit 98ff580, before the demultiplexer, DAC and logic of
-this step, and was not generated again. Each row says whether its figure
+sign-off run (`signoff run -j 2 signoff/cowlrx.toml`, `.ci/run` pinned to
+two cores) of commit 2422ee2. `doc/datasheet.rst` gives every row at every
+corner with its margin at 1x and 2x wire loads, from the same run and
+`make wires2x` on the same commit. Each row says whether its figure
 comes from the model, the schematic or the whole transistor lane. The lane
 figures come from one PRBS7 run of 127 compared symbols (254 bits) a corner
 on the codes that the logic trained, which proves no error rate. Rows that
@@ -57,10 +56,10 @@ are not yet met are listed in `signoff/pending` with their reasons.
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
 | Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.0 | 155.9 | 114.7 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 5.04 | 1.82 | 6.03 | 3.48 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 5.05 | 1.82 | 6.03 | 3.49 | met |
 | Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.164 | 0.250 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.19 | 2.14 | 3.09 | 3.31 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.3 | 58.8 | 59.3 | 59.3 | 22.6 mV sigma at tt (commit 98ff580) |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.75 | 3.29 | 3.75 | 3.35 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 60.0 | 59.8 | 60.8 | 60.3 | 22.2 to 23.3 mV sigma (commit e364c3b) |
 | CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 8.77 | 7.57 | 8.60 | 9.73 | met |
 | Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.82 | 12.25 | 12.21 | 14.45 | met |
 | Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.10 | 4.10 | 4.04 | 4.10 | met |
@@ -68,19 +67,19 @@ are not yet met are listed in `signoff/pending` with their reasons.
 | Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.324 | 0.263 | 0.273 | 0.339 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 79.5 and 196.1, hold 35.6 and 15.5, 0 violations |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 74.1 and 196.0, hold 30.3 and 15.1, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
 training time is the model bench's, whose three trainings each ended in 3.92
-to 4.10 us at every corner, 0.35 us more than before because one
-evaluate-and-check datapath now serves the six slicers in turn. The model's voltage budget takes the slicer's
+to 4.10 us at every corner, since one evaluate-and-check datapath serves
+the six slicers in turn. The model's voltage budget takes the slicer's
 and the front end's noise from `.noise` runs at each corner, which are
 estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
 review (`doc/design_review.rst`), the crossed corners and the layout step,
-from the same run of commit 56fe30c.
+from the same run of commit 2422ee2.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -88,6 +87,7 @@ from the same run of commit 56fe30c.
 | CTLE tail VDS on the outer levels, mV | >= 80 | 148.7 | 110.9 | 97.7 | 193.8 |
 | CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 110.8 | 100.4 | 118.6 | 127.0 |
 | Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.14 | 0.54 | 0.54 | 0.02 |
+| CTLE bias current 3 us after a supply ramp, uA | 70 to 145 | 98.2 | 94.1 | 73.1 | 108.3 |
 | Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.957 | 0.925 | 0.934 | 0.975 |
 | CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 6.45 | 7.52 | |
 | CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
@@ -96,17 +96,17 @@ from the same run of commit 56fe30c.
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 30.9 | 39.5 | 37.3 | 24.9 |
 | Threshold at codes +127 and -128, mV | beyond +-470 | 599.2, -603.9 | 569.0, -573.6 | 569.3, -573.7 | 629.2, -634.0 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
-| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | 535.6, -559.4 | 493.7, -515.8 | 511.4, -529.0 | 579.4, -603.2 |
-| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | 78.5, -85.1 | 71.3, -77.6 | 69.9, -76.3 | 86.0, -92.0 |
-| DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 28.0 | 17.2 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds with their own gain stages, mV | beyond +-470 | 540.1, -558.0 | 498.1, -514.0 | 514.0, -527.4 | 588.6, -604.2 |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds with their own gain stages, mV | beyond +-50 | 79.9, -85.1 | 71.8, -78.1 | 69.9, -76.3 | 87.0, -92.0 |
+| DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 27.9 | 17.2 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 32.8 | 39.0 | 35.7 | 28.5 |
 | Demultiplexer hold margin, both groups, ps | >= 10 | 52.5 | 45.3 | 49.6 | 57.3 |
 | Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
 | Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 76.6 | 71.0 | |
-| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.327 | |
-| Model level means against the lane, mV, stretch | <= 5 | 0.92 | 0.36 | 1.39 | 2.14 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 2.41 | 1.64 | 5.55 | 2.79 |
+| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.328 | |
+| Model level means against the lane, mV, stretch | <= 5 | 0.94 | 0.36 | 1.40 | 2.15 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.43 | 1.62 | 5.55 | 2.78 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 0 | 1 | 1 |
 
 The CTLE's rows at the crossed corners of transistors and passives are met
@@ -118,7 +118,7 @@ run through `signoff sim --at` (`make crossed`, commit fe01cf4).
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane and
-model runs of the same CI run of commit 56fe30c.
+model runs of the same CI run of commit 2422ee2.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -126,12 +126,12 @@ model runs of the same CI run of commit 56fe30c.
 | Transistor eye centre on the same symbols, ps | 163 | 173 | 171 | 157 |
 | Clock buffer insertion delay, ps | 8.99 | 10.68 | 9.62 | 7.73 |
 | Slicer clock-to-aperture delay, ps | 5.50 | 6.84 | 7.90 | 4.73 |
-| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 50 | -55, -1, 55 | -63, -2, 63 | -45, -2, 45 |
-| Trained trim codes, six slicers | all 0 | all 0 | all 0 | all 0 |
+| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 51 | -55, -1, 55 | -63, -1, 64 | -45, 0, 45 |
+| Trained trim codes, six slicers | -1 but slicer 4 at 0 | 0 or -1 | -1 but slicer 4 at 0 | -1 but slicer 4 at 0 |
 | Main cursor share h0 and other samples, of the DC level (model) | 1.12, 0.20 | 1.05, 0.17 | 1.10, 0.24 | 1.19, 0.25 |
 | Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
 | Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.54 | 1.22 | 1.29 |
-| Budgeted worst-case eye, mV (model) | 91.3 | 92.9 | 97.3 | 72.1 |
+| Budgeted worst-case eye, mV (model) | 91.4 | 92.9 | 97.4 | 72.1 |
 | Running disparity for 5 mV of wander, symbols (model) | 65 | 78 | 66 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
