@@ -143,40 +143,37 @@ and clock buffer of the layout step) gave no error in 127 symbols, a
 ### Margins with wire loads doubled
 
 Every net of the slice carries one estimated wire load, `cwire`, in the
-block that drives it. The margins of this section are from commit 98ff580,
-with the demultiplexer, DAC and logic before this step, and `make wires2x`
-was not run again on this step's circuits. `make wires2x` runs the whole sign-off configuration
+block that drives it. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
-corner, figure and margin at 1x and 2x with the runs that made them. Table 4
-gives the rows of the specification from it, and two rows of the
-project's own. No binding row is missed at 2x that is met at 1x. That run's
-slicer bench at ff_cold with doubled wires found no falling threshold at
--300 mV, because its ramps started before the references had settled under
-the slicer's kickback. The bench now starts every ramp from settled
-references, and at ff_cold with doubled wires it gives 28.13, 27.20, 27.21,
-26.12 and 26.17 ps for the resolution rows at 0, +200, -200, +300 and
--300 mV (`signoff sim signoff/cowlrx.toml slicer --corner ff_cold -D
-wire_load=wire_load_2x -D variant=-wires2x`, commit d0b3a12; design notes,
-sections 3.10 and 8.11). The tables below were not generated again.
+corner, figure and margin at 1x and 2x with the runs that made them: the CI
+run of commit 2422ee2 above and `make wires2x` on the same commit. Both
+ended SIGNOFF FAIL only because the planted CTLE zero fault's patch no
+longer applied (design notes, section 17.2). Table 4 gives the rows of the
+specification from them, and two rows of the project's own. No row is
+missed at 2x. The slicer bench now starts every ramp from references
+settled under the slicer's kickback, so it finds every threshold at
+ff_cold with doubled wires, where the run of commit 98ff580 found no
+falling threshold at -300 mV (design notes, sections 3.10 and 8.11).
 
 | Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors (lane) | 0 | every corner | 0 | 0 | 0 | 0 |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.1 | 122.1 | 151.6 | 121.6 |
-| Model eye height against the lane, % | <= 20 | ss_cold | 6.085 | 13.92 | 6.425 | 13.58 |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2125 | 0.3875 | 0.2145 | 0.3855 |
-| Slicer offset after trim, mV (schematic) | <= 8 | ff_cold | 3.313 | 4.687 | 3.58 | 4.42 |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.0 | 122.0 | 151.6 | 121.6 |
+| Model eye height against the lane, % | <= 20 | ss_cold | 6.034 | 13.97 | 6.411 | 13.59 |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2100 | 0.3900 | 0.2115 | 0.3885 |
+| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 3.746 | 4.254 | 3.777 | 4.223 |
 | CTLE boost, dB (schematic) | >= 6 | ss_hot | 7.566 | 1.566 | 7.563 | 1.563 |
-| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.2 | 2.204 |
-| Training time, us (model) | <= 20 | every corner | 3.752 | 16.25 | 3.752 | 16.25 |
-| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3381 | 0.08811 | 0.3382 | 0.08817 |
-| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2631 | 0.01314 | 0.2649 | 0.01488 |
-| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.52 | 10.48 | no figure, the ff_cold run stopped | - |
-| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 40.79 | 30.79 | 34.26 | 24.26 |
+| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.20 | 2.204 |
+| Training time, us (model) | <= 20 | every corner | 4.095 | 15.91 | 4.095 | 15.91 |
+| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3382 | 0.08818 | 0.3382 | 0.08822 |
+| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2632 | 0.01325 | 0.2650 | 0.01498 |
+| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.51 | 10.49 | 45.99 | 4.01 |
+| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 45.31 | 35.31 | 39.03 | 29.03 |
 
-The demultiplexer's hold margin loses 6.5 ps at ss_hot with doubled wires,
-and the model's eye widths move by under 0.002 UI.
+The slicer's resolution loses 6.5 ps at ss_hot with doubled wires, the
+demultiplexer's hold margin 6.3 ps, and the model's eye widths move by
+under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
