@@ -285,11 +285,10 @@ generator of Table 1, and the crossed-corner report gives every crossing
 that was run. The ranges of the threshold and trim DACs are held at the
 slicer input as the worst of 16 mismatch seeds at every corner, each seed
 with its own mismatched slicer, DAC and gain stage. The slicer bench
-starts every ramp from references settled under the slicer's kickback, and
-at ff_cold with doubled wire loads its resolution rows give 26.12 to
-28.13 ps (commit d0b3a12, design notes, section 3.10), where the
-whole doubled-wire run of the rows above, which predates it, found no
-falling threshold at -300 mV.
+starts every ramp from references settled under the slicer's kickback
+(design notes, section 3.10), so it finds every threshold at every corner
+with doubled wire loads, where the doubled-wire run of commit 98ff580
+found no falling threshold at -300 mV at ff_cold.
 
 6 Training
 ==========
