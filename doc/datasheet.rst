@@ -476,12 +476,14 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 56fe30c on eight cores ran
-the four faults and caught each, with the worst figures that Table 11
-gives. That run took
-2912 s and 294.0 CPU minutes, against an aim of 30 minutes on eight cores,
+it passes in the project. The CI run of commit 2422ee2 pinned to two cores
+caught three of the four faults with the figures of Table 11, and could not
+apply the CTLE zero fault's patch, whose context the step's new comments
+had changed (design notes, section 17.2). The patch was made again, and
+the same fault then failed its row at both slow corners. That run took
+6941 s and 225.6 CPU minutes, against an aim of 30 minutes on eight cores,
 100 minutes on two and 140 CPU minutes, so the aim is not met (design
-notes, section 20.8).
+notes, section 20.10).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -495,7 +497,8 @@ notes, section 20.8).
      - Each of the CTLE's zero transistors sized for both sides, 22000 fins
        in place of 11000
      - eye_width
-     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model)
+     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model, ``signoff run
+       --only faults`` on commit a881f39)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
@@ -508,4 +511,4 @@ notes, section 20.8).
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -70.8 ps at slow after global routing, where the flow stops (flow, CI run of commit 56fe30c)
+     - -69.2 ps at slow after global routing, where the flow stops (flow)
