@@ -4234,6 +4234,10 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - more than 81 min, not finished in this step's session
      - not measured
      - not reached
+   * - 2 cores, commit 2422ee2 (section 20.10)
+     - 6941 s (115.7 min)
+     - 225.6
+     - SIGNOFF FAIL, a fault's patch that no longer applied (section 17.2)
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -4654,3 +4658,91 @@ not move. Of its 89 figures 82 were unchanged, and the model's agreement
 figures moved with the model (``model_agreement`` 5.03886 against 5.03879%,
 ``model_level_means`` 0.920643 against 0.920614 mV, ``model_eye_centres``
 2.41292 against 2.41288 mV).
+
+20.10 CI with the settled slicer bench and the shorter runs
+-----------------------------------------------------------
+
+This step made the slicer bench and the threshold map start from settled
+references (section 3.10), gave each mismatch seed its own gain stage
+(section 8.12), held the clocks through the reset test (section 19.4) and
+printed the CTLE's bias current at start-up (section 16.6). It also took
+CPU time out by design:
+
+- The flow pads every cell by one site in detailed placement and leaves out
+  the final report's IR drop analysis and pictures (section 14.11), and its
+  bench runs OpenROAD on at most two threads, since eight threads beside
+  the other benches took 3135 CPU s in the CI run of commit 56fe30c against
+  2144 to 2239 s on one or two.
+- The clock block run sweeps the aperture window coarsely and then in 1 ps
+  steps about its flip, and the PRBS and transfer runs start 0.8 ns sooner
+  (section 20.9).
+- The mismatch bench's trimmed and trim-end searches start nearer their
+  answers and end on the same last steps (section 8.12).
+- The slicer bench reads its resolution from a shorter run and its fine
+  ramps are 3.6 ns long, which pays for its settling runs (section 3.10).
+
+The threshold map's 5 ns of settling adds about a fifth to its run in every
+lane, model and logic bench.
+
+Table 21 gains the CI run of commit 2422ee2, ``.ci/run`` on a fresh clone
+with an empty HOME, pinned to two cores (``taskset -c 0,1``) under
+``/usr/bin/time -v``, while ``make wires2x`` on four jobs, the lanes with
+mismatch and a helper's runs kept the other six cores busy. It took 6941 s
+(115.7 minutes) of wall time and 225.6 CPU minutes. The rows took 6261 s,
+with 49 of 54 items passed and only the five crosstalk rows open, and the
+faults 444 s. Three faults were caught, and the CTLE zero fault's patch no
+longer applied (section 17.2), so the run ended SIGNOFF FAIL and the
+model bench's two reruns for that fault were not made. Made again, the
+patch failed ``eye_width`` at both slow corners in reruns of 299 and 345
+CPU s (``signoff run --only faults``, commit a881f39), so a whole run would
+take about 236 CPU minutes and about 121 minutes on two cores. Table 49
+gives each bench's CPU time in that run, from the ``cpu_seconds`` that each
+command bench prints. The deck benches print none, and their share is the
+run's total less the command benches.
+
+.. list-table:: Table 49. CPU time by bench in the two-core CI run of commit 2422ee2
+   :header-rows: 1
+   :widths: 28 16 30 26
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 717 (ss_hot) to 767 (ff_cold)
+     - 49.8
+   * - slicer_mismatch
+     - 4
+     - 533 (ff_cold) to 750 (tt)
+     - 42.6
+   * - flow
+     - 1, and 1 for a fault
+     - 2590 (two threads), 337 for the fault
+     - 43.2, and 5.6 for the fault
+   * - model
+     - 4, and 2 for a fault
+     - 276 to 348; the fault's two reruns were not made
+     - 20.6, and about 10.7 for the fault in a whole run
+   * - clock_mismatch
+     - 4
+     - 158 to 190
+     - 11.5
+   * - logic
+     - 1, and 1 for a fault
+     - 262, 281 for the fault
+     - 4.4, and 4.7 for the fault
+   * - deck benches, build, lint and unit tests
+     -
+     -
+     - 43.3, the rest of the run's 225.6
+
+Against the two-core run of commit 98ff580 (8257 s, 269.1 CPU minutes,
+section 20.6), this run took 22 minutes and 44 CPU minutes less, on the
+slice and logic of section 20.8 and the cuts above, but it still misses
+every part of the aim. A whole run on two cores comes to about 121 minutes,
+over CI's hard limit of 120, while the machine's other cores are busy. The
+lanes, the mismatch bench and the flow take 141 of its CPU minutes, and
+each is set by device evaluation or routing that no further trim of this
+step reached. The 8-core time was not measured again in this step, and
+``ci-time`` stays on the pending list with these figures.
