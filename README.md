@@ -242,17 +242,17 @@ cost.
 and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
-routed GDS with KLayout's Python module (`$PYTHON_EXE`). Both thread over
-the cores that `nproc` gives. The flow maps to low-Vt cells alone. Its
+routed GDS with KLayout's Python module (`$PYTHON_EXE`). `make flow`
+threads over the cores that `nproc` gives, and the bench over at most two. The flow maps to low-Vt cells alone. Its
 bench runs the flow to global routing first, and where a setup or hold
 slack there is already negative it stops, prints that slack under its row
 with the stage named, and prints no routed figure, so those rows fail. A
 design whose timing is closed after global routing always runs on to the
-routed layout. In the CI run of commit 56fe30c on eight threads the flow
-routed 6029 cells in 804.7 um2 with no violation, with setup slack of
-79.5 ps at the slow corner and 196.1 ps at the fast, and hold slack of
-35.6 ps and 15.5 ps, and took 3135 CPU seconds. Its planted fault stopped
-after global routing in 911 CPU seconds. The clk2g captures reach the clk1g
+routed layout. In the two-core CI run of commit 2422ee2 the flow routed
+6138 cells in 817.7 um2 with no violation, with setup slack of 74.1 ps at
+the slow corner and 196.0 ps at the fast, and hold slack of 30.3 ps and
+15.1 ps, and took 2590 CPU seconds on two threads. Its planted fault
+stopped after global routing in 337 CPU seconds. The clk2g captures reach the clk1g
 registers through registers on the falling edge of clk2g, and only the
 reset synchronizer keeps an asynchronous reset.
 The flow, its figures and its run time are in the design notes, section 14.
@@ -264,32 +264,40 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-This step cut the devices and cells that set CI's cost: a demultiplexer of
-68 transistors instead of 158, DAC legs driven from complementary code bits
-(60 transistors a DAC instead of 88), a slice of 1163 transistors instead of
-1815, one evaluate-and-check datapath shared over the six slicers (5435
-cells after synthesis instead of 7364), and the flow's early stop. A whole
-CI run (`.ci/run` on a fresh clone with an empty HOME, `/usr/bin/time -v`)
-of commit 56fe30c on eight cores took 2912 s (48.5 minutes) of wall time and
-294.0 CPU minutes, and ended SIGNOFF OPEN with only the five crosstalk rows
-open. Its processes were moved to six cores for its last 19 minutes, when a
-two-core run of the next commit started beside it. A run of commit 97eb965 pinned to two cores (`taskset -c 0,1`, a fresh clone with an empty HOME, other work on the other six cores) had run 81 minutes when this was written, 77 of them in the rows: the lanes, model benches, mismatch benches, logic bench and frontend benches were done, the flow had run 11 minutes on two threads, and the clock-mismatch bench at three corners, the slicer, DAC and demux benches and all four faults had not started. It therefore takes more than the 100 minutes of the aim on two cores, and it was still running when the session that made this step ended, so its wall time and CPU time are not recorded and it may exceed CI's 120-minute limit on a two-core machine. The aim of
-140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is therefore
-not met, and `signoff/pending` keeps `ci-time`. The lane at tt took 26%
-less CPU on this step's slice than on the one before (634 against 861 CPU
-seconds, one worker on a core of its own), but eight benches with three
-workers each share eight cores in CI and take more CPU there, and the flow
-on eight threads took 3135 CPU seconds. Design notes, section 20.8, give
-the CPU time of each bench in CI and what stands in the way.
+The slice holds a demultiplexer of 68 transistors and DAC legs driven from
+complementary code bits (1163 transistors in all), the logic one
+evaluate-and-check datapath shared over the six slicers, and the flow stops
+after global routing where a slack there is already negative. The clock
+block run sweeps the aperture coarsely and then finely, the flow pads its
+cells for pin access and runs on at most two threads, and the mismatch
+searches start nearer their answers (design notes, sections 14.11, 20.9
+and 20.10). A whole CI run (`.ci/run` on a fresh clone with an empty HOME,
+`/usr/bin/time -v`) of commit 2422ee2 pinned to two cores
+(`taskset -c 0,1`), with other work on the other six, took 6941 s (115.7
+minutes) of wall time and 225.6 CPU minutes. Its rows ended OPEN with only
+the five crosstalk rows open, and it ended SIGNOFF FAIL because the patch
+of the planted CTLE zero fault no longer applied after the zero's comments
+changed. The patch was made again in the next commit, and the fault then
+failed its row. With that fault's two model reruns a whole run comes to
+about 236 CPU minutes and 121 minutes on two cores, so the aim of 140 CPU
+minutes, 30 minutes on 8 cores and 100 minutes on 2 is not met, and a
+two-core machine under load can exceed CI's 120-minute limit.
+`signoff/pending` keeps `ci-time`. The 8-core time was last measured on
+commit 56fe30c (2912 s, 294.0 CPU minutes, with eight benches of three
+workers each sharing eight cores). The lanes, the mismatch bench and the
+flow take 141 of the 225.6 CPU minutes, and design notes, section 20.10,
+give each bench's CPU time.
 
-All four planted faults (`tests/faults/`) ran in the 8-core run and were
-caught: each of the CTLE's zero transistors sized for both sides (eye width
-0.120 UI at ss_hot and 0.049 UI at ss_cold), the termination at 100 ohm a
-side (return loss 6.27 dB at ss_cold), the Gray MSB taken from the lower
-slicer (3 failed logic cases) and the demultiplexer's clock-to-q typed as
-350 ps in the flow's constraints (setup slack -70.8 ps at the slow corner
-after global routing, where the flow stopped). The lane with mismatch is left to `make lane-mismatch`,
-`make lane-mismatch-ss-cold` and `make wires2x`.
+All four planted faults (`tests/faults/`) are in ordinary CI: each of the
+CTLE's zero transistors sized for both sides (eye width 0.120 UI at ss_hot
+and 0.049 UI at ss_cold, `signoff run --only faults` on the remade patch),
+the termination at 100 ohm a side (return loss 6.27 dB at ss_cold), the
+Gray MSB taken from the lower slicer (3 failed logic cases) and the
+demultiplexer's clock-to-q typed as 350 ps in the flow's constraints (setup
+slack -69.2 ps at the slow corner after global routing, where the flow
+stopped), the last three from the two-core run. The lane with mismatch is
+left to `make lane-mismatch`, `make lane-mismatch-ss-cold` and
+`make wires2x`.
 
 `make release` (`signoff run --release`) was run once, on commit 68e5ffe
 before the flow was merged, and ended SIGNOFF FAIL. At the release bars a
@@ -303,9 +311,10 @@ became a pair of transistors (section 16.5).
 The energy per bit at tt is 0.210 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
 books to the transmitter, so the slice's own share is 0.083 pJ/bit (CI run
-of commit 56fe30c, lane at tt). The six demultiplexers take 0.48 fJ/bit
-against 3.3 fJ/bit before, and the divider 1.77 fJ/bit against 1.5. The
-datasheet's Table 8 gives every block from the CI run of 98ff580.
+of commit 2422ee2, lane at tt). The six demultiplexers take 0.48 fJ/bit
+against 3.3 fJ/bit before the demultiplexer of 68 transistors, and the
+divider 1.77 fJ/bit against 1.5. The datasheet's Table 8 gives every block
+from the same run.
 
 ## Layout of the repository
 
