@@ -243,19 +243,20 @@ and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
 routed GDS with KLayout's Python module (`$PYTHON_EXE`). `make flow`
-threads over the cores that `nproc` gives, and the bench over at most two. The flow maps to low-Vt cells alone. Its
-bench runs the flow to global routing first, and where a setup or hold
-slack there is already negative it stops, prints that slack under its row
-with the stage named, and prints no routed figure, so those rows fail. A
-design whose timing is closed after global routing always runs on to the
-routed layout. In the two-core CI run of commit 2422ee2 the flow routed
-6138 cells in 817.7 um2 with no violation, with setup slack of 74.1 ps at
-the slow corner and 196.0 ps at the fast, and hold slack of 30.3 ps and
-15.1 ps, and took 2590 CPU seconds on two threads. Its planted fault
-stopped after global routing in 337 CPU seconds. The clk2g captures reach the clk1g
-registers through registers on the falling edge of clk2g, and only the
-reset synchronizer keeps an asynchronous reset.
-The flow, its figures and its run time are in the design notes, section 14.
+threads over the cores that `nproc` gives, and the bench over at most two.
+The flow maps to low-Vt cells alone. Its bench runs the flow to global
+routing first, and where a setup or hold slack there is already negative it
+stops, prints that slack under its row with the stage named, and prints no
+routed figure, so those rows fail. A design whose timing is closed after
+global routing always runs on to the routed layout. In the two-core CI run
+of commit 2422ee2 the flow routed 6138 cells in 817.7 um2 with no
+violation, with setup slack of 74.1 ps at the slow corner and 196.0 ps at
+the fast, and hold slack of 30.3 ps and 15.1 ps, and took 2590 CPU seconds
+on two threads. Its planted fault stopped after global routing in 337 CPU
+seconds. The clk2g captures reach the clk1g registers through registers on
+the falling edge of clk2g, and only the reset synchronizer keeps an
+asynchronous reset. The flow, its figures and its run time are in the
+design notes, section 14.
 
 ## Sign-off
 
