@@ -640,8 +640,13 @@ longer channels) stay open for the later steps, and the table says so.
        constraint slip pays for detailed routing.
      - The flow bench stops after global routing where a slack there is
        already negative, and prints it under its row with the stage named.
-       Each bench prints its own CPU time where it is a command bench.
-     - The flow's planted fault in CI, and Table 39 of the design notes.
+       Each bench prints its own CPU time where it is a command bench. The
+       flow pads its cells for pin access and runs on at most two threads,
+       the clock block run sweeps coarsely and then finely, and the slicer
+       bench's settled ramps cost less than its old ones (design notes,
+       sections 14.11, 20.9, 3.10).
+     - The flow's planted fault in CI, and Tables 39 and 49 of the design
+       notes. CI stays over its budget (``ci-time`` on the pending list).
    * - F2
      - No fixed zero holds both passive crossings, and a boost setting
        needs something in the logic to set it.
