@@ -755,10 +755,11 @@ def run_corner(bench):
 
     # untrimmed, and a second trim code for the threshold gain
     step_codes = (0, GAIN_CODE)
-    copies = []
+    copies, dac_mv, spans = [], [], []
     for seed in range(SEEDS):
-        span_mv = differential_mv(bench.dac[seed][GAIN_CODE]) - differential_mv(bench.dac[seed][0])
-        for code, start in zip(step_codes, (0.0, span_mv)):
+        dac_mv.append({code: differential_mv(pair) for code, pair in bench.dac[seed].items()})
+        spans.append(dac_mv[seed][GAIN_CODE] - dac_mv[seed][0])
+        for code, start in zip(step_codes, (0.0, spans[seed])):
             refp, refn = bench.dac[seed][code]
             copies.append({"seed": seed, "refp": refp, "refn": refn, "start_mv": start})
     found = bench.search("untrimmed", copies, UNTRIMMED_SEARCH)
@@ -766,14 +767,13 @@ def run_corner(bench):
     for seed in range(SEEDS):
         offset, spread = offset_and_hysteresis(*found[2 * seed])
         stepped, _ = offset_and_hysteresis(*found[2 * seed + 1])
-        outputs_mv = {code: differential_mv(pair) for code, pair in bench.dac[seed].items()}
-        gain = (stepped - offset) / (outputs_mv[GAIN_CODE] - outputs_mv[0])
+        gain = (stepped - offset) / spans[seed]
         if not GAIN_RANGE[0] < gain < GAIN_RANGE[1]:
             raise measure.MeasurementError(f"seed {seed}: threshold gain of {gain:.3f}")
         offsets.append(offset)
         hysteresis.append(spread)
         gains.append(gain)
-        maps.append(trim_map_mv(outputs_mv, gain))
+        maps.append(trim_map_mv(dac_mv[seed], gain))
 
     codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
                       bench.logic_build)
