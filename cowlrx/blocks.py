@@ -23,6 +23,9 @@ FLUSH = 4
 SYMBOLS = FILL + CHECKED + FLUSH
 SEED = 0x7F
 START = 1.0e-9                   # first symbol edge at the driver
+# Nothing moves before the first symbol in the PRBS and transfer runs, which
+# start at the operating point, so their first symbol comes sooner.
+BLOCK_START = 0.2e-9
 BIAS_GENERATOR = ROOT / "benches" / "ctle_bias.sp"
 CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
@@ -33,8 +36,20 @@ MAX_STEP = 2e-12
 MAP_CODES = (-112, -32, 64, -64, 32, 112)
 MAP_CYCLES = 24
 MAP_SPAN = 0.036
+# Segments in time order by slicer, the outermost codes last. The input
+# holds the first segment's start for MAP_SETTLE while the references
+# settle under the slicers' kickback (time constant up to 4.5 ns).
+MAP_ORDER = (4, 1, 2, 3, 5, 0)
+MAP_SETTLE = 5e-9
 # differential test current for the gain stage's output resistance
 PROBE_CURRENT = 10e-6
+
+# aperture sweeps: input steps from 24 ps before to 47 ps after each source
+# edge hold the buffer's insertion and the aperture at every corner
+SWEEP_FIRST_PS = -24
+SWEEP_LAST_PS = 47
+COARSE_STEP_PS = 7
+SWEEP_GUARD_PS = 1
 
 
 # ---------------------------------------------------------------------------
@@ -186,10 +201,10 @@ class BlockRuns:
     def prbs(self, channel="channel_8db"):
         """Slicer-input waveform of the PAM4 PRBS7 pattern, slicers idle as load."""
         # the pulse fit reads no sample past the checked symbols
-        stop = START + (FILL + CHECKED) * UI + 50e-12
+        stop = BLOCK_START + (FILL + CHECKED) * UI + 50e-12
         lines = [
             supplies(),
-            driver.netlist(self.levels, START),
+            driver.netlist(self.levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             front_end(channel, self.cell),
             *idle_slicers(cell=self.cell),
@@ -200,7 +215,7 @@ class BlockRuns:
         signal = waves["slice_p"] - waves["slice_n"]
         cm = float(np.mean((waves["slice_p"] + waves["slice_n"]) / 2))
         return {"time_ps": waves["time"] * 1e12, "slicer_mv": signal * 1e3,
-                "levels": self.levels.astype(int), "start_ps": START * 1e12,
+                "levels": self.levels.astype(int), "start_ps": BLOCK_START * 1e12,
                 "fill": FILL, "count": CHECKED}, cm
 
     # -----------------------------------------------------------------------
@@ -219,10 +234,10 @@ class BlockRuns:
         levels = np.repeat(pattern, hold)
         # samples 1 ns into each 2 ns hold
         samples = {3: 4, 0: 2, 2: 10, 1: 8}
-        stop = START + (max(samples.values()) + 0.1) * 1e-9
+        stop = BLOCK_START + (max(samples.values()) + 0.1) * 1e-9
         lines = [
             supplies(),
-            driver.netlist(levels, START),
+            driver.netlist(levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             "Cpad_p   dp  0  {150f*cscale}",
             "Cpad_n   dn  0  {150f*cscale}",
@@ -236,7 +251,7 @@ class BlockRuns:
                                "large-signal transfer block run", channels=())
         pad, out = [], []
         for level in range(4):
-            instant = START + samples[level] * 1e-9
+            instant = BLOCK_START + samples[level] * 1e-9
             pad.append(measure.sample(waves["time"], waves["dp"] - waves["dn"], [instant])[0])
             out.append(measure.sample(waves["time"], waves["slice_p"] - waves["slice_n"],
                                       [instant])[0])
@@ -379,18 +394,42 @@ class BlockRuns:
         The input steps come from an ideal source through the gain stage's
         measured output resistance, so the aperture is read against the
         slicer pins' own crossing of centre, which is slicer 0's threshold.
+        A coarse sweep over the whole window finds the flip, and a sweep in
+        1 ps steps across it gives the aperture.
         """
-        # input steps from 24 ps before to 47 ps after each source edge,
-        # which holds the buffer's insertion and the aperture at every corner
-        cycles = 72
-        offsets = (np.arange(cycles) - 24) * 1e-12
-        first = 0.5e-9
+        coarse = self.aperture_sweep("clocks_coarse", coarse_offsets(), centre)
+        # both ends of the window and monotonic decisions
+        aperture_from_sweep(coarse["lead"], coarse["caught"])
+        fine = self.aperture_sweep("clocks", fine_offsets(coarse["offsets"], coarse["caught"]),
+                                   centre)
+        self.aperture = aperture_from_sweep(fine["lead"], fine["caught"])
+        insertion = float(np.median(coarse["delay0"] + fine["delay0"]))
+        insertion180 = float(np.median(coarse["delay180"] + fine["delay180"]))
+        self.insertion = insertion
+        self.figures.update({
+            "clock_insertion_ps": insertion * 1e12,
+            "clock_skew_ps": (insertion180 - insertion) * 1e12,
+            "slicer_aperture_ps": self.aperture * 1e12,
+        })
+        return insertion, self.aperture
+
+    def aperture_sweep(self, name, offsets, centre):
+        """One run of slicer 0's decisions on input steps offsets[k] ps after cycle k's source edge.
+
+        The step rises at even offsets and falls at odd ones, as in one sweep
+        of 1 ps steps, so consecutive offsets must differ by an odd number.
+        """
+        if len(offsets) < 2 or any((later - earlier) % 2 == 0 or later < earlier
+                                   for earlier, later in zip(offsets, offsets[1:])):
+            raise ValueError(f"offsets {offsets} do not rise by odd steps")
+        # nothing moves before the first clock edge
+        first = 0.1e-9
         amplitude = 0.05
         times, values = [0.0], [centre]
-        for cycle, offset in enumerate(offsets):
-            sign = 1 if cycle % 2 == 0 else -1
-            edge = first + (cycle + 3) * CLOCK_PERIOD + offset
-            times += [edge - 1e-12, edge + 1e-12]
+        edges = [first + (cycle + 3) * CLOCK_PERIOD for cycle in range(len(offsets))]
+        signs = [1 if offset % 2 == 0 else -1 for offset in offsets]
+        for edge, offset, sign in zip(edges, offsets, signs):
+            times += [edge + offset * 1e-12 - 1e-12, edge + offset * 1e-12 + 1e-12]
             values += [centre - sign * amplitude, centre + sign * amplitude]
         loads = []
         for index in range(6):
@@ -399,7 +438,8 @@ class BlockRuns:
             references = "rp rn" if index == 0 else "cmin cmin"
             loads.append(f"Xsl{index} {inputs} {references} {clock} q{index} qb{index} "
                          f"vdd 0 {self.cell('slicer', index)}")
-        stop = first + (cycles + 4) * CLOCK_PERIOD
+        # the last decision is read a period after its clock pin
+        stop = edges[-1] + CLOCK_PERIOD + 50e-12
         lines = [
             supplies(),
             clock_sources(first),
@@ -412,8 +452,8 @@ class BlockRuns:
             f"{self.cell('divider')}",
             *loads,
         ]
-        waves = self.transient("clocks", lines, stop,
-                               {name: f"v({name})" for name in
+        waves = self.transient(name, lines, stop,
+                               {node: f"v({node})" for node in
                                 ("clk0", "clk0b", "q0", "clk180", "clk180b", "inp", "inn")},
                                "clock buffer and aperture block run", channels=())
         time = waves["time"]
@@ -422,27 +462,19 @@ class BlockRuns:
         buffered = measure.crossings(time, waves["clk0b"], half)
         source180 = measure.crossings(time, waves["clk180"], half)
         buffered180 = measure.crossings(time, waves["clk180b"], half)
-        insertion = paired_delay(source[4:], buffered)
-        insertion180 = paired_delay(source180[4:], buffered180)
+        delay0 = edge_delays(source[4:], buffered)
+        delay180 = edge_delays(source180[4:], buffered180)
+        insertion = float(np.median(delay0))
         signal = waves["inp"] - waves["inn"] - centre
-        pins, inputs, after = [], [], []
-        for cycle in range(cycles):
-            edge_time = first + (cycle + 3) * CLOCK_PERIOD
-            pin = buffered[np.argmin(np.abs(buffered - (edge_time + insertion)))]
-            sign = 1 if cycle % 2 == 0 else -1
-            crossing = _crossing_near(time, signal, edge_time + offsets[cycle], sign > 0)
+        lead, caught = [], []
+        for edge, offset, sign in zip(edges, offsets, signs):
+            pin = buffered[np.argmin(np.abs(buffered - (edge + insertion)))]
+            crossing = _crossing_near(time, signal, edge + offset * 1e-12, sign > 0)
             value = measure.sample(time, waves["q0"], [pin + CLOCK_PERIOD - 5e-12])[0] > half
-            pins.append(pin)
-            inputs.append(crossing)
-            after.append(value == (sign > 0))
-        self.aperture = aperture_from_sweep(np.array(inputs) - np.array(pins), after)
-        self.insertion = insertion
-        self.figures.update({
-            "clock_insertion_ps": insertion * 1e12,
-            "clock_skew_ps": (insertion180 - insertion) * 1e12,
-            "slicer_aperture_ps": self.aperture * 1e12,
-        })
-        return insertion, self.aperture
+            lead.append(crossing - pin)
+            caught.append(value == (sign > 0))
+        return {"offsets": list(offsets), "lead": lead, "caught": caught,
+                "delay0": delay0, "delay180": delay180}
 
     # -----------------------------------------------------------------------
     # Threshold map through the slicers
@@ -457,13 +489,14 @@ class BlockRuns:
         resistance. A fit of offset, gain and cubic term carries the six
         thresholds onto every code.
         """
-        references = self.dac_threshold[np.array(MAP_CODES) + 128]
+        references = self.dac_threshold[np.array(MAP_CODES) + 128][list(MAP_ORDER)]
         # An outer threshold moves out by twice the references' common mode
         # over the inputs', so each ramp is centred there.
         widening = 2 * (self.dac_cm - self.cm)
-        segments = [(index, reference, reference + np.sign(reference) * widening, MAP_SPAN)
-                    for index, reference in enumerate(references)]
-        measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture)
+        segments = [(slicer, reference, reference + np.sign(reference) * widening, MAP_SPAN)
+                    for slicer, reference in zip(MAP_ORDER, references)]
+        measured = self.threshold_ramps("threshold_map", segments, MAP_CYCLES, self.aperture,
+                                        settle=MAP_SETTLE)
         coefficients = fit_threshold_map(references, measured)
         self.figures["threshold_gain"] = coefficients[1]
         self.figures["threshold_offset_mv"] = coefficients[0] * 1e3
@@ -473,29 +506,24 @@ class BlockRuns:
         trim_map = threshold_curve(coefficients, self.dac_trim) - coefficients[0]
         return thr_map * 1e3, trim_map * 1e3
 
-    def threshold_ramps(self, name, segments, cycles, aperture):
+    def threshold_ramps(self, name, segments, cycles, aperture, settle=0.0):
         """Threshold of each segment's slicer, from a rising ramp about the segment's centre.
 
         segments holds (slicer, reference, centre, span) in time order. A
         slicer's reference moves to its next value at the start of the
         segment after its own. It settles through the DAC's output network
         (about 3 ns at tt), so a slicer's segments must lie several apart.
+        The first segment starts settle after the clocks, a whole number of
+        clock periods.
         """
         first = 0.4e-9
         segment = cycles * CLOCK_PERIOD
         # The ramps jump between segments a quarter period away from any
         # clock edge, and over 16 ps, because a 2 ps jump stalled the time
         # step at the next clock edge at ff_cold.
-        jump = first + CLOCK_PERIOD / 4
-        times, values = [0.0], [segments[0][2] - segments[0][3] / 2]
-        for index, (_, _, centre, span) in enumerate(segments):
-            begin = jump + index * segment
-            if index:
-                times.append(begin + 8e-12)
-                values.append(centre - span / 2)
-            times.append(begin + segment - 8e-12)
-            values.append(centre + span / 2)
-        stop = first + len(segments) * segment + 0.3e-9
+        jump = first + settle + CLOCK_PERIOD / 4
+        times, values = ramp_points(segments, jump, segment, settle > 0)
+        stop = first + settle + len(segments) * segment + 0.3e-9
 
         held = reference_steps(segments, jump, segment)
         lines = [supplies(), clock_sources(first, start_high=True),
@@ -693,16 +721,16 @@ def maps_from_bit_weights(codes, values):
     return thr, trim, error
 
 
-def paired_delay(sources, outputs):
-    """Median delay from each source edge to the next output edge."""
+def edge_delays(sources, outputs):
+    """Delay from each source edge to the next output edge."""
     delays = []
     for edge in sources:
         later = outputs[outputs > edge]
         if len(later):
-            delays.append(later[0] - edge)
+            delays.append(float(later[0] - edge))
     if not delays:
         raise measure.MeasurementError("no buffered clock edge follows the source")
-    return float(np.median(delays))
+    return delays
 
 
 def _crossing_near(time, signal, instant, rising):
@@ -733,6 +761,46 @@ def aperture_from_sweep(input_lead, caught):
     if any(caught[flip:]):
         raise measure.MeasurementError("aperture sweep is not monotonic")
     return float((input_lead[flip - 1] + input_lead[flip]) / 2)
+
+
+def coarse_offsets(first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS, step=COARSE_STEP_PS):
+    """Offsets of the coarse aperture sweep in ps, both ends of the window included."""
+    if step % 2 == 0:
+        raise ValueError("the coarse step must be odd")
+    offsets = list(range(first, last, step))
+    if (last - offsets[-1]) % 2 == 0:
+        offsets.append(last - 1)
+    return offsets + [last]
+
+
+def fine_offsets(offsets, caught, guard=SWEEP_GUARD_PS, first=SWEEP_FIRST_PS, last=SWEEP_LAST_PS):
+    """1 ps offsets from the coarse sweep's last caught to its first missed, widened by guard."""
+    caught = list(caught)
+    if len(caught) != len(offsets) or not caught or not caught[0] or caught[-1]:
+        raise measure.MeasurementError("aperture lies outside the coarse sweep")
+    flip = caught.index(False)
+    return list(range(max(offsets[flip - 1] - guard, first),
+                      min(offsets[flip] + guard, last) + 1))
+
+
+def ramp_points(segments, jump, segment, held=False):
+    """Differential input as pwl points, rising across each segment's span in turn.
+
+    segments holds (slicer, reference, centre, span) in time order, and
+    segment k runs from jump + k * segment. With held, the input stays at
+    the first segment's start until that segment begins.
+    """
+    if not segments:
+        raise measure.MeasurementError("threshold ramps hold no segment")
+    times, values = [0.0], [segments[0][2] - segments[0][3] / 2]
+    for index, (_, _, centre, span) in enumerate(segments):
+        begin = jump + index * segment
+        if index or held:
+            times.append(begin + 8e-12)
+            values.append(centre - span / 2)
+        times.append(begin + segment - 8e-12)
+        values.append(centre + span / 2)
+    return times, values
 
 
 def reference_steps(segments, jump, segment):

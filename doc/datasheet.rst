@@ -24,9 +24,10 @@ mid-rail. Six StrongARM slicers sample at half rate, three on each phase of
 the 8 GHz clock, against the lower, middle and upper PAM4 thresholds. Each
 slicer has an 8-bit threshold DAC and a 6-bit offset trim, whose R-2R
 ladders hold their outputs' common mode at half the supply. Over 16 mismatch
-seeds at every corner they reach at least +-470 mV of threshold and +-50 mV
-of trim at the slicer input, where the slicer's own threshold gain acts
-(section 5). A 1:4 demultiplexer per slicer brings the decisions to 2 GHz,
+seeds at every corner, each with its own slicer, DAC and gain stage and the
+inputs at that gain stage's common mode, they reach at least +-470 mV of
+threshold and +-50 mV of trim at the slicer input, where the slicer's own
+threshold gain acts (section 5). A 1:4 demultiplexer per slicer brings the decisions to 2 GHz,
 and the logic regroups them on the 1 GHz clock, decodes each thermometer
 triple to a Gray-coded symbol and checks PRBS7.
 
@@ -282,10 +283,12 @@ Stretch rows are printed and gate nothing. The CTLE's rows at crossed
 corners of transistors and passives are met since its bias comes from the
 generator of Table 1, and the crossed-corner report gives every crossing
 that was run. The ranges of the threshold and trim DACs are held at the
-slicer input as the worst of 16 mismatch seeds at every corner, and the
-slicer bench at ff_cold with doubled wire loads found no falling threshold
-at -300 mV, so its resolution rows have no 2x figure there (design notes,
-section 8.11).
+slicer input as the worst of 16 mismatch seeds at every corner, each seed
+with its own mismatched slicer, DAC and gain stage. The slicer bench
+starts every ramp from references settled under the slicer's kickback
+(design notes, section 3.10), so it finds every threshold at every corner
+with doubled wire loads, where the doubled-wire run of commit 98ff580
+found no falling threshold at -300 mV at ff_cold.
 
 6 Training
 ==========
@@ -405,8 +408,8 @@ first clk1g edge after release. The outputs other than ``cal``,
 which falls at once with ``rst_n``. The flow maps to low-Vt
 cells alone, and one evaluate-and-check datapath serves the six slicers'
 threshold searches. Table 9 gives the routed logic from the flow's own
-timing after extraction, from the flow bench of the CI run of commit
-56fe30c.
+timing after extraction, from the flow bench of the two-core CI run of
+commit 2422ee2.
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -416,27 +419,29 @@ timing after extraction, from the flow bench of the CI run of commit
      - Slow
      - Fast
    * - Worst setup slack, ps
-     - 79.5
-     - 196.1
+     - 74.1
+     - 196.0
    * - Worst hold slack, ps
-     - 35.6
-     - 15.5
+     - 30.3
+     - 15.1
    * - Routing violations
      - 0
      -
    * - Cells without fill
-     - 6029
+     - 6138
      -
    * - Cell area, um2
-     - 804.7
+     - 817.7
      -
 
 .. image:: logic_layout.png
    :width: 60 %
 
-The flow took 3135 CPU seconds on eight threads in that run, most of it in
-detailed routing (design notes, sections 14 and 20.8). The layout picture
-is of commit ecaf1c3, before the shared datapath, and was not drawn again.
+The flow took 2590 CPU seconds on two threads in the two-core CI run of
+commit 2422ee2, most of it in detailed routing (design notes, sections 14
+and 20.10). Every cell is padded by one site in detailed placement, which
+takes pin access from 253 to under 45 CPU seconds (design notes, section
+14.11). The layout picture is of the same run.
 
 10 Limits of the claims
 =======================
@@ -471,12 +476,14 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 56fe30c on eight cores ran
-the four faults and caught each, with the worst figures that Table 11
-gives. That run took
-2912 s and 294.0 CPU minutes, against an aim of 30 minutes on eight cores,
+it passes in the project. The CI run of commit 2422ee2 pinned to two cores
+caught three of the four faults with the figures of Table 11, and could not
+apply the CTLE zero fault's patch, whose context the step's new comments
+had changed (design notes, section 17.2). The patch was made again, and
+the same fault then failed its row at both slow corners. That run took
+6941 s and 225.6 CPU minutes, against an aim of 30 minutes on eight cores,
 100 minutes on two and 140 CPU minutes, so the aim is not met (design
-notes, section 20.8).
+notes, section 20.10).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -490,7 +497,8 @@ notes, section 20.8).
      - Each of the CTLE's zero transistors sized for both sides, 22000 fins
        in place of 11000
      - eye_width
-     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model)
+     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model, ``signoff run
+       --only faults`` on commit a881f39)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
@@ -503,4 +511,4 @@ notes, section 20.8).
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -70.8 ps at slow after global routing, where the flow stops (flow, CI run of commit 56fe30c)
+     - -69.2 ps at slow after global routing, where the flow stops (flow)

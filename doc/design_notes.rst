@@ -1083,10 +1083,12 @@ bench at commit 31dd115 at ff_cold gave 583.36 and -607.24 mV, the CI run's
 figures. Between the two runs the references of the end searches differ by
 at most about 10 uV, yet 12 of the 64 end figures moved, each by 2, 4 or
 6 mV, an even multiple of the search's last 2 mV step, and every one toward
-zero. The cause was not found in this step. Section 8.11 found a memory of
-the last decision at an outer threshold at ff_cold with doubled wire loads,
-and a smaller memory of that kind at 1x would make the end search's last
-decisions depend on more than the level under test.
+zero. The cause was not found in this step. Section 8.11 took a drift at
+an outer threshold at ff_cold with doubled wire loads for a memory of the
+last decision. Section 3.10 found it to be the references settling under
+the slicer's kickback, and the mismatch bench drives its end searches
+through the same kind of network, so the same drift may be behind these
+moves. That was not run.
 
 .. list-table:: Table 29. Mismatch bench, worst of 16 seeds, CI run of commit 98ff580 and commit 547fb6a
    :header-rows: 1
@@ -1223,6 +1225,311 @@ spread that the load gives.
 The first mismatch run at tt stopped at its 20-minute limit of wall time
 after 661.6 s of CPU, on a core shared with other simulations and with
 ``make check``. The second took 13.5 minutes and gives the figures above.
+
+3.10 Thresholds from settled references
+---------------------------------------
+
+The slicer bench drives the references through the DAC's output network of
+section 8.5, whose resistors and capacitors give a time constant of 2.2 ns
+(common mode at ff_cold) to 4.4 ns (difference at ss_hot). Every run of the
+bench started the references at their operating point, but once the slicer
+clocks, its kickback holds them elsewhere. Over the corners they settle
+1.0 to 2.2 mV higher in common mode, and at +-300 mV 0.45 to 1.0 mV further
+out in difference, the most at ff_cold. An outer threshold moves by the
+difference plus twice the common mode, so the +-300 mV thresholds drifted
+out by a few millivolts during their own ramps, and the resolution runs
+read their decisions before that drift had ended.
+The thresholds were placed toward zero, and the 2 mV test saw less than
+2 mV on one side of each pair of decisions. Section 8.11 gives the failure
+that this drift caused with doubled wires.
+
+Each working point now starts with a settling run, in which the input holds
+20 mV below the threshold for 12 ns at a 2 ps step limit. The references at
+12 ns are carried on to the end of their exponential from their move over
+the last 4 ns and the network's time constant, which the deck reads from
+its own resistor and capacitors. Every later run of the working point
+starts the references there, since the sources sit at the settled values
+at the operating point and step back 10 ps later. A start at the settled
+values themselves left the common mode 0.15 mV low after the first clock
+cycle at ss_cold and +300 mV, because the operating point's precharge holds
+a different charge on the reference gates than the clocked slicer does. The
+start is therefore the settled value less the settling run's own distance
+from it after one cycle, carried back to time zero.
+
+A 5 ps step limit stopped the settling run with "Timestep too small" at
+node ck1 at ff_cold with doubled wires. The 2 ps limit gave the settled
+references of a 25 ns hold at 0.5 ps within 0.004 mV at ss_cold and
+-300 mV, for 25.3 s of CPU against 65.7 s. The 12 ns run, carried on to
+its end, gave the settled references of a 20 ns run within 0.005 mV at
+ss_cold and 0.0004 mV at ff_cold with doubled wires, and the 20 ns run
+itself falls about that much short of its end (commits 90f65f4 and
+5bf4ab5).
+
+With the references settled from the start, the resolution run reads edges
+5 to 8 of a 1.07 ns run in place of edges 37 to 40 of 5.07 ns. At ss_cold
+the two readings agree within 0.01 ps at every working point, in one run
+of the deck of commit 90f65f4 that read both. The fine ramps run 3.6 ns in place of 4.4 ns, the
+falling one from 1.1 mV above the coarse threshold, on the same 0.2 mV grid
+as before, so that the thresholds keep the ramps' 0.1 mV resolution.
+
+Table 42 gives the bench's thresholds (``signoff sim signoff/cowlrx.toml
+slicer --corner C``, commit d0b3a12, schematic) against the same ramps
+after a 25 ns hold of their start at the 0.5 ps step, with the references
+starting at their operating point (ngspice on the bench's deck with that
+hold in place of the settled start).
+
+.. list-table:: Table 42. Thresholds from settled references against a 25 ns hold (mV)
+   :header-rows: 1
+
+   * - Corner
+     - Working point
+     - Bench, rising and falling
+     - After the hold, rising and falling
+     - Threshold, bench and after the hold
+   * - tt
+     - 0
+     - -0.029, -0.006
+     - -0.029, -0.005
+     - -0.018, -0.017
+   * -
+     - +200
+     - 203.970, 203.994
+     - 203.971, 203.995
+     - 203.982, 203.983
+   * -
+     - -200
+     - -204.030, -204.006
+     - -204.029, -204.005
+     - -204.018, -204.017
+   * -
+     - +300
+     - 306.370, 306.394
+     - 306.371, 306.395
+     - 306.382, 306.383
+   * -
+     - -300
+     - -306.430, -306.406
+     - -306.429, -306.405
+     - -306.418, -306.417
+   * - ss_hot
+     - 0
+     - 0.012, 0.028
+     - 0.012, 0.028
+     - 0.020, 0.020
+   * -
+     - +200
+     - 203.612, 203.628
+     - 203.613, 203.629
+     - 203.620, 203.621
+   * -
+     - -200
+     - -203.588, -203.572
+     - -203.587, -203.571
+     - -203.580, -203.579
+   * -
+     - +300
+     - 306.012, 306.028
+     - 306.013, 306.029
+     - 306.020, 306.021
+   * -
+     - -300
+     - -305.988, -305.972
+     - -305.987, -305.971
+     - -305.980, -305.979
+   * - ss_cold
+     - 0
+     - -0.016, 0.005
+     - -0.013, 0.007
+     - -0.005, -0.003
+   * -
+     - +200
+     - 203.784, 203.806
+     - 203.787, 203.807
+     - 203.795, 203.797
+   * -
+     - -200
+     - -203.815, -203.795
+     - -203.813, -203.793
+     - -203.805, -203.803
+   * -
+     - +300
+     - 305.785, 305.605
+     - 305.787, 305.607
+     - 305.695, 305.697
+   * -
+     - -300
+     - -305.615, -305.795
+     - -305.613, -305.593
+     - -305.705, -305.603
+   * - ff_cold
+     - 0
+     - -0.058, -0.029
+     - -0.057, -0.028
+     - -0.044, -0.043
+   * -
+     - +200
+     - 204.542, 204.570
+     - 204.543, 204.571
+     - 204.556, 204.557
+   * -
+     - -200
+     - -204.458, -204.430
+     - -204.457, -204.429
+     - -204.444, -204.443
+   * -
+     - +300
+     - 306.942, 306.970
+     - 306.943, 306.971
+     - 306.956, 306.957
+   * -
+     - -300
+     - -307.058, -307.030
+     - -307.057, -307.029
+     - -307.044, -307.043
+   * - ff_cold, doubled wires
+     - 0
+     - -0.058, -0.030
+     - -0.057, -0.029
+     - -0.044, -0.043
+   * -
+     - +200
+     - 204.342, 204.370
+     - 204.343, 204.371
+     - 204.356, 204.357
+   * -
+     - -200
+     - -204.258, -204.230
+     - -204.257, -204.229
+     - -204.244, -204.243
+   * -
+     - +300
+     - 306.742, 306.770
+     - 306.743, 306.771
+     - 306.756, 306.757
+   * -
+     - -300
+     - -306.858, -306.830
+     - -306.857, -306.829
+     - -306.844, -306.843
+
+The two agree at every working point to within the ramps' 0.2 mV step,
+and the threshold, their mean, within 0.1 mV but at -300 mV at ss_cold.
+There the falling ramp from the settled start flips one step further out
+than after the hold, and the thresholds lie 0.10 mV apart.
+
+Table 43 gives the slicer rows before and after, each cell in that order,
+with the thresholds at +-300 mV and the map's figures of the block runs
+below. Every resolution figure at +-200 and +-300 mV falls, by 0.65 to
+1.80 ps, because the 2 mV test now sees 2 mV on both sides, and that is the
+truer measurement. At 0 mV the figures move by 0.02 ps or less. With
+doubled wires at ff_cold the five rows now have figures (commit d0b3a12,
+``-D wire_load=wire_load_2x -D variant=-wires2x``), where the old deck
+found no falling threshold at -300 mV on commit 98ff580 (section 8.11). The clock-to-q delay,
+aperture, supply current, kickback and input capacitance at 0 mV are those
+of the old deck to every printed digit, and the threshold gain between
++-300 mV rises from 1.012 to 1.017 over the corners to 1.019 to 1.023.
+
+.. list-table:: Table 43. Slicer rows and threshold-map figures, commit 0509839 and after
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_cold, doubled wires
+   * - slicer_resolution_thr0 (ps)
+     - 30.91, 30.90
+     - 39.52, 39.51
+     - 37.32, 37.30
+     - 24.89, 24.88
+     - no figure, 28.13
+   * - slicer_resolution_p200 (ps)
+     - 30.53, 29.88
+     - 39.28, 38.45
+     - 35.11, 34.28
+     - 24.41, 23.95
+     - no figure, 27.20
+   * - slicer_resolution_m200 (ps)
+     - 30.72, 29.88
+     - 39.31, 38.52
+     - 35.06, 34.28
+     - 24.50, 23.94
+     - no figure, 27.21
+   * - slicer_resolution_p300 (ps)
+     - 29.80, 28.86
+     - 38.76, 37.53
+     - 33.82, 32.37
+     - 23.57, 22.95
+     - no figure, 26.12
+   * - slicer_resolution_m300 (ps)
+     - 30.01, 28.85
+     - 38.78, 37.45
+     - 34.17, 32.37
+     - 23.65, 22.92
+     - no figure, 26.17
+   * - Threshold at +300 and -300 mV (mV)
+     - 304.48, -304.42; 306.38, -306.42
+     - 304.12, -304.18; 306.02, -305.98
+     - 303.80, -303.70; 305.69, -305.70
+     - 304.96, -304.94; 306.96, -307.04
+     - no figure; 306.76, -306.84
+   * - threshold_gain (model block run)
+     - 1.0240, 1.0252
+     -
+     - 0.9914, 0.9910
+     -
+     -
+   * - threshold_offset_mv (model block run)
+     - -0.47, 0.16
+     -
+     - -0.79, 0.16
+     -
+     -
+   * - threshold_fit_residual_mv (model block run)
+     - 1.52, 0.83
+     -
+     - 2.74, 1.37
+     -
+     -
+
+The bench's CPU time, user plus system from ``/usr/bin/time -v`` of
+``signoff sim`` on a core of its own, was 314.1 s at ss_cold before and
+295.7 s after (commits 0509839 and d0b3a12). The old deck run by ngspice
+alone on a core of its own took 300.2, 355.1 and 365.3 s at tt, ss_hot and
+ff_cold, against 272.1, 312.2 and 310.9 s for the new one, and 266.0 s at
+ff_cold with doubled wires, so the four corners fell from 1335 to 1191 s.
+The machine's load moved the figures by up to 14% between runs of the same
+deck (259.3 s at ss_cold for commit 1ec9f3c). The five settling runs add
+about 60 s a corner, and the shorter resolution runs and fine ramps take
+out about 100 s.
+
+The threshold map of the block runs read its first segment, code -112 on
+slicer 0, 1.0 ns after the start, and at tt it gave -550.00 mV where the
+same run with the input held 25 ns before the first segment gave
+-546.21 mV. The other segments agreed within 0.002 mV but for code +64,
+which lay one ramp step (1.52 mV) apart with its reference 0.08 mV apart at
+its decision. The segments now run from codes +32 and -32 out to +112 and
+-112, and the input holds the first segment's start for 5 ns while every
+reference settles. Each segment then gives the 25 ns hold's threshold
+within 0.06 mV at tt and ss_cold, or one step apart where the references
+differ by 0.08 mV at the decision: code +64 at tt, as before, and code -112
+at ss_cold, whose reference has seen decisions of 1 for 20 ns before its
+ramp where the hold gave decisions of 0. A hold of 3 ns left code +32 one
+step off at ss_cold. Table 43 gives the map's figures from runs of
+``cowlrx.blocks`` on the operating point, DAC maps and aperture of each
+corner (commits 0509839 and 1ec9f3c, schematic). The 5 ns add 27% to the
+map run's 18.7 ns. The run took 80.4 s of CPU at tt against 67.8 s for the
+old one just after it on the same core, and 110.5 s against 87.1 s at
+ss_cold (67.8 to 72.0 s at tt in four runs of the old map, 80.4 and
+101.3 s in two of the new, as the machine's load moved). The map therefore
+costs about a fifth to a quarter more than before.
+
+The lane with mismatch (section 11) finds each slicer's offset and gain by
+its own coarse and fine ramps through ``threshold_ramps``, and those still
+start without the settling hold, so their first segments may read a few mV
+toward zero as the map's did. It runs outside CI, and the runs of commit
+2422ee2 at tt and ss_cold were made that way.
 
 4 Clocking
 ==========
@@ -1877,9 +2184,10 @@ times at 200 and 300 mV rose by up to 1.2 ps (39.2 ps at ss_hot against the
 Behind the DAC's network the kickback's average moves the references by
 about 3 mV at -300 mV at ff_cold, and the network takes about 2.5 ns to
 settle. That drift stopped the first version at ff_cold, where the fine
-rising ramp of 3.3 ns ended before the threshold. The rising ramp now runs
-4.4 ns, and resolution is read at edges 37 to 40 of a 5.07 ns run. The same
-drift exists in the slice.
+rising ramp of 3.3 ns ended before the threshold. The rising ramp then ran
+4.4 ns, and resolution was read at edges 37 to 40 of a 5.07 ns run. The same
+drift exists in the slice. Section 3.10 starts every ramp from settled
+references instead, with 3.6 ns ramps and resolution read at edges 5 to 8.
 
 The clock mismatch bench kept 800 ohm on each slicer input until commit
 3c2d6b2. Its worst skew over the 16 seeds moves by under 0.002 ps with the
@@ -1912,7 +2220,8 @@ extrapolated, so the ranges are now searched at the end codes (section
 The DAC's loop is taken out in section 8.8, and its output common mode no
 longer differs from seed to seed. The gain at code 0 then spreads from 0.81
 to 1.20 over the four corners, widest at ss_cold, against 0.70 to 1.34
-before (mismatch bench, commit 4f7ed4e).
+before (mismatch bench, commit 4f7ed4e). With each seed's own gain stage
+it spreads from 0.81 to 1.32 (section 8.12).
 
 8.7 Ranges at the slicer input by direct search
 -----------------------------------------------
@@ -2201,7 +2510,7 @@ LSB in the budget. The lane at ss_cold gave 0 errors in 127 symbols, a
 against 193.0 mV, 1.10% and 4.42 mV in the CI run.
 
 8.10 The DAC's common mode in the slice and the block runs
----------------------------------------------------------
+----------------------------------------------------------
 
 With the loop of section 8.8 gone, the DAC's ``cm`` pin drove nothing, so
 the pin was taken off ``slicer_dac`` and its six instances in
@@ -2231,15 +2540,187 @@ In ``make wires2x`` on commit 98ff580 the slicer bench at ff_cold stopped
 with "falling threshold of thr_m300 not found", so its five resolution rows
 gave no figure at 2x there. The coarse threshold was -301.1 mV and the fine
 rising one -303.5 mV. On the fine falling ramp q stayed high from -296.5 to
--304.7 mV of input while the references moved by 0.8 mV, so the slicer held
-its last decision to more than 3 mV past its own rising threshold. Fine
-ramps of 4.5 mV either side of the coarse threshold and 5.6 ns long
-(commit 294e0de) still found no falling edge with doubled wires, and were
-taken out again, since at 1x the bench found every threshold with the
-shorter ramps. The cause, a memory of the last decision in the slicer at an
-outer threshold with doubled wire loads, was not found in this step. The
-rows at 1x are met at every corner, and the miss is held on the pending list
-as ``wires2x-slicer-m300``.
+-304.7 mV of input while the references moved by 0.8 mV. Fine ramps of
+4.5 mV either side of the coarse threshold and 5.6 ns long (commit 294e0de)
+still found no falling edge with doubled wires, and were taken out again.
+
+The slicer held no memory of its last decision. Every ramp started the
+references at their operating point, and under the slicer's kickback they
+settle with a time constant of 2.2 to 2.7 ns at ff_cold, 2.2 mV higher in
+common mode and 1.0 mV further out in difference at -300 mV with doubled
+wires, which moves the threshold out by about 5 mV. The threshold moved
+down during each ramp, the same way as the falling ramp's input, which
+therefore met it later than the rising ramp did, and with doubled wires not
+within its span. From settled references (section 3.10) the
+threshold at -300 mV is -306.84 mV at ff_cold with doubled wires, with the
+rising and falling thresholds 0.03 mV apart, and the five resolution
+rows have figures there (Table 43), so ``wires2x-slicer-m300`` can leave the
+pending list.
+
+8.12 The gain stage's common mode in the range searches
+--------------------------------------------------------
+
+With the DAC's loop taken out (section 8.8), the references sit at vdd/2 and
+the slicer inputs at the gain stage's common mode. That common mode spreads
+over mismatch seeds, and an end code feels it twice, but the range searches
+drove every seed's slicer inputs from the nominal gain stage. The mismatch
+bench now mismatches each seed's gain stage with the same 10 mV sigma on
+every transistor, drawn from the seed's generator after its slicer and DAC,
+so these keep their draws. One run of the 16 gain stages at their operating
+point gives each seed's output common mode and its output network at 4 GHz,
+and every search of that seed drives its slicer inputs from that common mode
+behind that network, as the DACs stand in for themselves (section 8.3). The
+offset searches and the calibration take it too, because one die trims and
+scans with one gain stage. Over the 16 seeds the common mode lies 8.6 to
+8.9 mV below and 5.2 to 5.8 mV above the nominal gain stage's, with a sigma
+of 4.2 to 4.3 mV, at every corner.
+
+Table 44 gives the rows before and after, each at its worst seed, from
+``signoff sim signoff/cowlrx.toml slicer_mismatch --corner C`` on the
+schematic, commit 0509839 before and commit e364c3b after. The threshold top
+is set by seed 3 at every corner and the bottom by seed 14, whose common
+modes lie 2.0 to 2.3 mV below and 0.6 to 0.8 mV above the nominal, so the
+top moves out by 2.6 to 9.2 mV and the bottom in by at most 1.8 mV. Seed 9,
+whose common mode lies lowest, gains 14 to 24 mV at each end. No row is
+missed, so the DAC is unchanged, and the tightest range keeps 28.2 mV over
+470 mV at ss_hot. Seed 3's top less its own common-mode term is about
+494 mV there, which a common mode 12 mV above the nominal (2.8 sigma) would
+bring to the row. The bench's 16 fixed seeds hold no such die.
+
+.. list-table:: Table 44. Mismatch bench rows before and after, worst seed in parentheses
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - offset_trimmed (mV)
+     - at most 8
+     - 3.19 (15), 2.75 (15)
+     - 2.14 (6), 3.29 (9)
+     - 3.09 (13), 3.75 (9)
+     - 3.31 (6), 3.35 (11)
+   * - offset_untrimmed (mV), stretch
+     - none
+     - 59.25 (6), 60.00 (6)
+     - 58.75 (6), 59.75 (6)
+     - 59.25 (6), 60.75 (6)
+     - 59.25 (6), 60.25 (6)
+   * - threshold_range_input_top (mV)
+     - at least 470
+     - 535.6 (3), 540.1 (3)
+     - 493.7 (3), 498.2 (3)
+     - 511.4 (3), 514.0 (3)
+     - 579.4 (3), 588.6 (3)
+   * - threshold_range_input_bottom (mV)
+     - at most -470
+     - -559.4 (14), -558.0 (14)
+     - -515.8 (14), -514.0 (14)
+     - -529.0 (14), -527.4 (14)
+     - -603.2 (14), -604.2 (14)
+   * - trim_range_input_top (mV)
+     - at least 50
+     - 78.46 (3), 79.91 (3)
+     - 71.35 (3), 71.83 (3)
+     - 69.94 (13), 69.94 (13)
+     - 86.03 (3), 87.00 (3)
+   * - trim_range_input_bottom (mV)
+     - at most -50
+     - -85.08 (3), -85.08 (13)
+     - -77.63 (3), -78.13 (3)
+     - -76.30 (13), -76.30 (13)
+     - -91.96 (13), -91.96 (13)
+   * - Common mode, lowest and highest seed against nominal (mV), after
+     - none
+     - -8.8 (9), +5.4 (5)
+     - -8.9 (9), +5.6 (5)
+     - -8.6 (9), +5.8 (5)
+     - -8.6 (9), +5.2 (5)
+
+The threshold gain at code 0 spreads further, since the input pair's
+overdrive now moves with each seed's common mode (section 8.6). Its largest
+value rises from 1.156 to 1.229 at tt, 1.110 to 1.175 at ss_hot, 1.208 to
+1.318 at ss_cold and 1.198 to 1.277 at ff_cold, all on seed 9, and its
+smallest moves by at most 0.005. Each seed's trim map takes its own gain, so
+the calibration holds, and up to four seeds a corner settle one trim code
+apart from before.
+
+The gain stages' run takes 3 s. The trimmed search started within 0.75 mV
+of the threshold that it found at every corner in the runs before, and a
+trim end within 6 mV, so the trimmed search now takes 4 steps from 2 mV
+(17 cycles instead of 29) and the trim ends 3 steps from 8 mV (7 cycles
+instead of 9). Each ends on the same last step as before, and its last
+levels are those of the wider search, so it finds the same threshold
+wherever its start lies within 3.5 mV (trimmed) or 12 mV (trim end) of it. A
+start that misses by more fails the run. Against the same bench without
+these cuts (commit 294e017) at ss_cold and ff_cold every row was unchanged.
+Of the seeds' figures only two moved, each by one last step: seed 15's
+trimmed offset at ss_cold (-3.10 to -3.35 mV) and seed 9's trim top at
+ff_cold (128.8 to 130.8 mV). In each, one decision at a level that both
+searches tested came out the other way, since the level lay within the
+small drift that the different earlier tests leave on the references
+(section 8.5). A rerun of the same commit gives every figure to the last
+digit.
+
+The threshold gain was also searched in a run of its own, from each seed's
+offset with 7 steps (commit d4dd1a5), which saves 8 of the 37 cycles of its
+16 copies. Each copy then shared its clock buffer with different copies,
+and at ss_cold four seeds' thresholds moved by a step, one trim code
+with them, and the trim-range rows by 1.0 mV, so that change was taken out.
+
+Table 45 gives the bench's CPU time a corner, user and system from
+``/usr/bin/time -v`` of ``signoff sim`` with ``COWLRX_WORKERS=2``, two runs
+at a time on two cores of this session's machine beside other work, and the
+time of each search from its deck's and log's times.
+
+.. list-table:: Table 45. Mismatch bench CPU time a corner, before and after (s)
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Untrimmed
+     - Trimmed
+     - Threshold ends
+     - Trim ends
+   * - tt
+     - 761, 778
+     - 331, 405
+     - 99, 63
+     - 95, 134
+     - 191, 60
+   * - ss_hot
+     - 718, 684
+     - 310, 343
+     - 113, 64
+     - 146, 156
+     - 108, 65
+   * - ss_cold
+     - 709, 662
+     - 332, 319
+     - 112, 69
+     - 118, 109
+     - 104, 120
+   * - ff_cold
+     - 595, 608
+     - 255, 299
+     - 105, 72
+     - 117, 116
+     - 83, 84
+
+The trimmed run falls by 33 to 49 s at every corner. The other runs move
+both ways with the machine's load. The same untrimmed deck at ff_cold took
+262 s in the run of commit 294e017 and 299 s in that of commit e364c3b, and
+the untrimmed decks of tt, run alone one after the other on one core, took
+350.8 s before and 360.2 s after (the second shared its core with another
+run for its last 1.5 minutes), against 331 and 405 s inside the benches. The
+trim ends took 83 to 191 s a corner before the cut and 60 to 120 s after, a
+spread that hides their saving. Run side by side on a core each at ss_cold,
+the bench took 699.0 s before and 592.2 s after (the second shared its core
+with the tt deck above for its first 1.5 minutes), with every figure as in
+its run of Table 44. The cuts take 256 of the 2352 slicer-copy cycles of a
+corner, 11%.
 
 9 Layout step
 =============
@@ -2860,7 +3341,9 @@ corner, with routing done after four passes. Two free sites took 2183 s,
 with 36% more wire and six passes. Every trial met the five flow rows. The
 one-site padding is not yet in the configuration, because no CI run has
 been made with it. It would save about 12 of CI's CPU minutes and is the
-first change to make.
+first change to make. Section 14.11 makes it, and on the logic of that
+section the routing passes cost the same with and without it, so its
+saving is in pin access alone.
 
 14.5 Tie cells beside every flop
 --------------------------------
@@ -3057,6 +3540,8 @@ run's time. Pin access is now half of the stopped run. The stock global
 routing step runs it unconditionally, and detailed routing reuses its result
 (``-no_pin_access``, section 14.4), so moving it out of the stopped part
 would mean overriding a command of the stock script, and it is not done.
+Section 14.11 takes pin access from 470 to 16 to 43 CPU s by padding the
+cells in detailed placement instead.
 
 14.10 The shared datapath through the flow
 ------------------------------------------
@@ -3080,6 +3565,233 @@ demultiplexer, whose retiming stages launch 5.1 to 9.2 ps after clk2g falls
 (section 4.4), widened to 0 and 35 ps in place of 15 and 35. The capture of
 ``d`` is half a clk2g period after its launch, so its hold check keeps about
 250 ps either way.
+
+14.11 CPU time of the flow
+--------------------------
+
+The one-thread run of commit 97eb965 (section 14.10) spent 2566 CPU seconds
+in the flow's stages, 1970 of them in detailed routing and 293 in global
+routing, of which pin access took 253. The trials below ran on commit
+0509839 with the changes of Table 40, each by ``/usr/bin/time -v taskset
+-c N flow/run.sh finish`` with ``NUM_CORES=1`` from a clean build folder,
+on a core of its own. Other work kept the machine's load average at 8 to 11 on
+its eight cores, and the same unchanged stage took up to 20% more or less
+from one run to the next, so smaller differences are not read as effects.
+Table 40 gives each trial. CPU times are user plus system time, added over
+the stage logs.
+
+.. list-table:: Table 40. Flow trials on one thread, commit 0509839
+   :header-rows: 1
+   :widths: 8 26 10 22 18 8 8
+
+   * - Trial
+     - Change
+     - Pin access (s)
+     - Routing passes (CPU s)
+     - Violations after each pass
+     - Routing (s)
+     - Flow (s)
+   * - 97eb965
+     - none, the run of section 14.10
+     - 253
+     - 697, 836, 347, 42
+     - 1126, 98, 42, 0
+     - 1970
+     - 2566
+   * - A
+     - one free site each side of every cell in detailed placement
+     - 35
+     - 711, 728, 359, 62, 5
+     - 1268, 91, 36, 4, 0
+     - 1908
+     - 2250
+   * - B
+     - A, and the same padding in global placement
+     - 34
+     - 697, 759, stopped in the third
+     - 1114, 77
+     -
+     -
+   * - C
+     - A, routing up to M5, final report trimmed
+     - 43
+     - 689, 786, 318, 32, 0, 129
+     - 1171, 87, 14, 1, 1, 0
+     - 2002
+     - 2377
+   * - D
+     - A, routing up to M6, final report trimmed
+     - 27
+     - stopped before routing
+     -
+     -
+     -
+   * - E
+     - C, one M1 to M2 rail cut in ten sites
+     - 19
+     - 704, stopped in the second
+     - 1171
+     -
+     -
+   * - F
+     - A, core at 45% and placement density 0.55
+     - 29
+     - 683, stopped in the second
+     - 978
+     -
+     -
+   * - G
+     - A, core at 35% and placement density 0.45
+     - 34
+     - 738, stopped in the second
+     - 955
+     -
+     -
+
+Pin access chooses an access point on every pin for each group of cells
+that touch in a row, so that the vias of neighbouring cells keep their
+spacing. Without padding the 6029 cells formed 3528 such groups, and
+searching their combinations took the 253 s. One free site each side of
+every cell in detailed placement (``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``)
+leaves about one cell a group (5694 groups in trial A), and pin access then
+takes 19 to 43 s. The unique instances, 176 to 178 in every trial, were
+not the cause. This is the padding that section 14.7 withdrew, kept now
+for its pin access rather than for detailed routing, whose cost it leaves
+where it was. Trial A routed 6025 cells in 803.7 um2 without violation,
+with setup slack of 68.6 ps at the slow corner and 194.8 ps at the fast,
+and hold slack of 35.5 ps and 16.1 ps.
+
+The cost of detailed routing did not move. The router's first three passes
+rip up and reroute every region that holds a violation, and the first pass
+leaves 950 to 1300 violations spread over the whole core, so the second
+pass reroutes nearly every region again. The first pass took 683 to 738 CPU
+s in every trial and the second 728 to 836 s where it ran, and these two
+alone exceed 1200 s. A profile of 12 s of trial C's first pass (``perf
+record``) put 54% of the samples in setting up each region, its fixed
+shapes and its design-rule engine, and 46% in the maze search. Routing only
+up to M5, where M6 and M7 had carried under 0.5% of the wire, left the
+first pass at 689 s and took six passes, and trial D, up to M6, was stopped
+before routing to free its core for trial E. The platform's power grid
+joins each M1 rail to the M2 rail above it with a cut every 36 nm, 132,000
+cuts in all, and a grid with one cut in ten sites (``add_pdn_connect
+-cut_pitch 0.54``) cut the router's V1 shapes from 139,703 to 16,412 and
+its memory from 1.63 to 1.28 GB, but the first pass still took 704 s with
+the same 1171 violations. Padding in global placement as well left the
+first two passes at 697 and 759 s. A core filled to 45% or 35% in place of
+60% (trials F and G) left 978 and 955 violations after first passes of 683
+and 738 s, with 5% and 15% more wire, still spread over the whole core.
+Every trial had 320 to 370 end-of-line keep-out violations on M2 after its
+first pass, whatever the density, so these come from the cells' pins and
+not from congestion. None of these is in the configuration. The flow cannot
+reach 1200 CPU s on this router unless the first pass leaves most regions
+clean, so that the second skips them.
+
+The final report step also runs an IR drop analysis of VDD and VSS and
+saves fifteen pictures of the layout. No row, neither ``flow_report.py``
+nor ``make logic-layout``, which draws its picture from the GDS, reads
+either. On the routed layout of commit 97eb965 the step took 42.5 CPU s
+with both, 33.8 s without the pictures and 26.6 s without either. The
+configuration now leaves the supply lists empty, and ``flow/final_slack.tcl``
+answers the report's check for a built-in GUI no, so the step took 34.7 s in
+trial C against 45.8 s in trial A. The final ``.odb``, SPEF and GDS are made
+as before. Metal fill is off (``USE_FILL`` is 0), so its step only loads
+and copies the database in 6 to 8 s. The fill cells take 10 s and the
+repairs in global routing 5 s each, and these stay.
+
+The planted fault ``flow_input_delay_extra_zero`` was run by
+``/usr/bin/time -v taskset -c 0 signoff sim signoff/cowlrx.toml flow`` in a
+copy of the final configuration with its patch applied. It stopped after
+global routing with -71.6 ps of setup slack at the slow corner and -81.8 ps
+at the fast, so ``setup_slack_slow`` and ``setup_slack_fast`` failed on
+those figures, and took 331 CPU seconds (``cpu_seconds``), against 911 in
+the CI run of section 14.10 on eight threads. Pin access took 34 s of it. A
+stop after clock tree synthesis would save the global routing step, about
+90 s, but the estimate there is the more hopeful one, 69.7 ps of setup
+slack after clock tree synthesis against 37.2 ps after global routing in
+trial A, so the fault would then fail on a figure 30 ps nearer zero. The
+run stays as it is.
+
+The flow bench of commit 43dc7cb on two threads
+(``/usr/bin/time -v taskset -c 0,1 signoff sim signoff/cowlrx.toml flow``)
+met every flow row. It routed 6025 cells in 803.7 um2 with no violation,
+with setup slack of 68.6 ps at the slow corner and 194.8 ps at the fast,
+hold slack of 35.5 ps and 16.1 ps, and after global routing 37.2 and
+194.7 ps of setup slack and 35.6 and 16.1 ps of hold slack, all equal to
+trial A's to the last digit. It took 2181 CPU seconds (``cpu_seconds``)
+and 21.8 minutes. Its detailed routing took 1730 s against 1908 s in trial
+A for the same five passes and violations, while the load average fell
+from about 10 to 7, so two threads cost no more than one here. Table 41
+gives the CPU time of each stage before and after. The one-thread column
+is trial A with the final report step of trial C, the only two differences
+from the configuration. The old configuration was not run on two threads.
+
+.. list-table:: Table 41. CPU time by stage before and after (s)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage
+     - 97eb965, one thread
+     - 43dc7cb, one thread
+     - 43dc7cb, two threads
+   * - Synthesis
+     - 39.5
+     - 36.1
+     - 42.0
+   * - Floorplan
+     - 41.4
+     - 33.6
+     - 42.0
+   * - Placement
+     - 104.2
+     - 83.2
+     - 113.1
+   * - Clock tree synthesis
+     - 46.5
+     - 32.9
+     - 57.7
+   * - Global routing, with its pin access
+     - 292.5 (253)
+     - 88.3 (35)
+     - 94.7 (16)
+   * - Detailed routing
+     - 1969.9
+     - 1907.6
+     - 1730.3
+   * - Fill cells
+     - 9.7
+     - 9.9
+     - 10.5
+   * - Metal fill step and GDS
+     - 14.3
+     - 12.4
+     - 13.1
+   * - Final report
+     - 48.5
+     - 34.7
+     - 41.1
+   * - All stages
+     - 2566.3
+     - 2238.9
+     - 2144.4
+   * - Flow bench, ``cpu_seconds``
+     - 2607
+     - not run
+     - 2181.4
+   * - Stages up to global routing, the planted fault's run
+     - 524.1
+     - 310.2
+     - 349.5
+   * - Planted fault's bench, ``cpu_seconds``
+     - 911, eight threads in CI
+     - 331.2
+     - not run
+
+The one-thread fault column is the fault's own run. The other two give the
+same stages of the good design's run, which the fault's run repeats with
+only its input delay changed. The flow therefore takes about 2150 to 2250
+CPU s on one or two threads, 330 to 420 s less than before, and its fault
+about 330 s, 190 s less than the same stages before and under the 400 s
+aimed at. The flow's aim of 1200 s is not met, for the reason given above.
 
 15 Energy by block
 ==================
@@ -3778,6 +4490,18 @@ That slip no longer applies to the CTLE of section 16.5, whose zero is a
 pair of inverted transistors. Its fault ``ctle_zero_both_sides`` sizes
 each transistor for both sides, and section 16.5 gives its figures.
 
+
+17.2 A fault patch that no longer applied
+-----------------------------------------
+
+The true comments of section 16.6 changed the lines round the CTLE's zero
+transistors, and the planted fault ``ctle_zero_both_sides`` still carried
+the old lines as its context. Its patch then failed to apply, and
+``make wires2x`` on commit 2422ee2 ended SIGNOFF FAIL with "1 out of 1 hunk
+FAILED" for that fault, as the CI run of the same commit did. The patch
+was made again from the new file (commit a881f39), with the same two
+changed lines and its first lines unchanged.
+
 18 Slicer offset before trim
 ============================
 
@@ -4070,7 +4794,9 @@ ran 15% faster but moved seed 11's trimmed offset at ff_cold by one search
 step (3.424 to 3.177 mV). A 2 ns limit on the start-up run moved its error
 from 0.1292 to 0.1275 mV. Starting the lane 0.5 ns earlier and a narrower
 aperture sweep would save about 4 CPU minutes, but both move figures at the
-solver's noise or narrow a search margin, and neither was made.
+solver's noise or narrow a search margin, and neither was made. Section
+20.9 later replaced the single aperture sweep by a coarse and a fine one
+over the same window.
 
 A 2 ps step limit on the front end's level transfer, set aside at first, is
 now made (commit 86a757c): it moves no figure by more than a few parts in a
@@ -4157,6 +4883,10 @@ Table 21 gives the CI runs of this section and of section 20.5. Each is
      - more than 81 min, not finished in this step's session
      - not measured
      - not reached
+   * - 2 cores, commit 2422ee2 (section 20.10)
+     - 6941 s (115.7 min)
+     - 225.6
+     - SIGNOFF FAIL, a fault's patch that no longer applied (section 17.2)
 
 In the 8-core run the unit tests took 50 s, the rows 1161 s and the four
 planted faults 591 s. The flow took 1689 CPU seconds on eight threads
@@ -4449,4 +5179,219 @@ more than 100 minutes on two cores, and may exceed CI's 120-minute limit
 on a two-core machine. It was still running when the session that made
 this step ended, so Table 21 gives no wall or CPU time for it.
 
+``ci-time`` stays on the pending list with these figures.
+
+20.9 Block runs shortened by design
+-----------------------------------
+
+Every lane, model and logic bench makes its corner's block runs, about a
+dozen times in a CI run. The clock run swept slicer 0's input step through
+72 cycles, from 24 ps before to 47 ps after each source edge in 1 ps steps,
+although the decision flips 12 to 18 ps after the edge at the four corners
+(insertion delay plus aperture). The run now sweeps the same window twice
+(commit b834534):
+
+- A coarse sweep of 12 cycles, at -24 ps and every 7 ps up to 46 ps, then
+  47 ps, finds the last offset caught and the first missed. Both ends of
+  the window stay in it, so an aperture outside the window fails as before.
+- A fine sweep in 1 ps steps, from 1 ps before the last caught offset to
+  1 ps past the first missed one, gives the aperture from 10 cycles.
+
+Consecutive steps alternate in direction, and the coarse step is odd, so
+each offset keeps the direction that it had in the single sweep (rising at
+even offsets). Every fine cycle but the first therefore follows the same
+step 125 ps earlier as in the single sweep, and the input crossings against
+the clock pin agreed with the single sweep's to 0.00011 ps at tt. Where the coarse sweep's longer
+history moved a decision by more than the 1 ps guard, the flip would fall
+outside the fine sweep, and the run fails with "aperture lies outside the
+swept offsets" (unit tests at both ends). Monotonic decisions are checked
+at the 22 offsets of the two sweeps instead of all 72. The insertion delay
+and skew are medians over the clock edges of both sweeps. Each sweep's
+first clock edge comes 0.1 ns after the operating point in place of 0.5 ns,
+since nothing moves before it, and with either start every printed digit
+of the three figures was the same at tt.
+
+The PRBS and transfer runs send their first symbol 0.2 ns after the
+operating point in place of 1 ns (commit 70a3054). The pulse fit reads no
+sample before the 32 fill symbols, and the PRBS run's slicer-input samples
+at tt moved by at most 0.00006 mV. The lane keeps its own start of 1 ns,
+since an earlier start moved its figures at the solver's noise (section
+20.2), and its capture wait already ends 0.12 ns after the last capture.
+The settling run was left as it is. Its idle start is 1 ns of its 46 ns,
+and a shorter run would move the final value that its settling time is
+read against.
+
+Table 48 gives the CPU time and figures of each run before (commit
+9d3c84f) and after (commits b834534 and 70a3054), on the schematic. CPU
+time is user and system time from ``/usr/bin/time -v`` or the run's own
+resource count, on core 6 with ``COWLRX_WORKERS=1``. A run alone is the
+operating point, DAC maps and that run from ``BlockRuns`` at one corner,
+and its CPU time is that run's own. The model bench is ``signoff sim
+signoff/cowlrx.toml model --corner C``, whose clock runs' time is the span
+of their run folders. The clock runs alone at ss_hot, ss_cold and ff_cold
+shared core 6 with two or three other runs, which adds to their CPU time.
+The other seven cores ran other work throughout, and the same run moved by
+10 to 20% between repeats, so only the clock run's cut is larger than that
+spread.
+
+.. list-table:: Table 48. Block runs and the model bench, before and after
+   :header-rows: 1
+   :widths: 24 10 22 44
+
+   * - Run
+     - Corner
+     - CPU before, after (s)
+     - Figures before, after
+   * - Clock run alone
+     - tt
+     - 98.5, 39.0
+     - insertion 8.98912, 8.98912 ps; skew 0.014775, 0.0147667 ps;
+       aperture 5.50168, 5.5017 ps
+   * - Clock run alone
+     - ss_hot
+     - 100.0, 52.4 (shared core)
+     - insertion 10.6791, 10.6791 ps; skew 0.00764935, 0.00765095 ps;
+       aperture 6.8377, 6.83771 ps
+   * - Clock run alone
+     - ss_cold
+     - 87.6, 43.7 (shared core)
+     - insertion 9.6179, 9.6179 ps; skew -0.00991959, -0.0099248 ps;
+       aperture 7.90295, 7.90296 ps
+   * - Clock run alone
+     - ff_cold
+     - 108.6, 32.7 (shared core)
+     - insertion 7.72935, 7.72935 ps; skew 0.00615313, 0.00614406 ps;
+       aperture 4.7318, 4.73183 ps
+   * - Clock runs in the model bench
+     - tt
+     - 73.5, 31.6 (18.9 coarse, 12.7 fine)
+     - as the run alone
+   * - PRBS run alone, 8 dB
+     - tt
+     - 47.8, 40.0
+     - samples within 0.00006 mV
+   * - Transfer run alone
+     - tt
+     - 31.4, 29.3
+     - gain 1.16374654, 1.16374654
+   * - Model bench
+     - tt
+     - 324.2, 295.9; on a repeat 289.8, 269.3
+     - 83 of 104 unchanged, the rest as below
+   * - Model bench
+     - ss_cold
+     - 323.4, 293.4
+     - 92 of 104 unchanged, the rest as below
+   * - Lane bench (clock runs 106.4, 43.3)
+     - tt
+     - 837.1, 717.6
+     - 82 of 89 unchanged, the rest as below
+
+At the README's 0.01 ps every clock figure is the same at all four
+corners, the insertion delay is the same to every printed digit, and the
+aperture moved by at most 0.00003 ps.
+
+The clock run made 2408 time points in place of 6373, the PRBS run 6035 in
+place of 6435 and the transfer run 6090 in place of 6490. The model
+bench's clock runs took 42 s less at tt, and a lane or logic bench, which
+makes the same clock run, saves about as much. Against the runs before,
+the model bench at tt moved no figure other than the skew by more than
+0.004% (``dc_mv`` -0.721299 against -0.72132 mV), and of its rows only
+``eye_width_10db`` moved, 0.323575 against 0.323573 UI. At ss_cold none
+moved by more than 0.002% (``threshold_fit_residual_mv`` 2.73858 against
+2.73862 mV), and no row's value moved. The skew, a difference of two
+medians near zero, moved by 0.000008 ps at tt and 0.000005 ps at ss_cold.
+The lane at tt (``signoff sim signoff/cowlrx.toml lane --corner tt``) wrote
+the same deck before and after, so its trained codes, eyes and errors did
+not move. Of its 89 figures 82 were unchanged, and the model's agreement
+figures moved with the model (``model_agreement`` 5.03886 against 5.03879%,
+``model_level_means`` 0.920643 against 0.920614 mV, ``model_eye_centres``
+2.41292 against 2.41288 mV).
+
+20.10 CI with the settled slicer bench and the shorter runs
+-----------------------------------------------------------
+
+This step made the slicer bench and the threshold map start from settled
+references (section 3.10), gave each mismatch seed its own gain stage
+(section 8.12), held the clocks through the reset test (section 19.4) and
+printed the CTLE's bias current at start-up (section 16.6). It also took
+CPU time out by design:
+
+- The flow pads every cell by one site in detailed placement and leaves out
+  the final report's IR drop analysis and pictures (section 14.11), and its
+  bench runs OpenROAD on at most two threads, since eight threads beside
+  the other benches took 3135 CPU s in the CI run of commit 56fe30c against
+  2144 to 2239 s on one or two.
+- The clock block run sweeps the aperture window coarsely and then in 1 ps
+  steps about its flip, and the PRBS and transfer runs start 0.8 ns sooner
+  (section 20.9).
+- The mismatch bench's trimmed and trim-end searches start nearer their
+  answers and end on the same last steps (section 8.12).
+- The slicer bench reads its resolution from a shorter run and its fine
+  ramps are 3.6 ns long, which pays for its settling runs (section 3.10).
+
+The threshold map's 5 ns of settling adds about a fifth to its run in every
+lane, model and logic bench.
+
+Table 21 gains the CI run of commit 2422ee2, ``.ci/run`` on a fresh clone
+with an empty HOME, pinned to two cores (``taskset -c 0,1``) under
+``/usr/bin/time -v``, while ``make wires2x`` on four jobs, the lanes with
+mismatch and a helper's runs kept the other six cores busy. It took 6941 s
+(115.7 minutes) of wall time and 225.6 CPU minutes. The rows took 6261 s,
+with 49 of 54 items passed and only the five crosstalk rows open, and the
+faults 444 s. Three faults were caught, and the CTLE zero fault's patch no
+longer applied (section 17.2), so the run ended SIGNOFF FAIL and the
+model bench's two reruns for that fault were not made. Made again, the
+patch failed ``eye_width`` at both slow corners in reruns of 299 and 345
+CPU s (``signoff run --only faults``, commit a881f39), so a whole run would
+take about 236 CPU minutes and about 121 minutes on two cores. Table 49
+gives each bench's CPU time in that run, from the ``cpu_seconds`` that each
+command bench prints. The deck benches print none, and their share is the
+run's total less the command benches.
+
+.. list-table:: Table 49. CPU time by bench in the two-core CI run of commit 2422ee2
+   :header-rows: 1
+   :widths: 28 16 30 26
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 717 (ss_hot) to 767 (ff_cold)
+     - 49.8
+   * - slicer_mismatch
+     - 4
+     - 533 (ff_cold) to 750 (tt)
+     - 42.6
+   * - flow
+     - 1, and 1 for a fault
+     - 2590 (two threads), 337 for the fault
+     - 43.2, and 5.6 for the fault
+   * - model
+     - 4, and 2 for a fault
+     - 276 to 348; the fault's two reruns were not made
+     - 20.6, and about 10.7 for the fault in a whole run
+   * - clock_mismatch
+     - 4
+     - 158 to 190
+     - 11.5
+   * - logic
+     - 1, and 1 for a fault
+     - 262, 281 for the fault
+     - 4.4, and 4.7 for the fault
+   * - deck benches, build, lint and unit tests
+     -
+     -
+     - 43.3, the rest of the run's 225.6
+
+Against the two-core run of commit 98ff580 (8257 s, 269.1 CPU minutes,
+section 20.6), this run took 22 minutes and 44 CPU minutes less, on the
+slice and logic of section 20.8 and the cuts above, but it still misses
+every part of the aim. A whole run on two cores comes to about 121 minutes,
+over CI's hard limit of 120, while the machine's other cores are busy. The
+lanes, the mismatch bench and the flow take 141 of its CPU minutes, and
+each is set by device evaluation or routing that no further trim of this
+step reached. The 8-core time was not measured again in this step, and
 ``ci-time`` stays on the pending list with these figures.

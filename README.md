@@ -43,11 +43,10 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 8 signoff/cowlrx.toml`) of commit 56fe30c on
-eight cores, which holds this step's circuits and logic. `doc/datasheet.rst`
-gives every row at every corner with its margin at 1x and 2x wire loads
-from the runs of commit 98ff580, before the demultiplexer, DAC and logic of
-this step, and was not generated again. Each row says whether its figure
+sign-off run (`signoff run -j 2 signoff/cowlrx.toml`, `.ci/run` pinned to
+two cores) of commit 2422ee2. `doc/datasheet.rst` gives every row at every
+corner with its margin at 1x and 2x wire loads, from the same run and
+`make wires2x` on the same commit. Each row says whether its figure
 comes from the model, the schematic or the whole transistor lane. The lane
 figures come from one PRBS7 run of 127 compared symbols (254 bits) a corner
 on the codes that the logic trained, which proves no error rate. Rows that
@@ -57,10 +56,10 @@ are not yet met are listed in `signoff/pending` with their reasons.
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
 | Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.0 | 155.9 | 114.7 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 5.04 | 1.82 | 6.03 | 3.48 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 5.05 | 1.82 | 6.03 | 3.49 | met |
 | Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.164 | 0.250 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 3.19 | 2.14 | 3.09 | 3.31 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 59.3 | 58.8 | 59.3 | 59.3 | 22.6 mV sigma at tt (commit 98ff580) |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.75 | 3.29 | 3.75 | 3.35 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 60.0 | 59.8 | 60.8 | 60.3 | 22.2 to 23.3 mV sigma (commit e364c3b) |
 | CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 8.77 | 7.57 | 8.60 | 9.73 | met |
 | Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.82 | 12.25 | 12.21 | 14.45 | met |
 | Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.10 | 4.10 | 4.04 | 4.10 | met |
@@ -68,19 +67,19 @@ are not yet met are listed in `signoff/pending` with their reasons.
 | Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.324 | 0.263 | 0.273 | 0.339 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 79.5 and 196.1, hold 35.6 and 15.5, 0 violations |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 74.1 and 196.0, hold 30.3 and 15.1, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
 training time is the model bench's, whose three trainings each ended in 3.92
-to 4.10 us at every corner, 0.35 us more than before because one
-evaluate-and-check datapath now serves the six slicers in turn. The model's voltage budget takes the slicer's
+to 4.10 us at every corner, since one evaluate-and-check datapath serves
+the six slicers in turn. The model's voltage budget takes the slicer's
 and the front end's noise from `.noise` runs at each corner, which are
 estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
 review (`doc/design_review.rst`), the crossed corners and the layout step,
-from the same run of commit 56fe30c.
+from the same run of commit 2422ee2.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -88,6 +87,7 @@ from the same run of commit 56fe30c.
 | CTLE tail VDS on the outer levels, mV | >= 80 | 148.7 | 110.9 | 97.7 | 193.8 |
 | CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 110.8 | 100.4 | 118.6 | 127.0 |
 | Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.14 | 0.54 | 0.54 | 0.02 |
+| CTLE bias current 3 us after a supply ramp, uA | 70 to 145 | 98.2 | 94.1 | 73.1 | 108.3 |
 | Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.957 | 0.925 | 0.934 | 0.975 |
 | CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 6.45 | 7.52 | |
 | CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
@@ -96,17 +96,17 @@ from the same run of commit 56fe30c.
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 30.9 | 39.5 | 37.3 | 24.9 |
 | Threshold at codes +127 and -128, mV | beyond +-470 | 599.2, -603.9 | 569.0, -573.6 | 569.3, -573.7 | 629.2, -634.0 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
-| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds, mV | beyond +-470 | 535.6, -559.4 | 493.7, -515.8 | 511.4, -529.0 | 579.4, -603.2 |
-| Trim at the slicer input at codes +31 and -32, worst of 16 seeds, mV | beyond +-50 | 78.5, -85.1 | 71.3, -77.6 | 69.9, -76.3 | 86.0, -92.0 |
-| DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 28.0 | 17.2 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds with their own gain stages, mV | beyond +-470 | 540.1, -558.0 | 498.1, -514.0 | 514.0, -527.4 | 588.6, -604.2 |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds with their own gain stages, mV | beyond +-50 | 79.9, -85.1 | 71.8, -78.1 | 69.9, -76.3 | 87.0, -92.0 |
+| DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 27.9 | 17.2 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 32.8 | 39.0 | 35.7 | 28.5 |
 | Demultiplexer hold margin, both groups, ps | >= 10 | 52.5 | 45.3 | 49.6 | 57.3 |
 | Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
 | Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 76.6 | 71.0 | |
-| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.327 | |
-| Model level means against the lane, mV, stretch | <= 5 | 0.92 | 0.36 | 1.39 | 2.14 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 2.41 | 1.64 | 5.55 | 2.79 |
+| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.328 | |
+| Model level means against the lane, mV, stretch | <= 5 | 0.94 | 0.36 | 1.40 | 2.15 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.43 | 1.62 | 5.55 | 2.78 |
 | Model timing centre against the lane, ps, stretch | <= 2 | 0 | 0 | 1 | 1 |
 
 The CTLE's rows at the crossed corners of transistors and passives are met
@@ -118,7 +118,7 @@ run through `signoff sim --at` (`make crossed`, commit fe01cf4).
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane and
-model runs of the same CI run of commit 56fe30c.
+model runs of the same CI run of commit 2422ee2.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -126,12 +126,12 @@ model runs of the same CI run of commit 56fe30c.
 | Transistor eye centre on the same symbols, ps | 163 | 173 | 171 | 157 |
 | Clock buffer insertion delay, ps | 8.99 | 10.68 | 9.62 | 7.73 |
 | Slicer clock-to-aperture delay, ps | 5.50 | 6.84 | 7.90 | 4.73 |
-| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 50 | -55, -1, 55 | -63, -2, 63 | -45, -2, 45 |
-| Trained trim codes, six slicers | all 0 | all 0 | all 0 | all 0 |
+| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 51 | -55, -1, 55 | -63, -1, 64 | -45, 0, 45 |
+| Trained trim codes, six slicers | -1 but slicer 4 at 0 | 0 or -1 | -1 but slicer 4 at 0 | -1 but slicer 4 at 0 |
 | Main cursor share h0 and other samples, of the DC level (model) | 1.12, 0.20 | 1.05, 0.17 | 1.10, 0.24 | 1.19, 0.25 |
 | Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
 | Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.54 | 1.22 | 1.29 |
-| Budgeted worst-case eye, mV (model) | 91.3 | 92.9 | 97.3 | 72.1 |
+| Budgeted worst-case eye, mV (model) | 91.4 | 92.9 | 97.4 | 72.1 |
 | Running disparity for 5 mV of wander, symbols (model) | 65 | 78 | 66 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
@@ -143,51 +143,55 @@ and clock buffer of the layout step) gave no error in 127 symbols, a
 ### Margins with wire loads doubled
 
 Every net of the slice carries one estimated wire load, `cwire`, in the
-block that drives it. The margins of this section are from commit 98ff580,
-with the demultiplexer, DAC and logic before this step, and `make wires2x`
-was not run again on this step's circuits. `make wires2x` runs the whole sign-off configuration
+block that drives it. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
-corner, figure and margin at 1x and 2x with the runs that made them. Table 4
-gives the rows of the specification from it, and two rows of the
-project's own. No binding row is missed at 2x that is met at 1x, but the
-slicer bench at ff_cold with doubled wires found no falling threshold at
--300 mV, so the five resolution rows have no 2x figure (design notes,
-section 8.11, and `wires2x-slicer-m300` in `signoff/pending`).
+corner, figure and margin at 1x and 2x with the runs that made them: the CI
+run of commit 2422ee2 above and `make wires2x` on the same commit. Both
+ended SIGNOFF FAIL only because the planted CTLE zero fault's patch no
+longer applied (design notes, section 17.2). Table 4 gives the rows of the
+specification from them, and two rows of the project's own. No row is
+missed at 2x. The slicer bench now starts every ramp from references
+settled under the slicer's kickback, so it finds every threshold at
+ff_cold with doubled wires, where the run of commit 98ff580 found no
+falling threshold at -300 mV (design notes, sections 3.10 and 8.11).
 
 | Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors (lane) | 0 | every corner | 0 | 0 | 0 | 0 |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.1 | 122.1 | 151.6 | 121.6 |
-| Model eye height against the lane, % | <= 20 | ss_cold | 6.085 | 13.92 | 6.425 | 13.58 |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2125 | 0.3875 | 0.2145 | 0.3855 |
-| Slicer offset after trim, mV (schematic) | <= 8 | ff_cold | 3.313 | 4.687 | 3.58 | 4.42 |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.0 | 122.0 | 151.6 | 121.6 |
+| Model eye height against the lane, % | <= 20 | ss_cold | 6.034 | 13.97 | 6.411 | 13.59 |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2100 | 0.3900 | 0.2115 | 0.3885 |
+| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 3.746 | 4.254 | 3.777 | 4.223 |
 | CTLE boost, dB (schematic) | >= 6 | ss_hot | 7.566 | 1.566 | 7.563 | 1.563 |
-| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.2 | 2.204 |
-| Training time, us (model) | <= 20 | every corner | 3.752 | 16.25 | 3.752 | 16.25 |
-| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3381 | 0.08811 | 0.3382 | 0.08817 |
-| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2631 | 0.01314 | 0.2649 | 0.01488 |
-| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.52 | 10.48 | no figure, the ff_cold run stopped | - |
-| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 40.79 | 30.79 | 34.26 | 24.26 |
+| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.20 | 2.204 |
+| Training time, us (model) | <= 20 | every corner | 4.095 | 15.91 | 4.095 | 15.91 |
+| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3382 | 0.08818 | 0.3382 | 0.08822 |
+| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2632 | 0.01325 | 0.2650 | 0.01498 |
+| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.51 | 10.49 | 45.99 | 4.01 |
+| Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 45.31 | 35.31 | 39.03 | 29.03 |
 
-The demultiplexer's hold margin loses 6.5 ps at ss_hot with doubled wires,
-and the model's eye widths move by under 0.002 UI.
+The slicer's resolution loses 6.5 ps at ss_hot with doubled wires, the
+demultiplexer's hold margin 6.3 ps, and the model's eye widths move by
+under 0.002 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
-The lane with mismatch (seed 1, 10 mV sigma on each of 1815 transistors of
-the slice of commit 98ff580, now 1163) trained itself and carried PRBS7 with no error at tt and at ss_cold, with
-smallest eyes of 140.8 and 149.2 mV and smallest slicer margins of 70.3 and
-63.4 mV (`make lane-mismatch` and `make lane-mismatch-ss-cold`, commit
-98ff580). It runs outside CI, because signoff runs a bench in the order of
-its rows, which follow the locked ones, so CI would start it about 17
-minutes in and end near 40 minutes. With every trim at zero
-(`make lane-mismatch-untrimmed`, commit fe01cf4, the same circuits) it also
-made no error at tt, since the eyes hold the seed's offsets of up to
-31.4 mV, but its smallest slicer margin fell to 41.7 mV. `doc/margins.rst`
-gives each slicer's offset, trim and margin in every run, and the wires2x
-run the lane with mismatch at 2x wire loads. The lane with mismatch was not
-run on this step's slice.
+The lane with mismatch (seed 1, 10 mV sigma on each of the 1163 transistors
+of the slice) trained itself and carried PRBS7 with no error at tt and at
+ss_cold, with smallest eyes of 141.2 and 149.2 mV, smallest slicer margins
+of 68.3 and 66.7 mV, model errors of 2.97 and 5.98 % and slicer offsets of
+up to 47.4 and 48.9 mV before trim (`make lane-mismatch` and
+`make lane-mismatch-ss-cold`, commit 2422ee2, 1036 and 870 CPU seconds on
+two workers). On the slice of commit 98ff580 the same runs gave 140.8 and
+149.2 mV and margins of 70.3 and 63.4 mV. They run outside CI, because
+signoff runs a bench in the order of its rows, which follow the locked
+ones, so CI would start them late and end later. With every trim at zero
+(`make lane-mismatch-untrimmed`, commit fe01cf4, the slice before this
+step's demultiplexer and DAC) the lane also made no error at tt, since the
+eyes hold the seed's offsets of up to 31.4 mV, but its smallest slicer
+margin fell to 41.7 mV. `doc/margins.rst` gives each slicer's offset, trim
+and margin in the runs of its tables.
 
 ## Commands
 
@@ -238,20 +242,21 @@ cost.
 and `make flow-bench` runs the same flow from a clean folder as the sign-off
 bench `flow`, which prints the slack at the slow and fast corners and the
 routing violations. `make logic-layout` draws `doc/logic_layout.png` from the
-routed GDS with KLayout's Python module (`$PYTHON_EXE`). Both thread over
-the cores that `nproc` gives. The flow maps to low-Vt cells alone. Its
-bench runs the flow to global routing first, and where a setup or hold
-slack there is already negative it stops, prints that slack under its row
-with the stage named, and prints no routed figure, so those rows fail. A
-design whose timing is closed after global routing always runs on to the
-routed layout. In the CI run of commit 56fe30c on eight threads the flow
-routed 6029 cells in 804.7 um2 with no violation, with setup slack of
-79.5 ps at the slow corner and 196.1 ps at the fast, and hold slack of
-35.6 ps and 15.5 ps, and took 3135 CPU seconds. Its planted fault stopped
-after global routing in 911 CPU seconds. The clk2g captures reach the clk1g
-registers through registers on the falling edge of clk2g, and only the
-reset synchronizer keeps an asynchronous reset.
-The flow, its figures and its run time are in the design notes, section 14.
+routed GDS with KLayout's Python module (`$PYTHON_EXE`). `make flow`
+threads over the cores that `nproc` gives, and the bench over at most two.
+The flow maps to low-Vt cells alone. Its bench runs the flow to global
+routing first, and where a setup or hold slack there is already negative it
+stops, prints that slack under its row with the stage named, and prints no
+routed figure, so those rows fail. A design whose timing is closed after
+global routing always runs on to the routed layout. In the two-core CI run
+of commit 2422ee2 the flow routed 6138 cells in 817.7 um2 with no
+violation, with setup slack of 74.1 ps at the slow corner and 196.0 ps at
+the fast, and hold slack of 30.3 ps and 15.1 ps, and took 2590 CPU seconds
+on two threads. Its planted fault stopped after global routing in 337 CPU
+seconds. The clk2g captures reach the clk1g registers through registers on
+the falling edge of clk2g, and only the reset synchronizer keeps an
+asynchronous reset. The flow, its figures and its run time are in the
+design notes, section 14.
 
 ## Sign-off
 
@@ -260,32 +265,40 @@ The project needs the `signoff` tool on the machine. It runs every bench of
 holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
-This step cut the devices and cells that set CI's cost: a demultiplexer of
-68 transistors instead of 158, DAC legs driven from complementary code bits
-(60 transistors a DAC instead of 88), a slice of 1163 transistors instead of
-1815, one evaluate-and-check datapath shared over the six slicers (5435
-cells after synthesis instead of 7364), and the flow's early stop. A whole
-CI run (`.ci/run` on a fresh clone with an empty HOME, `/usr/bin/time -v`)
-of commit 56fe30c on eight cores took 2912 s (48.5 minutes) of wall time and
-294.0 CPU minutes, and ended SIGNOFF OPEN with only the five crosstalk rows
-open. Its processes were moved to six cores for its last 19 minutes, when a
-two-core run of the next commit started beside it. A run of commit 97eb965 pinned to two cores (`taskset -c 0,1`, a fresh clone with an empty HOME, other work on the other six cores) had run 81 minutes when this was written, 77 of them in the rows: the lanes, model benches, mismatch benches, logic bench and frontend benches were done, the flow had run 11 minutes on two threads, and the clock-mismatch bench at three corners, the slicer, DAC and demux benches and all four faults had not started. It therefore takes more than the 100 minutes of the aim on two cores, and it was still running when the session that made this step ended, so its wall time and CPU time are not recorded and it may exceed CI's 120-minute limit on a two-core machine. The aim of
-140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is therefore
-not met, and `signoff/pending` keeps `ci-time`. The lane at tt took 26%
-less CPU on this step's slice than on the one before (634 against 861 CPU
-seconds, one worker on a core of its own), but eight benches with three
-workers each share eight cores in CI and take more CPU there, and the flow
-on eight threads took 3135 CPU seconds. Design notes, section 20.8, give
-the CPU time of each bench in CI and what stands in the way.
+The slice holds a demultiplexer of 68 transistors and DAC legs driven from
+complementary code bits (1163 transistors in all), the logic one
+evaluate-and-check datapath shared over the six slicers, and the flow stops
+after global routing where a slack there is already negative. The clock
+block run sweeps the aperture coarsely and then finely, the flow pads its
+cells for pin access and runs on at most two threads, and the mismatch
+searches start nearer their answers (design notes, sections 14.11, 20.9
+and 20.10). A whole CI run (`.ci/run` on a fresh clone with an empty HOME,
+`/usr/bin/time -v`) of commit 2422ee2 pinned to two cores
+(`taskset -c 0,1`), with other work on the other six, took 6941 s (115.7
+minutes) of wall time and 225.6 CPU minutes. Its rows ended OPEN with only
+the five crosstalk rows open, and it ended SIGNOFF FAIL because the patch
+of the planted CTLE zero fault no longer applied after the zero's comments
+changed. The patch was made again in the next commit, and the fault then
+failed its row. With that fault's two model reruns a whole run comes to
+about 236 CPU minutes and 121 minutes on two cores, so the aim of 140 CPU
+minutes, 30 minutes on 8 cores and 100 minutes on 2 is not met, and a
+two-core machine under load can exceed CI's 120-minute limit.
+`signoff/pending` keeps `ci-time`. The 8-core time was last measured on
+commit 56fe30c (2912 s, 294.0 CPU minutes, with eight benches of three
+workers each sharing eight cores). The lanes, the mismatch bench and the
+flow take 141 of the 225.6 CPU minutes, and design notes, section 20.10,
+give each bench's CPU time.
 
-All four planted faults (`tests/faults/`) ran in the 8-core run and were
-caught: each of the CTLE's zero transistors sized for both sides (eye width
-0.120 UI at ss_hot and 0.049 UI at ss_cold), the termination at 100 ohm a
-side (return loss 6.27 dB at ss_cold), the Gray MSB taken from the lower
-slicer (3 failed logic cases) and the demultiplexer's clock-to-q typed as
-350 ps in the flow's constraints (setup slack -70.8 ps at the slow corner
-after global routing, where the flow stopped). The lane with mismatch is left to `make lane-mismatch`,
-`make lane-mismatch-ss-cold` and `make wires2x`.
+All four planted faults (`tests/faults/`) are in ordinary CI: each of the
+CTLE's zero transistors sized for both sides (eye width 0.120 UI at ss_hot
+and 0.049 UI at ss_cold, `signoff run --only faults` on the remade patch),
+the termination at 100 ohm a side (return loss 6.27 dB at ss_cold), the
+Gray MSB taken from the lower slicer (3 failed logic cases) and the
+demultiplexer's clock-to-q typed as 350 ps in the flow's constraints (setup
+slack -69.2 ps at the slow corner after global routing, where the flow
+stopped), the last three from the two-core run. The lane with mismatch is
+left to `make lane-mismatch`, `make lane-mismatch-ss-cold` and
+`make wires2x`.
 
 `make release` (`signoff run --release`) was run once, on commit 68e5ffe
 before the flow was merged, and ended SIGNOFF FAIL. At the release bars a
@@ -299,9 +312,10 @@ became a pair of transistors (section 16.5).
 The energy per bit at tt is 0.210 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
 books to the transmitter, so the slice's own share is 0.083 pJ/bit (CI run
-of commit 56fe30c, lane at tt). The six demultiplexers take 0.48 fJ/bit
-against 3.3 fJ/bit before, and the divider 1.77 fJ/bit against 1.5. The
-datasheet's Table 8 gives every block from the CI run of 98ff580.
+of commit 2422ee2, lane at tt). The six demultiplexers take 0.48 fJ/bit
+against 3.3 fJ/bit before the demultiplexer of 68 transistors, and the
+divider 1.77 fJ/bit against 1.5. The datasheet's Table 8 gives every block
+from the same run.
 
 ## Layout of the repository
 
