@@ -79,7 +79,7 @@ lane-mismatch-untrimmed: logic
 	echo "make lane-mismatch-untrimmed on commit $$commit" \
 	    > build/signoff/cowlrx.sim.lane_mismatch_untrimmed/commit.txt; exit $$status
 
-frontend: venv
+frontend: logic
 	$(SIM) frontend --corner $(CORNER)
 
 slicer-bench: venv
@@ -92,7 +92,7 @@ demux-bench: venv
 	$(SIM) demux_timing --corner $(CORNER)
 
 # crossed corners, outside CI
-crossed: venv
+crossed: logic
 	$(PYTHON) -m cowlrx.crossed --jobs $(JOBS)
 
 # ---------------------------------------------------------------------------

@@ -17,7 +17,7 @@ Vcal    cal       0         0
 Xbias   bias      vdd       0         ctle_bias
 Vbias   bias      ibias     0
 
-* Boost code, 3 unless a run sets boost_code
+* Boost code, which the frontend bench sets to the calibrated one
 .param boost_code = 3
 Vboost2 boost2    0         {vdd*floor(boost_code/4)}
 Vboost1 boost1    0         {vdd*(floor(boost_code/2)-2*floor(boost_code/4))}

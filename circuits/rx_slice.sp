@@ -21,6 +21,7 @@
 + d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12
 + d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + clk2g clk1g
++ boost2 boost1 boost0 rc_rst rc_swap rc_flip
 + vdd_term vdd_ctle vdd_gain vdd_slicer vdd_dac vdd_clk vdd_div vdd_demux vss
 
 * Each block group has its own supply pin, so that a bench can meter its
@@ -31,8 +32,7 @@
 * ---------------------------------------------------------------------------
 
 Xterm   pad_p pad_n vdd_term                                 rx_term
-* The boost code sits at 3 (011) on fixed nets until the logic drives it.
-Xctle   pad_p pad_n ctle_p ctle_n ibias vss vdd_ctle vdd_ctle vdd_ctle vss  ctle
+Xctle   pad_p pad_n ctle_p ctle_n ibias boost2 boost1 boost0 vdd_ctle vss  ctle
 Xgain   ctle_p ctle_n cal slice_p slice_n cm vdd_gain vss    gain_stage
 
 * ---------------------------------------------------------------------------
@@ -98,5 +98,14 @@ Xdac5   thr47 thr46 thr45 thr44 thr43 thr42 thr41 thr40
 +       ref5_p ref5_n vdd_dac vss  slicer_dac
 Xsl5    slice_p slice_n ref5_p ref5_n clk180b q5 qb5 vdd_slicer vss   slicer
 Xdmx5   q5 clk2g45 clk2g135 clk2g225 clk2g315 clk2g0 clk2g180 d23 d22 d21 d20 vdd_demux vss  demux
+
+* ---------------------------------------------------------------------------
+* Boost calibration
+* ---------------------------------------------------------------------------
+* The replica sits on the CTLE's supply pin, whose RS it stands for. It is
+* the last instance, so the mismatch draws of every other instance keep
+* their order.
+
+Xrccal  rc_rst rc_swap rc_flip vdd_ctle vss  rc_cal
 
 .ends rx_slice

@@ -4,11 +4,12 @@
 
 import functools
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 
-from cowlrx import driver, jobs, measure, prbs, spice
+from cowlrx import driver, jobs, measure, prbs, spice, training
 from cowlrx.params import ModelParams, PrbsRun, Transfer
 
 ROOT = spice.ROOT
@@ -27,6 +28,8 @@ START = 1.0e-9                   # first symbol edge at the driver
 # start at the operating point, so their first symbol comes sooner.
 BLOCK_START = 0.2e-9
 BIAS_GENERATOR = ROOT / "benches" / "ctle_bias.sp"
+RC_CAL_DECK = ROOT / "benches" / "rc_cal.sp"
+BOOST_BITS = 3
 CLOCK_RAMP = 10e-12 / 0.6
 # Slicer-input samples moved by under 0.3 mV against a 1 ps limit, at half
 # the run time; 4 ps moved them by up to 2.6 mV.
@@ -72,6 +75,20 @@ def dac_code_nodes(threshold, trim):
         nodes += ["hi" if bit else "lo" for bit in bits]
         nodes += ["lo" if bit else "hi" for bit in bits]
     return nodes
+
+
+def boost_nodes(code):
+    """The CTLE's boost pins on the hi and lo nodes, MSB first."""
+    if not 0 <= code < (1 << BOOST_BITS):
+        raise ValueError(f"boost code {code} outside {BOOST_BITS} bits")
+    return ["hi" if (code >> bit) & 1 else "lo" for bit in range(BOOST_BITS - 1, -1, -1)]
+
+
+def ctle_line(inputs, code, cell=None):
+    """The CTLE instance from inputs to ctle_p and ctle_n at a boost code."""
+    cell = cell or plain_cell
+    return (f"Xctle    {inputs} ctle_p ctle_n ibias {' '.join(boost_nodes(code))} vdd 0  "
+            f"{cell('ctle')}")
 
 
 def clock_sources(first_edge, name0="clk0", name180="clk180", start_high=False):
@@ -133,11 +150,11 @@ def plain_cell(name, index=0):
     return name
 
 
-def front_end(channel, cell=plain_cell):
+def front_end(channel, code, cell=plain_cell):
     return "\n".join([
         f"Xch      dp dn pad_p pad_n  {channel}",
         f"Xterm    pad_p pad_n vdd  {cell('rx_term')}",
-        f"Xctle    pad_p pad_n ctle_p ctle_n ibias vdd 0  {cell('ctle')}",
+        ctle_line("pad_p pad_n", code, cell),
         f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {cell('gain_stage')}",
     ])
 
@@ -195,6 +212,38 @@ class BlockRuns:
         return measure.read_wrdata(self.folder / name / f"{name}.txt", list(probes))
 
     # -----------------------------------------------------------------------
+    # Boost code from the replica RC, set by the logic's own step
+    # -----------------------------------------------------------------------
+
+    def calibrate(self):
+        """Boost code that the logic's calibration step finds on this bench's replica RC.
+
+        The calibration cell's own deck gives the two flips, straight and
+        swapped, with this bench's copy of the cell, and the logic counts
+        them against clk1g and looks the code up.
+        """
+        lines = spice.deck_body(RC_CAL_DECK).splitlines()
+        placed = [index for index, line in enumerate(lines) if line.split()[:1] == ["Xcal"]]
+        if len(placed) != 1:
+            raise measure.MeasurementError(f"{RC_CAL_DECK}: expected one Xcal instance")
+        lines[placed[0]] = re.sub(r"\S+\s*$", self.cell("rc_cal"), lines[placed[0]])
+        folder = self.folder / "rc_cal"
+        log = spice.run_ngspice(self.deck("\n".join(lines), "RC calibration block run",
+                                          channels=()), folder, "rc_cal")
+        found = spice.figures(log)
+        flips = []
+        for name in ("rc_cal_flip_ns", "rc_cal_flip_swapped_ns"):
+            if len(found.get(name, [])) != 1:
+                raise measure.MeasurementError(f"{folder}: {name} not printed once")
+            flips.append(found[name][0])
+        result = training.calibrate(flips, folder / "logic")
+        self.boost_code = training.trained_boost(result)
+        self.rc_flip_ns = tuple(flips)
+        self.figures.update({"rc_flip_ns": flips[0], "rc_flip_swapped_ns": flips[1],
+                             "rc_count_sum": result["rc_sum"], "boost_code": self.boost_code})
+        return self.boost_code
+
+    # -----------------------------------------------------------------------
     # Pulse response from a full-swing PRBS7 run
     # -----------------------------------------------------------------------
 
@@ -206,7 +255,7 @@ class BlockRuns:
             supplies(),
             driver.netlist(self.levels, BLOCK_START),
             "Xdrv     dp dn vdd_far  far_end_driver",
-            front_end(channel, self.cell),
+            front_end(channel, self.boost_code, self.cell),
             *idle_slicers(cell=self.cell),
         ]
         waves = self.transient(f"prbs_{channel}", lines, stop,
@@ -242,7 +291,7 @@ class BlockRuns:
             "Cpad_p   dp  0  {150f*cscale}",
             "Cpad_n   dn  0  {150f*cscale}",
             f"Xterm    dp dn vdd  {self.cell('rx_term')}",
-            f"Xctle    dp dn ctle_p ctle_n ibias vdd 0  {self.cell('ctle')}",
+            ctle_line("dp dn", self.boost_code, self.cell),
             f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {self.cell('gain_stage')}",
             *idle_slicers(cell=self.cell),
         ]
@@ -269,7 +318,7 @@ class BlockRuns:
             driver.netlist([], START),
             "Xdrv     dp dn vdd_far  far_end_driver",
             f"Xterm    dp dn vdd  {self.cell('rx_term')}",
-            f"Xctle    dp dn ctle_p ctle_n ibias vdd 0  {self.cell('ctle')}",
+            ctle_line("dp dn", self.boost_code, self.cell),
             f"Xgain    ctle_p ctle_n lo slice_p slice_n cm vdd 0  {self.cell('gain_stage')}",
             *idle_slicers(cell=self.cell),
             "Ipads    dp dn  dc 0 ac 1m",
@@ -609,16 +658,17 @@ class BlockRuns:
         from cowlrx import noise
 
         noise_estimates = functools.partial(noise.estimates, self)
-        prbs_runs = [(f"prbs_{channel}", functools.partial(self.prbs, channel), ())
+        prbs_runs = [(f"prbs_{channel}", functools.partial(self.prbs, channel), ("boost",))
                      for channel in channels]
         runs = [
             # name             call                  inputs
-            ("operating_point", self.operating_point, ()),
+            ("boost",           self.calibrate,       ()),
+            ("operating_point", self.operating_point, ("boost",)),
             ("dac_maps",        self.dac_maps,        ("operating_point",)),
             ("clocks",          self.clocks,          ("operating_point", "dac_maps")),
             ("threshold_map",   self.threshold_map,   ("operating_point", "dac_maps", "clocks")),
             *prbs_runs,
-            ("transfer",        self.transfer,        ()),
+            ("transfer",        self.transfer,        ("boost",)),
             ("settling",        self.settling,        ("operating_point", "dac_maps")),
             ("noise",           noise_estimates,      ("operating_point",)),
         ]
@@ -632,6 +682,7 @@ class BlockRuns:
             results[channel] = ModelParams(
                 corner=self.setup.corner, vdd_v=self.setup.vdd, ui_ps=UI * 1e12,
                 prbs=PrbsRun(**prbs_run), transfer=Transfer(**done["transfer"]),
+                boost_code=self.boost_code, rc_flip_ns=self.rc_flip_ns,
                 thr_map_mv=thr_map, trim_map_mv=trim_map,
                 insertion_ps=self.insertion * 1e12, aperture_ps=self.aperture * 1e12,
                 settle_ns=done["settling"] * 1e9,

@@ -56,6 +56,11 @@ class Lane(blocks.BlockRuns):
         case = self.scenario(params)
         result = training.run(case, self.folder / "training")
         self.trim, self.thr = training.trained_codes(result)
+        # the block runs were made at the code of the calibration alone
+        boost = training.trained_boost(result)
+        if boost != self.boost_code:
+            raise training.TrainingError(f"training set boost code {boost}, the block runs "
+                                         f"{self.boost_code}")
         self.figures["training_us"] = training.training_us(result)
         for slicer in range(6):
             self.figures[f"slicer{slicer}_trim_code"] = self.trim[slicer]
@@ -63,7 +68,8 @@ class Lane(blocks.BlockRuns):
             self.figures[f"slicer{slicer}_threshold_mv"] = self.threshold_mv(params, slicer)
 
     def scenario(self, params):
-        return training.scenario(self.model, params, "nominal", self.centre_ps)
+        return training.scenario(self.model, params, "nominal", self.centre_ps,
+                                 rc_flip_ns=params.rc_flip_ns)
 
     def threshold_mv(self, params, slicer):
         """Slicer's threshold at its trained codes, by the model's maps."""
@@ -97,11 +103,14 @@ class Lane(blocks.BlockRuns):
             *["+ " + " ".join(ports) for ports in code_lines],
             "+ " + " ".join(data_ports),
             "+ clk2g clk1g",
+            # the replica held in reset, as after training
+            "+ " + " ".join(blocks.boost_nodes(self.boost_code)) + " hi lo rc_flip",
             "+ " + " ".join(f"vdd_{group}" for group in SUPPLY_GROUPS)
             + f" 0  {self.cell('rx_slice')}",
             *[f"Cload{bit} d{bit} 0 0.5f" for bit in range(24)],
             "Cload_clk2g clk2g 0 0.5f",
             "Cload_clk1g clk1g 0 0.5f",
+            "Cload_flip rc_flip 0 0.5f",
         ]
         waves = self.transient("lane", lines, stop, LANE_PROBES, "whole lane PRBS7 run")
         self.evaluate(waves)

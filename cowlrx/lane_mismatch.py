@@ -198,6 +198,7 @@ class MismatchLane(lane.Lane):
 
     def scenario(self, params):
         case = training.scenario(self.model, params, "nominal", self.centre_ps,
+                                 rc_flip_ns=params.rc_flip_ns,
                                  slicer_offset_mv=self.offsets * 1e3)
         case["thr_map_mv"] = [[float(value) for value in row] for row in self.thr_maps * 1e3]
         case["trim_map_mv"] = [[float(value) for value in row] for row in self.trim_maps * 1e3]

@@ -101,12 +101,16 @@ def run(runs):
     times, failed = [], []
     for offset in FRONTEND_OFFSETS_MV:
         case = training.scenario(model, params["channel_8db"], CASE_NAMES[offset], centre,
+                                 rc_flip_ns=params["channel_8db"].rc_flip_ns,
                                  frontend_offset_mv=offset)
         result = training.run(case, Path(folder) / "training")
         name = CASE_NAMES[offset]
         try:
             times.append(training.training_us(result))
             figures[f"{name}_training_us"] = times[-1]
+            if training.trained_boost(result) != runs.boost_code:
+                failed.append(f"{name}: boost code {training.trained_boost(result)} against "
+                              f"the block runs' {runs.boost_code}")
         except training.TrainingError as error:
             failed.append(f"{name}: {error}")
     if failed:

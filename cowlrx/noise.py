@@ -282,7 +282,7 @@ def frontend_noise(runs, bandwidth, channel="channel_8db"):
         blocks.supplies(),
         driver.netlist([], blocks.START),
         "Xdrv     dp dn vdd_far  far_end_driver",
-        blocks.front_end(channel),
+        blocks.front_end(channel, runs.boost_code),
         *blocks.idle_slicers(),
         "Ifar     dp dn  dc 0 ac 1m",
         ".control",

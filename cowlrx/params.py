@@ -11,6 +11,7 @@ import numpy as np
 
 THRESHOLD_CODES = 256            # 8-bit signed, -128..127
 TRIM_CODES = 64                  # 6-bit signed, -32..31
+BOOST_CODES = 8                  # 3-bit, 0..7
 
 
 class ModelError(RuntimeError):
@@ -130,6 +131,8 @@ class ModelParams:
     ui_ps: float
     prbs: PrbsRun
     transfer: Transfer
+    boost_code: int
+    rc_flip_ns: tuple
     thr_map_mv: np.ndarray
     trim_map_mv: np.ndarray
     insertion_ps: float
@@ -148,6 +151,13 @@ class ModelParams:
             raise ParameterError("prbs: expected a PrbsRun")
         if not isinstance(self.transfer, Transfer):
             raise ParameterError("transfer: expected a Transfer")
+        self.boost_code = _count(self.boost_code, "boost_code")
+        if self.boost_code > BOOST_CODES - 1:
+            raise ParameterError(f"boost_code: {self.boost_code} beyond {BOOST_CODES - 1}")
+        flips = _array(self.rc_flip_ns, "rc_flip_ns", 2)
+        if np.any(flips <= 0):
+            raise ParameterError("rc_flip_ns: flips must come after the release")
+        self.rc_flip_ns = tuple(float(value) for value in flips)
         self.thr_map_mv = _array(self.thr_map_mv, "thr_map_mv", THRESHOLD_CODES)
         self.trim_map_mv = _array(self.trim_map_mv, "trim_map_mv", TRIM_CODES)
         self.insertion_ps = _number(self.insertion_ps, "insertion_ps")
@@ -188,6 +198,8 @@ class ModelParams:
                 "pad_mv": self.transfer.pad_mv.tolist(),
                 "slicer_mv": self.transfer.slicer_mv.tolist(),
             },
+            "boost_code": self.boost_code,
+            "rc_flip_ns": list(self.rc_flip_ns),
             "thr_map_mv": self.thr_map_mv.tolist(),
             "trim_map_mv": self.trim_map_mv.tolist(),
             "insertion_ps": self.insertion_ps,
@@ -231,8 +243,8 @@ class ModelParams:
             raise ParameterError(f"{path}: {error}") from None
 
 
-FIELDS = ("corner", "vdd_v", "ui_ps", "prbs", "transfer", "thr_map_mv", "trim_map_mv",
-          "insertion_ps", "aperture_ps", "settle_ns", "frontend_noise_mv_rms",
-          "slicer_noise_mv_rms", "sources")
+FIELDS = ("corner", "vdd_v", "ui_ps", "prbs", "transfer", "boost_code", "rc_flip_ns",
+          "thr_map_mv", "trim_map_mv", "insertion_ps", "aperture_ps", "settle_ns",
+          "frontend_noise_mv_rms", "slicer_noise_mv_rms", "sources")
 PRBS_FIELDS = ("time_ps", "slicer_mv", "levels", "start_ps", "fill", "count")
 TRANSFER_FIELDS = ("pad_mv", "slicer_mv")

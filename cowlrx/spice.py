@@ -17,7 +17,7 @@ OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 
 LEAF_CELLS = ["rx_term", "ctle", "gain_stage", "slicer", "slicer_dac",
-              "clock_buffer", "divider", "demux"]
+              "clock_buffer", "divider", "demux", "rc_cal"]
 
 # block groups of the slice, each on its own supply pin vdd_<group>
 SUPPLY_GROUPS = ("term", "ctle", "gain", "slicer", "dac", "clk", "div", "demux")

@@ -319,6 +319,7 @@ def test_lane_drives_each_code_bit_and_its_complement(tmp_path, monkeypatch):
     runs = lane.Lane(tmp_path, "tt")
     runs.thr, runs.trim = [-51, -1, 51, -45, 0, 127], [1, -2, 3, -4, 31, -32]
     runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
+    runs.boost_code = 6
     captured = {}
 
     def transient(name, lines, stop, probes, title, **settings):
@@ -340,6 +341,55 @@ def test_lane_drives_each_code_bit_and_its_complement(tmp_path, monkeypatch):
                            for bit in range(width - 1, -1, -1)]
             assert bits == ["hi" if bit else "lo" for bit in blocks.code_bits(codes[slicer], width)]
             assert all({a, b} == {"hi", "lo"} for a, b in zip(bits, complements))
+    assert [pins[f"boost{bit}"] for bit in (2, 1, 0)] == ["hi", "hi", "lo"]
+    assert (pins["rc_rst"], pins["rc_swap"]) == ("hi", "lo")
+
+
+@pytest.mark.parametrize("code, nodes", [(0, ["lo", "lo", "lo"]), (1, ["lo", "lo", "hi"]),
+                                         (6, ["hi", "hi", "lo"]), (7, ["hi", "hi", "hi"])])
+def test_boost_nodes_are_the_code_msb_first(code, nodes):
+    assert blocks.boost_nodes(code) == nodes
+    assert blocks.ctle_line("dp dn", code).split()[6:9] == nodes
+
+
+@pytest.mark.parametrize("code", [-1, 8])
+def test_boost_code_outside_three_bits_fails(code):
+    with pytest.raises(ValueError, match="boost code"):
+        blocks.boost_nodes(code)
+
+
+RC_CAL_LOG = """rc_cal_flip_ns = 100.34
+rc_cal_flip_swapped_ns = 99.92
+"""
+
+
+def calibration_runs(tmp_path, monkeypatch, log):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    decks, flips = [], []
+    monkeypatch.setattr(blocks.spice, "run_ngspice",
+                        lambda text, folder, name: decks.append(text) or log)
+    monkeypatch.setattr(blocks.training, "calibrate",
+                        lambda given, folder: flips.append(given) or {"boost": 3, "rc_sum": 199})
+    monkeypatch.setattr(blocks.training, "trained_boost", lambda result: result["boost"])
+    monkeypatch.setattr(runs, "cell", lambda name, index=0: f"{name}_copy")
+    return runs, decks, flips
+
+
+def test_calibration_hands_both_flips_to_the_logic(tmp_path, monkeypatch):
+    runs, decks, flips = calibration_runs(tmp_path, monkeypatch, RC_CAL_LOG)
+    assert runs.calibrate() == 3
+    assert flips == [[100.34, 99.92]] and runs.rc_flip_ns == (100.34, 99.92)
+    instance = [line for line in decks[0].splitlines() if line.startswith("Xcal")]
+    assert len(instance) == 1 and instance[0].split()[-1] == "rc_cal_copy"
+    assert runs.figures["boost_code"] == 3 and runs.figures["rc_count_sum"] == 199
+
+
+def test_calibration_without_a_flip_fails(tmp_path, monkeypatch):
+    runs, _, flips = calibration_runs(tmp_path, monkeypatch, "rc_cal_flip_ns = 100.34\n")
+    with pytest.raises(measure.MeasurementError, match="rc_cal_flip_swapped_ns"):
+        runs.calibrate()
+    assert flips == []
 
 
 def test_supplies_bias_the_ctle_from_the_generator():
@@ -355,6 +405,7 @@ def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
     runs = lane.Lane(tmp_path, "tt")
     runs.thr, runs.trim = [0] * 6, [0] * 6
     runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
+    runs.boost_code = 3
     captured = {}
 
     def transient(name, lines, stop, probes, title, **settings):

@@ -96,6 +96,7 @@ def synthetic_params(square=0.0, cube=0.0, gain=1.2, offset_mv=2.0, dc_mv=1.5,
         prbs=PrbsRun(time_ps=time, slicer_mv=slicer, levels=levels, start_ps=START_PS,
                      fill=FILL, count=COUNT),
         transfer=Transfer(pad_mv=transfer_pad, slicer_mv=transfer_slicer),
+        boost_code=3, rc_flip_ns=(100.3, 99.9),
         thr_map_mv=3.5 * codes_thr, trim_map_mv=3.0 * codes_trim,
         insertion_ps=11.0, aperture_ps=3.5, settle_ns=30.0,
         frontend_noise_mv_rms=1.2, slicer_noise_mv_rms=1.6,
@@ -563,6 +564,21 @@ def test_parameter_file_round_trip(tmp_path):
     assert list(again.prbs.levels) == list(params.prbs.levels)
     assert again.thr_map_mv == pytest.approx(params.thr_map_mv)
     assert again.sources == params.sources
+
+
+def test_boost_code_and_flips_round_trip(tmp_path):
+    params = short_params()
+    params.to_json(tmp_path / "tt.json")
+    again = ModelParams.from_json(tmp_path / "tt.json")
+    assert (again.boost_code, again.rc_flip_ns) == (3, (100.3, 99.9))
+
+
+@pytest.mark.parametrize("field, value", [("boost_code", 8), ("boost_code", -1),
+                                          ("boost_code", 2.5), ("rc_flip_ns", (100.3,)),
+                                          ("rc_flip_ns", (100.3, 0.0))])
+def test_boost_code_or_flips_out_of_range_fail(field, value):
+    with pytest.raises(ParameterError, match=field):
+        ModelParams(**{**vars(short_params()), field: value})
 
 
 def test_missing_parameter_file_fails(tmp_path):
