@@ -26,7 +26,11 @@ module rx_logic #(
     output logic        done,
     output logic        fail,
     output logic [2:0]  fail_step,
-    output logic [2:0]  fail_slicer
+    output logic [2:0]  fail_slicer,
+    input  logic        rc_flip,
+    output logic        rc_rst,
+    output logic        rc_swap,
+    output logic [2:0]  boost
 );
 
     // Counts of the searches, passed to the blocks that run them. Each is
@@ -38,7 +42,18 @@ module rx_logic #(
     localparam int FINE_CODES      = 7;
     localparam int EVALUATE_CYCLES = 6;
 
-    // Step lengths in clk1g cycles. A threshold slot ends in an evaluate
+    // RC calibration. The replica discharges with a time constant of at
+    // most 0.4 ns, so 20 ns would do, and 32 cycles also cover the
+    // comparator's return and the synchronizer's flush. A run still
+    // counting past the sum's upper bound already puts the sum outside
+    // Table 53, so its time-out ends it there.
+    localparam int RC_RESET_CYCLES = 32;
+    localparam int RC_SYNC_LATENCY = 2;
+    localparam int RC_SUM_MIN      = 140;
+    localparam int RC_SUM_MAX      = 280;
+
+    // Step lengths in clk1g cycles. Each RC run ends one cycle after its
+    // count, and the step with one cycle that decides the code. A threshold slot ends in an evaluate
     // pass, and a search ends in a check pass and an apply pass, each of
     // EVALUATE_CYCLES, then a settling count and the cycle that hands over.
     localparam int OFFSET_SLOT = SETTLE_CYCLES + VOTE_CYCLES + 1;
@@ -46,6 +61,8 @@ module rx_logic #(
     localparam int SCAN_SLOT   = SETTLE_CYCLES + SCAN_CYCLES + EVALUATE_CYCLES;
     localparam int RESULT_PASS = 2 * EVALUATE_CYCLES;
 
+    localparam int RC_RUN_TIMEOUT_CYCLES = RC_SUM_MAX + 1 + RC_SYNC_LATENCY;
+    localparam int BOOST_LENGTH  = 2 * (RC_RESET_CYCLES + RC_RUN_TIMEOUT_CYCLES) + 1;
     localparam int OFFSET_LENGTH = TRIM_BITS * OFFSET_SLOT + SETTLE_CYCLES + 1;
     localparam int CENTRE_LENGTH = 2 * HALVINGS * CENTRE_SLOT + RESULT_PASS + SETTLE_CYCLES + 1;
     localparam int LOCK_LENGTH   = 2 * LOCK_CYCLES + 1;
@@ -63,12 +80,16 @@ module rx_logic #(
     localparam int LOCK_TIMEOUT_CYCLES   = LOCK_ATTEMPTS * LOCK_LENGTH;
     localparam int SCAN_TIMEOUT_CYCLES   = SCAN_LENGTH + 2 * SCAN_SLOT;
 
-    // training budget, 9.7 us against the 20 us limit
+    // training budget, 10.7 us against the 20 us limit
+    localparam int BOOST_BUDGET_CYCLES  = 1000;
     localparam int OFFSET_BUDGET_CYCLES = 1000;
     localparam int CENTRE_BUDGET_CYCLES = 1200;
     localparam int LOCK_BUDGET_CYCLES   = 1000;
     localparam int SCAN_BUDGET_CYCLES   = 6500;
 
+    if (BOOST_LENGTH > BOOST_BUDGET_CYCLES) begin : boost_budget_check
+        $error("rx_logic: the RC calibration's time-out exceeds its budget");
+    end
     if (OFFSET_TIMEOUT_CYCLES > OFFSET_BUDGET_CYCLES) begin : offset_budget_check
         $error("rx_logic: the offset time-out exceeds the offset budget");
     end
@@ -87,6 +108,18 @@ module rx_logic #(
     logic        restart;
     logic        clear;
     logic        clear_counts;
+    logic        boost_start;
+    logic        boost_done;
+    logic        boost_fail;
+    logic [3:0]  boost_fail_code;
+    logic        rc_hold;
+    logic        rc_swapped;
+    logic [2:0]  boost_code;
+    logic [3:0]  loss_offset;
+    logic [8:0]  count_straight;
+    logic [8:0]  count_swapped;
+    logic [9:0]  rc_sum;
+    logic [2:0]  table_code;
     logic        offset_start;
     // The calibration busy flag is calibrating, which drives cal.
     /* verilator lint_off UNUSEDSIGNAL */
@@ -127,6 +160,30 @@ module rx_logic #(
         .rst_n (logic_rst_n),
         .dec, .word,
         .word_valid (word_ready)
+    );
+
+    boost_cal #(
+        .RESET_CYCLES       (RC_RESET_CYCLES),
+        .SYNC_LATENCY       (RC_SYNC_LATENCY),
+        .SUM_MIN            (RC_SUM_MIN),
+        .SUM_MAX            (RC_SUM_MAX),
+        .RUN_TIMEOUT_CYCLES (RC_RUN_TIMEOUT_CYCLES)
+    ) rc (
+        .clk         (clk1g),
+        .rst_n       (logic_rst_n),
+        .start       (boost_start),
+        .loss_offset (loss_offset),
+        .rc_flip,
+        .rc_rst      (rc_hold),
+        .rc_swap     (rc_swapped),
+        .boost       (boost_code),
+        .done        (boost_done),
+        .fail        (boost_fail),
+        .fail_code   (boost_fail_code),
+        .count_straight,
+        .count_swapped,
+        .sum         (rc_sum),
+        .table_code
     );
 
     offset_cal #(
@@ -197,6 +254,10 @@ module rx_logic #(
         .rst_n        (logic_rst_n),
         .restart,
         .clear,
+        .boost_start,
+        .boost_done,
+        .boost_fail,
+        .boost_fail_code,
         .offset_start,
         .offset_done,
         .offset_fail,
@@ -229,6 +290,7 @@ module rx_logic #(
         .reg_rdata,
         .restart,
         .clear_counts,
+        .loss_offset,
         .busy,
         .done         (trained),
         .fail         (failed),
@@ -240,7 +302,12 @@ module rx_logic #(
         .train_cycles,
         .error_count,
         .trim,
-        .thr
+        .thr,
+        .boost       (boost_code),
+        .table_code,
+        .rc_sum,
+        .count_straight,
+        .count_swapped
     );
 
     // Status outputs
@@ -252,6 +319,11 @@ module rx_logic #(
     assign word_valid = word_ready && logic_rst_n;
     assign done       = trained && logic_rst_n;
     assign fail       = failed && logic_rst_n;
+
+    // The replica stays held and the code typical in the same window.
+    assign rc_rst  = rc_hold || !logic_rst_n;
+    assign rc_swap = rc_swapped && logic_rst_n;
+    assign boost   = logic_rst_n ? boost_code : 3'd3;
 
     // Every DAC code bit is driven in both polarities, so the DAC legs
     // need no code inverters of their own.

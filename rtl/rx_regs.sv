@@ -13,6 +13,7 @@ module rx_regs (
     output logic [31:0] reg_rdata,
     output logic        restart,
     output logic        clear_counts,
+    output logic [3:0]  loss_offset,
     input  logic        busy,
     input  logic        done,
     input  logic        fail,
@@ -24,7 +25,12 @@ module rx_regs (
     input  logic [31:0] train_cycles,
     input  logic [95:0] error_count,
     input  logic [35:0] trim,
-    input  logic [47:0] thr
+    input  logic [47:0] thr,
+    input  logic [2:0]  boost,
+    input  logic [2:0]  table_code,
+    input  logic [9:0]  rc_sum,
+    input  logic [8:0]  count_straight,
+    input  logic [8:0]  count_swapped
 );
 
     localparam logic [4:0] ADDR_CONTROL = 5'h00;
@@ -32,6 +38,8 @@ module rx_regs (
     localparam logic [4:0] ADDR_CYCLES  = 5'h02;
     localparam logic [4:0] ADDR_ERRORS  = 5'h03;
     localparam logic [4:0] ADDR_CODES   = 5'h09;
+    localparam logic [4:0] ADDR_BOOST   = 5'h0F;
+    localparam logic [4:0] ADDR_RC      = 5'h10;
 
     logic [31:0] read_value;
 
@@ -44,6 +52,10 @@ module rx_regs (
                               1'b0, step, locked, fail, done, busy};
             ADDR_CYCLES:
                 read_value = train_cycles;
+            ADDR_BOOST:
+                read_value = {6'b0, rc_sum, 4'b0, loss_offset, 1'b0, table_code, 1'b0, boost};
+            ADDR_RC:
+                read_value = {7'b0, count_swapped, 7'b0, count_straight};
             default:
                 for (int s = 0; s < 6; s++) begin
                     if (reg_addr == ADDR_ERRORS + 5'(s))
@@ -60,10 +72,13 @@ module rx_regs (
             reg_rdata    <= '0;
             restart      <= 1'b0;
             clear_counts <= 1'b0;
+            loss_offset  <= '0;
         end else begin
             reg_rdata    <= read_value;
             restart      <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[0];
             clear_counts <= reg_write && reg_addr == ADDR_CONTROL && reg_wdata[1];
+            if (reg_write && reg_addr == ADDR_BOOST)
+                loss_offset <= reg_wdata[11:8];
         end
     end
 

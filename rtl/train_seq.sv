@@ -12,6 +12,10 @@ module train_seq #(
     input  logic        rst_n,
     input  logic        restart,
     output logic        clear,
+    output logic        boost_start,
+    input  logic        boost_done,
+    input  logic        boost_fail,
+    input  logic [3:0]  boost_fail_code,
     output logic        offset_start,
     input  logic        offset_done,
     input  logic        offset_fail,
@@ -51,8 +55,9 @@ module train_seq #(
     localparam logic [2:0] STEP_LOCK   = 3'd3;
     localparam logic [2:0] STEP_SCAN   = 3'd4;
     localparam logic [2:0] STEP_DONE   = 3'd5;
+    localparam logic [2:0] STEP_BOOST  = 3'd6;
 
-    typedef enum logic [2:0] {START, OFFSET, CENTRE, LOCK, SCAN, DONE, FAIL} state_t;
+    typedef enum logic [2:0] {START, BOOST, OFFSET, CENTRE, LOCK, SCAN, DONE, FAIL} state_t;
 
     state_t                 state;
     logic [TIMER_BITS-1:0]  timer;
@@ -60,6 +65,7 @@ module train_seq #(
 
     always_comb begin
         case (state)
+            BOOST:   step = STEP_BOOST;
             OFFSET:  step = STEP_OFFSET;
             CENTRE:  step = STEP_CENTRE;
             LOCK:    step = STEP_LOCK;
@@ -78,7 +84,8 @@ module train_seq #(
     end
 
     assign clear        = state == START;
-    assign offset_start = state == START;
+    assign boost_start  = state == START;
+    assign offset_start = state == BOOST && boost_done && !boost_fail;
     assign centre_start = state == OFFSET && offset_done;
     assign acquire      = state == CENTRE && adapt_done && !timed_out;
     assign scan_start   = state == LOCK && locked && !timed_out;
@@ -109,7 +116,17 @@ module train_seq #(
 
             case (state)
                 START:
-                    state <= OFFSET;
+                    state <= BOOST;
+
+                BOOST:
+                    if (boost_fail) begin
+                        state       <= FAIL;
+                        fail_step   <= STEP_BOOST;
+                        fail_code   <= boost_fail_code;
+                        fail_slicer <= NO_SLICER;
+                    end else if (boost_done) begin
+                        state <= OFFSET;
+                    end
 
                 OFFSET:
                     if (offset_fail) begin

@@ -12,6 +12,7 @@ module reset_tb;
     localparam real CLK0B_HALF     = 62.5;
     localparam real CLK1G_DELAY    = 25.0;
     localparam real SAMPLE_DELAY   = 10.0;
+    localparam real FLIP_DELAY     = 100300.0;
 
     localparam int RUNNING  = 0;
     localparam int HELD     = 1;
@@ -42,6 +43,10 @@ module reset_tb;
     logic        fail;
     logic [2:0]  fail_step;
     logic [2:0]  fail_slicer;
+    logic        rc_flip;
+    logic        rc_rst;
+    logic        rc_swap;
+    logic [2:0]  boost;
 
     rx_logic dut (.*);
 
@@ -79,17 +84,33 @@ module reset_tb;
     always @(negedge clk2g)
         d <= {d[22:0], d[23] ^ d[22] ^ d[21] ^ d[16]};
 
+    // Calibration cell
+    // The flip leaves the level of rc_swap 100.3 ns after rc_rst falls, as
+    // the cell's does at tt, so the first training reaches offset
+    // calibration with code 3.
+    realtime released_at = 0;
+    logic    crossed     = 1'b0;
+
+    always @(negedge rc_rst)
+        released_at = $realtime;
+
+    always @(clk0b)
+        crossed = rc_rst === 1'b0 && $realtime - released_at >= FLIP_DELAY;
+
+    assign rc_flip = rc_swap ^ crossed;
+
     // every register address in turn
     always @(negedge clk1g)
         reg_addr <= reg_addr + 5'd1;
 
     function automatic int unknown_status();
-        return $countbits({cal, word_valid, done, fail}, 1'bx, 1'bz);
+        return $countbits({cal, word_valid, done, fail, rc_rst, rc_swap, boost}, 1'bx, 1'bz);
     endfunction
 
     function automatic int unknown_outputs();
         return $countbits({reg_rdata, cal, trim, trim_b, thr, thr_b, word, word_valid,
-                           done, fail, fail_step, fail_slicer}, 1'bx, 1'bz);
+                           done, fail, fail_step, fail_slicer, rc_rst, rc_swap, boost},
+                          1'bx, 1'bz);
     endfunction
 
     // Windows
@@ -99,6 +120,7 @@ module reset_tb;
     int resets = 0;
     int count  = 0;
     int high   = 0;
+    int moved  = 0;
     int instants   [3][4];
     int counted    [3][4];
     int status_sum [3][4];
@@ -125,11 +147,16 @@ module reset_tb;
         status   = unknown_status();
         all      = unknown_outputs();
         promised = window == CLOCKED ? all : window == RUNNING ? 0 : status;
-        if (window == HELD || window == RELEASED)
+        if (window == HELD || window == RELEASED) begin
             if (|{cal, word_valid, done, fail} === 1'b1) begin
                 $display("status high in reset at %0t", $realtime);
                 high++;
             end
+            if ({rc_rst, rc_swap, boost} !== 5'b10011) begin
+                $display("calibration outputs off their reset levels at %0t", $realtime);
+                moved++;
+            end
+        end
 
         if (promised != 0)
             $display("unknown %0d at %0t", promised, $realtime);
@@ -160,6 +187,8 @@ module reset_tb;
     // unknown, while clk2g and clk1g are high, and releases 112.5 ps ahead of
     // the first clk2g edge. The second falls during offset calibration with
     // both clocks low and releases 20 ps ahead of the first clk2g edge.
+    // Between the two, once the first release's window has passed, the
+    // training runs uncounted through the RC calibration.
     initial begin
         string names [4];
         names = '{"running", "held", "released", "clocked"};
@@ -169,6 +198,9 @@ module reset_tb;
         #112.5 rst_n = 1'b0;
         #(RESET_CYCLES * 1000) rst_n = 1'b1;
         repeat (OBSERVE_CYCLES) @(posedge clk1g);
+        window = RUNNING;
+        wait (cal === 1'b1);
+        repeat (RUN_CYCLES) @(posedge clk1g);
 
         @(negedge clk1g);
         #300 rst_n = 1'b0;
@@ -183,6 +215,8 @@ module reset_tb;
                          others_min[r][w], others_max[r][w], counted[r][w]);
         if (high != 0)
             $fatal(1, "status outputs high in reset at %0d instants", high);
+        if (moved != 0)
+            $fatal(1, "calibration outputs off their reset levels at %0d instants", moved);
         $display("unknown_bits %0d", count);
         $finish;
     end
