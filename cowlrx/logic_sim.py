@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "tb"
 BUILD_DIR = ROOT / "build" / "logic"
-SOURCES = ["reset_sync.sv", "rx_deser.sv", "offset_cal.sv", "thr_adapt.sv", "prbs7_check.sv",
-           "train_seq.sv", "rx_regs.sv", "rx_logic.sv"]
+SOURCES = ["reset_sync.sv", "rx_deser.sv", "boost_cal.sv", "offset_cal.sv", "thr_adapt.sv",
+           "prbs7_check.sv", "train_seq.sv", "rx_regs.sv", "rx_logic.sv"]
 TOPS = ("rx_logic", "offset_cal")
 TEST_MODULE = "test_rx_logic"
 BUILD_JOBS = 2
@@ -28,7 +28,11 @@ TRIM_CODES = 64
 SCENARIO_KEYS = ("name", "period", "levels", "symbols_mv", "thr_map_mv", "trim_map_mv",
                  "slicer_offset_mv", "frontend_offset_mv", "noise_rms_mv", "settle_ns",
                  "cal_short", "silent_from_ns", "seed", "max_cycles", "check_cycles")
-OPTIONAL_KEYS = ("restart_at_ns",)
+# rx_logic's scenarios also need the calibration cell's flips, which
+# offset_cal, built alone, has no use for
+CALIBRATION_KEYS = ("rc_flip_ns",)
+OPTIONAL_KEYS = ("restart_at_ns", "rc_flip_stuck", "calibration_only", "loss_offset")
+LOSS_OFFSETS = range(-8, 8)
 
 
 class LogicSimError(RuntimeError):
@@ -58,14 +62,20 @@ def _table(value, rows, columns, where):
     return table
 
 
-def check_scenario(scenario):
-    """The scenario with every field checked; any fault raises."""
+def check_scenario(scenario, top=None):
+    """The scenario with every field checked; any fault raises.
+
+    For top rx_logic the calibration keys are required. Otherwise they may
+    be absent, and are checked when present.
+    """
     if not isinstance(scenario, dict):
         raise LogicSimError("scenario is not an object")
-    missing = sorted(set(SCENARIO_KEYS) - set(scenario))
+    required = SCENARIO_KEYS + (CALIBRATION_KEYS if top == "rx_logic" else ())
+    missing = sorted(set(required) - set(scenario))
     if missing:
         raise LogicSimError(f"scenario lacks {', '.join(missing)}")
-    unknown = sorted(set(scenario) - set(SCENARIO_KEYS) - set(OPTIONAL_KEYS))
+    unknown = sorted(set(scenario) - set(SCENARIO_KEYS) - set(CALIBRATION_KEYS)
+                     - set(OPTIONAL_KEYS))
     if unknown:
         raise LogicSimError(f"scenario has unknown keys {', '.join(unknown)}")
 
@@ -119,10 +129,44 @@ def check_scenario(scenario):
         if restart < 0:
             raise LogicSimError("restart_at_ns must not be negative")
     checked["restart_at_ns"] = restart
+
+    # RC calibration: the comparator's flip after each release, straight
+    # then swapped, null for a flip that never comes
+    checked["rc_flip_ns"] = None
+    if "rc_flip_ns" in scenario:
+        flips = scenario["rc_flip_ns"]
+        if not isinstance(flips, list) or len(flips) != 2:
+            raise LogicSimError("rc_flip_ns: expected two values, straight and swapped")
+        checked["rc_flip_ns"] = []
+        for run, flip in enumerate(flips):
+            if flip is not None:
+                flip = _number(flip, f"rc_flip_ns[{run}]")
+                if flip < 0:
+                    raise LogicSimError(f"rc_flip_ns[{run}] must not be negative")
+            checked["rc_flip_ns"].append(flip)
+
+    stuck = scenario.get("rc_flip_stuck")
+    if stuck is not None and (isinstance(stuck, bool) or stuck not in (0, 1)):
+        raise LogicSimError(f"rc_flip_stuck: {stuck!r} is not null, 0 or 1")
+    checked["rc_flip_stuck"] = stuck
+
+    only = scenario.get("calibration_only", False)
+    if not isinstance(only, bool):
+        raise LogicSimError("calibration_only must be true or false")
+    checked["calibration_only"] = only
+
+    offset = scenario.get("loss_offset")
+    if offset is not None:
+        if isinstance(offset, bool) or not isinstance(offset, int) or offset not in LOSS_OFFSETS:
+            raise LogicSimError(f"loss_offset: {offset!r} is not an integer from -8 to 7")
+        if restart is not None:
+            raise LogicSimError("loss_offset brings its own restart, so restart_at_ns "
+                                "must be absent")
+    checked["loss_offset"] = offset
     return checked
 
 
-def load_scenario(path):
+def load_scenario(path, top=None):
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -131,7 +175,7 @@ def load_scenario(path):
         scenario = json.loads(text)
     except json.JSONDecodeError as error:
         raise LogicSimError(f"scenario {path} is not JSON: {error}") from error
-    return check_scenario(scenario)
+    return check_scenario(scenario, top)
 
 
 # ---------------------------------------------------------------------------
@@ -182,7 +226,7 @@ def run(scenario_path, result_path, work_dir, top="rx_logic", build_dir=BUILD_DI
         raise LogicSimError(f"unknown top {top}")
     if not executable(build_dir, top).exists():
         raise LogicSimError(f"no {top} simulator in {build_dir}; run the build first")
-    load_scenario(scenario_path)
+    load_scenario(scenario_path, top)
 
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -271,7 +315,8 @@ def main(argv=None):
             started = time.monotonic()
             result = run(args.scenario, args.result, args.work_dir, args.top, args.build_dir)
             summary = {key: result[key] for key in ("done", "fail", "fail_step", "fail_code",
-                                                    "fail_slicer", "training_cycles")}
+                                                    "fail_slicer", "training_cycles", "boost",
+                                                    "rc_counts", "rc_sum")}
             print(json.dumps(summary))
             print(f"run_seconds {time.monotonic() - started:.1f}")
     except LogicSimError as error:

@@ -12,7 +12,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
 
 from cowlrx import logic_sim
 
@@ -29,6 +29,11 @@ ADDR_STATUS = 0x01
 ADDR_CYCLES = 0x02
 ADDR_ERRORS = 0x03
 ADDR_CODES = 0x09
+ADDR_BOOST = 0x0F
+ADDR_RC = 0x10
+STEP_OFFSET = 1
+STEP_BOOST = 6
+TYPICAL_BOOST = 3
 
 
 # ---------------------------------------------------------------------------
@@ -171,6 +176,82 @@ def word_errors(words, levels):
 
 
 # ---------------------------------------------------------------------------
+# RC calibration cell
+# ---------------------------------------------------------------------------
+
+async def drive_comparator(dut, flip_ns, stuck):
+    """rc_flip of the cell: rc_swap until the crossing, its complement after.
+
+    The crossing comes flip_ns[run] after rc_rst falls, where run is rc_swap
+    at the release, or never for a flip of None. A stuck level holds
+    regardless.
+    """
+    if stuck is not None:
+        dut.rc_flip.value = stuck
+        return
+    while True:
+        dut.rc_flip.value = read_bit(dut.rc_swap)
+        if read_bit(dut.rc_rst):
+            await First(FallingEdge(dut.rc_rst), Edge(dut.rc_swap))
+            continue
+        run = read_bit(dut.rc_swap)
+        delay_ps = None if flip_ns[run] is None else round(flip_ns[run] * 1000)
+        if delay_ps is None:
+            await RisingEdge(dut.rc_rst)
+        elif delay_ps == 0:
+            dut.rc_flip.value = 1 - run
+            await RisingEdge(dut.rc_rst)
+        else:
+            crossing = Timer(delay_ps, unit="ps")
+            if await First(crossing, RisingEdge(dut.rc_rst)) is crossing:
+                dut.rc_flip.value = 1 - run
+                await RisingEdge(dut.rc_rst)
+        # rc_swap changes on the same clock edge
+        await Timer(1, unit="ps")
+
+
+def boost_fields(boost_register, rc_register):
+    """Applied and table code, offset and sum from BOOST, both counts from RC."""
+    return {"boost": boost_register & 0b111, "table_code": (boost_register >> 4) & 0b111,
+            "loss_offset": signed((boost_register >> 8) & 0xf, 4),
+            "rc_sum": (boost_register >> 16) & 0x3ff,
+            "rc_counts": [rc_register & 0x1ff, (rc_register >> 16) & 0x1ff]}
+
+
+async def read_boost(dut):
+    fields = boost_fields(await read_register(dut, ADDR_BOOST), await read_register(dut, ADDR_RC))
+    if fields["boost"] != read_int(dut.boost):
+        raise AssertionError(f"BOOST reads code {fields['boost']}, the boost port "
+                             f"{read_int(dut.boost)}")
+    if fields["rc_sum"] != sum(fields["rc_counts"]):
+        raise AssertionError("BOOST's sum is not the sum of the two counts")
+    return fields
+
+
+async def await_calibration(dut, limit):
+    """Cycles until the RC step has ended; the boost code must stay typical until then."""
+    cycles = 0
+    codes = deque([TYPICAL_BOOST] * 2, maxlen=2)
+    while cycles < limit:
+        await FallingEdge(dut.clk1g)
+        cycles += 1
+        step = (read_int(dut.reg_rdata) >> 4) & 0b111
+        if read_bit(dut.fail) or step not in (0, STEP_BOOST):
+            break
+        check_typical(step, codes, dut)
+    return cycles
+
+
+def check_typical(step, codes, dut):
+    """The code is set a cycle before the sequencer leaves the RC step, and
+    STATUS shows the step a cycle later, so a step read now pairs with the
+    code read two cycles earlier."""
+    if step == STEP_BOOST and codes[0] != TYPICAL_BOOST:
+        raise AssertionError("boost left the typical code during the RC step")
+    codes.append(read_int(dut.boost))
+
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
@@ -213,17 +294,39 @@ async def train_lane(dut, scenario):
     # DAC codes and their complements, read at every clk2g step
     complements = {"checked": 0, "mismatches": 0}
     cocotb.start_soon(drive_lane(dut, model, trace, complements))
+    cocotb.start_soon(drive_comparator(dut, scenario["rc_flip_ns"], scenario["rc_flip_stuck"]))
 
     for _ in range(RESET_CYCLES):
         await FallingEdge(dut.clk1g)
+        if read_int(dut.boost) != TYPICAL_BOOST or not read_bit(dut.rc_rst):
+            raise AssertionError("boost or rc_rst off its reset level in reset")
     dut.rst_n.value = 1
     dut.reg_addr.value = ADDR_STATUS
+
+    # A channel-loss offset written during the first calibration must wait
+    # for the restart that follows it.
+    first = None
+    if scenario["loss_offset"] is not None:
+        for _ in range(4):
+            await FallingEdge(dut.clk1g)
+        await write_register(dut, ADDR_BOOST, (scenario["loss_offset"] & 0xf) << 8)
+        dut.reg_addr.value = ADDR_STATUS
+        await await_calibration(dut, scenario["max_cycles"])
+        first = await read_boost(dut)
+        await write_register(dut, ADDR_CONTROL, 1)
+        dut.reg_addr.value = ADDR_STATUS
+        for _ in range(4):
+            await FallingEdge(dut.clk1g)
+        if (read_int(dut.reg_rdata) >> 4) & 0b111 != STEP_BOOST:
+            raise AssertionError("the restart did not start the RC step again")
 
     # STATUS is polled every cycle to time the steps.
     restart = scenario["restart_at_ns"]
     restart_cycle = None if restart is None else int(round(restart * 1000 / CLK1G_PS))
     cycles = 0
     steps = []
+    only = scenario["calibration_only"]
+    codes = deque([TYPICAL_BOOST] * 2, maxlen=2)
     while cycles < scenario["max_cycles"]:
         if cycles == restart_cycle:
             await write_register(dut, ADDR_CONTROL, 1)
@@ -236,6 +339,9 @@ async def train_lane(dut, scenario):
             steps.append([cycles, step])
         if read_bit(dut.done) or read_bit(dut.fail):
             break
+        if only and step == STEP_OFFSET:
+            break
+        check_typical(step, codes, dut)
     done = read_bit(dut.done)
     fail = read_bit(dut.fail)
     if done and fail:
@@ -253,6 +359,10 @@ async def train_lane(dut, scenario):
 
     status = await read_register(dut, ADDR_STATUS)
     training_cycles = await read_register(dut, ADDR_CYCLES)
+    calibration = await read_boost(dut)
+    if (fail and (status >> 8) & 0b111 == STEP_BOOST
+            and calibration["boost"] != TYPICAL_BOOST):
+        raise AssertionError("boost left the typical code on a failed RC step")
     checker_errors = [await read_register(dut, ADDR_ERRORS + s) for s in range(SLICERS)]
     code_registers = [await read_register(dut, ADDR_CODES + s) for s in range(SLICERS)]
 
@@ -276,7 +386,8 @@ async def train_lane(dut, scenario):
             "words_checked": len(words), "word_errors": errors, "word_lag": lag,
             "checker_errors": checker_errors, "complement_checks": complements["checked"],
             "complement_mismatches": complements["mismatches"], "trace": trace.points,
-            "trace_truncated": trace.truncated}
+            "trace_truncated": trace.truncated, **calibration,
+            "boost_first": None if first is None else first["boost"]}
 
 
 async def train_offset(dut, scenario):
@@ -312,14 +423,16 @@ async def train_offset(dut, scenario):
             "thr": [0] * SLICERS, "words_checked": 0, "word_errors": 0, "word_lag": 0,
             "checker_errors": [0] * SLICERS, "complement_checks": 0,
             "complement_mismatches": 0, "trace": trace.points,
-            "trace_truncated": trace.truncated}
+            "trace_truncated": trace.truncated, "boost": None, "table_code": None,
+            "loss_offset": None, "rc_sum": None, "rc_counts": None, "boost_first": None}
 
 
 @cocotb.test()
 async def train(dut):
-    scenario = logic_sim.load_scenario(cocotb.plusargs["scenario"])
+    top = os.environ["COCOTB_TOPLEVEL"]
+    scenario = logic_sim.load_scenario(cocotb.plusargs["scenario"], top)
     result_path = Path(cocotb.plusargs["result"])
-    if os.environ["COCOTB_TOPLEVEL"] == "offset_cal":
+    if top == "offset_cal":
         result = await train_offset(dut, scenario)
     else:
         result = await train_lane(dut, scenario)

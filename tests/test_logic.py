@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cowlrx import logic_reset, logic_sim, prbs
+from cowlrx import logic_bench, logic_reset, logic_sim, prbs, training
 
 sys.path.insert(0, str(logic_sim.BENCH))
 from test_rx_logic import SlicerModel, split_codes, word_errors  # noqa: E402
@@ -29,15 +29,20 @@ NOISE_RMS_MV = 2.0
 SETTLE_NS = 30.0
 MAX_CYCLES = 12000
 CHECK_CYCLES = 200
-# 16 reset cycles, then 355, 977 and 33 cycles of offset, centring and lock
-SCANS_START_NS = 1381.0
+# 16 reset cycles, then 271, 355, 977 and 33 cycles of the RC calibration,
+# offset, centring and lock
+SCANS_START_NS = 1652.0
+BOOST_CYCLES = 271
 OFFSET_CYCLES = 355
 CENTRE_CYCLES = 977
 SCAN_LONGEST_CYCLES = 2729
 
-STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN = 1, 2, 3, 4
-CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT = 1, 2, 3, 4
+STEP_OFFSET, STEP_CENTRE, STEP_LOCK, STEP_SCAN, STEP_BOOST = 1, 2, 3, 4, 6
+CODE_LOW_END, CODE_HIGH_END, CODE_NO_RANGE, CODE_TIMEOUT, CODE_AT_RELEASE = 1, 2, 3, 4, 5
 NO_SLICER = 7
+
+# the calibration cell's flips at tt, straight and swapped, sum 199 and code 3
+RC_FLIP_NS = (100.34, 99.92)
 
 
 # ---------------------------------------------------------------------------
@@ -77,7 +82,7 @@ def synthetic_scenario(name, levels=None, frontend_offset_mv=0.0, slicer_offset_
             "frontend_offset_mv": frontend_offset_mv, "noise_rms_mv": NOISE_RMS_MV,
             "settle_ns": SETTLE_NS, "cal_short": cal_short, "silent_from_ns": silent_from_ns,
             "seed": 11, "max_cycles": max_cycles,
-            "check_cycles": CHECK_CYCLES}
+            "check_cycles": CHECK_CYCLES, "rc_flip_ns": list(RC_FLIP_NS)}
 
 
 SCENARIOS = {
@@ -123,10 +128,12 @@ def test_trains(built, tmp_path, name, frontend_offset_mv):
     assert result["word_errors"] == 0
     assert result["checker_errors"] == [0] * 6
     assert result["complement_checks"] > 0 and result["complement_mismatches"] == 0
+    assert (result["boost"], result["rc_counts"], result["rc_sum"]) == (3, [100, 99], 199)
 
     # Offset and centring run for a fixed count, the scans for at most
     # their longest length.
     started = dict((step, cycles) for cycles, step in result["steps"])
+    assert started[STEP_OFFSET] - started[STEP_BOOST] == BOOST_CYCLES
     assert started[STEP_CENTRE] - started[STEP_OFFSET] == OFFSET_CYCLES
     assert started[STEP_LOCK] - started[STEP_CENTRE] == CENTRE_CYCLES
     assert result["training_cycles"] - started[STEP_SCAN] <= SCAN_LONGEST_CYCLES
@@ -187,11 +194,73 @@ def test_stalled_step_times_out(built, tmp_path, name, step, timeout_cycles):
     assert abs(result["training_cycles"] - started - timeout_cycles) <= 4
 
 
+# ---------------------------------------------------------------------------
+# RC calibration
+# ---------------------------------------------------------------------------
+
+def calibration(name, flips, **options):
+    return dict(synthetic_scenario(name), rc_flip_ns=flips, calibration_only=True, **options)
+
+
+# Each count is floor(flip ns). A comparator offset splits the counts and
+# leaves the sum, and a flip past 280 counts ends its run in the time-out.
+@pytest.mark.parametrize("flips, options, counts, boost", [
+    ([100.34, 99.92], {}, [100, 99], 3),
+    ([104.3, 95.9], {}, [104, 95], 3),
+    ([70.4, 70.6], {}, [70, 70], 7),
+    ([100.34, 99.92], {"loss_offset": 2}, [100, 99], 5),
+    ([126.88, 126.39], {"loss_offset": 7}, [126, 126], 7),
+])
+def test_calibration_sets_boost(built, tmp_path, flips, options, counts, boost):
+    result = run_scenario(calibration("rc", flips, **options), tmp_path)
+    assert not result["fail"] and not result["done"]
+    assert (result["rc_counts"], result["rc_sum"], result["boost"]) == (counts, sum(counts), boost)
+    assert [step for cycles, step in result["steps"]][-2:] == [STEP_BOOST, STEP_OFFSET]
+    if "loss_offset" in options:
+        assert result["boost_first"] == result["table_code"] != boost
+
+
+@pytest.mark.parametrize("flips, stuck, code", [
+    ([69.5, 70.5], None, CODE_LOW_END),
+    ([140.5, 141.5], None, CODE_HIGH_END),
+    ([100.34, 99.92], 0, CODE_TIMEOUT),
+    ([100.34, None], None, CODE_TIMEOUT),
+    ([100.34, 99.92], 1, CODE_AT_RELEASE),
+])
+def test_calibration_fails(built, tmp_path, flips, stuck, code):
+    result = run_scenario(calibration("rc", flips, rc_flip_stuck=stuck), tmp_path)
+    assert result["fail"] and not result["done"]
+    assert (result["fail_step"], result["fail_code"], result["fail_slicer"]) \
+        == (STEP_BOOST, code, NO_SLICER)
+    assert result["boost"] == 3
+
+
+def test_calibrate_on_the_logic(built, tmp_path):
+    result = training.calibrate((100.34, 99.92), tmp_path)
+    assert training.trained_boost(result) == 3
+    assert (result["rc_counts"], result["rc_sum"]) == ([100, 99], 199)
+    stuck = training.run(training.calibration_scenario([100.34, 99.92], "stuck",
+                                                       rc_flip_stuck=0), tmp_path)
+    with pytest.raises(training.TrainingError, match="step 6, code 4"):
+        training.trained_boost(stuck)
+
+
+# A run's time-out comes 283 cycles after its release, 32 cycles after the
+# step starts.
+def test_calibration_times_out_after_its_bound(built, tmp_path):
+    result = run_scenario(calibration("rc", [280.5, 0.5]), tmp_path)
+    assert (result["fail"], result["rc_counts"], result["boost"]) == (False, [280, 0], 0)
+    result = run_scenario(calibration("rc", [281.5, 0.5]), tmp_path)
+    assert (result["fail_step"], result["fail_code"]) == (STEP_BOOST, CODE_TIMEOUT)
+    started = next(cycles for cycles, step in result["steps"] if step == STEP_BOOST)
+    assert abs(result["training_cycles"] - started - (32 + 283)) <= 4
+
+
 # A restart through CONTROL cuts the first scan slot's evaluate pass short
 # after one, three or five of its six turns (clear reaches thr_adapt three
 # cycles after the write). The retraining must end at the same codes as an
 # uninterrupted one, noise-free so that the two compare exactly.
-@pytest.mark.parametrize("restart_at_ns", [1419.0, 1421.0, 1423.0])
+@pytest.mark.parametrize("restart_at_ns", [1690.0, 1692.0, 1694.0])
 def test_restart_in_a_pass_retrains(built, tmp_path, restart_at_ns):
     quiet = dict(SCENARIOS["nominal"], noise_rms_mv=0.0)
     for folder in ("plain", "restarted"):
@@ -250,6 +319,21 @@ def test_reset_refuses_status_high(tmp_path):
         logic_reset.unknown_bits(tmp_path / "work", rtl)
 
 
+# Held high and at the typical code in reset only through the gating
+@pytest.mark.parametrize("gated, ungated", [
+    ("rc_hold || !logic_rst_n;", "rc_hold;"),
+    ("logic_rst_n ? boost_code : 3'd3;", "boost_code;"),
+])
+def test_reset_refuses_calibration_outputs_ungated(tmp_path, gated, ungated):
+    shutil.copytree(logic_sim.RTL, tmp_path / "rtl")
+    top = tmp_path / "rtl" / "rx_logic.sv"
+    text = top.read_text()
+    assert text.count(gated) == 1
+    top.write_text(text.replace(gated, ungated))
+    with pytest.raises(logic_reset.ResetTestError, match="calibration outputs off their reset"):
+        logic_reset.unknown_bits(tmp_path / "work", tmp_path / "rtl")
+
+
 def test_rtl_lint_clean():
     logic_sim.lint()
 
@@ -271,6 +355,20 @@ def test_budget_checked_at_elaboration(tmp_path):
         run = subprocess.run(command, capture_output=True, text=True)
         assert run.returncode != 0, tool
         assert message in run.stdout + run.stderr, tool
+
+
+# A 250-cycle replica reset puts the RC step at 1067 cycles, past its 1 us budget.
+def test_boost_budget_checked_at_elaboration(tmp_path):
+    shutil.copytree(logic_sim.RTL, tmp_path / "rtl")
+    top = tmp_path / "rtl" / "rx_logic.sv"
+    text = top.read_text()
+    assert text.count("RC_RESET_CYCLES = 32;") == 1
+    top.write_text(text.replace("RC_RESET_CYCLES = 32;", "RC_RESET_CYCLES = 250;"))
+    sources = [str(tmp_path / "rtl" / name) for name in logic_sim.SOURCES]
+    run = subprocess.run(["verilator", "--lint-only", "--top-module", "rx_logic"] + sources,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "RC calibration's time-out exceeds its budget" in run.stdout + run.stderr
 
 
 # thr_adapt refuses an evaluate pass too short to serve every slicer and
@@ -298,10 +396,45 @@ def test_scenario_accepted():
     assert checked["thr_map_mv"][0][0] == pytest.approx(-448.0)
 
 
-@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "restart", "extra"])
+def test_scenario_flips_accepted():
+    checked = logic_sim.check_scenario(dict(SCENARIOS["nominal"], rc_flip_ns=[0, None]),
+                                       "rx_logic")
+    assert checked["rc_flip_ns"] == [0.0, None]
+    assert (checked["rc_flip_stuck"], checked["calibration_only"]) == (None, False)
+    assert checked["loss_offset"] is None
+    checked = logic_sim.check_scenario(dict(SCENARIOS["nominal"], rc_flip_stuck=1,
+                                            calibration_only=True, loss_offset=-8),
+                                       "rx_logic")
+    assert (checked["rc_flip_stuck"], checked["calibration_only"]) == (1, True)
+    assert checked["loss_offset"] == -8
+
+
+@pytest.mark.parametrize("fault", ["missing", "short", "nan", "level", "restart", "extra",
+                                   "no_flips", "one_flip", "flip_text", "flip_negative",
+                                   "flip_nan", "flip_bool", "flips_dict", "stuck_two",
+                                   "stuck_bool", "only_text", "offset_eight", "offset_float",
+                                   "offset_and_restart"])
 def test_bad_scenario_fails(fault):
     scenario = dict(SCENARIOS["nominal"])
-    if fault == "missing":
+    garbled = {
+        "one_flip": {"rc_flip_ns": [100.0]},
+        "flip_text": {"rc_flip_ns": ["100", 99.9]},
+        "flip_negative": {"rc_flip_ns": [100.0, -1.0]},
+        "flip_nan": {"rc_flip_ns": [math.nan, 99.9]},
+        "flip_bool": {"rc_flip_ns": [True, 99.9]},
+        "flips_dict": {"rc_flip_ns": {"0": 100.0, "1": 99.9}},
+        "stuck_two": {"rc_flip_stuck": 2},
+        "stuck_bool": {"rc_flip_stuck": True},
+        "only_text": {"calibration_only": "yes"},
+        "offset_eight": {"loss_offset": 8},
+        "offset_float": {"loss_offset": 2.0},
+        "offset_and_restart": {"loss_offset": 2, "restart_at_ns": 500.0},
+    }
+    if fault in garbled:
+        scenario.update(garbled[fault])
+    elif fault == "no_flips":
+        del scenario["rc_flip_ns"]
+    elif fault == "missing":
         del scenario["settle_ns"]
     elif fault == "short":
         scenario["trim_map_mv"] = scenario["trim_map_mv"][:5]
@@ -315,7 +448,18 @@ def test_bad_scenario_fails(fault):
     else:
         scenario["gain"] = 1.0
     with pytest.raises(logic_sim.LogicSimError):
-        logic_sim.check_scenario(scenario)
+        logic_sim.check_scenario(scenario, "rx_logic")
+
+
+# offset_cal alone has no calibration cell and needs no flips, but checks them when given.
+def test_offset_scenario_needs_no_flips():
+    scenario = dict(SCENARIOS["nominal"])
+    del scenario["rc_flip_ns"]
+    assert logic_sim.check_scenario(scenario, "offset_cal")["rc_flip_ns"] is None
+    with pytest.raises(logic_sim.LogicSimError, match="lacks rc_flip_ns"):
+        logic_sim.check_scenario(scenario, "rx_logic")
+    with pytest.raises(logic_sim.LogicSimError, match="rc_flip_ns"):
+        logic_sim.check_scenario(dict(scenario, rc_flip_ns=[1.0]), "offset_cal")
 
 
 def test_garbled_scenario_file_fails(tmp_path):
@@ -392,3 +536,57 @@ def test_word_errors_find_lag():
     assert word_errors(words, levels) == (0, 5)
     words[1] ^= 0b11 << 30
     assert word_errors(words, levels) == (1, 5)
+
+
+# ---------------------------------------------------------------------------
+# Calibration helpers
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("flips, boost", [
+    ((100.34, 99.92), 3), ((76.80, 76.44), 6), ((126.88, 126.39), 1),
+    ((70.4, 70.6), 7), ((140.3, 140.6), 0), ((73.5, 73.5), 7), ((73.5, 74.5), 6),
+    ((134.5, 135.5), 1), ((135.5, 135.5), 0), ((104.3, 95.9), 3),
+])
+def test_table_boost(flips, boost):
+    assert logic_bench.table_boost(flips) == boost
+
+
+@pytest.mark.parametrize("flips", [(69.5, 70.5), (140.5, 141.5)])
+def test_table_boost_refuses_sums_outside(flips):
+    with pytest.raises(training.TrainingError, match="outside Table 53"):
+        logic_bench.table_boost(flips)
+
+
+def test_training_flips_checked():
+    assert training.flips((100.34, np.float64(99.92))) == [100.34, 99.92]
+    for bad in ((100.0,), "10", (100.0, -1.0), (math.nan, 99.0), (True, 99.0), None,
+                (100.0, None)):
+        with pytest.raises(training.TrainingError, match="rc_flip_ns"):
+            training.flips(bad)
+    with pytest.raises(TypeError, match="rc_flip_ns"):
+        training.scenario(None, None, "nominal", 0.0)
+
+
+def test_calibration_scenario_passes_the_logic_check():
+    checked = logic_sim.check_scenario(training.calibration_scenario([100.34, None]),
+                                       "rx_logic")
+    assert checked["calibration_only"] and checked["rc_flip_ns"] == [100.34, None]
+
+
+@pytest.mark.parametrize("result, answer", [
+    ({"done": True, "fail": False, "steps": [[4, 6], [275, 1]], "boost": 5}, 5),
+    ({"done": False, "fail": False, "steps": [[4, 6], [275, 1]], "boost": 0}, 0),
+    ({"done": False, "fail": True, "fail_step": 1, "fail_code": 1,
+      "steps": [[4, 6], [275, 1]], "boost": 6}, 6),
+    ({"done": False, "fail": True, "fail_step": 6, "fail_code": 5, "steps": [[4, 6]],
+      "boost": 3}, "step 6, code 5"),
+    ({"done": False, "fail": False, "steps": [[4, 6]], "boost": 3}, "did not finish"),
+    ({"done": True, "fail": False, "steps": [[4, 6], [275, 1]], "boost": None}, "boost"),
+    ({"done": True, "fail": False, "steps": [[4, 6], [275, 1]], "boost": 8}, "boost"),
+])
+def test_trained_boost(result, answer):
+    if isinstance(answer, str):
+        with pytest.raises(training.TrainingError, match=answer):
+            training.trained_boost(result)
+    else:
+        assert training.trained_boost(result) == answer
