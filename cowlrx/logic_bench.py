@@ -14,11 +14,20 @@ STEP_OFFSET = 1
 STEP_CENTRE = 2
 STEP_LOCK = 3
 STEP_SCAN = 4
+STEP_BOOST = 6
 CODE_LOW_END = 1
+CODE_HIGH_END = 2
 CODE_NO_RANGE = 3
 CODE_TIMEOUT = 4
+CODE_AT_RELEASE = 5
 NO_SLICER = 7
 CLK1G_NS = 1.0
+
+# Table 53: lowest summed count of each boost code, and the sums that no
+# passive corner gives
+CODE_FLOORS = (270, 237, 211, 191, 174, 159, 147)
+SUM_MIN = 140
+SUM_MAX = 280
 
 # a slicer offset this far past the trim's reach cannot be calibrated
 TRIM_OVERREACH_MV = 40.0
@@ -37,6 +46,71 @@ class Case:
     expect_slicer: int = NO_SLICER
     options: dict = field(default_factory=dict)
     silence_into_scans: bool = False
+
+
+@dataclass
+class Calibration:
+    name: str
+    flips: tuple
+    expect_boost: int = None             # None: the step must fail
+    expect_code: int = 0
+    options: dict = field(default_factory=dict)
+
+
+def table_boost(rc_flip_ns):
+    """Boost code of Table 53 for two flips, each counted as whole clk1g periods."""
+    total = sum(int(flip // CLK1G_NS) for flip in rc_flip_ns)
+    if not SUM_MIN <= total <= SUM_MAX:
+        raise training.TrainingError(f"summed count {total} lies outside Table 53")
+    return sum(total < floor for floor in CODE_FLOORS)
+
+
+def calibrations(rc_flip_ns):
+    """The RC calibration's cases. Flips sit mid-period, clear of the clock edges."""
+    nominal = tuple(rc_flip_ns)
+    return [
+        Calibration("rc_nominal", nominal, table_boost(nominal)),
+        Calibration("rc_fast", (76.80, 76.44), 6),
+        Calibration("rc_slow", (126.88, 126.39), 1),
+        Calibration("rc_offset_split", (104.3, 95.9), 3),
+        Calibration("rc_sum_140", (70.4, 70.6), 7),
+        Calibration("rc_sum_280", (140.3, 140.6), 0),
+        Calibration("rc_sum_139", (69.5, 70.5), expect_code=CODE_LOW_END),
+        Calibration("rc_sum_281", (140.5, 141.5), expect_code=CODE_HIGH_END),
+        Calibration("rc_stuck_low", nominal, expect_code=CODE_TIMEOUT,
+                    options={"rc_flip_stuck": 0}),
+        Calibration("rc_stuck_high", nominal, expect_code=CODE_AT_RELEASE,
+                    options={"rc_flip_stuck": 1}),
+        Calibration("rc_loss_plus2", nominal, table_boost(nominal) + 2,
+                    options={"loss_offset": 2}),
+        Calibration("rc_loss_fast_plus2", (76.80, 76.44), 7, options={"loss_offset": 2}),
+        Calibration("rc_loss_slow_minus2", (126.88, 126.39), 0, options={"loss_offset": -2}),
+    ]
+
+
+def judge_calibration(case, result):
+    """Faults of one calibration case's result, as sentences."""
+    faults = []
+    if case.expect_boost is not None:
+        try:
+            boost = training.trained_boost(result)
+        except training.TrainingError as error:
+            return [str(error)]
+        if boost != case.expect_boost:
+            faults.append(f"boost code {boost}, not {case.expect_boost}")
+        offset = case.options.get("loss_offset")
+        if offset is not None and result["boost_first"] != result["table_code"]:
+            faults.append(f"the offset written during the first calibration moved its code "
+                          f"to {result['boost_first']}")
+    else:
+        found = (result["fail"], result["fail_step"], result["fail_code"],
+                 result["fail_slicer"])
+        if found != (True, STEP_BOOST, case.expect_code, NO_SLICER):
+            faults.append("ended with failure {}, step {}, code {}, slicer {}, not step {}, "
+                          "code {}".format(*found, STEP_BOOST, case.expect_code))
+        if result["boost"] != training.TYPICAL_BOOST:
+            faults.append(f"boost code {result['boost']} after a failure")
+    return faults
 
 
 def beyond_range_gain(model, params, centre_ps):
@@ -121,7 +195,8 @@ def run(runs):
         options = dict(case.options)
         if case.silence_into_scans:
             options["silent_from_ns"] = scan_start_ns(results["nominal"]) + SILENCE_INTO_SCANS_NS
-        scenario = training.scenario(model, params, case.name, centre, **options)
+        scenario = training.scenario(model, params, case.name, centre,
+                                     rc_flip_ns=params.rc_flip_ns, **options)
         result = training.run(scenario, Path(folder) / "cases")
         results[case.name] = result
         faults = judge(case, result)
@@ -134,6 +209,27 @@ def run(runs):
             figures[f"{case.name}_fail_step"] = result["fail_step"]
             figures[f"{case.name}_fail_code"] = result["fail_code"]
             figures[f"{case.name}_fail_slicer"] = result["fail_slicer"]
+
+    # RC calibration, each case alone. The nominal full training must
+    # apply the code that the calibration alone finds.
+    for case in calibrations(params.rc_flip_ns):
+        scenario = training.calibration_scenario(training.flips(case.flips), case.name,
+                                                 **case.options)
+        result = training.run(scenario, Path(folder) / "cases")
+        results[case.name] = result
+        faults = judge_calibration(case, result)
+        if case.name == "rc_nominal" and results["nominal"].get("boost") != result["boost"]:
+            faults.append(f"the nominal training applied code {results['nominal'].get('boost')}")
+        failures += len(faults) > 0
+        for fault in faults:
+            print(f"case {case.name}: {fault}", file=sys.stderr)
+        if result["fail"]:
+            figures[f"{case.name}_fail_step"] = result["fail_step"]
+            figures[f"{case.name}_fail_code"] = result["fail_code"]
+            figures[f"{case.name}_fail_slicer"] = result["fail_slicer"]
+        else:
+            figures[f"{case.name}_boost"] = result["boost"]
+    figures["nominal_boost"] = results["nominal"]["boost"]
     (Path(folder) / "cases.json").write_text(json.dumps(results))
     figures["failures"] = failures
     figures["cases"] = len(results)

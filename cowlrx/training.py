@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -11,10 +12,16 @@ from cowlrx import logic_sim, pda, prbs
 
 SLICERS = 6
 SEED = 1
-# clk1g cycles: the training budget is 9 us, and every step's own time-out
-# ends a failing case well inside this
+# clk1g cycles: the training budget is 10.7 us, and every step's own
+# time-out ends a failing case well inside this
 MAX_CYCLES = 30000
 CHECK_CYCLES = 256
+# the RC calibration's 1 us budget, which its run time-outs keep inside
+CALIBRATION_CYCLES = 1000
+STEP_OFFSET = 1
+STEP_BOOST = 6
+BOOST_CODES = range(8)
+TYPICAL_BOOST = 3
 
 
 class TrainingError(RuntimeError):
@@ -42,8 +49,23 @@ def pattern_levels(name):
 # Scenarios
 # ---------------------------------------------------------------------------
 
+def flips(rc_flip_ns):
+    """The calibration cell's two flips in ns, straight then swapped, checked."""
+    if isinstance(rc_flip_ns, (str, bytes, dict)) or not hasattr(rc_flip_ns, "__len__") \
+            or len(rc_flip_ns) != 2:
+        raise TrainingError(f"rc_flip_ns: {rc_flip_ns!r} is not two flip times")
+    checked = []
+    for value in rc_flip_ns:
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value) or value < 0:
+            raise TrainingError(f"rc_flip_ns: {value!r} is not a flip time in ns")
+        checked.append(float(value))
+    return checked
+
+
 def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=0.0,
-             slicer_offset_mv=None, gain=1.0, cal_short=True, silent_from_ns=None):
+             slicer_offset_mv=None, gain=1.0, cal_short=True, silent_from_ns=None, *,
+             rc_flip_ns):
     """A scenario of the logic bench from the model of one corner.
 
     Both phase groups sample at delay_ps after their symbols' driver edges,
@@ -51,6 +73,7 @@ def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=
     case of a threshold beyond the DAC's range. cal_short false leaves the
     data on the slicers during offset calibration, and silent_from_ns is the
     time from the start of the run at which the input signal stops.
+    rc_flip_ns holds the calibration cell's flips, straight and swapped.
     """
     levels = pattern_levels(pattern)
     values = pda.predict(model, levels, delay_ps, periodic=True) * gain
@@ -72,7 +95,42 @@ def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=
         "seed": SEED,
         "max_cycles": MAX_CYCLES,
         "check_cycles": CHECK_CYCLES,
+        "rc_flip_ns": flips(rc_flip_ns),
     }
+
+
+def calibration_scenario(rc_flip_ns, name="rc_calibration", **options):
+    """A scenario that stops once the RC step has ended, with a silent input.
+
+    options may set rc_flip_stuck and loss_offset, and rc_flip_ns may hold
+    None for a flip that never comes.
+    """
+    period = prbs.PERIOD
+    return {
+        "name": name,
+        "period": period,
+        "levels": [0] * period,
+        "symbols_mv": [[0.0] * period] * 2,
+        "thr_map_mv": [[0.0] * 256] * SLICERS,
+        "trim_map_mv": [[0.0] * 64] * SLICERS,
+        "slicer_offset_mv": [0.0] * SLICERS,
+        "frontend_offset_mv": 0.0,
+        "noise_rms_mv": 0.0,
+        "settle_ns": 0.0,
+        "cal_short": True,
+        "silent_from_ns": None,
+        "seed": SEED,
+        "max_cycles": CALIBRATION_CYCLES,
+        "check_cycles": 0,
+        "rc_flip_ns": list(rc_flip_ns),
+        "calibration_only": True,
+        **options,
+    }
+
+
+def calibrate(rc_flip_ns, folder):
+    """The RC calibration alone on rx_logic for the cell's two flips; returns the result."""
+    return run(calibration_scenario(flips(rc_flip_ns)), folder)
 
 
 def run(case, folder, top="rx_logic"):
@@ -98,6 +156,21 @@ def trained_codes(result):
     if len(trim) != SLICERS or len(thr) != SLICERS:
         raise TrainingError("result lacks a code for each slicer")
     return trim, thr
+
+
+def trained_boost(result):
+    """Boost code of a run whose RC step passed."""
+    if result.get("fail") and result.get("fail_step") == STEP_BOOST:
+        raise TrainingError(f"RC calibration failed: step {STEP_BOOST}, code "
+                            f"{result.get('fail_code')}")
+    steps = [step for _, step in result.get("steps", [])]
+    if not result.get("done") and STEP_OFFSET not in steps:
+        raise TrainingError(f"RC calibration did not finish: step {result.get('fail_step')}, "
+                            f"code {result.get('fail_code')}")
+    boost = result.get("boost")
+    if isinstance(boost, bool) or boost not in BOOST_CODES:
+        raise TrainingError(f"result lacks a boost code: {boost!r}")
+    return boost
 
 
 def training_us(result):
