@@ -61,6 +61,11 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y \
 # to every other register is timed on clk1g as usual.
 set_false_path -from [get_ports rst_n]
 
+# The calibration cell's flip has no relation to clk1g and enters through
+# the two flops of boost_cal's synchronizer, so its arrival is not timed.
+set_false_path -from [get_ports rc_flip]
+set_input_transition 15 [get_ports rc_flip]
+
 # ---------------------------------------------------------------------------
 # Outputs
 # ---------------------------------------------------------------------------
@@ -68,6 +73,12 @@ set_false_path -from [get_ports rst_n]
 # DAC codes settle for 36 cycles before a decision counts, so 200 ps covers the route into the slice
 set_output_delay -clock clk1g -max 200 [get_ports {cal trim[*] trim_b[*] thr[*] thr_b[*]}]
 set_output_delay -clock clk1g -min 0   [get_ports {cal trim[*] trim_b[*] thr[*] thr_b[*]}]
+
+# The replica's reset and swap and the boost code are timed as the DAC codes.
+# The route's delay on rc_rst adds to each counted time, far less than the
+# count's 1 ns step.
+set_output_delay -clock clk1g -max 200 [get_ports {rc_rst rc_swap boost[*]}]
+set_output_delay -clock clk1g -min 0   [get_ports {rc_rst rc_swap boost[*]}]
 
 # word, status and read data go to clk1g registers, with 30% of the cycle for their route and setup
 set_output_delay -clock clk1g -max 300 \
