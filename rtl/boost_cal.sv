@@ -30,19 +30,19 @@ module boost_cal #(
     if (SYNC_LATENCY != 2) begin : sync_check
         $error("boost_cal: the flip synchronizer has two flops");
     end
-    if (RUN_TIMEOUT_CYCLES > 511 || SUM_MAX > 1023) begin : width_check
-        $error("boost_cal: the run count does not fit its 9 bits");
+    if (RESET_CYCLES > 512 || RUN_TIMEOUT_CYCLES > 512) begin : width_check
+        $error("boost_cal: the reset or run count does not fit its 9 bits");
     end
 
     localparam int COUNT_BITS = 9;
 
-    localparam logic [COUNT_BITS-1:0] RESET_LAST   = COUNT_BITS'(RESET_CYCLES - 1);
-    localparam logic [COUNT_BITS-1:0] RUN_LAST     = COUNT_BITS'(RUN_TIMEOUT_CYCLES - 1);
-    localparam logic [COUNT_BITS-1:0] LATENCY      = COUNT_BITS'(SYNC_LATENCY);
-    localparam logic [9:0]            LOWEST_SUM   = 10'(SUM_MIN);
-    localparam logic [9:0]            HIGHEST_SUM  = 10'(SUM_MAX);
+    localparam logic [COUNT_BITS-1:0] RESET_LAST  = COUNT_BITS'(RESET_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] RUN_LAST    = COUNT_BITS'(RUN_TIMEOUT_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] LATENCY     = COUNT_BITS'(SYNC_LATENCY);
+    localparam logic [9:0]            LOWEST_SUM  = 10'(SUM_MIN);
+    localparam logic [9:0]            HIGHEST_SUM = 10'(SUM_MAX);
 
-    // lowest summed count of each code, Table 53
+    // lowest summed count of each code
     localparam logic [9:0] CODE0_FROM = 10'd270;
     localparam logic [9:0] CODE1_FROM = 10'd237;
     localparam logic [9:0] CODE2_FROM = 10'd211;

@@ -45,15 +45,14 @@ module rx_logic #(
     // RC calibration. The replica discharges with a time constant of at
     // most 0.4 ns, so 20 ns would do, and 32 cycles also cover the
     // comparator's return and the synchronizer's flush. A run still
-    // counting past the sum's upper bound already puts the sum outside
-    // Table 53, so its time-out ends it there.
+    // counting past the sum's upper bound already puts the sum outside the
+    // count table, so its time-out ends it there.
     localparam int RC_RESET_CYCLES = 32;
     localparam int RC_SYNC_LATENCY = 2;
     localparam int RC_SUM_MIN      = 140;
     localparam int RC_SUM_MAX      = 280;
 
-    // Step lengths in clk1g cycles. Each RC run ends one cycle after its
-    // count, and the step with one cycle that decides the code. A threshold slot ends in an evaluate
+    // Step lengths in clk1g cycles. A threshold slot ends in an evaluate
     // pass, and a search ends in a check pass and an apply pass, each of
     // EVALUATE_CYCLES, then a settling count and the cycle that hands over.
     localparam int OFFSET_SLOT = SETTLE_CYCLES + VOTE_CYCLES + 1;
@@ -61,8 +60,6 @@ module rx_logic #(
     localparam int SCAN_SLOT   = SETTLE_CYCLES + SCAN_CYCLES + EVALUATE_CYCLES;
     localparam int RESULT_PASS = 2 * EVALUATE_CYCLES;
 
-    localparam int RC_RUN_TIMEOUT_CYCLES = RC_SUM_MAX + 1 + RC_SYNC_LATENCY;
-    localparam int BOOST_LENGTH  = 2 * (RC_RESET_CYCLES + RC_RUN_TIMEOUT_CYCLES) + 1;
     localparam int OFFSET_LENGTH = TRIM_BITS * OFFSET_SLOT + SETTLE_CYCLES + 1;
     localparam int CENTRE_LENGTH = 2 * HALVINGS * CENTRE_SLOT + RESULT_PASS + SETTLE_CYCLES + 1;
     localparam int LOCK_LENGTH   = 2 * LOCK_CYCLES + 1;
@@ -74,6 +71,12 @@ module rx_logic #(
     // Lock has no fixed length, as a failed window starts it again, so its
     // time-out allows sixteen attempts.
     localparam int LOCK_ATTEMPTS = 16;
+
+    // Each RC run ends at its flip or its own time-out, so the step's
+    // longest length, two runs that reach it and the cycle that decides
+    // the code, is its time-out.
+    localparam int RC_RUN_TIMEOUT_CYCLES = RC_SUM_MAX + 1 + RC_SYNC_LATENCY;
+    localparam int BOOST_TIMEOUT_CYCLES  = 2 * (RC_RESET_CYCLES + RC_RUN_TIMEOUT_CYCLES) + 1;
 
     localparam int OFFSET_TIMEOUT_CYCLES = OFFSET_LENGTH + 2 * OFFSET_SLOT;
     localparam int CENTRE_TIMEOUT_CYCLES = CENTRE_LENGTH + 2 * CENTRE_SLOT;
@@ -87,7 +90,7 @@ module rx_logic #(
     localparam int LOCK_BUDGET_CYCLES   = 1000;
     localparam int SCAN_BUDGET_CYCLES   = 6500;
 
-    if (BOOST_LENGTH > BOOST_BUDGET_CYCLES) begin : boost_budget_check
+    if (BOOST_TIMEOUT_CYCLES > BOOST_BUDGET_CYCLES) begin : boost_budget_check
         $error("rx_logic: the RC calibration's time-out exceeds its budget");
     end
     if (OFFSET_TIMEOUT_CYCLES > OFFSET_BUDGET_CYCLES) begin : offset_budget_check
