@@ -2120,6 +2120,72 @@ pass. With commit 23d4fbc's RTL each retraining ends at the codes and cycle
 count of the uninterrupted one, as did every restart from 1408 to 1432 ns
 tried on that RTL and four tried with the counter.
 
+7.9 RC calibration step
+-----------------------
+
+``boost_cal`` runs the calibration of 1.18 as the first step of training.
+The step is numbered 6 in STATUS, so that 1 to 5 keep their meaning in
+every report and row written before it, and it runs ahead of step 1. Its
+fields need 9 bits for each count, 10 for the sum, 3 for each code and 4 for
+the offset, 38 in all, so they take two addresses, BOOST (0x0F) with the
+codes, offset and sum, and RC_COUNTS (0x10) with the two counts. The
+channel-loss offset is 4 bits signed, -8 to +7, as 3 bits (-4 to +3) could
+not move a code from one end of the table to the other. The run time-out
+follows from the sum's upper bound: a run that passes 280 counts already
+puts the sum above 280, so it ends there, 283 cycles after its release with
+the synchronizer's two, and the step's longest length is
+2 x (32 + 283) + 1 = 631 cycles against its 1000-cycle budget. The
+suggestion of 1.18, about 160 counts, would have failed a high sum as a
+time-out, not as code 2.
+
+In the cocotb bench at commit ebfd483 (``tests/test_logic.py``, logic only)
+the flips of Table 52 give counts 100 and 99 at tt (code 3), 76 and 76 with
+fast passives (code 6) and 126 and 126 with slow ones (code 1), and the
+split pair 104.3 and 95.9 ns gives 104 and 95, the nominal sum. The step
+takes 271 cycles at tt and the nominal training 4366 in place of 4095.
+
+7.10 Icarus refused the count table as a parameter array
+--------------------------------------------------------
+
+The first cut held Table 53 as a packed array localparam and the counts as
+a packed 2 x 9 bit register. Verilator and Yosys took it, but the reset
+test's Icarus stopped on the parameter array ("packed array parameters are
+not supported yet"), warned on constant selects of the counts in
+``always_comb`` and refused an enum assigned from a conditional without a
+cast (``python -m cowlrx.logic_reset`` on the working tree before commit
+8b0ad2d). The boundaries are now seven scalar localparams in one compare
+chain, the counts two registers, and the state is set in each branch.
+
+7.11 Boost check a cycle early in the bench
+-------------------------------------------
+
+The bench checks that ``boost`` stays at 3 while STATUS shows the RC step.
+Its first form compared STATUS with the port in the same cycle and failed
+every passing calibration but the typical one: the code is set one cycle
+before the sequencer leaves the step, and STATUS shows the step one cycle
+after the sequencer, so the port moves two cycles before STATUS does
+(fast-passive case, working tree). The bench now pairs each STATUS read
+with the code read two cycles earlier.
+
+7.12 Reset test's second reset fell in the RC step
+--------------------------------------------------
+
+The reset test drops ``rst_n`` a second time 40 cycles after the first
+release, which used to fall during offset calibration. With the RC step
+first it fell in the step's first run, with ``cal`` low, so the test that
+leaves ``cal`` ungated would no longer see it high in reset. The test now
+stops counting after the 40 cycles, waits for ``cal`` with a comparator
+model that flips 100.3 ns after each release, and drops ``rst_n`` three
+cycles later, so the second reset again falls during offset calibration.
+
+7.13 Offset scenarios without flips
+-----------------------------------
+
+The slicer mismatch bench builds scenarios for ``offset_cal`` alone, which
+has no calibration cell, and three of its tests failed once the flips were
+a required scenario key (``make check`` on the working tree). The flips are
+required for ``rx_logic`` runs only and checked whenever present.
+
 8 Slicer mismatch bench
 =======================
 
