@@ -28,9 +28,15 @@ Cpad_n  pad_n     0         {150f*cscale}
 Vsen_p  pad_p     die_p     0
 Vsen_n  pad_n     die_n     0
 
+* Boost code, 3 for typical passives unless a run sets boost_code
+.param boost_code = 3
+Vboost2 boost2    0         {vdd*floor(boost_code/4)}
+Vboost1 boost1    0         {vdd*(floor(boost_code/2)-2*floor(boost_code/4))}
+Vboost0 boost0    0         {vdd*(boost_code-2*floor(boost_code/2))}
+
 * Termination and CTLE
 Xterm   die_p     die_n     vdd       rx_term
-Xctle   die_p     die_n     outp      outn      ibias     vdd_ctle  0  ctle
+Xctle   die_p     die_n     outp      outn      ibias     boost2    boost1    boost0    vdd_ctle  0  ctle
 
 * Gain stage as load, six slicer inputs a side on its outputs
 Vcal    cal       0         0

@@ -67,5 +67,8 @@ Cw_s1p  sw1_p vss    {cwire}
 Cw_s1n  sw1_n vss    {cwire}
 Cw_s2p  sw2_p vss    {cwire}
 Cw_s2n  sw2_n vss    {cwire}
+Cw_c2   boost2 vss   {cwire}
+Cw_c1   boost1 vss   {cwire}
+Cw_c0   boost0 vss   {cwire}
 
 .ends ctle

@@ -53,6 +53,8 @@ Nno     flip  two    vss    vss  nmos_lvt  l=20n nfin=2     $ output inverter fo
 Npo     flip  two    vdd    vdd  pmos_lvt  l=20n nfin=2     $ as Nno
 
 * Wire loads
+Cw_rst  rst   vss    {cwire}
+Cw_swap swap  vss    {cwire}
 Cw_rep  rep   vss    {cwire}
 Cw_ref  ref   vss    {cwire}
 Cw_pb   pb    vss    {cwire}

@@ -14,7 +14,7 @@ from test_model import synthetic_params
 def _finished(case):
     return {"done": True, "fail": False, "fail_step": 0, "fail_code": 0, "fail_slicer": 7,
             "training_ns": 3752.0, "trim": [0] * 6, "thr": [-60, 0, 60] * 2,
-            "words_checked": 100, "word_errors": 0, "checker_errors": [0] * 6}
+            "words_checked": 100, "word_errors": 0, "checker_errors": [0] * 6, "boost": 3}
 
 
 def _lock_failure(case):
@@ -27,6 +27,7 @@ def _lock_failure(case):
 def stand_in_runs(monkeypatch):
     params = synthetic_params()
     monkeypatch.setattr(blocks.BlockRuns, "highpass", 5e5, raising=False)
+    monkeypatch.setattr(blocks.BlockRuns, "boost_code", 3, raising=False)
     monkeypatch.setattr(blocks.BlockRuns, "model_params",
                         lambda self, channels=("channel_8db",): {name: params for name in channels})
 

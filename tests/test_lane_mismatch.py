@@ -105,7 +105,7 @@ def test_real_slice_copies_every_transistor():
     per_cell = {name: sum(cell_copies.is_transistor(line) for line in lines)
                 for name, lines in cells.items()}
     expected = (per_cell["ctle"] + per_cell["gain_stage"] + per_cell["clock_buffer"]
-                + per_cell["divider"]
+                + per_cell["divider"] + per_cell["rc_cal"]
                 + 6 * (per_cell["slicer"] + per_cell["slicer_dac"] + per_cell["demux"]))
     values = [value for draws in result.delvt.values() for value in draws]
     assert len(values) == expected == result.text.count("delvtrand=")
@@ -115,6 +115,8 @@ def test_real_slice_copies_every_transistor():
     assert statement(result.text, "Xsl3")[-1] == "slicer_sl3_s1"
     assert statement(result.text, "Xdac3")[-1] == "slicer_dac_dac3_s1"
     assert statement(result.text, "Xdac3")[1:-1] == statement(slice_text, "Xdac3")[1:-1]
+    # the calibration cell is drawn last, so every other instance keeps its draws
+    assert list(result.delvt)[-1] == "rc_cal_rccal_s1"
 
 
 # ---------------------------------------------------------------------------

@@ -67,7 +67,8 @@ def test_garbled_netlists_fail(text, top):
 
 # each cell of the slice on its own group's supply pin
 GROUPS = {"rx_term": "term", "ctle": "ctle", "gain_stage": "gain", "slicer": "slicer",
-          "slicer_dac": "dac", "clock_buffer": "clk", "divider": "div", "demux": "demux"}
+          "slicer_dac": "dac", "clock_buffer": "clk", "divider": "div", "demux": "demux",
+          "rc_cal": "ctle"}
 
 
 def test_slice_supply_pins_carry_no_wire():
