@@ -20,7 +20,10 @@ pattern from the host beyond PRBS7.
 The signal passes a 50 ohm centre-tapped termination, one source-degenerated
 CTLE stage with a low-frequency shelf, and a self-biased complementary gain
 stage behind coupling capacitors, which sets the slicers' common mode near
-mid-rail. Six StrongARM slicers sample at half rate, three on each phase of
+mid-rail. The CTLE's zero capacitance is a switched bank with a 3-bit boost
+code. The logic sets the code at the start of training by timing a replica
+of the CTLE's resistor and capacitor in the RC calibration cell, so the
+zero stays put over the passives' spread (section 6.1). Six StrongARM slicers sample at half rate, three on each phase of
 the 8 GHz clock, against the lower, middle and upper PAM4 thresholds. Each
 slicer has an 8-bit threshold DAC and a 6-bit offset trim, whose R-2R
 ladders hold their outputs' common mode at half the supply. Over 16 mismatch
@@ -39,14 +42,16 @@ triple to a Gray-coded symbol and checks PRBS7.
    pads                rx_slice (transistors)                                        rx_logic (SystemVerilog)
    pad_p/n -> rx_term -> ctle =||= gain_stage -+-> slicer x3 (clk0b)   -> demux x3 -+
                           |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
-                          ibias                     ^ slicer_dac x6 <- trim, trim_b, thr, thr_b, cal <- offset_cal, thr_adapt, prbs7_check, train_seq, rx_regs
+                          ibias, boost              ^ slicer_dac x6 <- trim, trim_b, thr, thr_b, cal <- offset_cal, thr_adapt, prbs7_check, train_seq, rx_regs
+   rc_cal (replica RC) <- rc_rst, rc_swap;  rc_flip -> boost_cal -> boost[2:0] -> ctle
    clk0, clk180 -> clock_buffer -> divider -> eight 2 GHz phases (clk2g0 to clk2g315), clk2g, clk1g
 
 1.2 Operation
 -------------
 
 After ``rst_n`` is released the divider starts in a known phase and the
-logic trains. It trims each slicer's offset with the slicer inputs shorted
+logic trains. It first times the replica RC and sets the CTLE's boost code,
+then trims each slicer's offset with the slicer inputs shorted
 (``cal`` asserted), centres the two middle slicers on the ones count of
 PRBS7, locks its checker on the middle decisions and scans every threshold
 across its eye against the checker. It then asserts ``done`` and delivers
@@ -115,6 +120,21 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
      - Complement of each threshold bit, ``thr_b[8s+7:8s]`` for slicer s.
        The code pins are rail-to-rail levels from ``rx_logic``, each on the
        gates of one DAC leg driver, so the DACs hold no code inverters.
+   * - ``boost2``, ``boost1``, ``boost0``
+     - in
+     - CTLE boost code, rail to rail, static. Each bit closes one section of
+       the zero bank (55, 110 and 220 fF times ``cscale`` a side) through
+       an ``nmos_slvt`` switch, and ``boost2`` loads the logic with at most
+       123 fF.
+   * - ``rc_rst``, ``rc_swap``
+     - in
+     - RC calibration: ``rc_rst`` high holds the replica at vss, and
+       ``rc_swap`` high exchanges the comparator's inputs
+   * - ``rc_flip``
+     - out
+     - RC calibration comparator, changing ln 2 R C after ``rc_rst`` falls
+       (99.8 ns at tt). It rises with ``rc_swap`` low and falls with it
+       high, asynchronous to every clock.
    * - ``d[23:0]``
      - out
      - Decisions at 2 GHz, ``d[4s+k]`` slicer s's k-th decision of a cycle,
@@ -127,7 +147,8 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
      - Termination centre tap. It carries the far-end driver's current.
    * - ``vdd_ctle``, ``vdd_gain``
      - supply
-     - CTLE with its bias reference, and gain stage
+     - CTLE with its bias reference and the RC calibration cell, and gain
+       stage. The calibration cell draws 9.9 to 14.7 uA at all times.
    * - ``vdd_slicer``, ``vdd_dac``
      - supply
      - Slicers, and threshold and trim DACs
@@ -190,6 +211,20 @@ Table 2 gives the ports of the training logic, ``rx_logic``.
      - out
      - 3, 3
      - Failing step and slicer, section 3
+   * - ``rc_flip``
+     - in
+     - 1
+     - RC calibration comparator, through two synchronizing flops
+   * - ``rc_rst``, ``rc_swap``
+     - out
+     - 1, 1
+     - RC calibration reset and input swap. ``rc_rst`` is high and
+       ``rc_swap`` low while ``rst_n`` is low.
+   * - ``boost``
+     - out
+     - 3
+     - CTLE boost code, 3 while ``rst_n`` is low and until the calibration
+       sets it
 
 3 Registers
 ===========
@@ -213,7 +248,8 @@ unused bits and addresses read 0.
      - STATUS
      - R
      - busy (0), done (1), fail (2), locked (3), step (6:4), fail_step
-       (10:8), fail_code (15:12), fail_slicer (18:16)
+       (10:8), fail_code (15:12), fail_slicer (18:16). The RC calibration
+       is step 6.
    * - 0x02
      - TRAIN_CYCLES
      - R
@@ -227,6 +263,17 @@ unused bits and addresses read 0.
      - CODES0 to CODES5
      - R
      - Threshold code (7:0) and trim code (13:8) of slicer s
+   * - 0x0F
+     - BOOST
+     - R/W
+     - Applied boost code (2:0), code of Table 12 (6:4), channel-loss offset
+       (11:8, two's complement, written here), summed count (25:16). The
+       offset is added to the table's code, saturating at 0 and 7, from
+       the next calibration on, so a write takes effect after a restart.
+   * - 0x10
+     - RC_COUNTS
+     - R
+     - Count with ``rc_swap`` low (8:0) and with it high (24:16)
 
 4 Operating conditions
 ======================
@@ -298,13 +345,14 @@ CONTROL, and takes the steps of Table 6 in order. A step that overruns its
 time-out fails with code 4. The lengths are the logic bench's nominal case
 in clk1g cycles of 1 ns. Each time-out is derived in ``rx_logic`` from the
 step's longest length and two measurement slots of margin (the lock, from
-16 attempts), and the build stops where one exceeds its step's budget
-(offset 1 us, centring 1.2 us, lock 1 us and the scans 6.5 us, 9.7 us in
-all). One evaluate-and-check datapath serves the six slicers in turn, which
-adds six cycles a pass to centring and the scans. On each corner's own model the model bench's three
-trainings (nominal and a front-end offset of +-75 mV) end in 3.65 to 3.75 us,
-against the 20 us limit, and the training_time row of Table 5 holds the
-longest.
+16 attempts, and the RC calibration, from the largest count in Table 12),
+and the build stops where one exceeds its step's budget (RC calibration
+1 us, offset 1 us, centring 1.2 us, lock 1 us and the scans 6.5 us, 10.7 us
+in all). One evaluate-and-check datapath serves the six slicers in turn,
+which adds six cycles a pass to centring and the scans. On each corner's
+own model the model bench's three trainings (nominal and a front-end offset
+of +-75 mV) end within the 20 us limit, and the training_time row of
+Table 5 holds the longest.
 
 .. list-table:: Table 6. Training steps
    :header-rows: 1
@@ -314,6 +362,12 @@ longest.
      - Action
      - Nominal, cycles
      - Time-out, cycles
+   * - RC calibration
+     - Replica RC timed twice against clk1g, with the comparator's inputs
+       straight and swapped, and the boost code looked up from the summed
+       count
+     - 271
+     - 631
    * - Offset
      - ``cal`` asserted, thresholds at 0, each trim found by successive
        approximation with a majority vote a step
@@ -332,12 +386,68 @@ longest.
    * - Threshold scans
      - Every threshold set at the centre of its widest error-free run of
        codes, coarse then fine
-     - 2555
+     - 2729
      - 2845
    * - Total
      -
-     - 3921
-     - 4927
+     - 4366
+     - 5558
+
+6.1 Boost calibration
+---------------------
+
+The CTLE's zero sits at 1/(2 pi RS CS), and RS and CS are kit passives that
+move together by up to 1.65 times from fast to slow. The RC calibration
+cell charges a replica of RS's kind (80 kohm times ``rscale``) into a
+capacitor of CS's kind (1.8 pF times ``cscale``), and its comparator flips
+when the replica passes half the supply, ln 2 R C after the release,
+whatever the supply. The logic counts clk1g cycles from the release to the
+flip twice, with the comparator's inputs straight and swapped, so that its
+offset cancels in the sum, and looks up the code of Table 12. The code
+holds RS times CS a side near 170 ps on every die. A sum outside 140 to 280
+fails training at the RC calibration step, code 1 below and code 2 above,
+a comparator that never flips fails with code 4 and one already flipped at
+the release with code 5. The BOOST register adds a channel-loss offset of
+-8 to +7 codes to the table's code, saturating at 0 and 7, for a channel
+whose loss differs from the 8 dB one.
+
+.. list-table:: Table 12. Summed count to boost code
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Summed count at 1 GHz
+     - Code
+     - Passives
+   * - 270 to 280
+     - 0
+     -
+   * - 237 to 269
+     - 1
+     - slow
+   * - 211 to 236
+     - 2
+     -
+   * - 191 to 210
+     - 3
+     - typical
+   * - 174 to 190
+     - 4
+     -
+   * - 159 to 173
+     - 5
+     -
+   * - 147 to 158
+     - 6
+     - fast
+   * - 140 to 146
+     - 7
+     -
+
+Table 13 gives the flips, the summed count and the code that the logic set
+at each corner and crossing, from the RC calibration block runs of the
+frontend and model benches.
+
+RC_TABLE_PLACEHOLDER
 
 7 Payload
 =========
