@@ -832,6 +832,80 @@ ln 2 R C at the four corners (0.29 to 0.39%), since the table puts each
 passive corner at least 5 counts of the sum inside its code and the sum's
 quantization takes up to 1.3% of the shortest.
 
+1.19 Boost code from the logic in every bench
+---------------------------------------------
+
+The slice now carries the calibration cell, as its last instance so that
+the mismatch draws of every other instance keep their order, on the CTLE's
+supply pin, and the code pins ``boost2`` to ``boost0``, ``rc_rst``,
+``rc_swap`` and ``rc_flip``. The code pins and the cell's reset and swap
+carry their wire load in the cell that receives them.
+
+Every bench that makes block runs (lane, model, logic, lane with mismatch)
+starts with the calibration. The calibration cell's deck runs with the
+bench's own copy of the cell, and its two flips go to the logic's
+calibration step alone (``rx_logic`` in a calibration-only scenario, section
+7). Every front-end block run, the noise estimate included, then runs at the
+code that the step set, so the model's pulse comes from one set of block
+runs a corner at the calibrated code. The training that follows runs the
+step again on the same flips, and a bench whose training sets another code
+than its block runs fails. The frontend bench became a command bench
+(``cowlrx/frontend.py``) that makes the same calibration and runs the
+frontend deck at the code, and fails where the deck reports another code
+than the one set.
+
+Table 56 gives the first runs at the calibrated code (``signoff sim
+signoff/cowlrx.toml BENCH --corner C [--at rscale=.. --at cscale=..]``,
+commit e572262, schematic, lane and model). Every code is the one that
+Table 53 gives for the point, the boost and eye widths agree with the runs
+of 1.16 and 1.17 whose code was set by hand, and every row held. The lane at
+tt made no error on the code the logic set, with a smallest eye of
+167.0 mV and a model error of 1.67%, against 138.9 mV and 5.05% with the
+transistor zero (CI run of commit 2422ee2). Training takes 4.32 to
+4.37 us, 0.27 us more than before for the calibration step.
+
+.. list-table:: Table 56. Runs at the code that the logic calibrated
+   :header-rows: 1
+   :widths: 18 26 12 12 8 24
+
+   * - Bench
+     - Corner, rscale and cscale
+     - Flips (ns)
+     - Summed count
+     - Code
+     - Figures
+   * - frontend
+     - ss_hot, 0.85 and 0.90
+     - 76.78, 76.38
+     - 152
+     - 6
+     - boost 6.55 dB
+   * - model
+     - ss_hot, 0.85 and 0.90
+     - 76.78, 76.38
+     - 152
+     - 6
+     - eye width 0.465 UI, through 10 dB 0.367 UI
+   * - model
+     - ff_cold, 1.15 and 1.10
+     - 126.94, 126.42
+     - 252
+     - 1
+     - eye width 0.451 UI, through 10 dB 0.377 UI
+   * - lane
+     - tt, 1.00 and 1.00
+     - 100.34, 99.92
+     - 199
+     - 3
+     - 0 errors in 127, eye 167.0 mV, model error 1.67%, 0.2099 pJ/bit
+
+The calibration adds about 10 s of CPU to each bench run, its 5 s deck and
+the logic's start-up. The lane at tt took 655 s (user and system,
+``/usr/bin/time -v`` on two cores), the model bench 245 s at ff_cold with
+slow passives and 234 s at ss_hot with fast passives on three cores, and
+the frontend bench at ss_hot with its four points on one core 209.6 s,
+against 164.6 to 196.6 s before the bank (1.16).
+
 2 Benches and tools
 ===================
 
