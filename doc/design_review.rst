@@ -545,9 +545,9 @@ After the CTLE's bias generator and transistor zero, the DAC ranges at the
 slicer input and the logic's handover and time-outs, the changes were read
 again and lanes with mismatch were run on further seeds (commit 31dd115),
 and the plan's changes that followed were read against the specification.
-Table 7 gives the cases taken so far, with the runs that cover them. E1 and
-F2 (the CTLE's boost setting) and E4, E5 and F3 (training on every die and
-longer channels) stay open for the later steps, and the table says so.
+Table 7 gives the cases taken so far, with the runs that cover them. E4, E5
+and F3 (training on every die and longer channels) stay open for the later
+steps, and the table says so.
 
 .. list-table:: Table 7. Cases of the review of the release work
    :header-rows: 1
@@ -561,9 +561,18 @@ longer channels) stay open for the later steps, and the table says so.
      - The inverted transistors of the CTLE's zero follow the transistor
        corner, not the passives, so with slow passives at ff_cold the eye
        width is 0.085 UI, and no row checks an eye at a crossing.
-     - Open. A switched capacitor bank that follows the passives, set by an
-       RC calibration as the first step of training.
-     - Open until then, with eye-width rows at both passive crossings.
+     - The zero is a bank of capacitors that follow ``cscale``, a fixed
+       part and three switched sections, set by a 3-bit boost code. The
+       logic's first training step times a replica RC twice against clk1g,
+       with the comparator's inputs straight and swapped, and looks the code
+       up from the summed count. Every bench makes its block runs at the
+       code that the logic's step set on that corner's replica (design
+       notes, sections 1.14 to 1.19, and 7).
+     - ``eye_width_slow_passives`` (ff_cold, slow passives, 0.451 UI at
+       code 1) and ``eye_width_fast_passives`` (ss_hot, fast passives,
+       0.465 UI at code 6) in CI, with every CTLE row at every corner and
+       crossing at the calibrated code, ``rc_cal_flip`` and the logic
+       bench's calibration cases.
    * - E2
      - The slicer bench's ramps and the threshold map's first segment
        started from references that had not settled under the slicer's
@@ -650,8 +659,14 @@ longer channels) stay open for the later steps, and the table says so.
    * - F2
      - No fixed zero holds both passive crossings, and a boost setting
        needs something in the logic to set it.
-     - Open, with E1.
-     - Open until then.
+     - The boost code of E1, with its own failure codes (a sum outside
+       140 to 280, a flip already changed at release, a time-out for a
+       flip that never comes), a time-out derived from the table's largest
+       sum and a register that adds a channel-loss offset to the code.
+     - The logic bench's calibration cases (nominal, fast and slow passives,
+       both ends of the table inside and outside, split counts, a flip
+       stuck low and stuck high, the channel-loss offset), and the lane at
+       each corner on the code that the logic set.
    * - F3
      - A trimmed current at the gain stage's 20 Mohm input node cannot
        correct its offset.
