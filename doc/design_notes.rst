@@ -2144,6 +2144,19 @@ fast passives (code 6) and 126 and 126 with slow ones (code 1), and the
 split pair 104.3 and 95.9 ns gives 104 and 95, the nominal sum. The step
 takes 271 cycles at tt and the nominal training 4366 in place of 4095.
 
+The logic bench has thirteen calibration cases besides its ten trainings,
+each run with the calibration alone but the nominal, whose full training
+must apply the code that the calibration alone finds. Its run at tt
+(``signoff sim signoff/cowlrx.toml logic --corner tt``, commit 6f696c2)
+was made with two stand-ins in the working tree, the CTLE's code pins tied
+at 3 in the block decks and the flips of Table 52 at tt in place of the
+corner's own calibration cell run, and passed 23 cases of 23 with every
+expected code and failure. It took 231.5 s of CPU (user and system,
+``/usr/bin/time -v`` on two cores beside a flow run) against 229.2 s for
+commit c6ec750 with the same block decks. The calibration cases alone take
+16.8 s, run by themselves, which the block runs' spread between the two
+runs hides.
+
 7.10 Icarus refused the count table as a parameter array
 --------------------------------------------------------
 
