@@ -2157,6 +2157,32 @@ commit c6ec750 with the same block decks. The calibration cases alone take
 16.8 s, run by themselves, which the block runs' spread between the two
 runs hides.
 
+The flow bench (``signoff sim signoff/cowlrx.toml flow --corner tt``, two
+threads) routed the logic of commit 0ad7747 with 0 violations, 6390 cells
+and 855.3 um2, against 6138 cells and 817.7 um2 for commit c6ec750 in the
+same session, so the step adds 252 cells and 4.6% of the area. Table 56
+gives the worst slacks of the routed layout.
+
+.. list-table:: Table 56. Routed logic with the RC calibration step
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Commit c6ec750
+     - Commit 0ad7747
+   * - Setup slack, slow and fast (ps)
+     - 74.1, 196.0
+     - 77.7, 196.3
+   * - Hold slack, slow and fast (ps)
+     - 30.3, 15.1
+     - 36.4, 16.6
+   * - Cells, area (um2)
+     - 6138, 817.7
+     - 6390, 855.3
+   * - CPU time, user and system (s)
+     - 2092
+     - 1960
+
 7.10 Icarus refused the count table as a parameter array
 --------------------------------------------------------
 
