@@ -854,7 +854,7 @@ than its block runs fails. The frontend bench became a command bench
 frontend deck at the code, and fails where the deck reports another code
 than the one set.
 
-Table 56 gives the first runs at the calibrated code (``signoff sim
+Table 57 gives the first runs at the calibrated code (``signoff sim
 signoff/cowlrx.toml BENCH --corner C [--at rscale=.. --at cscale=..]``,
 commit e572262, schematic, lane and model). Every code is the one that
 Table 53 gives for the point, the boost and eye widths agree with the runs
@@ -864,7 +864,7 @@ tt made no error on the code the logic set, with a smallest eye of
 transistor zero (CI run of commit 2422ee2). Training takes 4.32 to
 4.37 us, 0.27 us more than before for the calibration step.
 
-.. list-table:: Table 56. Runs at the code that the logic calibrated
+.. list-table:: Table 57. Runs at the code that the logic calibrated
    :header-rows: 1
    :widths: 18 26 12 12 8 24
 
