@@ -66,8 +66,8 @@ give the CTLE less boost than nominal passives would.
 ======
 
 Each block's shortest sign-off bench runs once at each crossing:
-``frontend`` (with its start-up run), ``slicer``, ``slicer_dac`` and
-``demux_timing``. ``make crossed`` calls ``python -m cowlrx.crossed``,
+``frontend`` (with its RC calibration and start-up run), ``slicer``,
+``slicer_dac`` and ``demux_timing``. ``make crossed`` calls ``python -m cowlrx.crossed``,
 which runs the sixteen through ``signoff sim`` at the crossing's corner,
 with one ``--at`` for each setting. The tool judges every row of the bench
 there and leaves its verdicts in ``spec/table.md`` and ``spec/values.csv``
@@ -106,18 +106,24 @@ unit of its limit.
      - ss_hot_fast_rc
      - ff_hot_low_vdd
      - ff_cold_slow_rc
+   * - boost code set by the logic
+     - Table 12 of the datasheet
+     - 6
+     - 6
+     - 6
+     - 1
    * - ctle_boost
      - at least 6 dB
-     - 7.5217
-     - 6.4492
-     - 8.3559
-     - 10.758
+     - 7.5051
+     - 6.553
+     - 7.627
+     - 8.8358
    * - return_loss
      - at least 10 dB
-     - 14.64
-     - 14.655
-     - 14.494
-     - 11.994
+     - 14.637
+     - 14.644
+     - 14.551
+     - 12.114
    * - ctle_vds_in
      - at least 60 mV
      - 181.43
@@ -139,21 +145,27 @@ unit of its limit.
    * - frontend_startup
      - at most 2 mV
      - 0.0075
-     - 0.0142
+     - 0.0141
      - 0.0192
-     - 0.7771
+     - 0.7766
+   * - ctle_bias_startup
+     - at least 70, at most 145 uA
+     - 102.45
+     - 128.28
+     - 130.89
+     - 79.363
    * - frontend_rlm
      - at least 0.85
-     - 0.9733
-     - 0.95918
-     - 0.94643
-     - 0.94868
+     - 0.97333
+     - 0.95881
+     - 0.94552
+     - 0.94812
    * - ctle_boost_fast_passives
      - at least 6 dB
-     - 7.5217
-     - 6.4492
-     - 8.3559
-     - 10.758
+     - 7.5051
+     - 6.553
+     - 7.627
+     - 8.8358
    * - ctle_vds_in_slow_passives
      - at least 60 mV
      - 181.43
@@ -174,34 +186,34 @@ unit of its limit.
      - 65.116
    * - slicer_resolution_thr0
      - at most 50 ps
-     - 37.311
-     - 39.516
-     - 29.71
-     - 24.898
+     - 37.3
+     - 39.51
+     - 29.704
+     - 24.883
    * - slicer_resolution_p200
      - at most 50 ps
-     - 34.795
-     - 39.119
-     - 29.327
-     - 24.66
+     - 34.308
+     - 38.465
+     - 29.029
+     - 23.913
    * - slicer_resolution_m200
      - at most 50 ps
-     - 35.029
-     - 39.154
-     - 29.484
-     - 24.758
+     - 34.315
+     - 38.538
+     - 29.06
+     - 23.947
    * - slicer_resolution_p300
      - at most 50 ps
-     - 33.368
-     - 38.24
-     - 28.676
-     - 24.39
+     - 32.435
+     - 37.462
+     - 28.254
+     - 22.913
    * - slicer_resolution_m300
      - at most 50 ps
-     - 33.654
-     - 38.264
-     - 28.832
-     - 23.194
+     - 32.439
+     - 37.315
+     - 28.286
+     - 22.956
    * - threshold_range_top
      - at least 470 mV
      - 569.27
@@ -228,10 +240,10 @@ unit of its limit.
      - -100.78
    * - dac_settling
      - at most 30 ns
-     - 27.955
-     - 27.975
-     - 17.225
+     - 27.945
+     - 27.965
      - 17.215
+     - 17.205
    * - demux_order
      - at most 0
      - 0
@@ -240,23 +252,32 @@ unit of its limit.
      - 0
    * - demux_setup
      - at least 15 ps
-     - 43.638
-     - 48.6
-     - 40.242
-     - 35.223
+     - 35.698
+     - 38.986
+     - 31.933
+     - 28.484
    * - demux_hold
      - at least 10 ps
-     - 45.432
-     - 40.788
-     - 49.252
-     - 54.248
+     - 49.612
+     - 45.313
+     - 52.874
+     - 57.344
 
+The CTLE's boost is lowest at ss_hot_fast_rc, 6.55 dB against 6 dB at the
+code 6 that the logic set there, and the input pair's VDS with the far end
+high is lowest at ff_hot_low_vdd with the slow passives of its row, 65.1 mV
+against 60 mV. The DAC's settling, 28.0 ns against 30 ns at the slow
+crossings, is the slimmest margin of the blocks after the front end.
 
-The CTLE's boost is lowest at ss_hot_fast_rc, 6.45 dB against 6 dB, and the
-input pair's VDS with the far end high is lowest at ff_hot_low_vdd with the
-slow passives of its row, 65.1 mV against 60 mV. The DAC's settling, 28.0 ns
-against 30 ns at the slow crossings, is the slimmest margin of the blocks
-after the front end.
+The frontend bench makes the RC calibration at each run's own passives, and
+the logic's step sets the code (datasheet, section 6.1). The fast-passive
+crossings give a summed count of 152 and code 6, and ff_cold_slow_rc 252
+and code 1. The rows at ff_hot_low_vdd that hold slow passives (1.15 and
+1.10) ran at a count of 253 and code 1. The eye width at the two passive
+crossings is the model bench's, which this report does not run. Its rows
+``eye_width_slow_passives`` and ``eye_width_fast_passives`` hold it in
+every sign-off run (0.451 UI at ff_cold with slow passives and 0.465 UI at
+ss_hot with fast passives, design notes, section 1.19).
 
 4 Passive settings that the decks do not name
 =============================================
@@ -279,10 +300,14 @@ with the far end high at ff_hot_low_vdd with slow passives. Its bias then
 came from a fixed 100 uA, so its load drop followed rscale while gm times
 RS did not follow RS, and its zero capacitor followed cscale. Every bench
 now biases it from a generator of kit devices outside the slice whose
-current follows about 1/Rdeg, and its zero is a pair of inverted
-transistors (design notes, section 16.5). The four rows of the project's
-own that hold the crossings in every sign-off run are met, and Table 4
-lists them with their figures from Table 3.
+current follows about 1/Rdeg (design notes, section 16.5). Its zero was
+then a pair of inverted transistors, which followed the transistor corner
+and not the passives and left the model's eye 0.085 UI wide at ff_cold with
+slow passives. It is now a bank of capacitors that follow cscale, set by
+the boost code that the logic's RC calibration finds (design notes,
+sections 1.14 to 1.19). The six rows of the project's own that hold the
+crossings in every sign-off run are met, and Table 4 lists them with their
+figures from Table 3 and, for the eye widths, from the model bench.
 
 .. list-table:: Table 4. Rows that hold the crossings in sign-off
    :header-rows: 1
@@ -297,7 +322,7 @@ lists them with their figures from Table 3.
      - frontend.ctle_boost_db
      - ss_hot, ss_cold
      - rscale 0.85, cscale 0.90
-     - 6.4492 dB
+     - 6.553 dB
    * - ctle_vds_in_slow_passives
      - frontend.ctle_vds_in_min_mv
      - ff_cold
@@ -313,19 +338,29 @@ lists them with their figures from Table 3.
      - ff_cold
      - 105 C, 0.665 V, rscale 1.15, cscale 1.10
      - 65.116 mV
+   * - eye_width_slow_passives
+     - model.eye_width_min_ui
+     - ff_cold
+     - rscale 1.15, cscale 1.10
+     - 0.451 UI
+   * - eye_width_fast_passives
+     - model.eye_width_min_ui
+     - ss_hot
+     - rscale 0.85, cscale 0.90
+     - 0.465 UI
 
 6 Commands
 ==========
 
-Every figure of sections 3 and 5 came from one whole run of ``make
-crossed`` at commit fe01cf4, pinned to two cores of a machine shared with
-other runs:
+Every figure of sections 3 and 5, but the eye widths, came from one whole
+run of ``make crossed`` at commit ef98cc9, pinned to one core of a machine
+shared with other runs:
 
 .. code-block:: sh
 
-   taskset -c 2,3 make crossed JOBS=2
+   taskset -c 5 make crossed JOBS=1
 
-It took 21.4 minutes of wall time and 35.0 minutes of CPU time, and the
+It took 31.5 minutes of wall time and 31.5 minutes of CPU time, and the
 script exited with 0. For each crossing and bench it runs a command of the
 form
 
