@@ -5,11 +5,12 @@ joined over an organic package. It takes a DC-coupled differential signal at
 the pads and delivers a 32-bit word at 1 GHz. The analog slice is designed at
 transistor level on the ASAP7 predictive FinFET models at 0.7 V: a 50 ohm
 centre-tapped termination, one source-degenerated CTLE stage with a
-low-frequency shelf, a self-biased complementary gain stage behind coupling
-capacitors, six StrongARM slicers with threshold and trim DACs, a clock
-buffer, a divider and six 1:4 demultiplexers. The SystemVerilog logic
-assembles the word, checks PRBS7 and trains every trim and threshold code
-after reset. A peak-distortion model, built at each corner from block runs
+low-frequency shelf and a switched zero bank, a self-biased complementary
+gain stage behind coupling capacitors, six StrongARM slicers with threshold
+and trim DACs, a clock buffer, a divider, six 1:4 demultiplexers and an RC
+calibration cell. The SystemVerilog logic assembles the word, checks PRBS7,
+sets the CTLE's boost code from the calibration cell and trains every trim
+and threshold code after reset. A peak-distortion model, built at each corner from block runs
 of the same corner, finds the eye centre, and the logic trains on it. The
 far-end driver and the package trace are the project's own bench models.
 
@@ -21,6 +22,7 @@ far-end driver and the package trace are the project's own bench models.
  (bench)                          |          |                    +-> slicer x3 (clk180b) -> demux x3 -+-> d[23:0] @ 2 GHz -> rx_deser -> word[31:0] @ 1 GHz
                                   vdd_term   ibias (bench)             ^ slicer_dac x6 <- trim, trim_b, thr, thr_b, cal <- train_seq, offset_cal, thr_adapt, prbs7_check, rx_regs
               clk0, clk180 (bench) -> clock_buffer -> divider -> clk2g0 to clk2g315 (eight 2 GHz phases), clk2g, clk1g
+                                  rc_cal (replica RC) <- rc_rst, rc_swap; rc_flip -> boost_cal -> boost[2:0] -> ctle
 ```
 
 Each block group has its own supply pin on the slice (`vdd_term`, `vdd_ctle`,
@@ -31,13 +33,17 @@ by block.
 
 ## Training
 
-After reset the logic trims each slicer's offset with the slicer inputs
-shorted, centres the two middle slicers on the ones count of PRBS7, locks its
+After reset the logic times a replica of the CTLE's resistor and capacitor
+against clk1g, twice with the comparator's inputs exchanged, and sets the
+CTLE's boost code from the summed count, so the CTLE's zero stays put over
+the passives' spread. It then trims each slicer's offset with the slicer
+inputs shorted, centres the two middle slicers on the ones count of PRBS7, locks its
 checker on the middle decisions and scans every threshold across its eye
 against the checker. `doc/logic.rst` gives the ports, registers, failure codes
 and the time budget. Each sign-off bench that trains does so on its own
-corner's model: the lane bench makes the block runs, builds the model, runs
-the logic under Verilator around it, places the clocks at the model's eye
+corner's model: the lane bench runs the calibration cell and the logic's
+calibration step, makes the block runs at the code that the step set,
+builds the model, runs the logic under Verilator around it, places the clocks at the model's eye
 centre and puts the codes that the logic trained into the transistor deck.
 
 ## Results
@@ -111,10 +117,16 @@ from the same run of commit 2422ee2.
 
 The CTLE's rows at the crossed corners of transistors and passives are met
 since every bench biases it from a generator of kit devices outside the
-slice, whose current follows the kit's resistors, and its zero is a pair of
-inverted transistors (design notes, section 16.5). The CI run above gives
-the rows that it holds, and `doc/crossed_corners.rst` gives every crossing
-run through `signoff sim --at` (`make crossed`, commit fe01cf4).
+slice, whose current follows the kit's resistors (design notes, section
+16.5), and its zero is a bank of capacitors that follow the passives, set
+by the boost code that the logic's calibration finds on each die's replica
+RC (sections 1.14 to 1.19). The model's eye width at the two passive
+crossings is held by its own rows, 0.451 UI at ff_cold with slow passives
+(code 1) and 0.465 UI at ss_hot with fast passives (code 6), where the
+inverted transistors of the zero before gave 0.085 UI at the first
+(`signoff sim` of the model bench, commit e572262).
+`doc/crossed_corners.rst` gives every crossing run through `signoff sim
+--at` (`make crossed`, commit ef98cc9), where every row is met.
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane and
