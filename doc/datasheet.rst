@@ -447,7 +447,64 @@ Table 13 gives the flips, the summed count and the code that the logic set
 at each corner and crossing, from the RC calibration block runs of the
 frontend and model benches.
 
-RC_TABLE_PLACEHOLDER
+.. list-table:: Table 13. Boost calibration at each corner and crossing (schematic and logic)
+   :header-rows: 1
+   :widths: 30 18 12 8 32
+
+   * - Corner and passives
+     - Flips, straight and swapped (ns)
+     - Summed count
+     - Code
+     - Run
+   * - tt, typical
+     - 100.34, 99.92
+     - 199
+     - 3
+     - lane, commit e572262
+   * - ss_hot, slow
+     - 126.87, 126.38
+     - 252
+     - 1
+     - frontend, commit e572262
+   * - ss_cold, slow
+     - 126.97, 126.38
+     - 252
+     - 1
+     - frontend, commit fc0d916
+   * - ff_cold, fast
+     - 76.84, 76.48
+     - 152
+     - 6
+     - frontend, commit fc0d916
+   * - ss_hot, fast
+     - 76.78, 76.38
+     - 152
+     - 6
+     - frontend, commit e572262
+   * - ss_cold, fast
+     - 76.88, 76.44
+     - 152
+     - 6
+     - make crossed, commit ef98cc9
+   * - ff_cold, slow
+     - 126.94, 126.42
+     - 252
+     - 1
+     - make crossed, commit ef98cc9
+   * - ff_cold at 105 C and 0.665 V, fast
+     - 76.90, 76.56
+     - 152
+     - 6
+     - make crossed, commit ef98cc9
+   * - ff_cold at 105 C and 0.665 V, slow
+     - 127.10, 126.66
+     - 253
+     - 1
+     - make crossed, commit ef98cc9
+
+Slow passives are rscale 1.15 and cscale 1.10, fast 0.85 and 0.90. Every
+point falls at least 5 counts inside its code, and the supply and
+temperature move the sum by one count at most.
 
 7 Payload
 =========
