@@ -159,7 +159,9 @@ block that drives it. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
 corner, figure and margin at 1x and 2x with the runs that made them: the CI
-run of commit 2422ee2 above and `make wires2x` on the same commit. Both
+run of commit 2422ee2 and `make wires2x` on the same commit, both before
+the CTLE's zero became the calibrated bank, and neither was run again on
+this slice (about 4 hours of CPU at 2x). Both
 ended SIGNOFF FAIL only because the planted CTLE zero fault's patch no
 longer applied (design notes, section 17.2). Table 4 gives the rows of the
 specification from them, and two rows of the project's own. No row is
