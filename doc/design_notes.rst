@@ -906,6 +906,12 @@ slow passives and 234 s at ss_hot with fast passives on three cores, and
 the frontend bench at ss_hot with its four points on one core 209.6 s,
 against 164.6 to 196.6 s before the bank (1.16).
 
+Each run of the logic's step times out 283 cycles after its release, not
+after the 160 counts that 1.18 suggested. A run of 160 counts would report
+a summed count above 280 as a time-out, where a single count above 280
+already puts the sum out of the table and names the high end (section
+7.9).
+
 2 Benches and tools
 ===================
 
