@@ -50,7 +50,9 @@ centre and puts the codes that the logic trained into the transistor deck.
 
 Table 1 gives each row of the specification at each corner, from the CI
 sign-off run (`signoff run -j 2 signoff/cowlrx.toml`, `.ci/run` pinned to
-two cores) of commit 2422ee2. `doc/datasheet.rst` gives every row at every
+two cores) of commit 5df26ca, where every bench ran at the boost code that
+the logic's calibration set on its corner (code 3 at tt, 1 at ss_hot and
+ss_cold, 6 at ff_cold). `doc/datasheet.rst` gives every row at every
 corner with its margin at 1x and 2x wire loads, from the same run and
 `make wires2x` on the same commit. Each row says whether its figure
 comes from the model, the schematic or the whole transistor lane. The lane
@@ -61,19 +63,19 @@ are not yet met are listed in `signoff/pending` with their reasons.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 138.9 | 152.0 | 155.9 | 114.7 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 5.05 | 1.82 | 6.03 | 3.49 | met |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.164 | 0.250 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 167.0 | 165.0 | 190.6 | 155.5 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 1.67 | 0.55 | 3.71 | 2.31 | met |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.165 | 0.250 | met |
 | Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.75 | 3.29 | 3.75 | 3.35 | met |
 | Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 60.0 | 59.8 | 60.8 | 60.3 | 22.2 to 23.3 mV sigma (commit e364c3b) |
-| CTLE boost at 8 GHz over DC, dB (schematic) | >= 6 at ss | 8.77 | 7.57 | 8.60 | 9.73 | met |
-| Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.82 | 12.25 | 12.21 | 14.45 | met |
-| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.10 | 4.10 | 4.04 | 4.10 | met |
-| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.390 | 0.352 | 0.338 | 0.380 | met |
-| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.324 | 0.263 | 0.273 | 0.339 | met |
-| Logic bench failures and cases (logic) | 0, >= 3 | 0, 10 | | | | met |
+| CTLE boost at 8 GHz over DC, at the calibrated code, dB (schematic) | >= 6 at ss | 7.95 | 6.95 | 7.77 | 8.63 | met |
+| Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.88 | 12.28 | 12.25 | 14.54 | met |
+| Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.37 | 4.42 | 4.42 | 4.32 | met |
+| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.468 | 0.407 | 0.411 | 0.517 | met |
+| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.386 | 0.303 | 0.325 | 0.455 | met |
+| Logic bench failures and cases (logic) | 0, >= 3 | 0, 23 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
-| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 74.1 and 196.0, hold 30.3 and 15.1, 0 violations |
+| Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 77.7 and 196.3, hold 36.4 and 16.6, 0 violations |
 
 The tt and ff_cold eye heights and eye widths, and the energy outside tt,
 are printed by the same runs outside their rows' corners. The
@@ -85,7 +87,10 @@ estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
 review (`doc/design_review.rst`), the crossed corners and the layout step,
-from the same run of commit 2422ee2.
+from the CI run of commit 2422ee2, before the boost bank. The rows of the
+CTLE, the model and the crossings moved with the bank, and the CI run of
+commit 5df26ca met every one of them (`doc/tables/rows.rst` of the
+datasheet gives them all from that run).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -287,30 +292,25 @@ block run sweeps the aperture coarsely and then finely, the flow pads its
 cells for pin access and runs on at most two threads, and the mismatch
 searches start nearer their answers (design notes, sections 14.11, 20.9
 and 20.10). A whole CI run (`.ci/run` on a fresh clone with an empty HOME,
-`/usr/bin/time -v`) of commit 2422ee2 pinned to two cores
-(`taskset -c 0,1`), with other work on the other six, took 6941 s (115.7
-minutes) of wall time and 225.6 CPU minutes. Its rows ended OPEN with only
-the five crosstalk rows open, and it ended SIGNOFF FAIL because the patch
-of the planted CTLE zero fault no longer applied after the zero's comments
-changed. The patch was made again in the next commit, and the fault then
-failed its row. With that fault's two model reruns a whole run comes to
-about 236 CPU minutes and 121 minutes on two cores, so the aim of 140 CPU
-minutes, 30 minutes on 8 cores and 100 minutes on 2 is not met, and a
-two-core machine under load can exceed CI's 120-minute limit.
-`signoff/pending` keeps `ci-time`. The 8-core time was last measured on
-commit 56fe30c (2912 s, 294.0 CPU minutes, with eight benches of three
-workers each sharing eight cores). The lanes, the mismatch bench and the
-flow take 141 of the 225.6 CPU minutes, and design notes, section 20.10,
-give each bench's CPU time.
+`/usr/bin/time -v`) of commit 5df26ca pinned to two cores
+(`taskset -c 0,1`), with other work on the other six, took 6701 s (111.7
+minutes) of wall time and 217.7 CPU minutes, and ended SIGNOFF OPEN with
+only the five crosstalk rows open and all four faults caught. The aim of
+140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is not met, and
+`signoff/pending` keeps `ci-time`. The 8-core time was not measured on this
+slice and was last measured on commit 56fe30c (2912 s, 294.0 CPU minutes).
+The lanes took 46.9 CPU minutes, the mismatch bench 38.3, the flow 32.8
+and its fault 4.2, and the model bench 30.5 with its two runs at the
+passive crossings, and its fault 7.0.
 
-All four planted faults (`tests/faults/`) are in ordinary CI: each of the
-CTLE's zero transistors sized for both sides (eye width 0.120 UI at ss_hot
-and 0.049 UI at ss_cold, `signoff run --only faults` on the remade patch),
-the termination at 100 ohm a side (return loss 6.27 dB at ss_cold), the
-Gray MSB taken from the lower slicer (3 failed logic cases) and the
-demultiplexer's clock-to-q typed as 350 ps in the flow's constraints (setup
-slack -69.2 ps at the slow corner after global routing, where the flow
-stopped), the last three from the two-core run. The lane with mismatch is
+All four planted faults (`tests/faults/`) are in ordinary CI, each caught
+in the CI run of commit 5df26ca: the fixed part of the CTLE's zero bank
+sized for both sides (eye width 0.230 UI at ss_hot and 0.189 UI at
+ss_cold), the termination at 100 ohm a side (return loss 6.27 dB at
+ss_cold), the Gray MSB taken from the lower slicer (3 failed logic cases)
+and the demultiplexer's clock-to-q typed as 350 ps in the flow's
+constraints (setup slack -71.1 ps at the slow corner after global routing,
+where the flow stopped). The lane with mismatch is
 left to `make lane-mismatch`, `make lane-mismatch-ss-cold` and
 `make wires2x`.
 
