@@ -268,6 +268,49 @@ class BlockRuns:
                 "fill": FILL, "count": CHECKED}, cm
 
     # -----------------------------------------------------------------------
+    # Slicer inputs with cal high, as the offset step sees them
+    # -----------------------------------------------------------------------
+
+    def cal_inputs(self, centre_ps, channel="channel_8db"):
+        """Slicer input at each PRBS7 position, sampled as the slicers sample, with cal high.
+
+        The far end sends the pattern through the channel, as nothing holds
+        it quiet during the offset step, and the six slicers run on the
+        clocks that the lane places, their references on the DAC's network
+        at code zero. Both phase groups sample the same nets, so every
+        slicer's table is this one.
+        """
+        first_edge = BLOCK_START + centre_ps * 1e-12 - self.aperture - self.insertion
+        stop = BLOCK_START + (FILL + CHECKED) * UI + centre_ps * 1e-12 + 20e-12
+        lines = [
+            supplies(),
+            driver.netlist(self.levels, BLOCK_START),
+            "Xdrv     dp dn vdd_far  far_end_driver",
+            clock_sources(first_edge),
+            f"Xclock   clk0 clk180 clk0b clk180b vdd 0  {self.cell('clock_buffer')}",
+            f"Xch      dp dn pad_p pad_n  {channel}",
+            f"Xterm    pad_p pad_n vdd  {self.cell('rx_term')}",
+            ctle_line("pad_p pad_n", self.boost_code, self.cell),
+            f"Xgain    ctle_p ctle_n hi slice_p slice_n cm vdd 0  {self.cell('gain_stage')}",
+        ]
+        for slicer in range(6):
+            clock = "clk0b" if slicer < 3 else "clk180b"
+            lines += [
+                differential_source(f"ref{slicer}", f"rp{slicer}", f"rn{slicer}", self.dac_cm,
+                                    [0.0], [self.dac_threshold[128]], self.rdac / 2, self.cdac),
+                f"Xsl{slicer} slice_p slice_n rp{slicer} rn{slicer} {clock} q{slicer} "
+                f"qb{slicer} vdd 0 {self.cell('slicer', slicer)}",
+            ]
+        probes = {node: f"v({node})" for node in ("slice_p", "slice_n", "clk0b", "clk180b")}
+        waves = self.transient(f"cal_{channel}", lines, stop, probes,
+                               "slicer inputs with cal high", channels=(channel,))
+        values_mv = symbol_samples(waves, self.setup.vdd / 2, self.aperture,
+                                   BLOCK_START + centre_ps * 1e-12)
+        self.figures["cal_input_pp_mv"] = float(np.ptp(values_mv))
+        self.figures["cal_input_mean_mv"] = float(np.mean(values_mv))
+        return values_mv
+
+    # -----------------------------------------------------------------------
     # Large-signal transfer of CTLE and gain stage
     # -----------------------------------------------------------------------
 
@@ -700,6 +743,29 @@ class BlockRuns:
 # ---------------------------------------------------------------------------
 
 LOG_TAGS = ("cm", "rout", "highpass", "rdac", "zdac", "dacm", "code")
+
+
+def symbol_samples(waves, half, aperture, first_centre):
+    """Slicer input in mV at the sampling instant of each checked symbol, by PRBS7 position.
+
+    first_centre is the instant at which symbol 0 is sampled. Every
+    position of the period must be sampled exactly once.
+    """
+    time = waves["time"]
+    instants = np.sort(np.concatenate([measure.crossings(time, waves["clk0b"], half),
+                                       measure.crossings(time, waves["clk180b"], half)]))
+    instants = instants + aperture
+    index = np.round((instants - first_centre) / UI).astype(int)
+    keep = (index >= FILL) & (index < FILL + CHECKED)
+    positions = index[keep] % prbs.PERIOD
+    if sorted(positions.tolist()) != list(range(prbs.PERIOD)):
+        raise measure.MeasurementError(f"{keep.sum()} sampling instants cover "
+                                       f"{len(set(positions.tolist()))} of {prbs.PERIOD} "
+                                       "PRBS7 positions once each")
+    values = np.empty(prbs.PERIOD)
+    values[positions] = measure.sample(time, waves["slice_p"] - waves["slice_n"],
+                                       instants[keep]) * 1e3
+    return values
 
 
 def _tagged_lines(log):

@@ -53,9 +53,12 @@ class Lane(blocks.BlockRuns):
             self.figures[f"model_eye{eye}_budgeted_mv"] = summary[f"eye{eye}_budgeted_mv"]
         self.figures["model_pda_eye_min_mv"] = min(summary[f"eye{eye}_budgeted_mv"]
                                                    for eye in range(3))
+        self.cal_input_mv = self.cal_inputs(self.centre_ps)
         case = self.scenario(params)
         result = training.run(case, self.folder / "training")
         self.trim, self.thr = training.trained_codes(result)
+        self.figures["cal_data_offset_max_mv"] = max(
+            abs(self.offset_after_trim_mv(params, slicer)) for slicer in range(6))
         # the block runs were made at the code of the calibration alone
         boost = training.trained_boost(result)
         if boost != self.boost_code:
@@ -69,7 +72,12 @@ class Lane(blocks.BlockRuns):
 
     def scenario(self, params):
         return training.scenario(self.model, params, "nominal", self.centre_ps,
-                                 rc_flip_ns=params.rc_flip_ns)
+                                 rc_flip_ns=params.rc_flip_ns, cal_input_mv=self.cal_input_mv)
+
+    def offset_after_trim_mv(self, params, slicer):
+        """Slicer's threshold at its trained trim and threshold code 0, less that of
+        the nominal slicer untrimmed, by the model's map."""
+        return params.trim_map_mv[self.trim[slicer] + 32] - params.trim_map_mv[32]
 
     def threshold_mv(self, params, slicer):
         """Slicer's threshold at its trained codes, by the model's maps."""

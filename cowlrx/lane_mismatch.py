@@ -199,10 +199,15 @@ class MismatchLane(lane.Lane):
     def scenario(self, params):
         case = training.scenario(self.model, params, "nominal", self.centre_ps,
                                  rc_flip_ns=params.rc_flip_ns,
-                                 slicer_offset_mv=self.offsets * 1e3)
+                                 slicer_offset_mv=self.offsets * 1e3,
+                                 cal_input_mv=self.cal_input_mv)
         case["thr_map_mv"] = [[float(value) for value in row] for row in self.thr_maps * 1e3]
         case["trim_map_mv"] = [[float(value) for value in row] for row in self.trim_maps * 1e3]
         return case
+
+    def offset_after_trim_mv(self, params, slicer):
+        return float((self.offsets[slicer] + self.trim_maps[slicer][self.trim[slicer] + 32]
+                      - self.trim_maps[slicer][32]) * 1e3)
 
     def threshold_mv(self, params, slicer):
         return float(self.thr_maps[slicer][self.thr[slicer] + 128] * 1e3

@@ -31,7 +31,8 @@ SCENARIO_KEYS = ("name", "period", "levels", "symbols_mv", "thr_map_mv", "trim_m
 # rx_logic's scenarios also need the calibration cell's flips, which
 # offset_cal, built alone, has no use for
 CALIBRATION_KEYS = ("rc_flip_ns",)
-OPTIONAL_KEYS = ("restart_at_ns", "rc_flip_stuck", "calibration_only", "loss_offset")
+OPTIONAL_KEYS = ("restart_at_ns", "rc_flip_stuck", "calibration_only", "loss_offset",
+                 "cal_input_mv")
 LOSS_OFFSETS = range(-8, 8)
 
 
@@ -121,6 +122,12 @@ def check_scenario(scenario, top=None):
         if silent < 0:
             raise LogicSimError("silent_from_ns must not be negative")
     checked["silent_from_ns"] = silent
+
+    # What each slicer sees while cal is high, by symbol as symbols_mv, 0
+    # where not given
+    cal_input = scenario.get("cal_input_mv")
+    checked["cal_input_mv"] = (None if cal_input is None
+                               else _table(cal_input, SLICERS, period, "cal_input_mv"))
 
     # A restart through CONTROL this long after reset, if given
     restart = scenario.get("restart_at_ns")

@@ -64,6 +64,7 @@ CAL_MAX_CYCLES = 3000
 # copies may settle a code or two apart. The first copy's code is used.
 REPEAT_CODES = 2
 SLICERS = 6
+OFFSET_TIMEOUT_CODE = 4          # offset_cal's failure code for its time-out
 
 # delvtrand check
 CHECK_DELVT_V = 0.010
@@ -144,34 +145,50 @@ def annotate(netlist_text, seed, cells=MISMATCH_CELLS):
 # Gain stage at its operating point
 # ---------------------------------------------------------------------------
 
-def gain_stage_deck(suffixes):
-    """Common mode and output network of one gain stage a suffix, each on its own nodes.
+def gain_stage_deck(suffixes, vdd):
+    """Common mode and output network of one gain stage a suffix, each on its own nodes,
+    then the slicer input and output network with cal high.
 
     The stages share only ideal supplies, so one ac run probes them all.
     """
-    lines = ["Vdd vdd 0 {vdd}", "Vlo lo 0 0", "Vin in 0 {vdd/2}"]
+    lines = ["Vdd vdd 0 {vdd}", "Vcal cal 0 0", "Vin in 0 {vdd/2}"]
     control = [".control", "op"]
     for suffix in suffixes:
-        lines += [f"Xgain{suffix} in in lo outp{suffix} outn{suffix} cm{suffix} vdd 0 "
+        lines += [f"Xgain{suffix} in in cal outp{suffix} outn{suffix} cm{suffix} vdd 0 "
                   f"gain_stage{suffix}",
                   f"Iprobe{suffix} outn{suffix} outp{suffix} dc 0 ac 1"]
         control.append(f'echo "cm{suffix} = $&v(cm{suffix})"')
-    control.append(f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}")
+    control += admittances(suffixes, "")
+    control += [f"alter vcal dc = {vdd:g}", "op"]
     for suffix in suffixes:
-        control += [f"let yside{suffix} = 2/(v(outp{suffix}) - v(outn{suffix}))",
-                    f"let gs{suffix} = real(yside{suffix})", f'echo "gs{suffix} = $&gs{suffix}"',
-                    f"let bs{suffix} = imag(yside{suffix})", f'echo "bs{suffix} = $&bs{suffix}"']
+        control += [f"let calin{suffix} = v(outp{suffix}) - v(outn{suffix})",
+                    f'echo "calin{suffix} = $&calin{suffix}"']
+    control += admittances(suffixes, "cal")
     return "\n".join(lines + control + [".endc"])
 
 
-def output_network(found, suffix, vdd):
+def admittances(suffixes, prefix):
+    """Half the differential output admittance of each stage at NETWORK_HZ."""
+    control = [f"ac lin 1 {NETWORK_HZ:g} {NETWORK_HZ:g}"]
+    for suffix in suffixes:
+        name = f"{prefix}{suffix}"
+        control += [f"let yside{name} = 2/(v(outp{suffix}) - v(outn{suffix}))",
+                    f"let {prefix}gs{suffix} = real(yside{name})",
+                    f'echo "{prefix}gs{suffix} = $&{prefix}gs{suffix}"',
+                    f"let {prefix}bs{suffix} = imag(yside{name})",
+                    f'echo "{prefix}bs{suffix} = $&{prefix}bs{suffix}"']
+    return control
+
+
+def output_network(found, suffix, vdd, prefix=""):
     """Common mode (V), and each side's resistance (ohm) and capacitance to ground (F).
 
     Each side of the output is the parallel equivalent of half the
-    differential admittance.
+    differential admittance. The prefix cal reads the network with cal high.
     """
+    names = ("cm", f"{prefix}gs", f"{prefix}bs")
     try:
-        cm, conductance, susceptance = (found[f"{name}{suffix}"][0] for name in ("cm", "gs", "bs"))
+        cm, conductance, susceptance = (found[f"{name}{suffix}"][0] for name in names)
     except (KeyError, IndexError, TypeError) as error:
         raise measure.MeasurementError(f"gain stage run lacks {error}") from None
     if not np.all(np.isfinite([cm, conductance, susceptance])):
@@ -182,6 +199,18 @@ def output_network(found, suffix, vdd):
         raise measure.MeasurementError(f"gain stage{suffix} output network is not a resistor "
                                        "and a capacitor")
     return cm, 1 / conductance, susceptance / (2 * np.pi * NETWORK_HZ)
+
+
+def cal_input_mv(found, suffix, vdd):
+    """The slicer input in mV that a gain stage presents with cal high."""
+    try:
+        value = found[f"calin{suffix}"][0]
+    except (KeyError, IndexError, TypeError):
+        raise measure.MeasurementError(f"gain stage run lacks calin{suffix}") from None
+    if not isinstance(value, float) or not np.isfinite(value) or abs(value) > vdd:
+        raise measure.MeasurementError(f"gain stage{suffix} gave a slicer input of {value} V "
+                                       "with cal high")
+    return value * 1e3
 
 
 # ---------------------------------------------------------------------------
@@ -358,21 +387,31 @@ class Bench:
                 f"{shifts[0]:.3f} and {shifts[1]:.3f} mV")
 
     def common_mode(self):
-        """The nominal gain stage's output common mode and output network."""
-        found = spice.required_figures(self.run("cm", gain_stage_deck([""]),
+        """The nominal gain stage's output common mode, and its output network with
+        cal low and high."""
+        found = spice.required_figures(self.run("cm", gain_stage_deck([""], self.vdd),
                                                 "gain stage common mode"))
         self.cm, self.source_ohm, self.source_f = output_network(found, "", self.vdd)
+        _, self.cal_ohm, cal_f = output_network(found, "", self.vdd, "cal")
         self.figures["input_cm_mv"] = self.cm * 1e3
         self.figures["source_ohm"] = self.source_ohm
         self.figures["source_ff"] = self.source_f * 1e15
+        self.figures["cal_source_ohm"] = self.cal_ohm
+        self.figures["cal_source_ff"] = cal_f * 1e15
 
     def seed_inputs(self):
-        """Each seed's own gain stage, its output common mode and network."""
+        """Each seed's own gain stage: its output common mode and network, and the
+        slicer input that it presents with cal high, which the trims calibrate on."""
         suffixes = [f"_s{seed}" for seed in range(SEEDS)]
-        found = spice.required_figures(self.run("cm_seeds", gain_stage_deck(suffixes),
+        found = spice.required_figures(self.run("cm_seeds", gain_stage_deck(suffixes, self.vdd),
                                                 "gain stage common mode of each seed",
                                                 range(SEEDS)))
         self.inputs = [output_network(found, suffix, self.vdd) for suffix in suffixes]
+        self.cal_inputs = [cal_input_mv(found, suffix, self.vdd) for suffix in suffixes]
+        self.figures["cal_input_max_mv"] = worst_magnitude(self.cal_inputs)
+        self.figures["cal_input_sigma_mv"] = float(np.std(self.cal_inputs, ddof=1))
+        for seed, value in enumerate(self.cal_inputs):
+            self.figures[f"seed{seed}_cal_input_mv"] = value
         offsets = [(cm - self.cm) * 1e3 for cm, _, _ in self.inputs]
         self.figures["input_cm_seed_min_mv"] = min(offsets)
         self.figures["input_cm_seed_max_mv"] = max(offsets)
@@ -659,8 +698,8 @@ def pwl_source(name, node, points):
 def calibration_noise(bench):
     """The slicer's own integration-phase noise in mV rms, for the calibration votes.
 
-    The front end adds none, because cal shorts the gain stage's input. The
-    slicer sees the gain stage's measured output resistance.
+    The slicer sees the nominal gain stage's output resistance with cal high,
+    and that network's own noise is not counted.
     """
     runs = NoiseRuns(bench)
     rms, window = noise.slicer_noise(runs)
@@ -676,7 +715,7 @@ class NoiseRuns:
         self.folder = bench.folder / "noise"
         self.setup = bench.setup
         self.cm = bench.cm
-        self.rout = 2 * bench.source_ohm
+        self.rout = 2 * bench.cal_ohm
         self.figures = {}
 
     def deck(self, body, title, channels=()):
@@ -686,14 +725,15 @@ class NoiseRuns:
         return spice.assemble(self.setup, f".param vdd_far={self.setup.vdd}\n{body}", title)
 
 
-def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv):
-    """An offset_cal scenario for six slicers, whose input is 0 while cal is high."""
+def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv, cal_inputs_mv=None):
+    """An offset_cal scenario for six slicers, each seeing its cal_inputs_mv
+    while cal is high, or 0 where none are given."""
     if not np.isfinite(noise_rms_mv) or noise_rms_mv < 0:
         raise measure.MeasurementError(f"calibration noise of {noise_rms_mv} mV rms")
     levels = prbs.pam4_levels(prbs.PERIOD)
     symbols_mv = [float(value) for value in prbs.level_volts(levels, 0.6) * 1e3]
     thresholds = [NOMINAL_THRESHOLD_LSB_MV * code for code in range(-128, 128)]
-    return {
+    cases = {
         "name": name, "period": prbs.PERIOD, "levels": [int(level) for level in levels],
         "symbols_mv": [symbols_mv, symbols_mv],
         "thr_map_mv": [thresholds] * SLICERS,
@@ -703,6 +743,9 @@ def scenario(name, offsets_mv, maps_mv, seed, noise_rms_mv):
         "settle_ns": float(SETTLE_NS), "cal_short": True, "silent_from_ns": None,
         "seed": seed, "max_cycles": CAL_MAX_CYCLES, "check_cycles": 0,
     }
+    if cal_inputs_mv is not None:
+        cases["cal_input_mv"] = [[float(value)] * prbs.PERIOD for value in cal_inputs_mv]
+    return cases
 
 
 def run_members(first, count):
@@ -710,8 +753,13 @@ def run_members(first, count):
     return [first + slot % min(SLICERS, count - first) for slot in range(SLICERS)]
 
 
-def calibrate(offsets_mv, maps_mv, noise_rms_mv, folder, build_dir):
-    """Trim code of each seed from the offset_cal logic, six seeds a run, noisy votes."""
+def calibrate(offsets_mv, maps_mv, noise_rms_mv, folder, build_dir, cal_inputs_mv=None):
+    """Trim code of each seed from the offset_cal logic, six seeds a run, noisy votes,
+    and whether each seed's offset step failed.
+
+    A seed fails when its trim saturates, as its own die's step would, and
+    every seed of a run that timed out fails.
+    """
     if not logic_sim.executable(build_dir, "offset_cal").exists():
         raise logic_sim.LogicSimError(f"no offset_cal simulator in {build_dir}")
     if not logic_sim.is_current(build_dir):
@@ -719,26 +767,35 @@ def calibrate(offsets_mv, maps_mv, noise_rms_mv, folder, build_dir):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     count = len(offsets_mv)
-    codes = []
+    inputs = [0.0] * count if cal_inputs_mv is None else list(cal_inputs_mv)
+    if len(inputs) != count:
+        raise measure.MeasurementError(f"{len(inputs)} cal inputs for {count} seeds")
+    codes, failed = [], []
     for first in range(0, count, SLICERS):
         members = run_members(first, count)
         path = folder / f"cal{first}.json"
         cases = scenario(f"offset_cal_seeds_{first}",
                          [offsets_mv[member] for member in members],
-                         [maps_mv[member] for member in members], first, noise_rms_mv)
+                         [maps_mv[member] for member in members], first, noise_rms_mv,
+                         [inputs[member] for member in members])
         path.write_text(json.dumps(cases))
         result = logic_sim.run(path, folder / f"cal{first}_result.json", folder / f"cal{first}",
                                top="offset_cal", build_dir=build_dir)
         trims = result.get("trim")
         if not isinstance(trims, list) or len(trims) != SLICERS:
             raise logic_sim.LogicSimError(f"{path.name}: result holds no six trim codes")
+        ended = result.get("done") is True or result.get("fail") is True
+        if not ended:
+            raise logic_sim.LogicSimError(f"{path.name}: the offset step neither ended nor failed")
+        timed_out = result["fail"] and result.get("fail_code") == OFFSET_TIMEOUT_CODE
         for slot, member in enumerate(members):
             if member == len(codes):
                 codes.append(int(trims[slot]))
+                failed.append(bool(timed_out or trims[slot] in TRIM_ENDS))
             elif abs(trims[slot] - codes[member]) > (REPEAT_CODES if noise_rms_mv else 0):
                 raise logic_sim.LogicSimError(f"seed {member} trimmed to {codes[member]} "
                                               f"and {trims[slot]} in one run")
-    return codes
+    return codes, failed
 
 
 # ---------------------------------------------------------------------------
@@ -775,8 +832,8 @@ def run_corner(bench):
         gains.append(gain)
         maps.append(trim_map_mv(dac_mv[seed], gain))
 
-    codes = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
-                      bench.logic_build)
+    codes, failed = calibrate(offsets, maps, calibration_noise(bench), bench.folder / "logic",
+                              bench.logic_build, bench.cal_inputs)
 
     # trimmed, each DAC at its own code, and the DAC at each end of both ranges
     copies = []
@@ -823,6 +880,7 @@ def run_corner(bench):
     figures["threshold_gain_max"] = max(gains)
     figures["trim_superposition_error_max_mv"] = worst_magnitude(sum_errors)
     figures["trim_saturated_seeds"] = sum(code in TRIM_ENDS for code in codes)
+    figures["cal_failed_seeds"] = sum(failed)
 
     # ranges at the slicer input, by direct search at the end codes
     bottom, top = THRESHOLD_ENDS

@@ -65,7 +65,7 @@ def flips(rc_flip_ns):
 
 def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=0.0,
              slicer_offset_mv=None, gain=1.0, cal_short=True, silent_from_ns=None, *,
-             rc_flip_ns):
+             rc_flip_ns, cal_input_mv=None):
     """A scenario of the logic bench from the model of one corner.
 
     Both phase groups sample at delay_ps after their symbols' driver edges,
@@ -74,11 +74,19 @@ def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=
     data on the slicers during offset calibration, and silent_from_ns is the
     time from the start of the run at which the input signal stops.
     rc_flip_ns holds the calibration cell's flips, straight and swapped.
+    cal_input_mv, one value a PRBS7 position, is what every slicer sees while
+    cal is high, and 0 where it is None.
     """
     levels = pattern_levels(pattern)
     values = pda.predict(model, levels, delay_ps, periodic=True) * gain
     offsets = [0.0] * SLICERS if slicer_offset_mv is None else list(slicer_offset_mv)
     noise = float(np.hypot(params.frontend_noise_mv_rms, params.slicer_noise_mv_rms))
+    extra = {}
+    if cal_input_mv is not None:
+        row = [float(value) for value in cal_input_mv]
+        if len(row) != len(levels):
+            raise TrainingError(f"{len(row)} cal inputs for a period of {len(levels)}")
+        extra["cal_input_mv"] = [row] * SLICERS
     return {
         "name": name,
         "period": len(levels),
@@ -96,6 +104,7 @@ def scenario(model, params, name, delay_ps, pattern="prbs7", frontend_offset_mv=
         "max_cycles": MAX_CYCLES,
         "check_cycles": CHECK_CYCLES,
         "rc_flip_ns": flips(rc_flip_ns),
+        **extra,
     }
 
 

@@ -81,8 +81,10 @@ class SlicerModel:
     """Decisions of the six slicers, one logic clock step at a time.
 
     Each step carries `per_step` decisions of every slicer. The DAC codes in
-    force are those the logic gave `settle_ns` earlier. From `silent_from_ns`
-    on the input carries no signal, only the front-end offset.
+    force are those the logic gave `settle_ns` earlier. While `cal` is high
+    each slicer sees its own `cal_input_mv`, or 0 where none is given, and
+    the data itself where `cal_short` is false. From `silent_from_ns` on the
+    input carries no signal, only the front-end offset.
     """
 
     def __init__(self, scenario, step_ns, per_step):
@@ -108,6 +110,12 @@ class SlicerModel:
         first = np.arange(self.period)[:, None, None]
         index = first + 2 * np.arange(per_step)[None, None, :] + group[None, :, None]
         self.input_mv = symbols_mv[group[None, :, None], index % self.period]
+        cal_input_mv = scenario["cal_input_mv"]
+        if cal_input_mv is None:
+            self.cal_input_mv = np.zeros_like(self.input_mv)
+        else:
+            slicer = np.arange(SLICERS)[None, :, None]
+            self.cal_input_mv = np.array(cal_input_mv)[slicer, index % self.period]
         self.weights = np.array([[1 << (per_step * s + k) for k in range(per_step)]
                                  for s in range(SLICERS)], dtype=np.int64)
 
@@ -133,7 +141,7 @@ class SlicerModel:
         cal, trim, thr = self.history[0]
         noise = self.next_noise()
         if cal and self.cal_short:
-            signal = noise
+            signal = self.cal_input_mv[(2 * self.per_step * step) % self.period] + noise
         elif step >= self.silent_step:
             signal = self.frontend_offset_mv + noise
         else:

@@ -516,3 +516,106 @@ def test_reference_steps_at_the_end_of_each_slicers_previous_segment():
     assert held[1][1] == [-0.02, -0.02, 0.15]
     unchanged = blocks.reference_steps([(2, 0.1, 0.1, 0.1), (2, 0.1, 0.1, 0.1)], 0.0, 1e-9)
     assert unchanged == {2: ([0.0], [0.1])}
+
+
+# ---------------------------------------------------------------------------
+# Slicer inputs with cal high
+# ---------------------------------------------------------------------------
+
+def cal_waves(first_centre, aperture, value_of, symbols=blocks.FILL + blocks.CHECKED + 2):
+    """Clocks whose sampling instants fall on each symbol's centre, and an input
+    that holds value_of(symbol) mV across each symbol."""
+    ui = blocks.UI
+    time = np.arange(0.0, first_centre + (symbols + 1) * ui, 0.25e-12)
+    symbol = np.floor((time - first_centre) / ui + 0.5).astype(int)
+    phase = np.mod(time - first_centre + aperture, 2 * ui)
+    clk0 = np.where(phase < ui, 0.7, 0.0)
+    clk180 = np.where(phase < ui, 0.0, 0.7)
+    signal = np.array([value_of(k) for k in symbol]) * 1e-3
+    return {"time": time, "clk0b": clk0, "clk180b": clk180,
+            "slice_p": 0.35 + signal / 2, "slice_n": 0.35 - signal / 2}
+
+
+def test_symbol_samples_by_prbs7_position():
+    # symbol k holds 0.1 k mV, so position p holds 0.1 (p + 127 n) in the checked span
+    waves = cal_waves(0.3e-9, 12e-12, lambda k: 0.1 * k)
+    values = blocks.symbol_samples(waves, 0.35, 12e-12, 0.3e-9)
+    positions = np.arange(127)
+    expected = 0.1 * np.where(positions < blocks.FILL, positions + 127, positions)
+    assert values == pytest.approx(expected, abs=1e-6)
+
+
+def test_symbol_samples_with_the_other_phase_first():
+    waves = cal_waves(0.3e-9, 12e-12, lambda k: -2.0 if k % 2 else 3.0)
+    shifted = dict(waves, clk0b=waves["clk180b"], clk180b=waves["clk0b"])
+    values = blocks.symbol_samples(shifted, 0.35, 12e-12, 0.3e-9)
+    symbols = np.where(np.arange(127) < blocks.FILL, np.arange(127) + 127, np.arange(127))
+    assert values == pytest.approx(np.where(symbols % 2, -2.0, 3.0))
+
+
+def test_symbol_samples_short_of_a_period_fail():
+    waves = cal_waves(0.3e-9, 12e-12, lambda k: 1.0, symbols=blocks.FILL + 100)
+    with pytest.raises(measure.MeasurementError, match="PRBS7 positions"):
+        blocks.symbol_samples(waves, 0.35, 12e-12, 0.3e-9)
+
+
+def test_symbol_samples_without_clock_edges_fail():
+    waves = cal_waves(0.3e-9, 12e-12, lambda k: 1.0)
+    waves["clk0b"] = np.zeros_like(waves["time"])
+    waves["clk180b"] = np.zeros_like(waves["time"])
+    with pytest.raises(measure.MeasurementError, match="PRBS7 positions"):
+        blocks.symbol_samples(waves, 0.35, 12e-12, 0.3e-9)
+
+
+def test_cal_run_holds_cal_high_with_clocked_slicers(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    runs = blocks.BlockRuns(tmp_path, "tt")
+    runs.aperture, runs.insertion, runs.boost_code = 4e-12, 11e-12, 3
+    runs.dac_cm, runs.rdac, runs.cdac = 0.35, 40e3, 60e-15
+    runs.dac_threshold = np.linspace(-0.6, 0.6, 256)
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines=lines, stop=stop)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        runs.cal_inputs(30.0)
+    lines = "\n".join(captured["lines"]).splitlines()
+    gain = [line.split() for line in lines if line.startswith("Xgain")]
+    assert gain == [["Xgain", "ctle_p", "ctle_n", "hi", "slice_p", "slice_n", "cm", "vdd", "0",
+                     "gain_stage"]]
+    slicers = [line.split() for line in lines if line.startswith("Xsl")]
+    assert [nodes[5] for nodes in slicers] == ["clk0b"] * 3 + ["clk180b"] * 3
+    assert all(nodes[1:3] == ["slice_p", "slice_n"] for nodes in slicers)
+    assert captured["stop"] > blocks.BLOCK_START + (blocks.FILL + blocks.CHECKED) * blocks.UI
+
+
+def test_scenario_carries_the_cal_input_to_every_slicer(monkeypatch):
+    class Params:
+        frontend_noise_mv_rms, slicer_noise_mv_rms, settle_ns = 0.6, 0.8, 20.0
+        thr_map_mv, trim_map_mv = np.zeros(256), np.zeros(64)
+
+    monkeypatch.setattr(training.pda, "predict",
+                        lambda model, levels, delay, periodic=False: np.zeros(len(levels)))
+    values = np.arange(127) * 0.5
+    case = training.scenario(None, Params, "nominal", 20.0, rc_flip_ns=(100.0, 99.0),
+                             cal_input_mv=values)
+    assert case["cal_input_mv"] == [list(values)] * 6
+    assert "cal_input_mv" not in training.scenario(None, Params, "nominal", 20.0,
+                                                   rc_flip_ns=(100.0, 99.0))
+    with pytest.raises(training.TrainingError, match="126 cal inputs"):
+        training.scenario(None, Params, "nominal", 20.0, rc_flip_ns=(100.0, 99.0),
+                          cal_input_mv=values[:126])
+
+
+def test_offset_after_trim_by_the_map():
+    class Params:
+        trim_map_mv = np.arange(-32, 32) * 3.1 + 0.4
+
+    runs = lane.Lane.__new__(lane.Lane)
+    runs.trim = [0, -3, 4, 0, 0, 31]
+    assert runs.offset_after_trim_mv(Params, 1) == pytest.approx(-9.3)
+    assert runs.offset_after_trim_mv(Params, 2) == pytest.approx(12.4)
+    assert runs.offset_after_trim_mv(Params, 0) == 0

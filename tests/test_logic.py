@@ -402,6 +402,7 @@ def test_scenario_flips_accepted():
     assert checked["rc_flip_ns"] == [0.0, None]
     assert (checked["rc_flip_stuck"], checked["calibration_only"]) == (None, False)
     assert checked["loss_offset"] is None
+    assert checked["cal_input_mv"] is None
     checked = logic_sim.check_scenario(dict(SCENARIOS["nominal"], rc_flip_stuck=1,
                                             calibration_only=True, loss_offset=-8),
                                        "rx_logic")
@@ -413,7 +414,7 @@ def test_scenario_flips_accepted():
                                    "no_flips", "one_flip", "flip_text", "flip_negative",
                                    "flip_nan", "flip_bool", "flips_dict", "stuck_two",
                                    "stuck_bool", "only_text", "offset_eight", "offset_float",
-                                   "offset_and_restart"])
+                                   "offset_and_restart", "cal_input_short", "cal_input_nan"])
 def test_bad_scenario_fails(fault):
     scenario = dict(SCENARIOS["nominal"])
     garbled = {
@@ -429,6 +430,8 @@ def test_bad_scenario_fails(fault):
         "offset_eight": {"loss_offset": 8},
         "offset_float": {"loss_offset": 2.0},
         "offset_and_restart": {"loss_offset": 2, "restart_at_ns": 500.0},
+        "cal_input_short": {"cal_input_mv": [[0.0] * 127] * 5},
+        "cal_input_nan": {"cal_input_mv": [[0.0] * 127] * 5 + [[math.nan] * 127]},
     }
     if fault in garbled:
         scenario.update(garbled[fault])
@@ -520,6 +523,21 @@ def test_model_delays_codes_and_shorts_on_cal():
     above = (1, (0,) * 6, (1,) * 6)
     seen = [shorted.decisions(step, below if step == 0 else above) for step in range(4)]
     assert seen == [(1 << 24) - 1] * 3 + [0]
+
+
+def test_model_gives_each_slicer_its_cal_input():
+    scenario = flat_scenario()
+    scenario["symbols_mv"] = [[5.0] * 127, [5.0] * 127]
+    # slicer 1 sees +3 mV and slicer 4 sees +3 mV on its symbol 2 alone
+    rows = [[0.0] * 127 for _ in range(6)]
+    rows[1] = [3.0] * 127
+    rows[4][2 * 2 + 1] = 3.0
+    scenario["cal_input_mv"] = rows
+    model = SlicerModel(scenario, 0.5, 4)
+    codes = (1, (0,) * 6, (2,) * 6)
+    assert model.decisions(0, codes) == (0b1111 << 4) | (1 << (4 * 4 + 2))
+    # with cal low the data at +5 mV passes every threshold of +2 mV
+    assert model.decisions(1, (0, (0,) * 6, (2,) * 6)) == (1 << 24) - 1
 
 
 def test_split_codes_sign():

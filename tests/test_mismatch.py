@@ -232,13 +232,45 @@ def test_output_network_of_each_seed():
 
 
 def test_deck_probes_every_gain_stage_on_its_own_nodes():
-    deck = mismatch.gain_stage_deck(["_s0", "_s7"])
-    assert "Xgain_s7 in in lo outp_s7 outn_s7 cm_s7 vdd 0 gain_stage_s7" in deck
+    deck = mismatch.gain_stage_deck(["_s0", "_s7"], 0.665)
+    assert "Xgain_s7 in in cal outp_s7 outn_s7 cm_s7 vdd 0 gain_stage_s7" in deck
     assert "Iprobe_s0 outn_s0 outp_s0 dc 0 ac 1" in deck
     assert 'echo "cm_s7 = $&v(cm_s7)"' in deck and 'echo "bs_s0 = $&bs_s0"' in deck
-    nominal = mismatch.gain_stage_deck([""])
-    assert "Xgain in in lo outp outn cm vdd 0 gain_stage" in nominal
+    nominal = mismatch.gain_stage_deck([""], 0.7)
+    assert "Xgain in in cal outp outn cm vdd 0 gain_stage" in nominal
     assert 'echo "gs = $&gs"' in nominal
+
+
+def test_deck_reads_each_stage_again_with_cal_high():
+    deck = mismatch.gain_stage_deck(["_s0", "_s7"], 0.665).splitlines()
+    high = deck.index("alter vcal dc = 0.665")
+    assert deck[high + 1] == "op"
+    assert "Vcal cal 0 0" in deck
+    later = deck[high:]
+    assert "let calin_s7 = v(outp_s7) - v(outn_s7)" in later
+    assert 'echo "calgs_s0 = $&calgs_s0"' in later and 'echo "calbs_s7 = $&calbs_s7"' in later
+    assert not any("calin" in line for line in deck[:high])
+
+
+def test_cal_network_read_apart_from_the_running_one():
+    found = {**stage_figures("_s3", 0.3312, 200.0, 10e-15),
+             "calgs_s3": [1 / 800.0], "calbs_s3": [2 * np.pi * mismatch.NETWORK_HZ * 4e-15]}
+    assert mismatch.output_network(found, "_s3", 0.7, "cal") == pytest.approx(
+        (0.3312, 800.0, 4e-15))
+    assert mismatch.output_network(found, "_s3", 0.7) == pytest.approx((0.3312, 200.0, 10e-15))
+
+
+def test_cal_input_of_each_seed():
+    found = {"calin_s0": [0.0123], "calin_s1": [-0.0871]}
+    assert mismatch.cal_input_mv(found, "_s0", 0.7) == pytest.approx(12.3)
+    assert mismatch.cal_input_mv(found, "_s1", 0.7) == pytest.approx(-87.1)
+
+
+@pytest.mark.parametrize("found", [{}, {"calin_s2": []}, {"calin_s2": [float("nan")]},
+                                   {"calin_s2": [0.9]}, {"calin_s2": ["0.01"]}])
+def test_missing_or_garbled_cal_input_fails(found):
+    with pytest.raises(measure.MeasurementError, match="calin_s2|cal high"):
+        mismatch.cal_input_mv(found, "_s2", 0.7)
 
 
 @pytest.mark.parametrize("found, message", [
@@ -289,10 +321,15 @@ def test_scenario_passes_the_logic_check():
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * 6
     scenario = mismatch.scenario("seeds", [20.0, -20.0, 0.4, 55.0, -70.0, -1.6], maps, 2, 2.7)
     checked = logic_sim.check_scenario(scenario)
+    assert checked["cal_input_mv"] is None
     assert checked["noise_rms_mv"] == 2.7
     assert checked["slicer_offset_mv"][3] == 55.0
     assert checked["trim_map_mv"][0][33] == pytest.approx(3.0)
     assert checked["thr_map_mv"][0][129] == pytest.approx(mismatch.NOMINAL_THRESHOLD_LSB_MV)
+    scenario = mismatch.scenario("seeds", [0.0] * 6, maps, 2, 2.7, [1.5, 0, 0, 0, -40.0, 0])
+    checked = logic_sim.check_scenario(scenario)
+    assert checked["cal_input_mv"][0] == [1.5] * 127
+    assert checked["cal_input_mv"][4][100] == -40.0
 
 
 def test_calibration_without_logic_build_fails(tmp_path):
@@ -314,8 +351,9 @@ def test_noise_run_takes_no_channel(tmp_path):
         setup = None
         cm = 0.35
         source_ohm = 190.0
+        cal_ohm = 640.0
     runs = mismatch.NoiseRuns(Bench)
-    assert runs.rout == 2 * Bench.source_ohm
+    assert runs.rout == 2 * Bench.cal_ohm
     with pytest.raises(mismatch.BenchError, match="channel"):
         runs.deck("", "slicer noise", channels=("channel_8db",))
 
@@ -330,15 +368,36 @@ def test_runs_hold_every_seed_once_or_repeated():
 def test_logic_trims_each_seed_below_its_offset(tmp_path):
     offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
-    codes = mismatch.calibrate(offsets, maps, 0.0, tmp_path, logic_sim.BUILD_DIR)
+    codes, failed = mismatch.calibrate(offsets, maps, 0.0, tmp_path, logic_sim.BUILD_DIR)
     assert codes == [-7, 6, -1, -19, 23, 0, -4, 10]
+    assert not any(failed)
+
+
+# The trims cancel each slicer's offset less what it sees with cal high, and
+# a seed beyond the trim's reach saturates and fails alone.
+@pytest.mark.logic
+def test_logic_trims_against_the_cal_input(tmp_path):
+    offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
+    inputs = [9.0, 0.0, -12.0, 0.0, 40.0, 0.0, 0.0, 0.0]
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
+    codes, failed = mismatch.calibrate(offsets, maps, 0.0, tmp_path, logic_sim.BUILD_DIR, inputs)
+    assert codes == [-4, 6, -5, -19, 31, 0, -4, 10]
+    assert failed == [False] * 4 + [True] + [False] * 3
+
+
+def test_cal_inputs_one_a_seed(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_sim, "executable", lambda build, top: Path(__file__))
+    monkeypatch.setattr(logic_sim, "is_current", lambda build: True)
+    maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * 2
+    with pytest.raises(measure.MeasurementError, match="3 cal inputs for 2 seeds"):
+        mismatch.calibrate([1.0, 2.0], maps, 0.0, tmp_path, tmp_path, [0.0, 0.0, 0.0])
 
 
 @pytest.mark.logic
 def test_noisy_votes_trim_within_a_code(tmp_path):
     offsets = [20.0, -20.0, 0.4, 55.0, -70.0, -1.6, 10.2, -33.0]
     maps = [mismatch.trim_map_mv(BIT_OUTPUTS_MV, 1.0)] * len(offsets)
-    codes = mismatch.calibrate(offsets, maps, 2.5, tmp_path, logic_sim.BUILD_DIR)
+    codes, _ = mismatch.calibrate(offsets, maps, 2.5, tmp_path, logic_sim.BUILD_DIR)
     quiet = [-7, 6, -1, -19, 23, 0, -4, 10]
     assert max(abs(code - code_quiet) for code, code_quiet in zip(codes, quiet)) <= 1
 
