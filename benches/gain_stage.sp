@@ -192,6 +192,34 @@ echo "cm_ripple_mv = $&cm_ripple_mv"
 echo "cal_residual_mv = $&cal_residual_mv"
 
 * ---------------------------------------------------------------------------
+* Calibration short against mismatch and data
+* ---------------------------------------------------------------------------
+* Each pair device is shifted by 10 mV in the sense that adds at the
+* output. With cal low the slicers see the stage's own offset, which the
+* centring takes out. With cal high they must see none of it, and none of
+* the data at 4 and 8 GHz.
+
+alter @n.x1.nnp[delvtrand] = 0.01
+alter @n.x1.nnn[delvtrand] = -0.01
+alter @n.x1.npp[delvtrand] = -0.01
+alter @n.x1.npn[delvtrand] = 0.01
+op
+let shifted_offset_mv = (v(outp)-v(outn))*1e3
+echo "shifted_offset_mv = $&shifted_offset_mv"
+alter @vcal[pwl] = [ 0 $supply 1 $supply ]
+op
+let cal_shifted_offset_mv = (v(outp)-v(outn))*1e3
+echo "cal_shifted_offset_mv = $&cal_shifted_offset_mv"
+ac lin 5 2g 10g
+let cal_feed_db = db(v(outp)-v(outn))
+meas ac cal_feed_4g_db find cal_feed_db at=4g
+meas ac cal_feed_8g_db find cal_feed_db at=8g
+alter @n.x1.nnp[delvtrand] = 0
+alter @n.x1.nnn[delvtrand] = 0
+alter @n.x1.npp[delvtrand] = 0
+alter @n.x1.npn[delvtrand] = 0
+
+* ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
 * Supply and source common mode ramp up from 0 V in 100 ns. The coupling
