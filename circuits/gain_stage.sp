@@ -13,10 +13,10 @@
 
 Cinp     inp     gatep   {28f*cscale}      $ sets the gain with Cfbp
 Cinn     inn     gaten   {28f*cscale}      $ matched to Cinp
-Cfbp     gatep   stagen    {10f*cscale}      $ closes the gain loop
-Cfbn     gaten   stagep    {10f*cscale}      $ matched to Cfbp
-Rfbp     gatep   stagen    {20meg*rscale}    $ trip-point bias, corner below 1 MHz
-Rfbn     gaten   stagep    {20meg*rscale}    $ matched to Rfbp
+Cfbp     gatep   stagen  {10f*cscale}      $ closes the gain loop
+Cfbn     gaten   stagep  {10f*cscale}      $ matched to Cfbp
+Rfbp     gatep   stagen  {20meg*rscale}    $ trip-point bias, corner below 1 MHz
+Rfbn     gaten   stagep  {20meg*rscale}    $ matched to Rfbp
 
 * ---------------------------------------------------------------------------
 * Complementary pairs and self-biased tails
@@ -36,21 +36,22 @@ Rcmn     stagen  cm      {20k*rscale}      $ matched to Rcmp
 * ---------------------------------------------------------------------------
 * Calibration short
 * ---------------------------------------------------------------------------
-* With cal high the slicer inputs are cut from the stage and both tied to
-* cm, so that each slicer sees only its own offset. The stage itself runs
-* on as in operation, its gates still biased from its own outputs, because
-* shorting its gates took away that bias and let the stage amplify its
-* mismatch open loop.
+* With cal high the series switches cut the slicer inputs from the stage
+* and both are tied to cm, so each slicer sees only its own offset and no
+* data. The stage runs on as in operation, since shorting its gates took
+* each half's bias away and let the stage amplify its own mismatch. The
+* series switches are sized for the slicers' kickback, which a larger
+* resistance leaves on the sampled levels, not for bandwidth.
 
-Ncalbn   calb    cal     vss     vss   nmos_slvt  l=20n nfin=2     $ drives the switch gates
+Ncalbn   calb    cal     vss     vss   nmos_slvt  l=20n nfin=2     $ cal is static for microseconds
 Ncalbp   calb    cal     vdd     vdd   pmos_slvt  l=20n nfin=3     $ 3:2 over N for equal edges
-Nserpn   stagep  calb    outp    vss   nmos_slvt  l=20n nfin=12    $ series switch
-Nserpp   stagep  cal     outp    vdd   pmos_slvt  l=20n nfin=16    $ series switch
-Nsernn   stagen  calb    outn    vss   nmos_slvt  l=20n nfin=12    $ matched to Nserpn
-Nsernp   stagen  cal     outn    vdd   pmos_slvt  l=20n nfin=16    $ matched to Nserpp
-Nshortn  outp    cal     outn    vss   nmos_slvt  l=20n nfin=4     $ slicer inputs shorted
+Nserpn   stagep  calb    outp    vss   nmos_slvt  l=20n nfin=48    $ about 100 ohm a side with Nserpp at tt
+Nserpp   stagep  cal     outp    vdd   pmos_slvt  l=20n nfin=64    $ 4:3 over N, conducts over the whole swing
+Nsernn   stagen  calb    outn    vss   nmos_slvt  l=20n nfin=48    $ matched to Nserpn
+Nsernp   stagen  cal     outn    vdd   pmos_slvt  l=20n nfin=64    $ matched to Nserpp
+Nshortn  outp    cal     outn    vss   nmos_slvt  l=20n nfin=4     $ the slicer gates draw no current
 Nshortp  outp    calb    outn    vdd   pmos_slvt  l=20n nfin=4     $ paired with Nshortn
-Ncmpn    outp    cal     cm      vss   nmos_slvt  l=20n nfin=4     $ to the stage's common mode
+Ncmpn    outp    cal     cm      vss   nmos_slvt  l=20n nfin=4     $ holds the slicers' common mode
 Ncmpp    outp    calb    cm      vdd   pmos_slvt  l=20n nfin=4     $ paired with Ncmpn
 Ncmnn    outn    cal     cm      vss   nmos_slvt  l=20n nfin=4     $ matched to Ncmpn
 Ncmnp    outn    calb    cm      vdd   pmos_slvt  l=20n nfin=4     $ matched to Ncmpp
@@ -60,8 +61,8 @@ Cw_gatep gatep   vss     {cwire}
 Cw_gaten gaten   vss     {cwire}
 Cw_tailn tailn   vss     {cwire}
 Cw_tailp tailp   vss     {cwire}
-Cw_stagep stagep vss     {cwire}
-Cw_stagen stagen vss     {cwire}
+Cw_sp    stagep  vss     {cwire}
+Cw_sn    stagen  vss     {cwire}
 Cw_outp  outp    vss     {cwire}
 Cw_outn  outn    vss     {cwire}
 Cw_cm    cm      vss     {cwire}
