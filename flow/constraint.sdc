@@ -88,3 +88,6 @@ set_output_delay -clock clk1g -min 0 \
 
 # DAC switch gates or a register input, with their route
 set_load 2 [all_outputs]
+
+# cal drives the gain stage's series switches, 9.9 fF at ff_cold, and its route
+set_load 12 [get_ports cal]
