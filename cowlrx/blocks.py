@@ -745,17 +745,22 @@ class BlockRuns:
 LOG_TAGS = ("cm", "rout", "highpass", "rdac", "zdac", "dacm", "code")
 
 
-def symbol_samples(waves, half, aperture, first_centre):
-    """Slicer input in mV at the sampling instant of each checked symbol, by PRBS7 position.
-
-    first_centre is the instant at which symbol 0 is sampled. Every
-    position of the period must be sampled exactly once.
-    """
+def sampling_instants(waves, half, aperture, first_centre):
+    """Every slicer's sampling instant, both phases in time order, and the index of
+    the symbol each one samples, symbol 0 being sampled at first_centre."""
     time = waves["time"]
     instants = np.sort(np.concatenate([measure.crossings(time, waves["clk0b"], half),
                                        measure.crossings(time, waves["clk180b"], half)]))
     instants = instants + aperture
-    index = np.round((instants - first_centre) / UI).astype(int)
+    return instants, np.round((instants - first_centre) / UI).astype(int)
+
+
+def symbol_samples(waves, half, aperture, first_centre):
+    """Slicer input in mV at the sampling instant of each checked symbol, by PRBS7 position.
+
+    Every position of the period must be sampled exactly once.
+    """
+    instants, index = sampling_instants(waves, half, aperture, first_centre)
     keep = (index >= FILL) & (index < FILL + CHECKED)
     positions = index[keep] % prbs.PERIOD
     if sorted(positions.tolist()) != list(range(prbs.PERIOD)):
@@ -763,7 +768,7 @@ def symbol_samples(waves, half, aperture, first_centre):
                                        f"{len(set(positions.tolist()))} of {prbs.PERIOD} "
                                        "PRBS7 positions once each")
     values = np.empty(prbs.PERIOD)
-    values[positions] = measure.sample(time, waves["slice_p"] - waves["slice_n"],
+    values[positions] = measure.sample(waves["time"], waves["slice_p"] - waves["slice_n"],
                                        instants[keep]) * 1e3
     return values
 

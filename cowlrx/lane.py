@@ -135,10 +135,8 @@ class Lane(blocks.BlockRuns):
 
         # slicer inputs at each slicer's sampling instant
         signal = waves["slice_p"] - waves["slice_n"]
-        instants = np.sort(np.concatenate([
-            measure.crossings(time, waves["clk0b"], half),
-            measure.crossings(time, waves["clk180b"], half)])) + self.aperture
-        symbol_index = np.round((instants - START - self.centre_ps * 1e-12) / UI).astype(int)
+        instants, symbol_index = blocks.sampling_instants(waves, half, self.aperture,
+                                                          START + self.centre_ps * 1e-12)
         keep = (symbol_index >= FILL) & (symbol_index < FILL + CHECKED)
         index = symbol_index[keep]
         values_mv = measure.sample(time, signal, instants[keep]) * 1e3

@@ -51,8 +51,8 @@ triple to a Gray-coded symbol and checks PRBS7.
 
 After ``rst_n`` is released the divider starts in a known phase and the
 logic trains. It first times the replica RC and sets the CTLE's boost code,
-then trims each slicer's offset with the slicer inputs shorted
-(``cal`` asserted), centres the two middle slicers on the ones count of
+then trims each slicer's offset with the slicer inputs cut from the gain
+stage and tied to its common mode (``cal`` asserted), centres the two middle slicers on the ones count of
 PRBS7, locks its checker on the middle decisions and scans every threshold
 across its eye against the checker. It then asserts ``done`` and delivers
 16 symbols a clk1g cycle on ``word`` while it counts errors per slicer. A
@@ -102,7 +102,9 @@ Table 1 gives the pins of the analog slice, ``rx_slice``.
        between 70 and 145 uA 3 us after a 100 ns supply ramp.
    * - ``cal``
      - in
-     - Shorts the slicer inputs for offset calibration
+     - Cuts the slicer inputs from the gain stage and ties both to its
+       common mode, for offset calibration. It drives the gain stage's
+       series switches, 9.9 fF at ff_cold.
    * - ``rst_n``
      - in
      - Divider reset, active low

@@ -912,6 +912,129 @@ a summed count above 280 as a time-out, where a single count above 280
 already puts the sum out of the table and names the high end (section
 7.9).
 
+1.20 Calibration short that amplified the gain stage's mismatch
+---------------------------------------------------------------
+
+``cal`` closed 4-fin switches across the gain stage's gates and 8-fin
+switches across its outputs. Tying the gates together took away the bias
+that each half takes from its own output through its 20 Mohm resistor, so
+the two halves' trip points differed by their mismatch and the stage
+amplified the difference open loop. The 8-fin output switches could not hold
+the outputs of the 144- and 192-fin pairs together, and above about 1 GHz
+they did not act at all, so the far end's PRBS7 passed them as well. The
+trims then cancelled the stage's amplified mismatch and the data, not the
+slicer offsets, and a die beyond the trim's reach failed the offset step.
+The benches had not shown it, because the mismatch bench gave the logic an
+input of exactly 0 mV while ``cal`` was high, and no bench ran the offset
+step with data at the pads. Both now do (section 8.13). On the old short at
+tt (``signoff sim``, commit 03d8ab1, schematic) the worst offset after trim
+of 16 seeds was 73.6 mV, the slicer input with ``cal`` high reached 86.5 mV
+(51.4 mV sigma), 3 seeds saturated a trim, and the lane's training, on the
+slicer inputs of a front-end run with ``cal`` high that still carried
+642 mVpp of data, left its nominal slicers up to 12.3 mV from zero.
+
+Series switches (``Nser*``) now join the stage's outputs to the slicer
+inputs, and with ``cal`` high they open while 4-fin switches tie the slicer
+inputs together and to ``cm``. The gate switches are gone, so the stage
+runs on with its own bias and its offset stays off the slicers. Table 58
+gives the attempts, each with the slicer input that ``cal`` high leaves with
+10 mV on each of the four pair devices in the sense that adds (19.4 mV at
+the slicers with ``cal`` low) and the data passed at 8 GHz, from the gain
+stage alone at tt with six slicers as load and 143 ohm a side as source
+(schematic).
+
+.. list-table:: Table 58. Calibration short, attempts at tt
+   :header-rows: 1
+   :widths: 34 16 14 36
+
+   * - Short
+     - Slicer input with cal high (mV)
+     - Data at 8 GHz (dB)
+     - Result
+   * - Gates and outputs shorted, 4 and 8 fins (before)
+     - 100.3
+     - +0.7
+     - The stage's mismatch amplified
+   * - Outputs alone, 8 fins
+     - 16.6
+     - +1.0
+     - Each slicer trimmed against the stage's offset
+   * - Gates and outputs, outputs 64 fins
+     - 14.1
+     - -11.2
+     - Not kept
+   * - Outputs alone, 64 fins
+     - 8.3
+     - -9.9
+     - Not kept
+   * - Series switches of 12 and 16 fins, inputs tied to ``cm``
+     - 0.00
+     - -166
+     - Lane's level means 4.43 mV off the model at tt (0.97 mV before)
+   * - Series switches of 48 and 64 fins (kept)
+     - 0.00
+     - -163
+     - Level means 1.48 mV off, gain stage bandwidth 15.7 GHz at ss_cold
+
+The series switches' resistance sits between the stage and the slicers'
+kickback, which the model's PRBS block run, with its slicers idle, does not
+hold. Table 59 gives the lane at tt for each size of the series switches
+(``signoff sim`` of the lane bench on commit 725d63b with the sizes
+changed) and the gain stage bench's bandwidth at ss_cold. The 48- and 64-fin
+switches were kept, as the level means come back near the model without
+losing more bandwidth than the 12 GHz that the slicers need.
+
+.. list-table:: Table 59. Series switch size against the model's agreement
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - N and P fins
+     - Differential output resistance at 4 GHz (ohm)
+     - Level means off the model (mV)
+     - Eye centres off the model (mV)
+     - Bandwidth at ss_cold (GHz)
+   * - none (before)
+     - 386
+     - 0.97
+     - 1.97
+     - 18.4
+   * - 12, 16
+     - 1183
+     - 4.43
+     - 4.46
+     - 17.0
+   * - 24, 32
+     - 783
+     - 3.16
+     - 3.07
+     - 16.7
+   * - 36, 48
+     - 649
+     - 2.13
+     - 2.28
+     - 16.2
+   * - 48, 64
+     - 582
+     - 1.48
+     - 2.19
+     - 15.7
+   * - 64, 96
+     - 524
+     - 0.60
+     - 1.73
+     - 14.8
+
+With the kept switches the gain stage bench (``python -m cowlrx.spice run
+benches/gain_stage.sp``, commit 43ce045) gives 19.6, 16.2, 15.7 and
+23.8 GHz of bandwidth at tt, ss_hot, ss_cold and ff_cold, against 22.8,
+19.0, 18.4 and 27.4 GHz before, with the gain and levels unchanged to
+0.1 mV. With the four pair devices shifted, ``cal`` high leaves at most
+0.02 uV at the slicers and the data at 4 and 8 GHz at -114 dB or less at
+every corner. The ``cal`` pin now carries the series switches' gates, 9.9 fF
+at ff_cold against 1.3 fF before, and the flow's constraints give it 12 fF.
+The offset step's wait for the data to leave the slicers is kept, since the
+short now acts within its first settling count.
+
 2 Benches and tools
 ===================
 
@@ -2907,6 +3030,33 @@ with the tt deck above for its first 1.5 minutes), with every figure as in
 its run of Table 44. The cuts take 256 of the 2352 slicer-copy cycles of a
 corner, 11%.
 
+8.13 Trims from what the slicers see with cal high
+--------------------------------------------------
+
+The logic's offset step votes on whatever each slicer sees with ``cal``
+high, so the benches now give it that. The mismatch bench runs each seed's
+own gain stage at its operating point a second time with ``cal`` high, in
+the same deck, and hands each seed's slicer input to the offset logic as
+that seed's input during the votes. The offset after trim is then measured
+as before, with ``cal`` low and threshold code 0. The bench prints the worst
+slicer input with ``cal`` high (row ``offset_cal_input``, against the
+trim's 50 mV reach) and the seeds whose offset step saturates a trim or
+times out (row ``offset_cal_completes``, none allowed). The calibration
+votes take the slicer's noise behind the gain stage's output network with
+``cal`` high.
+
+The lane bench runs the front end with ``cal`` high while the far end sends
+PRBS7 through the channel, with the six slicers clocked where the lane
+places them and their references on the DAC's network at code zero, and
+samples the slicer inputs at every slicer's instant for one period of the
+pattern. The lane's training takes these as every slicer's input while
+``cal`` is high, so its trims, and the lane's, are the ones the chip would
+find with data at the pads. Row ``offset_cal_with_data`` holds the offset
+after trim of the nominal slicers at tt and ss_hot, the largest threshold
+move of the trained trims by the model's map. The run adds about 33 s of CPU
+to each lane corner. The lane with mismatch takes the same run on its own
+mismatched cells, and its figure adds each slicer's own offset.
+
 9 Layout step
 =============
 
@@ -3092,8 +3242,9 @@ untrimmed offset there (60.3 mV worst at ss_hot).
 
 The mismatch bench's calibration now votes with the slicer's own noise at
 the bench's corner, from the integration-phase run of section 10.1 with the
-bench's 800 ohm source stand-in on each input. The front end adds none,
-since ``cal`` shorts the gain stage's input. The seeds repeated in the last
+bench's source stand-in on each input, now the nominal gain stage's output
+network with ``cal`` high. The front end adds none, since ``cal`` cuts the
+slicer inputs from the gain stage. The seeds repeated in the last
 logic run vote on noise of their own, so their copies may now settle up to
 two codes apart, and the first copy's code is used. Table 11 gives the
 mismatch bench (``signoff sim``, 16 seeds, commit f8481e6 for the

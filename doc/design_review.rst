@@ -682,3 +682,26 @@ steps, and the table says so.
        parameters, so every derived time-out follows them.
      - The elaboration checks in Verilator, Icarus and Yosys, and the logic
        bench's nominal and stall cases.
+
+8 Offset calibration on the built slice
+=======================================
+
+Run on what the slicers see with ``cal`` high, on mismatched gain stages
+and with the far end sending PRBS7, the offset step gave the case of
+Table 8.
+
+.. list-table:: Table 8. Case of the offset calibration
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - Shorting the gain stage's gates amplified its mismatch, and data
+       passed the small short, so trims reached 74 mV.
+     - Series switches cut the slicers off, tied to ``cm`` (design notes,
+       section 1.20).
+     - ``offset_trimmed``, ``offset_cal_input``, ``offset_cal_completes``,
+       ``offset_cal_with_data``.

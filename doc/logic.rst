@@ -12,8 +12,8 @@ Training logic
 The training logic takes the 24 slicer decisions of the analog slice on
 clk2g, regroups them on clk1g and trains the six slicer DACs after reset. It
 first times the replica RC of the calibration cell against clk1g and sets the
-CTLE's boost code, then trims each slicer's offset with the input shorted,
-centres the two middle slicers on the PAM4 eye without a reference, locks a
+CTLE's boost code, then trims each slicer's offset with its inputs cut
+from the gain stage, centres the two middle slicers on the PAM4 eye without a reference, locks a
 PRBS7 checker on the middle decisions and finally scans every threshold
 across its eye against the checker's prediction. Once trained it delivers 16 Gray-coded symbols a
 clk1g cycle and counts errors per slicer.
@@ -134,7 +134,8 @@ inverters.
    * - ``cal``
      - out
      - 1
-     - Shorts the slicer inputs during offset calibration
+     - Cuts the slicer inputs from the gain stage and ties them to its
+       common mode during offset calibration
    * - ``trim``
      - out
      - 36
@@ -314,18 +315,20 @@ sets it, from the start of every calibration and after a failure.
 2.2 Offset calibration
 ----------------------
 
-With ``cal`` high and every threshold code at 0, each slicer sees only its
-own offset. The trim code is found by six-step successive approximation on
+With ``cal`` high the gain stage's series switches cut the slicer inputs
+from its outputs and tie both to its common mode, so with every threshold
+code at 0 each slicer sees only its own offset. The trim code is found by six-step successive approximation on
 all six slicers at once. Each step sets the trial bit, waits out the settling
 count and takes a majority vote over 16 cycles, 128 decisions a slicer. A
-majority of ones means the threshold is still below the shorted input, so the
+majority of ones means the threshold is still below the tied inputs, so the
 bit is kept. The result leaves each slicer's threshold up to one trim step
 below zero. A result at -32 or +31 is saturated and fails the step.
 
-The first vote waits for the input short. While the middle slicers' merged
-stream still follows x^7 + x^6 + 1 at the end of the settling count, the
-count starts again, because the slicers still see the training pattern and a
-vote would trim them on data.
+The first vote waits until the data has left the slicers. While the middle
+slicers' merged stream still follows x^7 + x^6 + 1 at the end of the
+settling count, the count starts again, because a vote would trim them on
+data. The slice cuts the data off within the first settling count, and an
+input short that never takes effect ends in the step's time-out.
 
 2.3 Centring
 ------------
@@ -709,8 +712,12 @@ The cocotb bench drives the logic from a scenario file. For every slicer and
 symbol it compares the pattern's voltage plus the front-end offset and
 Gaussian noise with the threshold given by the codes the logic set one
 settling time earlier, 30 ns in the synthetic cases. ``cal`` is delayed the
-same way and shorts the input to 0 mV, unless the scenario leaves the short
-open. From the scenario's silence time on, the input carries only the
+same way, and while it is high each slicer sees the scenario's input for it
+with ``cal`` high, or 0 mV where none is given, unless the scenario leaves
+the short open. The slicer mismatch bench gives each seed the input that its
+own gain stage presents with ``cal`` high, and the lane bench gives the
+slicer inputs of a front-end run with ``cal`` high while the far end sends
+PRBS7. From the scenario's silence time on, the input carries only the
 front-end offset and noise. At every clk2g step it also checks that
 ``trim_b`` and ``thr_b`` are the complements of ``trim`` and ``thr``, and a
 single mismatch fails the run. After done it checks ``word`` against the

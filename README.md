@@ -37,7 +37,7 @@ After reset the logic times a replica of the CTLE's resistor and capacitor
 against clk1g, twice with the comparator's inputs exchanged, and sets the
 CTLE's boost code from the summed count, so the CTLE's zero stays put over
 the passives' spread. It then trims each slicer's offset with the slicer
-inputs shorted, centres the two middle slicers on the ones count of PRBS7, locks its
+inputs cut from the gain stage, centres the two middle slicers on the ones count of PRBS7, locks its
 checker on the middle decisions and scans every threshold across its eye
 against the checker. `doc/logic.rst` gives the ports, registers, failure codes
 and the time budget. Each sign-off bench that trains does so on its own
@@ -285,7 +285,8 @@ holds each figure to its row. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The slice holds a demultiplexer of 68 transistors and DAC legs driven from
-complementary code bits (1163 transistors in all), the logic one
+complementary code bits (1194 transistors in all, the calibration cell's
+25 and the gain stage's calibration switches included), the logic one
 evaluate-and-check datapath shared over the six slicers, and the flow stops
 after global routing where a slack there is already negative. The clock
 block run sweeps the aperture coarsely and then finely, the flow pads its
