@@ -939,9 +939,9 @@ inputs together and to ``cm``. The gate switches are gone, so the stage
 runs on with its own bias and its offset stays off the slicers. Table 58
 gives the attempts, each with the slicer input that ``cal`` high leaves with
 10 mV on each of the four pair devices in the sense that adds (19.4 mV at
-the slicers with ``cal`` low) and the data passed at 8 GHz, from the gain
-stage alone at tt with six slicers as load and 143 ohm a side as source
-(schematic).
+the slicers with ``cal`` low) and the data passed at 8 GHz. Each is the gain
+stage bench at tt (``python -m cowlrx.spice run benches/gain_stage.sp``,
+schematic, commit ef61786 with each row's gain stage in place).
 
 .. list-table:: Table 58. Calibration short, attempts at tt
    :header-rows: 1
@@ -953,19 +953,19 @@ stage alone at tt with six slicers as load and 143 ohm a side as source
      - Result
    * - Gates and outputs shorted, 4 and 8 fins (before)
      - 100.3
-     - +0.7
+     - +0.6
      - The stage's mismatch amplified
    * - Outputs alone, 8 fins
      - 16.6
-     - +1.0
+     - +0.9
      - Each slicer trimmed against the stage's offset
    * - Gates and outputs, outputs 64 fins
      - 14.1
-     - -11.2
+     - -11.4
      - Not kept
    * - Outputs alone, 64 fins
      - 8.3
-     - -9.9
+     - -10.0
      - Not kept
    * - Series switches of 12 and 16 fins, inputs tied to ``cm``
      - 0.00
@@ -3053,8 +3053,8 @@ pattern. The lane's training takes these as every slicer's input while
 ``cal`` is high, so its trims, and the lane's, are the ones the chip would
 find with data at the pads. Row ``offset_cal_with_data`` holds the offset
 after trim of the nominal slicers at tt and ss_hot, the largest threshold
-move of the trained trims by the model's map. The run adds about 33 s of CPU
-to each lane corner. The lane with mismatch takes the same run on its own
+move of the trained trims by the model's map. The run took 32 to 33 s at tt
+beside two other benches and 46 s in the 8-core CI run of commit ff10420. The lane with mismatch takes the same run on its own
 mismatched cells, and its figure adds each slicer's own offset.
 
 9 Layout step
