@@ -339,6 +339,18 @@ starts every ramp from references settled under the slicer's kickback
 with doubled wire loads, where the doubled-wire run of commit 98ff580
 found no falling threshold at -300 mV at ff_cold.
 
+The slicer offset after trim is measured as the chip calibrates. The
+logic's offset step finds each seed's trim on the slicer input that the
+seed's own mismatched gain stage presents with ``cal`` high, and the
+trimmed offset is then searched on transistors with ``cal`` low at
+threshold code 0. With ``cal`` high the gain stage's series switches cut the
+slicer inputs off and tie them to its common mode, so that input stays
+under 0.03 uV at every corner (``offset_cal_input``) and every seed's
+offset step completes (``offset_cal_completes``). The lane's training votes
+on the slicer inputs of a front-end run with ``cal`` high while the far end
+sends PRBS7, and ``offset_cal_with_data`` holds the offset after trim that
+it leaves on the nominal slicers, whose trims end at 0 or -1.
+
 6 Training
 ==========
 
@@ -577,8 +589,8 @@ first clk1g edge after release. The outputs other than ``cal``,
 which falls at once with ``rst_n``. The flow maps to low-Vt
 cells alone, and one evaluate-and-check datapath serves the six slicers'
 threshold searches. Table 9 gives the routed logic from the flow's own
-timing after extraction, from the flow bench of the two-core CI run of
-commit 2422ee2.
+timing after extraction, from the flow bench of the 8-core CI run of
+commit dc9913e.
 
 .. list-table:: Table 9. Routed logic
    :header-rows: 1
@@ -588,29 +600,30 @@ commit 2422ee2.
      - Slow
      - Fast
    * - Worst setup slack, ps
-     - 74.1
-     - 196.0
+     - 77.7
+     - 196.3
    * - Worst hold slack, ps
-     - 30.3
-     - 15.1
+     - 36.4
+     - 16.6
    * - Routing violations
      - 0
      -
    * - Cells without fill
-     - 6138
+     - 6390
      -
    * - Cell area, um2
-     - 817.7
+     - 855.3
      -
 
 .. image:: logic_layout.png
    :width: 60 %
 
-The flow took 2590 CPU seconds on two threads in the two-core CI run of
-commit 2422ee2, most of it in detailed routing (design notes, sections 14
-and 20.10). Every cell is padded by one site in detailed placement, which
+The flow took 833 CPU seconds on two threads in the 8-core CI run of
+commit dc9913e, most of it in detailed routing (design notes, sections 14
+and 20.11). Every cell is padded by one site in detailed placement, which
 takes pin access from 253 to under 45 CPU seconds (design notes, section
-14.11). The layout picture is of the same run.
+14.11). The layout picture is of the CI run of commit 2422ee2 and was not
+drawn again.
 
 10 Limits of the claims
 =======================
@@ -645,14 +658,11 @@ estimate of the worst eye at each corner, from the run named in section 5.
 CI builds the logic, runs the unit tests and runs ``signoff run`` whole on
 the sign-off configuration. Each planted fault of Table 11 is a patch
 applied to a copy of the project, and its row must fail in that copy while
-it passes in the project. The CI run of commit 2422ee2 pinned to two cores
-caught three of the four faults with the figures of Table 11, and could not
-apply the CTLE zero fault's patch, whose context the step's new comments
-had changed (design notes, section 17.2). The patch was made again, and
-the same fault then failed its row at both slow corners. That run took
-6941 s and 225.6 CPU minutes, against an aim of 30 minutes on eight cores,
-100 minutes on two and 140 CPU minutes, so the aim is not met (design
-notes, section 20.10).
+it passes in the project. The CI run of commit dc9913e, on a fresh clone
+with an empty HOME on 8 cores with nothing else running, caught all four
+faults with the figures of Table 11. It took 1180 s and 112.1 CPU minutes,
+within the 30 minutes and 140 CPU minutes that CI is budgeted on 8 cores
+(design notes, section 20.11).
 
 .. list-table:: Table 11. Planted faults
    :header-rows: 1
@@ -663,15 +673,14 @@ notes, section 20.10).
      - Row
      - Figure with the fault
    * - ctle_zero_both_sides
-     - Each of the CTLE's zero transistors sized for both sides, 22000 fins
-       in place of 11000
+     - The fixed part of each side of the CTLE's zero bank sized for both
+       sides, 710 fF in place of 355 fF
      - eye_width
-     - 0.120 UI at ss_hot, 0.049 UI at ss_cold (model, ``signoff run
-       --only faults`` on commit a881f39)
+     - 0.213 UI at ss_hot, 0.177 UI at ss_cold (model)
    * - term_per_side_100
      - Termination of 100 ohm a side, the differential value
      - return_loss
-     - 6.27 to 9.07 dB over the four corners (schematic)
+     - 6.27 to 9.10 dB over the four corners (schematic)
    * - gray_msb_swapped
      - Gray MSB taken from the lower slicer of each triple, LSB from the
        middle and upper
@@ -680,4 +689,4 @@ notes, section 20.10).
    * - flow_input_delay_extra_zero
      - Demultiplexer clock-to-q on ``d`` typed as 350 ps in place of 35 ps
      - setup_slack_slow
-     - -69.2 ps at slow after global routing, where the flow stops (flow)
+     - -71.1 ps at slow after global routing, where the flow stops (flow)

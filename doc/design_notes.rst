@@ -5731,3 +5731,68 @@ lanes, the mismatch bench and the flow take 141 of its CPU minutes, and
 each is set by device evaluation or routing that no further trim of this
 step reached. The 8-core time was not measured again in this step, and
 ``ci-time`` stays on the pending list with these figures.
+
+20.11 CI with the mended calibration short
+------------------------------------------
+
+This step added the slicer inputs with ``cal`` high to the mismatch bench
+(one more operating point and ac run of the 16 gain stages, in the deck
+that was already there) and to the lane (a front-end run of one PRBS7
+period with ``cal`` high, 32 to 46 s a corner), and four switches to the
+gain stage. Table 60 gives each bench's CPU time in the CI run of commit
+dc9913e, ``.ci/run`` on a fresh clone with an empty HOME on 8 cores with
+nothing else running, under ``/usr/bin/time -v``. It took 1180 s (19.7
+minutes) of wall time and 112.1 CPU minutes, ended SIGNOFF OPEN with only
+the five crosstalk rows open, and caught all four faults. A run of commit
+ff10420 in the same way, with the same benches and figures, took 1307 s and
+123.2 CPU minutes, which is the spread between two quiet runs here. Both
+are within the 140 CPU minutes and 30 minutes that CI is budgeted on 8
+cores, so ``ci-time`` left the pending list. The two-core time was not
+measured in this step, and the last quiet two-core run, of commit 60665c5,
+took 3110 s.
+
+.. list-table:: Table 60. CPU time by bench in the 8-core CI run of commit dc9913e
+   :header-rows: 1
+   :widths: 28 16 30 26
+
+   * - Bench
+     - Runs
+     - CPU a run (s)
+     - CPU in CI (min)
+   * - lane
+     - 4
+     - 334 (ss_hot) to 354 (ff_cold)
+     - 22.9
+   * - slicer_mismatch
+     - 4
+     - 228 (ff_cold) to 308 (tt)
+     - 18.5
+   * - model
+     - 6, and 2 for a fault
+     - 134 to 147, 156 and 164 for the fault
+     - 14.3, and 5.3 for the fault
+   * - flow
+     - 1, and 1 for a fault
+     - 833 (two threads), 197 for the fault
+     - 13.9, and 3.3 for the fault
+   * - clock_mismatch
+     - 4
+     - 75 to 87
+     - 5.5
+   * - frontend
+     - 8, and 4 for a fault
+     - 22 to 26, 26 to 29 for the fault
+     - 3.2, and 1.9 for the fault
+   * - logic
+     - 1, and 1 for a fault
+     - 133, 156 for the fault
+     - 2.2, and 2.6 for the fault
+   * - deck benches, build, lint and unit tests
+     -
+     -
+     - 18.6, the rest of the run's 112.1
+
+Against the quiet 8-core run of commit 60665c5 (100.4 CPU minutes, 274 to
+309 s a lane corner and 128 to 135 s a model point), the lane takes about
+50 s more a corner, most of it the run with ``cal`` high, and the model
+bench up to 12 s more a point.

@@ -49,76 +49,90 @@ centre and puts the codes that the logic trained into the transistor deck.
 ## Results
 
 Table 1 gives each row of the specification at each corner, from the CI
-sign-off run (`signoff run -j 2 signoff/cowlrx.toml`, `.ci/run` pinned to
-two cores) of commit 5df26ca, where every bench ran at the boost code that
-the logic's calibration set on its corner (code 3 at tt, 1 at ss_hot and
-ss_cold, 6 at ff_cold). `doc/datasheet.rst` gives every row at every
-corner with its margin at 1x and 2x wire loads, from the same run and
-`make wires2x` on the same commit. Each row says whether its figure
-comes from the model, the schematic or the whole transistor lane. The lane
-figures come from one PRBS7 run of 127 compared symbols (254 bits) a corner
-on the codes that the logic trained, which proves no error rate. Rows that
-are not yet met are listed in `signoff/pending` with their reasons.
+sign-off run (`signoff run -j 8 signoff/cowlrx.toml`, `.ci/run` on a fresh
+clone with an empty HOME on 8 cores) of commit dc9913e, where every bench
+ran at the boost code that the logic's calibration set on its corner (code
+3 at tt, 1 at ss_hot and ss_cold, 6 at ff_cold). `doc/datasheet.rst` gives
+every row at every corner with its margin at 1x and 2x wire loads, from the
+same run and `make wires2x` on the same commit. Each row says whether its
+figure comes from the model, the schematic or the whole transistor lane.
+The lane figures come from one PRBS7 run of 127 compared symbols (254 bits)
+a corner on the codes that the logic trained, which proves no error rate.
+Rows that are not yet met are listed in `signoff/pending` with their
+reasons.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors, 127 symbols, trained codes (lane) | 0 | 0 | 0 | 0 | 0 | met |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 167.0 | 165.0 | 190.6 | 155.5 | met |
-| Model eye height against the lane, % (lane and model) | <= 20 | 1.67 | 0.55 | 3.71 | 2.31 | met |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 at ss | 166.2 | 166.8 | 191.0 | 151.9 | met |
+| Model eye height against the lane, % (lane and model) | <= 20 | 2.98 | 0.62 | 4.06 | 3.11 | met |
 | Energy per bit, pJ/bit (lane), stretch | <= 0.6 at tt | 0.210 | 0.182 | 0.165 | 0.250 | met |
-| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.75 | 3.29 | 3.75 | 3.35 | met |
-| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 60.0 | 59.8 | 60.8 | 60.3 | 22.2 to 23.3 mV sigma (commit e364c3b) |
-| CTLE boost at 8 GHz over DC, at the calibrated code, dB (schematic) | >= 6 at ss | 7.95 | 6.95 | 7.77 | 8.63 | met |
+| Slicer offset after trim, worst of 16 seeds, mV (schematic) | <= 8 | 2.97 | 3.04 | 3.98 | 3.60 | met |
+| Slicer offset before trim, worst of 16 seeds, mV (schematic), stretch | reported | 60.3 | 59.5 | 61.0 | 60.3 | 22.2 to 23.3 mV sigma |
+| CTLE boost at 8 GHz over DC, at the calibrated code, dB (schematic) | >= 6 at ss | 7.91 | 6.89 | 7.71 | 8.61 | met |
 | Input return loss to 8 GHz, pad included, dB (schematic) | >= 10 | 13.88 | 12.28 | 12.25 | 14.54 | met |
 | Training time, longest of nominal and +-75 mV, us (model and logic) | <= 20 | 4.37 | 4.42 | 4.42 | 4.32 | met |
-| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.468 | 0.407 | 0.411 | 0.517 | met |
-| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.386 | 0.303 | 0.325 | 0.455 | met |
+| Worst-case eye width, smallest eye, UI (model) | >= 0.25 at ss | 0.456 | 0.391 | 0.394 | 0.508 | met |
+| Worst-case eye width through 10 dB, UI (model), stretch | >= 0.25 at ss | 0.375 | 0.283 | 0.308 | 0.447 | met |
 | Logic bench failures and cases (logic) | 0, >= 3 | 0, 23 | | | | met |
 | Logic outputs unknown after reset (Icarus) | 0 | 0 | | | | met |
 | Routed logic setup and hold slack, slow and fast Liberty corners, ps, and routing violations (flow) | >= 0, 0 | | | | | met: setup 77.7 and 196.3, hold 36.4 and 16.6, 0 violations |
 
-The tt and ff_cold eye heights and eye widths, and the energy outside tt,
-are printed by the same runs outside their rows' corners. The
-training time is the model bench's, whose three trainings each ended in 3.92
-to 4.10 us at every corner, since one evaluate-and-check datapath serves
-the six slicers in turn. The model's voltage budget takes the slicer's
-and the front end's noise from `.noise` runs at each corner, which are
-estimates (Table 3).
+The slicer offset after trim is measured as the chip calibrates: each
+seed's trim comes from the logic's offset step on the slicer input that the
+seed's own mismatched gain stage presents with `cal` high, and the offset is
+then searched on transistors with `cal` low and threshold code 0. With
+`cal` high the gain stage's series switches cut the slicer inputs off and
+tie them to its common mode, so each slicer sees only its own offset
+(design notes, section 1.20). The tt and ff_cold eye heights and eye
+widths, and the energy outside tt, are printed by the same runs outside
+their rows' corners. The training time is the model bench's, whose three
+trainings each ended in 4.09 to 4.42 us at every corner. The model's
+voltage budget takes the slicer's and the front end's noise from `.noise`
+runs at each corner, which are estimates (Table 3).
 
 Table 2 gives the project's own rows, which hold the fixes of the design
-review (`doc/design_review.rst`), the crossed corners and the layout step,
-from the CI run of commit 2422ee2, before the boost bank. The rows of the
-CTLE, the model and the crossings moved with the bank, and the CI run of
-commit 5df26ca met every one of them (`doc/tables/rows.rst` of the
-datasheet gives them all from that run).
+review (`doc/design_review.rst`), the crossed corners, the layout step and
+the offset calibration, from the same CI run of commit dc9913e.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | CTLE input-pair VDS on the outer levels, mV | >= 60 | 124.8 | 125.2 | 154.1 | 127.0 |
 | CTLE tail VDS on the outer levels, mV | >= 80 | 148.7 | 110.9 | 97.7 | 193.8 |
 | CTLE input-pair VDS, far end at 0.735 V, mV | >= 60 | 110.8 | 100.4 | 118.6 | 127.0 |
-| Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.14 | 0.54 | 0.54 | 0.02 |
+| Gain stage back at its operating point after a supply ramp, mV | <= 2 | 0.14 | 0.54 | 0.53 | 0.02 |
 | CTLE bias current 3 us after a supply ramp, uA | 70 to 145 | 98.2 | 94.1 | 73.1 | 108.3 |
-| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.957 | 0.925 | 0.934 | 0.975 |
-| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 6.45 | 7.52 | |
+| Ratio level mismatch, CTLE and gain stage | >= 0.85 | 0.957 | 0.921 | 0.934 | 0.974 |
+| RC calibration flip against ln 2 R C, % | -1 to 1 | 0.32 | 0.29 | 0.33 | 0.39 |
+| CTLE boost, slow transistors with fast passives, dB | >= 6 at ss | | 6.52 | 7.47 | |
+| Eye width at the calibrated code, slow transistors with fast passives, UI (model) | >= 0.25 | | 0.448 | | |
+| Eye width at the calibrated code, fast transistors with slow passives, UI (model) | >= 0.25 | | | | 0.443 |
 | CTLE input-pair VDS, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
 | CTLE input-pair VDS, far end at 0.735 V, fast transistors with slow passives, mV | >= 60 | | | | 99.7 |
 | CTLE input-pair VDS, far end at 0.735 V, fast transistors at 105 C and 0.665 V with slow passives, mV | >= 60 | | | | 65.1 |
 | Slicer resolution of 2 mV, worst of 0, +-200, +-300 mV, ps | <= 50 | 30.9 | 39.5 | 37.3 | 24.9 |
 | Threshold at codes +127 and -128, mV | beyond +-470 | 599.2, -603.9 | 569.0, -573.6 | 569.3, -573.7 | 629.2, -634.0 |
 | Trim at codes +31 and -32, mV | beyond +-50 | 93.1, -96.1 | 88.2, -91.3 | 88.5, -91.2 | 97.9, -100.8 |
-| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds with their own gain stages, mV | beyond +-470 | 540.1, -558.0 | 498.1, -514.0 | 514.0, -527.4 | 588.6, -604.2 |
-| Trim at the slicer input at codes +31 and -32, worst of 16 seeds with their own gain stages, mV | beyond +-50 | 79.9, -85.1 | 71.8, -78.1 | 69.9, -76.3 | 87.0, -92.0 |
+| Threshold at the slicer input at codes +127 and -128, worst of 16 seeds with their own gain stages, mV | beyond +-470 | 544.2, -562.0 | 495.9, -514.0 | 513.8, -531.6 | 586.6, -606.1 |
+| Trim at the slicer input at codes +31 and -32, worst of 16 seeds with their own gain stages, mV | beyond +-50 | 80.4, -85.6 | 71.8, -78.1 | 70.9, -77.3 | 86.0, -93.0 |
+| Slicer input with cal high, worst of 16 seeds with their own gain stages, mV | <= 50 | 0.000 | 0.000 | 0.000 | 0.000 |
+| Seeds whose offset step saturates a trim or times out | 0 | 0 | 0 | 0 | 0 |
+| Offset after trim with PRBS7 at the pads during the offset step, nominal slicers, mV (lane's training) | <= 8 | 3.09 | 2.69 | | |
 | DAC settling to half a step, ns | <= 30 | 22.4 | 28.0 | 27.9 | 17.2 |
 | Demultiplexer bits out of order | 0 | 0 | 0 | 0 | 0 |
 | Demultiplexer setup margin, both groups, ps | >= 15 | 32.8 | 39.0 | 35.7 | 28.5 |
 | Demultiplexer hold margin, both groups, ps | >= 10 | 52.5 | 45.3 | 49.6 | 57.3 |
 | Clock phase skew, worst of 16 mismatch seeds, ps | <= 1 | 0.73 | 0.81 | 0.85 | 0.66 |
-| Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 76.6 | 71.0 | |
-| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.343 | 0.328 | |
-| Model level means against the lane, mV, stretch | <= 5 | 0.94 | 0.36 | 1.40 | 2.15 |
-| Model eye centres against the lane, mV, stretch | <= 5 | 2.43 | 1.62 | 5.55 | 2.78 |
-| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 0 | 1 | 1 |
+| Budgeted eye with the front end at a gain of 0.95, mV (model) | >= 30 at ss | | 94.1 | 96.5 | |
+| Eye width with the front end at a gain of 0.95, UI (model) | >= 0.25 at ss | | 0.383 | 0.385 | |
+| Model level means against the lane, mV, stretch | <= 5 | 1.47 | 0.73 | 1.70 | 2.53 |
+| Model eye centres against the lane, mV, stretch | <= 5 | 2.19 | 1.84 | 6.77 (missed) | 2.15 |
+| Model timing centre against the lane, ps, stretch | <= 2 | 0 | 1 | 0 | 0 |
+
+The slicer input with `cal` high is under 0.03 uV at every corner, which
+the table shows as 0.000. The stretch row of the model's eye centres is
+missed at ss_cold, as it was before the calibration short was mended
+(6.19 mV in the CI run of commit 5df26ca), and gates nothing.
 
 The CTLE's rows at the crossed corners of transistors and passives are met
 since every bench biases it from a generator of kit devices outside the
@@ -135,21 +149,23 @@ inverted transistors of the zero before gave 0.085 UI at the first
 
 The lane sets itself up from block runs at the same corner. Table 3 gives
 those figures and the codes that the logic trained, printed by the lane and
-model runs of the same CI run of commit 2422ee2.
+model runs of the same CI run of commit dc9913e. The lane's training votes
+on the slicer inputs of its front-end run with `cal` high while the far end
+sends PRBS7, which carry 0.03 to 0.08 mVpp over the pattern.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Model eye centre, delay from the driver's symbol edge, ps | 162.5 | 172.0 | 169.5 | 156.0 |
-| Transistor eye centre on the same symbols, ps | 163 | 173 | 171 | 157 |
+| Model eye centre, delay from the driver's symbol edge, ps | 164.5 | 176.0 | 172.0 | 156.5 |
+| Transistor eye centre on the same symbols, ps | 165 | 178 | 172 | 157 |
 | Clock buffer insertion delay, ps | 8.99 | 10.68 | 9.62 | 7.73 |
-| Slicer clock-to-aperture delay, ps | 5.50 | 6.84 | 7.90 | 4.73 |
-| Trained threshold codes, clk0 lower, middle, upper | -50, -1, 51 | -55, -1, 55 | -63, -1, 64 | -45, 0, 45 |
-| Trained trim codes, six slicers | -1 but slicer 4 at 0 | 0 or -1 | -1 but slicer 4 at 0 | -1 but slicer 4 at 0 |
-| Main cursor share h0 and other samples, of the DC level (model) | 1.12, 0.20 | 1.05, 0.17 | 1.10, 0.24 | 1.19, 0.25 |
-| Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.77 | 2.22 | 1.37 | 1.40 |
-| Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.42 | 1.54 | 1.22 | 1.29 |
-| Budgeted worst-case eye, mV (model) | 91.4 | 92.9 | 97.4 | 72.1 |
-| Running disparity for 5 mV of wander, symbols (model) | 65 | 78 | 66 | 57 |
+| Slicer clock-to-aperture delay, ps | 5.53 | 6.88 | 7.94 | 4.76 |
+| Trained threshold codes, clk0 lower, middle, upper | -47, 0, 47 | -53, -2, 51 | -59, 0, 59 | -40, -1, 41 |
+| Trained trim codes, six slicers | -1 but slicer 5 at 0 | 0 but slicer 5 at -1 | -1 but slicer 0 at 0 | -1 but slicer 4 at 0 |
+| Main cursor share h0 and other samples, of the DC level (model) | 1.03, 0.13 | 0.98, 0.12 | 1.00, 0.16 | 1.06, 0.13 |
+| Slicer noise, input-referred, integration-phase estimate, mV rms (model bench) | 1.76 | 2.22 | 1.37 | 1.40 |
+| Front-end noise at the slicer inputs, estimate, mV rms (model bench) | 1.40 | 1.53 | 1.21 | 1.27 |
+| Budgeted worst-case eye, mV (model) | 120.2 | 113.9 | 130.4 | 115.9 |
+| Running disparity for 5 mV of wander, symbols (model) | 65 | 76 | 67 | 57 |
 
 With the far end at 0.735 V and the receiver at ss_hot, the lane
 (`make lane CORNER=ss_hot VDD_FAR=0.735`, commit bf8f8aa, before the slicer
@@ -267,11 +283,11 @@ The flow maps to low-Vt cells alone. Its bench runs the flow to global
 routing first, and where a setup or hold slack there is already negative it
 stops, prints that slack under its row with the stage named, and prints no
 routed figure, so those rows fail. A design whose timing is closed after
-global routing always runs on to the routed layout. In the two-core CI run
-of commit 2422ee2 the flow routed 6138 cells in 817.7 um2 with no
-violation, with setup slack of 74.1 ps at the slow corner and 196.0 ps at
-the fast, and hold slack of 30.3 ps and 15.1 ps, and took 2590 CPU seconds
-on two threads. Its planted fault stopped after global routing in 337 CPU
+global routing always runs on to the routed layout. In the 8-core CI run
+of commit dc9913e the flow routed 6390 cells in 855.3 um2 with no
+violation, with setup slack of 77.7 ps at the slow corner and 196.3 ps at
+the fast, and hold slack of 36.4 ps and 16.6 ps, and took 833 CPU seconds
+on two threads. Its planted fault stopped after global routing in 197 CPU
 seconds. The clk2g captures reach the clk1g registers through registers on
 the falling edge of clk2g, and only the reset synchronizer keeps an
 asynchronous reset. The flow, its figures and its run time are in the
@@ -293,20 +309,19 @@ block run sweeps the aperture coarsely and then finely, the flow pads its
 cells for pin access and runs on at most two threads, and the mismatch
 searches start nearer their answers (design notes, sections 14.11, 20.9
 and 20.10). A whole CI run (`.ci/run` on a fresh clone with an empty HOME,
-`/usr/bin/time -v`) of commit 5df26ca pinned to two cores
-(`taskset -c 0,1`), with other work on the other six, took 6701 s (111.7
-minutes) of wall time and 217.7 CPU minutes, and ended SIGNOFF OPEN with
-only the five crosstalk rows open and all four faults caught. The aim of
-140 CPU minutes, 30 minutes on 8 cores and 100 minutes on 2 is not met, and
-`signoff/pending` keeps `ci-time`. The 8-core time was not measured on this
-slice and was last measured on commit 56fe30c (2912 s, 294.0 CPU minutes).
-The lanes took 46.9 CPU minutes, the mismatch bench 38.3, the flow 32.8
-and its fault 4.2, and the model bench 30.5 with its two runs at the
-passive crossings, and its fault 7.0.
+`/usr/bin/time -v`, 8 cores with nothing else running) of commit dc9913e
+took 1180 s (19.7 minutes) of wall time and 112.1 CPU minutes, and ended
+SIGNOFF OPEN with only the five crosstalk rows open and all four faults
+caught. That is within the 140 CPU minutes and 30 minutes that CI is
+budgeted on 8 cores. The lanes took 22.9 CPU minutes, the mismatch bench
+18.5, the model bench 14.3 with its two runs at the passive crossings and
+5.3 for its fault, and the flow 13.9 and 3.3 for its fault (design notes,
+section 20.11). The two-core time was not measured on this commit, and the
+last quiet two-core run, of commit 60665c5, took 3110 s.
 
 All four planted faults (`tests/faults/`) are in ordinary CI, each caught
-in the CI run of commit 5df26ca: the fixed part of the CTLE's zero bank
-sized for both sides (eye width 0.230 UI at ss_hot and 0.189 UI at
+in the CI run of commit dc9913e: the fixed part of the CTLE's zero bank
+sized for both sides (eye width 0.213 UI at ss_hot and 0.177 UI at
 ss_cold), the termination at 100 ohm a side (return loss 6.27 dB at
 ss_cold), the Gray MSB taken from the lower slicer (3 failed logic cases)
 and the demultiplexer's clock-to-q typed as 350 ps in the flow's
@@ -327,7 +342,7 @@ became a pair of transistors (section 16.5).
 The energy per bit at tt is 0.210 pJ/bit, of which 0.127 pJ/bit is the
 far-end driver's current through the termination, which the field often
 books to the transmitter, so the slice's own share is 0.083 pJ/bit (CI run
-of commit 2422ee2, lane at tt). The six demultiplexers take 0.48 fJ/bit
+of commit dc9913e, lane at tt). The six demultiplexers take 0.48 fJ/bit
 against 3.3 fJ/bit before the demultiplexer of 68 transistors, and the
 divider 1.77 fJ/bit against 1.5. The datasheet's Table 8 gives every block
 from the same run.
