@@ -8,6 +8,20 @@ import pytest
 from cowlrx import blocks, lane, measure, spice, training, wires
 
 
+def captured_transient(runs, monkeypatch, call):
+    """The deck lines, stop time and probes of the one transient that call makes."""
+    captured = {}
+
+    def transient(name, lines, stop, probes, title, **settings):
+        captured.update(lines="\n".join(lines).splitlines(), stop=stop, probes=probes)
+        raise measure.MeasurementError("captured")
+
+    monkeypatch.setattr(runs, "transient", transient)
+    with pytest.raises(measure.MeasurementError, match="captured"):
+        call()
+    return captured
+
+
 # ---------------------------------------------------------------------------
 # Aperture and threshold ramps
 # ---------------------------------------------------------------------------
@@ -106,15 +120,7 @@ def test_aperture_sweep_steps_at_each_offset_rising_at_even_ones(tmp_path, monke
     runs = blocks.BlockRuns(tmp_path, "tt")
     runs.cm, runs.rout, runs.dac_cm, runs.rdac, runs.cdac = 0.35, 400.0, 0.35, 8e4, 80e-15
     runs.dac_threshold = np.zeros(256)
-    captured = {}
-
-    def transient(name, lines, stop, probes, title, **settings):
-        captured.update(lines="\n".join(lines).splitlines(), stop=stop)
-        raise measure.MeasurementError("captured")
-
-    monkeypatch.setattr(runs, "transient", transient)
-    with pytest.raises(measure.MeasurementError, match="captured"):
-        runs.aperture_sweep("clocks", [-3, 4, 11], 0.0)
+    captured = captured_transient(runs, monkeypatch, lambda: runs.aperture_sweep("clocks", [-3, 4, 11], 0.0))
     source = next(line for line in captured["lines"] if line.startswith("Vstepp"))
     points = source[source.index("pwl(") + 4:-1].replace("p", "").split()
     times = np.array(points[0::2], dtype=float)
@@ -279,15 +285,7 @@ def test_settling_run_steps_each_bit_and_its_complement(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     runs = blocks.BlockRuns(tmp_path, "tt")
     runs.cm = 0.33
-    captured = {}
-
-    def transient(name, lines, stop, probes, title, **settings):
-        captured.update(lines="\n".join(lines).splitlines())
-        raise measure.MeasurementError("captured")
-
-    monkeypatch.setattr(runs, "transient", transient)
-    with pytest.raises(measure.MeasurementError, match="captured"):
-        runs.settling()
+    captured = captured_transient(runs, monkeypatch, lambda: runs.settling())
     statements = {line.split()[0]: line.split() for line in captured["lines"] if line.strip()}
     ports = wires.subcircuits((spice.ROOT / "circuits" / "slicer_dac.sp").read_text())
     pins = dict(zip(ports["slicer_dac"]["ports"], statements["Xdac"][1:-1]))
@@ -320,15 +318,7 @@ def test_lane_drives_each_code_bit_and_its_complement(tmp_path, monkeypatch):
     runs.thr, runs.trim = [-51, -1, 51, -45, 0, 127], [1, -2, 3, -4, 31, -32]
     runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
     runs.boost_code = 6
-    captured = {}
-
-    def transient(name, lines, stop, probes, title, **settings):
-        captured.update(lines=lines)
-        raise measure.MeasurementError("captured")
-
-    monkeypatch.setattr(runs, "transient", transient)
-    with pytest.raises(measure.MeasurementError, match="captured"):
-        runs.lane()
+    captured = captured_transient(runs, monkeypatch, lambda: runs.lane())
     text = (spice.ROOT / "circuits" / "rx_slice.sp").read_text()
     ports = wires.subcircuits(text)["rx_slice"]["ports"]
     nodes = slice_instance(captured["lines"])
@@ -406,16 +396,8 @@ def test_lane_meters_every_supply_pin(tmp_path, monkeypatch):
     runs.thr, runs.trim = [0] * 6, [0] * 6
     runs.centre_ps, runs.aperture, runs.insertion = 30.0, 10e-12, 10e-12
     runs.boost_code = 3
-    captured = {}
-
-    def transient(name, lines, stop, probes, title, **settings):
-        captured.update(lines=lines, probes=probes)
-        raise measure.MeasurementError("captured")
-
-    monkeypatch.setattr(runs, "transient", transient)
-    with pytest.raises(measure.MeasurementError, match="captured"):
-        runs.lane()
-    deck = "\n".join(captured["lines"]).splitlines()
+    captured = captured_transient(runs, monkeypatch, lambda: runs.lane())
+    deck = captured["lines"]
     meters = {line.split()[0].lower(): line.split()[1:] for line in deck
               if line.lower().startswith("vsup_")}
     assert meters == {f"vsup_{group}": ["vdd_slice", f"vdd_{group}", "0"]
@@ -573,16 +555,8 @@ def test_cal_run_holds_cal_high_with_clocked_slicers(tmp_path, monkeypatch):
     runs.aperture, runs.insertion, runs.boost_code = 4e-12, 11e-12, 3
     runs.dac_cm, runs.rdac, runs.cdac = 0.35, 40e3, 60e-15
     runs.dac_threshold = np.linspace(-0.6, 0.6, 256)
-    captured = {}
-
-    def transient(name, lines, stop, probes, title, **settings):
-        captured.update(lines=lines, stop=stop)
-        raise measure.MeasurementError("captured")
-
-    monkeypatch.setattr(runs, "transient", transient)
-    with pytest.raises(measure.MeasurementError, match="captured"):
-        runs.cal_inputs(30.0)
-    lines = "\n".join(captured["lines"]).splitlines()
+    captured = captured_transient(runs, monkeypatch, lambda: runs.cal_inputs(30.0))
+    lines = captured["lines"]
     gain = [line.split() for line in lines if line.startswith("Xgain")]
     assert gain == [["Xgain", "ctle_p", "ctle_n", "hi", "slice_p", "slice_n", "cm", "vdd", "0",
                      "gain_stage"]]
