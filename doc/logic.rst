@@ -317,10 +317,10 @@ sets it, from the start of every calibration and after a failure.
 
 With ``cal`` high the gain stage's series switches cut the slicer inputs
 from its outputs and tie both to its common mode, so with every threshold
-code at 0 each slicer sees only its own offset. The trim code is found by six-step successive approximation on
-all six slicers at once. Each step sets the trial bit, waits out the settling
-count and takes a majority vote over 16 cycles, 128 decisions a slicer. A
-majority of ones means the threshold is still below the tied inputs, so the
+code at 0 each slicer sees only its own offset. The trim code is found by
+six-step successive approximation on all six slicers at once. Each step
+sets the trial bit, waits out the settling count and takes a majority vote
+over 16 cycles, 128 decisions a slicer. A majority of ones means the threshold is still below the tied inputs, so the
 bit is kept. The result leaves each slicer's threshold up to one trim step
 below zero. A result at -32 or +31 is saturated and fails the step.
 
