@@ -131,8 +131,7 @@ the offset calibration, from the same CI run of commit dc9913e.
 
 The slicer input with `cal` high is under 0.03 uV at every corner, which
 the table shows as 0.000. The stretch row of the model's eye centres is
-missed at ss_cold, as it was before the calibration short was mended
-(6.19 mV in the CI run of commit 5df26ca), and gates nothing.
+missed at ss_cold and gates nothing.
 
 The CTLE's rows at the crossed corners of transistors and passives are met
 since every bench biases it from a generator of kit devices outside the
