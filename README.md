@@ -179,53 +179,50 @@ block that drives it. `make wires2x` runs the whole sign-off configuration
 again with `cwire` doubled to 0.30 fF, the logic retraining on the model of
 that run's own block runs, and `doc/margins.rst` gives every row's worst
 corner, figure and margin at 1x and 2x with the runs that made them: the CI
-run of commit 2422ee2 and `make wires2x` on the same commit, both before
-the CTLE's zero became the calibrated bank, and neither was run again on
-this slice (about 4 hours of CPU at 2x). Both
-ended SIGNOFF FAIL only because the planted CTLE zero fault's patch no
-longer applied (design notes, section 17.2). Table 4 gives the rows of the
-specification from them, and two rows of the project's own. No row is
-missed at 2x. The slicer bench now starts every ramp from references
-settled under the slicer's kickback, so it finds every threshold at
-ff_cold with doubled wires, where the run of commit 98ff580 found no
-falling threshold at -300 mV (design notes, sections 3.10 and 8.11).
+run of commit dc9913e and `make wires2x` on the same commit, which ended
+SIGNOFF OPEN with only the five crosstalk rows open and all four faults
+caught. Table 4 gives the rows of the specification from them, and four
+rows of the project's own. No row is missed at 2x.
 
 | Row | Limit | Worst corner | 1x | Margin at 1x | 2x | Margin at 2x |
 |---|---|---|---|---|---|---|
 | PRBS7 symbol errors (lane) | 0 | every corner | 0 | 0 | 0 | 0 |
-| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 152.0 | 122.0 | 151.6 | 121.6 |
-| Model eye height against the lane, % | <= 20 | ss_cold | 6.034 | 13.97 | 6.411 | 13.59 |
-| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2100 | 0.3900 | 0.2115 | 0.3885 |
-| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 3.746 | 4.254 | 3.777 | 4.223 |
-| CTLE boost, dB (schematic) | >= 6 | ss_hot | 7.566 | 1.566 | 7.563 | 1.563 |
-| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.21 | 2.21 | 12.20 | 2.204 |
-| Training time, us (model) | <= 20 | every corner | 4.095 | 15.91 | 4.095 | 15.91 |
-| Eye width, UI (model) | >= 0.25 | ss_cold | 0.3382 | 0.08818 | 0.3382 | 0.08822 |
-| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2632 | 0.01325 | 0.2650 | 0.01498 |
-| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.51 | 10.49 | 45.99 | 4.01 |
+| Smallest eye at the slicer inputs, mV (lane) | >= 30 | ss_hot | 166.8 | 136.8 | 166.0 | 136.0 |
+| Model eye height against the lane, % | <= 20 | ss_cold at 1x, ff_cold at 2x | 4.063 | 15.94 | 3.380 | 16.62 |
+| Energy per bit, pJ/bit (lane), stretch | <= 0.6 | tt | 0.2102 | 0.3898 | 0.2116 | 0.3884 |
+| Slicer offset after trim, mV (schematic) | <= 8 | ss_cold | 3.980 | 4.020 | 3.761 | 4.239 |
+| CTLE boost, dB (schematic) | >= 6 | ss_hot | 6.892 | 0.892 | 6.890 | 0.891 |
+| Input return loss, dB (schematic) | >= 10 | ss_cold | 12.25 | 2.25 | 12.25 | 2.25 |
+| Training time, us (model) | <= 20 | ss_hot at 1x, ss_cold at 2x | 4.419 | 15.58 | 4.420 | 15.58 |
+| Eye width, UI (model) | >= 0.25 | ss_hot | 0.3910 | 0.1410 | 0.3911 | 0.1411 |
+| Eye width through 10 dB, UI (model), stretch | >= 0.25 | ss_hot | 0.2827 | 0.0328 | 0.2833 | 0.0333 |
+| Slicer resolution at threshold 0, ps (schematic, the project's row) | <= 50 | ss_hot | 39.53 | 10.47 | 46.02 | 3.98 |
 | Demultiplexer hold margin, ps (schematic, the project's row) | >= 10 | ss_hot | 45.31 | 35.31 | 39.03 | 29.03 |
+| Offset after trim with PRBS7 at the pads, mV (lane's training, the project's row) | <= 8 | tt | 3.09 | 4.91 | 3.08 | 4.92 |
+| Slicer input with cal high, mV (schematic, the project's row) | <= 50 | ss_hot | 0.000 | 50.0 | 0.000 | 50.0 |
 
 The slicer's resolution loses 6.5 ps at ss_hot with doubled wires, the
 demultiplexer's hold margin 6.3 ps, and the model's eye widths move by
-under 0.002 UI.
+under 0.001 UI.
 
 ![Budgeted eye against sampling delay at 1x and 2x wire loads](doc/margins_wires.png)
 
-The lane with mismatch (seed 1, 10 mV sigma on each of the 1163 transistors
-of the slice) trained itself and carried PRBS7 with no error at tt and at
-ss_cold, with smallest eyes of 141.2 and 149.2 mV, smallest slicer margins
-of 68.3 and 66.7 mV, model errors of 2.97 and 5.98 % and slicer offsets of
-up to 47.4 and 48.9 mV before trim (`make lane-mismatch` and
-`make lane-mismatch-ss-cold`, commit 2422ee2, 1036 and 870 CPU seconds on
-two workers). On the slice of commit 98ff580 the same runs gave 140.8 and
-149.2 mV and margins of 70.3 and 63.4 mV. They run outside CI, because
-signoff runs a bench in the order of its rows, which follow the locked
-ones, so CI would start them late and end later. With every trim at zero
-(`make lane-mismatch-untrimmed`, commit fe01cf4, the slice before this
-step's demultiplexer and DAC) the lane also made no error at tt, since the
-eyes hold the seed's offsets of up to 31.4 mV, but its smallest slicer
-margin fell to 41.7 mV. `doc/margins.rst` gives each slicer's offset, trim
-and margin in the runs of its tables.
+The lane with mismatch (seed 1, 10 mV sigma on each of the 1194 transistors
+of the slice) trained itself, with its trims found on the slicer inputs of
+its own front-end run with `cal` high while the far end sends PRBS7, and
+carried PRBS7 with no error at tt and at ss_cold, with smallest eyes of
+166.8 and 187.9 mV, smallest slicer margins of 82.1 and 92.3 mV, model
+errors of 2.28 and 3.53 %, slicer offsets of up to 34.9 and 33.4 mV before
+trim and 2.67 and 1.64 mV after (`make lane-mismatch` and
+`make lane-mismatch-ss-cold`, commit 37d769f, whose slice and benches are
+those of dc9913e, 458 and 525 CPU seconds on three workers). With doubled
+wires the same seed at tt gave 165.5 mV and a margin of 82.3 mV. They run
+outside CI, because signoff runs a bench in the order of its rows, which
+follow the locked ones, so CI would start them late and end later. With
+every trim at zero (`make lane-mismatch-untrimmed`, same commit) the lane
+also made no error at tt, since the eyes hold the seed's offsets, but its
+smallest slicer margin fell to 58.2 mV. `doc/margins.rst` gives each
+slicer's offset, trim and margin in the runs of its tables.
 
 ## Commands
 
@@ -361,7 +358,7 @@ from the same run.
 | `doc/` | datasheet and its generated tables, design review, design notes, logic, crossed corners, margins and plots |
 
 Four plots in `doc/` are made by `make plots` from the last sign-off run,
-here `make signoff` of commit 3cdbda5, `margins_wires.png` by `make wires2x`, and
+here the CI run of commit dc9913e, `margins_wires.png` by `make wires2x`, and
 `logic_layout.png`, the routed logic, by `make logic-layout` from the flow's GDS.
 `channel_loss.png` shows the trace loss, `eye_tt.png` the slicer-input eye of
 the tt lane on its trained codes, `training_trace.png` the codes against time
